@@ -1,0 +1,1 @@
+"""Sukvane clock generator: benches, measurements and loop model."""

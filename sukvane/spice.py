@@ -1,0 +1,101 @@
+"""ngspice runner"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+# Lines that ngspice prints for a broken run while still exiting 0
+FATAL = re.compile(r"^(Error|ERROR)\b|could not find a valid modelname|"
+                   r"unknown subckt|timestep too small|singular matrix|"
+                   r"simulation\(s\) aborted|no such vector", re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def signoff_includes():
+    """Return the .include lines for the corner header and the cell netlist."""
+    lines = []
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(key)
+        if not path or not Path(path).is_file():
+            raise SpiceError(f"{key} is not set to a readable file")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+def work_dir():
+    """Return the run folder that signoff gives, or the current one."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def corner_vdd():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SpiceError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def run(deck, folder, name, timeout=None):
+    """Write deck to folder/name.sp, run ngspice in batch and return its log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    print(f"running {deck_path.name}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    match = FATAL.search(log)
+    if match:
+        raise SpiceError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
+    return log
+
+
+def read_wrdata(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SpiceError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SpiceError(f"{path}: unreadable number") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SpiceError(f"{path}: {len(names)} names but rows of another width")
+    if not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def measured(log, name):
+    """Return the value of a .meas or print line 'name = value' from a log."""
+    matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not matches:
+        raise SpiceError(f"measure {name} failed or is missing")
+    return float(matches[-1])
