@@ -1,0 +1,64 @@
+"""ngspice output reader tests"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sukvane.spice import SpiceError, measured, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_wrdata_columns():
+    data = read_wrdata(CASES / "measure_wrdata.txt")
+    assert list(data) == ["time", "v(a)", "v(b)", "i(vin)"]
+    assert data["time"] == pytest.approx([100e-12, 101e-12, 103e-12, 107e-12, 115e-12])
+    assert data["v(a)"][-1] == pytest.approx(0.54)
+    assert data["v(b)"][1] == pytest.approx(3.56435644e-04)
+    assert data["i(vin)"][-1] == pytest.approx(-5.01448310e-04)
+
+
+def test_read_wrdata_truncated_row():
+    with pytest.raises(SpiceError):
+        read_wrdata(CASES / "measure_wrdata_garbled.txt")
+
+
+def test_read_wrdata_missing():
+    with pytest.raises(SpiceError):
+        read_wrdata(CASES / "measure_wrdata_absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 1\n",
+    " time v(a)\n 0 1\n 1e-9 x\n",
+    " time v(a)\n 0 1\n 1e-9 nan\n",
+    " time v(a)\n 0 1 2\n 1e-9 1 2\n",
+])
+def test_read_wrdata_garbled(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    with pytest.raises(SpiceError):
+        read_wrdata(path)
+
+
+def test_measured_found():
+    log = (CASES / "measure_ngspice.log").read_text()
+    assert measured(log, "tdel") == pytest.approx(7.038707e-11)
+
+
+def test_measured_failed_measure_is_missing():
+    log = (CASES / "measure_ngspice.log").read_text()
+    with pytest.raises(SpiceError):
+        measured(log, "nothing")
+    with pytest.raises(SpiceError):
+        measured(log, "tde")
+
+
+def test_measured_takes_last_value():
+    log = "tdel = 1e-10\nother = 5\n  tdel   =  -2.5e-11 targ= 1e-9\n"
+    assert measured(log, "tdel") == pytest.approx(-2.5e-11)
+    assert measured(log, "other") == pytest.approx(5.0)
+    assert np.isfinite(measured(log, "other"))
