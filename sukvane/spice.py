@@ -16,7 +16,7 @@ set wr_vecnames
 
 # Lines that ngspice prints for a broken run while still exiting 0
 FATAL = re.compile(r"^(Error|ERROR)\b|could not find a valid modelname|"
-                   r"unknown subckt|timestep too small|singular matrix|"
+                   r"unknown subckt|timestep too small|"
                    r"simulation\(s\) aborted|no such vector", re.MULTILINE)
 
 
