@@ -1,0 +1,149 @@
+"""Charge pump and range detector figure tests"""
+
+import pytest
+
+from sukvane import pumpcalc
+from sukvane.benches import pump, range as range_bench
+from sukvane.pumpcalc import PumpCalcError
+
+PF = 1e-12
+NS = 1e-9
+
+
+# average_current
+
+def test_average_current_known_charge():
+    # 20 uA for 40 ns into 100 pF raises the node by 8 mV
+    value = pumpcalc.average_current(100 * PF, 0.9, 0.908, 0.9, 0.9, 40 * NS)
+    assert value == pytest.approx(20e-6, rel=1e-9)
+
+
+def test_average_current_sign_follows_the_step():
+    assert pumpcalc.average_current(100 * PF, 0.9, 0.892, 0.9, 0.9, 40 * NS) == pytest.approx(-20e-6)
+
+
+def test_average_current_removes_idle_drift():
+    # The idle copy fell 0.4 mV, so the pump gave 0.4 mV more than the step shows
+    value = pumpcalc.average_current(100 * PF, 0.9, 0.908, 0.9, 0.8996, 40 * NS)
+    assert value == pytest.approx(21e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0, 0.9, 0.908, 0.9, 0.9, 40 * NS),
+    (100 * PF, 0.9, 0.908, 0.9, 0.9, 0),
+    (100 * PF, None, 0.908, 0.9, 0.9, 40 * NS),
+    (100 * PF, "x", 0.908, 0.9, 0.9, 40 * NS),
+    (100 * PF, 0.9, float("nan"), 0.9, 0.9, 40 * NS),
+])
+def test_average_current_rejects_bad_input(arguments):
+    with pytest.raises(PumpCalcError):
+        pumpcalc.average_current(*arguments)
+
+
+# window_deviation_pct
+
+def test_window_deviation_picks_the_worst_end_either_way():
+    assert pumpcalc.window_deviation_pct({0.5: 18e-6, 0.9: 20e-6, 1.3: 21e-6}, 0.9) == pytest.approx(10.0)
+    assert pumpcalc.window_deviation_pct({0.5: 21e-6, 0.9: 20e-6, 1.3: 18e-6}, 0.9) == pytest.approx(10.0)
+
+
+def test_window_deviation_flat_is_zero():
+    assert pumpcalc.window_deviation_pct({0.5: 5e-6, 0.9: 5e-6, 1.3: 5e-6}, 0.9) == 0.0
+
+
+def test_window_deviation_rejects_missing_middle():
+    with pytest.raises(PumpCalcError):
+        pumpcalc.window_deviation_pct({0.5: 1e-6, 1.3: 1e-6}, 0.9)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.window_deviation_pct({}, 0.9)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.window_deviation_pct({0.5: 1e-6, 0.9: 0.0}, 0.9)
+
+
+# ratio_range
+
+def test_ratio_range_known_values_in_both_orders():
+    fine = {0: 15e-6, 1: 20e-6}
+    assert pumpcalc.ratio_range({0: 37.5e-6, 1: 54e-6}, fine) == pytest.approx((2.5, 2.7))
+    assert pumpcalc.ratio_range({0: 40.5e-6, 1: 50e-6}, fine) == pytest.approx((2.5, 2.7))
+
+
+def test_ratio_range_is_coarse_over_fine():
+    low, high = pumpcalc.ratio_range({1: 50e-6}, {1: 20e-6})
+    assert low == pytest.approx(2.5) and high == pytest.approx(2.5)
+
+
+def test_ratio_range_rejects_unequal_codes_and_zero():
+    with pytest.raises(PumpCalcError):
+        pumpcalc.ratio_range({0: 1e-6, 1: 2e-6}, {0: 1e-6})
+    with pytest.raises(PumpCalcError):
+        pumpcalc.ratio_range({0: 1e-6}, {0: 0.0})
+    with pytest.raises(PumpCalcError):
+        pumpcalc.ratio_range({}, {})
+
+
+# switching_duty
+
+def test_switching_duty_down_sweep():
+    duties = [30, 25, 20, 15, 10]
+    assert pumpcalc.switching_duty(duties, [0, 0, 0, 1, 1], 1) == pytest.approx(17.5)
+
+
+def test_switching_duty_up_sweep():
+    duties = [10, 20, 30, 40]
+    assert pumpcalc.switching_duty(duties, [1, 1, 1, 0], 0) == pytest.approx(35.0)
+
+
+def test_switching_duty_takes_the_first_change():
+    assert pumpcalc.switching_duty([30, 20, 10, 5], [0, 1, 0, 1], 1) == pytest.approx(25.0)
+
+
+def test_switching_duty_rejects_bad_sweeps():
+    with pytest.raises(PumpCalcError):
+        pumpcalc.switching_duty([30, 20, 10], [0, 0, 0], 1)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.switching_duty([30, 20, 10], [1, 1, 1], 1)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.switching_duty([30, 20], [0], 1)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.switching_duty([30, 20, 10], [0, 0.5, 1], 1)
+
+
+# logic_state
+
+def test_logic_state_levels():
+    assert pumpcalc.logic_state(0.05, 1.8) == 0
+    assert pumpcalc.logic_state(1.75, 1.8) == 1
+    with pytest.raises(PumpCalcError):
+        pumpcalc.logic_state(0.9, 1.8)
+    with pytest.raises(PumpCalcError):
+        pumpcalc.logic_state("high", 1.8)
+
+
+# bench helpers
+
+def test_filter_resistor_reads_r1():
+    text = ("* Loop filter\n.subckt loop_filter vdd vss vctrl preset psel0 psel1\n"
+            "xr1 vctrl zero vss sky130_fd_pr__res_xhigh_po_0p69 l=4.8\n.ends loop_filter\n")
+    assert pump.filter_resistor(text) == ("sky130_fd_pr__res_xhigh_po_0p69", 4.8)
+
+
+def test_filter_resistor_missing_fails():
+    with pytest.raises(pump.spice.SpiceError):
+        pump.filter_resistor(".subckt bias_gen vdd vss\n.ends bias_gen\n")
+    with pytest.raises(pump.spice.SpiceError):
+        pump.filter_resistor(".subckt loop_filter vdd vss\nxc1 a b cap\n.ends loop_filter\n")
+
+
+def test_range_schedule_duty_of_first_pulse():
+    upc, _, _, preset_end, down_times, up_times, stop = range_bench.schedule(1.8)
+    values = [float(word) for word in upc.split()]
+    times, levels = values[0::2], values[1::2]
+    # The first pulse after the preset rises at preset_end and is 35% of the period wide
+    start = min(range(len(times)), key=lambda index: abs(times[index] - preset_end) + (levels[index] != 0))
+    assert times[start] == pytest.approx(preset_end, abs=1e-15)
+    assert levels[start] == 0.0 and levels[start + 1] == 1.8
+    # Half-swing points lie EDGE/2 into each ramp, so the width is the ramp starts' distance
+    assert times[start + 2] - times[start] == pytest.approx(0.35 * range_bench.PERIOD, rel=1e-4)
+    assert len(down_times) == len(range_bench.DOWN) and len(up_times) == len(range_bench.UP)
+    assert down_times[0] < up_times[0] < stop
