@@ -1,0 +1,113 @@
+"""Oscillator tuning curves"""
+
+import csv
+import os
+from pathlib import Path
+
+import numpy as np
+
+from sukvane import measure, spice
+
+STOP = 20e-9
+STEP = 25e-12
+PERIODS = 4
+SOURCE_OHMS = 10e3
+LOAD_SIDE_UM = 6.71
+WIRE_SIDE_UM = 1.41
+
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Phase outputs, divider clock and dummies, as pll_core places them
+BUFFERS = [
+    ("ph0", "p1", "n1"), ("ph1", "p2", "n2"), ("ph2", "p3", "n3"), ("ph3", "p4", "n4"),
+    ("ph4", "n1", "p1"), ("ph5", "n2", "p2"), ("ph6", "n3", "p3"), ("ph7", "n4", "p4"),
+    ("clk", "p4", "n4"), ("dummy1", "p1", "n1"), ("dummy2", "p2", "n2"), ("dummy3", "p3", "n3"),
+]
+
+
+def deck(includes, vdd, band, vctrls, name):
+    """Return a deck that sweeps vctrl for one band and writes ph0 at each point."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STANDARD_CELLS)
+    lines = [f"* Oscillator tuning, band {band}", includes, f".include {cells}", ""]
+
+    # Supplies and static inputs
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
+              f"vtune tune 0 {vctrls[0]}",
+              f"xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l={SOURCE_OHMS / 2000 * 0.35:.3f}",
+              "vpdsrc pdsrc 0 0"]
+    for bit, value in enumerate(bits):
+        lines.append(f"vband{bit} bandsrc{bit} 0 {value * vdd}")
+        lines.append(f"xbandbuf{bit} bandsrc{bit} vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
+    lines.append("xpdbuf pdsrc vss vss vdd vdd pd sky130_fd_sc_hd__buf_2")
+    lines.append("")
+
+    # Oscillator with its converters, lane loads and ring wiring as in pll_core
+    lines += ["xbias vdd vss pd nbias pbias ncp pcp bias_gen",
+              "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl",
+              "xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
+    for out, inp, inn in BUFFERS:
+        lines.append(f"xbuf_{out} vdd vss nbias {inp} {inn} {out} phase_buf")
+        lines.append(f"xload_{out} {out} vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
+    for node in ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"):
+        lines.append(f"xwire_{node} {node} vss sky130_fd_pr__cap_mim_m3_1 w={WIRE_SIDE_UM} l={WIRE_SIDE_UM}")
+    lines.append("")
+
+    # Start the ring off balance
+    lines.append(f".ic v(p1)={vdd - 0.7:.2f} v(n1)={vdd:.2f}")
+    lines.append(".options method=trap")
+    lines.append("")
+
+    # Shunt every node by 1 Tohm and start the pump reference near its operating
+    # point, because bias_gen's operating point otherwise reports a singular matrix
+    lines.append(".options rshunt=1e12")
+    lines.append(".nodeset v(pcp)={0} v(ncp)={0}".format(round(vdd * 0.36, 3)))
+    lines.append(".save v(ph0)")
+    lines.append("")
+
+    # Sweep vctrl, one transient a point
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, vctrl in enumerate(vctrls):
+        lines += [f"alter vtune dc = {vctrl}",
+                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                  f"wrdata {name}_band{band}_point{index}.txt v(ph0)",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_frequency(time, value, level):
+    """Frequency over the last PERIODS periods, or fewer for a slow band, skipping the first edge."""
+    edges = measure.crossings(time, value, level, "rise")
+    periods = min(PERIODS, edges.size - 2)
+    if periods < 2:
+        raise measure.MeasureError(f"{edges.size} rising edges, too few for a settled frequency")
+    return measure.frequency(time, value, level, periods)
+
+
+def measure_curves(folder, includes, vdd, bands, vctrls, name="vco"):
+    """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}."""
+    folder = Path(folder)
+    vctrls = [float(value) for value in vctrls]
+    curves = {}
+    for band in bands:
+        print(f"running band {band} ...", flush=True)
+        spice.run(deck(includes, vdd, band, vctrls, name), folder, f"{name}_band{band}")
+
+        # Measure each point after the ring has settled
+        frequencies = []
+        for index in range(len(vctrls)):
+            data = spice.read_wrdata(folder / f"{name}_band{band}_point{index}.txt")
+            if "time" not in data or "v(ph0)" not in data:
+                raise spice.SpiceError(f"band {band} point {index}: time or v(ph0) was not written")
+            frequencies.append(settled_frequency(data["time"], data["v(ph0)"], vdd / 2))
+        curves[band] = (np.array(vctrls), np.array(frequencies))
+
+    # Write the curves beside the decks
+    with open(folder / f"{name}_curves.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl_v", "frequency_hz"])
+        for band, (voltage, frequency) in curves.items():
+            for v, f in zip(voltage, frequency):
+                writer.writerow([band, f"{v:.4f}", f"{f:.6e}"])
+    return curves

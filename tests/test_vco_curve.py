@@ -1,0 +1,147 @@
+"""Oscillator curve and band search tests"""
+
+import numpy as np
+import pytest
+
+from sukvane import spice, vco_curve
+from sukvane.benches.vco import normalised_gain, search_band, search_margin
+from sukvane.measure import MeasureError
+
+MHZ = 1e6
+VDD = 1.8
+CONTROL = np.round(np.arange(0.5, 1.3001, 0.1), 2)
+
+
+def linear_band(at_third, at_two_thirds):
+    """Band that is linear in vctrl and passes the given frequencies at VDD/3 and 2VDD/3."""
+    slope = (at_two_thirds - at_third) / (VDD / 3)
+    return CONTROL, at_third + slope * (CONTROL - VDD / 3)
+
+
+# normalised gain
+
+def test_gain_of_exponential_curve():
+    print("checking Kvco/f of an exponential curve")
+    curve = (CONTROL, 500 * MHZ * np.exp(0.5 * CONTROL))
+    assert normalised_gain(curve) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_gain_sign_follows_slope():
+    print("checking Kvco/f of a falling curve")
+    curve = (CONTROL, 500 * MHZ * np.exp(-0.4 * CONTROL))
+    assert normalised_gain(curve) == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_gain_rejects_dead_curve():
+    print("checking a curve with zero frequency")
+    with pytest.raises(MeasureError):
+        normalised_gain((CONTROL, np.zeros_like(CONTROL)))
+
+
+# search margin
+
+def test_margin_is_distance_to_nearer_end():
+    print("checking the margin inside one band")
+    curves = {0: linear_band(550 * MHZ, 700 * MHZ)}
+    assert search_margin(curves, VDD, 600 * MHZ) == pytest.approx(50 * MHZ, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margin_takes_best_band_in_either_order(order):
+    print(f"checking the best margin with bands in order {order}")
+    bands = {0: linear_band(580 * MHZ, 640 * MHZ), 1: linear_band(520 * MHZ, 700 * MHZ)}
+    curves = {band: bands[band] for band in order}
+    assert search_margin(curves, VDD, 600 * MHZ) == pytest.approx(80 * MHZ, rel=1e-6)
+
+
+def test_margin_is_negative_outside_every_band():
+    print("checking a target above every band")
+    curves = {0: linear_band(500 * MHZ, 600 * MHZ), 1: linear_band(600 * MHZ, 780 * MHZ)}
+    assert search_margin(curves, VDD, 800 * MHZ) == pytest.approx(-20 * MHZ, rel=1e-6)
+
+
+# band choice
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_search_picks_band_nearest_at_mid_rail(order):
+    print(f"checking the band choice with bands in order {order}")
+    bands = {2: linear_band(700 * MHZ, 820 * MHZ), 3: linear_band(780 * MHZ, 900 * MHZ)}
+    curves = {band: bands[band] for band in order}
+    assert search_band(curves, VDD, 800 * MHZ) == 2
+
+
+def test_search_fails_when_no_band_holds_target():
+    print("checking a target that no band holds")
+    with pytest.raises(MeasureError):
+        search_band({0: linear_band(500 * MHZ, 600 * MHZ)}, VDD, 800 * MHZ)
+
+
+# deck
+
+def test_deck_sets_band_bits_and_sweeps():
+    print("checking the deck for band 5")
+    deck = vco_curve.deck("* models", VDD, 5, [0.5, 0.9, 1.3], "vco")
+    assert "vband0 bandsrc0 0 1.8" in deck
+    assert "vband1 bandsrc1 0 0" in deck
+    assert "vband2 bandsrc2 0 1.8" in deck
+    assert deck.count(" phase_buf") == 12
+    assert deck.count("tran ") == 3
+    assert "alter vtune dc = 0.9" in deck
+
+
+def test_curves_fail_without_waveform(tmp_path, monkeypatch):
+    print("checking a run that writes no waveform")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name: "")
+    with pytest.raises(spice.SpiceError):
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+
+
+def test_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
+    print("checking a run that writes a garbled waveform")
+
+    def garbled(deck, folder, name):
+        for index in range(2):
+            (tmp_path / f"vco_band0_point{index}.txt").write_text("time v(ph0)\n0 x\n1 y\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+
+
+def test_curves_fail_on_stopped_ring(tmp_path, monkeypatch):
+    print("checking a ring that does not oscillate")
+
+    def stopped(deck, folder, name):
+        for index in range(2):
+            rows = "\n".join(f"{t:.3e} 1.8" for t in np.arange(0, 20e-9, 25e-12))
+            (tmp_path / f"vco_band0_point{index}.txt").write_text("time v(ph0)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", stopped)
+    with pytest.raises(MeasureError):
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+
+
+def test_curves_measure_known_frequency(tmp_path, monkeypatch):
+    print("checking a 700 MHz square wave")
+
+    def square(deck, folder, name):
+        time = np.arange(0, 20e-9, 5e-12)
+        value = np.where(np.sin(2 * np.pi * 700e6 * time) > 0, 1.8, 0.0)
+        for index in range(2):
+            rows = "\n".join(f"{t:.4e} {v}" for t, v in zip(time, value))
+            (tmp_path / f"vco_band0_point{index}.txt").write_text("time v(ph0)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", square)
+    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    assert curves[0][1] == pytest.approx([700e6, 700e6], rel=2e-3)
+    assert (tmp_path / "vco_curves.csv").is_file()
+
+
+def test_slow_band_uses_fewer_periods():
+    print("checking a 180 MHz wave with four edges")
+    time = np.arange(0, 20e-9, 5e-12)
+    value = np.where(np.sin(2 * np.pi * 180e6 * (time - 1e-9)) > 0, 1.8, 0.0)
+    assert vco_curve.settled_frequency(time, value, 0.9) == pytest.approx(180e6, rel=2e-3)
