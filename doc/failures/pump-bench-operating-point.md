@@ -6,7 +6,7 @@ With one bias_gen feeding twelve coarse pump copies held by .ic, every coarse cu
 
 ## Cause
 
-The reference loop of bias_gen has a second solution with its pfet off, and gmin stepping on a large deck can land in it. The transient then starts from that state and the pumps never turn on.
+Gmin stepping on a large deck drives the pump reference's xhigh_po segments to tens of volts. There the kit's voltage coefficient makes their resistance negative, which gives the reference loop a false solution with its pfet off (see pump-short-pulse-ss.md). The transient then starts from that state and the pumps never turn on.
 
 ## Fix
 
