@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who had only the requirements and the plan. They worked concrete cases by
+hand, without circuit simulation. The findings below were fixed in the plan
+before any block was designed. A second reading of the plan against the
+specification added the cases in the second table.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The VCO rows read the lowest band at the top of the window and the
+       highest band at the bottom, which holds only for a falling tuning curve.
+     - high
+     - The rows judge the lowest and highest frequency that any band reaches
+       inside the window. Frequency rises with vctrl.
+     - vco bench rows at tt, ss and ff, and ``tests/test_measure.py``, which
+       tries the extreme and overlap code on rising and falling curves
+   * - 2
+     - The crossover ``Icp·R1·Kvco/(2πN)`` was taken for the closed-loop
+       bandwidth, which is about 1.4 times larger.
+     - high
+     - The loop is sized from the sampled model's -3 dB figure, with fine
+       mode centred at 2.5 MHz.
+     - pending rows ``fine_bandwidth``, ``fine_phase_margin`` and
+       ``coarse_bandwidth`` (loop model not built yet)
+   * - 3
+     - With a beta-multiplier pump current, ``Icp·R1`` moves 2.1 to 2.4 times
+       over corners, and the bandwidth with it.
+     - high
+     - The pumps take a VDD-ratio reference across an xhigh_po resistor
+       matched to R1, and band search sets a 2-bit pump code.
+     - ``bias_gen`` and the pump bench (``icp_r1_v`` at every corner); the
+       gain code waits for the logic (pending ``pll_ctrl-logic``)
+   * - 4
+     - A band plan of 500 to 1070 MHz at tt misses 600 MHz at ff and
+       800 MHz at ss.
+     - high
+     - Eight bands from 470 to 1090 MHz at tt with wide overlap.
+     - vco bench rows at tt, ss and ff
+   * - 5
+     - Without a preset, range_det starts in fine mode, and the precharge PFD
+       pumps the wrong way outside ±π.
+     - medium
+     - range_det's RC node is preset to VDD (coarse) until the pumps are
+       enabled.
+     - loop bench ``locked``, which requires a start in coarse mode and a
+       hand-over
+   * - 6
+     - Plain successive approximation never counts its final code and
+       rejects the edge bands.
+     - high
+     - Two windows pick the nearer band and two measure the gain at VDD/3
+       and 2VDD/3.
+     - pending ``pll_ctrl-logic`` and ``sukvane:spec:logic_bench``
+   * - 7
+     - A brief hand-back after lock restarts the 30 µs band search.
+     - medium
+     - Lock drops after 64 cycles of lc low or a count error, and the search
+       restarts only after 1000 cycles without lock.
+     - pending ``pll_ctrl-logic``
+   * - 8
+     - A spacing budget at 3 sigma fails one of 240 spacings in about one run
+       of five.
+     - high
+     - Random parts are budgeted at 3.7 sigma.
+     - pending ``phases-bench`` and the phases rows
+   * - 9
+     - A 5.5 µs loop run takes about 45 minutes a corner.
+     - medium
+     - The loop run settles from a near-lock preset in under 3 µs, and circuit
+       faults aim at short benches.
+     - loop bench wall time, printed by every run
+   * - 10
+     - The bleed offset adds to the dead zone, and neither was bounded.
+     - medium
+     - The fine-path dead zone must stay under 60 ps, and the bleed is sized
+       so that lock sits under 150 ps.
+     - pfd bench ``dead_zone_ps`` at every corner, and the loop row
+       ``static_phase_error``
+   * - 11
+     - Clocking the divider from ph0 loads one phase more than the others.
+     - low
+     - A ninth converter clocks the divider, and three dummies balance every
+       ring node.
+     - ``circuits/pll_core.spice``; pending ``phases-bench``
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Band search accepts a target only between a band's VDD/3 and 2VDD/3
+       counts. With 8.5% band steps, 800 MHz at ss and 600 MHz at ff fall
+       outside every band's range, so calibration fails while the VCO rows
+       pass.
+     - Wider band steps, so that 600 and 800 MHz sit between the VDD/3 and
+       2VDD/3 frequencies of some band at every corner.
+     - vco bench ``search_margin_pct`` at every corner
+   * - 2
+     - A change of div_sel in lock relocks in the old band, with vctrl outside
+       the range over which ``Kvco/f`` is specified and a stale pump code.
+     - Any change of div_sel starts the full band search and gain
+       measurement.
+     - pending ``div-sel-change-search``
+   * - 3
+     - The phases rows would be judged on the schematic ring, while wiring on
+       the extracted ring can move one spacing by 2 to 6 ps.
+     - The phases deck runs the extracted ring_core with schematic buffers.
+     - pending ``phases-bench``, ``ring_core-layout`` and the phases rows
+   * - 4
+     - Frequency drift with temperature after band search has no limit. A
+       chip calibrated cold can leave the tuning window as it warms.
+     - A limit on ring drift at fixed band and vctrl, and a run that
+       calibrates at one temperature extreme and locks at the other.
+     - pending ``temperature-drift``
