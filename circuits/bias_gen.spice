@@ -72,9 +72,4 @@ xcopy ncp pcp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=6
 * against 0.85 V in the pump, and L 2 gives 1% a tenth of a volt.
 xncp ncp ncp vss vss sky130_fd_pr__nfet_01v8 w=16.32 l=2 nf=4 ad=4.73 as=4.73 pd=34.96 ps=34.96
 
-* Start the reference at its point
-* Gmin stepping can otherwise settle the reference resistors at tens of volts,
-* where the kit's voltage coefficient makes them negative, with pcp at vdd.
-.nodeset v(pcp)=0.67 v(ncp)=0.65 v(xref)=0.9
-
 .ends bias_gen

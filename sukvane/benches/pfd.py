@@ -59,6 +59,10 @@ def deck(vdd):
         "xlow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2",
         "xhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2",
         "xbias vdd 0 low nbias pbias ncp pcp bias_gen",
+        # Start the pump reference near its point, since gmin stepping can settle
+        # its xhigh_po chain at tens of volts, where the kit model turns negative
+        f".nodeset v(pcp)={vdd - 1.15:.3f} v(ncp)=0.65 v(nbias)=0.78 v(xbias.xref)={vdd / 2:.3f} "
+        + " ".join(f"v(xbias.rref{k})={vdd / 2 * (6 - k) / 6:.3f}" for k in range(1, 6)),
         "",
         "* Reference and feedback through kit buffers",
         f"vref ref_in 0 pwl({clock_pwl(vdd, [0] * len(edges))})",

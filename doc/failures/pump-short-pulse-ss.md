@@ -12,7 +12,7 @@ A slow RC on the pump's up and dn nodes was suspected first, because the steerin
 
 ## Fix
 
-bias_gen now carries a .nodeset on pcp, ncp and xref near their levels at every corner. It guides the solver only and changes no device, so the operating point at tt is the same as before (pcp 0.655 V, ncp 0.646 V). The pfd deck at ss now starts at pcp 0.717 V and ncp 0.596 V, the values that the pump bench finds.
+The pfd bench now gives .nodeset values for pcp, ncp, nbias and the reference chain near their levels, as the pump and range benches do. A .nodeset inside bias_gen was tried first and fixed this bench, but it stalled the transistor loop's transient operating point at tt for over ten minutes in a sign-off run, so it was taken out again and bias_gen is unchanged. The tt figures are the same as before.
 
 | Corner | Dead zone | Curve centre | Gain |
 |---|---|---|---|
