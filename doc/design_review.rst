@@ -79,9 +79,10 @@ Findings of the first review
    * - 9
      - A 5.5 µs loop run takes about 45 minutes a corner.
      - medium
-     - The loop run settles from a near-lock preset in under 3 µs, and circuit
+     - The loop run settles from a near-lock preset in 1.5 µs, and circuit
        faults aim at short benches.
-     - loop bench wall time, printed by every run
+     - loop bench wall time (``ngspice_wall_s``), printed by every run; still
+       about 40 minutes at tt and listed as ``loop-run-time``
    * - 10
      - The bleed offset adds to the dead zone, and neither was bounded.
      - medium

@@ -63,7 +63,53 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulations of the transistor blocks with
+estimated wire loads. None comes from the model or an extracted layout yet,
+because neither exists. The vco and loop figures are from the sign-off run of
+commit 594cdc3 (`signoff run signoff/sukvane.toml` in CI), and the block
+figures from `signoff sim` of the same circuits.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency in the window | at most 600 MHz | 373.9 | 369.7 | 399.4 | vco, schematic |
+| Highest band frequency in the window | at least 800 MHz | 1160.1 | 1004.6 | 1401.3 | vco, schematic |
+| Least overlap of adjacent bands | at least 15% | 82.0 | 68.6 | 89.1 | vco, schematic |
+| Lock on transistors with a hand-over | 1 | 1 | 0 | no value | loop, schematic |
+| Static phase error in lock | at most 200 ps | 150.5 | 509.6 | no value | loop, schematic |
+| Power at 800 MHz, buffers on their loads | at most 12 mW | 6.26 | | | loop, schematic |
+| Lock time, model | at most 3 µs | not built | | | |
+| Fine and coarse bandwidth, phase margin, model | 1.6 to 4 MHz, 55°, 10 MHz | not built | | | |
+| Integrated jitter, model estimate | at most 12 ps | not built | | | |
+| Phase spacing and duty cycle under mismatch | ±10 ps, 47 to 53% | not built | | | |
+| Model agreement on a 1 ns step | at most 20% | not built | | | |
+
+The loop at tt chose band 5 and pump code 00, started from vctrl preset at half
+of VDD with the reference 6 ns late, and locked 1140 ns after preset was
+released (plot below). Its ngspice transient took 2136 s. At ss the loop had not
+settled by the end of the 1.5 µs run, and at ff the preset run's transient
+operating point did not converge before the bench's 70-minute time-out.
+
+| Block figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Fine-path dead zone (ps) | 4.85 | 0 | 0 | pfd, schematic |
+| Fine-path PFD gain (µA) | 21.9 | 16.3 | 27.6 | pfd, schematic |
+| Fine pump up / down at code 01 (µA) | 19.19 / 19.25 | 15.72 / 15.86 | 23.90 / 23.79 | pump, schematic |
+| Coarse to fine ratio over codes | 2.50 to 2.53 | 2.44 to 2.47 | 2.54 to 2.58 | pump, schematic |
+| Pump current deviation over 0.5 to 1.3 V (%) | 4.8 | 8.7 | 4.2 | pump, schematic |
+| Icp·R1 (V) | 0.290 | 0.274 | 0.306 | pump, schematic |
+| Fine mode entered / left at duty (%) | 19.5 / 35.5 | 18.5 / 34.5 | 19.5 / 35.5 | range, schematic |
+| Band search margin (MHz) | 124.2 | 75.1 | 146.0 | vco, schematic |
+| Kvco/f of the 800 MHz band (1/V) | 0.73 | 0.50 | 0.97 | vco, schematic |
+
+![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
+
+![Tuning curves, schematic at tt](doc/plots/tuning_tt.png)
+
+Everything that is not met or not built yet is listed in `signoff/pending`
+with its reason. The ring's frequency rises too steeply with temperature: at the
+specification's crossings (ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C) the
+vco bench misses 800 MHz and 600 MHz respectively. The tt loop's transient
+takes about 40 minutes of ngspice against a budget of 30.
 
 ## Getting started
 
