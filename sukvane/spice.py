@@ -20,6 +20,9 @@ FATAL = re.compile(r"^(Error|ERROR)\b|could not find a valid modelname|"
                    r"simulation\(s\) aborted|no such vector", re.MULTILINE)
 
 
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -33,6 +36,14 @@ def signoff_includes():
             raise SpiceError(f"{key} is not set to a readable file")
         lines.append(f".include {path}")
     return "\n".join(lines)
+
+
+def kit_cells():
+    """Return the .include line of the kit's standard-cell netlist."""
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    return f".include {path}"
 
 
 def work_dir():

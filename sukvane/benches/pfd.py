@@ -1,15 +1,11 @@
 """Phase detector bench"""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from sukvane import deadzone, spice
 from sukvane.measure import MeasureError
-
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -19,13 +15,6 @@ OFFSETS_PS = (-200, -160, -120, -100, -80, -60, -40, -30, -20, -15, -10, -5, 0,
               5, 10, 15, 20, 30, 40, 60, 80, 100, 120, 160, 200)
 FILTER_CAP = 25e-12
 MAX_STEP = 10e-12
-
-
-def kit_cells():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-    if not path.is_file():
-        raise spice.SpiceError(f"{path} is missing")
-    return f".include {path}"
 
 
 def schedule():
@@ -50,7 +39,7 @@ def deck(vdd):
     return "\n".join([
         "* Phase detector dead zone and reset pulse",
         spice.signoff_includes(),
-        kit_cells(),
+        spice.kit_cells(),
         "",
         "* Supply, bias and static pins",
         f"vsupply vdd 0 {vdd}",

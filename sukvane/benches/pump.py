@@ -7,8 +7,6 @@ from pathlib import Path
 
 from sukvane import pumpcalc, spice
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
 LEVELS = (0.5, 0.9, 1.3)
 MIDDLE = 0.9
 CODES = (0, 1, 2, 3)
@@ -31,14 +29,6 @@ OFF = {
     "coarse": {"lcb": "low", "en": "high"},
 }
 OFF_CODE = 3
-
-
-def kit_cells():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    path = Path(root, KIT_CELLS)
-    if not path.is_file():
-        raise spice.SpiceError(f"{path} is missing")
-    return f".include {path}"
 
 
 def expanded(path, depth=0):
@@ -93,7 +83,7 @@ def deck(pump, vdd, resistor):
     Each copy sits on its own capacitor, idles, then takes an up train and a down train."""
     model, length = resistor
     spans = times()
-    lines = [f"* {pump} pump currents", spice.signoff_includes(), kit_cells(),
+    lines = [f"* {pump} pump currents", spice.signoff_includes(), spice.kit_cells(),
              "", "* Supply and bias",
              f"vsupply vdd 0 {vdd}",
              "vpd pd_in 0 0",

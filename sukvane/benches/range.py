@@ -3,7 +3,6 @@
 import sys
 
 from sukvane import pumpcalc, spice
-from sukvane.benches.pump import kit_cells
 
 PERIOD = 10e-9
 EDGE = 100e-12
@@ -49,7 +48,7 @@ def schedule(vdd):
 
 def deck(vdd):
     upc, dnc, preset, preset_end, down_times, up_times, stop = schedule(vdd)
-    lines = ["* Range detector thresholds", spice.signoff_includes(), kit_cells(),
+    lines = ["* Range detector thresholds", spice.signoff_includes(), spice.kit_cells(),
              "", "* Supply and bias",
              f"vsupply vdd 0 {vdd}",
              "vpd pd_in 0 0",
