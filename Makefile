@@ -3,35 +3,49 @@
 CONFIG := signoff/sukvane.toml
 CORNER ?= tt
 SIM := build/signoff/sukvane.sim
+DEPS := build/pydeps
 
-.PHONY: all test loop vco pfd pump range tables signoff plots clean
+# Python packages live inside the clone
+export PYTHONPATH := $(CURDIR)/$(DEPS):$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
+
+.PHONY: all deps test loop vco pfd pump range div filter model step logic tables signoff plots clean
 
 all: loop
 
-# Unit tests of the measurements
-test:
+# Install the Python packages
+deps: $(DEPS)/.installed
+
+$(DEPS)/.installed: requirements.txt
+	mkdir -p $(DEPS)
+	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir --target $(DEPS) -r requirements.txt
+	touch $@
+
+# Unit tests of the measurements, the model and the logic helpers
+test: deps
 	python3 -m pytest -q
 
 # Typical transistor loop, with the lock-transient plot
-loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+loop: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 	python3 scripts/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 
 # Tuning curves of the eight bands
-vco:
-	signoff sim $(CONFIG) vco --corner $(CORNER)
+vco: deps
+	signoff sim $(CONFIG) vco --corner $(CORNER) -j 1
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
 
-# Block benches
-pfd pump range:
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# Block benches, the model, the step comparison and the logic
+pfd pump range div filter model step logic: deps
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1
 
 # Sizing tables from kit sweeps
-tables:
+tables: deps
 	python3 scripts/sizing_tables.py --corner $(CORNER)
 
 # Whole sign-off, every bench at every corner
-signoff:
+signoff: deps
 	signoff run $(CONFIG)
 
 # Committed plots, from the typical runs
