@@ -1,0 +1,355 @@
+"""Sampled charge-pump loop"""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from model.params import check
+
+DIVIDES = (6, 7, 8)
+PRESET_LEVELS = {0: 1 / 3, 1: 1 / 2, 2: 2 / 3}
+GRID_S = 25e-12
+FLOOR_HZ = 1e6
+
+
+class LoopError(ValueError):
+    pass
+
+
+@dataclass
+class Cycle:
+    time_s: float
+    vctrl_v: float
+    vc1_v: float
+    fvco_hz: float
+    phase_error_s: float
+    lc: bool
+    fb_edges: int
+    fb4_phase: float
+    range_v: float
+    fb_times_s: list = field(default_factory=list)
+
+
+def filter_step(mean_v, difference_v, current_a, span_s, r1_ohm, c1_f, c2_f):
+    """Exact update of the filter over span_s at a constant current.
+
+    mean_v is the charge-weighted mean of the C1 and C2 voltages, which only the
+    current moves, and difference_v the voltage across R1, which relaxes with
+    R1 in series with C1 and C2.
+    """
+    csum = c1_f + c2_f
+    tau = r1_ohm * c1_f * c2_f / csum
+    final = current_a * r1_ohm * c1_f / csum
+    return (mean_v + current_a * span_s / csum,
+            final + (difference_v - final) * math.exp(-span_s / tau))
+
+
+def control_voltage(mean_v, difference_v, c1_f, c2_f):
+    return mean_v + c1_f * difference_v / (c1_f + c2_f)
+
+
+class Curve:
+    """f(vctrl) of one band, monotone between points and straight past the ends."""
+
+    def __init__(self, vctrl, frequency):
+        self.vctrl = np.asarray(vctrl, dtype=float)
+        self.frequency = np.asarray(frequency, dtype=float)
+        self.inner = PchipInterpolator(self.vctrl, self.frequency)
+        self.low_slope = (self.frequency[1] - self.frequency[0]) / (self.vctrl[1] - self.vctrl[0])
+        self.high_slope = (self.frequency[-1] - self.frequency[-2]) / (self.vctrl[-1] - self.vctrl[-2])
+
+    def __call__(self, vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        low, high = self.vctrl[0], self.vctrl[-1]
+        result = self.inner(np.clip(vctrl, low, high))
+        result = np.where(vctrl < low, self.frequency[0] + self.low_slope * (vctrl - low), result)
+        result = np.where(vctrl > high, self.frequency[-1] + self.high_slope * (vctrl - high), result)
+        return np.maximum(result, FLOOR_HZ)
+
+    def slope(self, vctrl):
+        vctrl = float(vctrl)
+        if vctrl < self.vctrl[0]:
+            return self.low_slope
+        if vctrl > self.vctrl[-1]:
+            return self.high_slope
+        return float(self.inner.derivative()(vctrl))
+
+    def solve(self, frequency):
+        """vctrl where the curve meets frequency, or None if it never does over the curve and its ends."""
+        grid = np.linspace(self.vctrl[0] - 0.5, self.vctrl[-1] + 0.5, 2001)
+        values = self(grid) - frequency
+        index = np.flatnonzero(np.diff(np.sign(values)) != 0)
+        if index.size == 0:
+            return None
+        k = int(index[0])
+        return float(grid[k] - values[k] * (grid[k + 1] - grid[k]) / (values[k + 1] - values[k]))
+
+
+class SampledLoop:
+    """The loop stepped one reference cycle at a time.
+
+    Between events the pump current is constant, so the filter is solved in
+    closed form and the oscillator phase is integrated on a 25 ps grid. The
+    sequential detector always runs, since the range detector filters its
+    pulses in both modes. Its up and down flops set on the reference and
+    feedback edges and clear reset_delay_s after both are set. The coarse pump
+    follows them. The fine pump delivers only the difference pulse, starting
+    half the dead zone late, at the current that makes its charge per second
+    of offset equal the measured PFD gain.
+    """
+
+    def __init__(self, params):
+        self.p = check(params)
+        self.period = 1 / self.p.fref_hz
+        self.curves = {band: Curve(*curve) for band, curve in self.p.bands.items()}
+        self.csum = self.p.c1_f + self.p.c2_f
+        self.tau = self.p.r1_ohm * self.p.c1_f * self.p.c2_f / self.csum
+
+        # Controls
+        self.band, self.divide, self.code = 0, 8, 1
+        self.en_coarse = self.en_fine = False
+        self.preset, self.psel, self.pd = True, 1, False
+
+        # Filter held at mid-rail, range detector in coarse mode
+        self.mean_v = self.p.vdd / 2
+        self.difference_v = 0.0
+        self.range_v = 1.0
+        self.lc = False
+
+        # Time, oscillator and divider
+        self.t = 0.0
+        self.next_ref = 0.0
+        self.phase = 0.0
+        self.fb_previous = 0.0
+        self.fb_next = float(self.divide)
+        self.fb_count = 0
+        self.last_fb = -math.inf
+
+        # Detector flops
+        self.up = self.dn = False
+        self.up_since = self.dn_since = 0.0
+        self.reset_at = None
+
+    # Controls
+
+    def set_controls(self, band, divide, code, en_coarse, en_fine, preset, psel, pd=False):
+        if band not in self.curves:
+            raise LoopError(f"band {band} is not 0 to 7")
+        if divide not in DIVIDES:
+            raise LoopError(f"divide {divide} is not 6, 7 or 8")
+        if code not in range(4):
+            raise LoopError(f"pump code {code} is not 0 to 3")
+        if psel not in PRESET_LEVELS:
+            raise LoopError(f"psel {psel} is not 0, 1 or 2")
+        self.band, self.divide, self.code = int(band), int(divide), int(code)
+        self.en_coarse, self.en_fine = bool(en_coarse), bool(en_fine)
+        self.preset, self.psel, self.pd = bool(preset), int(psel), bool(pd)
+        if self.preset:
+            self._hold()
+
+    def phase_step(self, seconds):
+        """Move every later reference edge by seconds (later if positive)."""
+        self.next_ref += float(seconds)
+
+    def start(self, vctrl_v, lc, phase_error_s):
+        """Place the loop at vctrl with both capacitors charged, in a mode, with a
+        feedback edge phase_error_s before a reference edge."""
+        self.mean_v, self.difference_v = float(vctrl_v), 0.0
+        self.lc = bool(lc)
+        self.range_v = 0.0 if self.lc else 1.0
+        self.up = self.dn = False
+        self.reset_at = None
+
+        # Skip a reference edge if its feedback edge would lie in the past
+        edge = self.next_ref - float(phase_error_s)
+        while edge < self.t:
+            edge += self.period
+            self.next_ref += self.period
+        frequency = float(self.curves[self.band](self.vctrl))
+        self.fb_next = self.phase + (edge - self.t) * frequency
+        self.fb_previous = self.fb_next - self.divide
+
+    # Filter state
+
+    @property
+    def vctrl(self):
+        return control_voltage(self.mean_v, self.difference_v, self.p.c1_f, self.p.c2_f)
+
+    @property
+    def vc1(self):
+        return self.vctrl - self.difference_v
+
+    def _hold(self):
+        self.mean_v = PRESET_LEVELS[self.psel] * self.p.vdd
+        self.difference_v = 0.0
+        self.range_v = 1.0
+        self.lc = False
+
+    # Pumps
+
+    def fine_currents(self, code=None):
+        reference = (self.p.fine_up_a[1] + self.p.fine_dn_a[1]) / 2
+        scale = self.p.pfd_gain / reference
+        code = self.code if code is None else code
+        return self.p.fine_up_a[code] * scale, self.p.fine_dn_a[code] * scale
+
+    def _current(self, t):
+        """Pump current into the filter at time t, with the states as they are."""
+        if self.preset:
+            return 0.0
+        if not self.lc:
+            if not self.en_coarse:
+                return 0.0
+            return (self.p.coarse_up_a[self.code] * self.up
+                    - self.p.coarse_dn_a[self.code] * self.dn)
+        if not self.en_fine:
+            return 0.0
+        up, dn = self.fine_currents()
+        half = self.p.dead_zone_s / 2
+        current = -self.p.fine_bleed_a
+        if self.up and not self.dn and t >= self.up_since + half:
+            current += up
+        if self.dn and not self.up and t >= self.dn_since + half:
+            current -= dn
+        return current
+
+    def _next_event(self, t):
+        """Earliest time after t where the detector or the fine pump changes by itself."""
+        times = []
+        if self.reset_at is not None:
+            times.append(self.reset_at)
+        if self.lc and not self.preset:
+            half = self.p.dead_zone_s / 2
+            if self.up and not self.dn and self.up_since + half > t:
+                times.append(self.up_since + half)
+            if self.dn and not self.up and self.dn_since + half > t:
+                times.append(self.dn_since + half)
+        return min(times) if times else math.inf
+
+    # Integration
+
+    def _advance(self, stop, current, pulse):
+        """Run with a constant current from self.t to stop, or to the next feedback edge
+        if that comes first. Returns True if it stopped at a feedback edge."""
+        span = stop - self.t
+        if span <= 0:
+            return False
+        curve = self.curves[self.band]
+        steady = current == 0.0 and abs(self.difference_v) < 1e-12
+
+        # Filter in closed form
+        final_difference = current * self.p.r1_ohm * self.p.c1_f / self.csum
+        if self.pd:
+            phase_end = self.phase
+        elif steady:
+            frequency = float(curve(self.vctrl))
+            phase_end = self.phase + frequency * span
+        else:
+            points = max(2, int(math.ceil(span / GRID_S)) + 1)
+            offsets = np.linspace(0.0, span, points)
+            mean = self.mean_v + current * offsets / self.csum
+            difference = final_difference + (self.difference_v - final_difference) * np.exp(-offsets / self.tau)
+            frequency = curve(control_voltage(mean, difference, self.p.c1_f, self.p.c2_f))
+            phases = self.phase + np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
+                                                                    * np.diff(offsets))))
+            phase_end = phases[-1]
+
+        # Stop early at a feedback edge
+        edge = phase_end >= self.fb_next
+        if edge:
+            if steady:
+                span = (self.fb_next - self.phase) / frequency
+            else:
+                k = int(np.searchsorted(phases, self.fb_next))
+                fraction = (self.fb_next - phases[k - 1]) / (phases[k] - phases[k - 1])
+                span = offsets[k - 1] + fraction * (offsets[k] - offsets[k - 1])
+            phase_end = self.fb_next
+
+        # Update the filter, the range detector and the phase
+        self.mean_v, self.difference_v = filter_step(self.mean_v, self.difference_v, current, span,
+                                                     self.p.r1_ohm, self.p.c1_f, self.p.c2_f)
+        level = 1.0 if pulse else 0.0
+        self.range_v = level + (self.range_v - level) * math.exp(-span / self.p.range_tau_s)
+        self.phase = phase_end
+        self.t += span
+        return edge
+
+    def _run(self, stop, edges):
+        while self.t < stop:
+            if self.preset:
+                self._hold()
+            current = self._current(self.t)
+            until = min(stop, self._next_event(self.t))
+            pulse = (self.up or self.dn) and not self.preset
+            if self._advance(until, current, pulse):
+                self._feedback_edge()
+                edges.append(self.t)
+                continue
+
+            # Clear the flops at the end of the reset pulse
+            if self.reset_at is not None and self.t >= self.reset_at:
+                self.up = self.dn = False
+                self.reset_at = None
+        if self.preset:
+            self._hold()
+
+    def _feedback_edge(self):
+        self.fb_count += 1
+        self.fb_previous = self.fb_next
+        self.fb_next += self.divide
+        self.last_fb = self.t
+        if not self.dn:
+            self.dn, self.dn_since = True, self.t
+        if self.up and self.reset_at is None:
+            self.reset_at = self.t + self.p.reset_delay_s
+
+    def _reference_edge(self):
+        if not self.up:
+            self.up, self.up_since = True, self.t
+        if self.dn and self.reset_at is None:
+            self.reset_at = self.t + self.p.reset_delay_s
+
+    # Stepping
+
+    @property
+    def fb4_phase(self):
+        fraction = (self.phase - self.fb_previous) / (self.fb_next - self.fb_previous)
+        return (self.fb_count + min(max(fraction, 0.0), 1.0)) / 4
+
+    def step(self):
+        """Run to the next reference edge, take it, and run one period past it."""
+        start_time, start_phase = self.t, self.phase
+        edges = []
+        before = self.last_fb
+
+        # Reach the reference edge, which a phase step may have moved
+        reference = max(self.next_ref, self.t)
+        self._run(reference, edges)
+        if edges:
+            before = edges[-1]
+        self._reference_edge()
+
+        # One period past it
+        stop = reference + self.period
+        count = len(edges)
+        self._run(stop, edges)
+        after = edges[count] if len(edges) > count else math.inf
+        self.next_ref = stop
+
+        # Hand over between pumps once a cycle
+        if self.preset:
+            self.lc = False
+        elif self.lc and self.range_v > self.p.range_leave_duty:
+            self.lc = False
+        elif not self.lc and self.range_v < self.p.range_enter_duty:
+            self.lc = True
+
+        nearest = before if reference - before <= after - reference else after
+        error = reference - nearest if math.isfinite(nearest) else math.nan
+        duration = self.t - start_time
+        return Cycle(time_s=reference, vctrl_v=self.vctrl, vc1_v=self.vc1,
+                     fvco_hz=(self.phase - start_phase) / duration if duration > 0 else 0.0,
+                     phase_error_s=error, lc=self.lc, fb_edges=len(edges),
+                     fb4_phase=self.fb4_phase, range_v=self.range_v, fb_times_s=edges)
