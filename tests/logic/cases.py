@@ -1,0 +1,337 @@
+"""Cases of the closed-loop logic testbench"""
+
+import math
+
+import loopsets
+from edges import div_sel_of
+from harness import (ACQUIRE, FAILED, GAIN, LOCKED, PUMP_STATES, REACQUIRE, SEARCH, SETTLE,
+                     STATE_NAMES, Bench, case)
+from model.loop import SampledLoop
+from model.search import band_search, loop_counter
+
+CONTROL, BAND, STATUS, GAIN_REGISTER = range(4)
+WINDOW = 16 + 512
+SEARCH_LIMIT = 2000 + 7 * WINDOW + 50
+LOCK_LIMIT = 1000
+HOLD = 600
+REACQUIRE_LIMIT = 1000
+STATIC_ERROR_S = 200e-12
+
+
+def control_word(divide, en_c=1, en_f=1, band_override=0, code_override=0, restart=0):
+    return (div_sel_of(divide) | en_c << 2 | en_f << 3 | band_override << 4
+            | code_override << 5 | restart << 6)
+
+
+def expected_search(params, divide):
+    """The model's own band search on a fresh loop."""
+    return band_search(loop_counter(SampledLoop(params)), divide)
+
+
+def names(states):
+    return " ".join(STATE_NAMES[state] for state in states)
+
+
+async def search(bench, checks, params, divide, label):
+    """Run to the end of the search and compare band and code with the model's search."""
+    start = bench.cycle_index
+    taken = await bench.run_until(lambda b: b.state in (ACQUIRE, FAILED), SEARCH_LIMIT)
+    checks.check(taken is not None, f"{label}: search ended within {SEARCH_LIMIT} cycles")
+    expected = expected_search(params, divide)
+    bench.dut._log.info("%s: model search %s", label, expected)
+    if taken is None:
+        return expected
+
+    # Read the gain, then the status once the registered outputs have followed the state
+    gain = await bench.read(GAIN_REGISTER)
+    await bench.cycle()
+    checks.check(bench.cal_fail == expected.cal_fail,
+                 f"{label}: cal_fail {int(bench.cal_fail)}, model search {int(expected.cal_fail)}")
+    checks.check(bench.band == expected.band, f"{label}: band {bench.band}, model search {expected.band}")
+    checks.check(gain is not None and abs(gain - max(0, min(255, expected.gain))) <= 1,
+                 f"{label}: gain register {gain}, model search {expected.gain}")
+    if not expected.cal_fail:
+        checks.check(bench.outputs["cp_code"] == expected.code,
+                     f"{label}: cp_code {bench.outputs['cp_code']}, model search {expected.code}")
+    seen = bench.states_since(start)
+    checks.check(SEARCH in seen or GAIN in seen, f"{label}: states {names(seen)}")
+    return expected
+
+
+async def hold_lock(bench, checks, divide, label, cycles=HOLD):
+    """Run in lock and check that it holds at N times the reference."""
+    drops = 0
+    for _ in range(cycles):
+        await bench.cycle()
+        drops += not bench.lock
+    checks.check(drops == 0, f"{label}: lock held for {cycles} cycles ({drops} cycles without)")
+    result = bench.last
+    target = divide * bench.loop.p.fref_hz
+    checks.check(abs(result.fvco_hz / target - 1) < 1e-3,
+                 f"{label}: fvco {result.fvco_hz / 1e6:.3f} MHz for {target / 1e6:.0f} MHz")
+    checks.check(math.isfinite(result.phase_error_s) and abs(result.phase_error_s) <= STATIC_ERROR_S,
+                 f"{label}: phase error {result.phase_error_s * 1e12:.1f} ps in lock")
+    checks.check(bench.outputs["div_sel"] == div_sel_of(divide) and bench.outputs["preset"] == 0
+                 and bench.outputs["en_c"] == 1 and bench.outputs["en_f"] == 1,
+                 f"{label}: controls in lock {bench.outputs}")
+
+
+async def search_and_lock(bench, checks, params, divide, label):
+    expected = await search(bench, checks, params, divide, label)
+    if bench.state != ACQUIRE:
+        checks.check(False, f"{label}: acquisition started (state {STATE_NAMES[bench.state]})")
+        return expected
+    taken = await bench.run_until(lambda b: b.lock, LOCK_LIMIT)
+    checks.check(taken is not None, f"{label}: lock within {LOCK_LIMIT} cycles of the search ({taken})")
+    if taken is not None:
+        await hold_lock(bench, checks, divide, label)
+    return expected
+
+
+async def start(dut, checks, params, divide=8):
+    bench = Bench(dut, params, checks)
+    dut._log.info("parameters: corner %s, run %s", params.corner, params.run)
+    await bench.reset()
+    if divide != 8:
+        await bench.write(CONTROL, control_word(divide))
+    return bench
+
+
+async def lock_case(dut, checks, corner, divide):
+    params = loopsets.corner(corner)
+    bench = await start(dut, checks, params, divide)
+    await search_and_lock(bench, checks, params, divide, f"{corner} N={divide}")
+    bench.finish()
+
+
+# Lock at every divide ratio and corner
+
+@case
+async def lock_tt_6(dut, checks):
+    await lock_case(dut, checks, "tt", 6)
+
+
+@case
+async def lock_tt_7(dut, checks):
+    await lock_case(dut, checks, "tt", 7)
+
+
+@case
+async def lock_tt_8(dut, checks):
+    await lock_case(dut, checks, "tt", 8)
+
+
+@case
+async def lock_ss_6(dut, checks):
+    await lock_case(dut, checks, "ss", 6)
+
+
+@case
+async def lock_ss_7(dut, checks):
+    await lock_case(dut, checks, "ss", 7)
+
+
+@case
+async def lock_ss_8(dut, checks):
+    await lock_case(dut, checks, "ss", 8)
+
+
+@case
+async def lock_ff_6(dut, checks):
+    await lock_case(dut, checks, "ff", 6)
+
+
+@case
+async def lock_ff_7(dut, checks):
+    await lock_case(dut, checks, "ff", 7)
+
+
+@case
+async def lock_ff_8(dut, checks):
+    await lock_case(dut, checks, "ff", 8)
+
+
+# Edge bands
+
+@case
+async def edge_band_top(dut, checks):
+    """Every band of the typical set is scaled so that band 7 at half of VDD runs 3% below
+    800 MHz. Band 6 then stays below 800 MHz up to 2/3 of VDD, and only band 7 holds it."""
+    typical = loopsets.corner("tt")
+    factor = 0.97 * 800e6 / loopsets.frequency(typical, 7, typical.vdd / 2)
+    params = loopsets.scaled(typical, factor)
+    checks.check(loopsets.frequency(params, 6, 2 * params.vdd / 3) < 800e6,
+                 "edge_band_top: band 6 stays below 800 MHz at 2/3 of VDD")
+    bench = await start(dut, checks, params, 8)
+    await search_and_lock(bench, checks, params, 8, "top band")
+    checks.check(bench.band == 7, f"top band: band {bench.band} chosen")
+    bench.finish()
+
+
+@case
+async def edge_band_bottom(dut, checks):
+    """Every band of the typical set is scaled so that band 0 at half of VDD runs 3% above
+    600 MHz. Band 1 then stays above 600 MHz down to 1/3 of VDD, and only band 0 holds it."""
+    typical = loopsets.corner("tt")
+    factor = 1.03 * 600e6 / loopsets.frequency(typical, 0, typical.vdd / 2)
+    params = loopsets.scaled(typical, factor)
+    checks.check(loopsets.frequency(params, 1, params.vdd / 3) > 600e6,
+                 "edge_band_bottom: band 1 stays above 600 MHz at 1/3 of VDD")
+    bench = await start(dut, checks, params, 6)
+    await search_and_lock(bench, checks, params, 6, "bottom band")
+    checks.check(bench.band == 0, f"bottom band: band {bench.band} chosen")
+    bench.finish()
+
+
+# Calibration failures
+
+@case
+async def cal_fail_out_of_range(dut, checks):
+    """Every band of the typical set is scaled so that band 7 at 2/3 of VDD runs at 90% of
+    800 MHz, so no band holds the target. After the failure the loop is given the typical
+    set unscaled and a restart must then lock."""
+    typical = loopsets.corner("tt")
+    factor = 0.9 * 800e6 / loopsets.frequency(typical, 7, 2 * typical.vdd / 3)
+    params = loopsets.scaled(typical, factor)
+    bench = await start(dut, checks, params, 8)
+    expected = await search(bench, checks, params, 8, "out of range")
+    checks.check(expected.cal_fail, "out of range: the model's search fails too")
+    checks.check(bench.state == FAILED and bench.cal_fail and not bench.lock,
+                 f"out of range: cal_fail raised (state {STATE_NAMES[bench.state]})")
+
+    # Wait, then restart on the unscaled set
+    failed_at = bench.cycle_index
+    await bench.run(3000)
+    checks.check(bench.states_since(failed_at + 1) == [] and bench.cal_fail and not bench.lock,
+                 f"out of range: waited in FAILED for 3000 cycles ({names(bench.states_since(failed_at + 1))})")
+    bench.loop = SampledLoop(typical)
+    bench.phase = bench.loop.fb4_phase
+    await bench.write(CONTROL, control_word(8, restart=1))
+    control = await bench.read(CONTROL)
+    checks.check(control == control_word(8), f"out of range: restart bit clears itself ({control})")
+    await search_and_lock(bench, checks, typical, 8, "after restart")
+    bench.finish()
+
+
+@case
+async def cal_fail_gain(dut, checks):
+    """The typical set with every band's slope about half of VDD made 2.5 times steeper,
+    so that the wanted pump scale falls under 0.75/1.15 with the target inside the range."""
+    params = loopsets.flattened(loopsets.corner("tt"), 2.5)
+    bench = await start(dut, checks, params, 8)
+    expected = await search(bench, checks, params, 8, "steep gain")
+    checks.check(expected.cal_fail and math.isfinite(expected.scale),
+                 f"steep gain: the model's search fails on the scale ({expected.scale:.3f})")
+    checks.check(bench.state == FAILED and bench.cal_fail,
+                 f"steep gain: cal_fail raised (state {STATE_NAMES[bench.state]})")
+    await bench.run(1500)
+    checks.check(bench.state == FAILED and not bench.lock, "steep gain: lock stays low")
+    bench.finish()
+
+
+# Disturbances in lock
+
+@case
+async def phase_jump(dut, checks):
+    """The reference moves 200 ns late in 25 steps of 8 ns, one a cycle. A jump of many
+    periods can only reach logic clocked by the reference as stretched cycles."""
+    params = loopsets.corner("tt")
+    bench = await start(dut, checks, params, 8)
+    await search_and_lock(bench, checks, params, 8, "before the jump")
+    band, code = bench.band, bench.outputs["cp_code"]
+
+    bench.jump(8e-9, 25)
+    jumped = bench.cycle_index
+    dropped = await bench.run_until(lambda b: not b.lock, 600)
+    checks.check(dropped is not None, f"phase jump: lock dropped ({dropped} cycles after the jump)")
+    returned = await bench.run_until(lambda b: b.lock, REACQUIRE_LIMIT)
+    checks.check(returned is not None, f"phase jump: lock returned within {REACQUIRE_LIMIT} cycles ({returned})")
+    seen = bench.states_since(jumped)
+    checks.check(not set(seen) & {SETTLE, SEARCH, GAIN}, f"phase jump: no new search ({names(seen)})")
+    checks.check(REACQUIRE in seen, f"phase jump: re-acquired without a search ({names(seen)})")
+    checks.check(bench.band == band and bench.outputs["cp_code"] == code,
+                 f"phase jump: band {bench.band} and code {bench.outputs['cp_code']} kept")
+    if returned is not None:
+        await hold_lock(bench, checks, 8, "after the jump")
+    bench.finish()
+
+
+@case
+async def divide_change(dut, checks):
+    """N goes from 8 to 7 in lock, which must run a whole new search and lock again."""
+    params = loopsets.corner("tt")
+    bench = await start(dut, checks, params, 8)
+    await search_and_lock(bench, checks, params, 8, "N=8")
+
+    changed = bench.cycle_index
+    await bench.write(CONTROL, control_word(7))
+    await search_and_lock(bench, checks, params, 7, "N=7")
+    seen = bench.states_since(changed)
+    checks.check(seen[:4] == [SETTLE, SEARCH, GAIN, ACQUIRE],
+                 f"N 8 to 7: full search after the change ({names(seen)})")
+    bench.finish()
+
+
+# Registers
+
+@case
+async def registers(dut, checks):
+    """Reset values, read-only and unused addresses, self-clearing restart, and both overrides."""
+    params = loopsets.corner("tt")
+    bench = await start(dut, checks, params, 8)
+
+    # Read reset values
+    values = [await bench.read(address) for address in range(8)]
+    checks.check(values[CONTROL] == 0x0E, f"control resets to 0x0e ({values[CONTROL]})")
+    checks.check(values[BAND] == 0, f"band register resets to 0 ({values[BAND]})")
+    checks.check(values[STATUS] == SETTLE << 2, f"status after reset reads SETTLE ({values[STATUS]})")
+    checks.check(values[GAIN_REGISTER] == 0, f"gain resets to 0 ({values[GAIN_REGISTER]})")
+    checks.check(values[4:] == [0, 0, 0, 0], f"addresses 4 to 7 read 0 ({values[4:]})")
+
+    # Write and read back
+    await bench.write(BAND, 0xFF)
+    checks.check(await bench.read(BAND) == 0x1F, "band register keeps bits 4:0")
+    await bench.write(BAND, 0x0A)
+    checks.check(await bench.read(BAND) == 0x0A, "band register reads back 0x0a")
+    await bench.write(STATUS, 0xFF)
+    await bench.write(GAIN_REGISTER, 0xFF)
+    checks.check(await bench.read(GAIN_REGISTER) == 0, "gain register ignores writes")
+    status = await bench.read(STATUS)
+    checks.check(status == SETTLE << 2, f"status ignores writes ({status})")
+    await bench.write(CONTROL, control_word(8, en_c=0, en_f=1))
+    checks.check(await bench.read(CONTROL) == control_word(8, en_c=0), "control reads back en_c low")
+    checks.check(bench.state == SETTLE, "a write with the same div_sel does not restart")
+    await bench.write(CONTROL, control_word(8))
+
+    # Search with both overrides
+    expected = expected_search(params, 8)
+    code = (expected.code + 1) % 4 if expected.code is not None else 2
+    await bench.write(BAND, expected.band | code << 3)
+    restarted = bench.cycle_index
+    await bench.write(CONTROL, control_word(8, band_override=1, code_override=1, restart=1))
+    taken = await bench.run_until(lambda b: b.state in (ACQUIRE, FAILED), SEARCH_LIMIT)
+    seen = bench.states_since(restarted)
+    checks.check(taken is not None and SEARCH not in seen and GAIN in seen,
+                 f"band override skips the search and keeps the gain windows ({names(seen)})")
+    checks.check(bench.band == expected.band, f"override band {expected.band} is used ({bench.band})")
+    await bench.run(2)
+    checks.check(bench.outputs["cp_code"] == code, f"override code {code} is used ({bench.outputs['cp_code']})")
+    gain = await bench.read(GAIN_REGISTER)
+    checks.check(gain is not None and abs(gain - expected.gain) <= 1,
+                 f"gain register {gain} after the override search, model {expected.gain}")
+
+    # Pump enables follow the control register in lock
+    if bench.state == ACQUIRE:
+        taken = await bench.run_until(lambda b: b.lock, LOCK_LIMIT)
+        checks.check(taken is not None, f"lock with both overrides ({taken})")
+        await bench.write(CONTROL, control_word(8, en_c=0, band_override=1, code_override=1))
+        await bench.run(2)
+        checks.check(bench.outputs["en_c"] == 0 and bench.outputs["en_f"] == 1
+                     and bench.state in PUMP_STATES, f"en_c low in lock ({bench.outputs})")
+        await bench.write(CONTROL, control_word(8, band_override=1, code_override=1))
+        await bench.run(2)
+        checks.check(bench.outputs["en_c"] == 1, "en_c high again")
+    else:
+        checks.check(False, f"acquisition after the override search (state {STATE_NAMES[bench.state]})")
+    checks.check(bench.state in (ACQUIRE, LOCKED, REACQUIRE), f"no restart from enable writes ({names(bench.states_since(restarted))})")
+    bench.finish()
