@@ -59,10 +59,20 @@ def corner_settings(name):
     raise SystemExit(f"corner {name} is not in {LIMITS.name}")
 
 
+def kit_folder():
+    """Return the kit under $PDK_ROOT, or stop with the reason."""
+    try:
+        kit = spice.kit_root() / os.environ.get("PDK", "sky130A")
+    except spice.SpiceError as error:
+        raise SystemExit(str(error)) from error
+    if not kit.is_dir():
+        raise SystemExit(f"the kit {kit} is missing")
+    return kit
+
+
 def model_header(corner):
     """Return the kit's continuous FET models for a corner, without the slow legacy sections."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
-    folder = kit / "libs.tech" / "combined" / "continuous"
+    folder = kit_folder() / "libs.tech" / "combined" / "continuous"
     passive = {"typ": "nom", "high": "high", "low": "low"}
     res = passive[corner.get("res", "typ")]
     cap = passive[corner.get("cap", "typ")]

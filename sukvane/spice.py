@@ -38,9 +38,19 @@ def signoff_includes():
     return "\n".join(lines)
 
 
+def kit_root():
+    """Return the folder that $PDK_ROOT names, which must exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set; it must name the folder that holds the kit")
+    if not Path(root).is_dir():
+        raise SpiceError(f"PDK_ROOT names {root}, which is no folder")
+    return Path(root)
+
+
 def kit_cells():
     """Return the .include line of the kit's standard-cell netlist."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    path = kit_root() / KIT_CELLS
     if not path.is_file():
         raise SpiceError(f"{path} is missing")
     return f".include {path}"

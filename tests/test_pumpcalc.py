@@ -120,19 +120,59 @@ def test_logic_state_levels():
         pumpcalc.logic_state("high", 1.8)
 
 
-# bench helpers
+# pump summary figures
 
-def test_filter_resistor_reads_r1():
-    text = ("* Loop filter\n.subckt loop_filter vdd vss vctrl preset psel0 psel1\n"
-            "xr1 vctrl zero vss sky130_fd_pr__res_xhigh_po_0p69 l=4.8\n.ends loop_filter\n")
-    assert pump.filter_resistor(text) == ("sky130_fd_pr__res_xhigh_po_0p69", 4.8)
+def pump_figures(fine=20.0, coarse=50.0, slope=0.0, swap=False):
+    """Deck figures of both pumps at every code and level, scaled 0.75 to 1.5 over codes."""
+    figures = {}
+    for pump, base in (("fine", fine), ("coarse", coarse)):
+        for code, scale in enumerate((0.75, 1.0, 1.25, 1.5)):
+            for level in (500, 900, 1300):
+                for direction in ("up", "dn"):
+                    value = base * scale * (1 + slope * (level - 900) / 400)
+                    if direction == "dn":
+                        value *= 1.02 if swap else 0.98
+                    figures[f"{pump}_{direction}_c{code}_{level}_ua"] = [value]
+    figures["fine_up_ua"] = [fine]
+    return figures
 
 
-def test_filter_resistor_missing_fails():
-    with pytest.raises(pump.spice.SpiceError):
-        pump.filter_resistor(".subckt bias_gen vdd vss\n.ends bias_gen\n")
-    with pytest.raises(pump.spice.SpiceError):
-        pump.filter_resistor(".subckt loop_filter vdd vss\nxc1 a b cap\n.ends loop_filter\n")
+def test_pump_summary_known_ratio_and_deviation():
+    print("checking the pump summary on known currents")
+    result = pump.summary(pump_figures(slope=0.05))
+    assert result["ratio_min"] == pytest.approx(2.5)
+    assert result["ratio_max"] == pytest.approx(2.5)
+    assert result["window_dev_pct"] == pytest.approx(5.0)
+    assert result["up_dn_mismatch_pct"] == pytest.approx(100 / 0.98 - 100)
+
+
+def test_pump_summary_mismatch_in_both_orders():
+    low = pump.summary(pump_figures(swap=False))["up_dn_mismatch_pct"]
+    high = pump.summary(pump_figures(swap=True))["up_dn_mismatch_pct"]
+    assert low == pytest.approx(2.0408, rel=1e-3)
+    assert high == pytest.approx(1.9608, rel=1e-3)
+
+
+def test_pump_summary_ratio_picks_the_worst_code():
+    figures = pump_figures()
+    figures["coarse_up_c3_900_ua"] = [20.0 * 1.5 * 2.7]
+    figures["coarse_dn_c0_900_ua"] = [20.0 * 0.75 * 0.98 * 2.3]
+    result = pump.summary(figures)
+    assert result["ratio_min"] == pytest.approx(2.3)
+    assert result["ratio_max"] == pytest.approx(2.7)
+
+
+def test_pump_summary_missing_or_repeated_current_fails():
+    figures = pump_figures()
+    del figures["coarse_dn_c2_1300_ua"]
+    with pytest.raises(PumpCalcError):
+        pump.summary(figures)
+    figures = pump_figures()
+    figures["fine_up_c1_900_ua"] = [20.0, 21.0]
+    with pytest.raises(PumpCalcError):
+        pump.summary(figures)
+    with pytest.raises(PumpCalcError):
+        pump.summary({name: value for name, value in pump_figures().items() if "_900_" not in name})
 
 
 def test_range_schedule_duty_of_first_pulse():

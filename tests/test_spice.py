@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sukvane.spice import SpiceError, measured, read_wrdata
+from sukvane.spice import SpiceError, kit_cells, kit_root, measured, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -62,3 +62,35 @@ def test_measured_takes_last_value():
     assert measured(log, "tdel") == pytest.approx(-2.5e-11)
     assert measured(log, "other") == pytest.approx(5.0)
     assert np.isfinite(measured(log, "other"))
+
+
+# kit_root and kit_cells
+
+def test_kit_root_without_pdk_root_fails(monkeypatch):
+    print("checking an unset PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        kit_root()
+    with pytest.raises(SpiceError, match="PDK_ROOT is not set"):
+        kit_cells()
+
+
+def test_kit_root_of_a_missing_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceError, match="nokit"):
+        kit_root()
+
+
+def test_kit_cells_of_an_empty_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit_root() == tmp_path
+    with pytest.raises(SpiceError, match="missing"):
+        kit_cells()
+
+
+def test_kit_cells_names_the_file_under_pdk_root(monkeypatch, tmp_path):
+    cells = tmp_path / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert kit_cells() == f".include {cells}"

@@ -1,0 +1,161 @@
+"""Block deck runner tests"""
+
+from pathlib import Path
+
+import pytest
+
+from sukvane import decks
+from sukvane.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+
+# A deck of plain elements that prints the filter bench's figures
+RC_DECK = """* Plain RC
+v1 a 0 pwl(0 0 1n 0 1.1n {vdd})
+r1 a b 2k
+c1 b 0 1p
+.tran 10p 20n
+.meas tran vb find v(b) at=19n
+.meas tran r1_kohm param='2'
+.meas tran c1_pf param='vb'
+.meas tran c2_pf param='vb*2'
+.end
+"""
+
+CONFIG = """[[bench]]
+name = "filter"
+cell = ["loop_filter"]
+deck = "benches/filter.sp"
+"""
+
+
+def project(tmp_path, deck, post=None):
+    """A project folder holding a filter deck and its configuration."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "benches" / "filter.sp").write_text(deck)
+    config = CONFIG + (f'post = "{post}"\n' if post else "")
+    (tmp_path / "signoff" / "sukvane.toml").write_text(config)
+    return tmp_path
+
+
+# parse_figures
+
+def test_parse_figures_in_print_order():
+    print("parsing a log with repeated figures")
+    log = ("Circuit: * deck\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+           "max_clock_mhz = 1.2e+03\n"
+           "tdel                =  7.038707e-11 targ=  1.953871e-10 trig=  1.250000e-10\n"
+           "No. of Data Rows : 68\n"
+           "max_clock_mhz = 9.5e+02\n"
+           "note: x = word\n")
+    figures = decks.parse_figures(log)
+    assert figures["max_clock_mhz"] == pytest.approx([1200.0, 950.0])
+    assert figures["tdel"] == pytest.approx([7.038707e-11])
+    assert "Doing" not in figures and "x" not in figures
+
+
+def test_parse_figures_of_a_real_log():
+    figures = decks.parse_figures((CASES / "measure_ngspice.log").read_text())
+    assert figures["tdel"] == pytest.approx([7.038707e-11, 7.038707e-11])
+    assert "nothing" not in figures
+
+
+@pytest.mark.parametrize("line", ["gain = nan", "gain = failed", "gain = inf"])
+def test_parse_figures_rejects_a_value_that_is_no_number(line):
+    with pytest.raises(SpiceError):
+        decks.parse_figures(f"other = 1\n{line}\n")
+
+
+# check_log
+
+def test_check_log_accepts_a_clean_run():
+    decks.check_log("Doing analysis at TEMP = 27.0\nvb = 1.0\n", "clean")
+
+
+@pytest.mark.parametrize("text", [
+    (CASES / "measure_ngspice.log").read_text(),
+    "Doing analysis at TEMP = 27.0\n meas tran vb find v(b) at=50n failed!\n",
+    "Doing analysis at TEMP = 27.0\nvb = failed\n",
+    "Doing analysis at TEMP = 27.0\nError: unknown subckt: x1 a b nothing\n",
+    "Doing analysis at TEMP = 27.0\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+    "vb = 1.0\n",
+])
+def test_check_log_fails_a_broken_run(text):
+    with pytest.raises(SpiceError):
+        decks.check_log(text, "broken")
+
+
+# deck_body
+
+def test_deck_body_drops_title_end_and_kit_models(tmp_path):
+    deck = tmp_path / "a.sp"
+    deck.write_text("* Title\n.include $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\n"
+                    "v1 a 0 {vdd}\nv2 b 0 {vdd/2}\n.end\n")
+    assert decks.deck_body(deck, 1.71) == ["v1 a 0 1.71", "v2 b 0 {vdd/2}"]
+
+
+@pytest.mark.parametrize("text", [".include other.spice\nv1 a 0 1\n", "* Title\n.include cells.spice\n"])
+def test_deck_body_rejects_no_title_or_an_own_include(tmp_path, text):
+    deck = tmp_path / "a.sp"
+    deck.write_text(text)
+    with pytest.raises(SpiceError):
+        decks.deck_body(deck, 1.8)
+
+
+def test_deck_body_missing_deck_fails(tmp_path):
+    with pytest.raises(SpiceError):
+        decks.deck_body(tmp_path / "absent.sp", 1.8)
+
+
+# run_deck
+
+def test_run_deck_returns_the_figures(tmp_path):
+    print("running a plain RC deck")
+    root = project(tmp_path, RC_DECK)
+    figures = decks.run_deck("filter", tmp_path / "run", 1.5, "* no includes", root=root)
+    # 1 pF through 2 kOhm has settled to the step by 19 ns
+    assert figures["c1_pf"] == pytest.approx([1.5], rel=1e-3)
+    assert figures["c2_pf"] == pytest.approx([3.0], rel=1e-3)
+    assert (tmp_path / "run" / "run.log").is_file()
+
+
+def test_run_deck_adds_post_figures(tmp_path):
+    print("running a deck with a post script")
+    post = "grep -q c1_pf $SIGNOFF_DIR/run.log && echo extra_pf = 4.5"
+    root = project(tmp_path, RC_DECK, post)
+    figures = decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+    assert figures["extra_pf"] == [4.5]
+
+
+def test_run_deck_failed_post_fails(tmp_path):
+    root = project(tmp_path, RC_DECK, "exit 3")
+    with pytest.raises(SpiceError, match="post"):
+        decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+
+
+def test_run_deck_missing_figure_fails(tmp_path):
+    root = project(tmp_path, RC_DECK.replace(".meas tran c2_pf param='vb*2'\n", ""))
+    with pytest.raises(SpiceError, match="c2_pf"):
+        decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+
+
+def test_run_deck_failed_measure_fails(tmp_path):
+    root = project(tmp_path, RC_DECK.replace("at=19n", "at=50n"))
+    with pytest.raises(SpiceError):
+        decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+
+
+def test_run_deck_ngspice_error_fails(tmp_path):
+    root = project(tmp_path, RC_DECK.replace("r1 a b 2k", "x1 a b nothing"))
+    with pytest.raises(SpiceError):
+        decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+
+
+def test_run_deck_unknown_bench_fails(tmp_path):
+    root = project(tmp_path, RC_DECK)
+    with pytest.raises(SpiceError):
+        decks.run_deck("ring", tmp_path / "run", 1.8, "* no includes", root=root)
+    (root / "signoff" / "sukvane.toml").write_text(CONFIG.replace("benches/filter.sp", "benches/other.sp"))
+    with pytest.raises(SpiceError):
+        decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
