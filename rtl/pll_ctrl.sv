@@ -393,30 +393,35 @@ module pll_ctrl (
     end
 
     // Register the outputs so that none glitches on a state change
-    logic pumping;
-    assign pumping   = (state == ACQUIRE) || (state == LOCKED) || (state == REACQUIRE);
+    // The status register shows the state of these registers, one cycle behind the
+    // sequencer, so that its state, lock and cal_fail fields always agree.
+    logic       pumping;
+    logic [2:0] shown_state;
+    assign pumping = (state == ACQUIRE) || (state == LOCKED) || (state == REACQUIRE);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pd       <= 1'b1;
-            preset   <= 1'b1;
-            psel     <= 2'd1;
-            en_c     <= 1'b0;
-            en_f     <= 1'b0;
-            div_sel  <= 2'd2;
-            cp_code  <= 2'd1;
-            lock     <= 1'b0;
-            cal_fail <= 1'b0;
+            pd          <= 1'b1;
+            preset      <= 1'b1;
+            psel        <= 2'd1;
+            en_c        <= 1'b0;
+            en_f        <= 1'b0;
+            div_sel     <= 2'd2;
+            cp_code     <= 2'd1;
+            lock        <= 1'b0;
+            cal_fail    <= 1'b0;
+            shown_state <= OFF;
         end else begin
-            pd       <= (state == OFF);
-            preset   <= !pumping;
-            psel     <= psel_q;
-            en_c     <= pumping && ctrl_en_c;
-            en_f     <= pumping && ctrl_en_f;
-            div_sel  <= pumping ? ctrl_div : 2'd2;
-            cp_code  <= code_override ? override_code : cal_code;
-            lock     <= (state == LOCKED);
-            cal_fail <= (state == FAILED);
+            pd          <= (state == OFF);
+            preset      <= !pumping;
+            psel        <= psel_q;
+            en_c        <= pumping && ctrl_en_c;
+            en_f        <= pumping && ctrl_en_f;
+            div_sel     <= pumping ? ctrl_div : 2'd2;
+            cp_code     <= code_override ? override_code : cal_code;
+            lock        <= (state == LOCKED);
+            cal_fail    <= (state == FAILED);
+            shown_state <= state;
         end
     end
 
@@ -427,7 +432,7 @@ module pll_ctrl (
         case (reg_addr)
             3'd0:    reg_rdata = {2'b00, code_override, band_override, ctrl_en_f, ctrl_en_c, ctrl_div};
             3'd1:    reg_rdata = {3'b000, override_code, override_band};
-            3'd2:    reg_rdata = {band, state, cal_fail, lock};
+            3'd2:    reg_rdata = {band, shown_state, cal_fail, lock};
             3'd3:    reg_rdata = gain;
             default: reg_rdata = 8'd0;
         endcase

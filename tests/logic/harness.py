@@ -96,7 +96,6 @@ class Bench:
         self.last = None
         self.status = None
         self.state = None
-        self.status_cycle = None
         self.transitions = []
         self.address = STATUS
         self.write_data = None
@@ -162,28 +161,26 @@ class Bench:
         return result
 
     def _sample(self):
-        previous = self.state if self.status_cycle == self.cycle_index - 1 else None
         outputs = {}
         for name in OUTPUTS:
             outputs[name] = value_of(getattr(self.dut, name))
             if outputs[name] is None:
                 raise UnknownOutput(f"{name} is unknown at cycle {self.cycle_index}")
         self.outputs = outputs
-        if not self.reset_low and self.quiet > 2 and previous is not None:
-            self._invariants(previous)
 
     def _status(self, data):
         if data is None:
             raise UnknownOutput(f"reg_rdata is unknown at cycle {self.cycle_index}")
         self.status = data
-        self.status_cycle = self.cycle_index
         state = (data >> 2) & 7
         if state != self.state:
             self.transitions.append((self.cycle_index, state))
         self.state = state
+        if not self.reset_low and self.quiet > 2:
+            self._invariants(state)
 
     def _invariants(self, state):
-        """Outputs against the state of the cycle before, since they are registered."""
+        """Outputs against the state that the status register shows in the same cycle."""
         outputs = self.outputs
         rules = [
             ("pd low out of reset", outputs["pd"] == (1 if state == OFF else 0)),
