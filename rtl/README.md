@@ -1,0 +1,76 @@
+# pll_ctrl
+
+`pll_ctrl` is the control logic of Sukvane. It is clocked by the 100 MHz reference, starts the loop, searches the oscillator band, sets the pump code from the band's measured gain, and watches lock. It is synthesisable SystemVerilog in `pll_ctrl.sv`.
+
+Reset is asynchronous and active low (`rst_n`), and every output is a register output except `reg_rdata`, which is combinational from `reg_addr`. `fb4` and `lc` are asynchronous to `clk` and each passes through two flip-flops before it is used. Rising edges of `fb4` are counted after the synchroniser.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | reference clock, 100 MHz |
+| rst_n | in | asynchronous reset, active low |
+| fb4 | in | divider output divided by 4, asynchronous |
+| lc | in | range detector output, high in fine mode, asynchronous |
+| reg_addr[2:0] | in | register address |
+| reg_wdata[7:0] | in | write data |
+| reg_we | in | write strobe, sampled on the rising clock edge |
+| reg_rdata[7:0] | out | read data of reg_addr, combinational |
+| band[2:0] | out | ring band |
+| div_sel[1:0] | out | divide by 6, 7, 8, 8 for codes 0 to 3 |
+| cp_code[1:0] | out | pump scale 0.75, 1.0, 1.25, 1.5 for codes 0 to 3 |
+| en_c, en_f | out | coarse and fine pump enables |
+| preset | out | holds vctrl at the psel level and range_det in coarse mode |
+| psel[1:0] | out | preset level 1/3, 1/2, 2/3 of VDD for codes 0 to 2 |
+| pd | out | power-down, high only in reset and the cycle after it |
+| lock | out | lock detected |
+| cal_fail | out | band search failed |
+
+## Sequence
+
+In reset `pd` and `preset` are high and both pumps are off. After reset the sequencer releases `pd`, holds `preset` at half of VDD, and waits 2000 cycles (20 µs) for the bias and vctrl.
+
+The band search then runs with the pumps off and the divider at 8. Each count is a window of 512 cycles that opens 16 cycles after the band or `psel` last changed. The target is T = 16·N.
+
+| Step | Windows | Action |
+|---|---|---|
+| Successive approximation | 3 | from band 0, for bit 2, 1, 0 try the band with that bit set, and keep it if its count is at most T |
+| Nearer band | 2 | count the band, then its neighbour across T (band + 1 below T, band − 1 otherwise) if there is one, and keep the nearer count (the band on a tie) |
+| Gain and range | 2 | count the band with `psel` at 1/3 (c_lo) and 2/3 of VDD (c_hi) |
+| Decide | 0 | fail if T < c_lo or T > c_hi, else set the pump code from d = c_hi − c_lo |
+
+The wanted pump scale is s = 0.198·T/d. The code is the one whose scale lies nearest s in log, with thresholds at the geometric midpoints 0.866, 1.118 and 1.369. The search fails if s is below 0.75/1.15 or above 1.5·1.15, because a scale outside the code range is an error and is never clamped.
+
+After a successful search `div_sel` is set to the register's N, `preset` is released and the pumps are enabled by `en_c` and `en_f` of the control register. Lock is declared when `lc` has been high for 64 cycles and a free-running window of 256 cycles counts 63 to 65 edges of `fb4`. Lock drops when a window counts fewer than 62 or more than 66 edges, or when `lc` has been low for 64 cycles. The loop then re-acquires without a search, and the whole sequence restarts from the 2000-cycle wait only if lock has not returned within 1000 cycles. If the first lock after a search has not come within 4000 cycles, the sequence restarts too.
+
+After a failed search `cal_fail` is high, `lock` stays low, the pumps stay off and `preset` holds half of VDD until you write the restart bit or reset the block. Writing the restart bit, or writing a `div_sel` that differs from the current one, restarts the whole sequence from the 2000-cycle wait in any state.
+
+## States
+
+| Code | State | Outputs |
+|---|---|---|
+| 0 | OFF | reset and the first cycle after it, `pd` high |
+| 1 | SETTLE | 2000-cycle wait, `preset` high at half of VDD |
+| 2 | SEARCH | successive approximation and nearer band |
+| 3 | GAIN | the two gain windows |
+| 4 | ACQUIRE | pumps on, waiting for the first lock |
+| 5 | LOCKED | `lock` high |
+| 6 | REACQUIRE | lock lost, waiting up to 1000 cycles |
+| 7 | FAILED | `cal_fail` high |
+
+The outputs follow the state one clock later, and the status register shows the state of that same cycle.
+
+## Registers
+
+| Address | Register | Bits | Reset |
+|---|---|---|---|
+| 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0) | 0x0e |
+| 1 | band | band[2:0] (2:0), cp_code[1:0] (4:3) used under the overrides | 0x00 |
+| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), band[2:0] (7:5) | 0x00 |
+| 3 | gain, read only | c_hi − c_lo of the last gain windows, saturated to 0 and 255 | 0x00 |
+
+Addresses 4 to 7 read 0. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. With code_override set, `cp_code` is the band register's code at once.
+
+## Verification
+
+`python3 -m sukvane.benches.logic` (the `logic` bench) runs the reset test and the closed-loop cases in `tests/logic/` under Icarus with cocotb, and maps the logic to sky130_fd_sc_hd with Yosys. It prints `reset_unknown_outputs`, `failures`, `synth_cells` and `synth_area_um2`.
