@@ -1,0 +1,54 @@
+"""Tests of the parameter-set changes of the logic testbench"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+
+import loopsets  # noqa: E402
+from model.params import ParamsError  # noqa: E402
+
+
+def test_development_set_is_valid():
+    params = loopsets.development()
+    assert sorted(params.bands) == list(range(8))
+    assert loopsets.frequency(params, 0, 0.9) == pytest.approx(541e6)
+    assert loopsets.frequency(params, 7, 0.9) == pytest.approx(541e6 * 1.0858 ** 7)
+
+
+def test_development_gain():
+    # Kvco/f of 0.33 /V: 1.2 V is 10% above 0.9 V
+    params = loopsets.development()
+    assert loopsets.frequency(params, 3, 1.2) / loopsets.frequency(params, 3, 0.9) == pytest.approx(1.099)
+
+
+def test_scaled_moves_every_band():
+    params = loopsets.development()
+    lower = loopsets.scaled(params, 0.5)
+    for band in range(8):
+        assert loopsets.frequency(lower, band, 0.7) == pytest.approx(loopsets.frequency(params, band, 0.7) / 2)
+    assert loopsets.frequency(params, 7, 0.9) == pytest.approx(541e6 * 1.0858 ** 7)
+
+
+def test_flattened_keeps_the_centre_and_scales_the_slope():
+    params = loopsets.development()
+    steep = loopsets.flattened(params, 2.5)
+    centre = loopsets.frequency(params, 4, 0.9)
+    assert loopsets.frequency(steep, 4, 0.9) == pytest.approx(centre)
+    assert loopsets.frequency(steep, 4, 1.2) - centre == pytest.approx(2.5 * (loopsets.frequency(params, 4, 1.2) - centre))
+    assert loopsets.frequency(steep, 4, 0.6) - centre == pytest.approx(2.5 * (loopsets.frequency(params, 4, 0.6) - centre))
+
+
+def test_missing_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LOGIC_PARAMS_DIR", str(tmp_path))
+    with pytest.raises(ParamsError):
+        loopsets.corner("tt")
+
+
+def test_garbled_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("LOGIC_PARAMS_DIR", str(tmp_path))
+    (tmp_path / "model_params_ss.json").write_text('{"corner": "ss", "vdd": ')
+    with pytest.raises(ParamsError):
+        loopsets.corner("ss")
