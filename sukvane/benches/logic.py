@@ -115,6 +115,18 @@ def cases(work):
     if not names:
         raise BenchError("tests/logic/cases.py holds no case")
     say(f"cases: {len(names)} under Icarus against the loop model: {' '.join(names)}")
+
+    # Load the recorded parameter sets first, so that a missing one stops the cases
+    for folder in (str(ROOT), str(TESTS)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    import loopsets
+    for corner in loopsets.CORNERS:
+        try:
+            params = loopsets.corner(corner)
+        except Exception as error:
+            raise BenchError(f"no loop parameters for {corner}: {error}") from error
+        say(f"parameters {corner}: {params.run}")
     path = work / "cases.jsonl"
     path.unlink(missing_ok=True)
     results = simulate("cases", work, {"LOGIC_RESULTS": str(path)})
