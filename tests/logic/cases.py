@@ -11,6 +11,7 @@ from model.search import band_search, loop_counter
 
 CONTROL, BAND, STATUS, GAIN_REGISTER = range(4)
 WINDOW = 16 + 512
+SETTLE_CYCLES = 2000
 SEARCH_LIMIT = 2000 + 7 * WINDOW + 50
 LOCK_LIMIT = 1000
 HOLD = 600
@@ -55,6 +56,20 @@ async def search(bench, checks, params, divide, label):
                      f"{label}: cp_code {bench.outputs['cp_code']}, model search {expected.code}")
     seen = bench.states_since(start)
     checks.check(SEARCH in seen or GAIN in seen, f"{label}: states {names(seen)}")
+
+    # Time the wait and the windows from the state changes
+    entered = {state: cycle for cycle, state in bench.transitions if cycle >= start}
+    ended = max(entered.get(ACQUIRE, -1), entered.get(FAILED, -1))
+    if SETTLE in entered and SEARCH in entered:
+        checks.check(entered[SEARCH] - entered[SETTLE] == SETTLE_CYCLES,
+                     f"{label}: wait of {entered[SEARCH] - entered[SETTLE]} cycles before the search")
+    if SEARCH in entered and GAIN in entered:
+        windows = len(expected.counts) - 2
+        checks.check(entered[GAIN] - entered[SEARCH] == windows * WINDOW,
+                     f"{label}: {entered[GAIN] - entered[SEARCH]} cycles for {windows} search windows")
+    if GAIN in entered:
+        checks.check(ended - entered[GAIN] == 2 * WINDOW,
+                     f"{label}: {ended - entered[GAIN]} cycles of gain windows")
     return expected
 
 
