@@ -6,6 +6,17 @@
 xact_nand lc en vss vss vdd vdd actb sky130_fd_sc_hd__nand2_1
 xact_inv actb vss vss vdd vdd act sky130_fd_sc_hd__inv_1
 
+* Gate the pulses with the enable
+* Each switch phase comes from one gate on its own detector output, a NAND on
+* the true and a NOR on the complement, so both phases still change together.
+* Gated off, the sources idle into dummy and never reach vctrl.
+* The _2 gates turn a 160 ps pulse fully on; with a nor2_1 the slow rise of
+* the NOR lost charge on short pulses and the dead zone reached 22 ps at tt.
+xup_nand upf act vss vss vdd vdd uponb sky130_fd_sc_hd__nand2_2
+xup_nor upfb actb vss vss vdd vdd upon sky130_fd_sc_hd__nor2_2
+xdn_nand dnf act vss vss vdd vdd dnonb sky130_fd_sc_hd__nand2_2
+xdn_nor dnfb actb vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_2
+
 * Code inverters
 xcode0_inv code0 vss vss vdd vdd code0b sky130_fd_sc_hd__inv_1
 xcode1_inv code1 vss vss vdd vdd code1b sky130_fd_sc_hd__inv_1
@@ -34,25 +45,16 @@ xdn_code1 dn gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=4.64 as=4.64 p
 
 * Up switch and steering
 * Low-threshold pfets keep the switches below 1 kOhm at mid-rail.
-xup_tgn up upf out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup_tgp up upfb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xup_stn up upfb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xup_stp up upf dummy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup_tgn up upon vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_tgp up uponb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xup_stn up uponb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xup_stp up upon dummy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Down switch and steering
-xdn_tgn dn dnf out vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_tgp dn dnfb out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdn_stn dn dnfb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdn_stp dn dnf dummy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Enable switch to vctrl
-xen_tgn out act vctrl vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xen_tgp out actb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Bleed
-* Sinks about 0.1 uA from vctrl through the enable switch, so only in fine mode.
-* Its length sets the current (l=8 gave 0.075 uA at tt, 0.049 at ss, 0.115 at ff).
-xbleed out ncp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_tgn dn dnon vctrl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn_tgp dn dnonb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdn_stn dn dnonb dummy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdn_stp dn dnon dummy vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Steering node follower
 * The idle sources run into dummy, which tracks vctrl, so that no charge is
