@@ -1,0 +1,312 @@
+"""Loop model bench"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from model import compare, linear, lock, params as loop_params, search
+from model.loop import SampledLoop
+from sukvane import decks, measure, spice, vco_curve
+
+ROOT = Path(__file__).resolve().parents[2]
+REFERENCE_HZ = 100e6
+DIVIDES = (6, 7, 8)
+BANDS = range(8)
+TEMPERATURE_ENDS = (-40.0, 125.0)
+WINDOW = (0.5, 1.3)
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Range detector step
+RANGE_STOP = 1.2e-6
+RANGE_START = 100e-9
+EDGE = 100e-12
+
+# Transistor step run
+STEP_S = 1e-9
+RESPONSE_S = 600e-9
+STEP_DIVIDE = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def tuning_points(vdd):
+    """Window points every 0.1 V, and the three preset levels."""
+    points = set(np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-3, 0.1), 3))
+    points.update(round(vdd * fraction, 4) for fraction in (1 / 3, 1 / 2, 2 / 3))
+    return sorted(float(point) for point in points)
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(root, KIT_CELLS)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    return f".include {path}"
+
+
+def range_deck(includes, vdd):
+    """Deck that holds upc high from RANGE_START and records the range detector's RC node."""
+    return "\n".join([
+        "* Range detector time constant", includes, kit_cells(), "",
+        f"vsupply vdd 0 {vdd}",
+        "vlow low_in 0 0",
+        "xlow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2",
+        "xbias vdd 0 low nbias pbias ncp pcp bias_gen",
+        # Start the reference near its point, as the block benches do
+        f".nodeset v(pcp)={vdd - 1.15:.3f} v(ncp)=0.65 v(nbias)=0.78",
+        f"vupc upc_in 0 pwl(0 0 {RANGE_START:.4e} 0 {RANGE_START + EDGE:.4e} {vdd})",
+        "xupc upc_in 0 0 vdd vdd upc sky130_fd_sc_hd__buf_2",
+        "xrange vdd 0 nbias low upc low lc lcb range_det",
+        "xload_lc lc 0 0 vdd vdd lc_load sky130_fd_sc_hd__inv_1",
+        "xload_lcb lcb 0 0 vdd vdd lcb_load sky130_fd_sc_hd__inv_1",
+        ".ic v(xrange.filtered)=0",
+        ".options method=trap",
+        ".save v(xrange.filtered)",
+        ".control",
+        f"tran 1n {RANGE_STOP:.4e} 0 1n",
+        "wrdata range_tau.txt v(xrange.filtered)",
+        "quit", ".endc", ".end", ""])
+
+
+def rc_time_constant(time_s, value, start, final):
+    """Time constant of a rise from zero towards final after start, fitted over 10 to 90%."""
+    time_s, value = np.asarray(time_s, dtype=float), np.asarray(value, dtype=float)
+    if time_s.size < 10 or time_s.size != value.size or not final > 0:
+        raise BenchError("the range step holds too few points")
+    after = time_s > start
+    fraction = value[after] / final
+    used = (fraction > 0.1) & (fraction < 0.9)
+    if np.count_nonzero(used) < 5:
+        raise BenchError("the range node never rose through 10 to 90%")
+    slope = np.polyfit(time_s[after][used] - start, np.log(1 - fraction[used]), 1)[0]
+    if not slope < 0:
+        raise BenchError("the range node did not settle towards the supply")
+    return -1 / slope
+
+
+def block_figures(folder, vdd, includes):
+    """Run the block decks and return their figures."""
+    figures = {}
+    for name in ("pump", "pfd", "range", "div", "filter"):
+        figures[name] = decks.run_deck(name, folder / name, vdd, includes)
+
+    # RC of the range detector from a step
+    print("running range detector step ...", flush=True)
+    spice.run(range_deck(includes, vdd), folder / "range_tau", "range_tau")
+    data = spice.read_wrdata(folder / "range_tau" / "range_tau.txt")
+    figures["range_tau_s"] = rc_time_constant(data["time"], data["v(xrange.filtered)"], RANGE_START, vdd)
+    return figures
+
+
+def one(figures, bench, name):
+    values = figures[bench].get(name)
+    if not values:
+        raise BenchError(f"the {bench} deck gave no {name}")
+    return float(values[-1])
+
+
+def pump_codes(figures, pump, direction):
+    """Current of one pump direction at every code at mid-rail, in A."""
+    return [one(figures, "pump", f"{pump}_{direction}_c{code}_900_ua") * 1e-6 for code in range(4)]
+
+
+def source_commit():
+    """Short commit of the tree, marked when its circuits or benches differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "sukvane", "model"],
+                                 cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise BenchError(f"git can't name the commit: {error}") from error
+    return f"{commit} with local changes" if changed else commit
+
+
+def build_params(figures, curves, vdd, corner, temp):
+    run = (f"model bench (python3 -m sukvane.benches.model) at corner {corner}, "
+           f"{vdd:g} V, {temp:g} C, commit {source_commit()}")
+    return loop_params.LoopParams(
+        corner=corner, run=run, vdd=vdd, fref_hz=REFERENCE_HZ, temp_c=temp,
+        bands={band: (np.asarray(v), np.asarray(f)) for band, (v, f) in curves.items()},
+        fine_up_a=pump_codes(figures, "fine", "up"), fine_dn_a=pump_codes(figures, "fine", "dn"),
+        coarse_up_a=pump_codes(figures, "coarse", "up"), coarse_dn_a=pump_codes(figures, "coarse", "dn"),
+        dead_zone_s=one(figures, "pfd", "dead_zone_ps") * 1e-12,
+        pfd_gain=one(figures, "pfd", "pfd_gain_ua") * 1e-6,
+        reset_delay_s=one(figures, "pfd", "reset_gate_to_release_ps") * 1e-12,
+        range_enter_duty=one(figures, "range", "enter_fine_pct") / 100,
+        range_leave_duty=one(figures, "range", "leave_fine_pct") / 100,
+        range_tau_s=figures["range_tau_s"],
+        r1_ohm=one(figures, "filter", "r1_kohm") * 1e3,
+        c1_f=one(figures, "filter", "c1_pf") * 1e-12,
+        c2_f=one(figures, "filter", "c2_pf") * 1e-12,
+        divider_max_hz=one(figures, "div", "max_clock_mhz") * 1e6,
+        fine_bleed_a=one(figures, "pump", "fine_leak_ua") * 1e-6)
+
+
+def code_name(code):
+    return f"{code >> 1}{code & 1}"
+
+
+def lock_point(params, band, code, divide, where):
+    """Print one lock point's figures, and return the problems found."""
+    model = SampledLoop(params)
+    target = divide * params.fref_hz
+    vctrl = model.curves[band].solve(target)
+    if vctrl is None:
+        return [f"N = {divide} {where}: band {band} never reaches {target / 1e6:.0f} MHz"]
+    inside = WINDOW[0] <= vctrl <= WINDOW[1]
+    print(f"N = {divide} {where}: band {band}, code {code_name(code)}, lock vctrl {vctrl:.3f} V"
+          f"{'' if inside else ' (outside the tuning window)'}, "
+          f"Kvco/f {model.curves[band].slope(vctrl) / target:.3f} /V", flush=True)
+    problems = []
+    try:
+        fine = linear.pump_figures(params, model, band, code, divide, vctrl, "fine")
+        coarse = linear.pump_figures(params, model, band, code, divide, vctrl, "coarse")
+    except linear.LinearError as error:
+        return [f"N = {divide} {where}: {error}"]
+    run = lock.lock_time(params, band, code, divide)
+    print(f"fine_bw_mhz = {fine.bandwidth_hz / 1e6:.3f}")
+    print(f"fine_pm_deg = {fine.phase_margin_deg:.2f}")
+    print(f"coarse_bw_mhz = {coarse.bandwidth_hz / 1e6:.3f}")
+    print(f"coarse_pm_deg = {coarse.phase_margin_deg:.2f}")
+    if math.isfinite(run.lock_time_s):
+        print(f"lock_time_us = {run.lock_time_s * 1e6:.3f}")
+    else:
+        problems.append(f"N = {divide} {where}: no lock within {lock.MAX_CYCLES / params.fref_hz * 1e6:.0f} us "
+                        f"from a first error of {run.start_error_s * 1e9:+.2f} ns")
+    return problems
+
+
+def other_temperatures(temp):
+    return [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1]
+
+
+def model_part(folder, includes, vdd, corner, temp):
+    """Measure the blocks, write the parameters, search and print every lock point.
+
+    Returns the parameters, the search results and the problems found."""
+    figures = block_figures(folder, vdd, includes)
+    curves = vco_curve.measure_curves(folder / "vco", includes, vdd, BANDS, tuning_points(vdd), name="model_vco")
+    params = build_params(figures, curves, vdd, corner, temp)
+    path = folder / f"loop_params_{corner}.json"
+    loop_params.save(params, path)
+    print(f"wrote {path}")
+    print(f"dead_zone_ps = {params.dead_zone_s * 1e12:.2f}")
+    print(f"range_tau_ns = {params.range_tau_s * 1e9:.1f}")
+
+    # Band search as the logic runs it
+    problems = []
+    results = {}
+    for divide in DIVIDES:
+        result = search.band_search(search.loop_counter(SampledLoop(params)), divide)
+        counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
+        print(f"search N = {divide}: band {result.band}, counts {counts}, gain count {result.gain}, "
+              f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
+        if result.cal_fail:
+            problems.append(f"calibration fails for N = {divide} (band {result.band}, "
+                            f"wanted pump scale {result.scale:.3f})")
+        results[divide] = result
+
+    # Divider against the highest frequency that search can count
+    top = float(SampledLoop(params).curves[max(BANDS)](2 * vdd / 3))
+    print(f"div_margin_mhz = {(params.divider_max_hz - top) / 1e6:.1f}")
+    if params.divider_max_hz < top:
+        problems.append(f"the divider stops at {params.divider_max_hz / 1e6:.0f} MHz, "
+                        f"under band 7 at 2VDD/3 ({top / 1e6:.0f} MHz)")
+    if problems:
+        return params, results, problems
+
+    # Lock points at the corner
+    for divide in DIVIDES:
+        result = results[divide]
+        problems += lock_point(params, result.band, result.code, divide, f"at {temp:g} C")
+
+    # Lock points after the temperature moves, with band and code kept
+    chosen = sorted({result.band for result in results.values()})
+    for other in other_temperatures(temp):
+        moved = vco_curve.measure_curves(folder / f"vco_{other:g}", f"{includes}\n.temp {other:g}", vdd, chosen,
+                                         tuning_points(vdd), name=f"model_vco_{other:g}")
+        bands = dict(params.bands)
+        bands.update(moved)
+        shifted = replace(params, bands=bands, temp_c=other)
+        for divide in DIVIDES:
+            result = results[divide]
+            problems += lock_point(shifted, result.band, result.code, divide,
+                                   f"moved from {temp:g} to {other:g} C")
+    return params, results, problems
+
+
+def step_part(folder, includes, vdd, params, results):
+    """Run the transistor loop's step and the model's from the same start, and compare."""
+    from sukvane import loop_lock
+
+    result = results[STEP_DIVIDE]
+    model = SampledLoop(params)
+    v_lock = model.curves[result.band].solve(STEP_DIVIDE * params.fref_hz)
+    if v_lock is None:
+        raise BenchError(f"band {result.band} has no lock point at N = {STEP_DIVIDE}")
+    print(f"running transistor step: band {result.band}, code {code_name(result.code)}, vctrl {v_lock:.3f} V",
+          flush=True)
+    started = time.monotonic()
+    reference, feedback = loop_lock.run_step(folder / "step", includes, vdd, result.band, result.code,
+                                             v_lock, STEP_S, RESPONSE_S)
+    print(f"transistor step wall {time.monotonic() - started:.0f} s")
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+
+    # Model from the same lock point, with the step at the same cycle
+    index = compare.step_index(reference, STEP_S)
+    cycles = reference.size - index - 1
+    model_reference, model_feedback = compare.model_edges(params, result.band, result.code, STEP_DIVIDE, v_lock,
+                                                          STEP_S, index, cycles + 1)
+    outcome = compare.compare((reference, feedback), (model_reference, model_feedback), STEP_S, cycles)
+    np.savez(folder / "step_response.npz", transistor_s=outcome.first.movement_s, model_s=outcome.second.movement_s,
+             period_s=1 / params.fref_hz, step_s=STEP_S, corner=params.corner, band=result.band,
+             code=result.code)
+    print(f"worst gap at cycle {outcome.worst_cycle} after the step")
+    print(f"model_step_error_pct = {outcome.error_pct:.2f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="loop model bench")
+    parser.add_argument("--step", action="store_true", help="add the transistor loop's phase step")
+    arguments = parser.parse_args()
+
+    vdd = spice.corner_vdd()
+    folder = spice.work_dir()
+    includes = spice.signoff_includes()
+    corner = os.environ.get("SIGNOFF_CORNER")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if not corner or temp is None:
+        raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
+    temp = float(temp)
+
+    started = time.monotonic()
+    params, results, problems = model_part(folder, includes, vdd, corner, temp)
+    print(f"model part wall {time.monotonic() - started:.0f} s")
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    if arguments.step:
+        step_part(folder, includes, vdd, params, results)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, spice.SpiceError, loop_params.ParamsError, search.SearchError, lock.LockError,
+            compare.CompareError, linear.LinearError, measure.MeasureError, ImportError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
