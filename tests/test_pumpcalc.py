@@ -175,15 +175,49 @@ def test_pump_summary_missing_or_repeated_current_fails():
         pump.summary({name: value for name, value in pump_figures().items() if "_900_" not in name})
 
 
-def test_range_schedule_duty_of_first_pulse():
-    upc, _, _, preset_end, down_times, up_times, stop = range_bench.schedule(1.8)
-    values = [float(word) for word in upc.split()]
-    times, levels = values[0::2], values[1::2]
-    # The first pulse after the preset rises at preset_end and is 35% of the period wide
-    start = min(range(len(times)), key=lambda index: abs(times[index] - preset_end) + (levels[index] != 0))
-    assert times[start] == pytest.approx(preset_end, abs=1e-15)
-    assert levels[start] == 0.0 and levels[start + 1] == 1.8
-    # Half-swing points lie EDGE/2 into each ramp, so the width is the ramp starts' distance
-    assert times[start + 2] - times[start] == pytest.approx(0.35 * range_bench.PERIOD, rel=1e-4)
-    assert len(down_times) == len(range_bench.DOWN) and len(up_times) == len(range_bench.UP)
-    assert down_times[0] < up_times[0] < stop
+# range detector thresholds
+
+def range_figures(enter=19, leave=35, vdd=1.8, reverse=False):
+    """lc at the end of every step of both sweeps, fine mode from enter down and up to leave."""
+    names = [(f"lc_down_{duty}", vdd if duty <= enter else 0.01) for duty in range(26, 11, -1)]
+    names += [(f"lc_up_{duty}", 0.01 if duty >= leave else vdd) for duty in range(28, 43)]
+    if reverse:
+        names.reverse()
+    figures = {name: [value] for name, value in names}
+    figures["preset_lc_max"] = [0.02]
+    figures["ripple_mv"] = [28.0]
+    return figures
+
+
+def test_range_thresholds_known_steps():
+    print("checking range thresholds on known sweeps")
+    result = range_bench.thresholds(range_figures(), 1.8)
+    assert result == {"enter_fine_pct": 19.5, "leave_fine_pct": 34.5, "preset_ok": 1}
+
+
+def test_range_thresholds_do_not_follow_print_order():
+    result = range_bench.thresholds(range_figures(enter=17, leave=38, reverse=True), 1.8)
+    assert result["enter_fine_pct"] == 17.5 and result["leave_fine_pct"] == 37.5
+
+
+def test_range_preset_that_lets_lc_rise_is_flagged():
+    figures = range_figures()
+    figures["preset_lc_max"] = [1.2]
+    assert range_bench.thresholds(figures, 1.8)["preset_ok"] == 0
+
+
+@pytest.mark.parametrize("change", ["mid", "missing_preset", "one_step", "repeated", "never"])
+def test_range_thresholds_bad_input_fails(change):
+    figures = range_figures()
+    if change == "mid":
+        figures["lc_down_20"] = [0.9]
+    elif change == "missing_preset":
+        del figures["preset_lc_max"]
+    elif change == "one_step":
+        figures = {name: value for name, value in figures.items() if not name.startswith("lc_up") or name == "lc_up_30"}
+    elif change == "repeated":
+        figures["lc_up_30"] = [1.8, 0.0]
+    elif change == "never":
+        figures = range_figures(enter=5)
+    with pytest.raises(PumpCalcError):
+        range_bench.thresholds(figures, 1.8)
