@@ -18,6 +18,10 @@ HOLD = 600
 REACQUIRE_LIMIT = 1000
 STATIC_ERROR_S = 200e-12
 
+# The logic's windows open at another fb4 phase than the model's, so each of the two gain
+# counts can differ by one edge and their difference by two.
+GAIN_SLACK = 2
+
 
 def control_word(divide, en_c=1, en_f=1, band_override=0, code_override=0, restart=0):
     return (div_sel_of(divide) | en_c << 2 | en_f << 3 | band_override << 4
@@ -49,7 +53,7 @@ async def search(bench, checks, params, divide, label):
     checks.check(bench.cal_fail == expected.cal_fail,
                  f"{label}: cal_fail {int(bench.cal_fail)}, model search {int(expected.cal_fail)}")
     checks.check(bench.band == expected.band, f"{label}: band {bench.band}, model search {expected.band}")
-    checks.check(gain is not None and abs(gain - max(0, min(255, expected.gain))) <= 1,
+    checks.check(gain is not None and abs(gain - max(0, min(255, expected.gain))) <= GAIN_SLACK,
                  f"{label}: gain register {gain}, model search {expected.gain}")
     if not expected.cal_fail:
         checks.check(bench.outputs["cp_code"] == expected.code,
@@ -99,6 +103,11 @@ async def search_and_lock(bench, checks, params, divide, label):
     taken = await bench.run_until(lambda b: b.lock, LOCK_LIMIT)
     checks.check(taken is not None, f"{label}: lock within {LOCK_LIMIT} cycles of the search ({taken})")
     if taken is not None:
+        result = bench.last
+        error = result.fvco_hz / (divide * bench.loop.p.fref_hz) - 1
+        checks.check(result.lc and abs(error) < 0.01,
+                     f"{label}: loop in fine mode and within 1% of N times the reference when lock rose "
+                     f"(lc {int(result.lc)}, {error * 100:+.3f}%)")
         await hold_lock(bench, checks, divide, label)
     return expected
 
@@ -332,7 +341,7 @@ async def registers(dut, checks):
     await bench.run(2)
     checks.check(bench.outputs["cp_code"] == code, f"override code {code} is used ({bench.outputs['cp_code']})")
     gain = await bench.read(GAIN_REGISTER)
-    checks.check(gain is not None and abs(gain - expected.gain) <= 1,
+    checks.check(gain is not None and abs(gain - expected.gain) <= GAIN_SLACK,
                  f"gain register {gain} after the override search, model {expected.gain}")
 
     # Pump enables follow the control register in lock
