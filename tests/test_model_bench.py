@@ -48,3 +48,11 @@ def test_other_temperatures():
 
 def test_code_names():
     assert [bench.code_name(code) for code in range(4)] == ["00", "01", "10", "11"]
+
+
+def test_nearest_allowed_code_only_stands_in_for_a_failed_search():
+    from model.search import SearchResult
+    assert bench.nearest_allowed_code(SearchResult(5, 2, [], 40, False, 1.2)) == 2
+    assert bench.nearest_allowed_code(SearchResult(5, None, [], 60, True, 0.45)) == 0
+    assert bench.nearest_allowed_code(SearchResult(5, None, [], 10, True, 2.1)) == 3
+    assert bench.nearest_allowed_code(SearchResult(5, None, [], -3, True)) is None

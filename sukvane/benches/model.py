@@ -1,6 +1,7 @@
 """Loop model bench"""
 
 import argparse
+import inspect
 import math
 import os
 import subprocess
@@ -158,8 +159,11 @@ def code_name(code):
     return f"{code >> 1}{code & 1}"
 
 
-def lock_point(params, band, code, divide, where):
-    """Print one lock point's figures, and return the problems found."""
+def lock_point(params, band, code, divide, where, diagnostic=False):
+    """Print one lock point's figures, and return the problems found.
+
+    A diagnostic point, at a code that search did not give, is printed as plain
+    text so that it can't be taken for a figure."""
     model = SampledLoop(params)
     target = divide * params.fref_hz
     vctrl = model.curves[band].solve(target)
@@ -169,23 +173,44 @@ def lock_point(params, band, code, divide, where):
     print(f"N = {divide} {where}: band {band}, code {code_name(code)}, lock vctrl {vctrl:.3f} V"
           f"{'' if inside else ' (outside the tuning window)'}, "
           f"Kvco/f {model.curves[band].slope(vctrl) / target:.3f} /V", flush=True)
-    problems = []
     try:
         fine = linear.pump_figures(params, model, band, code, divide, vctrl, "fine")
         coarse = linear.pump_figures(params, model, band, code, divide, vctrl, "coarse")
     except linear.LinearError as error:
         return [f"N = {divide} {where}: {error}"]
     run = lock.lock_time(params, band, code, divide)
-    print(f"fine_bw_mhz = {fine.bandwidth_hz / 1e6:.3f}")
-    print(f"fine_pm_deg = {fine.phase_margin_deg:.2f}")
-    print(f"coarse_bw_mhz = {coarse.bandwidth_hz / 1e6:.3f}")
-    print(f"coarse_pm_deg = {coarse.phase_margin_deg:.2f}")
+    values = [("fine_bw_mhz", fine.bandwidth_hz / 1e6, 3), ("fine_pm_deg", fine.phase_margin_deg, 2),
+              ("coarse_bw_mhz", coarse.bandwidth_hz / 1e6, 3), ("coarse_pm_deg", coarse.phase_margin_deg, 2)]
     if math.isfinite(run.lock_time_s):
-        print(f"lock_time_us = {run.lock_time_s * 1e6:.3f}")
+        values.append(("lock_time_us", run.lock_time_s * 1e6, 3))
+    if diagnostic:
+        print("diagnostic only, " + ", ".join(f"{name} {value:.{digits}f}" for name, value, digits in values))
     else:
-        problems.append(f"N = {divide} {where}: no lock within {lock.MAX_CYCLES / params.fref_hz * 1e6:.0f} us "
-                        f"from a first error of {run.start_error_s * 1e9:+.2f} ns")
-    return problems
+        for name, value, digits in values:
+            print(f"{name} = {value:.{digits}f}")
+    if math.isfinite(run.lock_time_s):
+        return []
+    return [f"N = {divide} {where}: no lock within {lock.MAX_CYCLES / params.fref_hz * 1e6:.0f} us "
+            f"from a first error of {run.start_error_s * 1e9:+.2f} ns"]
+
+
+def nearest_allowed_code(result):
+    """The code search would give, or for a failed search the end of the code range nearest its wish."""
+    if result.code is not None:
+        return result.code
+    if not math.isfinite(result.scale):
+        return None
+    return 0 if result.scale < 1 else len(search.SCALES) - 1
+
+
+def curves_at(folder, includes, vdd, bands, temp):
+    """Tuning curves of some bands with the corner's models at another temperature."""
+    name = f"model_vco_{temp:g}"
+    if "temp" in inspect.signature(vco_curve.measure_curves).parameters:
+        return vco_curve.measure_curves(folder, includes, vdd, bands, tuning_points(vdd), name=name, temp=temp)
+
+    # A later .temp line overrides the header's
+    return vco_curve.measure_curves(folder, f"{includes}\n.temp {temp:g}", vdd, bands, tuning_points(vdd), name=name)
 
 
 def other_temperatures(temp):
@@ -224,26 +249,31 @@ def model_part(folder, includes, vdd, corner, temp):
     if params.divider_max_hz < top:
         problems.append(f"the divider stops at {params.divider_max_hz / 1e6:.0f} MHz, "
                         f"under band 7 at 2VDD/3 ({top / 1e6:.0f} MHz)")
-    if problems:
-        return params, results, problems
 
     # Lock points at the corner
+    # After a failed search the figures at the nearest end of the code range are
+    # printed as a diagnostic, to size the circuit change that would fix it.
+    failed = bool(problems)
     for divide in DIVIDES:
         result = results[divide]
-        problems += lock_point(params, result.band, result.code, divide, f"at {temp:g} C")
+        code = nearest_allowed_code(result)
+        if code is None:
+            continue
+        problems += lock_point(params, result.band, code, divide, f"at {temp:g} C", failed)
 
     # Lock points after the temperature moves, with band and code kept
     chosen = sorted({result.band for result in results.values()})
     for other in other_temperatures(temp):
-        moved = vco_curve.measure_curves(folder / f"vco_{other:g}", f"{includes}\n.temp {other:g}", vdd, chosen,
-                                         tuning_points(vdd), name=f"model_vco_{other:g}")
+        moved = curves_at(folder / f"vco_{other:g}", includes, vdd, chosen, other)
         bands = dict(params.bands)
         bands.update(moved)
         shifted = replace(params, bands=bands, temp_c=other)
         for divide in DIVIDES:
             result = results[divide]
-            problems += lock_point(shifted, result.band, result.code, divide,
-                                   f"moved from {temp:g} to {other:g} C")
+            code = nearest_allowed_code(result)
+            if code is None:
+                continue
+            problems += lock_point(shifted, result.band, code, divide, f"moved from {temp:g} to {other:g} C", failed)
     return params, results, problems
 
 
@@ -252,27 +282,33 @@ def step_part(folder, includes, vdd, params, results):
     from sukvane import loop_lock
 
     result = results[STEP_DIVIDE]
+    code = nearest_allowed_code(result)
+    if code is None:
+        raise BenchError(f"search for N = {STEP_DIVIDE} gave no gain, so the step has no pump code")
+    if result.code is None:
+        print(f"search failed for N = {STEP_DIVIDE}, so the step runs at code {code_name(code)}, "
+              "the nearest end of the code range")
     model = SampledLoop(params)
     v_lock = model.curves[result.band].solve(STEP_DIVIDE * params.fref_hz)
     if v_lock is None:
         raise BenchError(f"band {result.band} has no lock point at N = {STEP_DIVIDE}")
-    print(f"running transistor step: band {result.band}, code {code_name(result.code)}, vctrl {v_lock:.3f} V",
+    gain = model.curves[result.band].slope(v_lock)
+    print(f"running transistor step: band {result.band}, code {code_name(code)}, vctrl {v_lock:.3f} V",
           flush=True)
     started = time.monotonic()
-    reference, feedback = loop_lock.run_step(folder / "step", includes, vdd, result.band, result.code,
-                                             v_lock, STEP_S, RESPONSE_S)
+    reference, feedback = loop_lock.run_step(folder / "step", includes, vdd, result.band, (code >> 1, code & 1),
+                                             v_lock, STEP_S, RESPONSE_S, gain=gain)
     print(f"transistor step wall {time.monotonic() - started:.0f} s")
     reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
 
     # Model from the same lock point, with the step at the same cycle
     index = compare.step_index(reference, STEP_S)
     cycles = reference.size - index - 1
-    model_reference, model_feedback = compare.model_edges(params, result.band, result.code, STEP_DIVIDE, v_lock,
+    model_reference, model_feedback = compare.model_edges(params, result.band, code, STEP_DIVIDE, v_lock,
                                                           STEP_S, index, cycles + 1)
     outcome = compare.compare((reference, feedback), (model_reference, model_feedback), STEP_S, cycles)
     np.savez(folder / "step_response.npz", transistor_s=outcome.first.movement_s, model_s=outcome.second.movement_s,
-             period_s=1 / params.fref_hz, step_s=STEP_S, corner=params.corner, band=result.band,
-             code=result.code)
+             period_s=1 / params.fref_hz, step_s=STEP_S, corner=params.corner, band=result.band, code=code)
     print(f"worst gap at cycle {outcome.worst_cycle} after the step")
     print(f"model_step_error_pct = {outcome.error_pct:.2f}")
 
@@ -294,13 +330,11 @@ def main():
     started = time.monotonic()
     params, results, problems = model_part(folder, includes, vdd, corner, temp)
     print(f"model part wall {time.monotonic() - started:.0f} s")
-    for problem in problems:
-        print(f"model bench: {problem}", file=sys.stderr)
-    if problems:
-        return 1
     if arguments.step:
         step_part(folder, includes, vdd, params, results)
-    return 0
+    for problem in problems:
+        print(f"model bench: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
