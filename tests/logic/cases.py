@@ -3,6 +3,7 @@
 import math
 
 import loopsets
+import reference
 from edges import div_sel_of
 from harness import (ACQUIRE, FAILED, GAIN, LOCKED, PUMP_STATES, REACQUIRE, SEARCH, SETTLE,
                      STATE_NAMES, Bench, case)
@@ -33,31 +34,46 @@ def expected_search(params, divide):
     return band_search(loop_counter(SampledLoop(params)), divide)
 
 
+def typical():
+    """The typical set with Kvco/f of every band set to 0.33 /V at half of VDD.
+
+    The cases of the sequencer's own behaviour run on it, so that they do not hang on
+    whether the recorded oscillator gain lies inside the pump code's range. The lock cases
+    judge the recorded sets unchanged."""
+    return loopsets.nominal_gain(loopsets.corner("tt"))
+
+
 def names(states):
     return " ".join(STATE_NAMES[state] for state in states)
 
 
 async def search(bench, checks, params, divide, label):
-    """Run to the end of the search and compare band and code with the model's search."""
+    """Run to the end of the search and compare it with the model's search, whose windows
+    may each count one edge more or fewer than the logic's."""
     start = bench.cycle_index
     taken = await bench.run_until(lambda b: b.state in (ACQUIRE, FAILED), SEARCH_LIMIT)
     checks.check(taken is not None, f"{label}: search ended within {SEARCH_LIMIT} cycles")
-    expected = expected_search(params, divide)
+    counts = reference.window_counts(params)
+    expected = band_search(lambda band, psel: counts[(band, psel)], divide)
+    possible = reference.outcomes(counts, divide)
     bench.dut._log.info("%s: model search %s", label, expected)
+    bench.dut._log.info("%s: outcomes within one edge a window %s", label, sorted(possible, key=str))
     if taken is None:
         return expected
 
     # Read the gain, then the status once the registered outputs have followed the state
     gain = await bench.read(GAIN_REGISTER)
     await bench.cycle()
-    checks.check(bench.cal_fail == expected.cal_fail,
-                 f"{label}: cal_fail {int(bench.cal_fail)}, model search {int(expected.cal_fail)}")
-    checks.check(bench.band == expected.band, f"{label}: band {bench.band}, model search {expected.band}")
-    checks.check(gain is not None and abs(gain - max(0, min(255, expected.gain))) <= GAIN_SLACK,
-                 f"{label}: gain register {gain}, model search {expected.gain}")
-    if not expected.cal_fail:
-        checks.check(bench.outputs["cp_code"] == expected.code,
-                     f"{label}: cp_code {bench.outputs['cp_code']}, model search {expected.code}")
+    band, failed, code = bench.band, bench.cal_fail, bench.outputs["cp_code"]
+    checks.check((band, failed) in {(item[0], item[1]) for item in possible},
+                 f"{label}: band {band} and cal_fail {int(failed)}, model search band {expected.band} "
+                 f"and cal_fail {int(expected.cal_fail)}")
+    gains = {min(255, max(0, item[3])) for item in possible if item[0] == band}
+    checks.check(gain in gains, f"{label}: gain register {gain}, model search {sorted(gains)}")
+    if not failed and gain is not None:
+        checks.check(code == reference.code_for(gain, divide),
+                     f"{label}: cp_code {code} for a gain count of {gain}, "
+                     f"model {reference.code_for(gain, divide)}")
     seen = bench.states_since(start)
     checks.check(SEARCH in seen or GAIN in seen, f"{label}: states {names(seen)}")
 
@@ -179,13 +195,13 @@ async def lock_ff_8(dut, checks):
 
 @case
 async def edge_band_top(dut, checks):
-    """Every band of the typical set is scaled so that band 7 at half of VDD runs 3% below
-    800 MHz. Band 6 then stays below 800 MHz up to 2/3 of VDD, and only band 7 holds it."""
-    typical = loopsets.corner("tt")
-    factor = 0.97 * 800e6 / loopsets.frequency(typical, 7, typical.vdd / 2)
-    params = loopsets.scaled(typical, factor)
-    checks.check(loopsets.frequency(params, 6, 2 * params.vdd / 3) < 800e6,
-                 "edge_band_top: band 6 stays below 800 MHz at 2/3 of VDD")
+    """Every band of the typical set is scaled so that band 6 at 2/3 of VDD runs 2% below
+    800 MHz. Only band 7 then holds 800 MHz between 1/3 and 2/3 of VDD."""
+    base = typical()
+    factor = 0.98 * 800e6 / loopsets.frequency(base, 6, 2 * base.vdd / 3)
+    params = loopsets.scaled(base, factor)
+    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
+    checks.check(low < 800e6 < high, f"top band: band 7 spans {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
     bench = await start(dut, checks, params, 8)
     await search_and_lock(bench, checks, params, 8, "top band")
     checks.check(bench.band == 7, f"top band: band {bench.band} chosen")
@@ -194,13 +210,13 @@ async def edge_band_top(dut, checks):
 
 @case
 async def edge_band_bottom(dut, checks):
-    """Every band of the typical set is scaled so that band 0 at half of VDD runs 3% above
-    600 MHz. Band 1 then stays above 600 MHz down to 1/3 of VDD, and only band 0 holds it."""
-    typical = loopsets.corner("tt")
-    factor = 1.03 * 600e6 / loopsets.frequency(typical, 0, typical.vdd / 2)
-    params = loopsets.scaled(typical, factor)
-    checks.check(loopsets.frequency(params, 1, params.vdd / 3) > 600e6,
-                 "edge_band_bottom: band 1 stays above 600 MHz at 1/3 of VDD")
+    """Every band of the typical set is scaled so that band 1 at 1/3 of VDD runs 2% above
+    600 MHz. Only band 0 then holds 600 MHz between 1/3 and 2/3 of VDD."""
+    base = typical()
+    factor = 1.02 * 600e6 / loopsets.frequency(base, 1, base.vdd / 3)
+    params = loopsets.scaled(base, factor)
+    low, high = (loopsets.frequency(params, 0, level * params.vdd) for level in (1 / 3, 2 / 3))
+    checks.check(low < 600e6 < high, f"bottom band: band 0 spans {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
     bench = await start(dut, checks, params, 6)
     await search_and_lock(bench, checks, params, 6, "bottom band")
     checks.check(bench.band == 0, f"bottom band: band {bench.band} chosen")
@@ -214,9 +230,9 @@ async def cal_fail_out_of_range(dut, checks):
     """Every band of the typical set is scaled so that band 7 at 2/3 of VDD runs at 90% of
     800 MHz, so no band holds the target. After the failure the loop is given the typical
     set unscaled and a restart must then lock."""
-    typical = loopsets.corner("tt")
-    factor = 0.9 * 800e6 / loopsets.frequency(typical, 7, 2 * typical.vdd / 3)
-    params = loopsets.scaled(typical, factor)
+    base = typical()
+    factor = 0.9 * 800e6 / loopsets.frequency(base, 7, 2 * base.vdd / 3)
+    params = loopsets.scaled(base, factor)
     bench = await start(dut, checks, params, 8)
     expected = await search(bench, checks, params, 8, "out of range")
     checks.check(expected.cal_fail, "out of range: the model's search fails too")
@@ -228,12 +244,12 @@ async def cal_fail_out_of_range(dut, checks):
     await bench.run(3000)
     checks.check(bench.states_since(failed_at + 1) == [] and bench.cal_fail and not bench.lock,
                  f"out of range: waited in FAILED for 3000 cycles ({names(bench.states_since(failed_at + 1))})")
-    bench.loop = SampledLoop(typical)
+    bench.loop = SampledLoop(base)
     bench.phase = bench.loop.fb4_phase
     await bench.write(CONTROL, control_word(8, restart=1))
     control = await bench.read(CONTROL)
     checks.check(control == control_word(8), f"out of range: restart bit clears itself ({control})")
-    await search_and_lock(bench, checks, typical, 8, "after restart")
+    await search_and_lock(bench, checks, base, 8, "after restart")
     bench.finish()
 
 
@@ -241,7 +257,7 @@ async def cal_fail_out_of_range(dut, checks):
 async def cal_fail_gain(dut, checks):
     """The typical set with every band's slope about half of VDD made 2.5 times steeper,
     so that the wanted pump scale falls under 0.75/1.15 with the target inside the range."""
-    params = loopsets.flattened(loopsets.corner("tt"), 2.5)
+    params = loopsets.flattened(typical(), 2.5)
     bench = await start(dut, checks, params, 8)
     expected = await search(bench, checks, params, 8, "steep gain")
     checks.check(expected.cal_fail and math.isfinite(expected.scale),
@@ -259,7 +275,7 @@ async def cal_fail_gain(dut, checks):
 async def phase_jump(dut, checks):
     """The reference moves 200 ns late in 25 steps of 8 ns, one a cycle. A jump of many
     periods can only reach logic clocked by the reference as stretched cycles."""
-    params = loopsets.corner("tt")
+    params = typical()
     bench = await start(dut, checks, params, 8)
     await search_and_lock(bench, checks, params, 8, "before the jump")
     band, code = bench.band, bench.outputs["cp_code"]
@@ -283,7 +299,7 @@ async def phase_jump(dut, checks):
 @case
 async def divide_change(dut, checks):
     """N goes from 8 to 7 in lock, which must run a whole new search and lock again."""
-    params = loopsets.corner("tt")
+    params = typical()
     bench = await start(dut, checks, params, 8)
     await search_and_lock(bench, checks, params, 8, "N=8")
 
@@ -301,7 +317,7 @@ async def divide_change(dut, checks):
 @case
 async def registers(dut, checks):
     """Reset values, read-only and unused addresses, self-clearing restart, and both overrides."""
-    params = loopsets.corner("tt")
+    params = typical()
     bench = await start(dut, checks, params, 8)
 
     # Read reset values

@@ -59,6 +59,22 @@ def scaled(params, factor):
     return result
 
 
+def nominal_gain(params, gain_per_volt=0.33):
+    """A copy with every band's slope about half of VDD scaled so that its Kvco/f there is
+    gain_per_volt, the gain that pump code 01 is sized for."""
+    result = copy.deepcopy(params)
+    middle = params.vdd / 2
+    bands = {}
+    for band, (vctrl, freq) in params.bands.items():
+        curve = Curve(vctrl, freq)
+        centre = float(curve(middle))
+        factor = gain_per_volt / (curve.slope(middle) / centre)
+        bands[band] = (np.array(vctrl), centre + (np.array(freq) - centre) * factor)
+    result.bands = bands
+    result.run = f"{params.run}, Kvco/f set to {gain_per_volt} /V at {middle:.2f} V"
+    return result
+
+
 def flattened(params, factor):
     """A copy with every band's slope about half of VDD multiplied by factor."""
     result = copy.deepcopy(params)
