@@ -52,3 +52,13 @@ def test_garbled_corner_fails(tmp_path, monkeypatch):
     (tmp_path / "model_params_ss.json").write_text('{"corner": "ss", "vdd": ')
     with pytest.raises(ParamsError):
         loopsets.corner("ss")
+
+
+def test_nominal_gain_sets_kvco_over_f():
+    from model.loop import Curve
+    steep = loopsets.flattened(loopsets.development(), 2.0)
+    nominal = loopsets.nominal_gain(steep)
+    for band in range(8):
+        curve = Curve(*nominal.bands[band])
+        assert curve.slope(0.9) / float(curve(0.9)) == pytest.approx(0.33, rel=1e-6)
+        assert float(curve(0.9)) == pytest.approx(loopsets.frequency(steep, band, 0.9))
