@@ -28,7 +28,10 @@ def main():
 
     # Draw three panels on one time axis
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7, 6), dpi=100)
-    axes[0].plot(time_us, run["vctrl"], linewidth=0.8)
+    axes[0].plot(time_us, run["vctrl"], linewidth=0.8, label="vctrl")
+    if "c1" in run.files:
+        axes[0].plot(time_us, run["c1"], linewidth=0.8, color="tab:orange", label="C1 node")
+        axes[0].legend(loc="lower right", fontsize="small")
     axes[0].set_ylabel("vctrl (V)")
     axes[1].plot(time_us, run["lc"], linewidth=0.8, color="tab:green")
     axes[1].set_ylabel("lc (V)")

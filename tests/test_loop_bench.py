@@ -91,7 +91,7 @@ def test_reference_edges_late_by_six_ns():
 def test_choose_code_follows_gain():
     print("checking pump code ...")
     assert loop.choose_code(0.33 * 800e6, 800e6) == (0, 1)
-    assert loop.choose_code(0.85 * 800e6, 800e6) == (0, 0)
+    assert loop.choose_code(0.42 * 800e6, 800e6) == (0, 0)
     assert loop.choose_code(0.22 * 800e6, 800e6) == (1, 1)
     assert loop.choose_code(0.27 * 800e6, 800e6) == (1, 0)
     with pytest.raises(measure.MeasureError):
@@ -110,3 +110,132 @@ def test_search_band_matches_exhaustive_choice():
 
         assert loop.search_band(frequency_at, 800e6) == loop.choose_band(table, 800e6)
         assert len(set(asked)) <= 5
+
+
+def test_choose_code_fails_outside_code_range():
+    print("checking pump code range ...")
+    with pytest.raises(measure.MeasureError):
+        loop.choose_code(0.73 * 800e6, 800e6)
+    with pytest.raises(measure.MeasureError):
+        loop.choose_code(0.18 * 800e6, 800e6)
+    assert loop.choose_code(0.33 / 0.75 * 1.14 * 800e6, 800e6) == (0, 0)
+    with pytest.raises(measure.MeasureError):
+        loop.choose_code(0.33 / 0.75 * 1.16 * 800e6, 800e6)
+    assert loop.choose_code(0.33 / 1.5 * 0.86 * 800e6, 800e6) == (1, 1)
+    with pytest.raises(measure.MeasureError):
+        loop.choose_code(0.33 / 1.5 * 0.84 * 800e6, 800e6)
+
+
+def test_choose_code_between_codes_stays_inside():
+    print("checking pump code between scales ...")
+    for wanted in np.linspace(0.66, 1.74, 55):
+        code = loop.choose_code(0.33 / wanted * 800e6, 800e6)
+        assert abs(loop.PUMP_CODES[code] / wanted - 1) <= 0.15
+
+
+def test_search_gain_reads_thirds():
+    print("checking search gain ...")
+    vctrl = np.array([0.45, 0.6, 0.9, 1.2, 1.35])
+    frequency = 600e6 + 250e6 * vctrl
+    assert loop.search_gain(vctrl, frequency, 1.8) == pytest.approx(250e6)
+    assert loop.search_gain(vctrl[::-1], frequency[::-1], 1.8) == pytest.approx(250e6)
+    bent = 600e6 + 250e6 * vctrl + 100e6 * (vctrl - 0.9) ** 2
+    assert loop.search_gain(vctrl, bent, 1.8) == pytest.approx(250e6, rel=0.05)
+
+
+def test_search_gain_rejects_short_curves():
+    with pytest.raises(measure.MeasureError):
+        loop.search_gain([0.7, 0.9, 1.1], [700e6, 800e6, 900e6], 1.8)
+    with pytest.raises(measure.MeasureError):
+        loop.search_gain([0.5], [700e6], 1.8)
+
+
+def test_tail_offset_known_answer():
+    print("checking C1 tail estimate ...")
+    slope = 1e-3 / 300e-9
+    assert loop.tail_offset(slope, 25e-12, 20e-6, 10e-9) == pytest.approx(41.667e-12, rel=1e-4)
+    assert loop.tail_offset(-slope, 25e-12, 20e-6, 10e-9) == pytest.approx(-41.667e-12, rel=1e-4)
+    assert loop.tail_offset(slope, 25e-12, 40e-6, 10e-9) == pytest.approx(20.833e-12, rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        loop.tail_offset(slope, 25e-12, 0.0, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.tail_offset(float("nan"))
+
+
+def test_node_drift_samples_before_edges():
+    print("checking node drift ...")
+    time_s = np.linspace(0, 1e-6, 100001)
+    ramp = 0.9 + 2e3 * time_s + 0.05 * (np.mod(time_s, 10e-9) > 9.5e-9)
+    edges = np.arange(5e-9, 1e-6, 10e-9) + 9.6e-9
+    assert loop.node_drift(edges, time_s, ramp, 0.5e-6, 1e-6) == pytest.approx(2e3, rel=1e-6)
+    assert loop.node_drift(edges, time_s, -ramp, 0.5e-6, 1e-6) == pytest.approx(-2e3, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.node_drift(edges, time_s, ramp, 0.5e-6, 0.51e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.node_drift(edges, time_s[:-1], ramp, 0.5e-6, 1e-6)
+
+
+def test_ten_cycles_counts_and_offsets():
+    print("checking ten-cycle counts ...")
+    ref = 100e-9 + 10e-9 * np.arange(-3, 13)
+    fb = ref + 20e-12
+    result = loop.ten_cycles(ref, fb, 100e-9)
+    assert (result.ref_count, result.fb_count) == (10, 10)
+    assert result.offsets == pytest.approx(np.full(10, 20e-12))
+    assert loop.ten_cycles(ref, np.delete(fb, 7), 100e-9).fb_count == 9
+    extra = np.sort(np.append(fb, 155e-9))
+    assert loop.ten_cycles(ref, extra, 100e-9).fb_count == 11
+    late = ref - 40e-12
+    assert loop.ten_cycles(ref, late, 100e-9).offsets == pytest.approx(np.full(10, -40e-12))
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycles(ref, [], 100e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.ten_cycles(ref, fb[::-1], 100e-9)
+
+
+def test_correction_sign():
+    print("checking correction sign ...")
+    plain = np.full(10, 30e-12)
+    decaying = plain + 100e-12 * np.exp(-np.arange(10) / 5)
+    result = loop.correction(plain, decaying, 0.900, 0.902, 100e-12)
+    assert result.right and result.start == pytest.approx(100e-12) and result.vctrl_change == pytest.approx(2e-3)
+    growing = plain + 100e-12 * np.exp(np.arange(10) / 5)
+    assert not loop.correction(plain, growing, 0.900, 0.902, 100e-12).right
+    assert not loop.correction(plain, decaying, 0.902, 0.900, 100e-12).right
+    overshoot = plain + 100e-12 * (1 - 0.3 * np.arange(10))
+    assert not loop.correction(plain, overshoot, 0.900, 0.902, 100e-12).right
+    leading = plain - 100e-12 * np.exp(-np.arange(10) / 5)
+    assert loop.correction(plain, leading, 0.900, 0.898, -100e-12).right
+    assert not loop.correction(plain, leading, 0.900, 0.898, 100e-12).right
+
+
+def test_correction_rejects_garbled():
+    with pytest.raises(measure.MeasureError):
+        loop.correction(np.zeros(10), np.zeros(9), 0.9, 0.9, 100e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(np.zeros(10), np.zeros(10), 0.9, 0.9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.correction(np.zeros(10), np.zeros(10), None, 0.9, 100e-12)
+
+
+def test_fitted_ring_table_in_order():
+    print("checking fitted ring ...")
+    text = loop.fitted_ring([1.0, 0.5, 0.75], [900e6, 600e6, 750e6])
+    assert ".subckt ring_core" in text and "{table}" not in text
+    assert "pwl(v(vbn, vss), 0.5000, 6.000000e+08, 0.7500, 7.500000e+08, 1.0000, 9.000000e+08)" in text
+    with pytest.raises(measure.MeasureError):
+        loop.fitted_ring([0.5, 0.5], [600e6, 700e6])
+    with pytest.raises(measure.MeasureError):
+        loop.fitted_ring([0.5, 0.6], [600e6, -1.0])
+
+
+def test_without_blocks_drops_named_subcircuits():
+    print("checking block swap ...")
+    netlist = "* cells\n.subckt keep a b\nr1 a b 1k\n.ends keep\n.SUBCKT ring_core x y\nc1 x y 1p\n.ends\n"
+    text = loop.without_blocks(netlist, ["ring_core"])
+    assert ".subckt keep" in text and "r1 a b 1k" in text
+    assert "ring_core" not in text and "c1 x y" not in text
+    with pytest.raises(measure.MeasureError):
+        loop.without_blocks(netlist, ["div4"])
+    with pytest.raises(measure.MeasureError):
+        loop.without_blocks(".subckt ring_core x y\nc1 x y 1p\n", ["ring_core"])

@@ -2,42 +2,65 @@
 
 import argparse
 import os
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from sukvane import measure, spice
+from sukvane import loop_lock, measure, spice
 
 ROOT = Path(__file__).resolve().parents[2]
-PDK_LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-KIT_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BLOCKS = ["bias_gen", "pfd_seq", "pfd_pre", "range_det", "cp_coarse", "cp_fine",
           "loop_filter", "vco_ctrl", "ring_core", "phase_buf", "div678", "div4"]
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
 
-REFERENCE_HZ = 100e6
-DIVIDE = 8
+# Oscillator and dividers of the settling run, and the files that stand in for them
+# with the fitted ring
+BEHAVIOURAL = ["vco_ctrl", "ring_core", "phase_buf", "div678", "div4"]
+SETTLING_FILES = ["vco_ctrl.spice", "phase_buf.spice", "div678_passthrough.spice", "div4.spice"]
+SETTLING_STEP = 200e-12
+
+REFERENCE_HZ = loop_lock.REFERENCE_HZ
+PERIOD = loop_lock.PERIOD
+DIVIDE = loop_lock.DIVIDE
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 LATE = 6e-9
 RELEASE = 50e-9
 STOP = 1.5e-6
-MAX_STEP = 25e-12
-EDGE = 100e-12
+SETTLE_STOP = 3e-6
+EDGE = loop_lock.EDGE
 HOLD = 300e-9
 BAND_PS = 50e-12
 BANDS = range(8)
 
+# Tuning points of the chosen band
+CURVE_VCTRL = np.round(np.arange(0.45, 1.3501, 0.1), 2)
+
+# Extra reference lead of the second ten-cycle run
+EXTRA = 100e-12
+
+# Still C1 node: the pump current that its drift needs, as a phase offset
+# Nominal C1 and fine pump current at code 01, for this estimate only.
+C1_FARAD = 25e-12
+FINE_AMPERE = 20e-6
+TAIL_LIMIT = 10e-12
+
 # Filter preset levels against psel1, psel0
 PRESETS = {(0, 0): 1 / 3, (0, 1): 1 / 2, (1, 0): 2 / 3}
 
-# Pump scale against code1, code0, and the normalised gain that code 01 is sized for
+# Pump scale against code1, code0, the normalised gain that code 01 is sized for,
+# and the deviation from it that a code may leave
 PUMP_CODES = {(0, 0): 0.75, (0, 1): 1.0, (1, 0): 1.25, (1, 1): 1.5}
 NOMINAL_GAIN = 0.33
+CODE_TOLERANCE = 0.15
 
-# Saved vectors, in the order wrdata writes them
-VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(lc)", "v(ph0)", "i(vsupply)"]
+# Saved vectors of the runs from preset
+VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
+           "v(lc)", "v(ph0)", "i(vsupply)"]
 
 
 def choose_band(mid_rail, target):
@@ -66,17 +89,42 @@ def lock_vctrl(vctrl, frequency, target):
     return float(vctrl[index] + (target - frequency[index]) / slope)
 
 
+def search_gain(vctrl, frequency, vdd):
+    """Oscillator gain in Hz/V between VDD/3 and 2VDD/3, where band search counts the band."""
+    vctrl, frequency = (np.asarray(array, dtype=float) for array in (vctrl, frequency))
+    if vctrl.size < 2 or vctrl.size != frequency.size:
+        raise measure.MeasureError("a tuning curve needs two or more points of each")
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    low, high = vdd / 3, 2 * vdd / 3
+    if vctrl[0] > low or vctrl[-1] < high:
+        raise measure.MeasureError("the tuning curve does not reach VDD/3 and 2VDD/3")
+    return float((np.interp(high, vctrl, frequency) - np.interp(low, vctrl, frequency)) / (high - low))
+
+
 def choose_preset(v_lock, vdd):
     """psel1, psel0 whose preset level lies nearest the lock vctrl."""
     return min(PRESETS, key=lambda code: abs(PRESETS[code] * vdd - v_lock))
 
 
 def choose_code(gain, frequency):
-    """code1, code0 that brings the pump scale times Kvco/f nearest the nominal normalised gain."""
+    """code1, code0 whose pump scale times Kvco/f lies nearest the nominal normalised gain.
+
+    Raises where even the nearest code leaves that product more than CODE_TOLERANCE off,
+    because a clamped code would leave the loop's bandwidth unchecked.
+    """
     if not gain > 0 or not frequency > 0:
         raise measure.MeasureError("the oscillator gain and frequency must be positive")
-    wanted = NOMINAL_GAIN / (gain / frequency)
-    return min(PUMP_CODES, key=lambda code: abs(np.log(PUMP_CODES[code] / wanted)))
+    normalised = gain / frequency
+    code = min(PUMP_CODES, key=lambda key: abs(PUMP_CODES[key] * normalised / NOMINAL_GAIN - 1))
+    deviation = PUMP_CODES[code] * normalised / NOMINAL_GAIN - 1
+    if abs(deviation) > CODE_TOLERANCE:
+        wanted = NOMINAL_GAIN / normalised
+        raise measure.MeasureError(
+            f"Kvco/f of {normalised:.3f} /V wants a pump scale of {wanted:.2f}, outside the codes' "
+            f"{min(PUMP_CODES.values()):g} to {max(PUMP_CODES.values()):g} within "
+            f"{CODE_TOLERANCE * 100:.0f}%")
+    return code
 
 
 def settle_time(ref_edges, offsets, final_offset, band, start):
@@ -116,74 +164,129 @@ def reference_edges(fb_edge, stop):
     return np.arange(first, stop, period)
 
 
-def reference_pwl(edges, vdd, stop):
-    """PWL text of a 50% clock rising at edges, low before the first."""
-    points = [(0.0, 0.0)]
-    half = 0.5 / REFERENCE_HZ
-    for edge in edges:
-        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + half, vdd), (edge + half + EDGE, 0.0)]
-    points = [(t, v) for t, v in points if t <= stop]
-    return " ".join(f"{t * 1e12:.1f}p {v:g}" for t, v in points)
+def sampled_before(ref_edges, time_s, value, start, stop, lead=1e-9):
+    """Value lead before each ref edge inside [start, stop], where the pumps are idle."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    time_s, value = measure._time_value(time_s, value)
+    picked = ref_edges[(ref_edges >= start) & (ref_edges <= stop)] - lead
+    picked = picked[(picked >= time_s[0]) & (picked <= time_s[-1])]
+    if picked.size < 2:
+        raise measure.MeasureError("fewer than two ref edges inside the window")
+    return picked, np.interp(picked, time_s, value)
 
 
-def deck(includes, vdd, band, psel, code, ref_edges, stop, vectors, name, kick):
-    """Return the closed-loop deck."""
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
-    levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1])
-    lines = [f"* Closed loop, band {band}", includes, f".include {KIT_CELLS}",
-             f".include {ROOT / 'circuits' / 'pll_core.spice'}", ""]
+def node_drift(ref_edges, time_s, value, start, stop):
+    """Slope in V/s of a straight line through a node's samples before each ref edge in [start, stop]."""
+    picked, samples = sampled_before(ref_edges, time_s, value, start, stop)
+    return float(np.polyfit(picked, samples, 1)[0])
 
-    # Supply
-    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
 
-    # Reference, preset and codes through kit buffers
-    # The static codes take buf_1, the smallest buffer, to keep the device count down.
-    lines.append(f"vrefsrc refsrc 0 pwl({reference_pwl(ref_edges, vdd, stop) if len(ref_edges) else '0 0'})")
-    lines.append("xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2")
-    lines.append(f"vpresetsrc presetsrc 0 pwl(0 {vdd} {RELEASE * 1e12:.1f}p {vdd} {(RELEASE + EDGE) * 1e12:.1f}p 0)")
-    lines.append("xpresetbuf presetsrc vss vss vdd vdd preset sky130_fd_sc_hd__buf_2")
+def tail_offset(slope, capacitance=C1_FARAD, current=FINE_AMPERE, period=PERIOD):
+    """Phase offset in seconds whose pump charge each cycle moves C1 at slope V/s."""
+    slope, capacitance, current, period = (measure._scalar(value, name) for value, name in (
+        (slope, "slope"), (capacitance, "capacitance"), (current, "current"), (period, "period")))
+    if capacitance <= 0 or current <= 0 or period <= 0:
+        raise measure.MeasureError("capacitance, current and period must be positive")
+    return slope * capacitance * period / current
 
-    # Enable the pumps as preset falls
-    # While preset holds the filter through its ladder, an enabled pump would pull vctrl off the preset level.
-    for net in ("en_c", "en_f"):
-        lines.append(f"v{net}src {net}src 0 pwl(0 0 {RELEASE * 1e12:.1f}p 0 {(RELEASE + EDGE) * 1e12:.1f}p {vdd})")
-        lines.append(f"x{net}buf {net}src vss vss vdd vdd {net} sky130_fd_sc_hd__buf_1")
-    for net, level in levels.items():
-        lines.append(f"v{net}src {net}src 0 {level * vdd}")
-        lines.append(f"x{net}buf {net}src vss vss vdd vdd {net} sky130_fd_sc_hd__buf_1")
-    lines.append("")
 
-    # Loop
-    phases = " ".join(f"ph{index}" for index in range(8))
-    lines.append("xpll vdd vss pd ref band0 band1 band2 sel0 sel1 code0 code1 en_c en_f preset "
-                 f"psel0 psel1 {phases} fb4 lc vctrl pll_core")
-    lines.append("")
+def edges_inside(edges, start, stop):
+    """Edges in [start, stop)."""
+    edges = np.asarray(edges, dtype=float)
+    return edges[(edges >= start) & (edges < stop)]
 
-    # Sampler clock pins and logic inputs as loads
-    for net in [f"ph{index}" for index in range(8)] + ["fb4", "lc"]:
-        lines.append(f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1")
-    lines.append("")
 
-    # Start the ring off balance
-    if kick:
-        lines.append(".ic v(xpll.p1)=1.0 v(xpll.n1)=1.8")
+@dataclass
+class TenCycles:
+    ref_count: int
+    fb_count: int
+    offsets: np.ndarray
 
-    # Keep gmin stepping out of the operating point
-    # Gmin stepping can settle the kit's xhigh_po resistors at tens of volts, where
-    # their voltage coefficient makes them negative. Source stepping can fail on the
-    # same chains, and the 1 GOhm shunts let ngspice's transient fallback finish.
-    lines += [".options method=trap reltol=1e-3 gminsteps=0 rshunt=1e9", f".save {' '.join(vectors)}", ""]
 
-    lines += [".control", f"tran {MAX_STEP:g} {stop * 1e12:.1f}p 0 {MAX_STEP:g}",
-              f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def ten_cycles(ref_edges, fb_edges, lock_start, cycles=10, period=PERIOD):
+    """Reference and feedback rise counts in the cycles from lock_start, and each cycle's offset.
+
+    The window runs from half a period before lock_start to half a period before the edge
+    after the last cycle, so a feedback rise on either side of its reference counts once.
+    """
+    ref = measure._edges(ref_edges, "ref edges")
+    fb = measure._edges(fb_edges, "fb edges")
+    start, stop = lock_start - period / 2, lock_start + (cycles - 0.5) * period
+    ref_in, fb_in = edges_inside(ref, start, stop), edges_inside(fb, start, stop)
+    if ref_in.size == 0 or fb_in.size == 0:
+        raise measure.MeasureError("no reference or feedback rise inside the ten cycles")
+    _, offsets = measure.phase_offsets(ref_in, fb_in)
+    return TenCycles(int(ref_in.size), int(fb_in.size), offsets)
+
+
+@dataclass
+class Correction:
+    start: float
+    end: float
+    vctrl_change: float
+    right: bool
+
+
+def correction(offsets_plain, offsets_moved, vctrl_plain_end, vctrl_moved_end, extra):
+    """Compare a run whose feedback starts extra seconds further behind with the plain run.
+
+    The correction has the right sign when the extra lag shrinks from the first cycle to the
+    last without crossing zero, and vctrl ends higher (lower for a negative extra). Lag pumps
+    UP, which speeds the oscillator.
+    """
+    plain, moved = measure._series(offsets_plain, offsets_moved, names=("plain offsets", "moved offsets"))
+    extra = measure._scalar(extra, "extra")
+    if plain.size < 2 or extra == 0:
+        raise measure.MeasureError("two or more cycles and a non-zero extra offset are needed")
+    difference = moved - plain
+    vctrl_change = measure._scalar(vctrl_moved_end, "moved vctrl") - measure._scalar(vctrl_plain_end, "plain vctrl")
+    sign = np.sign(extra)
+    start, end = float(difference[0]), float(difference[-1])
+    right = bool(sign * start > 0 and 0 <= sign * end < sign * start and sign * vctrl_change > 0)
+    return Correction(start, end, vctrl_change, right)
+
+
+def fitted_ring(vctrl, frequency):
+    """Behavioural ring_core whose frequency follows the measured tuning curve of one band."""
+    vctrl, frequency = measure._series(vctrl, frequency, names=("vctrl", "frequency"))
+    order = np.argsort(vctrl)
+    vctrl, frequency = vctrl[order], frequency[order]
+    if vctrl.size < 2 or np.any(np.diff(vctrl) <= 0) or np.any(frequency <= 0):
+        raise measure.MeasureError("the fitted curve needs two or more distinct points of positive frequency")
+    table = ", ".join(f"{v:.4f}, {f:.6e}" for v, f in zip(vctrl, frequency))
+    template = (ROOT / "benches" / "behavioural" / "ring_core_fitted.spice").read_text()
+    if "{table}" not in template:
+        raise measure.MeasureError("the fitted ring template has no {table} field")
+    return template.replace("{table}", table)
+
+
+def without_blocks(netlist, names):
+    """Netlist text without the top-level subcircuits named."""
+    kept, skipping = [], False
+    names = {name.lower() for name in names}
+    found = set()
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+            found.add(words[1].lower())
+        if not skipping:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            skipping = False
+    if skipping:
+        raise measure.MeasureError("a removed subcircuit has no .ends")
+    missing = names - found
+    if missing:
+        raise measure.MeasureError(f"the netlist holds no {', '.join(sorted(missing))}")
+    return "\n".join(kept) + "\n"
 
 
 def development_files(folder, corner, behavioural):
     """Write a header and a netlist with the named blocks behavioural, and point the signoff variables at them."""
     vdd, temp = CORNERS[corner]
     header = folder / "header.spice"
-    header.write_text(f".lib {PDK_LIB} {corner}\n.temp {temp}\n")
+    header.write_text(f".lib {loop_lock.kit_file(loop_lock.KIT_LIBRARY)} {corner}\n.temp {temp}\n")
     lines = []
     for block in BLOCKS:
         transistor = ROOT / "circuits" / f"{block}.spice"
@@ -196,6 +299,22 @@ def development_files(folder, corner, behavioural):
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                       SIGNOFF_VDD=str(vdd), SIGNOFF_CORNER=corner)
     return [line.split("/")[-2] for line in lines]
+
+
+def settling_includes(folder, vctrl, frequency):
+    """Include lines of the corner header and a netlist whose oscillator and dividers are behavioural."""
+    header, netlist = (Path(os.environ.get(key, "")) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    if not header.is_file() or not netlist.is_file():
+        raise spice.SpiceError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name readable files")
+    text = netlist.read_text()
+    if re.search(r"^\s*\.include", text, re.MULTILINE | re.IGNORECASE):
+        raise measure.MeasureError("the cell netlist includes other files, so its blocks can't be swapped")
+    parts = [without_blocks(text, BEHAVIOURAL), fitted_ring(vctrl, frequency)]
+    for source in SETTLING_FILES:
+        parts.append((ROOT / "benches" / "behavioural" / source).read_text())
+    path = Path(folder) / "settling_cells.spice"
+    path.write_text("\n".join(parts))
+    return f".include {header}\n.include {path}"
 
 
 def search_band(frequency_at, target):
@@ -211,7 +330,7 @@ def search_band(frequency_at, target):
 
 
 def tuning(folder, includes, vdd):
-    """Find the band at mid-rail, then measure it at the outer preset levels."""
+    """Find the band at mid-rail, then measure its tuning curve over the window."""
     from sukvane import vco_curve
 
     mid_rail = {}
@@ -223,23 +342,191 @@ def tuning(folder, includes, vdd):
         return mid_rail[band]
 
     band = search_band(frequency_at, TARGET_HZ)
-    outer = [min(PRESETS.values()) * vdd, max(PRESETS.values()) * vdd]
-    _, frequencies = vco_curve.measure_curves(folder, includes, vdd, [band], outer, name="loop_band")[band]
-    levels = np.array([outer[0], vdd / 2, outer[1]])
-    return band, (levels, np.array([frequencies[0], mid_rail[band], frequencies[1]]))
+    curve = vco_curve.measure_curves(folder, includes, vdd, [band], CURVE_VCTRL, name="loop_band")[band]
+    return band, curve
+
+
+@dataclass
+class PresetRun:
+    data: dict
+    result: measure.LockResult
+    ref_used: np.ndarray
+    offsets: np.ndarray
+    f_out: float
+    c1_slope: float
+    wall: float
+
+
+def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, settling=False):
+    """Lock from the preset level with the reference LATE behind the feedback at release.
+
+    The output frequency is read at ph0, or from the feedback times 8 in the settling run,
+    whose behavioural ring runs at the divided rate.
+    """
+    folder = Path(folder)
+    level = PRESETS[psel] * vdd
+    bias = loop_lock.bias_point(folder, includes, vdd, level, f"{name}_bias", band, code, psel, preset=True)
+    initial = loop_lock.initial_state(bias, level, level, vdd)
+
+    # Find the feedback phase at release, with the reference held low
+    print(f"running {label} preset phase ...", flush=True)
+    stimulus = loop_lock.Stimulus(ref_rises=[], release=RELEASE, enable=RELEASE, stop=RELEASE)
+    step = SETTLING_STEP if settling else loop_lock.MAX_STEP
+    spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, ["v(xpll.fb)"],
+                             f"{name}_preset", f"Closed loop preset, band {band}", step), folder, f"{name}_preset")
+    data = spice.read_wrdata(folder / f"{name}_preset.txt")
+    fb_edges = loop_lock.rising_edges(data, "v(xpll.fb)", vdd, f"{name}_preset")
+    if fb_edges.size == 0:
+        raise measure.MeasureError(f"{label}: the divider gave no edge before release")
+
+    # Closed loop
+    print(f"running {label} ...", flush=True)
+    started = time.monotonic()
+    stimulus = loop_lock.Stimulus(ref_rises=list(reference_edges(float(fb_edges[-1]), stop)),
+                                  release=RELEASE, enable=RELEASE, stop=stop)
+    spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, VECTORS, name,
+                             f"Closed loop, band {band}", step), folder, name)
+    wall = time.monotonic() - started
+    data = spice.read_wrdata(folder / f"{name}.txt")
+    t = data["time"]
+    t_end = float(t[-1])
+
+    # Phase offsets after release
+    ref_rise = loop_lock.rising_edges(data, "v(ref)", vdd, name)
+    fb_rise = loop_lock.rising_edges(data, "v(xpll.fb)", vdd, name)
+    ref_used, offsets = measure.phase_offsets(ref_rise[ref_rise > RELEASE], fb_rise)
+
+    # Output frequency over the hold window, and lock from release on
+    window = t >= t_end - HOLD
+    output, scale = ("v(xpll.fb)", DIVIDE) if settling else ("v(ph0)", 1)
+    edges = measure.crossings(t[window], data[output][window], vdd / 2, "rise")
+    f_out = scale * measure.frequency(t[window], data[output][window], vdd / 2, int(edges.size - 1))
+    after = t >= RELEASE
+    result = measure.lock_decision(ref_used, offsets, t[after], data["v(lc)"][after], vdd, f_out,
+                                   TARGET_HZ, t_end, hold=HOLD, band=BAND_PS)
+    slope = node_drift(ref_used, t, data["v(xpll.xfilter.zero)"], t_end - HOLD, t_end)
+    return PresetRun(data, result, ref_used, offsets, f_out, slope, wall)
+
+
+def preset_lines(run, prefix):
+    """Lock figures of a run from preset, each name prefixed."""
+    result = run.result
+    lines = [f"{prefix}initial_offset_ns = {run.offsets[0] * 1e9:.2f}",
+             f"{prefix}handovers = {result.handovers}",
+             f"{prefix}worst_deviation_ps = {result.worst_deviation * 1e12:.1f}",
+             f"{prefix}fout_mhz = {run.f_out / 1e6:.3f}",
+             f"{prefix}final_offset_ps = {result.final_offset * 1e12:.1f}",
+             f"{prefix}c1_drift_mv = {run.c1_slope * HOLD * 1e3:.3f}",
+             f"{prefix}c1_tail_ps = {tail_offset(run.c1_slope) * 1e12:.1f}"]
+    if result.locked:
+        lock_time = settle_time(run.ref_used, run.offsets, result.final_offset, BAND_PS, RELEASE)
+        lines.append(f"{prefix}lock_time_ns = {lock_time * 1e9:.0f}")
+    lines.append(f"{prefix}ngspice_wall_s = {run.wall:.0f}")
+    return lines
+
+
+@dataclass
+class TwoRun:
+    settled: bool
+    counts_right: bool
+    correction: Correction
+    static_offset: float
+    lines: list
+
+
+def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
+    """Settle with a behavioural oscillator and dividers, then run ten cycles on transistors from there."""
+    folder = Path(folder)
+
+    # Settling run with the fitted oscillator
+    settling = run_from_preset(folder, settling_includes(folder, *curve), vdd, band, code, psel,
+                               SETTLE_STOP, "settling", "settling run", settling=True)
+    t = settling.data["time"]
+    t_end = float(t[-1])
+    tail = tail_offset(settling.c1_slope)
+    settled = settling.result.locked and abs(tail) <= TAIL_LIMIT
+    _, c1 = sampled_before(settling.ref_used, t, settling.data["v(xpll.xfilter.zero)"], t_end - HOLD, t_end)
+    _, node = sampled_before(settling.ref_used, t, settling.data["v(xpll.xrange.filtered)"], t_end - HOLD, t_end)
+    v_c1, v_range = float(np.mean(c1)), float(np.mean(node))
+    offset = settling.result.final_offset
+    lines = ["run settling_*: behavioural oscillator and dividers fitted to this bench's tuning curve, "
+             "every other block on transistors, from preset with the reference 6 ns late"]
+    lines += preset_lines(settling, "settling_")
+    lines += [f"settling_locked = {int(settling.result.locked)}",
+              f"settling_c1_v = {v_c1:.5f}",
+              f"settling_range_node_v = {v_range:.4f}",
+              f"settled = {int(settled)}"]
+
+    # Ten cycles on transistors from the settled state, then again with the feedback further behind
+    cycles = 10
+    response = (cycles - 0.5) * PERIOD + 1e-9
+    common = dict(offset=offset, v_range=v_range, settle_s=0.0, response_s=response, gain=gain)
+    plain = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles", **common)
+    moved = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles_moved",
+                                 step_s=-EXTRA, start=plain.start, **common)
+    counts = [ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, cycles) for run in (plain, moved)]
+    counts_right = all(count.ref_count == cycles and count.fb_count == cycles for count in counts)
+    if counts_right:
+        ends = [float(np.interp(run.lock_start + (cycles - 0.5) * PERIOD, run.data["time"], run.data["v(vctrl)"]))
+                for run in (plain, moved)]
+        result = correction(counts[0].offsets, counts[1].offsets, ends[0], ends[1], EXTRA)
+    else:
+        result = Correction(float("nan"), float("nan"), float("nan"), False)
+    static = float(np.mean(counts[0].offsets))
+    lines += ["run ten_cycles_*: transistors alone, ten reference cycles started in lock from the settling "
+              "run's C1 node, range detector node and phase offset, at the vctrl where the transistor "
+              "oscillator runs at 800 MHz; the moved run starts with the feedback 100 ps further behind",
+              f"ten_cycles_fit_error_mv = {(plain.v_lock - v_c1) * 1e3:.2f}",
+              f"ten_cycles_ref_rises = {counts[0].ref_count}",
+              f"ten_cycles_fb_rises = {counts[0].fb_count}",
+              f"ten_cycles_moved_ref_rises = {counts[1].ref_count}",
+              f"ten_cycles_moved_fb_rises = {counts[1].fb_count}",
+              f"ten_cycles_first_offset_ps = {counts[0].offsets[0] * 1e12:.1f}",
+              f"ten_cycles_offset_drift_ps = {(counts[0].offsets[-1] - counts[0].offsets[0]) * 1e12:.1f}",
+              f"ten_cycles_extra_lag_first_ps = {result.start * 1e12:.1f}",
+              f"ten_cycles_extra_lag_last_ps = {result.end * 1e12:.1f}",
+              f"ten_cycles_vctrl_change_mv = {result.vctrl_change * 1e3:.3f}",
+              f"ten_cycles_correction_right = {int(result.right)}"]
+    np.savez(folder / "ten_cycles.npz", **{f"{key}_{index}": value for index, run in enumerate((plain, moved))
+                                           for key, value in (("ref", run.ref_rises), ("fb", run.fb_rises),
+                                                              ("time", run.data["time"]),
+                                                              ("vctrl", run.data["v(vctrl)"]))})
+    return TwoRun(settled, counts_right, result, static, lines)
+
+
+def whole_loop(folder, includes, vdd, band, code, psel):
+    """The whole transistor loop from preset, with power in lock."""
+    run = run_from_preset(folder, includes, vdd, band, code, psel, STOP, "loop_waves", "whole transistor loop")
+    t = run.data["time"]
+    t_end = float(t[-1])
+    power = average_power(t, run.data["i(vsupply)"], vdd, t_end - HOLD, t_end)
+    np.savez(Path(folder) / "loop_lock.npz", time=t, vctrl=run.data["v(vctrl)"], lc=run.data["v(lc)"],
+             c1=run.data["v(xpll.xfilter.zero)"],
+             ref_edges=run.ref_used, offsets=run.offsets, release=RELEASE,
+             final_offset=run.result.final_offset, band=band)
+    lines = ["run whole_*, handovers, power_mw: every block on transistors, from preset with the reference "
+             "6 ns late; power over its last 300 ns, in lock at 800 MHz with the buffers on their loads"]
+    lines += preset_lines(run, "whole_")
+    lines.append(f"handovers = {run.result.handovers}")
+    lines.append(f"power_mw = {power * 1e3:.3f}")
+    return run, lines
 
 
 def main():
     parser = argparse.ArgumentParser(description="closed-loop bench")
     parser.add_argument("--behavioural", default=None,
                         help="comma-separated blocks to keep behavioural, or 'all' (development only)")
-    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--stop", type=float, default=STOP)
-    parser.add_argument("--band", type=int, default=None, help="skip the tuning runs and use this band")
-    parser.add_argument("--vlock", type=float, default=None, help="lock vctrl to assume with --band")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
+                        help="corner of the development files written with --behavioural")
+    parser.add_argument("--band", type=int, default=None, help="skip band search and use this band")
+    parser.add_argument("--code", default=None, choices=["00", "01", "10", "11"],
+                        help="pump code instead of the one from the measured gain (development only)")
+    parser.add_argument("--scheme", default="auto", choices=["auto", "whole", "two-run", "both"],
+                        help="whole loop at tt and two runs elsewhere, or one of them")
     arguments = parser.parse_args()
 
     folder = spice.work_dir()
+    loop_lock.kit_file(loop_lock.KIT_CELLS)
     if arguments.behavioural is not None:
         names = BLOCKS if arguments.behavioural == "all" else [
             name for name in arguments.behavioural.split(",") if name]
@@ -249,92 +536,80 @@ def main():
         sources = development_files(folder, arguments.corner, set(names))
         print("blocks: " + " ".join(f"{block}={'b' if source == 'behavioural' else 't'}"
                                     for block, source in zip(BLOCKS, sources)))
-        transistor_ring = sources[BLOCKS.index("ring_core")] != "behavioural"
-    else:
-        transistor_ring = True
     includes = spice.signoff_includes()
     vdd = spice.corner_vdd()
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in CORNERS:
+        raise spice.SpiceError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
+    scheme = arguments.scheme
+    if scheme == "auto":
+        scheme = "both" if corner == "tt" else "two-run"
 
-    # Tuning curve at the corner
+    # Tuning curve of the band that search picks
     if arguments.band is None:
-        band, (levels, frequencies) = tuning(folder, includes, vdd)
-        for level, frequency in zip(levels, frequencies):
-            print(f"band {band} at {level:.3f} V: {frequency / 1e6:.1f} MHz")
-        v_lock = lock_vctrl(levels, frequencies, TARGET_HZ)
-        gain = np.gradient(frequencies, levels)[int(np.argmin(np.abs(levels - v_lock)))]
-        code = choose_code(gain, TARGET_HZ)
-        print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+        band, curve = tuning(folder, includes, vdd)
     else:
-        band, v_lock = arguments.band, arguments.vlock if arguments.vlock is not None else vdd / 2
-        code = (0, 1)
-    print(f"pump_code = {code[0]}{code[1]}")
+        band = arguments.band
+        from sukvane import vco_curve
+        curve = vco_curve.measure_curves(folder, includes, vdd, [band], CURVE_VCTRL, name="loop_band")[band]
+    for level, frequency in zip(*curve):
+        print(f"band {band} at {level:.3f} V: {frequency / 1e6:.1f} MHz")
+    v_lock = lock_vctrl(*curve, TARGET_HZ)
+    gain = search_gain(*curve, vdd)
+    local_gain = float(np.interp(v_lock, curve[0][:-1] + np.diff(curve[0]) / 2,
+                                 np.diff(curve[1]) / np.diff(curve[0])))
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"kvco_over_f_per_v = {gain / TARGET_HZ:.3f}")
+    if arguments.code is None:
+        code = choose_code(gain, TARGET_HZ)
+    else:
+        code = (int(arguments.code[0]), int(arguments.code[1]))
+        print(f"pump code {arguments.code} set by hand, not from the measured gain")
     psel = choose_preset(v_lock, vdd)
-    v_preset = PRESETS[psel] * vdd
     print(f"band = {band}")
+    print(f"pump_code = {code[0]}{code[1]}")
     print(f"vlock_estimate_v = {v_lock:.3f}")
-    print(f"preset_vctrl_v = {v_preset:.3f}")
+    print(f"preset_vctrl_v = {PRESETS[psel] * vdd:.3f}")
 
-    # Find the feedback phase at release, with the reference held low
-    print("running preset phase ...", flush=True)
-    spice.run(deck(includes, vdd, band, psel, code, [], RELEASE, ["v(xpll.fb)"], "loop_preset",
-                   transistor_ring), folder, "loop_preset")
-    data = spice.read_wrdata(folder / "loop_preset.txt")
-    fb_edges = measure.crossings(data["time"], data["v(xpll.fb)"], vdd / 2, "rise")
-    if fb_edges.size == 0:
-        raise measure.MeasureError("the divider gave no edge before release")
-    ref_edges = reference_edges(float(fb_edges[-1]), arguments.stop)
-
-    # Closed loop
-    print("running closed loop ...", flush=True)
+    # Whole loop and the two runs side by side
     started = time.monotonic()
-    spice.run(deck(includes, vdd, band, psel, code, ref_edges, arguments.stop, VECTORS, "loop_waves",
-                   transistor_ring), folder, "loop_waves")
-    wall = time.monotonic() - started
-    print(f"ngspice_wall_s = {wall:.0f}")
-    data = spice.read_wrdata(folder / "loop_waves.txt")
-    t = data["time"]
-    t_end = float(t[-1])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        whole = pool.submit(whole_loop, folder, includes, vdd, band, code, psel) \
+            if scheme in ("whole", "both") else None
+        two = pool.submit(two_runs, folder, includes, vdd, band, code, psel, curve, local_gain) \
+            if scheme in ("two-run", "both") else None
+        whole_run, whole_lines = whole.result() if whole else (None, [])
+        two_run = two.result() if two else None
+    print(f"loop_runs_wall_s = {time.monotonic() - started:.0f}")
 
-    # Phase offsets after release
-    ref_rise = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
-    fb_rise = measure.crossings(t, data["v(xpll.fb)"], vdd / 2, "rise")
-    ref_rise = ref_rise[ref_rise > RELEASE]
-    ref_used, offsets = measure.phase_offsets(ref_rise, fb_rise)
+    for line in whole_lines:
+        print(line)
+    if two_run:
+        for line in two_run.lines:
+            print(line)
+        if two_run.settled and two_run.counts_right:
+            print("run static_phase_error_ps: transistors, ten cycles started in lock from the behavioural "
+                  "settling run (mean feedback minus reference offset over the ten cycles)")
+            print(f"static_phase_error_ps = {abs(two_run.static_offset) * 1e12:.1f}")
+        else:
+            print("static_phase_error_ps is not given, because the settling run did not settle or the "
+                  "ten cycles counted wrong")
 
-    # Output frequency and power over the hold window
-    window = t >= t_end - HOLD
-    edges = measure.crossings(t[window], data["v(ph0)"][window], vdd / 2, "rise")
-    f_out = measure.frequency(t[window], data["v(ph0)"][window], vdd / 2, int(edges.size - 1))
-    power = average_power(t, data["i(vsupply)"], vdd, t_end - HOLD, t_end)
-
-    # Judge lock from release on
-    after = t >= RELEASE
-    result = measure.lock_decision(ref_used, offsets, t[after], data["v(lc)"][after], vdd, f_out,
-                                   TARGET_HZ, t_end, hold=HOLD, band=BAND_PS)
-    lock_time = (settle_time(ref_used, offsets, result.final_offset, BAND_PS, RELEASE)
-                 if result.locked else float("nan"))
-
-    # Keep the plot data beside the run
-    np.savez(folder / "loop_lock.npz", time=t, vctrl=data["v(vctrl)"], lc=data["v(lc)"],
-             ref_edges=ref_used, offsets=offsets, release=RELEASE, corner=corner,
-             final_offset=result.final_offset, band=band)
-
-    print(f"initial_offset_ns = {offsets[0] * 1e9:.2f}")
-    print(f"handovers = {result.handovers}")
-    print(f"worst_deviation_ps = {result.worst_deviation * 1e12:.1f}")
-    print(f"fout_mhz = {f_out / 1e6:.3f}")
-    print(f"static_phase_error_ps = {abs(result.final_offset) * 1e12:.1f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    if result.locked:
-        print(f"lock_time_ns = {lock_time * 1e9:.0f}")
-    print(f"locked = {int(result.locked)}")
+    # Lock verdict
+    if whole_run is not None:
+        print("run locked: the whole transistor loop from preset, with a hand-over")
+        locked = whole_run.result.locked
+    else:
+        print("run locked: the settling run locked with a hand-over and a still C1 node, and both "
+              "ten-cycle runs counted ten feedback rises with a correction of the right sign")
+        locked = two_run.settled and two_run.counts_right and two_run.correction.right
+    print(f"locked = {int(locked)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError) as error:
+    except (spice.SpiceError, measure.MeasureError, loop_lock.LockError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,437 @@
+"""Transistor loop started in lock"""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from sukvane import measure, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+REFERENCE_HZ = 100e6
+PERIOD = 1 / REFERENCE_HZ
+DIVIDE = 8
+EDGE = 100e-12
+MAX_STEP = 25e-12
+
+# Time after which the ring and dividers have settled from the start
+QUIET = 40e-9
+
+# Feedback edges closer than this during start-up get no reference edge
+LEAST_SPACING = 3e-9
+
+# Frequency search before the run
+FREQUENCY_TOLERANCE = 2e-4
+FREQUENCY_PASSES = 4
+GAIN_GUESS = 0.33
+
+# Range detector node in lock, as a share of vdd
+RANGE_LOCKED = 0.05
+
+# Saved vectors, in the order wrdata writes them
+VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
+           "v(lc)", "i(vsupply)"]
+
+# Nets that the run starts from
+C1_NODE = "xpll.xfilter.zero"
+RANGE_NODE = "xpll.xrange.filtered"
+
+
+class LockError(RuntimeError):
+    pass
+
+
+# Analog blocks of pll_core under its instance and net names
+# The dividers and detectors settle within a nanosecond from 0 V and are left
+# out, with the detectors' outputs idle. The ring sits at its balanced point.
+HELD_BLOCKS = """.subckt loop_held vdd vss pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc
+xbias vdd vss pd nbias pbias ncp pcp bias_gen
+xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
+xbuf1 vdd vss nbias p2 n2 ph1 phase_buf
+xbuf2 vdd vss nbias p3 n3 ph2 phase_buf
+xbuf3 vdd vss nbias p4 n4 ph3 phase_buf
+xbuf4 vdd vss nbias n1 p1 ph4 phase_buf
+xbuf5 vdd vss nbias n2 p2 ph5 phase_buf
+xbuf6 vdd vss nbias n3 p3 ph6 phase_buf
+xbuf7 vdd vss nbias n4 p4 ph7 phase_buf
+xbufclk vdd vss nbias p4 n4 clk phase_buf
+xdummy1 vdd vss nbias p1 n1 dummy1 phase_buf
+xdummy2 vdd vss nbias p2 n2 dummy2 phase_buf
+xdummy3 vdd vss nbias p3 n3 dummy3 phase_buf
+xrange vdd vss nbias preset upc dnc lc lcb range_det
+xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
+xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
+xfilter vdd vss vctrl preset psel0 psel1 loop_filter
+xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
+vupc upc vss 0
+vdnc dnc vss 0
+vupf upf vss 0
+vupfb upfb vdd 0
+vdnf dnf vss 0
+vdnfb dnfb vdd 0
+.ends loop_held
+"""
+
+
+def held_nodesets(vdd):
+    """Start values that keep Newton off the false high-voltage state of the xhigh_po chains.
+
+    The bias values are the pfd bench's, and the range detector's thresholds sit at their
+    resistor ratios, so gmin stepping is never needed.
+    """
+    values = {"pcp": vdd - 1.15, "ncp": 0.65, "nbias": 0.78, "xbias.xref": vdd / 2,
+              "xrange.thr20": 0.2 * vdd, "xrange.thr35": 0.35 * vdd}
+    values.update({f"xbias.rref{k}": vdd / 2 * (6 - k) / 6 for k in range(1, 6)})
+    return {f"xpll.{node}": value for node, value in values.items()}
+
+
+def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), preset=False):
+    """Operating point of the slow blocks with the pumps off, as start values for the loop's nodes.
+
+    The pump reference slews at about 1 V/us after a supply ramp, and the pumps' followers
+    charge their hold capacitors for about 90 ns, so a loop started from 0 V would need a
+    microsecond of transistor simulation before any cycle counts. Their operating point is
+    solved on those blocks alone instead, with vctrl held at v_vctrl, where Newton converges
+    from the node sets. The values are named as in the loop deck (xpll.NET).
+    """
+    levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0,
+              "preset": int(preset), "psel1": psel[0], "psel0": psel[1]}
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+    lines = ["* Loop start values", includes, f".include {kit_file(KIT_CELLS)}", HELD_BLOCKS,
+             f"vsupply vdd 0 {vdd}", f"vtune vctrl 0 {v_vctrl}"]
+    lines += [f"v{net} {net} 0 {level * vdd:g}" for net, level in levels.items()]
+    lines += ["xpll vdd 0 pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+              ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in held_nodesets(vdd).items()),
+              "", ".control", "op", "print all", "quit", ".endc", ".end"]
+    return held_values(spice.run("\n".join(lines) + "\n", folder, name), vdd, name)
+
+
+def held_values(log, vdd, name):
+    """Node voltages of xpll that an ngspice 'print all' wrote to its log, checked against the supply.
+
+    The phase outputs are dropped, because they are ports of pll_core in the loop deck.
+    """
+    values = {}
+    for node, value in re.findall(r"^\s*(xpll\.[\w.#]+)\s*=\s*(\S+)\s*$", log, re.MULTILINE):
+        node = node.lower()
+        if "#" in node or re.fullmatch(r"xpll\.ph\d", node):
+            continue
+        try:
+            values[node] = float(value)
+        except ValueError as error:
+            raise LockError(f"{name}: {node} has no number") from error
+    for node in ("nbias", "pbias", "ncp", "pcp", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"):
+        if f"xpll.{node}" not in values:
+            raise LockError(f"{name}: the operating point gave no value for {node}")
+    outside = [node for node, value in values.items() if not -0.1 <= value <= vdd + 0.1]
+    if outside:
+        raise LockError(f"{name}: the start operating point has {', '.join(outside)} outside the supply")
+    return values
+
+
+def kit_file(relative):
+    """Path of a kit file under $PDK_ROOT, which must be set."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise spice.SpiceError("PDK_ROOT is not set, so the kit can't be found")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise spice.SpiceError(f"{path} is missing under PDK_ROOT")
+    return path
+
+
+def clock_pwl(rises, vdd, stop, half=PERIOD / 2):
+    """PWL text of a clock that rises at each time in rises and falls half a period later.
+
+    A fall is moved to the middle of the gap where the next rise comes sooner.
+    The clock is low before the first rise and up to stop when rises is empty.
+    """
+    rises = np.asarray(rises, dtype=float)
+    if rises.size and np.any(np.diff(rises) <= 2 * EDGE):
+        raise measure.MeasureError("reference rises must be more than two edges apart")
+    points = [(0.0, 0.0)]
+    for index, rise in enumerate(rises):
+        fall = rise + half
+        if index + 1 < rises.size:
+            fall = min(fall, 0.5 * (rise + rises[index + 1]))
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    points = [(t, v) for t, v in points if t <= stop]
+    if len(points) == 1:
+        points.append((stop, 0.0))
+    return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
+
+
+def step_pwl(vdd, at, rising, stop):
+    """PWL text of a level that changes at time at (None: never) with one edge."""
+    start, end = (0.0, vdd) if rising else (vdd, 0.0)
+    if at is None or at >= stop:
+        return f"0 {start:g} {stop * 1e12:.3f}p {start:g}"
+    return f"0 {start:g} {at * 1e12:.3f}p {start:g} {(at + EDGE) * 1e12:.3f}p {end:g}"
+
+
+@dataclass
+class Stimulus:
+    ref_rises: list
+    release: float = None
+    enable: float = None
+    stop: float = 0.0
+
+
+def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, title, max_step=MAX_STEP):
+    """Return a closed-loop deck that starts from the initial node voltages, with no operating point."""
+    stop = stimulus.stop
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1])
+    lines = [f"* {title}", includes, f".include {kit_file(KIT_CELLS)}",
+             f".include {ROOT / 'circuits' / 'pll_core.spice'}", ""]
+
+    # Supply
+    lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0", ""]
+
+    # Reference and preset through kit buffers
+    lines.append(f"vrefsrc refsrc 0 pwl({clock_pwl(stimulus.ref_rises, vdd, stop)})")
+    lines.append("xrefbuf refsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2")
+    lines.append(f"vpresetsrc presetsrc 0 pwl({step_pwl(vdd, stimulus.release, False, stop)})"
+                 if stimulus.release is not None else "vpresetsrc presetsrc 0 0")
+    lines.append("xpresetbuf presetsrc vss vss vdd vdd preset sky130_fd_sc_hd__buf_2")
+
+    # Enables and static codes
+    # The static codes take buf_1, the smallest buffer, to keep the device count down.
+    for net in ("en_c", "en_f"):
+        lines.append(f"v{net}src {net}src 0 pwl({step_pwl(vdd, stimulus.enable, True, stop)})")
+        lines.append(f"x{net}buf {net}src vss vss vdd vdd {net} sky130_fd_sc_hd__buf_1")
+    for net, level in levels.items():
+        lines.append(f"v{net}src {net}src 0 {level * vdd:g}")
+        lines.append(f"x{net}buf {net}src vss vss vdd vdd {net} sky130_fd_sc_hd__buf_1")
+    lines.append("")
+
+    # Loop
+    phases = " ".join(f"ph{index}" for index in range(8))
+    lines.append("xpll vdd vss pd ref band0 band1 band2 sel0 sel1 code0 code1 en_c en_f preset "
+                 f"psel0 psel1 {phases} fb4 lc vctrl pll_core")
+    lines.append("")
+
+    # Sampler clock pins and logic inputs as loads
+    for net in [f"ph{index}" for index in range(8)] + ["fb4", "lc"]:
+        lines.append(f"xload_{net} {net} vss vss vdd vdd load_{net} sky130_fd_sc_hd__inv_1")
+    lines.append("")
+
+    # Start values of the analog blocks, the filter and the range detector
+    # The dividers and detectors start at 0 V and settle within a nanosecond.
+    # Under uic a node left out starts at 0 V even where a source drives it, and
+    # the first step then kicks every capacitor on it, so the supply and the
+    # static inputs are given too.
+    starts = {"vdd": vdd}
+    for net, level in levels.items():
+        starts[net] = starts[f"{net}src"] = level * vdd
+    held = stimulus.release is not None
+    starts["preset"] = starts["presetsrc"] = vdd if held else 0.0
+    starts.update(initial)
+
+    # Start the ring off balance
+    middle = 0.5 * (starts.get("xpll.p1", vdd - 0.3) + starts.get("xpll.n1", vdd - 0.3))
+    starts["xpll.p1"], starts["xpll.n1"] = middle - 0.25, middle + 0.25
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
+    lines += [".options method=trap", f".save {' '.join(vectors)}", ""]
+
+    lines += [".control", f"tran {max_step:g} {stop * 1e12:.1f}p 0 {max_step:g} uic",
+              f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def initial_state(bias, v_vctrl, v_c1, v_range):
+    """Start values of the loop: the bias operating point, then vctrl, the C1 node and the RC node."""
+    starts = dict(bias)
+    starts.update({"vctrl": v_vctrl, C1_NODE: v_c1, RANGE_NODE: v_range})
+    return starts
+
+
+def rising_edges(data, vector, vdd, name):
+    if "time" not in data or vector not in data:
+        raise spice.SpiceError(f"{name}: {vector} was not written")
+    return measure.crossings(data["time"], data[vector], vdd / 2, "rise")
+
+
+def buffer_delay(data, ref_rise, vdd, name):
+    """Delay from a reference source rise to the ref net crossing vdd/2."""
+    edges = rising_edges(data, "v(ref)", vdd, name)
+    edges = edges[edges > ref_rise]
+    if edges.size == 0:
+        raise LockError(f"{name}: the reference buffer never rose")
+    return float(edges[0] - ref_rise)
+
+
+@dataclass
+class StartUp:
+    v_vctrl: float
+    fb_rises: np.ndarray
+    fb_period: float
+    delay: float
+    bias: dict
+
+
+def settled_period(fb_rises, after, count=3):
+    """Mean feedback period over the last count periods after a time, or raise."""
+    rises = np.asarray(fb_rises, dtype=float)
+    rises = rises[rises >= after]
+    if rises.size < count + 1:
+        raise LockError(f"{rises.size} feedback rises after {after * 1e9:.0f} ns, {count + 1} needed")
+    return float((rises[-1] - rises[-1 - count]) / count)
+
+
+def corrected_vctrl(v_now, period_now, gain, v_before=None, period_before=None):
+    """vctrl that brings the feedback period to the reference period.
+
+    The secant through the last two points is used when there are two, else the gain in Hz of
+    the oscillator per volt.
+    """
+    f_now = DIVIDE / period_now
+    target = DIVIDE * REFERENCE_HZ
+    if v_before is not None and period_before is not None and v_before != v_now:
+        f_before = DIVIDE / period_before
+        if f_now != f_before:
+            gain = (f_now - f_before) / (v_now - v_before)
+    if not gain > 0:
+        raise LockError("the oscillator does not speed up with vctrl here")
+    return v_now + (target - f_now) / gain
+
+
+def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
+    """Ramp the supply with the pumps off, and move vctrl until the feedback runs at the reference rate.
+
+    Each pass starts from the bias operating point at its vctrl and runs QUIET plus four
+    reference periods. The reference source rises once near the end of the pass, after the last
+    feedback rise used, to measure the buffer's delay.
+    """
+    stop = QUIET + 4 * PERIOD + 4e-9
+    probe = stop - 2e-9
+    points = []
+    v_now = v_lock
+    gain = gain if gain and gain > 0 else GAIN_GUESS * DIVIDE * REFERENCE_HZ
+    for attempt in range(FREQUENCY_PASSES):
+        title = f"Loop start-up, band {band}, vctrl {v_now:.4f} V"
+        pass_name = f"{name}_startup{attempt}"
+        stimulus = Stimulus(ref_rises=[probe], stop=stop)
+        bias = bias_point(folder, includes, vdd, v_now, f"{pass_name}_bias", band, code)
+        spice.run(deck(includes, vdd, band, code, (0, 1), stimulus,
+                       initial_state(bias, v_now, v_now, v_range), ["v(ref)", "v(xpll.fb)", "v(vctrl)"],
+                       pass_name, title), folder, pass_name)
+        data = spice.read_wrdata(Path(folder) / f"{pass_name}.txt")
+        fb_rises = rising_edges(data, "v(xpll.fb)", vdd, pass_name)
+        fb_rises = fb_rises[fb_rises < probe]
+        period = settled_period(fb_rises, QUIET)
+        error = period / PERIOD - 1
+        print(f"start-up pass {attempt}: vctrl {v_now:.4f} V, feedback period error {error * 1e6:+.0f} ppm",
+              flush=True)
+        if abs(error) <= FREQUENCY_TOLERANCE:
+            return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias)
+        before = points[-1] if points else (None, None)
+        points.append((v_now, period))
+        v_now = corrected_vctrl(v_now, period, gain, *before)
+        if not 0 < v_now < vdd:
+            raise LockError(f"the lock point moved to {v_now:.3f} V, outside the supply")
+    raise LockError(f"the feedback period is still {error * 1e6:+.0f} ppm off after "
+                    f"{FREQUENCY_PASSES} start-up passes")
+
+
+def reference_rises(fb_rises, offset, delay, first_lock, stop, step_at=None, step_s=0.0):
+    """Reference source rises that follow the start-up feedback and then run at the reference period.
+
+    Before first_lock each feedback rise gets a reference rise offset earlier, so that both
+    detectors see matched pairs. From first_lock on the rises are periodic, and those at or
+    after step_at are step_s later.
+    """
+    rises = []
+    for rise in np.asarray(fb_rises, dtype=float):
+        if rise - offset >= first_lock - PERIOD / 2:
+            break
+        if rise - offset - delay < EDGE:
+            continue
+        if not rises or rise - offset - delay - rises[-1] >= LEAST_SPACING:
+            rises.append(rise - offset - delay)
+    periodic = first_lock - delay + PERIOD * np.arange(int(np.ceil((stop - first_lock) / PERIOD)) + 1)
+    if step_at is not None:
+        periodic = periodic + np.where(periodic + delay >= step_at, step_s, 0.0)
+    rises += [float(rise) for rise in periodic if rise < stop]
+    return rises
+
+
+@dataclass
+class LockedRun:
+    ref_rises: np.ndarray
+    fb_rises: np.ndarray
+    lock_start: float
+    step_time: float
+    v_lock: float
+    data: dict
+    start: StartUp
+
+
+def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
+               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None):
+    """Start the transistor loop in lock, step the reference, and return its edges.
+
+    The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
+    point that the start-up passes find near v_lock, the range detector's RC node at v_range
+    (fine mode) and feedback offset seconds after the reference. The pumps are enabled half a
+    period before lock_start, the first reference rise that they act on. From step_time,
+    settle_s later, every reference rise comes step_s later. A start from an earlier run with
+    the same band, code, v_lock and v_range can be passed to skip the start-up passes.
+
+    vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
+    about 15 ns against the start-up of QUIET).
+    """
+    folder = Path(folder)
+    v_range = RANGE_LOCKED * vdd if v_range is None else v_range
+    if start is None:
+        start = start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name)
+
+    # Time the run from the last start-up feedback rise
+    predicted = start.fb_rises[-1] + start.fb_period
+    lock_start = predicted - offset
+    step_time = lock_start + settle_s - PERIOD / 2
+    stop = lock_start + settle_s + response_s
+    rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop,
+                            step_at=step_time if step_s else None, step_s=step_s)
+    stimulus = Stimulus(ref_rises=rises, enable=lock_start - PERIOD / 2 - start.delay, stop=stop)
+    initial = initial_state(start.bias, start.v_vctrl, start.v_vctrl, v_range)
+
+    # Closed loop in lock
+    title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.4f} V"
+    print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns ...", flush=True)
+    spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title),
+              folder, name)
+    data = spice.read_wrdata(folder / f"{name}.txt")
+    ref_rises = rising_edges(data, "v(ref)", vdd, name)
+    fb_rises = rising_edges(data, "v(xpll.fb)", vdd, name)
+    return LockedRun(ref_rises, fb_rises, lock_start, step_time, start.v_vctrl, data, start)
+
+
+class StepEdges(tuple):
+    """(reference rises, feedback rises), with the step time as an attribute."""
+
+    def __new__(cls, reference, feedback, step_time):
+        edges = super().__new__(cls, (reference, feedback))
+        edges.step_time = step_time
+        return edges
+
+
+def run_step(folder, includes, vdd, band, code, v_lock, step_s, response_s, gain=None):
+    """Reference and feedback rising-edge times of the loop started in lock, and the step time.
+
+    The loop runs 50 ns in lock, then every reference rise after step_time comes step_s later.
+    Edges are where the ref and fb nets cross vdd/2, from half a period before the first
+    reference rise in lock, so the start-up is left out. The result unpacks as
+    (reference, feedback) and carries step_time.
+    """
+    run = run_locked(folder, includes, vdd, band, code, v_lock, step_s=step_s, response_s=response_s,
+                     gain=gain, name="step")
+    first = run.lock_start - PERIOD / 2
+    return StepEdges(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
+                     run.step_time)

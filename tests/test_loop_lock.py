@@ -1,0 +1,102 @@
+"""Start-in-lock arithmetic"""
+
+import numpy as np
+import pytest
+
+from sukvane import loop_lock, measure, spice
+
+
+def test_kit_file_needs_pdk_root(monkeypatch, tmp_path):
+    print("checking kit lookup ...")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError):
+        loop_lock.kit_file(loop_lock.KIT_CELLS)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(spice.SpiceError):
+        loop_lock.kit_file(loop_lock.KIT_CELLS)
+    target = tmp_path / loop_lock.KIT_CELLS
+    target.parent.mkdir(parents=True)
+    target.write_text("* cells\n")
+    assert loop_lock.kit_file(loop_lock.KIT_CELLS) == target
+
+
+def test_clock_pwl_edges_and_falls():
+    print("checking reference PWL ...")
+    text = loop_lock.clock_pwl([10e-9, 20e-9, 23e-9], 1.8, 30e-9)
+    values = [float(word.rstrip("p")) for word in text.split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[:5] == pytest.approx([0, 10000, 10100, 15000, 15100])
+    assert levels[:5] == [0, 0, 1.8, 1.8, 0]
+    assert np.any(np.isclose(times, 21500))
+    assert np.all(np.diff(times) >= 0)
+    assert loop_lock.clock_pwl([], 1.8, 30e-9).split()[-2:] == ["30000.000p", "0"]
+    with pytest.raises(measure.MeasureError):
+        loop_lock.clock_pwl([10e-9, 10.1e-9], 1.8, 30e-9)
+
+
+def test_settled_period_known_and_short():
+    print("checking feedback period ...")
+    rises = 5e-9 + np.cumsum(np.full(8, 10.02e-9))
+    assert loop_lock.settled_period(rises, 40e-9) == pytest.approx(10.02e-9)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.settled_period(rises, 70e-9)
+
+
+def test_corrected_vctrl_gain_and_secant():
+    print("checking lock point correction ...")
+    period = 8 / 792e6
+    assert loop_lock.corrected_vctrl(0.9, period, 400e6) == pytest.approx(0.92)
+    faster = 8 / 808e6
+    assert loop_lock.corrected_vctrl(0.9, faster, 400e6) == pytest.approx(0.88)
+    assert loop_lock.corrected_vctrl(0.92, 8 / 804e6, 1.0, 0.9, period) == pytest.approx(0.9 + 8 / 12 * 0.02)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.corrected_vctrl(0.9, period, -400e6)
+
+
+def test_reference_rises_follow_then_run_periodic():
+    print("checking reference schedule ...")
+    fb = np.array([3.0, 4.0, 12.0, 22.0, 32.0]) * 1e-9
+    rises = loop_lock.reference_rises(fb, 50e-12, 100e-12, 42e-9 - 50e-12, 80e-9)
+    expected_start = [3.0e-9 - 150e-12, 12.0e-9 - 150e-12, 22.0e-9 - 150e-12, 32.0e-9 - 150e-12]
+    assert rises[:4] == pytest.approx(expected_start)
+    assert rises[4:] == pytest.approx(42e-9 - 150e-12 + 10e-9 * np.arange(4))
+    stepped = loop_lock.reference_rises(fb, 50e-12, 100e-12, 42e-9 - 50e-12, 80e-9,
+                                        step_at=57e-9, step_s=1e-9)
+    assert stepped[4:6] == pytest.approx(rises[4:6])
+    assert np.array(stepped[6:]) - np.array(rises[6:]) == pytest.approx(np.full(2, 1e-9))
+    early = loop_lock.reference_rises(fb, 50e-12, 100e-12, 42e-9 - 50e-12, 80e-9,
+                                      step_at=30e-9, step_s=-100e-12)
+    assert np.array(early[4:]) - np.array(rises[4:]) == pytest.approx(np.full(4, -100e-12))
+
+
+NEEDED = ["nbias", "pbias", "ncp", "pcp", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"]
+
+
+def held_log(**changes):
+    values = {f"xpll.{node}": 0.5 + 0.01 * index for index, node in enumerate(NEEDED)}
+    values.update(changes)
+    lines = ["Doing analysis at TEMP = 27", "vdd = 1.800000e+00"]
+    lines += [f"{node} = {value}" for node, value in values.items()]
+    lines += ["xpll.ph3 = 1.7", "vsupply#branch = -1.2e-03"]
+    return "\n".join(lines) + "\n"
+
+
+def test_held_values_reads_print_all():
+    print("checking start values ...")
+    values = loop_lock.held_values(held_log(**{"xpll.xbias.xref": "8.95e-01"}), 1.8, "test")
+    assert values["xpll.xbias.xref"] == pytest.approx(0.895)
+    assert values["xpll.pcp"] == pytest.approx(0.53)
+    assert "xpll.ph3" not in values and "vdd" not in values
+    assert len(values) == len(NEEDED) + 1
+
+
+def test_held_values_rejects_missing_garbled_and_false_state():
+    log = held_log()
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.held_values(log.replace("xpll.pcp =", "xpll.pcx ="), 1.8, "test")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.held_values(held_log(**{"xpll.ncp": "nan0x"}), 1.8, "test")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.held_values(held_log(**{"xpll.xbias.rref2": 28.1}), 1.8, "test")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.held_values("", 1.8, "test")
