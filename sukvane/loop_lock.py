@@ -49,9 +49,20 @@ class LockError(RuntimeError):
 # Analog blocks of pll_core under its instance and net names
 # The dividers and detectors settle within a nanosecond from 0 V and are left
 # out, with the detectors' outputs idle. The ring sits at its balanced point.
-HELD_BLOCKS = """.subckt loop_held vdd vss pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc
-xbias vdd vss pd nbias pbias ncp pcp bias_gen
-xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+SLOW_BLOCKS = """xbias vdd vss pd nbias pbias ncp pcp bias_gen
+xrange vdd vss nbias preset upc dnc lc lcb range_det
+xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
+xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
+xfilter vdd vss vctrl preset psel0 psel1 loop_filter
+xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
+vupc upc vss 0
+vdnc dnc vss 0
+vupf upf vss 0
+vupfb upfb vdd 0
+vdnf dnf vss 0
+vdnfb dnfb vdd 0
+"""
+RING_BLOCKS = """xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
 xbuf1 vdd vss nbias p2 n2 ph1 phase_buf
 xbuf2 vdd vss nbias p3 n3 ph2 phase_buf
@@ -64,19 +75,14 @@ xbufclk vdd vss nbias p4 n4 clk phase_buf
 xdummy1 vdd vss nbias p1 n1 dummy1 phase_buf
 xdummy2 vdd vss nbias p2 n2 dummy2 phase_buf
 xdummy3 vdd vss nbias p3 n3 dummy3 phase_buf
-xrange vdd vss nbias preset upc dnc lc lcb range_det
-xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
-xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
-xfilter vdd vss vctrl preset psel0 psel1 loop_filter
-xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
-vupc upc vss 0
-vdnc dnc vss 0
-vupf upf vss 0
-vupfb upfb vdd 0
-vdnf dnf vss 0
-vdnfb dnfb vdd 0
-.ends loop_held
 """
+HELD_PORTS = "vdd vss pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc"
+
+
+def held_blocks(ring=True):
+    """Subcircuit loop_held of the slow blocks, with the ring and its converters or without."""
+    return (f".subckt loop_held {HELD_PORTS}\n" + SLOW_BLOCKS + (RING_BLOCKS if ring else "")
+            + ".ends loop_held\n")
 
 
 def held_nodesets(vdd):
@@ -103,13 +109,53 @@ def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), pr
     levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0,
               "preset": int(preset), "psel1": psel[0], "psel0": psel[1]}
     levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
-    lines = ["* Loop start values", includes, f".include {kit_file(KIT_CELLS)}", HELD_BLOCKS,
+    lines = ["* Loop start values", includes, f".include {kit_file(KIT_CELLS)}", held_blocks(),
              f"vsupply vdd 0 {vdd}", f"vtune vctrl 0 {v_vctrl}"]
     lines += [f"v{net} {net} 0 {level * vdd:g}" for net, level in levels.items()]
     lines += ["xpll vdd 0 pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in held_nodesets(vdd).items()),
               "", ".control", "op", "print all", "quit", ".endc", ".end"]
     return held_values(spice.run("\n".join(lines) + "\n", folder, name), vdd, name)
+
+
+def bias_start(folder, includes, vdd, v_vctrl, name, band, code, ramp=100e-9, stop=5e-6):
+    """Time after a supply ramp at which nbias, pcp and ncp come within 10 mV of their operating point.
+
+    The slow blocks without the ring start from 0 V with the supply ramping over ramp, as at
+    power-up, and vctrl held at v_vctrl. Raises if the bias has not arrived by stop.
+    """
+    target = bias_point(folder, includes, vdd, v_vctrl, f"{name}_point", band, code)
+    levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0, "preset": 0,
+              "psel1": 0, "psel0": 1}
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+    lines = ["* Bias start from a supply ramp", includes, f".include {kit_file(KIT_CELLS)}",
+             held_blocks(ring=False), f"vsupply vdd 0 pwl(0 0 {ramp:g} {vdd})",
+             f"vtune vctrl 0 pwl(0 0 {ramp:g} {v_vctrl})"]
+    lines += [f"v{net} {net} 0 pwl(0 0 {ramp:g} {level * vdd:g})" for net, level in levels.items()]
+    nodes = ["xpll.nbias", "xpll.pcp", "xpll.ncp"]
+    lines += ["xpll vdd 0 pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+              ".options method=trap", f".save {' '.join(f'v({node})' for node in nodes)}", "",
+              ".control", f"tran 1n {stop:g} 0 2n uic",
+              f"wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}", "quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", folder, name)
+    data = spice.read_wrdata(Path(folder) / f"{name}.txt")
+    return arrival(data, {node: target[node] for node in nodes}, name)
+
+
+def arrival(data, targets, name, tolerance=0.01):
+    """Last time at which any node is further than tolerance from its target, or raise."""
+    if "time" not in data:
+        raise LockError(f"{name}: no time was written")
+    time_s = data["time"]
+    late = np.zeros(time_s.size, dtype=bool)
+    for node, target in targets.items():
+        if f"v({node})" not in data:
+            raise LockError(f"{name}: v({node}) was not written")
+        late |= np.abs(data[f"v({node})"] - target) > tolerance
+    if late[-1]:
+        raise LockError(f"{name}: the bias has not reached its operating point by {time_s[-1] * 1e6:.1f} us")
+    indices = np.flatnonzero(late)
+    return float(time_s[indices[-1] + 1]) if indices.size else float(time_s[0])
 
 
 def held_values(log, vdd, name):

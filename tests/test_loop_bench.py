@@ -197,25 +197,43 @@ def test_correction_sign():
     print("checking correction sign ...")
     plain = np.full(10, 30e-12)
     decaying = plain + 100e-12 * np.exp(-np.arange(10) / 5)
-    result = loop.correction(plain, decaying, 0.900, 0.902, 100e-12)
-    assert result.right and result.start == pytest.approx(100e-12) and result.vctrl_change == pytest.approx(2e-3)
+    result = loop.correction(plain, decaying, 2e-3, 100e-12)
+    assert result.right and result.start == pytest.approx(100e-12) and result.end == pytest.approx(100e-12 * np.exp(-1.8))
+    overshoot = plain + 100e-12 * np.cos(np.arange(10) / 4)
+    assert loop.correction(plain, overshoot, 1e-3, 100e-12).right
     growing = plain + 100e-12 * np.exp(np.arange(10) / 5)
-    assert not loop.correction(plain, growing, 0.900, 0.902, 100e-12).right
-    assert not loop.correction(plain, decaying, 0.902, 0.900, 100e-12).right
-    overshoot = plain + 100e-12 * (1 - 0.3 * np.arange(10))
-    assert not loop.correction(plain, overshoot, 0.900, 0.902, 100e-12).right
+    assert not loop.correction(plain, growing, 2e-3, 100e-12).right
+    assert not loop.correction(plain, decaying, -2e-3, 100e-12).right
+    slow = plain + 100e-12 * (1 - 0.01 * np.arange(10))
+    assert not loop.correction(plain, slow, 2e-3, 100e-12).right
     leading = plain - 100e-12 * np.exp(-np.arange(10) / 5)
-    assert loop.correction(plain, leading, 0.900, 0.898, -100e-12).right
-    assert not loop.correction(plain, leading, 0.900, 0.898, 100e-12).right
+    assert loop.correction(plain, leading, -2e-3, -100e-12).right
+    assert not loop.correction(plain, leading, -2e-3, 100e-12).right
+    assert not loop.correction(plain, leading, 2e-3, -100e-12).right
 
 
 def test_correction_rejects_garbled():
     with pytest.raises(measure.MeasureError):
-        loop.correction(np.zeros(10), np.zeros(9), 0.9, 0.9, 100e-12)
+        loop.correction(np.zeros(10), np.zeros(9), 1e-3, 100e-12)
     with pytest.raises(measure.MeasureError):
-        loop.correction(np.zeros(10), np.zeros(10), 0.9, 0.9, 0.0)
+        loop.correction(np.zeros(10), np.zeros(10), 1e-3, 0.0)
     with pytest.raises(measure.MeasureError):
-        loop.correction(np.zeros(10), np.zeros(10), None, 0.9, 100e-12)
+        loop.correction(np.zeros(10), np.zeros(10), None, 100e-12)
+
+
+def test_mean_difference_known_and_outside():
+    print("checking vctrl difference ...")
+    time_a = np.linspace(0, 100e-9, 101)
+    time_b = np.linspace(0, 100e-9, 257)
+    plain = 0.9 + 0 * time_a
+    moved = 0.9 + 1e-3 * (time_b > 50e-9)
+    assert loop.mean_difference(time_a, plain, time_b, moved, 60e-9, 90e-9) == pytest.approx(1e-3)
+    assert loop.mean_difference(time_b, moved, time_a, plain, 60e-9, 90e-9) == pytest.approx(-1e-3)
+    assert loop.mean_difference(time_a, plain, time_b, moved, 0.0, 40e-9) == pytest.approx(0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.mean_difference(time_a, plain, time_b, moved, 60e-9, 120e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.mean_difference(time_a, plain[:-1], time_b, moved, 60e-9, 90e-9)
 
 
 def test_fitted_ring_table_in_order():

@@ -100,3 +100,18 @@ def test_held_values_rejects_missing_garbled_and_false_state():
         loop_lock.held_values(held_log(**{"xpll.xbias.rref2": 28.1}), 1.8, "test")
     with pytest.raises(loop_lock.LockError):
         loop_lock.held_values("", 1.8, "test")
+
+
+def test_arrival_last_excursion():
+    print("checking bias arrival ...")
+    time_s = np.linspace(0, 5e-6, 501)
+    pcp = 0.655 + 1.0 * np.exp(-time_s / 0.5e-6)
+    ncp = 0.646 - 0.5 * np.exp(-time_s / 0.1e-6)
+    data = {"time": time_s, "v(xpll.pcp)": pcp, "v(xpll.ncp)": ncp}
+    expected = 0.5e-6 * np.log(100)
+    assert loop_lock.arrival(data, {"xpll.pcp": 0.655, "xpll.ncp": 0.646}, "test") == pytest.approx(expected, abs=0.02e-6)
+    assert loop_lock.arrival(data, {"xpll.ncp": 0.646}, "test") == pytest.approx(0.1e-6 * np.log(50), abs=0.02e-6)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.arrival(data, {"xpll.pcp": 0.700}, "test")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.arrival(data, {"xpll.nbias": 0.785}, "test")

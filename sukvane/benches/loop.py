@@ -227,23 +227,34 @@ class Correction:
     right: bool
 
 
-def correction(offsets_plain, offsets_moved, vctrl_plain_end, vctrl_moved_end, extra):
+def correction(offsets_plain, offsets_moved, vctrl_change, extra, least=0.2):
     """Compare a run whose feedback starts extra seconds further behind with the plain run.
 
-    The correction has the right sign when the extra lag shrinks from the first cycle to the
-    last without crossing zero, and vctrl ends higher (lower for a negative extra). Lag pumps
-    UP, which speeds the oscillator.
+    vctrl_change is the mean vctrl difference between the two runs over the cycles. The
+    correction has the right sign when vctrl moves the way of the extra lag (lag pumps UP,
+    which speeds the oscillator) and the extra offset shrinks by at least the share least
+    of itself from the first cycle to the last.
     """
     plain, moved = measure._series(offsets_plain, offsets_moved, names=("plain offsets", "moved offsets"))
     extra = measure._scalar(extra, "extra")
+    vctrl_change = measure._scalar(vctrl_change, "vctrl change")
     if plain.size < 2 or extra == 0:
         raise measure.MeasureError("two or more cycles and a non-zero extra offset are needed")
     difference = moved - plain
-    vctrl_change = measure._scalar(vctrl_moved_end, "moved vctrl") - measure._scalar(vctrl_plain_end, "plain vctrl")
     sign = np.sign(extra)
     start, end = float(difference[0]), float(difference[-1])
-    right = bool(sign * start > 0 and 0 <= sign * end < sign * start and sign * vctrl_change > 0)
+    right = bool(sign * start > 0 and abs(end) <= (1 - least) * abs(start) and sign * vctrl_change > 0)
     return Correction(start, end, vctrl_change, right)
+
+
+def mean_difference(time_a, value_a, time_b, value_b, start, stop, points=1000):
+    """Mean of b minus a over [start, stop], on a common grid."""
+    time_a, value_a = measure._time_value(time_a, value_a)
+    time_b, value_b = measure._time_value(time_b, value_b)
+    if not stop > start or start < max(time_a[0], time_b[0]) or stop > min(time_a[-1], time_b[-1]):
+        raise measure.MeasureError("the window lies outside one of the runs")
+    grid = np.linspace(start, stop, points)
+    return float(np.mean(np.interp(grid, time_b, value_b) - np.interp(grid, time_a, value_a)))
 
 
 def fitted_ring(vctrl, frequency):
@@ -467,9 +478,9 @@ def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
     counts = [ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, cycles) for run in (plain, moved)]
     counts_right = all(count.ref_count == cycles and count.fb_count == cycles for count in counts)
     if counts_right:
-        ends = [float(np.interp(run.lock_start + (cycles - 0.5) * PERIOD, run.data["time"], run.data["v(vctrl)"]))
-                for run in (plain, moved)]
-        result = correction(counts[0].offsets, counts[1].offsets, ends[0], ends[1], EXTRA)
+        change = mean_difference(plain.data["time"], plain.data["v(vctrl)"], moved.data["time"],
+                                 moved.data["v(vctrl)"], plain.lock_start, plain.lock_start + (cycles - 0.5) * PERIOD)
+        result = correction(counts[0].offsets, counts[1].offsets, change, EXTRA)
     else:
         result = Correction(float("nan"), float("nan"), float("nan"), False)
     static = float(np.mean(counts[0].offsets))
@@ -570,6 +581,11 @@ def main():
     print(f"pump_code = {code[0]}{code[1]}")
     print(f"vlock_estimate_v = {v_lock:.3f}")
     print(f"preset_vctrl_v = {PRESETS[psel] * vdd:.3f}")
+
+    # Bias start from a supply ramp, since every loop run starts from the operating point
+    arrived = loop_lock.bias_start(folder, includes, vdd, v_lock, "bias_start", band, code)
+    print("run bias_start_ns: bias_gen, pumps, filter, range detector and vco_ctrl from a 100 ns supply ramp")
+    print(f"bias_start_ns = {arrived * 1e9:.0f}")
 
     # Whole loop and the two runs side by side
     started = time.monotonic()
