@@ -134,9 +134,9 @@ def source_commit():
     return f"{commit} with local changes" if changed else commit
 
 
-def build_params(figures, curves, vdd, corner, temp):
+def build_params(figures, curves, vdd, corner, temp, commit):
     run = (f"model bench (python3 -m sukvane.benches.model) at corner {corner}, "
-           f"{vdd:g} V, {temp:g} C, commit {source_commit()}")
+           f"{vdd:g} V, {temp:g} C, commit {commit}")
     return loop_params.LoopParams(
         corner=corner, run=run, vdd=vdd, fref_hz=REFERENCE_HZ, temp_c=temp,
         bands={band: (np.asarray(v), np.asarray(f)) for band, (v, f) in curves.items()},
@@ -221,9 +221,10 @@ def model_part(folder, includes, vdd, corner, temp):
     """Measure the blocks, write the parameters, search and print every lock point.
 
     Returns the parameters, the search results and the problems found."""
+    commit = source_commit()
     figures = block_figures(folder, vdd, includes)
     curves = vco_curve.measure_curves(folder / "vco", includes, vdd, BANDS, tuning_points(vdd), name="model_vco")
-    params = build_params(figures, curves, vdd, corner, temp)
+    params = build_params(figures, curves, vdd, corner, temp, commit)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
     print(f"wrote {path}")
