@@ -67,9 +67,10 @@ def response(ref_edges, fb_edges, step_s, cycles):
     index = step_index(ref_edges, step_s)
     if index < BEFORE_CYCLES:
         raise CompareError(f"the step comes before {BEFORE_CYCLES} settled cycles")
-    offsets = feedback_offsets(ref_edges, fb_edges)
-    if offsets.size < index + cycles:
-        raise CompareError(f"{offsets.size - index} cycles after the step, fewer than {cycles}")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < index + cycles:
+        raise CompareError(f"{ref_edges.size - index} cycles after the step, fewer than {cycles}")
+    offsets = feedback_offsets(ref_edges[:index + cycles], fb_edges)
     settled = np.mean(offsets[index - BEFORE_CYCLES:index])
     movement = offsets[index:index + cycles] - settled + step_s
     return Response(index, movement)

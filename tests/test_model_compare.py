@@ -69,3 +69,9 @@ def test_model_follows_a_step():
     assert result.step_index == 100
     assert result.movement_s[0] == pytest.approx(0.0, abs=20e-12)
     assert 0.9 * STEP < result.movement_s[-1] < 1.3 * STEP
+
+
+def test_edges_past_the_window_are_left_alone():
+    reference, feedback = train(lambda k: STEP * (1 - np.exp(-k / 5)))
+    result = compare.response(reference, feedback[:-3], STEP, 50)
+    assert result.movement_s.size == 50
