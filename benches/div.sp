@@ -86,20 +86,20 @@ foreach ratio 6 7 8
     let missed = missed or (abs(divided_edges-4*quarter_edges) gt 4) or (divided_edges lt 7)
     echo counted ratio $ratio at $&frequency Hz: $&clock_edges clocks $&divided_edges outputs $&quarter_edges quarters
 
+    * step up, or go back to the last working clock in fine steps
     let index = index + 1
-    if frequency lt 0.9e9
-      let frequency = frequency + 300e6
-    else
-      if missed
-        if factor gt 1.1
-          let factor = 1.05
-          let frequency = working*factor
-        else
-          break
-        end
+    if missed
+      if (factor gt 1.1) and (working gt 0)
+        let factor = 1.05
+        let frequency = working*factor
       else
-        let working = frequency
-        let frequency = frequency*factor
+        break
+      end
+    else
+      let working = frequency
+      let frequency = frequency*factor
+      if (factor gt 1.1) and (frequency lt 1e9)
+        let frequency = working + 300e6
       end
     end
   end
