@@ -6,41 +6,41 @@
 * nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 4 um
 Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 0.3 near Vgs 0.85: 9.1 to 22.7 uA/um, gm/ID about 9
-Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* pfet_01v8_lvt L 0.35 at Vsg 0.8: 18.7 uA/um, gm/ID 3.8
-Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, four times the vco_ctrl diode; L 0.5 for lower flicker noise
+Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pfet_01v8_lvt L 0.35 at Vsg 0.87: 25 uA/um, gm/ID 3.3; narrow for a swing near 0.9 V, which lowers the frequency at a given tail current
+Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The regular pfet has Vth 0.88 V at L 0.3, which would leave 1.2 V of swing, so the loads are lvt.
-Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stage 2
 Xin2a n2 p1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin2b p2 n1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stage 3
 Xin3a n3 p2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin3b p3 n2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * stage 4
 Xin4a n4 p3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin4b p4 n3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
-Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.7 l=0.35 nf=1 ad=1.653 as=1.653 pd=11.98 ps=11.98
+Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * band bit inverters
 * fo1 delay 27 ps
@@ -52,62 +52,63 @@ Xinvn2 on2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 Xinvp2 on2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
-* 4.6, 9.2 and 18.5 fF at 2 fF/um2
+* 4.8, 11.2 and 24.9 fF at 2 fF/um2, weighted 1 : 2.3 : 5.2 rather than binary so that no step
+* between adjacent bands exceeds about 20% against roughly 24 fF of fixed node capacitance
 * switches: nfet L 0.15 at Vgs 1.8, 426 uA/um, about 200 ohm against each capacitor
-Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n1
-Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p2
-Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n2
-Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p3
-Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n3
-Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p4
-Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n4
-Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52
+Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
 Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=2.15 l=2.15
+Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=3.04 l=3.04
+Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ring_core

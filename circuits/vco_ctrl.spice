@@ -2,41 +2,67 @@
 
 .subckt vco_ctrl vdd vss pd nbias vctrl vbn vbp
 
-* V-to-I
-* mirrors nbias at 20 uA, the floor of the tuning curve
-Xfixed pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet_01v8_lvt L 1 at Vgs 0.7: 5.8 uA/um, gm/ID 8.6, so it conducts from the bottom of the window
-Xtune pgate vctrl src vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* about 10 kohm, which sets the slope of the V-to-I
-Xrdeg src vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.8
-* pfet L 0.5 at Vsg 1.1: 2.6 uA/um, gm/ID 9.0
-Xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xpmirror vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a quarter of a ring tail
-Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Swing reference
+* The fixed share of the control current is the Vsg of a load replica across a resistor,
+* so it falls where the ring's swing falls and the ring's frequency at fixed band and vctrl
+* stays within a few percent over -40 to 125 C.
+* pfet_01v8_lvt L 0.35 at Vsg 0.65: 10.8 uA/um, gm/ID 4.9, under half the loads' density to keep headroom at ss and -40 C
+Xsref rb ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+* 50 kohm, 26% of it xhigh_po (-1470 ppm/K) against high_po (+514 ppm/K), for a TC near zero
+XRfh vdd rfm vss sky130_fd_pr__res_high_po_0p35 l=38.76
+XRfx rfm ra vss sky130_fd_pr__res_xhigh_po_0p35 l=1.97
+* The follower sits in its own n-well at its source, since a regular pfet with its
+* well at vdd needs 1.1 V of Vsg there and pins rb at ground.
+* pfet_01v8_lvt L 0.5 at Vsg 0.50: 0.75 uA/um
+Xsfol rc rb ra ra sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* nfet_01v8_lvt L 1 at Vgs 0.48: 0.3 uA/um, gm/ID 21, low Vgs for headroom under the follower
+Xsdiode rc rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+Xssink rb rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* dominant pole of the reference loop
+Xscap vdd rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Start-up: 0.3 uA from nbias pulls rb off the rail, 2.5% of the reference current.
+Xstart rb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* replica half cell
+* Tuned share
+* nfet_03v3_nvt L 0.9 at Vgs 0.24: 3.5 uA/um, gm/ID 11, so it follows vctrl from 0.5 V at every corner
+Xtune sum vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
+XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
+XRtx rtm rtb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
+* about 60 ohm in series, which opens the tuned branch in power-down
+Xpdtune rtb pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Sum of both shares
+Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
+Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, a quarter of a ring tail
+Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Replica half cell
 * a quarter of a ring stage
-Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.425 l=0.35 nf=1 ad=0.4133 as=0.4133 pd=3.43 ps=3.43
-Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.425 l=0.35 nf=1 ad=0.4133 as=0.4133 pd=3.43 ps=3.43
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
-* replica amplifier
+* Replica amplifier
 * mirrors nbias at 20 uA
 Xatail at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 0.5 at Vgs 0.8: 7.2 uA/um, gm/ID 10.5
+* nfet L 0.5 at Vgs 0.78: 4.2 uA/um, gm/ID 13
 Xain am rep at vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xafb vbp vbp at vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pfet L 0.5 at Vsg 1.2: 5.6 uA/um, gm/ID 6.4
 Xaload am am vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xaout vbp am vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* power-down
+* Power-down
 * fo1 delay 27 ps
 Xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpdgate pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpdsum sum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpdrb rb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends vco_ctrl

@@ -1,7 +1,7 @@
 """Oscillator tuning curves"""
 
 import csv
-import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,8 +15,6 @@ SOURCE_OHMS = 10e3
 LOAD_SIDE_UM = 6.71
 WIRE_SIDE_UM = 1.41
 
-STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
 # Phase outputs, divider clock and dummies, as pll_core places them
 BUFFERS = [
     ("ph0", "p1", "n1"), ("ph1", "p2", "n2"), ("ph2", "p3", "n3"), ("ph3", "p4", "n4"),
@@ -25,11 +23,15 @@ BUFFERS = [
 ]
 
 
-def deck(includes, vdd, band, vctrls, name):
+def deck(includes, vdd, band, vctrls, name, temp=None):
     """Return a deck that sweeps vctrl for one band and writes ph0 at each point."""
     bits = [(band >> bit) & 1 for bit in range(3)]
-    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STANDARD_CELLS)
-    lines = [f"* Oscillator tuning, band {band}", includes, f".include {cells}", ""]
+    lines = [f"* Oscillator tuning, band {band}", includes, spice.kit_cells()]
+
+    # Run the corner's models at another temperature, since a later .temp overrides the header's
+    if temp is not None:
+        lines.append(f".temp {float(temp):g}")
+    lines.append("")
 
     # Supplies and static inputs
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
@@ -85,14 +87,27 @@ def settled_frequency(time, value, level):
     return measure.frequency(time, value, level, periods)
 
 
-def measure_curves(folder, includes, vdd, bands, vctrls, name="vco"):
+def check_temperature(log, temp, runs):
+    """Raise unless every analysis in log ran at temp and there are at least runs of them."""
+    found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(found) < runs:
+        raise spice.SpiceError(f"{len(found)} analyses reported a temperature, {runs} expected")
+    wrong = [value for value in found if abs(value - float(temp)) > 1e-6]
+    if wrong:
+        raise spice.SpiceError(f"an analysis ran at {wrong[0]:g} C, not {float(temp):g} C")
+
+
+def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None):
     """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}."""
     folder = Path(folder)
     vctrls = [float(value) for value in vctrls]
     curves = {}
     for band in bands:
-        print(f"running band {band} ...", flush=True)
-        spice.run(deck(includes, vdd, band, vctrls, name), folder, f"{name}_band{band}")
+        where = "" if temp is None else f" at {float(temp):g} C"
+        print(f"running band {band}{where} ...", flush=True)
+        log = spice.run(deck(includes, vdd, band, vctrls, name, temp), folder, f"{name}_band{band}")
+        if temp is not None:
+            check_temperature(log, temp, len(vctrls))
 
         # Measure each point after the ring has settled
         frequencies = []

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sukvane import spice, vco_curve
-from sukvane.benches.vco import normalised_gain, search_band, search_margin
+from sukvane.benches.vco import search_band, search_margin
 from sukvane.measure import MeasureError
 
 MHZ = 1e6
@@ -16,26 +16,6 @@ def linear_band(at_third, at_two_thirds):
     """Band that is linear in vctrl and passes the given frequencies at VDD/3 and 2VDD/3."""
     slope = (at_two_thirds - at_third) / (VDD / 3)
     return CONTROL, at_third + slope * (CONTROL - VDD / 3)
-
-
-# normalised gain
-
-def test_gain_of_exponential_curve():
-    print("checking Kvco/f of an exponential curve")
-    curve = (CONTROL, 500 * MHZ * np.exp(0.5 * CONTROL))
-    assert normalised_gain(curve) == pytest.approx(0.5, rel=1e-3)
-
-
-def test_gain_sign_follows_slope():
-    print("checking Kvco/f of a falling curve")
-    curve = (CONTROL, 500 * MHZ * np.exp(-0.4 * CONTROL))
-    assert normalised_gain(curve) == pytest.approx(-0.4, rel=1e-3)
-
-
-def test_gain_rejects_dead_curve():
-    print("checking a curve with zero frequency")
-    with pytest.raises(MeasureError):
-        normalised_gain((CONTROL, np.zeros_like(CONTROL)))
 
 
 # search margin
@@ -87,6 +67,42 @@ def test_deck_sets_band_bits_and_sweeps():
     assert deck.count(" phase_buf") == 12
     assert deck.count("tran ") == 3
     assert "alter vtune dc = 0.9" in deck
+
+
+def test_deck_sets_temperature_after_the_models():
+    print("checking the deck's own temperature line")
+    deck = vco_curve.deck("* models", VDD, 0, [0.9], "vco", temp=-40)
+    assert deck.index(".temp -40") > deck.index("* models")
+    assert ".temp" not in vco_curve.deck("* models", VDD, 0, [0.9], "vco")
+
+
+def test_deck_fails_without_kit(monkeypatch):
+    print("checking the deck with PDK_ROOT unset")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.deck("* models", VDD, 0, [0.9], "vco")
+
+
+def test_temperature_check_accepts_matching_log():
+    print("checking a log with two analyses at -40 C")
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 2
+    vco_curve.check_temperature(log, -40, 2)
+
+
+@pytest.mark.parametrize("temps", [(-40, 27), (27, -40)])
+def test_temperature_check_rejects_any_other_temperature(temps):
+    print(f"checking a log with analyses at {temps}")
+    log = "".join(f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000\n" for t in temps)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.check_temperature(log, -40, 2)
+
+
+def test_temperature_check_rejects_missing_lines():
+    print("checking a log with fewer analyses than points")
+    with pytest.raises(spice.SpiceError):
+        vco_curve.check_temperature("Doing analysis at TEMP = 125.000000\n", 125, 3)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.check_temperature("", 125, 1)
 
 
 def test_curves_fail_without_waveform(tmp_path, monkeypatch):

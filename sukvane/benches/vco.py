@@ -1,6 +1,7 @@
 """Oscillator tuning bench"""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -10,8 +11,10 @@ from sukvane.vco_curve import measure_curves
 
 BANDS = range(8)
 VCTRLS = np.round(np.arange(0.5, 1.3001, 0.1), 2)
+WINDOW = (0.5, 1.3)
 TARGETS = (600e6, 700e6, 800e6)
-GAIN_LOW, GAIN_HIGH = 0.6, 1.2
+GAIN_RANGE = (0.22, 0.44)
+HOLD_TEMPS = (-40.0, 125.0)
 
 
 def search_range(curve, vdd):
@@ -43,23 +46,138 @@ def search_band(curves, vdd, target):
     return min(held)[1]
 
 
-def normalised_gain(curve):
-    """Mean Kvco/f in 1/V over the gain window, from the log slope of the curve."""
-    control, frequency = curve
-    low = float(np.interp(GAIN_LOW, control, frequency))
-    high = float(np.interp(GAIN_HIGH, control, frequency))
-    if low <= 0 or high <= 0:
-        raise measure.MeasureError("a frequency in the gain window is not positive")
-    return math.log(high / low) / (GAIN_HIGH - GAIN_LOW)
+def _sorted_curve(curve):
+    """Return a band's vctrl and frequency as float vectors in rising vctrl, or raise."""
+    try:
+        control, frequency = curve
+    except (TypeError, ValueError) as error:
+        raise measure.MeasureError("a curve is not a (vctrl, frequency) pair") from error
+    control, frequency = measure._series(control, frequency, names=("vctrl", "frequency"))
+    if control.size < 2:
+        raise measure.MeasureError("a curve needs at least two points")
+    order = np.argsort(control, kind="stable")
+    control, frequency = control[order], frequency[order]
+    if np.any(np.diff(control) <= 0):
+        raise measure.MeasureError("a curve repeats a vctrl point")
+    if np.any(frequency <= 0):
+        raise measure.MeasureError("a curve holds a frequency that is not positive")
+    return control, frequency
+
+
+def gain_steps(curve, low, high):
+    """Kvco/f in 1/V of each sweep step that overlaps [low, high], from the log slope of the step."""
+    control, frequency = _sorted_curve(curve)
+    if low >= high:
+        raise measure.MeasureError(f"gain window [{low}, {high}] is empty")
+    if control[0] > low or control[-1] < high:
+        raise measure.MeasureError(f"the curve does not span {low:.3f} to {high:.3f} V")
+    slopes = np.diff(np.log(frequency)) / np.diff(control)
+    overlap = (control[1:] > low) & (control[:-1] < high)
+    return slopes[overlap]
+
+
+def worst_gain(values, limits=GAIN_RANGE):
+    """Value with the least margin inside limits, so one outside them beats every one inside."""
+    (values,) = measure._series(values, names=("gains",))
+    low, high = limits
+    margins = np.minimum(values - low, high - values)
+    return float(values[int(np.argmin(margins))])
+
+
+def vctrl_for(curve, target):
+    """vctrl that gives target on a rising curve, extended linearly past its end points."""
+    control, frequency = _sorted_curve(curve)
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the curve does not rise with vctrl")
+    if target < frequency[0]:
+        pair = slice(0, 2)
+    elif target > frequency[-1]:
+        pair = slice(-2, None)
+    else:
+        return float(np.interp(target, frequency, control))
+    (v0, v1), (f0, f1) = control[pair], frequency[pair]
+    return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
+
+
+def window_margin(vctrl, window=WINDOW):
+    """Distance in volts of vctrl inside the tuning window, negative outside."""
+    return min(vctrl - window[0], window[1] - vctrl)
+
+
+def hold_cases(search_curves, moved_curves, vdd, targets=TARGETS):
+    """Margins of every start and end temperature and target.
+
+    search_curves maps a start temperature to the curves of every band there, and
+    moved_curves maps the end temperature to the curves of the chosen bands.
+    Returns a list of (start, end, target, band, vctrl, margin in V).
+    """
+    if set(search_curves) != set(moved_curves) or len(search_curves) != 2:
+        raise measure.MeasureError("hold needs curves at exactly two temperatures")
+    cases = []
+    for start in search_curves:
+        (end,) = [temp for temp in search_curves if temp != start]
+        for target in targets:
+            band = search_band(search_curves[start], vdd, target)
+            if band not in moved_curves[end]:
+                raise measure.MeasureError(f"band {band} was not measured at {end:g} C")
+            vctrl = vctrl_for(moved_curves[end][band], target)
+            cases.append((start, end, target, band, vctrl, window_margin(vctrl)))
+    return cases
+
+
+def chosen_bands(curves, vdd, targets=TARGETS):
+    """Bands that search picks for the targets, in order, without repeats."""
+    bands = []
+    for target in targets:
+        band = search_band(curves, vdd, target)
+        if band not in bands:
+            bands.append(band)
+    return bands
+
+
+def corner_temp():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise spice.SpiceError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
+def measure_hold(folder, includes, vdd, temp, curves):
+    """Search at each end of the temperature range and tune the chosen band at the other end."""
+    thirds = [vdd / 3, vdd / 2, 2 * vdd / 3]
+    ends = sorted(HOLD_TEMPS, key=lambda end: end != temp)
+
+    # Count every band at the thirds and mid-rail, reusing the corner's own sweep at its temperature
+    search_curves, bands = {}, {}
+    for start in ends:
+        if start == temp:
+            search_curves[start] = curves
+        else:
+            search_curves[start] = measure_curves(folder, includes, vdd, BANDS, thirds,
+                                                  name=f"search{start:+.0f}", temp=start)
+        bands[start] = chosen_bands(search_curves[start], vdd)
+
+    # Tune only the chosen bands across the window at the other end
+    moved_curves = {}
+    for end in HOLD_TEMPS:
+        (start,) = [other for other in HOLD_TEMPS if other != end]
+        if end == temp:
+            moved_curves[end] = {band: curves[band] for band in bands[start]}
+        else:
+            moved_curves[end] = measure_curves(folder, includes, vdd, bands[start], VCTRLS,
+                                               name=f"hold{end:+.0f}", temp=end)
+    return hold_cases(search_curves, moved_curves, vdd)
 
 
 def main():
     vdd = spice.corner_vdd()
+    temp = corner_temp()
     folder = spice.work_dir()
-    curves = measure_curves(folder, spice.signoff_includes(), vdd, BANDS, VCTRLS)
+    includes = spice.signoff_includes()
+    curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS)
 
     # Range and overlap inside the tuning window
-    figures = measure.band_figures(curves, low=0.5, high=1.3)
+    figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
     print(f"f_low_mhz = {figures['f_low'] / 1e6:.1f}")
     print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")
@@ -68,16 +186,25 @@ def main():
     margin = min(search_margin(curves, vdd, target) for target in (600e6, 800e6))
     print(f"search_margin_mhz = {margin / 1e6:.1f}")
 
-    # Normalised gain of the band that search picks for each output
-    # A target that no band holds shows as a negative margin, and has no gain
+    # Kvco/f of every band, the sweep step between VDD/3 and 2VDD/3 nearest an edge of the range or farthest outside it
+    for band in BANDS:
+        steps = gain_steps(curves[band], vdd / 3, 2 * vdd / 3)
+        print(f"band {band} Kvco/f over the steps: " + " ".join(f"{value:.3f}" for value in steps))
+        print(f"kvco_over_f_per_v = {worst_gain(steps):.3f}")
+
+    # Bands that search picks at the corner
     for target in TARGETS:
         try:
-            band = search_band(curves, vdd, target)
+            print(f"band {search_band(curves, vdd, target)} holds {target / 1e6:.0f} MHz")
         except measure.MeasureError as error:
             print(error)
-            continue
-        print(f"band {band} holds {target / 1e6:.0f} MHz")
-        print(f"kvco_over_f_per_v = {normalised_gain(curves[band]):.3f}")
+
+    # Hold of each target from one end of the temperature range to the other
+    cases = measure_hold(folder, includes, vdd, temp, curves)
+    for start, end, target, band, vctrl, held in cases:
+        print(f"search at {start:g} C picks band {band} for {target / 1e6:.0f} MHz, "
+              f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
+    print(f"hold_margin_mv = {min(case[-1] for case in cases) * 1e3:.0f}")
     return 0
 
 

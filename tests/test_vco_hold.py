@@ -1,0 +1,173 @@
+"""Oscillator gain and temperature hold tests"""
+
+import numpy as np
+import pytest
+
+from sukvane.benches import vco
+from sukvane.measure import MeasureError
+
+MHZ = 1e6
+VDD = 1.8
+CONTROL = np.round(np.arange(0.5, 1.3001, 0.1), 2)
+
+
+def exponential_band(at_mid, gain):
+    """Band whose Kvco/f is exactly gain everywhere, passing at_mid at mid-rail."""
+    return CONTROL, at_mid * np.exp(gain * (CONTROL - VDD / 2))
+
+
+def linear_band(at_low, at_high):
+    """Band that is linear in vctrl from at_low at 0.5 V to at_high at 1.3 V."""
+    return CONTROL, at_low + (at_high - at_low) * (CONTROL - 0.5) / 0.8
+
+
+# gain steps
+
+def test_gain_steps_of_exponential_curve():
+    print("checking Kvco/f of an exponential curve")
+    steps = vco.gain_steps(exponential_band(700 * MHZ, 0.33), VDD / 3, 2 * VDD / 3)
+    assert steps == pytest.approx([0.33] * len(steps), rel=1e-6)
+
+
+def test_gain_steps_cover_the_thirds():
+    print("checking which sweep steps lie between VDD/3 and 2VDD/3")
+    control = CONTROL
+    frequency = 700 * MHZ * np.exp(np.cumsum(np.r_[0, np.arange(1, 9) * 0.01]))
+    steps = vco.gain_steps((control, frequency), VDD / 3, 2 * VDD / 3)
+
+    # steps 0.6-0.7 .. 1.1-1.2 lie inside, 0.5-0.6 and 1.2-1.3 do not reach past the thirds
+    assert steps == pytest.approx(np.arange(2, 8) * 0.1, rel=1e-6)
+
+
+def test_gain_steps_keep_sign_of_falling_curve():
+    print("checking Kvco/f of a falling curve")
+    steps = vco.gain_steps(exponential_band(700 * MHZ, -0.4), VDD / 3, 2 * VDD / 3)
+    assert steps == pytest.approx([-0.4] * len(steps), rel=1e-6)
+
+
+def test_gain_steps_reject_short_curve():
+    print("checking a curve that stops short of 2VDD/3")
+    with pytest.raises(MeasureError):
+        vco.gain_steps((CONTROL[:5], np.linspace(600, 700, 5) * MHZ), VDD / 3, 2 * VDD / 3)
+
+
+def test_gain_steps_reject_dead_curve():
+    print("checking a curve with zero frequency")
+    with pytest.raises(MeasureError):
+        vco.gain_steps((CONTROL, np.zeros_like(CONTROL)), VDD / 3, 2 * VDD / 3)
+
+
+def test_gain_steps_reject_garbled_curve():
+    print("checking a curve with a missing frequency")
+    with pytest.raises(MeasureError):
+        vco.gain_steps((CONTROL, CONTROL[:-1] * MHZ), VDD / 3, 2 * VDD / 3)
+    with pytest.raises(MeasureError):
+        vco.gain_steps(None, VDD / 3, 2 * VDD / 3)
+
+
+# worst gain
+
+@pytest.mark.parametrize("values", [[0.30, 0.25, 0.40], [0.40, 0.25, 0.30]])
+def test_worst_gain_picks_nearest_edge_in_either_order(values):
+    print(f"checking the worst of {values}")
+    assert vco.worst_gain(values) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("values", [[0.30, 0.50, 0.20], [0.20, 0.50, 0.30]])
+def test_worst_gain_picks_farthest_outside_in_either_order(values):
+    print(f"checking the worst of {values}")
+    assert vco.worst_gain(values) == pytest.approx(0.50)
+
+
+def test_worst_gain_rejects_empty_input():
+    print("checking an empty list of gains")
+    with pytest.raises(MeasureError):
+        vco.worst_gain([])
+
+
+# vctrl for a target
+
+def test_vctrl_inside_the_curve():
+    print("checking vctrl for 650 MHz on a linear band")
+    assert vco.vctrl_for(linear_band(600 * MHZ, 760 * MHZ), 650 * MHZ) == pytest.approx(0.75, abs=1e-9)
+
+
+def test_vctrl_extends_past_both_ends():
+    print("checking vctrl beyond the measured window")
+    band = linear_band(600 * MHZ, 760 * MHZ)
+    assert vco.vctrl_for(band, 780 * MHZ) == pytest.approx(1.4, abs=1e-9)
+    assert vco.vctrl_for(band, 560 * MHZ) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_vctrl_rejects_falling_curve():
+    print("checking a curve that falls with vctrl")
+    with pytest.raises(MeasureError):
+        vco.vctrl_for(linear_band(760 * MHZ, 600 * MHZ), 700 * MHZ)
+
+
+@pytest.mark.parametrize("vctrl, margin", [(0.9, 0.4), (0.6, 0.1), (1.25, 0.05), (1.4, -0.1), (0.45, -0.05)])
+def test_window_margin_sign(vctrl, margin):
+    print(f"checking the window margin at {vctrl} V")
+    assert vco.window_margin(vctrl) == pytest.approx(margin, abs=1e-9)
+
+
+# hold over temperature
+
+def hold_curves(cold_scale, hot_scale):
+    """Two bands 10% apart at each end, scaled from a common shape; search sees them unscaled."""
+    shape = {0: exponential_band(700 * MHZ, 0.33), 1: exponential_band(770 * MHZ, 0.33)}
+    return {temp: {band: (control, scale * frequency) for band, (control, frequency) in shape.items()}
+            for temp, scale in ((-40.0, cold_scale), (125.0, hot_scale))}
+
+
+def test_hold_of_flat_oscillator_stays_near_mid_rail():
+    print("checking hold with no temperature drift")
+    curves = hold_curves(1.0, 1.0)
+    cases = vco.hold_cases(curves, curves, VDD, targets=(700 * MHZ,))
+    assert [case[3] for case in cases] == [0, 0]
+    assert [case[4] for case in cases] == pytest.approx([0.9, 0.9], abs=1e-3)
+    assert min(case[-1] for case in cases) == pytest.approx(0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("cold, hot", [(1.0, 0.9), (0.9, 1.0)])
+def test_hold_margin_falls_with_drift_either_way(cold, hot):
+    print(f"checking hold with the oscillator at {cold} cold and {hot} hot")
+    cases = vco.hold_cases(hold_curves(1.0, 1.0), hold_curves(cold, hot), VDD, targets=(700 * MHZ,))
+    assert [case[3] for case in cases] == [0, 0]
+
+    # The 10% slower end needs ln(1/0.9)/0.33 = 0.319 V more than mid-rail, the other none
+    needed = np.log(1 / 0.9) / 0.33
+    by_end = {case[1]: case[4] for case in cases}
+    slow_end = -40.0 if cold < hot else 125.0
+    fast_end = 125.0 if slow_end == -40.0 else -40.0
+    assert by_end[slow_end] == pytest.approx(0.9 + needed, abs=2e-2)
+    assert by_end[fast_end] == pytest.approx(0.9, abs=1e-3)
+    assert min(case[-1] for case in cases) == pytest.approx(0.4 - needed, abs=2e-2)
+
+
+def test_hold_goes_negative_outside_the_window():
+    print("checking hold with a 20% drift")
+    cases = vco.hold_cases(hold_curves(1.0, 1.0), hold_curves(1.0, 0.8), VDD, targets=(700 * MHZ,))
+    assert min(case[-1] for case in cases) < -0.2
+
+
+def test_hold_fails_when_search_finds_no_band():
+    print("checking hold for a target that no band holds")
+    curves = hold_curves(1.0, 1.0)
+    with pytest.raises(MeasureError):
+        vco.hold_cases(curves, curves, VDD, targets=(1200 * MHZ,))
+
+
+def test_hold_fails_without_the_chosen_band():
+    print("checking hold when the chosen band was not measured at the other end")
+    curves = hold_curves(1.0, 1.0)
+    moved = {temp: {1: bands[1]} for temp, bands in curves.items()}
+    with pytest.raises(MeasureError):
+        vco.hold_cases(curves, moved, VDD, targets=(700 * MHZ,))
+
+
+def test_hold_needs_two_temperatures():
+    print("checking hold with one temperature")
+    curves = {-40.0: hold_curves(1.0, 1.0)[-40.0]}
+    with pytest.raises(MeasureError):
+        vco.hold_cases(curves, curves, VDD, targets=(700 * MHZ,))
