@@ -7,7 +7,7 @@ vlow low_in 0 0
 xhigh high_in 0 0 vdd vdd high sky130_fd_sc_hd__buf_2
 xlow low_in 0 0 vdd vdd low sky130_fd_sc_hd__buf_2
 
-* Pump references, one for each pump as in the separate pump runs
+* Pump references, one for each pump so that neither disturbs the other
 xbias_fine vdd 0 low nbias_fine pbias_fine ncp_fine pcp_fine bias_gen
 xbias_coarse vdd 0 low nbias_coarse pbias_coarse ncp_coarse pcp_coarse bias_gen
 * Start the references near their point, since gmin stepping can settle them off
@@ -45,6 +45,9 @@ xdn_fine dn_in 0 0 vdd vdd dn_fine sky130_fd_sc_hd__buf_8
 xdnb_fine dnb_in 0 0 vdd vdd dnb_fine sky130_fd_sc_hd__buf_8
 xup_coarse up_in 0 0 vdd vdd up_coarse sky130_fd_sc_hd__buf_8
 xdn_coarse dn_in 0 0 vdd vdd dn_coarse sky130_fd_sc_hd__buf_8
+
+* The 50 pF loads are ideal capacitors, because each current is read from
+* its load's voltage step
 
 * Fine pump at every code and level, each on 50 pF
 xfine_c0_500 vdd 0 ncp_fine pcp_fine low low up_fine upb_fine dn_fine dnb_fine high low high fine_c0_500 cp_fine
