@@ -10,8 +10,16 @@ The nor2_1 rises slowly through its two series pfets into the switch and steerin
 
 ## Fix
 
-The gates are nand2_2 and nor2_2. With them the pfd bench reads a dead zone of 0 ps at tt (centre -3.9 ps, gain 22.4 uA) and 0 ps at ss (centre -18.3 ps, gain 16.9 uA). A nand2_1 with an inverter for the other phase, as in the coarse pump, also read 0 ps at tt but nearly doubled the detector gain within 20 ps of zero. The bleed is removed, since no corner's dead zone reaches 10 ps.
+The gates are nand2_2 and nor2_2. With them the pfd bench reads a dead zone of 0 ps at every corner.
+
+| Corner | Dead zone (ps) | Centre (ps) | Gain (uA) | Shortest fine pulse (ps) |
+|---|---|---|---|---|
+| tt | 0 | -3.9 | 22.4 | 153.7 |
+| ss | 0 | -18.3 | 16.9 | 263.2 |
+| ff | 0 | 4.7 | 28.3 | 92.4 |
+
+A nand2_1 with an inverter for the other phase, as in the coarse pump, also read 0 ps at tt but nearly doubled the detector gain within 20 ps of zero. The bleed is removed, since no corner's dead zone reaches 10 ps.
 
 ## Run
 
-The pfd bench at tt, with copies of the deck for each gate choice, then `signoff sim signoff/sukvane.toml pfd` at tt and ss.
+The pfd bench at tt, with copies of the deck for each gate choice, then `signoff sim signoff/sukvane.toml pfd` at tt, ss and ff.
