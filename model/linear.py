@@ -26,7 +26,9 @@ def sampled_loop(current_a, kvco_hz_per_v, divide, r1_ohm, c1_f, c2_f, fref_hz):
     The detector gives a charge current_a times the error at each reference
     edge. The filter states are the charge-weighted mean of the two capacitor
     voltages and the voltage across R1, and the third state is the feedback
-    edge's advance in seconds.
+    edge's advance in seconds. This is the third-order loop of "Design of a
+    Phase-Locked Loop Using a Switched-Capacitor Loop Filter", section 2.2,
+    sampled once a reference cycle instead of taken in continuous time.
     """
     for name, value in (("current", current_a), ("gain", kvco_hz_per_v), ("divide", divide),
                         ("r1", r1_ohm), ("c1", c1_f), ("c2", c2_f), ("fref", fref_hz)):

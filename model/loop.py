@@ -97,7 +97,10 @@ class SampledLoop:
     feedback edges and clear reset_delay_s after both are set. The coarse pump
     follows them. The fine pump delivers only the difference pulse, starting
     half the dead zone late, at the current that makes its charge per second
-    of offset equal the measured PFD gain.
+    of offset equal the measured PFD gain. The arrangement of the two
+    detectors, their pumps and the range detector follows "A Study on the
+    Optimum Design of Charge Pump PLL with Dual Phase Frequency Detectors",
+    section 2.2.
     """
 
     def __init__(self, params):
