@@ -28,9 +28,7 @@ Xstart rb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1
 Xtune sum vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
-XRtx rtm rtb vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
-* about 60 ohm in series, which opens the tuned branch in power-down
-Xpdtune rtb pdb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
 
 * Sum of both shares
 Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32

@@ -14,6 +14,8 @@ PERIODS = 4
 SOURCE_OHMS = 10e3
 LOAD_SIDE_UM = 6.71
 WIRE_SIDE_UM = 1.41
+SMALL_KICK = 0.2
+LARGE_KICK = 0.7
 
 # Phase outputs, divider clock and dummies, as pll_core places them
 BUFFERS = [
@@ -23,7 +25,7 @@ BUFFERS = [
 ]
 
 
-def deck(includes, vdd, band, vctrls, name, temp=None):
+def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2):
     """Return a deck that sweeps vctrl for one band and writes ph0 at each point."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [f"* Oscillator tuning, band {band}", includes, spice.kit_cells()]
@@ -56,7 +58,10 @@ def deck(includes, vdd, band, vctrls, name, temp=None):
     lines.append("")
 
     # Start the ring off balance
-    lines.append(f".ic v(p1)={vdd - 0.7:.2f} v(n1)={vdd:.2f}")
+    # A kick of 0.7 V leaves the operating point unsolvable at ff, 1.71 V and -40 C, and one of
+    # 0.2 V can land on an operating point where the ring never starts, so a point that does not
+    # start is run again with the larger kick.
+    lines.append(f".ic v(p1)={vdd - 0.2 - kick:.2f} v(n1)={vdd - 0.2:.2f}")
     lines.append(".options method=trap")
     lines.append("")
 
@@ -97,6 +102,21 @@ def check_temperature(log, temp, runs):
         raise spice.SpiceError(f"an analysis ran at {wrong[0]:g} C, not {float(temp):g} C")
 
 
+def point_frequency(folder, name, band, index, vdd):
+    """Settled frequency of one written point, after checking that the run wrote it."""
+    data = spice.read_wrdata(folder / f"{name}_band{band}_point{index}.txt")
+    if "time" not in data or "v(ph0)" not in data:
+        raise spice.SpiceError(f"band {band} point {index}: time or v(ph0) was not written")
+    return settled_frequency(data["time"], data["v(ph0)"], vdd / 2)
+
+
+def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
+    """Run one deck of vctrl points and check its temperature."""
+    log = spice.run(deck(includes, vdd, band, vctrls, name, temp, kick), folder, f"{name}_band{band}")
+    if temp is not None:
+        check_temperature(log, temp, len(vctrls))
+
+
 def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None):
     """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}."""
     folder = Path(folder)
@@ -105,17 +125,19 @@ def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None):
     for band in bands:
         where = "" if temp is None else f" at {float(temp):g} C"
         print(f"running band {band}{where} ...", flush=True)
-        log = spice.run(deck(includes, vdd, band, vctrls, name, temp), folder, f"{name}_band{band}")
-        if temp is not None:
-            check_temperature(log, temp, len(vctrls))
+        run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK)
 
-        # Measure each point after the ring has settled
+        # Measure each point after the ring has settled, and run a point that did not start once more
         frequencies = []
-        for index in range(len(vctrls)):
-            data = spice.read_wrdata(folder / f"{name}_band{band}_point{index}.txt")
-            if "time" not in data or "v(ph0)" not in data:
-                raise spice.SpiceError(f"band {band} point {index}: time or v(ph0) was not written")
-            frequencies.append(settled_frequency(data["time"], data["v(ph0)"], vdd / 2))
+        for index, vctrl in enumerate(vctrls):
+            try:
+                frequencies.append(point_frequency(folder, name, band, index, vdd))
+            except measure.MeasureError as error:
+                print(f"band {band} at {vctrl:.3f} V did not start ({error}), running it with a "
+                      f"{LARGE_KICK:g} V kick", flush=True)
+                retry = f"{name}_retry{index}"
+                run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK)
+                frequencies.append(point_frequency(folder, retry, band, 0, vdd))
         curves[band] = (np.array(vctrls), np.array(frequencies))
 
     # Write the curves beside the decks

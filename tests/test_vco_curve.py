@@ -67,6 +67,7 @@ def test_deck_sets_band_bits_and_sweeps():
     assert deck.count(" phase_buf") == 12
     assert deck.count("tran ") == 3
     assert "alter vtune dc = 0.9" in deck
+    assert ".ic v(p1)=1.40 v(n1)=1.60" in deck
 
 
 def test_deck_sets_temperature_after_the_models():
@@ -125,18 +126,44 @@ def test_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
         vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
 
 
+def write_points(folder, name, deck, value):
+    """Write every point of a deck as the waveform that value(time) gives."""
+    time = np.arange(0, 20e-9, 5e-12)
+    rows = "\n".join(f"{t:.4e} {v}" for t, v in zip(time, value(time)))
+    for index in range(deck.count("tran ")):
+        (folder / f"{name}_point{index}.txt").write_text("time v(ph0)\n" + rows + "\n")
+
+
+def square_700(time):
+    return np.where(np.sin(2 * np.pi * 700e6 * time) > 0, 1.8, 0.0)
+
+
 def test_curves_fail_on_stopped_ring(tmp_path, monkeypatch):
-    print("checking a ring that does not oscillate")
+    print("checking a ring that does not start, even with the larger kick")
+    kicks = []
 
     def stopped(deck, folder, name):
-        for index in range(2):
-            rows = "\n".join(f"{t:.3e} 1.8" for t in np.arange(0, 20e-9, 25e-12))
-            (tmp_path / f"vco_band0_point{index}.txt").write_text("time v(ph0)\n" + rows + "\n")
+        kicks.append(deck.count(".ic v(p1)=0.90"))
+        write_points(tmp_path, name, deck, lambda time: np.full_like(time, 1.8))
         return ""
 
     monkeypatch.setattr(spice, "run", stopped)
     with pytest.raises(MeasureError):
         vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    assert kicks == [0, 1]
+
+
+def test_curves_rerun_a_point_that_did_not_start(tmp_path, monkeypatch):
+    print("checking that a stopped point is run again with the larger kick")
+
+    def late_start(deck, folder, name):
+        started = ".ic v(p1)=0.90" in deck
+        write_points(tmp_path, name, deck, square_700 if started else (lambda time: np.full_like(time, 1.8)))
+        return ""
+
+    monkeypatch.setattr(spice, "run", late_start)
+    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    assert curves[0][1] == pytest.approx([700e6, 700e6], rel=2e-3)
 
 
 def test_curves_measure_known_frequency(tmp_path, monkeypatch):

@@ -186,7 +186,9 @@ def main():
     margin = min(search_margin(curves, vdd, target) for target in (600e6, 800e6))
     print(f"search_margin_mhz = {margin / 1e6:.1f}")
 
-    # Kvco/f of every band, the sweep step between VDD/3 and 2VDD/3 nearest an edge of the range or farthest outside it
+    # Kvco/f of every band
+    # Each 0.1 V sweep step that overlaps VDD/3 to 2VDD/3 gives the log slope of its chord, and
+    # the step nearest an edge of 0.22 to 0.44 /V, or farthest outside it, is the band's figure.
     for band in BANDS:
         steps = gain_steps(curves[band], vdd / 3, 2 * vdd / 3)
         print(f"band {band} Kvco/f over the steps: " + " ".join(f"{value:.3f}" for value in steps))
