@@ -113,6 +113,10 @@ def check(params):
             raise ParamsError(f"band {band}: vctrl is not strictly increasing")
         if np.any(frequency <= 0):
             raise ParamsError(f"band {band}: a frequency is not positive")
+
+        # A ring caught in another mode shows as a curve that falls back
+        if np.any(np.diff(frequency) <= 0):
+            raise ParamsError(f"band {band}: the frequency does not rise with vctrl at every point")
         curves[int(band)] = (vctrl, frequency)
     params.bands = curves
     return params

@@ -46,6 +46,8 @@ def test_load_fails_on_garbled_text(tmp_path):
     lambda data: data["bands"]["3"].update(freq_hz=[1.0]),
     lambda data: data["bands"]["2"].update(vctrl_v=data["bands"]["2"]["vctrl_v"][::-1]),
     lambda data: data.update(dead_zone_s=float("nan")),
+    lambda data: data["bands"]["4"].update(freq_hz=[f * (2.1 if 5 <= k <= 8 else 1)
+                                                     for k, f in enumerate(data["bands"]["4"]["freq_hz"])]),
     lambda data: data.update(extra=1),
 ])
 def test_load_fails_on_a_garbled_field(tmp_path, change):
