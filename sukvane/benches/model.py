@@ -170,7 +170,7 @@ def lock_point(params, band, code, divide, where, diagnostic=False):
     if vctrl is None:
         return [f"N = {divide} {where}: band {band} never reaches {target / 1e6:.0f} MHz"]
     inside = WINDOW[0] <= vctrl <= WINDOW[1]
-    print(f"N = {divide} {where}: band {band}, code {code_name(code)}, lock vctrl {vctrl:.3f} V"
+    print(f"divide by {divide} {where}: band {band}, code {code_name(code)}, lock vctrl {vctrl:.3f} V"
           f"{'' if inside else ' (outside the tuning window)'}, "
           f"Kvco/f {model.curves[band].slope(vctrl) / target:.3f} /V", flush=True)
     try:
