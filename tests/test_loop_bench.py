@@ -257,3 +257,17 @@ def test_without_blocks_drops_named_subcircuits():
         loop.without_blocks(netlist, ["div4"])
     with pytest.raises(measure.MeasureError):
         loop.without_blocks(".subckt ring_core x y\nc1 x y 1p\n", ["ring_core"])
+
+
+def test_static_offset_leaves_start_out():
+    print("checking static offset ...")
+    offsets = np.array([55, 48, 40, 27, 20, 8, 3, -3, -4, -7]) * 1e-12
+    assert loop.static_offset(offsets) == pytest.approx(-0.6e-12)
+    assert loop.static_offset(offsets[::-1]) == pytest.approx(38e-12)
+    assert loop.static_offset(np.full(10, 80e-12)) == pytest.approx(80e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.static_offset(offsets[:9])
+    with pytest.raises(measure.MeasureError):
+        loop.static_offset(offsets, last=0)
+    with pytest.raises(measure.MeasureError):
+        loop.static_offset([1e-12, float("nan")] * 5)

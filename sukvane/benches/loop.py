@@ -219,6 +219,16 @@ def ten_cycles(ref_edges, fb_edges, lock_start, cycles=10, period=PERIOD):
     return TenCycles(int(ref_in.size), int(fb_in.size), offsets)
 
 
+def static_offset(offsets, last=5):
+    """Mean of the last offsets of a run started in lock, after its start transient."""
+    (offsets,) = measure._series(offsets, names=("offsets",))
+    if isinstance(last, bool) or not isinstance(last, int) or last < 1:
+        raise measure.MeasureError(f"last must be a positive integer, not {last!r}")
+    if offsets.size < 2 * last:
+        raise measure.MeasureError(f"{offsets.size} offsets, {2 * last} needed to leave the first half out")
+    return float(np.mean(offsets[-last:]))
+
+
 @dataclass
 class Correction:
     start: float
@@ -483,7 +493,7 @@ def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
         result = correction(counts[0].offsets, counts[1].offsets, change, EXTRA)
     else:
         result = Correction(float("nan"), float("nan"), float("nan"), False)
-    static = float(np.mean(counts[0].offsets))
+    static = static_offset(counts[0].offsets)
     lines += ["run ten_cycles_*: transistors alone, ten reference cycles started in lock from the settling "
               "run's C1 node, range detector node and phase offset, at the vctrl where the transistor "
               "oscillator runs at 800 MHz; the moved run starts with the feedback 100 ps further behind",
@@ -605,7 +615,7 @@ def main():
             print(line)
         if two_run.settled and two_run.counts_right:
             print("run static_phase_error_ps: transistors, ten cycles started in lock from the behavioural "
-                  "settling run (mean feedback minus reference offset over the ten cycles)")
+                  "settling run (mean feedback minus reference offset over the last five cycles)")
             print(f"static_phase_error_ps = {abs(two_run.static_offset) * 1e12:.1f}")
         else:
             print("static_phase_error_ps is not given, because the settling run did not settle or the "

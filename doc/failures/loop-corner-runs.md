@@ -12,12 +12,31 @@ In the sign-off run of commit 594cdc3 the transistor loop locked at tt but not a
 
 ## Cause
 
-At ss the nearest preset level (half of VDD) is 0.13 V below the lock point, twice the distance at tt, and Kvco/f is lower (0.50 /V), so the fine loop is slower. The run ends before the fine loop has settled. At ff the operating point is found with gmin stepping turned off (see loop-false-operating-point.md), and ngspice's transient fallback does not converge on the ff models.
+At ss the nearest preset level (half of VDD) is 0.13 V below the lock point, twice the distance at tt, and Kvco/f is lower (0.50 /V), so the fine loop is slower. The run ends before the fine loop has settled. After the hand-over, which comes while the phase error is still above a nanosecond, the fine loop removes the rest with the slow pole that R1 and C1 set (about 0.4 us), so the loop needs about 2 us from release to stay within 50 ps. The 1.5 us figure was also read from that unsettled tail. At ff the operating point is found with gmin stepping turned off (see loop-false-operating-point.md), and ngspice's transient fallback does not converge on the ff models.
 
 ## Fix
 
-Not fixed yet. Presetting vctrl nearer the lock estimate at ss, and a start-up path for the ff operating point that avoids both gmin stepping and the false high-voltage state of the xhigh_po chains, are the next steps. Both rows stay in `signoff/pending`.
+Every loop run now starts without an operating point, from `.ic` values that an operating point of the slow blocks alone gives (see loop-supply-ramp-start.md), and that start works at tt, ss and ff.
+
+At ss and ff the loop bench runs the specification's two runs instead of the whole loop:
+
+1. A settling run from preset, with the reference 6 ns late, in which the oscillator and dividers are behavioural and every other block is on transistors. The oscillator follows the chosen band's tuning curve as the same bench measures it (ten points from 0.45 to 1.35 V), and runs at the divided rate so that the solver can take long steps between edges. It runs 3 us, must lock with a hand-over, and its C1 node must be still over the last 300 ns (the pump offset that the drift needs must stay under 10 ps).
+2. Two runs of ten reference cycles on transistors alone, started in lock from the settling run's C1 node, range detector node and phase offset, at the vctrl where the transistor oscillator runs at 800 MHz. The second starts with the feedback 100 ps further behind. Each must count ten feedback rises, and the extra lag must shrink while vctrl rises against the first run.
+
+The static phase error is the mean offset over the last five cycles of the first ten-cycle run, after its start transient. At tt the whole transistor loop gives lock, the hand-over and power, and the two runs go side by side with it for the static phase error.
 
 ## Run
 
-`signoff run signoff/sukvane.toml`, loop bench at tt, ss and ff, schematic.
+`signoff sim signoff/sukvane.toml loop --corner ss -j 1` on the oscillator of commit 62804ba, with the two runs, gave the figures below. The loop bench had not been run at ss or ff on the oscillator of commit 2ed1ce9 when this note was written.
+
+| Figure | ss, oscillator of 62804ba | Run |
+|---|---|---|
+| Band, code, Kvco/f | 6, 00, 0.481 /V | tuning |
+| Hand-overs, lock time | 1, 1919 ns | settling |
+| C1 drift over the last 300 ns, as a pump offset | 0.103 mV, 4.3 ps | settling |
+| Fit error of the behavioural oscillator at the lock point | -6.8 mV | ten cycles |
+| Feedback rises in ten cycles, plain and moved | 10 and 10 | ten cycles |
+| Extra lag, first and tenth cycle | 99.9 and 32.8 ps | ten cycles |
+| Mean vctrl change of the moved run | +1.59 mV | ten cycles |
+| Static phase error | 81.8 ps | ten cycles, plain |
+| Wall time of the loop runs | 2095 s | all |
