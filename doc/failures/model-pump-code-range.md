@@ -10,7 +10,7 @@ The pump code is sized for Kvco/f of 0.33 /V at code 01, and can only correct 0.
 
 ## Fix
 
-Not fixed yet. The oscillator must bring Kvco/f of every band into 0.22 to 0.44 /V between VDD/3 and 2VDD/3 at every corner. If it can't, the pump unit must be cut to suit the measured gain instead: at Kvco/f of 0.75 /V, a fine pump of about 9 uA and a coarse pump of about 22 uA at code 01 put the fine bandwidth near 2.6 MHz in the model.
+The oscillator was redesigned to bring Kvco/f of every band into 0.22 to 0.44 /V between VDD/3 and 2VDD/3 (commit 2ed1ce9). With its tuning curves the search at tt picks codes 10, 10 and 01 (wanted scales 1.118, 1.232 and 1.102), and at ss code 10 for every ratio. Had the gain stayed near 0.75 /V, the pump unit would have had to be cut instead: a fine pump of about 9 uA and a coarse pump of about 22 uA at code 01 put the fine bandwidth near 2.6 MHz in the model.
 
 ## Run
 
