@@ -27,16 +27,24 @@ The static phase error is the mean offset over the last five cycles of the first
 
 ## Run
 
-`signoff sim signoff/sukvane.toml loop --corner ss -j 1` on the oscillator of commit 62804ba, with the two runs, gave the figures below. The loop bench had not been run at ss or ff on the oscillator of commit 2ed1ce9 when this note was written.
+`signoff sim signoff/sukvane.toml loop --corner tt -j 1`, started at 00:29 on a tree whose oscillator files (vco_ctrl, ring_core, phase_buf, vco_curve) are identical to commit 2ed1ce9, and `signoff sim signoff/sukvane.toml loop --corner ss -j 1` on the oscillator of commit 62804ba, gave the figures below. The static phase error in this table is the mean over all ten cycles, which those runs printed. Over the last five cycles the tt run reads -0.3 ps. The two runs had not been run whole at ss or ff on the oscillator of 2ed1ce9 when this note was written.
 
-| Figure | ss, oscillator of 62804ba | Run |
-|---|---|---|
-| Band, code, Kvco/f | 6, 00, 0.481 /V | tuning |
-| Hand-overs, lock time | 1, 1919 ns | settling |
-| C1 drift over the last 300 ns, as a pump offset | 0.103 mV, 4.3 ps | settling |
-| Fit error of the behavioural oscillator at the lock point | -6.8 mV | ten cycles |
-| Feedback rises in ten cycles, plain and moved | 10 and 10 | ten cycles |
-| Extra lag, first and tenth cycle | 99.9 and 32.8 ps | ten cycles |
-| Mean vctrl change of the moved run | +1.59 mV | ten cycles |
-| Static phase error | 81.8 ps | ten cycles, plain |
-| Wall time of the loop runs | 2095 s | all |
+| Figure | tt, oscillator of 2ed1ce9 | ss, oscillator of 62804ba | Run |
+|---|---|---|---|
+| Band, code, Kvco/f | 5, 10, 0.282 /V | 6, 00, 0.481 /V | tuning |
+| Preset, lock estimate (V) | 1.200, 1.137 | 0.855, 0.977 | tuning |
+| Bias arrival after a 100 ns supply ramp | 689 ns | not run | bias start |
+| Locked, hand-overs, lock time | 1, 1, 218 ns | | whole loop |
+| Final offset, C1 drift over the last 300 ns | 6.9 ps, -0.65 mV | | whole loop |
+| Power at 800 MHz in lock | 6.50 mW | | whole loop |
+| Hand-overs, lock time | 1, 205 ns | 1, 1919 ns | settling |
+| Final offset, C1 drift as a pump offset | 55.7 ps, 0.1 ps | 99.5 ps, 4.3 ps | settling |
+| Fit error of the behavioural oscillator at the lock point | 0.0 mV | -6.8 mV | ten cycles |
+| Feedback rises in ten cycles, plain and moved | 10 and 10 | 10 and 10 | ten cycles |
+| Offset, first and tenth cycle of the plain run | 55.5 and -6.5 ps | 103.3 and 47.2 ps | ten cycles |
+| Extra lag, first and tenth cycle | 100.0 and 4.3 ps | 99.9 and 32.8 ps | ten cycles |
+| Mean vctrl change of the moved run | +4.28 mV | +1.59 mV | ten cycles |
+| Static phase error, mean of ten cycles | 18.8 ps | 81.8 ps | ten cycles, plain |
+| Wall time of the loop runs | 2491 s | 2095 s | all |
+
+The settling run and the whole loop settle to different offsets at tt (55.7 and 6.9 ps), and the ten-cycle run moves from the first towards the second. The transistor oscillator's own load on vctrl, which the behavioural stand-in lacks, is the likely cause, but no run has separated it.
