@@ -48,3 +48,15 @@ The static phase error is the mean offset over the last five cycles of the first
 | Wall time of the loop runs | 2491 s | 2095 s | all |
 
 The settling run and the whole loop settle to different offsets at tt (55.7 and 6.9 ps), and the ten-cycle run moves from the first towards the second. The transistor oscillator's own load on vctrl, which the behavioural stand-in lacks, is the likely cause, but no run has separated it.
+
+On the oscillator of 2ed1ce9 the ten-cycle pair alone was also run at ss and ff, through the bench's own functions (band search, then `loop_lock.run_locked` at the curve's lock point with the feedback aligned to the reference, and the same pair with 100 ps of extra lag), without a settling run before it. Both counted ten feedback rises in each run, and both corrected with the right sign.
+
+| Figure | ss | ff |
+|---|---|---|
+| Band, code, lock vctrl (V) | 7, 10, 1.024 | 3, 01, 0.909 |
+| Extra lag, first and tenth cycle | 99.2 and 10.5 ps | 100.1 and 7.5 ps |
+| Mean vctrl change of the moved run | +4.03 mV | +3.28 mV |
+| Plain run offset, first and tenth cycle | -5.2 and -79.6 ps | -3.2 and 5.7 ps |
+
+These starts were not settled, so they give no static phase error. At ss the plain run drifted by -74 ps in ten cycles.
+
