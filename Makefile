@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/$(DEPS):$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH
 export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: all deps test loop vco pfd pump range div filter model step logic tables signoff plots clean
+.PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean
 
 all: loop
 
@@ -36,8 +36,8 @@ vco: deps
 	signoff sim $(CONFIG) vco --corner $(CORNER) -j 1
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
 
-# Block benches, the model, the step comparison and the logic
-pfd pump range div filter model step logic: deps
+# Block benches, the model and the logic
+pfd pump range div filter model logic: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1
 
 # Sizing tables from kit sweeps

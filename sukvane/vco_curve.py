@@ -15,7 +15,9 @@ SOURCE_OHMS = 10e3
 LOAD_SIDE_UM = 6.71
 WIRE_SIDE_UM = 1.41
 SMALL_KICK = 0.2
+STALL_KICK = 0.3
 LARGE_KICK = 0.7
+STALL_SECONDS = 300
 
 # Phase outputs, divider clock and dummies, as pll_core places them
 BUFFERS = [
@@ -111,8 +113,21 @@ def point_frequency(folder, name, band, index, vdd):
 
 
 def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
-    """Run one deck of vctrl points and check its temperature."""
-    log = spice.run(deck(includes, vdd, band, vctrls, name, temp, kick), folder, f"{name}_band{band}")
+    """Run one deck of vctrl points and check its temperature.
+
+    At ff, 1.71 V and -40 C the operating point under the 0.2 V kick falls back to ngspice's
+    transient operating point at vctrl 0.855 V and never ends, while a 0.3 V kick solves every
+    point there in seconds. A deck that runs several times longer than any normal one is therefore
+    run once more with that kick."""
+    text = deck(includes, vdd, band, vctrls, name, temp, kick)
+    try:
+        log = spice.run(text, folder, f"{name}_band{band}", timeout=STALL_SECONDS)
+    except spice.SpiceError as error:
+        if "timed out" not in str(error) or kick == STALL_KICK:
+            raise
+        print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
+        text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)
+        log = spice.run(text, folder, f"{name}_band{band}", timeout=STALL_SECONDS)
     if temp is not None:
         check_temperature(log, temp, len(vctrls))
 
