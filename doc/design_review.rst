@@ -41,8 +41,8 @@ Findings of the first review
      - high
      - The pumps take a VDD-ratio reference across an xhigh_po resistor
        matched to R1, and band search sets a 2-bit pump code.
-     - ``bias_gen`` and the pump bench (``icp_r1_v`` at every corner); the
-       gain code waits for the logic (pending ``pll_ctrl-logic``)
+     - ``bias_gen`` and the pump deck (``icp_r1_v`` at every corner); the
+       model's band search and the logic bench's gain-code cases
    * - 4
      - A band plan of 500 to 1070 MHz at tt misses 600 MHz at ff and
        800 MHz at ss.
@@ -63,13 +63,14 @@ Findings of the first review
      - high
      - Two windows pick the nearer band and two measure the gain at VDD/3
        and 2VDD/3.
-     - pending ``pll_ctrl-logic`` and ``sukvane:spec:logic_bench``
+     - the logic bench's edge-band and calibration-failure cases
    * - 7
      - A brief hand-back after lock restarts the 30 µs band search.
      - medium
      - Lock drops after 64 cycles of lc low or a count error, and the search
        restarts only after 1000 cycles without lock.
-     - pending ``pll_ctrl-logic``
+     - the logic bench's phase-jump case, which must re-acquire without a
+       new search
    * - 8
      - A spacing budget at 3 sigma fails one of 240 spacings in about one run
        of five.
@@ -88,7 +89,7 @@ Findings of the first review
      - medium
      - The fine-path dead zone must stay under 60 ps, and the bleed is sized
        so that lock sits under 150 ps.
-     - pfd bench ``dead_zone_ps`` at every corner, and the loop row
+     - pfd deck ``dead_zone_ps`` at every corner, and the loop row
        ``static_phase_error``
    * - 11
      - Clocking the divider from ph0 loads one phase more than the others.
@@ -115,13 +116,13 @@ Cases of the second reading
        pass.
      - Wider band steps, so that 600 and 800 MHz sit between the VDD/3 and
        2VDD/3 frequencies of some band at every corner.
-     - vco bench ``search_margin_pct`` at every corner
+     - vco bench ``search_margin_mhz`` at every corner
    * - 2
      - A change of div_sel in lock relocks in the old band, with vctrl outside
        the range over which ``Kvco/f`` is specified and a stale pump code.
      - Any change of div_sel starts the full band search and gain
        measurement.
-     - pending ``div-sel-change-search``
+     - the logic bench's case that changes N from 8 to 7 in lock
    * - 3
      - The phases rows would be judged on the schematic ring, while wiring on
        the extracted ring can move one spacing by 2 to 6 ps.
@@ -132,4 +133,93 @@ Cases of the second reading
        chip calibrated cold can leave the tuning window as it warms.
      - A limit on ring drift at fixed band and vctrl, and a run that
        calibrates at one temperature extreme and locks at the other.
-     - pending ``temperature-drift``
+     - row ``temperature_hold`` (vco bench ``hold_margin_mv``), and the model
+       bench's lock points after the temperature moves
+
+Findings on the first transistor loop
+-------------------------------------
+
+The first loop that locked on transistors was read against its netlists,
+benches, waveforms and sign-off figures, with hand calculation and one
+30-sample DC run of the phase converter. The plan was fixed where it was wrong,
+and three rows were added to the locked limits (``vco_range_high_slow_cold``,
+``vco_range_low_fast_hot`` and ``temperature_hold``). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - ``Kvco/f`` was 0.73, 0.50 and 0.97 /V at tt, ss and ff, while the
+       pump code can only correct 0.22 to 0.44 /V. Every corner picked code
+       00, and the loop bench clamped the code without saying so.
+     - high
+     - The oscillator's control current is mostly a fixed share, so that
+       ``Kvco/f`` of every band lies inside 0.22 to 0.44 /V. Band search, the
+       loop bench and the model raise an error where the wanted pump scale
+       lies outside the code range.
+     - vco bench ``kvco_over_f_per_v`` for each band; model rows
+       ``fine_bandwidth``, ``fine_phase_margin`` and ``coarse_bandwidth``;
+       the model's search tests and the logic bench's calibration-failure
+       cases
+   * - 13
+     - The control current rose steeply hot. At ss, 1.71 V and -40 °C no band
+       reached 800 MHz, and at ff, 1.71 V and 125 °C none went below
+       600 MHz. A chip calibrated cold left its window as it warmed.
+     - high
+     - A fixed control current set by a load replica's Vsg across a mix of
+       high_po and xhigh_po resistors, chosen for a temperature coefficient
+       near zero, with a small tuned share from vctrl.
+     - rows ``vco_range_high_slow_cold``, ``vco_range_low_fast_hot`` and
+       ``temperature_hold`` (vco bench ``hold_margin_mv``)
+   * - 14
+     - The phase converter's input-referred offset was 40 mV sigma in a
+       30-sample DC run at tt, about ten times what the spacing budget allows.
+     - high
+     - The pair, its load and the threshold replica are to be sized for
+       matching, with enough first-stage gain to divide down the inverters.
+     - pending ``converter-offset``, then the phases rows
+   * - 15
+     - Static phase error was read from the last 300 ns of a 1.5 µs run,
+       while the R1·C1 tail was still moving (a fit gave about 82 ps against
+       the 150.5 ps reported at tt).
+     - high
+     - Static phase error is read only from ten transistor cycles started
+       in lock from a settled state, as the mean offset of the last five. The
+       whole tt loop also prints the drift of C1's node over its last 300 ns.
+     - row ``static_phase_error`` at tt, ss and ff
+   * - 16
+     - The precharge PFD's pulses still switched the fine pump in coarse mode,
+       so its output ran to a rail and shared about 20 fC into vctrl at the
+       hand-over.
+     - medium
+     - The fine pulses are gated with lc and the pump's enable, as the
+       coarse pump's are, and the bleed is removed. With the gates at twice the
+       smallest drive the dead zone reads 0 ps at tt, ss and ff.
+     - ``circuits/cp_fine.spice``; pfd deck ``dead_zone_ps``; row
+       ``static_phase_error``
+   * - 17
+     - No bench ran div678 at the top band's frequency, so a divider that
+       skipped edges would have misled band search.
+     - medium
+     - A divider deck finds the highest clock at which every ratio counts
+       right, and the model bench fails if that lies below the highest
+       frequency that search can reach.
+     - div deck ``max_clock_mhz``; model bench at tt, ss and ff
+   * - 18
+     - The ff loop's transient operating point never converged, because
+       gmin stepping landed the xhigh_po chains at a false high-voltage
+       state.
+     - medium
+     - Every transistor loop starts with ``uic`` from the operating point of
+       its held blocks, solved on those blocks alone from node sets without
+       gmin stepping. The loop bench also starts the bias, pumps, filter, range
+       detector and vco_ctrl from a 100 ns supply ramp and prints when the
+       bias arrives.
+     - row ``lock_every_corner`` at ff, and the loop bench's
+       ``bias_start_ns`` at every corner

@@ -53,69 +53,72 @@ and an estimated wire capacitance on each net between blocks.
 | pfd_pre | vdd vss ref fb upf upfb dnf dnfb | dynamic precharge PFD with complementary outputs |
 | range_det | vdd vss nbias preset upc dnc lc lcb | OR, RC low-pass, comparator with hysteresis; preset forces coarse |
 | cp_coarse | vdd vss ncp pcp code0 code1 upc dnc lcb en vctrl | coarse pump, 2.5 times the fine one at every code |
-| cp_fine | vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en vctrl | fine pump behind transmission gates, with a bleed |
+| cp_fine | vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en vctrl | fine pump behind transmission gates, its pulses gated by lc and en |
 | loop_filter | vdd vss vctrl preset psel0 psel1 | R1 with C1, C2 in shunt, preset to 1/3, 1/2 or 2/3 of VDD |
-| vco_ctrl | vdd vss pd nbias vctrl vbn vbp | V-to-I and replica bias for the symmetric loads |
+| vco_ctrl | vdd vss pd nbias vctrl vbn vbp | fixed control current referenced to the load's swing, a small tuned share from vctrl, replica bias |
 | ring_core | vdd vss vbn vbp band0 band1 band2 p1 n1 ... p4 n4 | four delay cells, 3-bit MIM band capacitors |
 | phase_buf | vdd vss nbias inp inn out | differential-to-CMOS converter and driver |
 | div678 | vdd vss clk sel0 sel1 out | TSPC divider by 6, 7 or 8 |
 | div4 | vdd vss clk out | two TSPC toggle stages |
 
+## Control logic and loop model
+
+`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows (successive approximation, the nearer band, then the gain at 1/3 and 2/3 of VDD), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
+
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner, fills the model's parameters from them, runs the logic's band search for N = 6, 7 and 8, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+
 ## Results
 
-The figures below come from schematic simulations of the transistor blocks with
-estimated wire loads. None comes from the model or an extracted layout yet,
-because neither exists. The vco and loop figures are from the sign-off run of
-commit 594cdc3 (`signoff run signoff/sukvane.toml` in CI), and the block
-figures from `signoff sim` of the same circuits.
+Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run. Runs named `signoff sim` used the circuits of the oscillator's final version (commit 2ed1ce9) unless the row says otherwise.
 
-| Row | Limit | tt | ss | ff | Run |
+| Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window | at most 600 MHz | 373.9 | 369.7 | 399.4 | vco, schematic |
-| Highest band frequency in the window | at least 800 MHz | 1160.1 | 1004.6 | 1401.3 | vco, schematic |
-| Least overlap of adjacent bands | at least 15% | 82.0 | 68.6 | 89.1 | vco, schematic |
-| Lock on transistors with a hand-over | 1 | 1 | 0 | no value | loop, schematic |
-| Static phase error in lock | at most 200 ps | 150.5 | 509.6 | no value | loop, schematic |
-| Power at 800 MHz, buffers on their loads | at most 12 mW | 6.26 | | | loop, schematic |
-| Lock time, model | at most 3 µs | not built | | | |
-| Fine and coarse bandwidth, phase margin, model | 1.6 to 4 MHz, 55°, 10 MHz | not built | | | |
-| Integrated jitter, model estimate | at most 12 ps | not built | | | |
-| Phase spacing and duty cycle under mismatch | ±10 ps, 47 to 53% | not built | | | |
-| Model agreement on a 1 ns step | at most 20% | not built | | | |
+| Lowest band frequency in the window (MHz) | at most 600 | 388.2 | 290.5 | 545.9 | vco bench, schematic |
+| Highest band frequency in the window (MHz) | at least 800 | 1105.4 | 851.5 | 1469.5 | vco bench, schematic |
+| Least overlap of adjacent bands (%) | at least 15 | 40.8 | 32.8 | 41.9 | vco bench, schematic |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 852.1 | | vco bench at the crossing, schematic |
+| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 | 39 | 26 | 4 | vco bench, schematic |
+| Lock on transistors with a hand-over | 1 | 1 | see below | see below | loop bench, schematic |
+| Static phase error in lock (ps) | at most 200 | 0.3 | see below | see below | loop bench, ten transistor cycles started in lock |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.50 | | | loop bench, whole transistor loop |
+| Lock time after band search (µs) | at most 3 | 1.43 to 1.56 | 1.94 to 2.19 | not run | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 1.96 to 2.66 | 1.63 to 2.39 | not run | model |
+| Fine phase margin (°) | at least 55 | 65.6 to 67.3 | 66.2 to 67.6 | not run | model |
+| Coarse bandwidth (MHz) | at most 10 | 4.26 to 6.03 | 3.81 to 5.73 | not run | model |
+| Model agreement on a 1 ns step (%) | at most 20 | not run | | | step bench, model against transistors |
+| Logic bench failures, reset unknowns | 0, 0 | see below | | | logic bench, Icarus |
+| Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-The loop at tt chose band 5 and pump code 00, started from vctrl preset at half
-of VDD with the reference 6 ns late, and locked 1140 ns after preset was
-released (plot below). Its ngspice transient took 2136 s. At ss the loop had not
-settled by the end of the 1.5 µs run, and at ff the preset run's transient
-operating point did not converge before the bench's 70-minute time-out.
+The vco rows come from `signoff sim` of the vco bench on the final oscillator, with the three sign-off corners and the two crossings. The tt loop figures come from `signoff sim signoff/sukvane.toml loop --corner tt` on the same oscillator. The whole transistor loop locked 218 ns after preset was released, with one hand-over, and its ngspice transient took 2411 s. The static phase error is the mean offset over the last five of ten transistor cycles started in lock from the behavioural settling run. At ss and ff the loop bench's two runs had not finished on the final oscillator when this table was written. The ten-cycle transistor pairs alone counted ten feedback edges at both corners and corrected a 100 ps lag with the right sign. The model's ss figures come from `signoff sim signoff/sukvane.toml model --corner ss` at commit d580dbf (the first redesigned oscillator), and the tt ones from the same bench's block decks with the final oscillator's curves at the corner temperature only.
+
+The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Fine-path dead zone (ps) | 4.85 | 0 | 0 | pfd, schematic |
-| Fine-path PFD gain (µA) | 21.9 | 16.3 | 27.6 | pfd, schematic |
-| Fine pump up / down at code 01 (µA) | 19.19 / 19.25 | 15.72 / 15.86 | 23.90 / 23.79 | pump, schematic |
-| Coarse to fine ratio over codes | 2.50 to 2.53 | 2.44 to 2.47 | 2.54 to 2.58 | pump, schematic |
-| Pump current deviation over 0.5 to 1.3 V (%) | 4.8 | 8.7 | 4.2 | pump, schematic |
-| Icp·R1 (V) | 0.290 | 0.274 | 0.306 | pump, schematic |
-| Fine mode entered / left at duty (%) | 19.5 / 35.5 | 18.5 / 34.5 | 19.5 / 35.5 | range, schematic |
-| Band search margin (MHz) | 124.2 | 75.1 | 146.0 | vco, schematic |
-| Kvco/f of the 800 MHz band (1/V) | 0.73 | 0.50 | 0.97 | vco, schematic |
+| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.245 to 0.265 | 0.225 to 0.244 | 0.237 to 0.257 | vco bench, schematic |
+| Fine-path dead zone (ps) | 0 | 0 | 0 | pfd deck, schematic |
+| Fine-path PFD gain (µA) | 22.4 | 16.86 | 28.32 | pfd deck, schematic |
+| Fine pump up / down at code 01 (µA) | 19.38 / 19.44 | 15.94 / 16.00 | 24.12 / 24.21 | pump deck, schematic |
+| Coarse to fine ratio over codes | 2.48 to 2.51 | 2.41 to 2.45 | 2.51 to 2.57 | pump deck, schematic |
+| Pump current deviation over 0.5 to 1.3 V (%) | 4.62 | 8.73 | 3.57 | pump deck, schematic |
+| Icp·R1 (V) | 0.294 | 0.277 | 0.311 | pump deck, schematic |
+| Fine mode entered / left at duty (%) | 19.5 / 34.5 | 19.5 / 34.5 | 19.5 / 34.5 | range deck, schematic |
+| Highest divider clock, every ratio (MHz) | 2177 | 1728 | not run | div deck, schematic |
+| R1 (kΩ), C1 (pF), C2 (pF) | 15.13, 24.71, 0.982 | 17.36, 27.60, 1.104 | 12.86, 21.96, 0.866 | filter deck, schematic |
+
+The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1.
 
 ![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
 
 ![Tuning curves, schematic at tt](doc/plots/tuning_tt.png)
 
-Everything that is not met or not built yet is listed in `signoff/pending`
-with its reason. The ring's frequency rises too steeply with temperature: at the
-specification's crossings (ss at 1.71 V and -40 °C, ff at 1.71 V and 125 °C) the
-vco bench misses 800 MHz and 600 MHz respectively. The tt loop's transient
-takes about 40 minutes of ngspice against a budget of 30.
-
 ## Getting started
 
-You need ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off tool
-`signoff`, which the project cannot run without. Python packages are listed in
-`requirements.txt`.
+You need ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and the
+sign-off tool `signoff`, which the project cannot run without. The Python
+packages in `requirements.txt` are installed into `build/pydeps` by the first
+make target that needs them.
 
 Run the typical transistor loop, which leaves the lock transient in
 `build/lock_tt.png`:
@@ -124,14 +127,15 @@ Run the typical transistor loop, which leaves the lock transient in
 make loop
 ```
 
-Run the tests of the measurement code:
+Run the tests of the measurement code, the model and the logic helpers:
 
 ```
 make test
 ```
 
-`make vco`, `make pfd`, `make pump` and `make range` run one block bench at
-`CORNER=tt` (or `ss`, `ff`), and `make tables` rebuilds the sizing tables.
+`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter` and
+`make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
+logic bench, and `make tables` rebuilds the sizing tables.
 
 ## Sign-off
 
@@ -142,5 +146,10 @@ SIGNOFF PASS is signed off. While `signoff/pending` lists an open row, the
 verdict is SIGNOFF OPEN, and that file gives each open row with its reason.
 `.ci/run` runs the tests and the whole sign-off on every change.
 
-The behavioural stand-ins in `benches/behavioural/` close the loop for
-development only and are never part of a sign-off run.
+At ss and ff the loop bench uses the specification's two runs in place of one
+whole transistor loop: a settling run whose oscillator and divider are the
+behavioural stand-ins of `benches/behavioural/`, fitted to the tuning curve that
+the same bench measures at that corner, and ten reference cycles on transistors
+alone, started in lock from the settled state. Every other block of the settling
+run is on transistors, and each printed figure names its run. The other
+behavioural stand-ins serve development only.
