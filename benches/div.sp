@@ -34,8 +34,10 @@ xsync low fb4 0 0 vdd vdd synced sky130_fd_sc_hd__dfxtp_1
 * Codes 00, 01 and 1x give 6, 7 and 8. Each run lasts 14 output periods and
 * writes div_nN_K.txt, which the post script checks edge by edge. The sweep
 * runs 400 and 700 MHz, then rises from 1 GHz in 20% steps until the
-* divider misses, and from the last working clock in 5% steps until it misses
-* again, or up to 3.6 GHz. A miss here is a count of edges after start-up
+* divider misses or the clock would pass 3 GHz, and from the last working clock
+* in 5% steps until it misses again, or up to 3.6 GHz. The coarse steps stop at
+* 3 GHz because the edge-by-edge check of the post script can find a miss there
+* that this count does not see. A miss here is a count of edges after start-up
 * that differs from the ratio's by a whole output period. Above about 3.2 GHz
 * at tt the buffer no longer gives a full-swing clock, which the post script
 * counts as a miss, so a figure there is the bench's limit.
@@ -100,6 +102,10 @@ foreach ratio 6 7 8
       let frequency = frequency*factor
       if (factor gt 1.1) and (frequency lt 1e9)
         let frequency = working + 300e6
+      end
+      if (factor gt 1.1) and (frequency gt 3e9)
+        let factor = 1.05
+        let frequency = working*factor
       end
     end
   end

@@ -17,7 +17,8 @@ WIRE_SIDE_UM = 1.41
 SMALL_KICK = 0.2
 STALL_KICK = 0.3
 LARGE_KICK = 0.7
-STALL_SECONDS = 300
+STALL_SECONDS = 60
+STALL_SECONDS_PER_POINT = 40
 
 # Phase outputs, divider clock and dummies, as pll_core places them
 BUFFERS = [
@@ -112,6 +113,11 @@ def point_frequency(folder, name, band, index, vdd):
     return settled_frequency(data["time"], data["v(ph0)"], vdd / 2)
 
 
+def stall_limit(points):
+    """Seconds after which a deck of this many points counts as stalled."""
+    return STALL_SECONDS + STALL_SECONDS_PER_POINT * points
+
+
 def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
     """Run one deck of vctrl points and check its temperature.
 
@@ -120,14 +126,15 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
     point there in seconds. A deck that runs several times longer than any normal one is therefore
     run once more with that kick."""
     text = deck(includes, vdd, band, vctrls, name, temp, kick)
+    limit = stall_limit(len(vctrls))
     try:
-        log = spice.run(text, folder, f"{name}_band{band}", timeout=STALL_SECONDS)
+        log = spice.run(text, folder, f"{name}_band{band}", timeout=limit)
     except spice.SpiceError as error:
         if "timed out" not in str(error) or kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
         text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)
-        log = spice.run(text, folder, f"{name}_band{band}", timeout=STALL_SECONDS)
+        log = spice.run(text, folder, f"{name}_band{band}", timeout=limit)
     if temp is not None:
         check_temperature(log, temp, len(vctrls))
 

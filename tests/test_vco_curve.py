@@ -194,7 +194,7 @@ def test_curves_fail_when_the_stall_kick_stalls_too(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", stall)
     with pytest.raises(spice.SpiceError):
         vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
-    assert calls == [vco_curve.STALL_SECONDS] * 2
+    assert calls == [vco_curve.stall_limit(2)] * 2
 
 
 def test_curves_do_not_retry_other_errors(tmp_path, monkeypatch):

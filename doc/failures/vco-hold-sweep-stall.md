@@ -12,7 +12,7 @@ The 0.2 V kick on p1 leaves ngspice's operating point with no solution from gmin
 
 ## Fix
 
-`sukvane/vco_curve.py` gives every tuning deck a 300 s limit, about twice the longest normal deck on a loaded machine. A deck that reaches it runs once more with a 0.3 V kick, and a second stall or any other ngspice error fails the curve.
+`sukvane/vco_curve.py` gives every tuning deck a limit of 60 s and 40 s a point, about twice the longest normal deck on a loaded machine. A deck that reaches it runs once more with a 0.3 V kick, and a second stall or any other ngspice error fails the curve.
 
 ## Run
 
