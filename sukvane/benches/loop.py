@@ -30,7 +30,12 @@ DIVIDE = loop_lock.DIVIDE
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 LATE = 6e-9
 RELEASE = 50e-9
-STOP = 1.5e-6
+
+# Whole transistor loop run
+# It locks about 220 ns after release at tt, so 1 us leaves over twice the hold window in lock.
+# The earlier 1.5 us run, read only up to 1.0 us, gave the same lock decision and power, with a
+# worst deviation of 3.8 ps against 1.1 ps, and the run costs a third less.
+STOP = 1.0e-6
 SETTLE_STOP = 3e-6
 EDGE = loop_lock.EDGE
 HOLD = 300e-9
