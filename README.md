@@ -79,18 +79,18 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Highest frequency, ss at -40 °C (MHz) | at least 800 | | 852.1 | | vco bench at the crossing, schematic |
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
 | Hold margin over -40 to 125 °C (mV) | at least 0 | 39 | 26 | 4 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 | 1 | see below | see below | loop bench, schematic |
-| Static phase error in lock (ps) | at most 200 | 0.3 | see below | see below | loop bench, ten transistor cycles started in lock |
+| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, the two runs at ss and ff |
+| Static phase error in lock (ps) | at most 200 | 0.3 | 33.9 | 7.5 | loop bench, ten transistor cycles started in lock |
 | Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.50 | | | loop bench, whole transistor loop |
-| Lock time after band search (µs) | at most 3 | 1.43 to 1.56 | 1.94 to 2.19 | not run | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 1.96 to 2.66 | 1.63 to 2.39 | not run | model |
-| Fine phase margin (°) | at least 55 | 65.6 to 67.3 | 66.2 to 67.6 | not run | model |
-| Coarse bandwidth (MHz) | at most 10 | 4.26 to 6.03 | 3.81 to 5.73 | not run | model |
-| Model agreement on a 1 ns step (%) | at most 20 | not run | | | step bench, model against transistors |
-| Logic bench failures, reset unknowns | 0, 0 | see below | | | logic bench, Icarus |
+| Lock time after band search (µs) | at most 3 | 1.43 to 1.63 | 1.95 to 2.18 | 0.98 to 1.20 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 1.661 to 2.91 | 1.631 to 2.388 | 1.808 to 2.878 | model |
+| Fine phase margin (°) | at least 55 | 63.8 to 67.4 | 66.2 to 67.6 | 60.8 to 66.2 | model |
+| Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.80 to 5.72 | 3.65 to 6.44 | model |
+| Model agreement on a 1 ns step (%) | at most 20 | not run | not run | not run | step bench, model against transistors |
+| Logic bench failures, reset unknowns | 0, 0 | not judged | | | logic bench, Icarus (no ff parameter set yet) |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-The vco rows come from `signoff sim` of the vco bench on the final oscillator, with the three sign-off corners and the two crossings. The tt loop figures come from `signoff sim signoff/sukvane.toml loop --corner tt` on the same oscillator. The whole transistor loop locked 218 ns after preset was released, with one hand-over, and its ngspice transient took 2411 s. The static phase error is the mean offset over the last five of ten transistor cycles started in lock from the behavioural settling run. At ss and ff the loop bench's two runs had not finished on the final oscillator when this table was written. The ten-cycle transistor pairs alone counted ten feedback edges at both corners and corrected a 100 ps lag with the right sign. The model's ss figures come from `signoff sim signoff/sukvane.toml model --corner ss` at commit d580dbf (the first redesigned oscillator), and the tt ones from the same bench's block decks with the final oscillator's curves at the corner temperature only.
+The vco rows come from `signoff sim` of the vco bench on the final oscillator, at the three sign-off corners and the two crossings. The loop figures come from `signoff sim signoff/sukvane.toml loop --corner C` on the same oscillator. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, in a 1.5 µs run whose transient took 2411 s (the bench now stops it at 1 µs). At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). The static phase error is the mean offset over the last five of those ten transistor cycles. The model's figures come from the model bench in the clean-clone sign-off run of commit 4ed2f74 (`signoff run signoff/sukvane.toml` in `.ci/run`), on the final oscillator, and cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 

@@ -16,11 +16,11 @@ Run with the vco bench (`signoff sim signoff/sukvane.toml vco --corner ss --at t
 | Case | f_low (MHz) | f_high (MHz) | Overlap (%) | Worst Kvco/f (1/V) | Hold margin (mV) | Result |
 |---|---|---|---|---|---|---|
 | slow and cold | 255.5 | 852.1 | 35.8 | 0.457 | 26 | range met, Kvco/f above 0.44 |
-| fast and hot, low supply | 500.7 | 1208.4 | 37.5 | 0.212 | see below | range met, Kvco/f below 0.22 |
+| fast and hot, low supply | 500.7 | 1208.4 | 37.5 | 0.212 | 236 | range met, Kvco/f below 0.22 |
 | slow with low passives | 435.7 | 1008.7 | 30.1 | 0.176 | not finished | range met, Kvco/f below 0.22 |
 | fast with high passives | not finished | | | | | stopped before it ended |
 
-Kvco/f falls about 1.5 times across VDD/3 to 2VDD/3 at every corner, and the two process and temperature crossings differ by 2.15 to 1, more than the 2 to 1 that the 0.22 to 0.44 /V target allows (`doc/failures/vco-gain-spread.md`). At fast and hot with the low supply, the hold sweep at -40 °C stalled in its operating point. The decks at another temperature now start from a supply ramp with `uic`; the result of that change is given in the README's table.
+Kvco/f falls about 1.5 times across VDD/3 to 2VDD/3 at every corner, and the two process and temperature crossings differ by 2.15 to 1, more than the 2 to 1 that the 0.22 to 0.44 /V target allows (`doc/failures/vco-gain-spread.md`). At fast and hot with the low supply, the hold sweep at -40 °C stalled in ngspice's operating point (`doc/failures/vco-hold-sweep-stall.md`). Its hold margin of 236 mV comes from a later run of the bench at that crossing, in which two stalled decks were run again with a 0.3 V kick.
 
 ## Block decks
 
