@@ -27,6 +27,10 @@ class SpiceError(RuntimeError):
     pass
 
 
+class SpiceTimeout(SpiceError):
+    pass
+
+
 def signoff_includes():
     """Return the .include lines for the corner header and the cell netlist."""
     lines = []
@@ -83,7 +87,7 @@ def run(deck, folder, name, timeout=None):
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{name}: ngspice timed out after {timeout} s") from error
+        raise SpiceTimeout(f"{name}: ngspice timed out after {timeout} s") from error
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:

@@ -129,8 +129,8 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
     limit = stall_limit(len(vctrls))
     try:
         log = spice.run(text, folder, f"{name}_band{band}", timeout=limit)
-    except spice.SpiceError as error:
-        if "timed out" not in str(error) or kick == STALL_KICK:
+    except spice.SpiceTimeout as error:
+        if kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
         text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)

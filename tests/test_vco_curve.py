@@ -173,7 +173,7 @@ def test_curves_rerun_a_stalled_deck_with_the_stall_kick(tmp_path, monkeypatch):
     def stall(deck, folder, name, timeout=None):
         kicks.append(".ic v(p1)=1.30" in deck)
         if len(kicks) == 1:
-            raise spice.SpiceError(f"{name}: ngspice timed out after {timeout} s")
+            raise spice.SpiceTimeout(f"{name}: ngspice timed out after {timeout} s")
         write_points(tmp_path, name, deck, square_700)
         return ""
 
@@ -189,7 +189,7 @@ def test_curves_fail_when_the_stall_kick_stalls_too(tmp_path, monkeypatch):
 
     def stall(deck, folder, name, timeout=None):
         calls.append(timeout)
-        raise spice.SpiceError(f"{name}: ngspice timed out after {timeout} s")
+        raise spice.SpiceTimeout(f"{name}: ngspice timed out after {timeout} s")
 
     monkeypatch.setattr(spice, "run", stall)
     with pytest.raises(spice.SpiceError):

@@ -78,13 +78,18 @@ def choose_band(mid_rail, target):
     return min(mid_rail, key=lambda band: abs(np.log(mid_rail[band] / target)))
 
 
-def lock_vctrl(vctrl, frequency, target):
-    """vctrl where a rising tuning curve meets the target, linear between points and past the ends."""
+def sorted_curve(vctrl, frequency):
+    """A tuning curve as float arrays in rising vctrl, with two or more points of each."""
     vctrl, frequency = (np.asarray(array, dtype=float) for array in (vctrl, frequency))
     if vctrl.size < 2 or vctrl.size != frequency.size:
         raise measure.MeasureError("a tuning curve needs two or more points of each")
     order = np.argsort(vctrl)
-    vctrl, frequency = vctrl[order], frequency[order]
+    return vctrl[order], frequency[order]
+
+
+def lock_vctrl(vctrl, frequency, target):
+    """vctrl where a rising tuning curve meets the target, linear between points and past the ends."""
+    vctrl, frequency = sorted_curve(vctrl, frequency)
     if np.any(np.diff(frequency) <= 0):
         raise measure.MeasureError("the tuning curve does not rise with vctrl")
 
@@ -96,11 +101,7 @@ def lock_vctrl(vctrl, frequency, target):
 
 def search_gain(vctrl, frequency, vdd):
     """Oscillator gain in Hz/V between VDD/3 and 2VDD/3, where band search counts the band."""
-    vctrl, frequency = (np.asarray(array, dtype=float) for array in (vctrl, frequency))
-    if vctrl.size < 2 or vctrl.size != frequency.size:
-        raise measure.MeasureError("a tuning curve needs two or more points of each")
-    order = np.argsort(vctrl)
-    vctrl, frequency = vctrl[order], frequency[order]
+    vctrl, frequency = sorted_curve(vctrl, frequency)
     low, high = vdd / 3, 2 * vdd / 3
     if vctrl[0] > low or vctrl[-1] < high:
         raise measure.MeasureError("the tuning curve does not reach VDD/3 and 2VDD/3")
