@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -96,6 +97,26 @@ def run(deck, folder, name, timeout=None):
     if match:
         raise SpiceError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
     return log
+
+
+def bench_jobs():
+    """How many ngspice runs one bench may start at once, from SUKVANE_JOBS (default 3)."""
+    text = os.environ.get("SUKVANE_JOBS", "3")
+    if not text.isdigit() or int(text) < 1:
+        raise SpiceError(f"SUKVANE_JOBS must be a whole number of at least 1, not '{text}'")
+    return int(text)
+
+
+def run_all(work, items, jobs):
+    """Results of work(item) for every item in order, with up to jobs items at once.
+
+    Once every started item has ended, the error of the first failing item in order is raised."""
+    items = list(items)
+    if jobs <= 1 or len(items) <= 1:
+        return [work(item) for item in items]
+    with ThreadPoolExecutor(max_workers=min(jobs, len(items))) as pool:
+        futures = [pool.submit(work, item) for item in items]
+    return [future.result() for future in futures]
 
 
 def read_wrdata(path):

@@ -139,12 +139,14 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
         check_temperature(log, temp, len(vctrls))
 
 
-def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None):
-    """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}."""
+def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, jobs=1):
+    """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}.
+
+    Up to jobs bands run at once, each in its own ngspice process."""
     folder = Path(folder)
     vctrls = [float(value) for value in vctrls]
-    curves = {}
-    for band in bands:
+
+    def one_band(band):
         where = "" if temp is None else f" at {float(temp):g} C"
         print(f"running band {band}{where} ...", flush=True)
         run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK)
@@ -160,7 +162,10 @@ def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None):
                 retry = f"{name}_retry{index}"
                 run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK)
                 frequencies.append(point_frequency(folder, retry, band, 0, vdd))
-        curves[band] = (np.array(vctrls), np.array(frequencies))
+        return np.array(vctrls), np.array(frequencies)
+
+    bands = list(bands)
+    curves = dict(zip(bands, spice.run_all(one_band, bands, jobs)))
 
     # Write the curves beside the decks
     with open(folder / f"{name}_curves.csv", "w", newline="") as handle:

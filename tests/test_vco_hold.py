@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+from sukvane import spice
 from sukvane.benches import vco
 from sukvane.measure import MeasureError
 
@@ -171,3 +172,42 @@ def test_hold_needs_two_temperatures():
     curves = {-40.0: hold_curves(1.0, 1.0)[-40.0]}
     with pytest.raises(MeasureError):
         vco.hold_cases(curves, curves, VDD, targets=(700 * MHZ,))
+
+
+LIMITS_TEXT = """
+[[corner]]
+name = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ff"
+vdd = 1.89
+temp = -40
+"""
+
+
+def test_own_corner_and_its_crossings(tmp_path):
+    print("checking which runs are at the corner's own supply and temperature")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    assert vco.at_own_corner("ff", 1.89, -40.0, limits)
+    assert not vco.at_own_corner("ff", 1.71, 125.0, limits)
+    assert not vco.at_own_corner("ff", 1.89, 125.0, limits)
+    assert not vco.at_own_corner("ff", 1.71, -40.0, limits)
+    assert vco.at_own_corner("tt", 1.8, 27.0, limits)
+
+
+@pytest.mark.parametrize("text, name", [(LIMITS_TEXT, "nocorner"), ("[[corner]\nname=", "tt"),
+                                         ('[[corner]]\nname = "tt"\nvdd = "high"\ntemp = 27\n', "tt")])
+def test_unknown_or_garbled_corner_fails(tmp_path, text, name):
+    print("checking that a missing or garbled corner fails")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(spice.SpiceError):
+        vco.at_own_corner(name, 1.8, 27.0, limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        vco.at_own_corner("tt", 1.8, 27.0, tmp_path / "none.toml")

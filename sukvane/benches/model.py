@@ -1,7 +1,6 @@
 """Loop model bench"""
 
 import argparse
-import inspect
 import math
 import os
 import subprocess
@@ -96,18 +95,30 @@ def rc_time_constant(time_s, value, start, final):
     return -1 / slope
 
 
-def block_figures(folder, vdd, includes):
-    """Run the block decks and return their figures."""
-    figures = {}
-    for name in ("pump", "pfd", "range", "div", "filter"):
-        figures[name] = decks.run_deck(name, folder / name, vdd, includes)
+def block_figures(folder, vdd, includes, jobs):
+    """Run the block decks and the tuning curves at once, and return the deck figures and the curves."""
+    def deck(name):
+        return decks.run_deck(name, folder / name, vdd, includes)
 
     # RC of the range detector from a step
-    print("running range detector step ...", flush=True)
-    spice.run(range_deck(includes, vdd), folder / "range_tau", "range_tau")
-    data = spice.read_wrdata(folder / "range_tau" / "range_tau.txt")
-    figures["range_tau_s"] = rc_time_constant(data["time"], data["v(xrange.filtered)"], RANGE_START, vdd)
-    return figures
+    def range_tau():
+        spice.run(range_deck(includes, vdd), folder / "range_tau", "range_tau")
+        data = spice.read_wrdata(folder / "range_tau" / "range_tau.txt")
+        return rc_time_constant(data["time"], data["v(xrange.filtered)"], RANGE_START, vdd)
+
+    # One folder a band, so that each keeps its own curve file
+    def band(number):
+        return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
+                                        tuning_points(vdd), name="model_vco")[number]
+
+    # Longest runs first
+    tasks = [("div", lambda: deck("div")), ("pfd", lambda: deck("pfd")), ("pump", lambda: deck("pump")),
+             ("range", lambda: deck("range"))]
+    tasks += [(number, lambda number=number: band(number)) for number in BANDS]
+    tasks += [("filter", lambda: deck("filter")), ("range_tau_s", range_tau)]
+    results = dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs)))
+    curves = {number: results.pop(number) for number in BANDS}
+    return results, curves
 
 
 def one(figures, bench, name):
@@ -203,27 +214,23 @@ def nearest_allowed_code(result):
     return 0 if result.scale < 1 else len(search.SCALES) - 1
 
 
-def curves_at(folder, includes, vdd, bands, temp):
+def curves_at(folder, includes, vdd, bands, temp, jobs):
     """Tuning curves of some bands with the corner's models at another temperature."""
-    name = f"model_vco_{temp:g}"
-    if "temp" in inspect.signature(vco_curve.measure_curves).parameters:
-        return vco_curve.measure_curves(folder, includes, vdd, bands, tuning_points(vdd), name=name, temp=temp)
-
-    # A later .temp line overrides the header's
-    return vco_curve.measure_curves(folder, f"{includes}\n.temp {temp:g}", vdd, bands, tuning_points(vdd), name=name)
+    return vco_curve.measure_curves(folder, includes, vdd, bands, tuning_points(vdd), name=f"model_vco_{temp:g}",
+                                    temp=temp, jobs=jobs)
 
 
 def other_temperatures(temp):
     return [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1]
 
 
-def model_part(folder, includes, vdd, corner, temp):
+def model_part(folder, includes, vdd, corner, temp, jobs, moves=True):
     """Measure the blocks, write the parameters, search and print every lock point.
 
-    Returns the parameters, the search results and the problems found."""
+    With moves, the lock points after the temperature moves to the other ends are
+    printed too. Returns the parameters, the search results and the problems found."""
     commit = source_commit()
-    figures = block_figures(folder, vdd, includes)
-    curves = vco_curve.measure_curves(folder / "vco", includes, vdd, BANDS, tuning_points(vdd), name="model_vco")
+    figures, curves = block_figures(folder, vdd, includes, jobs)
     params = build_params(figures, curves, vdd, corner, temp, commit)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
@@ -263,9 +270,11 @@ def model_part(folder, includes, vdd, corner, temp):
         problems += lock_point(params, result.band, code, divide, f"at {temp:g} C", failed)
 
     # Lock points after the temperature moves, with band and code kept
+    if not moves:
+        return params, results, problems
     chosen = sorted({result.band for result in results.values()})
     for other in other_temperatures(temp):
-        moved = curves_at(folder / f"vco_{other:g}", includes, vdd, chosen, other)
+        moved = curves_at(folder / f"vco_{other:g}", includes, vdd, chosen, other, jobs)
         bands = dict(params.bands)
         bands.update(moved)
         shifted = replace(params, bands=bands, temp_c=other)
@@ -328,8 +337,10 @@ def main():
         raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
     temp = float(temp)
 
+    # The step bench leaves the temperature moves to the model bench
     started = time.monotonic()
-    params, results, problems = model_part(folder, includes, vdd, corner, temp)
+    params, results, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(),
+                                           moves=not arguments.step)
     print(f"model part wall {time.monotonic() - started:.0f} s")
     if arguments.step:
         step_part(folder, includes, vdd, params, results)

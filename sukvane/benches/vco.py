@@ -3,6 +3,8 @@
 import math
 import os
 import sys
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -15,6 +17,7 @@ WINDOW = (0.5, 1.3)
 TARGETS = (600e6, 700e6, 800e6)
 GAIN_RANGE = (0.22, 0.44)
 HOLD_TEMPS = (-40.0, 125.0)
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sukvane.limits.toml"
 
 
 def search_range(curve, vdd):
@@ -142,7 +145,23 @@ def corner_temp():
     return float(value)
 
 
-def measure_hold(folder, includes, vdd, temp, curves):
+def at_own_corner(name, vdd, temp, limits=LIMITS):
+    """True when vdd and temp are the named corner's own, False at a crossing of it."""
+    try:
+        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise spice.SpiceError(f"{limits} can't be read: {error}") from error
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1:
+        raise spice.SpiceError(f"{limits} does not define corner {name} once")
+    try:
+        own_vdd, own_temp = float(found[0]["vdd"]), float(found[0]["temp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise spice.SpiceError(f"corner {name} in {limits} has no numeric vdd and temp") from error
+    return abs(vdd - own_vdd) < 1e-6 and abs(temp - own_temp) < 1e-6
+
+
+def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
     """Search at each end of the temperature range and tune the chosen band at the other end."""
     thirds = [vdd / 3, vdd / 2, 2 * vdd / 3]
     ends = sorted(HOLD_TEMPS, key=lambda end: end != temp)
@@ -154,7 +173,7 @@ def measure_hold(folder, includes, vdd, temp, curves):
             search_curves[start] = curves
         else:
             search_curves[start] = measure_curves(folder, includes, vdd, BANDS, thirds,
-                                                  name=f"search{start:+.0f}", temp=start)
+                                                  name=f"search{start:+.0f}", temp=start, jobs=jobs)
         bands[start] = chosen_bands(search_curves[start], vdd)
 
     # Tune only the chosen bands across the window at the other end
@@ -165,7 +184,7 @@ def measure_hold(folder, includes, vdd, temp, curves):
             moved_curves[end] = {band: curves[band] for band in bands[start]}
         else:
             moved_curves[end] = measure_curves(folder, includes, vdd, bands[start], VCTRLS,
-                                               name=f"hold{end:+.0f}", temp=end)
+                                               name=f"hold{end:+.0f}", temp=end, jobs=jobs)
     return hold_cases(search_curves, moved_curves, vdd)
 
 
@@ -174,7 +193,11 @@ def main():
     temp = corner_temp()
     folder = spice.work_dir()
     includes = spice.signoff_includes()
-    curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS)
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise spice.SpiceError("SIGNOFF_CORNER is not set")
+    jobs = spice.bench_jobs()
+    curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS, jobs=jobs)
 
     # Range and overlap inside the tuning window
     figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
@@ -202,7 +225,12 @@ def main():
             print(error)
 
     # Hold of each target from one end of the temperature range to the other
-    cases = measure_hold(folder, includes, vdd, temp, curves)
+    # The hold margin belongs to the corner's own supply, with the temperature moving across the
+    # whole range, so a run at a crossing of the corner measures the range alone.
+    if not at_own_corner(corner, vdd, temp):
+        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: the hold margin is not measured here")
+        return 0
+    cases = measure_hold(folder, includes, vdd, temp, curves, jobs)
     for start, end, target, band, vctrl, held in cases:
         print(f"search at {start:g} C picks band {band} for {target / 1e6:.0f} MHz, "
               f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")

@@ -1,0 +1,68 @@
+"""Parallel runs of one bench"""
+
+import threading
+import time
+
+import pytest
+
+from sukvane import spice
+
+
+def test_results_keep_item_order_when_later_items_end_first():
+    def work(item):
+        time.sleep(0.05 * (3 - item))
+        return item * 10
+
+    assert spice.run_all(work, [0, 1, 2], 3) == [0, 10, 20]
+
+
+def test_runs_at_most_jobs_items_at_once():
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def work(item):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return item
+
+    spice.run_all(work, range(6), 2)
+    assert most[0] == 2
+
+
+def test_error_of_a_later_item_is_raised_after_the_others_end():
+    ended = []
+
+    def work(item):
+        if item == 2:
+            raise spice.SpiceError("item 2 failed")
+        time.sleep(0.05)
+        ended.append(item)
+        return item
+
+    with pytest.raises(spice.SpiceError, match="item 2"):
+        spice.run_all(work, [0, 1, 2, 3], 4)
+    assert sorted(ended) == [0, 1, 3]
+
+
+def test_one_job_runs_in_turn():
+    order = []
+    spice.run_all(order.append, [3, 1, 2], 1)
+    assert order == [3, 1, 2]
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "two", ""])
+def test_bad_job_count_fails(monkeypatch, text):
+    monkeypatch.setenv("SUKVANE_JOBS", text)
+    with pytest.raises(spice.SpiceError, match="SUKVANE_JOBS"):
+        spice.bench_jobs()
+
+
+def test_job_count_is_read(monkeypatch):
+    monkeypatch.setenv("SUKVANE_JOBS", "5")
+    assert spice.bench_jobs() == 5
+    monkeypatch.delenv("SUKVANE_JOBS")
+    assert spice.bench_jobs() == 3
