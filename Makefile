@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/$(DEPS):$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH
 export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean
+.PHONY: all deps test loop vco step pfd pump range div filter model logic tables signoff plots clean
 
 all: loop
 
@@ -27,14 +27,20 @@ test: deps
 	python3 -m pytest -q
 
 # Typical transistor loop, with the lock-transient plot
+# Only the whole loop runs, since the settling and ten-cycle runs give no part of the plot.
 loop: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
+	SUKVANE_LOOP_SCHEME=whole signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
 	python3 scripts/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 
 # Tuning curves of the eight bands
 vco: deps
 	signoff sim $(CONFIG) vco --corner $(CORNER) -j 1
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
+
+# Model against the transistor loop on a 1 ns reference step
+step: deps
+	signoff sim $(CONFIG) step --corner $(CORNER) -j 1
+	python3 scripts/plot_step.py $(SIM).step/spec/step/$(CORNER)/step_response.npz --output build/step_$(CORNER).png
 
 # Block benches, the model and the logic
 pfd pump range div filter model logic: deps
@@ -49,9 +55,10 @@ signoff: deps
 	signoff run $(CONFIG)
 
 # Committed plots, from the typical runs
-plots: loop vco
+plots: loop vco step
 	cp build/lock_tt.png doc/plots/lock_tt.png
 	cp build/tuning_tt.png doc/plots/tuning_tt.png
+	cp build/step_tt.png doc/plots/step_tt.png
 
 clean:
 	rm -rf build
