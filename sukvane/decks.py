@@ -7,6 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+from sukvane import spice
 from sukvane.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -160,7 +161,7 @@ def run_deck(name, folder, vdd, includes, root=ROOT):
     # Run ngspice in the deck's folder
     print(f"running {name} deck in {folder}", flush=True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+    result = subprocess.run(spice.ngspice_command("-b", "run.sp"), cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(result.stdout)

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,6 +23,12 @@ FATAL = re.compile(r"^(Error|ERROR)\b|could not find a valid modelname|"
 
 
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Niceness of the runs that a bench starts side by side
+# Long single runs (a whole loop, a step) keep the normal priority, so that on a full machine
+# they are not slowed by the many short runs of the parallel sweeps.
+POOL_NICENESS = 10
+_pool = threading.local()
 
 
 class SpiceError(RuntimeError):
@@ -75,6 +82,14 @@ def corner_vdd():
     return float(value)
 
 
+def ngspice_command(*arguments):
+    """The ngspice command line, niced inside a run_all pool of more than one job."""
+    command = ["ngspice", *arguments]
+    if getattr(_pool, "niced", False):
+        command = ["nice", "-n", str(POOL_NICENESS), *command]
+    return command
+
+
 def run(deck, folder, name, timeout=None):
     """Write deck to folder/name.sp, run ngspice in batch and return its log text."""
     folder = Path(folder)
@@ -85,7 +100,7 @@ def run(deck, folder, name, timeout=None):
     deck_path.write_text(deck)
     print(f"running {deck_path.name}", flush=True)
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+        result = subprocess.run(ngspice_command("-b", deck_path.name), cwd=folder,
                                 capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise SpiceTimeout(f"{name}: ngspice timed out after {timeout} s") from error
@@ -114,8 +129,13 @@ def run_all(work, items, jobs):
     items = list(items)
     if jobs <= 1 or len(items) <= 1:
         return [work(item) for item in items]
+
+    def niced(item):
+        _pool.niced = True
+        return work(item)
+
     with ThreadPoolExecutor(max_workers=min(jobs, len(items))) as pool:
-        futures = [pool.submit(work, item) for item in items]
+        futures = [pool.submit(niced, item) for item in items]
     return [future.result() for future in futures]
 
 

@@ -66,3 +66,12 @@ def test_job_count_is_read(monkeypatch):
     assert spice.bench_jobs() == 5
     monkeypatch.delenv("SUKVANE_JOBS")
     assert spice.bench_jobs() == 3
+
+
+def test_runs_inside_a_pool_are_niced_and_others_not():
+    print("checking the ngspice command inside and outside a pool")
+    assert spice.ngspice_command("-b", "run.sp") == ["ngspice", "-b", "run.sp"]
+    inside = spice.run_all(lambda item: spice.ngspice_command("-b", item), ["a.sp", "b.sp"], 2)
+    assert inside == [["nice", "-n", str(spice.POOL_NICENESS), "ngspice", "-b", name] for name in ("a.sp", "b.sp")]
+    alone = spice.run_all(lambda item: spice.ngspice_command("-b", item), ["a.sp"], 1)
+    assert alone == [["ngspice", "-b", "a.sp"]]
