@@ -11,8 +11,8 @@ from sukvane.measure import MeasureError, crossings
 
 # Schedule of benches/pfd.sp
 PERIOD = 10e-9
-LEAD_CYCLES = 6
-REPEAT = 2
+LEAD_CYCLES = 2
+REPEAT = 1
 OFFSETS_PS = (-200, -160, -120, -100, -80, -60, -40, -30, -20, -15, -10, -5, 0,
               5, 10, 15, 20, 30, 40, 60, 80, 100, 120, 160, 200)
 
