@@ -32,20 +32,30 @@ xsync low fb4 0 0 vdd vdd synced sky130_fd_sc_hd__dfxtp_1
 
 * Clock sweep at each ratio
 * Codes 00, 01 and 1x give 6, 7 and 8. Each run lasts 14 output periods and
-* writes div_nN_K.txt, which the post script checks edge by edge. The sweep
-* runs 400 and 700 MHz, then rises from 1 GHz in 20% steps until the
-* divider misses or the clock would pass 3 GHz, and from the last working clock
-* in 5% steps until it misses again, or up to 3.6 GHz. The coarse steps stop at
-* 3 GHz because the edge-by-edge check of the post script can find a miss there
-* that this count does not see. A miss here is a count of edges after start-up
-* that differs from the ratio's by a whole output period. Above about 3.2 GHz
-* at tt the buffer no longer gives a full-swing clock, which the post script
-* counts as a miss, so a figure there is the bench's limit.
+* writes div_nN_K.txt, which the post script checks edge by edge. Every ratio
+* runs 400 MHz first, then bisects the grid of 1 GHz times 1.05^k, k = 0 to 26
+* (1 to 3.56 GHz), for the highest clock that counts right, so the last two
+* probes are one 5% step apart. Grid point 27 (3.73 GHz) is the bench's limit
+* and never runs. The previous ratio's bracket is tried first, its lowest
+* failing grid point and then its highest working one, since the ratios share
+* one divider and often fail within a step of each other. A ratio takes
+* 400 MHz and two to seven probes, where a rising sweep took eight to twelve
+* runs.
+* A miss here is a count of edges after start-up that differs from the ratio's
+* by a whole output period, a clock, feedback or fb4 without full swing (20%
+* to 80% of vdd, as the post script demands), or any clock count between the
+* first and last late feedback rise other than the ratio's. The bisection
+* trusts this count, so it must fail every run that the post script fails.
+* Above about 3.2 GHz at tt the buffer no longer gives a full-swing clock,
+* which counts as a miss, so a figure there is the bench's limit.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+save v(clk_in) v(clk) v(fb) v(fb4) v(vdd)
+let last_good = -1
+let last_bad = 27
 foreach ratio 6 7 8
   if $ratio = 6
     alterparam ratio_bit0=0
@@ -60,10 +70,16 @@ foreach ratio 6 7 8
     alterparam ratio_bit1=1
   end
   let index = 0
-  let frequency = 400e6
-  let factor = 1.2
-  let working = 0
-  while frequency < 3.6e9
+  let good = -1
+  let bad = 27
+  let probe = -2
+  while bad - good gt 1
+
+    * Run one clock, 400 MHz first
+    let frequency = 1e9*1.05^probe
+    if probe lt -1
+      let frequency = 400e6
+    end
     let clock_period = 1/frequency
     alterparam period=$&clock_period
     reset
@@ -71,44 +87,79 @@ foreach ratio 6 7 8
     let stop = clock_period*(14*$ratio+2)
     let largest = clock_period/10
     tran $&step $&stop 0 $&largest
+    rusage time
     set file = div_n{$ratio}_{$&index}.txt
     wrdata $file v(clk_in) v(clk) v(fb) v(fb4)
 
-    * count edges after two output periods
+    * Count edges after two output periods
     let half = mean(v(vdd))/2
     let points = length(time)
-    let late = time[1,points-1] gt clock_period*(2*$ratio+1)
+    let later = time[1,points-1]
+    let late = later gt clock_period*(2*$ratio+1)
     let clock_high = v(clk) gt half
     let divided_high = v(fb) gt half
     let quarter_high = v(fb4) gt half
-    let clock_edges = mean(late*(clock_high[1,points-1] gt clock_high[0,points-2]))*(points-1)
-    let divided_edges = mean(late*(divided_high[1,points-1] gt divided_high[0,points-2]))*(points-1)
+    let clock_rise = clock_high[1,points-1] gt clock_high[0,points-2]
+    let divided_rise = late*(divided_high[1,points-1] gt divided_high[0,points-2])
+    let clock_edges = mean(late*clock_rise)*(points-1)
+    let divided_edges = mean(divided_rise)*(points-1)
     let quarter_edges = mean(late*(quarter_high[1,points-1] gt quarter_high[0,points-2]))*(points-1)
     let missed = abs(clock_edges-divided_edges*$ratio) gt $ratio
     let missed = missed or (abs(divided_edges-4*quarter_edges) gt 4) or (divided_edges lt 7)
-    echo counted ratio $ratio at $&frequency Hz: $&clock_edges clocks $&divided_edges outputs $&quarter_edges quarters
 
-    * step up, or go back to the last working clock in fine steps
+    * Check full swing, one rise through 80% and one fall through 20% a cycle
+    let top = 1.6*half
+    let bottom = 0.4*half
+    let clock_top = v(clk) gt top
+    let clock_bottom = v(clk) lt bottom
+    let divided_top = v(fb) gt top
+    let divided_bottom = v(fb) lt bottom
+    let quarter_top = v(fb4) gt top
+    let quarter_bottom = v(fb4) lt bottom
+    let clock_tops = mean(late*(clock_top[1,points-1] gt clock_top[0,points-2]))*(points-1)
+    let clock_bottoms = mean(late*(clock_bottom[1,points-1] gt clock_bottom[0,points-2]))*(points-1)
+    let divided_tops = mean(late*(divided_top[1,points-1] gt divided_top[0,points-2]))*(points-1)
+    let divided_bottoms = mean(late*(divided_bottom[1,points-1] gt divided_bottom[0,points-2]))*(points-1)
+    let quarter_tops = mean(late*(quarter_top[1,points-1] gt quarter_top[0,points-2]))*(points-1)
+    let quarter_bottoms = mean(late*(quarter_bottom[1,points-1] gt quarter_bottom[0,points-2]))*(points-1)
+    let missed = missed or (abs(clock_tops-clock_edges) gt 1) or (abs(clock_bottoms-clock_edges) gt 1)
+    let missed = missed or (abs(divided_tops-divided_edges) gt 1) or (abs(divided_bottoms-divided_edges) gt 1)
+    let missed = missed or (abs(quarter_tops-quarter_edges) gt 1) or (abs(quarter_bottoms-quarter_edges) gt 1)
+
+    * Count clocks between the first and last late feedback rise
+    let first_rise = vecmin(divided_rise*later+(1-divided_rise)*stop)
+    let last_rise = vecmax(divided_rise*later)
+    let inside = (later gt first_rise)*(later le last_rise)
+    let clocks_inside = mean(inside*clock_rise)*(points-1)
+    let missed = missed or (abs(clocks_inside-(divided_edges-1)*$ratio) gt 0.5)
+    echo counted ratio $ratio at $&frequency Hz: $&clock_edges clocks $&divided_edges outputs $&quarter_edges quarters and $&clocks_inside clocks in whole periods
+
+    * Stop if 400 MHz misses, else narrow the bracket
     let index = index + 1
-    if missed
-      if (factor gt 1.1) and (working gt 0)
-        let factor = 1.05
-        let frequency = working*factor
-      else
+    if probe lt -1
+      if missed
         break
       end
     else
-      let working = frequency
-      let frequency = frequency*factor
-      if (factor gt 1.1) and (frequency lt 1e9)
-        let frequency = working + 300e6
-      end
-      if (factor gt 1.1) and (frequency gt 3e9)
-        let factor = 1.05
-        let frequency = working*factor
+      if missed
+        let bad = probe
+      else
+        let good = probe
       end
     end
+
+    * Pick the next probe, the previous ratio's bracket first
+    let probe = floor((good+bad)/2)
+    if (last_good gt good) and (last_good lt bad)
+      let probe = last_good
+    end
+    if (last_bad gt good) and (last_bad lt bad)
+      let probe = last_bad
+    end
   end
+  let last_good = good
+  let last_bad = bad
 end
+rusage
 .endc
 .end
