@@ -33,8 +33,9 @@ Findings of the first review
      - high
      - The loop is sized from the sampled model's -3 dB figure, with fine
        mode centred at 2.5 MHz.
-     - pending rows ``fine_bandwidth``, ``fine_phase_margin`` and
-       ``coarse_bandwidth`` (loop model not built yet)
+     - model bench rows ``fine_bandwidth``, ``fine_phase_margin`` and
+       ``coarse_bandwidth`` at tt, ss and ff, met in the clean-clone sign-off
+       of commit 4ed2f74, and the closed-form tests of ``model/linear.py``
    * - 3
      - With a beta-multiplier pump current, ``Icp·R1`` moves 2.1 to 2.4 times
        over corners, and the bandwidth with it.

@@ -65,7 +65,7 @@ and an estimated wire capacitance on each net between blocks.
 
 `rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows (successive approximation, the nearer band, then the gain at 1/3 and 2/3 of VDD), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner, fills the model's parameters from them, runs the logic's band search for N = 6, 7 and 8, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner, fills the model's parameters from them, runs the logic's band search for N = 6, 7 and 8, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `step` bench runs the same script with `--step`: after the model part it starts the whole transistor loop in lock at N = 8, moves the reference 1 ns later, and compares the feedback's movement over 600 ns with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
 
 ## Results
 
@@ -86,11 +86,11 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Fine bandwidth (MHz) | 1.6 to 4 | 1.661 to 2.91 | 1.631 to 2.388 | 1.808 to 2.878 | model |
 | Fine phase margin (°) | at least 55 | 63.8 to 67.4 | 66.2 to 67.6 | 60.8 to 66.2 | model |
 | Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.80 to 5.72 | 3.65 to 6.44 | model |
-| Model agreement on a 1 ns step (%) | at most 20 | not run | not run | not run | step bench, model against transistors |
-| Logic bench failures, reset unknowns | 0, 0 | not judged | | | logic bench, Icarus (no ff parameter set yet) |
+| Model agreement on a 1 ns step (%) | at most 20 | 11.62 | 27.50, missed | 5.24 | step bench, model against the schematic transistor loop |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-The vco rows come from `signoff sim` of the vco bench on the final oscillator, at the three sign-off corners and the two crossings. The loop figures come from `signoff sim signoff/sukvane.toml loop --corner C` on the same oscillator. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, in a 1.5 µs run whose transient took 2411 s (the bench now stops it at 1 µs). At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). The static phase error is the mean offset over the last five of those ten transistor cycles. The model's figures come from the model bench in the clean-clone sign-off run of commit 4ed2f74 (`signoff run signoff/sukvane.toml` in `.ci/run`), on the final oscillator, and cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C.
+The vco rows come from `signoff sim` of the vco bench on the final oscillator, at the three sign-off corners and the two crossings. The loop figures come from `signoff sim signoff/sukvane.toml loop --corner C` on the same oscillator. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, in a 1.5 µs run whose transient took 2411 s (the bench now stops it at 1 µs). At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). The static phase error is the mean offset over the last five of those ten transistor cycles. The model's figures come from the model bench in the clean-clone sign-off run of commit 4ed2f74 (`signoff run signoff/sukvane.toml` in `.ci/run`), on the final oscillator, and cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The step figures come from `signoff sim signoff/sukvane.toml step --corner C` on the circuits of commit 2d864b1, which are those of 4ed2f74. Its transistor half, the whole loop for about 730 ns, took 1357 s at tt, 1454 s at ss and 1730 s at ff on a loaded machine. At ss the transistor loop drifted about 7 ps a cycle before the step and crept up to 894 ps from below, while the model overshot to about 1150 ps, so the row is missed there and stays open (`doc/failures/step-model-gap-ss.md`). The logic figures come from `signoff sim signoff/sukvane.toml logic` on commit 2d864b1, in which all 16 cases passed, and the planted band-search fault gave 60 failures on a patched copy.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
@@ -104,14 +104,16 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 | Pump current deviation over 0.5 to 1.3 V (%) | 4.62 | 8.73 | 3.57 | pump deck, schematic |
 | Icp·R1 (V) | 0.294 | 0.277 | 0.311 | pump deck, schematic |
 | Fine mode entered / left at duty (%) | 19.5 / 34.5 | 19.5 / 34.5 | 19.5 / 34.5 | range deck, schematic |
-| Highest divider clock, every ratio (MHz) | 2177 | 1728 | not run | div deck, schematic |
+| Highest divider clock, every ratio (MHz) | 2183 | 1710 | 2653 | div deck, schematic |
 | R1 (kΩ), C1 (pF), C2 (pF) | 15.13, 24.71, 0.982 | 17.36, 27.60, 1.104 | 12.86, 21.96, 0.866 | filter deck, schematic |
 
-The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1.
+The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
 
 ![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
 
 ![Tuning curves, schematic at tt](doc/plots/tuning_tt.png)
+
+![1 ns reference step, model against the schematic transistor loop at tt](doc/plots/step_tt.png)
 
 ## Getting started
 
@@ -133,9 +135,13 @@ Run the tests of the measurement code, the model and the logic helpers:
 make test
 ```
 
-`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter` and
-`make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
-logic bench, and `make tables` rebuilds the sizing tables.
+`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter`,
+`make model` and `make step` run one bench at `CORNER=tt` (or `ss`, `ff`),
+`make logic` runs the logic bench, and `make tables` rebuilds the sizing tables.
+`make plots` reruns the typical loop, vco and step benches and copies the plots
+that `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
+draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
+`SUKVANE_JOBS` to change that.
 
 ## Sign-off
 
