@@ -122,20 +122,21 @@ def bench_jobs():
     return int(text)
 
 
-def run_all(work, items, jobs):
+def run_all(work, items, jobs, niced=True):
     """Results of work(item) for every item in order, with up to jobs items at once.
 
-    Once every started item has ended, the error of the first failing item in order is raised."""
+    With niced, the ngspice runs of a pool of more than one job start at POOL_NICENESS. Once
+    every started item has ended, the error of the first failing item in order is raised."""
     items = list(items)
     if jobs <= 1 or len(items) <= 1:
         return [work(item) for item in items]
 
-    def niced(item):
-        _pool.niced = True
+    def pooled(item):
+        _pool.niced = niced
         return work(item)
 
     with ThreadPoolExecutor(max_workers=min(jobs, len(items))) as pool:
-        futures = [pool.submit(niced, item) for item in items]
+        futures = [pool.submit(pooled, item) for item in items]
     return [future.result() for future in futures]
 
 

@@ -75,3 +75,8 @@ def test_runs_inside_a_pool_are_niced_and_others_not():
     assert inside == [["nice", "-n", str(spice.POOL_NICENESS), "ngspice", "-b", name] for name in ("a.sp", "b.sp")]
     alone = spice.run_all(lambda item: spice.ngspice_command("-b", item), ["a.sp"], 1)
     assert alone == [["ngspice", "-b", "a.sp"]]
+
+
+def test_a_pool_can_keep_the_normal_priority():
+    inside = spice.run_all(lambda item: spice.ngspice_command("-b", item), ["a.sp", "b.sp"], 2, niced=False)
+    assert inside == [["ngspice", "-b", "a.sp"], ["ngspice", "-b", "b.sp"]]
