@@ -9,42 +9,67 @@ The sign-off corners pair the slow process with the hot end and the fast process
 | slow with low passives | ss | 1.71 V | 125 °C | low |
 | fast with high passives | ff | 1.89 V | -40 °C | high |
 
+The passive crossings are not corners of `signoff/sukvane.toml`. They were run from a temporary configuration, `build/crossings.toml`, which includes `signoff/sukvane.limits.toml`, copies the `[library]`, `[spice]` and `[[bench]]` entries of `signoff/sukvane.toml` and adds two corners, `ss_lowrc` and `ff_highrc`, with the values of the table. `signoff validate` accepts it, and it is not committed.
+
 ## Oscillator
 
-Run with the vco bench (`signoff sim signoff/sukvane.toml vco --corner ss --at temp=-40`, and `--corner ff --at temp=125 --at vdd=1.71`), and with a temporary configuration that adds the two passive crossings as corners, on the oscillator of commit 2ed1ce9.
+The first three rows were run with the vco bench (`signoff sim signoff/sukvane.toml vco --corner ss --at temp=-40`, and `--corner ff --at temp=125 --at vdd=1.71`), and with the temporary configuration for the slow crossing with low passives, on the oscillator of commit 2ed1ce9. The last row was run on commit 3e3e5b0, whose oscillator circuits are those of 2ed1ce9, with `signoff sim build/crossings.toml vco --corner ff_highrc -j 1` and `SUKVANE_JOBS=1`. Every figure comes from the schematic.
 
 | Case | f_low (MHz) | f_high (MHz) | Overlap (%) | Worst Kvco/f (1/V) | Hold margin (mV) | Result |
 |---|---|---|---|---|---|---|
 | slow and cold | 255.5 | 852.1 | 35.8 | 0.457 | 26 | range met, Kvco/f above 0.44 |
 | fast and hot, low supply | 500.7 | 1208.4 | 37.5 | 0.212 | 236 | range met, Kvco/f below 0.22 |
 | slow with low passives | 435.7 | 1008.7 | 30.1 | 0.176 | not finished | range met, Kvco/f below 0.22 |
-| fast with high passives | not finished | | | | | stopped before it ended |
+| fast with high passives | 355.2 | 1187.9 | 34.2 | 0.402 | not measured | range met, Kvco/f inside 0.22 to 0.44 |
 
 Kvco/f falls about 1.5 times across VDD/3 to 2VDD/3 at every corner, and the two process and temperature crossings differ by 2.15 to 1, more than the 2 to 1 that the 0.22 to 0.44 /V target allows (`doc/failures/vco-gain-spread.md`). At fast and hot with the low supply, the hold sweep at -40 °C stalled in ngspice's operating point (`doc/failures/vco-hold-sweep-stall.md`). Its hold margin of 236 mV comes from a later run of the bench at that crossing, in which two stalled decks were run again with a 0.3 V kick.
 
+At fast with high passives, the sweep steps of every band lie between 0.259 and 0.402 /V, the search margin is 20.4 MHz, and search picks bands 3, 4 and 5 for 600, 700 and 800 MHz. No tuning deck stalled. The bench then stopped with an error, because it reads the corner's own supply and temperature from the locked limits file, which does not hold the added corner. It printed every range and gain figure first, but measured no hold margin, and signoff reports its rows as not measured. The same run also went through the `at` points of the crossing rows. At -40 °C it repeated the figures above, and at 1.71 V and 125 °C with high R and C it gave f_low 339.0 MHz, f_high 1012.1 MHz, an overlap of 34.4% and Kvco/f steps of 0.240 to 0.386 /V.
+
 ## Block decks
 
-Run with `signoff sim signoff/sukvane.toml BENCH --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`, on the working tree of commits b8b4a06 to 1165f94. The filter deck was also run with passives against transistors.
+The slow and cold column and the pfd, pump and filter rows of the fast and hot column were run with `signoff sim signoff/sukvane.toml BENCH --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`, on the working tree of commits b8b4a06 to 1165f94. The filter rows of the passive crossings come from the same runs, with the temporary configuration. Every other figure comes from commit 3e3e5b0, with these commands, each run once with `-j 1` and its own `--out` folder under `build/`:
 
-| Figure | ss, -40 °C | ff, 125 °C, 1.71 V |
-|---|---|---|
-| pfd: dead zone (ps) | 0 | 0 |
-| pfd: dead-zone centre (ps) | -58.0 | -4.4 |
-| pfd: fine output skew (ps) | 18.86 | 5.91 |
-| pfd: reset gate to release (ps) | 444.6 | 300.8 |
-| pfd: gain (µA) | 16.61 | 24.0 |
-| pump: fine up / down at code 01 (µA) | 15.91 / 15.81 | 21.65 / 21.79 |
-| pump: coarse up / down at code 01 (µA) | 38.71 / 39.52 | 53.93 / 53.54 |
-| pump: coarse to fine ratio | 2.432 to 2.526 | 2.446 to 2.504 |
-| pump: deviation over 0.5 to 1.3 V (%) | 10.26 | 5.19 |
-| pump: Icp·R1 (V) | 0.276 | 0.279 |
-| range: fine mode entered / left at duty (%) | 18.5 / 33.5 | not run |
-| filter: R1 (kΩ), C1 (pF), C2 (pF) | 17.39, 27.60, 1.104 | 12.84, 21.96, 0.866 |
+```
+signoff sim signoff/sukvane.toml div --corner ff --at temp=125 --at vdd=1.71
+signoff sim signoff/sukvane.toml range --corner ff --at temp=125 --at vdd=1.71
+signoff sim build/crossings.toml div --corner ss_lowrc
+signoff sim build/crossings.toml div --corner ff_highrc
+signoff sim build/crossings.toml range --corner ss_lowrc
+signoff sim build/crossings.toml range --corner ff_highrc
+signoff sim build/crossings.toml pump --corner ss_lowrc
+signoff sim build/crossings.toml pump --corner ff_highrc
+signoff sim build/crossings.toml pfd --corner ss_lowrc
+signoff sim build/crossings.toml pfd --corner ff_highrc
+```
 
-With passives against transistors, the filter gave 12.84 kΩ, 21.96 pF and 0.866 pF (ss transistors, low R and C) and 17.39 kΩ, 27.60 pF and 1.104 pF (ff transistors, high R and C).
+The pfd and div decks changed after commit 3e3e5b0 (commits 48c3e7a and 6a113f5), so these rows come from the earlier decks. Every figure comes from the schematic.
 
-At slow and cold, the coarse pump's up current leaves its ±10% window at 0.5 V (10.26% at code 00), listed as `cp_coarse-window-cold` (`doc/failures/pump-coarse-window-cold.md`). Every other figure held.
+| Figure | ss, -40 °C | ff, 125 °C, 1.71 V | ss, 125 °C, low R and C | ff, -40 °C, high R and C |
+|---|---|---|---|---|
+| pfd: dead zone (ps) | 0 | 0 | 0 | 0 |
+| pfd: dead-zone centre (ps) | -58.0 | -4.4 | -20.5 | 5.2 |
+| pfd: fine output skew (ps) | 18.86 | 5.91 | 3.05 | 6.30 |
+| pfd: reset gate to release (ps) | 444.6 | 300.8 | 448.4 | 242.3 |
+| pfd: gain (µA) | 16.61 | 24.0 | 22.49 | 21.16 |
+| pump: fine up / down at code 01 (µA) | 15.91 / 15.81 | 21.65 / 21.79 | 21.51 / 21.60 | 17.86 / 17.92 |
+| pump: coarse up / down at code 01 (µA) | 38.71 / 39.52 | 53.93 / 53.54 | 51.87 / 52.89 | 45.86 / 44.74 |
+| pump: coarse to fine ratio | 2.432 to 2.526 | 2.446 to 2.504 | 2.402 to 2.462 | 2.486 to 2.584 |
+| pump: deviation over 0.5 to 1.3 V (%) | 10.26 | 5.19 | 8.27 | 3.89 |
+| pump: Icp·R1 (V) | 0.276 | 0.279 | 0.277 | 0.311 |
+| range: fine mode entered / left at duty (%) | 18.5 / 33.5 | 21.5 / 34.5 | 19.5 / 34.5 | 19.5 / 34.5 |
+| div: highest working clock (MHz) | not run | none, div4 miscounts | 1728.0 | 2612.7 |
+| filter: R1 (kΩ), C1 (pF), C2 (pF) | 17.39, 27.60, 1.104 | 12.84, 21.96, 0.866 | 12.84, 21.96, 0.866 | 17.39, 27.60, 1.104 |
+
+The pump currents are those at 0.9 V, and Icp·R1 is the mean of the fine up and down currents at code 01 times the filter's R1 at the same case. The range deck's ripple was 36.0 mV at fast and hot, 35.6 mV at slow with low passives and 24.2 mV at fast with high passives, under the 50 mV of the plan. The highest working clock is the least over the ratios 6, 7 and 8 (ratio 6 in both runs), and at the passive crossings it lies well above the top band's f_high in the oscillator table (1008.7 and 1187.9 MHz).
+
+At slow and cold, the coarse pump's up current leaves its ±10% window at 0.5 V (10.26% at code 00), listed as `cp_coarse-window-cold` (`doc/failures/pump-coarse-window-cold.md`). At slow with low passives the same current is again the worst copy, at 8.27%. At fast and hot with the low supply, div4 divides fb by two instead of four at the deck's first clock of 400 MHz, so the deck stops there at every ratio and gives no highest working clock (`doc/failures/div4-state-loss-fast-hot.md`). The range detector enters fine mode at 21.5% duty at that crossing, 2 points above its 19.5% at tt, ss and ff, and leaves it at 34.5%, which is taken as near the plan's 20% and 35%. Icp·R1 is 12% higher at fast with high passives than at slow and cold, mostly from the 1.89 V supply, inside the 1.15 that the bandwidth budget gives it. Every other figure held.
 
 ## Not run
 
-The divider deck was run at tt and ss only, the range deck was not run at fast and hot with the low supply, and the pump, pfd and range decks were not run with passives against transistors. These runs are listed as `crossing-runs` in `signoff/pending`. The transistor loop and the model were not run at the crossings.
+These runs are still missing:
+
+- the div deck at slow and cold,
+- a div figure at fast and hot with the low supply, which needs div4 to count right first,
+- the hold margin of the oscillator at both passive crossings, because the vco bench reads the corner's own supply and temperature from the locked limits file only,
+- the transistor loop and the model at every crossing.
