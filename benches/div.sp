@@ -104,10 +104,12 @@ foreach ratio 6 7 8
     let clock_edges = mean(late*clock_rise)*(points-1)
     let divided_edges = mean(divided_rise)*(points-1)
     let quarter_edges = mean(late*(quarter_high[1,points-1] gt quarter_high[0,points-2]))*(points-1)
-    let missed = abs(clock_edges-divided_edges*$ratio) gt $ratio
-    let missed = missed or (abs(divided_edges-4*quarter_edges) gt 4) or (divided_edges lt 7)
+    let missed = abs(clock_edges-divided_edges*$ratio) gt ($ratio+0.5)
+    let missed = missed or (abs(divided_edges-4*quarter_edges) gt 4.5) or (divided_edges lt 6.5)
 
     * Check full swing, one rise through 80% and one fall through 20% a cycle
+    * The counts come from means of 0/1 vectors, so each sits a rounding error off a whole
+    * number, and every limit on a count lies halfway between whole numbers.
     let top = 1.6*half
     let bottom = 0.4*half
     let clock_top = v(clk) gt top
@@ -122,9 +124,9 @@ foreach ratio 6 7 8
     let divided_bottoms = mean(late*(divided_bottom[1,points-1] gt divided_bottom[0,points-2]))*(points-1)
     let quarter_tops = mean(late*(quarter_top[1,points-1] gt quarter_top[0,points-2]))*(points-1)
     let quarter_bottoms = mean(late*(quarter_bottom[1,points-1] gt quarter_bottom[0,points-2]))*(points-1)
-    let missed = missed or (abs(clock_tops-clock_edges) gt 1) or (abs(clock_bottoms-clock_edges) gt 1)
-    let missed = missed or (abs(divided_tops-divided_edges) gt 1) or (abs(divided_bottoms-divided_edges) gt 1)
-    let missed = missed or (abs(quarter_tops-quarter_edges) gt 1) or (abs(quarter_bottoms-quarter_edges) gt 1)
+    let missed = missed or (abs(clock_tops-clock_edges) gt 1.5) or (abs(clock_bottoms-clock_edges) gt 1.5)
+    let missed = missed or (abs(divided_tops-divided_edges) gt 1.5) or (abs(divided_bottoms-divided_edges) gt 1.5)
+    let missed = missed or (abs(quarter_tops-quarter_edges) gt 1.5) or (abs(quarter_bottoms-quarter_edges) gt 1.5)
 
     * Count clocks between the first and last late feedback rise
     let first_rise = vecmin(divided_rise*later+(1-divided_rise)*stop)

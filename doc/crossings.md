@@ -58,18 +58,17 @@ The pfd and div decks changed after commit 3e3e5b0 (commits 48c3e7a and 6a113f5)
 | pump: deviation over 0.5 to 1.3 V (%) | 10.26 | 5.19 | 8.27 | 3.89 |
 | pump: Icp·R1 (V) | 0.276 | 0.279 | 0.277 | 0.311 |
 | range: fine mode entered / left at duty (%) | 18.5 / 33.5 | 21.5 / 34.5 | 19.5 / 34.5 | 19.5 / 34.5 |
-| div: highest working clock (MHz) | not run | none, div4 miscounts | 1728.0 | 2612.7 |
+| div: highest working clock (MHz) | not run | none with the TSPC div4; 2406.6 with the static div4 | 1728.0 | 2612.7 |
 | filter: R1 (kΩ), C1 (pF), C2 (pF) | 17.39, 27.60, 1.104 | 12.84, 21.96, 0.866 | 12.84, 21.96, 0.866 | 17.39, 27.60, 1.104 |
 
 The pump currents are those at 0.9 V, and Icp·R1 is the mean of the fine up and down currents at code 01 times the filter's R1 at the same case. The range deck's ripple was 36.0 mV at fast and hot, 35.6 mV at slow with low passives and 24.2 mV at fast with high passives, under the 50 mV of the plan. The highest working clock is the least over the ratios 6, 7 and 8 (ratio 6 in both runs), and at the passive crossings it lies well above the top band's f_high in the oscillator table (1008.7 and 1187.9 MHz).
 
-At slow and cold, the coarse pump's up current leaves its ±10% window at 0.5 V (10.26% at code 00), listed as `cp_coarse-window-cold` (`doc/failures/pump-coarse-window-cold.md`). At slow with low passives the same current is again the worst copy, at 8.27%. At fast and hot with the low supply, div4 divides fb by two instead of four at the deck's first clock of 400 MHz, so the deck stops there at every ratio and gives no highest working clock (`doc/failures/div4-state-loss-fast-hot.md`). The range detector enters fine mode at 21.5% duty at that crossing, 2 points above its 19.5% at tt, ss and ff, and leaves it at 34.5%, which is taken as near the plan's 20% and 35%. Icp·R1 is 12% higher at fast with high passives than at slow and cold, mostly from the 1.89 V supply, inside the 1.15 that the bandwidth budget gives it. Every other figure held.
+At slow and cold, the coarse pump's up current leaves its ±10% window at 0.5 V (10.26% at code 00), listed as `cp_coarse-window-cold` (`doc/failures/pump-coarse-window-cold.md`). At slow with low passives the same current is again the worst copy, at 8.27%. At fast and hot with the low supply, div4 divides fb by two instead of four at the deck's first clock of 400 MHz, so the deck stopped there at every ratio and gave no highest working clock. div4 now uses static kit flops, and the bisecting deck then counted right up to 2406.6 MHz at that crossing (`doc/failures/div4-state-loss-fast-hot.md`). The range detector enters fine mode at 21.5% duty at that crossing, 2 points above its 19.5% at tt, ss and ff, and leaves it at 34.5%, which is taken as near the plan's 20% and 35%. Icp·R1 is 12% higher at fast with high passives than at slow and cold, mostly from the 1.89 V supply, inside the 1.15 that the bandwidth budget gives it. Every other figure held.
 
 ## Not run
 
 These runs are still missing:
 
 - the div deck at slow and cold,
-- a div figure at fast and hot with the low supply, which needs div4 to count right first,
 - the hold margin of the oscillator at both passive crossings, because the vco bench reads the corner's own supply and temperature from the locked limits file only,
 - the transistor loop and the model at every crossing.

@@ -20,8 +20,10 @@ In lock, fb runs at 100 MHz and c2 stays high for 10 ns. Band search, though, co
 
 ## Fix
 
-None yet, and no circuit was changed. A keeper on the precharged nodes of both toggles, or a static flop in place of the second toggle, which is clocked at only half of fb, would hold the state for any feedback period. After either change, the div deck must be run again at this crossing, with y2 and s2 written out.
+Both TSPC toggles were replaced by static kit flops (sky130_fd_sc_hd__dfxbp_1, each loading its own inverted output), which hold their state for any feedback period. Each flop's clock pin is about 2 fF, so the feedback net carries about 6 fF less than with the TSPC stage. With the new div4, `signoff sim signoff/sukvane.toml div` gave a highest working clock of 2406.6 MHz at this crossing (3225.1 MHz at ratios 7 and 8), and 2182.9, 1710.3 and 2653.3 MHz at tt, ss and ff, the same figures as the TSPC divider gave there.
 
 ## Run
 
 `signoff sim signoff/sukvane.toml div --corner ff --at temp=125 --at vdd=1.71 -j 1` on commit 3e3e5b0, on the schematic, with the runs at the passive crossings from a temporary configuration for the comparison.
+
+The fixed divider ran with `signoff sim signoff/sukvane.toml div --corner C` at tt, ss and ff, and with `--corner ff --at temp=125 --at vdd=1.71`, on the schematic of the commit that replaced it.
