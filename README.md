@@ -59,7 +59,7 @@ and an estimated wire capacitance on each net between blocks.
 | ring_core | vdd vss vbn vbp band0 band1 band2 p1 n1 ... p4 n4 | four delay cells, 3-bit MIM band capacitors |
 | phase_buf | vdd vss nbias inp inn out | differential-to-CMOS converter and driver |
 | div678 | vdd vss clk sel0 sel1 out | TSPC divider by 6, 7 or 8 |
-| div4 | vdd vss clk out | two TSPC toggle stages |
+| div4 | vdd vss clk out | two static kit flops as toggle stages |
 
 ## Control logic and loop model
 
