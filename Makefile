@@ -27,10 +27,9 @@ test: deps
 	python3 -m pytest -q
 
 # Typical transistor loop, with the lock-transient plot
-# Only the whole loop runs, since the settling and ten-cycle runs give no part of the plot.
 loop: deps
-	SUKVANE_LOOP_SCHEME=whole signoff sim $(CONFIG) loop --corner $(CORNER) -j 1
-	python3 scripts/plot_lock.py $(SIM).loop/spec/loop/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
+	signoff sim $(CONFIG) lock --corner $(CORNER) -j 1
+	python3 scripts/plot_lock.py $(SIM).lock/spec/lock/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 
 # Tuning curves of the eight bands
 vco: deps

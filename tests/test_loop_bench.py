@@ -1,10 +1,5 @@
 """Loop bench arithmetic"""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
@@ -277,11 +272,3 @@ def test_static_offset_leaves_start_out():
     with pytest.raises(measure.MeasureError):
         loop.static_offset([1e-12, float("nan")] * 5)
 
-
-def test_unknown_scheme_from_the_environment_fails():
-    print("checking that an unknown SUKVANE_LOOP_SCHEME stops the bench")
-    environment = dict(os.environ, SUKVANE_LOOP_SCHEME="bogus")
-    done = subprocess.run([sys.executable, "-m", "sukvane.benches.loop"], capture_output=True, text=True,
-                          env=environment, cwd=Path(__file__).resolve().parents[1])
-    assert done.returncode == 2
-    assert "unknown scheme 'bogus'" in done.stderr

@@ -548,13 +548,9 @@ def main():
     parser.add_argument("--band", type=int, default=None, help="skip band search and use this band")
     parser.add_argument("--code", default=None, choices=["00", "01", "10", "11"],
                         help="pump code instead of the one from the measured gain (development only)")
-    parser.add_argument("--scheme", default=os.environ.get("SUKVANE_LOOP_SCHEME", "auto"),
-                        choices=["auto", "whole", "two-run", "both"],
-                        help="whole loop at tt and two runs elsewhere, or one of them "
-                             "(default from SUKVANE_LOOP_SCHEME, else auto)")
+    parser.add_argument("--scheme", default="auto", choices=["auto", "whole", "two-run", "both"],
+                        help="whole loop at tt and two runs elsewhere, or one of them")
     arguments = parser.parse_args()
-    if arguments.scheme not in ("auto", "whole", "two-run", "both"):
-        parser.error(f"unknown scheme {arguments.scheme!r}")
 
     folder = spice.work_dir()
     loop_lock.kit_file(loop_lock.KIT_CELLS)
