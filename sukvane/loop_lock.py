@@ -33,6 +33,12 @@ GAIN_GUESS = 0.33
 # Range detector node in lock, as a share of vdd
 RANGE_LOCKED = 0.05
 
+# Ring kick at the start of a loop deck, on p1 and n1
+KICK = 0.25
+
+# Ring nodes that carry band capacitors
+RING_NODES = [f"{side}{stage}" for stage in range(1, 5) for side in "pn"]
+
 # Saved vectors, in the order wrdata writes them
 VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
            "v(lc)", "i(vsupply)"]
@@ -282,7 +288,7 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
 
     # Start the ring off balance
     middle = 0.5 * (starts.get("xpll.p1", vdd - 0.3) + starts.get("xpll.n1", vdd - 0.3))
-    starts["xpll.p1"], starts["xpll.n1"] = middle - 0.25, middle + 0.25
+    starts["xpll.p1"], starts["xpll.n1"] = middle - KICK, middle + KICK
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
     lines += [".options method=trap", f".save {' '.join(vectors)}", ""]
 
@@ -348,12 +354,36 @@ def corrected_vctrl(v_now, period_now, gain, v_before=None, period_before=None):
     return v_now + (target - f_now) / gain
 
 
-def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
+def plate_starts(bias, band):
+    """Start values of the floating band-capacitor plates, with each plate's trough at vss.
+
+    A band bit at 1 turns its switches off, and the operating point leaves those plates at
+    0 V. The ring's swing then pulls them below vss on every trough, and the off switches
+    charge them back over microseconds, so the ring speeds up by about 0.7% over a 600 ns
+    run at ss. Each capacitor is started charged to its ring node's trough instead, which is
+    the replica's level in vco_ctrl. The p1 and n1 values follow the deck's kick.
+    """
+    needed = ["xpll.xctrl.rep"] + [f"xpll.{node}" for node in RING_NODES]
+    missing = [node for node in needed if node not in bias]
+    if missing:
+        raise LockError(f"the start values hold no {', '.join(missing)}")
+    trough = bias["xpll.xctrl.rep"]
+    nodes = {node: bias[f"xpll.{node}"] for node in RING_NODES}
+    if not all(trough < value for value in nodes.values()):
+        raise LockError("a ring node starts below the replica's trough level")
+    middle = 0.5 * (nodes["p1"] + nodes["n1"])
+    nodes["p1"], nodes["n1"] = middle - KICK, middle + KICK
+    return {f"xpll.xring.b{bit}_{node}": nodes[node] - trough
+            for bit in range(3) if (band >> bit) & 1 for node in RING_NODES}
+
+
+def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name, plates=False):
     """Ramp the supply with the pumps off, and move vctrl until the feedback runs at the reference rate.
 
     Each pass starts from the bias operating point at its vctrl and runs QUIET plus four
     reference periods. The reference source rises once near the end of the pass, after the last
-    feedback rise used, to measure the buffer's delay.
+    feedback rise used, to measure the buffer's delay. With plates, the floating band plates
+    start at their level in oscillation (plate_starts).
     """
     stop = QUIET + 4 * PERIOD + 4e-9
     probe = stop - 2e-9
@@ -365,6 +395,8 @@ def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
         pass_name = f"{name}_startup{attempt}"
         stimulus = Stimulus(ref_rises=[probe], stop=stop)
         bias = bias_point(folder, includes, vdd, v_now, f"{pass_name}_bias", band, code)
+        if plates:
+            bias.update(plate_starts(bias, band))
         spice.run(deck(includes, vdd, band, code, (0, 1), stimulus,
                        initial_state(bias, v_now, v_now, v_range), ["v(ref)", "v(xpll.fb)", "v(vctrl)"],
                        pass_name, title), folder, pass_name)
@@ -474,10 +506,12 @@ def run_step(folder, includes, vdd, band, code, v_lock, step_s, response_s, gain
     The loop runs 50 ns in lock, then every reference rise after step_time comes step_s later.
     Edges are where the ref and fb nets cross vdd/2, from half a period before the first
     reference rise in lock, so the start-up is left out. The result unpacks as
-    (reference, feedback) and carries step_time.
+    (reference, feedback) and carries step_time. The floating band plates start at their level
+    in oscillation, so that the ring does not drift through the run.
     """
+    start = start_up(folder, includes, vdd, band, code, v_lock, RANGE_LOCKED * vdd, gain, "step", plates=True)
     run = run_locked(folder, includes, vdd, band, code, v_lock, step_s=step_s, response_s=response_s,
-                     gain=gain, name="step")
+                     gain=gain, name="step", start=start)
     first = run.lock_start - PERIOD / 2
     return StepEdges(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
                      run.step_time)
