@@ -86,11 +86,11 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Fine bandwidth (MHz) | 1.6 to 4 | 1.661 to 2.91 | 1.631 to 2.388 | 1.808 to 2.878 | model |
 | Fine phase margin (°) | at least 55 | 63.8 to 67.4 | 66.2 to 67.6 | 60.8 to 66.2 | model |
 | Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.80 to 5.72 | 3.65 to 6.44 | model |
-| Model agreement on a 1 ns step (%) | at most 20 | 11.62 | 27.50, missed | 5.24 | step bench, model against the schematic transistor loop |
+| Model agreement on a 1 ns step (%) | at most 20 | 6.96 | 6.81 | 4.60 | step bench, model against the schematic transistor loop |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-The vco rows come from `signoff sim` of the vco bench on the final oscillator, at the three sign-off corners and the two crossings. The loop figures come from `signoff sim signoff/sukvane.toml loop --corner C` on the same oscillator. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, in a 1.5 µs run whose transient took 2411 s (the bench now stops it at 1 µs). At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). The static phase error is the mean offset over the last five of those ten transistor cycles. The model's figures come from the model bench in the clean-clone sign-off run of commit 4ed2f74 (`signoff run signoff/sukvane.toml` in `.ci/run`), on the final oscillator, and cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The step figures come from `signoff sim signoff/sukvane.toml step --corner C` on the circuits of commit 2d864b1, which are those of 4ed2f74. Its transistor half, the whole loop for about 730 ns, took 1357 s at tt, 1454 s at ss and 1730 s at ff on a loaded machine. At ss the transistor loop drifted about 7 ps a cycle before the step and crept up to 894 ps from below, while the model overshot to about 1150 ps, so the row is missed there and stays open (`doc/failures/step-model-gap-ss.md`). The logic figures come from `signoff sim signoff/sukvane.toml logic` on commit 2d864b1, in which all 16 cases passed, and the planted band-search fault gave 60 failures on a patched copy.
+The vco rows come from `signoff sim` of the vco bench on the final oscillator, at the three sign-off corners and the two crossings. The loop figures come from `signoff sim signoff/sukvane.toml loop --corner C` on the same oscillator. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, in a 1.5 µs run whose transient took 2411 s (the bench now stops it at 1 µs). At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). The static phase error is the mean offset over the last five of those ten transistor cycles. The model's figures come from the model bench in the clean-clone sign-off run of commit 4ed2f74 (`signoff run signoff/sukvane.toml` in `.ci/run`), on the final oscillator, and cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The step figures come from `signoff sim signoff/sukvane.toml step --corner C` on commit a605841 with the static div4, in which the transistor run starts the floating band-capacitor plates at their ring node's trough. Its transistor half, the whole loop for about 730 ns, took about 20 minutes at each corner with the three corners side by side. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic figures come from `signoff sim signoff/sukvane.toml logic` on commit 2d864b1, in which all 16 cases passed, and the planted band-search fault gave 60 failures on a patched copy.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
