@@ -2,6 +2,7 @@
 
 import os
 import re
+import signal
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -90,8 +91,11 @@ def ngspice_command(*arguments):
     return command
 
 
-def run(deck, folder, name, timeout=None):
-    """Write deck to folder/name.sp, run ngspice in batch and return its log text."""
+def run(deck, folder, name, cpu_seconds=None):
+    """Write deck to folder/name.sp, run ngspice in batch and return its log text.
+
+    With cpu_seconds, ngspice is stopped once it has used that much processor time, which a
+    loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -99,11 +103,13 @@ def run(deck, folder, name, timeout=None):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"running {deck_path.name}", flush=True)
-    try:
-        result = subprocess.run(ngspice_command("-b", deck_path.name), cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceTimeout(f"{name}: ngspice timed out after {timeout} s") from error
+    command = ngspice_command("-b", deck_path.name)
+    if cpu_seconds is not None:
+        command = ["prlimit", f"--cpu={int(cpu_seconds)}", *command]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        log_path.write_text(result.stdout + result.stderr)
+        raise SpiceTimeout(f"{name}: ngspice used its {int(cpu_seconds)} s of processor time")
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if result.returncode != 0:

@@ -114,7 +114,10 @@ def point_frequency(folder, name, band, index, vdd):
 
 
 def stall_limit(points):
-    """Seconds after which a deck of this many points counts as stalled."""
+    """Processor seconds after which a deck of this many points counts as stalled.
+
+    A normal point takes under 10 s of processor time, so the limit is several times any
+    normal deck's. Processor time, unlike wall time, does not stretch when the machine is full."""
     return STALL_SECONDS + STALL_SECONDS_PER_POINT * points
 
 
@@ -123,18 +126,18 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
 
     At ff, 1.71 V and -40 C the operating point under the 0.2 V kick falls back to ngspice's
     transient operating point at vctrl 0.855 V and never ends, while a 0.3 V kick solves every
-    point there in seconds. A deck that runs several times longer than any normal one is therefore
+    point there in seconds. A deck that uses several times the processor time of any normal one is therefore
     run once more with that kick."""
     text = deck(includes, vdd, band, vctrls, name, temp, kick)
     limit = stall_limit(len(vctrls))
     try:
-        log = spice.run(text, folder, f"{name}_band{band}", timeout=limit)
+        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     except spice.SpiceTimeout as error:
         if kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
         text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)
-        log = spice.run(text, folder, f"{name}_band{band}", timeout=limit)
+        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     if temp is not None:
         check_temperature(log, temp, len(vctrls))
 

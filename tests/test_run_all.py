@@ -80,3 +80,15 @@ def test_runs_inside_a_pool_are_niced_and_others_not():
 def test_a_pool_can_keep_the_normal_priority():
     inside = spice.run_all(lambda item: spice.ngspice_command("-b", item), ["a.sp", "b.sp"], 2, niced=False)
     assert inside == [["ngspice", "-b", "a.sp"], ["ngspice", "-b", "b.sp"]]
+
+
+def test_a_run_past_its_processor_time_stops(monkeypatch, tmp_path):
+    print("checking that a spinning run stops at its processor-time limit")
+    monkeypatch.setattr(spice, "ngspice_command", lambda *arguments: ["python3", "-c", "while True: pass"])
+    with pytest.raises(spice.SpiceTimeout, match="1 s of processor time"):
+        spice.run("* deck\n.end\n", tmp_path, "spin", cpu_seconds=1)
+
+
+def test_a_run_inside_its_processor_time_ends_normally(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "ngspice_command", lambda *arguments: ["python3", "-c", "print('done')"])
+    assert "done" in spice.run("* deck\n.end\n", tmp_path, "quick", cpu_seconds=5)
