@@ -287,8 +287,8 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     starts.update(initial)
 
     # Start the ring off balance
-    middle = 0.5 * (starts.get("xpll.p1", vdd - 0.3) + starts.get("xpll.n1", vdd - 0.3))
-    starts["xpll.p1"], starts["xpll.n1"] = middle - KICK, middle + KICK
+    starts["xpll.p1"], starts["xpll.n1"] = kicked(starts.get("xpll.p1", vdd - 0.3),
+                                                  starts.get("xpll.n1", vdd - 0.3))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
     lines += [".options method=trap", f".save {' '.join(vectors)}", ""]
 
@@ -354,6 +354,12 @@ def corrected_vctrl(v_now, period_now, gain, v_before=None, period_before=None):
     return v_now + (target - f_now) / gain
 
 
+def kicked(p1, n1):
+    """Start values of p1 and n1, KICK either side of their mean."""
+    middle = 0.5 * (p1 + n1)
+    return middle - KICK, middle + KICK
+
+
 def plate_starts(bias, band):
     """Start values of the floating band-capacitor plates, with each plate's trough at vss.
 
@@ -371,8 +377,7 @@ def plate_starts(bias, band):
     nodes = {node: bias[f"xpll.{node}"] for node in RING_NODES}
     if not all(trough < value for value in nodes.values()):
         raise LockError("a ring node starts below the replica's trough level")
-    middle = 0.5 * (nodes["p1"] + nodes["n1"])
-    nodes["p1"], nodes["n1"] = middle - KICK, middle + KICK
+    nodes["p1"], nodes["n1"] = kicked(nodes["p1"], nodes["n1"])
     return {f"xpll.xring.b{bit}_{node}": nodes[node] - trough
             for bit in range(3) if (band >> bit) & 1 for node in RING_NODES}
 
