@@ -107,11 +107,10 @@ def run(deck, folder, name, cpu_seconds=None):
     if cpu_seconds is not None:
         command = ["prlimit", f"--cpu={int(cpu_seconds)}", *command]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        log_path.write_text(result.stdout + result.stderr)
-        raise SpiceTimeout(f"{name}: ngspice used its {int(cpu_seconds)} s of processor time")
     log = result.stdout + result.stderr
     log_path.write_text(log)
+    if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SpiceTimeout(f"{name}: ngspice used its {int(cpu_seconds)} s of processor time")
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
     match = FATAL.search(log)
