@@ -457,7 +457,8 @@ class LockedRun:
 
 
 def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
-               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None):
+               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None,
+               plates=False):
     """Start the transistor loop in lock, step the reference, and return its edges.
 
     The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
@@ -465,7 +466,8 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     (fine mode) and feedback offset seconds after the reference. The pumps are enabled half a
     period before lock_start, the first reference rise that they act on. From step_time,
     settle_s later, every reference rise comes step_s later. A start from an earlier run with
-    the same band, code, v_lock and v_range can be passed to skip the start-up passes.
+    the same band, code, v_lock and v_range can be passed to skip the start-up passes. With
+    plates, the start-up passes start the floating band plates at their level in oscillation.
 
     vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
     about 15 ns against the start-up of QUIET).
@@ -473,7 +475,7 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     folder = Path(folder)
     v_range = RANGE_LOCKED * vdd if v_range is None else v_range
     if start is None:
-        start = start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name)
+        start = start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name, plates)
 
     # Time the run from the last start-up feedback rise
     predicted = start.fb_rises[-1] + start.fb_period
@@ -514,9 +516,8 @@ def run_step(folder, includes, vdd, band, code, v_lock, step_s, response_s, gain
     (reference, feedback) and carries step_time. The floating band plates start at their level
     in oscillation, so that the ring does not drift through the run.
     """
-    start = start_up(folder, includes, vdd, band, code, v_lock, RANGE_LOCKED * vdd, gain, "step", plates=True)
     run = run_locked(folder, includes, vdd, band, code, v_lock, step_s=step_s, response_s=response_s,
-                     gain=gain, name="step", start=start)
+                     gain=gain, name="step", plates=True)
     first = run.lock_start - PERIOD / 2
     return StepEdges(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
                      run.step_time)

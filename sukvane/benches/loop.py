@@ -487,7 +487,7 @@ def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
     # Ten cycles on transistors from the settled state, then again with the feedback further behind
     cycles = 10
     response = (cycles - 0.5) * PERIOD + 1e-9
-    common = dict(offset=offset, v_range=v_range, settle_s=0.0, response_s=response, gain=gain)
+    common = dict(offset=offset, v_range=v_range, settle_s=0.0, response_s=response, gain=gain, plates=True)
     plain = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles", **common)
     moved = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles_moved",
                                  step_s=-EXTRA, start=plain.start, **common)
@@ -502,7 +502,8 @@ def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
     static = static_offset(counts[0].offsets)
     lines += ["run ten_cycles_*: transistors alone, ten reference cycles started in lock from the settling "
               "run's C1 node, range detector node and phase offset, at the vctrl where the transistor "
-              "oscillator runs at 800 MHz; the moved run starts with the feedback 100 ps further behind",
+              "oscillator runs at 800 MHz, with the floating band plates at their level in oscillation; "
+              "the moved run starts with the feedback 100 ps further behind",
               f"ten_cycles_fit_error_mv = {(plain.v_lock - v_c1) * 1e3:.2f}",
               f"ten_cycles_ref_rises = {counts[0].ref_count}",
               f"ten_cycles_fb_rises = {counts[0].fb_count}",
