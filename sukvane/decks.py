@@ -7,7 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from sukvane import runcache, spice
+from sukvane import spice
 from sukvane.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -161,20 +161,14 @@ def run_deck(name, folder, vdd, includes, root=ROOT):
     # Run ngspice in the deck's folder
     print(f"running {name} deck in {folder}", flush=True)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-
-    def simulate():
-        result = subprocess.run(spice.ngspice_command("-b", "run.sp"), cwd=folder, env=environment,
-                                capture_output=True, text=True)
-        (folder / "run.log").write_text(result.stdout)
-        if result.returncode != 0:
-            raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
-        check_log(result.stdout + result.stderr, name)
-        return result.stdout
-
-    start = (folder / ".spiceinit").read_text()
-    stdout = runcache.shared_run(text, folder, {"run.sp", "run.log", ".spiceinit"}, simulate, extra=start)
-    (folder / "run.log").write_text(stdout)
-    figures = parse_figures(stdout)
+    result = subprocess.run(spice.ngspice_command("-b", "run.sp"), cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    check_log(log, name)
+    figures = parse_figures(result.stdout)
 
     # Run the post script on what the deck wrote
     if "post" in settings:

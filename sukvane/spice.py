@@ -10,8 +10,6 @@ from pathlib import Path
 
 import numpy as np
 
-from sukvane import runcache
-
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
@@ -93,14 +91,11 @@ def ngspice_command(*arguments):
     return command
 
 
-def run(deck, folder, name, cpu_seconds=None, name_in_files=False):
+def run(deck, folder, name, cpu_seconds=None):
     """Write deck to folder/name.sp, run ngspice in batch and return its log text.
 
     With cpu_seconds, ngspice is stopped once it has used that much processor time, which a
-    loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised.
-    An earlier run of the same deck in this build is reused (runcache.shared_run). With
-    name_in_files, the deck uses name only in the names of the files that it writes, and a run
-    under another name is reused too."""
+    loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -108,26 +103,19 @@ def run(deck, folder, name, cpu_seconds=None, name_in_files=False):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     print(f"running {deck_path.name}", flush=True)
-
-    def simulate():
-        command = ngspice_command("-b", deck_path.name)
-        if cpu_seconds is not None:
-            command = ["prlimit", f"--cpu={int(cpu_seconds)}", *command]
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        log_path.write_text(log)
-        if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-            raise SpiceTimeout(f"{name}: ngspice used its {int(cpu_seconds)} s of processor time")
-        if result.returncode != 0:
-            raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
-        match = FATAL.search(log)
-        if match:
-            raise SpiceError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
-        return log
-
-    log = runcache.shared_run(deck, folder, {deck_path.name, log_path.name, ".spiceinit"}, simulate,
-                              extra=SPICEINIT, alias=name if name_in_files else None)
+    command = ngspice_command("-b", deck_path.name)
+    if cpu_seconds is not None:
+        command = ["prlimit", f"--cpu={int(cpu_seconds)}", *command]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
     log_path.write_text(log)
+    if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise SpiceTimeout(f"{name}: ngspice used its {int(cpu_seconds)} s of processor time")
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    match = FATAL.search(log)
+    if match:
+        raise SpiceError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
     return log
 
 

@@ -131,15 +131,13 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
     text = deck(includes, vdd, band, vctrls, name, temp, kick)
     limit = stall_limit(len(vctrls))
     try:
-        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit,
-                        name_in_files=True)
+        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     except spice.SpiceTimeout as error:
         if kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
         text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)
-        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit,
-                        name_in_files=True)
+        log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     if temp is not None:
         check_temperature(log, temp, len(vctrls))
 

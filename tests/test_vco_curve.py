@@ -108,7 +108,7 @@ def test_temperature_check_rejects_missing_lines():
 
 def test_curves_fail_without_waveform(tmp_path, monkeypatch):
     print("checking a run that writes no waveform")
-    monkeypatch.setattr(spice, "run", lambda deck, folder, name, cpu_seconds=None, name_in_files=False: "")
+    monkeypatch.setattr(spice, "run", lambda deck, folder, name, cpu_seconds=None: "")
     with pytest.raises(spice.SpiceError):
         vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
 
@@ -116,7 +116,7 @@ def test_curves_fail_without_waveform(tmp_path, monkeypatch):
 def test_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
     print("checking a run that writes a garbled waveform")
 
-    def garbled(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def garbled(deck, folder, name, cpu_seconds=None):
         for index in range(2):
             (tmp_path / f"vco_band0_point{index}.txt").write_text("time v(ph0)\n0 x\n1 y\n")
         return ""
@@ -142,7 +142,7 @@ def test_curves_fail_on_stopped_ring(tmp_path, monkeypatch):
     print("checking a ring that does not start, even with the larger kick")
     kicks = []
 
-    def stopped(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def stopped(deck, folder, name, cpu_seconds=None):
         kicks.append(deck.count(".ic v(p1)=0.90"))
         write_points(tmp_path, name, deck, lambda time: np.full_like(time, 1.8))
         return ""
@@ -156,7 +156,7 @@ def test_curves_fail_on_stopped_ring(tmp_path, monkeypatch):
 def test_curves_rerun_a_point_that_did_not_start(tmp_path, monkeypatch):
     print("checking that a stopped point is run again with the larger kick")
 
-    def late_start(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def late_start(deck, folder, name, cpu_seconds=None):
         started = ".ic v(p1)=0.90" in deck
         write_points(tmp_path, name, deck, square_700 if started else (lambda time: np.full_like(time, 1.8)))
         return ""
@@ -170,7 +170,7 @@ def test_curves_rerun_a_stalled_deck_with_the_stall_kick(tmp_path, monkeypatch):
     print("checking that a deck that times out is run again with the 0.3 V kick")
     kicks = []
 
-    def stall(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def stall(deck, folder, name, cpu_seconds=None):
         kicks.append(".ic v(p1)=1.30" in deck)
         if len(kicks) == 1:
             raise spice.SpiceTimeout(f"{name}: ngspice used its {cpu_seconds} s of processor time")
@@ -187,7 +187,7 @@ def test_curves_fail_when_the_stall_kick_stalls_too(tmp_path, monkeypatch):
     print("checking that a second time-out fails the curve")
     calls = []
 
-    def stall(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def stall(deck, folder, name, cpu_seconds=None):
         calls.append(cpu_seconds)
         raise spice.SpiceTimeout(f"{name}: ngspice used its {cpu_seconds} s of processor time")
 
@@ -201,7 +201,7 @@ def test_curves_do_not_retry_other_errors(tmp_path, monkeypatch):
     print("checking that an ngspice error other than a time-out is not retried")
     calls = []
 
-    def broken(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def broken(deck, folder, name, cpu_seconds=None):
         calls.append(name)
         raise spice.SpiceError(f"{name}: ngspice exited 1")
 
@@ -214,7 +214,7 @@ def test_curves_do_not_retry_other_errors(tmp_path, monkeypatch):
 def test_curves_measure_known_frequency(tmp_path, monkeypatch):
     print("checking a 700 MHz square wave")
 
-    def square(deck, folder, name, cpu_seconds=None, name_in_files=False):
+    def square(deck, folder, name, cpu_seconds=None):
         time = np.arange(0, 20e-9, 5e-12)
         value = np.where(np.sin(2 * np.pi * 700e6 * time) > 0, 1.8, 0.0)
         for index in range(2):

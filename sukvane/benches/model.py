@@ -95,11 +95,8 @@ def rc_time_constant(time_s, value, start, final):
     return -1 / slope
 
 
-def block_figures(folder, vdd, includes, jobs, niced=True, reverse=False):
-    """Run the block decks and the tuning curves at once, and return the deck figures and the curves.
-
-    With reverse, the runs start in the opposite order, so that beside the model bench of the
-    same corner, whose runs this bench shares, other runs start first."""
+def block_figures(folder, vdd, includes, jobs, niced=True):
+    """Run the block decks and the tuning curves at once, and return the deck figures and the curves."""
     def deck(name):
         return decks.run_deck(name, folder / name, vdd, includes)
 
@@ -119,8 +116,6 @@ def block_figures(folder, vdd, includes, jobs, niced=True, reverse=False):
              ("range", lambda: deck("range"))]
     tasks += [(number, lambda number=number: band(number)) for number in BANDS]
     tasks += [("filter", lambda: deck("filter")), ("range_tau_s", range_tau)]
-    if reverse:
-        tasks.reverse()
     results = dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs, niced)))
     curves = {number: results.pop(number) for number in BANDS}
     return results, curves
@@ -229,13 +224,13 @@ def other_temperatures(temp):
     return [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1]
 
 
-def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True, reverse=False):
+def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True):
     """Measure the blocks, write the parameters, search and print every lock point.
 
     With moves, the lock points after the temperature moves to the other ends are
     printed too. Returns the parameters, the search results and the problems found."""
     commit = source_commit()
-    figures, curves = block_figures(folder, vdd, includes, jobs, niced, reverse)
+    figures, curves = block_figures(folder, vdd, includes, jobs, niced)
     params = build_params(figures, curves, vdd, corner, temp, commit)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
@@ -343,12 +338,10 @@ def main():
     temp = float(temp)
 
     # The step bench leaves the temperature moves to the model bench
-    # Its decks keep the normal priority, because its long transistor run waits for them, and
-    # start in reverse order, because the model bench of the corner runs the same decks.
+    # Its decks keep the normal priority, because its long transistor run waits for them.
     started = time.monotonic()
     params, results, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(),
-                                           moves=not arguments.step, niced=not arguments.step,
-                                           reverse=arguments.step)
+                                           moves=not arguments.step, niced=not arguments.step)
     print(f"model part wall {time.monotonic() - started:.0f} s")
     if arguments.step:
         step_part(folder, includes, vdd, params, results)

@@ -143,16 +143,6 @@ that `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
 draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
 `SUKVANE_JOBS` to change that.
 
-Benches of one build share their ngspice runs through `build/run-cache` (or the
-folder that `SUKVANE_RUN_CACHE` names). A run is kept under a hash of its deck,
-of the corner header, of the cells that the deck reaches and of the start-up
-file, and a second bench with the same hash waits for the first and copies its
-log and output files, printing a line that begins `reusing the run`. The model
-and step benches share their block and tuning decks this way, and `make loop`
-shares the whole typical loop with the loop bench. A changed cell changes the
-hash of every deck that reaches it, so a planted fault runs its own decks again.
-Delete `build/run-cache` to run everything afresh.
-
 ## Sign-off
 
 `signoff run signoff/sukvane.toml` runs every bench at the typical, slow and
