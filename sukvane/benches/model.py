@@ -38,11 +38,30 @@ class BenchError(RuntimeError):
     pass
 
 
+def preset_points(vdd):
+    """The three preset levels, at which band search counts."""
+    return sorted(round(vdd * fraction, 4) for fraction in (1 / 3, 1 / 2, 2 / 3))
+
+
 def tuning_points(vdd):
     """Window points every 0.1 V, and the three preset levels."""
     points = set(np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-3, 0.1), 3))
-    points.update(round(vdd * fraction, 4) for fraction in (1 / 3, 1 / 2, 2 / 3))
+    points.update(preset_points(vdd))
     return sorted(float(point) for point in points)
+
+
+def window_points(vdd):
+    """Tuning points other than the preset levels."""
+    presets = preset_points(vdd)
+    return [point for point in tuning_points(vdd) if point not in presets]
+
+
+def merged(first, second):
+    """One curve of two (vctrl, frequency) pairs, in order of vctrl."""
+    vctrl = np.concatenate([first[0], second[0]])
+    frequency = np.concatenate([first[1], second[1]])
+    order = np.argsort(vctrl, kind="stable")
+    return vctrl[order], frequency[order]
 
 
 def kit_cells():
@@ -96,7 +115,8 @@ def rc_time_constant(time_s, value, start, final):
 
 
 def block_figures(folder, vdd, includes, jobs, niced=True):
-    """Run the block decks and the tuning curves at once, and return the deck figures and the curves."""
+    """Run the block decks and the bands at the preset levels at once, and return the deck figures and
+    the curves."""
     def deck(name):
         return decks.run_deck(name, folder / name, vdd, includes)
 
@@ -107,9 +127,10 @@ def block_figures(folder, vdd, includes, jobs, niced=True):
         return rc_time_constant(data["time"], data["v(xrange.filtered)"], RANGE_START, vdd)
 
     # One folder a band, so that each keeps its own curve file
+    # Search counts only at the preset levels, so every band is tuned there first.
     def band(number):
         return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
-                                        tuning_points(vdd), name="model_vco")[number]
+                                        preset_points(vdd), name="model_vco")[number]
 
     # Longest runs first
     tasks = [("div", lambda: deck("div")), ("pfd", lambda: deck("pfd")), ("pump", lambda: deck("pump")),
@@ -231,18 +252,13 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     printed too. Returns the parameters, the search results and the problems found."""
     commit = source_commit()
     figures, curves = block_figures(folder, vdd, includes, jobs, niced)
-    params = build_params(figures, curves, vdd, corner, temp, commit)
-    path = folder / f"loop_params_{corner}.json"
-    loop_params.save(params, path)
-    print(f"wrote {path}")
-    print(f"dead_zone_ps = {params.dead_zone_s * 1e12:.2f}")
-    print(f"range_tau_ns = {params.range_tau_s * 1e9:.1f}")
+    at_presets = build_params(figures, curves, vdd, corner, temp, commit)
 
     # Band search as the logic runs it
     problems = []
     results = {}
     for divide in DIVIDES:
-        result = search.band_search(search.loop_counter(SampledLoop(params)), divide)
+        result = search.band_search(search.loop_counter(SampledLoop(at_presets)), divide)
         counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
         print(f"search N = {divide}: band {result.band}, counts {counts}, gain count {result.gain}, "
               f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
@@ -250,6 +266,23 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             problems.append(f"calibration fails for N = {divide} (band {result.band}, "
                             f"wanted pump scale {result.scale:.3f})")
         results[divide] = result
+
+    # Tune the chosen bands over the whole window
+    # Only these bands reach a lock point, so the others keep their three preset levels.
+    chosen = sorted({result.band for result in results.values()})
+
+    def window(number):
+        return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
+                                        window_points(vdd), name="model_vco_window")[number]
+
+    for number, curve in zip(chosen, spice.run_all(window, chosen, jobs, niced)):
+        curves[number] = merged(curves[number], curve)
+    params = build_params(figures, curves, vdd, corner, temp, commit)
+    path = folder / f"loop_params_{corner}.json"
+    loop_params.save(params, path)
+    print(f"wrote {path}, with bands {', '.join(str(number) for number in chosen)} over the whole window")
+    print(f"dead_zone_ps = {params.dead_zone_s * 1e12:.2f}")
+    print(f"range_tau_ns = {params.range_tau_s * 1e9:.1f}")
 
     # Divider against the highest frequency that search can count
     top = float(SampledLoop(params).curves[max(BANDS)](2 * vdd / 3))
@@ -272,7 +305,6 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     # Lock points after the temperature moves, with band and code kept
     if not moves:
         return params, results, problems
-    chosen = sorted({result.band for result in results.values()})
     for other in other_temperatures(temp):
         moved = curves_at(folder / f"vco_{other:g}", includes, vdd, chosen, other, jobs)
         bands = dict(params.bands)

@@ -12,6 +12,7 @@ from sukvane import measure, spice
 from sukvane.vco_curve import measure_curves
 
 BANDS = range(8)
+EDGE_BANDS = (0, 7)
 VCTRLS = np.round(np.arange(0.5, 1.3001, 0.1), 2)
 WINDOW = (0.5, 1.3)
 TARGETS = (600e6, 700e6, 800e6)
@@ -197,6 +198,18 @@ def main():
     if not corner:
         raise spice.SpiceError("SIGNOFF_CORNER is not set")
     jobs = spice.bench_jobs()
+
+    # Range alone at a crossing of the corner
+    # Only the range is judged there, and band 0 is the slowest band and band 7 the fastest (the
+    # overlap row orders every band at the corners themselves), so only those two are tuned.
+    if not at_own_corner(corner, vdd, temp):
+        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: bands {EDGE_BANDS[0]} and "
+              f"{EDGE_BANDS[1]} give the range, and the hold margin is not measured here")
+        curves = measure_curves(folder, includes, vdd, EDGE_BANDS, VCTRLS, jobs=jobs)
+        figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
+        print(f"f_low_mhz = {figures['f_low'] / 1e6:.1f}")
+        print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
+        return 0
     curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS, jobs=jobs)
 
     # Range and overlap inside the tuning window
@@ -225,11 +238,6 @@ def main():
             print(error)
 
     # Hold of each target from one end of the temperature range to the other
-    # The hold margin belongs to the corner's own supply, with the temperature moving across the
-    # whole range, so a run at a crossing of the corner measures the range alone.
-    if not at_own_corner(corner, vdd, temp):
-        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: the hold margin is not measured here")
-        return 0
     cases = measure_hold(folder, includes, vdd, temp, curves, jobs)
     for start, end, target, band, vctrl, held in cases:
         print(f"search at {start:g} C picks band {band} for {target / 1e6:.0f} MHz, "
