@@ -192,7 +192,9 @@ and three rows were added to the locked limits (``vco_range_high_slow_cold``,
      - high
      - Static phase error is read only from ten transistor cycles started
        in lock from a settled state, as the mean offset of the last five. The
-       whole tt loop also prints the drift of C1's node over its last 300 ns.
+       floating band-capacitor plates start at their level in oscillation, so
+       the ring does not speed up through the ten cycles. The whole tt loop
+       also prints the drift of C1's node over its last 300 ns.
      - row ``static_phase_error`` at tt, ss and ff
    * - 16
      - The precharge PFD's pulses still switched the fine pump in coarse mode,

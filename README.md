@@ -65,7 +65,7 @@ and an estimated wire capacitance on each net between blocks.
 
 `rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows (successive approximation, the nearer band, then the gain at 1/3 and 2/3 of VDD), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner, fills the model's parameters from them, runs the logic's band search for N = 6, 7 and 8, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `step` bench runs the same script with `--step`: after the model part it starts the whole transistor loop in lock at N = 8, moves the reference 1 ns later, and compares the feedback's movement over 600 ns with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes every band at the three preset levels, where band search counts, runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `step` bench runs the same script with `--step`: after the model part it starts the whole transistor loop in lock at N = 8, moves the reference 1 ns later, and compares the feedback's movement over 600 ns with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
 
 ## Results
 
@@ -156,6 +156,11 @@ At ss and ff the loop bench uses the specification's two runs in place of one
 whole transistor loop: a settling run whose oscillator and divider are the
 behavioural stand-ins of `benches/behavioural/`, fitted to the tuning curve that
 the same bench measures at that corner, and ten reference cycles on transistors
-alone, started in lock from the settled state. Every other block of the settling
-run is on transistors, and each printed figure names its run. The other
-behavioural stand-ins serve development only.
+alone, started in lock from the settled state, with the floating band-capacitor
+plates at their level in oscillation. Every other block of the settling run is
+on transistors, and each printed figure names its run. The other behavioural
+stand-ins serve development only.
+
+The two oscillator range rows are also judged at their crossings (ss at -40 °C,
+and ff at 125 °C and 1.71 V). There the vco bench tunes only band 0 and band 7,
+which bound the range, and measures no hold margin.

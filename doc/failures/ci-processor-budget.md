@@ -1,0 +1,32 @@
+# CI over its wall-time budget
+
+## Seen
+
+The clean-clone CI of commit 4bf4958 passed in 4874 s on the landing machine, over the 75-minute budget. A second clean-clone CI of the same commit on this machine was sampled every 10 s for the processor time of each ngspice process (`ps`), and stopped after 47 minutes. Until then every core was busy, and the sweeps of the vco and model benches, which run at nice 10, had used only about 9 processor-minutes each.
+
+## Cause
+
+The run is limited by processor work, not by its longest chain. Taken from the samples, and estimated for the benches that had not finished, the whole CI needs about 725 processor-minutes on a full machine:
+
+| Part | Processor minutes |
+|---|---|
+| loop bench, tt (tuning, whole loop, settling run, ten cycles) | about 80 |
+| loop bench, ss and ff | about 41 each |
+| `make loop` (tuning and the whole tt loop) | about 45 |
+| step bench, each corner (block decks and eight tuned bands, then the transistor step) | about 53 |
+| model bench, each corner | about 35 |
+| vco bench, three corners and two crossings | about 103 |
+| model-row fault (the model bench again at three corners, after the other benches) | about 105 |
+
+One tuning point (a 20 ns transient of the ring, its twelve converters and their loads) takes 6 s of processor time on an idle machine and 10 to 13 s on a full one. The tuning decks alone account for about a third of the total. On a full machine eight cores give about 0.64 of eight idle cores' throughput, and running 24 decks at once instead of 8 gave the same throughput within 4%, so priorities and job counts can't shorten the run.
+
+A cache that let benches reuse each other's identical ngspice runs was written and withdrawn before any run used it, because the project's benches share no results.
+
+## Fix
+
+Work that no judged figure needs is no longer simulated.
+
+- The model and step benches tune every band at the three preset levels, where band search counts, and only the bands that search chooses over the whole window. Search reads the preset levels alone, and every lock point lies in a chosen band, so every printed figure is unchanged. A tuning point's transient starts from its own operating point, so a point gives the same frequency in a deck of three points as in one of nine (6 significant figures compared at band 3, 0.9 V, tt).
+- At a crossing the vco bench tunes only bands 0 and 7, which give f_low and f_high.
+
+Together these save about 90 processor-minutes. The remaining CI time is in `ci-wall-time` of `signoff/pending`.
