@@ -245,11 +245,12 @@ def other_temperatures(temp):
     return [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1]
 
 
-def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True):
+def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True, divides=DIVIDES):
     """Measure the blocks, write the parameters, search and print every lock point.
 
     With moves, the lock points after the temperature moves to the other ends are
-    printed too. Returns the parameters, the search results and the problems found."""
+    printed too. Search runs for each ratio in divides. Returns the parameters, the
+    search results and the problems found."""
     commit = source_commit()
     figures, curves = block_figures(folder, vdd, includes, jobs, niced)
     at_presets = build_params(figures, curves, vdd, corner, temp, commit)
@@ -257,7 +258,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     # Band search as the logic runs it
     problems = []
     results = {}
-    for divide in DIVIDES:
+    for divide in divides:
         result = search.band_search(search.loop_counter(SampledLoop(at_presets)), divide)
         counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
         print(f"search N = {divide}: band {result.band}, counts {counts}, gain count {result.gain}, "
@@ -295,7 +296,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     # After a failed search the figures at the nearest end of the code range are
     # printed as a diagnostic, to size the circuit change that would fix it.
     failed = bool(problems)
-    for divide in DIVIDES:
+    for divide in divides:
         result = results[divide]
         code = nearest_allowed_code(result)
         if code is None:
@@ -310,7 +311,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
         bands = dict(params.bands)
         bands.update(moved)
         shifted = replace(params, bands=bands, temp_c=other)
-        for divide in DIVIDES:
+        for divide in divides:
             result = results[divide]
             code = nearest_allowed_code(result)
             if code is None:
@@ -369,11 +370,12 @@ def main():
         raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
     temp = float(temp)
 
-    # The step bench leaves the temperature moves to the model bench
+    # The step bench leaves the temperature moves and the other ratios to the model bench
     # Its decks keep the normal priority, because its long transistor run waits for them.
     started = time.monotonic()
     params, results, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(),
-                                           moves=not arguments.step, niced=not arguments.step)
+                                           moves=not arguments.step, niced=not arguments.step,
+                                           divides=(STEP_DIVIDE,) if arguments.step else DIVIDES)
     print(f"model part wall {time.monotonic() - started:.0f} s")
     if arguments.step:
         step_part(folder, includes, vdd, params, results)
