@@ -235,10 +235,10 @@ def nearest_allowed_code(result):
     return 0 if result.scale < 1 else len(search.SCALES) - 1
 
 
-def curves_at(folder, includes, vdd, bands, temp, jobs):
-    """Tuning curves of some bands with the corner's models at another temperature."""
-    return vco_curve.measure_curves(folder, includes, vdd, bands, tuning_points(vdd), name=f"model_vco_{temp:g}",
-                                    temp=temp, jobs=jobs)
+def curve_at(folder, includes, vdd, band, temp):
+    """Tuning curve of one band with the corner's models at another temperature."""
+    return vco_curve.measure_curves(folder, includes, vdd, [band], tuning_points(vdd), name=f"model_vco_{temp:g}",
+                                    temp=temp)[band]
 
 
 def other_temperatures(temp):
@@ -268,16 +268,23 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
                             f"wanted pump scale {result.scale:.3f})")
         results[divide] = result
 
-    # Tune the chosen bands over the whole window
+    # Tune the chosen bands over the whole window, and with moves at the other temperatures
     # Only these bands reach a lock point, so the others keep their three preset levels.
     chosen = sorted({result.band for result in results.values()})
+    others = other_temperatures(temp) if moves else []
+    tasks = [(None, number) for number in chosen] + [(other, number) for other in others for number in chosen]
 
-    def window(number):
-        return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
-                                        window_points(vdd), name="model_vco_window")[number]
+    def tune(task):
+        other, number = task
+        if other is None:
+            return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
+                                            window_points(vdd), name="model_vco_window")[number]
+        return curve_at(folder / f"vco_{other:g}" / f"band{number}", includes, vdd, number, other)
 
-    for number, curve in zip(chosen, spice.run_all(window, chosen, jobs, niced)):
-        curves[number] = merged(curves[number], curve)
+    # These are the bench's last runs, at most nine, so they start at once rather than in rounds.
+    tuned = dict(zip(tasks, spice.run_all(tune, tasks, max(jobs, len(tasks)), niced)))
+    for number in chosen:
+        curves[number] = merged(curves[number], tuned[(None, number)])
     params = build_params(figures, curves, vdd, corner, temp, commit)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
@@ -306,10 +313,9 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     # Lock points after the temperature moves, with band and code kept
     if not moves:
         return params, results, problems
-    for other in other_temperatures(temp):
-        moved = curves_at(folder / f"vco_{other:g}", includes, vdd, chosen, other, jobs)
+    for other in others:
         bands = dict(params.bands)
-        bands.update(moved)
+        bands.update({number: tuned[(other, number)] for number in chosen})
         shifted = replace(params, bands=bands, temp_c=other)
         for divide in divides:
             result = results[divide]

@@ -141,7 +141,9 @@ make test
 `make plots` reruns the typical loop, vco and step benches and copies the plots
 that `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
 draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
-`SUKVANE_JOBS` to change that.
+`SUKVANE_JOBS` to change that. The model bench's last step, the chosen bands
+across the window and at the other temperatures (at most nine sweeps), starts
+all at once.
 
 ## Sign-off
 
