@@ -80,17 +80,17 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
 | Hold margin over -40 to 125 °C (mV) | at least 0 | 39 | 26 | 4 | vco bench, schematic |
 | Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, the two runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 | 2.3 | 35.3 | 7.4 | loop bench, ten transistor cycles started in lock (still drifting, see below) |
+| Static phase error in lock (ps) | at most 200 | 8.6 | 33.7 | 12.2 | loop bench, ten transistor cycles started in lock (still moving, see below) |
 | Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.50 | | | loop bench, whole transistor loop |
 | Lock time after band search (µs) | at most 3 | 1.43 to 1.63 | 1.95 to 2.18 | 0.98 to 1.20 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 1.661 to 2.91 | 1.631 to 2.388 | 1.808 to 2.878 | model |
-| Fine phase margin (°) | at least 55 | 63.8 to 67.4 | 66.2 to 67.6 | 60.8 to 66.2 | model |
-| Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.80 to 5.72 | 3.65 to 6.44 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 1.671 to 2.930 | 1.641 to 2.404 | 1.808 to 2.879 | model |
+| Fine phase margin (°) | at least 55 | 63.90 to 67.45 | 66.21 to 67.56 | 60.81 to 66.18 | model |
+| Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.81 to 5.73 | 3.65 to 6.44 | model |
 | Model agreement on a 1 ns step (%) | at most 20 | 6.96 | 6.81 | 4.60 | step bench, model against the schematic transistor loop |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-The vco rows come from `signoff sim` of the vco bench on commit da1d2f7, at the three sign-off corners and the two crossings, and match the earlier runs on the same oscillator figure for figure. The loop figures come from the loop bench in the clean-clone CI run of commit 5311356, with the static div4, which was stopped after its vco benches failed (see `signoff/pending`, `ci-wall-time`). At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, and its 1 µs transient took 2257 s on a full machine. Power in lock was 6.501 mW. At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign (to 28.5 ps and 19.1 ps). Those figures come from the earlier runs on the TSPC div4. The static phase error is the mean offset over the last five of those ten transistor cycles. The ten-cycle runs start the floating band-capacitor plates at 0 V, so the ring still speeds up through them, and the offset drifted by 56, 155 and 27 ps over the ten cycles at tt, ss and ff. The figure at ss is therefore read from a loop that is still moving (`vco-curve-plates` in `signoff/pending`). The model's figures come from the clean-clone sign-off run of commit 4ed2f74. `signoff sim` of the model bench on commit da1d2f7, with the shortened decks and the static div4, gave a fine bandwidth of 1.671 to 2.930, 1.641 to 2.404 and 1.808 to 2.879 MHz at tt, ss and ff, and every other model row met. The figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The step figures come from `signoff sim signoff/sukvane.toml step --corner C` on commit a605841 with the static div4, in which the transistor run starts the floating band-capacitor plates at their ring node's trough. Its transistor half, the whole loop for about 730 ns, took about 20 minutes at each corner with the three corners side by side. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic figures come from `signoff sim signoff/sukvane.toml logic` on commit 2d864b1, in which all 16 cases passed, and the planted band-search fault gave 60 failures on a patched copy.
+Every figure of the table comes from the clean-clone CI run of commit 39f13c3, which ended SIGNOFF OPEN with every row above met, caught both planted faults and took 4458 s. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, and power in lock was 6.501 mW. At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign. The static phase error is the mean offset over the last five of those ten transistor cycles, which start the floating band-capacitor plates at their level in oscillation. The behavioural oscillator is still fitted to a tuning curve measured with the plates at 0 V, so the settling run settles 38, 81 and 12 mV above the transistor lock point at tt, ss and ff, and over the ten cycles the offset moves by -50.0, -72.8 and -23.8 ps as the transistor loop corrects it. The static phase errors are therefore read from a loop that is still moving (`vco-curve-plates` in `signoff/pending`). The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C, and the fine bandwidths equal those of the earlier `signoff sim` runs of the model bench on commit da1d2f7. The step bench's transistor run starts the floating band-capacitor plates at their ring node's trough. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic bench passed all 16 cases, and the planted band-search fault gave 60 failures on a patched copy in `signoff sim` of commit 2d864b1.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
