@@ -90,7 +90,7 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-Every figure of the table comes from the clean-clone CI run of commit 39f13c3, which ended SIGNOFF OPEN with every row above met, caught both planted faults and took 4458 s. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, and power in lock was 6.501 mW. At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign. The static phase error is the mean offset over the last five of those ten transistor cycles, which start the floating band-capacitor plates at their level in oscillation. The behavioural oscillator is still fitted to a tuning curve measured with the plates at 0 V, so the settling run settles 38, 81 and 12 mV above the transistor lock point at tt, ss and ff, and over the ten cycles the offset moves by -50.0, -72.8 and -23.8 ps as the transistor loop corrects it. The static phase errors are therefore read from a loop that is still moving (`vco-curve-plates` in `signoff/pending`). The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C, and the fine bandwidths equal those of the earlier `signoff sim` runs of the model bench on commit da1d2f7. The step bench's transistor run starts the floating band-capacitor plates at their ring node's trough. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic bench passed all 16 cases, and the planted band-search fault gave 60 failures on a patched copy in `signoff sim` of commit 2d864b1.
+Every figure of the table comes from the clean-clone CI run of commit 39f13c3, which ended SIGNOFF OPEN with every row above met, caught both planted faults and took 4458 s. The clean-clone CI of commit 9ebee88 gave the same figures, and took 5504 s on a loaded host. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, and power in lock was 6.501 mW. At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign. The static phase error is the mean offset over the last five of those ten transistor cycles, which start the floating band-capacitor plates at their level in oscillation. The behavioural oscillator is still fitted to a tuning curve measured with the plates at 0 V, so the settling run settles 38, 81 and 12 mV above the transistor lock point at tt, ss and ff, and over the ten cycles the offset moves by -50.0, -72.8 and -23.8 ps as the transistor loop corrects it. The static phase errors are therefore read from a loop that is still moving (`vco-curve-plates` in `signoff/pending`). The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C, and the fine bandwidths equal those of the earlier `signoff sim` runs of the model bench on commit da1d2f7. The step bench's transistor run starts the floating band-capacitor plates at their ring node's trough. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic bench passed all 16 cases, and the planted band-search fault gave 60 failures on a patched copy in `signoff sim` of commit 2d864b1.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 

@@ -29,4 +29,4 @@ Work that no judged figure needs is no longer simulated.
 - The model and step benches tune every band at the three preset levels, where band search counts, and only the bands that search chooses over the whole window. Search reads the preset levels alone, and every lock point lies in a chosen band, so every printed figure is unchanged. A tuning point's transient starts from its own operating point, so a point gives the same frequency in a deck of three points as in one of nine (6 significant figures compared at band 3, 0.9 V, tt).
 - At a crossing the vco bench tunes only bands 0 and 7, which give f_low and f_high.
 
-Together these save about 90 processor-minutes. The clean-clone CI of commit 39f13c3 then took 4458 s on this machine (sign-off 3544 s, the model-row fault 816 s), with every core busy until about 54 minutes and the model benches' last temperature sweeps running alone for the last few minutes of sign-off. Later commits tune only the N = 8 band in the step bench, start the model bench's last sweeps all at once, and run the tests beside sign-off, to shorten that tail.
+Together these save about 90 processor-minutes. The clean-clone CI of commit 39f13c3 then took 4458 s on this machine (sign-off 3544 s, the model-row fault 816 s), with every core busy until about 54 minutes and the model benches' last temperature sweeps running alone for the last few minutes of sign-off. Later commits tune only the N = 8 band in the step bench, start the model bench's last sweeps all at once, and run the tests beside sign-off, to shorten that tail. The clean-clone CI of commit 9ebee88, with the same figures, still took 5504 s (sign-off 4713 s, the model-row fault 743 s). Every run of it was about a third slower than in the run of 39f13c3, and vmstat showed 2 to 16% of the processor time taken by the host, so the wall time of this machine varies by more than the margin. The budget is still open (`ci-wall-time` in `signoff/pending`). Starting the tuning decks' floating plates at their trough would also save start-up passes in the loop and step benches.
