@@ -44,11 +44,14 @@ Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0
 
 * band bit inverters
 * fo1 delay 27 ps
-Xinvn0 on0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Their low level is voff, not vss, so that an off switch stays in weak inversion and gives its
+* floating plate a DC path. The plate then clamps its own trough near vss within about 100 ns of a
+* band change, where a switch held at vss left it to charge through its drain junction for microseconds.
+Xinvn0 on0 band0 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp0 on0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xinvn1 on1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvn1 on1 band1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp1 on1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xinvn2 on2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvn2 on2 band2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp2 on2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
@@ -110,5 +113,14 @@ Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
 Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
 Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* off level of the band switches
+* 1 MOhm of xhigh_po sets about 1 uA into a diode 14 times the widest switch, so an off switch of
+* w 4 sinks about 45 nA from its plate above vss and clamps it hard below: the plate settles in
+* about 100 ns and its loss stays under 0.5% of the capacitor's own current.
+XRoff vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=175
+Xoffdiode voff voff vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6
+* 0.5 pF of gate holds voff while an inverter pulls eight switch gates down into it
+Xoffcap vss voff vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends ring_core
