@@ -11,6 +11,13 @@ from sukvane import measure, spice
 STOP = 20e-9
 STEP = 25e-12
 PERIODS = 4
+
+# Stepped sweep: the first point also holds the ring's start-up, and every later point
+# settles within about 4 periods of its vctrl step
+FIRST_HOLD = 20e-9
+HOLD = 12e-9
+RAMP = 0.2e-9
+WINDOW = 8.8e-9
 SOURCE_OHMS = 10e3
 LOAD_SIDE_UM = 6.71
 WIRE_SIDE_UM = 1.41
@@ -28,8 +35,25 @@ BUFFERS = [
 ]
 
 
-def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2):
-    """Return a deck that sweeps vctrl for one band and writes ph0 at each point."""
+def hold_ends(count):
+    """End time of each vctrl point of a stepped sweep."""
+    return [FIRST_HOLD + HOLD * index for index in range(count)]
+
+
+def stepped_source(vctrls):
+    """PWL of vtune that holds each vctrl for its point and ramps to the next in RAMP."""
+    ends = hold_ends(len(vctrls))
+    pairs = [(0.0, vctrls[0])]
+    for index, end in enumerate(ends[:-1]):
+        pairs += [(end, vctrls[index]), (end + RAMP, vctrls[index + 1])]
+    return "pwl(" + " ".join(f"{t:.4g} {v:g}" for t, v in pairs) + ")"
+
+
+def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
+    """Return a deck that sweeps vctrl for one band and writes ph0.
+
+    A stepped deck runs one transient with vctrl held for each point in turn and writes one
+    file. Otherwise every point gets its own operating point and transient and its own file."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     lines = [f"* Oscillator tuning, band {band}", includes, spice.kit_cells()]
 
@@ -40,7 +64,7 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2):
 
     # Supplies and static inputs
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
-              f"vtune tune 0 {vctrls[0]}",
+              f"vtune tune 0 {stepped_source(vctrls) if stepped else vctrls[0]}",
               f"xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l={SOURCE_OHMS / 2000 * 0.35:.3f}",
               "vpdsrc pdsrc 0 0"]
     for bit, value in enumerate(bits):
@@ -75,13 +99,17 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2):
     lines.append(".save v(ph0)")
     lines.append("")
 
-    # Sweep vctrl, one transient a point
+    # Sweep vctrl in one transient, or one transient a point
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, vctrl in enumerate(vctrls):
-        lines += [f"alter vtune dc = {vctrl}",
-                  f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
-                  f"wrdata {name}_band{band}_point{index}.txt v(ph0)",
-                  "destroy all"]
+    if stepped:
+        lines += [f"tran {STEP:g} {hold_ends(len(vctrls))[-1]:.4g} 0 {STEP:g}",
+                  f"wrdata {name}_band{band}.txt v(ph0)"]
+    else:
+        for index, vctrl in enumerate(vctrls):
+            lines += [f"alter vtune dc = {vctrl}",
+                      f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                      f"wrdata {name}_band{band}_point{index}.txt v(ph0)",
+                      "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,6 +141,31 @@ def point_frequency(folder, name, band, index, vdd):
     return settled_frequency(data["time"], data["v(ph0)"], vdd / 2)
 
 
+def held_frequencies(time, value, level, count):
+    """Frequency of each point of a stepped sweep, over its whole periods in the last WINDOW of its hold.
+
+    Each point needs at least two whole periods inside that window."""
+    ends = hold_ends(count)
+    edges = measure.crossings(time, value, level, "rise")
+    if time[-1] < ends[-1] - STEP:
+        raise measure.MeasureError(f"the sweep ends at {time[-1] * 1e9:.2f} ns, before its last point")
+    frequencies = []
+    for index, end in enumerate(ends):
+        inside = edges[(edges >= end - WINDOW) & (edges <= end)]
+        if inside.size < 3:
+            raise measure.MeasureError(f"point {index} holds {inside.size} rising edges, 3 needed")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def sweep_frequencies(folder, name, band, count, vdd):
+    """Frequencies of every point of one band's stepped sweep, after checking that the run wrote it."""
+    data = spice.read_wrdata(folder / f"{name}_band{band}.txt")
+    if "time" not in data or "v(ph0)" not in data:
+        raise spice.SpiceError(f"band {band}: time or v(ph0) was not written")
+    return held_frequencies(data["time"], data["v(ph0)"], vdd / 2, count)
+
+
 def stall_limit(points):
     """Processor seconds after which a deck of this many points counts as stalled.
 
@@ -121,14 +174,14 @@ def stall_limit(points):
     return STALL_SECONDS + STALL_SECONDS_PER_POINT * points
 
 
-def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
+def run_points(folder, includes, vdd, band, vctrls, name, temp, kick, stepped=True):
     """Run one deck of vctrl points and check its temperature.
 
     At ff, 1.71 V and -40 C the operating point under the 0.2 V kick falls back to ngspice's
     transient operating point at vctrl 0.855 V and never ends, while a 0.3 V kick solves every
     point there in seconds. A deck that uses several times the processor time of any normal one is therefore
     run once more with that kick."""
-    text = deck(includes, vdd, band, vctrls, name, temp, kick)
+    text = deck(includes, vdd, band, vctrls, name, temp, kick, stepped)
     limit = stall_limit(len(vctrls))
     try:
         log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
@@ -136,23 +189,41 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick):
         if kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
-        text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK)
+        text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK, stepped)
         log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     if temp is not None:
-        check_temperature(log, temp, len(vctrls))
+        check_temperature(log, temp, 1 if stepped else len(vctrls))
 
 
-def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, jobs=1):
+def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, jobs=1, stepped=True):
     """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}.
 
-    Up to jobs bands run at once, each in its own ngspice process."""
+    A band is one transient with vctrl stepped through its points, unless stepped is False,
+    which gives every point its own operating point and transient. Up to jobs bands run at
+    once, each in its own ngspice process."""
     folder = Path(folder)
     vctrls = [float(value) for value in vctrls]
 
     def one_band(band):
         where = "" if temp is None else f" at {float(temp):g} C"
         print(f"running band {band}{where} ...", flush=True)
-        run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK)
+
+        # Step vctrl upwards, which read within 0.1% of 300 ns runs of single points in band 7
+        # at tt, where a falling sweep read 0.25% fast at 0.5 V
+        if stepped:
+            rising = sorted(vctrls)
+            run_points(folder, includes, vdd, band, rising, name, temp, SMALL_KICK, stepped)
+            try:
+                frequencies = sweep_frequencies(folder, name, band, len(rising), vdd)
+            except measure.MeasureError as error:
+                print(f"band {band} did not run through its sweep ({error}), running it with a "
+                      f"{LARGE_KICK:g} V kick", flush=True)
+                retry = f"{name}_retry"
+                run_points(folder, includes, vdd, band, rising, retry, temp, LARGE_KICK, stepped)
+                frequencies = sweep_frequencies(folder, retry, band, len(rising), vdd)
+            order = np.argsort(np.argsort(vctrls, kind="stable"), kind="stable")
+            return np.array(vctrls), frequencies[order]
+        run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK, stepped)
 
         # Measure each point after the ring has settled, and run a point that did not start once more
         frequencies = []
@@ -163,7 +234,7 @@ def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, 
                 print(f"band {band} at {vctrl:.3f} V did not start ({error}), running it with a "
                       f"{LARGE_KICK:g} V kick", flush=True)
                 retry = f"{name}_retry{index}"
-                run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK)
+                run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK, stepped)
                 frequencies.append(point_frequency(folder, retry, band, 0, vdd))
         return np.array(vctrls), np.array(frequencies)
 

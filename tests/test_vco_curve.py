@@ -60,7 +60,7 @@ def test_search_fails_when_no_band_holds_target():
 
 def test_deck_sets_band_bits_and_sweeps():
     print("checking the deck for band 5")
-    deck = vco_curve.deck("* models", VDD, 5, [0.5, 0.9, 1.3], "vco")
+    deck = vco_curve.deck("* models", VDD, 5, [0.5, 0.9, 1.3], "vco", stepped=False)
     assert "vband0 bandsrc0 0 1.8" in deck
     assert "vband1 bandsrc1 0 0" in deck
     assert "vband2 bandsrc2 0 1.8" in deck
@@ -110,7 +110,7 @@ def test_curves_fail_without_waveform(tmp_path, monkeypatch):
     print("checking a run that writes no waveform")
     monkeypatch.setattr(spice, "run", lambda deck, folder, name, cpu_seconds=None: "")
     with pytest.raises(spice.SpiceError):
-        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
 
 
 def test_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
@@ -123,7 +123,7 @@ def test_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", garbled)
     with pytest.raises(spice.SpiceError):
-        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
 
 
 def write_points(folder, name, deck, value):
@@ -149,7 +149,7 @@ def test_curves_fail_on_stopped_ring(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", stopped)
     with pytest.raises(MeasureError):
-        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert kicks == [0, 1]
 
 
@@ -162,7 +162,7 @@ def test_curves_rerun_a_point_that_did_not_start(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(spice, "run", late_start)
-    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert curves[0][1] == pytest.approx([700e6, 700e6], rel=2e-3)
 
 
@@ -178,7 +178,7 @@ def test_curves_rerun_a_stalled_deck_with_the_stall_kick(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(spice, "run", stall)
-    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert kicks == [False, True]
     assert curves[0][1] == pytest.approx([700e6, 700e6], rel=2e-3)
 
@@ -193,7 +193,7 @@ def test_curves_fail_when_the_stall_kick_stalls_too(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", stall)
     with pytest.raises(spice.SpiceError):
-        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert calls == [vco_curve.stall_limit(2)] * 2
 
 
@@ -207,7 +207,7 @@ def test_curves_do_not_retry_other_errors(tmp_path, monkeypatch):
 
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(spice.SpiceError):
-        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert len(calls) == 1
 
 
@@ -223,7 +223,7 @@ def test_curves_measure_known_frequency(tmp_path, monkeypatch):
         return ""
 
     monkeypatch.setattr(spice, "run", square)
-    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+    curves = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9], stepped=False)
     assert curves[0][1] == pytest.approx([700e6, 700e6], rel=2e-3)
     assert (tmp_path / "vco_curves.csv").is_file()
 
@@ -233,3 +233,77 @@ def test_slow_band_uses_fewer_periods():
     time = np.arange(0, 20e-9, 5e-12)
     value = np.where(np.sin(2 * np.pi * 180e6 * (time - 1e-9)) > 0, 1.8, 0.0)
     assert vco_curve.settled_frequency(time, value, 0.9) == pytest.approx(180e6, rel=2e-3)
+
+
+# stepped sweep
+
+def stepped_wave(frequencies, stop=None):
+    """Square wave that runs at each frequency for its hold of a stepped sweep, phase-continuous."""
+    ends = vco_curve.hold_ends(len(frequencies))
+    time = np.arange(0, ends[-1] if stop is None else stop, 2e-12)
+    starts = np.array([0.0] + ends[:-1])
+    index = np.searchsorted(starts, time, side="right") - 1
+    rate = np.array(frequencies)[index]
+    phase = np.cumsum(rate) * 2e-12
+    return time, np.where(np.sin(2 * np.pi * phase) > 0, 1.8, 0.0)
+
+
+@pytest.mark.parametrize("frequencies", [(500e6, 800e6, 650e6), (800e6, 500e6, 650e6)])
+def test_stepped_sweep_reads_each_hold(frequencies):
+    print(f"checking a stepped sweep at {[f / 1e6 for f in frequencies]} MHz")
+    time, value = stepped_wave(frequencies)
+    found = vco_curve.held_frequencies(time, value, 0.9, len(frequencies))
+    assert found == pytest.approx(frequencies, rel=2e-3)
+
+
+def test_stepped_sweep_fails_on_a_slow_point():
+    print("checking a point with too few edges in its window")
+    time, value = stepped_wave((500e6, 150e6))
+    with pytest.raises(MeasureError):
+        vco_curve.held_frequencies(time, value, 0.9, 2)
+
+
+def test_stepped_sweep_fails_when_cut_short():
+    print("checking a sweep that stops before its last point")
+    time, value = stepped_wave((500e6, 600e6), stop=vco_curve.hold_ends(2)[-1] - 3e-9)
+    with pytest.raises(MeasureError):
+        vco_curve.held_frequencies(time, value, 0.9, 2)
+
+
+def test_stepped_deck_runs_one_transient():
+    print("checking the stepped deck for band 2")
+    deck = vco_curve.deck("* models", VDD, 2, [0.5, 0.9, 1.3], "vco")
+    assert deck.count("tran ") == 1
+    assert "alter" not in deck
+    assert "vtune tune 0 pwl(0 0.5 2e-08 0.5 2.02e-08 0.9 3.2e-08 0.9 3.22e-08 1.3)" in deck
+    assert "wrdata vco_band2.txt v(ph0)" in deck
+
+
+def test_stepped_curves_keep_the_callers_order(tmp_path, monkeypatch):
+    print("checking that a stepped sweep runs rising and returns the caller's order")
+    decks = []
+
+    def rising(deck, folder, name, cpu_seconds=None):
+        decks.append(deck)
+        time, value = stepped_wave((500e6, 600e6, 700e6))
+        rows = "\n".join(f"{t:.5e} {v}" for t, v in zip(time, value))
+        (tmp_path / "vco_band0.txt").write_text("time v(ph0)\n" + rows + "\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", rising)
+    control, frequency = vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.9, 0.5, 1.3])[0]
+    assert list(control) == [0.9, 0.5, 1.3]
+    assert frequency == pytest.approx([600e6, 500e6, 700e6], rel=2e-3)
+    assert "pwl(0 0.5 " in decks[0]
+
+
+def test_stepped_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
+    print("checking a stepped run that writes a garbled waveform")
+
+    def garbled(deck, folder, name, cpu_seconds=None):
+        (tmp_path / f"{name}.txt").write_text("time v(ph0)\n0 x\n1 y\n")
+        return ""
+
+    monkeypatch.setattr(spice, "run", garbled)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
