@@ -49,13 +49,11 @@ def stepped_source(vctrls):
     return "pwl(" + " ".join(f"{t:.4g} {v:g}" for t, v in pairs) + ")"
 
 
-def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
-    """Return a deck that sweeps vctrl for one band and writes ph0.
+def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
+    """Deck lines up to the analysis: supplies, band bits, the oscillator on its loads and its start.
 
-    A stepped deck runs one transient with vctrl held for each point in turn and writes one
-    file. Otherwise every point gets its own operating point and transient and its own file."""
-    bits = [(band >> bit) & 1 for bit in range(3)]
-    lines = [f"* Oscillator tuning, band {band}", includes, spice.kit_cells()]
+    tune is the source value of the vctrl node, and band_sources the source value of each band bit."""
+    lines = [f"* {title}", includes, spice.kit_cells()]
 
     # Run the corner's models at another temperature, since a later .temp overrides the header's
     if temp is not None:
@@ -64,11 +62,11 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
 
     # Supplies and static inputs
     lines += [f"vsupply vdd 0 {vdd}", "vground vss 0 0",
-              f"vtune tune 0 {stepped_source(vctrls) if stepped else vctrls[0]}",
+              f"vtune tune 0 {tune}",
               f"xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l={SOURCE_OHMS / 2000 * 0.35:.3f}",
               "vpdsrc pdsrc 0 0"]
-    for bit, value in enumerate(bits):
-        lines.append(f"vband{bit} bandsrc{bit} 0 {value * vdd}")
+    for bit, source in enumerate(band_sources):
+        lines.append(f"vband{bit} bandsrc{bit} 0 {source}")
         lines.append(f"xbandbuf{bit} bandsrc{bit} vss vss vdd vdd band{bit} sky130_fd_sc_hd__buf_2")
     lines.append("xpdbuf pdsrc vss vss vdd vdd pd sky130_fd_sc_hd__buf_2")
     lines.append("")
@@ -98,6 +96,18 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
     lines.append(".nodeset v(pcp)={0} v(ncp)={0}".format(round(vdd * 0.36, 3)))
     lines.append(".save v(ph0)")
     lines.append("")
+    return lines
+
+
+def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
+    """Return a deck that sweeps vctrl for one band and writes ph0.
+
+    A stepped deck runs one transient with vctrl held for each point in turn and writes one
+    file. Otherwise every point gets its own operating point and transient and its own file."""
+    bits = [(band >> bit) & 1 for bit in range(3)]
+    tune = stepped_source(vctrls) if stepped else vctrls[0]
+    lines = oscillator_lines(includes, vdd, f"Oscillator tuning, band {band}", temp, tune,
+                             [value * vdd for value in bits], kick)
 
     # Sweep vctrl in one transient, or one transient a point
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sukvane import spice, vco_curve
-from sukvane.benches.vco import search_band, search_margin
+from sukvane.benches.vco import curve_counter, search_band, search_margin
 from sukvane.measure import MeasureError
 
 MHZ = 1e6
@@ -20,40 +20,51 @@ def linear_band(at_third, at_two_thirds):
 
 # search margin
 
-def test_margin_is_distance_to_nearer_end():
+def test_margin_is_distance_to_nearer_end_in_percent():
     print("checking the margin inside one band")
-    curves = {0: linear_band(550 * MHZ, 700 * MHZ)}
-    assert search_margin(curves, VDD, 600 * MHZ) == pytest.approx(50 * MHZ, rel=1e-6)
+    assert search_margin(linear_band(550 * MHZ, 700 * MHZ), VDD, 600 * MHZ) == pytest.approx(100 / 12, rel=1e-6)
+    assert search_margin(linear_band(500 * MHZ, 640 * MHZ), VDD, 600 * MHZ) == pytest.approx(100 * 40 / 600, rel=1e-6)
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_margin_takes_best_band_in_either_order(order):
-    print(f"checking the best margin with bands in order {order}")
-    bands = {0: linear_band(580 * MHZ, 640 * MHZ), 1: linear_band(520 * MHZ, 700 * MHZ)}
-    curves = {band: bands[band] for band in order}
-    assert search_margin(curves, VDD, 600 * MHZ) == pytest.approx(80 * MHZ, rel=1e-6)
+def test_margin_is_negative_outside_the_band():
+    print("checking a target above the band")
+    assert search_margin(linear_band(600 * MHZ, 780 * MHZ), VDD, 800 * MHZ) == pytest.approx(-2.5, rel=1e-6)
 
 
-def test_margin_is_negative_outside_every_band():
-    print("checking a target above every band")
-    curves = {0: linear_band(500 * MHZ, 600 * MHZ), 1: linear_band(600 * MHZ, 780 * MHZ)}
-    assert search_margin(curves, VDD, 800 * MHZ) == pytest.approx(-20 * MHZ, rel=1e-6)
+# band choice by the logic's search
+
+def ladder(centre_of_band_3):
+    """Eight bands 8.5% apart with Kvco/f of 0.3 /V, band 3 at centre_of_band_3 at mid-rail."""
+    return {band: (CONTROL, centre_of_band_3 * 1.085 ** (band - 3) * np.exp(0.3 * (CONTROL - VDD / 2)))
+            for band in range(8)}
 
 
-# band choice
+def test_counter_counts_a_quarter_of_the_divided_ring():
+    print("checking the count of 800 MHz at mid-rail")
+    count = curve_counter({0: (CONTROL, np.full(CONTROL.size, 800 * MHZ))}, VDD)
+    assert count(0, 1) == 128
+    with pytest.raises(MeasureError):
+        count(1, 1)
+    with pytest.raises(MeasureError):
+        count(0, 3)
 
-@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
-def test_search_picks_band_nearest_at_mid_rail(order):
-    print(f"checking the band choice with bands in order {order}")
-    bands = {2: linear_band(700 * MHZ, 820 * MHZ), 3: linear_band(780 * MHZ, 900 * MHZ)}
-    curves = {band: bands[band] for band in order}
-    assert search_band(curves, VDD, 800 * MHZ) == 2
+
+def test_search_takes_the_band_the_logic_takes():
+    print("checking the band for 600 MHz on an eight-band ladder")
+    assert search_band(ladder(603 * MHZ), VDD, 600 * MHZ) == 3
+    assert search_band(ladder(603 * MHZ), VDD, 700 * MHZ) == 5
 
 
 def test_search_fails_when_no_band_holds_target():
     print("checking a target that no band holds")
     with pytest.raises(MeasureError):
-        search_band({0: linear_band(500 * MHZ, 600 * MHZ)}, VDD, 800 * MHZ)
+        search_band(ladder(400 * MHZ), VDD, 800 * MHZ)
+
+
+def test_search_rejects_a_target_off_the_ratios():
+    print("checking a target that is no divide ratio of the reference")
+    with pytest.raises(MeasureError):
+        search_band(ladder(603 * MHZ), VDD, 650 * MHZ)
 
 
 # deck

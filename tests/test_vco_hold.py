@@ -115,8 +115,10 @@ def test_window_margin_sign(vctrl, margin):
 # hold over temperature
 
 def hold_curves(cold_scale, hot_scale):
-    """Two bands 10% apart at each end, scaled from a common shape; search sees them unscaled."""
-    shape = {0: exponential_band(700 * MHZ, 0.33), 1: exponential_band(770 * MHZ, 0.33)}
+    """Eight bands 10% apart at each end, scaled from a common shape; search sees them unscaled.
+
+    The logic's search takes band 0 for 700 MHz, which it holds at mid-rail."""
+    shape = {band: exponential_band(700 * MHZ * 1.1 ** band, 0.33) for band in range(8)}
     return {temp: {band: (control, scale * frequency) for band, (control, frequency) in shape.items()}
             for temp, scale in ((-40.0, cold_scale), (125.0, hot_scale))}
 
@@ -156,7 +158,7 @@ def test_hold_fails_when_search_finds_no_band():
     print("checking hold for a target that no band holds")
     curves = hold_curves(1.0, 1.0)
     with pytest.raises(MeasureError):
-        vco.hold_cases(curves, curves, VDD, targets=(1200 * MHZ,))
+        vco.hold_cases(curves, curves, VDD, targets=(600 * MHZ,))
 
 
 def test_hold_fails_without_the_chosen_band():

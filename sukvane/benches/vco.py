@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import search
 from sukvane import measure, spice
 from sukvane.vco_curve import measure_curves
 
@@ -18,6 +19,9 @@ WINDOW = (0.5, 1.3)
 TARGETS = (600e6, 700e6, 800e6)
 GAIN_RANGE = (0.22, 0.44)
 HOLD_TEMPS = (-40.0, 125.0)
+HOLD_SUPPLY = 1.71
+REFERENCE_HZ = 100e6
+PRESET_LEVELS = {search.LOW: 1 / 3, search.MID: 1 / 2, search.HIGH: 2 / 3}
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sukvane.limits.toml"
 
 
@@ -28,26 +32,42 @@ def search_range(curve, vdd):
             float(np.interp(2 * vdd / 3, control, frequency)))
 
 
-def search_margin(curves, vdd, target):
-    """Largest distance in Hz of target inside any band's search range, negative if none holds it."""
-    best = -math.inf
-    for curve in curves.values():
-        low, high = search_range(curve, vdd)
-        best = max(best, min(target - low, high - target))
-    return best
+def curve_counter(curves, vdd):
+    """count(band, psel) of the logic's search from measured curves: edges of fvco/32 in one window."""
+    def count(band, psel):
+        if band not in curves:
+            raise measure.MeasureError(f"search asked for band {band}, which was not measured")
+        if psel not in PRESET_LEVELS:
+            raise measure.MeasureError(f"search asked for preset level {psel}")
+        control, frequency = _sorted_curve(curves[band])
+        level = PRESET_LEVELS[psel] * vdd
+        if not control[0] - 1e-9 <= level <= control[-1] + 1e-9:
+            raise measure.MeasureError(f"band {band} was not measured at {level:.3f} V")
+        rate = float(np.interp(level, control, frequency)) / (4 * search.SEARCH_DIVIDE)
+        return int(math.floor(rate * search.WINDOW_CYCLES / REFERENCE_HZ))
+    return count
+
+
+def divide_for(target):
+    """Divide ratio of a target output frequency."""
+    divide = round(target / REFERENCE_HZ)
+    if divide not in (6, 7, 8) or abs(divide * REFERENCE_HZ - target) > 1.0:
+        raise measure.MeasureError(f"{target / 1e6:g} MHz is not 6, 7 or 8 times the reference")
+    return divide
 
 
 def search_band(curves, vdd, target):
-    """Band that search picks for target: in range at the thirds, nearest at mid-rail."""
-    held = []
-    for band, curve in curves.items():
-        low, high = search_range(curve, vdd)
-        if low <= target <= high:
-            middle = float(np.interp(vdd / 2, *curve))
-            held.append((abs(middle - target), band))
-    if not held:
-        raise measure.MeasureError(f"no band holds {target / 1e6:.0f} MHz between VDD/3 and 2VDD/3")
-    return min(held)[1]
+    """Band that the logic's search takes for target on these curves, or raise on cal_fail."""
+    result = search.band_search(curve_counter(curves, vdd), divide_for(target))
+    if result.cal_fail:
+        raise measure.MeasureError(f"search raises cal_fail for {target / 1e6:.0f} MHz (band {result.band})")
+    return result.band
+
+
+def search_margin(curve, vdd, target):
+    """Distance of target inside one band's range between VDD/3 and 2VDD/3, in percent, negative outside."""
+    low, high = search_range(curve, vdd)
+    return 100 * min(target - low, high - target) / target
 
 
 def _sorted_curve(curve):
@@ -163,29 +183,31 @@ def at_own_corner(name, vdd, temp, limits=LIMITS):
 
 
 def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
-    """Search at each end of the temperature range and tune the chosen band at the other end."""
-    thirds = [vdd / 3, vdd / 2, 2 * vdd / 3]
-    ends = sorted(HOLD_TEMPS, key=lambda end: end != temp)
+    """Search at each end of the temperature range and tune the chosen band at the other end.
 
-    # Count every band at the thirds and mid-rail, reusing the corner's own sweep at its temperature
+    curves, when given, are every band's curves at temp and vdd, and are reused where temp is an end."""
+    thirds = [vdd / 3, vdd / 2, 2 * vdd / 3]
+    tag = f"{vdd:g}v"
+
+    # Count every band at the preset levels at each end
     search_curves, bands = {}, {}
-    for start in ends:
-        if start == temp:
+    for start in HOLD_TEMPS:
+        if curves is not None and start == temp:
             search_curves[start] = curves
         else:
             search_curves[start] = measure_curves(folder, includes, vdd, BANDS, thirds,
-                                                  name=f"search{start:+.0f}", temp=start, jobs=jobs)
+                                                  name=f"search{start:+.0f}_{tag}", temp=start, jobs=jobs)
         bands[start] = chosen_bands(search_curves[start], vdd)
 
     # Tune only the chosen bands across the window at the other end
     moved_curves = {}
     for end in HOLD_TEMPS:
         (start,) = [other for other in HOLD_TEMPS if other != end]
-        if end == temp:
+        if curves is not None and end == temp:
             moved_curves[end] = {band: curves[band] for band in bands[start]}
         else:
             moved_curves[end] = measure_curves(folder, includes, vdd, bands[start], VCTRLS,
-                                               name=f"hold{end:+.0f}", temp=end, jobs=jobs)
+                                               name=f"hold{end:+.0f}_{tag}", temp=end, jobs=jobs)
     return hold_cases(search_curves, moved_curves, vdd)
 
 
@@ -199,18 +221,11 @@ def main():
         raise spice.SpiceError("SIGNOFF_CORNER is not set")
     jobs = spice.bench_jobs()
 
-    # Range alone at a crossing of the corner
-    # Only the range is judged there, and band 0 is the slowest band and band 7 the fastest (the
-    # overlap row orders every band at the corners themselves), so only those two are tuned.
-    if not at_own_corner(corner, vdd, temp):
-        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: bands {EDGE_BANDS[0]} and "
-              f"{EDGE_BANDS[1]} give the range, and the hold margin is not measured here")
-        curves = measure_curves(folder, includes, vdd, EDGE_BANDS, VCTRLS, jobs=jobs)
-        figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
-        print(f"f_low_mhz = {figures['f_low'] / 1e6:.1f}")
-        print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
-        return 0
     curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS, jobs=jobs)
+    own = at_own_corner(corner, vdd, temp)
+    if not own:
+        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: the hold margin is measured "
+              f"at the corner itself, whose hold covers both temperature ends at {HOLD_SUPPLY:g} V")
 
     # Range and overlap inside the tuning window
     figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
@@ -218,31 +233,42 @@ def main():
     print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")
 
-    # Band search margin at both ends of the output range
-    margin = min(search_margin(curves, vdd, target) for target in (600e6, 800e6))
-    print(f"search_margin_mhz = {margin / 1e6:.1f}")
+    # Band that the logic's search takes for each target, and the target's margin inside it
+    for target in TARGETS:
+        try:
+            band = search_band(curves, vdd, target)
+        except measure.MeasureError as error:
+            print(f"{error}")
+            band = search.band_search(curve_counter(curves, vdd), divide_for(target)).band
+        margin = search_margin(curves[band], vdd, target)
+        print(f"search takes band {band} for {target / 1e6:.0f} MHz, {margin:.2f}% inside its range")
+        print(f"search_margin_pct = {margin:.2f}")
 
     # Kvco/f of every band
     # Each 0.1 V sweep step that overlaps VDD/3 to 2VDD/3 gives the log slope of its chord, and
     # the step nearest an edge of 0.22 to 0.44 /V, or farthest outside it, is the band's figure.
+    # The least step over the whole window is printed apart.
+    least = math.inf
     for band in BANDS:
         steps = gain_steps(curves[band], vdd / 3, 2 * vdd / 3)
         print(f"band {band} Kvco/f over the steps: " + " ".join(f"{value:.3f}" for value in steps))
         print(f"kvco_over_f_per_v = {worst_gain(steps):.3f}")
-
-    # Bands that search picks at the corner
-    for target in TARGETS:
-        try:
-            print(f"band {search_band(curves, vdd, target)} holds {target / 1e6:.0f} MHz")
-        except measure.MeasureError as error:
-            print(error)
+        least = min(least, float(np.min(gain_steps(curves[band], *WINDOW))))
+    print(f"kvco_over_f_window_min_per_v = {least:.3f}")
+    if not own:
+        return 0
 
     # Hold of each target from one end of the temperature range to the other
-    cases = measure_hold(folder, includes, vdd, temp, curves, jobs)
-    for start, end, target, band, vctrl, held in cases:
-        print(f"search at {start:g} C picks band {band} for {target / 1e6:.0f} MHz, "
-              f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
-    print(f"hold_margin_mv = {min(case[-1] for case in cases) * 1e3:.0f}")
+    # It runs at the corner's own supply and at the low end of the supply range.
+    worst = math.inf
+    for supply in sorted({vdd, HOLD_SUPPLY}, reverse=True):
+        own_curves = curves if supply == vdd else None
+        cases = measure_hold(folder, includes, supply, temp, own_curves, jobs)
+        for start, end, target, band, vctrl, held in cases:
+            print(f"at {supply:g} V, search at {start:g} C takes band {band} for {target / 1e6:.0f} MHz, "
+                  f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
+        worst = min(worst, min(case[-1] for case in cases))
+    print(f"hold_margin_mv = {worst * 1e3:.0f}")
     return 0
 
 
