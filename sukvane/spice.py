@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import signal
 import subprocess
 import threading
@@ -171,3 +172,9 @@ def measured(log, name):
     if not matches:
         raise SpiceError(f"measure {name} failed or is missing")
     return float(matches[-1])
+
+
+def print_processor_minutes():
+    """Print cpu_min, the user and system time of every child process that has ended, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.1f}", flush=True)

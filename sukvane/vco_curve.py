@@ -15,6 +15,7 @@ PERIODS = 4
 # Stepped sweep: the first point also holds the ring's start-up, and every later point
 # settles within about 4 periods of its vctrl step
 FIRST_HOLD = 20e-9
+FIRST_WINDOW = 12e-9
 HOLD = 12e-9
 RAMP = 0.2e-9
 WINDOW = 8.8e-9
@@ -154,16 +155,18 @@ def point_frequency(folder, name, band, index, vdd):
 def held_frequencies(time, value, level, count):
     """Frequency of each point of a stepped sweep, over its whole periods in the last WINDOW of its hold.
 
-    Each point needs at least two whole periods inside that window."""
+    The first point reads the last FIRST_WINDOW of its longer hold. Each point needs at least
+    one whole period inside its window, which a band at 230 MHz still gives."""
     ends = hold_ends(count)
     edges = measure.crossings(time, value, level, "rise")
     if time[-1] < ends[-1] - STEP:
         raise measure.MeasureError(f"the sweep ends at {time[-1] * 1e9:.2f} ns, before its last point")
     frequencies = []
     for index, end in enumerate(ends):
-        inside = edges[(edges >= end - WINDOW) & (edges <= end)]
-        if inside.size < 3:
-            raise measure.MeasureError(f"point {index} holds {inside.size} rising edges, 3 needed")
+        window = FIRST_WINDOW if index == 0 else WINDOW
+        inside = edges[(edges >= end - window) & (edges <= end)]
+        if inside.size < 2:
+            raise measure.MeasureError(f"point {index} holds {inside.size} rising edges, 2 needed")
         frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
     return np.array(frequencies)
 

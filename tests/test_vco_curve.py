@@ -269,7 +269,7 @@ def test_stepped_sweep_reads_each_hold(frequencies):
 
 def test_stepped_sweep_fails_on_a_slow_point():
     print("checking a point with too few edges in its window")
-    time, value = stepped_wave((500e6, 150e6))
+    time, value = stepped_wave((500e6, 100e6))
     with pytest.raises(MeasureError):
         vco_curve.held_frequencies(time, value, 0.9, 2)
 

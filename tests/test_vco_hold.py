@@ -213,3 +213,20 @@ def test_unknown_or_garbled_corner_fails(tmp_path, text, name):
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(spice.SpiceError):
         vco.at_own_corner("tt", 1.8, 27.0, tmp_path / "none.toml")
+
+
+def test_extra_corners_come_from_a_second_file(tmp_path, monkeypatch):
+    print("checking a corner that only the crossings configuration defines")
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS_TEXT)
+    extra = tmp_path / "crossings.toml"
+    extra.write_text('[[corner]]\nname = "ss_lowrc"\nvdd = 1.71\ntemp = 125\n')
+    monkeypatch.delenv("SUKVANE_CORNERS", raising=False)
+    with pytest.raises(spice.SpiceError):
+        vco.at_own_corner("ss_lowrc", 1.71, 125.0, limits)
+    assert vco.at_own_corner("ss_lowrc", 1.71, 125.0, limits, extra)
+    monkeypatch.setenv("SUKVANE_CORNERS", str(extra))
+    assert not vco.at_own_corner("ss_lowrc", 1.71, -40.0, limits)
+    monkeypatch.setenv("SUKVANE_CORNERS", str(tmp_path / "none.toml"))
+    with pytest.raises(spice.SpiceError):
+        vco.at_own_corner("tt", 1.8, 27.0, limits)

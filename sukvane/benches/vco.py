@@ -166,19 +166,25 @@ def corner_temp():
     return float(value)
 
 
-def at_own_corner(name, vdd, temp, limits=LIMITS):
-    """True when vdd and temp are the named corner's own, False at a crossing of it."""
-    try:
-        corners = tomllib.loads(Path(limits).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise spice.SpiceError(f"{limits} can't be read: {error}") from error
+def at_own_corner(name, vdd, temp, limits=LIMITS, extra=None):
+    """True when vdd and temp are the named corner's own, False at a crossing of it.
+
+    Corners come from the locked limits and from the configuration that SUKVANE_CORNERS names,
+    which holds corners of its own such as the passive crossings."""
+    extra = os.environ.get("SUKVANE_CORNERS") if extra is None else extra
+    corners = []
+    for path in [limits] + ([extra] if extra else []):
+        try:
+            corners += tomllib.loads(Path(path).read_text()).get("corner", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise spice.SpiceError(f"{path} can't be read: {error}") from error
     found = [corner for corner in corners if corner.get("name") == name]
     if len(found) != 1:
-        raise spice.SpiceError(f"{limits} does not define corner {name} once")
+        raise spice.SpiceError(f"corner {name} is not defined exactly once")
     try:
         own_vdd, own_temp = float(found[0]["vdd"]), float(found[0]["temp"])
     except (KeyError, TypeError, ValueError) as error:
-        raise spice.SpiceError(f"corner {name} in {limits} has no numeric vdd and temp") from error
+        raise spice.SpiceError(f"corner {name} has no numeric vdd and temp") from error
     return abs(vdd - own_vdd) < 1e-6 and abs(temp - own_temp) < 1e-6
 
 
@@ -256,6 +262,7 @@ def main():
         least = min(least, float(np.min(gain_steps(curves[band], *WINDOW))))
     print(f"kvco_over_f_window_min_per_v = {least:.3f}")
     if not own:
+        spice.print_processor_minutes()
         return 0
 
     # Hold of each target from one end of the temperature range to the other
@@ -269,6 +276,7 @@ def main():
                   f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
         worst = min(worst, min(case[-1] for case in cases))
     print(f"hold_margin_mv = {worst * 1e3:.0f}")
+    spice.print_processor_minutes()
     return 0
 
 
