@@ -13,6 +13,16 @@ PRESET_LEVELS = {0: 1 / 3, 1: 1 / 2, 2: 2 / 3}
 GRID_S = 25e-12
 FLOOR_HZ = 1e6
 
+# Preset ladder and R1 of loop_filter.spice at their drawn values
+LADDER_SEGMENT_OHM = 20e3
+R1_NOMINAL_OHM = 15e3
+
+# Thevenin resistance of the ladder tap in segments, with one segment shorted for 1/3 and 2/3
+LADDER_SEGMENTS = {0: 2 / 3, 1: 1.0, 2: 2 / 3}
+
+# Below this the filter counts as settled at the preset level
+PRESET_SETTLED_V = 1e-6
+
 
 class LoopError(ValueError):
     pass
@@ -48,6 +58,66 @@ def filter_step(mean_v, difference_v, current_a, span_s, r1_ohm, c1_f, c2_f):
 
 def control_voltage(mean_v, difference_v, c1_f, c2_f):
     return mean_v + c1_f * difference_v / (c1_f + c2_f)
+
+
+def _positive(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise LoopError(f"{name} {value!r} is not a number")
+    if not math.isfinite(float(value)) or value <= 0:
+        raise LoopError(f"{name} {value!r} is not a positive number")
+    return float(value)
+
+
+def ladder_resistance(r1_ohm, psel):
+    """Thevenin resistance of the preset ladder at a psel code.
+
+    The ladder is the same xhigh_po material as R1, so its drawn segment value is
+    scaled by the corner's measured R1 over R1's drawn value.
+    """
+    if psel not in LADDER_SEGMENTS:
+        raise LoopError(f"psel {psel!r} is not 0, 1 or 2")
+    return LADDER_SEGMENTS[psel] * LADDER_SEGMENT_OHM * _positive(r1_ohm, "R1") / R1_NOMINAL_OHM
+
+
+def preset_poles(ladder_ohm, r1_ohm, c1_f, c2_f):
+    """System matrix and poles of C1 charged through the ladder with C2 behind R1.
+
+    The two-node network has two real poles, so its response is the matrix
+    exponential of a 2x2 system, written in closed form by _relax.
+    """
+    ladder_ohm = _positive(ladder_ohm, "ladder resistance")
+    r1_ohm = _positive(r1_ohm, "R1")
+    c1_f, c2_f = _positive(c1_f, "C1"), _positive(c2_f, "C2")
+    a11 = -(1 / ladder_ohm + 1 / r1_ohm) / c1_f
+    a12 = 1 / (r1_ohm * c1_f)
+    a21 = 1 / (r1_ohm * c2_f)
+    a22 = -1 / (r1_ohm * c2_f)
+    half = (a11 + a22) / 2
+    root = math.sqrt(half * half - (a11 * a22 - a12 * a21))
+    return a11, a12, a21, a22, half - root, half + root
+
+
+def _relax(poles, y1, y2, span):
+    """Deviations of the C1 and vctrl nodes from the level after span (a number or an array)."""
+    a11, a12, a21, a22, fast, slow = poles
+
+    # exp(At) = (e^(slow t) (A - fast I) - e^(fast t) (A - slow I)) / (slow - fast)
+    e_slow, e_fast = np.exp(slow * span), np.exp(fast * span)
+    scale = 1 / (slow - fast)
+    new1 = scale * (e_slow * ((a11 - fast) * y1 + a12 * y2) - e_fast * ((a11 - slow) * y1 + a12 * y2))
+    new2 = scale * (e_slow * (a21 * y1 + (a22 - fast) * y2) - e_fast * (a21 * y1 + (a22 - slow) * y2))
+    return new1, new2
+
+
+def preset_step(vc1_v, vctrl_v, level_v, span_s, ladder_ohm, r1_ohm, c1_f, c2_f):
+    """C1 and vctrl node voltages after span_s (a number or an array), with C1 charged
+    toward level_v through the ladder and C2 following it through R1."""
+    poles = preset_poles(ladder_ohm, r1_ohm, c1_f, c2_f)
+    span = np.asarray(span_s, dtype=float)
+    if np.any(~np.isfinite(span)) or np.any(span < 0):
+        raise LoopError("preset span must be finite and not negative")
+    new1, new2 = _relax(poles, vc1_v - level_v, vctrl_v - level_v, span)
+    return level_v + new1, level_v + new2
 
 
 class Curve:
@@ -100,7 +170,8 @@ class SampledLoop:
     of offset equal the measured PFD gain. The arrangement of the two
     detectors, their pumps and the range detector follows "A Study on the
     Optimum Design of Charge Pump PLL with Dual Phase Frequency Detectors",
-    section 2.2.
+    section 2.2. Under preset the pumps are off and C1 charges toward the psel
+    level through the ladder, so a level change takes a few hundred ns to settle.
     """
 
     def __init__(self, params):
@@ -109,6 +180,9 @@ class SampledLoop:
         self.curves = {band: Curve(*curve) for band, curve in self.p.bands.items()}
         self.csum = self.p.c1_f + self.p.c2_f
         self.tau = self.p.r1_ohm * self.p.c1_f * self.p.c2_f / self.csum
+        self.ladder_ohm = {psel: ladder_resistance(self.p.r1_ohm, psel) for psel in PRESET_LEVELS}
+        self.preset_poles = {psel: preset_poles(ohm, self.p.r1_ohm, self.p.c1_f, self.p.c2_f)
+                             for psel, ohm in self.ladder_ohm.items()}
 
         # Controls
         self.band, self.divide, self.code = 0, 8, 1
@@ -150,7 +224,7 @@ class SampledLoop:
         self.en_coarse, self.en_fine = bool(en_coarse), bool(en_fine)
         self.preset, self.psel, self.pd = bool(preset), int(psel), bool(pd)
         if self.preset:
-            self._hold()
+            self._hold_range()
 
     def phase_step(self, seconds):
         """Move every later reference edge by seconds (later if positive)."""
@@ -184,11 +258,24 @@ class SampledLoop:
     def vc1(self):
         return self.vctrl - self.difference_v
 
-    def _hold(self):
-        self.mean_v = PRESET_LEVELS[self.psel] * self.p.vdd
-        self.difference_v = 0.0
+    @property
+    def preset_level(self):
+        return PRESET_LEVELS[self.psel] * self.p.vdd
+
+    def _hold_range(self):
         self.range_v = 1.0
         self.lc = False
+
+    def _trajectory(self, span, current):
+        """mean_v and difference_v after span (a number or an array) at a constant pump
+        current, or charging from the ladder under preset."""
+        if self.preset:
+            level = self.preset_level
+            off_c1, off_vctrl = _relax(self.preset_poles[self.psel], self.vc1 - level, self.vctrl - level, span)
+            return level + (self.p.c1_f * off_c1 + self.p.c2_f * off_vctrl) / self.csum, off_vctrl - off_c1
+        final = current * self.p.r1_ohm * self.p.c1_f / self.csum
+        return (self.mean_v + current * span / self.csum,
+                final + (self.difference_v - final) * np.exp(-span / self.tau))
 
     # Pumps
 
@@ -240,10 +327,13 @@ class SampledLoop:
         if span <= 0:
             return False
         curve = self.curves[self.band]
-        steady = current == 0.0 and abs(self.difference_v) < 1e-12
+        if self.preset:
+            level = self.preset_level
+            steady = abs(self.vc1 - level) < PRESET_SETTLED_V and abs(self.vctrl - level) < PRESET_SETTLED_V
+        else:
+            steady = current == 0.0 and abs(self.difference_v) < 1e-12
 
         # Filter in closed form
-        final_difference = current * self.p.r1_ohm * self.p.c1_f / self.csum
         if self.pd:
             phase_end = self.phase
         elif steady:
@@ -252,8 +342,7 @@ class SampledLoop:
         else:
             points = max(2, int(math.ceil(span / GRID_S)) + 1)
             offsets = np.linspace(0.0, span, points)
-            mean = self.mean_v + current * offsets / self.csum
-            difference = final_difference + (self.difference_v - final_difference) * np.exp(-offsets / self.tau)
+            mean, difference = self._trajectory(offsets, current)
             frequency = curve(control_voltage(mean, difference, self.p.c1_f, self.p.c2_f))
             phases = self.phase + np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1])
                                                                     * np.diff(offsets))))
@@ -271,8 +360,12 @@ class SampledLoop:
             phase_end = self.fb_next
 
         # Update the filter, the range detector and the phase
-        self.mean_v, self.difference_v = filter_step(self.mean_v, self.difference_v, current, span,
-                                                     self.p.r1_ohm, self.p.c1_f, self.p.c2_f)
+        if self.preset:
+            mean, difference = self._trajectory(span, 0.0)
+            self.mean_v, self.difference_v = float(mean), float(difference)
+        else:
+            self.mean_v, self.difference_v = filter_step(self.mean_v, self.difference_v, current, span,
+                                                         self.p.r1_ohm, self.p.c1_f, self.p.c2_f)
         level = 1.0 if pulse else 0.0
         self.range_v = level + (self.range_v - level) * math.exp(-span / self.p.range_tau_s)
         self.phase = phase_end
@@ -282,7 +375,7 @@ class SampledLoop:
     def _run(self, stop, edges):
         while self.t < stop:
             if self.preset:
-                self._hold()
+                self._hold_range()
             current = self._current(self.t)
             until = min(stop, self._next_event(self.t))
             pulse = (self.up or self.dn) and not self.preset
@@ -296,7 +389,7 @@ class SampledLoop:
                 self.up = self.dn = False
                 self.reset_at = None
         if self.preset:
-            self._hold()
+            self._hold_range()
 
     def _feedback_edge(self):
         self.fb_count += 1

@@ -3,6 +3,8 @@
 import math
 from dataclasses import dataclass, field
 
+# Windows open five preset time constants at ss after a band or psel change, as in pll_ctrl.sv
+GAP_CYCLES = 352
 WINDOW_CYCLES = 512
 SEARCH_DIVIDE = 8
 BANDS = range(8)
@@ -71,6 +73,16 @@ def band_search(count, divide):
     low = measure(band, LOW)
     high = measure(band, HIGH)
     gain = high - low
+
+    # Move to the neighbour on the target's side if it holds the target
+    if not low <= goal <= high:
+        neighbour = band + 1 if goal > high else band - 1
+        if neighbour in BANDS:
+            other_low = measure(neighbour, LOW)
+            other_high = measure(neighbour, HIGH)
+            if other_low <= goal <= other_high:
+                band, low, high = neighbour, other_low, other_high
+                gain = high - low
     if goal < low or goal > high or gain <= 0:
         return SearchResult(band, None, counts, gain, True)
     scale = GAIN_CONSTANT * goal / gain
@@ -78,12 +90,26 @@ def band_search(count, divide):
     return SearchResult(band, code, counts, gain, code is None, scale)
 
 
-def loop_counter(loop):
-    """count(band, psel) on a SampledLoop with the pumps off and the divider at 8."""
+def cycle_count(value, name, least):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise SearchError(f"{name} {value!r} is not a whole number of cycles from {least}")
+    return value
+
+
+def loop_counter(loop, gap=GAP_CYCLES, window=WINDOW_CYCLES):
+    """count(band, psel) on a SampledLoop with the pumps off and the divider at 8.
+
+    Each count waits gap cycles for the preset and the ring to settle, then counts
+    fb4 over window cycles."""
+    gap = cycle_count(gap, "gap", 0)
+    window = cycle_count(window, "window", 1)
+
     def count(band, psel):
         loop.set_controls(band, SEARCH_DIVIDE, loop.code, False, False, True, psel)
+        for _ in range(gap):
+            loop.step()
         start = math.floor(loop.fb4_phase)
-        for _ in range(WINDOW_CYCLES):
+        for _ in range(window):
             loop.step()
         return int(math.floor(loop.fb4_phase) - start)
     return count

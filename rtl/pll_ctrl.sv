@@ -32,8 +32,13 @@ module pll_ctrl (
     localparam logic [2:0] FAILED    = 3'd7;
 
     // Search and lock timing in reference cycles
+    // The gap lets C1 settle at a new preset level before a window opens. The ladder tap drives
+    // C1 through 20 kOhm at 1/2 of VDD and 13.3 kOhm at 1/3 and 2/3. The ladder is the same
+    // xhigh_po as R1, which reads 17.36 kOhm for 15 at ss, so the worst case is 23.2 kOhm into
+    // 27.6 + 1.1 pF, a time constant of 664 ns. Five of them are 332 cycles, and 352 leaves room
+    // for the preset switch and the register and synchroniser cycles of psel and fb4.
     localparam int SETTLE_CYCLES    = 2000;
-    localparam int GAP_CYCLES       = 16;
+    localparam int GAP_CYCLES       = 352;
     localparam int WINDOW_CYCLES    = 512;
     localparam int ACQUIRE_CYCLES   = 4000;
     localparam int REACQUIRE_CYCLES = 1000;
@@ -155,13 +160,19 @@ module pll_ctrl (
     assign next_is_nearer = (distance_next < distance_band);
 
     // Decide range and pump code from the gain windows
-    logic       out_of_range, scale_bad;
+    logic       out_of_range, scale_bad, neighbour_next, neighbour_failed;
     logic [8:0] spread;
     logic [8:0] above_min, above_01, above_12, above_23, above_max;
     logic [1:0] code_next;
     logic [7:0] gain_next;
     assign out_of_range = (count_low > {1'b0, target}) || window_low;
     assign spread       = window_count - count_low;
+
+    // Count the neighbour on the target's side once, unless the band is overridden
+    // The neighbour's windows run with band_q one off best, which marks them.
+    assign neighbour_next   = out_of_range && (band_q == best) && !band_override
+                              && (window_low ? (band_q != 3'd7) : (band_q != 3'd0));
+    assign neighbour_failed = out_of_range && (band_q != best);
 
     always_comb begin
         case (ctrl_div)
@@ -269,8 +280,8 @@ module pll_ctrl (
                 end
 
                 // Successive approximation, then the nearer band
-                // Every band or psel change is followed by a gap of GAP_CYCLES (16) before the
-                // window opens, so the model's search must leave the same gap.
+                // Every band or psel change is followed by a gap of GAP_CYCLES before the window
+                // opens, so the model's search must leave the same gap.
                 SEARCH: begin
                     if (window_end) begin
                         timer <= '0;
@@ -311,7 +322,7 @@ module pll_ctrl (
                     end
                 end
 
-                // Count the chosen band at a third and two thirds of VDD
+                // Count the chosen band at a third and two thirds of VDD, then its neighbour if needed
                 GAIN: begin
                     if (window_end) begin
                         timer <= '0;
@@ -320,8 +331,15 @@ module pll_ctrl (
                             count_low <= window_count;
                             psel_q    <= 2'd2;
                             step      <= 3'd6;
-                        end else begin
+                        end else if (neighbour_next) begin
                             gain   <= gain_next;
+                            band_q <= window_low ? band_q + 3'd1 : band_q - 3'd1;
+                            psel_q <= 2'd0;
+                            step   <= 3'd5;
+                        end else begin
+                            // A neighbour that misses the target hands back the chosen band and its gain
+                            gain   <= neighbour_failed ? gain : gain_next;
+                            band_q <= out_of_range ? best : band_q;
                             psel_q <= 2'd1;
                             if (out_of_range || scale_bad) begin
                                 state <= FAILED;

@@ -62,3 +62,14 @@ def test_nominal_gain_sets_kvco_over_f():
         curve = Curve(*nominal.bands[band])
         assert curve.slope(0.9) / float(curve(0.9)) == pytest.approx(0.33, rel=1e-6)
         assert float(curve(0.9)) == pytest.approx(loopsets.frequency(steep, band, 0.9))
+
+
+def test_band_scaled_moves_one_band():
+    params = loopsets.development()
+    slower = loopsets.band_scaled(params, 6, 0.99)
+    assert loopsets.frequency(slower, 6, 1.2) == pytest.approx(0.99 * loopsets.frequency(params, 6, 1.2))
+    for band in (5, 7):
+        assert loopsets.frequency(slower, band, 1.2) == loopsets.frequency(params, band, 1.2)
+    assert loopsets.frequency(params, 6, 0.9) == pytest.approx(541e6 * 1.0858 ** 6)
+    with pytest.raises(ValueError):
+        loopsets.band_scaled(params, 8, 0.99)

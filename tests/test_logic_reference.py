@@ -56,3 +56,16 @@ def test_model_counts_rise_with_band_and_preset():
     assert all(counts[(band, 0)] < counts[(band, 1)] < counts[(band, 2)] for band in range(8))
     # Band 0 runs at 541 MHz at half of VDD: 541e6 * 512 / 32 / 100e6 = 86.6 edges
     assert counts[(0, 1)] in (86, 87)
+
+
+def test_plans_count_the_neighbour_between_bands():
+    # Band 4 spans 120 to 126 and band 5 130 to 136, so 128 lies between them
+    counts = ladder(83, 10, 3)
+    assert reference.plans(counts, 8, slack=0) == {(4, True, 5, 4)}
+    found = reference.plans(counts, 8)
+    assert {item[1] for item in found} == {True}
+    assert {item[3] for item in found} == {4}
+
+
+def test_plans_without_the_neighbour():
+    assert reference.plans(ladder(80, 10, 12), 8, slack=0) == {(5, False, 5, 2)}

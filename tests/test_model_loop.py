@@ -7,7 +7,8 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from model import lock
-from model.loop import LoopError, SampledLoop, control_voltage, filter_step
+from model.loop import (LoopError, SampledLoop, control_voltage, filter_step, ladder_resistance,
+                        preset_step)
 from test_model_cases import params
 
 R1, C1, C2 = 15e3, 25e-12, 1e-12
@@ -118,13 +119,72 @@ def test_free_running_counts_and_frequency():
 
 
 def test_preset_levels_and_power_down():
+    # 800 cycles are 15 time constants of the ladder at 1/2 of VDD
     loop = SampledLoop(params())
     for psel, level in ((0, 0.6), (1, 0.9), (2, 1.2)):
         loop.set_controls(3, 8, 1, False, False, True, psel)
-        assert loop.step().vctrl_v == pytest.approx(level)
+        for _ in range(800):
+            cycle = loop.step()
+        assert cycle.vctrl_v == pytest.approx(level, abs=1e-4)
+        assert cycle.vc1_v == pytest.approx(level, abs=1e-4)
     loop.set_controls(3, 8, 1, False, False, True, 1, pd=True)
     stopped = loop.step()
     assert stopped.fvco_hz == 0 and stopped.fb_edges == 0
+
+
+def test_ladder_resistance_follows_r1():
+    assert ladder_resistance(15e3, 1) == pytest.approx(20e3)
+    assert ladder_resistance(15e3, 0) == pytest.approx(40e3 / 3)
+    assert ladder_resistance(15e3, 2) == pytest.approx(40e3 / 3)
+    assert ladder_resistance(17.36e3, 1) == pytest.approx(20e3 * 17.36 / 15)
+
+
+@pytest.mark.parametrize("r1, psel", [(-15e3, 1), (0.0, 1), ("15k", 1), (float("nan"), 1), (True, 1),
+                                      (15e3, 3), (15e3, "1")])
+def test_ladder_resistance_rejects_garbled_input(r1, psel):
+    with pytest.raises(LoopError):
+        ladder_resistance(r1, psel)
+
+
+@pytest.mark.parametrize("change", [dict(ladder_ohm=-13e3), dict(r1_ohm=-15e3), dict(c1_f=0.0),
+                                    dict(ladder_ohm="13k"), dict(span_s=-1e-9), dict(span_s=math.inf)])
+def test_preset_step_rejects_garbled_input(change):
+    arguments = dict(vc1_v=1.2, vctrl_v=1.2, level_v=0.6, span_s=1e-6, ladder_ohm=13e3, r1_ohm=R1,
+                     c1_f=C1, c2_f=C2)
+    arguments.update(change)
+    with pytest.raises(LoopError):
+        preset_step(**arguments)
+
+
+@pytest.mark.parametrize("span", [1e-9, 30e-9, 400e-9, 2e-6])
+def test_preset_step_matches_integration(span):
+    print(f"checking the preset charge over {span * 1e9:g} ns ...")
+    ladder = 40e3 / 3
+
+    def slope(_, state):
+        through = (state[1] - state[0]) / R1
+        return [((0.6 - state[0]) / ladder + through) / C1, -through / C2]
+    reference = solve_ivp(slope, (0, span), [1.2, 1.25], method="Radau", rtol=1e-10, atol=1e-13,
+                          max_step=span / 2000).y[:, -1]
+    vc1, vctrl = preset_step(1.2, 1.25, 0.6, span, ladder, R1, C1, C2)
+    assert vc1 == pytest.approx(reference[0], abs=2e-6)
+    assert vctrl == pytest.approx(reference[1], abs=2e-6)
+
+
+def test_preset_charges_through_the_ladder():
+    # From 2/3 to 1/3 of VDD the step is 0.6 V, with a time constant of 13.3 kOhm into 26 pF
+    loop = SampledLoop(params())
+    loop.set_controls(3, 8, 1, False, False, True, 2)
+    loop.start(1.2, False, 0.0)
+    loop.set_controls(3, 8, 1, False, False, True, 0)
+    tau = ladder_resistance(R1, 0) * (C1 + C2)
+    print(f"checking the preset charge with a time constant of {tau * 1e9:.0f} ns ...")
+    vctrl = [loop.step().vctrl_v for _ in range(int(math.ceil(5 * tau * 100e6)))]
+    step = 1.2 - 0.6
+    first = int(round(tau * 100e6)) - 1
+    assert vctrl[first] - 0.6 == pytest.approx(step * math.exp(-1), rel=0.05)
+    assert 0 < vctrl[-1] - 0.6 < 0.01 * step
+    assert np.all(np.diff(vctrl) < 0)
 
 
 @pytest.mark.parametrize("arguments", [(8, 8, 1, 0, 0, 1, 1), (3, 5, 1, 0, 0, 1, 1),

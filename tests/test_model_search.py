@@ -1,12 +1,17 @@
 """Band search tests"""
 
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from model import search
-from model.loop import SampledLoop
+from model.loop import SampledLoop, ladder_resistance
+from model.params import load
 from test_model_cases import band_curves, params
+
+ROOT = Path(__file__).resolve().parents[1]
 
 LEVELS = {0: 0.6, 1: 0.9, 2: 1.2}
 
@@ -43,9 +48,12 @@ def test_edge_band_is_reached():
 
 
 def test_target_outside_every_band_fails():
+    # Band 7 has no neighbour above, so no further windows are counted
     result = search.band_search(counter(band_curves(base_hz=150e6)), 8)
     assert result.cal_fail
     assert result.code is None
+    assert result.band == 7
+    assert len(result.counts) == 6
 
 
 def test_scale_outside_code_range_is_an_error_not_a_clamp():
@@ -95,6 +103,74 @@ def test_nearer_band_looks_down_from_the_target():
     assert [entry[0] for entry in result.counts] == [4, 6, 7, 6, 5, 6, 6]
 
 
+# Band 5 counts 104 and band 6 counts 121 at half of VDD, so band 5 is nearer 112
+NEIGHBOURS = {(4, 1): 95, (6, 1): 121, (5, 1): 104, (7, 1): 140}
+
+
+def test_neighbour_above_is_taken_when_it_holds_the_target():
+    table = dict(NEIGHBOURS)
+    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 110, (6, 2): 131})
+    result = search.band_search(table_counter(table), 7)
+    assert not result.cal_fail
+    assert result.band == 6
+    assert result.gain == 21
+    assert result.code == search.nearest_code(0.198 * 112 / 21)
+    assert [entry[:2] for entry in result.counts[-4:]] == [(5, 0), (5, 2), (6, 0), (6, 2)]
+    assert len(result.counts) == 9
+
+
+def test_neighbour_above_is_not_taken_when_it_misses_the_target():
+    # Band 6 starts at 113, so 112 lies between the two bands
+    table = dict(NEIGHBOURS)
+    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 113, (6, 2): 131})
+    result = search.band_search(table_counter(table), 7)
+    assert result.cal_fail
+    assert result.code is None
+    assert result.band == 5
+    assert result.gain == 15
+    assert len(result.counts) == 9
+
+
+def test_neighbour_below_is_taken_when_it_holds_the_target():
+    # Band 5 counts 113 at 1/3 of VDD, so band 4 is counted and holds 112
+    table = dict(NEIGHBOURS)
+    table.update({(5, 0): 113, (5, 2): 130, (4, 0): 90, (4, 2): 112})
+    result = search.band_search(table_counter(table), 7)
+    assert not result.cal_fail
+    assert result.band == 4
+    assert result.gain == 22
+    assert [entry[:2] for entry in result.counts[-4:]] == [(5, 0), (5, 2), (4, 0), (4, 2)]
+
+
+def test_neighbour_below_is_not_taken_when_it_misses_the_target():
+    table = dict(NEIGHBOURS)
+    table.update({(5, 0): 113, (5, 2): 130, (4, 0): 90, (4, 2): 111})
+    result = search.band_search(table_counter(table), 7)
+    assert result.cal_fail
+    assert result.band == 5
+    assert result.gain == 17
+    assert len(result.counts) == 9
+
+
+def test_neighbour_scale_is_still_judged():
+    # Band 6 holds the target but spreads only 4 counts, which wants a scale far over 1.5
+    table = dict(NEIGHBOURS)
+    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 110, (6, 2): 114})
+    result = search.band_search(table_counter(table), 7)
+    assert result.cal_fail
+    assert result.band == 6
+    assert result.scale > 1.5 * 1.15
+
+
+def test_bottom_band_has_no_neighbour_below():
+    # Every band counts over 96 at 1/3 of VDD, so the search ends on band 0 and fails
+    table = {(band, psel): 100 + 10 * band + 5 * psel for band in range(8) for psel in range(3)}
+    result = search.band_search(table_counter(table), 6)
+    assert result.cal_fail
+    assert result.band == 0
+    assert [entry[:2] for entry in result.counts] == [(4, 1), (2, 1), (1, 1), (0, 1), (0, 0), (0, 2)]
+
+
 def test_search_rejects_bad_counts_and_divides():
     with pytest.raises(search.SearchError):
         search.band_search(lambda band, psel: 12.5, 7)
@@ -109,3 +185,46 @@ def test_loop_counter_matches_the_curve():
     count = search.loop_counter(loop)
     expected = float(loop.curves[5](1.2)) * 512 / (32 * 100e6)
     assert abs(count(5, 2) - expected) <= 1
+
+
+def test_gap_matches_the_logic():
+    text = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    found = re.findall(r"localparam int GAP_CYCLES\s*=\s*(\d+);", text)
+    assert len(found) == 1, "pll_ctrl.sv must set GAP_CYCLES once"
+    assert int(found[0]) == search.GAP_CYCLES
+    found = re.findall(r"localparam int WINDOW_CYCLES\s*=\s*(\d+);", text)
+    assert found == [str(search.WINDOW_CYCLES)]
+
+
+def test_gap_covers_five_preset_time_constants():
+    recorded = sorted((ROOT / "tests" / "cases").glob("model_params_*.json"))
+    assert len(recorded) == 3
+    for path in recorded:
+        loaded = load(path)
+        slowest = max(ladder_resistance(loaded.r1_ohm, psel) for psel in range(3)) * (loaded.c1_f + loaded.c2_f)
+        print(f"{loaded.corner}: slowest preset time constant {slowest * 1e9:.0f} ns")
+        assert search.GAP_CYCLES / loaded.fref_hz >= 5 * slowest
+
+
+def test_counted_vctrl_settles_within_the_gap():
+    # After a step from 2/3 to 1/3 of VDD the window must open within 1% of the 0.6 V step
+    loop = SampledLoop(params())
+    loop.set_controls(5, 8, 1, False, False, True, 2)
+    loop.start(1.2, False, 0.0)
+    cycles = []
+    step = loop.step
+    loop.step = lambda: cycles.append(step()) or cycles[-1]
+    count = search.loop_counter(loop)(5, 0)
+    window = [cycle.vctrl_v for cycle in cycles[search.GAP_CYCLES:]]
+    assert len(window) == search.WINDOW_CYCLES
+    print(f"vctrl {window[0]:.4f} V at the window's start, mean {sum(window) / len(window):.4f} V")
+    assert 0 < window[0] - 0.6 < 0.006
+    expected = float(loop.curves[5](0.6)) * 512 / (32 * 100e6)
+    assert abs(count - expected) <= 1
+
+
+@pytest.mark.parametrize("gap, window", [(-1, 512), ("352", 512), (35.2, 512), (True, 512), (352, 0),
+                                         (352, -512), (352, None)])
+def test_loop_counter_rejects_garbled_cycles(gap, window):
+    with pytest.raises(search.SearchError):
+        search.loop_counter(SampledLoop(params()), gap, window)

@@ -8,12 +8,12 @@ from edges import div_sel_of
 from harness import (ACQUIRE, FAILED, GAIN, LOCKED, PUMP_STATES, REACQUIRE, SEARCH, SETTLE,
                      STATE_NAMES, Bench, case)
 from model.loop import SampledLoop
-from model.search import band_search, loop_counter
+from model.search import GAP_CYCLES, WINDOW_CYCLES, band_search, loop_counter
 
 CONTROL, BAND, STATUS, GAIN_REGISTER = range(4)
-WINDOW = 16 + 512
+WINDOW = GAP_CYCLES + WINDOW_CYCLES
 SETTLE_CYCLES = 2000
-SEARCH_LIMIT = 2000 + 7 * WINDOW + 50
+SEARCH_LIMIT = SETTLE_CYCLES + reference.MAX_WINDOWS * WINDOW + 50
 LOCK_LIMIT = 1000
 HOLD = 600
 REACQUIRE_LIMIT = 1000
@@ -56,8 +56,10 @@ async def search(bench, checks, params, divide, label):
     counts = reference.window_counts(params)
     expected = band_search(lambda band, psel: counts[(band, psel)], divide)
     possible = reference.outcomes(counts, divide)
+    plans = reference.plans(counts, divide)
     bench.dut._log.info("%s: model search %s", label, expected)
     bench.dut._log.info("%s: outcomes within one edge a window %s", label, sorted(possible, key=str))
+    bench.dut._log.info("%s: window plans within one edge a window %s", label, sorted(plans))
     if taken is None:
         return expected
 
@@ -84,12 +86,11 @@ async def search(bench, checks, params, divide, label):
         checks.check(entered[SEARCH] - entered[SETTLE] == SETTLE_CYCLES,
                      f"{label}: wait of {entered[SEARCH] - entered[SETTLE]} cycles before the search")
     if SEARCH in entered and GAIN in entered:
-        windows = len(expected.counts) - 2
-        checks.check(entered[GAIN] - entered[SEARCH] == windows * WINDOW,
-                     f"{label}: {entered[GAIN] - entered[SEARCH]} cycles for {windows} search windows")
-    if GAIN in entered:
-        checks.check(ended - entered[GAIN] == 2 * WINDOW,
-                     f"{label}: {ended - entered[GAIN]} cycles of gain windows")
+        windows = (entered[GAIN] - entered[SEARCH]) / WINDOW
+        gain_windows = (ended - entered[GAIN]) / WINDOW
+        checks.check((band, failed, windows, gain_windows) in plans,
+                     f"{label}: {windows:g} search and {gain_windows:g} gain windows of {WINDOW} cycles "
+                     f"ending on band {band}, model plans {sorted(plans)}")
     return expected
 
 
@@ -223,13 +224,77 @@ async def edge_band_bottom(dut, checks):
     bench.finish()
 
 
+# Neighbour band
+
+@case
+async def neighbour_band_ss(dut, checks):
+    """The ss set with band 6 running 1% slow, at N = 7. Band 6 is nearer 700 MHz at half of
+    VDD but tops out under it at 2/3 of VDD, by less than one edge, and band 7 holds it at 1/3
+    of VDD. Depending on the window phase the search keeps band 6 or moves on to band 7, and it
+    must lock either way."""
+    params = loopsets.band_scaled(loopsets.corner("ss"), 6, 0.99)
+    top = loopsets.frequency(params, 6, 2 * params.vdd / 3)
+    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
+    checks.check(top < 700e6 and low < 700e6 < high,
+                 f"neighbour band: band 6 tops out at {top / 1e6:.1f} MHz, band 7 spans "
+                 f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    bench = await start(dut, checks, params, 7)
+    await search_and_lock(bench, checks, params, 7, "neighbour band")
+    checks.check(bench.band in (6, 7), f"neighbour band: band {bench.band} chosen")
+    bench.finish()
+
+
+@case
+async def neighbour_band_taken(dut, checks):
+    """The ss set with band 6 running 2% slow, at N = 7. Band 6 is still the nearer band at
+    half of VDD but counts under 112 at 2/3 of VDD in every window phase, so the search must
+    count band 7 and lock on it."""
+    params = loopsets.band_scaled(loopsets.corner("ss"), 6, 0.98)
+    top = loopsets.frequency(params, 6, 2 * params.vdd / 3)
+    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
+    checks.check(top < 695e6 and low < 700e6 < high,
+                 f"neighbour taken: band 6 tops out at {top / 1e6:.1f} MHz, band 7 spans "
+                 f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    bench = await start(dut, checks, params, 7)
+    await search_and_lock(bench, checks, params, 7, "neighbour taken")
+    checks.check(bench.band == 7, f"neighbour taken: band {bench.band} chosen")
+    gain_windows = [cycle for cycle, state in bench.transitions if state in (GAIN, ACQUIRE)]
+    checks.check(len(gain_windows) >= 2 and gain_windows[1] - gain_windows[0] == 4 * WINDOW,
+                 f"neighbour taken: four gain windows ({gain_windows[:2]})")
+    bench.finish()
+
+
 # Calibration failures
+
+@case
+async def cal_fail_between_bands(dut, checks):
+    """The typical set with every band's slope about half of VDD halved and every band scaled
+    so that 800 MHz lies midway between band 5 at 2/3 and band 6 at 1/3 of VDD. Neither band
+    holds the target, so the search must count the neighbour and then fail."""
+    flat = loopsets.flattened(typical(), 0.5)
+    top = loopsets.frequency(flat, 5, 2 * flat.vdd / 3)
+    bottom = loopsets.frequency(flat, 6, flat.vdd / 3)
+    params = loopsets.scaled(flat, 2 * 800e6 / (top + bottom))
+    top, bottom = loopsets.frequency(params, 5, 2 * params.vdd / 3), loopsets.frequency(params, 6, params.vdd / 3)
+    checks.check(top < 800e6 < bottom,
+                 f"between bands: band 5 tops out at {top / 1e6:.1f} MHz, band 6 starts at {bottom / 1e6:.1f} MHz")
+    bench = await start(dut, checks, params, 8)
+    expected = await search(bench, checks, params, 8, "between bands")
+    checks.check(expected.cal_fail and not math.isfinite(expected.scale) and len(expected.counts) == 9,
+                 f"between bands: the model's search fails on the range after {len(expected.counts)} windows")
+    checks.check(bench.state == FAILED and bench.cal_fail and not bench.lock and bench.band in (5, 6),
+                 f"between bands: cal_fail raised on band {bench.band} (state {STATE_NAMES[bench.state]})")
+    await bench.run(1500)
+    checks.check(bench.state == FAILED and not bench.lock, "between bands: lock stays low")
+    bench.finish()
+
 
 @case
 async def cal_fail_out_of_range(dut, checks):
     """Every band of the typical set is scaled so that band 7 at 2/3 of VDD runs at 90% of
-    800 MHz, so no band holds the target. After the failure the loop is given the typical
-    set unscaled and a restart must then lock."""
+    800 MHz, so no band holds the target. Band 7 has no neighbour above it, so the search
+    fails after its gain windows. After the failure the loop is given the typical set
+    unscaled and a restart must then lock."""
     base = typical()
     factor = 0.9 * 800e6 / loopsets.frequency(base, 7, 2 * base.vdd / 3)
     params = loopsets.scaled(base, factor)

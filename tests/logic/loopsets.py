@@ -59,6 +59,17 @@ def scaled(params, factor):
     return result
 
 
+def band_scaled(params, band, factor):
+    """A copy with one band's frequency multiplied by factor."""
+    if band not in params.bands:
+        raise ValueError(f"band {band!r} is not in the set")
+    result = copy.deepcopy(params)
+    vctrl, freq = params.bands[band]
+    result.bands[band] = (np.array(vctrl), np.array(freq) * factor)
+    result.run = f"{params.run}, band {band} scaled by {factor:.4f}"
+    return result
+
+
 def nominal_gain(params, gain_per_volt=0.33):
     """A copy with every band's slope about half of VDD scaled so that its Kvco/f there is
     gain_per_volt, the gain that pump code 01 is sized for."""

@@ -3,9 +3,10 @@
 import itertools
 
 from model.loop import SampledLoop
-from model.search import GAIN_CONSTANT, band_search, loop_counter, nearest_code, target
+from model.search import GAIN_CONSTANT, MID, band_search, loop_counter, nearest_code, target
 
 PSELS = (0, 1, 2)
+MAX_WINDOWS = 9
 
 
 def window_counts(params):
@@ -15,22 +16,35 @@ def window_counts(params):
     return {(band, psel): count(band, psel) for band in sorted(params.bands) for psel in PSELS}
 
 
-def outcomes(counts, divide, slack=1):
-    """Every (band, cal_fail, code, gain) of the search when each window may count up to slack
-    edges more or fewer than the model does.
+def searches(counts, divide, slack=1):
+    """The model's search for every way that each window may count up to slack edges more or
+    fewer than the model does.
 
     The logic's windows open at another fb4 phase than the model's, so a window can hold one
-    edge more or fewer. The search counts at most seven windows.
+    edge more or fewer. The search counts at most nine windows.
     """
-    found = set()
-    for shifts in itertools.product(range(-slack, slack + 1), repeat=7):
+    for shifts in itertools.product(range(-slack, slack + 1), repeat=MAX_WINDOWS):
         calls = iter(shifts)
 
         def count(band, psel):
             return max(0, counts[(band, psel)] + next(calls))
 
-        result = band_search(count, divide)
-        found.add((result.band, result.cal_fail, result.code, result.gain))
+        yield band_search(count, divide)
+
+
+def outcomes(counts, divide, slack=1):
+    """Every (band, cal_fail, code, gain) that the search may reach."""
+    return {(result.band, result.cal_fail, result.code, result.gain)
+            for result in searches(counts, divide, slack)}
+
+
+def plans(counts, divide, slack=1):
+    """Every (band, cal_fail, search windows, gain windows) that the search may reach, where
+    the gain windows are those at 1/3 and 2/3 of VDD."""
+    found = set()
+    for result in searches(counts, divide, slack):
+        gain_windows = sum(1 for _, psel, _ in result.counts if psel != MID)
+        found.add((result.band, result.cal_fail, len(result.counts) - gain_windows, gain_windows))
     return found
 
 

@@ -30,18 +30,23 @@ Reset is asynchronous and active low (`rst_n`), and every output is a register o
 
 In reset `pd` and `preset` are high and both pumps are off. After reset the sequencer releases `pd`, holds `preset` at half of VDD, and waits 2000 cycles (20 µs) for the bias and vctrl.
 
-The band search then runs with the pumps off and the divider at 8. Each count is a window of 512 cycles that opens 16 cycles after the band or `psel` last changed. The target is T = 16·N.
+The band search then runs with the pumps off and the divider at 8. Each count is a window of 512 cycles that opens 352 cycles after the band or `psel` last changed. The target is T = 16·N.
 
 | Step | Windows | Action |
 |---|---|---|
 | Successive approximation | 3 | from band 0, for bit 2, 1, 0 try the band with that bit set, and keep it if its count is at most T |
 | Nearer band | 2 | count the band, then its neighbour across T (band + 1 below T, band − 1 otherwise) if there is one, and keep the nearer count (the band on a tie) |
 | Gain and range | 2 | count the band with `psel` at 1/3 (c_lo) and 2/3 of VDD (c_hi) |
-| Decide | 0 | fail if T < c_lo or T > c_hi, else set the pump code from d = c_hi − c_lo |
+| Neighbour band | 0 or 2 | if T lies outside [c_lo, c_hi], count band + 1 (T > c_hi) or band − 1 (T < c_lo) at 1/3 and 2/3 of VDD if that band exists, and take it if its own c_lo ≤ T ≤ c_hi |
+| Decide | 0 | fail if no counted band holds T, else set the pump code from d = c_hi − c_lo of the taken band |
+
+A search therefore takes from 6 to 9 windows of 864 cycles each. The neighbour step covers a target that lies just past the edge of the nearer band at 1/3 or 2/3 of VDD, where the next band still holds it. It is taken at most once, so a target that falls between two bands ends in `cal_fail` after the neighbour has been counted.
+
+The gap of 352 cycles is set by the preset. The ladder tap drives C1 through 20 kΩ at 1/2 of VDD and 13.3 kΩ at 1/3 and 2/3, and the ladder is the same xhigh_po as R1, so it follows R1's corner (17.36 kΩ for a drawn 15 kΩ at ss). At ss the worst case is 23.2 kΩ into 27.6 pF and C2, a time constant of 664 ns, and the gap must cover five of them (332 cycles). The rest covers the preset switch and the cycles that `psel` and `fb4` spend in their registers. A shorter gap leaves vctrl short of the new level for the start of the window. After a step from 2/3 to 1/3 of VDD a gap of 16 cycles leaves vctrl 18 to 36 mV high over the window, from ff to ss, which counts one or two edges too many.
 
 The wanted pump scale is s = 0.198·T/d. The code is the one whose scale lies nearest s in log, with thresholds at the geometric midpoints 0.866, 1.118 and 1.369. The search fails if s is below 0.75/1.15 or above 1.5·1.15, because a scale outside the code range is an error and is never clamped.
 
-After a successful search `div_sel` is set to the register's N, `preset` is released and the pumps are enabled by `en_c` and `en_f` of the control register. Lock is declared when `lc` has been high for 64 cycles and a free-running window of 256 cycles counts 63 to 65 edges of `fb4`. Lock drops when a window counts fewer than 62 or more than 66 edges, or when `lc` has been low for 64 cycles. The loop then re-acquires without a search, and the whole sequence restarts from the 2000-cycle wait only if lock has not returned within 1000 cycles. If the first lock after a search has not come within 4000 cycles, the sequence restarts too.
+After a successful search `div_sel` is set to the register's N, `preset` is released and the pumps are enabled by `en_c` and `en_f` of the control register. Acquisition starts with C1 near 2/3 of VDD, where the last window left it. Lock is declared when `lc` has been high for 64 cycles and a free-running window of 256 cycles counts 63 to 65 edges of `fb4`. Lock drops when a window counts fewer than 62 or more than 66 edges, or when `lc` has been low for 64 cycles. The loop then re-acquires without a search, and the whole sequence restarts from the 2000-cycle wait only if lock has not returned within 1000 cycles. If the first lock after a search has not come within 4000 cycles, the sequence restarts too.
 
 After a failed search `cal_fail` is high, `lock` stays low, the pumps stay off and `preset` holds half of VDD until you write the restart bit or reset the block. Writing the restart bit, or writing a `div_sel` that differs from the current one, restarts the whole sequence from the 2000-cycle wait in any state.
 
@@ -52,7 +57,7 @@ After a failed search `cal_fail` is high, `lock` stays low, the pumps stay off a
 | 0 | OFF | reset and the first cycle after it, `pd` high |
 | 1 | SETTLE | 2000-cycle wait, `preset` high at half of VDD |
 | 2 | SEARCH | successive approximation and nearer band |
-| 3 | GAIN | the two gain windows |
+| 3 | GAIN | the two gain windows, and the neighbour's two |
 | 4 | ACQUIRE | pumps on, waiting for the first lock |
 | 5 | LOCKED | `lock` high |
 | 6 | REACQUIRE | lock lost, waiting up to 1000 cycles |
@@ -67,10 +72,12 @@ The outputs follow the state one clock later, and the status register shows the 
 | 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0) | 0x0e |
 | 1 | band | band[2:0] (2:0), cp_code[1:0] (4:3) used under the overrides | 0x00 |
 | 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), band[2:0] (7:5) | 0x00 |
-| 3 | gain, read only | c_hi − c_lo of the last gain windows, saturated to 0 and 255 | 0x00 |
+| 3 | gain, read only | c_hi − c_lo of the band the search ended on, saturated to 0 and 255 | 0x00 |
 
-Addresses 4 to 7 read 0. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. With code_override set, `cp_code` is the band register's code at once.
+Addresses 4 to 7 read 0. The search ends on the neighbour band only if it holds the target. If it does not, `band` and the gain register go back to the band chosen before it. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. It never moves to a neighbour. With code_override set, `cp_code` is the band register's code at once.
 
 ## Verification
 
 `python3 -m sukvane.benches.logic` (the `logic` bench) runs the reset test and the closed-loop cases in `tests/logic/` under Icarus with cocotb, and maps the logic to sky130_fd_sc_hd with Yosys. It prints `reset_unknown_outputs`, `failures`, `synth_cells` and `synth_area_um2`.
+
+The cases run the logic against the sampled loop model, which charges C1 from the ladder under preset as the circuit does. Every search is compared with `band_search` in `model/search.py`, which takes the same steps with the same gap. Because the logic's windows open at another `fb4` phase than the model's, each window may count one edge more or fewer than the model, and the band, the gain and the number of windows are checked against every search that such counts allow.
