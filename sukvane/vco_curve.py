@@ -1,6 +1,7 @@
 """Oscillator tuning curves"""
 
 import csv
+import os
 import re
 from pathlib import Path
 
@@ -50,6 +51,20 @@ def stepped_source(vctrls):
     return "pwl(" + " ".join(f"{t:.4g} {v:g}" for t, v in pairs) + ")"
 
 
+def deck_reltol():
+    """The reltol that SUKVANE_RELTOL sets for every tuning deck, or None for the corner's own."""
+    text = os.environ.get("SUKVANE_RELTOL")
+    if text is None:
+        return None
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise spice.SpiceError(f"SUKVANE_RELTOL is '{text}', not a number") from error
+    if not 0 < value <= 1e-2:
+        raise spice.SpiceError(f"SUKVANE_RELTOL is {text}, outside (0, 0.01]")
+    return value
+
+
 def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     """Deck lines up to the analysis: supplies, band bits, the oscillator on its loads and its start.
 
@@ -96,6 +111,8 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     lines.append(".options rshunt=1e12")
     lines.append(".nodeset v(pcp)={0} v(ncp)={0}".format(round(vdd * 0.36, 3)))
     lines.append(".save v(ph0)")
+    if deck_reltol() is not None:
+        lines.append(f".options reltol={deck_reltol():g}")
     lines.append("")
     return lines
 

@@ -71,3 +71,30 @@ def test_deck_steps_every_bit_at_the_change():
     assert "vtune tune 0 0.9" in deck
     assert ".options reltol=0.0001" in deck
     assert "tran 2e-11 1e-06 0 2e-11" in deck
+
+
+# stepped against point-by-point curves
+
+from sukvane.benches import curve_check  # noqa: E402
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.002), (1.002, 1.0)])
+def test_curve_gap_is_the_largest_relative_difference(order):
+    print(f"checking the gap of two sweeps scaled {order}")
+    control = np.array([0.5, 0.9, 1.3])
+    base = np.array([400e6, 500e6, 600e6])
+    first = {0: (control, base * order[0]), 7: (control, base * np.array([1.0, 1.0, 1.001]))}
+    second = {0: (control, base * order[1]), 7: (control, base)}
+    assert curve_check.worst_gap(first, second) == pytest.approx(0.2, rel=2e-3)
+
+
+def test_curve_gap_fails_on_other_bands_or_points():
+    print("checking sweeps that do not match")
+    control = np.array([0.5, 0.9])
+    curve = (control, np.array([4e8, 5e8]))
+    with pytest.raises(MeasureError):
+        curve_check.worst_gap({0: curve}, {1: curve})
+    with pytest.raises(MeasureError):
+        curve_check.worst_gap({0: curve}, {0: (control + 0.1, curve[1])})
+    with pytest.raises(MeasureError):
+        curve_check.worst_gap({0: curve}, {0: (control, np.array([0.0, 5e8]))})

@@ -318,3 +318,18 @@ def test_stepped_curves_fail_on_garbled_waveform(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", garbled)
     with pytest.raises(spice.SpiceError):
         vco_curve.measure_curves(tmp_path, "* models", VDD, [0], [0.5, 0.9])
+
+
+def test_deck_takes_a_tighter_reltol(monkeypatch):
+    print("checking SUKVANE_RELTOL in the deck")
+    monkeypatch.setenv("SUKVANE_RELTOL", "1e-4")
+    assert ".options reltol=0.0001" in vco_curve.deck("* models", VDD, 0, [0.9], "vco")
+    monkeypatch.delenv("SUKVANE_RELTOL")
+    assert "reltol" not in vco_curve.deck("* models", VDD, 0, [0.9], "vco")
+
+
+@pytest.mark.parametrize("text", ["tight", "0", "0.5"])
+def test_deck_rejects_a_garbled_reltol(monkeypatch, text):
+    monkeypatch.setenv("SUKVANE_RELTOL", text)
+    with pytest.raises(spice.SpiceError):
+        vco_curve.deck("* models", VDD, 0, [0.9], "vco")
