@@ -57,10 +57,11 @@ plots: loop vco
 
 # Band change at both ends of the temperature range, against the settled ring
 band-change: deps
-	signoff sim $(CONFIG) band_change --corner ss --at temp=-40 -j 1 --out build/band_change_ss_cold
-	signoff sim $(CONFIG) band_change --corner ss --at temp=125 -j 1 --out build/band_change_ss_hot
-	signoff sim $(CONFIG) band_change --corner ff --at temp=-40 -j 1 --out build/band_change_ff_cold
-	signoff sim $(CONFIG) band_change --corner ff --at temp=125 -j 1 --out build/band_change_ff_hot
+	status=0; \
+	for run in "ss -40 ss_cold" "ss 125 ss_hot" "ff -40 ff_cold" "ff 125 ff_hot"; do \
+	    set -- $$run; \
+	    signoff sim $(CONFIG) band_change --corner $$1 --at temp=$$2 -j 1 --out build/band_change_$$3 || status=1; \
+	done; exit $$status
 
 # Stepped tuning curves against one transient a point
 curve-check: deps
@@ -74,16 +75,18 @@ hold-reltol: deps
 crossings: crossing-model crossing-div crossing-hold
 
 crossing-model: deps
-	signoff sim $(CONFIG) model --corner ss --at temp=-40 -j 1 --out build/crossing_model_ss_cold
-	signoff sim $(CONFIG) model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out build/crossing_model_ff_hot
+	status=0; \
+	signoff sim $(CONFIG) model --corner ss --at temp=-40 -j 1 --out build/crossing_model_ss_cold || status=1; \
+	signoff sim $(CONFIG) model --corner ff --at temp=125 --at vdd=1.71 -j 1 --out build/crossing_model_ff_hot || status=1; \
+	exit $$status
 
 crossing-div: deps
 	signoff sim $(CONFIG) div --corner ss --at temp=-40 -j 1 --out build/crossing_div_ss_cold
 
 crossing-hold: deps
 	python3 scripts/crossings_config.py --output build/crossings.toml
-	SUKVANE_CORNERS=build/crossings.toml signoff sim build/crossings.toml vco --corner ss_lowrc -j 1 --out build/crossing_hold_ss_lowrc
-	SUKVANE_CORNERS=build/crossings.toml signoff sim build/crossings.toml vco --corner ff_highrc -j 1 --out build/crossing_hold_ff_highrc
-
-clean:
-	rm -rf build
+	status=0; \
+	for corner in ss_lowrc ff_highrc; do \
+	    SUKVANE_CORNERS=build/crossings.toml signoff sim build/crossings.toml vco --corner $$corner -j 1 \
+	        --out build/crossing_hold_$$corner || status=1; \
+	done; exit $$status
