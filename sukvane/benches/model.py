@@ -1,8 +1,8 @@
 """Loop model bench"""
 
-import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import compare, linear, lock, params as loop_params, search
+from model import linear, lock, params as loop_params, search
 from model.loop import SampledLoop
 from sukvane import decks, measure, spice, vco_curve
 
@@ -21,17 +21,14 @@ DIVIDES = (6, 7, 8)
 BANDS = range(8)
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW = (0.5, 1.3)
+WINDOW_STEP = 0.1
+MOVED_STEP = 0.2
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Range detector step
 RANGE_STOP = 1.2e-6
 RANGE_START = 100e-9
 EDGE = 100e-12
-
-# Transistor step run
-STEP_S = 1e-9
-RESPONSE_S = 600e-9
-STEP_DIVIDE = 8
 
 
 class BenchError(RuntimeError):
@@ -40,14 +37,24 @@ class BenchError(RuntimeError):
 
 def preset_points(vdd):
     """The three preset levels, at which band search counts."""
+    if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < 5:
+        raise BenchError(f"the supply {vdd!r} is not a voltage")
     return sorted(round(vdd * fraction, 4) for fraction in (1 / 3, 1 / 2, 2 / 3))
+
+
+def window_grid(step):
+    """Points every step across the tuning window, both ends included."""
+    if isinstance(step, bool) or not isinstance(step, (int, float)) or not step > 0:
+        raise BenchError(f"the step {step!r} is not a positive voltage")
+    count = round((WINDOW[1] - WINDOW[0]) / step)
+    if count < 1 or abs(count * step - (WINDOW[1] - WINDOW[0])) > 1e-9:
+        raise BenchError(f"a step of {step:g} V does not divide the tuning window")
+    return [round(WINDOW[0] + index * step, 3) for index in range(count + 1)]
 
 
 def tuning_points(vdd):
     """Window points every 0.1 V, and the three preset levels."""
-    points = set(np.round(np.arange(WINDOW[0], WINDOW[1] + 1e-3, 0.1), 3))
-    points.update(preset_points(vdd))
-    return sorted(float(point) for point in points)
+    return sorted(set(window_grid(WINDOW_STEP)) | set(preset_points(vdd)))
 
 
 def window_points(vdd):
@@ -56,11 +63,20 @@ def window_points(vdd):
     return [point for point in tuning_points(vdd) if point not in presets]
 
 
+def moved_points():
+    """Window points at which a chosen band is tuned at another temperature."""
+    return window_grid(MOVED_STEP)
+
+
 def merged(first, second):
     """One curve of two (vctrl, frequency) pairs, in order of vctrl."""
-    vctrl = np.concatenate([first[0], second[0]])
-    frequency = np.concatenate([first[1], second[1]])
+    vctrl = np.concatenate([np.asarray(first[0], dtype=float), np.asarray(second[0], dtype=float)])
+    frequency = np.concatenate([np.asarray(first[1], dtype=float), np.asarray(second[1], dtype=float)])
+    if vctrl.shape != frequency.shape:
+        raise BenchError("a curve holds more voltages than frequencies")
     order = np.argsort(vctrl, kind="stable")
+    if np.any(np.diff(vctrl[order]) < 1e-6):
+        raise BenchError("the two parts of a curve share a vctrl")
     return vctrl[order], frequency[order]
 
 
@@ -133,13 +149,19 @@ def block_figures(folder, vdd, includes, jobs, niced=True):
                                         preset_points(vdd), name="model_vco")[number]
 
     # Longest runs first
-    tasks = [("div", lambda: deck("div")), ("pfd", lambda: deck("pfd")), ("pump", lambda: deck("pump")),
-             ("range", lambda: deck("range"))]
+    tasks = [("range", lambda: deck("range")), ("div", lambda: deck("div")), ("pfd", lambda: deck("pfd")),
+             ("pump", lambda: deck("pump"))]
     tasks += [(number, lambda number=number: band(number)) for number in BANDS]
     tasks += [("filter", lambda: deck("filter")), ("range_tau_s", range_tau)]
     results = dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs, niced)))
     curves = {number: results.pop(number) for number in BANDS}
     return results, curves
+
+
+def processor_minutes():
+    """User and system time of the bench's ended child processes so far, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def one(figures, bench, name):
@@ -236,8 +258,8 @@ def nearest_allowed_code(result):
 
 
 def curve_at(folder, includes, vdd, band, temp):
-    """Tuning curve of one band with the corner's models at another temperature."""
-    return vco_curve.measure_curves(folder, includes, vdd, [band], tuning_points(vdd), name=f"model_vco_{temp:g}",
+    """Tuning curve of one band across the window, with the corner's models at another temperature."""
+    return vco_curve.measure_curves(folder, includes, vdd, [band], moved_points(), name=f"model_vco_{temp:g}",
                                     temp=temp)[band]
 
 
@@ -254,6 +276,8 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     commit = source_commit()
     figures, curves = block_figures(folder, vdd, includes, jobs, niced)
     at_presets = build_params(figures, curves, vdd, corner, temp, commit)
+    blocks = processor_minutes()
+    print(f"block decks and preset levels took {blocks:.1f} processor-minutes")
 
     # Band search as the logic runs it
     problems = []
@@ -268,8 +292,10 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
                             f"wanted pump scale {result.scale:.3f})")
         results[divide] = result
 
-    # Tune the chosen bands over the whole window, and with moves at the other temperatures
-    # Only these bands reach a lock point, so the others keep their three preset levels.
+    # Tune the chosen bands across the window, and with moves at the other temperatures
+    # Only these bands reach a lock point, so the others keep their three preset levels. At the other
+    # temperatures a point every 0.2 V moved no bandwidth at tt or ff by more than 0.7%, and no lock
+    # time by more than one reference cycle, from a point every 0.1 V.
     chosen = sorted({result.band for result in results.values()})
     others = other_temperatures(temp) if moves else []
     tasks = [(None, number) for number in chosen] + [(other, number) for other in others for number in chosen]
@@ -281,14 +307,14 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
                                             window_points(vdd), name="model_vco_window")[number]
         return curve_at(folder / f"vco_{other:g}" / f"band{number}", includes, vdd, number, other)
 
-    # These are the bench's last runs, at most nine, so they start at once rather than in rounds.
-    tuned = dict(zip(tasks, spice.run_all(tune, tasks, max(jobs, len(tasks)), niced)))
+    tuned = dict(zip(tasks, spice.run_all(tune, tasks, jobs, niced)))
+    print(f"tuning of the chosen bands took {processor_minutes() - blocks:.1f} processor-minutes")
     for number in chosen:
         curves[number] = merged(curves[number], tuned[(None, number)])
     params = build_params(figures, curves, vdd, corner, temp, commit)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
-    print(f"wrote {path}, with bands {', '.join(str(number) for number in chosen)} over the whole window")
+    print(f"wrote {path}, with bands {', '.join(str(number) for number in chosen)} tuned across the window")
     print(f"dead_zone_ps = {params.dead_zone_s * 1e12:.2f}")
     print(f"range_tau_ns = {params.range_tau_s * 1e9:.1f}")
 
@@ -326,47 +352,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     return params, results, problems
 
 
-def step_part(folder, includes, vdd, params, results):
-    """Run the transistor loop's step and the model's from the same start, and compare."""
-    from sukvane import loop_lock
-
-    result = results[STEP_DIVIDE]
-    code = nearest_allowed_code(result)
-    if code is None:
-        raise BenchError(f"search for N = {STEP_DIVIDE} gave no gain, so the step has no pump code")
-    if result.code is None:
-        print(f"search failed for N = {STEP_DIVIDE}, so the step runs at code {code_name(code)}, "
-              "the nearest end of the code range")
-    model = SampledLoop(params)
-    v_lock = model.curves[result.band].solve(STEP_DIVIDE * params.fref_hz)
-    if v_lock is None:
-        raise BenchError(f"band {result.band} has no lock point at N = {STEP_DIVIDE}")
-    gain = model.curves[result.band].slope(v_lock)
-    print(f"running transistor step: band {result.band}, code {code_name(code)}, vctrl {v_lock:.3f} V",
-          flush=True)
-    started = time.monotonic()
-    reference, feedback = loop_lock.run_step(folder / "step", includes, vdd, result.band, (code >> 1, code & 1),
-                                             v_lock, STEP_S, RESPONSE_S, gain=gain)
-    print(f"transistor step wall {time.monotonic() - started:.0f} s")
-    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
-
-    # Model from the same lock point, with the step at the same cycle
-    index = compare.step_index(reference, STEP_S)
-    cycles = reference.size - index - 1
-    model_reference, model_feedback = compare.model_edges(params, result.band, code, STEP_DIVIDE, v_lock,
-                                                          STEP_S, index, cycles + 1)
-    outcome = compare.compare((reference, feedback), (model_reference, model_feedback), STEP_S, cycles)
-    np.savez(folder / "step_response.npz", transistor_s=outcome.first.movement_s, model_s=outcome.second.movement_s,
-             period_s=1 / params.fref_hz, step_s=STEP_S, corner=params.corner, band=result.band, code=code)
-    print(f"worst gap at cycle {outcome.worst_cycle} after the step")
-    print(f"model_step_error_pct = {outcome.error_pct:.2f}")
-
-
 def main():
-    parser = argparse.ArgumentParser(description="loop model bench")
-    parser.add_argument("--step", action="store_true", help="add the transistor loop's phase step")
-    arguments = parser.parse_args()
-
     vdd = spice.corner_vdd()
     folder = spice.work_dir()
     includes = spice.signoff_includes()
@@ -376,15 +362,9 @@ def main():
         raise BenchError("SIGNOFF_CORNER and SIGNOFF_TEMP must be set")
     temp = float(temp)
 
-    # The step bench leaves the temperature moves and the other ratios to the model bench
-    # Its decks keep the normal priority, because its long transistor run waits for them.
     started = time.monotonic()
-    params, results, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(),
-                                           moves=not arguments.step, niced=not arguments.step,
-                                           divides=(STEP_DIVIDE,) if arguments.step else DIVIDES)
-    print(f"model part wall {time.monotonic() - started:.0f} s")
-    if arguments.step:
-        step_part(folder, includes, vdd, params, results)
+    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs())
+    print(f"model bench wall {time.monotonic() - started:.0f} s")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
     return 1 if problems else 0
@@ -392,8 +372,10 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        status = main()
     except (BenchError, spice.SpiceError, loop_params.ParamsError, search.SearchError, lock.LockError,
-            compare.CompareError, linear.LinearError, measure.MeasureError, ImportError) as error:
+            linear.LinearError, measure.MeasureError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    spice.print_processor_minutes()
+    sys.exit(status)
