@@ -89,7 +89,7 @@ def main():
         before, after = RUNS[name]
         print(f"{name}: band {before} to {after}, {opening / 1e6:.3f} MHz as the window opens, "
               f"{settled / 1e6:.3f} MHz {SETTLED_AFTER * 1e9:.0f} ns later")
-        print(f"{name}_error_pct = {100 * (opening / settled - 1):.4f}")
+        print(f"{name}_error_pct = {100 * (opening / settled - 1):.5f}")
     spice.print_processor_minutes()
     return 0
 

@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+from sukvane import spice
+
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 TESTS = ROOT / "tests" / "logic"
@@ -216,6 +218,7 @@ def main():
             say(f"failures = {value}")
 
     say(f"logic bench wall time: {time.time() - started:.0f} s")
+    spice.print_processor_minutes()
     if errors:
         for error in errors:
             say(f"error: {error}")
