@@ -63,9 +63,9 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Control logic and loop model
 
-`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows (successive approximation, the nearer band, then the gain at 1/3 and 2/3 of VDD), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
+`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes every band at the three preset levels, where band search counts, runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `step` bench runs the same script with `--step`: after the model part it starts the whole transistor loop in lock at N = 8, moves the reference 1 ns later, and compares the feedback's movement over 600 ns with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes every band at the three preset levels, where band search counts, runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
 
 ## Results
 
@@ -135,15 +135,23 @@ Run the tests of the measurement code, the model and the logic helpers:
 make test
 ```
 
-`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter`,
-`make model` and `make step` run one bench at `CORNER=tt` (or `ss`, `ff`),
-`make logic` runs the logic bench, and `make tables` rebuilds the sizing tables.
-`make plots` reruns the typical loop, vco and step benches and copies the plots
-that `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
+`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter` and
+`make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
+logic bench, and `make tables` rebuilds the sizing tables. `make plots` reruns
+the typical loop and vco benches and copies the plots that
+`scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
 draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
-`SUKVANE_JOBS` to change that. The model bench's last step, the chosen bands
-across the window and at the other temperatures (at most nine sweeps), starts
-all at once.
+`SUKVANE_JOBS` to change that.
+
+Sweeps that no row reads are make targets of their own, and `doc/crossings.md`
+gives their last figures:
+
+| Target | What it runs |
+|---|---|
+| `make band-change` | a change from band 0 to band 7 at ss and ff, at -40 and 125 °C, read as the count window opens and 500 ns later |
+| `make curve-check` | the stepped tuning sweep against one transient a point, at `CORNER` |
+| `make hold-reltol` | the vco bench with every tuning deck at reltol 1e-4, at `CORNER` |
+| `make crossings` | the model bench at slow and cold and at fast and hot, the div deck at slow and cold, and the vco bench at both passive crossings |
 
 ## Sign-off
 
@@ -154,15 +162,23 @@ SIGNOFF PASS is signed off. While `signoff/pending` lists an open row, the
 verdict is SIGNOFF OPEN, and that file gives each open row with its reason.
 `.ci/run` runs the tests and the whole sign-off on every change.
 
-At ss and ff the loop bench uses the specification's two runs in place of one
-whole transistor loop: a settling run whose oscillator and divider are the
+At tt the loop bench runs the whole transistor loop from a 6 ns reference lag,
+reads the static error once the loop has settled, and then moves the reference
+1 ns later. At ss and ff it uses the specification's two runs in place of one
+whole transistor loop: a settling run whose oscillator and dividers are the
 behavioural stand-ins of `benches/behavioural/`, fitted to the tuning curve that
-the same bench measures at that corner, and ten reference cycles on transistors
-alone, started in lock from the settled state, with the floating band-capacitor
-plates at their level in oscillation. Every other block of the settling run is
-on transistors, and each printed figure names its run. The other behavioural
-stand-ins serve development only.
+the same bench measures at that corner, and one run on transistors alone,
+started in lock from the settled state, which gives ten plain cycles and then
+takes the same step. Every other block of the settling run is on transistors,
+and each printed figure names its run. The other behavioural stand-ins serve
+development only. `make loop` runs the whole typical loop alone for its lock
+plot, and stays out of CI because the loop bench runs the same loop.
 
 The two oscillator range rows are also judged at their crossings (ss at -40 °C,
-and ff at 125 °C and 1.71 V). There the vco bench tunes only band 0 and band 7,
-which bound the range, and measures no hold margin.
+and ff at 125 °C and 1.71 V). There the vco bench measures no hold margin,
+because the hold of the ss and ff corners already covers both temperature ends
+at 1.71 V.
+
+Every command bench prints `cpu_min`, the processor time of the simulations it
+started, and `.ci/run` prints them as a table with the processor time of the
+whole sign-off run and its own wall time.
