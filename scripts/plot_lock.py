@@ -41,6 +41,8 @@ def main():
     axes[2].set_xlabel("time (us)")
     for axis in axes:
         axis.axvline(release_us, linewidth=0.6, linestyle="--", color="grey")
+        if "step_time" in run.files:
+            axis.axvline(float(run["step_time"]) * 1e6, linewidth=0.6, linestyle=":", color="grey")
         axis.grid(True, linewidth=0.3)
     figure.suptitle(arguments.title)
     figure.tight_layout()

@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="plot the step bench's feedback response, transistors and model")
-    parser.add_argument("data", help="step_response.npz written by the step bench")
+    parser = argparse.ArgumentParser(description="plot the loop bench's step response, transistors and model")
+    parser.add_argument("data", help="step_response.npz written by the loop bench")
     parser.add_argument("--output", default="doc/plots/step_tt.png")
     parser.add_argument("--title", default=None)
     arguments = parser.parse_args()

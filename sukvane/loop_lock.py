@@ -25,9 +25,10 @@ QUIET = 40e-9
 # Feedback edges closer than this during start-up get no reference edge
 LEAST_SPACING = 3e-9
 
-# Frequency search before the run
-FREQUENCY_TOLERANCE = 2e-4
-FREQUENCY_PASSES = 4
+# Frequency search before the run, read over FREQUENCY_PERIODS feedback periods
+FREQUENCY_TOLERANCE = 20e-6
+FREQUENCY_PERIODS = 8
+FREQUENCY_PASSES = 6
 GAIN_GUESS = 0.33
 
 # Range detector node in lock, as a share of vdd
@@ -35,9 +36,6 @@ RANGE_LOCKED = 0.05
 
 # Ring kick at the start of a loop deck, on p1 and n1
 KICK = 0.25
-
-# Ring nodes that carry band capacitors
-RING_NODES = [f"{side}{stage}" for stage in range(1, 5) for side in "pn"]
 
 # Saved vectors, in the order wrdata writes them
 VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
@@ -235,8 +233,12 @@ class Stimulus:
     stop: float = 0.0
 
 
-def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, title, max_step=MAX_STEP):
-    """Return a closed-loop deck that starts from the initial node voltages, with no operating point."""
+def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, title, max_step=MAX_STEP,
+         control=None):
+    """Return a closed-loop deck that starts from the initial node voltages, with no operating point.
+
+    control replaces the deck's transient and wrdata lines, for a run that decides its own end.
+    """
     stop = stimulus.stop
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
     levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1])
@@ -292,8 +294,10 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
     lines += [".options method=trap", f".save {' '.join(vectors)}", ""]
 
-    lines += [".control", f"tran {max_step:g} {stop * 1e12:.1f}p 0 {max_step:g} uic",
-              f"wrdata {name}.txt {' '.join(vectors)}", "quit", ".endc", ".end"]
+    if control is None:
+        control = [f"tran {max_step:g} {stop * 1e12:.1f}p 0 {max_step:g} uic",
+                   f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
+    lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -337,6 +341,11 @@ def settled_period(fb_rises, after, count=3):
     return float((rises[-1] - rises[-1 - count]) / count)
 
 
+def period_error(fb_rises, after, count=FREQUENCY_PERIODS):
+    """Mean feedback period over the last count periods after a time, relative to the reference period."""
+    return settled_period(fb_rises, after, count) / PERIOD - 1
+
+
 def corrected_vctrl(v_now, period_now, gain, v_before=None, period_before=None):
     """vctrl that brings the feedback period to the reference period.
 
@@ -360,58 +369,34 @@ def kicked(p1, n1):
     return middle - KICK, middle + KICK
 
 
-def plate_starts(bias, band):
-    """Start values of the floating band-capacitor plates, with each plate's trough at vss.
-
-    A band bit at 1 turns its switches off, and the operating point leaves those plates at
-    0 V. The ring's swing then pulls them below vss on every trough, and the off switches
-    charge them back over microseconds, so the ring speeds up by about 0.7% over a 600 ns
-    run at ss. Each capacitor is started charged to its ring node's trough instead, which is
-    the replica's level in vco_ctrl. The p1 and n1 values follow the deck's kick.
-    """
-    needed = ["xpll.xctrl.rep"] + [f"xpll.{node}" for node in RING_NODES]
-    missing = [node for node in needed if node not in bias]
-    if missing:
-        raise LockError(f"the start values hold no {', '.join(missing)}")
-    trough = bias["xpll.xctrl.rep"]
-    nodes = {node: bias[f"xpll.{node}"] for node in RING_NODES}
-    if not all(trough < value for value in nodes.values()):
-        raise LockError("a ring node starts below the replica's trough level")
-    nodes["p1"], nodes["n1"] = kicked(nodes["p1"], nodes["n1"])
-    return {f"xpll.xring.b{bit}_{node}": nodes[node] - trough
-            for bit in range(3) if (band >> bit) & 1 for node in RING_NODES}
-
-
-def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name, plates=False):
+def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
     """Ramp the supply with the pumps off, and move vctrl until the feedback runs at the reference rate.
 
-    Each pass starts from the bias operating point at its vctrl and runs QUIET plus four
-    reference periods. The reference source rises once near the end of the pass, after the last
-    feedback rise used, to measure the buffer's delay. With plates, the floating band plates
-    start at their level in oscillation (plate_starts).
+    Each pass starts from the bias operating point at its vctrl and runs QUIET plus nine reference
+    periods, and its period is read over the last FREQUENCY_PERIODS feedback periods. The
+    reference source rises once near the end of the pass, after the last feedback rise used, to
+    measure the buffer's delay.
     """
-    stop = QUIET + 4 * PERIOD + 4e-9
+    stop = QUIET + (FREQUENCY_PERIODS + 1) * PERIOD + 4e-9
     probe = stop - 2e-9
     points = []
     v_now = v_lock
     gain = gain if gain and gain > 0 else GAIN_GUESS * DIVIDE * REFERENCE_HZ
     for attempt in range(FREQUENCY_PASSES):
-        title = f"Loop start-up, band {band}, vctrl {v_now:.4f} V"
+        title = f"Loop start-up, band {band}, vctrl {v_now:.5f} V"
         pass_name = f"{name}_startup{attempt}"
         stimulus = Stimulus(ref_rises=[probe], stop=stop)
         bias = bias_point(folder, includes, vdd, v_now, f"{pass_name}_bias", band, code)
-        if plates:
-            bias.update(plate_starts(bias, band))
         spice.run(deck(includes, vdd, band, code, (0, 1), stimulus,
                        initial_state(bias, v_now, v_now, v_range), ["v(ref)", "v(xpll.fb)", "v(vctrl)"],
                        pass_name, title), folder, pass_name)
         data = spice.read_wrdata(Path(folder) / f"{pass_name}.txt")
         fb_rises = rising_edges(data, "v(xpll.fb)", vdd, pass_name)
         fb_rises = fb_rises[fb_rises < probe]
-        period = settled_period(fb_rises, QUIET)
-        error = period / PERIOD - 1
-        print(f"start-up pass {attempt}: vctrl {v_now:.4f} V, feedback period error {error * 1e6:+.0f} ppm",
-              flush=True)
+        error = period_error(fb_rises, QUIET)
+        period = PERIOD * (1 + error)
+        print(f"start-up pass {attempt}: vctrl {v_now:.5f} V, feedback period error {error * 1e6:+.1f} ppm "
+              f"over {FREQUENCY_PERIODS} periods", flush=True)
         if abs(error) <= FREQUENCY_TOLERANCE:
             return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias)
         before = points[-1] if points else (None, None)
@@ -419,7 +404,7 @@ def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name, pla
         v_now = corrected_vctrl(v_now, period, gain, *before)
         if not 0 < v_now < vdd:
             raise LockError(f"the lock point moved to {v_now:.3f} V, outside the supply")
-    raise LockError(f"the feedback period is still {error * 1e6:+.0f} ppm off after "
+    raise LockError(f"the feedback period is still {error * 1e6:+.1f} ppm off after "
                     f"{FREQUENCY_PASSES} start-up passes")
 
 
@@ -457,17 +442,17 @@ class LockedRun:
 
 
 def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
-               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None,
-               plates=False):
+               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None):
     """Start the transistor loop in lock, step the reference, and return its edges.
 
     The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
     point that the start-up passes find near v_lock, the range detector's RC node at v_range
     (fine mode) and feedback offset seconds after the reference. The pumps are enabled half a
-    period before lock_start, the first reference rise that they act on. From step_time,
-    settle_s later, every reference rise comes step_s later. A start from an earlier run with
-    the same band, code, v_lock and v_range can be passed to skip the start-up passes. With
-    plates, the start-up passes start the floating band plates at their level in oscillation.
+    period before lock_start, the first reference rise that they act on, which is the first
+    start-up feedback rise a period after QUIET. From step_time, settle_s later, every reference
+    rise comes step_s later. A start from earlier passes with the same band, code and v_lock can
+    be passed to skip the start-up passes. Its range node may have started elsewhere in fine
+    mode, because the pumps are off until lock_start.
 
     vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
     about 15 ns against the start-up of QUIET).
@@ -475,11 +460,13 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     folder = Path(folder)
     v_range = RANGE_LOCKED * vdd if v_range is None else v_range
     if start is None:
-        start = start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name, plates)
+        start = start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name)
 
-    # Time the run from the last start-up feedback rise
-    predicted = start.fb_rises[-1] + start.fb_period
-    lock_start = predicted - offset
+    # Time the run from a start-up feedback rise once the ring has settled
+    settled = start.fb_rises[start.fb_rises >= QUIET + PERIOD]
+    if settled.size == 0:
+        raise LockError(f"{name}: the start-up gave no feedback rise after {(QUIET + PERIOD) * 1e9:.0f} ns")
+    lock_start = float(settled[0]) - offset
     step_time = lock_start + settle_s - PERIOD / 2
     stop = lock_start + settle_s + response_s
     rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop,
@@ -488,7 +475,7 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     initial = initial_state(start.bias, start.v_vctrl, start.v_vctrl, v_range)
 
     # Closed loop in lock
-    title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.4f} V"
+    title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.5f} V"
     print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns ...", flush=True)
     spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title),
               folder, name)
@@ -496,28 +483,3 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     ref_rises = rising_edges(data, "v(ref)", vdd, name)
     fb_rises = rising_edges(data, "v(xpll.fb)", vdd, name)
     return LockedRun(ref_rises, fb_rises, lock_start, step_time, start.v_vctrl, data, start)
-
-
-class StepEdges(tuple):
-    """(reference rises, feedback rises), with the step time as an attribute."""
-
-    def __new__(cls, reference, feedback, step_time):
-        edges = super().__new__(cls, (reference, feedback))
-        edges.step_time = step_time
-        return edges
-
-
-def run_step(folder, includes, vdd, band, code, v_lock, step_s, response_s, gain=None):
-    """Reference and feedback rising-edge times of the loop started in lock, and the step time.
-
-    The loop runs 50 ns in lock, then every reference rise after step_time comes step_s later.
-    Edges are where the ref and fb nets cross vdd/2, from half a period before the first
-    reference rise in lock, so the start-up is left out. The result unpacks as
-    (reference, feedback) and carries step_time. The floating band plates start at their level
-    in oscillation, so that the ring does not drift through the run.
-    """
-    run = run_locked(folder, includes, vdd, band, code, v_lock, step_s=step_s, response_s=response_s,
-                     gain=gain, name="step", plates=True)
-    first = run.lock_start - PERIOD / 2
-    return StepEdges(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
-                     run.step_time)

@@ -7,20 +7,6 @@ from sukvane import measure
 from sukvane.benches import loop
 
 
-def test_choose_band_nearest_in_ratio():
-    print("checking band choice ...")
-    assert loop.choose_band({0: 700e6, 1: 790e6, 2: 815e6}, 800e6) == 1
-    assert loop.choose_band({2: 815e6, 1: 790e6, 0: 700e6}, 800e6) == 1
-    assert loop.choose_band({3: 905e6, 4: 710e6}, 800e6) == 4
-
-
-def test_choose_band_rejects_bad_input():
-    with pytest.raises(measure.MeasureError):
-        loop.choose_band({}, 800e6)
-    with pytest.raises(measure.MeasureError):
-        loop.choose_band({0: float("nan"), 1: 800e6}, 800e6)
-
-
 def test_lock_vctrl_interpolates_and_extends():
     print("checking lock point ...")
     vctrl, frequency = [0.6, 0.9, 1.2], [700e6, 760e6, 880e6]
@@ -86,51 +72,6 @@ def test_reference_edges_late_by_six_ns():
     assert edges[0] >= 5e-9 and edges[0] < 15e-9
     assert np.allclose(np.diff(edges), 10e-9)
     assert np.any(np.isclose(edges, 49e-9))
-
-
-def test_choose_code_follows_gain():
-    print("checking pump code ...")
-    assert loop.choose_code(0.33 * 800e6, 800e6) == (0, 1)
-    assert loop.choose_code(0.42 * 800e6, 800e6) == (0, 0)
-    assert loop.choose_code(0.22 * 800e6, 800e6) == (1, 1)
-    assert loop.choose_code(0.27 * 800e6, 800e6) == (1, 0)
-    with pytest.raises(measure.MeasureError):
-        loop.choose_code(-1.0, 800e6)
-
-
-def test_search_band_matches_exhaustive_choice():
-    print("checking band search ...")
-    for base in (520e6, 600e6, 700e6, 780e6, 820e6):
-        table = {band: base * 1.09 ** band for band in range(8)}
-        asked = []
-
-        def frequency_at(band):
-            asked.append(band)
-            return table[band]
-
-        assert loop.search_band(frequency_at, 800e6) == loop.choose_band(table, 800e6)
-        assert len(set(asked)) <= 5
-
-
-def test_choose_code_fails_outside_code_range():
-    print("checking pump code range ...")
-    with pytest.raises(measure.MeasureError):
-        loop.choose_code(0.73 * 800e6, 800e6)
-    with pytest.raises(measure.MeasureError):
-        loop.choose_code(0.18 * 800e6, 800e6)
-    assert loop.choose_code(0.33 / 0.75 * 1.14 * 800e6, 800e6) == (0, 0)
-    with pytest.raises(measure.MeasureError):
-        loop.choose_code(0.33 / 0.75 * 1.16 * 800e6, 800e6)
-    assert loop.choose_code(0.33 / 1.5 * 0.86 * 800e6, 800e6) == (1, 1)
-    with pytest.raises(measure.MeasureError):
-        loop.choose_code(0.33 / 1.5 * 0.84 * 800e6, 800e6)
-
-
-def test_choose_code_between_codes_stays_inside():
-    print("checking pump code between scales ...")
-    for wanted in np.linspace(0.66, 1.74, 55):
-        code = loop.choose_code(0.33 / wanted * 800e6, 800e6)
-        assert abs(loop.PUMP_CODES[code] / wanted - 1) <= 0.15
 
 
 def test_search_gain_reads_thirds():
@@ -219,21 +160,6 @@ def test_correction_rejects_garbled():
         loop.correction(np.zeros(10), np.zeros(10), 1e-3, 0.0)
     with pytest.raises(measure.MeasureError):
         loop.correction(np.zeros(10), np.zeros(10), None, 100e-12)
-
-
-def test_mean_difference_known_and_outside():
-    print("checking vctrl difference ...")
-    time_a = np.linspace(0, 100e-9, 101)
-    time_b = np.linspace(0, 100e-9, 257)
-    plain = 0.9 + 0 * time_a
-    moved = 0.9 + 1e-3 * (time_b > 50e-9)
-    assert loop.mean_difference(time_a, plain, time_b, moved, 60e-9, 90e-9) == pytest.approx(1e-3)
-    assert loop.mean_difference(time_b, moved, time_a, plain, 60e-9, 90e-9) == pytest.approx(-1e-3)
-    assert loop.mean_difference(time_a, plain, time_b, moved, 0.0, 40e-9) == pytest.approx(0.0)
-    with pytest.raises(measure.MeasureError):
-        loop.mean_difference(time_a, plain, time_b, moved, 60e-9, 120e-9)
-    with pytest.raises(measure.MeasureError):
-        loop.mean_difference(time_a, plain[:-1], time_b, moved, 60e-9, 90e-9)
 
 
 def test_fitted_ring_table_in_order():

@@ -115,26 +115,3 @@ def test_arrival_last_excursion():
         loop_lock.arrival(data, {"xpll.pcp": 0.700}, "test")
     with pytest.raises(loop_lock.LockError):
         loop_lock.arrival(data, {"xpll.nbias": 0.785}, "test")
-
-
-def test_plate_starts_follow_band_and_kick():
-    print("checking band plate starts ...")
-    bias = {f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}
-    bias["xpll.xctrl.rep"] = 0.8
-    plates = loop_lock.plate_starts(bias, 0b101)
-    assert len(plates) == 16
-    assert not any(name.startswith("xpll.xring.b1_") for name in plates)
-    assert plates["xpll.xring.b0_p2"] == pytest.approx(0.4)
-    assert plates["xpll.xring.b2_p1"] == pytest.approx(0.4 - loop_lock.KICK)
-    assert plates["xpll.xring.b2_n1"] == pytest.approx(0.4 + loop_lock.KICK)
-    assert loop_lock.plate_starts(bias, 0) == {}
-
-
-def test_plate_starts_refuse_garbled_values():
-    print("checking band plate starts on bad values ...")
-    bias = {f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}
-    with pytest.raises(loop_lock.LockError):
-        loop_lock.plate_starts(bias, 7)
-    bias["xpll.xctrl.rep"] = 1.3
-    with pytest.raises(loop_lock.LockError):
-        loop_lock.plate_starts(bias, 7)

@@ -9,13 +9,13 @@ bphase 0 phase i = {1n}*(time > 0)*pwl(v(vbn, vss), {table})
 cphase phase 0 1n
 rphase phase 0 1e12
 
-* Outputs at the phase divided by 8
-* Only the settling run uses this ring, with div678_passthrough after it, so
-* nothing switches at the ring's own rate. Every stage gives the same phase, so
-* all converters switch together and the solver can take long steps between
-* edges. The phase outputs therefore carry no phase spacing.
-bp out_p vss v = v(vdd, vss) - 0.3 + 0.3*tanh(4*sin(2*pi*v(phase)/8))
-bn out_n vss v = v(vdd, vss) - 0.3 - 0.3*tanh(4*sin(2*pi*v(phase)/8))
+* Outputs at the phase divided by 8, from rail to rail
+* Only the settling run uses this ring, with phase_buf_passthrough and
+* div678_passthrough after it, so nothing switches at the ring's own rate. Every
+* stage gives the same phase, so all outputs switch together and the solver can
+* take long steps between edges. The phase outputs therefore carry no phase spacing.
+bp out_p vss v = v(vdd, vss)*0.5*(1 + tanh(4*sin(2*pi*v(phase)/8)))
+bn out_n vss v = v(vdd, vss)*0.5*(1 - tanh(4*sin(2*pi*v(phase)/8)))
 rp1 out_p p1 1
 rp2 out_p p2 1
 rp3 out_p p3 1

@@ -11,17 +11,20 @@ from pathlib import Path
 
 import numpy as np
 
-from sukvane import loop_lock, measure, spice
+from model import compare, params as loop_params, search
+from model.loop import SampledLoop
+from sukvane import loop_lock, measure, spice, vco_curve
+from sukvane.benches import model as model_bench
 
 ROOT = Path(__file__).resolve().parents[2]
 BLOCKS = ["bias_gen", "pfd_seq", "pfd_pre", "range_det", "cp_coarse", "cp_fine",
           "loop_filter", "vco_ctrl", "ring_core", "phase_buf", "div678", "div4"]
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
 
-# Oscillator and dividers of the settling run, and the files that stand in for them
+# Oscillator, converters and dividers of the settling run, and the files that stand in for them
 # with the fitted ring
 BEHAVIOURAL = ["vco_ctrl", "ring_core", "phase_buf", "div678", "div4"]
-SETTLING_FILES = ["vco_ctrl.spice", "phase_buf.spice", "div678_passthrough.spice", "div4.spice"]
+SETTLING_FILES = ["vco_ctrl.spice", "phase_buf_passthrough.spice", "div678_passthrough.spice", "div4.spice"]
 SETTLING_STEP = 200e-12
 
 REFERENCE_HZ = loop_lock.REFERENCE_HZ
@@ -30,23 +33,41 @@ DIVIDE = loop_lock.DIVIDE
 TARGET_HZ = REFERENCE_HZ * DIVIDE
 LATE = 6e-9
 RELEASE = 50e-9
-
-# Whole transistor loop run
-# It locks about 220 ns after release at tt, so 1 us leaves over twice the hold window in lock.
-# The earlier 1.5 us run, read only up to 1.0 us, gave the same lock decision and power, with a
-# worst deviation of 3.8 ps against 1.1 ps, and the run costs a third less.
-STOP = 1.0e-6
-SETTLE_STOP = 3e-6
 EDGE = loop_lock.EDGE
 HOLD = 300e-9
 BAND_PS = 50e-12
-BANDS = range(8)
 
-# Tuning points of the chosen band
+# Reference phase step and the response compared with the model
+STEP_S = 1e-9
+RESPONSE_S = 600e-9
+
+# Whole transistor loop at tt
+# It hands over about 340 ns after release and its offset settles by about 570 ns, but C1
+# keeps falling long after. Over the 300 ns before 1.3 us it still moved as a 26 ps pump
+# offset would move it, against a limit of 10 ps, and that figure falls by about e every
+# 300 ns, so the step comes at 1.7 us. The run with the response then takes about 22
+# processor-minutes.
+WHOLE_STEP = 1.7e-6
+WHOLE_STOP = WHOLE_STEP + RESPONSE_S
+
+# Settling run, checked every five cycles from a hold window after release
+# It ends once its offset moves less than SETTLE_MOVE over five cycles in fine mode, and
+# after SETTLE_CHECKS checks at most.
+SETTLE_INTERVAL = 5 * PERIOD
+SETTLE_MOVE = 0.5e-12
+SETTLE_CHECKS = 100
+
+# Plain cycles of the transistor run started in lock, before its step
+# The transistor loop holds its offset about 25 ps from the settling run's at ss, and it takes
+# about 20 cycles to get there, so ten plain cycles would leave the static error still moving.
+PLAIN_CYCLES = 30
+
+# Static error over the last cycles before the step, given only where it drifts less than this
+STATIC_CYCLES = 5
+STATIC_DRIFT_LIMIT = 2e-12
+
+# Tuning points of the chosen band, beside the preset levels that band search reads
 CURVE_VCTRL = np.round(np.arange(0.45, 1.3501, 0.1), 2)
-
-# Extra reference lead of the second ten-cycle run
-EXTRA = 100e-12
 
 # Still C1 node: the pump current that its drift needs, as a phase offset
 # Nominal C1 and fine pump current at code 01, for this estimate only.
@@ -57,25 +78,9 @@ TAIL_LIMIT = 10e-12
 # Filter preset levels against psel1, psel0
 PRESETS = {(0, 0): 1 / 3, (0, 1): 1 / 2, (1, 0): 2 / 3}
 
-# Pump scale against code1, code0, the normalised gain that code 01 is sized for,
-# and the deviation from it that a code may leave
-PUMP_CODES = {(0, 0): 0.75, (0, 1): 1.0, (1, 0): 1.25, (1, 1): 1.5}
-NOMINAL_GAIN = 0.33
-CODE_TOLERANCE = 0.15
-
 # Saved vectors of the runs from preset
 VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
            "v(lc)", "v(ph0)", "i(vsupply)"]
-
-
-def choose_band(mid_rail, target):
-    """Band whose mid-rail frequency lies nearest the target, from {band: frequency}."""
-    if not mid_rail:
-        raise measure.MeasureError("no band was measured")
-    for band, frequency in mid_rail.items():
-        if not np.isfinite(frequency) or frequency <= 0:
-            raise measure.MeasureError(f"band {band} has no valid frequency")
-    return min(mid_rail, key=lambda band: abs(np.log(mid_rail[band] / target)))
 
 
 def sorted_curve(vctrl, frequency):
@@ -111,26 +116,6 @@ def search_gain(vctrl, frequency, vdd):
 def choose_preset(v_lock, vdd):
     """psel1, psel0 whose preset level lies nearest the lock vctrl."""
     return min(PRESETS, key=lambda code: abs(PRESETS[code] * vdd - v_lock))
-
-
-def choose_code(gain, frequency):
-    """code1, code0 whose pump scale times Kvco/f lies nearest the nominal normalised gain.
-
-    Raises where even the nearest code leaves that product more than CODE_TOLERANCE off,
-    because a clamped code would leave the loop's bandwidth unchecked.
-    """
-    if not gain > 0 or not frequency > 0:
-        raise measure.MeasureError("the oscillator gain and frequency must be positive")
-    normalised = gain / frequency
-    code = min(PUMP_CODES, key=lambda key: abs(PUMP_CODES[key] * normalised / NOMINAL_GAIN - 1))
-    deviation = PUMP_CODES[code] * normalised / NOMINAL_GAIN - 1
-    if abs(deviation) > CODE_TOLERANCE:
-        wanted = NOMINAL_GAIN / normalised
-        raise measure.MeasureError(
-            f"Kvco/f of {normalised:.3f} /V wants a pump scale of {wanted:.2f}, outside the codes' "
-            f"{min(PUMP_CODES.values()):g} to {max(PUMP_CODES.values()):g} within "
-            f"{CODE_TOLERANCE * 100:.0f}%")
-    return code
 
 
 def settle_time(ref_edges, offsets, final_offset, band, start):
@@ -235,6 +220,27 @@ def static_offset(offsets, last=5):
     return float(np.mean(offsets[-last:]))
 
 
+def static_drift(offsets, last=STATIC_CYCLES):
+    """Change of the offset over its last cycles, from a straight line through them."""
+    (offsets,) = measure._series(offsets, names=("offsets",))
+    if isinstance(last, bool) or not isinstance(last, int) or last < 2:
+        raise measure.MeasureError(f"last must be an integer of 2 or more, not {last!r}")
+    if offsets.size < last:
+        raise measure.MeasureError(f"{offsets.size} offsets, {last} needed")
+    cycles = np.arange(last, dtype=float)
+    return float(np.polyfit(cycles, offsets[-last:], 1)[0] * (last - 1))
+
+
+def offset_move(offsets, cycles=5):
+    """Last offset minus the one cycles earlier, as the settling run's stop check reads it."""
+    (offsets,) = measure._series(offsets, names=("offsets",))
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise measure.MeasureError(f"cycles must be a positive integer, not {cycles!r}")
+    if offsets.size < cycles + 1:
+        raise measure.MeasureError(f"{offsets.size} offsets, {cycles + 1} needed")
+    return float(offsets[-1] - offsets[-1 - cycles])
+
+
 @dataclass
 class Correction:
     start: float
@@ -263,14 +269,31 @@ def correction(offsets_plain, offsets_moved, vctrl_change, extra, least=0.2):
     return Correction(start, end, vctrl_change, right)
 
 
-def mean_difference(time_a, value_a, time_b, value_b, start, stop, points=1000):
-    """Mean of b minus a over [start, stop], on a common grid."""
-    time_a, value_a = measure._time_value(time_a, value_a)
-    time_b, value_b = measure._time_value(time_b, value_b)
-    if not stop > start or start < max(time_a[0], time_b[0]) or stop > min(time_a[-1], time_b[-1]):
-        raise measure.MeasureError("the window lies outside one of the runs")
-    grid = np.linspace(start, stop, points)
-    return float(np.mean(np.interp(grid, time_b, value_b) - np.interp(grid, time_a, value_a)))
+def level_change(time_s, value, at, before, after):
+    """Mean of a waveform over [at, at + after] minus its mean over [at - before, at]."""
+    time_s, value = measure._time_value(time_s, value)
+    at, before, after = (measure._scalar(number, name) for number, name in
+                         ((at, "at"), (before, "before"), (after, "after")))
+    if before <= 0 or after <= 0 or at - before < time_s[0] or at + after > time_s[-1]:
+        raise measure.MeasureError("the windows must be positive and lie inside the waveform")
+
+    # Average on a fine common grid, so that uneven solver steps weigh evenly
+    def mean(start, stop):
+        return float(np.mean(np.interp(np.linspace(start, stop, 1001), time_s, value)))
+    return mean(at, at + after) - mean(at - before, at)
+
+
+def step_correction(movement, step_s, vctrl_change, least=0.2):
+    """Whether the loop corrects a reference step the right way.
+
+    movement is the feedback's move from its settled offset, cycle by cycle from the first
+    moved reference edge, so it starts near zero and should end near step_s. A later reference
+    (step_s > 0) leaves the feedback ahead, which pumps down and slows the oscillator, so
+    vctrl must move against the step's sign.
+    """
+    (movement,) = measure._series(movement, names=("movement",))
+    step_s = measure._scalar(step_s, "step")
+    return correction(np.zeros(movement.size), movement - step_s, vctrl_change, -step_s, least)
 
 
 def fitted_ring(vctrl, frequency):
@@ -344,33 +367,95 @@ def settling_includes(folder, vctrl, frequency):
     return f".include {header}\n.include {path}"
 
 
-def search_band(frequency_at, target):
-    """Band by successive approximation at mid-rail, then the nearer of it and its neighbour across the target."""
-    band = 0
-    for bit in (4, 2, 1):
-        if frequency_at(band | bit) <= target:
-            band |= bit
-    neighbour = band + 1 if frequency_at(band) < target else band - 1
-    if 0 <= neighbour <= max(BANDS):
-        band = choose_band({band: frequency_at(band), neighbour: frequency_at(neighbour)}, target)
-    return band
+def block_parameters(folder, includes, vdd, corner, temp, jobs):
+    """Block decks and every band at the preset levels, then the band and code that search gives.
+
+    The div deck runs too, because the loop parameters hold the divider's highest clock.
+    """
+    figures, curves = model_bench.block_figures(Path(folder) / "blocks", vdd, includes, jobs)
+    commit = model_bench.source_commit()
+    at_presets = model_bench.build_params(figures, curves, vdd, corner, temp, commit)
+    result = search.band_search(search.loop_counter(SampledLoop(at_presets)), DIVIDE)
+    counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
+    print(f"search N = {DIVIDE}: band {result.band}, counts {counts}, gain count {result.gain}, "
+          f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
+    if result.cal_fail or result.code is None:
+        raise measure.MeasureError(f"band search fails at N = {DIVIDE} (band {result.band}, "
+                                   f"wanted pump scale {result.scale:.3f})")
+    return figures, curves, commit, result
 
 
-def tuning(folder, includes, vdd):
-    """Find the band at mid-rail, then measure its tuning curve over the window."""
-    from sukvane import vco_curve
+def band_curve(folder, includes, vdd, band, presets):
+    """The chosen band's tuning points merged with its preset levels, in rising vctrl."""
+    tuned = vco_curve.measure_curves(Path(folder) / "band", includes, vdd, [band], CURVE_VCTRL,
+                                     name="loop_band")[band]
+    vctrl, frequency = model_bench.merged(presets, tuned)
+    if np.any(np.diff(vctrl) <= 0):
+        raise measure.MeasureError(f"band {band} was measured twice at one vctrl")
+    return vctrl, frequency
 
-    mid_rail = {}
 
-    def frequency_at(band):
-        if band not in mid_rail:
-            curve = vco_curve.measure_curves(folder, includes, vdd, [band], [vdd / 2], name="loop_mid")
-            mid_rail[band] = float(curve[band][1][0])
-        return mid_rail[band]
+def settling_stop(checks=SETTLE_CHECKS):
+    """Latest end of the settling run."""
+    return RELEASE + HOLD + (checks + 2) * SETTLE_INTERVAL
 
-    band = search_band(frequency_at, TARGET_HZ)
-    curve = vco_curve.measure_curves(folder, includes, vdd, [band], CURVE_VCTRL, name="loop_band")[band]
-    return band, curve
+
+def settling_c1_move():
+    """C1 move over a hold window at which the settling run may end, a fifth inside the still-C1 limit."""
+    return 0.8 * TAIL_LIMIT * FINE_AMPERE / (C1_FARAD * PERIOD) * HOLD
+
+
+def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=SETTLING_STEP):
+    """Control lines of a settling run that ends once its offset is still, or after checks checks.
+
+    The run halts every five cycles, half a period after a reference source edge, and ends in
+    fine mode once the last feedback rise has moved less than SETTLE_MOVE against that edge since
+    the last halt, and the C1 node less than settling_c1_move() over the last hold window. The
+    source edge is used because the buffered reference's crossing wanders by a few ps from cycle
+    to cycle at the settling run's long steps. The C1 condition keeps the run going until the
+    still-C1 check over its last hold window can pass, because the offset settles first. The
+    bench repeats both checks on the written data, so a failed measure can't end the run as settled.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    late = ref_edges[ref_edges >= RELEASE + HOLD]
+    if late.size == 0:
+        raise measure.MeasureError("no reference edge after the first hold window")
+    first = float(late[0]) + PERIOD / 2
+    stop = first + checks * SETTLE_INTERVAL + PERIOD
+    half = vdd / 2
+    span = int(round(HOLD / SETTLE_INTERVAL))
+    return [f"let c1_at = vector({checks})", "let checks = 0", "let previous = 1", f"let next = {first:.6e}",
+            "stop when time > $&next",
+            f"tran {step:g} {stop * 1e12:.1f}p 0 {step:g} uic",
+            f"while checks < {checks}",
+            f"  meas tran fb_last when v(xpll.fb)={half:g} rise=last",
+            f"  let offset = fb_last - next + {PERIOD / 2:.6e}",
+            "  let lc_now = v(lc)[length(time) - 1]",
+            "  let c1_now = v(xpll.xfilter.zero)[length(time) - 1]",
+            "  let c1_at[checks] = c1_now",
+            "  let c1_move = 1",
+            f"  if checks ge {span}",
+            f"    let c1_move = abs(c1_now - c1_at[checks - {span}])",
+            "  end",
+            "  let checks = checks + 1",
+            f"  if abs(offset - previous) < {SETTLE_MOVE:g} and c1_move < {settling_c1_move():.4e} "
+            f"and lc_now > {half:g}",
+            "    break",
+            "  end",
+            "  let previous = offset",
+            f"  let next = next + {SETTLE_INTERVAL:.6e}",
+            "  delete all",
+            "  stop when time > $&next",
+            "  resume",
+            "end",
+            f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
+
+
+def source_offsets(source_edges, fb_edges, end):
+    """Feedback offsets against the reference source edges before end, for the settling run's stop check."""
+    source_edges = np.asarray(source_edges, dtype=float)
+    _, offsets = measure.phase_offsets(source_edges[(source_edges > RELEASE) & (source_edges < end)], fb_edges)
+    return offsets
 
 
 @dataclass
@@ -379,16 +464,22 @@ class PresetRun:
     result: measure.LockResult
     ref_used: np.ndarray
     offsets: np.ndarray
+    ref_rise: np.ndarray
+    fb_rise: np.ndarray
+    ref_source: np.ndarray
+    judged_end: float
     f_out: float
     c1_slope: float
     wall: float
 
 
-def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, settling=False):
+def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, settling=False, step_at=None):
     """Lock from the preset level with the reference LATE behind the feedback at release.
 
-    The output frequency is read at ph0, or from the feedback times 8 in the settling run,
-    whose behavioural ring runs at the divided rate.
+    Lock is judged over the HOLD before the run's end, or before the first reference edge
+    moved by a step at step_at. The output frequency is read at ph0, or from the feedback
+    times 8 in the settling run, whose behavioural ring runs at the divided rate. The settling
+    run ends itself once its offset is still (settling_control).
     """
     folder = Path(folder)
     level = PRESETS[psel] * vdd
@@ -406,33 +497,46 @@ def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, 
     if fb_edges.size == 0:
         raise measure.MeasureError(f"{label}: the divider gave no edge before release")
 
+    # Reference edges, with the step's moved
+    ref_edges = reference_edges(float(fb_edges[-1]), stop)
+    step_edge = None
+    if step_at is not None:
+        moved = ref_edges >= step_at
+        if not np.any(moved):
+            raise measure.MeasureError(f"{label}: no reference edge after the step time")
+        step_edge = float(ref_edges[moved][0])
+        ref_edges = np.where(moved, ref_edges + STEP_S, ref_edges)
+
     # Closed loop
     print(f"running {label} ...", flush=True)
     started = time.monotonic()
-    stimulus = loop_lock.Stimulus(ref_rises=list(reference_edges(float(fb_edges[-1]), stop)),
-                                  release=RELEASE, enable=RELEASE, stop=stop)
+    stimulus = loop_lock.Stimulus(ref_rises=list(ref_edges), release=RELEASE, enable=RELEASE, stop=stop)
+    control = settling_control(ref_edges, VECTORS, name, vdd) if settling else None
     spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, VECTORS, name,
-                             f"Closed loop, band {band}", step), folder, name)
+                             f"Closed loop, band {band}", step, control), folder, name)
     wall = time.monotonic() - started
     data = spice.read_wrdata(folder / f"{name}.txt")
     t = data["time"]
-    t_end = float(t[-1])
+    end = float(t[-1]) if step_edge is None else step_edge
+    if end - HOLD < RELEASE:
+        raise measure.MeasureError(f"{label}: the run ends {end * 1e9:.0f} ns, before a hold window after release")
 
-    # Phase offsets after release
+    # Phase offsets after release and before any moved edge
     ref_rise = loop_lock.rising_edges(data, "v(ref)", vdd, name)
     fb_rise = loop_lock.rising_edges(data, "v(xpll.fb)", vdd, name)
-    ref_used, offsets = measure.phase_offsets(ref_rise[ref_rise > RELEASE], fb_rise)
+    plain = ref_rise[(ref_rise > RELEASE) & (ref_rise < end)]
+    ref_used, offsets = measure.phase_offsets(plain, fb_rise)
 
     # Output frequency over the hold window, and lock from release on
-    window = t >= t_end - HOLD
+    window = (t >= end - HOLD) & (t <= end)
     output, scale = ("v(xpll.fb)", DIVIDE) if settling else ("v(ph0)", 1)
     edges = measure.crossings(t[window], data[output][window], vdd / 2, "rise")
     f_out = scale * measure.frequency(t[window], data[output][window], vdd / 2, int(edges.size - 1))
-    after = t >= RELEASE
+    after = (t >= RELEASE) & (t <= end)
     result = measure.lock_decision(ref_used, offsets, t[after], data["v(lc)"][after], vdd, f_out,
-                                   TARGET_HZ, t_end, hold=HOLD, band=BAND_PS)
-    slope = node_drift(ref_used, t, data["v(xpll.xfilter.zero)"], t_end - HOLD, t_end)
-    return PresetRun(data, result, ref_used, offsets, f_out, slope, wall)
+                                   TARGET_HZ, end, hold=HOLD, band=BAND_PS)
+    slope = node_drift(ref_used, t, data["v(xpll.xfilter.zero)"], end - HOLD, end)
+    return PresetRun(data, result, ref_used, offsets, ref_rise, fb_rise, ref_edges, end, f_out, slope, wall)
 
 
 def preset_lines(run, prefix):
@@ -453,91 +557,166 @@ def preset_lines(run, prefix):
 
 
 @dataclass
-class TwoRun:
-    settled: bool
-    counts_right: bool
+class Model:
+    params: loop_params.LoopParams
+    band: int
+    code: int
+    vctrl: float
+
+
+@dataclass
+class StepFigures:
+    comparison: compare.Comparison
+    vctrl_change: float
     correction: Correction
-    static_offset: float
+
+
+def step_figures(reference, feedback, time_s, vctrl, model, folder, corner):
+    """Compare a transistor step response with the model's from its own lock point, and judge its sign.
+
+    reference and feedback are the transistor run's rises from a few plain cycles before the
+    step. The vctrl change is its mean over ten cycles from where the first moved edge would
+    have come, against the five cycles before.
+    """
+    reference, feedback = np.asarray(reference, dtype=float), np.asarray(feedback, dtype=float)
+    index = compare.step_index(reference, STEP_S)
+    cycles = reference.size - index - 1
+    model_reference, model_feedback = compare.model_edges(model.params, model.band, model.code, DIVIDE,
+                                                          model.vctrl, STEP_S, index, cycles + 1)
+    outcome = compare.compare((reference, feedback), (model_reference, model_feedback), STEP_S, cycles)
+    at = reference[index] - STEP_S - PERIOD / 2
+    change = level_change(time_s, vctrl, at, STATIC_CYCLES * PERIOD, PLAIN_CYCLES * PERIOD)
+    right = step_correction(outcome.first.movement_s, STEP_S, change)
+    np.savez(Path(folder) / "step_response.npz", transistor_s=outcome.first.movement_s,
+             model_s=outcome.second.movement_s, period_s=PERIOD, step_s=STEP_S, corner=corner,
+             band=model.band, code=model.code)
+    return StepFigures(outcome, change, right)
+
+
+def step_lines(figures, prefix):
+    outcome = figures.comparison
+    return [f"{prefix}step_cycles = {outcome.first.movement_s.size}",
+            f"{prefix}step_peak_ps = {np.max(outcome.first.movement_s) * 1e12:.1f}",
+            f"{prefix}step_model_peak_ps = {np.max(outcome.second.movement_s) * 1e12:.1f}",
+            f"{prefix}step_worst_cycle = {outcome.worst_cycle}",
+            f"{prefix}step_vctrl_change_mv = {figures.vctrl_change * 1e3:.3f}",
+            f"{prefix}step_lag_first_ps = {figures.correction.start * 1e12:.1f}",
+            f"{prefix}step_lag_last_ps = {figures.correction.end * 1e12:.1f}",
+            f"{prefix}step_correction_right = {int(figures.correction.right)}",
+            f"model_step_error_pct = {outcome.error_pct:.2f}"]
+
+
+@dataclass
+class Outcome:
+    locked: bool
+    lock_reason: str
+    static: float
+    drift: float
+    static_valid: bool
+    static_reason: str
     lines: list
 
 
-def two_runs(folder, includes, vdd, band, code, psel, curve, gain):
-    """Settle with a behavioural oscillator and dividers, then run ten cycles on transistors from there."""
+def whole_loop(folder, includes, vdd, band, code, psel, model, corner):
+    """The whole transistor loop from preset, with power in lock, the static error and the step."""
+    run = run_from_preset(folder, includes, vdd, band, code, psel, WHOLE_STOP, "whole", "whole transistor loop",
+                          step_at=WHOLE_STEP)
+    t = run.data["time"]
+    end = run.judged_end
+    power = average_power(t, run.data["i(vsupply)"], vdd, end - HOLD, end)
+    np.savez(Path(folder) / "loop_lock.npz", time=t, vctrl=run.data["v(vctrl)"], lc=run.data["v(lc)"],
+             c1=run.data["v(xpll.xfilter.zero)"], ref_edges=run.ref_used, offsets=run.offsets, release=RELEASE,
+             final_offset=run.result.final_offset, band=band, step_time=end)
+
+    # Static error over the last plain cycles, where C1 must be still
+    static = static_offset(run.offsets, STATIC_CYCLES)
+    drift = static_drift(run.offsets, STATIC_CYCLES)
+    still = abs(tail_offset(run.c1_slope)) <= TAIL_LIMIT
+
+    # Step against the model
+    reference = run.ref_rise[run.ref_rise >= end - (PLAIN_CYCLES + 0.5) * PERIOD]
+    feedback = run.fb_rise[run.fb_rise >= reference[0] - PERIOD / 2]
+    steps = step_figures(reference, feedback, t, run.data["v(vctrl)"], model, folder, corner)
+
+    lines = ["run whole_*, handovers, power_mw: every block on transistors, from preset with the reference "
+             f"6 ns late, judged over the {HOLD * 1e9:.0f} ns before the reference steps 1 ns later at "
+             f"{end * 1e9:.0f} ns; power over that window, in lock at 800 MHz with the buffers on their loads"]
+    lines += preset_lines(run, "whole_")
+    lines += [f"handovers = {run.result.handovers}", f"power_mw = {power * 1e3:.3f}",
+              f"whole_c1_still = {int(still)}"]
+    lines += ["run whole_step_*, model_step_error_pct, step_correction_right: the whole transistor loop's "
+              "response to the 1 ns step after its lock window, against the sampled model started at its own "
+              "lock point from this bench's block figures"]
+    lines += step_lines(steps, "whole_")
+    lines.append(f"step_correction_right = {int(steps.correction.right)}")
+    valid = run.result.locked and still and abs(drift) < STATIC_DRIFT_LIMIT
+    reason = ("the whole loop did not lock, its C1 node was not still, or its offset drifted "
+              f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} cycles before the step")
+    return Outcome(run.result.locked, "the whole transistor loop from preset locked with a hand-over before the step",
+                   static, drift, valid, reason, lines)
+
+
+def two_runs(folder, includes, vdd, band, code, settling_future, start, model, corner):
+    """Settle with the fitted oscillator, then one transistor run started in lock from there that steps."""
     folder = Path(folder)
 
     # Settling run with the fitted oscillator
-    settling = run_from_preset(folder, settling_includes(folder, *curve), vdd, band, code, psel,
-                               SETTLE_STOP, "settling", "settling run", settling=True)
+    settling = settling_future.result()
     t = settling.data["time"]
-    t_end = float(t[-1])
+    end = settling.judged_end
     tail = tail_offset(settling.c1_slope)
-    settled = settling.result.locked and abs(tail) <= TAIL_LIMIT
-    _, c1 = sampled_before(settling.ref_used, t, settling.data["v(xpll.xfilter.zero)"], t_end - HOLD, t_end)
-    _, node = sampled_before(settling.ref_used, t, settling.data["v(xpll.xrange.filtered)"], t_end - HOLD, t_end)
+    move = offset_move(source_offsets(settling.ref_source, settling.fb_rise, end))
+    settled = settling.result.locked and abs(tail) <= TAIL_LIMIT and abs(move) < SETTLE_MOVE
+    _, c1 = sampled_before(settling.ref_used, t, settling.data["v(xpll.xfilter.zero)"], end - HOLD, end)
+    _, node = sampled_before(settling.ref_used, t, settling.data["v(xpll.xrange.filtered)"], end - HOLD, end)
     v_c1, v_range = float(np.mean(c1)), float(np.mean(node))
-    offset = settling.result.final_offset
-    lines = ["run settling_*: behavioural oscillator and dividers fitted to this bench's tuning curve, "
-             "every other block on transistors, from preset with the reference 6 ns late"]
+    offset = static_offset(settling.offsets, STATIC_CYCLES)
+    lines = ["run settling_*: behavioural oscillator fitted to this bench's tuning curve, driving the phase "
+             "outputs directly, behavioural dividers with the transistor output driver of div678, every other "
+             "block on transistors, from preset with the reference 6 ns late, until its offset moves less than "
+             "0.5 ps over five cycles and its C1 node is still"]
     lines += preset_lines(settling, "settling_")
-    lines += [f"settling_locked = {int(settling.result.locked)}",
+    lines += [f"settling_end_ns = {end * 1e9:.0f}",
+              f"settling_move_ps = {move * 1e12:.2f}",
+              f"settling_locked = {int(settling.result.locked)}",
               f"settling_c1_v = {v_c1:.5f}",
               f"settling_range_node_v = {v_range:.4f}",
               f"settled = {int(settled)}"]
 
-    # Ten cycles on transistors from the settled state, then again with the feedback further behind
-    cycles = 10
-    response = (cycles - 0.5) * PERIOD + 1e-9
-    common = dict(offset=offset, v_range=v_range, settle_s=0.0, response_s=response, gain=gain, plates=True)
-    plain = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles", **common)
-    moved = loop_lock.run_locked(folder, includes, vdd, band, code, v_c1, name="ten_cycles_moved",
-                                 step_s=-EXTRA, start=plain.start, **common)
-    counts = [ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, cycles) for run in (plain, moved)]
-    counts_right = all(count.ref_count == cycles and count.fb_count == cycles for count in counts)
-    if counts_right:
-        change = mean_difference(plain.data["time"], plain.data["v(vctrl)"], moved.data["time"],
-                                 moved.data["v(vctrl)"], plain.lock_start, plain.lock_start + (cycles - 0.5) * PERIOD)
-        result = correction(counts[0].offsets, counts[1].offsets, change, EXTRA)
-    else:
-        result = Correction(float("nan"), float("nan"), float("nan"), False)
-    static = static_offset(counts[0].offsets)
-    lines += ["run ten_cycles_*: transistors alone, ten reference cycles started in lock from the settling "
-              "run's C1 node, range detector node and phase offset, at the vctrl where the transistor "
-              "oscillator runs at 800 MHz, with the floating band plates at their level in oscillation; "
-              "the moved run starts with the feedback 100 ps further behind",
-              f"ten_cycles_fit_error_mv = {(plain.v_lock - v_c1) * 1e3:.2f}",
-              f"ten_cycles_ref_rises = {counts[0].ref_count}",
-              f"ten_cycles_fb_rises = {counts[0].fb_count}",
-              f"ten_cycles_moved_ref_rises = {counts[1].ref_count}",
-              f"ten_cycles_moved_fb_rises = {counts[1].fb_count}",
-              f"ten_cycles_first_offset_ps = {counts[0].offsets[0] * 1e12:.1f}",
-              f"ten_cycles_offset_drift_ps = {(counts[0].offsets[-1] - counts[0].offsets[0]) * 1e12:.1f}",
-              f"ten_cycles_extra_lag_first_ps = {result.start * 1e12:.1f}",
-              f"ten_cycles_extra_lag_last_ps = {result.end * 1e12:.1f}",
-              f"ten_cycles_vctrl_change_mv = {result.vctrl_change * 1e3:.3f}",
-              f"ten_cycles_correction_right = {int(result.right)}"]
-    np.savez(folder / "ten_cycles.npz", **{f"{key}_{index}": value for index, run in enumerate((plain, moved))
-                                           for key, value in (("ref", run.ref_rises), ("fb", run.fb_rises),
-                                                              ("time", run.data["time"]),
-                                                              ("vctrl", run.data["v(vctrl)"]))})
-    return TwoRun(settled, counts_right, result, static, lines)
+    # Transistor run from the settled state: plain cycles, then the step
+    run = loop_lock.run_locked(folder, includes, vdd, band, code, start.v_vctrl, offset=offset, v_range=v_range,
+                               settle_s=PLAIN_CYCLES * PERIOD, step_s=STEP_S, response_s=RESPONSE_S, name="locked",
+                               start=start)
+    counts = ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, PLAIN_CYCLES)
+    counts_right = counts.ref_count == PLAIN_CYCLES and counts.fb_count == PLAIN_CYCLES
+    static = static_offset(counts.offsets, STATIC_CYCLES)
+    drift = static_drift(counts.offsets, STATIC_CYCLES)
+    first = run.lock_start - PERIOD / 2
+    steps = step_figures(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
+                         run.data["time"], run.data["v(vctrl)"], model, folder, corner)
+    lines += ["run locked_*, model_step_error_pct, step_correction_right: transistors alone, started in lock "
+              "from the settling run's phase offset and range detector node at the vctrl where the transistor "
+              "oscillator runs within 20 ppm of 800 MHz; "
+              f"{PLAIN_CYCLES} plain cycles, then the reference steps 1 ns later "
+              "and the response is compared with the sampled model started at its own lock point from this "
+              "bench's block figures",
+              f"locked_fit_error_mv = {(run.v_lock - v_c1) * 1e3:.2f}",
+              f"locked_ref_rises = {counts.ref_count}",
+              f"locked_fb_rises = {counts.fb_count}",
+              f"locked_first_offset_ps = {counts.offsets[0] * 1e12:.1f}",
+              f"locked_offset_change_ps = {(counts.offsets[-1] - counts.offsets[0]) * 1e12:.1f}"]
+    lines += step_lines(steps, "locked_")
+    lines.append(f"step_correction_right = {int(steps.correction.right)}")
+    np.savez(folder / "locked_run.npz", ref=run.ref_rises, fb=run.fb_rises, time=run.data["time"],
+             vctrl=run.data["v(vctrl)"], lock_start=run.lock_start, step_time=run.step_time)
 
-
-def whole_loop(folder, includes, vdd, band, code, psel):
-    """The whole transistor loop from preset, with power in lock."""
-    run = run_from_preset(folder, includes, vdd, band, code, psel, STOP, "loop_waves", "whole transistor loop")
-    t = run.data["time"]
-    t_end = float(t[-1])
-    power = average_power(t, run.data["i(vsupply)"], vdd, t_end - HOLD, t_end)
-    np.savez(Path(folder) / "loop_lock.npz", time=t, vctrl=run.data["v(vctrl)"], lc=run.data["v(lc)"],
-             c1=run.data["v(xpll.xfilter.zero)"],
-             ref_edges=run.ref_used, offsets=run.offsets, release=RELEASE,
-             final_offset=run.result.final_offset, band=band)
-    lines = ["run whole_*, handovers, power_mw: every block on transistors, from preset with the reference "
-             "6 ns late; power over its last 300 ns, in lock at 800 MHz with the buffers on their loads"]
-    lines += preset_lines(run, "whole_")
-    lines.append(f"handovers = {run.result.handovers}")
-    lines.append(f"power_mw = {power * 1e3:.3f}")
-    return run, lines
+    locked = settled and counts_right and steps.correction.right
+    valid = settled and counts_right and abs(drift) < STATIC_DRIFT_LIMIT
+    reason = ("the settling run did not settle, the plain cycles counted wrong, or the offset drifted "
+              f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} plain cycles")
+    lock_reason = ("the settling run locked with a hand-over, a still C1 node and a still offset, and the "
+                   f"transistor run counted {PLAIN_CYCLES} feedback rises and corrected the step with the right sign")
+    return Outcome(locked, lock_reason, static, drift, valid, reason, lines)
 
 
 def main():
@@ -546,10 +725,7 @@ def main():
                         help="comma-separated blocks to keep behavioural, or 'all' (development only)")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
                         help="corner of the development files written with --behavioural")
-    parser.add_argument("--band", type=int, default=None, help="skip band search and use this band")
-    parser.add_argument("--code", default=None, choices=["00", "01", "10", "11"],
-                        help="pump code instead of the one from the measured gain (development only)")
-    parser.add_argument("--scheme", default="auto", choices=["auto", "whole", "two-run", "both"],
+    parser.add_argument("--scheme", default="auto", choices=["auto", "whole", "two-run"],
                         help="whole loop at tt and two runs elsewhere, or one of them")
     arguments = parser.parse_args()
 
@@ -569,80 +745,85 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER")
     if corner not in CORNERS:
         raise spice.SpiceError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
+    temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner][1]))
     scheme = arguments.scheme
     if scheme == "auto":
-        scheme = "both" if corner == "tt" else "two-run"
+        scheme = "whole" if corner == "tt" else "two-run"
 
-    # Tuning curve of the band that search picks
-    if arguments.band is None:
-        band, curve = tuning(folder, includes, vdd)
-    else:
-        band = arguments.band
-        from sukvane import vco_curve
-        curve = vco_curve.measure_curves(folder, includes, vdd, [band], CURVE_VCTRL, name="loop_band")[band]
+    # Block figures, band search and the chosen band's curve
+    started = time.monotonic()
+    figures, curves, commit, result = block_parameters(folder, includes, vdd, corner, temp, spice.bench_jobs())
+    band, code_index = result.band, result.code
+    code = (code_index >> 1, code_index & 1)
+    curve = band_curve(folder, includes, vdd, band, curves[band])
+    curves[band] = curve
+    params = model_bench.build_params(figures, curves, vdd, corner, temp, commit)
+    print(f"block and tuning runs wall {time.monotonic() - started:.0f} s")
     for level, frequency in zip(*curve):
         print(f"band {band} at {level:.3f} V: {frequency / 1e6:.1f} MHz")
     v_lock = lock_vctrl(*curve, TARGET_HZ)
     gain = search_gain(*curve, vdd)
     local_gain = float(np.interp(v_lock, curve[0][:-1] + np.diff(curve[0]) / 2,
                                  np.diff(curve[1]) / np.diff(curve[0])))
+    v_model = SampledLoop(params).curves[band].solve(TARGET_HZ)
+    if v_model is None:
+        raise measure.MeasureError(f"the model's band {band} never reaches {TARGET_HZ / 1e6:.0f} MHz")
+    model = Model(params, band, code_index, float(v_model))
+    psel = choose_preset(v_lock, vdd)
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"kvco_over_f_per_v = {gain / TARGET_HZ:.3f}")
-    if arguments.code is None:
-        code = choose_code(gain, TARGET_HZ)
-    else:
-        code = (int(arguments.code[0]), int(arguments.code[1]))
-        print(f"pump code {arguments.code} set by hand, not from the measured gain")
-    psel = choose_preset(v_lock, vdd)
     print(f"band = {band}")
     print(f"pump_code = {code[0]}{code[1]}")
     print(f"vlock_estimate_v = {v_lock:.3f}")
+    print(f"model_vlock_v = {v_model:.4f}")
     print(f"preset_vctrl_v = {PRESETS[psel] * vdd:.3f}")
 
-    # Bias start from a supply ramp, since every loop run starts from the operating point
-    arrived = loop_lock.bias_start(folder, includes, vdd, v_lock, "bias_start", band, code)
+    # Loop runs, two ngspice runs at a time
+    # The bias start from a supply ramp runs beside them, since every loop run starts from the
+    # operating point. At ss and ff the start-up passes of the transistor run go beside the
+    # settling run; they start the range node at its fine-mode level with the pumps off.
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        if scheme == "whole":
+            arrival = pool.submit(loop_lock.bias_start, folder, includes, vdd, v_lock, "bias_start", band, code)
+            outcome = whole_loop(folder, includes, vdd, band, code, psel, model, corner)
+        else:
+            settling = pool.submit(run_from_preset, folder, settling_includes(folder, *curve), vdd, band, code,
+                                   psel, settling_stop(), "settling", "settling run", True)
+            start = loop_lock.start_up(folder, includes, vdd, band, code, v_lock, loop_lock.RANGE_LOCKED * vdd,
+                                       local_gain, "locked")
+            arrival = pool.submit(loop_lock.bias_start, folder, includes, vdd, v_lock, "bias_start", band, code)
+            outcome = two_runs(folder, includes, vdd, band, code, settling, start, model, corner)
+        arrived = arrival.result()
+    print(f"loop_runs_wall_s = {time.monotonic() - started:.0f}")
     print("run bias_start_ns: bias_gen, pumps, filter, range detector and vco_ctrl from a 100 ns supply ramp")
     print(f"bias_start_ns = {arrived * 1e9:.0f}")
 
-    # Whole loop and the two runs side by side
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        whole = pool.submit(whole_loop, folder, includes, vdd, band, code, psel) \
-            if scheme in ("whole", "both") else None
-        two = pool.submit(two_runs, folder, includes, vdd, band, code, psel, curve, local_gain) \
-            if scheme in ("two-run", "both") else None
-        whole_run, whole_lines = whole.result() if whole else (None, [])
-        two_run = two.result() if two else None
-    print(f"loop_runs_wall_s = {time.monotonic() - started:.0f}")
-
-    for line in whole_lines:
+    for line in outcome.lines:
         print(line)
-    if two_run:
-        for line in two_run.lines:
-            print(line)
-        if two_run.settled and two_run.counts_right:
-            print("run static_phase_error_ps: transistors, ten cycles started in lock from the behavioural "
-                  "settling run (mean feedback minus reference offset over the last five cycles)")
-            print(f"static_phase_error_ps = {abs(two_run.static_offset) * 1e12:.1f}")
-        else:
-            print("static_phase_error_ps is not given, because the settling run did not settle or the "
-                  "ten cycles counted wrong")
+
+    # Static phase error, given only from a still offset
+    which = "the whole transistor loop" if scheme == "whole" else "the transistor run started in lock"
+    print(f"run static_phase_error_ps, static_drift_ps: {which}, mean feedback minus reference offset over "
+          f"the last {STATIC_CYCLES} cycles before the step, and its change over them")
+    print(f"static_drift_ps = {outcome.drift * 1e12:.2f}")
+    if outcome.static_valid:
+        print(f"static_phase_error_ps = {abs(outcome.static) * 1e12:.1f}")
+    else:
+        print(f"static_phase_error_ps is not given, because {outcome.static_reason}")
 
     # Lock verdict
-    if whole_run is not None:
-        print("run locked: the whole transistor loop from preset, with a hand-over")
-        locked = whole_run.result.locked
-    else:
-        print("run locked: the settling run locked with a hand-over and a still C1 node, and both "
-              "ten-cycle runs counted ten feedback rises with a correction of the right sign")
-        locked = two_run.settled and two_run.counts_right and two_run.correction.right
-    print(f"locked = {int(locked)}")
+    print(f"run locked: {outcome.lock_reason}")
+    print(f"locked = {int(outcome.locked)}")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SpiceError, measure.MeasureError, loop_lock.LockError) as error:
+        status = main()
+    except (spice.SpiceError, measure.MeasureError, loop_lock.LockError, compare.CompareError,
+            loop_params.ParamsError, search.SearchError, model_bench.BenchError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    spice.print_processor_minutes()
+    sys.exit(status)

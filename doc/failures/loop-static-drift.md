@@ -6,17 +6,18 @@ In the clean-clone CI of commit 39f13c3 the loop bench gave static phase errors 
 
 ## Cause
 
-Two things left the transistor run away from its lock point.
+Three things left the transistor run away from its lock point.
 
 - The settling run's behavioural oscillator was fitted to tuning curves measured within 20 ns of an operating point that left the floating band-capacitor plates at 0 V. Those curves read slow, so the settling run locked 38, 81 and 12 mV above the transistor lock point, and the offset it handed over belonged to another loop state.
 - The start-up passes that place the transistor run at its lock point accepted a feedback period within 200 ppm of the reference, read over three periods. At 200 ppm the feedback slides by 2 ps a cycle before the loop has corrected anything.
+- The behavioural divider of the settling run drove the feedback net from an ideal source, with a 20 to 80% rise of 57 ps at ss against 108 ps from the transistor divider. The detectors start their pulses below half of VDD, so the settling run held its lock later than the transistor loop does. This was found while the first two causes were being fixed, and it accounts for about half of the gap at ss.
 
 ## Fix
 
 Since commit 681f3b7 the plates have a DC path and settle within about 100 ns, so a tuning curve measured from the operating point is the settled curve. The loop bench now works as follows.
 
 1. It runs the pump, PFD, filter, range detector and divider decks and counts every band at the three preset levels, and band search in `model/search.py` picks the band and pump code from those counts. Only the chosen band is tuned across the window. The divider deck runs because the loop parameters hold the divider's highest clock.
-2. At ss and ff the settling run uses the oscillator fitted to that settled curve. Its outputs drive the phase outputs and the divider directly (`phase_buf_passthrough.spice`), since no phase spacing is read from it. The run halts every five cycles and ends in fine mode once the feedback has moved less than 0.5 ps against the reference source edge since the last halt, after 100 checks at most. The source edge is used because the buffered reference wanders by about 3 ps from cycle to cycle at the settling run's 200 ps steps.
+2. At ss and ff the settling run uses the oscillator fitted to that settled curve. Its outputs drive the phase outputs and the divider directly (`phase_buf_passthrough.spice`), since no phase spacing is read from it. The divider stand-in (`div678_passthrough.spice`) drives the feedback net through the divider's own output inverter and the flop gates on it, so the detectors see a transistor edge. The run halts every five cycles and ends in fine mode once the feedback has moved less than 0.5 ps against the reference source edge since the last halt and the C1 node less than 0.19 mV over the last 300 ns, after 100 checks at most. The C1 condition is needed because the offset stops moving well before C1 does, and the still-C1 check over the last 300 ns must pass. The source edge is used because the buffered reference wanders by about 3 ps from cycle to cycle at the settling run's 200 ps steps.
 3. The start-up passes accept 20 ppm, read over eight feedback periods.
 4. One transistor run starts in lock from the settled offset and range node, gives ten plain cycles, and then takes the 1 ns reference step. Its response over 600 ns is compared with the sampled model started at its own lock point. At tt the whole transistor loop takes the same step after its lock window, so no settling run is needed there.
 
@@ -31,3 +32,18 @@ Since commit 681f3b7 the plates have a DC path and settle within about 100 ns, s
 | `locked` | whole loop (tt), settling run and transistor run (ss, ff) | a hand-over and a still C1 node, ten counted cycles and a right correction |
 
 ## Runs
+
+Every run below is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml loop --corner C -j 1` on the schematic, on an otherwise busy 8-core machine, in the order given. The first ss run stopped in band tuning, where the stepped sweep of commit 72ba9d4 found only two edges of band 0 at 0.57 V, and gave no figures. Commit c98be9a fixed that sweep.
+
+| Run | Corner | Code | Result |
+|---|---|---|---|
+| 1 | ff | settling run ended on the buffered reference edge, ideal divider output | settling ended at 1160 ns with a C1 tail of 41.4 ps (not settled), ten cycles moved by -12.1 ps, drift -2.87 ps, `model_step_error_pct` 6.09, right sign, wall 15:38; the bench then stopped on a printing fault |
+| 2 | tt | step at 657 ns | not locked (worst deviation 76.3 ps, C1 tail -221 ps), power 6.488 mW, `model_step_error_pct` 7.54, right sign, drift 1.21 ps, 20.6 processor-minutes, wall 17:44 |
+| 3 | ss | source-edge and C1 stop, ideal divider output | settled at 2812 ns (C1 tail 7.3 ps, move -0.32 ps), start +4.3 ppm, fit error -5.1 mV, locked 1, offset 59.9 to 12.4 ps over the ten cycles, drift -27.68 ps so no static error, `model_step_error_pct` 8.67, right sign, 23.3 processor-minutes, wall 17:43 |
+| 4 | ss | `loop_lock.start_up` and `run_locked` alone on run 3's header and cells, offset 0, 30 cycles, no step | offset between -1.3 and +9.9 ps throughout, so the transistor loop holds lock near 5 ps and not at the settling run's 60 ps |
+| 5 | tt | step at 1307 ns | locked 1 (lock 448 ns after release, worst deviation 1.9 ps), power 6.489 mW, `model_step_error_pct` 7.30, right sign, drift 0.36 ps, but C1 tail -25.9 ps so no static error, 24.5 processor-minutes, wall 21:44 |
+| 6 | ff | final | settled at 1560 ns (C1 tail 4.1 ps), start +4.1 ppm, fit error -0.55 mV, locked 1, `static_phase_error_ps` 7.9 with drift 0.03 ps, `model_step_error_pct` 5.90, right sign, 19.9 processor-minutes, wall 13:58 |
+| 7 | ss | final | settled at 2812 ns (C1 tail 7.8 ps, move 0.33 ps), settling offset 29.6 ps, start +4.3 ppm, fit error -5.08 mV, locked 1, offset 26.4 to about 8.4 ps over the ten cycles, drift -13.54 ps so no static error, `model_step_error_pct` 7.41, right sign, 18.5 processor-minutes, wall 13:17 |
+| 8 | tt | final, step at 1707 ns | locked 1 (lock 458 ns after release, worst deviation 0.8 ps, C1 tail -8.3 ps), power 6.488 mW, `static_phase_error_ps` 13.2 with drift 0.13 ps, `model_step_error_pct` 7.29, right sign, 33.1 processor-minutes, wall 30:40 |
+
+Runs 6 and 7 printed the settling run's description in its earlier wording. The tt run took longer than its 22 processor-minutes on an idle machine because other benches filled the machine. Their feedback edges now match within about 10 ps from 10 to 90%, yet at ss the transistor loop still holds lock about 25 ps earlier than the settling run, so `static_phase_error_ps` is not given there. The remaining difference between the two loops at ss has not been found. The fit error of -5 mV at ss shows that the transistor ring runs 0.14% faster than the stepped tuning sweep reads at its lock point, which the start-up passes correct and which does not move the offset.
