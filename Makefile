@@ -27,10 +27,11 @@ $(DEPS)/.installed: requirements.txt
 test: deps
 	python3 -m pytest -q
 
-# Typical transistor loop, with the lock-transient plot
+# Typical transistor loop, with the lock-transient and step plots
 loop: deps
 	signoff sim $(CONFIG) lock --corner $(CORNER) -j 1
 	python3 scripts/plot_lock.py $(SIM).lock/spec/lock/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
+	python3 scripts/plot_step.py $(SIM).lock/spec/lock/$(CORNER)/step_response.npz --output build/step_$(CORNER).png
 
 # Tuning curves of the eight bands
 vco: deps

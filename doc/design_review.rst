@@ -226,3 +226,88 @@ and three rows were added to the locked limits (``vco_range_high_slow_cold``,
        bias arrives.
      - row ``lock_every_corner`` at ff, and the loop bench's
        ``bias_start_ns`` at every corner
+
+Findings on the loop at every corner
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The band capacitors' off plates floated. The ring pulled each plate
+       below vss on every trough, and the drain junction charged it over
+       microseconds, so search counted a moving curve and the benches
+       measured curves with the plates at 0 V.
+     - high
+     - The band bit inverters pull an off switch's gate to voff, the gate of
+       a diode fed about 1 uA, so the switch stays in weak inversion. It
+       clamps its plate's trough near vss within about 100 ns and adds no
+       capacitance (``doc/failures/vco-floating-plates.md``).
+     - ``make band-change`` at ss and ff, at -40 and 125 °C; the vco rows
+   * - 20
+     - The static phase error was read from ten transistor cycles that
+       started 12 to 81 mV from their lock point and still moved by up to
+       73 ps.
+     - high
+     - The settling run's behavioural ring is fitted to the settled curve,
+       its divider drives the feedback through div678's own output inverter,
+       and it stops once its offset moves less than 0.5 ps over five cycles
+       with a still C1 node. The transistor run starts within 20 ppm, and
+       the static error is given only where the offset drifts less than
+       2 ps over the last five plain cycles (``doc/failures/loop-static-drift.md``).
+     - row ``static_phase_error`` with ``static_drift_ps`` beside it at tt,
+       ss and ff
+   * - 21
+     - The hold margin was 4 mV at ff, measured on unsettled curves, in a
+       band the bench chose by its own rule, at default tolerances.
+     - medium
+     - The hold is measured on settled curves, in the band that the logic's
+       search takes, at the corner's supply and at 1.71 V. It reads 62, 39
+       and 6 mV at tt, ss and ff, against a design target of 40 mV, which
+       stays open (``doc/failures/vco-hold-margin.md``). The top of the
+       window's Kvco/f is set by the tuned share's shape, not the follower's
+       headroom (``doc/failures/vco-gain-window-top.md``).
+     - rows ``temperature_hold``, ``hold_margin_design`` and
+       ``kvco_over_f_window``; ``make hold-reltol``
+   * - 22
+     - Re-sizing the converter cannot meet spacing or duty.
+     - high
+     - Not built yet. It is listed as ``converter-offset`` and
+       ``phases-bench`` in ``signoff/pending``.
+     - none yet
+   * - 23
+     - 700 MHz sat at the edge of search at ss, and a 1% shift of band 6
+       raised ``cal_fail`` though band 7 would hold it.
+     - medium
+     - Before ``cal_fail`` the logic and the model count the neighbour band
+       on the target's side and take it if it holds the target. The vco
+       bench prints the search margin of all three targets in the band the
+       logic takes. It reads 1.41% and 1.62% at ss, which stays open
+       (``doc/failures/vco-search-margin.md``).
+     - logic bench cases ``neighbour_band_ss``, ``neighbour_band_taken`` and
+       ``cal_fail_between_bands``; row ``search_margin``
+   * - 24
+     - Sign-off needed 463 processor-minutes for half of the specification.
+     - high
+     - ``make loop`` left CI. The loop bench takes the 1 ns step in its own
+       transistor run at every corner, so the step bench is gone, and it
+       measures only the blocks and the band its comparison needs. The
+       settling run drives the phase outputs from the behavioural ring. A
+       tuning curve is one transient a band. The model bench tunes its moved
+       bands every 0.2 V. Every command bench prints ``cpu_min``.
+     - the processor table that ``.ci/run`` prints
+   * - 25
+     - Band search opened its count window 160 ns after a psel or band
+       change, while the preset ladder drives C1 with a time constant of up
+       to 664 ns.
+     - high
+     - The window opens 352 cycles after every band or psel change, more
+       than five time constants at ss. The model charges C1 through the
+       ladder's resistance and counts with the same gap.
+     - the logic bench's lock cases and ``tests/test_model_search.py``

@@ -23,4 +23,4 @@ The band bit inverters now pull an off switch's gate to voff instead of vss. vof
 
 After a change from band 0 to band 7 at 100 ns, the window from 50 to 110 ns after the change read within 0.03% of the settled ring at ss and ff, at -40 and 125 °C. These runs were one-off decks of the ring, vco_ctrl, bias_gen and the twelve converters on their loads at reltol 1e-3 and a 25 ps step, kept outside the project. `make band-change` is the recorded check at the search's own gap.
 
-A stepped tuning sweep reads a band within 0.1% of 300 ns runs of single points (tt, band 7), and a sweep with vctrl falling read 0.25% fast at 0.5 V, so every sweep steps upwards.
+A stepped tuning sweep reads a band within 0.1% of 300 ns runs of single points (tt, band 7), and a sweep with vctrl falling read 0.25% fast at 0.5 V, so every sweep steps upwards. `make curve-check` at tt (commit 419b154 and later) found the stepped sweep of bands 0, 3 and 7 within 0.164% of one transient a point, over the nine points from 0.5 to 1.3 V.
