@@ -58,8 +58,8 @@ SETTLE_MOVE = 0.5e-12
 SETTLE_CHECKS = 100
 
 # Plain cycles of the transistor run started in lock, before its step
-# The transistor loop holds its offset about 25 ps from the settling run's at ss, and it takes
-# about 20 cycles to get there, so ten plain cycles would leave the static error still moving.
+# The transistor loop holds its offset about 20 ps from the settling run's at ss and needs over
+# 20 cycles to get there, so ten plain cycles left the static error still moving.
 PLAIN_CYCLES = 30
 
 # Static error over the last cycles before the step, given only where it drifts less than this

@@ -69,34 +69,39 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run. Runs named `signoff sim` used the circuits of the oscillator's final version (commit 2ed1ce9) unless the row says otherwise.
+Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run, and every run was a `signoff sim` of one bench at one corner on the circuits of commit 681f3b7, whose band switches hold their off plates in weak inversion.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window (MHz) | at most 600 | 388.2 | 290.5 | 545.9 | vco bench, schematic |
-| Highest band frequency in the window (MHz) | at least 800 | 1105.4 | 851.5 | 1469.5 | vco bench, schematic |
-| Least overlap of adjacent bands (%) | at least 15 | 40.8 | 32.8 | 41.9 | vco bench, schematic |
-| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 852.1 | | vco bench at the crossing, schematic |
+| Lowest band frequency in the window (MHz) | at most 600 | 388.1 | 290.6 | 545.9 | vco bench, schematic |
+| Highest band frequency in the window (MHz) | at least 800 | 1117.8 | 860.1 | 1483.5 | vco bench, schematic |
+| Least overlap of adjacent bands (%) | at least 15 | 39.2 | 31.0 | 41.0 | vco bench, schematic |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 863.8 | | vco bench at the crossing, schematic |
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 | 39 | 26 | 4 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, the two runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 | 8.6 | 33.7 | 12.2 | loop bench, ten transistor cycles started in lock (still moving, see below) |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.50 | | | loop bench, whole transistor loop |
-| Lock time after band search (µs) | at most 3 | 1.43 to 1.63 | 1.95 to 2.18 | 0.98 to 1.20 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 1.671 to 2.930 | 1.641 to 2.404 | 1.808 to 2.879 | model |
-| Fine phase margin (°) | at least 55 | 63.90 to 67.45 | 66.21 to 67.56 | 60.81 to 66.18 | model |
-| Coarse bandwidth (MHz) | at most 10 | 3.50 to 6.63 | 3.81 to 5.73 | 3.65 to 6.44 | model |
-| Model agreement on a 1 ns step (%) | at most 20 | 6.96 | 6.81 | 4.60 | step bench, model against the schematic transistor loop |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 62 | 39 | 6 | vco bench at the corner's supply and 1.71 V, schematic |
+| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 2.25 | 1.41 | 4.25 | vco bench, schematic |
+| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.227 | 0.203 | 0.237 | vco bench, schematic |
+| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
+| Static phase error in lock (ps) | at most 200 | 13.2 | 4.2 | 7.9 | loop bench, the last five cycles before the step |
+| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.13 | 1.76 | 0.03 | loop bench |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.488 | | | loop bench, whole transistor loop |
+| Model agreement on a 1 ns step (%) | at most 20 | 7.29 | 5.57 | 5.90 | loop bench, model against the schematic transistor loop |
+| Lock time after band search (µs) | at most 3 | 1.41 to 1.60 | 1.87 to 2.21 | 0.99 to 1.20 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 2.065 to 2.943 | 1.824 to 2.543 | 1.814 to 2.878 | model |
+| Fine phase margin (°) | at least 55 | 66.01 to 67.45 | 66.87 to 67.56 | 60.86 to 66.18 | model |
+| Coarse bandwidth (MHz) | at most 10 | 4.51 to 6.66 | 4.29 to 6.04 | 3.66 to 6.43 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
 
-Every figure of the table comes from the clean-clone CI run of commit 39f13c3, which ended SIGNOFF OPEN with every row above met, caught both planted faults and took 4458 s. The clean-clone CI of commit 9ebee88 gave the same figures, and took 5504 s on a loaded host. At tt the whole transistor loop locked 218 ns after preset was released, with one hand-over, and power in lock was 6.501 mW. At ss and ff the settling run with the fitted behavioural oscillator locked with one hand-over (1305 ns and 816 ns after release) and a still C1 node, and both ten-cycle transistor runs counted ten feedback edges and corrected an extra 100 ps of lag with the right sign. The static phase error is the mean offset over the last five of those ten transistor cycles, which start the floating band-capacitor plates at their level in oscillation. The behavioural oscillator is still fitted to a tuning curve measured with the plates at 0 V, so the settling run settles 38, 81 and 12 mV above the transistor lock point at tt, ss and ff, and over the ten cycles the offset moves by -50.0, -72.8 and -23.8 ps as the transistor loop corrects it. The static phase errors are therefore read from a loop that is still moving (`vco-curve-plates` in `signoff/pending`). The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C, and the fine bandwidths equal those of the earlier `signoff sim` runs of the model bench on commit da1d2f7. The step bench's transistor run starts the floating band-capacitor plates at their ring node's trough. From the earlier start, with the plates at 0 V, the ring sped up through the run and the ss figure was 27.50% (`doc/failures/step-model-gap-ss.md`). The logic bench passed all 16 cases, and the planted band-search fault gave 60 failures on a patched copy in `signoff sim` of commit 2d864b1.
+The vco bench ran on the bench code of commits 5f7d79a to c98be9a. At tt the whole transistor loop locked 458 ns after preset was released, with one hand-over, and took the 1 ns step at 1.7 µs, once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started within 5 ppm of 800 MHz. The loop bench figures at tt and ff come from the runs of commit 4473833 with ten plain cycles (`doc/failures/loop-static-drift.md`, runs 6 and 8), and those at ss from a run of the same code with the 30 plain cycles of the committed bench, in which the offset fell from 26.4 to 5.0 ps. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C (model bench of commit c9fa900). The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy. The hold margin, the search margin and the least Kvco/f miss their design targets at ss or ff and stay open in `signoff/pending` with their analysis.
+
+The band change from band 0 to band 7 reads within 0.001% of the settled ring as the count window opens, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`).
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.245 to 0.265 | 0.225 to 0.244 | 0.237 to 0.257 | vco bench, schematic |
+| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.243 to 0.266 | 0.223 to 0.246 | 0.237 to 0.257 | vco bench, schematic |
 | Fine-path dead zone (ps) | 0 | 0 | 0 | pfd deck, schematic |
 | Fine-path PFD gain (µA) | 22.4 | 16.86 | 28.32 | pfd deck, schematic |
 | Fine pump up / down at code 01 (µA) | 19.38 / 19.44 | 15.94 / 16.00 | 24.12 / 24.21 | pump deck, schematic |

@@ -19,7 +19,7 @@ Since commit 681f3b7 the plates have a DC path and settle within about 100 ns, s
 1. It runs the pump, PFD, filter, range detector and divider decks and counts every band at the three preset levels, and band search in `model/search.py` picks the band and pump code from those counts. Only the chosen band is tuned across the window. The divider deck runs because the loop parameters hold the divider's highest clock.
 2. At ss and ff the settling run uses the oscillator fitted to that settled curve. Its outputs drive the phase outputs and the divider directly (`phase_buf_passthrough.spice`), since no phase spacing is read from it. The divider stand-in (`div678_passthrough.spice`) drives the feedback net through the divider's own output inverter and the flop gates on it, so the detectors see a transistor edge. The run halts every five cycles and ends in fine mode once the feedback has moved less than 0.5 ps against the reference source edge since the last halt and the C1 node less than 0.19 mV over the last 300 ns, after 100 checks at most. The C1 condition is needed because the offset stops moving well before C1 does, and the still-C1 check over the last 300 ns must pass. The source edge is used because the buffered reference wanders by about 3 ps from cycle to cycle at the settling run's 200 ps steps.
 3. The start-up passes accept 20 ppm, read over eight feedback periods.
-4. One transistor run starts in lock from the settled offset and range node, gives ten plain cycles, and then takes the 1 ns reference step. Its response over 600 ns is compared with the sampled model started at its own lock point. At tt the whole transistor loop takes the same step after its lock window, so no settling run is needed there.
+4. One transistor run starts in lock from the settled offset and range node, gives 30 plain cycles, and then takes the 1 ns reference step. Its response over 600 ns is compared with the sampled model started at its own lock point. At tt the whole transistor loop takes the same step after its lock window, so no settling run is needed there.
 
 `static_drift_ps` is the change of the offset over the last five plain cycles, from a straight line through them. `static_phase_error_ps` is printed only where that drift is under 2 ps, and the bench says why it is not given otherwise.
 
@@ -45,5 +45,6 @@ Every run below is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml loop --corne
 | 6 | ff | final | settled at 1560 ns (C1 tail 4.1 ps), start +4.1 ppm, fit error -0.55 mV, locked 1, `static_phase_error_ps` 7.9 with drift 0.03 ps, `model_step_error_pct` 5.90, right sign, 19.9 processor-minutes, wall 13:58 |
 | 7 | ss | final | settled at 2812 ns (C1 tail 7.8 ps, move 0.33 ps), settling offset 29.6 ps, start +4.3 ppm, fit error -5.08 mV, locked 1, offset 26.4 to about 8.4 ps over the ten cycles, drift -13.54 ps so no static error, `model_step_error_pct` 7.41, right sign, 18.5 processor-minutes, wall 13:17 |
 | 8 | tt | final, step at 1707 ns | locked 1 (lock 458 ns after release, worst deviation 0.8 ps, C1 tail -8.3 ps), power 6.488 mW, `static_phase_error_ps` 13.2 with drift 0.13 ps, `model_step_error_pct` 7.29, right sign, 33.1 processor-minutes, wall 30:40 |
+| 9 | ss | 30 plain cycles | settled at 2812 ns, offset 26.4 to 5.0 ps over the 30 cycles, `static_phase_error_ps` 4.2 with drift 1.76 ps, `model_step_error_pct` 5.57, right sign, locked 1, 26.2 processor-minutes |
 
-Runs 6 and 7 printed the settling run's description in its earlier wording. The tt run took longer than its 22 processor-minutes on an idle machine because other benches filled the machine. Their feedback edges now match within about 10 ps from 10 to 90%, yet at ss the transistor loop still holds lock about 25 ps earlier than the settling run, so `static_phase_error_ps` is not given there. The remaining difference between the two loops at ss has not been found. The fit error of -5 mV at ss shows that the transistor ring runs 0.14% faster than the stepped tuning sweep reads at its lock point, which the start-up passes correct and which does not move the offset.
+Runs 6 and 7 printed the settling run's description in its earlier wording. The tt run took longer than its 22 processor-minutes on an idle machine because other benches filled the machine. Their feedback edges now match within about 10 ps from 10 to 90%, yet at ss the transistor loop still holds lock about 25 ps earlier than the settling run, so `static_phase_error_ps` is not given there. The remaining difference between the two loops at ss has not been found. The transistor run therefore gives 30 plain cycles before its step, and run 9 reads the static error from the last five of them. The fit error of -5 mV at ss shows that the transistor ring runs 0.14% faster than the stepped tuning sweep reads at its lock point, which the start-up passes correct and which does not move the offset.
