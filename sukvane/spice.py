@@ -99,7 +99,12 @@ def run(deck, folder, name, cpu_seconds=None):
     loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Replace .spiceinit whole, because runs side by side in one folder would otherwise start
+    # while another truncates it, and an ngspice without ngbehavior=hsa misreads the kit's models
+    spiceinit = folder / f".spiceinit.{name}"
+    spiceinit.write_text(SPICEINIT)
+    os.replace(spiceinit, folder / ".spiceinit")
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)

@@ -1,10 +1,12 @@
 """ngspice output reader tests"""
 
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from sukvane import spice
 from sukvane.spice import SpiceError, kit_cells, kit_root, measured, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -94,3 +96,19 @@ def test_kit_cells_names_the_file_under_pdk_root(monkeypatch, tmp_path):
     cells.write_text("* cells\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert kit_cells() == f".include {cells}"
+
+
+def test_run_replaces_spiceinit_whole(tmp_path, monkeypatch):
+    print("checking that a run leaves one complete .spiceinit and no temporary file")
+    seen = []
+
+    def fake_run(command, cwd, capture_output, text):
+        seen.append((Path(cwd) / ".spiceinit").read_text())
+        return subprocess.CompletedProcess(command, 0, "Doing analysis at TEMP = 27\n", "")
+
+    monkeypatch.setattr(subprocess, "run", fake_run)
+    (tmp_path / ".spiceinit").write_text("stale\n")
+    spice.run("* deck\n.end\n", tmp_path, "first")
+    spice.run("* deck\n.end\n", tmp_path, "second")
+    assert seen == [spice.SPICEINIT, spice.SPICEINIT]
+    assert sorted(path.name for path in tmp_path.iterdir() if path.name.startswith(".spiceinit")) == [".spiceinit"]

@@ -18,6 +18,10 @@ At a fixed band and vctrl the frequency moves with temperature by an amount that
 
 Moving the fixed share's resistor mix to 40% xhigh_po would add about +4.6% of current from -40 to 125 °C. By the table above that brings ff's band 7 to about -8%, but ss's band 0 to about +18%, so it was not run.
 
+## Tolerance
+
+`make hold-reltol CORNER=ff` ran the same hold with every tuning deck at reltol 1e-4 instead of 1e-3. Search took the same bands in all twelve cases, and every margin moved by 1 to 4 mV: the worst case read 9 mV instead of 6 mV, and the others 394, 115, 248, 228 and 399 mV at 1.89 V and 384, 375, 348, 335, 287 and 224 mV at 1.71 V. The hold margin is therefore good to a few millivolts at the bench's own tolerance, which the sign-off run keeps, because the tighter run took 56.8 processor-minutes against about 8.
+
 ## Fix
 
 Not fixed (`hold-margin-design` in `signoff/pending`). The locked row, at least 0 mV, is met at every corner. The converter that replaces today's phase_buf changes the ring's load and its temperature dependence, so the compensation is best redone with it.
