@@ -179,7 +179,12 @@ def measured(log, name):
     return float(matches[-1])
 
 
-def print_processor_minutes():
-    """Print cpu_min, the user and system time of every child process that has ended, in minutes."""
+def processor_minutes():
+    """User and system time of every child process that has ended so far, in minutes."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.1f}", flush=True)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def print_processor_minutes():
+    """Print cpu_min, the processor time of every child process that has ended."""
+    print(f"cpu_min = {processor_minutes():.1f}", flush=True)

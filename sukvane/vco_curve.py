@@ -111,8 +111,9 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     lines.append(".options rshunt=1e12")
     lines.append(".nodeset v(pcp)={0} v(ncp)={0}".format(round(vdd * 0.36, 3)))
     lines.append(".save v(ph0)")
-    if deck_reltol() is not None:
-        lines.append(f".options reltol={deck_reltol():g}")
+    reltol = deck_reltol()
+    if reltol is not None:
+        lines.append(f".options reltol={reltol:g}")
     lines.append("")
     return lines
 

@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -158,12 +157,6 @@ def block_figures(folder, vdd, includes, jobs, niced=True):
     return results, curves
 
 
-def processor_minutes():
-    """User and system time of the bench's ended child processes so far, in minutes."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def one(figures, bench, name):
     values = figures[bench].get(name)
     if not values:
@@ -276,7 +269,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     commit = source_commit()
     figures, curves = block_figures(folder, vdd, includes, jobs, niced)
     at_presets = build_params(figures, curves, vdd, corner, temp, commit)
-    blocks = processor_minutes()
+    blocks = spice.processor_minutes()
     print(f"block decks and preset levels took {blocks:.1f} processor-minutes")
 
     # Band search as the logic runs it
@@ -308,7 +301,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
         return curve_at(folder / f"vco_{other:g}" / f"band{number}", includes, vdd, number, other)
 
     tuned = dict(zip(tasks, spice.run_all(tune, tasks, jobs, niced)))
-    print(f"tuning of the chosen bands took {processor_minutes() - blocks:.1f} processor-minutes")
+    print(f"tuning of the chosen bands took {spice.processor_minutes() - blocks:.1f} processor-minutes")
     for number in chosen:
         curves[number] = merged(curves[number], tuned[(None, number)])
     params = build_params(figures, curves, vdd, corner, temp, commit)
