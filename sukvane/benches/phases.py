@@ -1,0 +1,58 @@
+"""Phase spacing figures"""
+
+import os
+import sys
+from pathlib import Path
+
+from sukvane import phases, spice
+from sukvane.measure import MeasureError, crossings
+
+# Edges before this belong to the start-up
+SETTLE = 5e-9
+
+DECIMALS = {"frequency_mhz": 2}
+
+
+def figures(data, vdd):
+    """The bench's figures, in print order, from the deck's waveforms."""
+    time = data["time"]
+    level = vdd / 2
+
+    # Edges of every phase after the start-up, with the cycles from a period later so that the
+    # window of every phase in the first cycle lies after the start-up too
+    rises, falls = [], []
+    for phase in range(phases.PHASES):
+        value = data[f"v(ph{phase})"]
+        rise = crossings(time, value, level, "rise")
+        fall = crossings(time, value, level, "fall")
+        rises.append(rise[rise > SETTLE + (phases.TARGET_PERIOD if phase == 0 else 0)])
+        falls.append(fall[fall > SETTLE])
+
+    result = phases.phase_figures(rises, falls)
+    print("spacings (ps): " + " ".join(f"{spacing:.2f}" for spacing in result.spacings_ps))
+    return {
+        "spacing_error_ps": result.spacing_error_ps,
+        "duty_min_pct": result.duty_min_pct,
+        "duty_max_pct": result.duty_max_pct,
+        "frequency_mhz": result.frequency_hz / 1e6,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise spice.SpiceError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+
+    print("reading the eight phases", flush=True)
+    data = spice.read_wrdata(Path(folder) / "phases.txt")
+    for name, value in figures(data, float(vdd)).items():
+        print(f"{name} = {value:.{DECIMALS.get(name, 3)}f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, MeasureError, KeyError, ValueError) as error:
+        print(f"phase figures failed: {error}", file=sys.stderr)
+        sys.exit(1)
