@@ -1,0 +1,29 @@
+# Phase converter and ring mismatch
+
+## Seen
+
+The phases bench at 800 MHz in the band that search takes, with the kit's mismatch models over 30 samples, gives a largest spacing error of 43.7 to 244.0 ps at tt, 22.5 to 118.5 ps at ss and 57.1 to 283.3 ps at ff, against 10 ps. The duty cycle ranges from 23.3 to 58.4% at tt. At ff two samples leave ph5 below 0.7 V, so it never crosses VDD/2. The converter deck gives an edge spread of 55.5 ps (rise) and 35.0 ps (fall) sigma at tt, against a budget of about 1 ps. These are `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with `--samples 30`, on the circuits of commit fc5fb12.
+
+Without mismatch the same decks give spacing errors of 0.18, 0.50 and 0.11 ps and phase duty cycles of 49.1, 52.6 and 47.8% at tt, ss and ff, so the spread comes from mismatch and the duty error at ss and ff from the converter's unequal paths.
+
+## Cause
+
+The converter is an nfet pair of 1.5/0.15 with a pfet mirror, a threshold replica and two inverters. Its input-referred offset is tens of mV, and at the ring's slope of about 5 V/ns a 40 mV offset moves an edge by about 8 ps, so converters far out in the spread move by a large part of a spacing.
+
+The ring contributes too. Exploratory runs of the oscillator with its converters at tt in band 5 at vctrl 0.9 V, read from the differential crossings of the ring nodes over 14 ns, gave a largest spacing deviation of up to 8.8 ps over 28 samples. The tail devices dominate. With every tail at w 24, l 1 (four times the area) the largest deviation fell to 4.35 ps over 14 samples, while loads of four times the area gave up to 9.4 ps. The larger tail also raised the ring from 756 to 835 MHz, so it needs the vco_ctrl diode and replica tail at the same length to keep the band plan.
+
+## Attempts
+
+Three converters were tried against a sine drive at 800 MHz on the ring's swing in a deck like `benches/converter.sp`, with a second converter on the complementary inputs. None is in the product.
+
+1. An AC-coupled inverter on each input, self-biased through 500 kΩ of xhigh_po from its own output, with weak cross-coupled inverters between the two sides. With the first inverters at l 0.5 (w 1 and 2.5), the cross-coupled pair held its state and no output edge came at any corner. With the first inverters at l 0.15 (w 2 and 5) the first runs carried deck parameters named `XW` and `XL`, which replace the kit's own `xw` and `xl` (`doc/failures/kit-parameter-names.md`), so their figures are void. A rail-to-rail output fed back through the resistor centres the input on the output's mean, not on the inverter's threshold, so the threshold's mismatch is only divided by about 1.5, and the cross-coupling takes away even that.
+2. An nfet pair of w 4, l 1 (4 µm²) with 16 kΩ loads of xhigh_po (1.41 wide), a 60 µA tail, and the AC-coupled inverters of attempt 1 behind it. Over 30 samples at tt the edges spread by 5.0 ps (rise) and 5.9 ps (fall) sigma. The pair's own differential output crossing spread by 1.4 ps, and the AC-coupled inverters added the rest. The duty cycle without mismatch was 51.7, 53.3 and 50.5% at tt, ss and ff. Twelve of these converters on the ring in band 5 at vctrl 0.9 V slowed it from 756 to 302 MHz, because each input carries about 30 fF and each ring node three inputs.
+3. A symmetric amplifier with the present pair (1.5/0.15): pfet diode loads mirrored into two complementary outputs, nfet mirrors, a weak latch between the outputs, then inverters. The duty cycle without mismatch was 34 to 46% over tt, ss and ff, because the pfet and nfet mirrors turn the two edges at different rates. Regular pfets are no help at longer lengths, since pfet_01v8 at w 2, l 0.5 needs 1.43 V of source-gate voltage for 31 µA.
+
+## Fix
+
+Not fixed. A converter with an edge spread of about 1 ps needs an input pair of 1 to 4 µm² at the ring's slope, and twelve such converters carry about two and a half times the ring's own node capacitance. The ring must therefore be scaled up with its band capacitors and switches so that the converters' load becomes a small part of each node, and its tail devices enlarged, within the 12 mW power row. Then the converter's later stages need gain ahead of any single-ended decision, and a tie between each phase and its complement in `pll_core` to hold the duty cycle at the slow and fast corners.
+
+## Runs
+
+The figures under Seen come from the signoff runs named there. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.
