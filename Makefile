@@ -11,7 +11,8 @@ export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean \
-	band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold
+	band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
+	crossing-converter phases converter phases-point phases-tolerance
 
 all: loop
 
@@ -39,7 +40,7 @@ vco: deps
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
 
 # Block benches, the model and the logic
-pfd pump range div filter model logic: deps
+pfd pump range div filter model logic phases converter: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1
 
 # Sizing tables from kit sweeps
@@ -73,7 +74,7 @@ hold-reltol: deps
 	SUKVANE_RELTOL=1e-4 signoff sim $(CONFIG) vco --corner $(CORNER) -j 1 --out build/hold_reltol_$(CORNER)
 
 # Runs at the crossings of process, supply, temperature and passives
-crossings: crossing-model crossing-div crossing-hold
+crossings: crossing-model crossing-div crossing-hold crossing-converter
 
 crossing-model: deps
 	status=0; \
@@ -91,3 +92,22 @@ crossing-hold: deps
 	    SUKVANE_CORNERS=build/crossings.toml signoff sim build/crossings.toml vco --corner $$corner -j 1 \
 	        --out build/crossing_hold_$$corner || status=1; \
 	done; exit $$status
+
+crossing-converter: deps
+	status=0; \
+	signoff sim $(CONFIG) converter --corner ss --at temp=-40 -j 1 --out build/crossing_converter_ss_cold || status=1; \
+	signoff sim $(CONFIG) converter --corner ff --at temp=125 --at vdd=1.71 -j 1 --out build/crossing_converter_ff_hot || status=1; \
+	exit $$status
+
+# Band and vctrl of the phases bench from the vco bench's search at each corner
+# The vco bench exits non-zero while a design row is open, so the script checks for the curves instead.
+phases-point: deps
+	for corner in tt ss ff; do \
+	    signoff sim $(CONFIG) vco --corner $$corner -j 1 --out build/phases_point_$$corner; \
+	done; \
+	python3 scripts/phases_point.py 'build/phases_point_{corner}/spec/vco/{corner}'
+
+# Phases bench figures at tighter reltol and time step, on its first mismatch sample at tt
+phases-tolerance: deps
+	signoff sim $(CONFIG) phases --corner tt -j 1 --out build/phases_tolerance_run; \
+	python3 scripts/phases_tolerance.py build/phases_tolerance_run/spec/phases/tt_sample_1

@@ -64,14 +64,14 @@ def write(points):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("runs", type=Path, nargs="?", default=ROOT / "build" / "signoff" / "sukvane" / "spec" / "vco",
-                        help="folder that holds the vco bench's run folders tt, ss and ff")
+    parser.add_argument("runs", nargs="?", default=str(ROOT / "build" / "signoff" / "sukvane" / "spec" / "vco" / "{corner}"),
+                        help="run folder of the vco bench at each corner, with {corner} for the corner's name")
     arguments = parser.parse_args()
 
     # Take each corner's point from its curves
     points = {}
     for corner, vdd in CORNER_SUPPLIES.items():
-        points[corner] = corner_point(arguments.runs / corner, vdd)
+        points[corner] = corner_point(Path(arguments.runs.format(corner=corner)), vdd)
         print(f"{corner}: search takes band {points[corner][0]}, 800 MHz at {points[corner][1]:.4f} V", flush=True)
     write(points)
 

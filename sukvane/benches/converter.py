@@ -1,11 +1,7 @@
 """Phase converter figures"""
 
-import os
-import sys
-from pathlib import Path
-
-from sukvane import phases, spice
-from sukvane.measure import MeasureError
+from sukvane import phases
+from sukvane.benches import post
 
 # Edges before this belong to the start-up
 START = 4e-9
@@ -23,20 +19,9 @@ def figures(data, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise spice.SpiceError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-
-    print("reading the converter waveforms", flush=True)
-    data = spice.read_wrdata(Path(folder) / "converter.txt")
-    for name, value in figures(data, float(vdd)).items():
-        print(f"{name} = {value:.3f}")
+    data, vdd = post.read_run("converter.txt", "reading the converter waveforms")
+    post.print_figures(figures(data, vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, MeasureError, KeyError, ValueError) as error:
-        print(f"converter figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "converter figures")

@@ -1,12 +1,9 @@
 """Phase detector figures"""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from sukvane import deadzone, spice
+from sukvane import deadzone
+from sukvane.benches import post
 from sukvane.measure import MeasureError, crossings
 
 # Schedule of benches/pfd.sp
@@ -80,20 +77,9 @@ def figures(data, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise spice.SpiceError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-
-    print("reading the phase sweep", flush=True)
-    data = spice.read_wrdata(Path(folder) / "pfd.txt")
-    for name, value in figures(data, float(vdd)).items():
-        print(f"{name} = {value:.3f}")
+    data, vdd = post.read_run("pfd.txt", "reading the phase sweep")
+    post.print_figures(figures(data, vdd))
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, MeasureError, KeyError, ValueError) as error:
-        print(f"pfd figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "pfd figures")

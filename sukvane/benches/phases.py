@@ -1,11 +1,8 @@
 """Phase spacing figures"""
 
-import os
-import sys
-from pathlib import Path
-
-from sukvane import phases, spice
-from sukvane.measure import MeasureError, crossings
+from sukvane import phases
+from sukvane.benches import post
+from sukvane.measure import crossings
 
 # Edges before this belong to the start-up
 SETTLE = 5e-9
@@ -39,20 +36,9 @@ def figures(data, vdd):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        raise spice.SpiceError("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-
-    print("reading the eight phases", flush=True)
-    data = spice.read_wrdata(Path(folder) / "phases.txt")
-    for name, value in figures(data, float(vdd)).items():
-        print(f"{name} = {value:.{DECIMALS.get(name, 3)}f}")
+    data, vdd = post.read_run("phases.txt", "reading the eight phases")
+    post.print_figures(figures(data, vdd), DECIMALS)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, MeasureError, KeyError, ValueError) as error:
-        print(f"phase figures failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.run(main, "phase figures")

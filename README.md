@@ -91,9 +91,17 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Fine phase margin (°) | at least 55 | 66.01 to 67.45 | 66.87 to 67.56 | 60.86 to 66.18 | model |
 | Coarse bandwidth (MHz) | at most 10 | 4.51 to 6.66 | 4.29 to 6.04 | 3.66 to 6.43 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
-| Integrated jitter, phase spacing, duty cycle, flow slack | | not built | | | |
+| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 243.96 | 118.47 | 283.27 (28 of 30) | phases bench, schematic ring and converters |
+| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 23.29 to 58.37 | 41.69 to 59.89 | 9.60 to 63.42 (28 of 30) | phases bench, schematic |
+| Converter edge spread, rise / fall (ps sigma) | at most 1 | 55.5 / 35.0 (29 of 30) | 29.9 / 24.1 | 79.2 / 57.3 | converter deck, schematic |
+| Converter duty error without mismatch (%) | -1 to 1 | -0.51 | +2.72 | -1.82 | converter deck, schematic |
+| Integrated jitter, flow slack | | not built | | | |
 
 The vco bench ran on the bench code of commits 5f7d79a to c98be9a. At tt the whole transistor loop locked 458 ns after preset was released, with one hand-over, and took the 1 ns step at 1.7 µs, once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started within 5 ppm of 800 MHz. The loop bench figures at tt and ff come from the runs of commit 4473833 with ten plain cycles (`doc/failures/loop-static-drift.md`, runs 6 and 8), and those at ss from a run of the same code with the 30 plain cycles of the committed bench, in which the offset fell from 26.4 to 5.0 ps. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C (model bench of commit c9fa900). The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy. The hold margin, the search margin and the least Kvco/f miss their design targets at ss or ff and stay open in `signoff/pending` with their analysis.
+
+The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples, on the circuits of commit fc5fb12. The phase converter is still the mirror-loaded nfet pair, and its offset moves edges by tens of ps, so the spacing and duty rows are far from met. At ff two samples leave ph5 stuck below VDD/2, and at tt one converter sample loses its rising edge, so those samples give no figure. `doc/failures/converter-mismatch.md` gives the converters tried and why none is in yet.
+
+The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1122 V at tt, band 7 at 0.9787 V at ss, band 3 at 0.9024 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, and no figure moved by more than 0.012 ps, so the bench keeps reltol 1e-3 and a 5 ps step.
 
 The band change from band 0 to band 7 reads within 0.001% of the settled ring as the count window opens, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`).
 
@@ -140,8 +148,8 @@ Run the tests of the measurement code, the model and the logic helpers:
 make test
 ```
 
-`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter` and
-`make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
+`make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter`,
+`make phases`, `make converter` and `make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
 logic bench, and `make tables` rebuilds the sizing tables. `make plots` reruns
 the typical loop and vco benches and copies the plots that
 `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
@@ -156,7 +164,9 @@ gives their last figures:
 | `make band-change` | a change from band 0 to band 7 at ss and ff, at -40 and 125 °C, read as the count window opens and 500 ns later |
 | `make curve-check` | the stepped tuning sweep against one transient a point, at `CORNER` |
 | `make hold-reltol` | the vco bench with every tuning deck at reltol 1e-4, at `CORNER` |
-| `make crossings` | the model bench at slow and cold and at fast and hot, the div deck at slow and cold, and the vco bench at both passive crossings |
+| `make crossings` | the model bench at slow and cold and at fast and hot, the div deck at slow and cold, the vco bench at both passive crossings, and the converter deck at both process and temperature crossings |
+| `make phases-point` | the vco bench at tt, ss and ff, then the band and vctrl of the phases bench from its search |
+| `make phases-tolerance` | the first tt sample of the phases bench again at tighter reltol and time steps |
 
 ## Sign-off
 

@@ -98,6 +98,17 @@ The band change from band 0 to band 7, read over 64 periods as the count window 
 | ff, -40 °C | -0.0001 | 0.0001 |
 | ff, 125 °C | -0.0007 | -0.0002 |
 
+## Phase converter
+
+The converter deck ran at both process and temperature crossings with 30 mismatch samples and once without mismatch (`make crossing-converter`, that is `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 --samples 30` and `--corner ff --at temp=125 --at vdd=1.71`), on the converter of commit fc5fb12, from the schematic.
+
+| Case | Duty error without mismatch (%) | Edge spread, rise / fall (ps sigma) |
+|---|---|---|
+| slow and cold | -3.70 | not computed: 3 of 30 samples lost a rising edge |
+| fast and hot, low supply | -1.02 | 33.9 / 19.4 |
+
+Both cases miss the converter rows, as the sign-off corners do (`doc/failures/converter-mismatch.md`).
+
 ## Not run
 
-The transistor loop is not run at any crossing.
+The transistor loop is not run at any crossing, and neither is the phases bench, whose band and vctrl are recorded for the three sign-off corners only.

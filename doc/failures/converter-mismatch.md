@@ -14,15 +14,17 @@ The ring contributes too. Exploratory runs of the oscillator with its converters
 
 ## Attempts
 
-Three converters were tried against a sine drive at 800 MHz on the ring's swing in a deck like `benches/converter.sp`, with a second converter on the complementary inputs. None is in the product.
+Five converters were tried against a sine drive at 800 MHz on the ring's swing in a deck like `benches/converter.sp`, with a second converter on the complementary inputs. None is in the product.
 
-1. An AC-coupled inverter on each input, self-biased through 500 kΩ of xhigh_po from its own output, with weak cross-coupled inverters between the two sides. With the first inverters at l 0.5 (w 1 and 2.5), the cross-coupled pair held its state and no output edge came at any corner. With the first inverters at l 0.15 (w 2 and 5) the first runs carried deck parameters named `XW` and `XL`, which replace the kit's own `xw` and `xl` (`doc/failures/kit-parameter-names.md`), so their figures are void. A rail-to-rail output fed back through the resistor centres the input on the output's mean, not on the inverter's threshold, so the threshold's mismatch is only divided by about 1.5, and the cross-coupling takes away even that.
-2. An nfet pair of w 4, l 1 (4 µm²) with 16 kΩ loads of xhigh_po (1.41 wide), a 60 µA tail, and the AC-coupled inverters of attempt 1 behind it. Over 30 samples at tt the edges spread by 5.0 ps (rise) and 5.9 ps (fall) sigma. The pair's own differential output crossing spread by 1.4 ps, and the AC-coupled inverters added the rest. The duty cycle without mismatch was 51.7, 53.3 and 50.5% at tt, ss and ff. Twelve of these converters on the ring in band 5 at vctrl 0.9 V slowed it from 756 to 302 MHz, because each input carries about 30 fF and each ring node three inputs.
-3. A symmetric amplifier with the present pair (1.5/0.15): pfet diode loads mirrored into two complementary outputs, nfet mirrors, a weak latch between the outputs, then inverters. The duty cycle without mismatch was 34 to 46% over tt, ss and ff, because the pfet and nfet mirrors turn the two edges at different rates. Regular pfets are no help at longer lengths, since pfet_01v8 at w 2, l 0.5 needs 1.43 V of source-gate voltage for 31 µA.
+1. An AC-coupled inverter on each input, self-biased through 500 kΩ of xhigh_po from its own output, with weak cross-coupled inverters between the two sides. With the first inverters at l 0.5 (w 1 and 2.5) the cross-coupled pair held its state and no output edge came at any corner. The first runs with the first inverters at l 0.15 carried deck parameters named `XW` and `XL`, which replace the kit's own `xw` and `xl` (`doc/failures/kit-parameter-names.md`), so their figures are void. A rail-to-rail output fed back through the resistor centres the input on the output's mean, not on the inverter's threshold, so the threshold's mismatch is only divided by about 1.5.
+2. An nfet pair of w 4, l 1 (4 µm²) with 16 kΩ loads of xhigh_po (1.41 wide), a 60 µA tail, and the AC-coupled inverters of attempt 1 behind it. Over 30 samples at tt the edges spread by 5.0 ps (rise) and 5.9 ps (fall) sigma, of which the pair's own output crossing took 1.4 ps. The duty cycle without mismatch was 51.7, 53.3 and 50.5% at tt, ss and ff. Twelve of them slowed the ring in band 5 at vctrl 0.9 V from 756 to 302 MHz, because each input carries about 30 fF and each ring node three inputs.
+3. Two resistor-loaded pairs (w 2, l 0.25, 40 µA each) and DC-coupled inverters tied by cross-coupled inverters. The second pair's output common mode follows the load resistance times the beta multiplier's current, from 0.87 V at ss to 1.27 V at ff, so the inverters' crossing level moved and the duty cycle without mismatch was 49.3, 52.2 and 48.3% with the stronger tie. With AC coupling and self-bias in front of the tied inverters instead, it was 49.9, 52.7 and 48.9%, the edges spread by 6.9 ps sigma over 29 samples at tt, the ring fell to 685 MHz, and the deck's supply current rose from 3.5 to 7.1 mA, past what the 12 mW row leaves.
+4. A symmetric amplifier with the present pair (1.5/0.15): pfet diode loads mirrored into two complementary outputs, nfet mirrors, a weak latch between the outputs, then inverters. The duty cycle without mismatch was 34 to 46% over tt, ss and ff, because the pfet and nfet mirrors turn the two edges at different rates. Regular pfets do not help at longer lengths, since pfet_01v8 at w 2, l 0.5 needs 1.43 V of source-gate voltage for 31 µA.
+5. A resistor-loaded pair of w 1.5, l 0.3, then two copies of the present mirror amplifier with its threshold replica, fed in opposite senses, whose inverters are tied by cross-coupled inverters. Each edge of the tied pair then comes once through the fast and once through the slow side of an amplifier, so their crossing sat at 50.00% at every corner, and the output's duty cycle without mismatch was 49.40, 50.47 and 49.54% at tt, ss and ff, inside the ±1% row. Under mismatch the edges spread by 85 ps sigma and 4 of 30 samples lost edges, because the first pair limits its output to 0.6 V differential and the small amplifiers behind it keep their tens of mV of offset.
 
 ## Fix
 
-Not fixed. A converter with an edge spread of about 1 ps needs an input pair of 1 to 4 µm² at the ring's slope, and twelve such converters carry about two and a half times the ring's own node capacitance. The ring must therefore be scaled up with its band capacitors and switches so that the converters' load becomes a small part of each node, and its tail devices enlarged, within the 12 mW power row. Then the converter's later stages need gain ahead of any single-ended decision, and a tie between each phase and its complement in `pll_core` to hold the duty cycle at the slow and fast corners.
+Not fixed. Attempt 5 shows how the duty cycle can be held at every corner: two equal paths fed in opposite senses and tied, so that each edge takes one fast and one slow path. What is missing is the offset. An edge spread of about 1 ps needs an input pair of 1 to 4 µm² at the ring's slope, and gain with enough bandwidth ahead of the small amplifiers. Twelve such converters carry up to two and a half times the ring's own node capacitance (a node carries about 42 fF in band 5, from the ring's frequency with added capacitance at tt), so the ring must be scaled up with its band capacitors and switches, and its tail devices enlarged, within the 12 mW power row. That is a new band plan, with every VCO row run again.
 
 ## Runs
 
