@@ -26,6 +26,8 @@ Five converters were tried against a sine drive at 800 MHz on the ring's swing i
 
 Not fixed. Attempt 5 shows how the duty cycle can be held at every corner: two equal paths fed in opposite senses and tied, so that each edge takes one fast and one slow path. What is missing is the offset. An edge spread of about 1 ps needs an input pair of 1 to 4 µm² at the ring's slope, and gain with enough bandwidth ahead of the small amplifiers. Twelve such converters carry up to two and a half times the ring's own node capacitance (a node carries about 42 fF in band 5, from the ring's frequency with added capacitance at tt), so the ring must be scaled up with its band capacitors and switches, and its tail devices enlarged, within the 12 mW power row. That is a new band plan, with every VCO row run again.
 
+The present input pair (1.5/0.15) sets a floor that no later stage removes. From the kit's mismatch constant of 3.36 mV·µm it carries 10 mV of differential offset sigma, which is 2 ps at the ring's 5 V/ns. Together with the ring's own spread (about 2.7 ps sigma of spacing, or about 1.6 ps with the larger tails), the spacing spreads by 3.3 to 3.9 ps sigma, and the worst of 240 spacings would lie near 11 to 13 ps, above the 10 ps row. A converter with the present input load therefore cannot meet the spacing row, and the band plan has to change with it.
+
 ## Runs
 
 The figures under Seen come from the signoff runs named there. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.
