@@ -23,10 +23,11 @@ Xdiodp amp amp vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.3
 * at every corner, where two stages left the duty cycle at 52.7% at ss and 48.1% at ff.
 Xinv1n mid amp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinv1p mid amp vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
-* wn 1.4 wp 4 pulls the duty cycle to 49.5 to 50.8% over tt, ss and ff
-Xinv2n mid2 mid vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xinv2p mid2 mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xinv3n out mid2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xinv3p out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* wn 0.6 wp 1.95 centres the duty cycle within 0.8% over tt, ss and ff
+Xinv2n mid2 mid vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xinv2p mid2 mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 nf=1 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+* wn 2 wp 5.5 into 80 fF: 125 ps up, 97 ps down at wp 4, so wp is raised to 5.5; faster edges cost simulation time in every bench
+Xinv3n out mid2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xinv3p out mid2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 .ends phase_buf
