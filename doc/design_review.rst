@@ -185,7 +185,7 @@ and three rows were added to the locked limits (``vco_range_high_slow_cold``,
      - The pair, its load and the threshold replica are to be sized for
        matching, with enough first-stage gain to divide down the inverters.
        Not fixed. The converter deck now measures the spread over 30 samples
-       at every corner (29.5, 23.7 and 40.1 ps sigma on the rising edge at
+       at every corner (55.5, 29.9 and 79.2 ps sigma on the rising edge at
        tt, ss and ff), and the converters tried are in
        ``doc/failures/converter-mismatch.md``.
      - rows ``converter_edge_sigma_rise`` and ``converter_edge_sigma_fall``
@@ -284,17 +284,16 @@ Findings on the loop at every corner
    * - 22
      - Re-sizing the converter cannot meet spacing or duty.
      - high
-     - Partly fixed. The converter's output now goes through three stages
-       of about equal fanout whose skews cancel, so its duty error without
-       mismatch is +0.62, -0.53 and +0.72% at tt, ss and ff at 800 MHz. Its
-       input is still the mirror-loaded pair, so the phases bench gives
-       spacing errors up to 97, 56 and 180 ps. Of the replacements tried, a
-       resistor-loaded pair followed by two mirrored amplifiers with a tie
-       also held the duty cycle, but spread its edges far more, and a 4 µm²
-       pair slowed the ring 2.5 times (``doc/failures/converter-mismatch.md``).
-     - row ``converter_duty`` (converter deck at tt, ss and ff, met, and at
-       both crossings with ``make crossing-converter``) and the fault
-       ``converter_driver_pfet_copied``; the phases rows, open
+     - Not fixed. The phases bench and the converter deck are built and
+       show the miss: spacing errors up to 244, 118 and 283 ps at tt, ss and
+       ff, and a duty error of the converter without mismatch of -0.51,
+       +2.72 and -1.82% at 800 MHz. Of the replacements tried, a resistor-
+       loaded pair followed by two mirrored amplifiers with a tie held the
+       duty cycle within 49.4 to 50.5% without mismatch, but spread its edges
+       far more than the present converter, and a 4 µm² pair slowed the ring
+       2.5 times (``doc/failures/converter-mismatch.md``).
+     - row ``converter_duty`` (converter deck at tt, ss and ff, and at both
+       crossings with ``make crossing-converter``), the phases rows; all open
    * - 23
      - 700 MHz sat at the edge of search at ss, and a 1% shift of band 6
        raised ``cal_fail`` though band 7 would hold it.

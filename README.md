@@ -73,14 +73,14 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window (MHz) | at most 600 | 388.2 | 290.6 | 546.0 | vco bench, schematic |
-| Highest band frequency in the window (MHz) | at least 800 | 1118.1 | 860.2 | 1485.5 | vco bench, schematic |
-| Least overlap of adjacent bands (%) | at least 15 | 39.1 | 31.0 | 40.6 | vco bench, schematic |
-| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 863.1 | | vco bench at the crossing, schematic |
+| Lowest band frequency in the window (MHz) | at most 600 | 388.1 | 290.6 | 545.9 | vco bench, schematic |
+| Highest band frequency in the window (MHz) | at least 800 | 1117.8 | 860.1 | 1483.5 | vco bench, schematic |
+| Least overlap of adjacent bands (%) | at least 15 | 39.2 | 31.0 | 41.0 | vco bench, schematic |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 863.8 | | vco bench at the crossing, schematic |
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 62 | 38 | 7 | vco bench at the corner's supply and 1.71 V, schematic |
-| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 2.21 | 1.42 | 4.26 | vco bench, schematic |
-| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.224 | 0.203 | 0.238 | vco bench, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 62 | 39 | 6 | vco bench at the corner's supply and 1.71 V, schematic |
+| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 2.25 | 1.41 | 4.25 | vco bench, schematic |
+| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.227 | 0.203 | 0.237 | vco bench, schematic |
 | Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
 | Static phase error in lock (ps) | at most 200 | 13.2 | 4.2 | 7.9 | loop bench, the last five cycles before the step |
 | Drift over those five cycles (ps) | under 2 for the figure to stand | 0.13 | 1.76 | 0.03 | loop bench |
@@ -91,17 +91,17 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Fine phase margin (°) | at least 55 | 66.01 to 67.45 | 66.87 to 67.56 | 60.86 to 66.18 | model |
 | Coarse bandwidth (MHz) | at most 10 | 4.51 to 6.66 | 4.29 to 6.04 | 3.66 to 6.43 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
-| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 96.81 | 56.37 | 180.09 (29 of 30) | phases bench, schematic ring and converters |
-| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 42.88 to 74.55 | 43.67 to 58.92 | 38.68 to 81.29 (29 of 30) | phases bench, schematic |
-| Converter edge spread, rise / fall (ps sigma) | at most 1 | 29.5 / 37.6 | 23.7 / 21.8 | 40.1 / 53.3 (29 of 30) | converter deck, schematic |
-| Converter duty error without mismatch (%) | -1 to 1 | +0.62 | -0.53 | +0.72 | converter deck, schematic |
+| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 243.96 | 118.47 | 283.27 (28 of 30) | phases bench, schematic ring and converters |
+| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 23.29 to 58.37 | 41.69 to 59.89 | 9.60 to 63.42 (28 of 30) | phases bench, schematic |
+| Converter edge spread, rise / fall (ps sigma) | at most 1 | 55.5 / 35.0 (29 of 30) | 29.9 / 24.1 | 79.2 / 57.3 | converter deck, schematic |
+| Converter duty error without mismatch (%) | -1 to 1 | -0.51 | +2.72 | -1.82 | converter deck, schematic |
 | Integrated jitter, flow slack | | not built | | | |
 
-The vco rows come from `signoff sim signoff/sukvane.toml vco` at each corner with the three-stage converter output of this change, which moved no range figure by more than 2 MHz, no search margin by more than 0.04 points and no hold margin by more than 1 mV against the earlier converter. At tt the whole transistor loop locked 458 ns after preset was released, with one hand-over, and took the 1 ns step at 1.7 µs, once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started within 5 ppm of 800 MHz. The loop bench figures at tt and ff come from the runs of commit 4473833 with ten plain cycles (`doc/failures/loop-static-drift.md`, runs 6 and 8), and those at ss from a run of the same code with the 30 plain cycles of the committed bench, in which the offset fell from 26.4 to 5.0 ps. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C (model bench of commit c9fa900). The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy. The planted converter fault (the output stage's pfet copied from its nfet) moves the converter's duty error to -4.33, -6.84 and -2.93% at tt, ss and ff. The hold margin, the search margin and the least Kvco/f miss their design targets at ss or ff and stay open in `signoff/pending` with their analysis.
+The vco bench ran on the bench code of commits 5f7d79a to c98be9a. At tt the whole transistor loop locked 458 ns after preset was released, with one hand-over, and took the 1 ns step at 1.7 µs, once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started within 5 ppm of 800 MHz. The loop bench figures at tt and ff come from the runs of commit 4473833 with ten plain cycles (`doc/failures/loop-static-drift.md`, runs 6 and 8), and those at ss from a run of the same code with the 30 plain cycles of the committed bench, in which the offset fell from 26.4 to 5.0 ps. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C (model bench of commit c9fa900). The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy. The hold margin, the search margin and the least Kvco/f miss their design targets at ss or ff and stay open in `signoff/pending` with their analysis.
 
-The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples, on the converter with three output stages of this change. The converter's duty cycle without mismatch is within 1% at every corner, and a planted fault in its output stage is caught by that row. Its input is still the mirror-loaded nfet pair, whose offset moves edges by tens of ps, so the spacing and duty rows are far from met. At ff one sample of each bench loses the edges of one converter, so it gives no figure. `doc/failures/converter-mismatch.md` gives the converters tried and why none of them is in yet.
+The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples, on the circuits of commit fc5fb12. The phase converter is still the mirror-loaded nfet pair, and its offset moves edges by tens of ps, so the spacing and duty rows are far from met. At ff two samples leave ph5 stuck below VDD/2, and at tt one converter sample loses its rising edge, so those samples give no figure. `doc/failures/converter-mismatch.md` gives the converters tried and why none is in yet.
 
-The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1138 V at tt, band 7 at 0.9784 V at ss, band 3 at 0.8979 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, and no figure moved by more than 0.003 ps, so the bench keeps reltol 1e-3 and a 5 ps step.
+The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1122 V at tt, band 7 at 0.9787 V at ss, band 3 at 0.9024 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, and no figure moved by more than 0.012 ps, so the bench keeps reltol 1e-3 and a 5 ps step.
 
 The band change from band 0 to band 7 reads within 0.001% of the settled ring as the count window opens, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`).
 
@@ -109,7 +109,7 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.241 to 0.266 | 0.223 to 0.246 | 0.238 to 0.260 | vco bench, schematic |
+| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.243 to 0.266 | 0.223 to 0.246 | 0.237 to 0.257 | vco bench, schematic |
 | Fine-path dead zone (ps) | 0 | 0 | 0 | pfd deck, schematic |
 | Fine-path PFD gain (µA) | 22.4 | 16.86 | 28.32 | pfd deck, schematic |
 | Fine pump up / down at code 01 (µA) | 19.38 / 19.44 | 15.94 / 16.00 | 24.12 / 24.21 | pump deck, schematic |

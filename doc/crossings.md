@@ -100,14 +100,14 @@ The band change from band 0 to band 7, read over 64 periods as the count window 
 
 ## Phase converter
 
-The converter deck ran at both process and temperature crossings with 30 mismatch samples and once without mismatch (`make crossing-converter`, that is `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 --samples 30` and `--corner ff --at temp=125 --at vdd=1.71`), on the converter with three output stages, from the schematic.
+The converter deck ran at both process and temperature crossings with 30 mismatch samples and once without mismatch (`make crossing-converter`, that is `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 --samples 30` and `--corner ff --at temp=125 --at vdd=1.71`), on the converter of commit fc5fb12, from the schematic.
 
 | Case | Duty error without mismatch (%) | Edge spread, rise / fall (ps sigma) |
 |---|---|---|
-| slow and cold | +0.31 | 51.8 / 68.5 (29 of 30 samples, one loses its rising edges) |
-| fast and hot, low supply | +2.03 | 18.2 / 24.5 |
+| slow and cold | -3.70 | not computed: 3 of 30 samples lost a rising edge |
+| fast and hot, low supply | -1.02 | 33.9 / 19.4 |
 
-The duty error at fast and hot with the low supply is outside the ±1% that the corners meet, and the edge spread misses at both (`doc/failures/converter-mismatch.md`, `doc/failures/vco-converter-duty-corners.md`).
+Both cases miss the converter rows, as the sign-off corners do (`doc/failures/converter-mismatch.md`).
 
 ## Not run
 

@@ -6,8 +6,6 @@ The phases bench at 800 MHz in the band that search takes, with the kit's mismat
 
 Without mismatch the same decks give spacing errors of 0.18, 0.50 and 0.11 ps and phase duty cycles of 49.1, 52.6 and 47.8% at tt, ss and ff, so the spread comes from mismatch and the duty error at ss and ff from the converter's unequal paths.
 
-With the converter's output on three stages whose skews cancel (`doc/failures/vco-converter-duty-corners.md`), the same runs give a largest spacing error of 16.6 to 96.8 ps at tt, 14.6 to 56.4 ps at ss and 23.3 to 180.1 ps at ff (29 of 30 samples), phase duty cycles from 38.7 to 81.3%, and an edge spread of 29.5, 23.7 and 40.1 ps sigma (rise) at tt, ss and ff. The converter's duty error without mismatch is now +0.62, -0.53 and +0.72%.
-
 ## Cause
 
 The converter is an nfet pair of 1.5/0.15 with a pfet mirror, a threshold replica and two inverters. Its input-referred offset is tens of mV, and at the ring's slope of about 5 V/ns a 40 mV offset moves an edge by about 8 ps, so converters far out in the spread move by a large part of a spacing.

@@ -15,11 +15,3 @@ A diode-connected inverter with the first inverter's ratio (wn 0.42, wp 1.3 agai
 ## Run
 
 Tuning bench at tt, ss and ff, band 4, vctrl 0.9 V, duty cycle of ph0 and ph4 from their rising and falling crossings of VDD/2.
-
-## Seen again at 800 MHz
-
-The converter deck (one converter on the ring's swing at 800 MHz, without mismatch) gave a duty error of -0.51, +2.72 and -1.82% at tt, ss and ff, against the ±1% row. The two output inverters caused most of it: in a deck that measured each internal node, the last inverter alone added 2.4% at ss.
-
-## Second fix
-
-The amplifier's inputs are swapped and the output goes through three inverters (wn 0.84, 1.4 and 6, wp 2.6, 4 and 16) of about equal fanout. Each edge then passes one rising and one falling transition of stages with about the same skew, so the skews cancel at every corner. The converter deck gave +0.62, -0.53 and +0.72% at tt, ss and ff (`signoff sim signoff/sukvane.toml converter --samples 0`). The larger output stage adds about 50 µA a converter. A sweep of the middle and last stages' widths found no setting that held the fast and hot crossing at 1.71 V inside 1% as well.
