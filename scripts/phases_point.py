@@ -2,13 +2,10 @@
 """Band and vctrl of the phases bench"""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from sukvane import measure
+from sukvane import measure, vco_curve
 from sukvane.benches import vco
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -18,16 +15,11 @@ CORNER_SUPPLIES = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 
 
 def read_curves(path):
-    """Curves of a vco bench run, {band: (vctrl, frequency)}, from its vco_curves.csv."""
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} is missing; run the vco bench at this corner first")
-    points = {}
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            points.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["frequency_hz"])))
-    if sorted(points) != list(range(8)):
-        raise measure.MeasureError(f"{path} holds bands {sorted(points)}, not 0 to 7")
-    return {band: tuple(np.array(column) for column in zip(*sorted(rows))) for band, rows in points.items()}
+    """Curves of a vco bench run from its vco_curves.csv, which must hold all eight bands."""
+    curves = vco_curve.read_curves(path)
+    if sorted(curves) != list(range(8)):
+        raise measure.MeasureError(f"{path} holds bands {sorted(curves)}, not 0 to 7")
+    return curves
 
 
 def corner_point(folder, vdd):

@@ -2,30 +2,19 @@
 """Tuning curve plot"""
 
 import argparse
-import csv
 import sys
-from collections import defaultdict
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from sukvane import vco_curve
+
 
 def read_curves(path):
-    """Return {band: ([vctrl], [frequency in MHz])} from a tuning CSV."""
-    curves = defaultdict(lambda: ([], []))
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"band", "vctrl_v", "frequency_hz"} <= set(reader.fieldnames):
-            raise ValueError(f"{path}: expected columns band, vctrl_v, frequency_hz")
-        for row in reader:
-            control, frequency = curves[int(row["band"])]
-            control.append(float(row["vctrl_v"]))
-            frequency.append(float(row["frequency_hz"]) / 1e6)
-    if not curves:
-        raise ValueError(f"{path} holds no rows")
-    return dict(sorted(curves.items()))
+    """Return {band: (vctrl, frequency in MHz)} from a tuning CSV."""
+    return {band: (control, frequency / 1e6) for band, (control, frequency) in vco_curve.read_curves(path).items()}
 
 
 def main():

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sukvane.measure import MeasureError, crossings
+from sukvane.measure import MeasureError, _series, crossings
 
 PHASES = 8
 TARGET_PERIOD = 1.25e-9
@@ -30,14 +30,7 @@ class ConverterFigures:
 
 def _train(edges, name):
     """Edge times as a strictly increasing float vector, or raise."""
-    try:
-        vector = np.asarray(edges, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} are not numeric") from error
-    if vector.ndim != 1:
-        raise MeasureError(f"{name} are not a vector")
-    if not np.all(np.isfinite(vector)):
-        raise MeasureError(f"{name} hold a value that is not finite")
+    (vector,) = _series(edges, names=(name,))
     if np.any(np.diff(vector) <= 0):
         raise MeasureError(f"{name} are not strictly increasing")
     return vector

@@ -152,6 +152,23 @@ def settled_frequency(time, value, level):
     return measure.frequency(time, value, level, periods)
 
 
+def read_curves(path):
+    """Curves of a vco bench run, {band: (vctrl, frequency in Hz)} in rising vctrl, from its _curves.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} is missing; run the vco bench first")
+    points = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"band", "vctrl_v", "frequency_hz"} <= set(reader.fieldnames):
+            raise measure.MeasureError(f"{path}: expected columns band, vctrl_v, frequency_hz")
+        for row in reader:
+            points.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["frequency_hz"])))
+    if not points:
+        raise measure.MeasureError(f"{path} holds no rows")
+    return {band: tuple(np.array(column) for column in zip(*sorted(rows))) for band, rows in sorted(points.items())}
+
+
 def check_temperature(log, temp, runs):
     """Raise unless every analysis in log ran at temp and there are at least runs of them."""
     found = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
