@@ -65,15 +65,13 @@ xwn3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwp4 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 
-* Start the ring off balance, and the pump reference near its operating point
-.ic v(p1)={vdd-0.4} v(n1)={vdd-0.2}
+* Start the ring off balance, and the pump reference near its operating point.
+* The divider's clock starts low: left to the clock converter, which rests at
+* VDD, some mismatch samples found no operating point, because the divider's
+* dynamic nodes then float (doc/failures/converter-self-bias-operating-point.md)
+.ic v(p1)={vdd-0.4} v(n1)={vdd-0.2} v(clk)=0
 .nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}
-* 100 Mohm from every node: the divider's dynamic nodes float while its clock
-* rests at a rail in the operating point, and at 1e12 and 1e10 some mismatch
-* samples found none (doc/failures/converter-self-bias-operating-point.md).
-* It carries at most 19 nA, and a dynamic node of 2 fF loses 1% of its charge
-* to it in 1 ns.
-.options method=trap rshunt=1e8
+.options method=trap rshunt=1e12
 .csparam phase_known={phase_known}
 
 .control

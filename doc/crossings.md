@@ -100,14 +100,14 @@ The band change from band 0 to band 7, read over 64 periods as the count window 
 
 ## Phase converter
 
-The converter deck ran at both process and temperature crossings with 30 mismatch samples and once without mismatch (`make crossing-converter`, that is `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 --samples 30` and `--corner ff --at temp=125 --at vdd=1.71`), on the converter of commit fc5fb12, from the schematic.
+The converter deck ran at both process and temperature crossings with 30 mismatch samples and once without mismatch (`make crossing-converter`, that is `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 --samples 30` and `--corner ff --at temp=125 --at vdd=1.71`), on the converter with native followers of commit 9d51db9, from the schematic.
 
 | Case | Duty error without mismatch (%) | Edge spread, rise / fall (ps sigma) |
 |---|---|---|
-| slow and cold | -3.70 | not computed: 3 of 30 samples lost a rising edge |
-| fast and hot, low supply | -1.02 | 33.9 / 19.4 |
+| slow and cold | -1.10 | not computed: 2 of 30 samples lost their edges |
+| fast and hot, low supply | +0.08 | 3.93 / 4.68 |
 
-Both cases miss the converter rows, as the sign-off corners do (`doc/failures/converter-mismatch.md`).
+At the slow and cold crossing the duty error is just outside the ±1% row, and in the failing sample 12 (rerun in an exploratory deck with its internal nodes saved) the follower's output swung only 0.22 V, between 1.34 and 1.56 V, against the input's 0.83 V, where it swings about 0.67 V at the three sign-off corners, so its tail does not pull the coupling node down in time (`converter-slow-cold` in `signoff/pending`). The fast and hot crossing meets the duty row and misses the edge-spread row, as the sign-off corners do (`doc/failures/converter-mismatch.md`). The nfet-pair converter before it gave -3.70% with 3 of 30 samples losing a rising edge at the slow and cold crossing, and -1.02% with 33.9 / 19.4 ps at the fast and hot one.
 
 ## Not run
 

@@ -14,7 +14,7 @@ The ring contributes too. Exploratory runs of the oscillator with its converters
 
 ## Attempts
 
-Six converters were tried against a sine drive at 800 MHz on the ring's swing in a deck like `benches/converter.sp`, with a second converter on the complementary inputs. None is in the product.
+Six converters were tried against a sine drive at 800 MHz on the ring's swing in a deck like `benches/converter.sp`, with a second converter on the complementary inputs, and none of them went in. Attempts 7 and 8 ran in the sign-off benches; attempt 8 is the converter in the product.
 
 1. An AC-coupled inverter on each input, self-biased through 500 kΩ of xhigh_po from its own output, with weak cross-coupled inverters between the two sides. With the first inverters at l 0.5 (w 1 and 2.5) the cross-coupled pair held its state and no output edge came at any corner. The first runs with the first inverters at l 0.15 carried deck parameters named `XW` and `XL`, which replace the kit's own `xw` and `xl` (`doc/failures/kit-parameter-names.md`), so their figures are void. A rail-to-rail output fed back through the resistor centres the input on the output's mean, not on the inverter's threshold, so the threshold's mismatch is only divided by about 1.5.
 2. An nfet pair of w 4, l 1 (4 µm²) with 16 kΩ loads of xhigh_po (1.41 wide), a 60 µA tail, and the AC-coupled inverters of attempt 1 behind it. Over 30 samples at tt the edges spread by 5.0 ps (rise) and 5.9 ps (fall) sigma, of which the pair's own output crossing took 1.4 ps. The duty cycle without mismatch was 51.7, 53.3 and 50.5% at tt, ss and ff. Twelve of them slowed the ring in band 5 at vctrl 0.9 V from 756 to 302 MHz, because each input carries about 30 fF and each ring node three inputs.
@@ -24,12 +24,24 @@ Six converters were tried against a sine drive at 800 MHz on the ring's swing in
 
 6. A resistor-loaded pair with the present input size (1.5/0.15, 40 µA, 15 kΩ of xhigh_po 1.41 wide), a second resistor-loaded pair (2/0.25, 30 µA, 25 kΩ), AC coupling through 8 fF into two inverters self-biased through 500 kΩ and tied by cross-coupled inverters at l 0.3, then three stages to the output (wn 0.84, 2 and 6; wp 2.1, 5 and 12) whose skews cancel. Without mismatch the duty cycle was 50.14, 49.73 and 50.21% at tt, ss and ff, because the tie takes out the inverters' common threshold offset and the three stages of equal fanout cancel each other's skew at every corner (with two stages the driver alone added 2.4% at ss). The ring's frequency in band 5 at vctrl 0.9 V moved only from 756 to 753 MHz, and the oscillator deck's supply current rose from 3.5 to 5.2 mA. Over 24 samples at tt the edges spread by 16.4 ps (rise) and 14.8 ps (fall) sigma, of which 6.5 ps was already at the first pair's output: at its slew rate of about 4 V/ns, the first pair's 10 mV of offset times its gain of 3.6 costs more than at the input. In the ring the self-bias had not settled after 14 ns (ph3 to ph4 was 24 ps off without mismatch), and the oscillator deck ran three times slower.
 
+7. Attempt 1 with its sizes corrected: a 2 x 2 MIM capacitor from each ring node into an inverter of w 1.4 and 3.5 at l 0.15, self-biased through 147 kΩ of xhigh_po, a tie of w 0.6, l 0.3, and attempt 6's three output stages (like `circuits/phase_buf.spice` of commit 9d51db9 without its followers and with xhigh_po for the self-bias). The converter deck gave edge spreads of 6.1 / 3.2, 6.7 / 3.7 and 4.9 / 2.6 ps sigma (rise / fall) at tt, ss and ff, and duty errors without mismatch of +0.31, +0.69 and +0.36%. In the phases bench at tt, 22 samples ran, with duty cycles of 48.9 to 50.6% in the first four and spacing errors of 9.7 to 15.2 ps; the other 8 found no operating point (`converter-self-bias-operating-point.md`). It was taken back, because the coupling capacitor handed the first inverter's Miller load to the ring, which bent the tuning curves, and the logic's search raised cal_fail at ss and ff (`converter-ring-load.md`). Size sweeps of the same converter deck at tt, 30 samples: first inverters of w 1 and 2.5 gave 7.5 / 5.2 ps, w 2 and 5 with a 3 x 3 capacitor 3.9 / 3.7 ps but slowed band 5 at 0.9 V to 658 MHz, and w 6 and 15 with a 6 x 6 capacitor and doubled output stages 2.3 / 1.9 ps. A sensitivity run, each device's threshold moved by its Pelgrom sigma, put most of the spread on the first inverter's devices (about 2.5 ps each at w 1.4 and 3.5) and about 1 ps on each of the three output stages.
+8. Attempt 7 behind a source follower on each input, so that the ring sees only the followers' gates. Regular nfet followers ran the ring 3% faster (w 2) or shifted its drift with temperature at ss (w 3), and the hold margin failed (`converter-ring-load.md`). With native followers (nfet_03v3_nvt, w 3, l 0.5, 40 µA tails from nbias) the ring runs within 0.6% of its frequency with the nfet-pair converter, and every VCO row met before is met again. This is the product's converter. Its figures:
+
+   | Figure | tt | ss | ff |
+   |---|---|---|---|
+   | Edge spread, rise / fall (ps sigma, 30 samples, converter deck) | 5.49 / 5.43 | 6.12 / 6.34 | 3.96 / 4.46 |
+   | Duty error without mismatch (%, converter deck) | +0.41 | +0.80 | +0.25 |
+   | Largest spacing error, 30 samples (ps, phases bench) | 6.75 to 22.04 | 8.48 to 26.34 | 4.04 to 16.40 |
+   | Phase duty cycle, 30 samples (%, phases bench) | 48.81 to 51.05 | 48.66 to 51.54 | 49.37 to 51.24 |
+
+   The oscillator deck draws 4.97 mA against 3.53 mA with the nfet-pair converter (band 5 at 0.9 V, tt), because each first inverter rests at its threshold. The tie fault of `tests/faults/converter_tie_gate.patch` gave duty errors of -3.60, -2.03 and -4.37%.
+
 ## Fix
 
-Not fixed. Attempts 5 and 6 show how the duty cycle can be held at every corner: two equal paths fed in opposite senses and tied, so that a common threshold offset or an unequal path cancels, and an output chain of three stages of equal fanout. What is missing is the offset. Each stage ahead of the tie must slew faster than its own offset times its gain divided by the wanted edge error, so a stage with 10 mV of offset, a gain of 3 and 10 fF on its outputs needs about 300 µA for 1 ps, and a larger input pair with a low-gain, fast first stage is cheaper. An edge spread of about 1 ps needs an input pair of 1 to 4 µm² at the ring's slope, and gain with enough bandwidth ahead of the small amplifiers. Twelve such converters carry up to two and a half times the ring's own node capacitance (a node carries about 42 fF in band 5, from the ring's frequency with added capacitance at tt), so the ring must be scaled up with its band capacitors and switches, and its tail devices enlarged, within the 12 mW power row. That is a new band plan, with every VCO row run again.
+Partly fixed. Attempt 8 holds the duty cycle inside the ±1% row without mismatch and the phases' duty cycles inside 47 to 53% under mismatch at every corner, and it cut the largest spacing error at tt from 244 to 22 ps. The edge spread of about 5.5 ps sigma is still far from the 1 ps budget, and the spacing row is not met.
 
-The present input pair (1.5/0.15) sets a floor that no later stage removes. From the kit's mismatch constant of 3.36 mV·µm it carries 10 mV of differential offset sigma, which is 2 ps at the ring's 5 V/ns. Together with the ring's own spread (about 2.7 ps sigma of spacing, or about 1.6 ps with the larger tails), the spacing spreads by 3.3 to 3.9 ps sigma, and the worst of 240 spacings would lie near 11 to 13 ps, above the 10 ps row. A converter with the present input load therefore cannot meet the spacing row, and the band plan has to change with it.
+The spacing row is out of reach with this ring within the power row, by the attempts above and this analysis. The phases bench reads the largest of 240 spacings over 30 samples, so its spacing sigma must stay under about 3.2 ps for 10 ps. The ring's own tails give about 2.7 ps, or about 1.6 ps at four times their area, which leaves each converter edge about 1.1 to 1.9 ps sigma. The converters measured here fall from 7.5 to 5.5 to 3.9 ps as the first inverters grow from w 1 to 1.4 to 2, and reach 2.3 ps at w 6 with doubled output stages, so 1.5 ps would need first inverters of about ten times today's width. Each first inverter rests at its threshold and draws its current all the time: with pd high and a still input two converters draw 306 µA, about 70 µA for each first inverter, so 24 first inverters of ten times that width would draw about 17 mA, where the whole 12 mW row allows 6.7 mA at 1.8 V. A converter whose first stage does not rest in conduction, or a ring that drives a larger pair at a lower supply current, is the way on; both change the band plan.
 
 ## Runs
 
-The figures under Seen come from the signoff runs named there. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.
+The figures under Seen come from the signoff runs named there. Attempt 8's figures come from `signoff sim signoff/sukvane.toml converter` at each corner with `--samples 30` on commit 9d51db9, and `phases` likewise on commit PHASESCOMMIT, whose phases deck starts the divider's clock low, from the schematic. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.

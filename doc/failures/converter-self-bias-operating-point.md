@@ -12,8 +12,10 @@ Changing the self-bias resistor moved which samples failed but did not remove th
 
 ## Fix
 
-The phases bench sets ngspice's shunt to 10 GΩ on every node (`rshunt=1e10`). The five stalled decks of the second run solved their operating point directly at 10 GΩ and at 1 GΩ. At 1.8 V a 10 GΩ shunt carries 0.18 nA, far below any device current in the ring or the converters.
+The phases bench starts the divider's clock low with `.ic v(clk)=0`, beside the ring's own start kick, and keeps ngspice's shunt at 1 TΩ. The stalled decks of samples 1 at ss and 11 at ff solved their operating point directly with the clock held low, at a shunt of 1 TΩ and of 100 MΩ. Held at VDD instead, the ss deck needed source stepping at 1 TΩ.
+
+A smaller shunt was tried first. At 10 GΩ the five stalled decks of the second run solved, but the next run stalled again on two ss samples and three ff samples, and at 100 MΩ one ff sample still stalled. At 10 MΩ that ff deck solved, but the shunt then moved the figures: the ring ran 0.7% slower and the phases' duty cycles 0.2% lower in four tt samples, so it was not kept.
 
 ## Runs
 
-`signoff sim signoff/sukvane.toml phases --corner tt --samples 30` on the converter with xhigh_po and again with high_po, then the stalled samples' decks rerun by hand with the divider, the clock converter, the tie or the output stages removed or changed, and with the shunt at 1 GΩ and 10 GΩ.
+`signoff sim signoff/sukvane.toml phases --corner tt --samples 30` on the converter with xhigh_po and again with high_po, and at all three corners with the native followers, then the stalled samples' decks rerun by hand with the divider, the clock converter, the tie or the output stages removed or changed, with the shunt at 10 MΩ to 10 GΩ, and with the clock held at 0 V or VDD in the operating point. The runs at 10 MΩ were read with the bench's own post.
