@@ -44,4 +44,4 @@ The spacing row is out of reach with this ring within the power row, by the atte
 
 ## Runs
 
-The figures under Seen come from the signoff runs named there. Attempt 8's figures come from `signoff sim signoff/sukvane.toml converter` at each corner with `--samples 30` on commit 9d51db9, and `phases` likewise on commit PHASESCOMMIT, whose phases deck starts the divider's clock low, from the schematic. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.
+The figures under Seen come from the signoff runs named there. Attempt 8's figures come from `signoff sim signoff/sukvane.toml converter` at each corner with `--samples 30` on commit 9d51db9, and `phases` likewise on commit 00a9271, whose phases deck starts the divider's clock low, from the schematic. The exploratory ring and converter runs used decks like the phases and converter decks with the kit's `tt_mm` models and seeds 1 to 30, and were not committed.
