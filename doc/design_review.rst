@@ -184,13 +184,20 @@ and three rows were added to the locked limits (``vco_range_high_slow_cold``,
      - high
      - The pair, its load and the threshold replica are to be sized for
        matching, with enough first-stage gain to divide down the inverters.
-       Not fixed. The converter deck now measures the spread over 30 samples
-       at every corner (55.5, 29.9 and 79.2 ps sigma on the rising edge at
-       tt, ss and ff), and the converters tried are in
-       ``doc/failures/converter-mismatch.md``.
+       Partly fixed. The converter is now a native follower on each input,
+       AC-coupled into an inverter biased at its own threshold, with a tie
+       between the two sides, so no pair's match sets the decision point.
+       The converter deck reads an edge spread of 5.49, 6.12 and 3.96 ps
+       sigma on the rising edge at tt, ss and ff (55.5, 29.9 and 79.2 ps
+       before), still above the 1 ps budget, which the analysis in
+       ``doc/failures/converter-mismatch.md`` shows out of reach within the
+       power row with this ring. Runs: ``signoff sim`` of the converter deck
+       on commit 9d51db9 and of the phases bench on commit 00a9271, 30
+       samples at each corner, schematic.
      - rows ``converter_edge_sigma_rise`` and ``converter_edge_sigma_fall``
-       (converter deck), rows ``phase_spacing``, ``duty_cycle_low`` and
-       ``duty_cycle_high`` (phases bench), all open in ``signoff/pending``
+       (converter deck) and ``phase_spacing`` (phases bench), open in
+       ``signoff/pending``; rows ``duty_cycle_low`` and ``duty_cycle_high``
+       (phases bench), met at tt, ss and ff
    * - 15
      - Static phase error was read from the last 300 ns of a 1.5 µs run,
        while the R1·C1 tail was still moving (a fit gave about 82 ps against
@@ -284,16 +291,18 @@ Findings on the loop at every corner
    * - 22
      - Re-sizing the converter cannot meet spacing or duty.
      - high
-     - Not fixed. The phases bench and the converter deck are built and
-       show the miss: spacing errors up to 244, 118 and 283 ps at tt, ss and
-       ff, and a duty error of the converter without mismatch of -0.51,
-       +2.72 and -1.82% at 800 MHz. Of the replacements tried, a resistor-
-       loaded pair followed by two mirrored amplifiers with a tie held the
-       duty cycle within 49.4 to 50.5% without mismatch, but spread its edges
-       far more than the present converter, and a 4 µm² pair slowed the ring
-       2.5 times (``doc/failures/converter-mismatch.md``).
+     - Fixed for the duty cycle, not for the spacing. The replacement ties
+       two AC-coupled, self-biased paths fed in opposite senses and drives the
+       lane through three stages whose skews cancel: its duty error without
+       mismatch is +0.41, +0.80 and +0.25% at tt, ss and ff, and the phases'
+       duty cycles stay within 48.66 to 51.54% over 30 samples at every
+       corner. The largest spacing error fell from 244, 118 and 283 ps to
+       22.0, 26.3 and 16.4 ps at tt, ss and ff, against 10 ps. Runs as for
+       finding 14.
      - row ``converter_duty`` (converter deck at tt, ss and ff, and at both
-       crossings with ``make crossing-converter``), the phases rows; all open
+       crossings with ``make crossing-converter``), met at the three corners;
+       rows ``duty_cycle_low`` and ``duty_cycle_high`` met; ``phase_spacing``
+       open; the planted fault ``converter_tie_gate`` fails ``converter_duty``
    * - 23
      - 700 MHz sat at the edge of search at ss, and a 1% shift of band 6
        raised ``cal_fail`` though band 7 would hold it.

@@ -57,7 +57,7 @@ and an estimated wire capacitance on each net between blocks.
 | loop_filter | vdd vss vctrl preset psel0 psel1 | R1 with C1, C2 in shunt, preset to 1/3, 1/2 or 2/3 of VDD |
 | vco_ctrl | vdd vss pd nbias vctrl vbn vbp | fixed control current referenced to the load's swing, a small tuned share from vctrl, replica bias |
 | ring_core | vdd vss vbn vbp band0 band1 band2 p1 n1 ... p4 n4 | four delay cells, 3-bit MIM band capacitors |
-| phase_buf | vdd vss nbias inp inn out | differential-to-CMOS converter and driver |
+| phase_buf | vdd vss nbias inp inn out | native followers, AC coupling into self-biased inverters tied to each other, three-stage driver |
 | div678 | vdd vss clk sel0 sel1 out | TSPC divider by 6, 7 or 8 |
 | div4 | vdd vss clk out | two static kit flops as toggle stages |
 
@@ -69,39 +69,39 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run, and every run was a `signoff sim` of one bench at one corner on the circuits of commit 681f3b7, whose band switches hold their off plates in weak inversion.
+Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run, and every run was a `signoff sim` of one bench at one corner. The VCO, model, loop and converter figures come from the circuits of commit 9d51db9, with the converter described below, and the phases figures from commit 00a9271, whose phases deck differs only in its start.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window (MHz) | at most 600 | 388.1 | 290.6 | 545.9 | vco bench, schematic |
-| Highest band frequency in the window (MHz) | at least 800 | 1117.8 | 860.1 | 1483.5 | vco bench, schematic |
-| Least overlap of adjacent bands (%) | at least 15 | 39.2 | 31.0 | 41.0 | vco bench, schematic |
-| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 863.8 | | vco bench at the crossing, schematic |
-| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 500.7 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 62 | 39 | 6 | vco bench at the corner's supply and 1.71 V, schematic |
-| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 2.25 | 1.41 | 4.25 | vco bench, schematic |
-| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.227 | 0.203 | 0.237 | vco bench, schematic |
+| Lowest band frequency in the window (MHz) | at most 600 | 390.7 | 293.1 | 548.5 | vco bench, schematic |
+| Highest band frequency in the window (MHz) | at least 800 | 1100.4 | 852.5 | 1450.2 | vco bench, schematic |
+| Least overlap of adjacent bands (%) | at least 15 | 38.7 | 30.6 | 40.6 | vco bench, schematic |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 859.9 | | vco bench at the crossing, schematic |
+| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 504.6 | vco bench at the crossing, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 50 | 40 | 17 | vco bench at the corner's supply and 1.71 V, schematic |
+| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 1.99 | 1.49 | 3.90 | vco bench, schematic |
+| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.214 | 0.195 | 0.228 | vco bench, schematic |
 | Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 | 13.2 | 4.2 | 7.9 | loop bench, the last five cycles before the step |
-| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.13 | 1.76 | 0.03 | loop bench |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 6.488 | | | loop bench, whole transistor loop |
-| Model agreement on a 1 ns step (%) | at most 20 | 7.29 | 5.57 | 5.90 | loop bench, model against the schematic transistor loop |
-| Lock time after band search (µs) | at most 3 | 1.41 to 1.60 | 1.87 to 2.21 | 0.99 to 1.20 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 2.065 to 2.943 | 1.824 to 2.543 | 1.814 to 2.878 | model |
-| Fine phase margin (°) | at least 55 | 66.01 to 67.45 | 66.87 to 67.56 | 60.86 to 66.18 | model |
-| Coarse bandwidth (MHz) | at most 10 | 4.51 to 6.66 | 4.29 to 6.04 | 3.66 to 6.43 | model |
+| Static phase error in lock (ps) | at most 200 | 15.3 | 11.2 | 9.3 | loop bench, the last five cycles before the step |
+| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.67 | 1.38 | 1.77 | loop bench |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.125 | | | loop bench, whole transistor loop |
+| Model agreement on a 1 ns step (%) | at most 20 | 7.75 | 5.74 | 5.01 | loop bench, model against the schematic transistor loop |
+| Lock time after band search (µs) | at most 3 | 1.4 to 1.6 | 1.92 to 2.19 | 0.99 to 1.19 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 1.817 to 2.914 | 1.868 to 2.389 | 1.801 to 2.834 | model |
+| Fine phase margin (°) | at least 55 | 64.86 to 67.44 | 66.99 to 67.56 | 60.74 to 66.08 | model |
+| Coarse bandwidth (MHz) | at most 10 | 3.87 to 6.593 | 4.407 to 5.691 | 3.627 to 6.318 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
-| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 243.96 | 118.47 | 283.27 (28 of 30) | phases bench, schematic ring and converters |
-| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 23.29 to 58.37 | 41.69 to 59.89 | 9.60 to 63.42 (28 of 30) | phases bench, schematic |
-| Converter edge spread, rise / fall (ps sigma) | at most 1 | 55.5 / 35.0 (29 of 30) | 29.9 / 24.1 | 79.2 / 57.3 | converter deck, schematic |
-| Converter duty error without mismatch (%) | -1 to 1 | -0.51 | +2.72 | -1.82 | converter deck, schematic |
+| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 22.04 | 26.34 | 16.40 | phases bench, schematic ring and converters |
+| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.81 to 51.05 | 48.66 to 51.54 | 49.37 to 51.24 | phases bench, schematic |
+| Converter edge spread, rise / fall (ps sigma) | at most 1 | 5.49 / 5.43 | 6.12 / 6.34 | 3.96 / 4.46 | converter deck, schematic |
+| Converter duty error without mismatch (%) | -1 to 1 | +0.41 | +0.80 | +0.25 | converter deck, schematic |
 | Integrated jitter, flow slack | | not built | | | |
 
-The vco bench ran on the bench code of commits 5f7d79a to c98be9a. At tt the whole transistor loop locked 458 ns after preset was released, with one hand-over, and took the 1 ns step at 1.7 µs, once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started within 5 ppm of 800 MHz. The loop bench figures at tt and ff come from the runs of commit 4473833 with ten plain cycles (`doc/failures/loop-static-drift.md`, runs 6 and 8), and those at ss from a run of the same code with the 30 plain cycles of the committed bench, in which the offset fell from 26.4 to 5.0 ps. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C (model bench of commit c9fa900). The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy. The hold margin, the search margin and the least Kvco/f miss their design targets at ss or ff and stay open in `signoff/pending` with their analysis.
+At tt the whole transistor loop locked 388 ns after preset was released, with one hand-over, and took the 1 ns step once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it, with the 30 plain cycles of the committed bench. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy (logic bench of the earlier runs; the logic did not change). The hold margin at ff, the search margin and the least Kvco/f miss their design targets and stay open in `signoff/pending` with their analysis. The power rose from 6.49 to 9.13 mW with the present converter, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
-The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples, on the circuits of commit fc5fb12. The phase converter is still the mirror-loaded nfet pair, and its offset moves edges by tens of ps, so the spacing and duty rows are far from met. At ff two samples leave ph5 stuck below VDD/2, and at tt one converter sample loses its rising edge, so those samples give no figure. `doc/failures/converter-mismatch.md` gives the converters tried and why none is in yet.
+The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 4 to 6.3 ps sigma against the 1 ps budget, and the largest spacing error, 16 to 26 ps, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
-The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1122 V at tt, band 7 at 0.9787 V at ss, band 3 at 0.9024 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, and no figure moved by more than 0.012 ps, so the bench keeps reltol 1e-3 and a 5 ps step.
+The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1200 V at tt, band 7 at 1.0028 V at ss, band 3 at 0.9046 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck starts the divider's clock low, because with the clock converter resting at VDD some mismatch samples found no operating point (`doc/failures/converter-self-bias-operating-point.md`).
 
 The band change from band 0 to band 7 reads within 0.001% of the settled ring as the count window opens, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`).
 
@@ -109,7 +109,7 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.243 to 0.266 | 0.223 to 0.246 | 0.237 to 0.257 | vco bench, schematic |
+| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.232 to 0.263 | 0.214 to 0.241 | 0.228 to 0.255 | vco bench, schematic |
 | Fine-path dead zone (ps) | 0 | 0 | 0 | pfd deck, schematic |
 | Fine-path PFD gain (µA) | 22.4 | 16.86 | 28.32 | pfd deck, schematic |
 | Fine pump up / down at code 01 (µA) | 19.38 / 19.44 | 15.94 / 16.00 | 24.12 / 24.21 | pump deck, schematic |
@@ -121,6 +121,8 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 | R1 (kΩ), C1 (pF), C2 (pF) | 15.13, 24.71, 0.982 | 17.36, 27.60, 1.104 | 12.86, 21.96, 0.866 | filter deck, schematic |
 
 The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
+
+The three plots come from the loop and vco benches at tt on commit 9d51db9, drawn by `scripts/plot_lock.py`, `scripts/plot_step.py` and `scripts/plot_tuning.py`.
 
 ![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
 
