@@ -82,5 +82,5 @@ if phase_known < 0.5
   quit
 end
 tran 5p 12n 0 5p
-wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(p4) v(n4)
 .endc

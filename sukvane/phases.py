@@ -15,6 +15,7 @@ MIN_CYCLES = 3
 class PhaseFigures:
     spacings_ps: tuple
     spacing_error_ps: float
+    spacing_rms_ps: float
     duty_pct: tuple
     duty_min_pct: float
     duty_max_pct: float
@@ -99,12 +100,14 @@ def phase_figures(rises, falls):
     # Scale to the target period, which a locked loop would restore after mismatch moves it
     mean_period = float(np.mean(ends - starts))
     spacings = np.mean(steps, axis=0) * TARGET_PERIOD / mean_period
-    error = np.max(np.abs(spacings - TARGET_PERIOD / PHASES))
+    deviations = spacings - TARGET_PERIOD / PHASES
+    error = np.max(np.abs(deviations))
 
     duties = [100 * _duty(rises[phase], falls[phase], f"ph{phase}") for phase in range(PHASES)]
     return PhaseFigures(
         spacings_ps=tuple(float(spacing * 1e12) for spacing in spacings),
         spacing_error_ps=float(error * 1e12),
+        spacing_rms_ps=float(np.sqrt(np.mean(deviations ** 2)) * 1e12),
         duty_pct=tuple(duties),
         duty_min_pct=min(duties),
         duty_max_pct=max(duties),

@@ -30,19 +30,32 @@ def train(period=TARGET_PERIOD, cycles=6, shifts=None, duties=None):
     return rises, falls
 
 
-def waveforms(stop=16 * NS, step=5 * PS, edge=40 * PS, shifts=None, duties=None):
-    """Sampled phases of a train, each a low-to-high clock with linear edges centred on its edges."""
-    rises, falls = train(cycles=int(stop / TARGET_PERIOD) - 1, shifts=shifts, duties=duties)
+def clock(time, rises, falls, edge, low, high):
+    """A clock from low to high with linear edges centred on its edge times."""
+    edges = np.sort(np.concatenate([rises, falls]))
+    points_t, points_v, value = [0.0], [low], low
+    for centre in edges:
+        points_t += [centre - edge / 2, centre + edge / 2]
+        points_v += [value, low + high - value]
+        value = low + high - value
+    return np.interp(time, points_t, points_v)
+
+
+def waveforms(stop=16 * NS, step=5 * PS, edge=40 * PS, shifts=None, duties=None, ring_shifts=None):
+    """Sampled phases of a train and the ring nodes behind them, each shifted by its own ps."""
+    cycles = int(stop / TARGET_PERIOD) - 1
+    rises, falls = train(cycles=cycles, shifts=shifts, duties=duties)
     time = np.arange(0, stop, step)
     data = {"time": time}
     for phase in range(PHASES):
-        edges = np.sort(np.concatenate([rises[phase], falls[phase]]))
-        points_t, points_v, value = [0.0], [0.0], 0.0
-        for centre in edges:
-            points_t += [centre - edge / 2, centre + edge / 2]
-            points_v += [value, VDD - value]
-            value = VDD - value
-        data[f"v(ph{phase})"] = np.interp(time, points_t, points_v)
+        data[f"v(ph{phase})"] = clock(time, rises[phase], falls[phase], edge, 0.0, VDD)
+
+    # Ring stage k crosses upwards with phase k - 1 and downwards with phase k + 3
+    ring_rises, _ = train(cycles=cycles, shifts=ring_shifts)
+    for stage in range(1, 5):
+        up, down = ring_rises[stage - 1], ring_rises[stage + 3]
+        data[f"v(p{stage})"] = clock(time, up, down, 3 * edge, 1.0, 1.6)
+        data[f"v(n{stage})"] = clock(time, up, down, 3 * edge, 1.6, 1.0)
     return data
 
 
@@ -187,15 +200,49 @@ def test_garbled_edges_fail(garble):
 
 def test_bench_prints_its_figures(tmp_path, monkeypatch, capsys):
     print("running the bench on written waveforms")
-    write_wrdata(tmp_path / "phases.txt", waveforms(shifts={3: 3}, duties={4: 52.0}))
+    write_wrdata(tmp_path / "phases.txt", waveforms(shifts={3: 3}, duties={4: 52.0}, ring_shifts={2: 4}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     bench.main()
     lines = capsys.readouterr().out.splitlines()
     assert "reading the eight phases" in lines
-    assert lines[-5].startswith("spacings (ps): ")
-    assert lines[-4:] == ["spacing_error_ps = 3.000", "duty_min_pct = 50.000",
+    assert lines[-7].startswith("spacings (ps): ")
+    assert lines[-6].startswith("ring spacings (ps): ")
+    assert lines[-5:] == ["spacing_error_ps = 3.000", "ring_spacing_sigma_ps = 2.000", "duty_min_pct = 50.000",
                          "duty_max_pct = 52.000", "frequency_mhz = 800.00"]
+
+
+@pytest.mark.parametrize("ring_shifts, rms", [({1: 4}, 2.0), ({6: -4}, 2.0), ({1: 4, 5: 4}, 2.0 * np.sqrt(2)),
+                                              ({2: 2, 3: -2}, np.sqrt(3))])
+def test_ring_share_is_the_rms_of_its_spacing_errors(ring_shifts, rms):
+    print(f"measuring ring nodes with shifts {ring_shifts} ps")
+    result = bench.ring_figures(waveforms(ring_shifts=ring_shifts))
+    assert result.spacing_rms_ps == pytest.approx(rms, abs=0.01)
+
+
+def test_ring_share_reads_the_ring_not_the_phases():
+    print("measuring ring nodes without shifts behind shifted phases")
+    result = bench.ring_figures(waveforms(shifts={2: 6}))
+    assert result.spacing_rms_ps < 0.01
+
+
+def test_ring_with_swapped_nodes_is_not_passed():
+    print("measuring ring nodes with p2 and n2 swapped")
+    data = waveforms()
+    data["v(p2)"], data["v(n2)"] = data["v(n2)"], data["v(p2)"]
+    with pytest.raises(MeasureError):
+        bench.ring_figures(data)
+
+
+def test_bench_needs_every_ring_node(tmp_path, monkeypatch):
+    print("running the bench on a file without v(n4)")
+    data = waveforms()
+    del data["v(n4)"]
+    write_wrdata(tmp_path / "phases.txt", data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(KeyError):
+        bench.main()
 
 
 def test_bench_needs_every_phase(tmp_path, monkeypatch):

@@ -9,6 +9,23 @@ SETTLE = 5e-9
 
 DECIMALS = {"frequency_mhz": 2}
 
+# Ring nodes behind each phase, as the converters take them
+RING_INPUTS = [("p1", "n1"), ("p2", "n2"), ("p3", "n3"), ("p4", "n4"),
+               ("n1", "p1"), ("n2", "p2"), ("n3", "p3"), ("n4", "p4")]
+
+
+def ring_figures(data):
+    """Spacing of the ring's own differential crossings, before the converters."""
+    time = data["time"]
+    rises, falls = [], []
+    for phase, (positive, negative) in enumerate(RING_INPUTS):
+        difference = data[f"v({positive})"] - data[f"v({negative})"]
+        rise = crossings(time, difference, 0.0, "rise")
+        fall = crossings(time, difference, 0.0, "fall")
+        rises.append(rise[rise > SETTLE + (phases.TARGET_PERIOD if phase == 0 else 0)])
+        falls.append(fall[fall > SETTLE])
+    return phases.phase_figures(rises, falls)
+
 
 def figures(data, vdd):
     """The bench's figures, in print order, from the deck's waveforms."""
@@ -27,8 +44,13 @@ def figures(data, vdd):
 
     result = phases.phase_figures(rises, falls)
     print("spacings (ps): " + " ".join(f"{spacing:.2f}" for spacing in result.spacings_ps))
+
+    # Ring's own share, the rms of its eight spacing errors in this sample
+    ring = ring_figures(data)
+    print("ring spacings (ps): " + " ".join(f"{spacing:.2f}" for spacing in ring.spacings_ps))
     return {
         "spacing_error_ps": result.spacing_error_ps,
+        "ring_spacing_sigma_ps": ring.spacing_rms_ps,
         "duty_min_pct": result.duty_min_pct,
         "duty_max_pct": result.duty_max_pct,
         "frequency_mhz": result.frequency_hz / 1e6,
