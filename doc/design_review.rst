@@ -333,3 +333,54 @@ Findings on the loop at every corner
        than five time constants at ss. The model charges C1 through the
        ladder's resistance and counts with the same gap.
      - the logic bench's lock cases and ``tests/test_model_search.py``
+   * - 26
+     - The three-bit ladder steps 7.6 to 17.1% between adjacent bands, as
+       wide as a band's range between VDD/3 and 2VDD/3, so 700 MHz keeps
+       only 0.03% of search margin at ss and -40 °C.
+     - high
+     - Four band bits, with every step at least 4% plus two counts under the
+       range of both bands. Not built yet: the ring still has three bits, and
+       the row stays open in ``signoff/pending``.
+     - row ``search_margin`` at every corner and both crossings
+   * - 27
+     - At ff and 1.89 V the fast bands slow by 10 to 13% from -40 to 125 °C
+       at a fixed band and vctrl, more than the window above mid-rail holds.
+     - high
+     - Hold the drift to about 6% in every band that search can take. Not
+       built yet, and the row stays open in ``signoff/pending``.
+     - rows ``hold_margin_design`` and ``temperature_hold``; ``make
+       crossing-hold``
+   * - 28
+     - Tails of four times the area take the ring's spacing sigma only from
+       2.7 to 1.6 ps against its 1.2 ps share.
+     - medium
+     - The phases bench prints the ring's own share in every sample
+       (``ring_spacing_sigma_ps``, the rms of the eight spacing errors of the
+       ring's differential crossings), held by the design row
+       ``ring_spacing_share`` at 1.2 ps. The ring is not resized yet, and the
+       row stays open in ``signoff/pending``.
+     - row ``ring_spacing_share``; ``tests/test_phases.py``
+   * - 29
+     - A DC-coupled pair behind the native followers brings their offset
+       back, and a pair of 4 µm² slews too slowly from a 40 µA tail.
+     - high
+     - The landed converter keeps its coupling capacitor, so no DC pair
+       follows the followers. The converter redesign for the spacing row is
+       still open.
+     - rows ``converter_edge_sigma_rise``, ``converter_edge_sigma_fall`` and
+       ``phase_spacing``
+   * - 30
+     - The converters have no power-down input, and at ss and -40 °C 2 of 30
+       samples lose their edges.
+     - medium
+     - A pd input and follower tails that keep their slew cold. Not built
+       yet, and both cases stay open in ``signoff/pending``.
+     - ``make crossing-converter``; pending rows
+       ``converter-powerdown-current`` and ``converter-slow-cold``
+   * - 31
+     - Sixteen bands would double the model bench's tuning cost.
+     - low
+     - Tune only the bands and preset levels that the three searches and a
+       one-count error ask for. Not built yet, since the ring still has
+       eight bands.
+     - the processor table that ``.ci/run`` prints
