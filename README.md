@@ -92,6 +92,7 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Coarse bandwidth (MHz) | at most 10 | 3.87 to 6.593 | 4.407 to 5.691 | 3.627 to 6.318 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
 | Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 22.04 | 26.34 | 16.40 | phases bench, schematic ring and converters |
+| Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 1.03 to 4.39 | 0.92 to 4.34 | 1.12 to 4.59 | phases bench on commit 6efe06f, schematic ring |
 | Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.81 to 51.05 | 48.66 to 51.54 | 49.37 to 51.24 | phases bench, schematic |
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 5.49 / 5.43 | 6.12 / 6.34 | 3.96 / 4.46 | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.41 | +0.80 | +0.25 | converter deck, schematic |
