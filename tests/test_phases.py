@@ -234,21 +234,11 @@ def test_ring_with_swapped_nodes_is_not_passed():
         bench.ring_figures(data)
 
 
-def test_bench_needs_every_ring_node(tmp_path, monkeypatch):
-    print("running the bench on a file without v(n4)")
+@pytest.mark.parametrize("missing", ["v(ph7)", "v(n4)"])
+def test_bench_needs_every_phase(tmp_path, monkeypatch, missing):
+    print(f"running the bench on a file without {missing}")
     data = waveforms()
-    del data["v(n4)"]
-    write_wrdata(tmp_path / "phases.txt", data)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    with pytest.raises(KeyError):
-        bench.main()
-
-
-def test_bench_needs_every_phase(tmp_path, monkeypatch):
-    print("running the bench on a file without v(ph7)")
-    data = waveforms()
-    del data["v(ph7)"]
+    del data[missing]
     write_wrdata(tmp_path / "phases.txt", data)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
@@ -257,7 +247,7 @@ def test_bench_needs_every_phase(tmp_path, monkeypatch):
     result = subprocess.run([sys.executable, "-m", "sukvane.benches.phases"], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 1
-    assert "v(ph7)" in result.stderr
+    assert missing in result.stderr
 
 
 def test_bench_needs_its_environment(monkeypatch):
