@@ -42,11 +42,18 @@ def bench_table(folder):
 
 
 def run_measured(command, record):
-    """Run command, write its processes' processor minutes to record, and return its exit code."""
+    """Run command, write its processes' processor minutes to record, and return its exit code.
+
+    Children reaped before the command count in RUSAGE_CHILDREN too, so only the rise is taken."""
+    before = children_seconds()
     code = subprocess.run(command).returncode
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    Path(record).write_text(f"{(usage.ru_utime + usage.ru_stime) / 60:.3f}\n")
+    Path(record).write_text(f"{(children_seconds() - before) / 60:.3f}\n")
     return code
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):

@@ -39,13 +39,26 @@ def test_table_fails_without_logs(tmp_path):
         ci_budget.bench_table(tmp_path)
 
 
+BUSY = "import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass"
+
+
+def busy_run(record, seconds):
+    code = ci_budget.main(["run", str(record), "--", sys.executable, "-c", BUSY.format(seconds=seconds)])
+    assert code == 0
+    return float(record.read_text())
+
+
 def test_run_records_its_processor_time(tmp_path):
     print("checking a measured run of a busy loop")
-    record = tmp_path / "cpu"
-    code = ci_budget.main(["run", str(record), "--", sys.executable, "-c",
-                           "import time\nend = time.process_time() + 0.6\nwhile time.process_time() < end: pass"])
-    assert code == 0
-    assert float(record.read_text()) == pytest.approx(0.6 / 60, abs=0.003)
+    # The interpreter's own start adds a little, never a second run's worth
+    minutes = busy_run(tmp_path / "cpu", 3.0)
+    assert 0.05 <= minutes < 0.09
+
+
+def test_run_leaves_out_earlier_children(tmp_path):
+    print("checking a short run after a long one")
+    busy_run(tmp_path / "long", 3.0)
+    assert busy_run(tmp_path / "short", 0.3) < 0.025
 
 
 def test_run_passes_the_exit_code(tmp_path):
