@@ -185,7 +185,7 @@ class SampledLoop:
                              for psel, ohm in self.ladder_ohm.items()}
 
         # Controls
-        self.band, self.divide, self.code = 0, 8, 1
+        self.band, self.divide, self.code = min(self.curves), 8, 1
         self.en_coarse = self.en_fine = False
         self.preset, self.psel, self.pd = True, 1, False
 
@@ -213,7 +213,7 @@ class SampledLoop:
 
     def set_controls(self, band, divide, code, en_coarse, en_fine, preset, psel, pd=False):
         if band not in self.curves:
-            raise LoopError(f"band {band} is not 0 to 7")
+            raise LoopError(f"band {band} was not tuned, so the model has no curve for it")
         if divide not in DIVIDES:
             raise LoopError(f"divide {divide} is not 6, 7 or 8")
         if code not in range(4):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-BANDS = range(8)
+BANDS = range(16)
 CODES = range(4)
 
 
@@ -47,6 +47,8 @@ class LoopParams:
     temp_c: float = 27.0
     reset_delay_s: float = 0.0
     fine_bleed_a: float = 0.0
+    tuned_bands: list = None
+    tuning: str = "every band"
 
     def __post_init__(self):
         check(self)
@@ -95,8 +97,19 @@ def check(params):
         raise ParamsError("range thresholds must satisfy 0 < enter < leave < 1")
 
     # Tuning curves
-    if not isinstance(params.bands, dict) or sorted(params.bands) != list(BANDS):
-        raise ParamsError(f"bands must hold exactly bands {BANDS.start} to {BANDS.stop - 1}")
+    # A set may carry only the bands that were tuned
+    if not isinstance(params.bands, dict) or not params.bands:
+        raise ParamsError("bands must hold one or more bands")
+    strays = [band for band in params.bands if isinstance(band, bool) or band not in BANDS]
+    if strays:
+        raise ParamsError(f"band {strays[0]!r} is not one of bands {BANDS.start} to {BANDS.stop - 1}")
+    if params.tuned_bands is None:
+        params.tuned_bands = sorted(int(band) for band in params.bands)
+    if not isinstance(params.tuned_bands, (list, tuple)) or sorted(params.bands) != list(params.tuned_bands):
+        raise ParamsError(f"tuned_bands {params.tuned_bands!r} does not list the bands the set carries")
+    params.tuned_bands = [int(band) for band in params.tuned_bands]
+    if not isinstance(params.tuning, str) or not params.tuning:
+        raise ParamsError("tuning must say how the bands were chosen")
     curves = {}
     for band, curve in params.bands.items():
         if len(curve) != 2:

@@ -7,7 +7,8 @@ from dataclasses import dataclass, field
 GAP_CYCLES = 352
 WINDOW_CYCLES = 512
 SEARCH_DIVIDE = 8
-BANDS = range(8)
+BANDS = range(16)
+BAND_BITS = (3, 2, 1, 0)
 SCALES = (0.75, 1.0, 1.25, 1.5)
 # Code 01 is sized for Kvco/f of 0.33 /V, over VDD/3 at 1.8 V
 GAIN_CONSTANT = 0.198
@@ -56,7 +57,7 @@ def band_search(count, divide):
 
     # Successive approximation at mid-rail
     band = 0
-    for bit in (2, 1, 0):
+    for bit in BAND_BITS:
         trial = band | (1 << bit)
         if measure(trial, MID) <= goal:
             band = trial

@@ -7,10 +7,10 @@ from model.params import LoopParams
 VCTRL = np.round(np.arange(0.3, 1.51, 0.1), 3)
 
 
-def band_curves(base_hz=480e6, step=1.09, gain_per_v=0.5):
-    """Eight bands whose frequency rises by gain_per_v in log per volt around 0.9 V."""
+def band_curves(base_hz=480e6, step=1.044, gain_per_v=0.5, bands=range(16)):
+    """Sixteen bands whose frequency rises by gain_per_v in log per volt around 0.9 V."""
     return {band: (VCTRL.copy(), base_hz * step ** band * np.exp(gain_per_v * (VCTRL - 0.9)))
-            for band in range(8)}
+            for band in bands}
 
 
 def params(**changes):

@@ -7,7 +7,7 @@ import pytest
 
 from model import params as loop_params
 from model.params import ParamsError
-from test_model_cases import params
+from test_model_cases import band_curves, params
 
 
 def test_save_and_load_round_trip(tmp_path):
@@ -18,7 +18,7 @@ def test_save_and_load_round_trip(tmp_path):
     loaded = loop_params.load(path)
     assert loaded.r1_ohm == original.r1_ohm
     assert loaded.coarse_dn_a == original.coarse_dn_a
-    assert sorted(loaded.bands) == list(range(8))
+    assert sorted(loaded.bands) == list(range(16)) == loaded.tuned_bands
     assert np.allclose(loaded.bands[5][1], original.bands[5][1], rtol=1e-12)
 
 
@@ -67,3 +67,27 @@ def test_recorded_sets_load():
     for path in recorded:
         loaded = loop_params.load(path)
         assert loaded.corner in path.stem
+
+
+def test_partial_set_round_trips_and_names_its_bands(tmp_path):
+    print("checking a set that carries three bands ...")
+    partial = params(bands=band_curves(bands=(3, 9, 10)), tuning="bands the searches ask for")
+    path = tmp_path / "p.json"
+    loop_params.save(partial, path)
+    data = json.loads(path.read_text())
+    assert data["tuned_bands"] == [3, 9, 10]
+    assert data["tuning"] == "bands the searches ask for"
+    loaded = loop_params.load(path)
+    assert sorted(loaded.bands) == loaded.tuned_bands == [3, 9, 10]
+
+
+@pytest.mark.parametrize("change", [
+    dict(bands={}),
+    dict(bands=band_curves(bands=(3, 16))),
+    dict(bands=band_curves(bands=(3, 9)), tuned_bands=[3, 9, 10]),
+    dict(bands=band_curves(bands=(3, 9)), tuned_bands=[9, 3]),
+    dict(tuning=""),
+])
+def test_partial_set_must_be_consistent(change):
+    with pytest.raises(ParamsError):
+        params(**change)

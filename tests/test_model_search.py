@@ -30,30 +30,47 @@ def test_search_picks_band_and_code():
     print("checking a search in the middle of the range ...")
     result = search.band_search(counter(band_curves(gain_per_v=0.3)), 7)
     assert not result.cal_fail
-    assert result.band == 4
-    assert len(result.counts) == 7
-    assert [entry[:2] for entry in result.counts[:3]] == [(4, 1), (6, 1), (5, 1)]
+    assert result.band == 9
+    assert len(result.counts) == 8
+    assert [entry[:2] for entry in result.counts[:4]] == [(8, 1), (12, 1), (10, 1), (9, 1)]
+    assert [entry[:2] for entry in result.counts[4:6]] == [(8, 1), (9, 1)]
     assert result.counts[-2][1:2] == (0,) and result.counts[-1][1:2] == (2,)
     assert result.gain == result.counts[-1][2] - result.counts[-2][2]
     assert result.code == search.nearest_code(0.198 * 112 / result.gain)
 
 
+def test_successive_approximation_sets_every_bit():
+    # Counts rise 6 a band and 12 a preset level, with the floor band at exactly 96
+    for floor in range(16):
+        trials = []
+
+        def count(band, psel):
+            trials.append(band)
+            return 96 + 6 * (band - floor) + 12 * (psel - 1)
+        result = search.band_search(count, 6)
+        expected = [(floor >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in (3, 2, 1, 0)]
+        print(f"floor band {floor}: trials {trials[:4]}, chose {result.band}")
+        assert trials[:4] == expected
+        assert result.band == floor
+        assert not result.cal_fail
+
+
 def test_edge_band_is_reached():
-    # Only the top band holds 800 MHz, so the neighbour would be band 8
-    curves = band_curves(base_hz=420e6, gain_per_v=0.3)
+    # Only the top band holds 800 MHz, so the neighbour would be band 16
+    curves = band_curves(base_hz=390e6, gain_per_v=0.3)
     result = search.band_search(counter(curves), 8)
-    assert result.band == 7
+    assert result.band == 15
     assert not result.cal_fail
-    assert len(result.counts) == 6
+    assert len(result.counts) == 7
 
 
 def test_target_outside_every_band_fails():
-    # Band 7 has no neighbour above, so no further windows are counted
+    # Band 15 has no neighbour above, so no further windows are counted
     result = search.band_search(counter(band_curves(base_hz=150e6)), 8)
     assert result.cal_fail
     assert result.code is None
-    assert result.band == 7
-    assert len(result.counts) == 6
+    assert result.band == 15
+    assert len(result.counts) == 7
 
 
 def test_scale_outside_code_range_is_an_error_not_a_clamp():
@@ -82,93 +99,93 @@ def table_counter(table):
 
 
 def test_nearer_band_takes_the_neighbour_when_nearer():
-    # Successive approximation ends on band 2 (100), and band 3 (116) lies nearer 112
-    table = {(4, 1): 130, (2, 1): 100, (3, 1): 116, (3, 0): 90, (3, 2): 150}
-    assert search.band_search(table_counter(table), 7).band == 3
+    # Successive approximation ends on band 5 (100), and band 6 (116) lies nearer 112
+    table = {(8, 1): 140, (4, 1): 90, (6, 1): 116, (5, 1): 100, (6, 0): 90, (6, 2): 150}
+    assert search.band_search(table_counter(table), 7).band == 6
 
 
 def test_nearer_band_keeps_band_on_a_tie():
-    # Band 2 and band 3 both lie 12 from 112
-    table = {(4, 1): 130, (2, 1): 100, (3, 1): 124, (2, 0): 80, (2, 2): 140}
+    # Band 5 and band 6 both lie 12 from 112
+    table = {(8, 1): 140, (4, 1): 90, (6, 1): 124, (5, 1): 100, (5, 0): 80, (5, 2): 140}
     result = search.band_search(table_counter(table), 7)
-    assert result.band == 2
+    assert result.band == 5
     assert result.gain == 60
 
 
 def test_nearer_band_looks_down_from_the_target():
-    # Band 6 counts exactly 112, so its lower neighbour is counted and band 6 kept
-    table = {(4, 1): 100, (6, 1): 112, (7, 1): 120, (5, 1): 104, (6, 0): 90, (6, 2): 140}
+    # Band 10 counts exactly 112, so its lower neighbour is counted and band 10 kept
+    table = {(8, 1): 100, (12, 1): 130, (10, 1): 112, (11, 1): 120, (9, 1): 104, (10, 0): 90, (10, 2): 140}
     result = search.band_search(table_counter(table), 7)
-    assert result.band == 6
-    assert [entry[0] for entry in result.counts] == [4, 6, 7, 6, 5, 6, 6]
+    assert result.band == 10
+    assert [entry[0] for entry in result.counts] == [8, 12, 10, 11, 10, 9, 10, 10]
 
 
-# Band 5 counts 104 and band 6 counts 121 at half of VDD, so band 5 is nearer 112
-NEIGHBOURS = {(4, 1): 95, (6, 1): 121, (5, 1): 104, (7, 1): 140}
+# Band 9 counts 104 and band 10 counts 121 at half of VDD, so band 9 is nearer 112
+NEIGHBOURS = {(8, 1): 95, (12, 1): 150, (10, 1): 121, (9, 1): 104}
 
 
 def test_neighbour_above_is_taken_when_it_holds_the_target():
     table = dict(NEIGHBOURS)
-    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 110, (6, 2): 131})
+    table.update({(9, 0): 96, (9, 2): 111, (10, 0): 110, (10, 2): 131})
     result = search.band_search(table_counter(table), 7)
     assert not result.cal_fail
-    assert result.band == 6
+    assert result.band == 10
     assert result.gain == 21
     assert result.code == search.nearest_code(0.198 * 112 / 21)
-    assert [entry[:2] for entry in result.counts[-4:]] == [(5, 0), (5, 2), (6, 0), (6, 2)]
-    assert len(result.counts) == 9
+    assert [entry[:2] for entry in result.counts[-4:]] == [(9, 0), (9, 2), (10, 0), (10, 2)]
+    assert len(result.counts) == 10
 
 
 def test_neighbour_above_is_not_taken_when_it_misses_the_target():
-    # Band 6 starts at 113, so 112 lies between the two bands
+    # Band 10 starts at 113, so 112 lies between the two bands
     table = dict(NEIGHBOURS)
-    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 113, (6, 2): 131})
+    table.update({(9, 0): 96, (9, 2): 111, (10, 0): 113, (10, 2): 131})
     result = search.band_search(table_counter(table), 7)
     assert result.cal_fail
     assert result.code is None
-    assert result.band == 5
+    assert result.band == 9
     assert result.gain == 15
-    assert len(result.counts) == 9
+    assert len(result.counts) == 10
 
 
 def test_neighbour_below_is_taken_when_it_holds_the_target():
-    # Band 5 counts 113 at 1/3 of VDD, so band 4 is counted and holds 112
+    # Band 9 counts 113 at 1/3 of VDD, so band 8 is counted and holds 112
     table = dict(NEIGHBOURS)
-    table.update({(5, 0): 113, (5, 2): 130, (4, 0): 90, (4, 2): 112})
+    table.update({(9, 0): 113, (9, 2): 130, (8, 0): 90, (8, 2): 112})
     result = search.band_search(table_counter(table), 7)
     assert not result.cal_fail
-    assert result.band == 4
+    assert result.band == 8
     assert result.gain == 22
-    assert [entry[:2] for entry in result.counts[-4:]] == [(5, 0), (5, 2), (4, 0), (4, 2)]
+    assert [entry[:2] for entry in result.counts[-4:]] == [(9, 0), (9, 2), (8, 0), (8, 2)]
 
 
 def test_neighbour_below_is_not_taken_when_it_misses_the_target():
     table = dict(NEIGHBOURS)
-    table.update({(5, 0): 113, (5, 2): 130, (4, 0): 90, (4, 2): 111})
+    table.update({(9, 0): 113, (9, 2): 130, (8, 0): 90, (8, 2): 111})
     result = search.band_search(table_counter(table), 7)
     assert result.cal_fail
-    assert result.band == 5
+    assert result.band == 9
     assert result.gain == 17
-    assert len(result.counts) == 9
+    assert len(result.counts) == 10
 
 
 def test_neighbour_scale_is_still_judged():
-    # Band 6 holds the target but spreads only 4 counts, which wants a scale far over 1.5
+    # Band 10 holds the target but spreads only 4 counts, which wants a scale far over 1.5
     table = dict(NEIGHBOURS)
-    table.update({(5, 0): 96, (5, 2): 111, (6, 0): 110, (6, 2): 114})
+    table.update({(9, 0): 96, (9, 2): 111, (10, 0): 110, (10, 2): 114})
     result = search.band_search(table_counter(table), 7)
     assert result.cal_fail
-    assert result.band == 6
+    assert result.band == 10
     assert result.scale > 1.5 * 1.15
 
 
 def test_bottom_band_has_no_neighbour_below():
     # Every band counts over 96 at 1/3 of VDD, so the search ends on band 0 and fails
-    table = {(band, psel): 100 + 10 * band + 5 * psel for band in range(8) for psel in range(3)}
+    table = {(band, psel): 100 + 10 * band + 5 * psel for band in range(16) for psel in range(3)}
     result = search.band_search(table_counter(table), 6)
     assert result.cal_fail
     assert result.band == 0
-    assert [entry[:2] for entry in result.counts] == [(4, 1), (2, 1), (1, 1), (0, 1), (0, 0), (0, 2)]
+    assert [entry[:2] for entry in result.counts] == [(8, 1), (4, 1), (2, 1), (1, 1), (0, 1), (0, 0), (0, 2)]
 
 
 def test_search_rejects_bad_counts_and_divides():
@@ -183,8 +200,8 @@ def test_search_rejects_bad_counts_and_divides():
 def test_loop_counter_matches_the_curve():
     loop = SampledLoop(params())
     count = search.loop_counter(loop)
-    expected = float(loop.curves[5](1.2)) * 512 / (32 * 100e6)
-    assert abs(count(5, 2) - expected) <= 1
+    expected = float(loop.curves[10](1.2)) * 512 / (32 * 100e6)
+    assert abs(count(10, 2) - expected) <= 1
 
 
 def test_gap_matches_the_logic():
@@ -209,17 +226,17 @@ def test_gap_covers_five_preset_time_constants():
 def test_counted_vctrl_settles_within_the_gap():
     # After a step from 2/3 to 1/3 of VDD the window must open within 1% of the 0.6 V step
     loop = SampledLoop(params())
-    loop.set_controls(5, 8, 1, False, False, True, 2)
+    loop.set_controls(10, 8, 1, False, False, True, 2)
     loop.start(1.2, False, 0.0)
     cycles = []
     step = loop.step
     loop.step = lambda: cycles.append(step()) or cycles[-1]
-    count = search.loop_counter(loop)(5, 0)
+    count = search.loop_counter(loop)(10, 0)
     window = [cycle.vctrl_v for cycle in cycles[search.GAP_CYCLES:]]
     assert len(window) == search.WINDOW_CYCLES
     print(f"vctrl {window[0]:.4f} V at the window's start, mean {sum(window) / len(window):.4f} V")
     assert 0 < window[0] - 0.6 < 0.006
-    expected = float(loop.curves[5](0.6)) * 512 / (32 * 100e6)
+    expected = float(loop.curves[10](0.6)) * 512 / (32 * 100e6)
     assert abs(count - expected) <= 1
 
 
