@@ -85,7 +85,7 @@ def test_a_point_asked_twice_is_simulated_once():
 
 def test_one_count_error_flips_the_nearer_band():
     # Bands 9 and 10 count 109 and 115 at mid-rail, a tie about 112 that keeps band 9, and
-    # band 10 counted one less is the nearer
+    # either count one less makes band 10 the nearer
     fake = FakeSimulator()
     middle = search_tuning.preset_levels(VDD)[search.MID]
     fake.shift = {band: (count + 0.5) * 3.2e9 / 512 / fake.frequency(band, middle)
@@ -98,7 +98,7 @@ def test_one_count_error_flips_the_nearer_band():
                                                           (9, 1, 109), (10, 1, 115)]
     assert tuning.error_bands[700e6] == [9, 10]
     moved = sorted(key for key, value in tuning.error_results[700e6].items() if value.band == 10)
-    assert moved == [(5, -1)]
+    assert moved == [(4, -1), (5, -1)]
     assert (10, search.LOW) in tuning.points and (10, search.HIGH) in tuning.points
 
 
