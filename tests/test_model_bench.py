@@ -76,3 +76,52 @@ def test_nearest_allowed_code_only_stands_in_for_a_failed_search():
     assert bench.nearest_allowed_code(SearchResult(5, None, [], 60, True, 0.45)) == 0
     assert bench.nearest_allowed_code(SearchResult(5, None, [], 10, True, 2.1)) == 3
     assert bench.nearest_allowed_code(SearchResult(5, None, [], -3, True)) is None
+
+
+def block_figures_of(fine_ua=20.0):
+    """Deck figures as the block decks print them, near the plan's first values."""
+    scales = (0.75, 1.0, 1.25, 1.5)
+    pump = {f"{name}_{direction}_c{code}_900_ua": [current * scales[code]]
+            for name, current in (("fine", fine_ua), ("coarse", 2.5 * fine_ua))
+            for direction in ("up", "dn") for code in range(4)}
+    pump["fine_leak_ua"] = [0.0]
+    return {"pump": pump,
+            "pfd": {"dead_zone_ps": [5.0], "pfd_gain_ua": [20.0], "reset_gate_to_release_ps": [200.0]},
+            "range": {"enter_fine_pct": [20.0], "leave_fine_pct": [35.0]},
+            "range_tau_s": 150e-9,
+            "filter": {"r1_kohm": [15.0], "c1_pf": [25.0], "c2_pf": [1.0]},
+            "div": {"max_clock_mhz": [2000.0]}}
+
+
+def fake_simulator(asked):
+    """Sixteen bands 4.4% apart with Kvco/f of 0.3 /V, recording the bands it runs."""
+    def simulate(bands, levels, wave):
+        asked.extend(bands)
+        return {band: (np.array(levels), np.array([480e6 * 1.044 ** band * np.exp(0.3 * (level - 0.9))
+                                                   for level in levels])) for band in bands}
+    return simulate
+
+
+def test_model_search_tunes_a_band_the_floor_counts_left_out():
+    print("checking that the model's search tunes what it asks for ...")
+    from sukvane import search_tuning
+    asked = []
+    simulate = fake_simulator(asked)
+    tuning = search_tuning.Tuning(vdd=1.8)
+    search_tuning.measure_bands(tuning, simulate, [8])
+    result = bench.model_search(block_figures_of(), tuning, simulate, 1.8, "tt", 27.0, "test", 7)
+    print(f"asked for {asked}, chose band {result.band}")
+    assert asked[0] == 8 and len(asked) == len(set(asked)) > 1
+    assert {band for band, _, _ in result.counts} <= set(asked)
+    assert not result.cal_fail and result.band == 9
+
+
+def test_model_parameters_name_the_tuned_bands():
+    from sukvane import search_tuning
+    tuning = search_tuning.tune_search(fake_simulator([]), 1.8)
+    params = bench.build_params(block_figures_of(), tuning.curves(), 1.8, "tt", 27.0, "test")
+    assert params.tuned_bands == tuning.bands() and len(params.tuned_bands) < 16
+    assert "one-count error" in params.tuning
+    with pytest.raises(Exception, match="was not tuned"):
+        untuned = min(set(range(16)) - set(tuning.bands()))
+        bench.SampledLoop(params).set_controls(untuned, 8, 1, False, False, True, 1)

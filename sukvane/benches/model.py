@@ -12,12 +12,15 @@ import numpy as np
 
 from model import linear, lock, params as loop_params, search
 from model.loop import SampledLoop
-from sukvane import decks, measure, spice, vco_curve
+from sukvane import decks, measure, search_tuning, spice, vco_curve
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 100e6
 DIVIDES = (6, 7, 8)
-BANDS = range(8)
+BANDS = search.BANDS
+TUNING = ("the bands and preset levels that band search for 600, 700 and 800 MHz asks for on the "
+          "floor counts and with a one-count error in any one count, the fastest band at the preset "
+          "levels, and the bands the model's searches chose across the window")
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW = (0.5, 1.3)
 WINDOW_STEP = 0.1
@@ -129,9 +132,8 @@ def rc_time_constant(time_s, value, start, final):
     return -1 / slope
 
 
-def block_figures(folder, vdd, includes, jobs, niced=True):
-    """Run the block decks and the bands at the preset levels at once, and return the deck figures and
-    the curves."""
+def block_decks(folder, vdd, includes, jobs, niced=True):
+    """Run the block decks at once and return their figures."""
     def deck(name):
         return decks.run_deck(name, folder / name, vdd, includes)
 
@@ -141,20 +143,30 @@ def block_figures(folder, vdd, includes, jobs, niced=True):
         data = spice.read_wrdata(folder / "range_tau" / "range_tau.txt")
         return rc_time_constant(data["time"], data["v(xrange.filtered)"], RANGE_START, vdd)
 
-    # One folder a band, so that each keeps its own curve file
-    # Search counts only at the preset levels, so every band is tuned there first.
-    def band(number):
-        return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
-                                        preset_points(vdd), name="model_vco")[number]
-
     # Longest runs first
     tasks = [("range", lambda: deck("range")), ("div", lambda: deck("div")), ("pfd", lambda: deck("pfd")),
-             ("pump", lambda: deck("pump"))]
-    tasks += [(number, lambda number=number: band(number)) for number in BANDS]
-    tasks += [("filter", lambda: deck("filter")), ("range_tau_s", range_tau)]
-    results = dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs, niced)))
-    curves = {number: results.pop(number) for number in BANDS}
-    return results, curves
+             ("pump", lambda: deck("pump")), ("filter", lambda: deck("filter")), ("range_tau_s", range_tau)]
+    return dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs, niced)))
+
+
+def search_points(folder, vdd, includes, jobs):
+    """Tune the bands that the three searches and a one-count error ask for at the preset levels,
+    and the fastest band, whose top the divider must count.
+
+    Returns the tuning and the simulator that can add bands to it."""
+    simulate = search_tuning.spice_simulator(folder / "vco", includes, vdd, None, jobs, "model_search")
+    tuning = search_tuning.tune_search(simulate, vdd)
+    search_tuning.measure_bands(tuning, simulate, [max(BANDS)])
+    print(f"bands tuned at the preset levels: {' '.join(str(band) for band in tuning.bands())}")
+    return tuning, simulate
+
+
+def block_figures(folder, vdd, includes, jobs, niced=True):
+    """Run the block decks, then the bands that band search asks for at the preset levels, and
+    return the deck figures and the curves of those bands."""
+    figures = block_decks(folder, vdd, includes, jobs, niced)
+    tuning, _ = search_points(folder, vdd, includes, jobs)
+    return figures, tuning.curves()
 
 
 def one(figures, bench, name):
@@ -181,12 +193,13 @@ def source_commit():
     return f"{commit} with local changes" if changed else commit
 
 
-def build_params(figures, curves, vdd, corner, temp, commit):
+def build_params(figures, curves, vdd, corner, temp, commit, tuning=TUNING):
     run = (f"model bench (python3 -m sukvane.benches.model) at corner {corner}, "
            f"{vdd:g} V, {temp:g} C, commit {commit}")
     return loop_params.LoopParams(
         corner=corner, run=run, vdd=vdd, fref_hz=REFERENCE_HZ, temp_c=temp,
         bands={band: (np.asarray(v), np.asarray(f)) for band, (v, f) in curves.items()},
+        tuned_bands=sorted(curves), tuning=tuning,
         fine_up_a=pump_codes(figures, "fine", "up"), fine_dn_a=pump_codes(figures, "fine", "dn"),
         coarse_up_a=pump_codes(figures, "coarse", "up"), coarse_dn_a=pump_codes(figures, "coarse", "dn"),
         dead_zone_s=one(figures, "pfd", "dead_zone_ps") * 1e-12,
@@ -241,6 +254,24 @@ def lock_point(params, band, code, divide, where, diagnostic=False):
             f"from a first error of {run.start_error_s * 1e9:+.2f} ns"]
 
 
+def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide):
+    """band_search on the sampled loop at the preset levels, tuning any band it asks for that
+    is not tuned yet."""
+    while True:
+        loop = SampledLoop(build_params(figures, tuning.curves(), vdd, corner, temp, commit))
+        count = search.loop_counter(loop)
+
+        def tuned_count(band, psel):
+            if band not in loop.curves:
+                raise search_tuning.Unmeasured(band)
+            return count(band, psel)
+        try:
+            return search.band_search(tuned_count, divide)
+        except search_tuning.Unmeasured as need:
+            print(f"search N = {divide} on the model asks for band {need.band}, which is tuned now")
+            search_tuning.measure_bands(tuning, simulate, [need.band])
+
+
 def nearest_allowed_code(result):
     """The code search would give, or for a failed search the end of the code range nearest its wish."""
     if result.code is not None:
@@ -267,16 +298,22 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     printed too. Search runs for each ratio in divides. Returns the parameters, the
     search results and the problems found."""
     commit = source_commit()
-    figures, curves = block_figures(folder, vdd, includes, jobs, niced)
-    at_presets = build_params(figures, curves, vdd, corner, temp, commit)
+    figures = block_decks(folder, vdd, includes, jobs, niced)
     blocks = spice.processor_minutes()
-    print(f"block decks and preset levels took {blocks:.1f} processor-minutes")
+    print(f"block decks took {blocks:.1f} processor-minutes")
+    tuning, simulate = search_points(folder, vdd, includes, jobs)
+    print(f"preset levels of {len(tuning.bands())} bands took {spice.processor_minutes() - blocks:.1f} "
+          f"processor-minutes")
+    blocks = spice.processor_minutes()
 
     # Band search as the logic runs it
+    # The model's windows count with the preset's settling, so a count can differ by one from the
+    # floor count of the tuned point, and a band that no search on the floor counts asked for is
+    # tuned when the model's search asks for it.
     problems = []
     results = {}
     for divide in divides:
-        result = search.band_search(search.loop_counter(SampledLoop(at_presets)), divide)
+        result = model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide)
         counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
         print(f"search N = {divide}: band {result.band}, counts {counts}, gain count {result.gain}, "
               f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
@@ -284,6 +321,15 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             problems.append(f"calibration fails for N = {divide} (band {result.band}, "
                             f"wanted pump scale {result.scale:.3f})")
         results[divide] = result
+    curves = tuning.curves()
+
+    # Bands that a one-count error can take, judged from their preset levels
+    for target, bands in tuning.error_bands.items():
+        for band in bands:
+            low, high = tuning.points[band, search.LOW], tuning.points[band, search.HIGH]
+            margin = 100 * min(target - low, high - target) / target
+            print(f"{target / 1e6:.0f} MHz with a one-count error: band {band} spans {low / 1e6:.1f} to "
+                  f"{high / 1e6:.1f} MHz between VDD/3 and 2VDD/3, target {margin:.2f}% inside")
 
     # Tune the chosen bands across the window, and with moves at the other temperatures
     # Only these bands reach a lock point, so the others keep their three preset levels. At the other
@@ -316,7 +362,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     print(f"div_margin_mhz = {(params.divider_max_hz - top) / 1e6:.1f}")
     if params.divider_max_hz < top:
         problems.append(f"the divider stops at {params.divider_max_hz / 1e6:.0f} MHz, "
-                        f"under band 7 at 2VDD/3 ({top / 1e6:.0f} MHz)")
+                        f"under band {max(BANDS)} at 2VDD/3 ({top / 1e6:.0f} MHz)")
 
     # Lock points at the corner
     # After a failed search the figures at the nearest end of the code range are
