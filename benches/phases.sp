@@ -14,6 +14,8 @@ vband1 bandsrc1 0 {phase_bit1*vdd}
 xbandbuf1 bandsrc1 vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
 vband2 bandsrc2 0 {phase_bit2*vdd}
 xbandbuf2 bandsrc2 vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
+vband3 bandsrc3 0 {phase_bit3*vdd}
+xbandbuf3 bandsrc3 vss vss vdd vdd band3 sky130_fd_sc_hd__buf_2
 
 * vctrl through 10 kohm, as the filter's R1 and C2 would hold it
 vtune tune 0 {phase_vctrl}
@@ -22,7 +24,7 @@ xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 * Oscillator
 xbias vdd vss pd nbias pbias ncp pcp bias_gen
 xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
-xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 
 * Converters as pll_core places them
 xbuf0 vdd vss nbias p1 n1 ph0 phase_buf

@@ -1,5 +1,5 @@
 * Clock generator core
-.subckt pll_core vdd vss pd ref band0 band1 band2 sel0 sel1 code0 code1 en_c en_f
+.subckt pll_core vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f
 + preset psel0 psel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb4 lc vctrl
 
 * Bias
@@ -19,7 +19,7 @@ xfilter vdd vss vctrl preset psel0 psel1 loop_filter
 
 * Oscillator
 xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
-xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 
 * Phase outputs
 xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
@@ -103,6 +103,7 @@ xwpcp pcp vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 xwband0 band0 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xwband1 band1 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xwband2 band2 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xwband3 band3 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 * divide ratio to div678, 100 um
 xwsel0 sel0 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xwsel1 sel1 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24

@@ -1,6 +1,6 @@
 * Ring oscillator core
 
-.subckt ring_core vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4
+.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * stage 1
 * nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 4 um
@@ -53,66 +53,84 @@ Xinvn1 on1 band1 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xinvp1 on1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xinvn2 on2 band2 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xinvp2 on2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xinvn3 on3 band3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xinvp3 on3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
-* 4.8, 11.2 and 24.9 fF at 2 fF/um2, weighted 1 : 2.3 : 5.2 rather than binary so that no step
-* between adjacent bands exceeds about 20% against roughly 24 fF of fixed node capacitance
+* 2.6, 5.2, 10.8 and 22.4 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
+* alone steps against the fixed node capacitance
 * switches: nfet L 0.15 at Vgs 1.8, 426 uA/um, about 200 ohm against each capacitor
-Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n1
-Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p2
-Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n2
-Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p3
-Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n3
-Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p4
-Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n4
-Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.55 l=1.55
-Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=2.37 l=2.37
-Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=3.53 l=3.53
-Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * off level of the band switches
 * 1 MOhm of xhigh_po sets about 1 uA into a diode 14 times the widest switch, so an off switch of

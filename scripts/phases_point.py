@@ -15,10 +15,10 @@ CORNER_SUPPLIES = {"tt": 1.8, "ss": 1.71, "ff": 1.89}
 
 
 def read_curves(path):
-    """Curves of a vco bench run from its vco_curves.csv, which must hold all eight bands."""
+    """Curves of a vco bench run from its vco_curves.csv, which must hold every band."""
     curves = vco_curve.read_curves(path)
-    if sorted(curves) != list(range(8)):
-        raise measure.MeasureError(f"{path} holds bands {sorted(curves)}, not 0 to 7")
+    if sorted(curves) != list(vco.BANDS):
+        raise measure.MeasureError(f"{path} holds bands {sorted(curves)}, not {vco.BANDS[0]} to {vco.BANDS[-1]}")
     return curves
 
 
@@ -46,12 +46,12 @@ def write(points):
     for corner, (band, vctrl) in points.items():
         lines.append(f"* {corner}: band {band}, vctrl {vctrl:.4f} V")
     supplies = [CORNER_SUPPLIES[corner] for corner in points]
-    for bit in range(3):
+    for bit in range(vco_curve.BAND_BITS):
         lines.append(f".param phase_bit{bit} = " + choose([(vdd, (band >> bit) & 1) for vdd, (band, _) in zip(supplies, points.values())], 0))
     lines.append(".param phase_vctrl = " + choose([(vdd, f"{vctrl:.4f}") for vdd, (_, vctrl) in zip(supplies, points.values())], 0))
     lines.append(".param phase_known = " + choose([(vdd, 1) for vdd in supplies], 0))
     OUTPUT.write_text("\n".join(lines) + "\n")
-    print(f"wrote {OUTPUT.relative_to(ROOT)}")
+    print(f"wrote {OUTPUT}")
 
 
 def main():

@@ -28,16 +28,23 @@ def main():
     curves = read_curves(args.csv)
 
     # Draw one line a band and mark the output range
-    figure, axes = plt.subplots(figsize=(7, 4.5), dpi=100)
+    # Sixteen bands take a graded colour and a number at their right end, so that
+    # neighbours stay apart where their curves overlap.
+    figure, axes = plt.subplots(figsize=(8, 5.5), dpi=100)
+    colours = plt.get_cmap("viridis")
+    last = max(max(curves), 1)
     for band, (control, frequency) in curves.items():
-        axes.plot(control, frequency, marker=".", label=f"band {band}")
+        colour = colours(band / last)
+        axes.plot(control, frequency, marker=".", markersize=3, linewidth=1, color=colour, label=f"band {band}")
+        axes.annotate(str(band), (control[-1], frequency[-1]), xytext=(3, 0), textcoords="offset points",
+                      fontsize=6, color=colour, va="center")
     for target in (600, 800):
         axes.axhline(target, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title(args.title)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2, loc="upper left")
+    axes.legend(fontsize=6, ncol=2, loc="upper left", bbox_to_anchor=(1.04, 1.0), borderaxespad=0)
     figure.tight_layout()
     figure.savefig(args.png)
     print(f"wrote {args.png}")

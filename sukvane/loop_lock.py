@@ -18,6 +18,7 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 8
 EDGE = 100e-12
 MAX_STEP = 25e-12
+BAND_BITS = 4
 
 # Time after which the ring and dividers have settled from the start
 QUIET = 40e-9
@@ -66,7 +67,7 @@ vupfb upfb vdd 0
 vdnf dnf vss 0
 vdnfb dnfb vdd 0
 """
-RING_BLOCKS = """xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+RING_BLOCKS = """xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
 xbuf1 vdd vss nbias p2 n2 ph1 phase_buf
 xbuf2 vdd vss nbias p3 n3 ph2 phase_buf
@@ -80,7 +81,7 @@ xdummy1 vdd vss nbias p1 n1 dummy1 phase_buf
 xdummy2 vdd vss nbias p2 n2 dummy2 phase_buf
 xdummy3 vdd vss nbias p3 n3 dummy3 phase_buf
 """
-HELD_PORTS = "vdd vss pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc"
+HELD_PORTS = "vdd vss pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc"
 
 
 def held_blocks(ring=True):
@@ -112,11 +113,11 @@ def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), pr
     """
     levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0,
               "preset": int(preset), "psel1": psel[0], "psel0": psel[1]}
-    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)})
     lines = ["* Loop start values", includes, f".include {kit_file(KIT_CELLS)}", held_blocks(),
              f"vsupply vdd 0 {vdd}", f"vtune vctrl 0 {v_vctrl}"]
     lines += [f"v{net} {net} 0 {level * vdd:g}" for net, level in levels.items()]
-    lines += ["xpll vdd 0 pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in held_nodesets(vdd).items()),
               "", ".control", "op", "print all", "quit", ".endc", ".end"]
     return held_values(spice.run("\n".join(lines) + "\n", folder, name), vdd, name)
@@ -131,13 +132,13 @@ def bias_start(folder, includes, vdd, v_vctrl, name, band, code, ramp=100e-9, st
     target = bias_point(folder, includes, vdd, v_vctrl, f"{name}_point", band, code)
     levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0, "preset": 0,
               "psel1": 0, "psel0": 1}
-    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(3)})
+    levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)})
     lines = ["* Bias start from a supply ramp", includes, f".include {kit_file(KIT_CELLS)}",
              held_blocks(ring=False), f"vsupply vdd 0 pwl(0 0 {ramp:g} {vdd})",
              f"vtune vctrl 0 pwl(0 0 {ramp:g} {v_vctrl})"]
     lines += [f"v{net} {net} 0 pwl(0 0 {ramp:g} {level * vdd:g})" for net, level in levels.items()]
     nodes = ["xpll.nbias", "xpll.pcp", "xpll.ncp"]
-    lines += ["xpll vdd 0 pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
               ".options method=trap", f".save {' '.join(f'v({node})' for node in nodes)}", "",
               ".control", f"tran 1n {stop:g} 0 2n uic",
               f"wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}", "quit", ".endc", ".end"]
@@ -240,7 +241,7 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     control replaces the deck's transient and wrdata lines, for a run that decides its own end.
     """
     stop = stimulus.stop
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(3)}
+    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
     levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1])
     lines = [f"* {title}", includes, f".include {kit_file(KIT_CELLS)}",
              f".include {ROOT / 'circuits' / 'pll_core.spice'}", ""]
@@ -267,7 +268,7 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
 
     # Loop
     phases = " ".join(f"ph{index}" for index in range(8))
-    lines.append("xpll vdd vss pd ref band0 band1 band2 sel0 sel1 code0 code1 en_c en_f preset "
+    lines.append("xpll vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset "
                  f"psel0 psel1 {phases} fb4 lc vctrl pll_core")
     lines.append("")
 

@@ -12,6 +12,7 @@ from sukvane import measure, spice
 STOP = 20e-9
 STEP = 25e-12
 PERIODS = 4
+BAND_BITS = 4
 
 # Stepped sweep: the first point also holds the ring's start-up, and every later point
 # settles within about 4 periods of its vctrl step
@@ -90,7 +91,7 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     # Oscillator with its converters, lane loads and ring wiring as in pll_core
     lines += ["xbias vdd vss pd nbias pbias ncp pcp bias_gen",
               "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl",
-              "xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
+              "xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
     for out, inp, inn in BUFFERS:
         lines.append(f"xbuf_{out} vdd vss nbias {inp} {inn} {out} phase_buf")
         lines.append(f"xload_{out} {out} vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
@@ -123,7 +124,7 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
 
     A stepped deck runs one transient with vctrl held for each point in turn and writes one
     file. Otherwise every point gets its own operating point and transient and its own file."""
-    bits = [(band >> bit) & 1 for bit in range(3)]
+    bits = [(band >> bit) & 1 for bit in range(BAND_BITS)]
     tune = stepped_source(vctrls) if stepped else vctrls[0]
     lines = oscillator_lines(includes, vdd, f"Oscillator tuning, band {band}", temp, tune,
                              [value * vdd for value in bits], kick)

@@ -64,9 +64,9 @@ def test_gap_fails_without_the_logic(tmp_path):
 
 
 def test_deck_steps_every_bit_at_the_change():
-    print("checking the deck of the change from band 0 to band 7")
-    deck = band_change.deck("* models", 1.8, "change", (0, 7), 1e-6)
-    for bit in range(3):
+    print("checking the deck of the change from band 0 to band 15")
+    deck = band_change.deck("* models", 1.8, "change", (0, 15), 1e-6)
+    for bit in range(4):
         assert f"vband{bit} bandsrc{bit} 0 pwl(0 0 5e-08 0 5.01e-08 1.8)" in deck
     assert "vtune tune 0 0.9" in deck
     assert ".options reltol=0.0001" in deck

@@ -1,5 +1,8 @@
 """Start-in-lock arithmetic"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -115,3 +118,28 @@ def test_arrival_last_excursion():
         loop_lock.arrival(data, {"xpll.pcp": 0.700}, "test")
     with pytest.raises(loop_lock.LockError):
         loop_lock.arrival(data, {"xpll.nbias": 0.785}, "test")
+
+
+def subckt_ports(path, name):
+    """Ports of one subcircuit, with its continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    found = re.findall(rf"^\.subckt\s+{name}\s+(.*)$", text, flags=re.MULTILINE)
+    assert len(found) == 1, f"{name} is not defined once in {path}"
+    return found[0].split()
+
+
+def test_four_band_bits_reach_the_ring_and_the_core():
+    print("checking the band bits of ring_core, pll_core and the held blocks")
+    root = Path(__file__).resolve().parents[1]
+    ring = subckt_ports(root / "circuits" / "ring_core.spice", "ring_core")
+    assert ring[4:8] == ["band0", "band1", "band2", "band3"] and ring[8] == "p1"
+    core = subckt_ports(root / "circuits" / "pll_core.spice", "pll_core")
+    assert core[4:9] == ["band0", "band1", "band2", "band3", "sel0"]
+    held = loop_lock.held_blocks()
+    assert "xring vdd vss vbn vbp band0 band1 band2 band3 p1 " in held
+    assert subckt_ports_text(held, "loop_held")[3:7] == ["band0", "band1", "band2", "band3"]
+
+
+def subckt_ports_text(text, name):
+    (line,) = [line for line in text.splitlines() if line.startswith(f".subckt {name} ")]
+    return line.split()[2:]

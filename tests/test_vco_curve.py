@@ -75,6 +75,8 @@ def test_deck_sets_band_bits_and_sweeps():
     assert "vband0 bandsrc0 0 1.8" in deck
     assert "vband1 bandsrc1 0 0" in deck
     assert "vband2 bandsrc2 0 1.8" in deck
+    assert "vband3 bandsrc3 0 0" in deck
+    assert " band0 band1 band2 band3 p1 " in deck
     assert deck.count(" phase_buf") == 12
     assert deck.count("tran ") == 3
     assert "alter vtune dc = 0.9" in deck

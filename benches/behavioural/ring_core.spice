@@ -1,15 +1,16 @@
 * Behavioural ring oscillator
-.subckt ring_core vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4
+.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * Band code as a number
 bcode code 0 v = 0.5*(1 + tanh(20*(v(band0, vss) - 0.5*v(vdd, vss))))
 + + 2*0.5*(1 + tanh(20*(v(band1, vss) - 0.5*v(vdd, vss))))
 + + 4*0.5*(1 + tanh(20*(v(band2, vss) - 0.5*v(vdd, vss))))
++ + 8*0.5*(1 + tanh(20*(v(band3, vss) - 0.5*v(vdd, vss))))
 
 * Phase in cycles
-* Bands are 8.5% apart from 540 MHz at mid-rail, and each spans 30% over 0.5 to 1.3 V.
+* Bands are 4.2% apart from 540 MHz at mid-rail, and each spans 30% over 0.5 to 1.3 V.
 * The current is held at zero in the operating point, so the phase starts at zero.
-bphase 0 phase i = {1n}*(time > 0)*540e6*exp(0.0816*v(code))*exp(0.33*(v(vbn, vss) - 0.9))
+bphase 0 phase i = {1n}*(time > 0)*540e6*exp(0.0408*v(code))*exp(0.33*(v(vbn, vss) - 0.9))
 cphase phase 0 1n
 rphase phase 0 1e12
 

@@ -19,7 +19,7 @@ STEP = 20e-12
 RELTOL = 1e-4
 
 # Band change of every plate, and no change
-RUNS = {"change": (0, 7), "steady": (7, 7)}
+RUNS = {"change": (0, 15), "steady": (15, 15)}
 
 
 def gap_cycles(path=RTL):
@@ -47,7 +47,7 @@ def window_frequency(edges, start, periods, last=False):
 def deck(includes, vdd, name, bands, stop):
     """Oscillator at mid-rail whose band bits step from bands[0] to bands[1] at CHANGE_AT."""
     sources = []
-    for bit in range(3):
+    for bit in range(vco_curve.BAND_BITS):
         before, after = ((band >> bit) & 1 for band in bands)
         sources.append(f"pwl(0 {before * vdd:g} {CHANGE_AT:.4g} {before * vdd:g} "
                        f"{CHANGE_AT + 0.1e-9:.4g} {after * vdd:g})")

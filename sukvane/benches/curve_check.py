@@ -8,7 +8,7 @@ from sukvane import measure, spice
 from sukvane.benches.vco import VCTRLS
 from sukvane.vco_curve import measure_curves
 
-BANDS = (0, 3, 7)
+BANDS = (0, 7, 15)
 
 
 def worst_gap(stepped, points):

@@ -12,8 +12,8 @@ from model import search
 from sukvane import measure, spice
 from sukvane.vco_curve import measure_curves
 
-BANDS = range(8)
-EDGE_BANDS = (0, 7)
+BANDS = range(16)
+EDGE_BANDS = (0, 15)
 VCTRLS = np.round(np.arange(0.5, 1.3001, 0.1), 2)
 WINDOW = (0.5, 1.3)
 TARGETS = (600e6, 700e6, 800e6)
