@@ -34,9 +34,9 @@ def test_margin_is_negative_outside_the_band():
 # band choice by the logic's search
 
 def ladder(centre_of_band_3):
-    """Eight bands 8.5% apart with Kvco/f of 0.3 /V, band 3 at centre_of_band_3 at mid-rail."""
+    """Sixteen bands 8.5% apart with Kvco/f of 0.3 /V, band 3 at centre_of_band_3 at mid-rail."""
     return {band: (CONTROL, centre_of_band_3 * 1.085 ** (band - 3) * np.exp(0.3 * (CONTROL - VDD / 2)))
-            for band in range(8)}
+            for band in range(16)}
 
 
 def test_counter_counts_a_quarter_of_the_divided_ring():
@@ -50,7 +50,7 @@ def test_counter_counts_a_quarter_of_the_divided_ring():
 
 
 def test_search_takes_the_band_the_logic_takes():
-    print("checking the band for 600 MHz on an eight-band ladder")
+    print("checking the band for 600 MHz on a sixteen-band ladder")
     assert search_band(ladder(603 * MHZ), VDD, 600 * MHZ) == 3
     assert search_band(ladder(603 * MHZ), VDD, 700 * MHZ) == 5
 
@@ -58,7 +58,7 @@ def test_search_takes_the_band_the_logic_takes():
 def test_search_fails_when_no_band_holds_target():
     print("checking a target that no band holds")
     with pytest.raises(MeasureError):
-        search_band(ladder(400 * MHZ), VDD, 800 * MHZ)
+        search_band(ladder(200 * MHZ), VDD, 800 * MHZ)
 
 
 def test_search_rejects_a_target_off_the_ratios():

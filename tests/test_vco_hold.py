@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sukvane import spice
+from sukvane import search_tuning, spice
 from sukvane.benches import vco
 from sukvane.measure import MeasureError
 
@@ -115,18 +115,24 @@ def test_window_margin_sign(vctrl, margin):
 # hold over temperature
 
 def hold_curves(cold_scale, hot_scale):
-    """Eight bands 10% apart at each end, scaled from a common shape; search sees them unscaled.
+    """Sixteen bands 10% apart at each end, scaled from a common shape; search sees them unscaled.
 
     The logic's search takes band 0 for 700 MHz, which it holds at mid-rail."""
-    shape = {band: exponential_band(700 * MHZ * 1.1 ** band, 0.33) for band in range(8)}
+    shape = {band: exponential_band(700 * MHZ * 1.1 ** band, 0.33) for band in range(16)}
     return {temp: {band: (control, scale * frequency) for band, (control, frequency) in shape.items()}
             for temp, scale in ((-40.0, cold_scale), (125.0, hot_scale))}
+
+
+def searched(curves, targets=(700 * MHZ,)):
+    """Bands that search and a one-count error take at each temperature of curves."""
+    return {temp: vco.searched_bands(search_tuning.tune_search(vco.curve_simulator(bands), VDD, targets), targets)
+            for temp, bands in curves.items()}
 
 
 def test_hold_of_flat_oscillator_stays_near_mid_rail():
     print("checking hold with no temperature drift")
     curves = hold_curves(1.0, 1.0)
-    cases = vco.hold_cases(curves, curves, VDD, targets=(700 * MHZ,))
+    cases = vco.hold_cases(searched(curves), curves)
     assert [case[3] for case in cases] == [0, 0]
     assert [case[4] for case in cases] == pytest.approx([0.9, 0.9], abs=1e-3)
     assert min(case[-1] for case in cases) == pytest.approx(0.4, abs=1e-3)
@@ -135,7 +141,7 @@ def test_hold_of_flat_oscillator_stays_near_mid_rail():
 @pytest.mark.parametrize("cold, hot", [(1.0, 0.9), (0.9, 1.0)])
 def test_hold_margin_falls_with_drift_either_way(cold, hot):
     print(f"checking hold with the oscillator at {cold} cold and {hot} hot")
-    cases = vco.hold_cases(hold_curves(1.0, 1.0), hold_curves(cold, hot), VDD, targets=(700 * MHZ,))
+    cases = vco.hold_cases(searched(hold_curves(1.0, 1.0)), hold_curves(cold, hot))
     assert [case[3] for case in cases] == [0, 0]
 
     # The 10% slower end needs ln(1/0.9)/0.33 = 0.319 V more than mid-rail, the other none
@@ -150,15 +156,35 @@ def test_hold_margin_falls_with_drift_either_way(cold, hot):
 
 def test_hold_goes_negative_outside_the_window():
     print("checking hold with a 20% drift")
-    cases = vco.hold_cases(hold_curves(1.0, 1.0), hold_curves(1.0, 0.8), VDD, targets=(700 * MHZ,))
+    cases = vco.hold_cases(searched(hold_curves(1.0, 1.0)), hold_curves(1.0, 0.8))
     assert min(case[-1] for case in cases) < -0.2
+
+
+def test_hold_covers_every_band_a_one_count_error_takes():
+    print("checking hold of a target between two bands")
+
+    # 800 MHz counts 100 at mid-rail, and bands 3 and 4 count 99 and 101 there, so a one-count
+    # error in the nearer step can take either
+    shape = {band: exponential_band(800 * MHZ * (1 + 0.0125 * (band - 3.5) * 1.6), 0.33) for band in range(16)}
+    curves = {-40.0: shape, 125.0: shape}
+    bands = searched(curves, targets=(800 * MHZ,))
+    assert sorted(bands[-40.0][800 * MHZ]) == [3, 4]
+    cases = vco.hold_cases(bands, curves)
+    assert sorted({case[3] for case in cases}) == [3, 4]
+    assert len(cases) == 4
 
 
 def test_hold_fails_when_search_finds_no_band():
     print("checking hold for a target that no band holds")
-    curves = hold_curves(1.0, 1.0)
     with pytest.raises(MeasureError):
-        vco.hold_cases(curves, curves, VDD, targets=(600 * MHZ,))
+        searched(hold_curves(1.0, 1.0), targets=(600 * MHZ,))
+
+
+def test_search_fails_on_a_band_that_was_not_measured():
+    print("checking a search that asks for a band with no curve")
+    curves = {band: bands for band, bands in hold_curves(1.0, 1.0)[-40.0].items() if band != 8}
+    with pytest.raises(MeasureError):
+        search_tuning.tune_search(vco.curve_simulator(curves), VDD, (700 * MHZ,))
 
 
 def test_hold_fails_without_the_chosen_band():
@@ -166,14 +192,14 @@ def test_hold_fails_without_the_chosen_band():
     curves = hold_curves(1.0, 1.0)
     moved = {temp: {1: bands[1]} for temp, bands in curves.items()}
     with pytest.raises(MeasureError):
-        vco.hold_cases(curves, moved, VDD, targets=(700 * MHZ,))
+        vco.hold_cases(searched(curves), moved)
 
 
 def test_hold_needs_two_temperatures():
     print("checking hold with one temperature")
     curves = {-40.0: hold_curves(1.0, 1.0)[-40.0]}
     with pytest.raises(MeasureError):
-        vco.hold_cases(curves, curves, VDD, targets=(700 * MHZ,))
+        vco.hold_cases(searched(curves), curves)
 
 
 LIMITS_TEXT = """
@@ -230,3 +256,13 @@ def test_extra_corners_come_from_a_second_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SUKVANE_CORNERS", str(tmp_path / "none.toml"))
     with pytest.raises(spice.SpiceError):
         vco.at_own_corner("tt", 1.8, 27.0, limits)
+
+
+def test_curve_simulator_reads_the_preset_levels():
+    print("checking the preset points read from a linear curve")
+    simulate = vco.curve_simulator({2: linear_band(600 * MHZ, 760 * MHZ)})
+    control, frequency = simulate([2], [0.6, 0.9, 1.2], 1)[2]
+    assert list(control) == [0.6, 0.9, 1.2]
+    assert frequency == pytest.approx(np.array([620, 680, 740]) * MHZ, rel=1e-9)
+    with pytest.raises(MeasureError):
+        simulate([2], [0.4, 0.9, 1.2], 1)

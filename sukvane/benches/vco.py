@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import search
-from sukvane import measure, spice
+from sukvane import measure, search_tuning, spice
 from sukvane.vco_curve import measure_curves
 
 BANDS = range(16)
@@ -128,37 +128,6 @@ def window_margin(vctrl, window=WINDOW):
     return min(vctrl - window[0], window[1] - vctrl)
 
 
-def hold_cases(search_curves, moved_curves, vdd, targets=TARGETS):
-    """Margins of every start and end temperature and target.
-
-    search_curves maps a start temperature to the curves of every band there, and
-    moved_curves maps the end temperature to the curves of the chosen bands.
-    Returns a list of (start, end, target, band, vctrl, margin in V).
-    """
-    if set(search_curves) != set(moved_curves) or len(search_curves) != 2:
-        raise measure.MeasureError("hold needs curves at exactly two temperatures")
-    cases = []
-    for start in search_curves:
-        (end,) = [temp for temp in search_curves if temp != start]
-        for target in targets:
-            band = search_band(search_curves[start], vdd, target)
-            if band not in moved_curves[end]:
-                raise measure.MeasureError(f"band {band} was not measured at {end:g} C")
-            vctrl = vctrl_for(moved_curves[end][band], target)
-            cases.append((start, end, target, band, vctrl, window_margin(vctrl)))
-    return cases
-
-
-def chosen_bands(curves, vdd, targets=TARGETS):
-    """Bands that search picks for the targets, in order, without repeats."""
-    bands = []
-    for target in targets:
-        band = search_band(curves, vdd, target)
-        if band not in bands:
-            bands.append(band)
-    return bands
-
-
 def corner_temp():
     value = os.environ.get("SIGNOFF_TEMP")
     if value is None:
@@ -188,33 +157,78 @@ def at_own_corner(name, vdd, temp, limits=LIMITS, extra=None):
     return abs(vdd - own_vdd) < 1e-6 and abs(temp - own_temp) < 1e-6
 
 
-def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
-    """Search at each end of the temperature range and tune the chosen band at the other end.
+def curve_simulator(curves):
+    """simulate(bands, levels, wave) of search_tuning that reads measured curves instead of running."""
+    def simulate(bands, levels, wave):
+        found = {}
+        for band in bands:
+            if band not in curves:
+                raise measure.MeasureError(f"search asked for band {band}, which was not measured")
+            control, frequency = _sorted_curve(curves[band])
+            if levels[0] < control[0] - 1e-9 or levels[-1] > control[-1] + 1e-9:
+                raise measure.MeasureError(f"band {band} was not measured at the preset levels")
+            found[band] = (np.array(levels), np.interp(levels, control, frequency))
+        return found
+    return simulate
 
-    curves, when given, are every band's curves at temp and vdd, and are reused where temp is an end."""
-    thirds = [vdd / 3, vdd / 2, 2 * vdd / 3]
+
+def searched_bands(tuning, targets=TARGETS):
+    """Every band that search or a one-count error takes for each target, the search's own first."""
+    bands = {}
+    for target in targets:
+        own = tuning.results[target].band
+        if tuning.results[target].cal_fail:
+            raise measure.MeasureError(f"search raises cal_fail for {target / 1e6:.0f} MHz (band {own})")
+        bands[target] = [own] + [band for band in tuning.error_bands[target] if band != own]
+    return bands
+
+
+def hold_cases(bands, moved_curves):
+    """Margins of every start temperature, target and band that search can take there.
+
+    bands maps a start temperature to {target: bands}, and moved_curves the other end to the
+    curves of those bands. Returns a list of (start, end, target, band, vctrl, margin in V)."""
+    if set(bands) != set(moved_curves) or len(bands) != 2:
+        raise measure.MeasureError("hold needs bands at exactly two temperatures")
+    cases = []
+    for start, chosen in bands.items():
+        (end,) = [temp for temp in bands if temp != start]
+        for target, options in chosen.items():
+            for band in options:
+                if band not in moved_curves[end]:
+                    raise measure.MeasureError(f"band {band} was not measured at {end:g} C")
+                vctrl = vctrl_for(moved_curves[end][band], target)
+                cases.append((start, end, target, band, vctrl, window_margin(vctrl)))
+    return cases
+
+
+def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
+    """Search at each end of the temperature range and tune the bands it can take at the other end.
+
+    Search counts only the bands and preset levels that it and a one-count error ask for. curves,
+    when given, are every band's curves at temp and vdd, and are reused where temp is an end."""
     tag = f"{vdd:g}v"
 
-    # Count every band at the preset levels at each end
-    search_curves, bands = {}, {}
+    # Search at each end, on the bands that it asks for
+    bands = {}
     for start in HOLD_TEMPS:
         if curves is not None and start == temp:
-            search_curves[start] = curves
+            tuning = search_tuning.tune_search(curve_simulator(curves), vdd)
         else:
-            search_curves[start] = measure_curves(folder, includes, vdd, BANDS, thirds,
-                                                  name=f"search{start:+.0f}_{tag}", temp=start, jobs=jobs)
-        bands[start] = chosen_bands(search_curves[start], vdd)
+            tuning = search_tuning.run(folder, includes, vdd, temp=start, jobs=jobs, name=f"search{start:+.0f}_{tag}")
+        bands[start] = searched_bands(tuning)
 
-    # Tune only the chosen bands across the window at the other end
+    # Tune only those bands across the window at the other end
     moved_curves = {}
     for end in HOLD_TEMPS:
         (start,) = [other for other in HOLD_TEMPS if other != end]
+        wanted = sorted({band for options in bands[start].values() for band in options})
         if curves is not None and end == temp:
-            moved_curves[end] = {band: curves[band] for band in bands[start]}
+            moved_curves[end] = {band: curves[band] for band in wanted}
         else:
-            moved_curves[end] = measure_curves(folder, includes, vdd, bands[start], VCTRLS,
+            moved_curves[end] = measure_curves(folder, includes, vdd, wanted, VCTRLS,
                                                name=f"hold{end:+.0f}_{tag}", temp=end, jobs=jobs)
-    return hold_cases(search_curves, moved_curves, vdd)
+    return hold_cases(bands, moved_curves)
 
 
 def main():
@@ -239,16 +253,25 @@ def main():
     print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")
 
-    # Band that the logic's search takes for each target, and the target's margin inside it
+    # Step between adjacent bands at mid-rail against each band's range between VDD/3 and 2VDD/3
+    for band in list(BANDS)[:-1]:
+        centres = [float(np.interp(vdd / 2, *_sorted_curve(curves[k]))) for k in (band, band + 1)]
+        ranges = [100 * (high / low - 1) for low, high in (search_range(curves[k], vdd) for k in (band, band + 1))]
+        print(f"band {band} to {band + 1}: step {100 * (centres[1] / centres[0] - 1):.1f}% at mid-rail, "
+              f"ranges {ranges[0]:.1f}% and {ranges[1]:.1f}%")
+
+    # Bands that the logic's search takes for each target, with a count one off either way, and
+    # the target's margin inside each
+    tuning = search_tuning.tune_search(curve_simulator(curves), vdd)
     for target in TARGETS:
-        try:
-            band = search_band(curves, vdd, target)
-        except measure.MeasureError as error:
-            print(f"{error}")
-            band = search.band_search(curve_counter(curves, vdd), divide_for(target)).band
-        margin = search_margin(curves[band], vdd, target)
-        print(f"search takes band {band} for {target / 1e6:.0f} MHz, {margin:.2f}% inside its range")
-        print(f"search_margin_pct = {margin:.2f}")
+        result = tuning.results[target]
+        if result.cal_fail:
+            print(f"search raises cal_fail for {target / 1e6:.0f} MHz (band {result.band})")
+        for band in [result.band] + [other for other in tuning.error_bands[target] if other != result.band]:
+            margin = search_margin(curves[band], vdd, target)
+            how = "search takes" if band == result.band else "a one-count error takes"
+            print(f"{how} band {band} for {target / 1e6:.0f} MHz, {margin:.2f}% inside its range")
+            print(f"search_margin_pct = {margin:.2f}")
 
     # Kvco/f of every band
     # Each 0.1 V sweep step that overlaps VDD/3 to 2VDD/3 gives the log slope of its chord, and
