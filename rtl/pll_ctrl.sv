@@ -9,7 +9,7 @@ module pll_ctrl (
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     output logic [7:0] reg_rdata,
-    output logic [2:0] band,
+    output logic [3:0] band,
     output logic [1:0] div_sel,
     output logic [1:0] cp_code,
     output logic       en_c,
@@ -59,15 +59,16 @@ module pll_ctrl (
     // Control and band registers
     logic [1:0] ctrl_div;
     logic       ctrl_en_c, ctrl_en_f, band_override, code_override;
-    logic [2:0] override_band;
+    logic [3:0] override_band;
     logic [1:0] override_code;
 
     // Sequencer and search state
     logic [2:0]  state;
     logic [11:0] timer;
     logic [2:0]  step;
-    logic [2:0]  best;
-    logic [2:0]  band_q;
+    logic [3:0]  best;
+    logic [3:0]  band_q;
+    logic [3:0]  result_band;
     logic [1:0]  psel_q;
     logic [1:0]  cal_code;
     logic [8:0]  count;
@@ -115,7 +116,7 @@ module pll_ctrl (
             ctrl_en_f     <= 1'b1;
             band_override <= 1'b0;
             code_override <= 1'b0;
-            override_band <= 3'd0;
+            override_band <= 4'd0;
             override_code <= 2'd0;
         end else begin
             if (write_control) begin
@@ -126,8 +127,8 @@ module pll_ctrl (
                 code_override <= reg_wdata[5];
             end
             if (write_band) begin
-                override_band <= reg_wdata[2:0];
-                override_code <= reg_wdata[4:3];
+                override_band <= reg_wdata[3:0];
+                override_code <= reg_wdata[5:4];
             end
         end
     end
@@ -171,7 +172,7 @@ module pll_ctrl (
     // Count the neighbour on the target's side once, unless the band is overridden
     // The neighbour's windows run with band_q one off best, which marks them.
     assign neighbour_next   = out_of_range && (band_q == best) && !band_override
-                              && (window_low ? (band_q != 3'd7) : (band_q != 3'd0));
+                              && (window_low ? (band_q != 4'd15) : (band_q != 4'd0));
     assign neighbour_failed = out_of_range && (band_q != best);
 
     always_comb begin
@@ -237,6 +238,7 @@ module pll_ctrl (
             step       <= '0;
             best       <= '0;
             band_q     <= '0;
+            result_band <= '0;
             psel_q     <= 2'd1;
             cal_code   <= 2'd1;
             count      <= '0;
@@ -265,15 +267,15 @@ module pll_ctrl (
                         count <= '0;
                         if (band_override) begin
                             state  <= GAIN;
-                            step   <= 3'd5;
+                            step   <= 3'd6;
                             best   <= override_band;
                             band_q <= override_band;
                             psel_q <= 2'd0;
                         end else begin
                             state  <= SEARCH;
                             step   <= 3'd0;
-                            best   <= 3'd0;
-                            band_q <= 3'b100;
+                            best   <= 4'd0;
+                            band_q <= 4'b1000;
                             psel_q <= 2'd1;
                         end
                     end
@@ -287,24 +289,24 @@ module pll_ctrl (
                         timer <= '0;
                         count <= '0;
                         case (step)
-                            3'd0, 3'd1: begin
+                            3'd0, 3'd1, 3'd2: begin
                                 best   <= below ? band_q : best;
-                                band_q <= (below ? band_q : best) | (3'b010 >> step);
+                                band_q <= (below ? band_q : best) | (4'b0100 >> step);
                                 step   <= step + 3'd1;
                             end
-                            3'd2: begin
+                            3'd3: begin
                                 best   <= below ? band_q : best;
                                 band_q <= below ? band_q : best;
-                                step   <= 3'd3;
+                                step   <= 3'd4;
                             end
-                            3'd3: begin
+                            3'd4: begin
                                 count_band <= window_count;
-                                if (window_low ? (best != 3'd7) : (best != 3'd0)) begin
-                                    band_q <= window_low ? best + 3'd1 : best - 3'd1;
-                                    step   <= 3'd4;
+                                if (window_low ? (best != 4'd15) : (best != 4'd0)) begin
+                                    band_q <= window_low ? best + 4'd1 : best - 4'd1;
+                                    step   <= 3'd5;
                                 end else begin
                                     state  <= GAIN;
-                                    step   <= 3'd5;
+                                    step   <= 3'd6;
                                     psel_q <= 2'd0;
                                 end
                             end
@@ -315,7 +317,7 @@ module pll_ctrl (
                                     band_q <= best;
                                 end
                                 state  <= GAIN;
-                                step   <= 3'd5;
+                                step   <= 3'd6;
                                 psel_q <= 2'd0;
                             end
                         endcase
@@ -327,20 +329,21 @@ module pll_ctrl (
                     if (window_end) begin
                         timer <= '0;
                         count <= '0;
-                        if (step == 3'd5) begin
+                        if (step == 3'd6) begin
                             count_low <= window_count;
                             psel_q    <= 2'd2;
-                            step      <= 3'd6;
+                            step      <= 3'd7;
                         end else if (neighbour_next) begin
                             gain   <= gain_next;
-                            band_q <= window_low ? band_q + 3'd1 : band_q - 3'd1;
+                            band_q <= window_low ? band_q + 4'd1 : band_q - 4'd1;
                             psel_q <= 2'd0;
-                            step   <= 3'd5;
+                            step   <= 3'd6;
                         end else begin
                             // A neighbour that misses the target hands back the chosen band and its gain
-                            gain   <= neighbour_failed ? gain : gain_next;
-                            band_q <= out_of_range ? best : band_q;
-                            psel_q <= 2'd1;
+                            gain        <= neighbour_failed ? gain : gain_next;
+                            band_q      <= out_of_range ? best : band_q;
+                            result_band <= out_of_range ? best : band_q;
+                            psel_q      <= 2'd1;
                             if (out_of_range || scale_bad) begin
                                 state <= FAILED;
                             end else begin
@@ -449,9 +452,10 @@ module pll_ctrl (
     always_comb begin
         case (reg_addr)
             3'd0:    reg_rdata = {2'b00, code_override, band_override, ctrl_en_f, ctrl_en_c, ctrl_div};
-            3'd1:    reg_rdata = {3'b000, override_code, override_band};
-            3'd2:    reg_rdata = {band, shown_state, cal_fail, lock};
+            3'd1:    reg_rdata = {2'b00, override_code, override_band};
+            3'd2:    reg_rdata = {3'b000, shown_state, cal_fail, lock};
             3'd3:    reg_rdata = gain;
+            3'd4:    reg_rdata = {2'b00, cal_code, result_band};
             default: reg_rdata = 8'd0;
         endcase
     end

@@ -13,9 +13,9 @@ from model.params import ParamsError  # noqa: E402
 
 def test_development_set_is_valid():
     params = loopsets.development()
-    assert sorted(params.bands) == list(range(8))
-    assert loopsets.frequency(params, 0, 0.9) == pytest.approx(541e6)
-    assert loopsets.frequency(params, 7, 0.9) == pytest.approx(541e6 * 1.0858 ** 7)
+    assert sorted(params.bands) == list(range(16))
+    assert loopsets.frequency(params, 0, 0.9) == pytest.approx(440e6)
+    assert loopsets.frequency(params, 15, 0.9) == pytest.approx(440e6 * 1.07 ** 15)
 
 
 def test_development_gain():
@@ -27,9 +27,9 @@ def test_development_gain():
 def test_scaled_moves_every_band():
     params = loopsets.development()
     lower = loopsets.scaled(params, 0.5)
-    for band in range(8):
+    for band in range(16):
         assert loopsets.frequency(lower, band, 0.7) == pytest.approx(loopsets.frequency(params, band, 0.7) / 2)
-    assert loopsets.frequency(params, 7, 0.9) == pytest.approx(541e6 * 1.0858 ** 7)
+    assert loopsets.frequency(params, 15, 0.9) == pytest.approx(440e6 * 1.07 ** 15)
 
 
 def test_flattened_keeps_the_centre_and_scales_the_slope():
@@ -58,7 +58,7 @@ def test_nominal_gain_sets_kvco_over_f():
     from model.loop import Curve
     steep = loopsets.flattened(loopsets.development(), 2.0)
     nominal = loopsets.nominal_gain(steep)
-    for band in range(8):
+    for band in range(16):
         curve = Curve(*nominal.bands[band])
         assert curve.slope(0.9) / float(curve(0.9)) == pytest.approx(0.33, rel=1e-6)
         assert float(curve(0.9)) == pytest.approx(loopsets.frequency(steep, band, 0.9))
@@ -70,6 +70,6 @@ def test_band_scaled_moves_one_band():
     assert loopsets.frequency(slower, 6, 1.2) == pytest.approx(0.99 * loopsets.frequency(params, 6, 1.2))
     for band in (5, 7):
         assert loopsets.frequency(slower, band, 1.2) == loopsets.frequency(params, band, 1.2)
-    assert loopsets.frequency(params, 6, 0.9) == pytest.approx(541e6 * 1.0858 ** 6)
+    assert loopsets.frequency(params, 6, 0.9) == pytest.approx(440e6 * 1.07 ** 6)
     with pytest.raises(ValueError):
-        loopsets.band_scaled(params, 8, 0.99)
+        loopsets.band_scaled(params, 16, 0.99)

@@ -12,7 +12,7 @@ import reference  # noqa: E402
 def ladder(first, step, spread):
     """Counts rising by step a band from first at half of VDD, spread below and above it."""
     counts = {}
-    for band in range(8):
+    for band in range(16):
         middle = first + step * band
         counts[(band, 0)], counts[(band, 1)], counts[(band, 2)] = middle - spread, middle, middle + spread
     return counts
@@ -38,9 +38,9 @@ def test_count_on_the_target_settles_in_the_nearer_step():
 
 
 def test_target_above_every_band_fails():
-    # Band 7 counts 115 at 2/3 of VDD against a target of 128
-    found = reference.outcomes(ladder(40, 10, 5), 8)
-    assert {(item[0], item[1], item[2]) for item in found} == {(7, True, None)}
+    # Band 15 counts 115 at 2/3 of VDD against a target of 128
+    found = reference.outcomes(ladder(20, 6, 5), 8)
+    assert {(item[0], item[1], item[2]) for item in found} == {(15, True, None)}
 
 
 def test_code_for_gain():
@@ -52,20 +52,28 @@ def test_code_for_gain():
 
 def test_model_counts_rise_with_band_and_preset():
     counts = reference.window_counts(loopsets.development())
-    assert all(counts[(band + 1, 1)] > counts[(band, 1)] for band in range(7))
-    assert all(counts[(band, 0)] < counts[(band, 1)] < counts[(band, 2)] for band in range(8))
-    # Band 0 runs at 541 MHz at half of VDD: 541e6 * 512 / 32 / 100e6 = 86.6 edges
-    assert counts[(0, 1)] in (86, 87)
+    assert all(counts[(band + 1, 1)] > counts[(band, 1)] for band in range(15))
+    assert all(counts[(band, 0)] < counts[(band, 1)] < counts[(band, 2)] for band in range(16))
+    # Band 0 runs at 440 MHz at half of VDD: 440e6 * 512 / 32 / 100e6 = 70.4 edges
+    assert counts[(0, 1)] in (70, 71)
 
 
 def test_plans_count_the_neighbour_between_bands():
     # Band 4 spans 120 to 126 and band 5 130 to 136, so 128 lies between them
     counts = ladder(83, 10, 3)
-    assert reference.plans(counts, 8, slack=0) == {(4, True, 5, 4)}
+    assert reference.plans(counts, 8, slack=0) == {(4, True, 6, 4)}
     found = reference.plans(counts, 8)
     assert {item[1] for item in found} == {True}
     assert {item[3] for item in found} == {4}
 
 
 def test_plans_without_the_neighbour():
-    assert reference.plans(ladder(80, 10, 12), 8, slack=0) == {(5, False, 5, 2)}
+    assert reference.plans(ladder(80, 10, 12), 8, slack=0) == {(5, False, 6, 2)}
+
+
+def test_untuned_bands_are_left_out():
+    # Only bands 3 to 6 carry counts, and no search within one edge a window leaves them
+    counts = {key: value for key, value in ladder(80, 10, 12).items() if 3 <= key[0] <= 6}
+    counts.update({(8, 1): 160})
+    assert {item[0] for item in reference.outcomes(counts, 8)} == {5}
+    assert reference.outcomes({(8, 1): 160}, 8) == set()

@@ -10,7 +10,7 @@ from harness import (ACQUIRE, FAILED, GAIN, LOCKED, PUMP_STATES, REACQUIRE, SEAR
 from model.loop import SampledLoop
 from model.search import GAP_CYCLES, WINDOW_CYCLES, band_search, loop_counter
 
-CONTROL, BAND, STATUS, GAIN_REGISTER = range(4)
+CONTROL, BAND, STATUS, GAIN_REGISTER, RESULT = range(5)
 WINDOW = GAP_CYCLES + WINDOW_CYCLES
 SETTLE_CYCLES = 2000
 SEARCH_LIMIT = SETTLE_CYCLES + reference.MAX_WINDOWS * WINDOW + 50
@@ -35,12 +35,14 @@ def expected_search(params, divide):
 
 
 def typical():
-    """The typical set with Kvco/f of every band set to 0.33 /V at half of VDD.
+    """The recorded typical set's blocks with the development set's sixteen bands, whose
+    Kvco/f is 0.33 /V at half of VDD and whose steps are 7%.
 
     The cases of the sequencer's own behaviour run on it, so that they do not hang on
-    whether the recorded oscillator gain lies inside the pump code's range. The lock cases
-    judge the recorded sets unchanged."""
-    return loopsets.nominal_gain(loopsets.corner("tt"))
+    whether the recorded oscillator gain lies inside the pump code's range, and so that
+    every band is there, where a recorded set carries only the bands its searches asked
+    for. The lock cases judge the recorded sets unchanged."""
+    return loopsets.with_bands(loopsets.corner("tt"), loopsets.development().bands, "the development bands")
 
 
 def names(states):
@@ -63,10 +65,17 @@ async def search(bench, checks, params, divide, label):
     if taken is None:
         return expected
 
-    # Read the gain, then the status once the registered outputs have followed the state
+    # Read the gain and the result, then the status once the registered outputs have followed the state
     gain = await bench.read(GAIN_REGISTER)
+    result = await bench.read(RESULT)
     await bench.cycle()
     band, failed, code = bench.band, bench.cal_fail, bench.outputs["cp_code"]
+    if not failed:
+        checks.check(result == band | code << 4,
+                     f"{label}: result register {result} holds band {band} and code {code}")
+    else:
+        checks.check(result is not None and result & 15 == band,
+                     f"{label}: result register {result} holds band {band} after cal_fail")
     checks.check((band, failed) in {(item[0], item[1]) for item in possible},
                  f"{label}: band {band} and cal_fail {int(failed)}, model search band {expected.band} "
                  f"and cal_fail {int(expected.cal_fail)}")
@@ -196,16 +205,16 @@ async def lock_ff_8(dut, checks):
 
 @case
 async def edge_band_top(dut, checks):
-    """Every band of the typical set is scaled so that band 6 at 2/3 of VDD runs 2% below
-    800 MHz. Only band 7 then holds 800 MHz between 1/3 and 2/3 of VDD."""
+    """Every band of the typical set is scaled so that band 14 at 2/3 of VDD runs 2% below
+    800 MHz. Only band 15 then holds 800 MHz between 1/3 and 2/3 of VDD."""
     base = typical()
-    factor = 0.98 * 800e6 / loopsets.frequency(base, 6, 2 * base.vdd / 3)
+    factor = 0.98 * 800e6 / loopsets.frequency(base, 14, 2 * base.vdd / 3)
     params = loopsets.scaled(base, factor)
-    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
-    checks.check(low < 800e6 < high, f"top band: band 7 spans {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
+    low, high = (loopsets.frequency(params, 15, level * params.vdd) for level in (1 / 3, 2 / 3))
+    checks.check(low < 800e6 < high, f"top band: band 15 spans {low / 1e6:.0f} to {high / 1e6:.0f} MHz")
     bench = await start(dut, checks, params, 8)
     await search_and_lock(bench, checks, params, 8, "top band")
-    checks.check(bench.band == 7, f"top band: band {bench.band} chosen")
+    checks.check(bench.band == 15, f"top band: band {bench.band} chosen")
     bench.finish()
 
 
@@ -224,40 +233,74 @@ async def edge_band_bottom(dut, checks):
     bench.finish()
 
 
-# Neighbour band
+# Nearer and neighbour band
+
+def placed(nearer_factor, upper_factor, slope_factor, band=9, divide=7):
+    """The typical set scaled so that band's frequency at half of VDD is nearer_factor times
+    the target, with the band above it scaled apart by upper_factor and the band's own slope
+    by slope_factor."""
+    base = typical()
+    target = divide * base.fref_hz
+    params = loopsets.scaled(base, nearer_factor * target / loopsets.frequency(base, band, base.vdd / 2))
+    params = loopsets.band_scaled(params, band + 1, upper_factor)
+    return loopsets.band_flattened(params, band, slope_factor)
+
+
+def spans(params, band):
+    return tuple(loopsets.frequency(params, band, level * params.vdd) for level in (1 / 3, 1 / 2, 2 / 3))
+
 
 @case
-async def neighbour_band_ss(dut, checks):
-    """The ss set with band 6 running 1% slow, at N = 7. Band 6 is nearer 700 MHz at half of
-    VDD but tops out under it at 2/3 of VDD, by less than one edge, and band 7 holds it at 1/3
-    of VDD. Depending on the window phase the search keeps band 6 or moves on to band 7, and it
-    must lock either way."""
-    params = loopsets.band_scaled(loopsets.corner("ss"), 6, 0.99)
-    top = loopsets.frequency(params, 6, 2 * params.vdd / 3)
-    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
-    checks.check(top < 700e6 and low < 700e6 < high,
-                 f"neighbour band: band 6 tops out at {top / 1e6:.1f} MHz, band 7 spans "
-                 f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+async def nearer_band_either(dut, checks):
+    """The typical set scaled so that 700 MHz lies at the geometric middle of bands 9 and 10
+    at half of VDD, which count about 108.3 and 115.9 edges against 112. A window that counts
+    one edge more or fewer flips the nearer band, both bands hold the target between 1/3
+    and 2/3 of VDD, and the loop must lock in either."""
+    base = typical()
+    middle = (loopsets.frequency(base, 9, base.vdd / 2) * loopsets.frequency(base, 10, base.vdd / 2)) ** 0.5
+    params = loopsets.scaled(base, 700e6 / middle)
+    lower, upper = spans(params, 9), spans(params, 10)
+    checks.check(lower[0] < 700e6 < lower[2] and upper[0] < 700e6 < upper[2],
+                 f"nearer band: band 9 spans {lower[0] / 1e6:.1f} to {lower[2] / 1e6:.1f} MHz and band 10 "
+                 f"{upper[0] / 1e6:.1f} to {upper[2] / 1e6:.1f} MHz")
+    possible = {item[0] for item in reference.outcomes(reference.window_counts(params), 7)}
+    checks.check(possible == {9, 10}, f"nearer band: one edge a window can end on band 9 or 10 ({sorted(possible)})")
+    bench = await start(dut, checks, params, 7)
+    await search_and_lock(bench, checks, params, 7, "nearer band")
+    checks.check(bench.band in (9, 10), f"nearer band: band {bench.band} chosen")
+    bench.finish()
+
+
+@case
+async def neighbour_band_either(dut, checks):
+    """Band 9 of the typical set is nearer 700 MHz at half of VDD (9.3% under it, band 10 10%
+    over it) but tops out 0.4 edges under it at 2/3 of VDD, and band 10 holds it at 1/3 of
+    VDD. Depending on the window phase the search keeps band 9 or moves on to band 10, and
+    it must lock either way."""
+    params = placed(0.9067, 1.1338, 1.0)
+    lower, upper = spans(params, 9), spans(params, 10)
+    checks.check(697e6 < lower[2] < 700e6 and upper[0] < 700e6 < upper[2],
+                 f"neighbour band: band 9 tops out at {lower[2] / 1e6:.1f} MHz, band 10 spans "
+                 f"{upper[0] / 1e6:.1f} to {upper[2] / 1e6:.1f} MHz")
     bench = await start(dut, checks, params, 7)
     await search_and_lock(bench, checks, params, 7, "neighbour band")
-    checks.check(bench.band in (6, 7), f"neighbour band: band {bench.band} chosen")
+    checks.check(bench.band in (9, 10), f"neighbour band: band {bench.band} chosen")
     bench.finish()
 
 
 @case
 async def neighbour_band_taken(dut, checks):
-    """The ss set with band 6 running 2% slow, at N = 7. Band 6 is still the nearer band at
-    half of VDD but counts under 112 at 2/3 of VDD in every window phase, so the search must
-    count band 7 and lock on it."""
-    params = loopsets.band_scaled(loopsets.corner("ss"), 6, 0.98)
-    top = loopsets.frequency(params, 6, 2 * params.vdd / 3)
-    low, high = (loopsets.frequency(params, 7, level * params.vdd) for level in (1 / 3, 2 / 3))
-    checks.check(top < 695e6 and low < 700e6 < high,
-                 f"neighbour taken: band 6 tops out at {top / 1e6:.1f} MHz, band 7 spans "
-                 f"{low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    """Band 9 of the typical set, with its slope cut to 0.6 times, is nearer 700 MHz at half of
+    VDD (7% under it, band 10 9% over it) but counts under 112 at 2/3 of VDD in every window
+    phase, so the search must count band 10 and lock on it."""
+    params = placed(0.930, 1.0955, 0.6)
+    lower, upper = spans(params, 9), spans(params, 10)
+    checks.check(lower[2] < 695e6 and upper[0] < 700e6 < upper[2],
+                 f"neighbour taken: band 9 tops out at {lower[2] / 1e6:.1f} MHz, band 10 spans "
+                 f"{upper[0] / 1e6:.1f} to {upper[2] / 1e6:.1f} MHz")
     bench = await start(dut, checks, params, 7)
     await search_and_lock(bench, checks, params, 7, "neighbour taken")
-    checks.check(bench.band == 7, f"neighbour taken: band {bench.band} chosen")
+    checks.check(bench.band == 10, f"neighbour taken: band {bench.band} chosen")
     gain_windows = [cycle for cycle, state in bench.transitions if state in (GAIN, ACQUIRE)]
     checks.check(len(gain_windows) >= 2 and gain_windows[1] - gain_windows[0] == 4 * WINDOW,
                  f"neighbour taken: four gain windows ({gain_windows[:2]})")
@@ -268,21 +311,21 @@ async def neighbour_band_taken(dut, checks):
 
 @case
 async def cal_fail_between_bands(dut, checks):
-    """The typical set with every band's slope about half of VDD halved and every band scaled
-    so that 800 MHz lies midway between band 5 at 2/3 and band 6 at 1/3 of VDD. Neither band
+    """The typical set with every band's slope about half of VDD quartered and every band scaled
+    so that 800 MHz lies midway between band 9 at 2/3 and band 10 at 1/3 of VDD. Neither band
     holds the target, so the search must count the neighbour and then fail."""
-    flat = loopsets.flattened(typical(), 0.5)
-    top = loopsets.frequency(flat, 5, 2 * flat.vdd / 3)
-    bottom = loopsets.frequency(flat, 6, flat.vdd / 3)
+    flat = loopsets.flattened(typical(), 0.25)
+    top = loopsets.frequency(flat, 9, 2 * flat.vdd / 3)
+    bottom = loopsets.frequency(flat, 10, flat.vdd / 3)
     params = loopsets.scaled(flat, 2 * 800e6 / (top + bottom))
-    top, bottom = loopsets.frequency(params, 5, 2 * params.vdd / 3), loopsets.frequency(params, 6, params.vdd / 3)
+    top, bottom = loopsets.frequency(params, 9, 2 * params.vdd / 3), loopsets.frequency(params, 10, params.vdd / 3)
     checks.check(top < 800e6 < bottom,
-                 f"between bands: band 5 tops out at {top / 1e6:.1f} MHz, band 6 starts at {bottom / 1e6:.1f} MHz")
+                 f"between bands: band 9 tops out at {top / 1e6:.1f} MHz, band 10 starts at {bottom / 1e6:.1f} MHz")
     bench = await start(dut, checks, params, 8)
     expected = await search(bench, checks, params, 8, "between bands")
-    checks.check(expected.cal_fail and not math.isfinite(expected.scale) and len(expected.counts) == 9,
+    checks.check(expected.cal_fail and not math.isfinite(expected.scale) and len(expected.counts) == 10,
                  f"between bands: the model's search fails on the range after {len(expected.counts)} windows")
-    checks.check(bench.state == FAILED and bench.cal_fail and not bench.lock and bench.band in (5, 6),
+    checks.check(bench.state == FAILED and bench.cal_fail and not bench.lock and bench.band in (9, 10),
                  f"between bands: cal_fail raised on band {bench.band} (state {STATE_NAMES[bench.state]})")
     await bench.run(1500)
     checks.check(bench.state == FAILED and not bench.lock, "between bands: lock stays low")
@@ -291,12 +334,12 @@ async def cal_fail_between_bands(dut, checks):
 
 @case
 async def cal_fail_out_of_range(dut, checks):
-    """Every band of the typical set is scaled so that band 7 at 2/3 of VDD runs at 90% of
-    800 MHz, so no band holds the target. Band 7 has no neighbour above it, so the search
+    """Every band of the typical set is scaled so that band 15 at 2/3 of VDD runs at 90% of
+    800 MHz, so no band holds the target. Band 15 has no neighbour above it, so the search
     fails after its gain windows. After the failure the loop is given the typical set
     unscaled and a restart must then lock."""
     base = typical()
-    factor = 0.9 * 800e6 / loopsets.frequency(base, 7, 2 * base.vdd / 3)
+    factor = 0.9 * 800e6 / loopsets.frequency(base, 15, 2 * base.vdd / 3)
     params = loopsets.scaled(base, factor)
     bench = await start(dut, checks, params, 8)
     expected = await search(bench, checks, params, 8, "out of range")
@@ -391,16 +434,19 @@ async def registers(dut, checks):
     checks.check(values[BAND] == 0, f"band register resets to 0 ({values[BAND]})")
     checks.check(values[STATUS] == SETTLE << 2, f"status after reset reads SETTLE ({values[STATUS]})")
     checks.check(values[GAIN_REGISTER] == 0, f"gain resets to 0 ({values[GAIN_REGISTER]})")
-    checks.check(values[4:] == [0, 0, 0, 0], f"addresses 4 to 7 read 0 ({values[4:]})")
+    checks.check(values[RESULT] == 0x10, f"result resets to band 0 and code 01 ({values[RESULT]})")
+    checks.check(values[5:] == [0, 0, 0], f"addresses 5 to 7 read 0 ({values[5:]})")
 
     # Write and read back
     await bench.write(BAND, 0xFF)
-    checks.check(await bench.read(BAND) == 0x1F, "band register keeps bits 4:0")
-    await bench.write(BAND, 0x0A)
-    checks.check(await bench.read(BAND) == 0x0A, "band register reads back 0x0a")
+    checks.check(await bench.read(BAND) == 0x3F, "band register keeps bits 5:0")
+    await bench.write(BAND, 0x2A)
+    checks.check(await bench.read(BAND) == 0x2A, "band register reads back 0x2a")
     await bench.write(STATUS, 0xFF)
     await bench.write(GAIN_REGISTER, 0xFF)
+    await bench.write(RESULT, 0xFF)
     checks.check(await bench.read(GAIN_REGISTER) == 0, "gain register ignores writes")
+    checks.check(await bench.read(RESULT) == 0x10, "result register ignores writes")
     status = await bench.read(STATUS)
     checks.check(status == SETTLE << 2, f"status ignores writes ({status})")
     await bench.write(CONTROL, control_word(8, en_c=0, en_f=1))
@@ -411,7 +457,7 @@ async def registers(dut, checks):
     # Search with both overrides
     expected = expected_search(params, 8)
     code = (expected.code + 1) % 4 if expected.code is not None else 2
-    await bench.write(BAND, expected.band | code << 3)
+    await bench.write(BAND, expected.band | code << 4)
     restarted = bench.cycle_index
     await bench.write(CONTROL, control_word(8, band_override=1, code_override=1, restart=1))
     taken = await bench.run_until(lambda b: b.state in (ACQUIRE, FAILED), SEARCH_LIMIT)

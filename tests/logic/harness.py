@@ -265,4 +265,4 @@ class Bench:
 
     @property
     def band(self):
-        return None if self.status is None else self.status >> 5
+        return self.outputs.get("band")

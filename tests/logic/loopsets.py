@@ -27,13 +27,13 @@ def corner(name):
 def development():
     """A hand-made set near the plan's typical figures, for work on the testbench.
 
-    Eight bands from 541 to 963 MHz at 0.9 V in steps of 8.58%, each with Kvco/f of
+    Sixteen bands from 440 to 1214 MHz at 0.9 V in steps of 7%, each with Kvco/f of
     0.33 /V at 0.9 V, pumps of 20 and 50 uA at code 01, R1 15 kOhm, C1 25 pF, C2 1 pF.
     """
     vctrl = [round(0.1 * k, 1) for k in range(19)]
     bands = {}
-    for band in range(8):
-        centre = 541e6 * 1.0858 ** band
+    for band in range(16):
+        centre = 440e6 * 1.07 ** band
         bands[band] = (vctrl, [centre * (1 + 0.33 * (v - 0.9)) for v in vctrl])
     scale = (0.75, 1.0, 1.25, 1.5)
     return LoopParams(
@@ -43,6 +43,16 @@ def development():
         dead_zone_s=5e-12, pfd_gain=20e-6, range_enter_duty=0.2, range_leave_duty=0.35,
         range_tau_s=150e-9, r1_ohm=15e3, c1_f=25e-12, c2_f=1e-12, divider_max_hz=1.6e9,
         reset_delay_s=200e-12)
+
+
+def with_bands(params, bands, run):
+    """A copy of a set's block figures with other tuning curves."""
+    result = copy.deepcopy(params)
+    result.bands = copy.deepcopy(bands)
+    result.tuned_bands = sorted(bands)
+    result.tuning = "synthetic curves"
+    result.run = f"{params.run}, with {run}"
+    return result
 
 
 def frequency(params, band, vctrl):
@@ -83,6 +93,18 @@ def nominal_gain(params, gain_per_volt=0.33):
         bands[band] = (np.array(vctrl), centre + (np.array(freq) - centre) * factor)
     result.bands = bands
     result.run = f"{params.run}, Kvco/f set to {gain_per_volt} /V at {middle:.2f} V"
+    return result
+
+
+def band_flattened(params, band, factor):
+    """A copy with one band's slope about half of VDD multiplied by factor."""
+    if band not in params.bands:
+        raise ValueError(f"band {band!r} is not in the set")
+    result = copy.deepcopy(params)
+    vctrl, freq = np.array(params.bands[band][0]), np.array(params.bands[band][1])
+    centre = frequency(params, band, params.vdd / 2)
+    result.bands[band] = (vctrl, centre + (freq - centre) * factor)
+    result.run = f"{params.run}, band {band} slope scaled by {factor:.3f}"
     return result
 
 

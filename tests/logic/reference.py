@@ -1,12 +1,13 @@
 """Band search outcomes that the logic may reach"""
 
+import functools
 import itertools
 
 from model.loop import SampledLoop
 from model.search import GAIN_CONSTANT, MID, band_search, loop_counter, nearest_code, target
 
 PSELS = (0, 1, 2)
-MAX_WINDOWS = 9
+MAX_WINDOWS = 10
 
 
 def window_counts(params):
@@ -21,15 +22,28 @@ def searches(counts, divide, slack=1):
     fewer than the model does.
 
     The logic's windows open at another fb4 phase than the model's, so a window can hold one
-    edge more or fewer. The search counts at most nine windows.
+    edge more or fewer. The search counts at most ten windows. A set may carry only the bands
+    that the model bench tuned, so a search that asks for another band is left out, and the
+    model raises if the logic ever selects such a band.
     """
+    return _searches(tuple(sorted(counts.items())), divide, slack)
+
+
+@functools.lru_cache(maxsize=16)
+def _searches(counts, divide, slack):
+    counts = dict(counts)
+    found = []
     for shifts in itertools.product(range(-slack, slack + 1), repeat=MAX_WINDOWS):
         calls = iter(shifts)
 
         def count(band, psel):
             return max(0, counts[(band, psel)] + next(calls))
 
-        yield band_search(count, divide)
+        try:
+            found.append(band_search(count, divide))
+        except KeyError:
+            continue
+    return found
 
 
 def outcomes(counts, divide, slack=1):

@@ -16,7 +16,7 @@ Reset is asynchronous and active low (`rst_n`), and every output is a register o
 | reg_wdata[7:0] | in | write data |
 | reg_we | in | write strobe, sampled on the rising clock edge |
 | reg_rdata[7:0] | out | read data of reg_addr, combinational |
-| band[2:0] | out | ring band |
+| band[3:0] | out | ring band, 0 to 15, with the frequency rising with the band |
 | div_sel[1:0] | out | divide by 6, 7, 8, 8 for codes 0 to 3 |
 | cp_code[1:0] | out | pump scale 0.75, 1.0, 1.25, 1.5 for codes 0 to 3 |
 | en_c, en_f | out | coarse and fine pump enables |
@@ -34,13 +34,13 @@ The band search then runs with the pumps off and the divider at 8. Each count is
 
 | Step | Windows | Action |
 |---|---|---|
-| Successive approximation | 3 | from band 0, for bit 2, 1, 0 try the band with that bit set, and keep it if its count is at most T |
+| Successive approximation | 4 | from band 0, for bit 3, 2, 1, 0 try the band with that bit set, and keep it if its count is at most T |
 | Nearer band | 2 | count the band, then its neighbour across T (band + 1 below T, band − 1 otherwise) if there is one, and keep the nearer count (the band on a tie) |
 | Gain and range | 2 | count the band with `psel` at 1/3 (c_lo) and 2/3 of VDD (c_hi) |
 | Neighbour band | 0 or 2 | if T lies outside [c_lo, c_hi], count band + 1 (T > c_hi) or band − 1 (T < c_lo) at 1/3 and 2/3 of VDD if that band exists, and take it if its own c_lo ≤ T ≤ c_hi |
 | Decide | 0 | fail if no counted band holds T, else set the pump code from d = c_hi − c_lo of the taken band |
 
-A search therefore takes from 6 to 9 windows of 864 cycles each. The neighbour step covers a target that lies just past the edge of the nearer band at 1/3 or 2/3 of VDD, where the next band still holds it. It is taken at most once, so a target that falls between two bands ends in `cal_fail` after the neighbour has been counted.
+A search therefore takes from 7 to 10 windows of 864 cycles each. The neighbour step covers a target that lies just past the edge of the nearer band at 1/3 or 2/3 of VDD, where the next band still holds it. It is taken at most once, so a target that falls between two bands ends in `cal_fail` after the neighbour has been counted.
 
 The gap of 352 cycles is set by the preset. The ladder tap drives C1 through 20 kΩ at 1/2 of VDD and 13.3 kΩ at 1/3 and 2/3, and the ladder is the same xhigh_po as R1, so it follows R1's corner (17.36 kΩ for a drawn 15 kΩ at ss). At ss the worst case is 23.2 kΩ into 27.6 pF and C2, a time constant of 664 ns, and the gap must cover five of them (332 cycles). The rest covers the preset switch and the cycles that `psel` and `fb4` spend in their registers. A shorter gap leaves vctrl short of the new level for the start of the window. After a step from 2/3 to 1/3 of VDD a gap of 16 cycles leaves vctrl 18 to 36 mV high over the window, from ff to ss, which counts one or two edges too many.
 
@@ -70,14 +70,15 @@ The outputs follow the state one clock later, and the status register shows the 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
 | 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0) | 0x0e |
-| 1 | band | band[2:0] (2:0), cp_code[1:0] (4:3) used under the overrides | 0x00 |
-| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), band[2:0] (7:5) | 0x00 |
+| 1 | band | band[3:0] (3:0), cp_code[1:0] (5:4) used under the overrides | 0x00 |
+| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), bits 7:5 read 0 | 0x00 |
 | 3 | gain, read only | c_hi − c_lo of the band the search ended on, saturated to 0 and 255 | 0x00 |
+| 4 | result, read only | band[3:0] (3:0) that the last search ended on, cp_code[1:0] (5:4) that the last successful search set | 0x10 |
 
-Addresses 4 to 7 read 0. The search ends on the neighbour band only if it holds the target. If it does not, `band` and the gain register go back to the band chosen before it. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. It never moves to a neighbour. With code_override set, `cp_code` is the band register's code at once.
+Addresses 5 to 7 read 0. The band that the logic drives is on the `band` port, and the result register holds the search's own choice, which the overrides do not change. The search ends on the neighbour band only if it holds the target. If it does not, `band` and the gain register go back to the band chosen before it. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. It never moves to a neighbour. With code_override set, `cp_code` is the band register's code at once.
 
 ## Verification
 
 `python3 -m sukvane.benches.logic` (the `logic` bench) runs the reset test and the closed-loop cases in `tests/logic/` under Icarus with cocotb, and maps the logic to sky130_fd_sc_hd with Yosys. It prints `reset_unknown_outputs`, `failures`, `synth_cells` and `synth_area_um2`.
 
-The cases run the logic against the sampled loop model, which charges C1 from the ladder under preset as the circuit does. Every search is compared with `band_search` in `model/search.py`, which takes the same steps with the same gap. Because the logic's windows open at another `fb4` phase than the model's, each window may count one edge more or fewer than the model, and the band, the gain and the number of windows are checked against every search that such counts allow.
+The cases run the logic against the sampled loop model, which charges C1 from the ladder under preset as the circuit does. Every search is compared with `band_search` in `model/search.py`, which takes the same steps with the same gap. Because the logic's windows open at another `fb4` phase than the model's, each window may count one edge more or fewer than the model, and the band, the gain, the result register and the number of windows are checked against every search that such counts allow. The lock cases run on the model bench's parameter sets in `tests/cases/`, which carry only the bands that the searches and a one-count error asked for. The cases of the sequencer's own behaviour run on the recorded tt set's blocks with sixteen synthetic bands 7% apart. One of them (`nearer_band_either`) puts the target at the geometric middle of two bands, so that one edge in either nearer-band window flips the choice, and it must lock in either band.
