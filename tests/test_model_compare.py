@@ -64,7 +64,7 @@ def test_bad_trains_fail():
 
 def test_model_follows_a_step():
     print("checking the model's step response ...")
-    reference, feedback = compare.model_edges(params(), 12, 1, 8, 0.8875, STEP, 100, 60)
+    reference, feedback = compare.model_edges(params(), 6, 1, 8, 0.8875, STEP, 100, 60)
     result = compare.response(reference, feedback, STEP, 60)
     assert result.step_index == 100
     assert result.movement_s[0] == pytest.approx(0.0, abs=20e-12)

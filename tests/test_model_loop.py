@@ -37,8 +37,8 @@ def test_filter_step_matches_integration(current, span):
 
 def fine_loop(dead_zone, error, **changes):
     loop = SampledLoop(params(dead_zone_s=dead_zone, **changes))
-    loop.set_controls(12, 8, 1, True, True, False, 1)
-    loop.start(loop.curves[12].solve(800e6), True, error)
+    loop.set_controls(6, 8, 1, True, True, False, 1)
+    loop.start(loop.curves[6].solve(800e6), True, error)
     return loop
 
 
@@ -63,7 +63,7 @@ def test_error_inside_dead_zone_gives_no_charge(error):
 
 def test_coarse_charge_follows_the_error_and_reset_pulse():
     loop = SampledLoop(params(reset_delay_s=200e-12))
-    loop.set_controls(12, 8, 1, True, True, False, 1)
+    loop.set_controls(6, 8, 1, True, True, False, 1)
     loop.start(0.9, False, -300e-12)
     before = loop.mean_v
     cycle = loop.step()
@@ -83,7 +83,7 @@ def test_swapped_pump_sign_diverges():
 
 def test_loop_locks_from_mid_rail():
     print("checking lock from mid-rail ...")
-    run = lock.lock_time(params(), 12, 1, 8, starts=4)
+    run = lock.lock_time(params(), 6, 1, 8, starts=4)
     assert 0 < run.lock_time_s < 3e-6
     assert run.lc[-1]
     assert abs(run.errors_s[-1]) < 20e-12
@@ -91,7 +91,7 @@ def test_loop_locks_from_mid_rail():
 
 def test_range_detector_hands_over_with_hysteresis():
     loop = SampledLoop(params())
-    loop.set_controls(12, 8, 1, True, True, False, 1)
+    loop.set_controls(6, 8, 1, True, True, False, 1)
     loop.start(0.9, False, 0.0)
     loop.range_v = 0.3
     loop.step()
@@ -109,8 +109,8 @@ def test_range_detector_hands_over_with_hysteresis():
 
 def test_free_running_counts_and_frequency():
     loop = SampledLoop(params())
-    loop.set_controls(12, 8, 1, False, False, True, 1)
-    expected = float(loop.curves[12](0.9))
+    loop.set_controls(6, 8, 1, False, False, True, 1)
+    expected = float(loop.curves[6](0.9))
     cycles = [loop.step() for _ in range(64)]
     assert cycles[-1].fvco_hz == pytest.approx(expected, rel=1e-9)
     assert sum(cycle.fb_edges for cycle in cycles[1:]) == pytest.approx(63 * 1e-8 * expected / 8, abs=1)
@@ -122,12 +122,12 @@ def test_preset_levels_and_power_down():
     # 800 cycles are 15 time constants of the ladder at 1/2 of VDD
     loop = SampledLoop(params())
     for psel, level in ((0, 0.6), (1, 0.9), (2, 1.2)):
-        loop.set_controls(6, 8, 1, False, False, True, psel)
+        loop.set_controls(3, 8, 1, False, False, True, psel)
         for _ in range(800):
             cycle = loop.step()
         assert cycle.vctrl_v == pytest.approx(level, abs=1e-4)
         assert cycle.vc1_v == pytest.approx(level, abs=1e-4)
-    loop.set_controls(6, 8, 1, False, False, True, 1, pd=True)
+    loop.set_controls(3, 8, 1, False, False, True, 1, pd=True)
     stopped = loop.step()
     assert stopped.fvco_hz == 0 and stopped.fb_edges == 0
 
@@ -174,9 +174,9 @@ def test_preset_step_matches_integration(span):
 def test_preset_charges_through_the_ladder():
     # From 2/3 to 1/3 of VDD the step is 0.6 V, with a time constant of 13.3 kOhm into 26 pF
     loop = SampledLoop(params())
-    loop.set_controls(6, 8, 1, False, False, True, 2)
+    loop.set_controls(3, 8, 1, False, False, True, 2)
     loop.start(1.2, False, 0.0)
-    loop.set_controls(6, 8, 1, False, False, True, 0)
+    loop.set_controls(3, 8, 1, False, False, True, 0)
     tau = ladder_resistance(R1, 0) * (C1 + C2)
     print(f"checking the preset charge with a time constant of {tau * 1e9:.0f} ns ...")
     vctrl = [loop.step().vctrl_v for _ in range(int(math.ceil(5 * tau * 100e6)))]

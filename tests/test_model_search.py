@@ -28,7 +28,7 @@ def counter(curves):
 
 def test_search_picks_band_and_code():
     print("checking a search in the middle of the range ...")
-    result = search.band_search(counter(band_curves(gain_per_v=0.3)), 7)
+    result = search.band_search(counter(band_curves(base_hz=480e6, gain_per_v=0.3)), 7)
     assert not result.cal_fail
     assert result.band == 9
     assert len(result.counts) == 8
