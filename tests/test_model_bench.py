@@ -125,3 +125,23 @@ def test_model_parameters_name_the_tuned_bands():
     with pytest.raises(Exception, match="was not tuned"):
         untuned = min(set(range(16)) - set(tuning.bands()))
         bench.SampledLoop(params).set_controls(untuned, 8, 1, False, False, True, 1)
+
+
+def test_model_search_tunes_what_a_one_count_error_reaches():
+    # Band 12 counts 128.5 edges at half of VDD, so one edge more drops it and tries band 10
+    from sukvane import search_tuning
+    asked = []
+    plain = fake_simulator(asked)
+
+    def simulate(bands, levels, wave):
+        curves = plain(bands, levels, wave)
+        if 12 in curves:
+            vctrl, frequency = curves[12]
+            curves[12] = (vctrl, frequency * 128.5 * 6.25e6 / float(np.interp(0.9, vctrl, frequency)))
+        return curves
+    tuning = search_tuning.Tuning(vdd=1.8)
+    search_tuning.measure_bands(tuning, simulate, [8])
+    result = bench.model_search(block_figures_of(), tuning, simulate, 1.8, "tt", 27.0, "test", 8)
+    print(f"asked for {asked}, chose band {result.band}")
+    assert [entry[0] for entry in result.counts[:2]] == [8, 12]
+    assert 10 in asked and len(asked) == len(set(asked))

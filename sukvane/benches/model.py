@@ -255,21 +255,32 @@ def lock_point(params, band, code, divide, where, diagnostic=False):
 
 
 def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide):
-    """band_search on the sampled loop at the preset levels, tuning any band it asks for that
-    is not tuned yet."""
-    while True:
-        loop = SampledLoop(build_params(figures, tuning.curves(), vdd, corner, temp, commit))
-        count = search.loop_counter(loop)
+    """band_search on the sampled loop at the preset levels, tuning any band that it, or the same
+    search with any one of its counts moved by one, asks for and that is not tuned yet.
 
-        def tuned_count(band, psel):
-            if band not in loop.curves:
-                raise search_tuning.Unmeasured(band)
-            return count(band, psel)
-        try:
-            return search.band_search(tuned_count, divide)
-        except search_tuning.Unmeasured as need:
-            print(f"search N = {divide} on the model asks for band {need.band}, which is tuned now")
-            search_tuning.measure_bands(tuning, simulate, [need.band])
+    The logic's windows can count one edge more or fewer than the model's, so the logic bench
+    needs every band that such a search reaches."""
+    def run(index=None, error=0):
+        while True:
+            loop = SampledLoop(build_params(figures, tuning.curves(), vdd, corner, temp, commit))
+            count = search.loop_counter(loop)
+
+            def tuned_count(band, psel):
+                if band not in loop.curves:
+                    raise search_tuning.Unmeasured(band)
+                return count(band, psel)
+            counter = tuned_count if index is None else search_tuning.moved_counter(tuned_count, index, error)
+            try:
+                return search.band_search(counter, divide)
+            except search_tuning.Unmeasured as need:
+                print(f"search N = {divide} on the model asks for band {need.band}, which is tuned now")
+                search_tuning.measure_bands(tuning, simulate, [need.band])
+
+    result = run()
+    for index in range(len(result.counts)):
+        for error in search_tuning.ERRORS:
+            run(index, error)
+    return result
 
 
 def nearest_allowed_code(result):

@@ -45,3 +45,16 @@ Every run used the schematic with `SUKVANE_JOBS=3 signoff sim signoff/sukvane.to
 | after, ff at 125 °C and 1.71 V | ff | 6.0 | not split | not split |
 
 The last two rows come from `--at temp=-40` and `--at temp=125 --at vdd=1.71`, where the temperature moves go to 125 °C and to -40 °C.
+
+## Sixteen bands
+
+With sixteen bands the bench no longer tunes every band at the preset levels. `sukvane/search_tuning.py` runs the logic's search for 600, 700 and 800 MHz on the floor counts of simulated points, and simulates a band, one transient at all three preset levels, only when a search asks for it. Each search is then replayed with every one of its counts moved by one either way, and the bands those searches ask for are simulated too. The fastest band is tuned at the preset levels for the divider margin. The model's own search, which counts with the preset's settling, tunes any further band it asks for. The parameter set carries only these bands and names them in `tuned_bands` and `tuning`, and the model raises if it is asked to run a band that was not tuned.
+
+The bench still stayed far above the 10 processor-minutes a corner that it was meant to keep. The block decks alone took 11 to 12 processor-minutes in these runs, against about 5.5 for the block decks and all eight presets in the runs above, so the machine's load (a load average of about 9 on eight processors, from other work) is likely to have inflated every figure. The tuning that this change touches took 6.8 processor-minutes at tt for 11 bands, about 37 s a band, where all sixteen would have taken about 9.9 at the same rate.
+
+| Corner | Bands tuned at the preset levels | Block decks | Preset levels | Chosen bands | cpu_min | Wall |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 11 (4, 6 to 15) | 11.9 | 6.8 | 7.7 | 26.3 | 920 s |
+| ss, 125 °C | 6 (8, 11 to 15) | 11.2 | 3.0 | 4.3 | 18.6 | 792 s |
+
+Both runs are `signoff sim signoff/sukvane.toml model --corner CORNER -j 2` on the schematic of commit 63d2371, with `SUKVANE_JOBS` at its default of 3 at tt and at 2 at ss. The searches at tt ask for many bands because 600, 700 and 800 MHz take different paths from band 8, and no one-count error there moved a search to another band. Further savings would have to come from the block decks, which every lock figure reads, or from the chosen bands' runs at the other end of the temperature range.
