@@ -56,5 +56,6 @@ The bench still stayed far above the 10 processor-minutes a corner that it was m
 |---|---|---|---|---|---|---|
 | tt, 27 °C | 11 (4, 6 to 15) | 11.9 | 6.8 | 7.7 | 26.3 | 920 s |
 | ss, 125 °C | 6 (8, 11 to 15) | 11.2 | 3.0 | 4.3 | 18.6 | 792 s |
+| ff, -40 °C | 10 (0 to 8, 15) | 10.2 | 4.0 | 5.3 | 19.5 | 850 s |
 
-Both runs are `signoff sim signoff/sukvane.toml model --corner CORNER -j 2` on the schematic of commit 63d2371, with `SUKVANE_JOBS` at its default of 3 at tt and at 2 at ss. The searches at tt ask for many bands because 600, 700 and 800 MHz take different paths from band 8, and no one-count error there moved a search to another band. Further savings would have to come from the block decks, which every lock figure reads, or from the chosen bands' runs at the other end of the temperature range.
+Every run is `signoff sim signoff/sukvane.toml model --corner CORNER -j 2` on the schematic, with `SUKVANE_JOBS` at its default of 3 at tt and at 2 at ss and ff. The model bench's code was that of commit 63d2371 in all three (later commits until 54c5a6a changed only the logic and tests), and the runs wrote the parameter sets in `tests/cases/`. Commit 54c5a6a then added the bands that the model's own search reaches with one count moved, which these runs did not yet tune. The searches at tt ask for many bands because 600, 700 and 800 MHz take different paths from band 8, and no one-count error there moved a search to another band. Further savings would have to come from the block decks, which every lock figure reads, or from the chosen bands' runs at the other end of the temperature range.
