@@ -129,8 +129,14 @@ class Bench:
             self.quiet = 0
 
         # Step the model with the sampled controls
+        # A recorded set carries only the bands that search asked for, and the logic holds band 0
+        # from reset until its search starts, when the ring is not counted. The nearest tuned band
+        # stands in for it there, and an untuned band anywhere else stops the case.
         outputs = self.outputs
-        self.loop.set_controls(outputs["band"], divide_of(outputs["div_sel"]), outputs["cp_code"],
+        band = outputs["band"]
+        if band not in self.loop.curves and self.state in (None, OFF, SETTLE):
+            band = min(self.loop.curves, key=lambda tuned: abs(tuned - band))
+        self.loop.set_controls(band, divide_of(outputs["div_sel"]), outputs["cp_code"],
                                bool(outputs["en_c"]), bool(outputs["en_f"]), bool(outputs["preset"]),
                                outputs["psel"], pd=bool(outputs["pd"]))
         if self.jump_cycles:
