@@ -9,7 +9,7 @@ from scipy.integrate import solve_ivp
 from model import lock
 from model.loop import (LoopError, SampledLoop, control_voltage, filter_step, ladder_resistance,
                         preset_step)
-from test_model_cases import params
+from test_model_cases import band_curves, params
 
 R1, C1, C2 = 15e3, 25e-12, 1e-12
 
@@ -187,7 +187,7 @@ def test_preset_charges_through_the_ladder():
     assert np.all(np.diff(vctrl) < 0)
 
 
-@pytest.mark.parametrize("arguments", [(8, 8, 1, 0, 0, 1, 1), (3, 5, 1, 0, 0, 1, 1),
+@pytest.mark.parametrize("arguments", [(16, 8, 1, 0, 0, 1, 1), (3, 5, 1, 0, 0, 1, 1),
                                        (3, 8, 4, 0, 0, 1, 1), (3, 8, 1, 0, 0, 1, 3)])
 def test_set_controls_rejects_bad_codes(arguments):
     with pytest.raises(LoopError):
@@ -205,3 +205,10 @@ def test_settled_index_known_answers():
     assert lock.settled_index(errors, lc) is None
     with pytest.raises(lock.LockError):
         lock.settled_index([], [])
+
+
+def test_untuned_band_fails_clearly():
+    loop = SampledLoop(params(bands=band_curves(bands=(9, 10))))
+    loop.set_controls(10, 8, 1, False, False, True, 1)
+    with pytest.raises(LoopError, match="band 11 was not tuned"):
+        loop.set_controls(11, 8, 1, False, False, True, 1)
