@@ -19,6 +19,7 @@ CELLS = ("bias_gen", "vco_ctrl", "phase_buf", "div678")
 MODELS = "sky130A/libs.tech/combined/continuous"
 GROUPS = {"tail": r"Xtail\d", "input": r"Xin\d[ab]", "diode load": r"Xdiode_[pn]\d", "bias load": r"Xbias_[pn]\d"}
 CPU_SECONDS = 1200
+STAGES = 4
 
 
 class KitError(ValueError):
@@ -140,12 +141,22 @@ def contributions(nominal, shifted):
     return {name: float(np.sqrt(np.mean((spacings - nominal) ** 2))) for name, spacings in shifted.items()}
 
 
-def group_sigma(devices, changes):
-    """Spacing sigma of each group, the root sum of squares of its devices' changes."""
+def group_sigma(devices, changes, repeat=1):
+    """Spacing sigma of each group, the root sum of squares of its devices' changes.
+
+    repeat counts each measured device that many times, for stages that were not simulated."""
     totals = {}
     for name, *_, group in devices:
-        totals[group] = totals.get(group, 0.0) + changes[name] ** 2
+        totals[group] = totals.get(group, 0.0) + repeat * changes[name] ** 2
     return {group: math.sqrt(value) for group, value in totals.items()}
+
+
+def first_stage(devices):
+    """The devices of stage 1, which stand for all four identical and equally loaded stages."""
+    chosen = [entry for entry in devices if re.search(r"1[ab]?$", entry[0])]
+    if len(chosen) * STAGES != len(devices):
+        raise KitError(f"stage 1 holds {len(chosen)} of {len(devices)} devices, not a quarter")
+    return chosen
 
 
 def main():
@@ -153,9 +164,14 @@ def main():
     parser.add_argument("header", help="the corner's header.spice from a signoff run folder")
     parser.add_argument("--out", default=str(ROOT / "build" / "ring_sensitivity"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--first-stage", action="store_true",
+                        help="move stage 1's devices only and count each four times")
     arguments = parser.parse_args()
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
+    header = Path(arguments.header).resolve()
+    if not header.is_file():
+        raise OSError(f"{header} is missing")
 
     # Each device's own sigma from the kit
     kit = spice.kit_root() / MODELS
@@ -163,6 +179,9 @@ def main():
     global_text = (kit / "models_global.spice").read_text()
     ring_text = RING.read_text()
     devices = ring_devices(ring_text)
+    repeat = 1
+    if arguments.first_stage:
+        devices, repeat = first_stage(devices), STAGES
     sigmas = {name: threshold_sigma(models, global_text, model, w, l) for name, _, model, w, l, _ in devices}
     for name, _, model, w, l, group in devices:
         print(f"{name} ({group}, {w:g}/{l:g}): sigma {sigmas[name] * 1e3:.2f} mV", flush=True)
@@ -173,7 +192,7 @@ def main():
     def one(item):
         label, name = item
         ring = shifted_ring(ring_text, name, sigmas.get(name, 0.0))
-        spice.run(deck(arguments.header, ring, label), folder, label, cpu_seconds=CPU_SECONDS)
+        spice.run(deck(header, ring, label), folder, label, cpu_seconds=CPU_SECONDS)
         return ring_spacings(folder / f"{label}.txt")
 
     results = dict(zip([label for label, _ in runs], spice.run_all(one, runs, arguments.jobs)))
@@ -184,7 +203,7 @@ def main():
     changes = contributions(nominal, results)
     for name, *_ in devices:
         print(f"{name}: {changes[name]:.3f} ps rms for one sigma")
-    groups = group_sigma(devices, changes)
+    groups = group_sigma(devices, changes, repeat)
     for group, value in groups.items():
         print(f"group {group}: {value:.3f} ps")
     print(f"ring spacing sigma from all groups: {math.sqrt(sum(value ** 2 for value in groups.values())):.3f} ps")

@@ -88,3 +88,18 @@ def test_groups_add_in_root_sum_of_squares():
     devices = ring_sensitivity.ring_devices(RING)
     groups = ring_sensitivity.group_sigma(devices, changes)
     assert groups == pytest.approx({"input": 1.0, "tail": 1.0, "diode load": 0.0, "bias load": 2.0})
+
+
+def test_first_stage_stands_for_four():
+    print("checking that stage 1 counts four times")
+    ring = RING.replace(".ends ring_core", "\n".join(line.replace("1", "2", 1).replace("n1", "n2").replace("t1", "t2")
+                                                     for line in RING.splitlines()[1:5])
+                        + "\n" + "\n".join(line.replace("1", "3", 1) for line in RING.splitlines()[1:5])
+                        + "\n" + "\n".join(line.replace("1", "4", 1) for line in RING.splitlines()[1:5]) + "\n.ends ring_core")
+    devices = ring_sensitivity.ring_devices(ring)
+    chosen = ring_sensitivity.first_stage(devices)
+    assert [name for name, *_ in chosen] == ["Xin1a", "Xtail1", "Xdiode_n1", "Xbias_n1"]
+    groups = ring_sensitivity.group_sigma(chosen, {"Xin1a": 1.0, "Xtail1": 0.5, "Xdiode_n1": 0.0, "Xbias_n1": 2.0}, 4)
+    assert groups == pytest.approx({"input": 2.0, "tail": 1.0, "diode load": 0.0, "bias load": 4.0})
+    with pytest.raises(ring_sensitivity.KitError):
+        ring_sensitivity.first_stage(devices[:-1])
