@@ -58,7 +58,8 @@ Xinvp3 on3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 
 * band capacitors on p1
 * 2.6, 5.2, 10.8 and 22.4 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
-* alone steps against the fixed node capacitance
+* alone steps against the fixed node capacitance. A high band bit turns its capacitors off, so
+* band 15 is the fastest. Steps and ranges of every corner: doc/failures/vco-search-margin.md
 * switches: nfet L 0.15 at Vgs 1.8, 426 uA/um, about 200 ohm against each capacitor
 Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
 Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
