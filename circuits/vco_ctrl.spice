@@ -25,7 +25,7 @@ Xstart rb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1
 
 * Tuned share
 * nfet_03v3_nvt L 0.9 at Vgs 0.24: 3.5 uA/um, gm/ID 11, so it follows vctrl from 0.5 V at every corner
-Xtune sum vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
@@ -62,5 +62,10 @@ Xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 Xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdsum sum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdrb rb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Opens the tuned branch on the follower's drain side, where both ends of the switch stay
+* between the rails, because a switch under the resistor gave a false operating point.
+* lvt, because sum sits only 1.0 V above pd at ss and -40 C, where a regular pfet is off
+* pfet_01v8_lvt L 0.35 at Vsg 1.0 and ss, -40 C: about 0.5 kohm, 15 mV at 30 uA
+Xpdtune td pd sum vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
 .ends vco_ctrl
