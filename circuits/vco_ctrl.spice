@@ -29,6 +29,14 @@ Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45
 * 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
+* Second follower with a regular nfet, whose body effect holds it off below about 0.75 V.
+* It adds about 5.5 to 7 uA at 1.3 V, which lifts Kvco/f at the top of the window, where the
+* linear share alone fell to 0.19 /V (drift deck, knee2 trial, schematic).
+* nfet L 1 at Vgs 0.8 with 0.45 V of source: 3.5 uA/um
+Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 70 kohm, the mix of the tuned share at twice its length
+XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=53.66
+XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8
 
 * Sum of both shares
 Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
