@@ -30,9 +30,9 @@ Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
 * Second follower with a regular nfet, whose body effect holds it off below about 0.75 V.
-* It adds about 5.5 to 7 uA at 1.3 V, which lifts Kvco/f at the top of the window, where the
-* linear share alone fell to 0.19 /V (drift deck, knee2 trial, schematic).
-* nfet L 1 at Vgs 0.8 with 0.45 V of source: 3.5 uA/um
+* It adds 5.3 to 7.3 uA at 1.3 V and lifts Kvco/f at the top of the window from 0.19 to at least
+* 0.23 /V at ff, 1.71 V and 125 C (scripts/vco_drift.py on commit 19c08ae, schematic).
+* nfet L 1 at Vgs 0.85 with 0.45 V of source at 1.3 V: 2.7 to 3.6 uA/um
 Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 70 kohm, the mix of the tuned share at twice its length
 XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=53.66

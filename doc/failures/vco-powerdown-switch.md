@@ -10,8 +10,15 @@ The xhigh_po model's resistance depends on the voltage across it and on its subs
 
 ## Fix
 
-The switch was removed and the resistor goes to vss again, as in every run of the bench that gave figures. While pd is asserted, the tuned branch still draws (vctrl - Vgs)/35 kOhm from vdd through the sum node's pull-up, up to about 30 µA. A switch that is safe for the operating point (on the drain side of the follower) is not built yet.
+The switch under the resistor was removed, and the resistor goes to vss again. The tuned branch is now opened on the follower's drain side instead, by a pfet between the sum node and the drains of both followers, gated by pd. Both ends of that switch stay between the rails in every operating point. A regular pfet (w 4, l 0.15) was tried first, but the sum node sits only 1.0 V above pd at ss and -40 °C, where that pfet hardly conducts: the tuned share stuck at 3.3 uA for every vctrl. The switch is therefore a pfet_01v8_lvt (w 20, l 0.35), which drops at most 18 mV at ss, -40 °C and 1.3 V, where the tuned share fell by 0.9%.
 
-## Run
+`scripts/vco_ctrl_leak.py` runs an operating point of vco_ctrl with bias_gen at each vctrl from 0.5 to 1.3 V in 0.1 V steps, with vco_ctrl on a supply of its own and pd driven through a kit buffer, and prints the current that vco_ctrl draws:
 
-The tuning deck of band 0 at tt with vctrl 1.0 V, with and without the switch, and an operating point of the same deck with every node printed.
+    python3 scripts/vco_ctrl_leak.py --corner tt --out build/leak_tt
+
+| Case (schematic) | Before, commit 678c68b (uA) | After, commit 19c08ae (uA) |
+|---|---|---|
+| tt, 1.8 V, 27 °C, pd high | 10.0 to 25.9 | 0.026 at every vctrl |
+| ff, 1.89 V, 125 °C, pd high | up to 40.0 | up to 12.6 |
+
+At ff and 125 °C the rest is the off current of the lvt switch (7.0 uA) and of the output mirror (2.9 uA), both lvt devices. The core's 10 uA in power-down therefore holds at tt, but at ff and 125 °C vco_ctrl alone draws more, and a longer or regular-Vt switch would trade that against the headroom at ss and -40 °C.
