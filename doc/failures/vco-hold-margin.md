@@ -46,7 +46,7 @@ In attempt 7 the reference current rose by 63% at ss, 53% at tt and 43% at ff fr
 
 Every current that the kit's devices give here (Vsg over a resistor at any density, a constant-gm reference with an nfet or an lvt pfet, the native follower's share) rises hot by more at ss than at ff, the same way the ring itself moves. A sum of such shares moves ss and ff together, so it shifts the drift of every corner alike. The shift that holds ff (+4%) moves the ss bands that search takes to +12%, and the tail current that would hold both (about 0.95 times its cold value at ss and 1.13 at ff, at the lock points) needs a flat share of about 2.4 times the tail current less two other shares, which was not built. A window that reaches higher at 1.89 V is set by the bench and the pump, not by vco_ctrl.
 
-The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.75 V and adds 5.3 to 7.3 uA at 1.3 V, so the top step of the window rises from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C and to 0.30 to 0.34 /V at ss and -40 °C, and the same drift moves the lock point less near the top. The drift at a fixed band and vctrl is left as it was.
+The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.75 V and adds 5.3 to 7.3 uA at 1.3 V, so the top step of the window rises from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C and to 0.30 to 0.34 /V at ss and -40 °C, and the same drift moves the lock point less near the top. The drift at a fixed band and vctrl is left as it was. The second follower's own current rises by only 3 to 5% from -40 to 125 °C at 1.3 V, and a narrower one (w 0.42 at l 2 or 4, with 35 or 17.5 kohm) runs above its zero-temperature point, so its current at 1.3 V falls by 13 to 24% hot (DC runs of vco_ctrl with bias_gen at ss and ff), the wrong way for ff.
 
 ## Fix
 
