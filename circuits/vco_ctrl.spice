@@ -73,7 +73,7 @@ Xpdrb rb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * Opens the tuned branch on the follower's drain side, where both ends of the switch stay
 * between the rails, because a switch under the resistor gave a false operating point.
 * lvt, because sum sits only 1.0 V above pd at ss and -40 C, where a regular pfet is off
-* pfet_01v8_lvt L 0.35 at Vsg 1.0 and ss, -40 C: about 0.5 kohm, 15 mV at 30 uA
+* pfet_01v8_lvt L 0.35 at Vsg 1.0: 18 mV at 21 uA at ss, -40 C and vctrl 1.3 V (DC run, commit 66a288c)
 Xpdtune td pd sum vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
 .ends vco_ctrl
