@@ -29,14 +29,15 @@ Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=5 l=0.9 nf=1 ad=1.45 as=1.45
 * 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=26.83
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
-* Second follower with a regular nfet, whose body effect holds it off below about 0.75 V.
-* It adds 5.3 to 7.3 uA at 1.3 V and lifts Kvco/f at the top of the window from 0.19 to at least
-* 0.23 /V at ff, 1.71 V and 125 C (scripts/vco_drift.py on commit 19c08ae, schematic).
-* nfet L 1 at Vgs 0.85 with 0.45 V of source at 1.3 V: 2.7 to 3.6 uA/um
+* Second follower with a regular nfet, whose body effect holds it nearly off below about 0.7 V.
+* It adds 2.9 to 4.0 uA at 1.3 V and lifts the top step of Kvco/f at ff, 1.71 V and 125 C from
+* 0.19 to 0.23 /V (scripts/vco_drift.py, schematic). At 70 kohm the vco bench read 0.454 /V
+* from 0.6 to 0.7 V at ff (commit 19c08ae), over the 0.44 of the gain code.
+* nfet L 1 at Vgs 0.8 with 0.5 V of source at 1.3 V: 1.5 to 2 uA/um
 Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 70 kohm, the mix of the tuned share at twice its length
-XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=53.66
-XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8
+* 140 kohm, the mix of the tuned share at four times its length
+XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=107.32
+XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6
 
 * Sum of both shares
 Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
