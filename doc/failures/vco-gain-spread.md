@@ -20,7 +20,7 @@ The tuned share is linear in vctrl, (vctrl - Vgs)/R, and the ring's frequency ri
 
 Not fixed. A tuned share that rises faster than linearly with vctrl, or a ring whose frequency follows its current more closely (wider loads, so the swing moves less), would flatten Kvco/f across the window. Moving the fixed share up by 4% brings ss at -40 °C inside and ff at 1.71 V and 125 °C further outside, since the ratio of the two extremes (2.15) is over the 2:1 of the range.
 
-The second, regular-nfet follower of commit 19c08ae (`vco-gain-window-top.md`, attempt 4) raises the top of the window only. In the drift deck at ss and -40 °C the step from 0.5 to 0.6 V still reads 0.429 to 0.463 /V, so the high end of this spread is unchanged, while the low end at 2VDD/3 rises with the steps near 1.1 to 1.3 V.
+The second, regular-nfet follower of commits 19c08ae and a38c0f8 (`vco-gain-window-top.md`, attempt 4) raises the top of the window only. In the drift deck at ss and -40 °C (70 kohm) the step from 0.5 to 0.6 V still reads 0.429 to 0.463 /V, so the high end of this spread is unchanged, while the low end at 2VDD/3 rises with the steps near 1.1 to 1.3 V.
 
 ## Run
 

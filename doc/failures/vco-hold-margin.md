@@ -38,7 +38,7 @@ The runs below used bands 0, 3, 5 and 7 at 0.5, 0.9 and 1.3 V, on the schematic,
 | 7 | fixed share from a pfet_01v8_lvt beta multiplier of the loads' device (w 1.2 and 4.8, l 0.35, K 4, 12 kohm of the 26% xhigh_po mix) | +40.8 to +18.6, +32.3 to +12.8 | +16.2 to +4.3, +13.7 to +2.3, +10.4 to -0.2 |
 | 8a | swing reference at the loads' density (w 0.5, 60 kohm) | +15.1 to +7.2, +9.4 to +2.6 | +2.5 to -3.8, +0.5 to -5.5, -2.2 to -7.6 |
 | 8b | swing reference at a quarter of its density (w 4, 42.5 kohm) | +2.4 to +0.9, -2.1 to -3.1 | -7.5 to -9.1, -9.4 to -10.7, -11.8 to -12.7 |
-| 9 | regular-nfet follower added to the tuned share (committed) | +8.3 to +3.2, +3.3 to -0.8 | -1.8 to -6.9, -3.8 to -8.4, -6.3 to -10.3 |
+| 9 | regular-nfet follower into 70 kohm added to the tuned share (commit 19c08ae) | +8.3 to +3.2, +3.3 to -0.8 | -1.8 to -6.9, -3.8 to -8.4, -6.3 to -10.3 |
 
 In attempt 7 the reference current rose by 63% at ss, 53% at tt and 43% at ff from -40 to 125 °C while the replica's swing moved by 40 mV at most (DC runs of vco_ctrl with bias_gen), so the ring does not run at a fixed gm/C. Its frequency follows the tail current over the swing more closely, but in the unchanged design that ratio still predicts band 5 at 0.9 V 14% (ss) and 20% (ff) faster hot than the drift deck measures.
 
@@ -46,7 +46,7 @@ In attempt 7 the reference current rose by 63% at ss, 53% at tt and 43% at ff fr
 
 Every current that the kit's devices give here (Vsg over a resistor at any density, a constant-gm reference with an nfet or an lvt pfet, the native follower's share) rises hot by more at ss than at ff, the same way the ring itself moves. A sum of such shares moves ss and ff together, so it shifts the drift of every corner alike. The shift that holds ff (+4%) moves the ss bands that search takes to +12%, and the tail current that would hold both (about 0.95 times its cold value at ss and 1.13 at ff, at the lock points) needs a flat share of about 2.4 times the tail current less two other shares, which was not built. A window that reaches higher at 1.89 V is set by the bench and the pump, not by vco_ctrl.
 
-The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.75 V and adds 5.3 to 7.3 uA at 1.3 V, so the top step of the window rises from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C and to 0.30 to 0.34 /V at ss and -40 °C, and the same drift moves the lock point less near the top. The drift at a fixed band and vctrl is left as it was. The second follower's own current rises by only 3 to 5% from -40 to 125 °C at 1.3 V, and a narrower one (w 0.42 at l 2 or 4, with 35 or 17.5 kohm) runs above its zero-temperature point, so its current at 1.3 V falls by 13 to 24% hot (DC runs of vco_ctrl with bias_gen at ss and ff), the wrong way for ff.
+The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.7 V. Into 70 kohm it added 5.3 to 7.3 uA at 1.3 V and lifted the top step of the window from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C, but also lifted the steps near 0.6 V at ff over 0.44 /V, so it now works into 140 kohm (commit a38c0f8, top step 0.23 to 0.24 /V in the same case, `vco-gain-window-top.md`). The same drift then moves the lock point less near the top. The drift at a fixed band and vctrl is left as it was. The second follower's own current rises by only 3 to 5% from -40 to 125 °C at 1.3 V, and a narrower one (w 0.42 at l 2 or 4, with 35 or 17.5 kohm) runs above its zero-temperature point, so its current at 1.3 V falls by 13 to 24% hot (DC runs of vco_ctrl with bias_gen at ss and ff), the wrong way for ff.
 
 ## Fix
 
