@@ -15,18 +15,21 @@ xsourcep sourcep inp vss sky130_fd_pr__res_xhigh_po_1p41 l=0.71
 xsourcen sourcen inn vss sky130_fd_pr__res_xhigh_po_1p41 l=0.71
 
 * Converter on its lane wiring and sampler pin
-xdut vdd vss nbias inp inn out phase_buf
+xdut vdd vss pd nbias inp inn out phase_buf
 xlane out vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
 
 * The converter on the complementary phase of the same ring stage
-xother vdd vss nbias inn inp other phase_buf
+xother vdd vss pd nbias inn inp other phase_buf
 xlaneother other vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
 
 * Ring wiring on each input, 40 um
 xwirep inp vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwiren inn vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 
-.nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}
+* Start the bias near its operating point. Without nbias, two mismatch samples
+* at ss and -40 C solved into a state of the beta multiplier with pbias below
+* nbias and almost no current, which its start-up does not leave
+.nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd} v(nbias)=0.78
 .options method=trap rshunt=1e12
 
 .control

@@ -8,6 +8,13 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 vpdsrc pdsrc 0 0
 xpdbuf pdsrc vss vss vdd vdd pd sky130_fd_sc_hd__buf_2
+
+* Converters' power-down, released at 0.1 ns
+* Held in power-down for the operating point, the clock converter rests low and
+* the divider's dynamic nodes are defined. The bias and oscillator keep their
+* own power-down low, so that the ring starts from its kick.
+vpdconvsrc pdconvsrc 0 pwl(0 {vdd} 0.1n {vdd} 0.15n 0)
+xpdconvbuf pdconvsrc vss vss vdd vdd pdconv sky130_fd_sc_hd__buf_2
 vband0 bandsrc0 0 {phase_bit0*vdd}
 xbandbuf0 bandsrc0 vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
 vband1 bandsrc1 0 {phase_bit1*vdd}
@@ -25,18 +32,18 @@ xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
 xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 
 * Converters as pll_core places them
-xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
-xbuf1 vdd vss nbias p2 n2 ph1 phase_buf
-xbuf2 vdd vss nbias p3 n3 ph2 phase_buf
-xbuf3 vdd vss nbias p4 n4 ph3 phase_buf
-xbuf4 vdd vss nbias n1 p1 ph4 phase_buf
-xbuf5 vdd vss nbias n2 p2 ph5 phase_buf
-xbuf6 vdd vss nbias n3 p3 ph6 phase_buf
-xbuf7 vdd vss nbias n4 p4 ph7 phase_buf
-xbufclk vdd vss nbias p4 n4 clk phase_buf
-xdummy1 vdd vss nbias p1 n1 dummy1 phase_buf
-xdummy2 vdd vss nbias p2 n2 dummy2 phase_buf
-xdummy3 vdd vss nbias p3 n3 dummy3 phase_buf
+xbuf0 vdd vss pdconv nbias p1 n1 ph0 phase_buf
+xbuf1 vdd vss pdconv nbias p2 n2 ph1 phase_buf
+xbuf2 vdd vss pdconv nbias p3 n3 ph2 phase_buf
+xbuf3 vdd vss pdconv nbias p4 n4 ph3 phase_buf
+xbuf4 vdd vss pdconv nbias n1 p1 ph4 phase_buf
+xbuf5 vdd vss pdconv nbias n2 p2 ph5 phase_buf
+xbuf6 vdd vss pdconv nbias n3 p3 ph6 phase_buf
+xbuf7 vdd vss pdconv nbias n4 p4 ph7 phase_buf
+xbufclk vdd vss pdconv nbias p4 n4 clk phase_buf
+xdummy1 vdd vss pdconv nbias p1 n1 dummy1 phase_buf
+xdummy2 vdd vss pdconv nbias p2 n2 dummy2 phase_buf
+xdummy3 vdd vss pdconv nbias p3 n3 dummy3 phase_buf
 
 * Lane wiring and sampler pin, 90 fF on every phase
 xlane0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
@@ -65,11 +72,8 @@ xwn3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwp4 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 
-* Start the ring off balance, and the pump reference near its operating point.
-* The divider's clock starts low: left to the clock converter, which rests at
-* VDD, some mismatch samples found no operating point, because the divider's
-* dynamic nodes then float (doc/failures/converter-self-bias-operating-point.md)
-.ic v(p1)={vdd-0.4} v(n1)={vdd-0.2} v(clk)=0
+* Start the ring off balance, and the pump reference near its operating point
+.ic v(p1)={vdd-0.4} v(n1)={vdd-0.2}
 .nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}
 .options method=trap rshunt=1e12
 .csparam phase_known={phase_known}

@@ -12,7 +12,11 @@
 * through the first inverter's gain, 17% in band 3 at vctrl 0.6 V and 4% in
 * band 5 at 0.9 V, which bent the tuning curves.
 
-.subckt phase_buf vdd vss nbias inp inn out
+.subckt phase_buf vdd vss pd nbias inp inn out
+
+* power-down inverter
+Xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * native followers, w 3, l 0.5: the ring then runs within 0.6% of its
 * frequency with the nfet-pair converter before, in bands 3 and 5 across the
@@ -22,7 +26,8 @@
 * they ran it 3% faster
 Xfp vdd inp fp vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xfn vdd inn fn vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* follower tails mirror nbias (w 8, l 1 at 40 uA), so they stop in power-down
+* follower tails mirror nbias (w 8, l 1 at 40 uA); bias_gen grounds nbias in
+* power-down, which stops them
 Xfpt fp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xfnt fn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -33,10 +38,10 @@ Xcn fn an sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * first inverters at l 0.15: with them the edges spread by 5.5 ps sigma over
 * 30 samples at tt; they set most of it, and w 2 and 5 gave about 4 ps, w 1
 * and 2.5 about 7.5 ps (converter deck without the followers)
-Xi1pn bp ap vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xi1pp bp ap vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
-Xi1nn bn an vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-Xi1np bn an vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xi1pn bp ap gp vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xi1pp bp ap hp vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xi1nn bn an gn vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+Xi1np bn an hn vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * self-bias, 120 kohm of high_po: the input settles within a few ns of start.
 * 147 kohm of xhigh_po, with its voltage-dependent body model, made the
@@ -44,6 +49,25 @@ Xi1np bn an vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 
 * slowed the ring more
 Xrp bp ap vss sky130_fd_pr__res_high_po_0p35 l=120
 Xrn bn an vss sky130_fd_pr__res_high_po_0p35 l=120
+
+* rail switches of the first inverters, four fingers of 7 and 2.8 (eight times
+* the inverter), fully on with the whole supply on their gates. At twice the
+* inverter the duty cycle rose by 0.35% at ss; a switch in the self-bias path
+* instead sits at mid-rail, where its resistance follows the swing, and moved
+* the duty cycle at ss and -40 C by -1.3% (converter deck)
+Xhp hp pd vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
+Xgp gp pdb vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=3.248 as=3.248 pd=24.72 ps=24.72
+Xhn hn pd vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32
+Xgn gn pdb vss vss sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=3.248 as=3.248 pd=24.72 ps=24.72
+
+* power-down levels: bp high and bn low, which the tie holds without a fight.
+* The resistors then take ap high and an low, and out rests low, which keeps
+* the divider's dynamic nodes defined. Each side carries the other's clamp,
+* off, so that both see one load
+Xcpp bp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcpn bp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcnn bn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcnp bn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tie, weak against the first inverters so that it holds the sides
 * complementary without latching against the input

@@ -67,18 +67,18 @@ vdnf dnf vss 0
 vdnfb dnfb vdd 0
 """
 RING_BLOCKS = """xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
-xbuf0 vdd vss nbias p1 n1 ph0 phase_buf
-xbuf1 vdd vss nbias p2 n2 ph1 phase_buf
-xbuf2 vdd vss nbias p3 n3 ph2 phase_buf
-xbuf3 vdd vss nbias p4 n4 ph3 phase_buf
-xbuf4 vdd vss nbias n1 p1 ph4 phase_buf
-xbuf5 vdd vss nbias n2 p2 ph5 phase_buf
-xbuf6 vdd vss nbias n3 p3 ph6 phase_buf
-xbuf7 vdd vss nbias n4 p4 ph7 phase_buf
-xbufclk vdd vss nbias p4 n4 clk phase_buf
-xdummy1 vdd vss nbias p1 n1 dummy1 phase_buf
-xdummy2 vdd vss nbias p2 n2 dummy2 phase_buf
-xdummy3 vdd vss nbias p3 n3 dummy3 phase_buf
+xbuf0 vdd vss pd nbias p1 n1 ph0 phase_buf
+xbuf1 vdd vss pd nbias p2 n2 ph1 phase_buf
+xbuf2 vdd vss pd nbias p3 n3 ph2 phase_buf
+xbuf3 vdd vss pd nbias p4 n4 ph3 phase_buf
+xbuf4 vdd vss pd nbias n1 p1 ph4 phase_buf
+xbuf5 vdd vss pd nbias n2 p2 ph5 phase_buf
+xbuf6 vdd vss pd nbias n3 p3 ph6 phase_buf
+xbuf7 vdd vss pd nbias n4 p4 ph7 phase_buf
+xbufclk vdd vss pd nbias p4 n4 clk phase_buf
+xdummy1 vdd vss pd nbias p1 n1 dummy1 phase_buf
+xdummy2 vdd vss pd nbias p2 n2 dummy2 phase_buf
+xdummy3 vdd vss pd nbias p3 n3 dummy3 phase_buf
 """
 HELD_PORTS = "vdd vss pd band0 band1 band2 code0 code1 en_c en_f preset psel0 psel1 vctrl lc"
 

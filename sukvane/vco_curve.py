@@ -92,7 +92,7 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
               "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl",
               "xring vdd vss vbn vbp band0 band1 band2 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
     for out, inp, inn in BUFFERS:
-        lines.append(f"xbuf_{out} vdd vss nbias {inp} {inn} {out} phase_buf")
+        lines.append(f"xbuf_{out} vdd vss pd nbias {inp} {inn} {out} phase_buf")
         lines.append(f"xload_{out} {out} vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
     for node in ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"):
         lines.append(f"xwire_{node} {node} vss sky130_fd_pr__cap_mim_m3_1 w={WIRE_SIDE_UM} l={WIRE_SIDE_UM}")
