@@ -31,9 +31,11 @@ Xfn vdd inn fn vss sky130_fd_pr__nfet_03v3_nvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd
 Xfpt fp nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xfnt fn nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* coupling, about 11 fF, about twice the first inverter's gate
-Xcp fp ap sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Xcn fn an sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* coupling, 3 x 3: at 2 x 2 the duty error without mismatch was -1.11% at ss
+* and -40 C and +0.90% at ss, a spread of 2.0%, and 3 x 3 narrows it to 1.7%
+* (converter deck)
+Xcp fp ap sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+Xcn fn an sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * first inverters at l 0.15: with them the edges spread by 5.5 ps sigma over
 * 30 samples at tt; they set most of it, and w 2 and 5 gave about 4 ps, w 1
@@ -77,10 +79,12 @@ Xtnn bp bn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd
 Xtnp bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.3 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * second stage: with wn 0.6 the duty cycle sat about 1% high at every corner
+* wp 1.525 centres the duty error between ss and ss at -40 C; each 0.025 of wp
+* adds about 0.07% at both
 Xi2pn cp bp vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xi2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xi2pp cp bp vdd vdd sky130_fd_pr__pfet_01v8 w=1.525 l=0.15 nf=1 ad=0.44225 as=0.44225 pd=3.63 ps=3.63
 Xi2nn cn bn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-Xi2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xi2np cn bn vdd vdd sky130_fd_pr__pfet_01v8 w=1.525 l=0.15 nf=1 ad=0.44225 as=0.44225 pd=3.63 ps=3.63
 
 * third stage, fo4 delay 57 ps at wn 1, wp 2
 Xi3pn dp cp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
