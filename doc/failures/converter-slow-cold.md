@@ -17,8 +17,10 @@ The duty error without mismatch does not come from the tails either. Tails of tw
 
 ## Fix
 
-Partly fixed. The lost edges are gone from the converter deck. The low-current state of bias_gen is still a solution of its circuit at ss and -40 °C in two samples of 30, which its start-up does not leave, so it belongs to bias_gen. The duty error without mismatch is still outside ±1% at ss and -40 °C.
+The lost edges are gone from the converter deck. The low-current state of bias_gen is still a solution of its circuit at ss and -40 °C in two samples of 30, which its start-up does not leave, so it belongs to bias_gen.
+
+The duty error's spread between ss at 125 °C and at -40 °C did not move with the tails or the second stage, which shifts both ends alike, and a 240 kΩ self-bias lost every edge at -40 °C. The spread grew with the tie's strength (3.0% at twice its width, 1.7% at 0.42 wide), but a weaker tie also weakens what the tie-gate fault shows, so it was left alone. Coupling capacitors of 3 x 3 narrowed it from 2.0 to 1.7% (4 x 4 gave no more), and a second-stage pfet of w 1.525 centres it. On commit 2ec253f the duty error without mismatch is -0.846% at ss and -40 °C, +0.845% at ss, +0.597% at tt, and every one of the 30 samples at ss and -40 °C keeps both edges, with edge spreads of 11.5 ps (rise) and 9.4 ps (fall) sigma.
 
 ## Runs
 
-`signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 678c68b and 4576ad6, from the schematic, and the decks that these runs wrote, rerun by hand with the tails, the start and the probes changed (not committed).
+`signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 678c68b, 4576ad6 and 2ec253f, and at tt and ss on 2ec253f, from the schematic, and the decks that these runs wrote, rerun by hand with the tails, the start and the probes changed (not committed).
