@@ -20,12 +20,14 @@ Rail switches on the first inverters instead, two header and two footer devices,
 
 ## Cause
 
-A switch in the self-bias path sits near mid-rail, where neither half of a transmission gate is far above its threshold at ss and -40 °C (the regular nfet of w 0.42 conducts 6 µS there, the lvt one 66 µS). Its conductance then follows the swing, and the path rectifies a little of it, which pulls the input's resting level about 15 mV below the inverter's threshold. A linear 15 kΩ in the same place moved nothing. Clamp drains on the inputs take a share of the coupled swing.
+A switch in the self-bias path sits near mid-rail, where neither half of a transmission gate is far above its threshold at ss and -40 °C (the regular nfet of w 0.42 conducts 6 µS there, the lvt one 66 µS). Its conductance then follows the swing, and the path rectifies a little of it, which pulls the input's resting level 10 to 30 mV below where it rests without the switch. A linear 15 kΩ in the same place moved nothing. Clamp drains on the inputs take a share of the coupled swing.
 
 ## Fix
 
 Each first inverter has a header of 28/0.15 and a footer of 11.2/0.15 in four fingers, whose gates see the whole supply. Clamps of minimum size hold bp high and bn low in power-down, where the tie agrees with them, and the self-bias resistors then carry both inputs to the same rails, so no current flows through them. The output rests low, which keeps the divider's dynamic nodes defined. Each side carries the other's clamp, switched off, so that both tied nodes see one load.
 
+With pd high the twelve converters draw 0.024 µA together, and the whole core 30.3 µA with vctrl held at 1.3 V, of which vco_ctrl draws 25.9 µA, range_det 3.1 µA and ring_core 1.0 µA (powerdown bench at tt on commit e71202a, schematic, split by a sense source on each block's supply in a copy of its deck). With pd low the switches draw no standing current, and the converter deck's supply current at tt is 0.739 mA against 0.765 mA with the converter of commit 678c68b.
+
 ## Runs
 
-The converter deck (`benches/converter.sp`) and its waveforms, rerun by hand with each scheme in place of `circuits/phase_buf.spice`, at ss and -40 °C and at ss, on the decks that `signoff sim signoff/sukvane.toml converter` wrote. None of these runs was committed.
+`signoff sim signoff/sukvane.toml powerdown --corner tt` on commit e71202a. The converter deck (`benches/converter.sp`) and its waveforms, rerun by hand with each scheme in place of `circuits/phase_buf.spice`, at ss and -40 °C and at ss, on the decks that `signoff sim signoff/sukvane.toml converter` wrote. None of these runs was committed.
