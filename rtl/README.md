@@ -75,7 +75,7 @@ The outputs follow the state one clock later, and the status register shows the 
 | 3 | gain, read only | c_hi − c_lo of the band the search ended on, saturated to 0 and 255 | 0x00 |
 | 4 | result, read only | band[3:0] (3:0) that the last search ended on, cp_code[1:0] (5:4) that the last successful search set | 0x10 |
 
-Addresses 5 to 7 read 0. The band that the logic drives is on the `band` port, and the result register holds the search's own choice, which the overrides do not change. The search ends on the neighbour band only if it holds the target. If it does not, `band` and the gain register go back to the band chosen before it. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. It never moves to a neighbour. With code_override set, `cp_code` is the band register's code at once.
+Addresses 5 to 7 read 0. The band that the logic drives is on the `band` port. The result register holds the search's own choice, so under code_override it still shows the code that the search set, and after a search under band_override it shows the override band. The search ends on the neighbour band only if it holds the target. If it does not, `band` and the gain register go back to the band chosen before it. With band_override set, the next search skips the successive approximation and the nearer band, takes the band register's band, and still counts the two gain windows, so that the range check and the pump code come from that band. It never moves to a neighbour. With code_override set, `cp_code` is the band register's code at once.
 
 ## Verification
 
