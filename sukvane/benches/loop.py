@@ -368,21 +368,23 @@ def settling_includes(folder, vctrl, frequency):
 
 
 def block_parameters(folder, includes, vdd, corner, temp, jobs):
-    """Block decks and every band at the preset levels, then the band and code that search gives.
+    """Block decks and the bands that band search asks for at the preset levels, then the band and
+    code that search gives.
 
     The div deck runs too, because the loop parameters hold the divider's highest clock.
     """
-    figures, curves = model_bench.block_figures(Path(folder) / "blocks", vdd, includes, jobs)
+    folder = Path(folder) / "blocks"
+    figures = model_bench.block_decks(folder, vdd, includes, jobs)
+    tuning, simulate = model_bench.search_points(folder, vdd, includes, jobs)
     commit = model_bench.source_commit()
-    at_presets = model_bench.build_params(figures, curves, vdd, corner, temp, commit)
-    result = search.band_search(search.loop_counter(SampledLoop(at_presets)), DIVIDE)
+    result = model_bench.model_search(figures, tuning, simulate, vdd, corner, temp, commit, DIVIDE)
     counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
     print(f"search N = {DIVIDE}: band {result.band}, counts {counts}, gain count {result.gain}, "
           f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
     if result.cal_fail or result.code is None:
         raise measure.MeasureError(f"band search fails at N = {DIVIDE} (band {result.band}, "
                                    f"wanted pump scale {result.scale:.3f})")
-    return figures, curves, commit, result
+    return figures, tuning.curves(), commit, result
 
 
 def band_curve(folder, includes, vdd, band, presets):

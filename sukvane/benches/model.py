@@ -161,14 +161,6 @@ def search_points(folder, vdd, includes, jobs):
     return tuning, simulate
 
 
-def block_figures(folder, vdd, includes, jobs, niced=True):
-    """Run the block decks, then the bands that band search asks for at the preset levels, and
-    return the deck figures and the curves of those bands."""
-    figures = block_decks(folder, vdd, includes, jobs, niced)
-    tuning, _ = search_points(folder, vdd, includes, jobs)
-    return figures, tuning.curves()
-
-
 def one(figures, bench, name):
     values = figures[bench].get(name)
     if not values:
