@@ -46,7 +46,7 @@ In attempt 7 the reference current rose by 63% at ss, 53% at tt and 43% at ff fr
 
 Every current that the kit's devices give here (Vsg over a resistor at any density, a constant-gm reference with an nfet or an lvt pfet, the native follower's share) rises hot by more at ss than at ff, the same way the ring itself moves. A sum of such shares moves ss and ff together, so it shifts the drift of every corner alike. The shift that holds ff (+4%) moves the ss bands that search takes to +12%, and the tail current that would hold both (about 0.95 times its cold value at ss and 1.13 at ff, at the lock points) needs a flat share of about 2.4 times the tail current less two other shares, which was not built. A window that reaches higher at 1.89 V is set by the bench and the pump, not by vco_ctrl.
 
-The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.7 V. Into 70 kohm it added 5.3 to 7.3 uA at 1.3 V and lifted the top step of the window from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C, but also lifted the steps near 0.6 V at ff over 0.44 /V, so it now works into 140 kohm (commit a38c0f8, top step 0.23 to 0.24 /V in the same case, `vco-gain-window-top.md`). The same drift then moves the lock point less near the top. With 70 kohm the vco bench at ff (`signoff sim signoff/sukvane.toml vco --corner ff -j 2` on commit 19c08ae, stopped after the 1.89 V hold, whose margins were computed from its curves with the bench's own `hold_cases`) gave 68 mV at 1.89 V: search at -40 °C takes band 2 for 800 MHz, which needs 1.232 V at 125 °C, against 17 mV at ff for the unchanged design in `signoff/pending`. The other five cases kept 204 to 394 mV. With 140 kohm (commit a38c0f8) the same hold at ff and 1.89 V, run with the bench's own `measure_hold` on the drift deck's model includes (search at both ends, the chosen bands tuned at the other end, no vco bench run), gave 163 mV: search at -40 °C takes band 1 for 700 MHz, which needs 1.137 V at 125 °C, and band 3 for 800 MHz, which needs 1.059 V. The hold at 1.71 V and at tt and ss was not rerun. The drift at a fixed band and vctrl is left as it was. The second follower's own current rises by only 3 to 5% from -40 to 125 °C at 1.3 V, and a narrower one (w 0.42 at l 2 or 4, with 35 or 17.5 kohm) runs above its zero-temperature point, so its current at 1.3 V falls by 13 to 24% hot (DC runs of vco_ctrl with bias_gen at ss and ff), the wrong way for ff.
+The design therefore takes the second way, a higher Kvco/f at the top of the window, where the ff hold fails (attempt 9). A second follower with a regular nfet starts near 0.7 V. Into 70 kohm it added 5.3 to 7.3 uA at 1.3 V and lifted the top step of the window from 0.19 to 0.23 to 0.26 /V at ff, 1.71 V and 125 °C, but also lifted the steps near 0.6 V at ff over 0.44 /V, so it now works into 140 kohm (commit a38c0f8, top step 0.23 to 0.24 /V in the same case, `vco-gain-window-top.md`). The same drift then moves the lock point less near the top. With 70 kohm the vco bench at ff (`signoff sim signoff/sukvane.toml vco --corner ff -j 2` on commit 19c08ae, stopped after the 1.89 V hold, whose margins were computed from its curves with the bench's own `hold_cases`) gave 68 mV at 1.89 V: search at -40 °C takes band 2 for 800 MHz, which needs 1.232 V at 125 °C, against 17 mV at ff for the unchanged design in `signoff/pending`. The other five cases kept 204 to 394 mV. With 140 kohm (commit a38c0f8) the same hold at ff and 1.89 V, run with the bench's own `measure_hold` on the drift deck's model includes (search at both ends, the chosen bands tuned at the other end, no vco bench run), gave 163 mV: search at -40 °C takes band 1 for 700 MHz, which needs 1.137 V at 125 °C, and band 3 for 800 MHz, which needs 1.059 V. At ff with high R and C (the passive crossing) the same run gave 40 mV, against -89 mV in `signoff/pending`: search at -40 °C takes band 5 for 800 MHz, which needs 1.260 V at 125 °C. The hold at 1.71 V, at tt and ss and at ss with low R and C was not rerun. The drift at a fixed band and vctrl is left as it was. The second follower's own current rises by only 3 to 5% from -40 to 125 °C at 1.3 V, and a narrower one (w 0.42 at l 2 or 4, with 35 or 17.5 kohm) runs above its zero-temperature point, so its current at 1.3 V falls by 13 to 24% hot (DC runs of vco_ctrl with bias_gen at ss and ff), the wrong way for ff.
 
 ## Fix
 
