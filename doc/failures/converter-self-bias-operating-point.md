@@ -16,6 +16,8 @@ The phases bench starts the divider's clock low with `.ic v(clk)=0`, beside the 
 
 A smaller shunt was tried first. At 10 GΩ the five stalled decks of the second run solved, but the next run stalled again on two ss samples and three ff samples, and at 100 MΩ one ff sample still stalled. At 10 MΩ that ff deck solved, but the shunt then moved the figures: the ring ran 0.7% slower and the phases' duty cycles 0.2% lower in four tt samples, so it was not kept.
 
+Once the converter had a power-down input, whose output rests low, the phases bench dropped the initial condition. It holds the converters in power-down for its operating point through their own kit buffer and releases them at 0.1 ns, while the bias and oscillator run from the start, so that the ring still starts from its kick. All 30 samples at tt then found their operating point, one of them after gmin stepping, on commits 4576ad6 and 2ec253f (`signoff sim signoff/sukvane.toml phases --corner tt`, schematic).
+
 ## Runs
 
 `signoff sim signoff/sukvane.toml phases --corner tt --samples 30` on the converter with xhigh_po and again with high_po, and at all three corners with the native followers, then the stalled samples' decks rerun by hand with the divider, the clock converter, the tie or the output stages removed or changed, with the shunt at 10 MΩ to 10 GΩ, and with the clock held at 0 V or VDD in the operating point. The runs at 10 MΩ were read with the bench's own post.
