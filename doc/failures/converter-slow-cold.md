@@ -21,6 +21,8 @@ The lost edges are gone from the converter deck. The low-current state of bias_g
 
 The duty error's spread between ss at 125 °C and at -40 °C did not move with the tails or the second stage, which shifts both ends alike, and a 240 kΩ self-bias lost every edge at -40 °C. The spread grew with the tie's strength (3.0% at twice its width, 1.7% at 0.42 wide), but a weaker tie also weakens what the tie-gate fault shows, so it was left alone. Coupling capacitors of 3 x 3 narrowed it from 2.0 to 1.7% (4 x 4 gave no more), and a second-stage pfet of w 1.525 centres it. On commit 2ec253f the duty error without mismatch is -0.846% at ss and -40 °C, +0.845% at ss, +0.597% at tt, and every one of the 30 samples at ss and -40 °C keeps both edges, with edge spreads of 11.5 ps (rise) and 9.4 ps (fall) sigma.
 
+The larger capacitor loads the followers more, and the ring runs 0.37 to 0.48% slower in each of the 30 samples of the phases bench at tt (commit 2ec253f against 4576ad6, schematic). The vco bench at tt on commit e71202a reads 389.4 to 1093.6 MHz, an overlap of 38.8%, a search margin of 1.69%, a hold margin of 37 mV and a least Kvco/f of 0.214 /V, against 390.7 to 1100.4 MHz, 38.7%, 1.99%, 50 mV and 0.214 /V in the README. The vco bench was not rerun on commit 678c68b on the same machine, so how much of the fall in the two margins the capacitor causes is not yet known.
+
 ## Runs
 
-`signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 678c68b, 4576ad6 and 2ec253f, and at tt and ss on 2ec253f, from the schematic, and the decks that these runs wrote, rerun by hand with the tails, the start and the probes changed (not committed).
+`signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 678c68b, 4576ad6 and 2ec253f, and at tt and ss on 2ec253f, `signoff sim signoff/sukvane.toml phases --corner tt` on 4576ad6 and 2ec253f, `signoff sim signoff/sukvane.toml vco --corner tt` on e71202a, from the schematic, and the decks that these runs wrote, rerun by hand with the tails, the start and the probes changed (not committed).
