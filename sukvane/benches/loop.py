@@ -13,7 +13,7 @@ import numpy as np
 
 from model import compare, params as loop_params, search
 from model.loop import SampledLoop
-from sukvane import loop_lock, measure, spice, vco_curve
+from sukvane import loop_lock, measure, search_tuning, spice, vco_curve
 from sukvane.benches import model as model_bench
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -368,16 +368,21 @@ def settling_includes(folder, vctrl, frequency):
 
 
 def block_parameters(folder, includes, vdd, corner, temp, jobs):
-    """Block decks and the bands that band search asks for at the preset levels, then the band and
-    code that search gives.
+    """Block decks and the bands that band search for N = 8 asks for at the preset levels, then the
+    band and code that search gives on the sampled loop.
 
-    The div deck runs too, because the loop parameters hold the divider's highest clock.
+    The div deck runs too, because the loop parameters hold the divider's highest clock. The
+    search's bands are tuned beside the block decks, since each of its steps waits for the last.
     """
     folder = Path(folder) / "blocks"
-    figures = model_bench.block_decks(folder, vdd, includes, jobs)
-    tuning, simulate = model_bench.search_points(folder, vdd, includes, jobs)
+    simulate = search_tuning.spice_simulator(folder / "vco", includes, vdd, None, jobs, "loop_search")
+    tuning = search_tuning.Tuning(vdd=float(vdd))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        decks = pool.submit(model_bench.block_decks, folder, vdd, includes, jobs)
+        search_tuning.settle(tuning, simulate, {TARGET_HZ: lambda count: search.band_search(count, DIVIDE)})
+        figures = decks.result()
     commit = model_bench.source_commit()
-    result = model_bench.model_search(figures, tuning, simulate, vdd, corner, temp, commit, DIVIDE)
+    result = model_bench.model_search(figures, tuning, simulate, vdd, corner, temp, commit, DIVIDE, moves=False)
     counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
     print(f"search N = {DIVIDE}: band {result.band}, counts {counts}, gain count {result.gain}, "
           f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")

@@ -246,12 +246,12 @@ def lock_point(params, band, code, divide, where, diagnostic=False):
             f"from a first error of {run.start_error_s * 1e9:+.2f} ns"]
 
 
-def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide):
+def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide, moves=True):
     """band_search on the sampled loop at the preset levels, tuning any band that it, or the same
     search with any one of its counts moved by one, asks for and that is not tuned yet.
 
     The logic's windows can count one edge more or fewer than the model's, so the logic bench
-    needs every band that such a search reaches."""
+    needs every band that such a search reaches. moves False leaves those searches out."""
     def run(index=None, error=0):
         while True:
             loop = SampledLoop(build_params(figures, tuning.curves(), vdd, corner, temp, commit))
@@ -269,6 +269,8 @@ def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide):
                 search_tuning.measure_bands(tuning, simulate, [need.band])
 
     result = run()
+    if not moves:
+        return result
     for index in range(len(result.counts)):
         for error in search_tuning.ERRORS:
             run(index, error)
