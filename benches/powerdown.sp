@@ -5,17 +5,19 @@ vcore vdd 0 {vdd}
 vbuffers vddbuf 0 {vdd}
 vground vss 0 0
 
-* Power-down asserted, reference still, codes at band 5, divide by 8, pump code 01
+* Power-down asserted, reference still, codes at band 12, divide by 8, pump code 01
 vpdsrc pdsrc 0 {vdd}
 xpdbuf pdsrc vss vss vddbuf vddbuf pd sky130_fd_sc_hd__buf_2
 vrefsrc refsrc 0 0
 xrefbuf refsrc vss vss vddbuf vddbuf ref sky130_fd_sc_hd__buf_2
-vband0src band0src 0 {vdd}
+vband0src band0src 0 0
 xband0buf band0src vss vss vddbuf vddbuf band0 sky130_fd_sc_hd__buf_1
 vband1src band1src 0 0
 xband1buf band1src vss vss vddbuf vddbuf band1 sky130_fd_sc_hd__buf_1
 vband2src band2src 0 {vdd}
 xband2buf band2src vss vss vddbuf vddbuf band2 sky130_fd_sc_hd__buf_1
+vband3src band3src 0 {vdd}
+xband3buf band3src vss vss vddbuf vddbuf band3 sky130_fd_sc_hd__buf_1
 vsel0src sel0src 0 0
 xsel0buf sel0src vss vss vddbuf vddbuf sel0 sky130_fd_sc_hd__buf_1
 vsel1src sel1src 0 {vdd}
@@ -41,7 +43,7 @@ xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 
 * Core
 .include ../circuits/pll_core.spice
-xpll vdd vss pd ref band0 band1 band2 sel0 sel1 code0 code1 en_c en_f preset psel0 psel1
+xpll vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset psel0 psel1
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb4 lc vctrl pll_core
 
 * Sampler clock pins and logic inputs as loads
