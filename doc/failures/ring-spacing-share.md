@@ -4,6 +4,8 @@
 
 The phases bench reads the ring's own spacing share, the rms of the eight spacing errors of its differential crossings, at 2.60 ps rms over 30 samples at tt (up to 4.39 ps in one sample) against the 1.2 ps design row (commit 6efe06f, schematic, three-bit ring).
 
+With sixteen bands the phases bench takes band 12 at vctrl 0.9073 V at tt and reads 0.96 to 4.16 ps over the 30 samples, 2.63 ps rms over all samples (commit bd829e4, schematic), so the share is unchanged by the new ladder.
+
 ## Sensitivity
 
 `scripts/ring_sensitivity.py` runs the phases deck at tt without mismatch, then moves one ring device's threshold by its own sigma at a time, through a source in its gate, and reads the change of the eight ring spacings. The sigma comes from the kit's mismatch term of `delvto` in the continuous models (the term that the `_mm` sections switch on), so it is 1.52 mV for a tail (12/0.5), 3.96 mV for an input device (4/0.3) and 10.63 mV for an lvt load (3/0.35). A group's share is the root sum of squares of its devices' changes, which is the rms spacing error that the group's random mismatch gives.
@@ -17,6 +19,8 @@ The phases bench reads the ring's own spacing share, the rms of the eight spacin
 | All | 28 | | 3.56 |
 
 The run was made on ring_core of commit 753f9f9 (sixteen bands) at band 12 and vctrl 0.9073 V, which the vco bench's tt curves give for 800 MHz (802 MHz in the nominal run), with the tt header of that vco run, schematic. Stages 1 and 2 gave the same figures to 0.001 ps, so `--first-stage` moves stage 1 alone and counts it four times.
+
+The sum of 3.56 ps lies about 1.35 times above the 2.63 ps rms of the bench's 30 samples. The cause was not found. Thirty samples leave about 13% of uncertainty on an rms, and the run adds one-sigma changes as if they were linear and independent, so the table ranks the groups rather than giving the share itself.
 
 The loads, not the tails, set the spacing error. The lvt pfet's matching constant (10.89 mV um) is more than three times the nfet's, and a load's threshold moves the level at which its node crosses its partner. By the table, tails of four times the area would take the share from 3.56 only to about 3.54 ps.
 
