@@ -25,3 +25,7 @@ Moving the fixed share's resistor mix to 40% xhigh_po would add about +4.6% of c
 ## Fix
 
 Not fixed (`hold-margin-design` in `signoff/pending`). The locked row, at least 0 mV, is met at every corner. The converter that replaces today's phase_buf changes the ring's load and its temperature dependence, so the compensation is best redone with it.
+
+## Sixteen bands
+
+With the four-bit ladder the hold margin reads 102 mV at ss and 87 mV at ff (vco bench of commit 154220b, schematic), against 40 and 17 mV with three bits. Search at each end of the temperature range now counts only the bands and preset levels that it and a one-count error ask for (`sukvane/search_tuning.py`), and only those bands are tuned across the window at the other end. The bench then took 26.1 processor-minutes at ss, 48.1 at ff (two supplies), 19.7 at ss and -40 °C and 20.3 at ff, 1.71 V and 125 °C. The tt corner was not rerun with the new hold search.
