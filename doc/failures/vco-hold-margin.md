@@ -51,3 +51,7 @@ The design therefore takes the second way, a higher Kvco/f at the top of the win
 ## Fix
 
 Not fixed. The drift in the bands that search takes is still up to +8.3% at ss and -10.3% at ff and 1.89 V. `hold_margin_design` and `hold-passive-crossing` stay open. The locked row, at least 0 mV, was met at every corner before this change.
+
+## Sixteen bands
+
+With the four-bit ladder the hold margin reads 102 mV at ss and 87 mV at ff (vco bench of commit 154220b, schematic, before the second tuned follower), against 40 and 17 mV with three bits. Search at each end of the temperature range now counts only the bands and preset levels that it and a one-count error ask for (`sukvane/search_tuning.py`), and only those bands are tuned across the window at the other end. The bench then took 26.1 processor-minutes at ss, 48.1 at ff (two supplies), 19.7 at ss and -40 °C and 20.3 at ff, 1.71 V and 125 °C. The tt corner was not rerun with the new hold search.
