@@ -34,7 +34,7 @@ loop: deps
 	python3 scripts/plot_lock.py $(SIM).lock/spec/lock/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 	python3 scripts/plot_step.py $(SIM).lock/spec/lock/$(CORNER)/step_response.npz --output build/step_$(CORNER).png
 
-# Tuning curves of the eight bands
+# Tuning curves of the sixteen bands
 vco: deps
 	signoff sim $(CONFIG) vco --corner $(CORNER) -j 1
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
