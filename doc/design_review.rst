@@ -338,27 +338,38 @@ Findings on the loop at every corner
        wide as a band's range between VDD/3 and 2VDD/3, so 700 MHz keeps
        only 0.03% of search margin at ss and -40 °C.
      - high
-     - Four band bits, with every step at least 4% plus two counts under the
-       range of both bands. Not built yet: the ring still has three bits, and
-       the row stays open in ``signoff/pending``.
-     - row ``search_margin`` at every corner and both crossings
+     - Four band bits with capacitors of 2.6, 5.2, 10.8 and 22.4 fF on every
+       node. The steps are 3.3 to 11.2% against ranges of 15.9 to 23.6%, and
+       the least range less step is 7.1% (ss), above the 6% that 4% and two
+       counts need. Search, the logic, the model and every deck carry
+       ``band[3:0]``, and the logic's result register holds the band and
+       code (``rtl/README.md``).
+     - row ``search_margin`` at every corner and both crossings;
+       ``tests/test_model_search.py``; the logic bench's nearer-band case
    * - 27
      - At ff and 1.89 V the fast bands slow by 10 to 13% from -40 to 125 °C
        at a fixed band and vctrl, more than the window above mid-rail holds.
      - high
-     - Hold the drift to about 6% in every band that search can take. Not
-       built yet, and the row stays open in ``signoff/pending``.
+     - Taken: a higher ``Kvco/f`` at the top of the window, from a second
+       tuned follower in vco_ctrl that starts near 0.7 V. No control current
+       built from the kit's devices moved ss and ff apart
+       (``doc/failures/vco-hold-margin.md`` gives the attempts), so the drift
+       itself stays up to +8.3% at ss and -10.3% at ff. The smaller band
+       steps and the steeper top hold the lock point inside the window.
      - rows ``hold_margin_design`` and ``temperature_hold``; ``make
        crossing-hold``
    * - 28
      - Tails of four times the area take the ring's spacing sigma only from
        2.7 to 1.6 ps against its 1.2 ps share.
      - medium
-     - The phases bench prints the ring's own share in every sample
-       (``ring_spacing_sigma_ps``, the rms of the eight spacing errors of the
-       ring's differential crossings), held by the design row
-       ``ring_spacing_share`` at 1.2 ps. The ring is not resized yet, and the
-       row stays open in ``signoff/pending``.
+     - The phases bench prints the ring's own share, held by the design row
+       ``ring_spacing_share``. The sensitivity run
+       (``scripts/ring_sensitivity.py``) shows that the lvt loads set it
+       (2.80 ps from the bias loads, 1.60 from the diode loads, 1.44 from the
+       input pairs, 0.43 from the tails), so the ring was not resized: 1.2 ps
+       needs loads about nine times larger in area and about three times the
+       ring's current. The vbn pole sits at 236 to 388 MHz
+       (``scripts/vbn_pole.py``). The row stays open.
      - row ``ring_spacing_share``; ``tests/test_phases.py``
    * - 29
      - A DC-coupled pair behind the native followers brings their offset
@@ -373,14 +384,23 @@ Findings on the loop at every corner
      - The converters have no power-down input, and at ss and -40 °C 2 of 30
        samples lose their edges.
      - medium
-     - A pd input and follower tails that keep their slew cold. Not built
-       yet, and both cases stay open in ``signoff/pending``.
-     - ``make crossing-converter``; pending rows
-       ``converter-powerdown-current`` and ``converter-slow-cold``
+     - phase_buf has a ``pd`` input that switches its first inverters off
+       and sets its output low, so the twelve draw 0.024 µA with pd high.
+       The lost edges came from a start of bias_gen with almost no current,
+       which the converter deck now avoids by starting nbias as the loop
+       decks do (bias_gen's start-up is listed as open). With 3 x 3 coupling
+       capacitors all 30 samples keep both edges at ss and -40 °C, and the
+       duty error is -0.85%. The phases deck starts without an initial
+       condition on the divider's clock. The dummies keep the whole
+       converter.
+     - ``make crossing-converter``; row ``powerdown_current``; the phases
+       bench
    * - 31
      - Sixteen bands would double the model bench's tuning cost.
      - low
-     - Tune only the bands and preset levels that the three searches and a
-       one-count error ask for. Not built yet, since the ring still has
-       eight bands.
+     - The model, vco and loop benches tune only the bands and preset levels
+       that the searches (and, for the model and vco benches, a one-count
+       error) ask for (``sukvane/search_tuning.py``). The model bench still
+       takes more than 10 processor-minutes a corner, most of it in the
+       block decks.
      - the processor table that ``.ci/run`` prints

@@ -55,9 +55,9 @@ and an estimated wire capacitance on each net between blocks.
 | cp_coarse | vdd vss ncp pcp code0 code1 upc dnc lcb en vctrl | coarse pump, 2.5 times the fine one at every code |
 | cp_fine | vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en vctrl | fine pump behind transmission gates, its pulses gated by lc and en |
 | loop_filter | vdd vss vctrl preset psel0 psel1 | R1 with C1, C2 in shunt, preset to 1/3, 1/2 or 2/3 of VDD |
-| vco_ctrl | vdd vss pd nbias vctrl vbn vbp | fixed control current referenced to the load's swing, a small tuned share from vctrl, replica bias |
-| ring_core | vdd vss vbn vbp band0 band1 band2 p1 n1 ... p4 n4 | four delay cells, 3-bit MIM band capacitors |
-| phase_buf | vdd vss nbias inp inn out | native followers, AC coupling into self-biased inverters tied to each other, three-stage driver |
+| vco_ctrl | vdd vss pd nbias vctrl vbn vbp | fixed control current referenced to the load's swing, a tuned share from vctrl with a second follower that lifts the gain above about 0.7 V, replica bias |
+| ring_core | vdd vss vbn vbp band0 band1 band2 band3 p1 n1 ... p4 n4 | four delay cells, 4-bit MIM band capacitors (sixteen bands, band 15 the fastest) |
+| phase_buf | vdd vss pd nbias inp inn out | native followers, AC coupling into self-biased inverters tied to each other, three-stage driver; no standing current and the output low with pd high |
 | div678 | vdd vss clk sel0 sel1 out | TSPC divider by 6, 7 or 8 |
 | div4 | vdd vss clk out | two static kit flops as toggle stages |
 
@@ -65,7 +65,7 @@ and an estimated wire capacitance on each net between blocks.
 
 `rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes every band at the three preset levels, where band search counts, runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, with those that a one-count error in any count would take and the fastest band (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
 
 ## Results
 
@@ -102,9 +102,9 @@ At tt the whole transistor loop locked 388 ns after preset was released, with on
 
 The phases and converter figures come from `signoff sim signoff/sukvane.toml phases` and `converter` at each corner with 30 mismatch samples. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 4 to 6.3 ps sigma against the 1 ps budget, and the largest spacing error, 16 to 26 ps, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
-The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 5 at 1.1200 V at tt, band 7 at 1.0028 V at ss, band 3 at 0.9046 V at ff). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck starts the divider's clock low, because with the clock converter resting at VDD some mismatch samples found no operating point (`doc/failures/converter-self-bias-operating-point.md`).
+The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.9073 V at tt, band 15 at 1.0484 V at ss, band 6 at 0.9257 V at ff, from the sixteen-band vco runs of commits 753f9f9 and 154220b). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
 
-The band change from band 0 to band 7 reads within 0.001% of the settled ring as the count window opens, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`).
+The band change from band 0 to band 7 of the three-bit ring read within 0.001% of the settled ring as the count window opened, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`). The bench now changes from band 0 to band 15 and was not rerun on the sixteen-band ring.
 
 The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md` after `make signoff`, and CI prints them. Everything that is not met, not run or not built is listed in `signoff/pending` with its reason, and `doc/crossings.md` gives the runs at the crossings of process and temperature.
 
@@ -164,7 +164,7 @@ gives their last figures:
 
 | Target | What it runs |
 |---|---|
-| `make band-change` | a change from band 0 to band 7 at ss and ff, at -40 and 125 °C, read as the count window opens and 500 ns later |
+| `make band-change` | a change from band 0 to band 15 at ss and ff, at -40 and 125 °C, read as the count window opens and 500 ns later |
 | `make curve-check` | the stepped tuning sweep against one transient a point, at `CORNER` |
 | `make hold-reltol` | the vco bench with every tuning deck at reltol 1e-4, at `CORNER` |
 | `make crossings` | the model bench at slow and cold and at fast and hot, the div deck at slow and cold, the vco bench at both passive crossings, and the converter deck at both process and temperature crossings |
