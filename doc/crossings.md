@@ -109,6 +109,19 @@ The converter deck ran at both process and temperature crossings with 30 mismatc
 
 At the slow and cold crossing the duty error is just outside the ±1% row, and in the failing sample 12 (rerun in an exploratory deck with its internal nodes saved) the follower's output swung only 0.22 V, between 1.34 and 1.56 V, against the input's 0.83 V, where it swings about 0.67 V at the three sign-off corners, so its tail does not pull the coupling node down in time (`converter-slow-cold` in `signoff/pending`). The fast and hot crossing meets the duty row and misses the edge-spread row, as the sign-off corners do (`doc/failures/converter-mismatch.md`). The nfet-pair converter before it gave -3.70% with 3 of 30 samples losing a rising edge at the slow and cold crossing, and -1.02% with 33.9 / 19.4 ps at the fast and hot one.
 
+With the power-down input and 3 x 3 coupling capacitors (commit 2ec253f), the slow and cold crossing was run again with `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40`. Every one of the 30 samples keeps both edges, the duty error without mismatch is -0.85%, and the edges spread by 11.45 ps rising and 9.42 ps falling. The two samples that lost their edges before had settled with bias_gen's beta multiplier near zero current (nbias 0.60 and 0.63 V), not with a slow follower. The deck now starts nbias at 0.78 V as the loop decks do, and bias_gen's start-up stays listed (`bias-start-cold` in `signoff/pending`, `doc/failures/converter-slow-cold.md`). The fast and hot crossing was not rerun with this converter.
+
+## Sixteen bands
+
+The vco bench ran the four-bit ladder at both process and temperature crossings (`signoff sim signoff/sukvane.toml vco --corner ss --at temp=-40` and `--corner ff --at temp=125 --at vdd=1.71`) on commit 154220b, before the second tuned follower and the wider coupling capacitors, from the schematic.
+
+| Case | f_low (MHz) | f_high (MHz) | Steps (%) | Ranges (%) | Worst search margin (%) |
+|---|---|---|---|---|---|
+| slow and cold | 253.5 | 850.3 | 3.5 to 11.2 | 20.4 to 23.6 | 2.76 |
+| fast and hot, low supply | 502.7 | 1191.3 | 3.3 to 5.8 | 15.9 to 16.9 | 6.23 |
+
+The hold at fast with high passives and 1.89 V was run with the vco bench's own hold search on the second tuned follower (commit a38c0f8, vco_ctrl into 140 kohm) through a deck of the same tuning decks (`scripts/vco_drift.py`), not through `make crossing-hold`: search at -40 °C takes band 5 for 800 MHz, which needs 1.260 V at 125 °C, a margin of 40 mV against -89 mV before. The hold at 1.71 V there and the slow crossing with low passives were not rerun (`hold-passive-crossing` in `signoff/pending`).
+
 ## Not run
 
 The transistor loop is not run at any crossing, and neither is the phases bench, whose band and vctrl are recorded for the three sign-off corners only.
