@@ -67,7 +67,10 @@ STATIC_CYCLES = 5
 STATIC_DRIFT_LIMIT = 2e-12
 
 # Tuning points of the chosen band, beside the preset levels that band search reads
+# A point within NEAR_PRESET of a preset level is left out. The two runs read one part of the
+# curve to about 0.2%, which over 5 mV put band 15's merged curve out of order at ss.
 CURVE_VCTRL = np.round(np.arange(0.45, 1.3501, 0.1), 2)
+NEAR_PRESET = 0.03
 
 # Still C1 node: the pump current that its drift needs, as a phase offset
 # Nominal C1 and fine pump current at code 01, for this estimate only.
@@ -392,9 +395,17 @@ def block_parameters(folder, includes, vdd, corner, temp, jobs):
     return figures, tuning.curves(), commit, result
 
 
+def curve_points(levels):
+    """The band's tuning points less those within NEAR_PRESET of a preset level."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size == 0:
+        raise measure.MeasureError("no preset level to place the tuning points beside")
+    return [float(v) for v in CURVE_VCTRL if np.min(np.abs(levels - v)) >= NEAR_PRESET]
+
+
 def band_curve(folder, includes, vdd, band, presets):
     """The chosen band's tuning points merged with its preset levels, in rising vctrl."""
-    tuned = vco_curve.measure_curves(Path(folder) / "band", includes, vdd, [band], CURVE_VCTRL,
+    tuned = vco_curve.measure_curves(Path(folder) / "band", includes, vdd, [band], curve_points(presets[0]),
                                      name="loop_band")[band]
     vctrl, frequency = model_bench.merged(presets, tuned)
     if np.any(np.diff(vctrl) <= 0):
