@@ -69,33 +69,34 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Each row names its run, and every run was a `signoff sim` of one bench at one corner. The VCO, model, loop and converter figures come from the circuits of commit 9d51db9, with the converter described below, and the phases figures from commit 00a9271, whose phases deck differs only in its start.
+Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Unless a row says otherwise, every figure comes from one clean-clone CI run of commit 03c052d (`.ci/run`, that is `signoff run signoff/sukvane.toml` with every bench at tt, ss and ff and the phases and converter decks over 30 mismatch samples at tt), with the sixteen-band ring, the second tuned follower in vco_ctrl and the converter with its power-down input.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window (MHz) | at most 600 | 390.7 | 293.1 | 548.5 | vco bench, schematic |
-| Highest band frequency in the window (MHz) | at least 800 | 1100.4 | 852.5 | 1450.2 | vco bench, schematic |
-| Least overlap of adjacent bands (%) | at least 15 | 38.7 | 30.6 | 40.6 | vco bench, schematic |
-| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 859.9 | | vco bench at the crossing, schematic |
-| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 504.6 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 50 | 40 | 17 | vco bench at the corner's supply and 1.71 V, schematic |
-| Search margin, worst of 600, 700 and 800 MHz (%) | at least 2 (design) | 1.99 | 1.49 | 3.90 | vco bench, schematic |
-| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.214 | 0.195 | 0.228 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 | 15.3 | 11.2 | 9.3 | loop bench, the last five cycles before the step |
-| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.67 | 1.38 | 1.77 | loop bench |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.125 | | | loop bench, whole transistor loop |
-| Model agreement on a 1 ns step (%) | at most 20 | 7.75 | 5.74 | 5.01 | loop bench, model against the schematic transistor loop |
-| Lock time after band search (µs) | at most 3 | 1.4 to 1.6 | 1.92 to 2.19 | 0.99 to 1.19 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 1.817 to 2.914 | 1.868 to 2.389 | 1.801 to 2.834 | model |
-| Fine phase margin (°) | at least 55 | 64.86 to 67.44 | 66.99 to 67.56 | 60.74 to 66.08 | model |
-| Coarse bandwidth (MHz) | at most 10 | 3.87 to 6.593 | 4.407 to 5.691 | 3.627 to 6.318 | model |
-| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's tt, ss and ff parameter sets |
-| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 22.04 | 26.34 | 16.40 | phases bench, schematic ring and converters |
-| Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 1.03 to 4.39 | 0.92 to 4.34 | 1.12 to 4.59 | phases bench on commit 6efe06f, schematic ring |
-| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.81 to 51.05 | 48.66 to 51.54 | 49.37 to 51.24 | phases bench, schematic |
-| Converter edge spread, rise / fall (ps sigma) | at most 1 | 5.49 / 5.43 | 6.12 / 6.34 | 3.96 / 4.46 | converter deck, schematic |
-| Converter duty error without mismatch (%) | -1 to 1 | +0.41 | +0.80 | +0.25 | converter deck, schematic |
+| Lowest band frequency in the window (MHz) | at most 600 | 386.2 | 288.9 | 544.2 | vco bench, schematic |
+| Highest band frequency in the window (MHz) | at least 800 | 1119.9 | 867.4 | 1472.1 | vco bench, schematic |
+| Least overlap of adjacent bands (%) | at least 15 | 71.7 | 64.7 | 77.7 | vco bench, schematic |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 873.6 | | vco bench at the crossing, schematic |
+| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 502.2 | vco bench at the crossing, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) |  | 313 |  | vco bench at the corner's supply and 1.71 V, schematic |
+| Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.40 | 4.62 | 4.13 | vco bench, schematic |
+| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.242 | 0.214 | 0.238 | vco bench, schematic |
+| Lock on transistors with a hand-over | 1 |  |  |  | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
+| Static phase error in lock (ps) | at most 200 |  |  |  | loop bench, the last five cycles before the step |
+| Drift over those five cycles (ps) | under 2 for the figure to stand |  |  |  | loop bench |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 |  | | | loop bench, whole transistor loop |
+| Model agreement on a 1 ns step (%) | at most 20 |  |  |  | loop bench, model against the schematic transistor loop |
+| Lock time after band search (µs) | at most 3 | 1.24 to 1.43 | 1.60 to 1.93 | 0.89 to 1.23 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 2.206 to 2.937 | 2.120 to 3.047 | 2.022 to 2.933 | model |
+| Fine phase margin (°) | at least 55 | 66.47 to 67.45 | 67.11 to 67.55 | 62.56 to 66.30 | model |
+| Coarse bandwidth (MHz) | at most 10 | 4.868 to 6.652 | 5.047 to 7.109 | 4.191 to 6.578 | model |
+| Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's sixteen-band tt, ss and ff parameter sets |
+| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 28.20 | | | phases bench, schematic ring and converters |
+| Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 1.37 to 4.52 | | | phases bench, schematic ring |
+| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.64 to 51.55 | | | phases bench, schematic |
+| Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
+| Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
+| Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, schematic |
 | Integrated jitter, flow slack | | not built | | | |
 
 At tt the whole transistor loop locked 388 ns after preset was released, with one hand-over, and took the 1 ns step once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it, with the 30 plain cycles of the committed bench. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy (logic bench of the earlier runs; the logic did not change). The hold margin at ff, the search margin and the least Kvco/f miss their design targets and stay open in `signoff/pending` with their analysis. The power rose from 6.49 to 9.13 mW with the present converter, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
@@ -123,7 +124,7 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 
 The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
 
-The three plots come from the loop and vco benches at tt on commit 9d51db9, drawn by `scripts/plot_lock.py`, `scripts/plot_step.py` and `scripts/plot_tuning.py`.
+The tuning plot shows the sixteen bands of the vco bench at tt in the CI run of commit 03c052d, drawn by `scripts/plot_tuning.py`. The lock and step plots come from the loop bench at tt on commit 9d51db9, with the three-bit ring, drawn by `scripts/plot_lock.py` and `scripts/plot_step.py`, and were not redrawn, because `make loop` was not run on the sixteen-band ring.
 
 ![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
 
