@@ -78,7 +78,7 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Least overlap of adjacent bands (%) | at least 15 | 71.7 | 64.7 | 77.7 | vco bench, schematic |
 | Highest frequency, ss at -40 °C (MHz) | at least 800 | | 873.6 | | vco bench at the crossing, schematic |
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 502.2 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) |  | 313 |  | vco bench at the corner's supply and 1.71 V, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 274 | 313 | 64 | vco bench at the corner's supply and 1.71 V, schematic |
 | Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.40 | 4.62 | 4.13 | vco bench, schematic |
 | Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.242 | 0.214 | 0.238 | vco bench, schematic |
 | Lock on transistors with a hand-over | 1 |  |  |  | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
