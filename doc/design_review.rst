@@ -355,7 +355,9 @@ Findings on the loop at every corner
        built from the kit's devices moved ss and ff apart
        (``doc/failures/vco-hold-margin.md`` gives the attempts), so the drift
        itself stays up to +8.3% at ss and -10.3% at ff. The smaller band
-       steps and the steeper top hold the lock point inside the window.
+       steps and the steeper top hold the lock point inside the window:
+       the hold margin is 274, 313 and 64 mV at tt, ss and ff in the CI run
+       of commit 03c052d.
      - rows ``hold_margin_design`` and ``temperature_hold``; ``make
        crossing-hold``
    * - 28
