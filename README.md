@@ -81,11 +81,11 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 274 | 313 | 64 | vco bench at the corner's supply and 1.71 V, schematic |
 | Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.40 | 4.62 | 4.13 | vco bench, schematic |
 | Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.242 | 0.214 | 0.238 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 |  |  |  | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 |  |  |  | loop bench, the last five cycles before the step |
-| Drift over those five cycles (ps) | under 2 for the figure to stand |  |  |  | loop bench |
+| Lock on transistors with a hand-over | 1 |  | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
+| Static phase error in lock (ps) | at most 200 |  | 6.4 | not given (drift) | loop bench, the last five cycles before the step |
+| Drift over those five cycles (ps) | under 2 for the figure to stand |  | 1.49 | -2.80 | loop bench |
 | Power at 800 MHz, buffers on their loads (mW) | at most 12 |  | | | loop bench, whole transistor loop |
-| Model agreement on a 1 ns step (%) | at most 20 |  |  |  | loop bench, model against the schematic transistor loop |
+| Model agreement on a 1 ns step (%) | at most 20 |  | 7.39 | 5.01 | loop bench, model against the schematic transistor loop |
 | Lock time after band search (µs) | at most 3 | 1.24 to 1.43 | 1.60 to 1.93 | 0.89 to 1.23 | model |
 | Fine bandwidth (MHz) | 1.6 to 4 | 2.206 to 2.937 | 2.120 to 3.047 | 2.022 to 2.933 | model |
 | Fine phase margin (°) | at least 55 | 66.47 to 67.45 | 67.11 to 67.55 | 62.56 to 66.30 | model |
