@@ -5,11 +5,14 @@ import re
 import resource
 import signal
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from sukvane import slot
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -85,8 +88,20 @@ def corner_vdd():
 
 
 def ngspice_command(*arguments):
-    """The ngspice command line, niced inside a run_all pool of more than one job."""
+    """The ngspice command line, niced inside a run_all pool of more than one job.
+
+    With SUKVANE_SLOTS set, ngspice starts only once it holds one of that many slots in
+    SUKVANE_SLOT_DIR, which every bench of a sign-off run shares. More simulations than
+    processors at once stretch each one's processor time, by 1.9 times at twice as many."""
     command = ["ngspice", *arguments]
+    if os.environ.get("SUKVANE_SLOTS") is not None:
+        try:
+            slot.slot_count(os.environ["SUKVANE_SLOTS"])
+        except slot.SlotError as error:
+            raise SpiceError(str(error)) from error
+        if not os.environ.get("SUKVANE_SLOT_DIR"):
+            raise SpiceError("SUKVANE_SLOTS is set but SUKVANE_SLOT_DIR is not")
+        command = [sys.executable, str(Path(slot.__file__).resolve()), *command]
     if getattr(_pool, "niced", False):
         command = ["nice", "-n", str(POOL_NICENESS), *command]
     return command
