@@ -30,3 +30,14 @@ Work that no judged figure needs is no longer simulated.
 - At a crossing the vco bench tunes only bands 0 and 7, which give f_low and f_high.
 
 Together these save about 90 processor-minutes. The clean-clone CI of commit 39f13c3 then took 4458 s on this machine (sign-off 3544 s, the model-row fault 816 s), with every core busy until about 54 minutes and the model benches' last temperature sweeps running alone for the last few minutes of sign-off. Later commits tune only the N = 8 band in the step bench, start the model bench's last sweeps all at once, and run the tests beside sign-off, to shorten that tail. The clean-clone CI of commit 9ebee88, with the same figures, still took 5504 s (sign-off 4713 s, the model-row fault 743 s). Every run of it was about a third slower than in the run of 39f13c3, and vmstat showed 2 to 16% of the processor time taken by the host, so the wall time of this machine varies by more than the margin. The budget is still open (`ci-wall-time` in `signoff/pending`). Starting the tuning decks' floating plates at their trough would also save start-up passes in the loop and step benches.
+
+## Seen again with sixteen bands
+
+The clean-clone CI of commit 03c052d ended SIGNOFF FAIL after 8312 s and 694.2 processor-minutes. The tt loop bench reached sign-off's 120-minute time-out inside its whole transistor loop, which had started only after about 35 minutes of block decks and search waves. Sign-off ran with `-j 16` and every command bench started three ngspice runs of its own, so the load average stayed between 30 and 40 on eight processors.
+
+A band's tuning deck of that commit (nine points, 116 ns) took 62 processor-seconds alone on this machine, 78 with eight copies side by side and 117 with sixteen. The total work of the run is fixed, so the wall time hardly depends on how many runs share the processors, but every run's processor time grows once there are more runs than processors.
+
+## Fix for the processor time
+
+- Every ngspice run that a bench starts itself waits for one of `SUKVANE_SLOTS` slots (`sukvane/slot.py`, a file lock held across the exec of ngspice). `.ci/run` gives the benches nproc - 2 slots, shared with the fault runs, and runs sign-off with `-j` nproc + 6, so that sign-off's own deck runs (phases, converter, powerdown) use the two processors left over.
+- Every deck uses the KLU solver (`[spice] options`), which ran the band 7 deck at tt in 55.6 instead of 62 processor-seconds with equal frequencies to nine digits.
