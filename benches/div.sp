@@ -32,15 +32,18 @@ xsync low fb4 0 0 vdd vdd synced sky130_fd_sc_hd__dfxtp_1
 
 * Clock sweep at each ratio
 * Codes 00, 01 and 1x give 6, 7 and 8. Each run lasts 14 output periods and
-* writes div_nN_K.txt, which the post script checks edge by edge. Every ratio
-* runs 400 MHz first, then bisects the grid of 1 GHz times 1.05^k, k = 0 to 26
-* (1 to 3.56 GHz), for the highest clock that counts right, so the last two
-* probes are one 5% step apart. Grid point 27 (3.73 GHz) is the bench's limit
-* and never runs. The previous ratio's bracket is tried first, its lowest
-* failing grid point and then its highest working one, since the ratios share
-* one divider and often fail within a step of each other. A ratio takes
-* 400 MHz and two to seven probes, where a rising sweep took eight to twelve
-* runs.
+* writes div_nN_K.txt, which the post script checks edge by edge. The first
+* ratio runs 400 MHz first, then every ratio bisects the grid of 1 GHz times
+* 1.05^k, k = 0 to 26 (1 to 3.56 GHz), for the highest clock that counts
+* right, so the last two probes are one 5% step apart. Grid point 27
+* (3.73 GHz) is the bench's limit and never runs. The previous ratio's bracket
+* is tried first, its lowest failing grid point and then its highest working
+* one, since the ratios share one divider and often fail within a step of each
+* other. The 400 MHz run shows that the divider counts at a slow clock. It
+* took two to five times the analysis time of a faster probe (model bench in CI at
+* tt and ff, commit 03c052d, schematic), so the later ratios leave it out. A
+* ratio that misses at every probe still fails the post script, whose lowest
+* swept clock must count right.
 * A miss here is a count of edges after start-up that differs from the ratio's
 * by a whole output period, a clock, feedback or fb4 without full swing (20%
 * to 80% of vdd, as the post script demands), or any clock count between the
@@ -56,6 +59,7 @@ option method=trap
 save v(clk_in) v(clk) v(fb) v(fb4) v(vdd)
 let last_good = -1
 let last_bad = 27
+let ratios_done = 0
 foreach ratio 6 7 8
   if $ratio = 6
     alterparam ratio_bit0=0
@@ -73,6 +77,15 @@ foreach ratio 6 7 8
   let good = -1
   let bad = 27
   let probe = -2
+  if ratios_done gt 0
+    let probe = floor((good+bad)/2)
+    if (last_good gt good) and (last_good lt bad)
+      let probe = last_good
+    end
+    if (last_bad gt good) and (last_bad lt bad)
+      let probe = last_bad
+    end
+  end
   while bad - good gt 1
 
     * Run one clock, 400 MHz first
@@ -161,6 +174,7 @@ foreach ratio 6 7 8
   end
   let last_good = good
   let last_bad = bad
+  let ratios_done = ratios_done + 1
 end
 rusage
 .endc

@@ -173,11 +173,12 @@ def settle(tuning, simulate, searches):
         measure_bands(tuning, simulate, wanted)
 
 
-def tune_search(simulate, vdd, targets=TARGETS):
-    """Search each target on simulated points, and every search a one-count error makes.
+def tune_search(simulate, vdd, targets=TARGETS, errors=True):
+    """Search each target on simulated points, and with errors every search a one-count error makes.
 
     simulate(bands, levels, wave) returns {band: (vctrl, frequency)} holding at least the
-    given levels, and is called only for bands not yet measured."""
+    given levels, and is called only for bands not yet measured. Without errors, error_bands
+    and error_results stay empty."""
     tuning = Tuning(vdd=float(vdd))
     divides = {target: divide_for(target) for target in targets}
 
@@ -185,6 +186,10 @@ def tune_search(simulate, vdd, targets=TARGETS):
     def plain(divide):
         return lambda count: search.band_search(count, divide)
     tuning.results = settle(tuning, simulate, {target: plain(divides[target]) for target in targets})
+    if not errors:
+        for target, result in tuning.results.items():
+            print(f"{target / 1e6:.0f} MHz: search takes band {result.band}", flush=True)
+        return tuning
 
     # Searches with one count moved by one either way
     def moved(divide, index, error):

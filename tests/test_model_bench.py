@@ -34,12 +34,14 @@ def test_tuning_points_hold_the_preset_levels():
 
 def test_presets_and_window_points_make_up_the_tuning_points():
     print("checking that the preset levels and the window points split the tuning points ...")
-    assert bench.window_points(1.8) == pytest.approx([0.5, 0.7, 0.8, 1.0, 1.1, 1.3])
+    assert bench.window_points(1.8) == pytest.approx([0.7, 0.8, 1.0, 1.1])
+    assert bench.window_points(1.71) == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2])
     for vdd in (1.71, 1.8, 1.89):
         presets, window = bench.preset_points(vdd), bench.window_points(vdd)
         assert len(presets) == 3
         assert not set(presets) & set(window)
-        assert sorted(presets + window) == bench.tuning_points(vdd)
+        inner = [point for point in bench.tuning_points(vdd) if point not in bench.WINDOW]
+        assert sorted(presets + window) == inner
 
 
 def test_merged_curve_is_in_vctrl_order_whichever_comes_first():
@@ -145,3 +147,39 @@ def test_model_search_tunes_what_a_one_count_error_reaches():
     print(f"asked for {asked}, chose band {result.band}")
     assert [entry[0] for entry in result.counts[:2]] == [8, 12]
     assert 10 in asked and len(asked) == len(set(asked))
+
+
+def test_model_search_without_moves_tunes_fewer_bands():
+    # Band 12 sits half an edge above its count, as in the test above, so only a moved count reaches 10
+    from sukvane import search_tuning
+    runs = {}
+    for moves in (False, True):
+        asked = []
+        plain = fake_simulator(asked)
+
+        def simulate(bands, levels, wave):
+            curves = plain(bands, levels, wave)
+            if 12 in curves:
+                vctrl, frequency = curves[12]
+                curves[12] = (vctrl, frequency * 128.5 * 6.25e6 / float(np.interp(0.9, vctrl, frequency)))
+            return curves
+        tuning = search_tuning.Tuning(vdd=1.8)
+        search_tuning.measure_bands(tuning, simulate, [8])
+        result = bench.model_search(block_figures_of(), tuning, simulate, 1.8, "tt", 27.0, "test", 8, moves=moves)
+        runs[moves] = (result, asked)
+        print(f"moves {moves}: asked for {asked}, chose band {result.band}")
+    assert runs[False][0].band == runs[True][0].band
+    assert 10 not in runs[False][1] and 10 in runs[True][1]
+    assert set(runs[False][1]) < set(runs[True][1])
+
+
+def test_rows_tuning_names_what_was_left_out():
+    from sukvane import search_tuning
+    tuning = search_tuning.tune_search(fake_simulator([]), 1.8, errors=False)
+    params = bench.build_params(block_figures_of(), tuning.curves(), 1.8, "tt", 27.0, "test", bench.ROWS_TUNING)
+    assert "one-count error" not in params.tuning and params.tuned_bands == tuning.bands()
+
+
+def test_record_option_is_the_only_one():
+    with pytest.raises(SystemExit):
+        bench.main(["--recrd"])

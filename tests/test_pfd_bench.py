@@ -1,5 +1,8 @@
 """Phase detector figure tests"""
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -60,10 +63,11 @@ def detector(up_release_ps=0, down_release_ps=0, up_skew_ps=0, down_skew_ps=0, o
 
 def test_schedule_has_two_lead_cycles_then_one_per_offset():
     edges = pfd.schedule()
-    assert len(edges) == pfd.LEAD_CYCLES + len(pfd.OFFSETS_PS) == 27
+    assert len(edges) == pfd.LEAD_CYCLES + len(pfd.OFFSETS_PS) == 11
     assert edges[0] == (pytest.approx(10e-9), 0)
     assert edges[2] == (pytest.approx(30e-9), -200)
-    assert edges[-1] == (pytest.approx(270e-9), 200)
+    assert edges[6] == (pytest.approx(70e-9), 0)
+    assert edges[-1] == (pytest.approx(110e-9), 200)
 
 
 def test_figures_of_a_detector_without_dead_zone():
@@ -100,7 +104,28 @@ def test_figures_reject_offsets_that_are_not_the_schedule():
 
 def test_figures_reject_a_missing_feedback_edge():
     data = detector()
-    late = data["time"] > 200e-9
+    late = data["time"] > 80e-9
     data["v(fb)"] = np.where(late, 0.0, data["v(fb)"])
     with pytest.raises(MeasureError):
         pfd.figures(data, VDD)
+
+
+def deck_rises(name):
+    """Centre of every rise of one PWL source in benches/pfd.sp, in s."""
+    text = (Path(__file__).resolve().parents[1] / "benches" / "pfd.sp").read_text()
+    match = re.search(rf"^{name} \S+ 0 pwl\((.*?)\)", text, re.MULTILINE | re.DOTALL)
+    assert match, f"{name} is missing from the deck"
+    words = match[1].replace("+", " ").replace("{vdd}", "1").split()
+    values = [float(word.rstrip("n")) * (1e-9 if word.endswith("n") else 1) for word in words]
+    points = list(zip(values[::2], values[1::2]))
+    return [(start + end) / 2 for (start, low), (end, high) in zip(points, points[1:]) if low == 0 and high == 1]
+
+
+def test_deck_follows_the_schedule():
+    print("checking the deck's edges against the schedule")
+    ref, fb = deck_rises("vref"), deck_rises("vfb")
+    edges = pfd.schedule()
+    assert len(ref) == len(fb) == len(edges)
+    for (rise, offset), ref_rise, fb_rise in zip(edges, ref, fb):
+        assert ref_rise == pytest.approx(rise, abs=1e-13)
+        assert (fb_rise - ref_rise) * 1e12 == pytest.approx(offset, abs=0.1)

@@ -135,3 +135,24 @@ def test_a_garbled_frequency_fails(value):
 def test_a_target_off_the_reference_fails():
     with pytest.raises(TuningError):
         tune_search(FakeSimulator(), VDD, targets=(650e6,))
+
+
+def test_searches_without_errors_tune_only_the_bands_they_visit():
+    print("checking the floor-count searches without one-count errors ...")
+    full, plain = FakeSimulator(), FakeSimulator()
+    with_errors = tune_search(full, VDD)
+    without = tune_search(plain, VDD, errors=False)
+    visited = {band for result in without.results.values() for band, _, _ in result.counts}
+    print(f"bands with errors {with_errors.bands()}, without {without.bands()}")
+    assert without.bands() == sorted(visited)
+    assert set(without.bands()) <= set(with_errors.bands())
+    assert without.error_bands == {} and without.error_results == {}
+    for target in search_tuning.TARGETS:
+        assert without.results[target].band == with_errors.results[target].band
+        assert without.results[target].band == reference_band(plain, target).band
+
+
+def test_searches_without_errors_still_fail_on_a_missing_point():
+    levels = search_tuning.preset_levels(VDD)
+    with pytest.raises(TuningError):
+        tune_search(FakeSimulator(drop=(8, levels[search.MID])), VDD, errors=False)

@@ -1,5 +1,6 @@
 """Loop model bench"""
 
+import argparse
 import math
 import os
 import subprocess
@@ -21,6 +22,9 @@ BANDS = search.BANDS
 TUNING = ("the bands and preset levels that band search for 600, 700 and 800 MHz asks for on the "
           "floor counts and with a one-count error in any one count, the fastest band at the preset "
           "levels, and the bands the model's searches chose across the window")
+ROWS_TUNING = ("the bands and preset levels that band search for 600, 700 and 800 MHz asks for on the "
+               "floor counts, the fastest band at the preset levels, and the bands the model's searches "
+               "chose across the window")
 TEMPERATURE_ENDS = (-40.0, 125.0)
 WINDOW = (0.5, 1.3)
 WINDOW_STEP = 0.1
@@ -60,9 +64,13 @@ def tuning_points(vdd):
 
 
 def window_points(vdd):
-    """Tuning points other than the preset levels."""
+    """Tuning points other than the preset levels and the two ends of the window.
+
+    Search puts every lock point at the corner's temperature between the preset levels, and
+    a point at a window end shapes the curve only between the two lowest or the two highest
+    points that remain."""
     presets = preset_points(vdd)
-    return [point for point in tuning_points(vdd) if point not in presets]
+    return [point for point in tuning_points(vdd) if point not in presets and WINDOW[0] < point < WINDOW[1]]
 
 
 def moved_points():
@@ -149,13 +157,13 @@ def block_decks(folder, vdd, includes, jobs, niced=True):
     return dict(zip([key for key, _ in tasks], spice.run_all(lambda task: task[1](), tasks, jobs, niced)))
 
 
-def search_points(folder, vdd, includes, jobs):
-    """Tune the bands that the three searches and a one-count error ask for at the preset levels,
-    and the fastest band, whose top the divider must count.
+def search_points(folder, vdd, includes, jobs, errors=True):
+    """Tune the bands that the three searches, and with errors a one-count error, ask for at the
+    preset levels, and the fastest band, whose top the divider must count.
 
     Returns the tuning and the simulator that can add bands to it."""
     simulate = search_tuning.spice_simulator(folder / "vco", includes, vdd, None, jobs, "model_search")
-    tuning = search_tuning.tune_search(simulate, vdd)
+    tuning = search_tuning.tune_search(simulate, vdd, errors=errors)
     search_tuning.measure_bands(tuning, simulate, [max(BANDS)])
     print(f"bands tuned at the preset levels: {' '.join(str(band) for band in tuning.bands())}")
     return tuning, simulate
@@ -296,17 +304,19 @@ def other_temperatures(temp):
     return [end for end in TEMPERATURE_ENDS if abs(end - temp) > 1]
 
 
-def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True, divides=DIVIDES):
+def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True, divides=DIVIDES, errors=True):
     """Measure the blocks, write the parameters, search and print every lock point.
 
     With moves, the lock points after the temperature moves to the other ends are
-    printed too. Search runs for each ratio in divides. Returns the parameters, the
-    search results and the problems found."""
+    printed too. Search runs for each ratio in divides. With errors, every band that a
+    one-count error in the logic's or the model's search reaches is tuned too, as the
+    logic bench's recorded parameter sets need. Returns the parameters, the search
+    results and the problems found."""
     commit = source_commit()
     figures = block_decks(folder, vdd, includes, jobs, niced)
     blocks = spice.processor_minutes()
     print(f"block decks took {blocks:.1f} processor-minutes")
-    tuning, simulate = search_points(folder, vdd, includes, jobs)
+    tuning, simulate = search_points(folder, vdd, includes, jobs, errors)
     print(f"preset levels of {len(tuning.bands())} bands took {spice.processor_minutes() - blocks:.1f} "
           f"processor-minutes")
     blocks = spice.processor_minutes()
@@ -318,7 +328,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     problems = []
     results = {}
     for divide in divides:
-        result = model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide)
+        result = model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide, moves=errors)
         counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
         print(f"search N = {divide}: band {result.band}, counts {counts}, gain count {result.gain}, "
               f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
@@ -335,11 +345,14 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             margin = 100 * min(target - low, high - target) / target
             print(f"{target / 1e6:.0f} MHz with a one-count error: band {band} spans {low / 1e6:.1f} to "
                   f"{high / 1e6:.1f} MHz between VDD/3 and 2VDD/3, target {margin:.2f}% inside")
+    if not errors:
+        print("bands that a one-count error reaches are not tuned, as --record would")
 
     # Tune the chosen bands across the window, and with moves at the other temperatures
     # Only these bands reach a lock point, so the others keep their three preset levels. At the other
     # temperatures a point every 0.2 V moved no bandwidth at tt or ff by more than 0.7%, and no lock
-    # time by more than one reference cycle, from a point every 0.1 V.
+    # time by more than one reference cycle, from a point every 0.1 V. The lock points there lay
+    # between 0.83 and 1.24 V in the CI run of commit 03c052d (schematic), so they keep both window ends.
     chosen = sorted({result.band for result in results.values()})
     others = other_temperatures(temp) if moves else []
     tasks = [(None, number) for number in chosen] + [(other, number) for other in others for number in chosen]
@@ -355,7 +368,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     print(f"tuning of the chosen bands took {spice.processor_minutes() - blocks:.1f} processor-minutes")
     for number in chosen:
         curves[number] = merged(curves[number], tuned[(None, number)])
-    params = build_params(figures, curves, vdd, corner, temp, commit)
+    params = build_params(figures, curves, vdd, corner, temp, commit, TUNING if errors else ROWS_TUNING)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
     print(f"wrote {path}, with bands {', '.join(str(number) for number in chosen)} tuned across the window")
@@ -396,7 +409,12 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     return params, results, problems
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Block decks, band search and the sampled loop model")
+    parser.add_argument("--record", action="store_true",
+                        help="also tune every band that a one-count error in search reaches, "
+                             "as a parameter set for tests/cases needs")
+    options = parser.parse_args(arguments)
     vdd = spice.corner_vdd()
     folder = spice.work_dir()
     includes = spice.signoff_includes()
@@ -407,7 +425,7 @@ def main():
     temp = float(temp)
 
     started = time.monotonic()
-    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs())
+    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(), errors=options.record)
     print(f"model bench wall {time.monotonic() - started:.0f} s")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)

@@ -10,8 +10,7 @@ from sukvane.measure import MeasureError, crossings
 PERIOD = 10e-9
 LEAD_CYCLES = 2
 REPEAT = 1
-OFFSETS_PS = (-200, -160, -120, -100, -80, -60, -40, -30, -20, -15, -10, -5, 0,
-              5, 10, 15, 20, 30, 40, 60, 80, 100, 120, 160, 200)
+OFFSETS_PS = (-200, -160, -120, -100, 0, 100, 120, 160, 200)
 
 # Largest gap between the applied offsets and those at the detector inputs
 SKEW_PS = 5.0
