@@ -34,14 +34,13 @@ def test_tuning_points_hold_the_preset_levels():
 
 def test_presets_and_window_points_make_up_the_tuning_points():
     print("checking that the preset levels and the window points split the tuning points ...")
-    assert bench.window_points(1.8) == pytest.approx([0.7, 0.8, 1.0, 1.1])
-    assert bench.window_points(1.71) == pytest.approx([0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2])
+    assert bench.window_points(1.8) == pytest.approx([0.5, 0.7, 0.8, 1.0, 1.1])
+    assert bench.window_points(1.71) == pytest.approx([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2])
     for vdd in (1.71, 1.8, 1.89):
         presets, window = bench.preset_points(vdd), bench.window_points(vdd)
         assert len(presets) == 3
         assert not set(presets) & set(window)
-        inner = [point for point in bench.tuning_points(vdd) if point not in bench.WINDOW]
-        assert sorted(presets + window) == inner
+        assert sorted(presets + window + [bench.WINDOW[1]]) == bench.tuning_points(vdd)
 
 
 def test_merged_curve_is_in_vctrl_order_whichever_comes_first():

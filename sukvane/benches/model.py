@@ -64,13 +64,14 @@ def tuning_points(vdd):
 
 
 def window_points(vdd):
-    """Tuning points other than the preset levels and the two ends of the window.
+    """Tuning points other than the preset levels and the top of the window.
 
     Search puts every lock point at the corner's temperature between the preset levels, and
-    a point at a window end shapes the curve only between the two lowest or the two highest
-    points that remain."""
+    the top point shapes the curve only above the point below it. The bottom point stays,
+    because it leads the stepped sweep, and each later point still carries a little of the
+    step before it."""
     presets = preset_points(vdd)
-    return [point for point in tuning_points(vdd) if point not in presets and WINDOW[0] < point < WINDOW[1]]
+    return [point for point in tuning_points(vdd) if point not in presets and point < WINDOW[1]]
 
 
 def moved_points():
