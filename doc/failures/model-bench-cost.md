@@ -59,3 +59,65 @@ The bench still stayed far above the 10 processor-minutes a corner that it was m
 | ff, -40 °C | 10 (0 to 8, 15) | 10.2 | 4.0 | 5.3 | 19.5 | 850 s |
 
 Every run is `signoff sim signoff/sukvane.toml model --corner CORNER -j 2` on the schematic, with `SUKVANE_JOBS` at its default of 3 at tt and at 2 at ss and ff. The model bench's code was that of commit 63d2371 in all three (later commits until 54c5a6a changed only the logic and tests), and the runs wrote the parameter sets in `tests/cases/`. Commit 54c5a6a then added the bands that the model's own search reaches with one count moved, which these runs did not yet tune. The searches at tt ask for many bands because 600, 700 and 800 MHz take different paths from band 8, and no one-count error there moved a search to another band. Further savings would have to come from the block decks, which every lock figure reads, or from the chosen bands' runs at the other end of the temperature range.
+
+## Block decks and tuning cut to what the figures read
+
+In the clean-clone CI run of commit 03c052d the bench took 33.7, 28.2 and 33.9 processor-minutes at tt, ss and ff, on a machine loaded with about twice as many ngspice runs as processors. At tt the block decks took 13.6, the preset levels of 11 bands 9.2 and the chosen bands 10.9. Each deck now runs only what a figure reads.
+
+- The pfd deck runs two lead cycles, the eight offsets of 100 ps and more either way and one cycle at 0 ps, 11 cycles in place of 27. The dead zone and the gain are fitted to the outer branches alone (`sukvane/deadzone.py`) and the pulses are read at 0 ps, so the 16 offsets between were printed and never read.
+- The range deck holds each duty step for 600 ns in place of 1 us, which is 2.9 time constants at the slowest corner (205 ns at ss), and sweeps 24 to 15% down and 30 to 39% up in place of 26 to 12% and 28 to 42%. The preset lasts 600 ns and the 50% step for the ripple keeps its 1 us. The deck lasts 13.6 us in place of 32 us.
+- The div deck runs its 400 MHz check at the first ratio only. Every probe after it is the same as before, because the later ratios started their bisection from the previous ratio's bracket already.
+- The bands that only a one-count error reaches are tuned only with `--record`, which a parameter set for `tests/cases/` needs. The CI runs the bench without it. At tt this leaves out bands 13 and 14. At ss and ff no one-count error reached another band in the CI run.
+- The chosen bands leave out the top of the window (1.3 V) at the corner's temperature. Search puts every lock point there between the preset levels, and the top point shapes the curve only above the point below it.
+
+The pump deck (569 time points, 86 s of ngspice time in the run below) was left as it is. It reads the currents at 0.5 and 1.3 V that only the pump bench's own figures use.
+
+### Figures before and after
+
+Before is the CI run of commit 03c052d. After is a `signoff sim` run of each bench from the working tree that became commit e0816cc, with the same decks. Every figure is from the schematic.
+
+| Deck | Figure | tt before | tt after | Extreme | Before | After |
+|---|---|---|---|---|---|---|
+| pfd | reset_gate_to_release_ps | 321.069 | 320.87 | ff | 244.142 | 244.02 |
+| pfd | fine_pulse_ps | 153.258 | 154.25 | ff | 92.137 | 93.23 |
+| pfd | fine_skew_ps | 3.072 | 2.928 | ff | 6.454 | 5.733 |
+| pfd | dead_zone_ps | 0 | 0 | ff | 0 | 0 |
+| pfd | dead_zone_centre_ps | -3.900 | -3.957 | ff | 5.058 | 5.555 |
+| pfd | pfd_gain_ua | 22.521 | 22.526 | ff | 28.323 | 28.403 |
+| range | enter_fine_pct | 19.5 | 19.5 | ss | 19.5 | 19.5 |
+| range | leave_fine_pct | 34.5 | 34.5 | ss | 34.5 | 34.5 |
+| range | ripple_mv | 28.699 | 28.834 | ss | 21.557 | 21.578 |
+| range | preset_ok | 1 | 1 | ss | 1 | 1 |
+| div | max_clock_n6_mhz | 2182.9 | 2182.9 | ff | 2653.3 | 2653.3 |
+| div | max_clock_n7_mhz | 3071.5 | 3071.5 | ff | 3386.4 | 3386.4 |
+| div | max_clock_n8_mhz | 3071.5 | 3071.5 | ff | 3386.4 | 3386.4 |
+
+The fine skew is the largest over every edge, so fewer cycles can only lower it. The fine pulse at 0 ps now follows a cycle at -100 ps in place of -5 ps and grew by about 1 ps. The model reads the reset delay, the gain (0.3% at ff) and the dead zone.
+
+| Deck | Time points before | Time points after |
+|---|---|---|
+| pfd (tt and ff) | 22715 | 9505 |
+| range, tt | 114015 | 48576 |
+| range, ss | 110263 | 47002 |
+| div, tt | 34835 | 27278 |
+| div, ff | 33424 | 25559 |
+
+### What did not work
+
+The lock figures were recomputed from the CI run's own curves (loop parameters and the decks at the other temperatures of commit 03c052d) with points left out, to see which points the figures need.
+
+- A point every 0.2 V at the corner's temperature moved fine_bw_mhz by up to 8.5% (ss, N = 7, 2.489 to 2.700), because the preset levels at 1.71 V sit 0.045 V from the grid and the curve bends between them.
+- Three points (0.5, 0.9 and 1.3 V) at the other temperatures moved fine_bw_mhz by up to 10.5% (ss to -40 °C, N = 8, 2.798 to 2.505), and four points (0.5, 0.7, 1.1 and 1.3 V) by up to 4.5%. Dropping only 0.5 V there moved it by 1.3% (tt to -40 °C, N = 8, lock at 0.844 V). The lock points at the other temperatures lay between 0.83 and 1.24 V, so all five points stay.
+- Dropping both window ends at the corner's temperature left every lock figure of those curves unchanged. In a real run it did not, because the stepped sweep then started at 0.7 V, and every later point settled from a different step. The points at 0.7 and 0.8 V read up to 0.16% and 0.07% higher (band 12 at tt), and fine_bw_mhz at N = 8 fell from 2.588 to 2.530 (-2.2%) because Kvco/f at 0.856 V fell from 0.342 to 0.334. The bottom point was put back. This shows that a point of the stepped sweep in `sukvane/vco_curve.py` still carries about 0.1% of the step before it, which is worth about 2% of Kvco between points 0.1 V apart.
+
+### Runs
+
+Each run is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml model --corner CORNER -j 1` on the schematic, with the bench of commit 76ca986, while other jobs kept the load average at 4 to 6 on eight processors. The first tt run, with both window ends left out (commit e0816cc), took 7.1, 7.0 and 11.0 processor-minutes for the three parts at a load of about 6, so the same work varied by up to 40% between runs.
+
+| Corner | Block decks | Preset levels | Chosen bands | cpu_min | Wall | CI run of 03c052d |
+|---|---|---|---|---|---|---|
+| tt | 6.9 | 5.4 (9 bands) | 6.6 | 19.0 | 691 s | 33.7 (13.6, 9.2 with 11 bands, 10.9) |
+
+At tt every printed figure equals the CI run's except five fine_bw_mhz values, each 0.001 MHz higher, which follows the pfd gain (22.521 to 22.526 uA). dead_zone_ps (0.00), range_tau_ns (158.4) and div_margin_mhz (1091.0) are unchanged.
+
+The bench is still about twice the 10 processor-minutes a corner that it was meant to keep. The tuning decks take about 1 s of processor time for each nanosecond they simulate, and a band at the preset levels (44 ns) costs as much as the whole pfd deck. The points that remain are those the figures need, as the section above shows, so a further cut would have to shorten the stepped sweep itself (its 20 ns first hold and 12 ns a point) or run several bands in one transient to share the ring's start-up. Both are in `sukvane/vco_curve.py`, and the residue of about 0.1% that a point carries from the step before it would have to be checked against any shorter hold.
