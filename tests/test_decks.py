@@ -159,3 +159,43 @@ def test_run_deck_unknown_bench_fails(tmp_path):
     (root / "signoff" / "sukvane.toml").write_text(CONFIG.replace("benches/filter.sp", "benches/other.sp"))
     with pytest.raises(SpiceError):
         decks.run_deck("filter", tmp_path / "run", 1.8, "* no includes", root=root)
+
+
+def test_div_figures_of_ratios_that_skip_the_slow_check():
+    # Ratios 7 and 8 start at the previous ratio's bracket, with no 400 MHz run
+    from sukvane.benches import div
+    from sukvane.measure import MeasureError
+    print("checking the divider figures of a bisection that runs 400 MHz once ...")
+    first = {400.0: True, 1885.7: True, 2653.3: False, 2182.9: True, 2406.6: False, 2292.0: False}
+    later = {2292.0: True, 2925.3: True, 3225.1: False, 3071.5: True}
+    last = {3225.1: False, 3071.5: True}
+    for order in ((first, later, last), (last, later, first)):
+        found = div.figures(dict(zip(div.RATIOS, order)))
+        assert found["max_clock_mhz"] == pytest.approx(2182.9)
+        assert found[f"max_clock_n{div.RATIOS[0]}_mhz"] == pytest.approx(3071.5 if order[0] is last else 2182.9)
+    with pytest.raises(MeasureError):
+        div.figures({6: first, 7: later, 8: {3225.1: False, 3071.5: False}})
+    with pytest.raises(MeasureError):
+        div.figures({6: first, 7: later})
+
+
+def test_range_deck_reads_each_duty_at_the_end_of_its_own_step():
+    import re
+    print("checking the range deck's duty steps against its measures ...")
+    text = (Path(__file__).resolve().parents[1] / "benches" / "range.sp").read_text()
+    pulse = re.compile(r"^v(upc|dnc)_\d+ \S+ \S+ pulse\(0 \{vdd\} ([\d.]+)n 100p 100p ([\d.]+)n 10n (\d+)\)$",
+                       re.MULTILINE)
+    steps = [(name, float(start), float(start) + 10 * int(count), round((float(width) + 0.1) * 10))
+             for name, start, width, count in pulse.findall(text)]
+    assert len(steps) == 22
+    reads = re.findall(r"^\.meas tran lc_(down|up)_(\d+) find v\(lc\) at=([\d.]+)n$", text, re.MULTILINE)
+    assert len(reads) == 20
+    for direction, duty, at in reads:
+        active = [step for step in steps if step[1] < float(at) < step[2]]
+        assert len(active) == 1, f"lc_{direction}_{duty} falls in {len(active)} steps"
+        name, _, end, pulse_duty = active[0]
+        assert name == ("upc" if direction == "down" else "dnc")
+        assert pulse_duty == int(duty) and end - float(at) == pytest.approx(0.1)
+    down = [int(duty) for direction, duty, _ in reads if direction == "down"]
+    up = [int(duty) for direction, duty, _ in reads if direction == "up"]
+    assert down == sorted(down, reverse=True) and up == sorted(up)
