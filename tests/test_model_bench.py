@@ -179,6 +179,6 @@ def test_rows_tuning_names_what_was_left_out():
     assert "one-count error" not in params.tuning and params.tuned_bands == tuning.bands()
 
 
-def test_record_option_is_the_only_one():
+def test_an_unknown_option_is_refused():
     with pytest.raises(SystemExit):
         bench.main(["--recrd"])

@@ -347,7 +347,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             print(f"{target / 1e6:.0f} MHz with a one-count error: band {band} spans {low / 1e6:.1f} to "
                   f"{high / 1e6:.1f} MHz between VDD/3 and 2VDD/3, target {margin:.2f}% inside")
     if not errors:
-        print("bands that a one-count error reaches are not tuned, as --record would")
+        print("bands that only a one-count error reaches are left out, and --record tunes them")
 
     # Tune the chosen bands across the window, and with moves at the other temperatures
     # Only these bands reach a lock point, so the others keep their three preset levels. At the other
