@@ -92,7 +92,7 @@ Before is the CI run of commit 03c052d. After is a `signoff sim` run of each ben
 | div | max_clock_n7_mhz | 3071.5 | 3071.5 | ff | 3386.4 | 3386.4 |
 | div | max_clock_n8_mhz | 3071.5 | 3071.5 | ff | 3386.4 | 3386.4 |
 
-The fine skew is the largest over every edge, so fewer cycles can only lower it. The fine pulse at 0 ps now follows a cycle at -100 ps in place of -5 ps and grew by about 1 ps. The model reads the reset delay, the gain (0.3% at ff) and the dead zone.
+The fine skew is the largest over every edge, so fewer cycles can only lower it. The fine pulse at 0 ps now follows a cycle at -100 ps in place of -5 ps and grew by about 1 ps. The model reads the reset delay, the gain and the dead zone. At ss, in the model bench run below, the gain fell from 16.973 to 16.878 uA (-0.56%), the reset delay from 448.510 to 448.348 ps and the dead-zone centre moved from -17.810 to -19.495 ps. The lower branch read exactly the same charges as before, and the upper one read up to 1.3% more at +100 ps and 0.3% more at +200 ps, so a cycle still carries some of several cycles before it, and in the old schedule the upper branch followed eight cycles of small positive offsets. Two cycles at +40 and +80 ps ahead of +100 ps (13 cycles) brought the gain at ss only to 16.919 uA (-0.32%), so they were not kept.
 
 | Deck | Time points before | Time points after |
 |---|---|---|
@@ -112,12 +112,20 @@ The lock figures were recomputed from the CI run's own curves (loop parameters a
 
 ### Runs
 
-Each run is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml model --corner CORNER -j 1` on the schematic, with the bench of commit 76ca986, while other jobs kept the load average at 4 to 6 on eight processors. The first tt run, with both window ends left out (commit e0816cc), took 7.1, 7.0 and 11.0 processor-minutes for the three parts at a load of about 6, so the same work varied by up to 40% between runs.
+Each run is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml model --corner CORNER -j 1` on the schematic, with the bench of commit 76ca986 (ss and ff ran with c74364f checked out, which changed only tests), while other jobs kept the load average at 4 to 6 on eight processors. The first tt run, with both window ends left out (commit e0816cc), took 7.1, 7.0 and 11.0 processor-minutes for the three parts at a load of about 6, so the same work varied by up to 40% between runs.
 
 | Corner | Block decks | Preset levels | Chosen bands | cpu_min | Wall | CI run of 03c052d |
 |---|---|---|---|---|---|---|
 | tt | 6.9 | 5.4 (9 bands) | 6.6 | 19.0 | 691 s | 33.7 (13.6, 9.2 with 11 bands, 10.9) |
+| ss | 4.8 | 2.8 (7 bands) | 5.0 | 12.7 | 475 s | 28.2 (13.0, 5.5 with 7 bands, 9.6) |
+| ff | 5.3 | 5.9 (9 bands) | 7.3 | 18.5 | 723 s | 33.9 (14.9, 8.9 with 9 bands, 10.1) |
 
-At tt every printed figure equals the CI run's except five fine_bw_mhz values, each 0.001 MHz higher, which follows the pfd gain (22.521 to 22.526 uA). dead_zone_ps (0.00), range_tau_ns (158.4) and div_margin_mhz (1091.0) are unchanged.
+The searches chose the same bands and codes as in the CI run at every corner. Every lock time, coarse bandwidth, coarse phase margin, lock vctrl and Kvco/f equals the CI run's, and dead_zone_ps (0.00), range_tau_ns (158.4, 204.9 and 119.4) and div_margin_mhz (1091.0, 874.3 and 1195.8) are unchanged. Only the fine-path figures follow the pfd gain.
 
-The bench is still about twice the 10 processor-minutes a corner that it was meant to keep. The tuning decks take about 1 s of processor time for each nanosecond they simulate, and a band at the preset levels (44 ns) costs as much as the whole pfd deck. The points that remain are those the figures need, as the section above shows, so a further cut would have to shorten the stepped sweep itself (its 20 ns first hold and 12 ns a point) or run several bands in one transient to share the ring's start-up. Both are in `sukvane/vco_curve.py`, and the residue of about 0.1% that a point carries from the step before it would have to be checked against any shorter hold.
+| Corner | fine_bw_mhz | fine_pm_deg |
+|---|---|---|
+| tt | five of nine 0.001 MHz higher | unchanged |
+| ss | 0.5 to 0.6% lower (2.120 to 2.109 at N = 6, 3.047 to 3.029 at N = 7 moved to -40 °C) | within 0.02 deg |
+| ff | 0.2 to 0.3% higher (2.933 to 2.940 at N = 7, 2.022 to 2.027 at N = 8 moved to 125 °C) | within 0.03 deg |
+
+The bench is still up to about twice the 10 processor-minutes a corner that it was meant to keep, and at tt and ff, where the one-count error bands and the second temperature add work, the most. The tuning decks take about 1 s of processor time for each nanosecond they simulate, and a band at the preset levels (44 ns) costs as much as the whole pfd deck. The points that remain are those the figures need, as the section above shows, so a further cut would have to shorten the stepped sweep itself (its 20 ns first hold and 12 ns a point) or run several bands in one transient to share the ring's start-up. Both are in `sukvane/vco_curve.py`, and the residue of about 0.1% that a point carries from the step before it would have to be checked against any shorter hold.
