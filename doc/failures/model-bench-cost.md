@@ -112,7 +112,7 @@ The lock figures were recomputed from the CI run's own curves (loop parameters a
 
 ### Runs
 
-Each run is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml model --corner CORNER -j 1` on the schematic, with the bench of commit 76ca986 (ss and ff ran with c74364f checked out, which changed only tests), while other jobs kept the load average at 4 to 6 on eight processors. The first tt run, with both window ends left out (commit e0816cc), took 7.1, 7.0 and 11.0 processor-minutes for the three parts at a load of about 6, so the same work varied by up to 40% between runs.
+Each run is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml model --corner CORNER -j 1` on the schematic, with the bench of commit 76ca986 at tt and ss and of commit a457694 at ff (which changed only tests and one printed line), while other jobs kept the load average at 4 to 6 on eight processors. The first tt run, with both window ends left out (commit e0816cc), took 7.1, 7.0 and 11.0 processor-minutes for the three parts at a load of about 6, so the same work varied by up to 40% between runs.
 
 | Corner | Block decks | Preset levels | Chosen bands | cpu_min | Wall | CI run of 03c052d |
 |---|---|---|---|---|---|---|
