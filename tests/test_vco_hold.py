@@ -129,10 +129,19 @@ def searched(curves, targets=(700 * MHZ,)):
             for temp, bands in curves.items()}
 
 
+def held(bands, curves):
+    """Hold cases with each end's vctrl read from its full curves."""
+    vctrls = {}
+    for end in curves:
+        starts = [temp for temp in bands if temp != end]
+        vctrls[end] = vco.curve_vctrls(bands[starts[0]], curves[end]) if starts else {}
+    return vco.hold_cases(bands, vctrls)
+
+
 def test_hold_of_flat_oscillator_stays_near_mid_rail():
     print("checking hold with no temperature drift")
     curves = hold_curves(1.0, 1.0)
-    cases = vco.hold_cases(searched(curves), curves)
+    cases = held(searched(curves), curves)
     assert [case[3] for case in cases] == [0, 0]
     assert [case[4] for case in cases] == pytest.approx([0.9, 0.9], abs=1e-3)
     assert min(case[-1] for case in cases) == pytest.approx(0.4, abs=1e-3)
@@ -141,7 +150,7 @@ def test_hold_of_flat_oscillator_stays_near_mid_rail():
 @pytest.mark.parametrize("cold, hot", [(1.0, 0.9), (0.9, 1.0)])
 def test_hold_margin_falls_with_drift_either_way(cold, hot):
     print(f"checking hold with the oscillator at {cold} cold and {hot} hot")
-    cases = vco.hold_cases(searched(hold_curves(1.0, 1.0)), hold_curves(cold, hot))
+    cases = held(searched(hold_curves(1.0, 1.0)), hold_curves(cold, hot))
     assert [case[3] for case in cases] == [0, 0]
 
     # The 10% slower end needs ln(1/0.9)/0.33 = 0.319 V more than mid-rail, the other none
@@ -156,7 +165,7 @@ def test_hold_margin_falls_with_drift_either_way(cold, hot):
 
 def test_hold_goes_negative_outside_the_window():
     print("checking hold with a 20% drift")
-    cases = vco.hold_cases(searched(hold_curves(1.0, 1.0)), hold_curves(1.0, 0.8))
+    cases = held(searched(hold_curves(1.0, 1.0)), hold_curves(1.0, 0.8))
     assert min(case[-1] for case in cases) < -0.2
 
 
@@ -169,7 +178,7 @@ def test_hold_covers_every_band_a_one_count_error_takes():
     curves = {-40.0: shape, 125.0: shape}
     bands = searched(curves, targets=(800 * MHZ,))
     assert sorted(bands[-40.0][800 * MHZ]) == [3, 4]
-    cases = vco.hold_cases(bands, curves)
+    cases = held(bands, curves)
     assert sorted({case[3] for case in cases}) == [3, 4]
     assert len(cases) == 4
 
@@ -192,14 +201,14 @@ def test_hold_fails_without_the_chosen_band():
     curves = hold_curves(1.0, 1.0)
     moved = {temp: {1: bands[1]} for temp, bands in curves.items()}
     with pytest.raises(MeasureError):
-        vco.hold_cases(searched(curves), moved)
+        held(searched(curves), moved)
 
 
 def test_hold_needs_two_temperatures():
     print("checking hold with one temperature")
     curves = {-40.0: hold_curves(1.0, 1.0)[-40.0]}
     with pytest.raises(MeasureError):
-        vco.hold_cases(searched(curves), curves)
+        held(searched(curves), curves)
 
 
 LIMITS_TEXT = """

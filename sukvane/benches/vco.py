@@ -20,6 +20,8 @@ TARGETS = (600e6, 700e6, 800e6)
 GAIN_RANGE = (0.22, 0.44)
 HOLD_TEMPS = (-40.0, 125.0)
 HOLD_SUPPLY = 1.71
+SPAN_MARGIN = 0.0
+NEAR_POINTS = 3
 REFERENCE_HZ = 100e6
 PRESET_LEVELS = {search.LOW: 1 / 3, search.MID: 1 / 2, search.HIGH: 2 / 3}
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sukvane.limits.toml"
@@ -123,6 +125,36 @@ def vctrl_for(curve, target):
     return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
 
 
+def preset_vctrl(curve, target, margin=0.0):
+    """vctrl for target from ln f as a quadratic in vctrl through a band's three preset points.
+
+    Returns None where the rising root lies more than margin outside the points' span, or where
+    the quadratic does not rise across the span or never reaches target while rising."""
+    control, frequency = _sorted_curve(curve)
+    if control.size != 3:
+        raise measure.MeasureError(f"a preset curve needs exactly three points, not {control.size}")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError("the preset points do not rise with vctrl")
+    if isinstance(target, bool) or not isinstance(target, (int, float, np.floating)) or not target > 0:
+        raise measure.MeasureError(f"{target!r} is not a target frequency")
+
+    # Fit about the middle level, so that the root is well conditioned
+    centre = control[1]
+    offset = control - centre
+    square, slope, constant = np.linalg.solve(np.vander(offset, 3), np.log(frequency) - math.log(target))
+    if min(slope + 2 * square * offset[0], slope + 2 * square * offset[-1]) <= 0:
+        return None
+
+    # Take the rising root in a form that also holds for a straight line
+    discriminant = slope * slope - 4 * square * constant
+    if discriminant < 0:
+        return None
+    vctrl = float(centre - 2 * constant / (slope + math.sqrt(discriminant)))
+    if not control[0] - margin <= vctrl <= control[-1] + margin:
+        return None
+    return vctrl
+
+
 def window_margin(vctrl, window=WINDOW):
     """Distance in volts of vctrl inside the tuning window, negative outside."""
     return min(vctrl - window[0], window[1] - vctrl)
@@ -183,52 +215,145 @@ def searched_bands(tuning, targets=TARGETS):
     return bands
 
 
-def hold_cases(bands, moved_curves):
+def curve_vctrls(chosen, curves):
+    """{(band, target): vctrl} on full curves of every band in chosen, which maps a target to bands."""
+    vctrls = {}
+    for target, options in chosen.items():
+        for band in options:
+            if band not in curves:
+                raise measure.MeasureError(f"band {band} was not measured")
+            vctrls[band, target] = vctrl_for(curves[band], target)
+    return vctrls
+
+
+def near_points(estimates, grid=VCTRLS, count=NEAR_POINTS):
+    """Run of grid points that covers the count points nearest each estimate."""
+    grid = np.asarray(grid, dtype=float)
+    firsts, lasts = [], []
+    for estimate in estimates:
+        centre = int(np.argmin(np.abs(grid - estimate)))
+        first = min(max(centre - count // 2, 0), grid.size - count)
+        firsts.append(first)
+        lasts.append(first + count)
+    return [float(value) for value in grid[min(firsts):max(lasts)]]
+
+
+def settled_on(vctrl, control, grid=VCTRLS):
+    """True when vctrl lies between the tuned points, or past them only beyond the grid's end."""
+    low = vctrl >= control[0] - 1e-9 or control[0] <= grid[0] + 1e-9
+    high = vctrl <= control[-1] + 1e-9 or control[-1] >= grid[-1] - 1e-9
+    return low and high
+
+
+def preset_vctrls(tuning, simulate, chosen, tune_window):
+    """{(band, target): vctrl} at one end from each band's preset points there.
+
+    Bands that the search at this end did not reach are tuned at the preset levels first. Where
+    the quadratic gives no root inside the levels' span, tune_window({band: points}) returns the
+    band's curve at a few sweep points near the estimate, and vctrl is read from them."""
+    wanted = sorted({band for options in chosen.values() for band in options})
+    search_tuning.measure_bands(tuning, simulate, wanted)
+    presets = tuning.curves()
+    vctrls, outside = {}, {}
+    for target, options in chosen.items():
+        for band in options:
+            vctrl = preset_vctrl(presets[band], target, SPAN_MARGIN)
+            if vctrl is None:
+                outside[band, target] = vctrl_for(presets[band], target)
+            else:
+                vctrls[band, target] = vctrl
+
+    # Tune window points near each root outside the span, moving on until they hold it
+    for _ in range(len(VCTRLS)):
+        if not outside:
+            return vctrls
+        requests = {}
+        for (band, target), estimate in outside.items():
+            requests.setdefault(band, []).append(estimate)
+        requests = {band: near_points(estimates) for band, estimates in requests.items()}
+        curves = tune_window(requests)
+        remaining = {}
+        for (band, target), estimate in outside.items():
+            if band not in curves:
+                raise measure.MeasureError(f"band {band} was not tuned near {estimate:.3f} V")
+            control, _ = _sorted_curve(curves[band])
+            vctrl = vctrl_for(curves[band], target)
+            if settled_on(vctrl, control):
+                vctrls[band, target] = vctrl
+            else:
+                remaining[band, target] = vctrl
+        outside = remaining
+    raise measure.MeasureError(f"no run of sweep points holds the vctrl of band {next(iter(outside))[0]}")
+
+
+def window_tuner(folder, includes, vdd, temp, name, jobs):
+    """tune_window of preset_vctrls on ngspice runs, one stepped deck for each set of points."""
+    runs = []
+
+    def tune_window(requests):
+        groups = {}
+        for band, points in requests.items():
+            groups.setdefault(tuple(points), []).append(band)
+        curves = {}
+        for points, group in groups.items():
+            runs.append(points)
+            print(f"tuning bands {', '.join(str(band) for band in group)} at "
+                  f"{', '.join(f'{value:.1f}' for value in points)} V, outside the preset span", flush=True)
+            curves.update(measure_curves(folder, includes, vdd, group, points, name=f"{name}_near{len(runs)}",
+                                         temp=temp, jobs=jobs))
+        return curves
+    return tune_window
+
+
+def hold_cases(bands, vctrls):
     """Margins of every start temperature, target and band that search can take there.
 
-    bands maps a start temperature to {target: bands}, and moved_curves the other end to the
-    curves of those bands. Returns a list of (start, end, target, band, vctrl, margin in V)."""
-    if set(bands) != set(moved_curves) or len(bands) != 2:
+    bands maps a start temperature to {target: bands}, and vctrls the other end to
+    {(band, target): vctrl}. Returns a list of (start, end, target, band, vctrl, margin in V)."""
+    if set(bands) != set(vctrls) or len(bands) != 2:
         raise measure.MeasureError("hold needs bands at exactly two temperatures")
     cases = []
     for start, chosen in bands.items():
         (end,) = [temp for temp in bands if temp != start]
         for target, options in chosen.items():
             for band in options:
-                if band not in moved_curves[end]:
-                    raise measure.MeasureError(f"band {band} was not measured at {end:g} C")
-                vctrl = vctrl_for(moved_curves[end][band], target)
+                if (band, target) not in vctrls[end]:
+                    raise measure.MeasureError(f"band {band} has no vctrl for {target / 1e6:.0f} MHz at {end:g} C")
+                vctrl = vctrls[end][band, target]
                 cases.append((start, end, target, band, vctrl, window_margin(vctrl)))
     return cases
 
 
 def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
-    """Search at each end of the temperature range and tune the bands it can take at the other end.
+    """Search at each end of the temperature range and find the vctrl of its bands at the other end.
 
-    Search counts only the bands and preset levels that it and a one-count error ask for. curves,
-    when given, are every band's curves at temp and vdd, and are reused where temp is an end."""
+    Search counts only the bands and preset levels that it and a one-count error ask for, and
+    the other end reads each band from its preset points there. curves, when given, are every
+    band's curves at temp and vdd, and are used whole where temp is an end."""
     tag = f"{vdd:g}v"
 
     # Search at each end, on the bands that it asks for
-    bands = {}
+    tunings, simulators, bands = {}, {}, {}
     for start in HOLD_TEMPS:
         if curves is not None and start == temp:
-            tuning = search_tuning.tune_search(curve_simulator(curves), vdd)
+            simulators[start] = curve_simulator(curves)
         else:
-            tuning = search_tuning.run(folder, includes, vdd, temp=start, jobs=jobs, name=f"search{start:+.0f}_{tag}")
-        bands[start] = searched_bands(tuning)
+            simulators[start] = search_tuning.spice_simulator(folder, includes, vdd, start, jobs,
+                                                              f"search{start:+.0f}_{tag}")
+        tunings[start] = search_tuning.tune_search(simulators[start], vdd)
+        bands[start] = searched_bands(tunings[start])
 
-    # Tune only those bands across the window at the other end
-    moved_curves = {}
+    # vctrl of those bands at the other end
+    vctrls = {}
     for end in HOLD_TEMPS:
         (start,) = [other for other in HOLD_TEMPS if other != end]
-        wanted = sorted({band for options in bands[start].values() for band in options})
         if curves is not None and end == temp:
-            moved_curves[end] = {band: curves[band] for band in wanted}
-        else:
-            moved_curves[end] = measure_curves(folder, includes, vdd, wanted, VCTRLS,
-                                               name=f"hold{end:+.0f}_{tag}", temp=end, jobs=jobs)
-    return hold_cases(bands, moved_curves)
+            vctrls[end] = curve_vctrls(bands[start], curves)
+            continue
+
+        tune_window = window_tuner(folder, includes, vdd, end, f"hold{end:+.0f}_{tag}", jobs)
+        vctrls[end] = preset_vctrls(tunings[end], simulators[end], bands[start], tune_window)
+    return hold_cases(bands, vctrls)
 
 
 def main():
@@ -241,16 +366,22 @@ def main():
         raise spice.SpiceError("SIGNOFF_CORNER is not set")
     jobs = spice.bench_jobs()
 
-    curves = measure_curves(folder, includes, vdd, BANDS, VCTRLS, jobs=jobs)
+    # Judge only the range at a crossing, on the slowest and fastest bands
     own = at_own_corner(corner, vdd, temp)
     if not own:
-        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: the hold margin is measured "
-              f"at the corner itself, whose hold covers both temperature ends at {HOLD_SUPPLY:g} V")
+        print(f"run at {vdd:g} V and {temp:g} C crosses corner {corner}: only the range is judged here, so "
+              f"only bands {EDGE_BANDS[0]} (every band capacitor in, the slowest) and {EDGE_BANDS[1]} "
+              f"(none, the fastest) are run, and the hold margin is measured at the corner itself, "
+              f"whose hold covers both temperature ends at {HOLD_SUPPLY:g} V")
+    curves = measure_curves(folder, includes, vdd, BANDS if own else EDGE_BANDS, VCTRLS, jobs=jobs)
 
     # Range and overlap inside the tuning window
     figures = measure.band_figures(curves, low=WINDOW[0], high=WINDOW[1])
     print(f"f_low_mhz = {figures['f_low'] / 1e6:.1f}")
     print(f"f_high_mhz = {figures['f_high'] / 1e6:.1f}")
+    if not own:
+        spice.print_processor_minutes()
+        return 0
     print(f"overlap_pct = {figures['overlap_pct']:.1f}")
 
     # Step between adjacent bands at mid-rail against each band's range between VDD/3 and 2VDD/3
@@ -284,9 +415,6 @@ def main():
         print(f"kvco_over_f_per_v = {worst_gain(steps):.3f}")
         least = min(least, float(np.min(gain_steps(curves[band], *WINDOW))))
     print(f"kvco_over_f_window_min_per_v = {least:.3f}")
-    if not own:
-        spice.print_processor_minutes()
-        return 0
 
     # Hold of each target from one end of the temperature range to the other
     # It runs at the corner's own supply and at the low end of the supply range.
