@@ -20,11 +20,15 @@ TARGETS = (600e6, 700e6, 800e6)
 GAIN_RANGE = (0.22, 0.44)
 HOLD_TEMPS = (-40.0, 125.0)
 HOLD_SUPPLY = 1.71
-SPAN_MARGIN = 0.0
 NEAR_POINTS = 3
 REFERENCE_HZ = 100e6
 PRESET_LEVELS = {search.LOW: 1 / 3, search.MID: 1 / 2, search.HIGH: 2 / 3}
 LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "sukvane.limits.toml"
+
+# Read no hold root past the preset levels, because 20 mV above the top one the quadratic through
+# 0.6, 0.9 and 1.2 V already read up to 5.5 mV low against the stepped sweep (schematic, ss at
+# -40 C, CI run of commit 03c052d)
+SPAN_MARGIN = 0.0
 
 
 def search_range(curve, vdd):
@@ -242,7 +246,7 @@ def settled_on(vctrl, control, grid=VCTRLS):
     """True when vctrl lies between the tuned points, or past them only beyond the grid's end."""
     low = vctrl >= control[0] - 1e-9 or control[0] <= grid[0] + 1e-9
     high = vctrl <= control[-1] + 1e-9 or control[-1] >= grid[-1] - 1e-9
-    return low and high
+    return bool(low and high)
 
 
 def preset_vctrls(tuning, simulate, chosen, tune_window):
@@ -264,9 +268,11 @@ def preset_vctrls(tuning, simulate, chosen, tune_window):
                 vctrls[band, target] = vctrl
 
     # Tune window points near each root outside the span, moving on until they hold it
-    for _ in range(len(VCTRLS)):
-        if not outside:
-            return vctrls
+    rounds = 0
+    while outside:
+        if rounds == len(VCTRLS):
+            raise measure.MeasureError(f"no run of sweep points holds the vctrl of band {next(iter(outside))[0]}")
+        rounds += 1
         requests = {}
         for (band, target), estimate in outside.items():
             requests.setdefault(band, []).append(estimate)
@@ -283,7 +289,7 @@ def preset_vctrls(tuning, simulate, chosen, tune_window):
             else:
                 remaining[band, target] = vctrl
         outside = remaining
-    raise measure.MeasureError(f"no run of sweep points holds the vctrl of band {next(iter(outside))[0]}")
+    return vctrls
 
 
 def window_tuner(folder, includes, vdd, temp, name, jobs):
@@ -322,6 +328,13 @@ def hold_cases(bands, vctrls):
                 vctrl = vctrls[end][band, target]
                 cases.append((start, end, target, band, vctrl, window_margin(vctrl)))
     return cases
+
+
+def worst_case(cases):
+    """Hold case with the least margin."""
+    if not cases:
+        raise measure.MeasureError("hold gave no cases")
+    return min(cases, key=lambda case: case[-1])
 
 
 def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
@@ -425,7 +438,7 @@ def main():
         for start, end, target, band, vctrl, held in cases:
             print(f"at {supply:g} V, search at {start:g} C takes band {band} for {target / 1e6:.0f} MHz, "
                   f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
-        worst = min(worst, min(case[-1] for case in cases))
+        worst = min(worst, worst_case(cases)[-1])
     print(f"hold_margin_mv = {worst * 1e3:.0f}")
     spice.print_processor_minutes()
     return 0
