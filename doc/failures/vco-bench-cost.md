@@ -63,3 +63,18 @@ Every hold case of that CI run that is read at a far end is listed below. The fu
 | ff | 1.71 | 125 to -40 | 800 | 9 | 0.7103 | 0.7090 | -1.3 | 0.7085 * | -1.8 |
 
 The fit itself stays within 2.1 mV. Most of the larger differences come from the decks. At tt and 1.8 V the three-level decks read 0.03 to 0.14% above the nine-point decks at 0.6 V and 0.02 to 0.15% below them at 0.9 and 1.2 V, for the same band and temperature, which is 1 to 4 mV of vctrl at a Kvco/f of about 0.35 /V. The hold margins, which the worst cases set at 274 mV (tt), 313 mV (ss) and 64 mV (ff) in that run, therefore move by a few millivolts. The ff worst case (band 5 for 800 MHz at 1.89 V, searched at -40 °C and read at 125 °C) lies inside the span, and band 5 is tuned at 125 °C at the preset levels because the search there did not reach it.
+
+## Runs after the change
+
+All runs below are on the schematic with commit e29352b, started as `signoff sim signoff/sukvane.toml vco --corner CORNER -j 1` with `SUKVANE_JOBS=2`, on this machine with a load of about 3 on its eight cores.
+
+| Run | Nine-point decks | Three-level decks | Processor minutes | CI run of 03c052d |
+|---|---|---|---|---|
+| tt | 16 | 38 | 56.1 | 80.8 |
+| tt at -40 °C | 2 | 0 | 2.9 | not run |
+| tt at 125 °C and 1.71 V | 2 | 0 | 2.8 | not run |
+| ss at -40 °C | 2 | 0 | 2.3 | 31.9 |
+
+At tt every figure up to `kvco_over_f_window_min_per_v` is the same as in the CI run to the printed digit. The thirteen hold cases take the same bands and move by -1 to +5 mV of vctrl (band 9 for 700 MHz at 1.8 V, searched at -40 °C, reads 1.024 V against 1.019 V), and `hold_margin_mv` reads 276 mV against 274 mV. No band needed window points. At ss and -40 °C the bench printed f_low_mhz = 253.9 and f_high_mhz = 873.6, the same as the sixteen-band CI run. At tt the three-level decks now take more processor time than the sixteen nine-point decks (30.4 against 25.9 minutes from the decks' file times, 48 s against 97 s a deck), so the searches at the two ends and two supplies are most of what is left.
+
+`signoff sim` with `--at` judges the moved run as the corner itself, so it reports every row other than the range as not measured there. The CI's `signoff run` judged only the two range rows at the crossings.
