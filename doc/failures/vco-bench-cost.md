@@ -66,16 +66,17 @@ The fit itself stays within 2.1 mV. Most of the larger differences come from the
 
 ## Runs after the change
 
-All runs below are on the schematic with commit e29352b, started as `signoff sim signoff/sukvane.toml vco --corner CORNER -j 1` with `SUKVANE_JOBS=2`, on this machine with a load of 3 (tt) to 5 (ff) on its eight cores.
+All runs below are on the schematic with commit e29352b, started as `signoff sim signoff/sukvane.toml vco --corner CORNER -j 1` with `SUKVANE_JOBS=2`, on this machine with a load of 3 to 5 on its eight cores.
 
 | Run | Nine-point decks | Three-level decks | Processor minutes | CI run of 03c052d |
 |---|---|---|---|---|
 | tt | 16 | 38 | 56.1 | 80.8 |
 | tt at -40 °C | 2 | 0 | 2.9 | not run |
 | tt at 125 °C and 1.71 V | 2 | 0 | 2.8 | not run |
+| ss | 16 | 5 | 20.5 | 39.5 |
 | ss at -40 °C | 2 | 0 | 2.3 | 31.9 |
 | ff (run as ff at -40 °C, its own temperature) | 16 | 31 | 39.6 | 75.8 |
 
-At tt every figure up to `kvco_over_f_window_min_per_v` is the same as in the CI run to the printed digit. The thirteen hold cases take the same bands and move by -1 to +5 mV of vctrl (band 9 for 700 MHz at 1.8 V, searched at -40 °C, reads 1.024 V against 1.019 V), and `hold_margin_mv` reads 276 mV against 274 mV. At ff every figure up to the hold is also the same. The fourteen hold cases take the same bands and move by -1 to +2 mV, and `hold_margin_mv` reads 62 mV against 64 mV (band 5 for 800 MHz at 1.89 V, searched at -40 °C, needs 1.238 V at 125 °C against 1.236 V). Band 5 was the one band tuned at the preset levels beside the searches' own, and no band at either corner needed window points. At ss and -40 °C the bench printed f_low_mhz = 253.9 and f_high_mhz = 873.6, the same as the sixteen-band CI run. At tt the three-level decks now take more processor time than the sixteen nine-point decks (30.4 against 25.9 minutes from the decks' file times, 48 s against 97 s a deck), so the searches at the two ends and two supplies are most of what is left.
+At tt every figure up to `kvco_over_f_window_min_per_v` is the same as in the CI run to the printed digit. The thirteen hold cases take the same bands and move by -1 to +5 mV of vctrl (band 9 for 700 MHz at 1.8 V, searched at -40 °C, reads 1.024 V against 1.019 V), and `hold_margin_mv` reads 276 mV against 274 mV. At ff every figure up to the hold is also the same. The fourteen hold cases take the same bands and move by -1 to +2 mV, and `hold_margin_mv` reads 62 mV against 64 mV (band 5 for 800 MHz at 1.89 V, searched at -40 °C, needs 1.238 V at 125 °C against 1.236 V). Band 5 was the one band tuned at the preset levels beside the searches' own, and no band at any corner needed window points. At ss every figure up to the hold is the same, the three cases read at -40 °C move by +1 to +6 mV as the table above predicts, and `hold_margin_mv` stays 313 mV, a case read at 125 °C from the full curves. At ss and -40 °C the bench printed f_low_mhz = 253.9 and f_high_mhz = 873.6, the same as the sixteen-band CI run. At tt the three-level decks now take more processor time than the sixteen nine-point decks (30.4 against 25.9 minutes from the decks' file times, 48 s against 97 s a deck), so the searches at the two ends and two supplies are most of what is left.
 
 `signoff sim --corner ff` also runs the bench at the ss crossing's -40 °C, which is ff's own temperature, and runs it first, so that run gives the ff figures. The second, identical run at ff was stopped before it finished. `signoff sim` with `--at` judges the moved run as the corner itself, so it reports every row other than the range as not measured there. The CI's `signoff run` judged only the two range rows at the crossings.
