@@ -12,7 +12,7 @@ In the clean-clone CI run of commit 03c052d, on a machine loaded far past its ei
 | ss at -40 °C | 16 | 0 |
 | ff at 125 °C and 1.71 V | 16 | 0 |
 
-On an idle machine a stepped nine-point deck of one band (116 ns) takes 62 processor-seconds, and a three-level deck (44 ns) about 0.4 of that. Both figures rise on a full machine, to 78 s for a nine-point deck with eight runs side by side and 117 s with sixteen.
+A three-level deck of one band (44 ns) costs about half of a stepped nine-point deck (116 ns), as the runs below show.
 
 ## Cause
 
