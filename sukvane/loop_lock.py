@@ -293,7 +293,8 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     starts["xpll.p1"], starts["xpll.n1"] = kicked(starts.get("xpll.p1", vdd - 0.3),
                                                   starts.get("xpll.n1", vdd - 0.3))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
-    lines += [".options method=trap", f".save {' '.join(vectors)}", ""]
+    # Solve with KLU, which took 131 s against 164 s for the first 54 ns of a locked run at ff
+    lines += [".options method=trap", ".options klu", f".save {' '.join(vectors)}", ""]
 
     if control is None:
         control = [f"tran {max_step:g} {stop * 1e12:.1f}p 0 {max_step:g} uic",
@@ -440,10 +441,114 @@ class LockedRun:
     v_lock: float
     data: dict
     start: StartUp
+    plain: int = None
+
+
+@dataclass
+class PlainCycles:
+    """Plain cycles before the step: least, then chunk more at a time up to most while the
+    offset drifts by accept or more over the last chunk cycles."""
+    least: int
+    most: int
+    accept: float
+    chunk: int = 5
+
+
+def check_plain(plain):
+    """Raise unless the plain cycles are counts that the run's checks can read."""
+    counts = (plain.least, plain.most, plain.chunk)
+    if any(isinstance(count, bool) or not isinstance(count, int) for count in counts):
+        raise LockError(f"plain cycles {counts} are not whole numbers")
+    if plain.chunk < 2 or plain.least < plain.chunk or plain.most < plain.least \
+            or (plain.most - plain.least) % plain.chunk:
+        raise LockError(f"plain cycles from {plain.least} to {plain.most} in steps of {plain.chunk} can't be read")
+    if not plain.accept > 0:
+        raise LockError(f"the drift level {plain.accept!r} is not positive")
+
+
+def window_drift(offsets):
+    """Change of equally spaced offsets over the window, from a least-squares line, as the run reads it."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise LockError("the drift needs two or more finite offsets")
+    return float(np.dot(drift_weights(offsets.size), offsets))
+
+
+def drift_weights(count):
+    """Weights whose sum with count equally spaced offsets is their line's change over the window."""
+    centred = np.arange(count, dtype=float) - (count - 1) / 2
+    return centred * (count - 1) / np.sum(centred ** 2)
+
+
+def locked_control(lock_start, delay, plain, step_s, response_s, vdd, name, vectors, stop, max_step=MAX_STEP):
+    """Control lines of a run started in lock that places its own reference step.
+
+    The run halts three quarters of a period after the source rise of the last plain cycle,
+    where the pumps are idle and that cycle's edges have passed. It reads the feedback minus
+    reference offset of the last plain.chunk cycles at the ref and fb nets, and once their drift
+    is under plain.accept, or plain.most cycles have passed, it moves every later reference
+    source edge step_s later and runs response_s past the first moved edge. The step is an
+    alter of the source's own PWL, so the stimulus is the one a deck with the step written in
+    would have. The count of plain cycles is printed as plain.
+    """
+    check_plain(plain)
+    half = vdd / 2
+
+    def halt(cycles):
+        return lock_start - delay + (cycles - 1) * PERIOD + 0.75 * PERIOD
+
+    # Window of each read cycle, from half a period before its reference rise
+    leads = [(plain.chunk - 1 - index) * PERIOD + 0.75 * PERIOD + PERIOD / 2 - delay
+             for index in range(plain.chunk)]
+    weights = drift_weights(plain.chunk)
+    lines = [f"let plain = {plain.least}", f"let halt = {halt(plain.least):.6e}", "stop when time > $&halt",
+             f"tran {max_step:g} {stop * 1e12:.1f}p 0 {max_step:g} uic",
+             f"while plain < {plain.most}"]
+    for index, lead in enumerate(leads):
+        lines += [f"  let from{index} = halt - {lead:.6e}",
+                  f"  meas tran ref_at{index} when v(ref)={half:g} rise=1 td=$&from{index}",
+                  f"  meas tran fb_at{index} when v(xpll.fb)={half:g} rise=1 td=$&from{index}"]
+    terms = " + ".join(f"({weight:.6f}) * (fb_at{index} - ref_at{index})" for index, weight in enumerate(weights))
+    lines += [f"  let drift = {terms}",
+              f"  if abs(drift) < {plain.accept:.4e}",
+              "    break",
+              "  end",
+              f"  let plain = plain + {plain.chunk}",
+              f"  let halt = halt + {plain.chunk * PERIOD:.6e}",
+              "  delete all",
+              "  stop when time > $&halt",
+              "  resume",
+              "end",
+              "let source = @vrefsrc[pwl]",
+              f"let moved = source + {step_s:.6e} * (source gt halt) * (source lt 1e-3)",
+              "alter @vrefsrc[pwl] = moved",
+              f"let finish = halt + {0.25 * PERIOD + delay + response_s:.6e}",
+              "delete all",
+              "stop when time > $&finish",
+              "resume",
+              "print plain",
+              f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
+    return lines
+
+
+def plain_count(log, plain, name):
+    """The count of plain cycles that a self-stepping run printed, checked against its schedule."""
+    found = re.findall(r"^\s*plain\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise LockError(f"{name}: the run printed {len(found)} counts of plain cycles, not one")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise LockError(f"{name}: the count of plain cycles '{found[0]}' is no number") from error
+    count = int(round(value))
+    if count != value or not plain.least <= count <= plain.most or (count - plain.least) % plain.chunk:
+        raise LockError(f"{name}: {value:g} plain cycles is off the schedule from {plain.least} to {plain.most}")
+    return count
 
 
 def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
-               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None):
+               settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None,
+               plain=None):
     """Start the transistor loop in lock, step the reference, and return its edges.
 
     The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
@@ -454,6 +559,9 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     rise comes step_s later. A start from earlier passes with the same band, code and v_lock can
     be passed to skip the start-up passes. Its range node may have started elsewhere in fine
     mode, because the pumps are off until lock_start.
+
+    With plain (PlainCycles) the run places its own step after the plain cycles that
+    locked_control reads, and settle_s is not used.
 
     vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
     about 15 ns against the start-up of QUIET).
@@ -468,19 +576,30 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     if settled.size == 0:
         raise LockError(f"{name}: the start-up gave no feedback rise after {(QUIET + PERIOD) * 1e9:.0f} ns")
     lock_start = float(settled[0]) - offset
-    step_time = lock_start + settle_s - PERIOD / 2
-    stop = lock_start + settle_s + response_s
-    rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop,
-                            step_at=step_time if step_s else None, step_s=step_s)
+    control = None
+    if plain is None:
+        step_time = lock_start + settle_s - PERIOD / 2
+        stop = lock_start + settle_s + response_s
+        rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop,
+                                step_at=step_time if step_s else None, step_s=step_s)
+    else:
+        # Plain periodic reference up to the last possible step and its response
+        stop = lock_start + plain.most * PERIOD + response_s + PERIOD
+        rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop)
+        control = locked_control(lock_start, start.delay, plain, step_s, response_s, vdd, name, VECTORS, stop)
     stimulus = Stimulus(ref_rises=rises, enable=lock_start - PERIOD / 2 - start.delay, stop=stop)
     initial = initial_state(start.bias, start.v_vctrl, start.v_vctrl, v_range)
 
     # Closed loop in lock
     title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.5f} V"
-    print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns ...", flush=True)
-    spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title),
-              folder, name)
+    print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns at most ...", flush=True)
+    log = spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title,
+                         control=control), folder, name)
+    count = None
+    if plain is not None:
+        count = plain_count(log, plain, name)
+        step_time = lock_start + count * PERIOD - PERIOD / 2
     data = spice.read_wrdata(folder / f"{name}.txt")
     ref_rises = rising_edges(data, "v(ref)", vdd, name)
     fb_rises = rising_edges(data, "v(xpll.fb)", vdd, name)
-    return LockedRun(ref_rises, fb_rises, lock_start, step_time, start.v_vctrl, data, start)
+    return LockedRun(ref_rises, fb_rises, lock_start, step_time, start.v_vctrl, data, start, count)

@@ -211,3 +211,57 @@ def test_curve_points_leave_out_those_near_a_preset_level():
 def test_curve_points_need_a_preset_level():
     with pytest.raises(measure.MeasureError):
         loop.curve_points([])
+
+
+def test_plan_from_three_preset_points():
+    print("checking the loop plan from a curve ...")
+    vctrl, frequency = [0.6, 0.9, 1.2], [700e6, 760e6, 880e6]
+    chosen = loop.plan(12, 1, (vctrl, frequency), 1.8)
+    assert chosen.v_lock == pytest.approx(1.0)
+    # Slopes of 200 and 400 MHz/V, read between the segment middles at 0.75 and 1.05 V
+    assert chosen.local_gain == pytest.approx(366.67e6, rel=1e-4)
+    assert chosen.psel == (0, 1)
+    assert chosen.key() == (12, 1, (0, 1))
+    assert loop.pump_bits(2) == (1, 0) and loop.pump_bits(1) == (0, 1)
+
+    # A lock below the first segment's middle takes that segment's gain
+    low = loop.plan(3, 2, ([0.6, 0.9, 1.2], [790e6, 880e6, 900e6]), 1.8)
+    assert low.v_lock == pytest.approx(0.6333, abs=1e-4)
+    assert low.local_gain == pytest.approx(300e6)
+    assert low.psel == (0, 0)
+    assert low.key() != chosen.key()
+    with pytest.raises(measure.MeasureError):
+        loop.plan(3, 2, ([0.6, 0.9, 1.2], [900e6, 880e6, 790e6]), 1.8)
+
+
+class Stepped:
+    """Reference rises of a run started in lock that stepped after a count of plain cycles."""
+
+    def __init__(self, steps_after, printed, lock_start=52e-9):
+        period = loop.PERIOD
+        rises = lock_start - 3e-9 + 0.2e-9 + period * np.arange(90)
+        self.ref_rises = np.where(np.arange(90) >= steps_after + 1, rises + loop.STEP_S, rises)
+        self.lock_start = lock_start
+        self.plain = printed
+
+
+def test_plain_cycles_agree_with_the_reference():
+    print("checking the plain cycles of the run started in lock ...")
+
+    # One start-up rise before lock_start, so the step lands after the printed count
+    run = Stepped(35, 35)
+    run.ref_rises = run.ref_rises[1:]
+    assert loop.plain_cycles(run) == 35
+    run = Stepped(45, 45)
+    run.ref_rises = run.ref_rises[1:]
+    assert loop.plain_cycles(run) == 45
+    for steps_after, printed in [(35, 40), (40, 35), (35, None)]:
+        run = Stepped(steps_after, printed)
+        run.ref_rises = run.ref_rises[1:]
+        with pytest.raises(loop.loop_lock.LockError):
+            loop.plain_cycles(run)
+
+    # A run whose reference never stepped fails
+    run = Stepped(200, 30)
+    with pytest.raises(loop.compare.CompareError):
+        loop.plain_cycles(run)

@@ -143,3 +143,72 @@ def test_four_band_bits_reach_the_ring_and_the_core():
 def subckt_ports_text(text, name):
     (line,) = [line for line in text.splitlines() if line.startswith(f".subckt {name} ")]
     return line.split()[2:]
+
+
+def plain_deck(offsets, plain, step_s, stop):
+    """A reference into an RC net and a feedback source whose offsets are given, run by locked_control."""
+    lock_start = 50e-9
+    rises = lock_start + loop_lock.PERIOD * np.arange(int(stop / loop_lock.PERIOD))
+    rises = rises[rises < stop - loop_lock.PERIOD]
+    fb = rises + offsets[:rises.size]
+    lines = ["* Self-stepping control", f"vrefsrc refsrc 0 pwl({loop_lock.clock_pwl(rises, 1.8, stop)})",
+             "rref refsrc ref 1k", "cref ref 0 5f",
+             f"vfb xpll.fb 0 pwl({loop_lock.clock_pwl(fb, 1.8, stop)})", ".options method=trap",
+             ".control", *loop_lock.locked_control(lock_start, 0.0, plain, step_s, 100e-9, 1.8, "plain",
+                                                   ["v(ref)", "v(xpll.fb)"], stop, 50e-12),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", rises
+
+
+def test_locked_control_steps_after_the_first_still_window(tmp_path):
+    print("checking the self-stepping run on ngspice ...")
+    plain = loop_lock.PlainCycles(least=30, most=60, accept=1.8e-12)
+
+    # Offsets that move 3 ps a cycle up to cycle 37 and stay put after it
+    cycles = np.arange(80)
+    offsets = 20e-12 + 3e-12 * np.minimum(cycles, 37)
+    stop = 50e-9 + 60 * loop_lock.PERIOD + 100e-9 + loop_lock.PERIOD
+    deck, rises = plain_deck(offsets, plain, 1e-9, stop)
+    log = spice.run(deck, tmp_path, "plain")
+    assert loop_lock.plain_count(log, plain, "plain") == 45
+    data = spice.read_wrdata(tmp_path / "plain.txt")
+    ref = measure.crossings(data["time"], data["v(ref)"], 0.9, "rise")
+
+    # Every reference edge from cycle 45 on comes 1 ns later, and the run ends 100 ns past it
+    delay = ref[:45] - rises[:45]
+    assert np.ptp(delay) < 1e-12
+    assert ref[45:] - rises[45:ref.size] == pytest.approx(delay[0] + 1e-9, abs=1e-12)
+    assert data["time"][-1] == pytest.approx(rises[45] + 100e-9, abs=0.2e-9)
+
+    # Falling offsets step at the first window too, and a run that never settles steps at the last
+    deck, _ = plain_deck(20e-12 - 3e-12 * np.minimum(cycles, 24), plain, 1e-9, stop)
+    assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 30
+    deck, _ = plain_deck(20e-12 + 3e-12 * cycles, plain, 1e-9, stop)
+    assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 60
+
+
+def test_window_drift_matches_a_line():
+    print("checking the drift the run reads ...")
+    assert loop_lock.window_drift(1e-12 * np.array([3, 4, 5, 6, 7])) == pytest.approx(4e-12)
+    assert loop_lock.window_drift(1e-12 * np.array([7, 6, 5, 4, 3])) == pytest.approx(-4e-12)
+    assert loop_lock.drift_weights(5) == pytest.approx([-0.8, -0.4, 0, 0.4, 0.8])
+    noisy = 1e-12 * np.array([8.35, 8.68, 8.74, 8.24, 7.71])
+    assert loop_lock.window_drift(noisy) == pytest.approx(-0.688e-12, abs=1e-16)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.window_drift([1e-12])
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.window_drift([1e-12, float("nan"), 0])
+
+
+def test_plain_count_reads_one_scheduled_count():
+    print("checking the printed count of plain cycles ...")
+    plain = loop_lock.PlainCycles(least=30, most=60, accept=1.8e-12)
+    assert loop_lock.plain_count("x\nplain = 3.500000e+01\n", plain, "run") == 35
+    for log in ["", "plain = 3.300000e+01\n", "plain = 6.500000e+01\n", "plain = x\n",
+                "plain = 3.0e+01\nplain = 3.5e+01\n", "plain = 3.55e+01\n"]:
+        with pytest.raises(loop_lock.LockError):
+            loop_lock.plain_count(log, plain, "run")
+    for wrong in [loop_lock.PlainCycles(30, 62, 1e-12), loop_lock.PlainCycles(30, 25, 1e-12),
+                  loop_lock.PlainCycles(30, 60, 0.0), loop_lock.PlainCycles(30.0, 60, 1e-12)]:
+        with pytest.raises(loop_lock.LockError):
+            loop_lock.check_plain(wrong)

@@ -66,6 +66,14 @@ PLAIN_CYCLES = 30
 STATIC_CYCLES = 5
 STATIC_DRIFT_LIMIT = 2e-12
 
+# Plain cycles that the transistor run started in lock may add, five at a time, before its step
+# The offset at ff wanders by about a picosecond from cycle to cycle, so a window of five can
+# read over 2 ps where the whole run moves by less. The run steps once its own reading is a
+# tenth inside the limit, and the bench judges the drift again on the written edges.
+PLAIN_MOST = 60
+PLAIN = loop_lock.PlainCycles(least=PLAIN_CYCLES, most=PLAIN_MOST, accept=0.9 * STATIC_DRIFT_LIMIT,
+                              chunk=STATIC_CYCLES)
+
 # Tuning points of the chosen band, beside the preset levels that band search reads
 # A point within NEAR_PRESET of a preset level is left out. The two runs read one part of the
 # curve to about 0.2%, which over 5 mV put band 15's merged curve out of order at ss.
@@ -370,9 +378,17 @@ def settling_includes(folder, vctrl, frequency):
     return f".include {header}\n.include {path}"
 
 
-def block_parameters(folder, includes, vdd, corner, temp, jobs):
-    """Block decks and the bands that band search for N = 8 asks for at the preset levels, then the
-    band and code that search gives on the sampled loop.
+@dataclass
+class Search:
+    decks: object
+    tuning: search_tuning.Tuning
+    simulate: object
+    guess: search.SearchResult
+
+
+def start_search(pool, folder, includes, vdd, jobs):
+    """Start the block decks in pool, and tune the bands that band search for N = 8 asks for on
+    the floor counts at the preset levels.
 
     The div deck runs too, because the loop parameters hold the divider's highest clock. The
     search's bands are tuned beside the block decks, since each of its steps waits for the last.
@@ -380,19 +396,52 @@ def block_parameters(folder, includes, vdd, corner, temp, jobs):
     folder = Path(folder) / "blocks"
     simulate = search_tuning.spice_simulator(folder / "vco", includes, vdd, None, jobs, "loop_search")
     tuning = search_tuning.Tuning(vdd=float(vdd))
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        decks = pool.submit(model_bench.block_decks, folder, vdd, includes, jobs)
-        search_tuning.settle(tuning, simulate, {TARGET_HZ: lambda count: search.band_search(count, DIVIDE)})
-        figures = decks.result()
+    decks = pool.submit(model_bench.block_decks, folder, vdd, includes, jobs)
+    found = search_tuning.settle(tuning, simulate, {TARGET_HZ: lambda count: search.band_search(count, DIVIDE)})
+    guess = found[TARGET_HZ]
+    print(f"search N = {DIVIDE} on the floor counts: band {guess.band}, "
+          f"code {'none' if guess.code is None else model_bench.code_name(guess.code)}", flush=True)
+    return Search(decks, tuning, simulate, guess)
+
+
+def model_result(started, vdd, corner, temp):
+    """Block figures, then the band and code that band search gives on the sampled loop."""
+    figures = started.decks.result()
     commit = model_bench.source_commit()
-    result = model_bench.model_search(figures, tuning, simulate, vdd, corner, temp, commit, DIVIDE, moves=False)
+    result = model_bench.model_search(figures, started.tuning, started.simulate, vdd, corner, temp, commit,
+                                      DIVIDE, moves=False)
     counts = " ".join(f"{band}/{psel}:{count}" for band, psel, count in result.counts)
     print(f"search N = {DIVIDE}: band {result.band}, counts {counts}, gain count {result.gain}, "
           f"wanted scale {result.scale:.3f}, cal_fail {int(result.cal_fail)}")
     if result.cal_fail or result.code is None:
         raise measure.MeasureError(f"band search fails at N = {DIVIDE} (band {result.band}, "
                                    f"wanted pump scale {result.scale:.3f})")
-    return figures, tuning.curves(), commit, result
+    return figures, commit, result
+
+
+@dataclass
+class Plan:
+    band: int
+    code: int
+    psel: tuple
+    curve: tuple
+    v_lock: float
+    local_gain: float
+
+    def key(self):
+        return self.band, self.code, self.psel
+
+
+def plan(band, code, curve, vdd):
+    """Lock estimate, local gain and preset level of one band and code from a tuning curve."""
+    v_lock = lock_vctrl(*curve, TARGET_HZ)
+    vctrl, frequency = sorted_curve(*curve)
+    local_gain = float(np.interp(v_lock, vctrl[:-1] + np.diff(vctrl) / 2, np.diff(frequency) / np.diff(vctrl)))
+    return Plan(int(band), int(code), choose_preset(v_lock, vdd), curve, v_lock, local_gain)
+
+
+def pump_bits(code_index):
+    return code_index >> 1, code_index & 1
 
 
 def curve_points(levels):
@@ -635,10 +684,14 @@ class Outcome:
     lines: list
 
 
-def whole_loop(folder, includes, vdd, band, code, psel, model, corner):
-    """The whole transistor loop from preset, with power in lock, the static error and the step."""
-    run = run_from_preset(folder, includes, vdd, band, code, psel, WHOLE_STOP, "whole", "whole transistor loop",
-                          step_at=WHOLE_STEP)
+def run_whole(folder, includes, vdd, chosen, name="whole"):
+    """The whole transistor loop from preset, stepped after its lock window."""
+    return run_from_preset(folder, includes, vdd, chosen.band, pump_bits(chosen.code), chosen.psel, WHOLE_STOP,
+                           name, "whole transistor loop", step_at=WHOLE_STEP)
+
+
+def whole_loop(folder, run, vdd, band, model, corner):
+    """Power in lock, the static error and the step of the whole transistor loop from preset."""
     t = run.data["time"]
     end = run.judged_end
     power = average_power(t, run.data["i(vsupply)"], vdd, end - HOLD, end)
@@ -674,21 +727,52 @@ def whole_loop(folder, includes, vdd, band, code, psel, model, corner):
                    static, drift, valid, reason, lines)
 
 
-def two_runs(folder, includes, vdd, band, code, settling_future, start, model, corner):
-    """Settle with the fitted oscillator, then one transistor run started in lock from there that steps."""
-    folder = Path(folder)
+@dataclass
+class TwoRuns:
+    settling: PresetRun
+    locked: loop_lock.LockedRun
+    offset: float
+    v_c1: float
+    v_range: float
 
-    # Settling run with the fitted oscillator
-    settling = settling_future.result()
+
+def run_two(folder, includes, vdd, chosen):
+    """Settle with the fitted oscillator, then one transistor run started in lock from there.
+
+    The start-up passes of the transistor run go beside the settling run. They start the range
+    node at its fine-mode level with the pumps off.
+    """
+    code = pump_bits(chosen.code)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(run_from_preset, folder, settling_includes(folder, *chosen.curve), vdd, chosen.band,
+                              code, chosen.psel, settling_stop(), "settling", "settling run", True)
+        start = loop_lock.start_up(folder, includes, vdd, chosen.band, code, chosen.v_lock,
+                                   loop_lock.RANGE_LOCKED * vdd, chosen.local_gain, "locked")
+        settling = pending.result()
+
+    # Hand over the settled offset and range node
     t = settling.data["time"]
     end = settling.judged_end
-    tail = tail_offset(settling.c1_slope)
-    move = offset_move(source_offsets(settling.ref_source, settling.fb_rise, end))
-    settled = settling.result.locked and abs(tail) <= TAIL_LIMIT and abs(move) < SETTLE_MOVE
     _, c1 = sampled_before(settling.ref_used, t, settling.data["v(xpll.xfilter.zero)"], end - HOLD, end)
     _, node = sampled_before(settling.ref_used, t, settling.data["v(xpll.xrange.filtered)"], end - HOLD, end)
     v_c1, v_range = float(np.mean(c1)), float(np.mean(node))
     offset = static_offset(settling.offsets, STATIC_CYCLES)
+
+    # Transistor run from the settled state: plain cycles, then the step
+    run = loop_lock.run_locked(folder, includes, vdd, chosen.band, code, start.v_vctrl, offset=offset,
+                               v_range=v_range, step_s=STEP_S, response_s=RESPONSE_S, name="locked", start=start,
+                               plain=PLAIN)
+    return TwoRuns(settling, run, offset, v_c1, v_range)
+
+
+def two_runs(folder, runs, model, corner):
+    """Settling and hand-over figures, and the static error and step of the transistor run."""
+    folder = Path(folder)
+    settling = runs.settling
+    end = settling.judged_end
+    tail = tail_offset(settling.c1_slope)
+    move = offset_move(source_offsets(settling.ref_source, settling.fb_rise, end))
+    settled = settling.result.locked and abs(tail) <= TAIL_LIMIT and abs(move) < SETTLE_MOVE
     lines = ["run settling_*: behavioural oscillator fitted to this bench's tuning curve, driving the phase "
              "outputs directly, behavioural dividers with the transistor output driver of div678, every other "
              "block on transistors, from preset with the reference 6 ns late, until its offset moves less than "
@@ -697,16 +781,15 @@ def two_runs(folder, includes, vdd, band, code, settling_future, start, model, c
     lines += [f"settling_end_ns = {end * 1e9:.0f}",
               f"settling_move_ps = {move * 1e12:.2f}",
               f"settling_locked = {int(settling.result.locked)}",
-              f"settling_c1_v = {v_c1:.5f}",
-              f"settling_range_node_v = {v_range:.4f}",
+              f"settling_c1_v = {runs.v_c1:.5f}",
+              f"settling_range_node_v = {runs.v_range:.4f}",
               f"settled = {int(settled)}"]
 
-    # Transistor run from the settled state: plain cycles, then the step
-    run = loop_lock.run_locked(folder, includes, vdd, band, code, start.v_vctrl, offset=offset, v_range=v_range,
-                               settle_s=PLAIN_CYCLES * PERIOD, step_s=STEP_S, response_s=RESPONSE_S, name="locked",
-                               start=start)
-    counts = ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, PLAIN_CYCLES)
-    counts_right = counts.ref_count == PLAIN_CYCLES and counts.fb_count == PLAIN_CYCLES
+    # Plain cycles up to the step that the run placed itself
+    run = runs.locked
+    cycles = plain_cycles(run)
+    counts = ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, cycles)
+    counts_right = counts.ref_count == cycles and counts.fb_count == cycles
     static = static_offset(counts.offsets, STATIC_CYCLES)
     drift = static_drift(counts.offsets, STATIC_CYCLES)
     first = run.lock_start - PERIOD / 2
@@ -715,10 +798,12 @@ def two_runs(folder, includes, vdd, band, code, settling_future, start, model, c
     lines += ["run locked_*, model_step_error_pct, step_correction_right: transistors alone, started in lock "
               "from the settling run's phase offset and range detector node at the vctrl where the transistor "
               "oscillator runs within 20 ppm of 800 MHz; "
-              f"{PLAIN_CYCLES} plain cycles, then the reference steps 1 ns later "
-              "and the response is compared with the sampled model started at its own lock point from this "
-              "bench's block figures",
-              f"locked_fit_error_mv = {(run.v_lock - v_c1) * 1e3:.2f}",
+              f"{PLAIN.least} plain cycles, or {PLAIN.chunk} more at a time up to {PLAIN.most} while the offset "
+              f"drifts {PLAIN.accept * 1e12:.1f} ps or more over the last {PLAIN.chunk}, then the reference steps "
+              "1 ns later and the response is compared with the sampled model started at its own lock point "
+              "from this bench's block figures",
+              f"locked_fit_error_mv = {(run.v_lock - runs.v_c1) * 1e3:.2f}",
+              f"locked_plain_cycles = {cycles}",
               f"locked_ref_rises = {counts.ref_count}",
               f"locked_fb_rises = {counts.fb_count}",
               f"locked_first_offset_ps = {counts.offsets[0] * 1e12:.1f}",
@@ -733,8 +818,21 @@ def two_runs(folder, includes, vdd, band, code, settling_future, start, model, c
     reason = ("the settling run did not settle, the plain cycles counted wrong, or the offset drifted "
               f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} plain cycles")
     lock_reason = ("the settling run locked with a hand-over, a still C1 node and a still offset, and the "
-                   f"transistor run counted {PLAIN_CYCLES} feedback rises and corrected the step with the right sign")
+                   "transistor run counted one feedback rise in each plain cycle and corrected the step with "
+                   "the right sign")
     return Outcome(locked, lock_reason, static, drift, valid, reason, lines)
+
+
+def plain_cycles(run):
+    """Plain cycles of a run started in lock, as it printed them and as its reference rises show."""
+    if run.plain is None:
+        raise loop_lock.LockError("the run started in lock gave no count of plain cycles")
+    reference = run.ref_rises[run.ref_rises >= run.lock_start - PERIOD / 2]
+    index = compare.step_index(reference, STEP_S)
+    if index != run.plain:
+        raise loop_lock.LockError(f"the run printed {run.plain} plain cycles, but its reference steps "
+                                  f"after {index}")
+    return index
 
 
 def main():
@@ -768,54 +866,75 @@ def main():
     if scheme == "auto":
         scheme = "whole" if corner == "tt" else "two-run"
 
-    # Block figures, band search and the chosen band's curve
+    # Band search on the floor counts, beside the block decks
     started = time.monotonic()
-    figures, curves, commit, result = block_parameters(folder, includes, vdd, corner, temp, spice.bench_jobs())
-    band, code_index = result.band, result.code
-    code = (code_index >> 1, code_index & 1)
-    curve = band_curve(folder, includes, vdd, band, curves[band])
-    curves[band] = curve
-    params = model_bench.build_params(figures, curves, vdd, corner, temp, commit)
-    print(f"block and tuning runs wall {time.monotonic() - started:.0f} s")
-    for level, frequency in zip(*curve):
-        print(f"band {band} at {level:.3f} V: {frequency / 1e6:.1f} MHz")
-    v_lock = lock_vctrl(*curve, TARGET_HZ)
-    gain = search_gain(*curve, vdd)
-    local_gain = float(np.interp(v_lock, curve[0][:-1] + np.diff(curve[0]) / 2,
-                                 np.diff(curve[1]) / np.diff(curve[0])))
-    v_model = SampledLoop(params).curves[band].solve(TARGET_HZ)
-    if v_model is None:
-        raise measure.MeasureError(f"the model's band {band} never reaches {TARGET_HZ / 1e6:.0f} MHz")
-    model = Model(params, band, code_index, float(v_model))
-    psel = choose_preset(v_lock, vdd)
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"kvco_over_f_per_v = {gain / TARGET_HZ:.3f}")
-    print(f"band = {band}")
-    print(f"pump_code = {code[0]}{code[1]}")
-    print(f"vlock_estimate_v = {v_lock:.3f}")
-    print(f"model_vlock_v = {v_model:.4f}")
-    print(f"preset_vctrl_v = {PRESETS[psel] * vdd:.3f}")
+    run_loop = run_whole if scheme == "whole" else run_two
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        found = start_search(pool, folder, includes, vdd, spice.bench_jobs())
 
-    # Loop runs, two ngspice runs at a time
-    # The bias start from a supply ramp runs beside them, since every loop run starts from the
-    # operating point. At ss and ff the start-up passes of the transistor run go beside the
-    # settling run; they start the range node at its fine-mode level with the pumps off.
-    started = time.monotonic()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        if scheme == "whole":
-            arrival = pool.submit(loop_lock.bias_start, folder, includes, vdd, v_lock, "bias_start", band, code)
-            outcome = whole_loop(folder, includes, vdd, band, code, psel, model, corner)
+        # Loop runs from the floor counts' band and code, beside the block decks
+        # Search on the sampled loop needs the block figures and has chosen the floor counts'
+        # band and code at every corner so far, so the loop runs start at once and run again
+        # only where its choice differs. The whole loop takes its preset level from the three
+        # preset points, the two runs take theirs from the band's full curve.
+        early, guessed = None, None
+        if found.guess.code is not None:
+            band = found.guess.band
+            curve = found.tuning.curves()[band]
+            if scheme != "whole":
+                curve = band_curve(folder, includes, vdd, band, curve)
+            guessed = plan(band, found.guess.code, curve, vdd)
+            print(f"loop runs start at band {band}, code {model_bench.code_name(guessed.code)}, preset "
+                  f"{PRESETS[guessed.psel] * vdd:.3f} V, before the block figures", flush=True)
+            early = pool.submit(run_loop, folder, includes, vdd, guessed)
+
+        # Band, code and the chosen band's curve from the block figures
+        figures, commit, result = model_result(found, vdd, corner, temp)
+        curves = found.tuning.curves()
+        if guessed is not None and scheme != "whole" and guessed.band == result.band:
+            curve = guessed.curve
         else:
-            settling = pool.submit(run_from_preset, folder, settling_includes(folder, *curve), vdd, band, code,
-                                   psel, settling_stop(), "settling", "settling run", True)
-            start = loop_lock.start_up(folder, includes, vdd, band, code, v_lock, loop_lock.RANGE_LOCKED * vdd,
-                                       local_gain, "locked")
-            arrival = pool.submit(loop_lock.bias_start, folder, includes, vdd, v_lock, "bias_start", band, code)
-            outcome = two_runs(folder, includes, vdd, band, code, settling, start, model, corner)
+            curve = band_curve(folder, includes, vdd, result.band, curves[result.band])
+        curves[result.band] = curve
+        chosen = plan(result.band, result.code, curve, vdd)
+        band, code = chosen.band, pump_bits(chosen.code)
+        print(f"block and tuning runs wall {time.monotonic() - started:.0f} s")
+        arrival = pool.submit(loop_lock.bias_start, folder, includes, vdd, chosen.v_lock, "bias_start", band, code)
+
+        params = model_bench.build_params(figures, curves, vdd, corner, temp, commit)
+        for level, frequency in zip(*curve):
+            print(f"band {band} at {level:.3f} V: {frequency / 1e6:.1f} MHz")
+        gain = search_gain(*curve, vdd)
+        v_model = SampledLoop(params).curves[band].solve(TARGET_HZ)
+        if v_model is None:
+            raise measure.MeasureError(f"the model's band {band} never reaches {TARGET_HZ / 1e6:.0f} MHz")
+        model = Model(params, band, chosen.code, float(v_model))
+        print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+        print(f"kvco_over_f_per_v = {gain / TARGET_HZ:.3f}")
+        print(f"band = {band}")
+        print(f"pump_code = {code[0]}{code[1]}")
+        print(f"vlock_estimate_v = {chosen.v_lock:.3f}")
+        print(f"model_vlock_v = {v_model:.4f}")
+        print(f"preset_vctrl_v = {PRESETS[chosen.psel] * vdd:.3f}")
+
+        # Loop runs at the chosen band, code and preset level
+        # A run from another choice writes the same files, so it must end before the runs again.
+        if early is not None and guessed.key() == chosen.key():
+            runs = early.result()
+        else:
+            if early is not None:
+                print(f"search on the sampled loop chose band {band}, code {model_bench.code_name(chosen.code)}, "
+                      f"preset {PRESETS[chosen.psel] * vdd:.3f} V, so the loop runs again", flush=True)
+                early.exception()
+            runs = run_loop(folder, includes, vdd, chosen)
         arrived = arrival.result()
     print(f"loop_runs_wall_s = {time.monotonic() - started:.0f}")
     print("run bias_start_ns: bias_gen, pumps, filter, range detector and vco_ctrl from a 100 ns supply ramp")
     print(f"bias_start_ns = {arrived * 1e9:.0f}")
+    if scheme == "whole":
+        outcome = whole_loop(folder, runs, vdd, band, model, corner)
+    else:
+        outcome = two_runs(folder, runs, model, corner)
 
     for line in outcome.lines:
         print(line)
