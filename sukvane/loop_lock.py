@@ -45,6 +45,10 @@ VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.x
 # Nets that the run starts from
 C1_NODE = "xpll.xfilter.zero"
 RANGE_NODE = "xpll.xrange.filtered"
+RING_NODES = [f"{polarity}{stage}" for polarity in "pn" for stage in range(1, 5)]
+
+# Window at the end of a start-up pass over which each band plate's charge is read
+CHARGE_WINDOW = 5e-9
 
 
 class LockError(RuntimeError):
@@ -235,10 +239,11 @@ class Stimulus:
 
 
 def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, title, max_step=MAX_STEP,
-         control=None):
+         control=None, charges=None):
     """Return a closed-loop deck that starts from the initial node voltages, with no operating point.
 
     control replaces the deck's transient and wrdata lines, for a run that decides its own end.
+    charges maps band plates to the ring node minus plate voltage that each starts with.
     """
     stop = stimulus.stop
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
@@ -292,6 +297,7 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     # Start the ring off balance
     starts["xpll.p1"], starts["xpll.n1"] = kicked(starts.get("xpll.p1", vdd - 0.3),
                                                   starts.get("xpll.n1", vdd - 0.3))
+    starts.update(charged_plates(starts, charges or {}))
     lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in starts.items()))
     # Solve with KLU, which took 131 s against 164 s for the first 54 ns of a locked run at ff
     lines += [".options method=trap", ".options klu", f".save {' '.join(vectors)}", ""]
@@ -301,6 +307,40 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
                    f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def off_plates(band):
+    """Plates behind the band switches that a band turns off, each with its ring node."""
+    return {f"xpll.xring.b{bit}_{node}": f"xpll.{node}"
+            for bit in range(BAND_BITS) if (band >> bit) & 1 for node in RING_NODES}
+
+
+def plate_charges(data, band, name, window=CHARGE_WINDOW):
+    """Mean ring node minus plate voltage over the last window of a run, for each off plate."""
+    if "time" not in data:
+        raise LockError(f"{name}: no time was written")
+    time_s = data["time"]
+    if time_s[-1] - time_s[0] < 2 * window:
+        raise LockError(f"{name}: the run is too short to read the plate charges")
+    late = time_s >= time_s[-1] - window
+    charges = {}
+    for plate, node in off_plates(band).items():
+        for net in (plate, node):
+            if f"v({net})" not in data:
+                raise LockError(f"{name}: v({net}) was not written")
+        charges[plate] = float(np.mean(data[f"v({node})"][late] - data[f"v({plate})"][late]))
+    return charges
+
+
+def charged_plates(starts, charges):
+    """Start values of the plates that hold the given charges against their ring nodes' starts."""
+    values = {}
+    for plate, charge in charges.items():
+        node = "xpll." + plate.rsplit("_", 1)[-1]
+        if not plate.startswith("xpll.xring.b") or node not in starts:
+            raise LockError(f"{plate} is no band plate of a ring node that the run starts")
+        values[plate] = starts[node] - charge
+    return values
 
 
 def initial_state(bias, v_vctrl, v_c1, v_range):
@@ -332,6 +372,7 @@ class StartUp:
     fb_period: float
     delay: float
     bias: dict
+    charges: dict = None
 
 
 def settled_period(fb_rises, after, count=3):
@@ -378,34 +419,45 @@ def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
     periods, and its period is read over the last FREQUENCY_PERIODS feedback periods. The
     reference source rises once near the end of the pass, after the last feedback rise used, to
     measure the buffer's delay.
+
+    The operating point leaves the plates behind the band's off switches at 0 V, and an
+    oscillating ring clamps their troughs near vss over about 100 ns, so the first pass reads a
+    ring that is still changing its frequency. Every later pass starts its plates with the
+    charge that the pass before ended with, and only those passes are accepted or used for the
+    secant.
     """
     stop = QUIET + (FREQUENCY_PERIODS + 1) * PERIOD + 4e-9
     probe = stop - 2e-9
     points = []
     v_now = v_lock
     gain = gain if gain and gain > 0 else GAIN_GUESS * DIVIDE * REFERENCE_HZ
+    plates = off_plates(band)
+    vectors = ["v(ref)", "v(xpll.fb)", "v(vctrl)"] + [f"v({net})" for net in sorted({*plates, *plates.values()})]
+    charges = None if plates else {}
     for attempt in range(FREQUENCY_PASSES):
         title = f"Loop start-up, band {band}, vctrl {v_now:.5f} V"
         pass_name = f"{name}_startup{attempt}"
         stimulus = Stimulus(ref_rises=[probe], stop=stop)
         bias = bias_point(folder, includes, vdd, v_now, f"{pass_name}_bias", band, code)
-        spice.run(deck(includes, vdd, band, code, (0, 1), stimulus,
-                       initial_state(bias, v_now, v_now, v_range), ["v(ref)", "v(xpll.fb)", "v(vctrl)"],
-                       pass_name, title), folder, pass_name)
+        spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial_state(bias, v_now, v_now, v_range),
+                       vectors, pass_name, title, charges=charges), folder, pass_name)
         data = spice.read_wrdata(Path(folder) / f"{pass_name}.txt")
         fb_rises = rising_edges(data, "v(xpll.fb)", vdd, pass_name)
         fb_rises = fb_rises[fb_rises < probe]
         error = period_error(fb_rises, QUIET)
         period = PERIOD * (1 + error)
+        settled = charges is not None
         print(f"start-up pass {attempt}: vctrl {v_now:.5f} V, feedback period error {error * 1e6:+.1f} ppm "
-              f"over {FREQUENCY_PERIODS} periods", flush=True)
-        if abs(error) <= FREQUENCY_TOLERANCE:
-            return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias)
+              f"over {FREQUENCY_PERIODS} periods, plates {'charged' if settled else 'from 0 V'}", flush=True)
+        if settled and abs(error) <= FREQUENCY_TOLERANCE:
+            return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias, charges)
         before = points[-1] if points else (None, None)
-        points.append((v_now, period))
+        if settled:
+            points.append((v_now, period))
         v_now = corrected_vctrl(v_now, period, gain, *before)
         if not 0 < v_now < vdd:
             raise LockError(f"the lock point moved to {v_now:.3f} V, outside the supply")
+        charges = plate_charges(data, band, pass_name)
     raise LockError(f"the feedback period is still {error * 1e6:+.1f} ppm off after "
                     f"{FREQUENCY_PASSES} start-up passes")
 
@@ -594,7 +646,7 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.5f} V"
     print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns at most ...", flush=True)
     log = spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title,
-                         control=control), folder, name)
+                         control=control, charges=start.charges), folder, name)
     count = None
     if plain is not None:
         count = plain_count(log, plain, name)

@@ -212,3 +212,84 @@ def test_plain_count_reads_one_scheduled_count():
                   loop_lock.PlainCycles(30, 60, 0.0), loop_lock.PlainCycles(30.0, 60, 1e-12)]:
         with pytest.raises(loop_lock.LockError):
             loop_lock.check_plain(wrong)
+
+
+def test_off_plates_follow_the_band_bits():
+    print("checking the plates behind off switches ...")
+    assert loop_lock.off_plates(0) == {}
+    plates = loop_lock.off_plates(0b0101)
+    assert len(plates) == 16
+    assert plates["xpll.xring.b0_p1"] == "xpll.p1" and plates["xpll.xring.b2_n4"] == "xpll.n4"
+    assert not any(name.startswith(("xpll.xring.b1_", "xpll.xring.b3_")) for name in plates)
+    assert len(loop_lock.off_plates(15)) == 32
+
+
+def test_plate_charges_known_and_missing():
+    print("checking the plate charges ...")
+    time_s = np.linspace(0, 134e-9, 13401)
+    ring = 1.2 + 0.4 * np.sin(2 * np.pi * 800e6 * time_s)
+    data = {"time": time_s}
+    for plate, node in loop_lock.off_plates(0b1000).items():
+        data[f"v({node})"] = ring
+        data[f"v({plate})"] = ring - 0.97 + np.where(time_s < 100e-9, 0.3, 0.0)
+    charges = loop_lock.plate_charges(data, 0b1000, "pass")
+    assert len(charges) == 8
+    assert charges["xpll.xring.b3_p1"] == pytest.approx(0.97, abs=1e-9)
+
+    # Start values keep the charge against the ring node's own start, kicked or not
+    starts = {"xpll.p1": 0.95, "xpll.n1": 1.45, "xpll.p2": 1.2}
+    values = loop_lock.charged_plates(starts, {"xpll.xring.b3_p1": 0.97, "xpll.xring.b3_n1": 0.97,
+                                               "xpll.xring.b3_p2": 0.5})
+    assert values == pytest.approx({"xpll.xring.b3_p1": -0.02, "xpll.xring.b3_n1": 0.48, "xpll.xring.b3_p2": 0.7})
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.charged_plates(starts, {"xpll.xring.b3_n4": 0.97})
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.charged_plates(starts, {"xpll.vctrl_p1": 0.97})
+    del data["v(xpll.xring.b3_n2)"]
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.plate_charges(data, 0b1000, "pass")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.plate_charges({"time": time_s[:5]}, 0, "pass")
+
+
+def test_start_up_accepts_only_passes_with_charged_plates(monkeypatch, tmp_path):
+    print("checking the start-up passes with charged plates ...")
+    decks = []
+
+    # A ring 400 ppm faster once its plates hold their charge, read as on time from 0 V plates
+    def fake_run(text, folder, name):
+        decks.append(text)
+        return ""
+
+    def fake_data(path):
+        time_s = np.linspace(0, 134e-9, 2001)
+        data = {"time": time_s, "v(ref)": np.zeros_like(time_s), "v(xpll.fb)": np.zeros_like(time_s)}
+        for plate, node in loop_lock.off_plates(15).items():
+            data[f"v({node})"] = np.full_like(time_s, 1.2)
+            data[f"v({plate})"] = np.full_like(time_s, 0.23)
+        return data
+
+    passes = []
+
+    def fake_edges(data, vector, vdd, name):
+        vctrl = float(re.search(r"vctrl ([0-9.]+) V", decks[-1]).group(1))
+        charged = "xpll.xring.b0_p1)=" in decks[-1].split(".ic ")[1].split("\n")[0]
+        error = -0.5 * (vctrl - 0.96) - (400e-6 if charged else 0.0)
+        passes.append((vctrl, charged))
+        return 2.4e-9 + loop_lock.PERIOD * (1 + error) * np.arange(14)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "read_wrdata", fake_data)
+    monkeypatch.setattr(loop_lock, "rising_edges", fake_edges)
+    monkeypatch.setattr(loop_lock, "buffer_delay", lambda *arguments: 0.2e-9)
+    monkeypatch.setattr(loop_lock, "bias_point", lambda *arguments, **keywords: {"xpll.p1": 1.2, "xpll.n1": 1.2,
+                                                                                  **{f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}})
+    start = loop_lock.start_up(tmp_path, "* includes", 1.71, 15, (1, 0), 0.96, 0.09, 0.5 * 800e6, "locked")
+
+    # The first pass reads 0 ppm from 0 V plates and is not taken
+    assert passes[0] == (0.96, False)
+    assert all(charged for _, charged in passes[1:])
+    assert len(passes) >= 2
+    assert start.v_vctrl == pytest.approx(0.96 - 400e-6 / 0.5, abs=2e-5)
+    assert start.charges["xpll.xring.b3_n4"] == pytest.approx(0.97)
+    assert "v(xpll.xring.b0_p1)=" in decks[-1]

@@ -15,3 +15,16 @@ The bench runs 1.5 us with a 25 ps maximum step, and drives the static codes thr
 ## Run
 
 `signoff sim signoff/sukvane.toml loop --corner tt`, every block on transistors, band 5, pump code 00, preset at half of VDD.
+
+## Sixteen bands
+
+In the clean-clone CI run of commit 03c052d (schematic) the loop bench at tt hit its 120-minute time-out inside `whole.sp`, the 2.3 us whole loop from preset. The figure of about 22 processor-minutes for that run dates from before the sixteen-band ring. The ring now costs about 2 s of ngspice time for each simulated nanosecond, because the steps are still at the 25 ps maximum (43 time points a nanosecond) and each point takes about 45 ms. The runs below were made on this machine with five or six other ngspice runs beside them.
+
+| Deck (from the CI run) | Solver | Simulated | Wall time | Points |
+|---|---|---|---|---|
+| `whole.sp` at tt, first 60 ns | KLU | 60 ns | 120 s | 2596 |
+| `locked.sp` at ff, first 54 ns | SPARSE | 54 ns | 164 s | not read |
+| `locked.sp` at ff, first 54 ns | KLU | 54 ns | 131 s | 2398 |
+
+The loop decks now use KLU. The loop runs also start as soon as band search on the floor counts has chosen a band and code, beside the block decks, and run again only where search on the sampled loop with the block figures chooses otherwise. The block decks and the band curve are then off the critical path. The whole loop's 2.3 us still cost about 77 minutes at 2 s/ns, and no schedule of the present runs brings tt under 30 minutes. The C1 node needs about 1.7 us from preset to meet the still-C1 limit, and lock with its 300 ns hold window alone needs about 0.8 us, which is 27 minutes at that rate.
+

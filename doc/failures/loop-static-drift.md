@@ -48,3 +48,12 @@ Every run below is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml loop --corne
 | 9 | ss | 30 plain cycles | settled at 2812 ns, offset 26.4 to 5.0 ps over the 30 cycles, `static_phase_error_ps` 4.2 with drift 1.76 ps, `model_step_error_pct` 5.57, right sign, locked 1, 26.2 processor-minutes |
 
 Runs 6 and 7 printed the settling run's description in its earlier wording. The tt run took longer than its 22 processor-minutes on an idle machine because other benches filled the machine. Their feedback edges now match within about 10 ps from 10 to 90%, yet at ss the transistor loop still holds lock about 25 ps earlier than the settling run, so `static_phase_error_ps` is not given there. The remaining difference between the two loops at ss has not been found. The transistor run therefore gives 30 plain cycles before its step, and run 9 reads the static error from the last five of them. The fit error of -5 mV at ss shows that the transistor ring runs 0.14% faster than the stepped tuning sweep reads at its lock point, which the start-up passes correct and which does not move the offset.
+
+## Drift at ff from cycle-to-cycle wander
+
+In the clean-clone CI run of commit 03c052d (schematic) the transistor run started in lock at ff moved only -0.8 ps over its 30 plain cycles, from 6.5 ps, but its last five offsets (8.35, 8.68, 8.74, 8.24 and 7.71 ps, then 5.69 ps) gave a drift of -2.80 ps, so the static error was not given. The offset wanders by about a picosecond from cycle to cycle at ff. The buffered reference edge of that run also wanders by up to 1.3 ps against its source edge, against 0.1 ps at ss, so the wander is the integrator's edge error at the fast corner and not a moving loop.
+
+The run started in lock now places its own step. It gives 30 plain cycles, then halts three quarters of a period after each fifth source edge, where the pumps are idle. At each halt it reads the feedback minus reference offset of the last five cycles at the `ref` and `fb` nets, with the same straight line as `static_drift_ps`. Once that drift is under 1.8 ps, or after 60 plain cycles, it moves every later reference source edge 1 ns later by an `alter` of the source's own PWL and runs 600 ns past the first moved edge. The bench reads the count of plain cycles from the run's log, checks it against the step in the written reference edges, and judges the drift again against 2 ps. The limit, the five-cycle window, the 30 plain cycles and the 600 ns response are unchanged.
+
+The control was checked on the CI run's ff deck of `locked.sp` with five plain cycles and a 20 ns response in place of 30 and 600 ns (schematic, commit 4e3667f). It read offsets of 6.45, 6.98, 6.45, 7.08 and 7.06 ps, the bench's own first five of that run, stepped after five cycles, and moved the next reference edge from 102.06 to 103.06 ns. The full ff bench has not been run with it yet.
+
