@@ -57,3 +57,11 @@ The run started in lock now places its own step. It gives 30 plain cycles, then 
 
 The control was checked on the CI run's ff deck of `locked.sp` with five plain cycles and a 20 ns response in place of 30 and 600 ns (schematic, commit 4e3667f). It read offsets of 6.45, 6.98, 6.45, 7.08 and 7.06 ps, the bench's own first five of that run, stepped after five cycles, and moved the next reference edge from 102.06 to 103.06 ns. The full ff bench has not been run with it yet.
 
+## Start-up passes on plates from 0 V
+
+The operating point that every start-up pass starts from leaves the plates behind the band's off switches at 0 V. Once the ring oscillates they clamp their troughs near vss, which takes about 100 ns, so the ring's frequency is still moving when the pass reads it. At ss the chosen band 15 turns every switch off. The accepted pass of the CI run of commit 03c052d (schematic, `locked_startup2.sp` at ss, vctrl 0.96134 V) read -1.1 ppm over its last eight feedback periods, but its single periods moved from +4345 to -296 ppm and were still falling by about 100 ppm a period at its end.
+
+That pass was run twice more with KLU on this machine. Run A as it was, which gave the same periods to the ppm and ended with every ring node 0.966 to 0.974 V above its plates. Run B with each plate started that far below its ring node's start. Its periods were -326 to -471 ppm from the second period on, and its eight-period read was -405.7 ppm. The ring of the transistor run started in lock at ss therefore ran about 400 ppm fast, which the loop then had to take up during the plain cycles.
+
+Every start-up pass after the first now starts its plates with the charge (ring node minus plate, averaged over the last 5 ns) that the pass before ended with, and the run started in lock starts with the charges of its accepted pass. A pass whose plates started from 0 V is neither accepted nor used for the secant, so at least two passes run wherever the band turns a switch off. The deck that the bench writes for such a pass gives the same plate start values as run B. The full ss and ff benches have not been run with this change.
+
