@@ -45,8 +45,9 @@ RESPONSE_S = 600e-9
 # It hands over about 340 ns after release and its offset settles by about 570 ns, but C1
 # keeps falling long after. Over the 300 ns before 1.3 us it still moved as a 26 ps pump
 # offset would move it, against a limit of 10 ps, and that figure falls by about e every
-# 300 ns, so the step comes at 1.7 us. The run with the response then takes about 22
-# processor-minutes.
+# 300 ns, so the step comes at 1.7 us. The sixteen-band loop costs about 2 s of ngspice time
+# for each simulated nanosecond (doc/failures/loop-run-length.md), so the run with the
+# response takes well over an hour.
 WHOLE_STEP = 1.7e-6
 WHOLE_STOP = WHOLE_STEP + RESPONSE_S
 
