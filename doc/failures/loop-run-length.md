@@ -26,5 +26,9 @@ In the clean-clone CI run of commit 03c052d (schematic) the loop bench at tt hit
 | `locked.sp` at ff, first 54 ns | SPARSE | 54 ns | 164 s | not read |
 | `locked.sp` at ff, first 54 ns | KLU | 54 ns | 131 s | 2398 |
 
-The loop decks now use KLU. The loop runs also start as soon as band search on the floor counts has chosen a band and code, beside the block decks, and run again only where search on the sampled loop with the block figures chooses otherwise. The block decks and the band curve are then off the critical path. The whole loop's 2.3 us still cost about 77 minutes at 2 s/ns, and no schedule of the present runs brings tt under 30 minutes. The C1 node needs about 1.7 us from preset to meet the still-C1 limit, and lock with its 300 ns hold window alone needs about 0.8 us, which is 27 minutes at that rate.
+The loop decks now use KLU. The loop runs also start as soon as band search on the floor counts has chosen a band and code, beside the block decks, and run again only where search on the sampled loop with the block figures chooses otherwise. The block decks and the band curve are then off the critical path.
+
+`SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml loop --corner tt -j 1` (schematic, commit 4e3667f, machine shared with other benches) then took 64 minutes of wall time and 77.5 processor-minutes. The whole loop started 2.7 minutes in, after four search waves, and its `whole.sp` took 3593 s for 2.3 us (1.56 s/ns). The block decks and the band curve ended 491 s in. Every row that reads the bench was met: locked 1 with one hand-over and a lock time of 298 ns, power 8.775 mW, `static_phase_error_ps` 10.4 with a drift of -0.24 ps, `model_step_error_pct` 5.78 with the right sign.
+
+That run's C1 tail over its lock window was only 3.2 ps against the 10 ps limit, so the still-C1 condition was met several hundred nanoseconds before the step at 1.7 us. Placing the step once the run's own C1, lock and drift conditions are met, as the run started in lock now does with its drift, is the next saving at tt. No schedule of the present runs brings tt under 30 minutes, because lock with its 300 ns hold window alone needs about 0.8 us of the whole loop, which is about 21 minutes at 1.56 s/ns.
 
