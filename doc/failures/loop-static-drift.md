@@ -65,5 +65,5 @@ That pass was run twice more with KLU on this machine. Run A as it was, which ga
 
 Every start-up pass after the first now starts its plates with the charge (ring node minus plate, averaged over the last 5 ns) that the pass before ended with, and the run started in lock starts with the charges of its accepted pass. A pass whose plates started from 0 V is neither accepted nor used for the secant, so at least two passes run wherever the band turns a switch off. The deck that the bench writes for such a pass gives the same plate start values as run B.
 
-`loop_lock.start_up` and `run_locked` were then run alone at ss on the CI run's header and cells (schematic, commit add3af4), from its first vctrl of 0.972 V, with the settling run's offset of 27.44 ps and range node of 0.1209 V. The passes read -2999.8 ppm (plates from 0 V), -542.1, -46.1 and +4.4 ppm at 0.97200, 0.96177, 0.95993 and 0.95975 V, so the run started in lock 1.6 mV below the CI run's 0.96134 V. Its offset fell smoothly from 26.2 to 21.0 ps by the 13th cycle and ended at 21.66 ps, and the run stepped after the 30 plain cycles with a drift of 0.00 ps over the last five, against 1.49 ps and an offset that was still rising from 2.5 to 7.0 ps in the CI run. The transistor loop at ss therefore holds lock within about 6 ps of the settling run's offset once its ring starts settled, so the plate start accounts for most of the difference between the two loops at ss described above. These five runs took 31.2 processor-minutes on a busy machine. The full ss and ff benches have not been run with this change.
+`loop_lock.start_up` and `run_locked` were then run alone at ss on the CI run's header and cells (schematic, commit add3af4), from its first vctrl of 0.972 V, with the settling run's offset of 27.44 ps and range node of 0.1209 V. The passes read -2999.8 ppm (plates from 0 V), -542.1, -46.1 and +4.4 ppm at 0.97200, 0.96177, 0.95993 and 0.95975 V, so the run started in lock 1.6 mV below the CI run's 0.96134 V. Its offset fell smoothly from 26.2 to 21.0 ps by the 13th cycle and ended at 21.66 ps, and the run stepped after the 30 plain cycles with a drift of 0.00 ps over the last five, against 1.49 ps and an offset that was still rising from 2.5 to 7.0 ps in the CI run. The transistor loop at ss therefore holds lock within about 6 ps of the settling run's offset once its ring starts settled, so the plate start accounts for most of the difference between the two loops at ss described above. These five runs took 31.2 processor-minutes on a busy machine. At ff, where band 5 turns half of the switches off, the same start from the CI run's 0.98521 V read -892.8 ppm (plates from 0 V) and then +14.3 ppm at 0.98260 V, so two passes were enough against the CI run's three. The full ss and ff benches have not been run with this change.
 
