@@ -143,3 +143,153 @@ def test_four_band_bits_reach_the_ring_and_the_core():
 def subckt_ports_text(text, name):
     (line,) = [line for line in text.splitlines() if line.startswith(f".subckt {name} ")]
     return line.split()[2:]
+
+
+def plain_deck(offsets, plain, step_s, stop):
+    """A reference into an RC net and a feedback source whose offsets are given, run by locked_control."""
+    lock_start = 50e-9
+    rises = lock_start + loop_lock.PERIOD * np.arange(int(stop / loop_lock.PERIOD))
+    rises = rises[rises < stop - loop_lock.PERIOD]
+    fb = rises + offsets[:rises.size]
+    lines = ["* Self-stepping control", f"vrefsrc refsrc 0 pwl({loop_lock.clock_pwl(rises, 1.8, stop)})",
+             "rref refsrc ref 1k", "cref ref 0 5f",
+             f"vfb xpll.fb 0 pwl({loop_lock.clock_pwl(fb, 1.8, stop)})", ".options method=trap",
+             ".control", *loop_lock.locked_control(lock_start, 0.0, plain, step_s, 100e-9, 1.8, "plain",
+                                                   ["v(ref)", "v(xpll.fb)"], stop, 50e-12),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n", rises
+
+
+def test_locked_control_steps_after_the_first_still_window(tmp_path):
+    print("checking the self-stepping run on ngspice ...")
+    plain = loop_lock.PlainCycles(least=30, most=60, accept=1.8e-12)
+
+    # Offsets that move 3 ps a cycle up to cycle 37 and stay put after it
+    cycles = np.arange(80)
+    offsets = 20e-12 + 3e-12 * np.minimum(cycles, 37)
+    stop = 50e-9 + 60 * loop_lock.PERIOD + 100e-9 + loop_lock.PERIOD
+    deck, rises = plain_deck(offsets, plain, 1e-9, stop)
+    log = spice.run(deck, tmp_path, "plain")
+    assert loop_lock.plain_count(log, plain, "plain") == 45
+    data = spice.read_wrdata(tmp_path / "plain.txt")
+    ref = measure.crossings(data["time"], data["v(ref)"], 0.9, "rise")
+
+    # Every reference edge from cycle 45 on comes 1 ns later, and the run ends 100 ns past it
+    delay = ref[:45] - rises[:45]
+    assert np.ptp(delay) < 1e-12
+    assert ref[45:] - rises[45:ref.size] == pytest.approx(delay[0] + 1e-9, abs=1e-12)
+    assert data["time"][-1] == pytest.approx(rises[45] + 100e-9, abs=0.2e-9)
+
+    # Falling offsets step at the first window too, and a run that never settles steps at the last
+    deck, _ = plain_deck(20e-12 - 3e-12 * np.minimum(cycles, 24), plain, 1e-9, stop)
+    assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 30
+    deck, _ = plain_deck(20e-12 + 3e-12 * cycles, plain, 1e-9, stop)
+    assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 60
+
+
+def test_window_drift_matches_a_line():
+    print("checking the drift the run reads ...")
+    assert loop_lock.window_drift(1e-12 * np.array([3, 4, 5, 6, 7])) == pytest.approx(4e-12)
+    assert loop_lock.window_drift(1e-12 * np.array([7, 6, 5, 4, 3])) == pytest.approx(-4e-12)
+    assert loop_lock.drift_weights(5) == pytest.approx([-0.8, -0.4, 0, 0.4, 0.8])
+    noisy = 1e-12 * np.array([8.35, 8.68, 8.74, 8.24, 7.71])
+    assert loop_lock.window_drift(noisy) == pytest.approx(-0.688e-12, abs=1e-16)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.window_drift([1e-12])
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.window_drift([1e-12, float("nan"), 0])
+
+
+def test_plain_count_reads_one_scheduled_count():
+    print("checking the printed count of plain cycles ...")
+    plain = loop_lock.PlainCycles(least=30, most=60, accept=1.8e-12)
+    assert loop_lock.plain_count("x\nplain = 3.500000e+01\n", plain, "run") == 35
+    for log in ["", "plain = 3.300000e+01\n", "plain = 6.500000e+01\n", "plain = x\n",
+                "plain = 3.0e+01\nplain = 3.5e+01\n", "plain = 3.55e+01\n"]:
+        with pytest.raises(loop_lock.LockError):
+            loop_lock.plain_count(log, plain, "run")
+    for wrong in [loop_lock.PlainCycles(30, 62, 1e-12), loop_lock.PlainCycles(30, 25, 1e-12),
+                  loop_lock.PlainCycles(30, 60, 0.0), loop_lock.PlainCycles(30.0, 60, 1e-12)]:
+        with pytest.raises(loop_lock.LockError):
+            loop_lock.check_plain(wrong)
+
+
+def test_off_plates_follow_the_band_bits():
+    print("checking the plates behind off switches ...")
+    assert loop_lock.off_plates(0) == {}
+    plates = loop_lock.off_plates(0b0101)
+    assert len(plates) == 16
+    assert plates["xpll.xring.b0_p1"] == "xpll.p1" and plates["xpll.xring.b2_n4"] == "xpll.n4"
+    assert not any(name.startswith(("xpll.xring.b1_", "xpll.xring.b3_")) for name in plates)
+    assert len(loop_lock.off_plates(15)) == 32
+
+
+def test_plate_charges_known_and_missing():
+    print("checking the plate charges ...")
+    time_s = np.linspace(0, 134e-9, 13401)
+    ring = 1.2 + 0.4 * np.sin(2 * np.pi * 800e6 * time_s)
+    data = {"time": time_s}
+    for plate, node in loop_lock.off_plates(0b1000).items():
+        data[f"v({node})"] = ring
+        data[f"v({plate})"] = ring - 0.97 + np.where(time_s < 100e-9, 0.3, 0.0)
+    charges = loop_lock.plate_charges(data, 0b1000, "pass")
+    assert len(charges) == 8
+    assert charges["xpll.xring.b3_p1"] == pytest.approx(0.97, abs=1e-9)
+
+    # Start values keep the charge against the ring node's own start, kicked or not
+    starts = {"xpll.p1": 0.95, "xpll.n1": 1.45, "xpll.p2": 1.2}
+    values = loop_lock.charged_plates(starts, {"xpll.xring.b3_p1": 0.97, "xpll.xring.b3_n1": 0.97,
+                                               "xpll.xring.b3_p2": 0.5})
+    assert values == pytest.approx({"xpll.xring.b3_p1": -0.02, "xpll.xring.b3_n1": 0.48, "xpll.xring.b3_p2": 0.7})
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.charged_plates(starts, {"xpll.xring.b3_n4": 0.97})
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.charged_plates(starts, {"xpll.vctrl_p1": 0.97})
+    del data["v(xpll.xring.b3_n2)"]
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.plate_charges(data, 0b1000, "pass")
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.plate_charges({"time": time_s[:5]}, 0, "pass")
+
+
+def test_start_up_accepts_only_passes_with_charged_plates(monkeypatch, tmp_path):
+    print("checking the start-up passes with charged plates ...")
+    decks = []
+
+    # A ring 400 ppm faster once its plates hold their charge, read as on time from 0 V plates
+    def fake_run(text, folder, name):
+        decks.append(text)
+        return ""
+
+    def fake_data(path):
+        time_s = np.linspace(0, 134e-9, 2001)
+        data = {"time": time_s, "v(ref)": np.zeros_like(time_s), "v(xpll.fb)": np.zeros_like(time_s)}
+        for plate, node in loop_lock.off_plates(15).items():
+            data[f"v({node})"] = np.full_like(time_s, 1.2)
+            data[f"v({plate})"] = np.full_like(time_s, 0.23)
+        return data
+
+    passes = []
+
+    def fake_edges(data, vector, vdd, name):
+        vctrl = float(re.search(r"vctrl ([0-9.]+) V", decks[-1]).group(1))
+        charged = "xpll.xring.b0_p1)=" in decks[-1].split(".ic ")[1].split("\n")[0]
+        error = -0.5 * (vctrl - 0.96) - (400e-6 if charged else 0.0)
+        passes.append((vctrl, charged))
+        return 2.4e-9 + loop_lock.PERIOD * (1 + error) * np.arange(14)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    monkeypatch.setattr(spice, "read_wrdata", fake_data)
+    monkeypatch.setattr(loop_lock, "rising_edges", fake_edges)
+    monkeypatch.setattr(loop_lock, "buffer_delay", lambda *arguments: 0.2e-9)
+    monkeypatch.setattr(loop_lock, "bias_point", lambda *arguments, **keywords: {"xpll.p1": 1.2, "xpll.n1": 1.2,
+                                                                                  **{f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}})
+    start = loop_lock.start_up(tmp_path, "* includes", 1.71, 15, (1, 0), 0.96, 0.09, 0.5 * 800e6, "locked")
+
+    # The first pass reads 0 ppm from 0 V plates and is not taken
+    assert passes[0] == (0.96, False)
+    assert all(charged for _, charged in passes[1:])
+    assert len(passes) >= 2
+    assert start.v_vctrl == pytest.approx(0.96 - 400e-6 / 0.5, abs=2e-5)
+    assert start.charges["xpll.xring.b3_n4"] == pytest.approx(0.97)
+    assert "v(xpll.xring.b0_p1)=" in decks[-1]

@@ -48,3 +48,22 @@ Every run below is `SUKVANE_JOBS=2 signoff sim signoff/sukvane.toml loop --corne
 | 9 | ss | 30 plain cycles | settled at 2812 ns, offset 26.4 to 5.0 ps over the 30 cycles, `static_phase_error_ps` 4.2 with drift 1.76 ps, `model_step_error_pct` 5.57, right sign, locked 1, 26.2 processor-minutes |
 
 Runs 6 and 7 printed the settling run's description in its earlier wording. The tt run took longer than its 22 processor-minutes on an idle machine because other benches filled the machine. Their feedback edges now match within about 10 ps from 10 to 90%, yet at ss the transistor loop still holds lock about 25 ps earlier than the settling run, so `static_phase_error_ps` is not given there. The remaining difference between the two loops at ss has not been found. The transistor run therefore gives 30 plain cycles before its step, and run 9 reads the static error from the last five of them. The fit error of -5 mV at ss shows that the transistor ring runs 0.14% faster than the stepped tuning sweep reads at its lock point, which the start-up passes correct and which does not move the offset.
+
+## Drift at ff from cycle-to-cycle wander
+
+In the clean-clone CI run of commit 03c052d (schematic) the transistor run started in lock at ff moved only -0.8 ps over its 30 plain cycles, from 6.5 ps, but its last five offsets (8.35, 8.68, 8.74, 8.24 and 7.71 ps, then 5.69 ps) gave a drift of -2.80 ps, so the static error was not given. The offset wanders by about a picosecond from cycle to cycle at ff. The buffered reference edge of that run also wanders by up to 1.3 ps against its source edge, against 0.1 ps at ss, so the wander is the integrator's edge error at the fast corner and not a moving loop.
+
+The run started in lock now places its own step. It gives 30 plain cycles, then halts three quarters of a period after each fifth source edge, where the pumps are idle. At each halt it reads the feedback minus reference offset of the last five cycles at the `ref` and `fb` nets, with the same straight line as `static_drift_ps`. Once that drift is under 1.8 ps, or after 60 plain cycles, it moves every later reference source edge 1 ns later by an `alter` of the source's own PWL and runs 600 ns past the first moved edge. The bench reads the count of plain cycles from the run's log, checks it against the step in the written reference edges, and judges the drift again against 2 ps. The limit, the five-cycle window, the 30 plain cycles and the 600 ns response are unchanged.
+
+The control was checked on the CI run's ff deck of `locked.sp` with five plain cycles and a 20 ns response in place of 30 and 600 ns (schematic, commit 4e3667f). It read offsets of 6.45, 6.98, 6.45, 7.08 and 7.06 ps, the bench's own first five of that run, stepped after five cycles, and moved the next reference edge from 102.06 to 103.06 ns. The full ff bench has not been run with it yet.
+
+## Start-up passes on plates from 0 V
+
+The operating point that every start-up pass starts from leaves the plates behind the band's off switches at 0 V. Once the ring oscillates they clamp their troughs near vss, which takes about 100 ns, so the ring's frequency is still moving when the pass reads it. At ss the chosen band 15 turns every switch off. The accepted pass of the CI run of commit 03c052d (schematic, `locked_startup2.sp` at ss, vctrl 0.96134 V) read -1.1 ppm over its last eight feedback periods, but its single periods moved from +4345 to -296 ppm and were still falling by about 100 ppm a period at its end.
+
+That pass was run twice more with KLU on this machine. Run A as it was, which gave the same periods to the ppm and ended with every ring node 0.966 to 0.974 V above its plates. Run B with each plate started that far below its ring node's start. Its periods were -326 to -471 ppm from the second period on, and its eight-period read was -405.7 ppm. The ring of the transistor run started in lock at ss therefore ran about 400 ppm fast, which the loop then had to take up during the plain cycles.
+
+Every start-up pass after the first now starts its plates with the charge (ring node minus plate, averaged over the last 5 ns) that the pass before ended with, and the run started in lock starts with the charges of its accepted pass. A pass whose plates started from 0 V is neither accepted nor used for the secant, so at least two passes run wherever the band turns a switch off. The deck that the bench writes for such a pass gives the same plate start values as run B.
+
+`loop_lock.start_up` and `run_locked` were then run alone at ss on the CI run's header and cells (schematic, commit add3af4), from its first vctrl of 0.972 V, with the settling run's offset of 27.44 ps and range node of 0.1209 V. The passes read -2999.8 ppm (plates from 0 V), -542.1, -46.1 and +4.4 ppm at 0.97200, 0.96177, 0.95993 and 0.95975 V, so the run started in lock 1.6 mV below the CI run's 0.96134 V. Its offset fell smoothly from 26.2 to 21.0 ps by the 13th cycle and ended at 21.66 ps, and the run stepped after the 30 plain cycles with a drift of 0.00 ps over the last five, against 1.49 ps and an offset that was still rising from 2.5 to 7.0 ps in the CI run. The transistor loop at ss therefore holds lock within about 6 ps of the settling run's offset once its ring starts settled, so the plate start accounts for most of the difference between the two loops at ss described above. These five runs took 31.2 processor-minutes on a busy machine. At ff, where band 5 turns half of the switches off, the same start from the CI run's 0.98521 V read -892.8 ppm (plates from 0 V) and then +14.3 ppm at 0.98260 V, so two passes were enough against the CI run's three. The full ss and ff benches have not been run with this change.
+
