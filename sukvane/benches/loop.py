@@ -41,7 +41,8 @@ BAND_PS = 50e-12
 STEP_S = 1e-9
 RESPONSE_S = 600e-9
 
-# Whole transistor loop at tt
+# Whole transistor loop, the lock bench's scheme (make loop)
+# Every corner of the loop bench runs the two runs, since the whole loop takes over an hour at tt.
 # It hands over about 340 ns after release and its offset settles by about 570 ns, but C1
 # keeps falling long after. Over the 300 ns before 1.3 us it still moved as a 26 ps pump
 # offset would move it, against a limit of 10 ps, and that figure falls by about e every
@@ -766,8 +767,8 @@ def run_two(folder, includes, vdd, chosen):
     return TwoRuns(settling, run, offset, v_c1, v_range)
 
 
-def two_runs(folder, runs, model, corner):
-    """Settling and hand-over figures, and the static error and step of the transistor run."""
+def two_runs(folder, runs, vdd, model, corner):
+    """Settling and hand-over figures, and the power, static error and step of the transistor run."""
     folder = Path(folder)
     settling = runs.settling
     end = settling.judged_end
@@ -811,6 +812,13 @@ def two_runs(folder, runs, model, corner):
               f"locked_offset_change_ps = {(counts.offsets[-1] - counts.offsets[0]) * 1e12:.1f}"]
     lines += step_lines(steps, "locked_")
     lines.append(f"step_correction_right = {int(steps.correction.right)}")
+
+    # Power over the plain cycles, in lock at 800 MHz with the buffers on their loads
+    power = average_power(run.data["time"], run.data["i(vsupply)"], vdd, max(run.lock_start, run.step_time - HOLD),
+                          run.step_time)
+    lines += ["run power_mw: the transistor run started in lock, over its plain cycles up to the step, at most "
+              f"the last {HOLD * 1e9:.0f} ns, with the buffers on their loads",
+              f"power_mw = {power * 1e3:.3f}"]
     np.savez(folder / "locked_run.npz", ref=run.ref_rises, fb=run.fb_rises, time=run.data["time"],
              vctrl=run.data["v(vctrl)"], lock_start=run.lock_start, step_time=run.step_time)
 
@@ -842,8 +850,8 @@ def main():
                         help="comma-separated blocks to keep behavioural, or 'all' (development only)")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS),
                         help="corner of the development files written with --behavioural")
-    parser.add_argument("--scheme", default="auto", choices=["auto", "whole", "two-run"],
-                        help="whole loop at tt and two runs elsewhere, or one of them")
+    parser.add_argument("--scheme", default="two-run", choices=["whole", "two-run"],
+                        help="the settling run and the run started in lock, or the whole transistor loop")
     arguments = parser.parse_args()
 
     folder = spice.work_dir()
@@ -864,8 +872,6 @@ def main():
         raise spice.SpiceError(f"SIGNOFF_CORNER is {corner!r}, not one of {', '.join(CORNERS)}")
     temp = float(os.environ.get("SIGNOFF_TEMP", CORNERS[corner][1]))
     scheme = arguments.scheme
-    if scheme == "auto":
-        scheme = "whole" if corner == "tt" else "two-run"
 
     # Band search on the floor counts, beside the block decks
     started = time.monotonic()
@@ -935,7 +941,7 @@ def main():
     if scheme == "whole":
         outcome = whole_loop(folder, runs, vdd, band, model, corner)
     else:
-        outcome = two_runs(folder, runs, model, corner)
+        outcome = two_runs(folder, runs, vdd, model, corner)
 
     for line in outcome.lines:
         print(line)
