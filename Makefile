@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean \
 	band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
-	crossing-converter phases converter phases-point phases-tolerance
+	crossing-converter phases converter phases-point phases-tolerance record-params
 
 all: loop
 
@@ -33,6 +33,10 @@ loop: deps
 	signoff sim $(CONFIG) lock --corner $(CORNER) -j 1
 	python3 scripts/plot_lock.py $(SIM).lock/spec/lock/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 	python3 scripts/plot_step.py $(SIM).lock/spec/lock/$(CORNER)/step_response.npz --output build/step_$(CORNER).png
+
+# Loop parameters for the logic bench's cases, with every band that a one-count move reaches
+record-params: deps
+	SUKVANE_RECORD=1 signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/record_$(CORNER)
 
 # Tuning curves of the sixteen bands
 vco: deps

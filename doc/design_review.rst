@@ -406,3 +406,49 @@ Findings on the loop at every corner
        takes more than 10 processor-minutes a corner, most of it in the
        block decks.
      - the processor table that ``.ci/run`` prints
+
+Findings from the sixteen-band CI run
+-------------------------------------
+
+The clean-clone CI run of commit 03c052d timed out at 8312 s. These findings
+come from its logs and from single benches run afterwards on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI-1
+     - The whole transistor loop at tt no longer fits a bench. The
+       sixteen-band loop costs about 1.6 s of ngspice time for each simulated
+       nanosecond, so the 2.3 µs run to the step took 3593 s of wall time and
+       the bench 77.5 processor-minutes (``signoff sim`` loop at tt, commit
+       4e3667f). In CI it reached sign-off's 120-minute time-out.
+     - high
+     - The whole loop takes over 30 minutes at tt, so the loop bench runs
+       the specification's two runs there too, as at ss and ff, and reads
+       the power over the plain cycles of the run started in lock. The
+       whole loop from preset stays in the ``lock`` bench (``make loop``).
+       On commit 4e3667f it locked with one hand-over 298 ns after release,
+       at 8.775 mW, with a static error of 10.4 ps (drift -0.24 ps) and a
+       step error of 5.78% against the model.
+     - rows ``lock_typical``, ``power``, ``static_phase_error`` and
+       ``model_agreement`` at tt; ``make loop``
+   * - CI-2
+     - Sign-off ran with ``-j 16`` and every command bench started three
+       ngspice runs, so the load average stayed at 30 to 40 on eight
+       processors. A band's tuning deck took 62 processor-seconds alone, 78
+       with eight copies side by side and 117 with sixteen.
+     - high
+     - The benches' own ngspice runs wait for one of nproc - 2 shared slots
+       (``sukvane/slot.py``), and sign-off's deck runs take the rest. The
+       crossing runs of the vco bench tune only bands 0 and 15, the hold
+       reads the far end from the searches' preset points, and the model
+       bench's block decks simulate only the cycles and steps that its
+       figures read.
+     - the processor table that ``.ci/run`` prints;
+       ``tests/test_slot.py``, ``tests/test_vco_bench.py``

@@ -414,7 +414,7 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Block decks, band search and the sampled loop model")
     parser.add_argument("--record", action="store_true",
                         help="also tune every band that a one-count error in search reaches, "
-                             "as a parameter set for tests/cases needs")
+                             "as a parameter set for tests/cases needs (or SUKVANE_RECORD=1)")
     options = parser.parse_args(arguments)
     vdd = spice.corner_vdd()
     folder = spice.work_dir()
@@ -426,7 +426,8 @@ def main(arguments=None):
     temp = float(temp)
 
     started = time.monotonic()
-    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(), errors=options.record)
+    record = options.record or os.environ.get("SUKVANE_RECORD") == "1"
+    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(), errors=record)
     print(f"model bench wall {time.monotonic() - started:.0f} s")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)

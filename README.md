@@ -65,7 +65,7 @@ and an estimated wire capacitance on each net between blocks.
 
 `rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, with those that a one-count error in any count would take and the fastest band (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, with those that a one-count error in any count would take and the fastest band (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`, which also tunes every band that the model's own search reaches with one count moved.
 
 ## Results
 
@@ -181,22 +181,28 @@ SIGNOFF PASS is signed off. While `signoff/pending` lists an open row, the
 verdict is SIGNOFF OPEN, and that file gives each open row with its reason.
 `.ci/run` runs the tests and the whole sign-off on every change.
 
-At tt the loop bench runs the whole transistor loop from a 6 ns reference lag,
-reads the static error once the loop has settled, and then moves the reference
-1 ns later. At ss and ff it uses the specification's two runs in place of one
-whole transistor loop: a settling run whose oscillator and dividers are the
-behavioural stand-ins of `benches/behavioural/`, fitted to the tuning curve that
-the same bench measures at that corner, and one run on transistors alone,
-started in lock from the settled state, which gives ten plain cycles and then
-takes the same step. Every other block of the settling run is on transistors,
-and each printed figure names its run. The other behavioural stand-ins serve
-development only. `make loop` runs the whole typical loop alone for its lock
-plot, and stays out of CI because the loop bench runs the same loop.
+The loop bench uses the specification's two runs in place of one whole
+transistor loop at every corner, because the whole loop takes over an hour at
+tt. A settling run, whose oscillator and dividers are the behavioural stand-ins
+of `benches/behavioural/` fitted to the tuning curve that the same bench
+measures at that corner, starts from a 6 ns reference lag and runs until its
+offset is still. One run on transistors alone then starts in lock from the
+settled state, gives at least 30 plain cycles for the static error and the
+power, and takes a 1 ns reference step, which is compared with the model. Every
+other block of the settling run is on transistors, and each printed figure
+names its run. The other behavioural stand-ins serve development only. `make
+loop` runs the whole typical loop from preset on transistors, with its lock and
+step plots, and stays out of CI.
 
 The two oscillator range rows are also judged at their crossings (ss at -40 °C,
-and ff at 125 °C and 1.71 V). There the vco bench measures no hold margin,
-because the hold of the ss and ff corners already covers both temperature ends
-at 1.71 V.
+and ff at 125 °C and 1.71 V). There the vco bench tunes only bands 0 and 15,
+the slowest and fastest, and measures no hold margin, because the hold of the
+ss and ff corners already covers both temperature ends at 1.71 V.
+
+In CI the benches' own ngspice runs share nproc - 2 slots (`sukvane/slot.py`),
+because more simulations than processors at once stretch each run's processor
+time. Set `SUKVANE_SLOTS` and `SUKVANE_SLOT_DIR` to do the same by hand, and
+`SUKVANE_JOBS` for the runs that one bench starts at once (3 by default).
 
 Every command bench prints `cpu_min`, the processor time of the simulations it
 started, and `.ci/run` prints them as a table with the processor time of the
