@@ -128,10 +128,8 @@ def test_model_parameters_name_the_tuned_bands():
         bench.SampledLoop(params).set_controls(untuned, 8, 1, False, False, True, 1)
 
 
-def test_model_search_tunes_what_a_one_count_error_reaches():
-    # Band 12 counts 128.5 edges at half of VDD, so one edge more drops it and tries band 10
-    from sukvane import search_tuning
-    asked = []
+def half_edge_simulator(asked):
+    """fake_simulator with band 12 at 128.5 edges at half of VDD, half an edge above its count."""
     plain = fake_simulator(asked)
 
     def simulate(bands, levels, wave):
@@ -140,6 +138,14 @@ def test_model_search_tunes_what_a_one_count_error_reaches():
             vctrl, frequency = curves[12]
             curves[12] = (vctrl, frequency * 128.5 * 6.25e6 / float(np.interp(0.9, vctrl, frequency)))
         return curves
+    return simulate
+
+
+def test_model_search_tunes_what_a_one_count_error_reaches():
+    # Band 12 counts 128.5 edges at half of VDD, so one edge more drops it and tries band 10
+    from sukvane import search_tuning
+    asked = []
+    simulate = half_edge_simulator(asked)
     tuning = search_tuning.Tuning(vdd=1.8)
     search_tuning.measure_bands(tuning, simulate, [8])
     result = bench.model_search(block_figures_of(), tuning, simulate, 1.8, "tt", 27.0, "test", 8)
@@ -154,14 +160,7 @@ def test_model_search_without_moves_tunes_fewer_bands():
     runs = {}
     for moves in (False, True):
         asked = []
-        plain = fake_simulator(asked)
-
-        def simulate(bands, levels, wave):
-            curves = plain(bands, levels, wave)
-            if 12 in curves:
-                vctrl, frequency = curves[12]
-                curves[12] = (vctrl, frequency * 128.5 * 6.25e6 / float(np.interp(0.9, vctrl, frequency)))
-            return curves
+        simulate = half_edge_simulator(asked)
         tuning = search_tuning.Tuning(vdd=1.8)
         search_tuning.measure_bands(tuning, simulate, [8])
         result = bench.model_search(block_figures_of(), tuning, simulate, 1.8, "tt", 27.0, "test", 8, moves=moves)
