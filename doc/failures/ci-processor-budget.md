@@ -40,4 +40,4 @@ A band's tuning deck of that commit (nine points, 116 ns) took 62 processor-seco
 ## Fix for the processor time
 
 - Every ngspice run that a bench starts itself waits for one of `SUKVANE_SLOTS` slots (`sukvane/slot.py`, a file lock held across the exec of ngspice). `.ci/run` gives the benches nproc - 2 slots, shared with the fault runs, and runs sign-off with `-j` nproc + 6, so that sign-off's own deck runs (phases, converter, powerdown) use the two processors left over.
-- Every deck uses the KLU solver (`[spice] options`), which ran the band 7 deck at tt in 55.6 instead of 62 processor-seconds with equal frequencies to nine digits.
+- KLU ran the band 7 tuning deck at tt in 55.6 instead of 62 processor-seconds, with equal frequencies to nine digits, but it does not serve every deck. With KLU in `[spice] options` the pfd deck at tt printed `Error: 3.10576e+194, 2 out of range for ^ in line b.xbias.xrref6.x0.brbody` during the dynamic gmin stepping of its operating point, which voids the run, although the run went on to the same figures (loop bench at tt on the schematic, commit fecb372). Only the loop decks, which their own runs checked, keep KLU.
