@@ -74,7 +74,9 @@ def check_log(text, what):
         raise SpiceError(f"{what}: the measure {failed[2] or failed[3]} failed")
     error = ERROR.search(text)
     if error:
-        line = text[text.rfind("\n", 0, error.start()) + 1:text.find("\n", error.start())]
+        # Report the line of the match's first word, since a leading \s* can span empty lines
+        found = error.start() + len(error.group(0)) - len(error.group(0).lstrip())
+        line = text[text.rfind("\n", 0, found) + 1:text.find("\n", found)]
         raise SpiceError(f"{what}: ngspice reported '{line.strip()}'")
     if "Doing analysis at TEMP" not in text:
         raise SpiceError(f"{what}: ngspice ran no analysis")

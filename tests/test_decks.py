@@ -199,3 +199,9 @@ def test_range_deck_reads_each_duty_at_the_end_of_its_own_step():
     down = [int(duty) for direction, duty, _ in reads if direction == "down"]
     up = [int(duty) for direction, duty, _ in reads if direction == "up"]
     assert down == sorted(down, reverse=True) and up == sorted(up)
+
+
+def test_check_log_names_the_error_line_after_empty_lines():
+    text = "Doing analysis at TEMP = 27.0\n\n\nError: 3.1e+194, 2 out of range for ^\n    in line b.x0\n"
+    with pytest.raises(SpiceError, match=r"reported 'Error: 3.1e\+194, 2 out of range for \^'"):
+        decks.check_log(text, "gmin")
