@@ -8,6 +8,10 @@ from pathlib import Path
 
 POLL_SECONDS = 0.2
 
+# A run on the sign-off's longest chain looks for a free slot ten times as often, so that it
+# takes most of the slots that free up while the short sweeps of other benches wait
+PRIORITY_POLL_SECONDS = 0.02
+
 
 class SlotError(RuntimeError):
     pass
@@ -35,13 +39,22 @@ def try_slot(folder, count):
     return None
 
 
-def wait_slot(folder, count):
+def wait_slot(folder, count, poll=POLL_SECONDS):
     """Lock a slot, waiting until one is free."""
     while True:
         descriptor = try_slot(folder, count)
         if descriptor is not None:
             return descriptor
-        time.sleep(POLL_SECONDS)
+        time.sleep(poll)
+
+
+def poll_seconds(text):
+    """Poll interval for SUKVANE_SLOT_PRIORITY, which is unset, 0 or 1."""
+    if text in (None, "", "0"):
+        return POLL_SECONDS
+    if text == "1":
+        return PRIORITY_POLL_SECONDS
+    raise SlotError(f"SUKVANE_SLOT_PRIORITY must be 0 or 1, not {text!r}")
 
 
 def main(arguments):
@@ -51,7 +64,8 @@ def main(arguments):
     folder = os.environ.get("SUKVANE_SLOT_DIR")
     if not folder:
         raise SlotError("SUKVANE_SLOT_DIR is not set")
-    descriptor = wait_slot(folder, slot_count(os.environ.get("SUKVANE_SLOTS")))
+    poll = poll_seconds(os.environ.get("SUKVANE_SLOT_PRIORITY"))
+    descriptor = wait_slot(folder, slot_count(os.environ.get("SUKVANE_SLOTS")), poll)
     os.set_inheritable(descriptor, True)
     os.execvp(arguments[0], arguments)
 

@@ -73,3 +73,12 @@ def test_ngspice_command_goes_through_a_slot_only_when_asked(monkeypatch, tmp_pa
     monkeypatch.delenv("SUKVANE_SLOT_DIR")
     with pytest.raises(spice.SpiceError):
         spice.ngspice_command("-b", "run.sp")
+
+
+def test_priority_polls_ten_times_as_often():
+    assert slot.poll_seconds(None) == slot.POLL_SECONDS
+    assert slot.poll_seconds("0") == slot.POLL_SECONDS
+    assert slot.poll_seconds("1") == pytest.approx(slot.POLL_SECONDS / 10)
+    for text in ("2", "yes", "-1"):
+        with pytest.raises(slot.SlotError):
+            slot.poll_seconds(text)

@@ -856,6 +856,9 @@ def main():
 
     folder = spice.work_dir()
     loop_lock.kit_file(loop_lock.KIT_CELLS)
+
+    # Give this bench's runs the first free ngspice slots, since its chain is the longest
+    os.environ["SUKVANE_SLOT_PRIORITY"] = "1"
     if arguments.behavioural is not None:
         names = BLOCKS if arguments.behavioural == "all" else [
             name for name in arguments.behavioural.split(",") if name]
