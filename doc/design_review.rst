@@ -444,8 +444,9 @@ come from its logs and from single benches run afterwards on the schematic.
        processors. A band's tuning deck took 62 processor-seconds alone, 78
        with eight copies side by side and 117 with sixteen.
      - high
-     - The benches' own ngspice runs wait for one of nproc - 2 shared slots
-       (``sukvane/slot.py``), and sign-off's deck runs take the rest. The
+     - The benches' own ngspice runs wait for one of nproc shared slots
+       (``sukvane/slot.py``), and the loop bench's runs take the first free
+       one. The
        crossing runs of the vco bench tune only bands 0 and 15, the hold
        reads the far end from the searches' preset points, and the model
        bench's block decks simulate only the cycles and steps that its

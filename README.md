@@ -69,7 +69,7 @@ and an estimated wire capacitance on each net between blocks.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Unless a row says otherwise, every figure comes from one clean-clone CI run of commit 03c052d (`.ci/run`, that is `signoff run signoff/sukvane.toml` with every bench at tt, ss and ff and the phases and converter decks over 30 mismatch samples at tt), with the sixteen-band ring, the second tuned follower in vco_ctrl and the converter with its power-down input.
+Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Unless a row says otherwise, every figure comes from one clean-clone CI run of commit e5d9c08 (`.ci/run`, that is `signoff run signoff/sukvane.toml` with every bench at tt, ss and ff and the phases and converter decks over 30 mismatch samples at tt), with the sixteen-band ring, the second tuned follower in vco_ctrl and the converter with its power-down input.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
@@ -78,17 +78,17 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Least overlap of adjacent bands (%) | at least 15 | 71.7 | 64.7 | 77.7 | vco bench, schematic |
 | Highest frequency, ss at -40 °C (MHz) | at least 800 | | 873.6 | | vco bench at the crossing, schematic |
 | Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 502.2 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 274 | 313 | 64 | vco bench at the corner's supply and 1.71 V, schematic |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 276 | 313 | 62 | vco bench at the corner's supply and 1.71 V, schematic |
 | Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.40 | 4.62 | 4.13 | vco bench, schematic |
 | Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.242 | 0.214 | 0.238 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 |  | 1 | 1 | loop bench: whole transistor loop at tt, settling and transistor runs at ss and ff |
-| Static phase error in lock (ps) | at most 200 |  | 6.4 | not given (drift) | loop bench, the last five cycles before the step |
-| Drift over those five cycles (ps) | under 2 for the figure to stand |  | 1.49 | -2.80 | loop bench |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 |  | | | loop bench, whole transistor loop |
-| Model agreement on a 1 ns step (%) | at most 20 |  | 7.39 | 5.01 | loop bench, model against the schematic transistor loop |
+| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: settling run, then the transistor run started in lock |
+| Static phase error in lock (ps) | at most 200 | 8.6 | 21.7 | 8.1 | loop bench, the last five cycles before the step |
+| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.01 | -0.01 | -1.33 | loop bench |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 8.776 | | | loop bench, transistor run started in lock, over its plain cycles |
+| Model agreement on a 1 ns step (%) | at most 20 | 5.70 | 6.62 | 5.07 | loop bench, model against the schematic transistor loop |
 | Lock time after band search (µs) | at most 3 | 1.24 to 1.43 | 1.60 to 1.93 | 0.89 to 1.23 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 2.206 to 2.937 | 2.120 to 3.047 | 2.022 to 2.933 | model |
-| Fine phase margin (°) | at least 55 | 66.47 to 67.45 | 67.11 to 67.55 | 62.56 to 66.30 | model |
+| Fine bandwidth (MHz) | 1.6 to 4 | 2.207 to 2.938 | 2.109 to 3.029 | 2.027 to 2.940 | model |
+| Fine phase margin (°) | at least 55 | 66.47 to 67.45 | 67.13 to 67.56 | 62.59 to 66.31 | model |
 | Coarse bandwidth (MHz) | at most 10 | 4.868 to 6.652 | 5.047 to 7.109 | 4.191 to 6.578 | model |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's sixteen-band tt, ss and ff parameter sets |
 | Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 28.20 | | | phases bench, schematic ring and converters |
@@ -99,7 +99,7 @@ Every figure below comes from a schematic simulation of the transistor blocks wi
 | Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, schematic |
 | Integrated jitter, flow slack | | not built | | | |
 
-At tt the whole transistor loop locked 388 ns after preset was released, with one hand-over, and took the 1 ns step once its C1 node was still. At ss and ff the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it, with the 30 plain cycles of the committed bench. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 19 cases, and the planted band-search fault gave 87 failures on a patched copy (logic bench of the earlier runs; the logic did not change). The hold margin at ff, the search margin and the least Kvco/f miss their design targets and stay open in `signoff/pending` with their analysis. The power rose from 6.49 to 9.13 mW with the present converter, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
+At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss and stays open in `signoff/pending` with its analysis. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
 The phases and converter figures come from the same CI run, whose mismatch samples (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 28.2 ps at tt, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
@@ -199,9 +199,10 @@ and ff at 125 °C and 1.71 V). There the vco bench tunes only bands 0 and 15,
 the slowest and fastest, and measures no hold margin, because the hold of the
 ss and ff corners already covers both temperature ends at 1.71 V.
 
-In CI the benches' own ngspice runs share nproc - 2 slots (`sukvane/slot.py`),
-because more simulations than processors at once stretch each run's processor
-time. Set `SUKVANE_SLOTS` and `SUKVANE_SLOT_DIR` to do the same by hand, and
+In CI the benches' own ngspice runs share one slot for each processor
+(`sukvane/slot.py`), because more simulations than processors at once stretch
+each run's processor time, and the loop bench's runs take the first free slot.
+Set `SUKVANE_SLOTS` and `SUKVANE_SLOT_DIR` to do the same by hand, and
 `SUKVANE_JOBS` for the runs that one bench starts at once (3 by default).
 
 Every command bench prints `cpu_min`, the processor time of the simulations it
