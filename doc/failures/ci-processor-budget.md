@@ -41,3 +41,17 @@ A band's tuning deck of that commit (nine points, 116 ns) took 62 processor-seco
 
 - Every ngspice run that a bench starts itself waits for one of `SUKVANE_SLOTS` slots (`sukvane/slot.py`, a file lock held across the exec of ngspice). `.ci/run` gives the benches nproc - 2 slots, shared with the fault runs, and runs sign-off with `-j` nproc + 6, so that sign-off's own deck runs (phases, converter, powerdown) use the two processors left over.
 - KLU ran the band 7 tuning deck at tt in 55.6 instead of 62 processor-seconds, with equal frequencies to nine digits, but it does not serve every deck. With KLU in `[spice] options` the pfd deck at tt printed `Error: 3.10576e+194, 2 out of range for ^ in line b.xbias.xrref6.x0.brbody` during the dynamic gmin stepping of its operating point, which voids the run, although the run went on to the same figures (loop bench at tt on the schematic, commit fecb372). Only the loop decks, which their own runs checked, keep KLU.
+
+## Run after the fix
+
+The clean-clone CI of commit e5d9c08 (empty HOME, eight processors, nproc - 2 slots) took 5755 s and 497.0 processor-minutes: 4929 s for the spec check and 791 s for the three faults, which were all caught. The spec check failed only on a pending row for the static error at ff, which that run met (8.1 ps, drift -1.33 ps) and a later commit removed. Its command benches took 456.4 processor-minutes.
+
+| Bench | tt | ss | ff | Crossings |
+|---|---|---|---|---|
+| loop | 55.0 | 57.0 | 62.9 | |
+| vco | 54.0 | 29.0 | 54.8 | 3.3 and 3.1 |
+| model | 20.9 | 17.5 | 21.9 | |
+| model under its fault | 21.0 | 17.5 | 21.2 | |
+| logic, and under its fault | 10.0 and 7.3 | | | |
+
+The load average stayed near 6 once sign-off's own deck runs had ended, because the benches held only six slots, and the loop benches (4100 to 4613 s of wall time) waited behind the vco and model sweeps for most of their block decks and search waves. A later commit gives every processor a slot and lets the loop bench's runs take the first free one. No full CI has run it yet. The budget stays open as `ci-processor-budget` in `signoff/pending`.
