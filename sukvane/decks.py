@@ -7,7 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from sukvane import spice
+from sukvane import runcache, spice
 from sukvane.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -120,6 +120,46 @@ def deck_body(path, vdd, root=ROOT):
     return body
 
 
+def _ngspice(name, folder):
+    """Run ngspice on folder/run.sp; return stdout and stderr."""
+    print(f"running {name} deck in {folder}", flush=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(spice.ngspice_command("-b", "run.sp"), cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    return result.stdout, result.stderr
+
+
+def _shared_run(name, folder, text, spiceinit):
+    """stdout and stderr of the deck in folder, from the run cache where SUKVANE_CACHE_DIR is set.
+
+    A stored run is kept with every file that ngspice wrote into the deck's folder."""
+    try:
+        cache = runcache.cache_dir()
+        key = None if cache is None else runcache.deck_key(text, folder, "\n".join(spiceinit))
+    except runcache.CacheError as error:
+        raise SpiceError(f"{name}: run cache: {error}") from error
+    if key is None:
+        return _ngspice(name, folder)
+    own = {"run.sp", "run.log", "post.log", ".spiceinit"}
+    with runcache.Entry(cache, key) as entry:
+        streams = entry.load(folder=folder)
+        if streams is not None:
+            print(f"reused {name} deck in {folder} from an identical run", flush=True)
+            spice.count_reused()
+            (folder / "run.log").write_text(streams[0])
+            return streams
+        before = {path.name: path.stat().st_mtime_ns for path in folder.iterdir()}
+        stdout, stderr = _ngspice(name, folder)
+        written = sorted(path for path in folder.iterdir() if path.is_file() and path.name not in own
+                         and before.get(path.name) != path.stat().st_mtime_ns)
+        check_log(stdout + stderr, name)
+        entry.store(written, stdout, stderr)
+        return stdout, stderr
+
+
 def run_deck(name, folder, vdd, includes, root=ROOT):
     """Run benches/NAME.sp as signoff does at the corner that includes give, and return its figures.
 
@@ -160,17 +200,13 @@ def run_deck(name, folder, vdd, includes, root=ROOT):
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n")
 
-    # Run ngspice in the deck's folder
-    print(f"running {name} deck in {folder}", flush=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(spice.ngspice_command("-b", "run.sp"), cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+    # Run ngspice in the deck's folder, or take an identical earlier run's result
+    # The source path line names the project's root, which the deck never reads, since
+    # deck_body lets no include through but the kit's models.
+    stdout, stderr = _shared_run(name, folder, text, SPICEINIT)
+    log = stdout + stderr
     check_log(log, name)
-    figures = parse_figures(result.stdout)
+    figures = parse_figures(stdout)
 
     # Run the post script on what the deck wrote
     if "post" in settings:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sukvane import slot
+from sukvane import runcache, slot
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -34,6 +34,8 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # they are not slowed by the many short runs of the parallel sweeps.
 POOL_NICENESS = 10
 _pool = threading.local()
+_reused = [0]
+_reused_lock = threading.Lock()
 
 
 class SpiceError(RuntimeError):
@@ -111,7 +113,9 @@ def run(deck, folder, name, cpu_seconds=None):
     """Write deck to folder/name.sp, run ngspice in batch and return its log text.
 
     With cpu_seconds, ngspice is stopped once it has used that much processor time, which a
-    loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised."""
+    loaded machine does not stretch as it stretches wall time, and SpiceTimeout is raised.
+    With SUKVANE_CACHE_DIR set, a run that reads exactly what an earlier run of any bench read
+    gets that run's log and output files instead (sukvane/runcache.py)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -123,11 +127,50 @@ def run(deck, folder, name, cpu_seconds=None):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+
+    # Take an identical earlier run's result, or run and keep it
+    shared = _shared_entry(deck, folder, SPICEINIT)
+    if shared is None:
+        return _run_ngspice(deck_path, log_path, name, cpu_seconds)[0]
+    entry, outputs = shared
+    with entry:
+        streams = entry.load([folder / output for output in outputs])
+        if streams is not None:
+            print(f"reused {deck_path.name} from an identical run", flush=True)
+            count_reused()
+            log = streams[0] + streams[1]
+            log_path.write_text(log)
+            return log
+        log, stdout, stderr = _run_ngspice(deck_path, log_path, name, cpu_seconds)
+        entry.store([folder / output for output in outputs], stdout, stderr)
+        return log
+
+
+def _shared_entry(deck, folder, spiceinit, outputs=None):
+    """The cache entry of a deck and the files it writes, or None where runs are not shared."""
+    try:
+        cache = runcache.cache_dir()
+        if cache is None:
+            return None
+        if outputs is None:
+            outputs = runcache.deck_outputs(deck)
+            if outputs is None:
+                return None
+        key = runcache.deck_key(deck, folder, spiceinit, outputs)
+    except runcache.CacheError as error:
+        raise SpiceError(f"run cache: {error}") from error
+    if key is None:
+        return None
+    return runcache.Entry(cache, key), outputs
+
+
+def _run_ngspice(deck_path, log_path, name, cpu_seconds):
+    """Run ngspice on deck_path in its folder; return the log, stdout and stderr."""
     print(f"running {deck_path.name}", flush=True)
     command = ngspice_command("-b", deck_path.name)
     if cpu_seconds is not None:
         command = ["prlimit", f"--cpu={int(cpu_seconds)}", *command]
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=deck_path.parent, capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path.write_text(log)
     if cpu_seconds is not None and result.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
@@ -137,7 +180,7 @@ def run(deck, folder, name, cpu_seconds=None):
     match = FATAL.search(log)
     if match:
         raise SpiceError(f"{name}: ngspice reported '{match.group(0)}', see {log_path}")
-    return log
+    return log, result.stdout, result.stderr
 
 
 def bench_jobs():
@@ -200,6 +243,14 @@ def processor_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
+def count_reused():
+    """Count one run taken from the run cache."""
+    with _reused_lock:
+        _reused[0] += 1
+
+
 def print_processor_minutes():
     """Print cpu_min, the processor time of every child process that has ended."""
+    if _reused[0]:
+        print(f"{_reused[0]} ngspice runs were taken from identical earlier runs, which cpu_min does not count")
     print(f"cpu_min = {processor_minutes():.1f}", flush=True)
