@@ -36,7 +36,7 @@ loop: deps
 
 # Loop parameters for the logic bench's cases, with every band that a one-count move reaches
 record-params: deps
-	SUKVANE_RECORD=1 signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/record_$(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/record_$(CORNER)
 
 # Tuning curves of the sixteen bands
 vco: deps

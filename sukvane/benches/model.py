@@ -347,7 +347,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             print(f"{target / 1e6:.0f} MHz with a one-count error: band {band} spans {low / 1e6:.1f} to "
                   f"{high / 1e6:.1f} MHz between VDD/3 and 2VDD/3, target {margin:.2f}% inside")
     if not errors:
-        print("bands that only a one-count error reaches are left out, and --record tunes them")
+        print("bands that only a one-count error reaches are left out")
 
     # Tune the chosen bands across the window, and with moves at the other temperatures
     # Only these bands reach a lock point, so the others keep their three preset levels. At the other
@@ -412,10 +412,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Block decks, band search and the sampled loop model")
-    parser.add_argument("--record", action="store_true",
-                        help="also tune every band that a one-count error in search reaches, "
-                             "as a parameter set for tests/cases needs (or SUKVANE_RECORD=1)")
-    options = parser.parse_args(arguments)
+    parser.parse_args(arguments)
     vdd = spice.corner_vdd()
     folder = spice.work_dir()
     includes = spice.signoff_includes()
@@ -426,8 +423,7 @@ def main(arguments=None):
     temp = float(temp)
 
     started = time.monotonic()
-    record = options.record or os.environ.get("SUKVANE_RECORD") == "1"
-    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs(), errors=record)
+    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs())
     print(f"model bench wall {time.monotonic() - started:.0f} s")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
