@@ -105,6 +105,12 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     # start is run again with the larger kick.
     lines.append(f".ic v(p1)={vdd - 0.2 - kick:.2f} v(n1)={vdd - 0.2:.2f}")
     lines.append(".options method=trap")
+
+    # Solve with KLU, which runs a deck about a fifth faster
+    # Eight decks of the clean-clone CI run of commit e5d9c08 (bands 0, 3, 5, 8 and 15 at ss, ff and
+    # both crossings, schematic) gave the same frequencies with it to 1.4e-8, and a tt deck took 63.8
+    # instead of 83.5 processor-seconds beside five other runs.
+    lines.append(".options klu")
     lines.append("")
 
     # Shunt every node by 1 Tohm and start the pump reference near its operating
