@@ -78,6 +78,9 @@ xwn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 .ic v(p1)={vdd-0.4} v(n1)={vdd-0.2}
 .nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}
 .options method=trap rshunt=1e12
+* KLU gave the same eight spacings and duty cycles to the printed digits in samples 1 and 7 at tt
+* (clean-clone CI run of commit e5d9c08, schematic) in about 0.8 of the processor time
+.options klu
 .csparam phase_known={phase_known}
 
 .control
