@@ -275,3 +275,60 @@ def test_curve_simulator_reads_the_preset_levels():
     assert frequency == pytest.approx(np.array([620, 680, 740]) * MHZ, rel=1e-9)
     with pytest.raises(MeasureError):
         simulate([2], [0.4, 0.9, 1.2], 1)
+
+
+def fake_simulators(curves, monkeypatch):
+    """measure_hold's simulators on the given curves at each end, recording what was asked."""
+    asked = []
+
+    def spice_simulator(folder, includes, vdd, temp, jobs, name):
+        asked.append((temp, name))
+        return vco.curve_simulator(curves[temp])
+
+    def window_tuner(folder, includes, vdd, temp, name, jobs):
+        def tune_window(requests):
+            asked.append((temp, name))
+            return {band: curves[temp][band] for band in requests}
+        return tune_window
+
+    monkeypatch.setattr(search_tuning, "spice_simulator", spice_simulator)
+    monkeypatch.setattr(vco, "window_tuner", window_tuner)
+    return asked
+
+
+def plan_curves(cold_scale, hot_scale):
+    """Sixteen bands 8% apart from 450 MHz at mid-rail, scaled at each end, which hold all three targets."""
+    shape = {band: exponential_band(450 * MHZ * 1.08 ** band, 0.33) for band in range(16)}
+    return {temp: {band: (control, scale * frequency) for band, (control, frequency) in shape.items()}
+            for temp, scale in ((-40.0, cold_scale), (125.0, hot_scale))}
+
+
+@pytest.mark.parametrize("cold, hot", [(1.03, 0.97), (0.97, 1.03)])
+def test_measure_hold_runs_both_ends(tmp_path, monkeypatch, cold, hot):
+    print(f"measuring the hold with the ring {cold} times as fast cold and {hot} times hot")
+    curves = plan_curves(cold, hot)
+    asked = fake_simulators(curves, monkeypatch)
+    cases = vco.measure_hold(tmp_path, "", VDD, 27.0, None)
+    expected = held(searched(curves, vco.TARGETS), curves)
+    assert sorted(case[:4] for case in cases) == sorted(case[:4] for case in expected)
+    for case, reference in zip(sorted(cases), sorted(expected)):
+        assert case[4] == pytest.approx(reference[4], abs=5e-3)
+    assert {temp for temp, _ in asked} == {-40.0, 125.0}
+    assert all(name.startswith(("search-40_1.8v", "search+125_1.8v")) for _, name in asked if "search" in name)
+
+
+def test_measure_hold_reads_own_end_from_full_curves(tmp_path, monkeypatch):
+    print("measuring the hold at a corner that is itself a temperature end")
+    curves = plan_curves(1.02, 0.98)
+    asked = fake_simulators(curves, monkeypatch)
+    vco.measure_hold(tmp_path, "", VDD, 125.0, curves[125.0])
+    assert {temp for temp, _ in asked} == {-40.0}
+
+
+def test_measure_hold_fails_when_one_end_fails(tmp_path, monkeypatch):
+    print("checking that a failing end fails the hold")
+    curves = plan_curves(1.0, 1.0)
+    del curves[125.0][8]
+    fake_simulators(curves, monkeypatch)
+    with pytest.raises(MeasureError):
+        vco.measure_hold(tmp_path, "", VDD, 27.0, None)

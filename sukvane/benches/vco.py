@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -345,27 +346,29 @@ def measure_hold(folder, includes, vdd, temp, curves, jobs=1):
     band's curves at temp and vdd, and are used whole where temp is an end."""
     tag = f"{vdd:g}v"
 
-    # Search at each end, on the bands that it asks for
-    tunings, simulators, bands = {}, {}, {}
-    for start in HOLD_TEMPS:
+    # Search at both ends at once, each on the bands that it asks for
+    def search_at(start):
         if curves is not None and start == temp:
-            simulators[start] = curve_simulator(curves)
+            simulator = curve_simulator(curves)
         else:
-            simulators[start] = search_tuning.spice_simulator(folder, includes, vdd, start, jobs,
-                                                              f"search{start:+.0f}_{tag}")
-        tunings[start] = search_tuning.tune_search(simulators[start], vdd)
-        bands[start] = searched_bands(tunings[start])
+            simulator = search_tuning.spice_simulator(folder, includes, vdd, start, jobs, f"search{start:+.0f}_{tag}")
+        return simulator, search_tuning.tune_search(simulator, vdd)
 
-    # vctrl of those bands at the other end
-    vctrls = {}
-    for end in HOLD_TEMPS:
+    with ThreadPoolExecutor(max_workers=len(HOLD_TEMPS)) as pool:
+        searched = dict(zip(HOLD_TEMPS, pool.map(search_at, HOLD_TEMPS)))
+    bands = {start: searched_bands(tuning) for start, (_, tuning) in searched.items()}
+
+    # vctrl of those bands at the other end, both ends at once
+    def vctrls_at(end):
         (start,) = [other for other in HOLD_TEMPS if other != end]
         if curves is not None and end == temp:
-            vctrls[end] = curve_vctrls(bands[start], curves)
-            continue
-
+            return curve_vctrls(bands[start], curves)
+        simulator, tuning = searched[end]
         tune_window = window_tuner(folder, includes, vdd, end, f"hold{end:+.0f}_{tag}", jobs)
-        vctrls[end] = preset_vctrls(tunings[end], simulators[end], bands[start], tune_window)
+        return preset_vctrls(tuning, simulator, bands[start], tune_window)
+
+    with ThreadPoolExecutor(max_workers=len(HOLD_TEMPS)) as pool:
+        vctrls = dict(zip(HOLD_TEMPS, pool.map(vctrls_at, HOLD_TEMPS)))
     return hold_cases(bands, vctrls)
 
 
@@ -431,10 +434,13 @@ def main():
 
     # Hold of each target from one end of the temperature range to the other
     # It runs at the corner's own supply and at the low end of the supply range.
+    # The supplies run at once, since each waits on its searches' waves.
     worst = math.inf
-    for supply in sorted({vdd, HOLD_SUPPLY}, reverse=True):
-        own_curves = curves if supply == vdd else None
-        cases = measure_hold(folder, includes, supply, temp, own_curves, jobs)
+    supplies = sorted({vdd, HOLD_SUPPLY}, reverse=True)
+    with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
+        held_cases = list(pool.map(lambda supply: measure_hold(folder, includes, supply, temp,
+                                                               curves if supply == vdd else None, jobs), supplies))
+    for supply, cases in zip(supplies, held_cases):
         for start, end, target, band, vctrl, held in cases:
             print(f"at {supply:g} V, search at {start:g} C takes band {band} for {target / 1e6:.0f} MHz, "
                   f"which needs vctrl {vctrl:.3f} V at {end:g} C (margin {held * 1e3:.0f} mV)")
