@@ -65,7 +65,7 @@ and an estimated wire capacitance on each net between blocks.
 
 `rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, and the fastest band (the bands that a one-count error in any count would take are tuned only by `make record-params`) (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`, which also tunes every band that the model's own search reaches with one count moved.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, and the fastest band and the bands that a one-count error in any count would take (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`.
 
 ## Results
 
@@ -204,6 +204,17 @@ In CI the benches' own ngspice runs share one slot for each processor
 each run's processor time, and the loop bench's runs take the first free slot.
 Set `SUKVANE_SLOTS` and `SUKVANE_SLOT_DIR` to do the same by hand, and
 `SUKVANE_JOBS` for the runs that one bench starts at once (3 by default).
+
+CI also sets `SUKVANE_CACHE_DIR`, which lets a bench take the log and output
+files of an earlier ngspice run that read exactly the same inputs
+(`sukvane/runcache.py`). The key holds the deck with its output files named by
+place, every included file that is not part of the kit, the subcircuits that
+the deck reaches, the kit files by size and time, and the ngspice binary. The
+block decks and band search that the loop and model benches both need then run
+once a corner, and a planted fault reruns only the decks that reach the circuit
+it changes. A bench that reuses a run says so in its log, and its `cpu_min`
+counts only the runs it made itself. Decks that read other files, or write
+files under names that are not plain, are always run.
 
 Every command bench prints `cpu_min`, the processor time of the simulations it
 started, and `.ci/run` prints them as a table with the processor time of the
