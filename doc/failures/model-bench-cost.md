@@ -67,7 +67,7 @@ In the clean-clone CI run of commit 03c052d the bench took 33.7, 28.2 and 33.9 p
 - The pfd deck runs two lead cycles, the eight offsets of 100 ps and more either way and one cycle at 0 ps, 11 cycles in place of 27. The dead zone and the gain are fitted to the outer branches alone (`sukvane/deadzone.py`) and the pulses are read at 0 ps, so the 16 offsets between were printed and never read.
 - The range deck holds each duty step for 600 ns in place of 1 us, which is 2.9 time constants at the slowest corner (205 ns at ss), and sweeps 24 to 15% down and 30 to 39% up in place of 26 to 12% and 28 to 42%. The preset lasts 600 ns and the 50% step for the ripple keeps its 1 us. The deck lasts 13.6 us in place of 32 us.
 - The div deck runs its 400 MHz check at the first ratio only. Every probe after it is the same as before, because the later ratios started their bisection from the previous ratio's bracket already.
-- The bands that only a one-count error reaches are tuned only with `--record`, which a parameter set for `tests/cases/` needs. The CI runs the bench without it. At tt this leaves out bands 13 and 14. At ss and ff no one-count error reached another band in the CI run.
+- The bands that only a one-count error reaches were tuned only with `--record` for a while, which left out bands 13 and 14 at tt. A later commit tunes them in every run again, because the bench must evaluate every band that a one-count error can choose, and the run cache (`sukvane/runcache.py`) takes back more than they cost.
 - The chosen bands leave out the top of the window (1.3 V) at the corner's temperature. Search puts every lock point there between the preset levels, and the top point shapes the curve only above the point below it.
 
 The pump deck (569 time points, 86 s of ngspice time in the run below) was left as it is. It reads the currents at 0.5 and 1.3 V that only the pump bench's own figures use.
