@@ -15,7 +15,7 @@ OUTPUT = re.compile(r"^(wrdata|write)\s+(\S+)", re.IGNORECASE)
 
 # Decks that read or write files other than their includes and wrdata lines are never shared,
 # because their result would rest on files that the key does not hold
-UNSAFE = re.compile(r"file\s*=|osdi|cosim|^(source|load|shell|wrs2p|snsave|hardcopy|cd)\b|"
+UNSAFE = re.compile(r"^(?!(set|let)\s).*\bfile\s*=|osdi|cosim|^(source|load|shell|wrs2p|snsave|hardcopy|cd)\b|"
                     r"^(echo|print|listing|show\w*|display|status|rusage)\b.*>", re.IGNORECASE)
 
 

@@ -135,6 +135,8 @@ def test_deck_reading_other_files_is_not_shared(tmp_path):
     redirected = divider_deck(cells, "a.txt").replace("quit", "print v(out) > values.txt\nquit")
     assert runcache.deck_key(redirected, tmp_path, "init", ["a.txt"]) is None
     assert runcache.deck_outputs(divider_deck(cells, "$name.txt")) is None
+    named = divider_deck(cells, "a.txt").replace("tran 0.1n 5n", "set file = out_{$index}.txt\ntran 0.1n 5n")
+    assert runcache.deck_key(named, tmp_path, "init", ["a.txt"]) is not None
 
 
 def test_broken_netlists_fail(tmp_path):
