@@ -122,6 +122,17 @@ The vco bench ran the four-bit ladder at both process and temperature crossings 
 
 The hold at fast with high passives and 1.89 V was run with the vco bench's own hold search on the second tuned follower (commit a38c0f8, vco_ctrl into 140 kohm) through a deck of the same tuning decks (`scripts/vco_drift.py`), not through `make crossing-hold`: search at -40 °C takes band 5 for 800 MHz, which needs 1.260 V at 125 °C, a margin of 40 mV against -89 mV before. The hold at 1.71 V there and the slow crossing with low passives were not rerun (`hold-passive-crossing` in `signoff/pending`).
 
+## Hold at the passive crossings
+
+`make crossing-hold` ran the vco bench at both passive crossings on the sixteen-band ring with the present converter, from the schematic. The runs started from the tree of commit fb203fc. The later commits that landed while they ran change only the tuning decks' solver (KLU, which gave the same frequencies to 1.4e-8) and the order in which the hold searches run, and no circuit.
+
+| Crossing | f_low (MHz) | f_high (MHz) | Worst search margin (%) | Least Kvco/f over the window (1/V) | Hold margin (mV) |
+|---|---|---|---|---|---|
+| ss, 1.71 V, 125 °C, low R and C | 440.0 | 1029.6 | 5.24 | 0.164 | 164 |
+| ff, 1.89 V, -40 °C, high R and C | 349.3 | 1179.2 | 10.44 | 0.272 | 174 |
+
+At ss with low passives the least margin is band 7 for 600 MHz, which search takes at -40 °C and which needs 0.664 V at 125 °C, both at 1.71 V. At ff with high passives it is band 13 for 800 MHz, which a one-count error takes at 125 °C and 1.89 V and which needs 0.674 V at -40 °C. Both margins are well above 0 mV, against -89 mV on the three-bit ring and 40 mV in the `scripts/vco_drift.py` run above, so the hold holds at both passive crossings. The least Kvco/f of 0.164 /V at ss with low passives lies in the top step of band 15, as at ss (`doc/failures/vco-gain-window-top.md`); no row holds the window's gain at a crossing.
+
 ## Not run
 
 The transistor loop is not run at any crossing, and neither is the phases bench, whose band and vctrl are recorded for the three sign-off corners only.
