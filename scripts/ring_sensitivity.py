@@ -19,6 +19,7 @@ CELLS = ("bias_gen", "vco_ctrl", "phase_buf", "div678")
 MODELS = "sky130A/libs.tech/combined/continuous"
 GROUPS = {"tail": r"Xtail\d", "input": r"Xin\d[ab]", "diode load": r"Xdiode_[pn]\d", "bias load": r"Xbias_[pn]\d"}
 CPU_SECONDS = 1200
+STOP = 12e-9
 STAGES = 4
 
 
@@ -116,15 +117,20 @@ def shifted_ring(text, name, shift):
     return "\n".join(lines)
 
 
-def deck(header, ring, name):
-    """Phases deck at the corner's own band and vctrl, with the given ring and no mismatch."""
+def deck(header, ring, name, stop=STOP):
+    """Phases deck at the corner's own band and vctrl, with the given ring and no mismatch.
+
+    stop is the end of the transient in seconds. The bench's 12 ns holds too few cycles
+    after the start-up for a ring far under 800 MHz."""
+    if not stop >= STOP:
+        raise ValueError(f"a run of {stop * 1e9:g} ns is shorter than the bench's {STOP * 1e9:g} ns")
     body = DECK.read_text()
     body = body.replace(".include phases_point.spice", f".include {ROOT / 'benches' / 'phases_point.spice'}")
     body = body[:body.index(".control")]
     lines = [f"* Ring sensitivity, {name}", f".include {header}", spice.kit_cells()]
     lines += [f".include {ROOT / 'circuits' / f'{cell}.spice'}" for cell in CELLS]
     lines += [ring, body, ".control",
-              "tran 5p 12n 0 5p",
+              f"tran 5p {stop * 1e9:g}n 0 5p",
               f"wrdata {name}.txt " + " ".join(f"v({node})" for pair in phases_bench.RING_INPUTS[:4] for node in pair),
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -164,6 +170,8 @@ def main():
     parser.add_argument("header", help="the corner's header.spice from a signoff run folder")
     parser.add_argument("--out", default=str(ROOT / "build" / "ring_sensitivity"))
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--stop", type=float, default=STOP * 1e9,
+                        help="end of each transient in ns, at least the bench's 12")
     parser.add_argument("--first-stage", action="store_true",
                         help="move stage 1's devices only and count each four times")
     arguments = parser.parse_args()
@@ -192,7 +200,8 @@ def main():
     def one(item):
         label, name = item
         ring = shifted_ring(ring_text, name, sigmas.get(name, 0.0))
-        spice.run(deck(header, ring, label), folder, label, cpu_seconds=CPU_SECONDS)
+        spice.run(deck(header, ring, label, arguments.stop * 1e-9), folder, label,
+                  cpu_seconds=CPU_SECONDS * arguments.stop * 1e-9 / STOP)
         return ring_spacings(folder / f"{label}.txt")
 
     results = dict(zip([label for label, _ in runs], spice.run_all(one, runs, arguments.jobs)))
@@ -214,6 +223,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (KitError, measure.MeasureError, spice.SpiceError, OSError) as error:
+    except (KitError, measure.MeasureError, spice.SpiceError, OSError, ValueError) as error:
         print(f"ring sensitivity failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -103,3 +103,13 @@ def test_first_stage_stands_for_four():
     assert groups == pytest.approx({"input": 2.0, "tail": 1.0, "diode load": 0.0, "bias load": 4.0})
     with pytest.raises(ring_sensitivity.KitError):
         ring_sensitivity.first_stage(devices[:-1])
+
+
+def test_deck_runs_to_the_given_stop(monkeypatch):
+    print("checking the transient length of a deck")
+    monkeypatch.setattr(ring_sensitivity.spice, "kit_cells", lambda: ".include cells.spice")
+    assert "tran 5p 12n 0 5p" in ring_sensitivity.deck("header.spice", RING, "nominal")
+    longer = ring_sensitivity.deck("header.spice", RING, "nominal", 30e-9)
+    assert "tran 5p 30n 0 5p" in longer and "tran 5p 12n" not in longer
+    with pytest.raises(ValueError):
+        ring_sensitivity.deck("header.spice", RING, "nominal", 6e-9)
