@@ -3,47 +3,44 @@
 .subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * stage 1
-* nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 12 um
-Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, twelve times the vco_ctrl diode; L 0.5 for lower flicker noise
-Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-* pfet_01v8_lvt L 0.35 at Vsg 0.87: 25 uA/um, gm/ID 3.3; narrow for a swing near 0.9 V, which lowers the frequency at a given tail current
-Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-* The bias load keeps the diode's W/L at twice its length for half its threshold sigma. Its gate sits on vbp, so its area adds no gate capacitance to the ring node.
-* Every device of a stage, every band capacitor and switch, and the replica are three times
-* their size in the ring with 3/0.35 loads, at three times the current, so each device's
-* threshold sigma falls by the square root of 3.
-Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 4 um
+Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, four times the vco_ctrl diode; L 0.5 for lower flicker noise
+Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* pfet_01v8_lvt L 0.7 at the W/L of 3/0.35: half the threshold sigma, four times the gate area on the node
+Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The bias load matches the diode.
+Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * stage 2
-Xin2a n2 p1 t2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xin2b p2 n1 t2 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xin2a n2 p1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin2b p2 n1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * stage 3
-Xin3a n3 p2 t3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xin3b p3 n2 t3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xin3a n3 p2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin3b p3 n2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * stage 4
-Xin4a n4 p3 t4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xin4b p4 n3 t4 vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
-Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.7 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xin4a n4 p3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xin4b p4 n3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * band bit inverters
 * fo1 delay 27 ps
@@ -60,81 +57,81 @@ Xinvn3 on3 band3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xinvp3 on3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
-* 7.8, 15.6, 32.4 and 67.2 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
+* 2.6, 5.2, 10.8 and 22.4 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
 * alone steps against the fixed node capacitance. A high band bit turns its capacitors off, so
 * band 15 is the fastest. Steps and ranges of every corner: doc/failures/vco-search-margin.md
 * switches: nfet L 0.15 at Vgs 1.8, 426 uA/um, about 200 ohm against each capacitor
-Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n1
-Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p2
-Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n2
-Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p3
-Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n3
-Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on p4
-Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * band capacitors on n4
-Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.97 l=1.97
-Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=4.02 l=4.02
-Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
+Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
+Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
+Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
+Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * off level of the band switches
 * 1 MOhm of xhigh_po sets about 1 uA into a diode 14 times the widest switch, so an off switch of

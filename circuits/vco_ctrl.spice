@@ -44,15 +44,15 @@ Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 
 * pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, a twelfth of a ring tail
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, a quarter of a ring tail
 Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Replica half cell
 * a quarter of a ring stage
-Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
-Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.25 l=0.35 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
-Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.7 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58
+Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * Replica amplifier
 * mirrors nbias at 20 uA
