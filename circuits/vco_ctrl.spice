@@ -51,8 +51,8 @@ Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 p
 * a quarter of a ring stage
 Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * Replica amplifier
 * mirrors nbias at 20 uA
