@@ -19,13 +19,14 @@ xbp2 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xrbeta rbeta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.3
 
 * Start-up
-* pulls st up with well under 1 uA, which xstn overrides once nbias is up
-xstp st pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstn st nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstk pbias st nbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The native device conducts while pbias stands above nbias, which happens only
+* below the operating point, so it also carries the multiplier through its slow
+* low-current stretch. At the operating point pbias sits below nbias and the
+* device is off. Its drain on pdb turns it off in power-down.
+* longest native length, for the least leakage at the operating point
+xkick pdb pbias nbias vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-down clamps
-xpdst st pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpdn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdp pbias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpdncp ncp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
