@@ -22,9 +22,11 @@ xrbeta rbeta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.3
 * The native device conducts while pbias stands above nbias, which happens only
 * below the operating point, so it also carries the multiplier through its slow
 * low-current stretch. At the operating point pbias sits below nbias and the
-* device is off. Its drain on pdb turns it off in power-down.
+* device is off.
+* minimum switch, off in power-down
+xkickon kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * longest native length, for the least leakage at the operating point
-xkick pdb pbias nbias vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick kick pbias nbias vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-down clamps
 xpdn nbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
