@@ -26,9 +26,6 @@ xlaneother other vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
 xwirep inp vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 xwiren inn vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 
-* Start the pump reference near its point, because without it the operating
-* point can put the reference resistor chain in a false high-voltage state
-.nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}
 .options method=trap rshunt=1e12
 
 .control
