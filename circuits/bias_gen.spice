@@ -22,10 +22,12 @@ xrbeta rbeta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.3
 * The native device conducts while pbias stands above nbias, which happens only
 * below the operating point, so it also carries the multiplier through its slow
 * low-current stretch. At the operating point pbias sits below nbias and the
-* device is off.
-* minimum switch, off in power-down
+* device is off. Its own switch keeps it from feeding the nbias clamp in
+* power-down; fed from pdb instead, it left the powerdown deck's operating point
+* in the reference chain's false high-voltage state.
+* minimum size, since it passes only the start-up current
 xkickon kick pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* longest native length, for the least leakage at the operating point
+* minimum width and the longest native length, for the least leakage at the operating point
 xkick kick pbias nbias vss sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Power-down clamps
