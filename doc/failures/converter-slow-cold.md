@@ -43,4 +43,4 @@ The larger capacitor loads the followers more, and the ring runs 0.37 to 0.48% s
 
 `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 678c68b, 4576ad6 and 2ec253f, and at tt and ss on 2ec253f, `signoff sim signoff/sukvane.toml phases --corner tt` on 4576ad6 and 2ec253f, `signoff sim signoff/sukvane.toml vco --corner tt` on e71202a, from the schematic, and the decks that these runs wrote, rerun by hand with the tails, the start and the probes changed (not committed).
 
-For the start-up: `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 6d06a25 and 1748e9f, `--corner tt` on 1748e9f, and on 6d06a25 without mismatch (`--samples 0`, at tt and at ss and -40 °C) and with `--seed 2` at tt; `signoff sim signoff/sukvane.toml powerdown` at tt on 6d06a25 and at tt, ss and ff on 0253135 and 57b1e95; `signoff sim signoff/sukvane.toml pump --corner tt,ss,ff` on 6d06a25, whose decks were rerun for their operating point with the old and the new bias_gen. The states, ramps and operating points of the table come from decks written by hand from the converter deck and from bias_gen alone, with the netlist of commit 57b1e95 and the old one of 6d06a25 (schematic, not committed).
+For the start-up: `signoff sim signoff/sukvane.toml converter --corner ss --at temp=-40 -j 2` on commits 6d06a25 and 1748e9f, `--corner tt` on 6d06a25 and 1748e9f, and on 6d06a25 without mismatch (`--samples 0`, at tt and at ss and -40 °C) and with `--seed 2` at tt; `signoff sim signoff/sukvane.toml powerdown` at tt on 6d06a25 and at tt, ss and ff on 0253135 and 57b1e95; `signoff sim signoff/sukvane.toml pump --corner tt,ss,ff` on 6d06a25, whose decks were rerun for their operating point with the old and the new bias_gen. The states, ramps and operating points of the table come from decks written by hand from the converter deck and from bias_gen alone, with the netlist of commit 57b1e95 and the old one of 6d06a25 (schematic, not committed).
