@@ -55,3 +55,14 @@ The clean-clone CI of commit e5d9c08 (empty HOME, eight processors, nproc - 2 sl
 | logic, and under its fault | 10.0 and 7.3 | | | |
 
 The load average stayed near 6 once sign-off's own deck runs had ended, because the benches held only six slots, and the loop benches (4100 to 4613 s of wall time) waited behind the vco and model sweeps for most of their block decks and search waves. A later commit gives every processor a slot and lets the loop bench's runs take the first free one. No full CI has run it yet. The budget stays open as `ci-processor-budget` in `signoff/pending`.
+
+## Further attempts
+
+Four more changes go after the processor time. None of them changes a circuit, and each was checked against the runs it replaces.
+
+- **Shared runs.** `sukvane/runcache.py` lets a bench take the log and output files of an earlier ngspice run whose inputs were the same: the deck with its output files named by place, every included file outside the kit, the subcircuits that the deck reaches, and the kit files and the ngspice binary by size and time. The loop and model benches write identical block decks and search decks at each corner (checked on the decks of the e5d9c08 CI run: the pfd, pump, range, div and filter decks and the search waves give equal keys), so these now run once a corner. Under a planted fault only the decks that reach the changed circuit run again. The model bench at ss took 15.0 processor-minutes with an empty cache, and 5.5 under the `fine_pump_base_copied` patch with the cache of that run, reusing 16 runs and rerunning the pfd, pump and div decks, and its `fine_bw_mhz` of 5.997 MHz failed the row as before (`signoff sim signoff/sukvane.toml model --corner ss`, commit 94f15c1, schematic). The div deck ran again only because a `set file = ...` line was taken for a file source, which a later commit corrects.
+- **KLU in the tuning and phases decks.** Eight tuning decks of the e5d9c08 CI run (bands 0, 3, 5, 8 and 15 at ss, ff and both crossings) gave the same frequencies with `.options klu` to 1.4e-8, and a tt deck took 63.8 instead of 83.5 processor-seconds with five other runs beside it. Two phases samples at tt gave the same figures to every printed digit in 38.9 and 40.0 instead of 48.5 and 46.3 processor-seconds. The block decks keep the default solver, because KLU voided the pfd deck at tt.
+- **Hold searches side by side.** The vco bench runs the searches at both temperature ends and both supplies at once. This costs no processor time and shortens the bench's chain from about four searches to one.
+- **Loop chain.** The loop bench charges the band plates on the oscillator alone before its start-up passes, so that every pass counts, and runs the plain cycles and the step response as two runs side by side (`doc/failures/loop-run-length.md`).
+
+A dummy converter that keeps only what a ring node sees was also tried and not taken. It matched the ring's frequency within 0.05% only with 30 of phase_buf's 34 elements, and a band 8 tuning deck at tt then took 69.5 against 68.3 processor-seconds (mean of four runs each, within their spread), so it saved nothing that could be measured.
