@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sukvane import measure, spice
+from sukvane import measure, spice, vco_curve
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -49,6 +49,11 @@ RING_NODES = [f"{polarity}{stage}" for polarity in "pn" for stage in range(1, 5)
 
 # Window at the end of a start-up pass over which each band plate's charge is read
 CHARGE_WINDOW = 5e-9
+
+# Oscillator run that charges the band plates before the first start-up pass, and the last
+# stretch of it over which its frequency is read
+CHARGE_STOP = 200e-9
+CHARGE_FREQUENCY_WINDOW = 40e-9
 
 
 class LockError(RuntimeError):
@@ -332,6 +337,56 @@ def plate_charges(data, band, name, window=CHARGE_WINDOW):
     return charges
 
 
+def charge_deck(includes, vdd, band, v_vctrl, name, kick=vco_curve.SMALL_KICK, stop=CHARGE_STOP):
+    """Deck of the oscillator alone on its converters and loads at v_vctrl, which writes the off plates."""
+    plates = off_plates(band)
+    nets = [net.removeprefix("xpll.") for net in sorted({*plates, *plates.values()})]
+    vectors = ["v(ph0)"] + [f"v({net})" for net in nets]
+    lines = vco_curve.oscillator_lines(includes, vdd, f"Band plate charge, band {band}, vctrl {v_vctrl:.5f} V",
+                                       None, v_vctrl, [((band >> bit) & 1) * vdd for bit in range(BAND_BITS)], kick)
+    lines += [f".save {' '.join(vectors[1:])}", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {vco_curve.STEP:g} {stop:.4g} 0 {vco_curve.STEP:g}", f"wrdata {name}.txt {' '.join(vectors)}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_charges(folder, includes, vdd, band, v_vctrl, name):
+    """Plate charges, named as in the loop deck, and frequency at the end of an oscillator run at v_vctrl.
+
+    The operating point leaves every off plate at 0 V, and the ring's troughs charge it over
+    about 100 ns. The oscillator alone costs about a quarter of the loop's ngspice time for
+    each simulated nanosecond, so its plates are charged here rather than in a start-up pass.
+    A ring that has not started under the small kick is run again with the large one.
+    """
+    for kick in (vco_curve.SMALL_KICK, vco_curve.LARGE_KICK):
+        spice.run(charge_deck(includes, vdd, band, v_vctrl, name, kick), folder, name)
+        data = spice.read_wrdata(Path(folder) / f"{name}.txt")
+        if "time" not in data or "v(ph0)" not in data:
+            raise LockError(f"{name}: time or v(ph0) was not written")
+        try:
+            frequency = late_frequency(data["time"], data["v(ph0)"], vdd, CHARGE_FREQUENCY_WINDOW)
+            break
+        except measure.MeasureError as error:
+            print(f"{name}: the ring did not run under a {kick:g} V kick ({error})", flush=True)
+    else:
+        raise LockError(f"{name}: the ring does not run at {v_vctrl:.3f} V in band {band}")
+    named = {"time": data["time"]}
+    named.update({f"v(xpll.{key[2:-1]})": value for key, value in data.items() if key.startswith("v(")})
+    return plate_charges(named, band, name), frequency
+
+
+def late_frequency(time_s, value, vdd, window):
+    """Frequency over the whole periods inside the last window of a run, or raise."""
+    time_s, value = measure._time_value(time_s, value)
+    if time_s[-1] - time_s[0] < 2 * window:
+        raise measure.MeasureError("the run is shorter than two frequency windows")
+    edges = measure.crossings(time_s, value, vdd / 2, "rise")
+    edges = edges[edges >= time_s[-1] - window]
+    if edges.size < 3:
+        raise measure.MeasureError(f"{edges.size} rising edges in the last {window * 1e9:.0f} ns, 3 needed")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
 def charged_plates(starts, charges):
     """Start values of the plates that hold the given charges against their ring nodes' starts."""
     values = {}
@@ -373,6 +428,10 @@ class StartUp:
     delay: float
     bias: dict
     charges: dict = None
+    passes: int = None
+    ring_charges: dict = None
+    ring_hz: float = None
+    end_charges: dict = None
 
 
 def settled_period(fb_rises, after, count=3):
@@ -421,19 +480,27 @@ def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
     measure the buffer's delay.
 
     The operating point leaves the plates behind the band's off switches at 0 V, and an
-    oscillating ring clamps their troughs near vss over about 100 ns, so the first pass reads a
-    ring that is still changing its frequency. Every later pass starts its plates with the
-    charge that the pass before ended with, and only those passes are accepted or used for the
-    secant.
+    oscillating ring clamps their troughs near vss over about 100 ns, so a pass from 0 V plates
+    would read a ring that is still changing its frequency. The oscillator alone therefore runs
+    first at v_lock (ring_charges), and every pass starts its plates with the charge that the
+    run before it ended with. The first pass also takes its vctrl from that run's frequency,
+    because the band curve reads each point before the plates have settled.
     """
     stop = QUIET + (FREQUENCY_PERIODS + 1) * PERIOD + 4e-9
     probe = stop - 2e-9
     points = []
-    v_now = v_lock
     gain = gain if gain and gain > 0 else GAIN_GUESS * DIVIDE * REFERENCE_HZ
     plates = off_plates(band)
     vectors = ["v(ref)", "v(xpll.fb)", "v(vctrl)"] + [f"v({net})" for net in sorted({*plates, *plates.values()})]
-    charges = None if plates else {}
+
+    # Charge the plates on the oscillator alone, and start at its vctrl for the reference rate
+    first, ring_hz = ring_charges(folder, includes, vdd, band, v_lock, f"{name}_charge")
+    v_now = v_lock + (DIVIDE * REFERENCE_HZ - ring_hz) / gain
+    print(f"oscillator run: band {band}, vctrl {v_lock:.5f} V, {ring_hz / 1e6:.3f} MHz after "
+          f"{CHARGE_STOP * 1e9:.0f} ns, first pass at {v_now:.5f} V", flush=True)
+    if not 0 < v_now < vdd:
+        raise LockError(f"the lock point moved to {v_now:.3f} V, outside the supply")
+    charges = first
     for attempt in range(FREQUENCY_PASSES):
         title = f"Loop start-up, band {band}, vctrl {v_now:.5f} V"
         pass_name = f"{name}_startup{attempt}"
@@ -446,14 +513,13 @@ def start_up(folder, includes, vdd, band, code, v_lock, v_range, gain, name):
         fb_rises = fb_rises[fb_rises < probe]
         error = period_error(fb_rises, QUIET)
         period = PERIOD * (1 + error)
-        settled = charges is not None
         print(f"start-up pass {attempt}: vctrl {v_now:.5f} V, feedback period error {error * 1e6:+.1f} ppm "
-              f"over {FREQUENCY_PERIODS} periods, plates {'charged' if settled else 'from 0 V'}", flush=True)
-        if settled and abs(error) <= FREQUENCY_TOLERANCE:
-            return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias, charges)
+              f"over {FREQUENCY_PERIODS} periods, plates charged", flush=True)
+        if abs(error) <= FREQUENCY_TOLERANCE:
+            return StartUp(v_now, fb_rises, period, buffer_delay(data, probe, vdd, pass_name), bias, charges,
+                           attempt + 1, first, ring_hz, plate_charges(data, band, pass_name))
         before = points[-1] if points else (None, None)
-        if settled:
-            points.append((v_now, period))
+        points.append((v_now, period))
         v_now = corrected_vctrl(v_now, period, gain, *before)
         if not 0 < v_now < vdd:
             raise LockError(f"the lock point moved to {v_now:.3f} V, outside the supply")
@@ -532,7 +598,8 @@ def drift_weights(count):
     return centred * (count - 1) / np.sum(centred ** 2)
 
 
-def locked_control(lock_start, delay, plain, step_s, response_s, vdd, name, vectors, stop, max_step=MAX_STEP):
+def locked_control(lock_start, delay, plain, step_s, response_s, vdd, name, vectors, stop, max_step=MAX_STEP,
+                   respond=True):
     """Control lines of a run started in lock that places its own reference step.
 
     The run halts three quarters of a period after the source rise of the last plain cycle,
@@ -541,7 +608,8 @@ def locked_control(lock_start, delay, plain, step_s, response_s, vdd, name, vect
     is under plain.accept, or plain.most cycles have passed, it moves every later reference
     source edge step_s later and runs response_s past the first moved edge. The step is an
     alter of the source's own PWL, so the stimulus is the one a deck with the step written in
-    would have. The count of plain cycles is printed as plain.
+    would have. Without respond the run ends at that halt, with no step. The count of plain
+    cycles is printed as plain.
     """
     check_plain(plain)
     half = vdd / 2
@@ -570,16 +638,16 @@ def locked_control(lock_start, delay, plain, step_s, response_s, vdd, name, vect
               "  delete all",
               "  stop when time > $&halt",
               "  resume",
-              "end",
-              "let source = @vrefsrc[pwl]",
-              f"let moved = source + {step_s:.6e} * (source gt halt) * (source lt 1e-3)",
-              "alter @vrefsrc[pwl] = moved",
-              f"let finish = halt + {0.25 * PERIOD + delay + response_s:.6e}",
-              "delete all",
-              "stop when time > $&finish",
-              "resume",
-              "print plain",
-              f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
+              "end"]
+    if respond:
+        lines += ["let source = @vrefsrc[pwl]",
+                  f"let moved = source + {step_s:.6e} * (source gt halt) * (source lt 1e-3)",
+                  "alter @vrefsrc[pwl] = moved",
+                  f"let finish = halt + {0.25 * PERIOD + delay + response_s:.6e}",
+                  "delete all",
+                  "stop when time > $&finish",
+                  "resume"]
+    lines += ["print plain", f"wrdata {name}.txt {' '.join(vectors)}", "quit"]
     return lines
 
 
@@ -600,7 +668,7 @@ def plain_count(log, plain, name):
 
 def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
                settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None,
-               plain=None):
+               plain=None, respond=True):
     """Start the transistor loop in lock, step the reference, and return its edges.
 
     The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
@@ -613,7 +681,8 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     mode, because the pumps are off until lock_start.
 
     With plain (PlainCycles) the run places its own step after the plain cycles that
-    locked_control reads, and settle_s is not used.
+    locked_control reads, and settle_s is not used. Without respond it ends after those plain
+    cycles with no step, and step_time is where the step would have come.
 
     vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
     about 15 ns against the start-up of QUIET).
@@ -636,9 +705,10 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
                                 step_at=step_time if step_s else None, step_s=step_s)
     else:
         # Plain periodic reference up to the last possible step and its response
-        stop = lock_start + plain.most * PERIOD + response_s + PERIOD
+        stop = lock_start + plain.most * PERIOD + (response_s if respond else 0.0) + PERIOD
         rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop)
-        control = locked_control(lock_start, start.delay, plain, step_s, response_s, vdd, name, VECTORS, stop)
+        control = locked_control(lock_start, start.delay, plain, step_s, response_s, vdd, name, VECTORS, stop,
+                                 respond=respond)
     stimulus = Stimulus(ref_rises=rises, enable=lock_start - PERIOD / 2 - start.delay, stop=stop)
     initial = initial_state(start.bias, start.v_vctrl, start.v_vctrl, v_range)
 

@@ -265,3 +265,50 @@ def test_plain_cycles_agree_with_the_reference():
     run = Stepped(200, 30)
     with pytest.raises(loop.compare.CompareError):
         loop.plain_cycles(run)
+
+
+def test_plain_cycles_of_a_run_without_a_step():
+    print("checking the plain cycles of the plain run ...")
+    run = Stepped(200, 35)
+    run.ref_rises = run.ref_rises[1:36]
+    assert loop.plain_cycles(run, stepped=False) == 35
+
+    # A count that the reference does not show, or a reference that steps, fails
+    for printed in (30, 40, None):
+        run.plain = printed
+        with pytest.raises(loop.loop_lock.LockError):
+            loop.plain_cycles(run, stepped=False)
+    run = Stepped(20, 35)
+    run.ref_rises = run.ref_rises[1:36]
+    with pytest.raises(loop.loop_lock.LockError):
+        loop.plain_cycles(run, stepped=False)
+
+
+def test_charge_change_mean_and_largest_either_way():
+    print("checking the plate charge change ...")
+    first = {"b3_p1": 0.960, "b3_n1": 0.971, "b0_p3": 0.905}
+    last = {"b3_p1": 0.968, "b3_n1": 0.967, "b0_p3": 0.962}
+    mean, worst = loop.charge_change(first, last)
+    assert mean == pytest.approx((-0.008 + 0.004 - 0.057) / 3)
+    assert worst == pytest.approx(-0.057)
+    mean, worst = loop.charge_change(last, first)
+    assert mean == pytest.approx((0.008 - 0.004 + 0.057) / 3)
+    assert worst == pytest.approx(0.057)
+    assert loop.charge_change({}, {}) == (0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.charge_change(first, {"b3_p1": 0.968, "b3_n1": 0.967})
+    with pytest.raises(measure.MeasureError):
+        loop.charge_change(first, None)
+    with pytest.raises(measure.MeasureError):
+        loop.charge_change(first, {**last, "b0_p3": float("nan")})
+
+
+def test_baseline_shift_against_the_static_offset():
+    print("checking the step run's baseline shift ...")
+    offsets = 1e-12 * np.array([25.8, 25.5, 24.7, 24.3, 23.6, 22.9, 22.4, 22.0, 22.6, 21.5])
+    assert loop.baseline_shift(offsets, 21.7e-12) == pytest.approx(0.333e-12, abs=1e-15)
+    assert loop.baseline_shift(-offsets, -21.7e-12) == pytest.approx(-0.333e-12, abs=1e-15)
+    with pytest.raises(measure.MeasureError):
+        loop.baseline_shift(offsets[:2], 21.7e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.baseline_shift(offsets, None)

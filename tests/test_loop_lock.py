@@ -145,7 +145,7 @@ def subckt_ports_text(text, name):
     return line.split()[2:]
 
 
-def plain_deck(offsets, plain, step_s, stop):
+def plain_deck(offsets, plain, step_s, stop, respond=True):
     """A reference into an RC net and a feedback source whose offsets are given, run by locked_control."""
     lock_start = 50e-9
     rises = lock_start + loop_lock.PERIOD * np.arange(int(stop / loop_lock.PERIOD))
@@ -155,7 +155,7 @@ def plain_deck(offsets, plain, step_s, stop):
              "rref refsrc ref 1k", "cref ref 0 5f",
              f"vfb xpll.fb 0 pwl({loop_lock.clock_pwl(fb, 1.8, stop)})", ".options method=trap",
              ".control", *loop_lock.locked_control(lock_start, 0.0, plain, step_s, 100e-9, 1.8, "plain",
-                                                   ["v(ref)", "v(xpll.fb)"], stop, 50e-12),
+                                                   ["v(ref)", "v(xpll.fb)"], stop, 50e-12, respond),
              ".endc", ".end"]
     return "\n".join(lines) + "\n", rises
 
@@ -185,6 +185,25 @@ def test_locked_control_steps_after_the_first_still_window(tmp_path):
     assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 30
     deck, _ = plain_deck(20e-12 + 3e-12 * cycles, plain, 1e-9, stop)
     assert loop_lock.plain_count(spice.run(deck, tmp_path, "plain"), plain, "plain") == 60
+
+
+def test_locked_control_without_a_step_ends_after_the_plain_cycles(tmp_path):
+    print("checking the plain run on ngspice ...")
+    plain = loop_lock.PlainCycles(least=30, most=60, accept=1.8e-12)
+    cycles = np.arange(80)
+    stop = 50e-9 + 60 * loop_lock.PERIOD + loop_lock.PERIOD
+    for offsets, count in [(20e-12 + 3e-12 * np.minimum(cycles, 37), 45), (20e-12 + 3e-12 * cycles, 60)]:
+        deck, rises = plain_deck(offsets, plain, 1e-9, stop, respond=False)
+        assert "alter" not in deck
+        log = spice.run(deck, tmp_path, "plain")
+        assert loop_lock.plain_count(log, plain, "plain") == count
+        data = spice.read_wrdata(tmp_path / "plain.txt")
+        ref = measure.crossings(data["time"], data["v(ref)"], 0.9, "rise")
+
+        # The run halts three quarters of a period after the last plain rise, with every rise on time
+        assert ref.size == count
+        assert ref - rises[:count] == pytest.approx(np.full(count, ref[0] - rises[0]), abs=1e-12)
+        assert data["time"][-1] == pytest.approx(rises[count - 1] + 0.75 * loop_lock.PERIOD, abs=0.2e-9)
 
 
 def test_window_drift_matches_a_line():
@@ -252,16 +271,97 @@ def test_plate_charges_known_and_missing():
         loop_lock.plate_charges({"time": time_s[:5]}, 0, "pass")
 
 
-def test_start_up_accepts_only_passes_with_charged_plates(monkeypatch, tmp_path):
-    print("checking the start-up passes with charged plates ...")
+def ring_data(frequency, charge, band, stop=loop_lock.CHARGE_STOP, ph0=True):
+    """An oscillator run as the charge deck writes it, with its plates at a known charge."""
+    time_s = np.linspace(0, stop, int(stop / 5e-12) + 1)
+    ring = 1.2 + 0.4 * np.sin(2 * np.pi * frequency * time_s)
+    data = {"time": time_s}
+    if ph0:
+        data["v(ph0)"] = 0.855 + 0.8 * np.sin(2 * np.pi * frequency * time_s)
+    for plate, node in loop_lock.off_plates(band).items():
+        data[f"v({node[5:]})"] = ring
+        data[f"v({plate[5:]})"] = ring - charge
+    return data
+
+
+def test_charge_deck_saves_the_off_plates():
+    print("checking the oscillator deck that charges the plates ...")
+    text = loop_lock.charge_deck("* includes", 1.71, 0b0101, 0.96, "locked_charge")
+    saved = re.search(r"^\.save (.*)$", text, re.MULTILINE | re.IGNORECASE)
+    assert saved is not None
+    written = re.search(r"^wrdata locked_charge\.txt (.*)$", text, re.MULTILINE).group(1).split()
+    assert written[0] == "v(ph0)" and len(written) == 1 + 16 + 8
+    assert "v(xring.b0_p1)" in written and "v(xring.b2_n4)" in written and "v(p3)" in written
+    assert not any("b1_" in name or "b3_" in name or "xpll" in name for name in written)
+    assert "vtune tune 0 0.96" in text
+    assert re.search(r"^tran 2\.5e-11 2e-07 ", text, re.MULTILINE)
+    assert re.search(r"^vband2 bandsrc2 0 1\.71$", text, re.MULTILINE)
+    assert re.search(r"^vband1 bandsrc1 0 0(\.0)?$", text, re.MULTILINE)
+
+
+def test_late_frequency_known_short_and_flat():
+    print("checking the oscillator run's late frequency ...")
+    time_s = np.linspace(0, 200e-9, 40001)
+    for frequency in (802.79e6, 401.4e6):
+        value = 0.855 + 0.8 * np.sin(2 * np.pi * frequency * time_s)
+        assert loop_lock.late_frequency(time_s, value, 1.71, 40e-9) == pytest.approx(frequency, rel=2e-5)
+
+    # A ring that speeds up is read over the last window only
+    value = 0.855 + 0.8 * np.sin(2 * np.pi * np.where(time_s < 100e-9, 700e6 * time_s,
+                                                      800e6 * time_s - 10.0))
+    assert loop_lock.late_frequency(time_s, value, 1.71, 40e-9) == pytest.approx(800e6, rel=2e-5)
+    with pytest.raises(measure.MeasureError):
+        loop_lock.late_frequency(time_s, np.full_like(time_s, 0.2), 1.71, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_lock.late_frequency(time_s[:1000], value[:1000], 1.71, 40e-9)
+    with pytest.raises(measure.MeasureError):
+        loop_lock.late_frequency(time_s, value[:-1], 1.71, 40e-9)
+
+
+def test_ring_charges_named_as_in_the_loop(monkeypatch, tmp_path):
+    print("checking the plate charges of the oscillator run ...")
+    decks = []
+    runs = {"data": ring_data(802.79e6, 0.965, 15)}
+    monkeypatch.setattr(spice, "run", lambda text, folder, name: decks.append(text) or "")
+    monkeypatch.setattr(spice, "read_wrdata", lambda path: runs["data"])
+    charges, frequency = loop_lock.ring_charges(tmp_path, "* includes", 1.71, 15, 0.972, "locked_charge")
+    assert frequency == pytest.approx(802.79e6, rel=2e-5)
+    assert set(charges) == set(loop_lock.off_plates(15))
+    assert charges["xpll.xring.b3_n4"] == pytest.approx(0.965)
+    assert len(decks) == 1
+
+    # A ring that does not run under either kick fails, after the large kick was tried
+    flat = ring_data(802.79e6, 0.965, 15)
+    flat["v(ph0)"] = np.full_like(flat["time"], 1.6)
+    runs["data"] = flat
+    decks.clear()
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.ring_charges(tmp_path, "* includes", 1.71, 15, 0.972, "locked_charge")
+    assert len(decks) == 2 and "v(p1)=0.81" in decks[1]
+
+    # A run without ph0 or a plate fails
+    runs["data"] = ring_data(802.79e6, 0.965, 15, ph0=False)
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.ring_charges(tmp_path, "* includes", 1.71, 15, 0.972, "locked_charge")
+    data = ring_data(802.79e6, 0.965, 15)
+    del data["v(xring.b2_p3)"]
+    runs["data"] = data
+    with pytest.raises(loop_lock.LockError):
+        loop_lock.ring_charges(tmp_path, "* includes", 1.71, 15, 0.972, "locked_charge")
+
+
+def test_start_up_starts_from_the_oscillator_run(monkeypatch, tmp_path):
+    print("checking the start-up passes from the oscillator run ...")
     decks = []
 
-    # A ring 400 ppm faster once its plates hold their charge, read as on time from 0 V plates
+    # The loop runs at the reference rate at 0.955 V and the oscillator alone at 0.957 V
     def fake_run(text, folder, name):
-        decks.append(text)
+        decks.append((name, text))
         return ""
 
     def fake_data(path):
+        if "charge" in Path(path).name:
+            return ring_data(800e6 * (1 + 0.5 * (0.96 - 0.957)), 0.96, 15)
         time_s = np.linspace(0, 134e-9, 2001)
         data = {"time": time_s, "v(ref)": np.zeros_like(time_s), "v(xpll.fb)": np.zeros_like(time_s)}
         for plate, node in loop_lock.off_plates(15).items():
@@ -272,24 +372,28 @@ def test_start_up_accepts_only_passes_with_charged_plates(monkeypatch, tmp_path)
     passes = []
 
     def fake_edges(data, vector, vdd, name):
-        vctrl = float(re.search(r"vctrl ([0-9.]+) V", decks[-1]).group(1))
-        charged = "xpll.xring.b0_p1)=" in decks[-1].split(".ic ")[1].split("\n")[0]
-        error = -0.5 * (vctrl - 0.96) - (400e-6 if charged else 0.0)
-        passes.append((vctrl, charged))
+        vctrl = float(re.search(r"vctrl ([0-9.]+) V", decks[-1][1]).group(1))
+        plates = re.search(r"v\(xpll\.xring\.b0_p1\)=([-0-9.]+)", decks[-1][1])
+        passes.append((vctrl, None if plates is None else 1.2 - float(plates.group(1))))
+        error = -0.5 * (vctrl - 0.955)
         return 2.4e-9 + loop_lock.PERIOD * (1 + error) * np.arange(14)
 
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(spice, "read_wrdata", fake_data)
     monkeypatch.setattr(loop_lock, "rising_edges", fake_edges)
     monkeypatch.setattr(loop_lock, "buffer_delay", lambda *arguments: 0.2e-9)
-    monkeypatch.setattr(loop_lock, "bias_point", lambda *arguments, **keywords: {"xpll.p1": 1.2, "xpll.n1": 1.2,
-                                                                                  **{f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}})
+    monkeypatch.setattr(loop_lock, "bias_point", lambda *arguments, **keywords: {
+        **{f"xpll.{node}": 1.2 for node in loop_lock.RING_NODES}})
     start = loop_lock.start_up(tmp_path, "* includes", 1.71, 15, (1, 0), 0.96, 0.09, 0.5 * 800e6, "locked")
 
-    # The first pass reads 0 ppm from 0 V plates and is not taken
-    assert passes[0] == (0.96, False)
-    assert all(charged for _, charged in passes[1:])
-    assert len(passes) >= 2
-    assert start.v_vctrl == pytest.approx(0.96 - 400e-6 / 0.5, abs=2e-5)
+    # The oscillator run comes first, and the first pass starts at its vctrl with its charges
+    assert decks[0][0] == "locked_charge" and "vtune tune 0 0.96" in decks[0][1]
+    assert passes[0][0] == pytest.approx(0.957, abs=2e-5)
+    assert passes[0][1] == pytest.approx(0.96 + 0.25, abs=1e-5)
+    assert len(passes) == 2 and start.passes == 2
+    assert passes[1][1] == pytest.approx(0.97 + 0.25, abs=1e-5)
+    assert start.v_vctrl == pytest.approx(0.955, abs=2e-5)
+    assert start.ring_hz == pytest.approx(800e6 * 1.0015, rel=2e-5)
+    assert start.ring_charges["xpll.xring.b3_n4"] == pytest.approx(0.96)
     assert start.charges["xpll.xring.b3_n4"] == pytest.approx(0.97)
-    assert "v(xpll.xring.b0_p1)=" in decks[-1]
+    assert start.end_charges["xpll.xring.b3_n4"] == pytest.approx(0.97)

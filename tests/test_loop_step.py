@@ -98,3 +98,94 @@ def test_step_figures_refuse_garbled_runs(tmp_path):
         loop.step_figures(reference, feedback[::-1], time_s, vctrl, model, tmp_path, "tt")
     with pytest.raises(measure.MeasureError):
         loop.step_figures(reference, feedback, time_s[:100], vctrl[:100], model, tmp_path, "tt")
+
+
+def settled_run():
+    """A settling run that ended still, as two_runs reads it."""
+    source = 55e-9 + loop.PERIOD * np.arange(300)
+    result = measure.LockResult(True, True, 1, 28e-12, 2e-12, 1e-6, 30)
+    return loop.PresetRun({}, result, source, np.full(300, 28e-12), source + 0.2e-9, source + 28e-12, source,
+                          float(source[-1] + loop.PERIOD / 2), 800e6, 0.0, 600.0)
+
+
+def locked_pair(plain_offsets, step_settle=10, response=60, lock_start=52.4e-9):
+    """A plain run of the given offsets and a step run of the model's edges, from one start-up."""
+    plates = {"xpll.xring.b3_p1": 0.965, "xpll.xring.b3_n1": 0.960}
+    start = loop.loop_lock.StartUp(0.955, np.array([]), loop.PERIOD, 0.2e-9, {}, dict(plates), 2, plates,
+                                   800.1e6, {"xpll.xring.b3_p1": 0.968, "xpll.xring.b3_n1": 0.967})
+    count = len(plain_offsets)
+    reference = lock_start + loop.PERIOD * np.arange(count)
+    time_s = np.linspace(0, reference[-1] + 0.75 * loop.PERIOD, 20001)
+    data = {"time": time_s, "v(vctrl)": np.full_like(time_s, 0.955), "i(vsupply)": np.full_like(time_s, -5e-3)}
+    plain = loop.loop_lock.LockedRun(reference, reference + np.asarray(plain_offsets), lock_start,
+                                     lock_start + count * loop.PERIOD - loop.PERIOD / 2, 0.955, data, start, count)
+    model, model_reference, model_feedback = model_run(step_settle, response)
+    shift = lock_start - model_reference[0]
+    reference, feedback = model_reference + shift, model_feedback + shift
+    time_s, vctrl = vctrl_wave(reference, -3e-3)
+    data = {"time": time_s, "v(vctrl)": vctrl}
+    stepped = loop.loop_lock.LockedRun(reference, feedback, lock_start, reference[step_settle] - STEP - loop.PERIOD / 2,
+                                       0.955, data, start, step_settle)
+    return model, loop.TwoRuns(settled_run(), plain, 21.7e-12, 0.967, 0.12, stepped)
+
+
+def figures(lines):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines if " = " in line}
+
+
+def test_two_runs_take_each_figure_from_its_run(tmp_path):
+    print("checking the figures of the plain run and the step run ...")
+    offsets = 1e-12 * (21.7 + 4.1 * np.exp(-np.arange(35) / 4))
+    model, runs = locked_pair(offsets)
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    found = figures(outcome.lines)
+    assert outcome.locked and outcome.static_valid
+    assert outcome.static == pytest.approx(np.mean(offsets[-5:]))
+    assert found["locked_plain_cycles"] == 35 and found["locked_ref_rises"] == 35 and found["locked_fb_rises"] == 35
+    assert found["locked_first_offset_ps"] == pytest.approx(25.8, abs=0.05)
+    assert found["locked_fit_error_mv"] == pytest.approx(-12.0)
+    assert found["power_mw"] == pytest.approx(8.55)
+    assert found["locked_step_plain_cycles"] == 10 and found["locked_step_ref_rises"] == 10
+    assert found["model_step_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert found["step_correction_right"] == 1
+    assert found["locked_startup_passes"] == 2 and found["locked_ring_mhz"] == pytest.approx(800.1)
+    assert found["locked_plate_charge_mean_mv"] == pytest.approx(-5.0)
+    assert found["locked_plate_charge_worst_mv"] == pytest.approx(-7.0)
+
+    # The model settles on its own offset, so the shift is its last three offsets less the plain run's
+    reference, feedback = runs.stepped.ref_rises, runs.stepped.fb_rises
+    before = compare.feedback_offsets(reference[7:10], feedback)
+    assert found["locked_step_baseline_shift_ps"] == pytest.approx((np.mean(before) - outcome.static) * 1e12, abs=0.06)
+    assert any(line.startswith("run locked_step_*, model_step_error_pct, step_correction_right: the step run")
+               for line in outcome.lines)
+    assert any(line.startswith("run power_mw: the plain run") for line in outcome.lines)
+
+
+def test_two_runs_fail_on_a_miscounted_run(tmp_path):
+    print("checking the counts of both runs ...")
+    offsets = np.full(35, 21.7e-12)
+
+    # An extra feedback rise in the step run's plain cycles clears the lock verdict only, and a
+    # missing one leaves that cycle without an offset
+    model, runs = locked_pair(offsets)
+    extra = runs.stepped.ref_rises[4] + 0.3 * loop.PERIOD
+    runs.stepped.fb_rises = np.sort(np.append(runs.stepped.fb_rises, extra))
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    assert not outcome.locked and outcome.static_valid
+    model, runs = locked_pair(offsets)
+    runs.stepped.fb_rises = np.delete(runs.stepped.fb_rises, 4)
+    with pytest.raises(compare.CompareError):
+        loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+
+    # A missing one in the plain run clears both
+    model, runs = locked_pair(offsets)
+    runs.locked.fb_rises = np.delete(runs.locked.fb_rises, 20)
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    assert not outcome.locked and not outcome.static_valid
+
+    # A printed count that the reference does not show fails
+    for run in ("locked", "stepped"):
+        model, runs = locked_pair(offsets)
+        getattr(runs, run).plain += 5
+        with pytest.raises(loop.loop_lock.LockError):
+            loop.two_runs(tmp_path, runs, 1.71, model, "ss")

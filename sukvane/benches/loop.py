@@ -59,22 +59,30 @@ SETTLE_INTERVAL = 5 * PERIOD
 SETTLE_MOVE = 0.5e-12
 SETTLE_CHECKS = 100
 
-# Plain cycles of the transistor run started in lock, before its step
+# Plain cycles of the plain run started in lock
 # The transistor loop holds its offset about 20 ps from the settling run's at ss and needs over
 # 20 cycles to get there, so ten plain cycles left the static error still moving.
 PLAIN_CYCLES = 30
 
-# Static error over the last cycles before the step, given only where it drifts less than this
+# Static error over the plain run's last cycles, given only where it drifts less than this
 STATIC_CYCLES = 5
 STATIC_DRIFT_LIMIT = 2e-12
 
-# Plain cycles that the transistor run started in lock may add, five at a time, before its step
+# Plain cycles that the plain run may add, five at a time, before it ends
 # The offset at ff wanders by about a picosecond from cycle to cycle, so a window of five can
-# read over 2 ps where the whole run moves by less. The run steps once its own reading is a
+# read over 2 ps where the whole run moves by less. The run ends once its own reading is a
 # tenth inside the limit, and the bench judges the drift again on the written edges.
 PLAIN_MOST = 60
 PLAIN = loop_lock.PlainCycles(least=PLAIN_CYCLES, most=PLAIN_MOST, accept=0.9 * STATIC_DRIFT_LIMIT,
                               chunk=STATIC_CYCLES)
+
+# Plain cycles of the step run, which starts beside the plain run from the same start-up
+# In the e5d9c08 runs (schematic) the offset moved 3.8 ps over the first ten cycles at ss and
+# under 1 ps after them, so a step after ten cycles leaves about 0.1% of the step in the
+# response's baseline. The bench prints that shift against the plain run.
+STEP_PLAIN_CYCLES = 10
+STEP_PLAIN = loop_lock.PlainCycles(least=STEP_PLAIN_CYCLES, most=STEP_PLAIN_CYCLES, accept=PLAIN.accept,
+                                   chunk=STATIC_CYCLES)
 
 # Tuning points of the chosen band, beside the preset levels that band search reads
 # A point within NEAR_PRESET of a preset level is left out. The two runs read one part of the
@@ -736,13 +744,16 @@ class TwoRuns:
     offset: float
     v_c1: float
     v_range: float
+    stepped: loop_lock.LockedRun = None
 
 
 def run_two(folder, includes, vdd, chosen):
-    """Settle with the fitted oscillator, then one transistor run started in lock from there.
+    """Settle with the fitted oscillator, then two transistor runs started in lock from there.
 
-    The start-up passes of the transistor run go beside the settling run. They start the range
-    node at its fine-mode level with the pumps off.
+    The start-up passes of the transistor runs go beside the settling run. They start the range
+    node at its fine-mode level with the pumps off. The plain run and the step run then go side
+    by side from the same start-up, because the plain cycles that the static error needs would
+    otherwise delay the step and its response.
     """
     code = pump_bits(chosen.code)
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -760,11 +771,15 @@ def run_two(folder, includes, vdd, chosen):
     v_c1, v_range = float(np.mean(c1)), float(np.mean(node))
     offset = static_offset(settling.offsets, STATIC_CYCLES)
 
-    # Transistor run from the settled state: plain cycles, then the step
-    run = loop_lock.run_locked(folder, includes, vdd, chosen.band, code, start.v_vctrl, offset=offset,
-                               v_range=v_range, step_s=STEP_S, response_s=RESPONSE_S, name="locked", start=start,
-                               plain=PLAIN)
-    return TwoRuns(settling, run, offset, v_c1, v_range)
+    # Plain run and step run from the settled state
+    common = dict(offset=offset, v_range=v_range, step_s=STEP_S, response_s=RESPONSE_S, start=start)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(loop_lock.run_locked, folder, includes, vdd, chosen.band, code, start.v_vctrl,
+                              name="locked", plain=PLAIN, respond=False, **common)
+        stepped = loop_lock.run_locked(folder, includes, vdd, chosen.band, code, start.v_vctrl, name="locked_step",
+                                       plain=STEP_PLAIN, **common)
+        run = pending.result()
+    return TwoRuns(settling, run, offset, v_c1, v_range, stepped)
 
 
 def two_runs(folder, runs, vdd, model, corner):
@@ -787,61 +802,122 @@ def two_runs(folder, runs, vdd, model, corner):
               f"settling_range_node_v = {runs.v_range:.4f}",
               f"settled = {int(settled)}"]
 
-    # Plain cycles up to the step that the run placed itself
+    # Start-up shared by both transistor runs
     run = runs.locked
-    cycles = plain_cycles(run)
+    start = run.start
+    mean, worst = charge_change(start.ring_charges, start.end_charges)
+    lines += ["run locked_startup_passes, locked_ring_mhz, locked_plate_charge_*: the oscillator alone on its "
+              f"converters and loads for {loop_lock.CHARGE_STOP * 1e9:.0f} ns at the band curve's lock estimate, "
+              "then the start-up passes of both transistor runs from its plate charges; the charge figures are "
+              "the oscillator run's plate charges less those at the end of the accepted pass, mean and largest",
+              f"locked_ring_mhz = {start.ring_hz / 1e6:.3f}",
+              f"locked_startup_passes = {start.passes}",
+              f"locked_plate_charge_mean_mv = {mean * 1e3:.2f}",
+              f"locked_plate_charge_worst_mv = {worst * 1e3:.2f}"]
+
+    # Plain cycles of the plain run, which ends after them
+    cycles = plain_cycles(run, stepped=False)
     counts = ten_cycles(run.ref_rises, run.fb_rises, run.lock_start, cycles)
     counts_right = counts.ref_count == cycles and counts.fb_count == cycles
     static = static_offset(counts.offsets, STATIC_CYCLES)
     drift = static_drift(counts.offsets, STATIC_CYCLES)
-    first = run.lock_start - PERIOD / 2
-    steps = step_figures(run.ref_rises[run.ref_rises >= first], run.fb_rises[run.fb_rises >= first],
-                         run.data["time"], run.data["v(vctrl)"], model, folder, corner)
-    lines += ["run locked_*, model_step_error_pct, step_correction_right: transistors alone, started in lock "
+    lines += ["run locked_fit_error_mv, locked_plain_cycles, locked_ref_rises, locked_fb_rises, "
+              "locked_first_offset_ps, locked_offset_change_ps: the plain run, transistors alone, started in lock "
               "from the settling run's phase offset and range detector node at the vctrl where the transistor "
-              "oscillator runs within 20 ppm of 800 MHz; "
+              "oscillator runs within 20 ppm of 800 MHz with its band plates charged; "
               f"{PLAIN.least} plain cycles, or {PLAIN.chunk} more at a time up to {PLAIN.most} while the offset "
-              f"drifts {PLAIN.accept * 1e12:.1f} ps or more over the last {PLAIN.chunk}, then the reference steps "
-              "1 ns later and the response is compared with the sampled model started at its own lock point "
-              "from this bench's block figures",
+              f"drifts {PLAIN.accept * 1e12:.1f} ps or more over the last {PLAIN.chunk}, and no step",
               f"locked_fit_error_mv = {(run.v_lock - runs.v_c1) * 1e3:.2f}",
               f"locked_plain_cycles = {cycles}",
               f"locked_ref_rises = {counts.ref_count}",
               f"locked_fb_rises = {counts.fb_count}",
               f"locked_first_offset_ps = {counts.offsets[0] * 1e12:.1f}",
               f"locked_offset_change_ps = {(counts.offsets[-1] - counts.offsets[0]) * 1e12:.1f}"]
+
+    # Step run from the same start-up
+    stepped = runs.stepped
+    step_cycles = plain_cycles(stepped)
+    step_counts = ten_cycles(stepped.ref_rises, stepped.fb_rises, stepped.lock_start, step_cycles)
+    step_counts_right = step_counts.ref_count == step_cycles and step_counts.fb_count == step_cycles
+    first = stepped.lock_start - PERIOD / 2
+    steps = step_figures(stepped.ref_rises[stepped.ref_rises >= first], stepped.fb_rises[stepped.fb_rises >= first],
+                         stepped.data["time"], stepped.data["v(vctrl)"], model, folder, corner)
+    shift = baseline_shift(step_counts.offsets, static)
+    lines += ["run locked_step_*, model_step_error_pct, step_correction_right: the step run, started as the plain "
+              f"run from the same start-up; {STEP_PLAIN.least} plain cycles, then the reference steps 1 ns later "
+              "and the response is compared with the sampled model started at its own lock point from this "
+              "bench's block figures; the baseline shift is the mean offset of the "
+              f"{compare.BEFORE_CYCLES} cycles before the step less the plain run's static offset",
+              f"locked_step_plain_cycles = {step_cycles}",
+              f"locked_step_ref_rises = {step_counts.ref_count}",
+              f"locked_step_fb_rises = {step_counts.fb_count}",
+              f"locked_step_baseline_shift_ps = {shift * 1e12:.1f}"]
     lines += step_lines(steps, "locked_")
     lines.append(f"step_correction_right = {int(steps.correction.right)}")
 
     # Power over the plain cycles, in lock at 800 MHz with the buffers on their loads
     power = average_power(run.data["time"], run.data["i(vsupply)"], vdd, max(run.lock_start, run.step_time - HOLD),
                           run.step_time)
-    lines += ["run power_mw: the transistor run started in lock, over its plain cycles up to the step, at most "
-              f"the last {HOLD * 1e9:.0f} ns, with the buffers on their loads",
+    lines += ["run power_mw: the plain run, over its plain cycles, at most the last "
+              f"{HOLD * 1e9:.0f} ns, with the buffers on their loads",
               f"power_mw = {power * 1e3:.3f}"]
     np.savez(folder / "locked_run.npz", ref=run.ref_rises, fb=run.fb_rises, time=run.data["time"],
              vctrl=run.data["v(vctrl)"], lock_start=run.lock_start, step_time=run.step_time)
+    np.savez(folder / "locked_step_run.npz", ref=stepped.ref_rises, fb=stepped.fb_rises, time=stepped.data["time"],
+             vctrl=stepped.data["v(vctrl)"], lock_start=stepped.lock_start, step_time=stepped.step_time)
 
-    locked = settled and counts_right and steps.correction.right
+    locked = settled and counts_right and step_counts_right and steps.correction.right
     valid = settled and counts_right and abs(drift) < STATIC_DRIFT_LIMIT
-    reason = ("the settling run did not settle, the plain cycles counted wrong, or the offset drifted "
+    reason = ("the settling run did not settle, the plain run's cycles counted wrong, or its offset drifted "
               f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} plain cycles")
-    lock_reason = ("the settling run locked with a hand-over, a still C1 node and a still offset, and the "
-                   "transistor run counted one feedback rise in each plain cycle and corrected the step with "
-                   "the right sign")
+    lock_reason = ("the settling run locked with a hand-over, a still C1 node and a still offset, the plain run "
+                   "and the step run counted one feedback rise in each plain cycle, and the step run corrected "
+                   "the step with the right sign")
     return Outcome(locked, lock_reason, static, drift, valid, reason, lines)
 
 
-def plain_cycles(run):
-    """Plain cycles of a run started in lock, as it printed them and as its reference rises show."""
+def charge_change(first, last):
+    """Mean and largest of first less last over the plates, which both must name."""
+    if not isinstance(first, dict) or not isinstance(last, dict) or set(first) != set(last):
+        raise measure.MeasureError("the plate charges of the two runs name different plates")
+    if not first:
+        return 0.0, 0.0
+    change = np.array([first[plate] - last[plate] for plate in sorted(first)], dtype=float)
+    if not np.all(np.isfinite(change)):
+        raise measure.MeasureError("a plate charge is not finite")
+    return float(np.mean(change)), float(change[np.argmax(np.abs(change))])
+
+
+def baseline_shift(offsets, static, before=compare.BEFORE_CYCLES):
+    """Mean of the last offsets before a step less the static offset of the longer plain run."""
+    (offsets,) = measure._series(offsets, names=("offsets",))
+    static = measure._scalar(static, "static offset")
+    if offsets.size < before:
+        raise measure.MeasureError(f"{offsets.size} offsets before the step, {before} needed")
+    return float(np.mean(offsets[-before:]) - static)
+
+
+def plain_cycles(run, stepped=True):
+    """Plain cycles of a run started in lock, as it printed them and as its reference rises show.
+
+    A run with a step must step after exactly those cycles. A run without one must end after
+    them, with every reference period plain.
+    """
     if run.plain is None:
         raise loop_lock.LockError("the run started in lock gave no count of plain cycles")
     reference = run.ref_rises[run.ref_rises >= run.lock_start - PERIOD / 2]
-    index = compare.step_index(reference, STEP_S)
-    if index != run.plain:
-        raise loop_lock.LockError(f"the run printed {run.plain} plain cycles, but its reference steps "
-                                  f"after {index}")
-    return index
+    if stepped:
+        index = compare.step_index(reference, STEP_S)
+        if index != run.plain:
+            raise loop_lock.LockError(f"the run printed {run.plain} plain cycles, but its reference steps "
+                                      f"after {index}")
+        return index
+    if reference.size != run.plain:
+        raise loop_lock.LockError(f"the run printed {run.plain} plain cycles, but it holds {reference.size} "
+                                  "reference rises")
+    if reference.size > 1 and np.any(np.abs(np.diff(reference) - PERIOD) > STEP_S / 2):
+        raise loop_lock.LockError("the plain run's reference is not periodic")
+    return int(reference.size)
 
 
 def main():
