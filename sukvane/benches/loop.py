@@ -1026,9 +1026,10 @@ def main():
         print(line)
 
     # Static phase error, given only from a still offset
-    which = "the whole transistor loop" if scheme == "whole" else "the transistor run started in lock"
-    print(f"run static_phase_error_ps, static_drift_ps: {which}, mean feedback minus reference offset over "
-          f"the last {STATIC_CYCLES} cycles before the step, and its change over them")
+    which = ("the whole transistor loop, over the last {} cycles before the step" if scheme == "whole"
+             else "the plain run started in lock, over its last {} plain cycles").format(STATIC_CYCLES)
+    print(f"run static_phase_error_ps, static_drift_ps: {which}, mean feedback minus reference offset and its "
+          "change over them")
     print(f"static_drift_ps = {outcome.drift * 1e12:.2f}")
     if outcome.static_valid:
         print(f"static_phase_error_ps = {abs(outcome.static) * 1e12:.1f}")
