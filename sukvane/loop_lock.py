@@ -354,8 +354,10 @@ def ring_charges(folder, includes, vdd, band, v_vctrl, name):
     """Plate charges, named as in the loop deck, and frequency at the end of an oscillator run at v_vctrl.
 
     The operating point leaves every off plate at 0 V, and the ring's troughs charge it over
-    about 100 ns. The oscillator alone costs about a quarter of the loop's ngspice time for
-    each simulated nanosecond, so its plates are charged here rather than in a start-up pass.
+    about 100 ns. The oscillator alone costs about 0.6 of the loop's ngspice time for each
+    simulated nanosecond (151 s for 200 ns against about 175 s for a 134 ns pass in the ss loop
+    bench run of commit 91d7123, schematic), so its plates are charged here rather than in a
+    start-up pass that would be thrown away.
     A ring that has not started under the small kick is run again with the large one.
     """
     for kick in (vco_curve.SMALL_KICK, vco_curve.LARGE_KICK):

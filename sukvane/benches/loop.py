@@ -79,7 +79,8 @@ PLAIN = loop_lock.PlainCycles(least=PLAIN_CYCLES, most=PLAIN_MOST, accept=0.9 * 
 # Plain cycles of the step run, which starts beside the plain run from the same start-up
 # In the e5d9c08 runs (schematic) the offset moved 3.8 ps over the first ten cycles at ss and
 # under 1 ps after them, so a step after ten cycles leaves about 0.1% of the step in the
-# response's baseline. The bench prints that shift against the plain run.
+# response's baseline. The bench prints that shift against the plain run, and the ss run of
+# commit 91d7123 read 0.1 ps.
 STEP_PLAIN_CYCLES = 10
 STEP_PLAIN = loop_lock.PlainCycles(least=STEP_PLAIN_CYCLES, most=STEP_PLAIN_CYCLES, accept=PLAIN.accept,
                                    chunk=STATIC_CYCLES)

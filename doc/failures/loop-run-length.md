@@ -80,6 +80,6 @@ The largest differences sit on the bit 0 and bit 1 plates of p3 and p4, which th
 | Start-up passes | 4 | 3 |
 | `cpu_min` | 57.0 | 56.6 |
 
-The processor times were taken under different loads, so they compare only roughly. In simulated time the loop decks ran 1491 ns at e5d9c08 (four passes and one run to 952 ns) and 1504 ns here (three passes, a plain run to 350 ns and a step run to 752 ns), plus the 200 ns oscillator run.
+The processor times were taken under different loads, so they compare only roughly. In simulated time the loop decks ran 1488 ns at e5d9c08 (four passes of 134 ns and one run to 952 ns) and 1504 ns here (three passes, a plain run to 350 ns and a step run to 752 ns), plus the 200 ns oscillator run.
 
-The bench met 40 minutes at ss on this machine only. Under the CI's load the floor-count search alone took 17 minutes and the loop about 1.9 s of ngspice time a nanosecond, so the step run alone would take about 24 minutes, and the chain would still come to about 58 minutes. That estimate is from the e5d9c08 CI's step times, not from a run. The search and the step run then set the chain, and the response of 600 ns sets most of the step run.
+The bench met 40 minutes at ss on this machine only. Under the CI's load the floor-count search alone took 17 minutes and the loop about 1.9 s of ngspice time a nanosecond, so the step run alone would take about 24 minutes, and the chain would still come to about 60 minutes against the 68 of that CI run. That estimate is from the e5d9c08 CI's step times, not from a run. The search and the step run then set the chain, and the response of 600 ns sets most of the step run.
