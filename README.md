@@ -186,9 +186,11 @@ transistor loop at every corner, because the whole loop takes over an hour at
 tt. A settling run, whose oscillator and dividers are the behavioural stand-ins
 of `benches/behavioural/` fitted to the tuning curve that the same bench
 measures at that corner, starts from a 6 ns reference lag and runs until its
-offset is still. One run on transistors alone then starts in lock from the
-settled state, gives at least 30 plain cycles for the static error and the
-power, and takes a 1 ns reference step, which is compared with the model. Every
+offset is still. Two runs on transistors alone then start in lock from the
+settled state, side by side, after start-up passes whose band plates are first
+charged on the oscillator alone. The plain run gives at least 30 plain cycles
+for the static error and the power. The step run takes a 1 ns reference step
+after 10 plain cycles, and its response is compared with the model. Every
 other block of the settling run is on transistors, and each printed figure
 names its run. The other behavioural stand-ins serve development only. `make
 loop` runs the whole typical loop from preset on transistors, with its lock and
