@@ -117,7 +117,9 @@ def range_deck(includes, vdd):
         "xload_lc lc 0 0 vdd vdd lc_load sky130_fd_sc_hd__inv_1",
         "xload_lcb lcb 0 0 vdd vdd lcb_load sky130_fd_sc_hd__inv_1",
         ".ic v(xrange.filtered)=0",
-        ".options method=trap",
+        # Shunt every node by 1 Tohm, because at ff the operating point of the bias with its start-up
+        # through a native device otherwise fails its gmin stepping in the reference chain
+        ".options method=trap rshunt=1e12",
         ".save v(xrange.filtered)",
         ".control",
         f"tran 1n {RANGE_STOP:.4e} 0 1n",
