@@ -57,7 +57,7 @@ def test_settling_control_halts_mid_cycle_by_count():
     assert first == pytest.approx(late + loop.PERIOD / 2, abs=1e-15)
     assert "while checks < 7" in text
     assert f"let next = next + {loop.SETTLE_INTERVAL:.6e}" in text
-    assert "abs(offset - previous) < 3e-13 and c1_move < 1.9200e-04 and lc_now > 0.855" in text
+    assert "abs(offset - previous) < 5e-13 and c1_move < 1.9200e-04 and lc_now > 0.855" in text
     assert "    let c1_move = abs(c1_now - c1_at[checks - 6])" in text
     assert "let offset = fb_last - next + 5.000000e-09" in text
     assert lines[-2] == "wrdata settling.txt v(ref) v(xpll.fb)"

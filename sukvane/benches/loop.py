@@ -57,12 +57,6 @@ WHOLE_STOP = WHOLE_STEP + RESPONSE_S
 # after SETTLE_CHECKS checks at most.
 SETTLE_INTERVAL = 5 * PERIOD
 SETTLE_MOVE = 0.5e-12
-
-# Offset move at which the settling run ends itself, inside the bench's own check
-# The run reads its feedback edge with meas at each halt, and the bench reads the written points,
-# which at ff gave -0.62 ps where the run had read under 0.5 ps (clean-clone CI run of commit
-# 1780aeb, schematic), so the run stops only once it reads 0.6 of the bench's limit.
-SETTLE_STOP_MOVE = 0.6 * SETTLE_MOVE
 SETTLE_CHECKS = 100
 
 # Plain cycles of the plain run started in lock
@@ -494,8 +488,7 @@ def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=S
 
     The run halts every five cycles, half a period after a reference source edge, and ends in
     fine mode once the last feedback rise has moved less than SETTLE_MOVE against that edge since
-    the last halt by less than SETTLE_STOP_MOVE, and the C1 node less than settling_c1_move() over
-    the last hold window. The
+    the last halt, and the C1 node less than settling_c1_move() over the last hold window. The
     source edge is used because the buffered reference's crossing wanders by a few ps from cycle
     to cycle at the settling run's long steps. The C1 condition keeps the run going until the
     still-C1 check over its last hold window can pass, because the offset settles first. The
@@ -523,7 +516,7 @@ def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=S
             f"    let c1_move = abs(c1_now - c1_at[checks - {span}])",
             "  end",
             "  let checks = checks + 1",
-            f"  if abs(offset - previous) < {SETTLE_STOP_MOVE:g} and c1_move < {settling_c1_move():.4e} "
+            f"  if abs(offset - previous) < {SETTLE_MOVE:g} and c1_move < {settling_c1_move():.4e} "
             f"and lc_now > {half:g}",
             "    break",
             "  end",
