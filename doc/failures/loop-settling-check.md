@@ -6,8 +6,8 @@ In the clean-clone CI run of commit 1780aeb the loop bench at ff printed `locked
 
 ## Cause
 
-The settling run halts every five cycles and ends once its last feedback rise, read with `meas` at the halt, has moved less than 0.5 ps since the halt before. The bench then repeats the check on the written points of the run. The two readings interpolate different time points of the 200 ps steps, so a run that ends just inside the limit by its own reading can read just outside it in the bench. The bias start-up of commit 33c7135 changed the run's path enough for that to happen at ff.
+Not found yet. The settling run halts every five cycles and ends once its last feedback rise, read with `meas` at the halt against the reference source edge, has moved less than 0.5 ps since the halt before. The bench then repeats the check on the written points of the run. The bias start-up of commit 33c7135 changed the run's path, and the two readings now disagree at ff.
 
-## Fix
+## Attempt
 
-The run now ends only once its own reading is under 0.6 of the bench's limit (`SETTLE_STOP_MOVE` in `sukvane/benches/loop.py`, commit 4a74c67), as the plain run already stops at 0.9 of its drift limit. The bench's check and its limit are unchanged. No full CI has run this commit.
+The run was made to end only once its own reading was under 0.6 of the bench's limit (commit 4a74c67). The loop bench at ff on that commit (`signoff sim signoff/sukvane.toml loop --corner ff`, schematic) ended its settling run at the same 1511.65 ns, and the bench's reading of its written points was again -0.62 ps. The run's own reading at that halt was therefore under 0.3 ps, so the two readings differ by more than the interpolation of the same points would give. The change was reverted. The next step is to print the run's own reading at every halt beside the bench's, and to check which feedback rise and source edge each of them pairs.
