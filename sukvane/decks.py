@@ -7,7 +7,7 @@ import subprocess
 import tomllib
 from pathlib import Path
 
-from sukvane import runcache, spice
+from sukvane import spice
 from sukvane.spice import SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -136,15 +136,12 @@ def _shared_run(name, folder, text, spiceinit):
     """stdout and stderr of the deck in folder, from the run cache where SUKVANE_CACHE_DIR is set.
 
     A stored run is kept with every file that ngspice wrote into the deck's folder."""
-    try:
-        cache = runcache.cache_dir()
-        key = None if cache is None else runcache.deck_key(text, folder, "\n".join(spiceinit))
-    except runcache.CacheError as error:
-        raise SpiceError(f"{name}: run cache: {error}") from error
-    if key is None:
+    shared = spice.shared_entry(text, folder, "\n".join(spiceinit), outputs=())
+    if shared is None:
         return _ngspice(name, folder)
+    entry, _ = shared
     own = {"run.sp", "run.log", "post.log", ".spiceinit"}
-    with runcache.Entry(cache, key) as entry:
+    with entry:
         streams = entry.load(folder=folder)
         if streams is not None:
             print(f"reused {name} deck in {folder} from an identical run", flush=True)

@@ -129,7 +129,7 @@ def run(deck, folder, name, cpu_seconds=None):
     deck_path.write_text(deck)
 
     # Take an identical earlier run's result, or run and keep it
-    shared = _shared_entry(deck, folder, SPICEINIT)
+    shared = shared_entry(deck, folder, SPICEINIT)
     if shared is None:
         return _run_ngspice(deck_path, log_path, name, cpu_seconds)[0]
     entry, outputs = shared
@@ -146,8 +146,10 @@ def run(deck, folder, name, cpu_seconds=None):
         return log
 
 
-def _shared_entry(deck, folder, spiceinit, outputs=None):
-    """The cache entry of a deck and the files it writes, or None where runs are not shared."""
+def shared_entry(deck, folder, spiceinit, outputs=None):
+    """The cache entry of a deck and the files it writes, or None where runs are not shared.
+
+    outputs defaults to the files that the deck's wrdata and write lines name."""
     try:
         cache = runcache.cache_dir()
         if cache is None:
