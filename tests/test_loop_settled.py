@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from sukvane import loop_lock, measure
+from sukvane import loop_lock, measure, spice
 from sukvane.benches import loop
 
 
@@ -48,7 +48,7 @@ def test_offset_move_over_five_cycles():
 def test_settling_control_halts_mid_cycle_by_count():
     print("checking the settling run's control lines ...")
     edges = loop.reference_edges(43e-9, loop.settling_stop())
-    lines = loop.settling_control(edges, ["v(ref)", "v(xpll.fb)"], "settling", 1.71, checks=7)
+    lines = loop.settling_control(edges, ["v(ref)", "v(xpll.fb)", "v(refsrc)"], "settling", 1.71, checks=7)
     text = "\n".join(lines)
 
     # First halt half a period after the first reference edge past a hold window
@@ -59,14 +59,58 @@ def test_settling_control_halts_mid_cycle_by_count():
     assert f"let next = next + {loop.SETTLE_INTERVAL:.6e}" in text
     assert "abs(offset - previous) < 5e-13 and c1_move < 1.9200e-04 and lc_now > 0.855" in text
     assert "    let c1_move = abs(c1_now - c1_at[checks - 6])" in text
-    assert "let offset = fb_last - next + 5.000000e-09" in text
-    assert lines[-2] == "wrdata settling.txt v(ref) v(xpll.fb)"
+    assert ("meas tran fb_delay trig v(refsrc) val=0.855 rise=last targ v(xpll.fb) val=0.855 rise=last"
+            in text)
+    assert "let offset = fb_delay + 5.000000e-11" in text
+    assert lines[-2] == "wrdata settling.txt v(ref) v(xpll.fb) v(refsrc)"
 
     # The transient outlasts every check
     stop = float(text.split("tran ")[1].split()[1].rstrip("p")) * 1e-12
     assert stop > first + 7 * loop.SETTLE_INTERVAL
     with pytest.raises(measure.MeasureError):
-        loop.settling_control(edges[edges < 200e-9], ["v(ref)"], "settling", 1.71)
+        loop.settling_control(edges[edges < 200e-9], ["v(ref)", "v(refsrc)"], "settling", 1.71)
+    with pytest.raises(measure.MeasureError, match="refsrc"):
+        loop.settling_control(edges, ["v(ref)", "v(xpll.fb)"], "settling", 1.71)
+
+
+def halt_offset(tmp_path, ref_rise, fb_rise, vdd=1.89):
+    """Offset that the settling run's halt reads from one reference source rise and one feedback rise."""
+    stop = ref_rise + loop.PERIOD / 2
+    fb = f"0 0 {stop * 1e12 + 10:.4f}p 0"
+    if fb_rise is not None:
+        fb = (f"0 0 {(fb_rise - 50e-12) * 1e12:.4f}p 0 {(fb_rise + 50e-12) * 1e12:.4f}p {vdd:g} "
+              f"{stop * 1e12 + 10:.4f}p {vdd:g}")
+    deck = "\n".join([
+        "* settling halt offset",
+        f"vrefsrc refsrc 0 pwl({loop_lock.clock_pwl([ref_rise], vdd, stop)})",
+        "rrefsrc refsrc 0 1k",
+        ".subckt holder tie",
+        f"vfb fb 0 pwl({fb})",
+        "rfb fb tie 1k",
+        ".ends",
+        "xpll 0 holder",
+        ".control",
+        "set numdgt=12",
+        f"tran 200p {stop * 1e12:.1f}p 0 200p uic",
+        *loop.halt_offset_lines(vdd),
+        "print offset",
+        "quit",
+        ".endc",
+        ".end"]) + "\n"
+    return spice.measured(spice.run(deck, tmp_path, "halt"), "offset")
+
+
+def test_halt_offset_keeps_sub_picosecond_moves_late_in_the_run(tmp_path):
+    print("checking the settling run's halt reading on ngspice ...")
+    ref_rise = 1506.7992345e-9
+
+    # A feedback rise that lags and one that leads, each 0.62 ps apart, past 1.5 us
+    lag = 177.1234e-12
+    first = halt_offset(tmp_path, ref_rise, ref_rise + lag)
+    second = halt_offset(tmp_path, ref_rise, ref_rise + lag - 0.62e-12)
+    assert first == pytest.approx(lag, abs=0.02e-12)
+    assert second - first == pytest.approx(-0.62e-12, abs=0.02e-12)
+    assert halt_offset(tmp_path, ref_rise, ref_rise - 31.4e-12) == pytest.approx(-31.4e-12, abs=0.02e-12)
 
 
 def test_period_error_over_eight_periods():
@@ -129,3 +173,9 @@ def test_settling_c1_move_inside_the_still_limit():
     move = loop.settling_c1_move()
     assert move == pytest.approx(0.192e-3)
     assert loop.tail_offset(move / loop.HOLD) == pytest.approx(0.8 * loop.TAIL_LIMIT)
+
+
+def test_halt_offset_without_a_feedback_rise_fails(tmp_path):
+    print("checking that a halt with no feedback rise fails ...")
+    with pytest.raises(spice.SpiceError):
+        halt_offset(tmp_path, 1506.7992345e-9, None)

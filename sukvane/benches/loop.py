@@ -100,9 +100,10 @@ TAIL_LIMIT = 10e-12
 # Filter preset levels against psel1, psel0
 PRESETS = {(0, 0): 1 / 3, (0, 1): 1 / 2, (1, 0): 2 / 3}
 
-# Saved vectors of the runs from preset
+# Saved vectors of the runs from preset, and the reference source that the settling run reads
 VECTORS = ["v(ref)", "v(xpll.fb)", "v(vctrl)", "v(xpll.xfilter.zero)", "v(xpll.xrange.filtered)",
            "v(lc)", "v(ph0)", "i(vsupply)"]
+REF_SOURCE = "v(refsrc)"
 
 
 def sorted_curve(vctrl, frequency):
@@ -483,6 +484,18 @@ def settling_c1_move():
     return 0.8 * TAIL_LIMIT * FINE_AMPERE / (C1_FARAD * PERIOD) * HOLD
 
 
+def halt_offset_lines(vdd):
+    """Control lines that set offset to the last feedback rise minus the last reference source edge.
+
+    The offset is read as one trig-targ delay, because ngspice keeps a measured time to seven
+    digits, which is a picosecond at a microsecond, while a delay keeps seven digits of itself.
+    The source's crossing lies EDGE/2 after its edge, on a straight ramp between breakpoints.
+    """
+    half = vdd / 2
+    return [f"  meas tran fb_delay trig v(refsrc) val={half:g} rise=last targ v(xpll.fb) val={half:g} rise=last",
+            f"  let offset = fb_delay + {loop_lock.EDGE / 2:.6e}"]
+
+
 def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=SETTLING_STEP):
     """Control lines of a settling run that ends once its offset is still, or after checks checks.
 
@@ -490,10 +503,13 @@ def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=S
     fine mode once the last feedback rise has moved less than SETTLE_MOVE against that edge since
     the last halt, and the C1 node less than settling_c1_move() over the last hold window. The
     source edge is used because the buffered reference's crossing wanders by a few ps from cycle
-    to cycle at the settling run's long steps. The C1 condition keeps the run going until the
-    still-C1 check over its last hold window can pass, because the offset settles first. The
-    bench repeats both checks on the written data, so a failed measure can't end the run as settled.
+    to cycle at the settling run's long steps, so vectors must hold REF_SOURCE. The C1 condition
+    keeps the run going until the still-C1 check over its last hold window can pass, because the
+    offset settles first. The bench repeats both checks on the written data, so a failed measure
+    can't end the run as settled. Each halt prints its readings to the run's log.
     """
+    if REF_SOURCE not in vectors:
+        raise measure.MeasureError(f"the settling run must save {REF_SOURCE}, which its halts read")
     ref_edges = np.asarray(ref_edges, dtype=float)
     late = ref_edges[ref_edges >= RELEASE + HOLD]
     if late.size == 0:
@@ -502,12 +518,12 @@ def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=S
     stop = first + checks * SETTLE_INTERVAL + PERIOD
     half = vdd / 2
     span = int(round(HOLD / SETTLE_INTERVAL))
-    return [f"let c1_at = vector({checks})", "let checks = 0", "let previous = 1", f"let next = {first:.6e}",
+    return ["set numdgt=12", f"let c1_at = vector({checks})", "let checks = 0", "let previous = 1",
+            f"let next = {first:.6e}",
             "stop when time > $&next",
             f"tran {step:g} {stop * 1e12:.1f}p 0 {step:g} uic",
             f"while checks < {checks}",
-            f"  meas tran fb_last when v(xpll.fb)={half:g} rise=last",
-            f"  let offset = fb_last - next + {PERIOD / 2:.6e}",
+            *halt_offset_lines(vdd),
             "  let lc_now = v(lc)[length(time) - 1]",
             "  let c1_now = v(xpll.xfilter.zero)[length(time) - 1]",
             "  let c1_at[checks] = c1_now",
@@ -516,6 +532,8 @@ def settling_control(ref_edges, vectors, name, vdd, checks=SETTLE_CHECKS, step=S
             f"    let c1_move = abs(c1_now - c1_at[checks - {span}])",
             "  end",
             "  let checks = checks + 1",
+            "  echo settling halt $&checks",
+            "  print next offset previous c1_move lc_now",
             f"  if abs(offset - previous) < {SETTLE_MOVE:g} and c1_move < {settling_c1_move():.4e} "
             f"and lc_now > {half:g}",
             "    break",
@@ -589,8 +607,9 @@ def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, 
     print(f"running {label} ...", flush=True)
     started = time.monotonic()
     stimulus = loop_lock.Stimulus(ref_rises=list(ref_edges), release=RELEASE, enable=RELEASE, stop=stop)
-    control = settling_control(ref_edges, VECTORS, name, vdd) if settling else None
-    spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, VECTORS, name,
+    vectors = VECTORS + [REF_SOURCE] if settling else VECTORS
+    control = settling_control(ref_edges, vectors, name, vdd) if settling else None
+    spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name,
                              f"Closed loop, band {band}", step, control), folder, name)
     wall = time.monotonic() - started
     data = spice.read_wrdata(folder / f"{name}.txt")
