@@ -132,7 +132,7 @@ The tuning plot shows the sixteen bands of the vco bench at tt in the CI run of 
 
 ![1 ns reference step, model against the schematic transistor loop at tt](doc/plots/step_tt.png)
 
-A later clean-clone CI run of commit 1780aeb, with the bias start-up through a native device, the shared runs, KLU in the tuning and phases decks and the loop bench's plain and step runs, repeated every vco, model, logic, converter and powerdown figure of the table within the last printed digit or by mismatch sampling alone (largest spacing error 27.63 ps, ring share 0.78 to 3.91 ps, duty cycles 48.86 to 51.54%, edge spreads 6.31 / 5.36 ps at tt). Its loop bench gave 8.6 ps (drift 0.02 ps), 8.775 mW and 5.68% at tt and 22.2 ps (drift -1.02 ps) and 6.72% at ss. At ff it ended with `locked = 0` and no static error, because the bench's own check of the settling run read an offset move of -0.62 ps against 0.5 ps, although the transistor runs gave a drift of -0.91 ps and 5.41%. The cause of that disagreement is not found yet (`doc/failures/loop-settling-check.md`). The run took 3534 s and 372.3 processor-minutes, and its three faults were caught.
+A later clean-clone CI run of commit 1780aeb, with the bias start-up through a native device, the shared runs, KLU in the tuning and phases decks and the loop bench's plain and step runs, repeated every vco, model, logic, converter and powerdown figure of the table within the last printed digit or by mismatch sampling alone (largest spacing error 27.63 ps, ring share 0.78 to 3.91 ps, duty cycles 48.86 to 51.54%, edge spreads 6.31 / 5.36 ps at tt). Its loop bench gave 8.6 ps (drift 0.02 ps), 8.775 mW and 5.68% at tt and 22.2 ps (drift -1.02 ps) and 6.72% at ss. At ff it ended with `locked = 0` and no static error, because the bench's own check of the settling run read an offset move of -0.62 ps against 0.5 ps, although the transistor runs gave a drift of -0.91 ps and 5.41%. The settling run's own stop check had read its edges to the nearest picosecond, and it now reads the offset as one delay (`doc/failures/loop-settling-check.md`). The run took 3534 s and 372.3 processor-minutes, and its three faults were caught.
 
 ## Getting started
 
