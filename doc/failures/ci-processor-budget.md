@@ -66,3 +66,7 @@ Four more changes go after the processor time. None of them changes a circuit, a
 - **Loop chain.** The loop bench charges the band plates on the oscillator alone before its start-up passes, so that every pass counts, and runs the plain cycles and the step response as two runs side by side (`doc/failures/loop-run-length.md`).
 
 A dummy converter that keeps only what a ring node sees was also tried and not taken. It matched the ring's frequency within 0.05% only with 30 of phase_buf's 34 elements, and a band 8 tuning deck at tt then took 69.5 against 68.3 processor-seconds (mean of four runs each, within their spread), so it saved nothing that could be measured.
+
+## Result
+
+The clean-clone CI run of commit 4169730 (`.ci/run`, empty HOME, eight processors) took 1594 s of wall time and 166.0 processor-minutes, under the budget of 200. The loop bench took 23.0, 23.1 and 28.0 processor-minutes at tt, ss and ff, the vco bench 17.1, 8.7 and 17.1, the model bench 7.6, 6.1 and 7.1, and the logic bench 3.6. The longest bench was the loop at ff, with 1299 s of wall time. The benches are those of commit 1780aeb except for the settling run's halt reading, which at ff ended that run one halt later (1562 against 1512 ns). That run took 3534 s and 372.3 processor-minutes on another machine of the same size, so the processor time depends on the machine, and the budget is judged on the machine that runs CI. The `ci-processor-budget`, `bench-wall-time` and `model-bench-processor-time` rows were removed from `signoff/pending`.
