@@ -11,7 +11,7 @@ export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean \
-	band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
+	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
 	crossing-converter phases converter phases-point phases-tolerance record-params
 
 all: loop
@@ -23,6 +23,10 @@ $(DEPS)/.installed: requirements.txt
 	mkdir -p $(DEPS)
 	python3 -m pip install --quiet --disable-pip-version-check --no-cache-dir --target $(DEPS) -r requirements.txt
 	touch $@
+
+# Ring core layout
+gds: deps
+	python3 layout/ring_core.py --output build/gds/ring_core.gds
 
 # Unit tests of the measurements, the model and the logic helpers
 test: deps
