@@ -28,6 +28,10 @@ $(DEPS)/.installed: requirements.txt
 gds: deps
 	python3 layout/ring_core.py --output build/gds/ring_core.gds
 
+# Committed layout plot of the ring core, from the GDS
+layout-plot: gds
+	python3 scripts/plot_layout.py build/gds/ring_core.gds --cell ring_core --output doc/plots/ring_core_layout.png
+
 # Unit tests of the measurements, the model and the logic helpers
 test: deps
 	python3 -m pytest -q
