@@ -49,7 +49,6 @@ class Sheet:
         number, datatype = TEXT[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
-    # Vias with their metal pads
     def via1(self, x, y, m1=(0.32, 0.26), m2=(0.26, 0.32)):
         self.box("via1", x, y, 0.15, 0.15)
         self.box("met1", x, y, *m1)

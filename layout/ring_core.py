@@ -68,17 +68,17 @@ def draw_bank(library):
     bases = slot_bases()
     top_via = 0.0
     for (bit, side, width), base in zip(SLOTS, bases):
-        # Switch, gate bar down to the band line
+        # Draw the switch and take its gate bar down to the band line
         strips, bars = sheet.mos(SWITCH_RIGHT - width, base + 0.6, width, 0.15, ["left"])
         bar = bars[0]
         sheet.rect("met1", bar[0], base + 0.03, bar[2], bar[1] + 0.05)
         sheet.via1((bar[0] + bar[2]) / 2, base + 0.15, m1=(0.32, 0.26), m2=(0.32, 0.3))
 
-        # Source to the vss strap
+        # Tie the source to the tap column
         source = strips[0]
         sheet.rect("met1", source[2] - 0.1, source[1], BANK_TAP, source[3])
 
-        # Drain up to the bottom plate
+        # Stack the drain up to the bottom plate's tab
         drain_x = SWITCH_RIGHT - 0.25
         drain_y = base + 1.2
         sheet.via1(drain_x, drain_y, m1=(0.32, 0.26), m2=(0.37, 0.37))
@@ -88,12 +88,12 @@ def draw_bank(library):
         sheet.mim(0.0, cap_y, side, via_columns=[-0.2, 0.2])
         top_via = cap_y + side
 
-    # Vss tap column up to the rail above
+    # Run the vss tap column up to the rail
     sheet.tap_column(BANK_TAP, bases[0] + 0.6, RAIL_B - BANK_Y - 0.6)
     bridge_taps(sheet, BANK_TAP, RAIL_B - BANK_Y)
     sheet.rect("met1", BANK_TAP - 0.15, bases[0] + 0.6, BANK_TAP + 0.15, RAIL_B - BANK_Y)
 
-    # Top plates to the node landing
+    # Join the top plates and land them on the node strap
     sheet.via2(0.0, -0.6, m2=(0.37, 0.37), m3=(0.5, 0.5))
     sheet.via3(0.0, -0.6, m3=None, m4=None)
     sheet.rect("met4", -0.4, -0.8, 0.4, top_via - 0.2)
@@ -109,10 +109,10 @@ def draw_stage(sheet, stage):
     else:
         gate_a, gate_b = f"p{stage - 1}", f"n{stage - 1}"
 
-    # Shared nsdm of the tail and the pair
+    # Cover the tail and the pair with one nsdm
     sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 12.925, PAIR_Y + 1.025)
 
-    # Tail with its source on the rail
+    # Draw the tail with its source on the rail
     strips, bars = sheet.mos(x + 0.8, TAIL_Y, 12.0, 0.5, ["left"])
     sheet.rect("met1", x + 0.8, RAIL_A + 0.3, x + 12.8, strips[0][3])
     tail_drain = strips[1]
@@ -122,7 +122,7 @@ def draw_stage(sheet, stage):
     sheet.rect("met2", bar_x - 0.13, (bar[1] + bar[3]) / 2, bar_x + 0.13, track("vbn"))
     sheet.via2(bar_x, track("vbn"), m3=None)
 
-    # Input pair, mirrored about the column centre
+    # Draw the input pair, mirrored about the column centre
     for left, side, drain_net, gate_net, node_x in ((x + 1.9, "left", node_n, gate_a, x + NODE_X[0]),
                                                     (x + 7.7, "right", node_p, gate_b, x + NODE_X[1])):
         strips, bars = sheet.mos(left, PAIR_Y, 4.0, 0.3, [side])
@@ -134,12 +134,12 @@ def draw_stage(sheet, stage):
         sheet.rect("met2", bar_x - 0.13, bar_y, bar_x + 0.13, track(gate_net))
         sheet.via2(bar_x, track(gate_net), m3=None)
 
-        # Node strap from the drain through its track and the loads to the bank
+        # Run the node strap from the drain through its track and the loads to the bank
         sheet.via1(node_x, strips[1][1] + 0.13)
         sheet.rect("met2", node_x - 0.15, strips[1][1] + 0.13, node_x + 0.15, BANK_Y - 0.6)
         sheet.via2(node_x, track(drain_net), m3=None)
 
-    # Loads: bias gate outside, diode gate inside, drain in the middle
+    # Draw the loads with the bias gate outside, the diode gate inside and the drain in the middle
     for left, outer, inner, node_x, vdd_x in ((x + 2.4, "left", "right", x + NODE_X[0], x + 2.9),
                                               (x + 8.2, "right", "left", x + NODE_X[1], x + 10.7)):
         strips, bars = sheet.mos(left, LOAD_Y, 3.0, 0.35, [outer, inner], kind="p", lvt=True)
@@ -151,7 +151,7 @@ def draw_stage(sheet, stage):
             sheet.rect("met1", diode[0], middle[1], left + 0.1, middle[3] + 0.17)
         sheet.via1(node_x, (middle[1] + middle[3]) / 2)
 
-        # Bias gate down to vbp
+        # Drop the bias gate to vbp
         bias = bars[0]
         bar_x = (bias[0] + bias[2]) / 2
         bar_y = (bias[1] + bias[3]) / 2
@@ -159,7 +159,7 @@ def draw_stage(sheet, stage):
         sheet.rect("met2", bar_x - 0.13, track("vbp"), bar_x + 0.13, bar_y)
         sheet.via2(bar_x, track("vbp"), m3=None)
 
-        # Sources to the vdd rail
+        # Tie the sources to the vdd rail
         sheet.rect("met1", left, strips[2][1], left + 3.0, VDD_RAIL - 0.2)
         sheet.via1(vdd_x, (strips[0][1] + strips[0][3]) / 2)
         sheet.via1(vdd_x, VDD_RAIL)
@@ -168,7 +168,7 @@ def draw_stage(sheet, stage):
 
 def draw_voff(sheet):
     """Off level of the band switches: resistor, diode and gate capacitor."""
-    # Diode of eight fingers: drains on the gate bar, sources on the right
+    # Draw the eight-finger diode with its drains on the gate bar and its sources on the right
     strips, bars = sheet.mos(1.5, 0.6, 7.0, 0.15, ["left"] * 8)
     bar = bars[0]
     for index, strip in enumerate(strips):
@@ -179,7 +179,7 @@ def draw_voff(sheet):
     sheet.rect("met1", 8.8, strips[0][1], 9.1, RAIL_A)
     sheet.via1(VOFF_X, 4.0)
 
-    # Gate capacitor between the rails
+    # Draw the gate capacitor on the rail
     strips, bars = sheet.mos(1.5, TAIL_Y + 0.2, 8.0, 8.0, ["left"])
     sheet.rect("met1", 1.5, RAIL_A + 0.3, 9.5, strips[0][3])
     sheet.rect("met1", 9.4, RAIL_A, 10.1, strips[1][3])
@@ -187,7 +187,7 @@ def draw_voff(sheet):
     bar = bars[0]
     sheet.via1(VOFF_X, (bar[1] + bar[3]) / 2)
 
-    # Resistor in five straight segments, joined alternately at each end
+    # Draw the resistor as five straight segments joined at alternate ends
     heads = [sheet.xhigh_po(RES_X, y, RES_SEGMENT) for y in RES_Y]
     right = RES_X + RES_SEGMENT + 2 * 2.08
     sheet.rect("urpm", RES_X - 0.2, RES_Y[0] - 0.635, right + 0.2, RES_Y[-1] + 0.635)
@@ -199,14 +199,14 @@ def draw_voff(sheet):
         x0 = lower[0] if side == 0 else lower[2] - 0.5
         sheet.rect("met1", x0, lower[1], x0 + 0.5, upper[3])
 
-    # Voff end back to the diode and up the column
+    # Route the voff end to the diode and up the column
     voff_head = heads[4][0]
     sheet.via1(RES_X + 0.4, RES_Y[4])
     sheet.rect("met2", VOFF_X - 0.13, RES_Y[4] - 0.13, RES_X + 0.4, RES_Y[4] + 0.13)
     top = BANK_Y + slot_bases()[-1] + 0.75
     sheet.rect("met2", VOFF_X - 0.13, 4.0, VOFF_X + 0.13, top)
 
-    # Vdd end to the rail on the right
+    # Route the vdd end up to the rail at the right edge
     vdd_head = heads[0][1]
     riser = END_X - 0.3
     sheet.rect("met1", vdd_head[0], RES_Y[0] - 0.13, riser + 0.16, RES_Y[0] + 0.13)
@@ -224,30 +224,30 @@ def draw_inverters(sheet):
         nstrips, nbars = sheet.mos(2.0, y + 0.6, 0.42, 0.15, ["right"])
         pstrips, pbars = sheet.mos(5.5, y + 0.6, 0.84, 0.15, ["left"], kind="p")
 
-        # Input between the two gate bars
+        # Join the gate bars as the input
         gate_y = (nbars[0][1] + nbars[0][3]) / 2
         sheet.rect("met1", nbars[0][0], gate_y - 0.13, pbars[0][2], gate_y + 0.13)
         sheet.label("met1", f"band{bit}", 3.96, gate_y)
 
-        # Sources to voff and vdd
+        # Tie the sources to voff and vdd
         sheet.rect("met1", VOFF_X - 0.16, nstrips[0][1], nstrips[0][0] + 0.1, nstrips[0][3])
         sheet.via1(VOFF_X, y + 0.75)
         sheet.rect("met1", pstrips[0][2] - 0.1, pstrips[0][1], 6.94, pstrips[0][3])
 
-        # Drains to the band line
+        # Join the drains and drop them to the band line
         sheet.via1(2.21, y + 1.2)
         sheet.via1(5.92, y + 1.2)
         sheet.rect("met2", 2.21, y + 1.07, 5.92, y + 1.33)
         sheet.rect("met2", 2.08, y + 0.15, 2.34, y + 1.2)
         sheet.rect("met2", 2.08, y, line_end, y + 0.3)
 
-    # Well and supply of the pfets
+    # Add the pfets' well and vdd line
     top = BANK_Y + slot_bases()[-1] + 1.35
     sheet.rect("nwell", 5.0, LOAD_Y - 0.3, 7.3, top + 0.35)
     sheet.rect("met1", 6.64, VDD_RAIL, 6.94, top)
     sheet.tap_column(6.79, BANK_Y, top, kind="n")
 
-    # Substrate taps of the nfets
+    # Add the nfets' substrate taps
     sheet.tap_column(0.375, BANK_Y, RAIL_B - 0.6)
     bridge_taps(sheet, 0.375, RAIL_B)
     sheet.rect("met1", 0.225, BANK_Y, 0.525, RAIL_B)
@@ -259,7 +259,7 @@ def draw(path):
     top = library.new_cell("ring_core")
     sheet = Sheet(top)
 
-    # Rails and taps
+    # Draw the rails and their taps
     sheet.tap_row(0.5, END_X + 0.5, RAIL_A, "p")
     sheet.rect("met1", 0.0, RAIL_A - 0.3, END_X + 0.8, RAIL_A + 0.3)
     sheet.tap_row(0.5, END_X - 0.5, VDD_RAIL, "n")
@@ -273,7 +273,7 @@ def draw(path):
     sheet.label("met1", "vss", 0.3, RAIL_A)
     sheet.label("met1", "vdd", 0.3, VDD_RAIL)
 
-    # Channel tracks, every ring node over the full width
+    # Run every channel track over the full width
     for name in TRACKS:
         y = track(name)
         sheet.rect("met3", STAGE_X - 0.5, y - TRACK_WIDTH / 2, END_X, y + TRACK_WIDTH / 2)
@@ -293,7 +293,7 @@ def draw(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the ring core GDS")
     parser.add_argument("--output", default="build/gds/ring_core.gds", type=pathlib.Path)
     arguments = parser.parse_args()
     if not os.environ.get("PDK_ROOT") or not pathlib.Path(os.environ["PDK_ROOT"], "sky130A").is_dir():

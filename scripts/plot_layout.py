@@ -50,7 +50,7 @@ def main():
         handles.append(Patch(facecolor=colour, alpha=alpha, label=name))
         print(f"{name}: {len(shapes)} shapes")
 
-    # Port names
+    # Write the port names
     for label in cell.labels:
         axes.text(*label.origin, label.text, fontsize=6, color="black", ha="left", va="center")
 
