@@ -162,6 +162,10 @@ the typical loop and vco benches and copies the plots that
 draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
 `SUKVANE_JOBS` to change that.
 
+`make gds` draws the ring core's layout into `build/gds/ring_core.gds`, which
+`signoff/ring_core.toml` checks, and `make layout-plot` redraws
+`doc/plots/ring_core_layout.png` from it (`doc/ring-core-layout.md`).
+
 Sweeps that no row reads are make targets of their own, and `doc/crossings.md`
 gives their last figures:
 
