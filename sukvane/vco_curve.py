@@ -125,8 +125,8 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     return lines
 
 
-def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
-    """Return a deck that sweeps vctrl for one band and writes ph0.
+def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True, step=STEP):
+    """Return a deck that sweeps vctrl for one band and writes ph0, with step as the largest time step.
 
     A stepped deck runs one transient with vctrl held for each point in turn and writes one
     file. Otherwise every point gets its own operating point and transient and its own file."""
@@ -138,12 +138,12 @@ def deck(includes, vdd, band, vctrls, name, temp=None, kick=0.2, stepped=True):
     # Sweep vctrl in one transient, or one transient a point
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     if stepped:
-        lines += [f"tran {STEP:g} {hold_ends(len(vctrls))[-1]:.4g} 0 {STEP:g}",
+        lines += [f"tran {step:g} {hold_ends(len(vctrls))[-1]:.4g} 0 {step:g}",
                   f"wrdata {name}_band{band}.txt v(ph0)"]
     else:
         for index, vctrl in enumerate(vctrls):
             lines += [f"alter vtune dc = {vctrl}",
-                      f"tran {STEP:g} {STOP:g} 0 {STEP:g}",
+                      f"tran {step:g} {STOP:g} 0 {step:g}",
                       f"wrdata {name}_band{band}_point{index}.txt v(ph0)",
                       "destroy all"]
     lines += ["quit", ".endc", ".end"]
@@ -229,14 +229,14 @@ def stall_limit(points):
     return STALL_SECONDS + STALL_SECONDS_PER_POINT * points
 
 
-def run_points(folder, includes, vdd, band, vctrls, name, temp, kick, stepped=True):
+def run_points(folder, includes, vdd, band, vctrls, name, temp, kick, stepped=True, step=STEP):
     """Run one deck of vctrl points and check its temperature.
 
     At ff, 1.71 V and -40 C the operating point under the 0.2 V kick falls back to ngspice's
     transient operating point at vctrl 0.855 V and never ends, while a 0.3 V kick solves every
     point there in seconds. A deck that uses several times the processor time of any normal one is therefore
     run once more with that kick."""
-    text = deck(includes, vdd, band, vctrls, name, temp, kick, stepped)
+    text = deck(includes, vdd, band, vctrls, name, temp, kick, stepped, step)
     limit = stall_limit(len(vctrls))
     try:
         log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
@@ -244,13 +244,13 @@ def run_points(folder, includes, vdd, band, vctrls, name, temp, kick, stepped=Tr
         if kick == STALL_KICK:
             raise
         print(f"band {band}: {error}, running it with a {STALL_KICK:g} V kick", flush=True)
-        text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK, stepped)
+        text = deck(includes, vdd, band, vctrls, name, temp, STALL_KICK, stepped, step)
         log = spice.run(text, folder, f"{name}_band{band}", cpu_seconds=limit)
     if temp is not None:
         check_temperature(log, temp, 1 if stepped else len(vctrls))
 
 
-def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, jobs=1, stepped=True):
+def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, jobs=1, stepped=True, step=STEP):
     """Simulate each band over vctrls and return {band: (vctrl, frequency in Hz)}.
 
     A band is one transient with vctrl stepped through its points, unless stepped is False,
@@ -267,18 +267,18 @@ def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, 
         # at tt, where a falling sweep read 0.25% fast at 0.5 V
         if stepped:
             rising = sorted(vctrls)
-            run_points(folder, includes, vdd, band, rising, name, temp, SMALL_KICK, stepped)
+            run_points(folder, includes, vdd, band, rising, name, temp, SMALL_KICK, stepped, step)
             try:
                 frequencies = sweep_frequencies(folder, name, band, len(rising), vdd)
             except measure.MeasureError as error:
                 print(f"band {band} did not run through its sweep ({error}), running it with a "
                       f"{LARGE_KICK:g} V kick", flush=True)
                 retry = f"{name}_retry"
-                run_points(folder, includes, vdd, band, rising, retry, temp, LARGE_KICK, stepped)
+                run_points(folder, includes, vdd, band, rising, retry, temp, LARGE_KICK, stepped, step)
                 frequencies = sweep_frequencies(folder, retry, band, len(rising), vdd)
             order = np.argsort(np.argsort(vctrls, kind="stable"), kind="stable")
             return np.array(vctrls), frequencies[order]
-        run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK, stepped)
+        run_points(folder, includes, vdd, band, vctrls, name, temp, SMALL_KICK, stepped, step)
 
         # Measure each point after the ring has settled, and run a point that did not start once more
         frequencies = []
@@ -289,7 +289,7 @@ def measure_curves(folder, includes, vdd, bands, vctrls, name="vco", temp=None, 
                 print(f"band {band} at {vctrl:.3f} V did not start ({error}), running it with a "
                       f"{LARGE_KICK:g} V kick", flush=True)
                 retry = f"{name}_retry{index}"
-                run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK, stepped)
+                run_points(folder, includes, vdd, band, [vctrl], retry, temp, LARGE_KICK, stepped, step)
                 frequencies.append(point_frequency(folder, retry, band, 0, vdd))
         return np.array(vctrls), np.array(frequencies)
 
