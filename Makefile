@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/$(DEPS):$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH
 export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: all deps test loop vco pfd pump range div filter model logic tables signoff plots clean \
+.PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
 	band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
 	crossing-converter phases converter phases-point phases-tolerance record-params
 
@@ -42,6 +42,10 @@ record-params: deps
 vco: deps
 	signoff sim $(CONFIG) vco --corner $(CORNER) -j 1
 	python3 scripts/plot_tuning.py $(SIM).vco/spec/vco/$(CORNER)/vco_curves.csv build/tuning_$(CORNER).png
+
+# Bands 0 and 15 of the ring core alone
+ring: deps
+	signoff sim signoff/ring_core.toml ring --corner $(CORNER) -j 1
 
 # Block benches, the model and the logic
 pfd pump range div filter model logic phases converter: deps

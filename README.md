@@ -183,6 +183,34 @@ SIGNOFF PASS is signed off. While `signoff/pending` lists an open row, the
 verdict is SIGNOFF OPEN, and that file gives each open row with its reason.
 `.ci/run` runs the tests and the whole sign-off on every change.
 
+### Ring core
+
+`signoff/ring_core.toml` is the ring core's own configuration, of kind analog, and it
+signs off the drawn ring. Its only cell is `ring_core`. The ring bench
+(`sukvane/benches/ring_core.py`) builds the vco bench's oscillator deck around it, with
+vctrl at VDD/2 through vco_ctrl and bias_gen and every ring node loaded by its
+converters, and runs bands 0 and 15 for one 20 ns transient each at a 10 ps step. The
+blocks around the ring are not cells of this configuration, because signoff would then
+hold every row on their schematics as unmet. The bench includes their schematics itself.
+
+Each band's frequency at VDD/2 is carried to the near end of the 0.5 to 1.3 V window at
+0.22 /V, the least Kvco/f of the band plan. Band 0 must then reach 600 MHz or less and
+band 15 800 MHz or more. Both extremes run at -40 °C, where the fast ring's slowest band
+and the slow ring's fastest band bind. The figures below come from `signoff sim
+signoff/ring_core.toml ring --corner C` on the schematic, where every run took 0.4
+processor-minutes.
+
+| Corner | Band 0 at VDD/2 (MHz) | Band 0 at 0.5 V (MHz) | Band 15 at VDD/2 (MHz) | Band 15 at 1.3 V (MHz) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | 455.2 | 416.8 | 1006.9 | 1099.5 |
+| ss, 1.71 V, -40 °C, high R and C | 299.8 | 277.3 | 767.1 | 845.9 |
+| ff, 1.89 V, -40 °C, low R and C | 652.9 | 592.0 | 1340.2 | 1449.1 |
+
+An extracted ring runs at 0.45 to 0.8 of its schematic, so band 15 will miss its row at
+ss until the bands are recentred from the extracted vco bench. Until the ring is drawn,
+the rows are judged on the schematic and stand open in `signoff/pending`. `make ring`
+runs the bench at `CORNER`.
+
 The loop bench uses the specification's two runs in place of one whole
 transistor loop at every corner, because the whole loop takes over an hour at
 tt. A settling run, whose oscillator and dividers are the behavioural stand-ins
