@@ -200,20 +200,24 @@ hold every row on their schematics as unmet. The bench includes their schematics
 Each band's frequency at VDD/2 is carried to the near end of the 0.5 to 1.3 V window at
 0.22 /V, the least Kvco/f of the band plan. Band 0 must then reach 600 MHz or less and
 band 15 800 MHz or more. Both extremes run at -40 °C, where the fast ring's slowest band
-and the slow ring's fastest band bind. The figures below come from `signoff sim
-signoff/ring_core.toml ring --corner C` on the schematic, where every run took 0.4
+and the slow ring's fastest band bind. The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the configuration
+passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout fault
+(`ring_switch_open`). The schematic figures below come from `signoff sim
+signoff/ring_core.toml ring --corner C` before the layout existed, and the extracted ones
+from `signoff run signoff/ring_core.toml` on commit c196e69, each run taking about 0.4
 processor-minutes.
 
-| Corner | Band 0 at VDD/2 (MHz) | Band 0 at 0.5 V (MHz) | Band 15 at VDD/2 (MHz) | Band 15 at 1.3 V (MHz) |
+| Corner | Band 0 at VDD/2, schematic / extracted (MHz) | Band 0 carried to 0.5 V, extracted (MHz) | Band 15 at VDD/2, schematic / extracted (MHz) | Band 15 carried to 1.3 V, extracted (MHz) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 455.2 | 416.8 | 1006.9 | 1099.5 |
-| ss, 1.71 V, -40 °C, high R and C | 299.8 | 277.3 | 767.1 | 845.9 |
-| ff, 1.89 V, -40 °C, low R and C | 652.9 | 592.0 | 1340.2 | 1449.1 |
+| tt, 1.8 V, 27 °C | 455.2 / 327.3 | 299.8 | 1006.9 / 532.4 | 581.4 |
+| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 | 204.7 | 767.1 / 393.6 | 434.1 |
+| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 | 409.3 | 1340.2 / 690.5 | 746.6 |
 
-An extracted ring runs at 0.45 to 0.8 of its schematic, so band 15 will miss its row at
-ss until the bands are recentred from the extracted vco bench. Until the ring is drawn,
-the rows are judged on the schematic and stand open in `signoff/pending`. `make ring`
-runs the bench at `CORNER`.
+The drawn wiring adds about 21 fF to every ring node, so band 15 runs at 0.51 to 0.53 of
+its schematic and misses its row at every corner. The bands are not recentred on the
+extracted ring yet, and `signoff/sukvane.toml` still simulates the ring's schematic with
+estimated wire loads, so no figure of the main table comes from the extracted ring.
+`make ring` runs the bench at `CORNER`.
 
 The loop bench uses the specification's two runs in place of one whole
 transistor loop at every corner, because the whole loop takes over an hour at
