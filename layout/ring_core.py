@@ -19,16 +19,22 @@ NODE_X = (3.9, 9.7)       # n and p node straps within a column
 RAIL_A = 5.5              # vss rail under the stages
 TAIL_Y = 6.1
 PAIR_Y = 7.7
-TRACK_Y = 9.3             # centre of track 0
-TRACK_PITCH = 0.64
+TRACK_Y = 9.3             # centre of the lowest ring track
+TRACK_PITCH = 1.2
 TRACK_WIDTH = 0.34
-LOAD_Y = 15.9
-VDD_RAIL = 18.15
-BANK_Y = 20.1             # lowest band line of the banks
-RAIL_B = 36.9             # vss rail over the banks
+RISE = TRACK_PITCH * 7 - 4.48   # channel height above the ten-track channel of 0.64 um pitch
+LOAD_Y = 15.9 + RISE
+VDD_RAIL = 18.15 + RISE
+BANK_Y = 20.1 + RISE      # lowest band line of the banks
+RAIL_B = 36.9 + RISE      # vss rail over the banks
 
-# Tracks from the bottom of the channel
-TRACKS = ["vbn", "n1", "p1", "n2", "p2", "n3", "p3", "n4", "p4", "vbp"]
+# Ring tracks from the bottom of the channel, in phase order, so that neighbours are 45 degrees apart
+TRACKS = ["n1", "n2", "n3", "n4", "p1", "p2", "p3", "p4"]
+
+# Stage order along the row, folded so that every hop spans one or two columns
+COLUMN = {1: 0, 2: 1, 4: 2, 3: 3}
+MIRRORED = {3}            # stages drawn with the p node on the left
+GATE_X = (1.435, 12.165)  # input gate drops within a column
 
 # Band slots from the bank's foot: (bit, capacitor side, switch width)
 SLOTS = [(3, 3.35, 4.0), (2, 2.32, 2.0), (1, 1.61, 1.0), (0, 1.14, 0.5)]
@@ -52,7 +58,42 @@ def slot_bases():
 
 
 def track(name):
+    if name == "vbn":
+        return RAIL_A
+    if name == "vbp":
+        return VDD_RAIL
     return TRACK_Y + TRACK_PITCH * TRACKS.index(name)
+
+
+def stage_x(stage):
+    return STAGE_X + COLUMN[stage] * PITCH
+
+
+def stage_sides(stage):
+    """Drain and gate nets of the left and right halves of a stage."""
+    if stage == 1:
+        gate_n, gate_p = "n4", "p4"
+    else:
+        gate_n, gate_p = f"p{stage - 1}", f"n{stage - 1}"
+    sides = [(f"n{stage}", gate_n), (f"p{stage}", gate_p)]
+    return sides[::-1] if stage in MIRRORED else sides
+
+
+def track_spans():
+    """Every ring track runs from its node strap to the next stage's gate drop, padded to one length."""
+    ends = {}
+    for stage in range(1, 5):
+        x = stage_x(stage)
+        for (drain, gate), node_x, gate_x in zip(stage_sides(stage), NODE_X, GATE_X):
+            ends.setdefault(drain, []).append(x + node_x)
+            ends.setdefault(gate, []).append(x + gate_x)
+    length = max(max(xs) - min(xs) for xs in ends.values()) + 0.4
+    spans = {}
+    for name, xs in ends.items():
+        middle = (min(xs) + max(xs)) / 2
+        left = min(max(middle - length / 2, STAGE_X), END_X - length)
+        spans[name] = (left, left + length)
+    return spans
 
 
 def bridge_taps(sheet, x, rail):
@@ -102,12 +143,8 @@ def draw_bank(library):
 
 def draw_stage(sheet, stage):
     """Tail, input pair and loads of one stage, and their drops to the channel."""
-    x = STAGE_X + (stage - 1) * PITCH
-    node_n, node_p = f"n{stage}", f"p{stage}"
-    if stage == 1:
-        gate_a, gate_b = "n4", "p4"
-    else:
-        gate_a, gate_b = f"p{stage - 1}", f"n{stage - 1}"
+    x = stage_x(stage)
+    (left_drain, left_gate), (right_drain, right_gate) = stage_sides(stage)
 
     # Cover the tail and the pair with one nsdm
     sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 12.925, PAIR_Y + 1.025)
@@ -119,12 +156,12 @@ def draw_stage(sheet, stage):
     bar = bars[0]
     bar_x = (bar[0] + bar[2]) / 2
     sheet.via1(bar_x, (bar[1] + bar[3]) / 2)
-    sheet.rect("met2", bar_x - 0.13, (bar[1] + bar[3]) / 2, bar_x + 0.13, track("vbn"))
+    sheet.rect("met2", bar_x - 0.13, track("vbn"), bar_x + 0.13, (bar[1] + bar[3]) / 2)
     sheet.via2(bar_x, track("vbn"), m3=None)
 
     # Draw the input pair, mirrored about the column centre
-    for left, side, drain_net, gate_net, node_x in ((x + 1.9, "left", node_n, gate_a, x + NODE_X[0]),
-                                                    (x + 7.7, "right", node_p, gate_b, x + NODE_X[1])):
+    for left, side, drain_net, gate_net, node_x in ((x + 1.9, "left", left_drain, left_gate, x + NODE_X[0]),
+                                                    (x + 7.7, "right", right_drain, right_gate, x + NODE_X[1])):
         strips, bars = sheet.mos(left, PAIR_Y, 4.0, 0.3, [side])
         sheet.rect("met1", left, tail_drain[1], left + 4.0, strips[0][3])
         bar = bars[0]
@@ -273,16 +310,22 @@ def draw(path):
     sheet.label("met1", "vss", 0.3, RAIL_A)
     sheet.label("met1", "vdd", 0.3, VDD_RAIL)
 
-    # Run every channel track over the full width
-    for name in TRACKS:
+    # Run the bias lines over the rails
+    for name in ("vbn", "vbp"):
         y = track(name)
         sheet.rect("met3", STAGE_X - 0.5, y - TRACK_WIDTH / 2, END_X, y + TRACK_WIDTH / 2)
         sheet.label("met3", name, STAGE_X - 0.3, y)
 
+    # Run each ring track over its own span
+    for name, (left, right) in track_spans().items():
+        y = track(name)
+        sheet.rect("met3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
+        sheet.label("met3", name, left + 0.2, y)
+
     for stage in range(1, 5):
         draw_stage(sheet, stage)
         for node_x in NODE_X:
-            top.add(gdstk.Reference(bank, (STAGE_X + (stage - 1) * PITCH + node_x, BANK_Y)))
+            top.add(gdstk.Reference(bank, (stage_x(stage) + node_x, BANK_Y)))
 
     draw_voff(sheet)
     draw_inverters(sheet)
