@@ -126,7 +126,7 @@ def draw_bank(library):
         sheet.via2(drain_x, drain_y, m2=(0.37, 0.37), m3=None)
         cap_y = base + 1.55
         sheet.rect("met3", drain_x - 0.25, base + 0.95, drain_x + 0.25, cap_y)
-        sheet.mim(0.0, cap_y, side, via_columns=[-0.2, 0.2])
+        sheet.mim(0.0, cap_y, side, via_columns=[0.0])
         top_via = cap_y + side
 
     # Run the vss tap column up to the rail
@@ -137,7 +137,7 @@ def draw_bank(library):
     # Join the top plates and land them on the node strap
     sheet.via2(0.0, -0.6, m2=(0.37, 0.37), m3=(0.5, 0.5))
     sheet.via3(0.0, -0.6, m3=None, m4=None)
-    sheet.rect("met4", -0.4, -0.8, 0.4, top_via - 0.2)
+    sheet.rect("met4", -0.2, -0.8, 0.2, top_via - 0.2)
     return cell
 
 
