@@ -1,0 +1,28 @@
+# Wiring load of the ring layout's channel
+
+## Seen
+
+The extracted ring ran far slower than its schematic. At mid-rail band 15 ran at 0.51 to 0.53 of the schematic's frequency (393.6 against 767.1 MHz at ss) and band 0 at about 0.7. Summed over its extracted capacitors, every ring node carried 20.7 to 21.2 fF of wiring, where the schematic assumes about 4 fF.
+
+## Cause
+
+Every ring node had a metal3 track over the full 55 um of the stages, in a channel of ten tracks at a 0.64 um pitch (0.34 um wide, 0.3 um apart), in the order vbn, n1, p1, n2, p2 and so on. Each ring track coupled about 6.4 fF to each neighbour, and n1 sat next to p1, n2 next to p2 and so on, so the largest coupling was between complementary nodes, where it counts about twice. A node only needs to reach the next stage's inputs, but with the stages in the order 1, 2, 3, 4 the hop from stage 4 back to stage 1 crosses the whole row, and equal tracks meant full-width tracks.
+
+## Fix
+
+The stages are placed in the order 1, 2, 4, 3, with stage 3 mirrored, so no hop spans more than two columns and the longest one is 29.7 um. Each ring node has its own 30.1 um track on metal3, centred on its hop, at a 1.2 um pitch and in phase order (n1 to n4, then p1 to p4), so neighbours are 45 degrees apart and complements four rows apart. vbn and vbp moved out of the channel onto metal3 over the lower vss rail and the vdd rail. Each bank joins its top plates on one via3 column and a 0.4 um metal4 strap instead of two columns and 0.8 um, which took another 0.5 fF off each node. The block grew from 65.8 x 37.0 to 65.8 x 41.0 um.
+
+The figures come from `make gds`, `signoff run signoff/ring_core.toml --only drc,lvs,pex,faults -j 1` and `signoff extract signoff/ring_core.toml ring_core`, with the extracted capacitors summed per node, and from `signoff sim signoff/ring_core.toml ring --corner CORNER -j 1` at each corner. The earlier drawing is commit 6fb1c4b and the new one commit d062d00. Both are extracted layouts.
+
+| Figure | Before | After |
+|---|---|---|
+| Wiring on each ring node (fF) | 20.7 to 21.2 | 10.8 to 12.0 |
+| Coupling between complementary nodes (fF) | 6.4 | 0.5 to 0.7 |
+| Wiring of the whole block (fF) | 278.1 | 241.7 |
+| Area (um2) | 2436.9 | 2694.8 |
+| Band 15 at mid-rail, tt / ss / ff (MHz) | 532.4 / 393.6 / 690.5 | 741.4 / 558.5 / 973.8 |
+| Band 0 at mid-rail, tt / ss / ff (MHz) | 327.3 / 221.3 / 451.4 | 400.9 / 267.7 / 564.6 |
+
+Two variants were tried and dropped. A 1.6 um track pitch left the nodes at 11.3 to 12.4 fF in a block 2.8 um taller, because the substrate takes the coupling that the neighbours give up. Ring tracks on metal4 saved 0.3 fF and needed larger metal3 pads at the via stacks.
+
+The wiring is still about three times what the schematic assumes. About 2.5 to 3.1 fF goes to vss and 1.6 to 1.9 fF to vdd, mostly from the node strap, the pair and load drains and the bank, and 1.5 fF to the bank's own bottom plates. Band 15 at ss reaches 616.0 MHz at the window's top against the 800 MHz row. Placing the stages in two rows would make every hop one column and about halve the track length, and a bank with less metal4 over the switch sources would cut the vss share. Recentring the band plan on the extracted ring is the other way to close the row.
