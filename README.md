@@ -203,21 +203,23 @@ band 15 800 MHz or more. Both extremes run at -40 °C, where the fast ring's slo
 and the slow ring's fastest band bind. The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the configuration
 passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout fault
 (`ring_switch_open`). The schematic figures below come from `signoff sim
-signoff/ring_core.toml ring --corner C` before the layout existed, and the extracted ones
-from `signoff run signoff/ring_core.toml` on commit c196e69, each run taking about 0.4
+signoff/ring_core.toml ring --corner C` before the layout existed. The extracted ones come
+from `signoff run signoff/ring_core.toml` on the first drawing (commit c196e69) and on the
+folded drawing that replaced it (merged in commit 535cbb2), each run taking about 0.4
 processor-minutes.
 
-| Corner | Band 0 at VDD/2, schematic / extracted (MHz) | Band 0 carried to 0.5 V, extracted (MHz) | Band 15 at VDD/2, schematic / extracted (MHz) | Band 15 carried to 1.3 V, extracted (MHz) |
+| Corner | Band 0 at VDD/2, schematic / first / folded (MHz) | Band 0 carried to 0.5 V, folded (MHz) | Band 15 at VDD/2, schematic / first / folded (MHz) | Band 15 carried to 1.3 V, folded (MHz) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 455.2 / 327.3 | 299.8 | 1006.9 / 532.4 | 581.4 |
-| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 | 204.7 | 767.1 / 393.6 | 434.1 |
-| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 | 409.3 | 1340.2 / 690.5 | 746.6 |
+| tt, 1.8 V, 27 °C | 455.2 / 327.3 / 400.9 | 367.1 | 1006.9 / 532.4 / 741.4 | 809.6 |
+| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 / 267.7 | 247.6 | 767.1 / 393.6 / 558.5 | 616.0 |
+| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 / 564.6 | 511.9 | 1340.2 / 690.5 / 973.8 | 1052.9 |
 
-The drawn wiring adds about 21 fF to every ring node, so band 15 runs at 0.51 to 0.53 of
-its schematic and misses its row at every corner. The bands are not recentred on the
-extracted ring yet, and `signoff/sukvane.toml` still simulates the ring's schematic with
-estimated wire loads, so no figure of the main table comes from the extracted ring.
-`make ring` runs the bench at `CORNER`.
+The folded drawing puts 10.8 to 12.0 fF of wiring on every ring node, against about 21 fF
+on the first drawing and the 4 fF that the schematic assumes, so band 15 runs at 0.73 of
+its schematic and misses its row at ss (`doc/failures/ring-layout-wiring.md`). The bands
+are not recentred on the extracted ring yet, and `signoff/sukvane.toml` still simulates the
+ring's schematic with estimated wire loads, so no figure of the main table comes from the
+extracted ring. `make ring` runs the bench at `CORNER`.
 
 The loop bench uses the specification's two runs in place of one whole
 transistor loop at every corner, because the whole loop takes over an hour at

@@ -26,3 +26,16 @@ The figures come from `make gds`, `signoff run signoff/ring_core.toml --only drc
 Two variants were tried and dropped. A 1.6 um track pitch left the nodes at 11.3 to 12.4 fF in a block 2.8 um taller, because the substrate takes the coupling that the neighbours give up. Ring tracks on metal4 saved 0.3 fF and needed larger metal3 pads at the via stacks.
 
 The wiring is still about three times what the schematic assumes. About 2.5 to 3.1 fF goes to vss and 1.6 to 1.9 fF to vdd, mostly from the node strap, the pair and load drains and the bank, and 1.5 fF to the bank's own bottom plates. Band 15 at ss reaches 616.0 MHz at the window's top against the 800 MHz row. Placing the stages in two rows would make every hop one column and about halve the track length, and a bank with less metal4 over the switch sources would cut the vss share. Recentring the band plan on the extracted ring is the other way to close the row.
+
+## How much the band plan must move
+
+Extra capacitance on every ring node of the schematic shows how far band 15 is from its row. These runs used `signoff sim signoff/ring_core.toml ring --corner ss --schematic -j 1` on scratch copies of commit c196e69 whose `ring_core` had one more MIM capacitor from each ring node to vss, and one copy with the tails 1.3 times as wide. The figures are band 15 at mid-rail at ss, on the schematic.
+
+| Schematic change | Band 15 at mid-rail (MHz) | Carried to 1.3 V (MHz) |
+|---|---|---|
+| none | 767.1 | 845.9 |
+| 1.41 x 1.41 um MIM on every node (about 4 fF) | 648.4 | 715.0 |
+| 2 x 2 um MIM on every node (about 8 fF) | 571.8 | 630.6 |
+| 2 x 2 um MIM and tails of w 15.6 | 639.1 | 704.8 |
+
+About 4 fF more on a node takes 15% off band 15, so band 15 sees about 25 fF on each node in the schematic, and the folded drawing's extra 7 to 8 fF costs about 27%, as the extracted runs show. The tails 1.3 times as wide gave back only 12%. Band 15 at ss needs about 30% more speed on the folded drawing to reach 800 MHz with a few percent of margin, so the drawing alone can't close the row. The ring must be recentred as a whole: less fixed capacitance on each node (the off band switches' drains, the load and pair drains), more tail current within the power row, and band capacitors scaled so that band 0 still reaches 600 MHz at ff. Every such change moves the vco rows at every corner, so it goes with the extracted vco bench.
