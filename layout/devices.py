@@ -28,6 +28,13 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+
+def contact_centres(low, high, clearance, pitch=0.36):
+    """Centres of as many 0.17 um contacts as fit between low and high, less clearance, centred."""
+    count = max(1, int(math.floor((high - low - clearance - 0.17) / pitch + 1e-9)) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [start + index * pitch for index in range(count)]
+
 class Sheet:
     """A gdstk cell with rectangle and label helpers in micrometres."""
 
@@ -49,44 +56,39 @@ class Sheet:
         number, datatype = TEXT[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
 
+    def via(self, cut, size, lower, upper, x, y, lower_pad, upper_pad):
+        """One via cut with its landing pads, where a pad of None leaves that metal to the caller."""
+        self.box(cut, x, y, size, size)
+        for layer, pad in ((lower, lower_pad), (upper, upper_pad)):
+            if pad:
+                self.box(layer, x, y, *pad)
+
     def via1(self, x, y, m1=(0.32, 0.26), m2=(0.26, 0.32)):
-        self.box("via1", x, y, 0.15, 0.15)
-        self.box("met1", x, y, *m1)
-        self.box("met2", x, y, *m2)
+        self.via("via1", 0.15, "met1", "met2", x, y, m1, m2)
 
     def via2(self, x, y, m2=(0.37, 0.28), m3=(0.4, 0.4)):
-        self.box("via2", x, y, 0.2, 0.2)
-        if m2:
-            self.box("met2", x, y, *m2)
-        if m3:
-            self.box("met3", x, y, *m3)
+        self.via("via2", 0.2, "met2", "met3", x, y, m2, m3)
 
     def via3(self, x, y, m3=(0.4, 0.4), m4=(0.4, 0.4)):
-        self.box("via3", x, y, 0.2, 0.2)
-        if m3:
-            self.box("met3", x, y, *m3)
-        if m4:
-            self.box("met4", x, y, *m4)
+        self.via("via3", 0.2, "met3", "met4", x, y, m3, m4)
+
+    def contact(self, x, y):
+        self.box("licon", x, y, 0.17, 0.17)
+        self.box("mcon", x, y, 0.17, 0.17)
 
     def contact_row(self, x0, x1, y, pitch=0.36, margin=0.06):
         """licon, li, mcon and metal1 along a horizontal diffusion region from x0 to x1."""
-        count = max(1, int(math.floor((x1 - x0 - 2 * margin - 0.17) / pitch + 1e-9)) + 1)
-        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
-        centres = [start + index * pitch for index in range(count)]
+        centres = contact_centres(x0, x1, 2 * margin, pitch)
         for x in centres:
-            self.box("licon", x, y, 0.17, 0.17)
-            self.box("mcon", x, y, 0.17, 0.17)
+            self.contact(x, y)
         self.rect("li", centres[0] - 0.185, y - 0.085, centres[-1] + 0.185, y + 0.085)
         return self.rect("met1", min(centres[0] - 0.06, x0), y - STRIP / 2, max(centres[-1] + 0.06, x1), y + STRIP / 2)
 
     def poly_contacts(self, x, y0, y1):
         """A column of poly contacts with li, mcon, metal1 and npc on a vertical poly bar."""
-        count = max(1, int(math.floor((y1 - y0 - 0.16 - 0.17) / 0.36 + 1e-9)) + 1)
-        start = (y0 + y1) / 2 - (count - 1) * 0.36 / 2
-        centres = [start + index * 0.36 for index in range(count)]
+        centres = contact_centres(y0, y1, 0.16)
         for y in centres:
-            self.box("licon", x, y, 0.17, 0.17)
-            self.box("mcon", x, y, 0.17, 0.17)
+            self.contact(x, y)
         self.rect("li", x - 0.085, centres[0] - 0.185, x + 0.085, centres[-1] + 0.185)
         self.rect("npc", x - 0.185, centres[0] - 0.185, x + 0.185, centres[-1] + 0.185)
         low, high = centres[0] - 0.145, centres[-1] + 0.145
@@ -143,12 +145,9 @@ class Sheet:
         """A vertical tap strip centred on x from y0 to y1, with a contact column and its metal1."""
         self.rect("tap", x - 0.175, y0, x + 0.175, y1)
         self.rect("psdm" if kind == "p" else "nsdm", x - 0.3, y0 - 0.125, x + 0.3, y1 + 0.125)
-        count = max(1, int(math.floor((y1 - y0 - 0.24 - 0.17) / 0.36 + 1e-9)) + 1)
-        start = (y0 + y1) / 2 - (count - 1) * 0.36 / 2
-        centres = [start + index * 0.36 for index in range(count)]
+        centres = contact_centres(y0, y1, 0.24)
         for y in centres:
-            self.box("licon", x, y, 0.17, 0.17)
-            self.box("mcon", x, y, 0.17, 0.17)
+            self.contact(x, y)
         self.rect("li", x - 0.085, centres[0] - 0.185, x + 0.085, centres[-1] + 0.185)
         return self.rect("met1", x - 0.15, min(y0, centres[0] - 0.06), x + 0.15, max(y1, centres[-1] + 0.06))
 
