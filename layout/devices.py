@@ -36,16 +36,24 @@ def contact_centres(low, high, clearance, pitch=0.36):
     return [start + index * pitch for index in range(count)]
 
 class Sheet:
-    """A gdstk cell with rectangle and label helpers in micrometres."""
+    """A gdstk cell with rectangle and label helpers in micrometres.
 
-    def __init__(self, cell):
+    A sheet with a mirror axis draws every shape reflected about that horizontal line, and still
+    takes and returns coordinates on the unreflected side, so one drawing routine serves both."""
+
+    def __init__(self, cell, mirror=None):
         self.cell = cell
+        self.mirror = mirror
+
+    def place(self, y):
+        return y if self.mirror is None else snap(2 * self.mirror - y)
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
         x0, x1 = sorted((snap(x0), snap(x1)))
         y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        low, high = sorted((self.place(y0), self.place(y1)))
+        self.cell.add(gdstk.rectangle((x0, low), (x1, high), layer=number, datatype=datatype))
         return (x0, y0, x1, y1)
 
     def box(self, layer, x, y, width, height):
@@ -54,7 +62,7 @@ class Sheet:
 
     def label(self, layer, text, x, y):
         number, datatype = TEXT[layer]
-        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=datatype))
+        self.cell.add(gdstk.Label(text, (snap(x), self.place(snap(y))), layer=number, texttype=datatype))
 
     def via(self, cut, size, lower, upper, x, y, lower_pad, upper_pad):
         """One via cut with its landing pads, where a pad of None leaves that metal to the caller."""

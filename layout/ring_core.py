@@ -11,30 +11,30 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from devices import Sheet  # noqa: E402
 
 # Floorplan
-STAGE_X = 10.6            # left edge of stage 1, after the voff column
+STAGE_X = 10.6            # left edge of the first column, after the voff column
 PITCH = 13.6              # stage column width
-END_X = STAGE_X + 4 * PITCH
-NODE_X = (3.9, 9.7)       # n and p node straps within a column
+COLUMNS = 2
+END_X = STAGE_X + COLUMNS * PITCH
+NODE_X = (3.9, 9.7)       # left and right node straps within a column
+GATE_X = (1.435, 12.165)  # input gate drops within a column
+GAP_X = (6.4, 7.2)        # drops between the input pairs for a hop to the other row
 
-RAIL_A = 5.5              # vss rail under the stages
+RAIL_A = 5.5              # shared vss rail between the rows, and the lower row's mirror axis
 TAIL_Y = 6.1
 PAIR_Y = 7.7
+BRIDGE_Y = 7.0            # metal3 bridge over the tail for the crossing hop
 TRACK_Y = 9.3             # centre of the lowest ring track
-TRACK_PITCH = 1.2
+TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.34
-RISE = TRACK_PITCH * 7 - 4.48   # channel height above the ten-track channel of 0.64 um pitch
+RISE = TRACK_Y + 2 * TRACK_PITCH + 0.84 - 15.9   # channel of three tracks above the pairs
 LOAD_Y = 15.9 + RISE
 VDD_RAIL = 18.15 + RISE
 BANK_Y = 20.1 + RISE      # lowest band line of the banks
 RAIL_B = 36.9 + RISE      # vss rail over the banks
 
-# Ring tracks from the bottom of the channel, in phase order, so that neighbours are 45 degrees apart
-TRACKS = ["n1", "n2", "n3", "n4", "p1", "p2", "p3", "p4"]
-
-# Stage order along the row, folded so that every hop spans one or two columns
-COLUMN = {1: 0, 2: 1, 4: 2, 3: 3}
-MIRRORED = {3}            # stages drawn with the p node on the left
-GATE_X = (1.435, 12.165)  # input gate drops within a column
+# Stage places as (column, row), the lower row mirrored about RAIL_A, so every hop is one column or one row
+PLACE = {1: (0, 0), 2: (1, 0), 3: (1, 1), 4: (0, 1)}
+MIRRORED = {2, 4}         # stages drawn with the p node on the left
 
 # Band slots from the bank's foot: (bit, capacitor side, switch width)
 SLOTS = [(3, 3.35, 4.0), (2, 2.32, 2.0), (1, 1.61, 1.0), (0, 1.14, 0.5)]
@@ -43,10 +43,14 @@ SWITCH_RIGHT = 0.77       # right edge of every switch, flush with the smallest 
 BANK_TAP = 1.275          # vss tap column of a bank
 
 # Voff generator
-RES_X = 9.6
-RES_Y = [0.8 + 0.9 * index for index in range(5)]
-RES_SEGMENT = 35.0        # five straight segments in series make the 175 um body
 VOFF_X = 1.035
+DIODE_Y = TAIL_Y + 0.2    # in the lower row, left of the stages
+RES_X = 1.6
+RES_SEGMENT = 25.0        # seven straight segments in series make the 175 um body
+RES_COUNT = 7
+VBP_X = 10.0              # vbp link between the rows
+VBN_X = 10.7
+BAND_RISER_X = -0.5       # band line risers to the lower row, inward for the lower slots
 
 
 def slot_bases():
@@ -57,16 +61,12 @@ def slot_bases():
     return bases
 
 
-def track(name):
-    if name == "vbn":
-        return RAIL_A
-    if name == "vbp":
-        return VDD_RAIL
-    return TRACK_Y + TRACK_PITCH * TRACKS.index(name)
-
-
 def stage_x(stage):
-    return STAGE_X + COLUMN[stage] * PITCH
+    return STAGE_X + PLACE[stage][0] * PITCH
+
+
+def row(stage):
+    return PLACE[stage][1]
 
 
 def stage_sides(stage):
@@ -79,18 +79,47 @@ def stage_sides(stage):
     return sides[::-1] if stage in MIRRORED else sides
 
 
+def hop(name):
+    """Drain stage, drain side, gate stage and gate side of a ring node."""
+    drain = int(name[1])
+    gate = drain % 4 + 1
+    drain_side = [net for net, _ in stage_sides(drain)].index(name)
+    gate_side = [net for _, net in stage_sides(gate)].index(name)
+    return drain, drain_side, gate, gate_side
+
+
+def crosses_rows(name):
+    drain, _, gate, _ = hop(name)
+    return row(drain) != row(gate)
+
+
+def track(name):
+    """Channel height of a ring node in its drain row: hops to the other row take the lowest track."""
+    if name == "vbn":
+        return RAIL_A
+    if name == "vbp":
+        return VDD_RAIL
+    if crosses_rows(name):
+        return TRACK_Y
+    return TRACK_Y + TRACK_PITCH * (1 if name[0] == "n" else 2)
+
+
+def gate_end(name):
+    return RAIL_A if crosses_rows(name) else track(name)
+
+
 def track_spans():
-    """Every ring track runs from its node strap to the next stage's gate drop, padded to one length."""
+    """Every hop within a row runs from its node strap to the gate drop, padded to one length."""
     ends = {}
-    for stage in range(1, 5):
-        x = stage_x(stage)
-        for (drain, gate), node_x, gate_x in zip(stage_sides(stage), NODE_X, GATE_X):
-            ends.setdefault(drain, []).append(x + node_x)
-            ends.setdefault(gate, []).append(x + gate_x)
-    length = max(max(xs) - min(xs) for xs in ends.values()) + 0.4
+    for name in [f"{kind}{stage}" for stage in range(1, 5) for kind in "np"]:
+        if crosses_rows(name):
+            continue
+        drain, drain_side, gate, gate_side = hop(name)
+        ends[name] = (stage_x(drain) + NODE_X[drain_side], stage_x(gate) + GATE_X[gate_side])
+    length = max(abs(b - a) for a, b in ends.values()) + 0.4
     spans = {}
-    for name, xs in ends.items():
-        middle = (min(xs) + max(xs)) / 2
+    for name, (a, b) in ends.items():
+        middle = (a + b) / 2
         left = min(max(middle - length / 2, STAGE_X), END_X - length)
         spans[name] = (left, left + length)
     return spans
@@ -168,8 +197,9 @@ def draw_stage(sheet, stage):
         bar_x = (bar[0] + bar[2]) / 2
         bar_y = (bar[1] + bar[3]) / 2
         sheet.via1(bar_x, bar_y)
-        sheet.rect("met2", bar_x - 0.13, bar_y, bar_x + 0.13, track(gate_net))
-        sheet.via2(bar_x, track(gate_net), m3=None)
+        sheet.rect("met2", bar_x - 0.13, bar_y, bar_x + 0.13, gate_end(gate_net))
+        if not crosses_rows(gate_net):
+            sheet.via2(bar_x, track(gate_net), m3=None)
 
         # Run the node strap from the drain through its track and the loads to the bank
         sheet.via1(node_x, strips[1][1] + 0.13)
@@ -203,132 +233,181 @@ def draw_stage(sheet, stage):
         sheet.rect("met2", vdd_x - 0.13, (strips[0][1] + strips[0][3]) / 2, vdd_x + 0.13, VDD_RAIL)
 
 
-def draw_voff(sheet):
-    """Off level of the band switches: resistor, diode and gate capacitor."""
+def draw_row_hop(sheet, name):
+    """A hop to the other row: a short track to the gap between the pairs, then down to the shared rail.
+
+    The hops meet their gate drops on metal2 at the shared rail. The hop whose sides cross goes over
+    the tail on a metal3 bridge instead, because the two metal2 links of that stage would cross."""
+    drain, drain_side, gate, gate_side = hop(name)
+    x = stage_x(drain)
+    strap, gap, gate_x = x + NODE_X[drain_side], x + GAP_X[drain_side], x + GATE_X[gate_side]
+    y = track(name)
+
+    # Run the track from the strap to the gap
+    sheet.rect("met3", min(strap, gap) - 0.2, y - TRACK_WIDTH / 2, max(strap, gap) + 0.2, y + TRACK_WIDTH / 2)
+    sheet.label("met3", name, min(strap, gap), y)
+    sheet.via2(gap, y)
+
+    # Drop to the rail and run along it to the gate drop, or bridge over the tail
+    if drain_side == gate_side or drain_side == 0:
+        sheet.rect("met2", gap - 0.13, RAIL_A, gap + 0.13, y)
+        sheet.rect("met2", min(gap, gate_x) - 0.13, RAIL_A - 0.13, max(gap, gate_x) + 0.13, RAIL_A + 0.13)
+    else:
+        sheet.rect("met2", gap - 0.13, BRIDGE_Y, gap + 0.13, y)
+        sheet.via2(gap, BRIDGE_Y)
+        sheet.rect("met3", gate_x - 0.2, BRIDGE_Y - TRACK_WIDTH / 2, gap + 0.2, BRIDGE_Y + TRACK_WIDTH / 2)
+        sheet.via2(gate_x, BRIDGE_Y)
+        sheet.rect("met2", gate_x - 0.13, RAIL_A, gate_x + 0.13, BRIDGE_Y)
+
+
+def draw_voff(upper, lower, top):
+    """Off level of the band switches: gate capacitor in the upper row, diode in the lower row, resistor below."""
     # Draw the eight-finger diode with its drains on the gate bar and its sources on the right
-    strips, bars = sheet.mos(1.5, 0.6, 7.0, 0.15, ["left"] * 8)
+    strips, bars = lower.mos(1.5, DIODE_Y, 7.0, 0.15, ["left"] * 8)
     bar = bars[0]
     for index, strip in enumerate(strips):
         if index % 2:
-            sheet.rect("met1", bar[2] - 0.1, strip[1], strip[0] + 0.1, strip[3])
+            lower.rect("met1", bar[2] - 0.1, strip[1], strip[0] + 0.1, strip[3])
         else:
-            sheet.rect("met1", strip[2] - 0.1, strip[1], 9.1, strip[3])
-    sheet.rect("met1", 8.8, strips[0][1], 9.1, RAIL_A)
-    sheet.via1(VOFF_X, 4.0)
+            lower.rect("met1", strip[2] - 0.1, strip[1], 9.1, strip[3])
+    lower.rect("met1", 8.8, RAIL_A, 9.1, strips[-1][3])
+    lower.via1(VOFF_X, DIODE_Y + 3.4)
 
     # Draw the gate capacitor on the rail
-    strips, bars = sheet.mos(1.5, TAIL_Y + 0.2, 8.0, 8.0, ["left"])
-    sheet.rect("met1", 1.5, RAIL_A + 0.3, 9.5, strips[0][3])
-    sheet.rect("met1", 9.4, RAIL_A, 10.1, strips[1][3])
-    sheet.rect("met1", strips[1][2] - 0.1, strips[1][1], 10.1, strips[1][3])
+    strips, bars = upper.mos(1.5, TAIL_Y + 0.2, 8.0, 8.0, ["left"])
+    upper.rect("met1", 1.5, RAIL_A + 0.3, 9.5, strips[0][3])
+    upper.rect("met1", 9.4, RAIL_A, 10.1, strips[1][3])
+    upper.rect("met1", strips[1][2] - 0.1, strips[1][1], 10.1, strips[1][3])
     bar = bars[0]
-    sheet.via1(VOFF_X, (bar[1] + bar[3]) / 2)
+    upper.via1(VOFF_X, (bar[1] + bar[3]) / 2)
 
-    # Draw the resistor as five straight segments joined at alternate ends
-    heads = [sheet.xhigh_po(RES_X, y, RES_SEGMENT) for y in RES_Y]
+    # Draw the resistor below the lower row as straight segments joined at alternate ends
+    floor = lower.place(RAIL_B)
+    res_y = [floor - 1.5 - 0.9 * (RES_COUNT - 1 - index) for index in range(RES_COUNT)]
+    heads = [top.xhigh_po(RES_X, y, RES_SEGMENT) for y in res_y]
     right = RES_X + RES_SEGMENT + 2 * 2.08
-    sheet.rect("urpm", RES_X - 0.2, RES_Y[0] - 0.635, right + 0.2, RES_Y[-1] + 0.635)
-    sheet.rect("psdm", RES_X - 0.11, RES_Y[0] - 0.285, right + 0.11, RES_Y[-1] + 0.285)
-    sheet.rect("npc", RES_X - 0.095, RES_Y[0] - 0.27, right + 0.095, RES_Y[-1] + 0.27)
-    for index in range(4):
+    top.rect("urpm", RES_X - 0.2, res_y[0] - 0.635, right + 0.2, res_y[-1] + 0.635)
+    top.rect("psdm", RES_X - 0.11, res_y[0] - 0.285, right + 0.11, res_y[-1] + 0.285)
+    top.rect("npc", RES_X - 0.095, res_y[0] - 0.27, right + 0.095, res_y[-1] + 0.27)
+    for index in range(RES_COUNT - 1):
         side = 0 if index % 2 == 0 else 1
-        lower, upper = heads[index][side], heads[index + 1][side]
-        x0 = lower[0] if side == 0 else lower[2] - 0.5
-        sheet.rect("met1", x0, lower[1], x0 + 0.5, upper[3])
+        lower_head, upper_head = heads[index][side], heads[index + 1][side]
+        x0 = lower_head[0] if side == 0 else lower_head[2] - 0.5
+        top.rect("met1", x0, lower_head[1], x0 + 0.5, upper_head[3])
 
-    # Route the voff end to the diode and up the column
-    voff_head = heads[4][0]
-    sheet.via1(RES_X + 0.4, RES_Y[4])
-    sheet.rect("met2", VOFF_X - 0.13, RES_Y[4] - 0.13, RES_X + 0.4, RES_Y[4] + 0.13)
-    top = BANK_Y + slot_bases()[-1] + 0.75
-    sheet.rect("met2", VOFF_X - 0.13, 4.0, VOFF_X + 0.13, top)
+    # Route the voff end up the column through the diode and the gate capacitor to the inverters
+    top.via1(RES_X + 0.4, res_y[-1])
+    top.rect("met2", VOFF_X - 0.13, res_y[-1] - 0.13, RES_X + 0.4, res_y[-1] + 0.13)
+    column_top = BANK_Y + slot_bases()[-1] + 0.75
+    top.rect("met2", VOFF_X - 0.13, res_y[-1] - 0.13, VOFF_X + 0.13, column_top)
 
-    # Route the vdd end up to the rail at the right edge
+    # Route the vdd end up the right edge to both vdd rails
     vdd_head = heads[0][1]
     riser = END_X - 0.3
-    sheet.rect("met1", vdd_head[0], RES_Y[0] - 0.13, riser + 0.16, RES_Y[0] + 0.13)
-    sheet.via1(riser, RES_Y[0])
-    sheet.rect("met2", riser - 0.13, RES_Y[0], riser + 0.13, VDD_RAIL)
-    sheet.via1(riser, VDD_RAIL)
-    return voff_head
+    top.rect("met1", vdd_head[0], res_y[0] - 0.13, riser + 0.16, res_y[0] + 0.13)
+    top.via1(riser, res_y[0])
+    top.rect("met2", riser - 0.13, res_y[0], riser + 0.13, VDD_RAIL)
+    upper.via1(riser, VDD_RAIL)
+    lower.via1(riser, VDD_RAIL)
 
 
-def draw_inverters(sheet):
-    """Band bit inverters beside the bank slots, each driving its band line."""
-    line_end = STAGE_X + 3 * PITCH + NODE_X[1] + SWITCH_RIGHT
-    for (bit, side, width), base in zip(SLOTS, slot_bases()):
+def draw_inverters(upper, lower, top):
+    """Band bit inverters beside the upper banks, each driving its band line in both rows."""
+    line_end = STAGE_X + (COLUMNS - 1) * PITCH + NODE_X[1] + SWITCH_RIGHT
+    for index, ((bit, side, width), base) in enumerate(zip(SLOTS, slot_bases())):
         y = BANK_Y + base
-        nstrips, nbars = sheet.mos(2.0, y + 0.6, 0.42, 0.15, ["right"])
-        pstrips, pbars = sheet.mos(5.5, y + 0.6, 0.84, 0.15, ["left"], kind="p")
+        nstrips, nbars = upper.mos(2.0, y + 0.6, 0.42, 0.15, ["right"])
+        pstrips, pbars = upper.mos(5.5, y + 0.6, 0.84, 0.15, ["left"], kind="p")
 
         # Join the gate bars as the input
         gate_y = (nbars[0][1] + nbars[0][3]) / 2
-        sheet.rect("met1", nbars[0][0], gate_y - 0.13, pbars[0][2], gate_y + 0.13)
-        sheet.label("met1", f"band{bit}", 3.96, gate_y)
+        upper.rect("met1", nbars[0][0], gate_y - 0.13, pbars[0][2], gate_y + 0.13)
+        upper.label("met1", f"band{bit}", 3.96, gate_y)
 
         # Tie the sources to voff and vdd
-        sheet.rect("met1", VOFF_X - 0.16, nstrips[0][1], nstrips[0][0] + 0.1, nstrips[0][3])
-        sheet.via1(VOFF_X, y + 0.75)
-        sheet.rect("met1", pstrips[0][2] - 0.1, pstrips[0][1], 6.94, pstrips[0][3])
+        upper.rect("met1", VOFF_X - 0.16, nstrips[0][1], nstrips[0][0] + 0.1, nstrips[0][3])
+        upper.via1(VOFF_X, y + 0.75)
+        upper.rect("met1", pstrips[0][2] - 0.1, pstrips[0][1], 6.94, pstrips[0][3])
 
         # Join the drains and drop them to the band line
-        sheet.via1(2.21, y + 1.2)
-        sheet.via1(5.92, y + 1.2)
-        sheet.rect("met2", 2.21, y + 1.07, 5.92, y + 1.33)
-        sheet.rect("met2", 2.08, y + 0.15, 2.34, y + 1.2)
-        sheet.rect("met2", 2.08, y, line_end, y + 0.3)
+        upper.via1(2.21, y + 1.2)
+        upper.via1(5.92, y + 1.2)
+        upper.rect("met2", 2.21, y + 1.07, 5.92, y + 1.33)
+        upper.rect("met2", 2.08, y + 0.15, 2.34, y + 1.2)
+
+        # Run the band line under both rows' banks, joined by a metal3 riser left of the block
+        riser = BAND_RISER_X - 0.7 * index
+        for sheet in (upper, lower):
+            sheet.rect("met2", 2.08, y, line_end, y + 0.3)
+            sheet.via2(2.21, y + 0.15)
+            sheet.rect("met3", riser - 0.15, y, 2.41, y + 0.3)
+        top.rect("met3", riser - 0.15, lower.place(y + 0.3), riser + 0.15, y + 0.3)
 
     # Add the pfets' well and vdd line
-    top = BANK_Y + slot_bases()[-1] + 1.35
-    sheet.rect("nwell", 5.0, LOAD_Y - 0.3, 7.3, top + 0.35)
-    sheet.rect("met1", 6.64, VDD_RAIL, 6.94, top)
-    sheet.tap_column(6.79, BANK_Y, top, kind="n")
+    column_top = BANK_Y + slot_bases()[-1] + 1.35
+    upper.rect("nwell", 5.0, VDD_RAIL - 0.3, 7.3, column_top + 0.35)
+    upper.rect("met1", 6.64, VDD_RAIL, 6.94, column_top)
+    upper.tap_column(6.79, BANK_Y, column_top, kind="n")
 
     # Add the nfets' substrate taps
-    sheet.tap_column(0.375, BANK_Y, RAIL_B - 0.6)
-    bridge_taps(sheet, 0.375, RAIL_B)
-    sheet.rect("met1", 0.225, BANK_Y, 0.525, RAIL_B)
+    upper.tap_column(0.375, BANK_Y, RAIL_B - 0.6)
+    bridge_taps(upper, 0.375, RAIL_B)
+    upper.rect("met1", 0.225, BANK_Y, 0.525, RAIL_B)
 
 
 def draw(path):
     library = gdstk.Library("ring_core")
     bank = draw_bank(library)
-    top = library.new_cell("ring_core")
-    sheet = Sheet(top)
+    cell = library.new_cell("ring_core")
+    top = Sheet(cell)
+    upper = Sheet(cell)
+    lower = Sheet(cell, mirror=RAIL_A)
+    sheets = (upper, lower)
 
-    # Draw the rails and their taps
-    sheet.tap_row(0.5, END_X + 0.5, RAIL_A, "p")
-    sheet.rect("met1", 0.0, RAIL_A - 0.3, END_X + 0.8, RAIL_A + 0.3)
-    sheet.tap_row(0.5, END_X - 0.5, VDD_RAIL, "n")
-    sheet.rect("met1", 0.0, VDD_RAIL - 0.3, END_X, VDD_RAIL + 0.3)
-    sheet.rect("nwell", 0.2, LOAD_Y - 0.3, END_X - 0.2, VDD_RAIL + 0.75)
-    sheet.tap_row(0.2, END_X + 0.5, RAIL_B, "p")
-    sheet.rect("met1", 0.0, RAIL_B - 0.3, END_X + 0.8, RAIL_B + 0.3)
-    sheet.via1(END_X + 0.4, RAIL_A)
-    sheet.via1(END_X + 0.4, RAIL_B)
-    sheet.rect("met2", END_X + 0.27, RAIL_A, END_X + 0.53, RAIL_B)
-    sheet.label("met1", "vss", 0.3, RAIL_A)
-    sheet.label("met1", "vdd", 0.3, VDD_RAIL)
+    # Draw the shared rail and each row's vdd rail and upper vss rail with their taps
+    top.tap_row(0.5, END_X + 0.5, RAIL_A, "p")
+    top.rect("met1", 0.0, RAIL_A - 0.3, END_X + 0.8, RAIL_A + 0.3)
+    for sheet in sheets:
+        sheet.tap_row(STAGE_X, END_X - 0.5, VDD_RAIL, "n")
+        sheet.rect("met1", 0.0, VDD_RAIL - 0.3, END_X, VDD_RAIL + 0.3)
+        sheet.rect("nwell", STAGE_X - 0.3, LOAD_Y - 0.3, END_X - 0.2, VDD_RAIL + 0.75)
+        sheet.tap_row(0.2, END_X + 0.5, RAIL_B, "p")
+        sheet.rect("met1", 0.0, RAIL_B - 0.3, END_X + 0.8, RAIL_B + 0.3)
+        sheet.via1(END_X + 0.4, RAIL_B)
+    top.via1(END_X + 0.4, RAIL_A)
+    top.rect("met2", END_X + 0.27, lower.place(RAIL_B), END_X + 0.53, RAIL_B)
+    top.label("met1", "vss", 0.3, RAIL_A)
+    top.label("met1", "vdd", 0.3, VDD_RAIL)
 
-    # Run the bias lines over the rails
-    for name in ("vbn", "vbp"):
-        y = track(name)
-        sheet.rect("met3", STAGE_X - 0.5, y - TRACK_WIDTH / 2, END_X, y + TRACK_WIDTH / 2)
-        sheet.label("met3", name, STAGE_X - 0.3, y)
+    # Run the bias lines over the rails, vbp in both rows joined left of the stages
+    top.rect("met3", VBN_X, RAIL_A - TRACK_WIDTH / 2, END_X, RAIL_A + TRACK_WIDTH / 2)
+    top.label("met3", "vbn", VBN_X + 0.2, RAIL_A)
+    for sheet in sheets:
+        sheet.rect("met3", VBP_X - TRACK_WIDTH / 2, VDD_RAIL - TRACK_WIDTH / 2, END_X, VDD_RAIL + TRACK_WIDTH / 2)
+    top.rect("met3", VBP_X - TRACK_WIDTH / 2, lower.place(VDD_RAIL), VBP_X + TRACK_WIDTH / 2, VDD_RAIL)
+    top.label("met3", "vbp", VBP_X, VDD_RAIL)
 
-    # Run each ring track over its own span
+    # Run each hop within a row over its own span
     for name, (left, right) in track_spans().items():
+        sheet = sheets[row(hop(name)[0])]
         y = track(name)
         sheet.rect("met3", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         sheet.label("met3", name, left + 0.2, y)
 
+    # Take each hop between the rows down to the shared rail
+    for name in [f"{kind}{stage}" for stage in range(1, 5) for kind in "np"]:
+        if crosses_rows(name):
+            draw_row_hop(sheets[row(hop(name)[0])], name)
+
     for stage in range(1, 5):
+        sheet = sheets[row(stage)]
         draw_stage(sheet, stage)
         for node_x in NODE_X:
-            top.add(gdstk.Reference(bank, (stage_x(stage) + node_x, BANK_Y)))
+            cell.add(gdstk.Reference(bank, (stage_x(stage) + node_x, sheet.place(BANK_Y)),
+                                     x_reflection=sheet.mirror is not None))
 
-    draw_voff(sheet)
-    draw_inverters(sheet)
+    draw_voff(upper, lower, top)
+    draw_inverters(upper, lower, top)
 
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(path))
