@@ -94,18 +94,26 @@ def crosses_rows(name):
 
 
 def track(name):
-    """Channel height of a ring node in its drain row: hops to the other row take the lowest track."""
+    """Channel height of a ring node in its drain row, with the short hops to the other row between n and p."""
     if name == "vbn":
         return RAIL_A
     if name == "vbp":
         return VDD_RAIL
     if crosses_rows(name):
-        return TRACK_Y
-    return TRACK_Y + TRACK_PITCH * (1 if name[0] == "n" else 2)
+        return TRACK_Y + TRACK_PITCH
+    return TRACK_Y + TRACK_PITCH * (0 if name[0] == "n" else 2)
+
+
+def bridge_in_gate_row(name):
+    """Of the two crossing hops between the rows, the one from the left strap bridges in the gate row."""
+    drain, drain_side, gate, gate_side = hop(name)
+    return drain_side != gate_side and drain_side == 0
 
 
 def gate_end(name):
-    return RAIL_A if crosses_rows(name) else track(name)
+    if not crosses_rows(name):
+        return track(name)
+    return BRIDGE_Y if bridge_in_gate_row(name) else RAIL_A
 
 
 def track_spans():
@@ -233,31 +241,35 @@ def draw_stage(sheet, stage):
         sheet.rect("met2", vdd_x - 0.13, (strips[0][1] + strips[0][3]) / 2, vdd_x + 0.13, VDD_RAIL)
 
 
-def draw_row_hop(sheet, name):
-    """A hop to the other row: a short track to the gap between the pairs, then down to the shared rail.
+def draw_row_hop(drain_sheet, gate_sheet, name):
+    """A hop to the other row: a short track to the gap between the pairs, a drop, and a metal3 bridge over a tail.
 
-    The hops meet their gate drops on metal2 at the shared rail. The hop whose sides cross goes over
-    the tail on a metal3 bridge instead, because the two metal2 links of that stage would cross."""
+    The bridges keep the hops off the shared rail. The two hops of the stage whose sides cross bridge
+    in different rows, because they would otherwise cross on one layer."""
     drain, drain_side, gate, gate_side = hop(name)
     x = stage_x(drain)
     strap, gap, gate_x = x + NODE_X[drain_side], x + GAP_X[drain_side], x + GATE_X[gate_side]
     y = track(name)
 
     # Run the track from the strap to the gap
-    sheet.rect("met3", min(strap, gap) - 0.2, y - TRACK_WIDTH / 2, max(strap, gap) + 0.2, y + TRACK_WIDTH / 2)
-    sheet.label("met3", name, min(strap, gap), y)
-    sheet.via2(gap, y)
+    drain_sheet.rect("met3", min(strap, gap) - 0.2, y - TRACK_WIDTH / 2, max(strap, gap) + 0.2, y + TRACK_WIDTH / 2)
+    drain_sheet.label("met3", name, min(strap, gap), y)
+    drain_sheet.via2(gap, y)
 
-    # Drop to the rail and run along it to the gate drop, or bridge over the tail
-    if drain_side == gate_side or drain_side == 0:
-        sheet.rect("met2", gap - 0.13, RAIL_A, gap + 0.13, y)
-        sheet.rect("met2", min(gap, gate_x) - 0.13, RAIL_A - 0.13, max(gap, gate_x) + 0.13, RAIL_A + 0.13)
+    # Drop to the bridge, in this row or across the shared rail
+    if bridge_in_gate_row(name):
+        drain_sheet.rect("met2", gap - 0.13, RAIL_A, gap + 0.13, y)
+        gate_sheet.rect("met2", gap - 0.13, RAIL_A, gap + 0.13, BRIDGE_Y)
+        bridge = gate_sheet
     else:
-        sheet.rect("met2", gap - 0.13, BRIDGE_Y, gap + 0.13, y)
-        sheet.via2(gap, BRIDGE_Y)
-        sheet.rect("met3", gate_x - 0.2, BRIDGE_Y - TRACK_WIDTH / 2, gap + 0.2, BRIDGE_Y + TRACK_WIDTH / 2)
-        sheet.via2(gate_x, BRIDGE_Y)
-        sheet.rect("met2", gate_x - 0.13, RAIL_A, gate_x + 0.13, BRIDGE_Y)
+        drain_sheet.rect("met2", gap - 0.13, BRIDGE_Y, gap + 0.13, y)
+        drain_sheet.rect("met2", gate_x - 0.13, RAIL_A, gate_x + 0.13, BRIDGE_Y)
+        bridge = drain_sheet
+
+    # Bridge over the tail to the gate drop
+    bridge.via2(gap, BRIDGE_Y)
+    bridge.rect("met3", min(gap, gate_x) - 0.2, BRIDGE_Y - TRACK_WIDTH / 2, max(gap, gate_x) + 0.2, BRIDGE_Y + TRACK_WIDTH / 2)
+    bridge.via2(gate_x, BRIDGE_Y)
 
 
 def draw_voff(upper, lower, top):
@@ -397,7 +409,8 @@ def draw(path):
     # Take each hop between the rows down to the shared rail
     for name in [f"{kind}{stage}" for stage in range(1, 5) for kind in "np"]:
         if crosses_rows(name):
-            draw_row_hop(sheets[row(hop(name)[0])], name)
+            drain, _, gate, _ = hop(name)
+            draw_row_hop(sheets[row(drain)], sheets[row(gate)], name)
 
     for stage in range(1, 5):
         sheet = sheets[row(stage)]
