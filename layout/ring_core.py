@@ -171,10 +171,11 @@ def draw_bank(library):
     bridge_taps(sheet, BANK_TAP, RAIL_B - BANK_Y)
     sheet.rect("met1", BANK_TAP - 0.15, bases[0] + 0.6, BANK_TAP + 0.15, RAIL_B - BANK_Y)
 
-    # Join the top plates and land them on the node strap
-    sheet.via2(0.0, -0.6, m2=(0.37, 0.37), m3=(0.5, 0.5))
-    sheet.via3(0.0, -0.6, m3=None, m4=None)
-    sheet.rect("met4", -0.2, -0.8, 0.2, top_via - 0.2)
+    # Join the top plates and take them down to the load drain on metal4
+    land = LOAD_Y + 0.8 - BANK_Y
+    sheet.via2(0.0, land, m2=(0.37, 0.37), m3=(0.5, 0.5))
+    sheet.via3(0.0, land, m3=None, m4=None)
+    sheet.rect("met4", -0.2, land - 0.2, 0.2, top_via - 0.2)
     return cell
 
 
@@ -211,7 +212,7 @@ def draw_stage(sheet, stage):
 
         # Run the node strap from the drain through its track and the loads to the bank
         sheet.via1(node_x, strips[1][1] + 0.13)
-        sheet.rect("met2", node_x - 0.15, strips[1][1] + 0.13, node_x + 0.15, BANK_Y - 0.6)
+        sheet.rect("met2", node_x - 0.15, strips[1][1] + 0.13, node_x + 0.15, LOAD_Y + 0.8)
         sheet.via2(node_x, track(drain_net), m3=None)
 
     # Draw the loads with the bias gate outside, the diode gate inside and the drain in the middle
