@@ -392,8 +392,9 @@ def draw(path):
     top.label("met1", "vss", 0.3, RAIL_A)
     top.label("met1", "vdd", 0.3, VDD_RAIL)
 
-    # Run the bias lines over the rails, vbp in both rows joined left of the stages
-    top.rect("met3", VBN_X, RAIL_A - TRACK_WIDTH / 2, END_X, RAIL_A + TRACK_WIDTH / 2)
+    # Run vbn over the shared rail to the last tail, and vbp in both rows joined left of the stages
+    vbn_end = STAGE_X + (COLUMNS - 1) * PITCH + 0.8
+    top.rect("met3", VBN_X, RAIL_A - TRACK_WIDTH / 2, vbn_end, RAIL_A + TRACK_WIDTH / 2)
     top.label("met3", "vbn", VBN_X + 0.2, RAIL_A)
     for sheet in sheets:
         sheet.rect("met3", VBP_X - TRACK_WIDTH / 2, VDD_RAIL - TRACK_WIDTH / 2, END_X, VDD_RAIL + TRACK_WIDTH / 2)
