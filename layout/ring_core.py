@@ -171,11 +171,11 @@ def draw_bank(library):
     bridge_taps(sheet, BANK_TAP, RAIL_B - BANK_Y)
     sheet.rect("met1", BANK_TAP - 0.15, bases[0] + 0.6, BANK_TAP + 0.15, RAIL_B - BANK_Y)
 
-    # Join the top plates and take them down to the load drain on metal4
+    # Join the top plates on a narrow metal4 strap and take it down to the load drain
     land = LOAD_Y + 0.8 - BANK_Y
     sheet.via2(0.0, land, m2=(0.37, 0.37), m3=(0.5, 0.5))
     sheet.via3(0.0, land, m3=None, m4=None)
-    sheet.rect("met4", -0.2, land - 0.2, 0.2, top_via - 0.2)
+    sheet.rect("met4", -0.17, land - 0.17, 0.17, top_via - 0.17)
     return cell
 
 
