@@ -52,21 +52,21 @@ In one row a four-stage ring always has a hop of two columns, so every node had 
 
 ### Fix
 
-The stages stand in two rows of two (stages 1 and 2 over stages 4 and 3), the lower row mirrored about a shared vss rail, so every hop spans one column or one row. The hops within a row have 16.5 um tracks in a channel of three tracks. The hops between the rows have a 2.9 um track to the gap between the input pairs, a metal2 drop and a metal3 bridge over a tail. When those links ran along the shared rail on metal2 (commit 65684b2), the nodes that used them carried 2.5 to 3.0 fF to vss, against 1.9 to 2.3 fF with the bridges, which give part of it back to the tail node. Each bank's metal4 strap now comes down to the load drain, which took about 0.2 fF off each node, and vbn ends at the second column's tail. The resistor moved under the lower row as seven segments of l = 25 um, and the block went from 65.8 x 41.0 to 41.4 x 65.5 um.
+The stages stand in two rows of two (stages 1 and 2 over stages 4 and 3), the lower row mirrored about a shared vss rail, so every hop spans one column or one row. The hops within a row have 16.5 um tracks in a channel of three tracks. The hops between the rows have a 2.9 um track to the gap between the input pairs, a metal2 drop and a metal3 bridge over a tail. When those links ran along the shared rail on metal2 (commit 65684b2), the nodes that used them carried 2.5 to 3.0 fF to vss, against 1.9 to 2.3 fF with the bridges (commit 8fc2d3c), which give part of it back to the tail node. Each bank's metal4 strap now comes down to the load drain, which took about 0.2 fF off each node, the strap is 0.34 um wide instead of 0.4, and vbn ends at the second column's tail. The resistor moved under the lower row as seven segments of l = 25 um, and the block went from 65.8 x 41.0 to 41.4 x 65.5 um.
 
-The figures come from `make gds`, `signoff run signoff/ring_core.toml --only drc,lvs,pex,faults -j 1` and `signoff extract signoff/ring_core.toml ring_core`, with the extracted capacitors summed per node, and from `signoff sim signoff/ring_core.toml ring --corner CORNER -j 1` at tt, ss and ff in turn. The one-row drawing is commit c31c3af and the two-row one commit c8cf116. Both are extracted layouts.
+The figures come from `make gds`, `signoff run signoff/ring_core.toml --only drc,lvs,pex,faults -j 1` and `signoff extract signoff/ring_core.toml ring_core`, with the extracted capacitors summed per node, and from `signoff sim signoff/ring_core.toml ring --corner CORNER -j 1` at tt, ss and ff in turn. The one-row drawing is commit c31c3af and the two-row one commit be61b2d. Both are extracted layouts.
 
 | Figure | One row | Two rows |
 |---|---|---|
-| Wiring on each ring node (fF) | 10.8 to 12.0 | 8.1 to 8.9 |
+| Wiring on each ring node (fF) | 10.8 to 12.0 | 8.0 to 8.8 |
 | To other ring nodes (fF) | 2.8 to 4.9 | 1.3 to 2.2 |
 | To vss (fF) | 2.5 to 3.1 | 1.7 to 2.4 |
 | To vdd (fF) | 1.6 to 1.9 | 1.45 to 1.9 |
-| Wiring of the whole block (fF) | 241.7 | 247.0 |
+| Wiring of the whole block (fF) | 241.7 | 246.3 |
 | Area (um2) | 2694.8 | 2709.0 |
-| Band 15 at mid-rail, tt / ss / ff (MHz) | 741.4 / 558.5 / 973.8 | 777.9 / 587.0 / 1024.5 |
-| Band 0 at mid-rail, tt / ss / ff (MHz) | 400.9 / 267.7 / 564.6 | 412.1 / 274.4 / 582.6 |
-| Band 15 window end, tt / ss / ff (MHz) | 809.6 / 616.0 / 1052.9 | 849.4 / 647.4 / 1107.7 |
-| Band 0 window end, tt / ss / ff (MHz) | 367.1 / 247.6 / 511.9 | 377.4 / 253.8 / 528.3 |
+| Band 15 at mid-rail, tt / ss / ff (MHz) | 741.4 / 558.5 / 973.8 | 778.4 / 587.5 / 1025.3 |
+| Band 0 at mid-rail, tt / ss / ff (MHz) | 400.9 / 267.7 / 564.6 | 412.5 / 274.7 / 583.4 |
+| Band 15 window end, tt / ss / ff (MHz) | 809.6 / 616.0 / 1052.9 | 850.1 / 647.9 / 1108.6 |
+| Band 0 window end, tt / ss / ff (MHz) | 367.1 / 247.6 / 511.9 | 377.8 / 254.0 / 529.0 |
 
-Band 15 gained 4.9 to 5.2%, less than the 2.6 to 3.1 fF taken off each node would suggest from the schematic runs below. Probably this is because 1.5 to 2.7 fF of it was coupling between ring nodes 45 degrees apart, which loads a node less than the same capacitance to a rail. The 7 fF aimed at was not reached. The bank now dominates what is left: without the banks (scratch extractions of commit 8fc2d3c by Magic alone, which do not pass LVS) the nodes carried 5.5 to 6.4 fF, so each bank adds about 2.8 fF, 1.45 fF of it to its own bottom plates in proportion to their perimeters and about 0.8 fF to vss, most likely from the metal4 strap over the 2 um switch gaps between the capacitors, since removing the switches under it saved only 0.04 fF. Moving the switches beside the capacitor stack, so that the capacitors can stand 0.84 um apart, would shorten that strap by about 3.5 um. The bottom plate share scales with the band capacitors themselves.
+Band 15 gained 5.0 to 5.3%, less than the 2.6 to 3.8 fF taken off each node would suggest from the schematic runs below. Probably this is because 1.3 to 3.6 fF of it was coupling between ring nodes 45 degrees apart, which loads a node less than the same capacitance to a rail. The 7 fF aimed at was not reached. The bank now dominates what is left: without the banks (scratch extractions of commit 8fc2d3c by Magic alone, which do not pass LVS) the nodes carried 5.5 to 6.4 fF, so each bank adds about 2.8 fF, about 1.4 fF of it to its own bottom plates in proportion to their sides and about 0.8 fF to vss, most likely from the metal4 strap over the 2 um switch gaps between the capacitors, since removing the switches under it saved only 0.04 fF. Moving the switches beside the capacitor stack, so that the capacitors can stand 0.84 um apart, would shorten that strap by about 3.5 um. The bottom plate share scales with the band capacitors themselves.
