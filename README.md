@@ -200,22 +200,24 @@ hold every row on their schematics as unmet. The bench includes their schematics
 Each band's frequency at VDD/2 is carried to the near end of the 0.5 to 1.3 V window at
 0.22 /V, the least Kvco/f of the band plan. Band 0 must then reach 600 MHz or less and
 band 15 800 MHz or more. Both extremes run at -40 °C, where the fast ring's slowest band
-and the slow ring's fastest band bind. The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the configuration
-passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout fault
-(`ring_switch_open`). The schematic figures below come from `signoff sim
+and the slow ring's fastest band bind.
+
+The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the
+configuration passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout
+fault (`ring_switch_open`). The schematic figures below come from `signoff sim
 signoff/ring_core.toml ring --corner C` before the layout existed. The extracted ones come
-from `signoff run signoff/ring_core.toml` on the first drawing (commit c196e69) and on the
-folded drawing that replaced it (merged in commit 535cbb2), each run taking about 0.4
-processor-minutes.
+from the same bench on three drawings: the first (commit c196e69, `signoff run`), the
+folded single row (commit 535cbb2, `signoff run`) and the present two rows of two stages
+(commit 94c8e50, `signoff run`), each run taking about 0.4 processor-minutes.
 
-| Corner | Band 0 at VDD/2, schematic / first / folded (MHz) | Band 0 carried to 0.5 V, folded (MHz) | Band 15 at VDD/2, schematic / first / folded (MHz) | Band 15 carried to 1.3 V, folded (MHz) |
+| Corner | Band 0 at VDD/2: schematic / first / folded / two rows (MHz) | Band 0 carried to 0.5 V, two rows (MHz) | Band 15 at VDD/2: schematic / first / folded / two rows (MHz) | Band 15 carried to 1.3 V, two rows (MHz) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 455.2 / 327.3 / 400.9 | 367.1 | 1006.9 / 532.4 / 741.4 | 809.6 |
-| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 / 267.7 | 247.6 | 767.1 / 393.6 / 558.5 | 616.0 |
-| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 / 564.6 | 511.9 | 1340.2 / 690.5 / 973.8 | 1052.9 |
+| tt, 1.8 V, 27 °C | 455.2 / 327.3 / 400.9 / 412.5 | 377.8 | 1006.9 / 532.4 / 741.4 / 778.4 | 850.1 |
+| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 / 267.7 / 274.7 | 254.0 | 767.1 / 393.6 / 558.5 / 587.5 | 647.9 |
+| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 / 564.6 / 583.4 | 529.0 | 1340.2 / 690.5 / 973.8 / 1025.3 | 1108.6 |
 
-The folded drawing puts 10.8 to 12.0 fF of wiring on every ring node, against about 21 fF
-on the first drawing and the 4 fF that the schematic assumes, so band 15 runs at 0.73 of
+The two-row drawing puts 8.0 to 8.8 fF of wiring on every ring node, against about 21 fF
+on the first drawing and the 4 fF that the schematic assumes, so band 15 runs at 0.77 of
 its schematic and misses its row at ss (`doc/failures/ring-layout-wiring.md`). The bands
 are not recentred on the extracted ring yet, and `signoff/sukvane.toml` still simulates the
 ring's schematic with estimated wire loads, so no figure of the main table comes from the
