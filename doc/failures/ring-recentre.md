@@ -1,0 +1,93 @@
+# Recentring the band plan on the drawn ring
+
+## Seen
+
+The folded ring drawing (`ring-layout-wiring.md`) carries about 11.5 fF of wiring on every ring node, where the schematic assumes one 1.41 x 1.41 um MIM capacitor of about 4 fF. The extracted ring failed the band plan at ss. Band 15 ran at 558.5 MHz at mid-rail against 767.1 MHz on the schematic, and carried to 1.3 V it reached 616.0 MHz against the 800 MHz row. Band 0 kept its row with room (511.9 MHz at 0.5 V at ff, extracted).
+
+## Cause
+
+In band 15 every band capacitor is off, so the node sees only its fixed capacitance: the pair and load drains, the diode load's gate, the next pair's gate, three converter inputs, the wiring and every off switch's drain seen through its MIM capacitor. The drawn wiring raises that sum by about 40%, and band 15 at ss runs 27% slower. Band 0 moves less, because its band capacitors dominate.
+
+## Stand-in for the drawn wiring
+
+The runs below use the schematic with one more `sky130_fd_pr__cap_mim_m3_1` from each ring node to vss, placed beside the bench's wire MIM in a scratch copy of `sukvane/vco_curve.py` that is not committed. A side of 1.66 um adds 6.6 fF at tt (2 fF/um2 plus 0.19 fF/um of perimeter), which brings the bench's 4.9 fF to the drawn 11.5 fF. That stand-in reads 616.6 MHz for band 15 at ss, 10% faster than the extracted ring, so the drawn ring carries more fixed load than its wiring alone. A side of 2.08 um (10.0 fF at tt, 12.1 fF at ss) reads 561.1 MHz, within 0.5% of the extracted 558.5 MHz, and is used for every candidate. At ff its band 0 reads 577.2 MHz at mid-rail against the extracted 564.6 MHz, so for band 0 the stand-in errs towards failing as well.
+
+| Ring, schematic with stand-in | tt band 15 / band 0 (MHz) | ss band 15 / band 0 (MHz) | ff band 15 / band 0 (MHz) |
+|---|---|---|---|
+| 1.66 um stand-in, present sizes | 846.9 / 416.6 | 616.6 / 271.6 | 1156.7 / 602.0 |
+| 2.08 um stand-in, present sizes | 781.2 / 399.1 | 561.1 / 259.9 | 1073.9 / 577.2 |
+| extracted drawing, present sizes (`ring-layout-wiring.md`) | 741.4 / 400.9 | 558.5 / 267.7 | 973.8 / 564.6 |
+
+## Candidates
+
+Every figure in this section is a schematic figure with the 2.08 um stand-in, from `signoff sim signoff/ring_core.toml ring --corner C --schematic -j 1`. The bench runs both bands at mid-rail and carries band 15 to 1.3 V and band 0 to 0.5 V at 0.22 /V. The rows need band 15 at 800 MHz or more and band 0 at 600 MHz or less at the window's ends. A few percent of margin means about 825 MHz and 582 MHz.
+
+Single levers, band 15 at ss (present: 561.1 MHz at mid-rail, 618.8 MHz at 1.3 V):
+
+| Change | Band 15 at mid-rail (MHz) | At 1.3 V (MHz) |
+|---|---|---|
+| band switches a quarter as wide (w 0.42, 0.42, 0.5 and 1) | 615.2 | 678.4 |
+| input pairs at L 0.15 instead of 0.3 | 642.7 | 708.8 |
+| vco_ctrl diode at w 2, so the tails carry 1.5 times the current | 713.8 | 787.2 |
+| the same with loads of w 4.5 | 731.8 | 807.1 |
+| loads of w 2 | 537.1 | 592.3 |
+| quarter switches and tails of w 18 (replica tail w 4.5) | 829.4 | 914.7 |
+| quarter switches, tails of w 18 and loads of w 4 | 844.4 | 931.2 |
+| quarter switches and loads of w 4 | 618.8 | 682.5 |
+| quarter switches, tails of w 15 and loads of w 4 | 737.0 | 812.8 |
+
+The band switches are the cheapest lever. They cost no current and no matching, and they take about 3 fF off each node in band 15. Wider tails beat a narrower vco_ctrl diode for the same current, because the diode's higher gate voltage leaves the tails less headroom at ss and -40 °C. The input pairs at L 0.15 would halve their area, so they were not used.
+
+Full candidates, each with quarter switches, the off-level diode shrunk with them (w 14 instead of 56) and the replica a quarter of a stage. The figures are band 15 at 1.3 V and band 0 at 0.5 V.
+
+| Candidate | Tails, loads, capacitor scale | tt (MHz) | ss (MHz) | ff (MHz) |
+|---|---|---|---|---|
+| C1 | 16, 3, 1.4 | 1106.6 / 377.3 | 838.6 / 252.6 | 1501.8 / 539.2 |
+| C2 | 16, 3, 1.25 | 1106.7 / 401.8 | 838.6 / 270.0 | 1502.0 / 574.3 |
+| C3 | 16, 4, 1.32 | 1144.2 / 416.4 | 853.4 / 273.4 | 1547.9 / 592.0 |
+| C4 | 16, 4, 1.4 | 1144.1 / 403.4 | 853.4 / 264.3 | 1547.8 / 573.5 |
+| C5 | 16, 3.5, 1.32 | 1130.6 / 405.2 | 848.3 / 268.3 | 1532.5 / 577.6 |
+
+The capacitor scale multiplies every band capacitor's area (2.6, 5.2, 10.8 and 22.4 fF at 1). C2, C4 and C5 then ran `signoff sim signoff/sukvane.toml vco --corner tt -j 1` with the same stand-in. The present figures come from the clean-clone CI run of the README, without a stand-in.
+
+| vco bench at tt | Present | C2 | C4 | C5 |
+|---|---|---|---|---|
+| Least search margin (%) | 7.40 | 6.72 | 9.11 | 8.14 |
+| Kvco/f over VDD/3 to 2VDD/3, every band (1/V) | 0.232 to 0.263 (worst band) | 0.245 to 0.424 | 0.261 to 0.448 | 0.256 to 0.437 |
+| Least Kvco/f over the window (1/V) | 0.242 | 0.217 | 0.246 | 0.234 |
+| Hold margin (mV) | 276 | 184 | 254 | 234 |
+| Largest step, band 14 to 15 (%) | | 8.4 | 8.9 | 8.7 |
+| Least range of a band between VDD/3 and 2VDD/3 (%) | | 19.8 | 21.3 | 20.7 |
+
+With the loads at w 3, the tails' larger current widens the swing, and the top step of band 15 falls to 0.217 /V, under the 0.22 /V of the gain code. Loads of w 4 restore the swing but lift bands 1 to 3 to 0.440 to 0.448 /V between 0.6 and 0.7 V, over the code's 0.44 /V. Loads of w 3.5 keep every band's steps between VDD/3 and 2VDD/3 inside 0.22 to 0.44 /V at tt, with the least step over the window at 0.234 /V. With C5 every step between adjacent bands stays at least 12.0% under the ranges of both its bands at tt (11.4% with C2 and 12.4% with C4).
+
+## Candidate
+
+C5 is not in the circuits yet. The layout must first be redrawn to its sizes, and the vco bench at ss, ff and the crossings and the loop, phases, model and power-down benches must then pass on the extracted ring. Its sizes are:
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| ring tails | 12/0.5 | 16/0.5 | current for band 15 at ss |
+| ring loads, diode and bias | 3/0.35 | 3.5/0.35 | swing and Kvco/f at both window ends |
+| input pairs | 4/0.3 | 4/0.3 | unchanged, sized for matching |
+| band switches | 0.5, 1, 2 and 4 /0.15 | 0.42, 0.42, 0.5 and 1 /0.15 | less off-drain load in band 15 |
+| band capacitors (um) | 1.14, 1.61, 2.32 and 3.35 | 1.31, 1.85, 2.66 and 3.85 | band 0 under 600 MHz at ff |
+| off-level diode | 56/0.15, 8 fingers | 14/0.15, 2 fingers | 14 times the widest switch, as before |
+| vco_ctrl replica tail | 3/0.5 | 4/0.5 | a quarter of the ring tail |
+| vco_ctrl replica loads | 0.75/0.35 | 0.875/0.35 | a quarter of the ring loads |
+
+With the stand-in, C5 reaches 848.3 MHz at 1.3 V at ss (6.0% over 800 MHz) and 577.6 MHz at 0.5 V at ff (3.7% under 600 MHz).
+
+The tails gain a third of their area, so their threshold mismatch falls to about 0.87 of before, and the loads gain a sixth. The pairs keep their area. The bank's MIM area grows from 20.5 to 27.0 um2 a node, about 52 um2 over the eight nodes. The larger tails and the replica add about 30% to the gate area on vbn (35.5 against 27 um2).
+
+The supply currents were read with a scratch copy of the ring bench's band 15 deck at tt and mid-rail, with the ring and vco_ctrl on supplies of their own, averaged from 10 to 20 ns. The ring draws 932.2 uA against 703.4 uA, and vco_ctrl 167.3 uA against 154.4 uA. That adds about 0.44 mW at tt, which takes the 8.78 mW of the power row to about 9.2 mW against 12 mW. The converters' current in that deck follows band 15's own frequency, so it is not compared.
+
+## Not run
+
+- The extracted drawing was not rerun with these sizes. `layout/ring_core.py` still draws the earlier switches, capacitors, tails and loads, so the layout, LVS and extraction must follow before these figures can be replaced by extracted ones.
+- The vco bench ran only at tt. It was not run at ss or ff, at either crossing, or for the hold at ss and ff, so the steps against the ranges at ss and -40 °C, where the fast-end step is widest, are not checked.
+- The loop, phases, model, converter and power-down benches were not run, and neither was the sensitivity run for the ring's share of phase spacing.
+- The off plates' settling after a band change, with the smaller switches and off-level diode, was not simulated.
+- The vbn pole with the larger tail area was not checked against the fine crossover.
+
+These runs stand in for the folded drawing. The two-row drawing that replaced it carries 8.0 to 8.8 fF on every ring node, and its extracted band 15 reaches 647.9 MHz at 1.3 V at ss against the folded drawing's 616.0, so the stand-in is now on the heavy side, and C5's band 0 margin at ff must be checked again on the redrawn ring.
