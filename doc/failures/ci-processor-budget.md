@@ -71,4 +71,4 @@ A dummy converter that keeps only what a ring node sees was also tried and not t
 
 The clean-clone CI run of commit 4169730 (`.ci/run`, empty HOME, eight processors) took 1594 s of wall time and 166.0 processor-minutes, under the budget of 200. The loop bench took 23.0, 23.1 and 28.0 processor-minutes at tt, ss and ff, the vco bench 17.1, 8.7 and 17.1, the model bench 7.6, 6.1 and 7.1, and the logic bench 3.6. The longest bench was the loop at ff, with 1299 s of wall time. The benches are those of commit 1780aeb except for the settling run's halt reading, which at ff ended that run one halt later (1562 against 1512 ns). That run took 3534 s and 372.3 processor-minutes on another machine of the same size, so the processor time depends on the machine, and the budget is judged on the machine that runs CI. The `ci-processor-budget`, `bench-wall-time` and `model-bench-processor-time` rows were removed from `signoff/pending`.
 
-The clean-clone CI run of commit 631e564, with the drawn ring core's configuration added, took 1969 s and 186.9 processor-minutes, 1.7 of them for that configuration, with the longest bench at 1573 s (the loop at ff). Three helper processes ran beside it on the same machine.
+The clean-clone CI run of commit 631e564, with the drawn ring core's configuration added, took 1969 s and 186.9 processor-minutes, 1.7 of them for that configuration, with the longest bench at 1573 s (the loop at ff). Other simulations ran beside it on the same machine for most of its length.
