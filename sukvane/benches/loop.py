@@ -492,7 +492,7 @@ def halt_offset_lines(vdd):
     The source's crossing lies EDGE/2 after its edge, on a straight ramp between breakpoints.
     """
     half = vdd / 2
-    return [f"  meas tran fb_delay trig v(refsrc) val={half:g} rise=last targ v(xpll.fb) val={half:g} rise=last",
+    return [f"  meas tran fb_delay trig {REF_SOURCE} val={half:g} rise=last targ v(xpll.fb) val={half:g} rise=last",
             f"  let offset = fb_delay + {loop_lock.EDGE / 2:.6e}"]
 
 
