@@ -49,16 +49,21 @@ def band_frequencies(curves, vctrl, bands=BANDS, step=STEP):
     return found
 
 
+def near_end(band, window=WINDOW):
+    """The window's bottom for the slowest band and its top for the fastest."""
+    if band not in BANDS:
+        raise measure.MeasureError(f"band {band} has no window end")
+    return window[0] if band == BANDS[0] else window[1]
+
+
 def window_end(frequency, vctrl, band, window=WINDOW, gain=LEAST_GAIN):
     """Frequency that a band reaches at the window's near end from frequency at vctrl, at the least gain.
 
     Band 0 is carried down to the bottom of the window and band 15 up to its top, so that the
     figure errs towards failing wherever the real Kvco/f is higher."""
-    if band not in BANDS:
-        raise measure.MeasureError(f"band {band} has no window end")
+    end = near_end(band, window)
     if not frequency > 0 or not window[0] < vctrl < window[1]:
         raise measure.MeasureError(f"{frequency:g} Hz at {vctrl:g} V can't be carried to the window's end")
-    end = window[0] if band == BANDS[0] else window[1]
     return frequency * math.exp(gain * (end - vctrl))
 
 
@@ -73,11 +78,11 @@ def main():
 
     # Report each band's frequency
     for band, value in band_frequencies(curves, vctrl).items():
-        end = WINDOW[0] if band == BANDS[0] else WINDOW[1]
+        reached = window_end(value, vctrl, band)
         print(f"band {band} runs at {value / 1e6:.1f} MHz at {vctrl:g} V, which carries to "
-              f"{window_end(value, vctrl, band) / 1e6:.1f} MHz at {end:g} V at {LEAST_GAIN:g} /V")
+              f"{reached / 1e6:.1f} MHz at {near_end(band):g} V at {LEAST_GAIN:g} /V")
         print(f"band{band}_mhz = {value / 1e6:.1f}")
-        print(f"band{band}_window_end_mhz = {window_end(value, vctrl, band) / 1e6:.1f}")
+        print(f"band{band}_window_end_mhz = {reached / 1e6:.1f}")
     spice.print_processor_minutes()
     return 0
 
