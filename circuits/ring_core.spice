@@ -6,41 +6,45 @@
 * nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 4 um
 Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, four times the vco_ctrl diode; L 0.5 for lower flicker noise
-Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, 16/3 of the vco_ctrl diode; L 0.5 for lower flicker noise
+* w 16 rather than 12 gives band 15 the current it needs at ss against the drawn wiring, and a
+* third more area for matching
+Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pfet_01v8_lvt L 0.35 at Vsg 0.87: 25 uA/um, gm/ID 3.3; narrow for a swing near 0.9 V, which lowers the frequency at a given tail current
-Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* w 3.5 with the w 16 tails: w 3 let the gain fall to 0.217 /V at the window's top, and w 4
+* lifted it to 0.448 /V near VDD/3 (vco bench at tt, doc/failures/ring-recentre.md)
+Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * The regular pfet has Vth 0.88 V at L 0.3, which would leave 1.2 V of swing, so the loads are lvt.
-Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * stage 2
 Xin2a n2 p1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin2b p2 n1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * stage 3
 Xin3a n3 p2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin3b p3 n2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * stage 4
 Xin4a n4 p3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin4b p4 n3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xbias_p4 p4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * band bit inverters
 * fo1 delay 27 ps
@@ -57,88 +61,94 @@ Xinvn3 on3 band3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xinvp3 on3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
-* 2.6, 5.2, 10.8 and 22.4 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
+* 3.4, 6.9, 14.2 and 29.6 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
 * alone steps against the fixed node capacitance. A high band bit turns its capacitors off, so
 * band 15 is the fastest. Steps and ranges of every corner: doc/failures/vco-search-margin.md
-* switches: nfet L 0.15 at Vgs 1.8, 426 uA/um, about 200 ohm against each capacitor
-Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* They are 1.32 times the earlier 2.6, 5.2, 10.8 and 22.4 fF, so that band 0 still reaches
+* 600 MHz at ff with the larger tails (doc/failures/ring-recentre.md).
+* switches: nfet L 0.15 at Vgs 1.8, 426 uA/um
+* An off switch's drain loads its node through the capacitor in band 15, so each switch is a
+* quarter of its earlier width, or the minimum. That leaves about 24 ps of RC behind the two
+* largest capacitors, about an eighth of a stage delay in band 0 at ff.
+Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on n1
-Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on p2
-Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on n2
-Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on p3
-Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on n3
-Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on p4
-Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * band capacitors on n4
-Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.14 l=1.14
-Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.61 l=1.61
-Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.32 l=2.32
-Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=3.35 l=3.35
-Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.31 l=1.31
+Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=3.85
+Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * off level of the band switches
 * 1 MOhm of xhigh_po sets about 1 uA into a diode 14 times the widest switch, so an off switch of
-* w 4 sinks about 45 nA from its plate above vss and clamps it hard below: the plate settles in
-* about 100 ns and its loss stays under 0.5% of the capacitor's own current.
+* w 1 sinks about 45 nA from its plate above vss and clamps it hard below. With w 4 and 22.4 fF
+* the plate settled in about 100 ns and its loss stayed under 0.5% of the capacitor's own current.
+* The diode shrank with the switches to keep that ratio, and the settling was not simulated again.
 XRoff vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=175
-Xoffdiode voff voff vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6
+Xoffdiode voff voff vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
 * 0.5 pF of gate holds voff while an inverter pulls eight switch gates down into it
 Xoffcap vss voff vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

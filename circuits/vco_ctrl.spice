@@ -44,15 +44,15 @@ Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 
 * pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, a quarter of a ring tail
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, 3/16 of a ring tail
 Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Replica half cell
-* a quarter of a ring stage
-Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* a quarter of a ring stage (tail w 16, loads w 3.5)
+Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.75 l=0.35 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.875 l=0.35 nf=1 ad=0.2537 as=0.2537 pd=2.33 ps=2.33
+Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.875 l=0.35 nf=1 ad=0.2537 as=0.2537 pd=2.33 ps=2.33
 
 * Replica amplifier
 * mirrors nbias at 20 uA

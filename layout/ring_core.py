@@ -12,12 +12,15 @@ from devices import Sheet  # noqa: E402
 
 # Floorplan
 STAGE_X = 10.6            # left edge of the first column, after the voff column
-PITCH = 13.6              # stage column width
+PITCH = 17.6              # stage column width
+INSET = 2.0               # pairs and loads from the column edge, centred over the wider tail
+TAIL_W = 16.0
+LOAD_W = 3.5
 COLUMNS = 2
 END_X = STAGE_X + COLUMNS * PITCH
-NODE_X = (3.9, 9.7)       # left and right node straps within a column
-GATE_X = (1.435, 12.165)  # input gate drops within a column
-GAP_X = (6.4, 7.2)        # drops between the input pairs for a hop to the other row
+NODE_X = (3.9 + INSET, 9.7 + INSET)       # left and right node straps within a column
+GATE_X = (1.435 + INSET, 12.165 + INSET)  # input gate drops within a column
+GAP_X = (6.4 + INSET, 7.2 + INSET)        # drops between the input pairs for a hop to the other row
 
 RAIL_A = 5.5              # shared vss rail between the rows, and the lower row's mirror axis
 TAIL_Y = 6.1
@@ -30,17 +33,17 @@ RISE = TRACK_Y + 2 * TRACK_PITCH + 0.84 - 15.9   # channel of three tracks above
 LOAD_Y = 15.9 + RISE
 VDD_RAIL = 18.15 + RISE
 BANK_Y = 20.1 + RISE      # lowest band line of the banks
-RAIL_B = 36.9 + RISE      # vss rail over the banks
 
 # Stage places as (column, row), the lower row mirrored about RAIL_A, so every hop is one column or one row
 PLACE = {1: (0, 0), 2: (1, 0), 3: (1, 1), 4: (0, 1)}
 MIRRORED = {2, 4}         # stages drawn with the p node on the left
 
 # Band slots from the bank's foot: (bit, capacitor side, switch width)
-SLOTS = [(3, 3.35, 4.0), (2, 2.32, 2.0), (1, 1.61, 1.0), (0, 1.14, 0.5)]
+SLOTS = [(3, 3.85, 1.0), (2, 2.66, 0.5), (1, 1.85, 0.42), (0, 1.31, 0.42)]
 SLOT_GAP = 2.0
-SWITCH_RIGHT = 0.77       # right edge of every switch, flush with the smallest plate
-BANK_TAP = 1.275          # vss tap column of a bank
+SWITCH_RIGHT = 0.855      # right edge of every switch, flush with the smallest plate
+BANK_TAP = 1.36           # vss tap column of a bank
+RAIL_B = BANK_Y + sum(side + SLOT_GAP for _, side, _ in SLOTS) - SLOT_GAP + 2.38   # vss rail over the banks
 
 # Voff generator
 VOFF_X = 1.035
@@ -185,11 +188,11 @@ def draw_stage(sheet, stage):
     (left_drain, left_gate), (right_drain, right_gate) = stage_sides(stage)
 
     # Cover the tail and the pair with one nsdm
-    sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 12.925, PAIR_Y + 1.025)
+    sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 0.925 + TAIL_W, PAIR_Y + 1.025)
 
     # Draw the tail with its source on the rail
-    strips, bars = sheet.mos(x + 0.8, TAIL_Y, 12.0, 0.5, ["left"])
-    sheet.rect("met1", x + 0.8, RAIL_A + 0.3, x + 12.8, strips[0][3])
+    strips, bars = sheet.mos(x + 0.8, TAIL_Y, TAIL_W, 0.5, ["left"])
+    sheet.rect("met1", x + 0.8, RAIL_A + 0.3, x + 0.8 + TAIL_W, strips[0][3])
     tail_drain = strips[1]
     bar = bars[0]
     bar_x = (bar[0] + bar[2]) / 2
@@ -198,8 +201,8 @@ def draw_stage(sheet, stage):
     sheet.via2(bar_x, track("vbn"), m3=None)
 
     # Draw the input pair, mirrored about the column centre
-    for left, side, drain_net, gate_net, node_x in ((x + 1.9, "left", left_drain, left_gate, x + NODE_X[0]),
-                                                    (x + 7.7, "right", right_drain, right_gate, x + NODE_X[1])):
+    for left, side, drain_net, gate_net, node_x in ((x + INSET + 1.9, "left", left_drain, left_gate, x + NODE_X[0]),
+                                                    (x + INSET + 7.7, "right", right_drain, right_gate, x + NODE_X[1])):
         strips, bars = sheet.mos(left, PAIR_Y, 4.0, 0.3, [side])
         sheet.rect("met1", left, tail_drain[1], left + 4.0, strips[0][3])
         bar = bars[0]
@@ -216,13 +219,13 @@ def draw_stage(sheet, stage):
         sheet.via2(node_x, track(drain_net), m3=None)
 
     # Draw the loads with the bias gate outside, the diode gate inside and the drain in the middle
-    for left, outer, inner, node_x, vdd_x in ((x + 2.4, "left", "right", x + NODE_X[0], x + 2.9),
-                                              (x + 8.2, "right", "left", x + NODE_X[1], x + 10.7)):
-        strips, bars = sheet.mos(left, LOAD_Y, 3.0, 0.35, [outer, inner], kind="p", lvt=True)
+    for left, outer, inner, node_x, vdd_x in ((x + INSET + 2.4, "left", "right", x + NODE_X[0], x + INSET + 2.9),
+                                              (x + INSET + 11.2 - LOAD_W, "right", "left", x + NODE_X[1], x + INSET + 10.7)):
+        strips, bars = sheet.mos(left, LOAD_Y, LOAD_W, 0.35, [outer, inner], kind="p", lvt=True)
         middle = strips[1]
         diode = bars[1]
         if inner == "right":
-            sheet.rect("met1", left + 3.0 - 0.1, middle[1], diode[2], middle[3] + 0.17)
+            sheet.rect("met1", left + LOAD_W - 0.1, middle[1], diode[2], middle[3] + 0.17)
         else:
             sheet.rect("met1", diode[0], middle[1], left + 0.1, middle[3] + 0.17)
         sheet.via1(node_x, (middle[1] + middle[3]) / 2)
@@ -236,7 +239,7 @@ def draw_stage(sheet, stage):
         sheet.via2(bar_x, track("vbp"), m3=None)
 
         # Tie the sources to the vdd rail
-        sheet.rect("met1", left, strips[2][1], left + 3.0, VDD_RAIL - 0.2)
+        sheet.rect("met1", left, strips[2][1], left + LOAD_W, VDD_RAIL - 0.2)
         sheet.via1(vdd_x, (strips[0][1] + strips[0][3]) / 2)
         sheet.via1(vdd_x, VDD_RAIL)
         sheet.rect("met2", vdd_x - 0.13, (strips[0][1] + strips[0][3]) / 2, vdd_x + 0.13, VDD_RAIL)
@@ -275,8 +278,8 @@ def draw_row_hop(drain_sheet, gate_sheet, name):
 
 def draw_voff(upper, lower, top):
     """Off level of the band switches: gate capacitor in the upper row, diode in the lower row, resistor below."""
-    # Draw the eight-finger diode with its drains on the gate bar and its sources on the right
-    strips, bars = lower.mos(1.5, DIODE_Y, 7.0, 0.15, ["left"] * 8)
+    # Draw the two-finger diode with its drains on the gate bar and its sources on the right
+    strips, bars = lower.mos(1.5, DIODE_Y, 7.0, 0.15, ["left"] * 2)
     bar = bars[0]
     for index, strip in enumerate(strips):
         if index % 2:
@@ -284,7 +287,7 @@ def draw_voff(upper, lower, top):
         else:
             lower.rect("met1", strip[2] - 0.1, strip[1], 9.1, strip[3])
     lower.rect("met1", 8.8, RAIL_A, 9.1, strips[-1][3])
-    lower.via1(VOFF_X, DIODE_Y + 3.4)
+    lower.via1(VOFF_X, (bar[1] + bar[3]) / 2)
 
     # Draw the gate capacitor on the rail
     strips, bars = upper.mos(1.5, TAIL_Y + 0.2, 8.0, 8.0, ["left"])
