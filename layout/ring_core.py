@@ -39,9 +39,9 @@ PLACE = {1: (0, 0), 2: (1, 0), 3: (1, 1), 4: (0, 1)}
 MIRRORED = {2, 4}         # stages drawn with the p node on the left
 
 # Band slots from the bank's foot: (bit, capacitor side, switch width)
-SLOTS = [(3, 3.85, 1.0), (2, 2.66, 0.5), (1, 1.85, 0.42), (0, 1.31, 0.42)]
+SLOTS = [(3, 3.99, 1.0), (2, 2.76, 0.5), (1, 1.92, 0.42), (0, 1.36, 0.42)]
 SLOT_GAP = 2.0
-SWITCH_RIGHT = 0.855      # right edge of every switch, flush with the smallest plate
+SWITCH_RIGHT = 0.88       # right edge of every switch, flush with the smallest plate
 BANK_TAP = 1.36           # vss tap column of a bank
 RAIL_B = BANK_Y + sum(side + SLOT_GAP for _, side, _ in SLOTS) - SLOT_GAP + 2.38   # vss rail over the banks
 
