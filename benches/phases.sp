@@ -64,16 +64,6 @@ xwdummy1 dummy1 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwdummy2 dummy2 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwdummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 
-* Ring wiring, 40 um a node
-xwp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp4 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-
 * Start the ring off balance, and the pump reference near its operating point
 .ic v(p1)={vdd-0.4} v(n1)={vdd-0.2}
 .nodeset v(pcp)={0.36*vdd} v(ncp)={0.36*vdd}

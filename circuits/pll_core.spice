@@ -55,15 +55,6 @@ xlane6 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
 xlane7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
 
 * Wire loads at 0.1 fF/um of estimated route
-* ring stage to next stage and three converters, 40 um
-xwp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp2 p2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp3 p3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwp4 p4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
-xwn4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41
 * divider clock, 50 um
 xwclk clk vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 * dummy outputs, 50 um each, standing in for the divider clock route and pin

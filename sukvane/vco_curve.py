@@ -23,7 +23,6 @@ RAMP = 0.2e-9
 WINDOW = 8.8e-9
 SOURCE_OHMS = 10e3
 LOAD_SIDE_UM = 6.71
-WIRE_SIDE_UM = 1.41
 SMALL_KICK = 0.2
 STALL_KICK = 0.3
 LARGE_KICK = 0.7
@@ -88,15 +87,13 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
     lines.append("xpdbuf pdsrc vss vss vdd vdd pd sky130_fd_sc_hd__buf_2")
     lines.append("")
 
-    # Oscillator with its converters, lane loads and ring wiring as in pll_core
+    # Oscillator with its converters and lane loads as in pll_core
     lines += ["xbias vdd vss pd nbias pbias ncp pcp bias_gen",
               "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl",
               "xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
     for out, inp, inn in BUFFERS:
         lines.append(f"xbuf_{out} vdd vss pd nbias {inp} {inn} {out} phase_buf")
         lines.append(f"xload_{out} {out} vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
-    for node in ("p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"):
-        lines.append(f"xwire_{node} {node} vss sky130_fd_pr__cap_mim_m3_1 w={WIRE_SIDE_UM} l={WIRE_SIDE_UM}")
     lines.append("")
 
     # Start the ring off balance
