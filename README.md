@@ -44,7 +44,8 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices in
 
 `circuits/pll_core.spice` instantiates the blocks with twelve phase_buf (eight
 lanes, a ninth for the divider and three dummies that balance the ring's load)
-and an estimated wire capacitance on each net between blocks.
+and an estimated wire capacitance on each net between blocks. The ring nodes
+carry no estimate, because their wiring comes with the extracted ring.
 
 | Block | Ports | Function |
 |---|---|---|
@@ -217,11 +218,16 @@ folded single row (commit 535cbb2, `signoff run`) and the present two rows of tw
 | ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 / 564.6 / 583.4 | 529.0 | 1340.2 / 690.5 / 973.8 / 1025.3 | 1108.6 |
 
 The two-row drawing puts 8.0 to 8.8 fF of wiring on every ring node, against about 21 fF
-on the first drawing and the 4 fF that the schematic assumes, so band 15 runs at 0.77 of
-its schematic and misses its row at ss (`doc/failures/ring-layout-wiring.md`). The bands
-are not recentred on the extracted ring yet, and `signoff/sukvane.toml` still simulates the
-ring's schematic with estimated wire loads, so no figure of the main table comes from the
-extracted ring. `make ring` runs the bench at `CORNER`.
+on the first drawing and the 4 fF that the schematic runs assumed, so band 15 runs at 0.77
+of its schematic and misses its row at ss (`doc/failures/ring-layout-wiring.md`). Every run
+of this table also placed that 4 fF estimate (a 1.41 x 1.41 um MIM capacitor) on each ring
+node, beside the extracted wiring where there was any. The bench no longer places it, so
+the extracted figures of a new run come out faster. The bands are not recentred on the
+extracted ring yet. `make ring` runs the bench at `CORNER`.
+
+`signoff/sukvane.toml` gives ring_core its layout too, so every bench there that reaches
+the ring simulates the extracted netlist, with no estimate on the ring nodes. No figure of
+the main table comes from the extracted ring yet.
 
 The loop bench uses the specification's two runs in place of one whole
 transistor loop at every corner, because the whole loop takes over an hour at

@@ -86,7 +86,7 @@ The extracted netlist (`build/extracted/ring_core.spice`) keeps the voff diode a
 
 Band 15 now runs at 0.76 to 0.77 of the schematic's frequency, against 0.73 to 0.74 in one row. The band15_reach row (at least 800 MHz at the window's top) is met at tt and ff and missed at ss by 152 MHz, and band0_reach is met at every corner.
 
-These runs are not a sign-off. The full `signoff run signoff/ring_core.toml` was not repeated on this drawing, and the ss miss stays open in `signoff/pending`.
+These runs are not a sign-off. The full `signoff run signoff/ring_core.toml` was not repeated on this drawing, and the ss miss stays open in `signoff/pending`. Each run also placed the bench's former wire estimate, a 1.41 x 1.41 um MIM capacitor of about 4 fF, on every ring node beside the extracted wiring. The bench no longer places it, so a new run reads faster.
 
 ## Checks while drawing
 
