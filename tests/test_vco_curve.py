@@ -1,5 +1,7 @@
 """Oscillator curve and band search tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,6 +12,8 @@ from sukvane.measure import MeasureError
 MHZ = 1e6
 VDD = 1.8
 CONTROL = np.round(np.arange(0.5, 1.3001, 0.1), 2)
+ROOT = Path(__file__).resolve().parents[1]
+RING_NODES = {"p1", "n1", "p2", "n2", "p3", "n3", "p4", "n4"}
 
 
 def linear_band(at_third, at_two_thirds):
@@ -95,6 +99,24 @@ def test_deck_fails_without_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(spice.SpiceError):
         vco_curve.deck("* models", VDD, 0, [0.9], "vco")
+
+
+def ring_node_capacitors(text):
+    """Names of the kit capacitors that a netlist hangs on a ring node."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 3 and words[3].startswith("sky130_fd_pr__cap_") and RING_NODES & {words[1], words[2]}:
+            found.append(words[0])
+    return found
+
+
+def test_ring_nodes_carry_no_wire_estimate():
+    print("checking that the oscillator deck, pll_core and the phases deck leave the ring's wiring to its extraction")
+    assert ring_node_capacitors(vco_curve.deck("* models", VDD, 0, [0.9], "vco")) == []
+    for name in ("circuits/pll_core.spice", "benches/phases.sp"):
+        assert ring_node_capacitors((ROOT / name).read_text()) == [], name
+    assert ring_node_capacitors("xwp1 p1 vss sky130_fd_pr__cap_mim_m3_1 w=1.41 l=1.41") == ["xwp1"]
 
 
 def test_temperature_check_accepts_matching_log():
