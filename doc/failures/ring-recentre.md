@@ -2,7 +2,7 @@
 
 ## Seen
 
-The folded ring drawing (`ring-layout-wiring.md`) carries about 11.5 fF of wiring on every ring node, where the schematic assumes one 1.41 x 1.41 um MIM capacitor of about 4 fF. The extracted ring failed the band plan at ss. Band 15 ran at 558.5 MHz at mid-rail against 767.1 MHz on the schematic, and carried to 1.3 V it reached 616.0 MHz against the 800 MHz row. Band 0 kept its row with room (511.9 MHz at 0.5 V at ff, extracted).
+The folded ring drawing (`ring-layout-wiring.md`) carries about 11.5 fF of wiring on every ring node. The ring bench of that time also placed one 1.41 x 1.41 um MIM capacitor of about 4 fF on every ring node as a wire estimate, on the schematic as intended and on the extracted ring as well (`ring-bench-wire-estimate.md`). With both, the extracted ring failed the band plan at ss. Band 15 ran at 558.5 MHz at mid-rail against 767.1 MHz on the schematic, and carried to 1.3 V it reached 616.0 MHz against the 800 MHz row. Band 0 kept its row with room (511.9 MHz at 0.5 V at ff, extracted).
 
 ## Cause
 
@@ -10,19 +10,21 @@ In band 15 every band capacitor is off, so the node sees only its fixed capacita
 
 ## Stand-in for the drawn wiring
 
-The runs below use the schematic with one more `sky130_fd_pr__cap_mim_m3_1` from each ring node to vss, placed beside the bench's wire MIM in a scratch copy of `sukvane/vco_curve.py` that is not committed. A side of 1.66 um adds 6.6 fF at tt (2 fF/um2 plus 0.19 fF/um of perimeter), which brings the bench's 4.9 fF to the drawn 11.5 fF. That stand-in reads 616.6 MHz for band 15 at ss, 10% faster than the extracted ring, so the drawn ring carries more fixed load than its wiring alone. A side of 2.08 um (10.0 fF at tt, 12.1 fF at ss) reads 561.1 MHz, within 0.5% of the extracted 558.5 MHz, and is used for every candidate. At ff its band 0 reads 577.2 MHz at mid-rail against the extracted 564.6 MHz, so for band 0 the stand-in errs towards failing as well.
+The runs below use the schematic with one more `sky130_fd_pr__cap_mim_m3_1` from each ring node to vss, placed beside the bench's wire MIM in a scratch copy of `sukvane/vco_curve.py` that is not committed. A side of 1.66 um adds 6.6 fF at tt (2 fF/um2 plus 0.19 fF/um of perimeter), which was meant to bring the bench's 4.9 fF to the drawn 11.5 fF. That stand-in reads 616.6 MHz for band 15 at ss, 10% faster than the extracted ring. This was first read as fixed load of the drawn ring beyond its wiring. In fact the extracted run carried the bench's 4.9 fF on top of its 11.5 fF, so the 1.66 um stand-in left out 4.9 fF of the load that the extracted run had. A side of 2.08 um (10.0 fF at tt, 12.1 fF at ss) reads 561.1 MHz, within 0.5% of the extracted 558.5 MHz, and is used for every candidate. It stands for the folded drawing's wiring, a little less than the 11.5 fF because part of that couples ring nodes to each other. At ff its band 0 reads 577.2 MHz at mid-rail against the extracted 564.6 MHz, so for band 0 the stand-in errs towards failing as well.
+
+Every run in this table, and every candidate below, carried the bench's wire estimate besides the stand-in or the extracted wiring.
 
 | Ring, schematic with stand-in | tt band 15 / band 0 (MHz) | ss band 15 / band 0 (MHz) | ff band 15 / band 0 (MHz) |
 |---|---|---|---|
-| 1.66 um stand-in, present sizes | 846.9 / 416.6 | 616.6 / 271.6 | 1156.7 / 602.0 |
-| 2.08 um stand-in, present sizes | 781.2 / 399.1 | 561.1 / 259.9 | 1073.9 / 577.2 |
-| extracted drawing, present sizes (`ring-layout-wiring.md`) | 741.4 / 400.9 | 558.5 / 267.7 | 973.8 / 564.6 |
+| 1.66 um stand-in, earlier sizes | 846.9 / 416.6 | 616.6 / 271.6 | 1156.7 / 602.0 |
+| 2.08 um stand-in, earlier sizes | 781.2 / 399.1 | 561.1 / 259.9 | 1073.9 / 577.2 |
+| extracted folded drawing, earlier sizes (`ring-layout-wiring.md`) | 741.4 / 400.9 | 558.5 / 267.7 | 973.8 / 564.6 |
 
 ## Candidates
 
-Every figure in this section is a schematic figure with the 2.08 um stand-in, from `signoff sim signoff/ring_core.toml ring --corner C --schematic -j 1`. The bench runs both bands at mid-rail and carries band 15 to 1.3 V and band 0 to 0.5 V at 0.22 /V. The rows need band 15 at 800 MHz or more and band 0 at 600 MHz or less at the window's ends. A few percent of margin means about 825 MHz and 582 MHz.
+Every figure in this section is a schematic figure with the 2.08 um stand-in and the wire estimate, from `signoff sim signoff/ring_core.toml ring --corner C --schematic -j 1`. The bench runs both bands at mid-rail and carries band 15 to 1.3 V and band 0 to 0.5 V at 0.22 /V. The rows need band 15 at 800 MHz or more and band 0 at 600 MHz or less at the window's ends. A few percent of margin means about 825 MHz and 582 MHz.
 
-Single levers, band 15 at ss (present: 561.1 MHz at mid-rail, 618.8 MHz at 1.3 V):
+Single levers, band 15 at ss (earlier sizes: 561.1 MHz at mid-rail, 618.8 MHz at 1.3 V):
 
 | Change | Band 15 at mid-rail (MHz) | At 1.3 V (MHz) |
 |---|---|---|
@@ -48,9 +50,9 @@ Full candidates, each with quarter switches, the off-level diode shrunk with the
 | C4 | 16, 4, 1.4 | 1144.1 / 403.4 | 853.4 / 264.3 | 1547.8 / 573.5 |
 | C5 | 16, 3.5, 1.32 | 1130.6 / 405.2 | 848.3 / 268.3 | 1532.5 / 577.6 |
 
-The capacitor scale multiplies every band capacitor's area (2.6, 5.2, 10.8 and 22.4 fF at 1). C2, C4 and C5 then ran `signoff sim signoff/sukvane.toml vco --corner tt -j 1` with the same stand-in. The present figures come from the clean-clone CI run of the README, without a stand-in.
+The capacitor scale multiplies every band capacitor's area (2.6, 5.2, 10.8 and 22.4 fF at 1). C2, C4 and C5 then ran `signoff sim signoff/sukvane.toml vco --corner tt -j 1` with the same stand-in and estimate. The figures of the earlier sizes come from the clean-clone CI run of the README, a schematic run with the estimate and without a stand-in.
 
-| vco bench at tt | Present | C2 | C4 | C5 |
+| vco bench at tt | Earlier sizes | C2 | C4 | C5 |
 |---|---|---|---|---|
 | Least search margin (%) | 7.40 | 6.72 | 9.11 | 8.14 |
 | Kvco/f over VDD/3 to 2VDD/3, every band (1/V) | 0.232 to 0.263 (worst band) | 0.245 to 0.424 | 0.261 to 0.448 | 0.256 to 0.437 |
@@ -61,33 +63,50 @@ The capacitor scale multiplies every band capacitor's area (2.6, 5.2, 10.8 and 2
 
 With the loads at w 3, the tails' larger current widens the swing, and the top step of band 15 falls to 0.217 /V, under the 0.22 /V of the gain code. Loads of w 4 restore the swing but lift bands 1 to 3 to 0.440 to 0.448 /V between 0.6 and 0.7 V, over the code's 0.44 /V. Loads of w 3.5 keep every band's steps between VDD/3 and 2VDD/3 inside 0.22 to 0.44 /V at tt, with the least step over the window at 0.234 /V. With C5 every step between adjacent bands stays at least 12.0% under the ranges of both its bands at tt (11.4% with C2 and 12.4% with C4).
 
-## Candidate
-
-C5 is not in the circuits yet. The layout must first be redrawn to its sizes, and the vco bench at ss, ff and the crossings and the loop, phases, model and power-down benches must then pass on the extracted ring. Its sizes are:
-
-| Device | Before | After | Reason |
-|---|---|---|---|
-| ring tails | 12/0.5 | 16/0.5 | current for band 15 at ss |
-| ring loads, diode and bias | 3/0.35 | 3.5/0.35 | swing and Kvco/f at both window ends |
-| input pairs | 4/0.3 | 4/0.3 | unchanged, sized for matching |
-| band switches | 0.5, 1, 2 and 4 /0.15 | 0.42, 0.42, 0.5 and 1 /0.15 | less off-drain load in band 15 |
-| band capacitors (um) | 1.14, 1.61, 2.32 and 3.35 | 1.31, 1.85, 2.66 and 3.85 | band 0 under 600 MHz at ff |
-| off-level diode | 56/0.15, 8 fingers | 14/0.15, 2 fingers | 14 times the widest switch, as before |
-| vco_ctrl replica tail | 3/0.5 | 4/0.5 | a quarter of the ring tail |
-| vco_ctrl replica loads | 0.75/0.35 | 0.875/0.35 | a quarter of the ring loads |
-
 With the stand-in, C5 reaches 848.3 MHz at 1.3 V at ss (6.0% over 800 MHz) and 577.6 MHz at 0.5 V at ff (3.7% under 600 MHz).
 
-The tails gain a third of their area, so their threshold mismatch falls to about 0.87 of before, and the loads gain a sixth. The pairs keep their area. The bank's MIM area grows from 20.5 to 27.0 um2 a node, about 52 um2 over the eight nodes. The larger tails and the replica add about 30% to the gate area on vbn (35.5 against 27 um2).
+## Drawn ring
 
-The supply currents were read with a scratch copy of the ring bench's band 15 deck at tt and mid-rail, with the ring and vco_ctrl on supplies of their own, averaged from 10 to 20 ns. The ring draws 932.2 uA against 703.4 uA, and vco_ctrl 167.3 uA against 154.4 uA. That adds about 0.44 mW at tt, which takes the 8.78 mW of the power row to about 9.2 mW against 12 mW. The converters' current in that deck follows band 15's own frequency, so it is not compared.
+C5 was drawn in commit 37d7f74 with its capacitors at 1.32 times their first areas. Commit 8f1614c then scaled them to 1.42 times, and merge 2ebf092 brought in the benches without the wire estimate. The sizes in the circuits since then are:
+
+| Device | Before | C5 | Drawn (commit 8f1614c) | Reason |
+|---|---|---|---|---|
+| ring tails | 12/0.5 | 16/0.5 | 16/0.5 | current for band 15 at ss |
+| ring loads, diode and bias | 3/0.35 | 3.5/0.35 | 3.5/0.35 | swing and Kvco/f at both window ends |
+| input pairs | 4/0.3 | 4/0.3 | 4/0.3 | unchanged, sized for matching |
+| band switches | 0.5, 1, 2 and 4 /0.15 | 0.42, 0.42, 0.5 and 1 /0.15 | 0.42, 0.42, 0.5 and 1 /0.15 | less off-drain load in band 15 |
+| band capacitors, side (um) | 1.14, 1.61, 2.32 and 3.35 | 1.31, 1.85, 2.66 and 3.85 | 1.36, 1.92, 2.76 and 3.99 | 600 MHz inside band 0's search range at ff |
+| off-level diode | 56/0.15, 8 fingers | 14/0.15, 2 fingers | 14/0.15, 2 fingers | 14 times the widest switch, as before |
+| vco_ctrl replica tail | 3/0.5 | 4/0.5 | 4/0.5 | a quarter of the ring tail |
+| vco_ctrl replica loads | 0.75/0.35 | 0.875/0.35 | 0.875/0.35 | a quarter of the ring loads |
+
+The vco bench of `signoff/sukvane.toml` ran on the extracted ring of commit 37d7f74 in a scratch tree without the wire estimate, with `signoff sim signoff/sukvane.toml vco --corner C -j 1` at each corner and ring_core given its layout. These are extracted-ring figures with the 1.32 capacitors.
+
+| vco bench, C5 drawn | tt | ss | ff |
+|---|---|---|---|
+| Search margin (%) | 8.84 to 10.18 | 4.48 to 8.36 | 1.46 (band 0, 600 MHz) |
+| Hold margin (mV) | 187 | 187 | 42 |
+| Least Kvco/f over the window (1/V) | 0.224 | 0.184 | |
+
+At ff (1.89 V, -40 °C) the search took band 0 for 600 MHz, and 600 MHz lay only 1.46% inside band 0's range between VDD/3 and 2VDD/3, under the 2% of the search_margin row. The candidates had run the vco bench at tt alone, with a stand-in that carried the estimate and was fitted to the folded drawing, whose wiring is heavier than the two-row drawing's. They therefore read band 0 slower than the drawn ring. Capacitors of 1.42 times their first areas move band 0 down, and the same bench at ff with the capacitors of commit 8f1614c put 600 MHz 5.76% inside band 0's range. The figures of the vco bench on the drawn ring at every corner are in the README. The least Kvco/f of 0.184 /V at ss with the 1.32 capacitors is under the 0.22 /V row, which was already open at ss on the schematic.
+
+The ring bench (`signoff sim signoff/ring_core.toml ring --corner C -j 1`) on commit 04aea52, whose ring is that of commit 8f1614c, gave these extracted figures in MHz. `doc/ring-core-layout.md` gives them beside the schematic.
+
+| Corner | Band 0 at VDD/2 | Band 0 carried to 0.5 V | Band 15 at VDD/2 | Band 15 carried to 1.3 V |
+|---|---|---|---|---|
+| tt | 459.2 | 420.5 | 1132.1 | 1236.3 |
+| ss | 308.6 | 285.4 | 919.2 | 1013.7 |
+| ff | 642.9 | 582.9 | 1449.9 | 1567.6 |
+
+Both rows of `signoff/ring_core.toml` are met at every corner, band 15 with 26.7% over 800 MHz at ss and band 0 with 2.9% under 600 MHz at ff. Band 15 is far faster than the candidates predicted (848.3 MHz at ss for C5), because the candidates carried the estimate and the folded drawing's heavier wiring. Even with the larger capacitors, band 0 at ff reads faster (582.9 MHz at 0.5 V) than C5 did with its stand-in (577.6 MHz). The ring bench on commit 37d7f74 itself, whose deck still carried the estimate, gave 876.3 MHz for band 15 at ss and 579.6 MHz for band 0 at ff at the window's ends, as its commit message records.
+
+The tails gain a third of their area, so their threshold mismatch falls to about 0.87 of before, and the loads gain a sixth. The pairs keep their area. The bank's MIM area grows from 20.5 um2 a node to 29.1 um2 (27.0 um2 with C5), about 69 um2 over the eight nodes. The larger tails and the replica add about 30% to the gate area on vbn (35.5 against 27 um2).
+
+The supply currents were read with a scratch copy of the ring bench's band 15 deck for C5 at tt and mid-rail, with the ring and vco_ctrl on supplies of their own, averaged from 10 to 20 ns. The ring draws 932.2 uA against 703.4 uA, and vco_ctrl 167.3 uA against 154.4 uA. That adds about 0.44 mW at tt, which takes the 8.78 mW of the power row to about 9.2 mW against 12 mW. The converters' current in that deck follows band 15's own frequency, so it is not compared. The drawn ring's larger capacitors are all off in band 15, so these currents hold for it too.
 
 ## Not run
 
-- The extracted drawing was not rerun with these sizes. `layout/ring_core.py` still draws the earlier switches, capacitors, tails and loads, so the layout, LVS and extraction must follow before these figures can be replaced by extracted ones.
-- The vco bench ran only at tt. It was not run at ss or ff, at either crossing, or for the hold at ss and ff, so the steps against the ranges at ss and -40 °C, where the fast-end step is widest, are not checked.
-- The loop, phases, model, converter and power-down benches were not run, and neither was the sensitivity run for the ring's share of phase spacing.
+- Apart from the search margin at ff, the vco bench with the 1.42 capacitors is not reported here. Its figures on the drawn ring, and those of the loop, phases, model, converter and power-down benches, which now all simulate the extracted ring, are in the README.
+- The sensitivity run for the ring's share of phase spacing was not run for this note.
 - The off plates' settling after a band change, with the smaller switches and off-level diode, was not simulated.
 - The vbn pole with the larger tail area was not checked against the fine crossover.
-
-These runs stand in for the folded drawing. The two-row drawing that replaced it carries 8.0 to 8.8 fF on every ring node, and its extracted band 15 reaches 647.9 MHz at 1.3 V at ss against the folded drawing's 616.0, so the stand-in is now on the heavy side, and C5's band 0 margin at ff must be checked again on the redrawn ring.
