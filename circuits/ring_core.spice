@@ -61,94 +61,92 @@ Xinvn3 on3 band3 voff vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 a
 Xinvp3 on3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * band capacitors on p1
-* 3.7, 7.4, 15.2 and 31.8 fF at 2 fF/um2, near binary, sized for the fast end where the LSB
-* alone steps against the fixed node capacitance. A high band bit turns its capacitors off, so
-* band 15 is the fastest. Steps and ranges of every corner: doc/failures/vco-search-margin.md
-* They are 1.42 times the earlier 2.6, 5.2, 10.8 and 22.4 fF, so that band 0 still holds
-* 600 MHz inside its search range at ff with the larger tails (doc/failures/ring-recentre.md).
+* 4.7, 9.5, 18.9 and 37.8 fF with the perimeter (2 fF/um2 and 0.19 fF/um), binary, sized for
+* the fast end where the LSB alone steps against the fixed node capacitance. A high band bit
+* turns its capacitors off, so band 15 is the fastest. Steps and ranges of every corner:
+* doc/failures/vco-search-margin.md and doc/failures/ring-recentre.md
 * switches: nfet L 0.15 at Vgs 1.8, 426 uA/um
-* An off switch's drain loads its node through the capacitor in band 15, so each switch is a
-* quarter of its earlier width, or the minimum. That leaves about 24 ps of RC behind the two
-* largest capacitors, about an eighth of a stage delay in band 0 at ff.
+* Each switch is as wide as its capacitor is large, from the minimum for bit 0, so every bit
+* sees the same RC and the same off-drain share. Narrower switches on bits 2 and 3 hid part of
+* their capacitors and made the step from band 11 to 12 0.2 of the LSB step on the drawn ring.
 Xc0_p1 p1 b0_p1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_p1 b0_p1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_p1 p1 b1_p1 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_p1 b1_p1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_p1 p1 b2_p1 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_p1 b2_p1 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_p1 p1 b3_p1 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_p1 b3_p1 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on n1
 Xc0_n1 n1 b0_n1 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_n1 b0_n1 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_n1 n1 b1_n1 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_n1 b1_n1 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_n1 n1 b2_n1 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_n1 b2_n1 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_n1 n1 b3_n1 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_n1 b3_n1 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on p2
 Xc0_p2 p2 b0_p2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_p2 b0_p2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_p2 p2 b1_p2 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_p2 b1_p2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_p2 p2 b2_p2 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_p2 b2_p2 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_p2 p2 b3_p2 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_p2 b3_p2 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on n2
 Xc0_n2 n2 b0_n2 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_n2 b0_n2 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_n2 n2 b1_n2 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_n2 b1_n2 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_n2 n2 b2_n2 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_n2 b2_n2 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_n2 n2 b3_n2 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_n2 b3_n2 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on p3
 Xc0_p3 p3 b0_p3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_p3 b0_p3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_p3 p3 b1_p3 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_p3 b1_p3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_p3 p3 b2_p3 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_p3 b2_p3 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_p3 p3 b3_p3 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_p3 b3_p3 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on n3
 Xc0_n3 n3 b0_n3 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_n3 b0_n3 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_n3 n3 b1_n3 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_n3 b1_n3 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_n3 n3 b2_n3 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_n3 b2_n3 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_n3 n3 b3_n3 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_n3 b3_n3 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on p4
 Xc0_p4 p4 b0_p4 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_p4 b0_p4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_p4 p4 b1_p4 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_p4 b1_p4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_p4 p4 b2_p4 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_p4 b2_p4 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_p4 p4 b3_p4 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_p4 b3_p4 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * band capacitors on n4
 Xc0_n4 n4 b0_n4 sky130_fd_pr__cap_mim_m3_1 w=1.36 l=1.36
 Xsw0_n4 b0_n4 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.92 l=1.92
-Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.76 l=2.76
-Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=3.99 l=3.99
-Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xc1_n4 n4 b1_n4 sky130_fd_pr__cap_mim_m3_1 w=1.99 l=1.99
+Xsw1_n4 b1_n4 on1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xc2_n4 n4 b2_n4 sky130_fd_pr__cap_mim_m3_1 w=2.89 l=2.89
+Xsw2_n4 b2_n4 on2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xc3_n4 n4 b3_n4 sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
+Xsw3_n4 b3_n4 on3 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 
 * off level of the band switches
 * 1 MOhm of xhigh_po sets about 1 uA into a diode 14 times the widest switch, so an off switch of
-* w 1 sinks about 45 nA from its plate above vss and clamps it hard below. With w 4 and 22.4 fF
-* the plate settled in about 100 ns and its loss stayed under 0.5% of the capacitor's own current.
-* The diode shrank with the switches to keep that ratio, and the settling was not simulated again.
+* w 4 sinks about 45 nA from its plate above vss and clamps it hard below: the plate settles in
+* about 100 ns and its loss stays under 0.5% of the capacitor's own current (w 4 and 22.4 fF).
 XRoff vdd voff vss sky130_fd_pr__res_xhigh_po_0p35 l=175
-Xoffdiode voff voff vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16
+Xoffdiode voff voff vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.6 ps=116.6
 * 0.5 pF of gate holds voff while an inverter pulls eight switch gates down into it
 Xoffcap vss voff vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

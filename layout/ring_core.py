@@ -39,7 +39,7 @@ PLACE = {1: (0, 0), 2: (1, 0), 3: (1, 1), 4: (0, 1)}
 MIRRORED = {2, 4}         # stages drawn with the p node on the left
 
 # Band slots from the bank's foot: (bit, capacitor side, switch width)
-SLOTS = [(3, 3.99, 1.0), (2, 2.76, 0.5), (1, 1.92, 0.42), (0, 1.36, 0.42)]
+SLOTS = [(3, 4.16, 3.36), (2, 2.89, 1.68), (1, 1.99, 0.84), (0, 1.36, 0.42)]
 SLOT_GAP = 2.0
 SWITCH_RIGHT = 0.88       # right edge of every switch, flush with the smallest plate
 BANK_TAP = 1.36           # vss tap column of a bank
@@ -278,8 +278,8 @@ def draw_row_hop(drain_sheet, gate_sheet, name):
 
 def draw_voff(upper, lower, top):
     """Off level of the band switches: gate capacitor in the upper row, diode in the lower row, resistor below."""
-    # Draw the two-finger diode with its drains on the gate bar and its sources on the right
-    strips, bars = lower.mos(1.5, DIODE_Y, 7.0, 0.15, ["left"] * 2)
+    # Draw the eight-finger diode with its drains on the gate bar and its sources on the right
+    strips, bars = lower.mos(1.5, DIODE_Y, 7.0, 0.15, ["left"] * 8)
     bar = bars[0]
     for index, strip in enumerate(strips):
         if index % 2:
