@@ -44,8 +44,10 @@ Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 
 * pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, 3/16 of a ring tail
-Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nfet L 0.5 at Vgs 0.85: 13 uA/um, about 3/16 of a ring tail
+* w 2.96 rather than 3 lifts every band by about 1.3%, which puts 800 MHz in band 7 at ff and
+* -40 C far enough under mid-rail to hold it at 125 C (doc/failures/vco-hold-margin.md)
+Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.96 l=0.5 nf=1 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
 
 * Replica half cell
 * a quarter of a ring stage (tail w 16, loads w 3.5)
