@@ -205,29 +205,32 @@ and the slow ring's fastest band bind.
 
 The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the
 configuration passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout
-fault (`ring_switch_open`). The schematic figures below come from `signoff sim
-signoff/ring_core.toml ring --corner C` before the layout existed. The extracted ones come
-from the same bench on three drawings: the first (commit c196e69, `signoff run`), the
-folded single row (commit 535cbb2, `signoff run`) and the present two rows of two stages
-(commit 94c8e50, `signoff run`), each run taking about 0.4 processor-minutes.
+fault (`ring_switch_open`). The drawn ring is 49.4 x 68.7 um (3428.6 um2), with stage
+columns 17.6 um apart for the 16 um tails, and it puts 8.8 to 9.4 fF of wiring on every
+ring node. The figures below come from `signoff sim signoff/ring_core.toml ring --corner C
+-j 1` on commit 98c688a, on the extracted ring and, with `--schematic`, on the schematic,
+which now carries no wire load on the ring nodes.
 
-| Corner | Band 0 at VDD/2: schematic / first / folded / two rows (MHz) | Band 0 carried to 0.5 V, two rows (MHz) | Band 15 at VDD/2: schematic / first / folded / two rows (MHz) | Band 15 carried to 1.3 V, two rows (MHz) |
+| Corner | Band 0 at VDD/2, extracted / schematic (MHz) | Band 0 carried to 0.5 V, extracted (MHz) | Band 15 at VDD/2, extracted / schematic (MHz) | Band 15 carried to 1.3 V, extracted (MHz) |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 455.2 / 327.3 / 400.9 / 412.5 | 377.8 | 1006.9 / 532.4 / 741.4 / 778.4 | 850.1 |
-| ss, 1.71 V, -40 °C, high R and C | 299.8 / 221.3 / 267.7 / 274.7 | 254.0 | 767.1 / 393.6 / 558.5 / 587.5 | 647.9 |
-| ff, 1.89 V, -40 °C, low R and C | 652.9 / 451.4 / 564.6 / 583.4 | 529.0 | 1340.2 / 690.5 / 973.8 / 1025.3 | 1108.6 |
+| tt, 1.8 V, 27 °C | 424.1 / 462.6 | 388.3 | 1044.6 / 1422.7 | 1140.7 |
+| ss, 1.71 V, -40 °C, high R and C | 286.4 / 309.2 | 264.9 | 838.1 / 1169.1 | 924.3 |
+| ff, 1.89 V, -40 °C, low R and C | 600.9 / 663.4 | 544.9 | 1350.7 / 1850.5 | 1460.4 |
 
-The two-row drawing puts 8.0 to 8.8 fF of wiring on every ring node, against about 21 fF
-on the first drawing and the 4 fF that the schematic runs assumed, so band 15 runs at 0.77
-of its schematic and misses its row at ss (`doc/failures/ring-layout-wiring.md`). Every run
-of this table also placed that 4 fF estimate (a 1.41 x 1.41 um MIM capacitor) on each ring
-node, beside the extracted wiring where there was any. The bench no longer places it, so
-the extracted figures of a new run come out faster. The bands are not recentred on the
-extracted ring yet. `make ring` runs the bench at `CORNER`.
+Both rows are met at every corner on the extracted ring. The schematic alone misses
+band0_reach at ff (601.6 MHz at 0.5 V), because the band plan is centred on the drawn
+wiring. The ring was resized for it: tails of 16/0.5 in place of 12/0.5, loads of 3.5/0.35,
+binary band capacitors of 4.7 to 37.8 fF with switches as wide as their capacitors are
+large, and vco_ctrl's replica and diode scaled to match (`doc/failures/ring-recentre.md`).
+Earlier drawings missed band15_reach at ss (`doc/failures/ring-layout-wiring.md`), and
+their ring bench runs also carried a 4 fF wire estimate on top of the extracted wiring
+(`doc/failures/ring-bench-wire-estimate.md`). `make ring` runs the bench at `CORNER`.
 
 `signoff/sukvane.toml` gives ring_core its layout too, so every bench there that reaches
-the ring simulates the extracted netlist, with no estimate on the ring nodes. No figure of
-the main table comes from the extracted ring yet.
+the ring (vco, loop, model, phases, powerdown, band_change, curve_check) simulates the
+extracted netlist with schematic converters, and no bench places a wire estimate on a ring
+node. The wiring from a ring port to its converters, outside the ring cell, is not in
+these benches, because the converters and the top level are not drawn.
 
 The loop bench uses the specification's two runs in place of one whole
 transistor loop at every corner, because the whole loop takes over an hour at

@@ -67,7 +67,7 @@ With the stand-in, C5 reaches 848.3 MHz at 1.3 V at ss (6.0% over 800 MHz) and 5
 
 ## Drawn ring
 
-C5 was drawn in commit 37d7f74 with its capacitors at 1.32 times their first areas. Commit 8f1614c then scaled them to 1.42 times, and merge 2ebf092 brought in the benches without the wire estimate. The sizes in the circuits since then are:
+C5 was drawn in commit 37d7f74 with its capacitors at 1.32 times their first areas. Commit 8f1614c then scaled them to 1.42 times, and merge 2ebf092 brought in the benches without the wire estimate. The sizes of commit 8f1614c were:
 
 | Device | Before | C5 | Drawn (commit 8f1614c) | Reason |
 |---|---|---|---|---|
@@ -103,6 +103,38 @@ Both rows of `signoff/ring_core.toml` are met at every corner, band 15 with 26.7
 The tails gain a third of their area, so their threshold mismatch falls to about 0.87 of before, and the loads gain a sixth. The pairs keep their area. The bank's MIM area grows from 20.5 um2 a node to 29.1 um2 (27.0 um2 with C5), about 69 um2 over the eight nodes. The larger tails and the replica add about 30% to the gate area on vbn (35.5 against 27 um2).
 
 The supply currents were read with a scratch copy of the ring bench's band 15 deck for C5 at tt and mid-rail, with the ring and vco_ctrl on supplies of their own, averaged from 10 to 20 ns. The ring draws 932.2 uA against 703.4 uA, and vco_ctrl 167.3 uA against 154.4 uA. That adds about 0.44 mW at tt, which takes the 8.78 mW of the power row to about 9.2 mW against 12 mW. The converters' current in that deck follows band 15's own frequency, so it is not compared. The drawn ring's larger capacitors are all off in band 15, so these currents hold for it too.
+
+## Binary band switches
+
+### Seen
+
+The vco bench on the drawn ring of commit 8f1614c (`signoff sim signoff/sukvane.toml vco --corner ss -j 1`, extracted ring) read steps between adjacent bands at mid-rail that jumped about, 9.7% from band 10 to 11 and 2.0% from band 11 to 12 at ss:
+
+| Bands | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 | 7-8 | 8-9 | 9-10 | 10-11 | 11-12 | 12-13 | 13-14 | 14-15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Step at ss, commit 8f1614c (%) | 5.4 | 4.7 | 6.1 | 3.4 | 6.4 | 5.8 | 7.6 | 6.0 | 8.5 | 6.9 | 9.7 | 2.0 | 9.7 | 6.8 | 10.3 |
+| Step at ss, commit 0e6a715 with the vco_ctrl diode of commit 98c688a (%) | 4.5 | 4.8 | 5.0 | 5.0 | 5.4 | 5.8 | 6.1 | 6.0 | 6.7 | 7.2 | 7.6 | 8.7 | 8.5 | 9.7 | 9.6 |
+
+The hold margin at ss fell to 2 mV. At 1.71 V and -40 °C a one-count search error takes band 11 for 600 MHz, and at 125 °C band 11 needs 0.502 V for it. A 9.7% step leaves the neighbour's lock point half a step from mid-rail, and the ring runs about 6% faster at 125 °C than at -40 °C at ss and 1.71 V, so the two together took the lock point to the window's edge.
+
+### Cause
+
+The quarter-width switches of C5 (0.42, 0.42, 0.5 and 1 um) put a larger on-resistance behind the larger capacitors. Bit 2's 15.2 fF sat behind a switch 1.2 times as wide as bit 0's, which carries 3.7 fF, so its RC was about 3.4 times bit 0's, and bit 3's about 3.6 times. The stage's edge then charged less of bits 2 and 3 than of bits 0 and 1. The MIM perimeter also makes the small capacitors relatively larger (4.7 fF for bit 0 with its 0.19 fF/um edge), so the weights ran at about 1 : 1.87 : 3.66 : 7.37 even before the switches.
+
+### Fix
+
+Commit 0e6a715 makes the capacitors binary with their perimeter (sides 1.36, 1.99, 2.89 and 4.16 um for 4.7, 9.5, 18.9 and 37.8 fF) and each switch as wide as its capacitor is large (0.42, 0.84, 1.68 and 3.36 um), so every bit sees the same RC and the same off-drain share. The off-level diode is back at 56/0.15 in eight fingers, 17 times the widest switch. The wider switches cost band 15 some speed through their off drains, and the ring bench (`signoff sim signoff/ring_core.toml ring --corner C -j 1`, extracted) then read band 15 at 918.7 MHz at ss and band 0 at 539.6 MHz at ff at the window's ends, against 1013.7 and 582.9 MHz with C5's switches. Both rows keep their margins.
+
+With the binary switches the vco bench read the hold margin as 231 mV at tt and 145 mV at ss, but 35 mV at ff, under the 40 mV of the design row. At 1.89 V and -40 °C search took band 7 for 800 MHz just under mid-rail (band 7 runs 801 MHz at 0.945 V), and at 125 °C band 7 needs 1.265 V for it, because the ring slows by 7.5 to 9.5% hot at ff. Search takes the band nearest the target at mid-rail, so the hold at ff depends on where the targets fall between two bands. A scan of the measured curves, scaled by a common factor with the hot curves taken as the cold ones times the hot-to-cold ratio of the tuned bands, put every target's margin at ff over 40 mV for a lift of 1.0 to 2.0%, and kept tt and ss above 100 mV. Commit 98c688a narrows vco_ctrl's nfet diode from 3 to 2.96 um, which lifts every band by about 1.3%.
+
+| vco bench, extracted ring | tt | ss | ff |
+|---|---|---|---|
+| Hold margin, commit 0e6a715 (mV) | 231 | 145 | 35 |
+| Hold margin, commit 98c688a (mV) | 85 | 127 | FF_HOLD |
+| Least search margin, commit 98c688a (%) | 7.56 | 4.92 | 10.52 |
+| Least Kvco/f over the window, commit 98c688a (1/V) | 0.228 | 0.181 | 0.233 |
+
+The runs were `signoff sim signoff/sukvane.toml vco --corner C -j 1` at each corner, on the extracted ring. The hold margin at tt fell from 231 to 85 mV with the lift: at 1.8 V search at -40 °C now takes band 11 for 800 MHz, which needs 1.215 V at 125 °C. The scan at tt compared each end of the range with 27 °C rather than the two ends with each other, so it missed that case. It also takes one temperature ratio for every band and no second supply, so it is a guide to where the targets fall and not a measurement.
 
 ## Not run
 
