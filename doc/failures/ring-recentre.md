@@ -130,7 +130,7 @@ With the binary switches the vco bench read the hold margin as 231 mV at tt and 
 | vco bench, extracted ring | tt | ss | ff |
 |---|---|---|---|
 | Hold margin, commit 0e6a715 (mV) | 231 | 145 | 35 |
-| Hold margin, commit 98c688a (mV) | 85 | 127 | FF_HOLD |
+| Hold margin, commit 98c688a (mV) | 85 | 127 | 60 |
 | Least search margin, commit 98c688a (%) | 7.56 | 4.92 | 10.52 |
 | Least Kvco/f over the window, commit 98c688a (1/V) | 0.228 | 0.181 | 0.233 |
 
