@@ -70,41 +70,41 @@ carry no estimate, because their wiring comes with the extracted ring.
 
 ## Results
 
-Every figure below comes from a schematic simulation of the transistor blocks with estimated wire loads, or from the loop model fed by such simulations. None comes from an extracted layout yet. Unless a row says otherwise, every figure comes from one clean-clone CI run of commit e5d9c08 (`.ci/run`, that is `signoff run signoff/sukvane.toml` with every bench at tt, ss and ff and the phases and converter decks over 30 mismatch samples at tt), with the sixteen-band ring, the second tuned follower in vco_ctrl and the converter with its power-down input.
+The oscillator, loop, model, phases and power-down figures below come from the drawn ring core, extracted with its capacitance (`signoff/sukvane.toml` gives ring_core its layout), with every other block on its schematic, or from the loop model fed by such simulations. They come from `signoff sim signoff/sukvane.toml BENCH --corner C -j 1` runs of commit 98c688a, one bench and corner at a time, with the phases deck over 30 mismatch samples at tt. The logic and converter figures do not reach the ring, and they come from the clean-clone CI run of commit e5d9c08 (`.ci/run`), on the schematic.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
-| Lowest band frequency in the window (MHz) | at most 600 | 386.2 | 288.9 | 544.2 | vco bench, schematic |
-| Highest band frequency in the window (MHz) | at least 800 | 1119.9 | 867.4 | 1472.1 | vco bench, schematic |
-| Least overlap of adjacent bands (%) | at least 15 | 71.7 | 64.7 | 77.7 | vco bench, schematic |
-| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 873.6 | | vco bench at the crossing, schematic |
-| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 502.2 | vco bench at the crossing, schematic |
-| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 276 | 313 | 62 | vco bench at the corner's supply and 1.71 V, schematic |
-| Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.40 | 4.62 | 4.13 | vco bench, schematic |
-| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.242 | 0.214 | 0.238 | vco bench, schematic |
-| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: settling run, then the transistor run started in lock |
-| Static phase error in lock (ps) | at most 200 | 8.6 | 21.7 | 8.1 | loop bench, the last five cycles before the step |
-| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.01 | -0.01 | -1.33 | loop bench |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 8.776 | | | loop bench, transistor run started in lock, over its plain cycles |
-| Model agreement on a 1 ns step (%) | at most 20 | 5.70 | 6.62 | 5.07 | loop bench, model against the schematic transistor loop |
-| Lock time after band search (µs) | at most 3 | 1.24 to 1.43 | 1.60 to 1.93 | 0.89 to 1.23 | model |
-| Fine bandwidth (MHz) | 1.6 to 4 | 2.207 to 2.938 | 2.109 to 3.029 | 2.027 to 2.940 | model |
-| Fine phase margin (°) | at least 55 | 66.47 to 67.45 | 67.13 to 67.56 | 62.59 to 66.31 | model |
-| Coarse bandwidth (MHz) | at most 10 | 4.868 to 6.652 | 5.047 to 7.109 | 4.191 to 6.578 | model |
+| Lowest band frequency in the window (MHz) | at most 600 | 361.0 | 273.7 | 501.8 | vco bench, extracted ring |
+| Highest band frequency in the window (MHz) | at least 800 | 1154.8 | 914.6 | 1478.6 | vco bench, extracted ring |
+| Least overlap of adjacent bands (%) | at least 15 | 68.5 | 60.0 | 71.5 | vco bench, extracted ring |
+| Highest frequency, ss at -40 °C (MHz) | at least 800 | | 932.9 | | vco bench at the crossing, extracted ring |
+| Lowest frequency, ff at 125 °C and 1.71 V (MHz) | at most 600 | | | 459.6 | vco bench at the crossing, extracted ring |
+| Hold margin over -40 to 125 °C (mV) | at least 0 (design 40) | 85 | 127 | 60 | vco bench at the corner's supply and 1.71 V, extracted ring |
+| Search margin, worst of 600, 700 and 800 MHz and the bands a one-count error takes (%) | at least 2 (design) | 7.56 | 4.92 | 10.52 | vco bench, extracted ring |
+| Least Kvco/f over the window (1/V) | at least 0.22 (design) | 0.228 | 0.181 | 0.233 | vco bench, extracted ring |
+| Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: settling run, then the transistor run started in lock, extracted ring |
+| Static phase error in lock (ps) | at most 200 | 9.2 | 22.3 | 9.5 | loop bench, the last five cycles before the step, extracted ring |
+| Drift over those five cycles (ps) | under 2 for the figure to stand | 0.10 | 0.73 | 0.92 | loop bench, extracted ring |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.158 | 8.682 | 10.611 | loop bench, transistor run started in lock, over its plain cycles, extracted ring |
+| Model agreement on a 1 ns step (%) | at most 20 | 7.06 | 6.89 | 5.74 | loop bench, model against the transistor loop with the extracted ring |
+| Lock time after band search (µs) | at most 3 | 1.17 to 1.52 | 1.70 to 2.08 | 0.94 to 1.61 | model, fed by the extracted ring's curves |
+| Fine bandwidth (MHz) | 1.6 to 4 | 2.093 to 3.005 | 2.008 to 2.858 | 1.615 to 2.887 | model, fed by the extracted ring's curves |
+| Fine phase margin (°) | at least 55 | 66.11 to 67.46 | 67.27 to 67.55 | 58.75 to 66.20 | model, fed by the extracted ring's curves |
+| Coarse bandwidth (MHz) | at most 10 | 4.577 to 6.806 | 4.794 to 6.758 | 3.162 to 6.439 | model, fed by the extracted ring's curves |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's sixteen-band tt, ss and ff parameter sets |
-| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 28.20 | | | phases bench, schematic ring and converters |
-| Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 1.37 to 4.52 | | | phases bench, schematic ring |
-| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.64 to 51.55 | | | phases bench, schematic |
+| Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 25.12 | | | phases bench, extracted ring and schematic converters |
+| Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 0.98 to 3.64 | | | phases bench, extracted ring |
+| Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.37 to 51.41 | | | phases bench, extracted ring and schematic converters |
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
-| Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, schematic |
+| Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
 | Integrated jitter, flow slack | | not built | | | |
 
-At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss and stays open in `signoff/pending` with its analysis. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
+At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
-The phases and converter figures come from the same CI run, whose mismatch samples (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 28.2 ps at tt, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
+The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
-The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.9073 V at tt, band 15 at 1.0484 V at ss, band 6 at 0.9257 V at ff, from the sixteen-band vco runs of commits 753f9f9 and 154220b). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
+The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
 
 The band change from band 0 to band 7 of the three-bit ring read within 0.001% of the settled ring as the count window opened, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`). The bench now changes from band 0 to band 15 and was not rerun on the sixteen-band ring.
 
@@ -112,7 +112,7 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 
 | Block figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Kvco/f over VDD/3 to 2VDD/3, worst band (1/V) | 0.232 to 0.263 | 0.214 to 0.241 | 0.228 to 0.255 | vco bench, schematic |
+| Kvco/f over VDD/3 to 2VDD/3, least and greatest band figure (1/V) | 0.246 to 0.421 | 0.212 to 0.404 | 0.233 to 0.424 | vco bench, extracted ring, commit 98c688a |
 | Fine-path dead zone (ps) | 0 | 0 | 0 | pfd deck, schematic |
 | Fine-path PFD gain (µA) | 22.4 | 16.86 | 28.32 | pfd deck, schematic |
 | Fine pump up / down at code 01 (µA) | 19.38 / 19.44 | 15.94 / 16.00 | 24.12 / 24.21 | pump deck, schematic |
@@ -125,11 +125,11 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 
 The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
 
-The tuning plot shows the sixteen bands of the vco bench at tt in the CI run of commit 03c052d, drawn by `scripts/plot_tuning.py`. The lock and step plots come from the loop bench at tt on commit 9d51db9, with the three-bit ring, drawn by `scripts/plot_lock.py` and `scripts/plot_step.py`, and were not redrawn, because `make loop` was not run on the sixteen-band ring.
+The tuning plot shows the sixteen bands of the vco bench at tt on the extracted ring of commit 98c688a (`signoff sim signoff/sukvane.toml vco --corner tt`), drawn by `scripts/plot_tuning.py`. The lock and step plots come from the loop bench at tt on commit 9d51db9, with the three-bit ring, drawn by `scripts/plot_lock.py` and `scripts/plot_step.py`, and were not redrawn, because `make loop` was not run on the sixteen-band ring.
 
 ![Lock transient, schematic transistor loop at tt](doc/plots/lock_tt.png)
 
-![Tuning curves, schematic at tt](doc/plots/tuning_tt.png)
+![Tuning curves, extracted ring at tt](doc/plots/tuning_tt.png)
 
 ![1 ns reference step, model against the schematic transistor loop at tt](doc/plots/step_tt.png)
 
