@@ -133,6 +133,23 @@ The hold at fast with high passives and 1.89 V was run with the vco bench's own 
 
 At ss with low passives the least margin is band 7 for 600 MHz, which search takes at -40 °C and which needs 0.664 V at 125 °C, both at 1.71 V. At ff with high passives it is band 13 for 800 MHz, which a one-count error takes at 125 °C and 1.89 V and which needs 0.674 V at -40 °C. Both margins are well above 0 mV, against -89 mV on the three-bit ring and 40 mV in the `scripts/vco_drift.py` run above, so the hold holds at both passive crossings. The least Kvco/f of 0.164 /V at ss with low passives lies in the top step of band 15, as at ss (`doc/failures/vco-gain-window-top.md`); no row holds the window's gain at a crossing.
 
+## Extracted ring
+
+The ring core is now drawn, and every bench of `signoff/sukvane.toml` that reaches it simulates the extracted ring with the other blocks on their schematics. The vco bench ran at both process and temperature crossings as the crossing points of the ss and ff runs (`signoff sim signoff/sukvane.toml vco --corner ss -j 1`, and `--corner ff --at temp=125 --at vdd=1.71 -j 1`), and `make crossing-hold` ran it at both passive crossings, each corner of `build/crossings.toml` run on its own with `SUKVANE_JOBS=2`. Every run was on commit 98c688a.
+
+| Case | f_low (MHz) | f_high (MHz) | Worst search margin (%) | Least Kvco/f over the window (1/V) | Hold margin (mV) |
+|---|---|---|---|---|---|
+| slow and cold | 243.0 | 932.9 | not run | not run | at the ss corner, 127 |
+| fast and hot, low supply | 459.6 | 1204.1 | not run | not run | at the ff corner's 1.71 V, 60 or more |
+| slow with low passives | 401.6 | 1008.4 | 3.87 | 0.131 | none, search fails at -40 °C |
+| fast with high passives | 332.3 | 1268.4 | 7.98 | 0.260 | 39 |
+
+At the process and temperature crossings the bench tunes only bands 0 and 15, for the two range rows, and both rows hold. The hold margins of the ss and ff corners cover both temperature ends at 1.71 V.
+
+At ss with low passives, search at 125 °C takes bands 7, 10 and 12 for 600, 700 and 800 MHz with 3.87% or more of margin. At -40 °C and 1.71 V, search takes band 8 for 600 MHz, whose range between VDD/3 and 2VDD/3 is 564.7 to 628.4 MHz. Its gain of 63.7 MHz over that span asks for a pump scale of 1.87 (0.198 times 600 MHz over the gain), past the largest code's 1.5 with its 15% allowance, so the logic raises cal_fail and the bench stops without a hold figure. Every band's range there is 8.9 to 11.7% of its frequency, against 13.3 to 15.6% at 125 °C and 17.7 to 20.9% at the ss corner. This is the gain spread of `vco-gain-crossings` at a crossing that adds low passives to the slow and cold case (`doc/failures/cal-fail-slow-cold-low-passives.md`), listed as `cal-fail-slow-cold-low-passives` in `signoff/pending`.
+
+At ff with high passives the least margin is 39 mV, where search at -40 °C and 1.89 V takes band 11 for 800 MHz, which needs 1.261 V at 125 °C. That is inside the window and 1 mV under the 40 mV design target, which no row holds at a crossing. The figures come from the run's point at -40 °C, which is the crossing itself; the run of the crossing corner was stopped once that point had ended.
+
 ## Not run
 
 The transistor loop is not run at any crossing, and neither is the phases bench, whose band and vctrl are recorded for the three sign-off corners only.
