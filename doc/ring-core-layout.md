@@ -8,7 +8,7 @@ The plot is generated from the GDS by `make layout-plot` (`scripts/plot_layout.p
 
 ## Floorplan
 
-The block is 49.35 x 68.7 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
+The block is 49.35 x 69.47 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
 
 - the shared vss rail with its substrate tap, and the vbn line on metal3 over it, drawn once for both rows,
 - the tails and, above them, the input pairs,
@@ -18,7 +18,7 @@ The block is 49.35 x 68.7 um. The four stages stand in two rows of two columns o
 
 Each column is as wide as its 16 um tail needs. The input pairs and the loads stand 2 um in from the column's edge (`INSET` in `layout/ring_core.py`), centred over the tail. Each load keeps its outer edge, so the 3.5 um loads grow towards the column's centre.
 
-The 0.5 pF voff gate capacitor stands left of stage 1, and the two-finger voff diode (w = 7 um a finger) left of stage 4. The voff resistor lies under the lower row as seven straight xhigh_po segments of l = 25 um, joined in series by metal1 at alternate ends. The four band inverters stand left of the upper banks, each level with its band line. Every band line runs on metal2 under the banks of both rows, and a metal3 riser left of the block joins the upper and the lower line of each bit. The two vbp lines are joined on metal3 left of the stages. The vdd rails are joined on metal2 at the right edge together with the resistor's vdd end, and the three vss rails on a second metal2 line beside it.
+The 0.5 pF voff gate capacitor stands left of stage 1, and the eight-finger voff diode (w = 7 um a finger) left of stage 4. The voff resistor lies under the lower row as seven straight xhigh_po segments of l = 25 um, joined in series by metal1 at alternate ends. The four band inverters stand left of the upper banks, each level with its band line. Every band line runs on metal2 under the banks of both rows, and a metal3 riser left of the block joins the upper and the lower line of each bit. The two vbp lines are joined on metal3 left of the stages. The vdd rails are joined on metal2 at the right edge together with the resistor's vdd end, and the three vss rails on a second metal2 line beside it.
 
 Stages 2 and 4 are drawn mirrored, with their p node on the left, so every hop within a row and every hop between the rows keeps its side. The ring inverts between stage 4 and stage 1, so the two hops of stage 4 change sides. Each stage is otherwise symmetric about its column's centre.
 
@@ -31,7 +31,7 @@ The track lengths are those that `track_spans()` and the hop geometry of `layout
 
 The bridges keep the hops between the rows off the shared rail. Along the rail on metal2 (commit 65684b2) they put 2.5 to 3.0 fF on vss, against 1.9 to 2.3 fF with the bridges (commit 8fc2d3c). vbn stops at the second column's tail so that it does not run beside that column's bridges.
 
-Every bank is one cell (`ring_bank`), placed at its node's strap with the same orientation on every node of a row and mirrored in the lower row. From its foot it holds bits 3, 2, 1 and 0 on slots 2 um apart, each a switch with its capacitor above it. The switches share a right edge 0.88 um from the strap, flush with the smallest plate's bottom plate. The top plates reach metal4 through one via3 column and join on a 0.34 um metal4 strap down the bank's centre, which continues over the vdd rail to the load drain. Each switch drain reaches its bottom plate through a via1 and via2 stack on a metal3 tab below the capm, since via2 may not sit under it. A vss tap column 1.36 um from the strap carries the switch sources. At the earlier 1.275 um the first drawing with the resized switches put their diffusion 0.245 um from the tap, under the 0.27 um of difftap.3, and KLayout reported 32 errors and Magic 432. The outer vss rail is placed from the slot heights, 18.41 um above the lowest band line (16.8 um with the earlier capacitors), so it follows the capacitors when they are resized.
+Every bank is one cell (`ring_bank`), placed at its node's strap with the same orientation on every node of a row and mirrored in the lower row. From its foot it holds bits 3, 2, 1 and 0 on slots 2 um apart, each a switch with its capacitor above it. The switches are 0.42, 0.84, 1.68 and 3.36 um wide for bits 0 to 3, as wide as their capacitors are large, and share a right edge 0.88 um from the strap, flush with the smallest plate's bottom plate. The top plates reach metal4 through one via3 column and join on a 0.34 um metal4 strap down the bank's centre, which continues over the vdd rail to the load drain. Each switch drain reaches its bottom plate through a via1 and via2 stack on a metal3 tab below the capm, since via2 may not sit under it. A vss tap column 1.36 um from the strap carries the switch sources. At the earlier 1.275 um the first drawing with the resized switches put their diffusion 0.245 um from the tap, under the 0.27 um of difftap.3, and KLayout reported 32 errors and Magic 432. The outer vss rail is placed from the slot heights, 18.78 um above the lowest band line (16.8 um with the earlier capacitors), so it follows the capacitors when they are resized.
 
 ## Ports
 
@@ -48,54 +48,56 @@ Every port is labelled in the top cell.
 
 ## Results
 
-These figures come from `signoff run signoff/ring_core.toml --only drawn -j 1` and `signoff run signoff/ring_core.toml --only faults -j 1` on commit 04aea52, whose ring netlist and drawing are those of commit 8f1614c. They are extracted-layout figures. The wiring of each node below is summed from the netlist of the pex check (`netlists/ring_core.spice` in the run's folder), which is the same netlist that `signoff extract signoff/ring_core.toml ring_core` writes to `build/extracted/`.
+These figures come from `signoff run signoff/ring_core.toml -j 3` and `signoff extract signoff/ring_core.toml ring_core` on commit b6cd5e4, whose ring netlist and drawing are those of commit 0e6a715 (binary switches and capacitors). The run ended SIGNOFF PASS. They are extracted-layout figures. The wiring of each node below is summed from the netlist of the pex check (`netlists/ring_core.spice` in the run's folder), which is the same netlist that `signoff extract signoff/ring_core.toml ring_core` writes to `build/extracted/`.
 
 | Check | Result |
 |---|---|
 | Magic DRC, full rules | 0 errors |
 | KLayout, kit deck (sky130A_mr.drc, FEOL, BEOL, off-grid) | 0 errors |
 | LVS, Magic and netgen | circuits match uniquely, 119 devices and 57 nets on each side |
-| Block | 49.35 x 68.7 um |
-| Area (ring_core.area_um2) | 3392.1 um2 |
-| Wiring capacitance (ring_core.wiring_fF, sum of extracted capacitors) | 255.7 fF |
+| Block | 49.35 x 69.47 um |
+| Area (ring_core.area_um2) | 3428.6 um2 |
+| Wiring capacitance (ring_core.wiring_fF, sum of extracted capacitors) | 275.8 fF |
 | Planted fault (ring_switch_open) | caught by lvs, 89 nets in the layout against 57 |
 
-The fault's patch (`tests/faults/ring_switch_open.patch`) was rebased on the resized bank.
+The fault's patch (`tests/faults/ring_switch_open.patch`) was rebased on the resized bank, and the run above caught it.
 
 The wiring on each ring node, summed over every extracted capacitor on it, is given below beside the two-row drawing with the earlier sizes (commit be61b2d, extracted the same way).
 
-| Node | Hop | Earlier sizes (fF) | This drawing (fF) | To other ring nodes (fF) | To its complement (fF) |
-|---|---|---|---|---|---|
-| n1 | within the row | 7.97 | 8.79 | 1.63 | 0.87 |
-| p1 | within the row | 8.39 | 9.25 | 1.79 | 0.87 |
-| n2 | to the other row | 8.34 | 8.77 | 1.46 | 0.79 |
-| p2 | to the other row | 8.35 | 8.90 | 1.61 | 0.79 |
-| n3 | within the row | 8.25 | 9.18 | 2.12 | 0.96 |
-| p3 | within the row | 8.24 | 9.07 | 1.42 | 0.96 |
-| n4 | to the other row | 8.83 | 9.36 | 1.83 | 0.86 |
-| p4 | to the other row | 8.75 | 9.24 | 1.66 | 0.86 |
+| Node | Hop | Earlier sizes (fF) | Commit 8f1614c (fF) | This drawing (fF) | To other ring nodes (fF) | To its bottom plates (fF) |
+|---|---|---|---|---|---|---|
+| n1 | within the row | 7.97 | 8.79 | 8.88 | 1.63 | 1.74 |
+| p1 | within the row | 8.39 | 9.25 | 9.34 | 1.80 | 1.74 |
+| n2 | to the other row | 8.34 | 8.77 | 8.85 | 1.46 | 1.74 |
+| p2 | to the other row | 8.35 | 8.90 | 8.99 | 1.61 | 1.74 |
+| n3 | within the row | 8.25 | 9.18 | 9.27 | 2.12 | 1.74 |
+| p3 | within the row | 8.24 | 9.07 | 9.15 | 1.42 | 1.74 |
+| n4 | to the other row | 8.83 | 9.36 | 9.45 | 1.84 | 1.74 |
+| p4 | to the other row | 8.75 | 9.24 | 9.32 | 1.67 | 1.74 |
+
+The binary capacitors of commit 0e6a715 add about 0.08 fF of bottom-plate edge to every node over commit 8f1614c. The paragraph below breaks down the wiring of commit 8f1614c.
 
 The rest of each node's wiring goes to vss (2.22 to 2.49 fF), to vdd (1.55 to 1.92 fF), to bottom plates (1.66 fF on every node, 1.63 fF of it to its own bank's bits 3 to 0 at 0.67, 0.46, 0.32 and 0.18 fF, against 1.39 fF with the earlier capacitors), to the tail node of its own stage (0.52 to 0.81 fF) and to vbp and vbn (0.43 to 0.89 fF together). The nodes whose hops stay within a row gained 0.82 to 0.93 fF over the earlier sizes, and those that cross the rows 0.43 to 0.55 fF. About 0.24 fF of every node's gain goes to its larger bottom plates, and most of the rest of the larger gain follows the 4 um longer tracks within a row. Both kinds of node now carry 9.07 fF on average, and the eight nodes spread over 0.59 fF.
 
 The wiring stays above the 7 fF once aimed at, but the resized ring meets both band rows with it. Scratch variants of commit 8fc2d3c, with the earlier sizes, extracted by Magic alone with the kit's magicrc and `extract all` because some of them do not pass LVS, show where it stays. Without the banks every node carried 5.5 to 6.4 fF, so each bank added about 2.8 fF, of which about 1.4 fF went to its bottom plates and about 0.8 fF to vss, most likely from the metal4 strap over the switch gaps, since removing the band switches under it saved only 0.04 fF. The share to the bottom plates follows each capacitor's side, and narrowing the strap from 0.4 to 0.34 um took only 0.06 fF off it, so most of it is the capacitors' own edges. That narrowing moved band 15 by less than 0.1%. The channel pitch hardly matters: pitches of 1.2 and 1.6 um and a load 0.6 um further from the channel moved every node by less than 0.1 fF, and a metal4 bridge (tried on commit 981974a) added as much to vss as it took from vbn.
 
-The extracted netlist (`build/extracted/ring_core.spice`) keeps the voff diode as two fingers of w = 7 um and the resistor as seven segments of l = 25 um. LVS merges both, so the schematic keeps its w = 14 nf = 2 diode and its l = 175 resistor.
+The extracted netlist (`build/extracted/ring_core.spice`) keeps the voff diode as eight fingers of w = 7 um and the resistor as seven segments of l = 25 um. LVS merges both, so the schematic keeps its w = 56 nf = 8 diode and its l = 175 resistor.
 
 ### Ring bench on the resized ring
 
-`signoff sim signoff/ring_core.toml ring --corner C -j 1` was run at tt, ss and ff in turn on commit 04aea52, once on the extracted ring and once more with `--schematic`. Neither deck places anything on the ring nodes beyond the ring's own netlist, so the extracted ring carries exactly the wiring of the table above and the schematic carries no wiring. Every figure is in MHz, at vctrl = VDD/2 or carried from there at 0.22 /V to the window's near end, 0.5 V for band 0 and 1.3 V for band 15.
+`signoff sim signoff/ring_core.toml ring --corner C -j 1` was run at tt, ss and ff on commit 98c688a, once on the extracted ring and once more with `--schematic`. Neither deck places anything on the ring nodes beyond the ring's own netlist, so the extracted ring carries exactly the wiring of the table above and the schematic carries no wiring. Every figure is in MHz, at vctrl = VDD/2 or carried from there at 0.22 /V to the window's near end, 0.5 V for band 0 and 1.3 V for band 15.
 
 | Corner | Band 0 at VDD/2, schematic / extracted | Band 0 carried to 0.5 V, schematic / extracted | Band 15 at VDD/2, schematic / extracted | Band 15 carried to 1.3 V, schematic / extracted |
 |---|---|---|---|---|
-| tt, 1.8 V, 27 °C | 505.4 / 459.2 | 462.8 / 420.5 | 1548.0 / 1132.1 | 1690.5 / 1236.3 |
-| ss, 1.71 V, -40 °C, high R and C | 335.4 / 308.6 | 310.2 / 285.4 | 1289.7 / 919.2 | 1422.3 / 1013.7 |
-| ff, 1.89 V, -40 °C, low R and C | 715.8 / 642.9 | 649.0 / 582.9 | 1991.4 / 1449.9 | 2153.2 / 1567.6 |
+| tt, 1.8 V, 27 °C | 462.6 / 424.1 | 423.6 / 388.3 | 1422.7 / 1044.6 | 1553.6 / 1140.7 |
+| ss, 1.71 V, -40 °C, high R and C | 309.2 / 286.4 | 285.9 / 264.9 | 1169.1 / 838.1 | 1289.4 / 924.3 |
+| ff, 1.89 V, -40 °C, low R and C | 663.4 / 600.9 | 601.6 / 544.9 | 1850.5 / 1350.7 | 2000.8 / 1460.4 |
 
-The extracted ring meets both rows of `signoff/ring_core.toml` at every corner. Band 0 reaches 582.9 MHz at ff against at most 600 MHz, and band 15 reaches 1013.7 MHz at ss against at least 800 MHz. The band15_reach row is no longer in `signoff/pending`. The drawn wiring slows band 15 to 0.71 to 0.73 of the schematic and band 0 to 0.90 to 0.92. The schematic's band 0 at ff (649.0 MHz) is over the band0_reach limit, because the band plan is sized for the drawn ring and the schematic has none of its wiring. The capacitors are 1.42 times their first areas rather than the 1.32 first planned, for the vco bench's search at ff (`doc/failures/ring-recentre.md`). The vco bench on this ring is reported in the README.
+The extracted ring meets both rows of `signoff/ring_core.toml` at every corner. Band 0 reaches 544.9 MHz at ff against at most 600 MHz, and band 15 reaches 924.3 MHz at ss against at least 800 MHz. The drawn wiring slows band 15 to 0.72 to 0.73 of the schematic and band 0 to 0.91 to 0.93. The schematic's band 0 at ff (601.6 MHz) is just over the band0_reach limit, because the band plan is sized for the drawn ring and the schematic has none of its wiring. `doc/failures/ring-recentre.md` gives the steps from the first resized drawing (commit 37d7f74) to this one: capacitors at 1.42 times their first areas, then binary capacitors with switches weighted to match, then vco_ctrl's diode narrowed for the ff hold. The vco bench on this ring is reported in the README.
 
 Every extracted ring bench figure before merge 2ebf092 also carried a 1.41 x 1.41 um MIM capacitor of about 4 fF on every ring node. That was the schematic's wire estimate, which the shared deck builder placed on top of the extracted wiring. This holds for the tables that this page and the README gave for the first, folded and two-row drawings, and for their schematic columns, which carried the estimate as intended. The two-row drawing's figures with and without it are in `doc/failures/ring-bench-wire-estimate.md`.
 
-These runs are not a sign-off. They are separate `signoff run --only` and `signoff sim` runs, not one full `signoff run signoff/ring_core.toml`.
+The ring bench runs above are `signoff sim` runs, not a sign-off. The full `signoff run signoff/ring_core.toml` of commit b6cd5e4 ended SIGNOFF PASS.
 
 ## Checks while drawing
 
