@@ -70,7 +70,7 @@ carry no estimate, because their wiring comes with the extracted ring.
 
 ## Results
 
-The oscillator, loop, model, phases and power-down figures below come from the drawn ring core, extracted with its capacitance (`signoff/sukvane.toml` gives ring_core its layout), with every other block on its schematic, or from the loop model fed by such simulations. They come from `signoff sim signoff/sukvane.toml BENCH --corner C -j 1` runs of commit 98c688a, one bench and corner at a time, with the phases deck over 30 mismatch samples at tt. The logic and converter figures do not reach the ring, and they come from the clean-clone CI run of commit e5d9c08 (`.ci/run`), on the schematic.
+The oscillator, loop, model, phases and power-down figures below come from the drawn ring core, extracted with its capacitance (`signoff/sukvane.toml` gives ring_core its layout), with every other block on its schematic, or from the loop model fed by such simulations. They come from `signoff sim signoff/sukvane.toml BENCH --corner C -j 1` runs of commit 98c688a, one bench and corner at a time, with the phases deck over 30 mismatch samples at tt, and the clean-clone CI run of commit b6cd5e4, whose circuits are those of 98c688a, printed every one of them again to the last digit. The logic and converter figures do not reach the ring, and they come from the clean-clone CI run of commit e5d9c08 (`.ci/run`), on the schematic.
 
 | Row | Limit | tt | ss | ff | Run, view |
 |---|---|---|---|---|---|
@@ -134,6 +134,8 @@ The tuning plot shows the sixteen bands of the vco bench at tt on the extracted 
 ![1 ns reference step, model against the schematic transistor loop at tt](doc/plots/step_tt.png)
 
 A later clean-clone CI run of commit 4169730, with the bias start-up through a native device, the shared runs, KLU in the tuning and phases decks, the loop bench's plain and step runs and the settling run's halts read as delays, repeated every vco, model, logic, converter and powerdown figure of the table within the last printed digit or by mismatch sampling alone (largest spacing error 27.63 ps, ring share 0.78 to 3.91 ps, duty cycles 48.86 to 51.54%, edge spreads 6.31 / 5.36 ps at tt). Its loop bench locked at every corner and gave a static error of 8.6 ps (drift 0.01 ps) at tt, 21.7 ps (drift -0.97 ps) at ss and 9.5 ps (drift 1.21 ps) at ff, model errors of 5.67, 6.71 and 5.14%, and 8.775 mW at tt. The run took 1594 s and 166.0 processor-minutes on an eight-processor machine, the longest bench 1299 s (the loop at ff) and the model bench 6.1 to 7.6 processor-minutes a corner, and its three faults were caught. The same benches of commit 1780aeb had taken 3534 s and 372.3 processor-minutes on another machine of the same size, so the budget figures hold for the machine that printed them. That run's loop bench at ff had ended unlocked, because the settling run's own stop check read its edges to the nearest picosecond (`doc/failures/loop-settling-check.md`). A clean-clone CI run of commit 631e564, which adds the drawn ring core's own configuration (`signoff/ring_core.toml`), repeated every figure of the 4169730 run and the extracted ring's band figures, and took 1969 s and 186.9 processor-minutes (1.7 of them for the ring core's configuration), the longest bench 1573 s (the loop at ff), with both configurations ending SIGNOFF OPEN and every fault caught.
+
+The clean-clone CI run of commit b6cd5e4 (`.ci/run`, empty HOME, eight processors) exited 0 after 2193 s. `signoff/ring_core.toml` ended SIGNOFF PASS and `signoff/sukvane.toml` SIGNOFF OPEN with only the rows of `signoff/pending` open, and all four planted faults were caught. Sign-off took 181.7 processor-minutes (180.4 for the main configuration and 1.3 for the ring core), and the longest bench 1960 s of wall time (the vco bench at tt, which waits for ngspice slots). Three other processes shared the machine for most of that run, so its wall times are longer than an idle machine's.
 
 ## Getting started
 
