@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
 	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
-	crossing-converter phases converter phases-point phases-tolerance record-params
+	crossing-converter phases converter phases-point phases-tolerance record-params flow
 
 all: loop
 
@@ -31,6 +31,10 @@ gds: deps
 # Committed layout plot of the ring core, from the GDS
 layout-plot: gds
 	python3 scripts/plot_layout.py build/gds/ring_core.gds --cell ring_core --output doc/plots/ring_core_layout.png
+
+# Control logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # Unit tests of the measurements, the model and the logic helpers
 test: deps
