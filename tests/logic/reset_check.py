@@ -35,7 +35,10 @@ async def reset_outputs(dut):
     dut.reg_we.value = 0
     dut.reg_wdata.value = 0
     dut.reg_addr.value = 0
-    await Timer(1, unit="ps")
+
+    # Let a gate-level netlist's reset reach the outputs before the first sample
+    # Its cell models give each flip-flop a delay of 1 ns, where the RTL clears at once.
+    await Timer(int(os.environ.get("LOGIC_RESET_SETTLE_PS", "1")), unit="ps")
     unknown = unknown_bits(dut)
     samples = 1
 
