@@ -146,8 +146,8 @@ def main():
             continue
         if name == "timing":
             say(f"worst setup path at {value['setup_corner']}, worst hold path at {value['hold_corner']}")
-            say(f"setup_slack_ns = {value['setup_slack_ns']:.4f}")
-            say(f"hold_slack_ns = {value['hold_slack_ns']:.4f}")
+            say(f"setup_slack_ns = {value['setup_slack_ns']:.2f}")
+            say(f"hold_slack_ns = {value['hold_slack_ns']:.2f}")
             for corner, milliwatts in sorted(value["power_mw"].items()):
                 say(f"logic_power_{corner}_mw = {milliwatts:.3f}")
             say(f"logic_power_mw = {max(value['power_mw'].values()):.3f}")
