@@ -156,6 +156,10 @@ def main():
         else:
             say(f"gate_reset_unknowns = {value}")
 
+            # No row reads this figure, so the bench itself fails on it
+            if value:
+                errors.append(f"gate reset: {value} output bits of the final netlist are unknown after reset")
+
     say(f"flow bench wall time: {time.time() - started:.0f} s")
     spice.print_processor_minutes()
     if errors:
