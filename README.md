@@ -64,7 +64,7 @@ carry no estimate, because their wiring comes with the extracted ring.
 
 ## Control logic and loop model
 
-`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers.
+`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers. `doc/flow.md` gives its place and route through the stock OpenROAD flow, with the slack, power and routing figures (`make flow`, and the `flow` bench).
 
 `model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, and the fastest band and the bands that a one-count error in any count would take (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`.
 
@@ -137,7 +137,7 @@ A later clean-clone CI run of commit 4169730, with the bias start-up through a n
 
 ## Getting started
 
-You need ngspice, Icarus Verilog, Yosys, the SKY130 PDK under `$PDK_ROOT` and the
+You need ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `/opt/orfs/flow`, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
 sign-off tool `signoff`, which the project cannot run without. The Python
 packages in `requirements.txt` are installed into `build/pydeps` by the first
 make target that needs them.
@@ -157,7 +157,7 @@ make test
 
 `make vco`, `make pfd`, `make pump`, `make range`, `make div`, `make filter`,
 `make phases`, `make converter` and `make model` run one bench at `CORNER=tt` (or `ss`, `ff`), `make logic` runs the
-logic bench, and `make tables` rebuilds the sizing tables. `make plots` reruns
+logic bench, `make flow` places and routes the logic into `build/flow/` (`doc/flow.md`), and `make tables` rebuilds the sizing tables. `make plots` reruns
 the typical loop and vco benches and copies the plots that
 `scripts/plot_lock.py`, `scripts/plot_tuning.py` and `scripts/plot_step.py`
 draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
