@@ -134,3 +134,28 @@ def test_routing_count_must_match_drc_report(tmp_path, monkeypatch):
     (root / "reports" / "5_route_drc.rpt").write_text("violation type: Short\n\tsrcs: net:a\n")
     with pytest.raises(flow.BenchError):
         flow.routing(0)
+
+
+def test_unknown_gate_outputs_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: tool)
+    monkeypatch.setattr(flow, "run_flow", lambda work: None)
+    monkeypatch.setattr(flow, "timing", lambda started: flowreport.finish_figures(FINISH))
+    monkeypatch.setattr(flow, "routing", lambda started: 0)
+    monkeypatch.setattr(flow, "gate_reset", lambda work, started: 2)
+    assert flow.main() == 1
+    assert "gate_reset_unknowns = 2" in capsys.readouterr().out
+    monkeypatch.setattr(flow, "gate_reset", lambda work, started: 0)
+    assert flow.main() == 0
+
+
+def test_failed_flow_reads_nothing(tmp_path, monkeypatch, capsys):
+    def broken(work):
+        raise flow.BenchError("the flow failed")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: tool)
+    monkeypatch.setattr(flow, "run_flow", broken)
+    assert flow.main() == 1
+    assert "setup_slack_ns" not in capsys.readouterr().out

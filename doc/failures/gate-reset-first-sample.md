@@ -2,7 +2,7 @@
 
 ## Seen
 
-The logic bench's reset test, run on the flow's final netlist with the PDK's cell models, reported all 22 output bits unknown. No cycle after the first sample added an unknown bit.
+The logic bench's reset test, run on the flow's final netlist with the PDK's cell models, reported all 22 output bits unknown, every one of them already in the first sample.
 
 ## Cause
 
