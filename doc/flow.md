@@ -43,7 +43,7 @@ The gate-level reset test builds `6_final.v` under Icarus with the PDK's cell mo
 
 ## Results
 
-These come from `signoff sim signoff/sukvane.toml flow -j 1 --out build/flow_sim` on commit 3c48486, with the flow on one thread while the machine was busy with another run.
+These come from `signoff sim signoff/sukvane.toml flow -j 1 --out build/flow_sim` on commit ac2c638, with the flow on one thread while the machine was busy with another run. The same command on commit 3c48486 gave the same figures.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -55,4 +55,4 @@ These come from `signoff sim signoff/sukvane.toml flow -j 1 --out build/flow_sim
 
 The worst setup path runs from the `fb4` edge register (`fb4_last`) into the search's best-band register at the slow corner, where the least clock period is 9.62 ns, so the logic has little room left at 100 MHz. The worst hold path is the second stage of the `lc` synchroniser at the fast corner, which hold repair brought to its 0.1 ns margin. The routed design has 1351 standard cells (131 flip-flops and 115 timing repair buffers among them) with 10424 µm² of cell area, in a core of 21088 µm² before filler.
 
-The flow took 399 s of wall time, most of it in detailed routing (223 s) and global routing (112 s, of which 94 s went to pin access). The whole bench took 400 s and 6.6 processor-minutes.
+The flow took 357 s of wall time, most of it in detailed routing (194 s) and global routing (102 s, of which 82 s went to pin access). The whole bench took 357 s and 5.9 processor-minutes (400 s and 6.6 processor-minutes on commit 3c48486).
