@@ -92,6 +92,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Fine phase margin (°) | at least 55 | 66.11 to 67.46 | 67.27 to 67.55 | 58.75 to 66.20 | model, fed by the extracted ring's curves |
 | Coarse bandwidth (MHz) | at most 10 | 4.577 to 6.806 | 4.794 to 6.758 | 3.162 to 6.439 | model, fed by the extracted ring's curves |
 | Logic bench failures, reset unknowns | 0, 0 | 0, 0 | | | logic bench, Icarus, against the model's sixteen-band tt, ss and ff parameter sets |
+| Logic setup slack, hold slack (ns), routing violations | at least 0, at least 0, 0 | 0.38, 0.11, 0 | | | flow bench on commit ac2c638, its own slow and fast corners with a 5% derate (`doc/flow.md`) |
 | Largest spacing error at 800 MHz, 30 samples (ps) | at most 10 | 25.12 | | | phases bench, extracted ring and schematic converters |
 | Ring's own spacing share, rms of eight spacings a sample, 30 samples (ps) | at most 1.2 (design) | 0.98 to 3.64 | | | phases bench, extracted ring |
 | Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.37 to 51.41 | | | phases bench, extracted ring and schematic converters |
