@@ -670,7 +670,7 @@ def plain_count(log, plain, name):
 
 def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=None,
                settle_s=50e-9, step_s=0.0, response_s=600e-9, gain=None, name="locked", start=None,
-               plain=None, respond=True):
+               plain=None, respond=True, vectors=VECTORS):
     """Start the transistor loop in lock, step the reference, and return its edges.
 
     The loop divides by 8 in the given band and pump code, with vctrl and the C1 node at the lock
@@ -687,8 +687,11 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     cycles with no step, and step_time is where the step would have come.
 
     vctrl and C1 start equal, because R1 joins them while the pumps are off (R1 times C2 is
-    about 15 ns against the start-up of QUIET).
+    about 15 ns against the start-up of QUIET). vectors must hold VECTORS, which the run reads.
     """
+    missing = [vector for vector in VECTORS if vector not in vectors]
+    if missing:
+        raise LockError(f"{name}: the run must save {', '.join(missing)}")
     folder = Path(folder)
     v_range = RANGE_LOCKED * vdd if v_range is None else v_range
     if start is None:
@@ -709,7 +712,7 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
         # Plain periodic reference up to the last possible step and its response
         stop = lock_start + plain.most * PERIOD + (response_s if respond else 0.0) + PERIOD
         rises = reference_rises(start.fb_rises, offset, start.delay, lock_start, stop)
-        control = locked_control(lock_start, start.delay, plain, step_s, response_s, vdd, name, VECTORS, stop,
+        control = locked_control(lock_start, start.delay, plain, step_s, response_s, vdd, name, vectors, stop,
                                  respond=respond)
     stimulus = Stimulus(ref_rises=rises, enable=lock_start - PERIOD / 2 - start.delay, stop=stop)
     initial = initial_state(start.bias, start.v_vctrl, start.v_vctrl, v_range)
@@ -717,7 +720,7 @@ def run_locked(folder, includes, vdd, band, code, v_lock, offset=0.0, v_range=No
     # Closed loop in lock
     title = f"Loop started in lock, band {band}, vctrl {start.v_vctrl:.5f} V"
     print(f"running {name} from {lock_start * 1e9:.1f} ns to {stop * 1e9:.1f} ns at most ...", flush=True)
-    log = spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, VECTORS, name, title,
+    log = spice.run(deck(includes, vdd, band, code, (0, 1), stimulus, initial, vectors, name, title,
                          control=control, charges=start.charges), folder, name)
     count = None
     if plain is not None:

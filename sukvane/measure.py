@@ -190,3 +190,93 @@ def lock_decision(ref_edges, offsets, lc_time, lc_value, vdd, f_out, f_target, t
               and abs(frequency_error) <= tolerance)
     return LockResult(bool(locked), started_coarse, handovers, final_offset, worst_deviation,
                       frequency_error, window_count)
+
+
+# Reference spur
+SPUR_LEAST_PERIODS = 10
+SPUR_SAMPLES = 4096
+
+
+@dataclass
+class Spur:
+    lower_dbc: float
+    upper_dbc: float
+    worst_dbc: float
+    carrier: float
+
+
+def _periods(periods):
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)):
+        raise MeasureError(f"periods must be a whole number, not {periods!r}")
+    if periods < SPUR_LEAST_PERIODS:
+        raise MeasureError(f"a record of {periods} reference periods is too short, {SPUR_LEAST_PERIODS} are needed "
+                           f"to keep the sidebands {SPUR_LEAST_PERIODS} bins clear of the carrier")
+    return int(periods)
+
+
+def line_amplitudes(time, value, stop, periods, reference_hz, samples=SPUR_SAMPLES):
+    """Peak amplitude of each line of a waveform over whole reference periods that end at stop.
+
+    Bin k lies at k * reference_hz / periods. The waveform is read linearly between its points on
+    an even grid. Bins 0 and 1 hold the mean.
+
+    The record is weighted by a periodic Hann window, because a run started in lock still drifts
+    slowly, and without a window that drift would leak into bins ten or more away. Every line that
+    falls on a bin loses the same half, which is taken out, so it reads its own amplitude.
+    """
+    time, value = _time_value(time, value)
+    periods = _periods(periods)
+    stop, reference_hz = _scalar(stop, "stop"), _scalar(reference_hz, "reference frequency")
+    if reference_hz <= 0:
+        raise MeasureError("the reference frequency must be positive")
+    start = stop - periods / reference_hz
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"the record from {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the waveform "
+                           f"({time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns)")
+
+    # Even grid over the record, without its end point
+    count = periods * samples
+    grid = start + (stop - start) * np.arange(count) / count
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    return 4 * np.abs(np.fft.rfft(window * np.interp(grid, time, value))) / count
+
+
+def reference_spur(time, value, stop, periods, reference_hz=100e6, multiple=8):
+    """Reference sidebands of an output at multiple times the reference, in dBc, over periods ending at stop.
+
+    The record must span whole reference periods in lock, so that the carrier and both
+    sidebands fall on bins. The carrier must be the largest line above the mean, or the output
+    is not at the multiple of the reference.
+    """
+    if isinstance(multiple, bool) or not isinstance(multiple, (int, np.integer)) or multiple < 2:
+        raise MeasureError(f"multiple must be a whole number of 2 or more, not {multiple!r}")
+    lines = line_amplitudes(time, value, stop, periods, reference_hz)
+    periods = int(periods)
+
+    # Carrier and its neighbours a reference frequency away
+    carrier = multiple * periods
+    largest = 2 + int(np.argmax(lines[2:]))
+    if largest != carrier:
+        raise MeasureError(f"the largest line lies at {largest * reference_hz / periods / 1e6:.1f} MHz, not at "
+                           f"the carrier of {multiple * reference_hz / 1e6:.0f} MHz")
+    lower, upper = lines[carrier - periods], lines[carrier + periods]
+    if lower <= 0 or upper <= 0:
+        raise MeasureError("a reference sideband has no level at all, so the record can't be real")
+    lower_dbc = float(20 * np.log10(lower / lines[carrier]))
+    upper_dbc = float(20 * np.log10(upper / lines[carrier]))
+    return Spur(lower_dbc, upper_dbc, max(lower_dbc, upper_dbc), float(lines[carrier]))
+
+
+def reference_ripple(time, value, stop, periods, reference_hz=100e6):
+    """Peak amplitude of a waveform's line at the reference frequency, over periods ending at stop."""
+    lines = line_amplitudes(time, value, stop, periods, reference_hz)
+    return float(lines[int(periods)])
+
+
+def ripple_spur_dbc(gain, ripple, reference_hz=100e6):
+    """Narrow-band FM sideband in dBc of an oscillator of gain Hz/V whose control carries ripple volts peak."""
+    gain, ripple, reference_hz = (_scalar(number, name) for number, name in
+                                  ((gain, "gain"), (ripple, "ripple"), (reference_hz, "reference frequency")))
+    if gain <= 0 or ripple <= 0 or reference_hz <= 0:
+        raise MeasureError("gain, ripple and reference frequency must be positive")
+    return float(20 * np.log10(gain * ripple / (2 * reference_hz)))

@@ -397,3 +397,11 @@ def test_start_up_starts_from_the_oscillator_run(monkeypatch, tmp_path):
     assert start.ring_charges["xpll.xring.b3_n4"] == pytest.approx(0.96)
     assert start.charges["xpll.xring.b3_n4"] == pytest.approx(0.97)
     assert start.end_charges["xpll.xring.b3_n4"] == pytest.approx(0.97)
+
+
+def test_run_locked_refuses_vectors_without_its_own(monkeypatch, tmp_path):
+    print("checking that a run started in lock must save the vectors it reads ...")
+    monkeypatch.setattr(spice, "run", lambda *arguments, **keywords: pytest.fail("the run started"))
+    vectors = [vector for vector in loop_lock.VECTORS if vector != "v(xpll.fb)"] + ["v(ph0)"]
+    with pytest.raises(loop_lock.LockError, match="v\\(xpll.fb\\)"):
+        loop_lock.run_locked(tmp_path, "* includes", 1.8, 12, (0, 1), 0.81, vectors=vectors)

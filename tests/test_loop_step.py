@@ -9,6 +9,7 @@ from sukvane.benches import loop
 from test_model_cases import params
 
 STEP = loop.STEP_S
+GAIN = 180e6
 
 
 def test_level_change_known_and_order():
@@ -108,6 +109,14 @@ def settled_run():
                           float(source[-1] + loop.PERIOD / 2), 800e6, 0.0, 600.0)
 
 
+def sidebands(time_s, lower_dbc, upper_dbc):
+    """An 800 MHz output of 0.8 V amplitude with reference sidebands at the given levels."""
+    carrier = 2 * np.pi * loop.TARGET_HZ * time_s
+    offset = 2 * np.pi * loop.REFERENCE_HZ * time_s
+    return 0.9 + 0.8 * (np.cos(carrier) + 10 ** (lower_dbc / 20) * np.cos(carrier - offset + 1.0)
+                        + 10 ** (upper_dbc / 20) * np.cos(carrier + offset + 2.0))
+
+
 def locked_pair(plain_offsets, step_settle=10, response=60, lock_start=52.4e-9):
     """A plain run of the given offsets and a step run of the model's edges, from one start-up."""
     plates = {"xpll.xring.b3_p1": 0.965, "xpll.xring.b3_n1": 0.960}
@@ -116,7 +125,8 @@ def locked_pair(plain_offsets, step_settle=10, response=60, lock_start=52.4e-9):
     count = len(plain_offsets)
     reference = lock_start + loop.PERIOD * np.arange(count)
     time_s = np.linspace(0, reference[-1] + 0.75 * loop.PERIOD, 20001)
-    data = {"time": time_s, "v(vctrl)": np.full_like(time_s, 0.955), "i(vsupply)": np.full_like(time_s, -5e-3)}
+    data = {"time": time_s, "v(vctrl)": 0.955 + 1e-3 * np.cos(2 * np.pi * loop.REFERENCE_HZ * time_s + 0.2),
+            "i(vsupply)": np.full_like(time_s, -5e-3), loop.OUTPUT: sidebands(time_s, -45, -38)}
     plain = loop.loop_lock.LockedRun(reference, reference + np.asarray(plain_offsets), lock_start,
                                      lock_start + count * loop.PERIOD - loop.PERIOD / 2, 0.955, data, start, count)
     model, model_reference, model_feedback = model_run(step_settle, response)
@@ -137,7 +147,7 @@ def test_two_runs_take_each_figure_from_its_run(tmp_path):
     print("checking the figures of the plain run and the step run ...")
     offsets = 1e-12 * (21.7 + 4.1 * np.exp(-np.arange(35) / 4))
     model, runs = locked_pair(offsets)
-    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss", GAIN)
     found = figures(outcome.lines)
     assert outcome.locked and outcome.static_valid
     assert outcome.static == pytest.approx(np.mean(offsets[-5:]))
@@ -151,6 +161,11 @@ def test_two_runs_take_each_figure_from_its_run(tmp_path):
     assert found["locked_startup_passes"] == 2 and found["locked_ring_mhz"] == pytest.approx(800.1)
     assert found["locked_plate_charge_mean_mv"] == pytest.approx(-5.0)
     assert found["locked_plate_charge_worst_mv"] == pytest.approx(-7.0)
+    assert found["ref_spur_lower_dbc"] == pytest.approx(-45, abs=0.05)
+    assert found["ref_spur_upper_dbc"] == pytest.approx(-38, abs=0.05)
+    assert found["ref_spur_dbc"] == pytest.approx(-38, abs=0.05)
+    assert found["ref_spur_vctrl_ripple_uv"] == pytest.approx(1000, rel=0.01)
+    assert found["ref_spur_predicted_dbc"] == pytest.approx(20 * np.log10(GAIN * 1e-3 / 200e6), abs=0.1)
 
     # The model settles on its own offset, so the shift is its last three offsets less the plain run's
     reference, feedback = runs.stepped.ref_rises, runs.stepped.fb_rises
@@ -170,17 +185,17 @@ def test_two_runs_fail_on_a_miscounted_run(tmp_path):
     model, runs = locked_pair(offsets)
     extra = runs.stepped.ref_rises[4] + 0.3 * loop.PERIOD
     runs.stepped.fb_rises = np.sort(np.append(runs.stepped.fb_rises, extra))
-    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss", GAIN)
     assert not outcome.locked and outcome.static_valid
     model, runs = locked_pair(offsets)
     runs.stepped.fb_rises = np.delete(runs.stepped.fb_rises, 4)
     with pytest.raises(compare.CompareError):
-        loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+        loop.two_runs(tmp_path, runs, 1.71, model, "ss", GAIN)
 
     # A missing one in the plain run clears both
     model, runs = locked_pair(offsets)
     runs.locked.fb_rises = np.delete(runs.locked.fb_rises, 20)
-    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+    outcome = loop.two_runs(tmp_path, runs, 1.71, model, "ss", GAIN)
     assert not outcome.locked and not outcome.static_valid
 
     # A printed count that the reference does not show fails
@@ -188,4 +203,17 @@ def test_two_runs_fail_on_a_miscounted_run(tmp_path):
         model, runs = locked_pair(offsets)
         getattr(runs, run).plain += 5
         with pytest.raises(loop.loop_lock.LockError):
-            loop.two_runs(tmp_path, runs, 1.71, model, "ss")
+            loop.two_runs(tmp_path, runs, 1.71, model, "ss", GAIN)
+
+
+def test_plain_spur_needs_a_long_enough_run_and_its_output(tmp_path):
+    print("checking that the spur needs twenty periods in lock and the output ...")
+    _, runs = locked_pair(np.full(35, 21.7e-12))
+    spur = loop.plain_spur(runs.locked, GAIN)
+    assert spur.stop - spur.start == pytest.approx(loop.SPUR_CYCLES * loop.PERIOD)
+    assert spur.start >= runs.locked.lock_start
+    with pytest.raises(measure.MeasureError, match="fewer than"):
+        loop.plain_spur(runs.locked, GAIN, cycles=36)
+    del runs.locked.data[loop.OUTPUT]
+    with pytest.raises(measure.MeasureError, match="missing"):
+        loop.plain_spur(runs.locked, GAIN)

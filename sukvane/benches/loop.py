@@ -85,6 +85,12 @@ STEP_PLAIN_CYCLES = 10
 STEP_PLAIN = loop_lock.PlainCycles(least=STEP_PLAIN_CYCLES, most=STEP_PLAIN_CYCLES, accept=PLAIN.accept,
                                    chunk=STATIC_CYCLES)
 
+# Output phase of the plain run whose spectrum gives the reference spur, and its record
+# ph0 is the converter output on its lane's load. The record is the run's last whole reference
+# periods, which leave out at least the first nine plain cycles, where the offset still moves.
+OUTPUT = "v(ph0)"
+SPUR_CYCLES = 20
+
 # Tuning points of the chosen band, beside the preset levels that band search reads
 # A point within NEAR_PRESET of a preset level is left out. The two runs read one part of the
 # curve to about 0.2%, which over 5 mV put band 15's merged curve out of order at ss.
@@ -795,15 +801,17 @@ def run_two(folder, includes, vdd, chosen):
     common = dict(offset=offset, v_range=v_range, step_s=STEP_S, response_s=RESPONSE_S, start=start)
     with ThreadPoolExecutor(max_workers=1) as pool:
         pending = pool.submit(loop_lock.run_locked, folder, includes, vdd, chosen.band, code, start.v_vctrl,
-                              name="locked", plain=PLAIN, respond=False, **common)
+                              name="locked", plain=PLAIN, respond=False, vectors=loop_lock.VECTORS + [OUTPUT],
+                              **common)
         stepped = loop_lock.run_locked(folder, includes, vdd, chosen.band, code, start.v_vctrl, name="locked_step",
                                        plain=STEP_PLAIN, **common)
         run = pending.result()
     return TwoRuns(settling, run, offset, v_c1, v_range, stepped)
 
 
-def two_runs(folder, runs, vdd, model, corner):
-    """Settling and hand-over figures, and the power, static error and step of the transistor run."""
+def two_runs(folder, runs, vdd, model, corner, gain):
+    """Settling and hand-over figures, and the power, static error, reference spur and step of the
+    transistor runs, with gain the oscillator's in Hz/V at the lock point."""
     folder = Path(folder)
     settling = runs.settling
     end = settling.judged_end
@@ -881,8 +889,23 @@ def two_runs(folder, runs, vdd, model, corner):
     lines += ["run power_mw: the plain run, over its plain cycles, at most the last "
               f"{HOLD * 1e9:.0f} ns, with the buffers on their loads",
               f"power_mw = {power * 1e3:.3f}"]
+
+    # Reference spur of the plain run's output, and the spur that the vctrl ripple predicts
+    spur = plain_spur(run, gain)
+    lines += [f"run ref_spur_*: the plain run's ph0, the converter output on its load, over its last {SPUR_CYCLES} "
+              f"reference periods ({spur.start * 1e9:.1f} to {spur.stop * 1e9:.1f} ns) under a Hann window; each "
+              "sideband 100 MHz from the 800 MHz carrier against it, the worse as ref_spur_dbc, and the "
+              "narrow-band FM sideband of vctrl's 100 MHz line at the band curve's gain at the lock point",
+              f"ref_spur_lower_dbc = {spur.spur.lower_dbc:.2f}",
+              f"ref_spur_upper_dbc = {spur.spur.upper_dbc:.2f}",
+              f"ref_spur_dbc = {spur.spur.worst_dbc:.2f}",
+              f"ref_spur_carrier_v = {spur.spur.carrier:.4f}",
+              f"ref_spur_vctrl_ripple_uv = {spur.ripple * 1e6:.2f}",
+              f"ref_spur_kvco_mhz_per_v = {gain / 1e6:.1f}",
+              f"ref_spur_predicted_dbc = {spur.predicted_dbc:.2f}"]
     np.savez(folder / "locked_run.npz", ref=run.ref_rises, fb=run.fb_rises, time=run.data["time"],
-             vctrl=run.data["v(vctrl)"], lock_start=run.lock_start, step_time=run.step_time)
+             vctrl=run.data["v(vctrl)"], output=run.data[OUTPUT], lock_start=run.lock_start,
+             step_time=run.step_time)
     np.savez(folder / "locked_step_run.npz", ref=stepped.ref_rises, fb=stepped.fb_rises, time=stepped.data["time"],
              vctrl=stepped.data["v(vctrl)"], lock_start=stepped.lock_start, step_time=stepped.step_time)
 
@@ -906,6 +929,28 @@ def charge_change(first, last):
     if not np.all(np.isfinite(change)):
         raise measure.MeasureError("a plate charge is not finite")
     return float(np.mean(change)), float(change[np.argmax(np.abs(change))])
+
+
+@dataclass
+class SpurFigures:
+    spur: measure.Spur
+    start: float
+    stop: float
+    ripple: float
+    predicted_dbc: float
+
+
+def plain_spur(run, gain, cycles=SPUR_CYCLES):
+    """Reference spur of the plain run's output over its last cycles, and the spur that its vctrl
+    line at the reference frequency predicts through the oscillator gain gain in Hz/V."""
+    time_s = run.data["time"]
+    stop = float(time_s[-1])
+    start = stop - cycles * PERIOD
+    if start < run.lock_start:
+        raise measure.MeasureError(f"the plain run holds fewer than {cycles} reference periods in lock")
+    spur = measure.reference_spur(time_s, run.data.get(OUTPUT), stop, cycles, REFERENCE_HZ, DIVIDE)
+    ripple = measure.reference_ripple(time_s, run.data.get("v(vctrl)"), stop, cycles, REFERENCE_HZ)
+    return SpurFigures(spur, start, stop, ripple, measure.ripple_spur_dbc(gain, ripple, REFERENCE_HZ))
 
 
 def baseline_shift(offsets, static, before=compare.BEFORE_CYCLES):
@@ -1040,7 +1085,7 @@ def main():
     if scheme == "whole":
         outcome = whole_loop(folder, runs, vdd, band, model, corner)
     else:
-        outcome = two_runs(folder, runs, vdd, model, corner)
+        outcome = two_runs(folder, runs, vdd, model, corner, chosen.local_gain)
 
     for line in outcome.lines:
         print(line)
