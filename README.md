@@ -86,6 +86,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Static phase error in lock (ps) | at most 200 | 9.2 | 22.3 | 9.5 | loop bench, the last five cycles before the step, extracted ring |
 | Drift over those five cycles (ps) | under 2 for the figure to stand | 0.10 | 0.73 | 0.92 | loop bench, extracted ring |
 | Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.158 | 8.682 | 10.611 | loop bench, transistor run started in lock, over its plain cycles, extracted ring |
+| Reference spur at tt (dBc) | at most -35 (stretch) | -103.97 | | | loop bench, the plain run's ph0 over its last 20 reference periods, extracted ring |
 | Model agreement on a 1 ns step (%) | at most 20 | 7.06 | 6.89 | 5.74 | loop bench, model against the transistor loop with the extracted ring |
 | Lock time after band search (µs) | at most 3 | 1.17 to 1.52 | 1.70 to 2.08 | 0.94 to 1.61 | model, fed by the extracted ring's curves |
 | Fine bandwidth (MHz) | 1.6 to 4 | 2.093 to 3.005 | 2.008 to 2.858 | 1.615 to 2.887 | model, fed by the extracted ring's curves |
@@ -101,6 +102,8 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Integrated jitter, flow slack | | not built | | | |
 
 At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
+
+The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made.
 
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
@@ -240,7 +243,12 @@ measures at that corner, starts from a 6 ns reference lag and runs until its
 offset is still. Two runs on transistors alone then start in lock from the
 settled state, side by side, after start-up passes whose band plates are first
 charged on the oscillator alone. The plain run gives at least 30 plain cycles
-for the static error and the power. The step run takes a 1 ns reference step
+for the static error and the power, and it saves ph0 (the converter output on
+its load) for the reference spur. The spur is read from the spectrum of ph0 over
+the plain run's last 20 reference periods under a Hann window, as the worse of
+the two sidebands 100 MHz from the 800 MHz carrier. The same record gives the
+vctrl line at 100 MHz, and the bench prints the spur that it predicts through
+the band curve's gain at the lock point as narrow-band FM. The step run takes a 1 ns reference step
 after 10 plain cycles, and its response is compared with the model. Every
 other block of the settling run is on transistors, and each printed figure
 names its run. The other behavioural stand-ins serve development only. `make
