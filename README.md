@@ -103,7 +103,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 
 At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
-The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made.
+The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made. Saving ph0 leaves the plain run's 15144 time points as they were, and its deck took 235 s of processor time with ph0 against 251 s without, run one after the other from that run's folder. The whole bench took 28.8 processor-minutes at tt on a machine shared with other simulations, against 23.0 for the loop at tt in the clean-clone CI run of commit 4169730 on the schematic ring.
 
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
