@@ -13,7 +13,7 @@ KICK_CHARGE = 0.25e-15
 KICK_RISE = 2e-12
 KICK_FLAT = 6e-12
 SPACING = 4
-SETTLE = 1.5
+SETTLE = 1.0
 START = 12e-9
 STEPS_PER_CYCLE = 200
 LINEARITY_TOLERANCE = 0.15
@@ -91,32 +91,36 @@ def deck(includes, vdd, band, vctrl, period_s, temp=None):
 
 
 def edges(time, p_value, n_value):
-    """Zero crossings of p minus n, rising and falling, in order."""
+    """Zero crossings of p minus n, as (every crossing in order, whether each is a fall, the rising ones)."""
     difference = np.asarray(p_value) - np.asarray(n_value)
     rise = measure.crossings(time, difference, 0.0, "rise")
     fall = measure.crossings(time, difference, 0.0, "fall")
-    return np.sort(np.concatenate([rise, fall])), rise
+    both = np.concatenate([rise, fall])
+    order = np.argsort(both)
+    falling = np.concatenate([np.zeros(rise.size), np.ones(fall.size)])[order]
+    return both[order], falling, rise
 
 
-def lasting_shift(crossings, kick, period_s, settle=SETTLE, span=SPACING):
-    """Edge delay in seconds that a kick at time kick leaves, from half-period fits either side.
+def lasting_shift(crossings, falling, kick, period_s, settle=SETTLE, span=SPACING):
+    """Edge delay in seconds that a kick at time kick leaves, from fits either side.
 
     The crossings in the span before the kick and those after settle cycles are fitted with one
-    shared half period and an offset each side, and the delay is the jump in offset."""
-    before = crossings[(crossings > kick - (span - settle) * period_s) & (crossings < kick - 0.1 * period_s)]
-    after = crossings[(crossings > kick + settle * period_s) & (crossings < kick + span * period_s - 0.1 * period_s)]
-    if before.size < 4 or after.size < 4:
+    shared half period, an offset each side and an offset of the falling crossings, since the
+    two halves of a cycle need not be equal. The delay is the jump in offset."""
+    before = (crossings > kick - (span - settle) * period_s) & (crossings < kick - 0.1 * period_s)
+    after = (crossings > kick + settle * period_s) & (crossings < kick + span * period_s - 0.1 * period_s)
+    if np.count_nonzero(before) < 3 or np.count_nonzero(after) < 3:
         raise IsfError(f"too few crossings around the kick at {kick * 1e9:.3f} ns")
 
     # Count half periods from the first crossing used
-    half = period_s / 2
-    both = np.concatenate([before, after])
-    count = np.round((both - both[0]) / half)
-    side = np.concatenate([np.zeros(before.size), np.ones(after.size)])
-    matrix = np.column_stack([count, 1 - side, side])
-    solution, *_ = np.linalg.lstsq(matrix, both, rcond=None)
-    residual = both - matrix @ solution
-    if np.max(np.abs(residual)) > 0.05 * period_s:
+    used = before | after
+    times = crossings[used]
+    count = np.round((times - times[0]) / (period_s / 2))
+    side = after[used].astype(float)
+    matrix = np.column_stack([count, 1 - side, side, falling[used]])
+    solution, *_ = np.linalg.lstsq(matrix, times, rcond=None)
+    residual = times - matrix @ solution
+    if np.max(np.abs(residual)) > 0.01 * period_s:
         raise IsfError(f"the crossings around the kick at {kick * 1e9:.3f} ns do not lie on a line")
     return solution[2] - solution[1]
 
@@ -126,7 +130,7 @@ def measure_isf(time, p_value, n_value, times, charges):
     time = np.asarray(time, dtype=float)
     if time.size < 100:
         raise IsfError("the kicked transient holds too few points")
-    crossings, rising = edges(time, p_value, n_value)
+    crossings, falling, rising = edges(time, p_value, n_value)
     settled = rising[rising < times[0] - 0.1e-9]
     if settled.size < 4:
         raise IsfError("the ring did not run before the first kick")
@@ -140,23 +144,24 @@ def measure_isf(time, p_value, n_value, times, charges):
         if earlier.size == 0:
             raise IsfError(f"no rising crossing before the kick at {kick * 1e9:.3f} ns")
         phase.append(((centre - earlier[-1]) / period) % 1.0)
-        delay = lasting_shift(crossings, centre, period)
+        delay = lasting_shift(crossings, falling, centre, period)
         sensitivity.append(-2 * math.pi * delay / period / charge)
     phase, sensitivity = np.array(phase), np.array(sensitivity)
 
     # Doubled kick against the single kicks at its phase
+    # The doubled kick can land where the ISF is small, so its error is judged against the
+    # largest single shift rather than against the shift at its own phase.
     order = np.argsort(phase[:-1])
-    grid_value = np.interp(phase[-1], phase[:-1][order], sensitivity[:-1][order], period=1.0)
-    if abs(grid_value) < 0.2 * np.max(np.abs(sensitivity[:-1])):
-        raise IsfError("the doubled kick landed near a zero of the ISF, so it can't check linearity")
-    linearity = sensitivity[-1] / grid_value
-    if abs(linearity - 1) > LINEARITY_TOLERANCE:
-        raise IsfError(f"the doubled kick moved the phase {linearity:.3f} times as much per charge as "
-                       f"a single one, outside {LINEARITY_TOLERANCE:.0%}")
+    single = np.interp(phase[-1], phase[:-1][order], sensitivity[:-1][order], period=1.0)
+    error = abs(sensitivity[-1] - single) / np.max(np.abs(sensitivity[:-1]))
+    if error > LINEARITY_TOLERANCE:
+        raise IsfError(f"the doubled kick's shift per charge is off the single kicks' by {error:.0%} of their "
+                       f"largest, more than {LINEARITY_TOLERANCE:.0%}")
+    linearity = float(sensitivity[-1] / single) if single != 0 else float("nan")
 
     # Charge swing of the node for the normalised ISF
     q_max = node_charge_swing(time, p_value, n_value, times[:-1], charges[:-1], period)
-    return Isf(phase[:-1], sensitivity[:-1], period, q_max, float(linearity))
+    return Isf(phase[:-1], sensitivity[:-1], period, q_max, linearity)
 
 
 def node_charge_swing(time, p_value, n_value, times, charges, period):

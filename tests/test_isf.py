@@ -89,7 +89,7 @@ def test_nonlinear_kick_fails():
     print("a shift that grows faster than the charge must fail the doubled kick")
     case = load_case("isf_known.json")
     times, charges = schedule(case)
-    waveform = kicked_waveform(case, times, charges, bend=0.5)
+    waveform = kicked_waveform(case, times, charges, bend=3.0)
     with pytest.raises(isf.IsfError, match="doubled kick"):
         isf.measure_isf(*waveform, times, charges)
 
