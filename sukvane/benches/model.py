@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import linear, lock, params as loop_params, search
+from model import linear, lock, params as loop_params, phase_noise, search
 from model.loop import SampledLoop
-from sukvane import decks, measure, search_tuning, spice, vco_curve
+from sukvane import decks, isf, jitter, measure, noise_decks, search_tuning, spice, vco_curve
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 100e6
@@ -32,6 +32,7 @@ MOVED_STEP = 0.2
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Range detector step
+JITTER_DIVIDE = 8
 RANGE_STOP = 1.2e-6
 RANGE_START = 100e-9
 EDGE = 100e-12
@@ -412,6 +413,29 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     return params, results, problems
 
 
+def jitter_part(folder, includes, params, results, corner):
+    """Print the jitter estimate at the 800 MHz lock point, and return the problems found."""
+    result = results.get(JITTER_DIVIDE)
+    code = None if result is None else nearest_allowed_code(result)
+    if code is None:
+        return [f"no lock point at N = {JITTER_DIVIDE} for the jitter estimate"]
+    target = JITTER_DIVIDE * params.fref_hz
+    vctrl = SampledLoop(params).curves[result.band].solve(target)
+    if vctrl is None:
+        return [f"band {result.band} never reaches {target / 1e6:.0f} MHz for the jitter estimate"]
+    started = spice.processor_minutes()
+    print(f"jitter estimate at N = {JITTER_DIVIDE}: band {result.band}, code {code_name(code)}, "
+          f"vctrl {vctrl:.4f} V", flush=True)
+    value = jitter.estimate(folder / "jitter", includes, params, result.band, code, JITTER_DIVIDE, vctrl,
+                            params.temp_c)
+    jitter.report(value)
+    path = folder / f"phase_noise_{corner}.csv"
+    jitter.write_csv(value, path)
+    print(f"wrote {path}")
+    print(f"jitter estimate took {spice.processor_minutes() - started:.1f} processor-minutes")
+    return []
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Block decks, band search and the sampled loop model")
     parser.parse_args(arguments)
@@ -425,7 +449,8 @@ def main(arguments=None):
     temp = float(temp)
 
     started = time.monotonic()
-    _, _, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs())
+    params, results, problems = model_part(folder, includes, vdd, corner, temp, spice.bench_jobs())
+    problems += jitter_part(folder, includes, params, results, corner)
     print(f"model bench wall {time.monotonic() - started:.0f} s")
     for problem in problems:
         print(f"model bench: {problem}", file=sys.stderr)
@@ -436,7 +461,8 @@ if __name__ == "__main__":
     try:
         status = main()
     except (BenchError, spice.SpiceError, loop_params.ParamsError, search.SearchError, lock.LockError,
-            linear.LinearError, measure.MeasureError) as error:
+            linear.LinearError, measure.MeasureError, isf.IsfError, noise_decks.NoiseDeckError,
+            jitter.JitterError, phase_noise.PhaseNoiseError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         status = 1
     spice.print_processor_minutes()
