@@ -18,6 +18,7 @@ COLUMNS = {
     "pump_dbc": ("fine pump", "-"),
     "r1_dbc": ("R1", "-"),
     "bias_dbc": ("bias into the ring", "-"),
+    "converter_dbc": ("phase converters", "-"),
     "total_dbc": ("total", "-"),
 }
 

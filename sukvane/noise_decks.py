@@ -178,3 +178,44 @@ def pump_noise(folder, includes, vdd, code, vctrl):
     if not np.allclose(frequency, idle_frequency):
         raise NoiseDeckError("the two pump spectra have different sweeps")
     return frequency, on, idle
+
+
+def crossing_point(time, values, period_s, end, cycles=4):
+    """Common level of p1 and n1 and the slope of p1 minus n1 (V/s) at their rising crossings
+    in the last cycles before end."""
+    time = np.asarray(time, dtype=float)
+    difference = values["v(p1)"] - values["v(n1)"]
+    index = np.flatnonzero((difference[:-1] <= 0) & (difference[1:] > 0) & (time[1:] < end)
+                           & (time[:-1] > end - cycles * period_s))
+    if index.size < 2:
+        raise NoiseDeckError("too few rising crossings of the ring before the first kick")
+    slope = (difference[index + 1] - difference[index]) / (time[index + 1] - time[index])
+    fraction = -difference[index] / (difference[index + 1] - difference[index])
+    level = values["v(p1)"][index] + fraction * (values["v(p1)"][index + 1] - values["v(p1)"][index])
+    return float(np.mean(level)), float(np.mean(slope))
+
+
+def converter_deck(includes, vdd, level, carrier_hz):
+    """One phase converter on its lane load with both inputs at level, driven differentially for
+    its gain at the carrier, and its output noise."""
+    lines = ["* Phase converter noise", includes, spice.kit_cells(), "",
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vpdsrc pdsrc 0 0",
+             "xpdbuf pdsrc vss vss vdd vdd pd sky130_fd_sc_hd__buf_2",
+             "xbias vdd vss pd nbias pbias ncp pcp bias_gen",
+             ".nodeset v(pcp)={0} v(ncp)={0}".format(round(vdd * 0.36, 3)),
+             f"vinp inp 0 dc {level:.4f} ac 1", f"vinn inn 0 dc {level:.4f} ac 1 180",
+             "xdut vdd vss pd nbias inp inn out phase_buf",
+             f"xlane out vss sky130_fd_pr__cap_mim_m3_1 w={vco_curve.LOAD_SIDE_UM} l={vco_curve.LOAD_SIDE_UM}",
+             ".options rshunt=1e12"]
+    first = [f"ac lin 1 {carrier_hz:.6e} {carrier_hz:.6e}", "print vm(out)"]
+    return "\n".join(lines + noise_lines([("v(out)", "vinp", "converter_noise.txt")], first=first)) + "\n"
+
+
+def converter_noise(folder, includes, vdd, level, carrier_hz):
+    """Output noise of one converter (V^2/Hz) and its gain at the carrier per volt of p minus n."""
+    log = spice.run(converter_deck(includes, vdd, level, carrier_hz), folder, "converter_noise")
+    gain = spice.measured(log, "vm(out)") / 2
+    if not gain > 0:
+        raise NoiseDeckError("the converter shows no gain at the carrier")
+    frequency, psd = read_spectrum(folder / "converter_noise.txt")
+    return frequency, psd, gain
