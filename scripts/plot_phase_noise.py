@@ -18,7 +18,6 @@ COLUMNS = {
     "pump_dbc": ("fine pump", "-"),
     "r1_dbc": ("R1", "-"),
     "bias_dbc": ("bias into the ring", "-"),
-    "converter_dbc": ("phase converters", "-"),
     "total_dbc": ("total", "-"),
 }
 

@@ -15,8 +15,7 @@ from sukvane import isf, noise_decks, spice
 RING_NODES = 8
 RING_STAGES = 4
 OFFSET_HZ = 1e6
-SOURCES = ("ring", "pump", "r1", "bias", "converter")
-ALIASES = 2
+SOURCES = ("ring", "pump", "r1", "bias")
 
 # Ring figure of merit to compare with
 # Typical of differential ring oscillators, about 160 dB in the survey of Abidi, "Phase Noise and
@@ -64,18 +63,7 @@ def ring_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp):
     _, sensitivity = result.on_grid(len(points))
     low = np.array([log_interp(frequency, sweep, row) for row in flicker])
     free = pn.ring_phase_noise(sensitivity, white, low, frequency, RING_NODES)
-    crossing = noise_decks.crossing_point(waveform["time"], waveform, result.period_s, first_kick)
-    return free, result, RING_STAGES * vdd * tail_a, crossing
-
-
-def converter_time(sweep, psd, gain, slope, carrier_hz, frequency):
-    """Edge timing PSD (s^2/Hz) that a converter's output noise gives its rising edges.
-
-    The output noise is referred to the ring through the converter's gain at the carrier and
-    the slope of p minus n at the crossing. Each rising edge samples the noise, so the noise
-    near the first ALIASES harmonics of the carrier folds down beside the noise at the offset."""
-    folded = sum(2 * log_interp(np.array([order * carrier_hz]), sweep, psd)[0] for order in range(1, ALIASES + 1))
-    return (log_interp(frequency, sweep, psd) + folded) / (gain * slope) ** 2
+    return free, result, RING_STAGES * vdd * tail_a
 
 
 def estimate(folder, includes, params, band, code, divide, vctrl, temp):
@@ -91,8 +79,7 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
     low_pass, high_pass = pn.loop_shapes(loop, frequency)
 
     # Ring through its ISF
-    free_ring, result, power, (level, slope) = ring_noise(folder, includes, params.vdd, band, vctrl, carrier,
-                                                          frequency, temp)
+    free_ring, result, power = ring_noise(folder, includes, params.vdd, band, vctrl, carrier, frequency, temp)
 
     # Fine pump, up for the bleed's share of each period and idle otherwise
     sweep, on, idle = noise_decks.pump_noise(folder / "pump_noise", includes, params.vdd, code, vctrl)
@@ -108,15 +95,9 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
     r1_v = pn.resistor_to_control(params.r1_ohm, params.c1_f, params.c2_f, params.temp_c, frequency)
     r1_phase = pn.control_to_phase(r1_v, kvco, frequency)
 
-    # Converters, the divider's inside the loop and the output's outside it
-    sweep, converter_v, gain = noise_decks.converter_noise(folder / "converter_noise", includes, params.vdd, level,
-                                                           carrier)
-    converter_phase = pn.time_to_phase(converter_time(sweep, converter_v, gain, slope, carrier, frequency), carrier)
-
     # Shape by the fine loop and integrate
     shaped = {"ring": free_ring * high_pass, "pump": pump_phase * low_pass,
-              "r1": r1_phase * high_pass, "bias": bias_phase * high_pass,
-              "converter": converter_phase * (1 + low_pass)}
+              "r1": r1_phase * high_pass, "bias": bias_phase * high_pass}
     jitter = {name: pn.integrated_jitter(frequency, psd, carrier) for name, psd in shaped.items()}
     total = pn.integrated_jitter(frequency, sum(shaped.values()), carrier)
     return Estimate(frequency, carrier, free_ring, shaped, jitter, total, power, result, duty)
@@ -141,7 +122,7 @@ def report(value):
           f"at 1 MHz (estimate)")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {value.jitter_s[name] * 1e12:.3f}")
-    print("the divider, the detectors' own edge noise and the dead-zone wander are not counted in jitter_ps")
+    print("the divider, the phase converters and the dead-zone wander are not counted in jitter_ps")
     print(f"jitter_ps = {value.total_s * 1e12:.3f}")
 
 

@@ -48,21 +48,3 @@ def test_garbled_spectrum_fails(tmp_path):
     (tmp_path / "flat.txt").write_text("frequency other\n" + "".join(f"{k} 1\n" for k in range(1, 20)))
     with pytest.raises(noise_decks.NoiseDeckError):
         noise_decks.read_spectrum(tmp_path / "flat.txt")
-
-
-def test_converter_deck_drives_both_inputs():
-    print("checking the converter noise deck")
-    text = noise_decks.converter_deck("* includes", 1.8, 1.27, 800e6)
-    assert "vinp inp 0 dc 1.2700 ac 1" in text and "vinn inn 0 dc 1.2700 ac 1 180" in text
-    assert "ac lin 1 8.000000e+08 8.000000e+08" in text and "print vm(out)" in text
-
-
-def test_crossing_point_of_a_sine():
-    print("reading the crossing level and slope of a differential sine")
-    period = 1.25e-9
-    time = np.arange(0, 20 * period, period / 400)
-    angle = 2 * np.pi * time / period
-    values = {"v(p1)": 1.3 + 0.4 * np.sin(angle), "v(n1)": 1.3 - 0.4 * np.sin(angle)}
-    level, slope = noise_decks.crossing_point(time, values, period, 18 * period)
-    assert level == pytest.approx(1.3, abs=1e-3)
-    assert slope == pytest.approx(0.8 * 2 * np.pi / period, rel=1e-3)
