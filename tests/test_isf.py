@@ -31,7 +31,7 @@ def known_gamma(case, phase):
 
 def kicked_waveform(case, times, charges, bend=0.0):
     """Differential sine whose phase moves by gamma(x) q / q_max over one cycle after each kick,
-    with a bump of q / C on p that dies away within a cycle. bend makes the shift grow with the
+    with a bump of q / C on p that dies away within half a cycle. bend makes the shift grow with the
     square of q."""
     period = case["period_s"]
     swing = 0.45
@@ -47,7 +47,7 @@ def kicked_waveform(case, times, charges, bend=0.0):
         shift *= 1 + bend * charge / isf.KICK_CHARGE
         after = time >= centre
         phase[after] += shift * np.minimum(1.0, (time[after] - centre) / period)
-        bump[after] += charge / capacitance * np.exp(-(time[after] - centre) / (0.3 * period))
+        bump[after] += charge / capacitance * np.exp(-(time[after] - centre) / (0.15 * period))
     return time, swing * np.sin(phase) + bump, -swing * np.sin(phase)
 
 
