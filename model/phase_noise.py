@@ -46,7 +46,8 @@ def from_dbc_per_hz(level):
 
 
 def integrated_jitter(frequency, phase_psd, carrier_hz, band=BAND):
-    """RMS jitter in s of a one-sided phase PSD (rad^2/Hz) at carrier_hz, integrated over band.
+    """RMS jitter in s of a one-sided phase PSD (rad^2/Hz) at carrier_hz, integrated over band,
+    sqrt(integral of S_phi df) / (2 pi carrier_hz).
 
     The PSD is interpolated as a straight line in log-log between its points, and each piece is
     integrated exactly, so a power law between two points is integrated without error. The points

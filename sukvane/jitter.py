@@ -18,8 +18,9 @@ OFFSET_HZ = 1e6
 SOURCES = ("ring", "pump", "r1", "bias")
 
 # Ring figure of merit to compare with
-# Typical of differential ring oscillators, about 160 dB in the survey of Abidi, "Phase Noise and
-# Jitter in CMOS Ring Oscillators", section VII (IEEE JSSC 41(8), 2006)
+# 160 dB is a typical figure for CMOS ring oscillators, a few dB short of the lower limit on a
+# ring's phase noise that Hajimiri, Limotyrakis and Lee derive in "Jitter and Phase Noise in Ring
+# Oscillators" (IEEE JSSC 34(6), 1999), in the section on the phase noise of ring oscillators.
 RING_MERIT_DB = 160.0
 
 
