@@ -18,7 +18,7 @@ COLUMNS = {
     "pump_dbc": ("fine pump", "-"),
     "r1_dbc": ("R1", "-"),
     "bias_dbc": ("bias into the ring", "-"),
-    "total_dbc": ("total", "-"),
+    "total_dbc": ("total", "--"),
 }
 
 
@@ -51,7 +51,7 @@ def main():
     print(f"reading {args.csv}")
     data = read_noise(args.csv)
 
-    # One line a source, the total heavier
+    # One line a source, the total dashed so that a dominant source shows beneath it
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for name, (label, style) in COLUMNS.items():
         width = 2.0 if name == "total_dbc" else 1.0
