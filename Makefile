@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
 	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
-	crossing-converter phases converter phases-point phases-tolerance record-params
+	crossing-converter phases converter phases-point phases-tolerance record-params phase-noise-plot
 
 all: loop
 
@@ -72,6 +72,12 @@ plots: loop vco
 	cp build/lock_tt.png doc/plots/lock_tt.png
 	cp build/tuning_tt.png doc/plots/tuning_tt.png
 	cp build/step_tt.png doc/plots/step_tt.png
+
+# Committed phase noise plot, from the model bench's jitter estimate at tt
+# The model bench exits non-zero while a jitter row is missed, so the plot reads its file regardless.
+phase-noise-plot: deps
+	signoff sim $(CONFIG) model --corner tt -j 1 --out build/model_jitter_tt; \
+	python3 scripts/plot_phase_noise.py build/model_jitter_tt/spec/model/tt/phase_noise_tt.csv --output doc/plots/phase_noise_tt.png
 
 # Band change at both ends of the temperature range, against the settled ring
 band-change: deps
