@@ -31,13 +31,15 @@ class Isf:
     phase is the cycle fraction of each kick after the node's rising zero crossing, and
     sensitivity the lasting phase shift per charge in rad/C, positive for an advance. With
     Hajimiri's definition, sensitivity equals gamma / q_max, so the phase noise below needs no
-    q_max. q_max_c is kept for the normalised ISF, from the node's charge swing."""
+    q_max. q_max_c is kept for the normalised ISF, from the node's charge swing. doubled_error is
+    how far the doubled kick's shift per charge lies from the single kicks', as a fraction of
+    their largest."""
 
     phase: np.ndarray
     sensitivity: np.ndarray
     period_s: float
     q_max_c: float
-    linearity: float
+    doubled_error: float
 
     def gamma(self):
         return self.sensitivity * self.q_max_c
@@ -157,11 +159,10 @@ def measure_isf(time, p_value, n_value, times, charges):
     if error > LINEARITY_TOLERANCE:
         raise IsfError(f"the doubled kick's shift per charge is off the single kicks' by {error:.0%} of their "
                        f"largest, more than {LINEARITY_TOLERANCE:.0%}")
-    linearity = float(sensitivity[-1] / single) if single != 0 else float("nan")
 
     # Charge swing of the node for the normalised ISF
     q_max = node_charge_swing(time, p_value, n_value, times[:-1], charges[:-1], period)
-    return Isf(phase[:-1], sensitivity[:-1], period, q_max, linearity)
+    return Isf(phase[:-1], sensitivity[:-1], period, q_max, float(error))
 
 
 def node_charge_swing(time, p_value, n_value, times, charges, period):

@@ -112,7 +112,8 @@ def report(value):
     gamma_dc, gamma_rms = result.gamma_dc_rms()
     print(f"ring ISF at node p1 from {result.phase.size} kicks: period {result.period_s * 1e12:.1f} ps, "
           f"q_max {result.q_max_c * 1e15:.2f} fC, gamma_rms {gamma_rms:.3f}, "
-          f"gamma_dc {gamma_dc:+.4f}, doubled kick {result.linearity:.3f} times the single's shift per charge")
+          f"gamma_dc {gamma_dc:+.4f}, doubled kick off the single kicks' shift per charge by "
+          f"{100 * result.doubled_error:.1f}% of the largest")
     print(f"fine pump on for {100 * value.pump_duty:.2f}% of each period against its bleed")
     level = ring_level(value, OFFSET_HZ)
     expected = pn.level_from_merit(RING_MERIT_DB, OFFSET_HZ, value.carrier_hz, value.ring_power_w)
@@ -123,7 +124,8 @@ def report(value):
           f"at 1 MHz (estimate)")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {value.jitter_s[name] * 1e12:.3f}")
-    print("the divider, the phase converters and the dead-zone wander are not counted in jitter_ps")
+    print("the divider, the phase converters, the detectors' edge noise and the dead-zone wander are not "
+          "counted in jitter_ps")
     print(f"jitter_ps = {value.total_s * 1e12:.3f}")
 
 

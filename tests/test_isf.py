@@ -66,7 +66,7 @@ def test_isf_from_known_waveform():
     expected = known_gamma(case, result.phase) / case["q_max_c"]
     assert result.phase.size == isf.KICKS
     assert np.max(np.abs(result.sensitivity - expected)) < 0.02 * np.max(np.abs(expected))
-    assert result.linearity == pytest.approx(1.0, abs=0.05)
+    assert result.doubled_error < 0.05
     assert result.q_max_c == pytest.approx(case["q_max_c"], rel=0.1)
     dc, rms = result.gamma_dc_rms()
     amplitudes = [amplitude for amplitude, _ in case["gamma_harmonics"]]
