@@ -98,13 +98,16 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
 | Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
-| Integrated jitter, flow slack | | not built | | | |
+| Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 27.96 | 27.99 | 25.08 | model bench, ISF and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
+| Flow slack | | not built | | | |
 
 At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
 The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
+
+The jitter is an estimate built from the ring's impulse sensitivity and the kit models' noise through `.noise`, shaped by the fine-mode loop, because ngspice has no periodic noise analysis. It misses the 12 ps row at every corner, and the bias into the ring's tails sets it, as `doc/jitter-budget.md` shows.
 
 The band change from band 0 to band 7 of the three-bit ring read within 0.001% of the settled ring as the count window opened, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`). The bench now changes from band 0 to band 15 and was not rerun on the sixteen-band ring.
 
