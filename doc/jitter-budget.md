@@ -73,3 +73,5 @@ The plot comes from the tt run in the table (`python3 scripts/plot_phase_noise.p
 ## Cost
 
 The estimate adds one kicked transient of about 92 ns and four `.noise` decks to each model bench run. It took 1.3, 1.1 and 1.7 processor-minutes at tt, ss and ff, and each run's `cpu_min` was 8.9, 7.3 and 10.0, on a machine whose load average stood near 9 on its 8 cores. The `.noise` decks take a few seconds together, and the transient takes the rest.
+
+In CI, identical ngspice runs are shared between benches (`sukvane/runcache.py`), and a run's key holds only the cells that its deck reaches. The kicked transient, the stage deck and the bias deck reach no pump, so when the planted fault `fine_pump_base_copied` reruns the model bench at each corner, it takes them from the main run, provided its search picks the same band and vctrl. Only the fine pump's `.noise` deck is run again.
