@@ -15,13 +15,13 @@ The model bench (`sukvane/benches/model.py`) prints the estimate at the N = 8 lo
 
 The loop is the sampled third-order loop of `model/linear.py` with the fine pump's current at the search's code and the band's local Kvco at the lock vctrl. L is its open-loop gain from phase error to feedback delay. The following are not counted:
 
-- the phase converters' and the divider's edge noise. The converter's cross-coupled inverters latch it at its operating point, where its gain at 800 MHz falls to 0.23 and `.noise` misses the noise of its switching, so a DC `.noise` can't stand for its edges.
+- the phase converters' and the divider's edge noise. The converter's cross-coupled inverters latch it at its operating point, and a trial `.noise` of one converter at tt found its gain at 800 MHz there to be 0.23, so a `.noise` at its operating point can't stand for its edges.
 - the detectors' edge noise.
 - the wander inside the fine path's dead zone, which would need a sampled run of the loop with that noise.
 
 ### Ring
 
-A current pulse of 0.25 fC (8 ps wide) is put into ring node p1 twenty times, 4 + 1/20 cycles apart, so that the kicks fall across a little over one cycle. A twenty-first kick of twice the charge checks that the shift grows with the charge. Each kick's lasting phase shift comes from the zero crossings of p1 minus n1 before the kick and from one cycle after it, fitted with one half period, an offset on each side and an offset of the falling crossings. The transient uses trap with 200 steps a cycle. The shift per unit charge is Γ(x)/q_max, so the phase noise needs no q_max. The bench prints Γ with q_max taken as the node's capacitance (from each kick's voltage step) times half its swing.
+A current pulse of 0.25 fC (8 ps wide) is put into ring node p1 twenty times, 3 + 1/21 cycles apart, so that the kicks fall across a little over one cycle. A twenty-first kick of twice the charge checks that the shift grows with the charge. Each kick's lasting phase shift comes from the zero crossings of p1 minus n1 before the kick and from one cycle after it, fitted with one half period, an offset on each side and an offset of the falling crossings. The transient uses trap with 200 steps a cycle. The shift per unit charge is Γ(x)/q_max, so the phase noise needs no q_max. The bench prints Γ with q_max taken as the node's capacitance (from each kick's voltage step) times half its swing.
 
 The noise current into p1 is read at 16 points of the cycle from a deck that holds one copy of the ring's first stage at each point's node voltages, with p1 held by a source whose current is the noise. The white level is read at the carrier, and the rest at each offset is the low-frequency part. The phase noise of the eight nodes is then
 
