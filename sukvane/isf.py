@@ -41,9 +41,6 @@ class Isf:
     q_max_c: float
     doubled_error: float
 
-    def gamma(self):
-        return self.sensitivity * self.q_max_c
-
     def gamma_dc_rms(self, count=256):
         """Mean and rms of the normalised ISF over the cycle, from its interpolated grid."""
         _, value = self.on_grid(count)
