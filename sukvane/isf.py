@@ -158,11 +158,11 @@ def measure_isf(time, p_value, n_value, times, charges):
                        f"largest, more than {LINEARITY_TOLERANCE:.0%}")
 
     # Charge swing of the node for the normalised ISF
-    q_max = node_charge_swing(time, p_value, n_value, times[:-1], charges[:-1], period)
+    q_max = node_charge_swing(time, p_value, times[:-1], charges[:-1], period)
     return Isf(phase[:-1], sensitivity[:-1], period, q_max, float(error))
 
 
-def node_charge_swing(time, p_value, n_value, times, charges, period):
+def node_charge_swing(time, p_value, times, charges, period):
     """Node capacitance times half its peak-to-peak swing, the capacitance from each kick's
     voltage step against the same point one period earlier."""
     p_value = np.asarray(p_value, dtype=float)
