@@ -10,7 +10,7 @@ import numpy as np
 from model import linear
 from model import phase_noise as pn
 from model.loop import SampledLoop
-from sukvane import isf, noise_decks, spice
+from sukvane import isf, noise_decks
 
 RING_NODES = 8
 RING_STAGES = 4
@@ -55,7 +55,7 @@ def ring_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp):
     """Free-running ring phase PSD at frequency, its Isf and the ring's power."""
     result, waveform = isf.run(folder / "isf", includes, vdd, band, vctrl, carrier_hz, temp)
     first_kick = isf.kick_times(result.period_s)[0]
-    grid, points = noise_decks.cycle_points(waveform["time"], waveform, result.period_s, first_kick)
+    _, points = noise_decks.cycle_points(waveform["time"], waveform, result.period_s, first_kick)
     quiet = (waveform["time"] > first_kick - 4 * result.period_s) & (waveform["time"] < first_kick)
     vbn = float(np.mean(waveform["v(vbn)"][quiet]))
     vbp = float(np.mean(waveform["v(vbp)"][quiet]))
