@@ -143,6 +143,8 @@ A later clean-clone CI run of commit 4169730, with the bias start-up through a n
 
 The clean-clone CI run of commit b6cd5e4 (`.ci/run`, empty HOME, eight processors) exited 0 after 2193 s. `signoff/ring_core.toml` ended SIGNOFF PASS and `signoff/sukvane.toml` SIGNOFF OPEN with only the rows of `signoff/pending` open, and all four planted faults were caught. Sign-off took 181.7 processor-minutes (180.4 for the main configuration and 1.3 for the ring core), and the longest bench 1960 s of wall time (the vco bench at tt, which waits for ngspice slots). Three other processes shared the machine for most of that run, so its wall times are longer than an idle machine's.
 
+The clean-clone CI run of commit 12b63f2, which adds the control logic's flow, the reference spur and the jitter estimate, exited 0 after 1530 s on an otherwise idle machine. `signoff/ring_core.toml` ended SIGNOFF PASS and `signoff/sukvane.toml` SIGNOFF OPEN with only the rows of `signoff/pending` open, and all four planted faults were caught. It repeated every figure of the table above, the flow's slacks (0.38 and 0.11 ns, no routing violation), the reference spur (-103.97 dBc at tt) and the jitter estimate (27.96, 27.99 and 25.08 ps). Sign-off took 169.6 processor-minutes (168.2 for the main configuration and 1.4 for the ring core), the model bench with its jitter estimate 7.0 to 8.3 processor-minutes a corner, the flow bench 5.7, and the longest bench 1298 s of wall time (the model bench at ff).
+
 ## Getting started
 
 You need ngspice, Icarus Verilog, Yosys, OpenROAD with its flow scripts in `/opt/orfs/flow`, KLayout, the SKY130 PDK under `$PDK_ROOT` and the
