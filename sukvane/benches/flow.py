@@ -78,7 +78,6 @@ def routing(started):
 
 def gate_reset(work, started):
     """Unknown output bits of the final netlist around reset, with the kit's cell models."""
-    from cocotb_tools.runner import get_runner
     netlist = stage("results") / "6_final.v"
     fresh(netlist, started)
     models = Path(os.environ["PDK_ROOT"]) / CELL_MODELS
@@ -89,30 +88,10 @@ def gate_reset(work, started):
     say(f"gate reset test: {netlist.name} with {models}")
 
     # Build with functional cell models, so that Icarus skips their timing checks
-    build = work / "sim_gate_reset"
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="pll_ctrl", build_dir=build, timescale=("1ps", "1ps"),
-                 defines={"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}, always=True, log_file=build / "build.log")
-    results = build / "results.xml"
-    path = work / "gate_reset.json"
-    results.unlink(missing_ok=True)
-    path.unlink(missing_ok=True)
-    for folder in (str(ROOT), str(logic.TESTS)):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
-    runner.test(test_module="reset_check", hdl_toplevel="pll_ctrl", build_dir=build, test_dir=build,
-                results_xml=str(results), seed=1, log_file=build / "sim.log",
-                extra_env={"LOGIC_RESET_RESULTS": str(path), "LOGIC_RESET_SETTLE_PS": str(SETTLE_PS)})
-    seen, _ = logic.failed_tests(results)
-    if "reset_outputs" not in seen or not path.is_file():
-        raise BenchError("the gate reset test did not run to its end")
-    import json
-    data = json.loads(path.read_text())
-    if data.get("samples", 0) < 200:
-        raise BenchError(f"the gate reset test took only {data.get('samples')} samples")
-    for name in data["unknown"]:
-        say(f"unknown after reset in the netlist: {name}")
-    return len(data["unknown"])
+    return logic.reset_test(work, name="gate_reset", label="gate reset test",
+                            unknown="unknown after reset in the netlist",
+                            environment={"LOGIC_RESET_SETTLE_PS": str(SETTLE_PS)}, sources=sources,
+                            defines={"FUNCTIONAL": 1, "UNIT_DELAY": "#1"}, build_name="sim_gate_reset")
 
 
 def main():

@@ -74,13 +74,13 @@ def failed_tests(results_xml):
     return seen, failed
 
 
-def simulate(module, work, environment):
-    """Build pll_ctrl under Icarus and run one cocotb module on it."""
+def simulate(module, work, environment, sources=(RTL,), defines=None, build_name=None):
+    """Build pll_ctrl from sources under Icarus and run one cocotb module on it."""
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    build = work / f"sim_{module}"
-    runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
-                 always=True, log_file=build / "build.log")
+    build = work / (build_name or f"sim_{module}")
+    runner.build(sources=list(sources), hdl_toplevel=TOP, build_dir=build, timescale=("1ps", "1ps"),
+                 defines=dict(defines or {}), always=True, log_file=build / "build.log")
     results = build / "results.xml"
     results.unlink(missing_ok=True)
 
@@ -94,20 +94,21 @@ def simulate(module, work, environment):
     return results
 
 
-def reset_test(work):
-    """Unknown output bits of pll_ctrl around reset."""
-    say("reset test: Icarus, rst_n held low for 8 cycles, then 256 cycles")
-    path = work / "reset.json"
+def reset_test(work, name="reset", label="reset test", unknown="unknown after reset", environment=None,
+               **build):
+    """Unknown output bits of pll_ctrl around reset, from the RTL or from the sources in build."""
+    say(f"{label}: Icarus, rst_n held low for 8 cycles, then 256 cycles")
+    path = work / f"{name}.json"
     path.unlink(missing_ok=True)
-    results = simulate("reset_check", work, {"LOGIC_RESET_RESULTS": str(path)})
+    results = simulate("reset_check", work, {"LOGIC_RESET_RESULTS": str(path), **(environment or {})}, **build)
     seen, _ = failed_tests(results)
     if "reset_outputs" not in seen or not path.is_file():
-        raise BenchError("the reset test did not run to its end")
+        raise BenchError(f"the {label} did not run to its end")
     data = json.loads(path.read_text())
     if data.get("samples", 0) < 200:
-        raise BenchError(f"the reset test took only {data.get('samples')} samples")
-    for name in data["unknown"]:
-        say(f"unknown after reset: {name}")
+        raise BenchError(f"the {label} took only {data.get('samples')} samples")
+    for bit in data["unknown"]:
+        say(f"{unknown}: {bit}")
     return len(data["unknown"])
 
 
