@@ -1,15 +1,18 @@
 * Ring oscillator core
 
-.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
+.subckt ring_core vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * stage 1
 * nfet L 0.3 at Vgs 1.0: 42 uA/um, gm/ID 5.3, so the full tail steers with 4 um
 Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, 16/3 of the vco_ctrl diode; L 0.5 for lower flicker noise
-* w 16 rather than 12 gives band 15 the current it needs at ss against the drawn wiring, and a
-* third more area for matching
-Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Split tail
+* The fixed tail takes the swing-referenced share from the filtered vbf, and the tuned tail the
+* share above the window's bottom from vbn, so that only the tuned share carries unfiltered bias noise.
+* nfet L 0.5 at Vgs 0.85: 10.5 uA/um, about 60% of the current at mid-rail
+Xtailf1 t1 vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nfet L 1, the width of the vco_ctrl diode it mirrors; L 1 for four times the area against flicker
+Xtailt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pfet_01v8_lvt L 0.35 at Vsg 0.87: 25 uA/um, gm/ID 3.3; narrow for a swing near 0.9 V, which lowers the frequency at a given tail current
 * w 3.5 with the w 16 tails: w 3 let the gain fall to 0.217 /V at the window's top, and w 4
 * lifted it to 0.448 /V near VDD/3 (vco bench at tt, doc/failures/ring-recentre.md)
@@ -22,7 +25,8 @@ Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 a
 * stage 2
 Xin2a n2 p1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin2b p2 n1 t2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtailf2 t2 vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtailt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xdiode_n2 n2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xbias_n2 n2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xdiode_p2 p2 p2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -31,7 +35,8 @@ Xbias_p2 p2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 a
 * stage 3
 Xin3a n3 p2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin3b p3 n2 t3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtailf3 t3 vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtailt3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xdiode_n3 n3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xbias_n3 n3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xdiode_p3 p3 p3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
@@ -40,7 +45,8 @@ Xbias_p3 p3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 a
 * stage 4
 Xin4a n4 p3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xin4b p4 n3 t4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xtailf4 t4 vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xtailt4 t4 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xdiode_n4 n4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xbias_n4 n4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xdiode_p4 p4 p4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
