@@ -1,6 +1,6 @@
 * Oscillator bias and replica
 
-.subckt vco_ctrl vdd vss pd nbias vctrl vbn vbp
+.subckt vco_ctrl vdd vss pd nbias vctrl vbf vbn vbp
 
 * Swing reference
 * The fixed share of the control current is the Vsg of a load replica across a resistor,
@@ -39,32 +39,57 @@ Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.
 XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=107.32
 XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6
 
-* Sum of both shares
-Xfcopy sum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* Subtracted share
+* A filtered copy of 0.35 of the reference current is taken from the tuned branch, so the tuned
+* share starts near 0.45 V at ss and -40 C with low R and C and the fixed share carries the rest. The
+* sum of both shares, and with it every tuning curve, stays that of a single branch above that point.
+* nfet_01v8_lvt L 1, 0.35 of the reference diode
+Xscopy subd rc vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
+* pfet_01v8_lvt L 4 at 5 uA: long, so that the subtracted current's own flicker stays small
+Xsubd subd subd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 1.1 Mohm and about 2.7 pF of gate, a pole near 54 kHz
+XRsub subd subf vss sky130_fd_pr__res_xhigh_po_0p35 l=192.5
+Xsubcap vdd subf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+Xsub sum subf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Tuned share into vbn
 * pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28 pd=65.16 ps=65.16
-* nfet L 0.5 at Vgs 0.85: 13 uA/um, about 3/16 of a ring tail
-* w 2.96 rather than 3 lifts every band by about 1.3%, which puts 800 MHz in band 7 at ff and
-* -40 C far enough under mid-rail to hold it at 125 C (doc/failures/vco-hold-margin.md)
-Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.96 l=0.5 nf=1 ad=0.8584 as=0.8584 pd=6.5 ps=6.5
+* 4.7 times Xsum, which with the tails' lower Vds gives the single branch's gain from vctrl
+Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=8 ad=21.75 as=27.1875 pd=77.32 ps=96.65
+* nfet L 1, one tuned tail: the diode's flicker reaches the four tuned tails in common, so it gets
+* eleven times the area of the single tail's diode (2.96/0.5) at the same density
+Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Fixed share into vbf
+Xfcopy fsum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+Xfsum fsum fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 1.74 times the reference, which with the tails' lower Vds gives the single branch's current at vctrl's bottom
+Xfout vbfd fsum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=27.8 l=0.5 nf=2 ad=4.031 as=8.062 pd=14.48 ps=28.96
+* nfet L 0.5 at Vgs 0.85: 10.5 uA/um, the fixed tails' density
+Xfdiode vbfd vbfd vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+* 1.1 Mohm and 2.7 pF, a pole near 54 kHz that settles within the sequencer's 20 us wait
+XRfilt vbfd vbf vss sky130_fd_pr__res_xhigh_po_0p35 l=192.5
+Xfcap vss vbf vss vss sky130_fd_pr__nfet_01v8 w=18 l=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Replica half cell
-* a quarter of a ring stage (tail w 16, loads w 3.5)
-Xrtail rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.875 l=0.35 nf=1 ad=0.2537 as=0.2537 pd=2.33 ps=2.33
-Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.875 l=0.35 nf=1 ad=0.2537 as=0.2537 pd=2.33 ps=2.33
+* A whole ring half cell rather than a quarter, because the replica's tail noise moves vbp and
+* with it all eight loads at once. It costs about 160 uA more at tt.
+Xrtailf rt vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+Xrtailt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * Replica amplifier
 * mirrors nbias at 20 uA
 Xatail at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 0.5 at Vgs 0.78: 4.2 uA/um, gm/ID 13
-Xain am rep at vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xafb vbp vbp at vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pfet L 0.5 at Vsg 1.2: 5.6 uA/um, gm/ID 6.4
-Xaload am am vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xaout vbp am vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nfet L 2 at 10 uA: sixteen times the area of 2/0.5, since the pair's flicker reaches vbp directly
+Xain am rep at vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xafb vbp vbp at vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pfet L 1 at Vsg 1.2: 2.8 uA/um, gm/ID 6.4
+Xaload am am vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xaout vbp am vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Power-down
 * fo1 delay 27 ps
@@ -73,6 +98,23 @@ Xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0
 Xpdvbn vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdsum sum pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpdrb rb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpdvbf vbf pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xpdsubd subd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Filter bypass after power-down
+* slow rises through 1 Mohm into 1.2 pF once pd falls, and until it passes the inverter's threshold,
+* about 1 us, both filter resistors are shorted, so the bias starts within a microsecond rather
+* than the filters' 15 us. The series switch leaves the resistor without current in power-down.
+Xslowsw slowr pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRslow slowr slow vss sky130_fd_pr__res_xhigh_po_0p35 l=175
+Xslowcap vss slow vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xslowrst slow pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbypinvn bypass slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbypinvp bypass slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbypbinvn bypassb bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbypbinvp bypassb bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xbypvbf vbfd bypass vbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbypsub subd bypassb subf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Opens the tuned branch on the follower's drain side, where both ends of the switch stay
 * between the rails, because a switch under the resistor gave a false operating point.
 * lvt, because sum sits only 1.0 V above pd at ss and -40 C, where a regular pfet is off

@@ -89,8 +89,8 @@ def oscillator_lines(includes, vdd, title, temp, tune, band_sources, kick):
 
     # Oscillator with its converters and lane loads as in pll_core
     lines += ["xbias vdd vss pd nbias pbias ncp pcp bias_gen",
-              "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl",
-              "xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
+              "xctrl vdd vss pd nbias vctrl vbf vbn vbp vco_ctrl",
+              "xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"]
     for out, inp, inn in BUFFERS:
         lines.append(f"xbuf_{out} vdd vss pd nbias {inp} {inn} {out} phase_buf")
         lines.append(f"xload_{out} {out} vss sky130_fd_pr__cap_mim_m3_1 w={LOAD_SIDE_UM} l={LOAD_SIDE_UM}")
