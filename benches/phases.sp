@@ -30,8 +30,8 @@ xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 
 * Oscillator
 xbias vdd vss pd nbias pbias ncp pcp bias_gen
-xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
-xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+xctrl vdd vss pd nbias vctrl vbf vbn vbp vco_ctrl
+xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 
 * Converters as pll_core places them
 xbuf0 vdd vss pdconv nbias p1 n1 ph0 phase_buf

@@ -18,8 +18,8 @@ xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
 xfilter vdd vss vctrl preset psel0 psel1 loop_filter
 
 * Oscillator
-xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
-xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+xctrl vdd vss pd nbias vctrl vbf vbn vbp vco_ctrl
+xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 
 * Phase outputs
 xbuf0 vdd vss pd nbias p1 n1 ph0 phase_buf
@@ -83,6 +83,7 @@ xwvctrl vctrl vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 * oscillator bias to the ring, 100 um
 xwvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xwvbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+xwvbf vbf vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 * nbias to the range detector, oscillator control and twelve converters, 400 um
 xwnbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=4.47 l=4.47
 * pbias stub, 20 um

@@ -12,7 +12,7 @@ from sukvane import spice, vco_curve
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("bias_gen", "vco_ctrl", "ring_core", "phase_buf")
 DIODE = "xctrl.xndiode"
-GATES = ["xring.xtail1", "xring.xtail2", "xring.xtail3", "xring.xtail4", "xctrl.xndiode", "xctrl.xrtail"]
+GATES = ["xring.xtailt1", "xring.xtailt2", "xring.xtailt3", "xring.xtailt4", "xctrl.xndiode", "xctrl.xrtailt"]
 DRAINS = ["xctrl.xout", "xctrl.xpdvbn", "xctrl.xndiode"]
 CROSSOVER_HZ = 1.75e6
 

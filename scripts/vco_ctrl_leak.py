@@ -25,7 +25,7 @@ def deck(process, res, cap, vdd, temp, vctrls, pd_level, ctrl, bias):
     lines += [f"vsupply vdd 0 {vdd}", f"vctrlsupply vddctrl 0 {vdd}", f"vpdsrc pdsrc 0 {pd_level * vdd}",
               "xpdbuf pdsrc 0 0 vdd vdd pd sky130_fd_sc_hd__buf_2", f"vtune vctrl 0 {vctrls[0]}",
               "xbias vdd 0 pd nbias pbias ncp pcp bias_gen",
-              "xctrl vddctrl 0 pd nbias vctrl vbn vbp vco_ctrl",
+              "xctrl vddctrl 0 pd nbias vctrl vbf vbn vbp vco_ctrl",
               ".options rshunt=1e12", f".nodeset v(pcp)={vdd * 0.36:.3f} v(ncp)={vdd * 0.36:.3f}", ""]
 
     # One operating point a vctrl

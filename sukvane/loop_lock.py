@@ -68,7 +68,7 @@ xrange vdd vss nbias preset upc dnc lc lcb range_det
 xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
 xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
 xfilter vdd vss vctrl preset psel0 psel1 loop_filter
-xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl
+xctrl vdd vss pd nbias vctrl vbf vbn vbp vco_ctrl
 vupc upc vss 0
 vdnc dnc vss 0
 vupf upf vss 0
@@ -76,7 +76,7 @@ vupfb upfb vdd 0
 vdnf dnf vss 0
 vdnfb dnfb vdd 0
 """
-RING_BLOCKS = """xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
+RING_BLOCKS = """xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core
 xbuf0 vdd vss pd nbias p1 n1 ph0 phase_buf
 xbuf1 vdd vss pd nbias p2 n2 ph1 phase_buf
 xbuf2 vdd vss pd nbias p3 n3 ph2 phase_buf

@@ -136,7 +136,7 @@ def test_four_band_bits_reach_the_ring_and_the_core():
     core = subckt_ports(root / "circuits" / "pll_core.spice", "pll_core")
     assert core[4:9] == ["band0", "band1", "band2", "band3", "sel0"]
     held = loop_lock.held_blocks()
-    assert "xring vdd vss vbn vbp band0 band1 band2 band3 p1 " in held
+    assert "xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 " in held
     assert subckt_ports_text(held, "loop_held")[3:7] == ["band0", "band1", "band2", "band3"]
 
 

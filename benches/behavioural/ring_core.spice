@@ -1,5 +1,5 @@
 * Behavioural ring oscillator
-.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
+.subckt ring_core vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * Band code as a number
 bcode code 0 v = 0.5*(1 + tanh(20*(v(band0, vss) - 0.5*v(vdd, vss))))

@@ -1,5 +1,5 @@
 * Behavioural ring oscillator on a measured tuning curve
-.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
+.subckt ring_core vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
 
 * Phase in cycles
 * The frequency is the measured curve of the chosen band against vctrl, which
