@@ -10,11 +10,24 @@ import gdstk
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from devices import Sheet  # noqa: E402
 
+# Tails, two in parallel on each stage's tail node
+# The tuned tail (on vbn) sets the column's width and lies under the input pairs. The fixed tail
+# (on vbf) lies under the tuned one, next to the shared rail, as two fingers mirrored about the
+# column's centre with a vss column between them. Change the sizes here alone: the column, the
+# pairs, the loads and every height above the tails follow them.
+TUNED_W = 16.0
+TUNED_L = 1.0
+FIXED_W = 10.0            # total width of FIXED_NF fingers side by side
+FIXED_L = 0.5
+FIXED_NF = 2
+FIXED_GAP = 1.0           # between the two fixed fingers, for the vss column
+TAIL_GAP = 0.27           # diffusion from the fixed fingers to the tuned tail (difftap.3)
+
 # Floorplan
 STAGE_X = 10.6            # left edge of the first column, after the voff column
-PITCH = 17.6              # stage column width
-INSET = 2.0               # pairs and loads from the column edge, centred over the wider tail
-TAIL_W = 16.0
+PITCH = TUNED_W + 1.6     # stage column width
+CENTRE = 0.8 + TUNED_W / 2                # column centre, over the tuned tail's centre
+INSET = CENTRE - 6.8      # pairs and loads from the column edge, centred over the tuned tail
 LOAD_W = 3.5
 COLUMNS = 2
 END_X = STAGE_X + COLUMNS * PITCH
@@ -23,10 +36,20 @@ GATE_X = (1.435 + INSET, 12.165 + INSET)  # input gate drops within a column
 GAP_X = (6.4 + INSET, 7.2 + INSET)        # drops between the input pairs for a hop to the other row
 
 RAIL_A = 5.5              # shared vss rail between the rows, and the lower row's mirror axis
-TAIL_Y = 6.1
-PAIR_Y = 7.7
-BRIDGE_Y = 7.0            # metal3 bridge over the tail for the crossing hop
-TRACK_Y = 9.3             # centre of the lowest ring track
+TAIL_Y = 6.1              # the fixed fingers
+FIXED_FINGER = FIXED_W / FIXED_NF
+VBF_Y = TAIL_Y + 0.3 + FIXED_L / 2        # vbf line along the fixed gates
+TUNED_Y = TAIL_Y + FIXED_L + 0.6 + TAIL_GAP
+TUNED_TOP = TUNED_Y + TUNED_L + 0.6
+PAIR_Y = TUNED_TOP + 0.3    # the input pairs, their sources on a metal1 sheet down to the tuned drain
+BRIDGE_Y = TUNED_Y + 0.3 + TUNED_L / 2    # metal3 bridge over the tuned tail's gate for the crossing hop
+TRACK_Y = PAIR_Y + 1.6    # centre of the lowest ring track
+STACK_RISE = PAIR_Y - 7.7 # how much higher the pairs stand than over the single 16/0.5 tail
+# The hops to the other row cross both rows' tails, so the taller stack lengthens them by twice its
+# rise. Each hop within a row runs on a track longer than its hop by ROW_PAD, which makes up for it:
+# 4.2 times the rise evens the two kinds of node in the extraction of the split tails (0.7 fF more on
+# the hops to the other row without it, doc/failures/ring-layout-split-tail.md).
+ROW_PAD = 4.2 * STACK_RISE
 TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.34
 RISE = TRACK_Y + 2 * TRACK_PITCH + 0.84 - 15.9   # channel of three tracks above the pairs
@@ -53,6 +76,7 @@ RES_SEGMENT = 25.0        # seven straight segments in series make the 175 um bo
 RES_COUNT = 7
 VBP_X = 10.0              # vbp link between the rows
 VBN_X = 10.7
+VBF_X = 10.7              # metal4 vbf link between the rows, over the start of the vbn line
 BAND_RISER_X = -0.5       # band line risers to the lower row, inward for the lower slots
 
 
@@ -127,7 +151,7 @@ def track_spans():
             continue
         drain, drain_side, gate, gate_side = hop(name)
         ends[name] = (stage_x(drain) + NODE_X[drain_side], stage_x(gate) + GATE_X[gate_side])
-    length = max(abs(b - a) for a, b in ends.values()) + 0.4
+    length = max(abs(b - a) for a, b in ends.values()) + 0.4 + ROW_PAD
     spans = {}
     for name, (a, b) in ends.items():
         middle = (a + b) / 2
@@ -182,18 +206,55 @@ def draw_bank(library):
     return cell
 
 
+def check_clear(x, what):
+    """Stop if a metal2 stack or jumper at x within a column comes near a ring drop or the vbn drop."""
+    drops = list(GATE_X) + list(GAP_X)
+    if any(abs(x - drop) < 0.45 for drop in drops) or x < 0.75 or x > PITCH - 0.75:
+        sys.exit(f"{what} at {x:.3f} um in the column meets a ring drop; the tail sizes do not fit this floorplan")
+
+
 def draw_stage(sheet, stage):
     """Tail, input pair and loads of one stage, and their drops to the channel."""
     x = stage_x(stage)
     (left_drain, left_gate), (right_drain, right_gate) = stage_sides(stage)
 
-    # Cover the tail and the pair with one nsdm
-    sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 0.925 + TAIL_W, PAIR_Y + 1.025)
+    # Cover the tails and the pair with one nsdm
+    sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 0.925 + TUNED_W, PAIR_Y + 1.025)
 
-    # Draw the tail with its source on the rail
-    strips, bars = sheet.mos(x + 0.8, TAIL_Y, TAIL_W, 0.5, ["left"])
-    sheet.rect("met1", x + 0.8, RAIL_A + 0.3, x + 0.8 + TAIL_W, strips[0][3])
-    tail_drain = strips[1]
+    # Draw the fixed fingers on the rail, mirrored about the column centre with their gate bars outside
+    fixed_drains = []
+    for left, side in ((x + CENTRE - FIXED_GAP / 2 - FIXED_FINGER, "left"), (x + CENTRE + FIXED_GAP / 2, "right")):
+        strips, bars = sheet.mos(left, TAIL_Y, FIXED_FINGER, FIXED_L, [side])
+        sheet.rect("met1", left, RAIL_A + 0.3, left + FIXED_FINGER, strips[0][3])
+        fixed_drains.append((left, strips[1]))
+
+        # Take the gate up to the vbf line on a via stack
+        bar = bars[0]
+        bar_x = (bar[0] + bar[2]) / 2
+        check_clear(bar_x - x, "the fixed gate's vbf stack")
+        sheet.via1(bar_x, VBF_Y)
+        sheet.via2(bar_x, VBF_Y, m3=(0.5, 0.5))
+        sheet.via3(bar_x, VBF_Y, m3=None, m4=None)
+
+    # Draw the tuned tail over the fixed fingers, its vss source joined to the rail between and beside them
+    strips, bars = sheet.mos(x + 0.8, TUNED_Y, TUNED_W, TUNED_L, ["left"])
+    tuned_source, tail_drain = strips
+    sheet.rect("met1", x + CENTRE - FIXED_GAP / 2 + 0.2, RAIL_A, x + CENTRE + FIXED_GAP / 2 - 0.2, tuned_source[3])
+    outer = CENTRE - FIXED_GAP / 2 - FIXED_FINGER - 0.3 - 0.33 - 0.015 - 0.14
+    if outer - 0.8 >= 0.3:
+        sheet.rect("met1", x + 0.8, RAIL_A, x + outer, tuned_source[3])
+        sheet.rect("met1", x + 2 * CENTRE - outer, RAIL_A, x + 2 * CENTRE - 0.8, tuned_source[3])
+
+    # Join each fixed finger's drain to the tuned drain on metal2, at a third and two thirds of the finger
+    for left, drain in fixed_drains:
+        for part in (1, 2):
+            jumper = left + FIXED_FINGER * part / 3
+            check_clear(jumper - x, "a tail node jumper")
+            sheet.via1(jumper, (drain[1] + drain[3]) / 2)
+            sheet.via1(jumper, (tail_drain[1] + tail_drain[3]) / 2)
+            sheet.rect("met2", jumper - 0.13, (drain[1] + drain[3]) / 2, jumper + 0.13, (tail_drain[1] + tail_drain[3]) / 2)
+
+    # Drop the tuned gate to the vbn line
     bar = bars[0]
     bar_x = (bar[0] + bar[2]) / 2
     sheet.via1(bar_x, (bar[1] + bar[3]) / 2)
@@ -399,6 +460,12 @@ def draw(path):
     vbn_end = STAGE_X + (COLUMNS - 1) * PITCH + 0.8
     top.rect("met3", VBN_X, RAIL_A - TRACK_WIDTH / 2, vbn_end, RAIL_A + TRACK_WIDTH / 2)
     top.label("met3", "vbn", VBN_X + 0.2, RAIL_A)
+    # Run vbf along the fixed gates of each row, joined on metal4 left of the stages
+    vbf_end = STAGE_X + (COLUMNS - 1) * PITCH + CENTRE + FIXED_GAP / 2 + FIXED_FINGER + 0.465 + 0.2
+    for sheet in sheets:
+        sheet.rect("met4", VBF_X - 0.2, VBF_Y - TRACK_WIDTH / 2, vbf_end, VBF_Y + TRACK_WIDTH / 2)
+    top.rect("met4", VBF_X - 0.2, lower.place(VBF_Y) - 0.2, VBF_X + 0.2, VBF_Y + 0.2)
+    upper.label("met4", "vbf", VBF_X, VBF_Y)
     for sheet in sheets:
         sheet.rect("met3", VBP_X - TRACK_WIDTH / 2, VDD_RAIL - TRACK_WIDTH / 2, END_X, VDD_RAIL + TRACK_WIDTH / 2)
     top.rect("met3", VBP_X - TRACK_WIDTH / 2, lower.place(VDD_RAIL), VBP_X + TRACK_WIDTH / 2, VDD_RAIL)
