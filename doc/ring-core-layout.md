@@ -8,15 +8,25 @@ The plot is generated from the GDS by `make layout-plot` (`scripts/plot_layout.p
 
 ## Floorplan
 
-The block is 49.35 x 69.47 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
+The block is 49.35 x 72.82 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
 
 - the shared vss rail with its substrate tap, and the vbn line on metal3 over it, drawn once for both rows,
-- the tails and, above them, the input pairs,
+- the fixed tail as two fingers next to the rail, with the row's vbf line on metal4 along their gates,
+- the tuned tail over them and, above it, the input pairs,
 - a channel of three metal3 ring tracks at a 1.6 um pitch,
 - the lvt loads in an n-well under the row's own vdd rail, and the vbp line on metal3 over that rail,
 - the row's four capacitor banks, each over its own node, and the row's outer vss rail.
 
-Each column is as wide as its 16 um tail needs. The input pairs and the loads stand 2 um in from the column's edge (`INSET` in `layout/ring_core.py`), centred over the tail. Each load keeps its outer edge, so the 3.5 um loads grow towards the column's centre.
+Each column is as wide as its 16 um tuned tail needs. The input pairs and the loads stand 2 um in from the column's edge (`INSET` in `layout/ring_core.py`), centred over the tail. Each load keeps its outer edge, so the 3.5 um loads grow towards the column's centre.
+
+### Tails
+
+Each stage's tail node has two tails in parallel, as in `circuits/ring_core.spice`. Their sizes are the constants at the top of `layout/ring_core.py` (`TUNED_W`, `TUNED_L`, `FIXED_W`, `FIXED_L`), and the column, the pairs, the loads and every height above the tails follow from them.
+
+- The fixed tail (w = 10, l = 0.5, gate vbf) is two fingers of w = 5 next to the shared rail, mirrored about the column's centre, with their gate bars outside and a 1 um gap between them. Their sources lie on the rail. Each gate bar reaches the row's vbf line through a via1, via2 and via3 stack. The schematic's fixed tails carry nf = 2 to match. The fingers fit between the column's drops for a fixed width of about 9.6 to 14 um; the script stops with a message outside that range.
+- The tuned tail (w = 16, l = 1, gate vbn) lies over the fingers, 0.27 um of diffusion above them, and the input pairs 0.3 um above it. Its source reaches the rail on metal1 between the fingers and beside them, its gate drops to the vbn line as the single tail's did, and its drain carries the pairs' sources. Each finger's drain joins the tuned drain through two metal2 jumpers.
+
+The stack raises the pairs and everything above them by 1.67 um (`STACK_RISE`), so the block is 3.35 um taller than with the single 16/0.5 tail. The two vbf lines (one a row, like vbp) run on metal4 to the second column's fixed fingers and are joined by a metal4 link left of the stages (`VBF_X`), over the start of the vbn line. On metal3 they carried 3.2 fF to vbn, on metal4 1.15 fF (`doc/failures/ring-layout-split-tail.md`).
 
 The 0.5 pF voff gate capacitor stands left of stage 1, and the eight-finger voff diode (w = 7 um a finger) left of stage 4. The voff resistor lies under the lower row as seven straight xhigh_po segments of l = 25 um, joined in series by metal1 at alternate ends. The four band inverters stand left of the upper banks, each level with its band line. Every band line runs on metal2 under the banks of both rows, and a metal3 riser left of the block joins the upper and the lower line of each bit. The two vbp lines are joined on metal3 left of the stages. The vdd rails are joined on metal2 at the right edge together with the resistor's vdd end, and the three vss rails on a second metal2 line beside it.
 
@@ -24,10 +34,10 @@ Stages 2 and 4 are drawn mirrored, with their p node on the left, so every hop w
 
 Every ring node has a metal2 strap from its input-pair drain to its load drain, where its bank's metal4 strap comes down to meet it through a via2 and via3 stack. The hops take one of two routes:
 
-- The hops 1 to 2 and 3 to 4 stay in their row on one metal3 track each, n on the lowest track and p on the top track. Every such track is 20.5 um long, the longer hop (20.1 um) plus the via enclosure, and the shorter hop (15.1 um) has its track centred on the hop.
+- The hops 1 to 2 and 3 to 4 stay in their row on one metal3 track each, n on the lowest track and p on the top track. Every such track is 27.5 um long: the longer hop (20.1 um) plus the via enclosure, plus `ROW_PAD` (7.0 um, 4.2 times the stack's rise). The padding evens these nodes with the hops to the other row, which cross the taller tails of both rows (`doc/failures/ring-layout-split-tail.md`). Each track is centred on its hop, as far as the block's edges let it.
 - The hops 2 to 3 and 4 to 1 cross to the other row. Each runs on the middle track from its strap to the gap between the input pairs (2.9 um), drops on metal2 and crosses one tail on a metal3 bridge 1.5 um from the shared rail to the next stage's gate drop. The bridges are 5.4 um long for stage 2's hops and 6.2 um for stage 4's. The two bridges of stage 2 lie over stage 2's own tail. Stage 4's hops change sides, so one bridges over stage 4's tail and the other over stage 1's tail, which keeps them from crossing on one layer.
 
-The track lengths are those that `track_spans()` and the hop geometry of `layout/ring_core.py` give on commit 04aea52. The wider columns lengthened the tracks within a row by 4 um and left the crossing hops and their bridges as they were.
+The track lengths are those that `track_spans()` and the hop geometry of `layout/ring_core.py` give on commit e2903c9. The split tails left the bridges as they were (they now lie over the tuned tail's gate, `BRIDGE_Y`) and lengthened the metal2 drops of every crossing hop by twice the stack's rise, 3.3 um.
 
 The bridges keep the hops between the rows off the shared rail. Along the rail on metal2 (commit 65684b2) they put 2.5 to 3.0 fF on vss, against 1.9 to 2.3 fF with the bridges (commit 8fc2d3c). vbn stops at the second column's tail so that it does not run beside that column's bridges.
 
@@ -42,11 +52,46 @@ Every port is labelled in the top cell.
 | vss | metal1 | shared vss rail between the rows (the outer rails join it on metal2 at the right edge) |
 | vdd | metal1 | upper vdd rail (the lower one joins it on metal2 at the right edge) |
 | vbn | metal3 | line over the shared vss rail |
+| vbf | metal4 | upper row's line over the fixed tails, at its left end |
 | vbp | metal3 | line over the upper vdd rail |
 | n1 to p4 | metal3 | left end of the node's own track |
 | band0 to band3 | metal1 | between the gate bars of each band inverter |
 
 ## Results
+
+### Split tails
+
+These figures come from `signoff run signoff/ring_core.toml -j 2 --out build/signoff-ring` on commit d4b1d04, whose drawing and ring netlist are those of commit e2903c9 (split tails) and whose ring bench ties the ring's vbf to vco_ctrl's vbn (below). The run ended SIGNOFF FAIL on band0_reach at ff alone. The wiring of each node is summed from the netlist of its pex check (`netlists/ring_core.spice` in the run's folder), over every extracted capacitor on the node.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules, and KLayout, kit deck | 0 errors |
+| LVS, Magic and netgen | circuits match uniquely, 124 devices and 58 nets on each side |
+| Block | 49.35 x 72.82 um |
+| Area (ring_core.area_um2) | 3593.4 um2 |
+| Wiring capacitance (ring_core.wiring_fF) | 305.5 fF |
+| Planted fault (ring_switch_open) | caught by lvs, 90 nets in the layout against 58 |
+| band0_reach (at most 600 MHz), tt / ss / ff | 429.9 / 296.3 / 611.6 MHz, missed at ff |
+| band15_reach (at least 800 MHz), tt / ss / ff | 1196.7 / 952.2 / 1551.9 MHz, met |
+
+| Node | Hop | Single tail, commit b6cd5e4 (fF) | Split tails, no padding (fF) | Split tails, commit e2903c9 (fF) | To other ring nodes (fF) | To the tail nodes (fF) | To vbf (fF) |
+|---|---|---|---|---|---|---|---|
+| n1 | within the row | 8.88 | 8.93 | 9.76 | 2.03 | 0.84 | 0.08 |
+| p1 | within the row | 9.34 | 9.36 | 10.01 | 1.88 | 0.67 | 0.03 |
+| n2 | to the other row | 8.85 | 9.56 | 9.66 | 1.60 | 1.30 | 0.28 |
+| p2 | to the other row | 8.99 | 9.69 | 9.91 | 1.88 | 1.29 | 0.28 |
+| n3 | within the row | 9.27 | 9.33 | 9.98 | 2.18 | 0.85 | 0.11 |
+| p3 | within the row | 9.15 | 9.19 | 9.93 | 1.71 | 0.67 | 0.03 |
+| n4 | to the other row | 9.45 | 10.06 | 10.14 | 1.96 | 1.29 | 0.26 |
+| p4 | to the other row | 9.32 | 10.05 | 10.08 | 1.69 | 1.31 | 0.21 |
+
+The middle column is the same drawing with `ROW_PAD` = 0, extracted the same way as a scratch run. With the padding the nodes within a row carry 9.92 fF on average and those that cross the rows 9.95 fF, and the eight nodes spread over 0.48 fF (0.60 fF with the single tail), but every node carries 0.7 to 0.9 fF more than with the single tail. The rest of each node's wiring goes to vss (2.33 to 2.63 fF), to vdd (1.55 to 2.07 fF), to its own bank's bottom plates (1.74 fF) and to vbp and vbn (0.50 to 1.00 fF together).
+
+vbf carries 12.2 fF of wiring, 7.7 fF of it to vss, 1.9 fF to the tail nodes, 1.3 fF to the ring nodes and 1.15 fF to vbn. vbn carries 14.9 fF, 6.8 fF to vss, 4.3 fF to the tail nodes and 2.3 fF to the ring nodes (9.3 fF in all with the single tail). Each tail node carries 7.7 to 8.2 fF (4.6 to 4.9 fF with the single tail), 4.3 fF of it to vss.
+
+The ring bench ran on the extracted ring with vbf on vco_ctrl's vbn, a temporary tie in `sukvane/benches/ring_core.py` (commit d4b1d04) until vco_ctrl gains its vbf output. With both tails on vbn the stage carries more current than the single 16/0.5 tail did, so every band is faster than in the table below: band 0 at mid-rail reached 469.4 / 320.4 / 674.5 MHz at tt / ss / ff and band 15 1095.9 / 863.4 / 1435.3 MHz. The schematic alone (`signoff sim signoff/ring_core.toml ring --corner ff --schematic -j 1`) gave band 0 750.8 MHz at mid-rail and 680.8 MHz at 0.5 V at ff, against 601.6 MHz with the single tail, so the miss comes from the circuit with this tie, not from the drawing, whose wiring takes band 0 to 0.90 of the schematic as before. The sizes were left as they are. vco_ctrl's vbf diode will move these figures.
+
+### Single tail
 
 These figures come from `signoff run signoff/ring_core.toml -j 3` and `signoff extract signoff/ring_core.toml ring_core` on commit b6cd5e4, whose ring netlist and drawing are those of commit 0e6a715 (binary switches and capacitors). The run ended SIGNOFF PASS. They are extracted-layout figures. The wiring of each node below is summed from the netlist of the pex check (`netlists/ring_core.spice` in the run's folder), which is the same netlist that `signoff extract signoff/ring_core.toml ring_core` writes to `build/extracted/`.
 
@@ -83,7 +128,7 @@ The wiring stays above the 7 fF once aimed at, but the resized ring meets both b
 
 The extracted netlist (`build/extracted/ring_core.spice`) keeps the voff diode as eight fingers of w = 7 um and the resistor as seven segments of l = 25 um. LVS merges both, so the schematic keeps its w = 56 nf = 8 diode and its l = 175 resistor.
 
-### Ring bench on the resized ring
+#### Ring bench on the resized ring
 
 `signoff sim signoff/ring_core.toml ring --corner C -j 1` was run at tt, ss and ff on commit 98c688a, once on the extracted ring and once more with `--schematic`. Neither deck places anything on the ring nodes beyond the ring's own netlist, so the extracted ring carries exactly the wiring of the table above and the schematic carries no wiring. Every figure is in MHz, at vctrl = VDD/2 or carried from there at 0.22 /V to the window's near end, 0.5 V for band 0 and 1.3 V for band 15.
 
@@ -110,4 +155,4 @@ The drawn checks take about 7 s and the planted fault about 6 s:
     signoff run signoff/ring_core.toml --only faults -j 1
     signoff extract signoff/ring_core.toml ring_core
 
-The faults check plants the fault in a copy of the project, so it leaves your tree alone. The rule traps met while drawing are in `doc/failures/ring-layout-contact-grid.md`, `ring-layout-tap-columns.md` and `ring-layout-plate-tab.md`, and the wiring load of the ring nodes through every redrawing is in `ring-layout-wiring.md`.
+The faults check plants the fault in a copy of the project, so it leaves your tree alone. The rule traps met while drawing are in `doc/failures/ring-layout-contact-grid.md`, `ring-layout-tap-columns.md` and `ring-layout-plate-tab.md`, and the wiring load of the ring nodes through every redrawing is in `ring-layout-wiring.md`. The split tails and the padding of the tracks within a row are in `ring-layout-split-tail.md`.
