@@ -44,7 +44,7 @@ XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6
 * share starts near 0.45 V at ss and -40 C with low R and C and the fixed share carries the rest. The
 * sum of both shares, and with it every tuning curve, stays that of a single branch above that point.
 * nfet_01v8_lvt L 1, 0.35 of the reference diode
-Xscopy subd rc vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=7.58 ps=15.16
+Xscopy subd rc vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
 * pfet_01v8_lvt L 4 at 5 uA: long, so that the subtracted current's own flicker stays small
 Xsubd subd subd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.1 Mohm and about 2.7 pF of gate, a pole near 54 kHz
@@ -59,7 +59,7 @@ Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=8 ad=21.75 as=27.1875 pd=77.32 ps=96.65
 * nfet L 1, one tuned tail: the diode's flicker reaches the four tuned tails in common, so it gets
 * eleven times the area of the single tail's diode (2.96/0.5) at the same density
-Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Fixed share into vbf
 Xfcopy fsum rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
@@ -76,7 +76,7 @@ Xfcap vss vbf vss vss sky130_fd_pr__nfet_01v8 w=18 l=18 nf=1 ad=5.22 as=5.22 pd=
 * A whole ring half cell rather than a quarter, because the replica's tail noise moves vbp and
 * with it all eight loads at once. It costs about 160 uA more at tt.
 Xrtailf rt vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xrtailt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xrtailt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrdiode rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58

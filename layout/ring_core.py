@@ -15,7 +15,7 @@ from devices import Sheet  # noqa: E402
 # (on vbf) lies under the tuned one, next to the shared rail, as two fingers mirrored about the
 # column's centre with a vss column between them. Change the sizes here alone: the column, the
 # pairs, the loads and every height above the tails follow them.
-TUNED_W = 16.0
+TUNED_W = 24.0
 TUNED_L = 1.0
 FIXED_W = 10.0            # total width of FIXED_NF fingers side by side
 FIXED_L = 0.5

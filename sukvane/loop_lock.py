@@ -186,7 +186,7 @@ def held_values(log, vdd, name):
             values[node] = float(value)
         except ValueError as error:
             raise LockError(f"{name}: {node} has no number") from error
-    for node in ("nbias", "pbias", "ncp", "pcp", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"):
+    for node in ("nbias", "pbias", "ncp", "pcp", "vbf", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"):
         if f"xpll.{node}" not in values:
             raise LockError(f"{name}: the operating point gave no value for {node}")
     outside = [node for node, value in values.items() if not -0.1 <= value <= vdd + 0.1]
