@@ -11,7 +11,8 @@ Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.5
 * share above the window's bottom from vbn, so that only the tuned share carries unfiltered bias noise.
 * nfet L 0.5 at Vgs 0.85: 10.5 uA/um, about 60% of the current at mid-rail
 Xtailf1 t1 vbf vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* nfet L 1, the width of the vco_ctrl diode it mirrors; L 1 for four times the area against flicker
+* nfet L 1, the size of the vco_ctrl diode it mirrors; 24 rather than 16 wide, because at 16 the
+* tail left saturation at the window's top and Kvco/f fell from 0.222 to 0.208 /V there (band 15, tt, schematic)
 Xtailt1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * pfet_01v8_lvt L 0.35 at Vsg 0.87: 25 uA/um, gm/ID 3.3; narrow for a swing near 0.9 V, which lowers the frequency at a given tail current
 * w 3.5 with the w 16 tails: w 3 let the gain fall to 0.217 /V at the window's top, and w 4

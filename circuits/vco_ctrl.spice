@@ -40,12 +40,12 @@ XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=107.32
 XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=5.6
 
 * Subtracted share
-* A filtered copy of 0.35 of the reference current is taken from the tuned branch, so the tuned
-* share starts near 0.45 V at ss and -40 C with low R and C and the fixed share carries the rest. The
-* sum of both shares, and with it every tuning curve, stays that of a single branch above that point.
-* nfet_01v8_lvt L 1, 0.35 of the reference diode
+* A filtered copy of a quarter of the reference current is taken from the tuned branch, so the
+* tuned share starts near 0.4 V at ss and -40 C with low R and C, and the fixed share carries the
+* rest. Above that point the sum of both shares, and with it the tuning curve, is that of a single branch.
+* nfet_01v8_lvt L 1, a quarter of the reference diode
 Xscopy subd rc vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=5.58 ps=11.16
-* pfet_01v8_lvt L 4 at 5 uA: long, so that the subtracted current's own flicker stays small
+* pfet_01v8_lvt L 4 at 3.6 uA: long, so that the subtracted current's own flicker stays small
 Xsubd subd subd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1.1 Mohm and about 2.7 pF of gate, a pole near 54 kHz
 XRsub subd subf vss sky130_fd_pr__res_xhigh_po_0p35 l=192.5
@@ -58,7 +58,7 @@ Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=9.28 as=9.28
 * 4.7 times Xsum, which with the tails' lower Vds gives the single branch's gain from vctrl
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=150 l=0.5 nf=8 ad=21.75 as=27.1875 pd=77.32 ps=96.65
 * nfet L 1, one tuned tail: the diode's flicker reaches the four tuned tails in common, so it gets
-* eleven times the area of the single tail's diode (2.96/0.5) at the same density
+* sixteen times the area of the single tail's diode (2.96/0.5)
 Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * Fixed share into vbf
