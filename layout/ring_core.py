@@ -11,22 +11,27 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from devices import Sheet  # noqa: E402
 
 # Tails, two in parallel on each stage's tail node
-# The tuned tail (on vbn) sets the column's width and lies under the input pairs. The fixed tail
-# (on vbf) lies under the tuned one, next to the shared rail, as two fingers mirrored about the
-# column's centre with a vss column between them. Change the sizes here alone: the column, the
-# pairs, the loads and every height above the tails follow them.
-TUNED_W = 24.0
+# The tuned tail (on vbn) is two stacked gates, drain, gate, source, gate, drain, with the tail node on
+# both outer strips, so its fingers and not its total width set the column. The fixed tail (on vbf)
+# lies under it, next to the shared rail, as two fingers mirrored about the column's centre. Change
+# the sizes here alone: the pairs, the loads and every height above the tails follow them.
+TUNED_W = 24.0            # total width of TUNED_NF stacked fingers
 TUNED_L = 1.0
+TUNED_NF = 2
 FIXED_W = 10.0            # total width of FIXED_NF fingers side by side
 FIXED_L = 0.5
 FIXED_NF = 2
-FIXED_GAP = 1.0           # between the two fixed fingers, for the vss column
+FIXED_GAP = 1.0           # between the two fixed fingers
 TAIL_GAP = 0.27           # diffusion from the fixed fingers to the tuned tail (difftap.3)
 
 # Floorplan
+# The column keeps the 17.6 um of the single 16 um tail as long as the tuned fingers fit in it,
+# because the band plan was sized on the wiring of that column.
 STAGE_X = 10.6            # left edge of the first column, after the voff column
-PITCH = TUNED_W + 1.6     # stage column width
-CENTRE = 0.8 + TUNED_W / 2                # column centre, over the tuned tail's centre
+TUNED_FINGER = TUNED_W / TUNED_NF
+PITCH = max(TUNED_FINGER, 16.0) + 1.6     # stage column width
+CENTRE = PITCH / 2        # column centre, over the tuned tail's centre
+TUNED_X = CENTRE - TUNED_FINGER / 2       # left edge of the tuned tail within a column
 INSET = CENTRE - 6.8      # pairs and loads from the column edge, centred over the tuned tail
 LOAD_W = 3.5
 COLUMNS = 2
@@ -40,16 +45,16 @@ TAIL_Y = 6.1              # the fixed fingers
 FIXED_FINGER = FIXED_W / FIXED_NF
 VBF_Y = TAIL_Y + 0.3 + FIXED_L / 2        # vbf line along the fixed gates
 TUNED_Y = TAIL_Y + FIXED_L + 0.6 + TAIL_GAP
-TUNED_TOP = TUNED_Y + TUNED_L + 0.6
+TUNED_TOP = TUNED_Y + TUNED_NF * (TUNED_L + 0.3) + 0.3
 PAIR_Y = TUNED_TOP + 0.3    # the input pairs, their sources on a metal1 sheet down to the tuned drain
-BRIDGE_Y = TUNED_Y + 0.3 + TUNED_L / 2    # metal3 bridge over the tuned tail's gate for the crossing hop
+BRIDGE_Y = TUNED_Y + 0.3 + TUNED_L / 2    # metal3 bridge over the tuned tail's lower gate for the crossing hop
 TRACK_Y = PAIR_Y + 1.6    # centre of the lowest ring track
 STACK_RISE = PAIR_Y - 7.7 # how much higher the pairs stand than over the single 16/0.5 tail
 # The hops to the other row cross both rows' tails, so the taller stack lengthens them by twice its
 # rise. Each hop within a row runs on a track longer than its hop by ROW_PAD, which makes up for it:
-# 4.2 times the rise evens the two kinds of node in the extraction of the split tails (0.7 fF more on
-# the hops to the other row without it, doc/failures/ring-layout-split-tail.md).
-ROW_PAD = 4.2 * STACK_RISE
+# 3.8 times the rise evens the two kinds of node in the extraction of the stacked tuned tail (4.2 with
+# the single-gate one, doc/failures/ring-layout-split-tail.md and ring-layout-wide-tail.md).
+ROW_PAD = 3.8 * STACK_RISE
 TRACK_PITCH = 1.6
 TRACK_WIDTH = 0.34
 RISE = TRACK_Y + 2 * TRACK_PITCH + 0.84 - 15.9   # channel of three tracks above the pairs
@@ -219,7 +224,7 @@ def draw_stage(sheet, stage):
     (left_drain, left_gate), (right_drain, right_gate) = stage_sides(stage)
 
     # Cover the tails and the pair with one nsdm
-    sheet.rect("nsdm", x + 0.675, TAIL_Y - 0.125, x + 0.925 + TUNED_W, PAIR_Y + 1.025)
+    sheet.rect("nsdm", x + TUNED_X - 0.125, TAIL_Y - 0.125, x + TUNED_X + TUNED_FINGER + 0.125, PAIR_Y + 1.025)
 
     # Draw the fixed fingers on the rail, mirrored about the column centre with their gate bars outside
     fixed_drains = []
@@ -236,23 +241,34 @@ def draw_stage(sheet, stage):
         sheet.via2(bar_x, VBF_Y, m3=(0.5, 0.5))
         sheet.via3(bar_x, VBF_Y, m3=None, m4=None)
 
-    # Draw the tuned tail over the fixed fingers, its vss source joined to the rail between and beside them
-    strips, bars = sheet.mos(x + 0.8, TUNED_Y, TUNED_W, TUNED_L, ["left"])
-    tuned_source, tail_drain = strips
-    sheet.rect("met1", x + CENTRE - FIXED_GAP / 2 + 0.2, RAIL_A, x + CENTRE + FIXED_GAP / 2 - 0.2, tuned_source[3])
-    outer = CENTRE - FIXED_GAP / 2 - FIXED_FINGER - 0.3 - 0.33 - 0.015 - 0.14
-    if outer - 0.8 >= 0.3:
-        sheet.rect("met1", x + 0.8, RAIL_A, x + outer, tuned_source[3])
-        sheet.rect("met1", x + 2 * CENTRE - outer, RAIL_A, x + 2 * CENTRE - 0.8, tuned_source[3])
+    # Draw the tuned fingers over the fixed ones, the tail node on the outer strips and vss between them
+    strips, bars = sheet.mos(x + TUNED_X, TUNED_Y, TUNED_FINGER, TUNED_L, ["left"] * TUNED_NF)
+    tail_drains, tuned_sources = strips[0::2], strips[1::2]
+    tail_drain = tail_drains[-1]
 
-    # Join each fixed finger's drain to the tuned drain on metal2, at a third and two thirds of the finger
+    # Take the sources out past the right fixed gate and down to the rail on one metal1 run
+    fixed_bar = CENTRE + FIXED_GAP / 2 + FIXED_FINGER + 0.3 + 0.165 + 0.16
+    run = x + max(TUNED_X + TUNED_FINGER + 0.3, fixed_bar + 0.2)
+    if run + 0.3 > x + PITCH - 0.3:
+        sys.exit("the tuned sources' run to the rail leaves the column; the tail sizes do not fit this floorplan")
+    for source in tuned_sources:
+        sheet.rect("met1", source[2] - 0.1, source[1], run + 0.3, source[3])
+    sheet.rect("met1", run, RAIL_A, run + 0.3, tuned_sources[-1][3])
+
+    # Join each fixed finger's drain to the lowest tuned drain on metal1
+    for left, drain in fixed_drains:
+        sheet.rect("met1", left, drain[1], left + FIXED_FINGER, tail_drains[0][3])
+
+    # Join the tuned drains on metal2, at a third and two thirds of each fixed finger
     for left, drain in fixed_drains:
         for part in (1, 2):
             jumper = left + FIXED_FINGER * part / 3
             check_clear(jumper - x, "a tail node jumper")
-            sheet.via1(jumper, (drain[1] + drain[3]) / 2)
-            sheet.via1(jumper, (tail_drain[1] + tail_drain[3]) / 2)
-            sheet.rect("met2", jumper - 0.13, (drain[1] + drain[3]) / 2, jumper + 0.13, (tail_drain[1] + tail_drain[3]) / 2)
+            for lower, upper in zip(tail_drains, tail_drains[1:]):
+                low, high = (lower[1] + lower[3]) / 2, (upper[1] + upper[3]) / 2
+                sheet.via1(jumper, low)
+                sheet.via1(jumper, high)
+                sheet.rect("met2", jumper - 0.13, low, jumper + 0.13, high)
 
     # Drop the tuned gate to the vbn line
     bar = bars[0]
@@ -433,6 +449,8 @@ def draw_inverters(upper, lower, top):
 
 
 def draw(path):
+    if TUNED_NF % 2:
+        sys.exit("the tuned tail needs an even finger count, so that its outer strips are both drains")
     library = gdstk.Library("ring_core")
     bank = draw_bank(library)
     cell = library.new_cell("ring_core")
@@ -457,7 +475,7 @@ def draw(path):
     top.label("met1", "vdd", 0.3, VDD_RAIL)
 
     # Run vbn over the shared rail to the last tail, and vbp in both rows joined left of the stages
-    vbn_end = STAGE_X + (COLUMNS - 1) * PITCH + 0.8
+    vbn_end = STAGE_X + (COLUMNS - 1) * PITCH + TUNED_X
     top.rect("met3", VBN_X, RAIL_A - TRACK_WIDTH / 2, vbn_end, RAIL_A + TRACK_WIDTH / 2)
     top.label("met3", "vbn", VBN_X + 0.2, RAIL_A)
     # Run vbf along the fixed gates of each row, joined on metal4 left of the stages
