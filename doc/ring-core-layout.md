@@ -8,25 +8,25 @@ The plot is generated from the GDS by `make layout-plot` (`scripts/plot_layout.p
 
 ## Floorplan
 
-The block is 49.35 x 72.82 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
+The block is 49.35 x 75.42 um. The four stages stand in two rows of two columns on a 17.6 um pitch, stages 1 and 2 in the upper row and stages 4 and 3 in the lower row. The lower row is the upper row mirrored about the shared vss rail, so the tails of the two rows face each other across that rail. From the shared rail upward, each row holds:
 
 - the shared vss rail with its substrate tap, and the vbn line on metal3 over it, drawn once for both rows,
 - the fixed tail as two fingers next to the rail, with the row's vbf line on metal4 along their gates,
-- the tuned tail over them and, above it, the input pairs,
+- the tuned tail over them as two stacked gates and, above it, the input pairs,
 - a channel of three metal3 ring tracks at a 1.6 um pitch,
 - the lvt loads in an n-well under the row's own vdd rail, and the vbp line on metal3 over that rail,
 - the row's four capacitor banks, each over its own node, and the row's outer vss rail.
 
-Each column is as wide as its 16 um tuned tail needs. The input pairs and the loads stand 2 um in from the column's edge (`INSET` in `layout/ring_core.py`), centred over the tail. Each load keeps its outer edge, so the 3.5 um loads grow towards the column's centre.
+Each column is 17.6 um wide, as wide as a 16 um tuned finger needs, and the 12 um fingers of the tuned tail are centred in it. The input pairs and the loads stand 2 um in from the column's edge (`INSET` in `layout/ring_core.py`), centred over the tail. Each load keeps its outer edge, so the 3.5 um loads grow towards the column's centre.
 
 ### Tails
 
-Each stage's tail node has two tails in parallel, as in `circuits/ring_core.spice`. Their sizes are the constants at the top of `layout/ring_core.py` (`TUNED_W`, `TUNED_L`, `FIXED_W`, `FIXED_L`), and the column, the pairs, the loads and every height above the tails follow from them.
+Each stage's tail node has two tails in parallel, as in `circuits/ring_core.spice`. Their sizes are the constants at the top of `layout/ring_core.py` (`TUNED_W`, `TUNED_L`, `TUNED_NF`, `FIXED_W`, `FIXED_L`, `FIXED_NF`), and the pairs, the loads and every height above the tails follow from them. The column grows only once a tuned finger is wider than 16 um.
 
 - The fixed tail (w = 10, l = 0.5, gate vbf) is two fingers of w = 5 next to the shared rail, mirrored about the column's centre, with their gate bars outside and a 1 um gap between them. Their sources lie on the rail. Each gate bar reaches the row's vbf line through a via1, via2 and via3 stack. The schematic's fixed tails carry nf = 2 to match. The fingers fit between the column's drops for a fixed width of about 9.6 to 14 um; the script stops with a message outside that range.
-- The tuned tail (w = 16, l = 1, gate vbn) lies over the fingers, 0.27 um of diffusion above them, and the input pairs 0.3 um above it. Its source reaches the rail on metal1 between the fingers and beside them, its gate drops to the vbn line as the single tail's did, and its drain carries the pairs' sources. Each finger's drain joins the tuned drain through two metal2 jumpers.
+- The tuned tail (w = 24, l = 1, gate vbn) is two gates of w = 12 stacked as drain, gate, source, gate and drain, 0.27 um of diffusion above the fixed fingers, with the input pairs 0.3 um above it. Both gates share one bar on the left, which drops to the vbn line. The shared source leaves on metal1 past the right fixed gate and runs down to the rail 0.2 um outside that gate's bar. The upper drain carries the pairs' sources, the lower drain is joined to both fixed drains by a metal1 sheet over each finger, and two metal2 jumpers over each fixed finger join the two tuned drains. The schematic's tuned tails carry nf = 2 to match, and the script stops on an odd `TUNED_NF`.
 
-The stack raises the pairs and everything above them by 1.67 um (`STACK_RISE`), so the block is 3.35 um taller than with the single 16/0.5 tail. The two vbf lines (one a row, like vbp) run on metal4 to the second column's fixed fingers and are joined by a metal4 link left of the stages (`VBF_X`), over the start of the vbn line. On metal3 they carried 3.2 fF to vbn, on metal4 1.15 fF (`doc/failures/ring-layout-split-tail.md`).
+The stack raises the pairs and everything above them by 2.97 um (`STACK_RISE`), so the block is 5.94 um taller than with the single 16/0.5 tail. The tuned tail drawn as one 24 um gate kept the rise at 1.67 um but needed a 25.6 um column (`doc/failures/ring-layout-wide-tail.md`). The two vbf lines (one a row, like vbp) run on metal4 to the second column's fixed fingers and are joined by a metal4 link left of the stages (`VBF_X`), over the start of the vbn line. On metal3 they carried 3.2 fF to vbn, on metal4 1.15 fF (`doc/failures/ring-layout-split-tail.md`).
 
 The 0.5 pF voff gate capacitor stands left of stage 1, and the eight-finger voff diode (w = 7 um a finger) left of stage 4. The voff resistor lies under the lower row as seven straight xhigh_po segments of l = 25 um, joined in series by metal1 at alternate ends. The four band inverters stand left of the upper banks, each level with its band line. Every band line runs on metal2 under the banks of both rows, and a metal3 riser left of the block joins the upper and the lower line of each bit. The two vbp lines are joined on metal3 left of the stages. The vdd rails are joined on metal2 at the right edge together with the resistor's vdd end, and the three vss rails on a second metal2 line beside it.
 
@@ -34,10 +34,10 @@ Stages 2 and 4 are drawn mirrored, with their p node on the left, so every hop w
 
 Every ring node has a metal2 strap from its input-pair drain to its load drain, where its bank's metal4 strap comes down to meet it through a via2 and via3 stack. The hops take one of two routes:
 
-- The hops 1 to 2 and 3 to 4 stay in their row on one metal3 track each, n on the lowest track and p on the top track. Every such track is 27.5 um long: the longer hop (20.1 um) plus the via enclosure, plus `ROW_PAD` (7.0 um, 4.2 times the stack's rise). The padding evens these nodes with the hops to the other row, which cross the taller tails of both rows (`doc/failures/ring-layout-split-tail.md`). Each track is centred on its hop, as far as the block's edges let it.
-- The hops 2 to 3 and 4 to 1 cross to the other row. Each runs on the middle track from its strap to the gap between the input pairs (2.9 um), drops on metal2 and crosses one tail on a metal3 bridge 1.5 um from the shared rail to the next stage's gate drop. The bridges are 5.4 um long for stage 2's hops and 6.2 um for stage 4's. The two bridges of stage 2 lie over stage 2's own tail. Stage 4's hops change sides, so one bridges over stage 4's tail and the other over stage 1's tail, which keeps them from crossing on one layer.
+- The hops 1 to 2 and 3 to 4 stay in their row on one metal3 track each, n on the lowest track and p on the top track. Every such track is 31.75 um long: the longer hop (20.1 um) plus the via enclosure, plus `ROW_PAD` (11.29 um, 3.8 times the stack's rise). The padding evens these nodes with the hops to the other row, which cross the taller tails of both rows (`doc/failures/ring-layout-split-tail.md`). Each track is centred on its hop, as far as the block's edges let it.
+- The hops 2 to 3 and 4 to 1 cross to the other row. Each runs on the middle track from its strap to the gap between the input pairs (2.9 um), drops on metal2 and crosses one tail on a metal3 bridge 2.77 um from the shared rail, over the tuned tail's lower gate, to the next stage's gate drop. The bridges are 5.4 um long for stage 2's hops and 6.2 um for stage 4's. The two bridges of stage 2 lie over stage 2's own tail. Stage 4's hops change sides, so one bridges over stage 4's tail and the other over stage 1's tail, which keeps them from crossing on one layer.
 
-The track lengths are those that `track_spans()` and the hop geometry of `layout/ring_core.py` give on commit e2903c9. The split tails left the bridges as they were (they now lie over the tuned tail's gate, `BRIDGE_Y`) and lengthened the metal2 drops of every crossing hop by twice the stack's rise, 3.3 um.
+The track lengths are those that `track_spans()` and the hop geometry of `layout/ring_core.py` give on commit 6089008. The split and stacked tails left the bridges as they were (`BRIDGE_Y`) and lengthened the metal2 drops of every crossing hop by twice the stack's rise, 5.94 um over the single tail.
 
 The bridges keep the hops between the rows off the shared rail. Along the rail on metal2 (commit 65684b2) they put 2.5 to 3.0 fF on vss, against 1.9 to 2.3 fF with the bridges (commit 8fc2d3c). vbn stops at the second column's tail so that it does not run beside that column's bridges.
 
@@ -58,6 +58,42 @@ Every port is labelled in the top cell.
 | band0 to band3 | metal1 | between the gate bars of each band inverter |
 
 ## Results
+
+### Stacked tuned tail
+
+These figures come from `make gds` and `signoff run signoff/ring_core.toml -j 2 --out build/signoff-ring` on commit 6089008, with the tuned tails at w = 24, l = 1, nf = 2 and the bias of commit 5baace7. The run ended SIGNOFF PASS. The wiring of each node is summed from the netlist of its pex check (`netlists/ring_core.spice` in the run's folder), over every extracted capacitor on the node, and the ring bench ran on the same extracted netlist.
+
+| Check | Result |
+|---|---|
+| Magic DRC, full rules, and KLayout, kit deck | 0 errors |
+| LVS, Magic and netgen | circuits match uniquely, 124 devices and 58 nets on each side |
+| Block | 49.35 x 75.42 um, columns 17.6 um apart |
+| Area (ring_core.area_um2) | 3721.7 um2 |
+| Wiring capacitance (ring_core.wiring_fF) | 311.9 fF |
+| Planted fault (ring_switch_open) | caught by lvs, 90 nets in the layout against 58 |
+
+| Corner | Band 0 at VDD/2 (MHz) | band0_reach, at most 600 (MHz) | Band 15 at VDD/2 (MHz) | band15_reach, at least 800 (MHz) |
+|---|---|---|---|---|
+| tt | 428.3 | 392.2 | 1018.0 | 1111.7 |
+| ss | 285.2 | 263.8 | 810.4 | 893.8 |
+| ff | 602.6 | 546.4 | 1315.1 | 1421.9 |
+
+| Node | Hop | Split tails 16/1, commit e2903c9 (fF) | One 24 um gate, 25.6 um column (fF) | Stacked tail (fF) | To other ring nodes (fF) | To the tail nodes (fF) | To vbn (fF) | To vbf (fF) |
+|---|---|---|---|---|---|---|---|---|
+| n1 | within the row | 9.76 | 10.45 | 10.41 | 2.50 | 0.87 | 0.45 | 0.05 |
+| p1 | within the row | 10.01 | 10.64 | 10.50 | 2.14 | 0.66 | 0.01 | 0.01 |
+| n2 | to the other row | 9.66 | 9.62 | 10.32 | 1.89 | 1.51 | 0.32 | 0.28 |
+| p2 | to the other row | 9.91 | 9.89 | 10.45 | 1.85 | 1.51 | 0.62 | 0.28 |
+| n3 | within the row | 9.98 | 10.68 | 10.50 | 2.33 | 0.89 | 0.49 | 0.09 |
+| p3 | within the row | 9.93 | 10.56 | 10.50 | 2.14 | 0.66 | 0.02 | 0.01 |
+| n4 | to the other row | 10.14 | 10.11 | 10.62 | 1.98 | 1.50 | 0.84 | 0.26 |
+| p4 | to the other row | 10.08 | 10.07 | 10.47 | 1.91 | 1.56 | 0.58 | 0.20 |
+
+The middle column is the single 24 um gate of commit 5baace7, which failed DRC (`doc/failures/ring-layout-wide-tail.md`). Its wiring is summed from the extracted netlist of `signoff sim signoff/ring_core.toml ring --corner ff -j 1` on that commit, whose band0_reach at ff was 549.2 MHz. There the nodes within a row carried about 0.6 fF more than those that cross the rows, because the wider column lengthens their tracks and not the hops between the rows.
+
+With the stacked tail the nodes within a row carry 10.48 fF on average and those that cross the rows 10.47 fF, and the eight nodes spread over 0.30 fF (0.48 fF with the 16/1 tail). Every node carries about 0.5 fF more than with the 16/1 tail, the price of the 1.3 um taller stack. n4 is the heaviest node and carries the most to vbn (0.84 fF). Stage 4's hops cross on the longer 6.2 um bridges over a tuned gate. `ROW_PAD` was set from scratch runs of `signoff run signoff/ring_core.toml --only drawn -j 2` on the same drawing: at 4.2 times the rise the nodes within a row carried 10.60 fF on average against 10.47 fF, at 3.5 times 10.38 fF, and at 3.8 times they even out. The rest of each node's wiring goes to vss (2.29 to 2.86 fF) and to vdd (1.54 to 2.13 fF).
+
+vbf carries 11.7 fF of wiring, 6.6 fF of it to vss, 2.2 fF to the tail nodes, 1.2 fF to the ring nodes and 1.58 fF to vbn. vbn carries 22.2 fF, 10.3 fF to vss, 6.8 fF to the tail nodes and 3.3 fF to the ring nodes (14.9 fF with the 16/1 tail). The 7.3 fF of growth was not traced to shapes. The tuned gates are 1.5 times as wide as before, and each shared gate bar is 2.3 um tall. Each tail node carries 7.6 to 8.1 fF, 3.3 fF of it to vss.
 
 ### Split tails
 
@@ -155,4 +191,4 @@ The drawn checks take about 7 s and the planted fault about 6 s:
     signoff run signoff/ring_core.toml --only faults -j 1
     signoff extract signoff/ring_core.toml ring_core
 
-The faults check plants the fault in a copy of the project, so it leaves your tree alone. The rule traps met while drawing are in `doc/failures/ring-layout-contact-grid.md`, `ring-layout-tap-columns.md` and `ring-layout-plate-tab.md`, and the wiring load of the ring nodes through every redrawing is in `ring-layout-wiring.md`. The split tails and the padding of the tracks within a row are in `ring-layout-split-tail.md`.
+The faults check plants the fault in a copy of the project, so it leaves your tree alone. The rule traps met while drawing are in `doc/failures/ring-layout-contact-grid.md`, `ring-layout-tap-columns.md` and `ring-layout-plate-tab.md`, and the wiring load of the ring nodes through every redrawing is in `ring-layout-wiring.md`. The split tails and the padding of the tracks within a row are in `ring-layout-split-tail.md`. The stacked tuned tail, which keeps the column at 17.6 um, is in `ring-layout-wide-tail.md`.
