@@ -117,6 +117,14 @@ def control_to_phase(voltage_psd, kvco_hz_per_v, frequency):
     return np.asarray(voltage_psd, dtype=float) * (kvco_hz_per_v / frequency) ** 2
 
 
+def frequency_to_phase(frequency_psd, frequency):
+    """Free-running phase PSD (rad^2/Hz) of a frequency noise (Hz^2/Hz).
+
+    A frequency deviation df integrates to a phase of 2 pi df / (2 pi j f)."""
+    frequency = _positive_vector(frequency, "frequency")
+    return np.asarray(frequency_psd, dtype=float) / frequency ** 2
+
+
 def resistor_to_control(r1_ohm, c1_f, c2_f, temp_c, frequency):
     """Voltage PSD (V^2/Hz) on vctrl of R1's thermal noise, with the pump's output open.
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sukvane import measure, spice, vco_curve
+from sukvane import measure, ring_netlist, spice, vco_curve
 
 KICKS = 20
 KICK_NODE = "p1"
@@ -17,11 +17,16 @@ SETTLE = 1.0
 START = 12e-9
 STEPS_PER_CYCLE = 200
 LINEARITY_TOLERANCE = 0.15
-SAVED = ("p1", "n1", "p4", "n4", "vbn", "vbp")
+RING_NODES = ("p1", "n1", "p4", "n4")
 
 
 class IsfError(ValueError):
     pass
+
+
+def saved_nodes():
+    """Ring nodes that the stage deck needs, and every bias node of the ring."""
+    return (*RING_NODES, *ring_netlist.bias_nodes())
 
 
 @dataclass
@@ -82,7 +87,7 @@ def deck(includes, vdd, band, vctrl, period_s, temp=None):
 
     # Trap at STEPS_PER_CYCLE steps a cycle, with the kicks as breakpoints
     step = period_s / STEPS_PER_CYCLE
-    saved = " ".join(f"v({node})" for node in SAVED)
+    saved = " ".join(f"v({node})" for node in saved_nodes())
     lines += [kick_source(times, charges), f".save {saved}", ".control",
               f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
               f"wrdata isf.txt {saved}", "quit", ".endc", ".end"]
@@ -186,7 +191,7 @@ def run(folder, includes, vdd, band, vctrl, frequency_hz, temp=None):
     text, times, charges = deck(includes, vdd, band, vctrl, 1 / frequency_hz, temp)
     spice.run(text, folder, "isf")
     data = spice.read_wrdata(folder / "isf.txt")
-    for name in ("time", *(f"v({node})" for node in SAVED)):
+    for name in ("time", *(f"v({node})" for node in saved_nodes())):
         if name not in data:
             raise IsfError(f"the kicked transient did not write {name}")
     return measure_isf(data["time"], data["v(p1)"], data["v(n1)"], times, charges), data

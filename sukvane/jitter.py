@@ -10,7 +10,7 @@ import numpy as np
 from model import linear
 from model import phase_noise as pn
 from model.loop import SampledLoop
-from sukvane import isf, noise_decks
+from sukvane import bias_chain, isf, noise_decks, ring_netlist
 
 RING_NODES = 8
 RING_STAGES = 4
@@ -39,6 +39,9 @@ class Estimate:
     ring_power_w: float
     isf: isf.Isf
     pump_duty: float
+    bias: bias_chain.Sensitivity
+    bias_hz: float
+    bias_shares: list
 
 
 def log_interp(frequency, source_frequency, psd):
@@ -57,10 +60,9 @@ def ring_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp):
     first_kick = isf.kick_times(result.period_s)[0]
     _, points = noise_decks.cycle_points(waveform["time"], waveform, result.period_s, first_kick)
     quiet = (waveform["time"] > first_kick - 4 * result.period_s) & (waveform["time"] < first_kick)
-    vbn = float(np.mean(waveform["v(vbn)"][quiet]))
-    vbp = float(np.mean(waveform["v(vbp)"][quiet]))
+    bias = {node: float(np.mean(waveform[f"v({node})"][quiet])) for node in ring_netlist.bias_nodes()}
     sweep, white, flicker, tail_a = noise_decks.ring_stage_noise(folder / "ring_noise", includes, vdd, points,
-                                                                 vbn, vbp, carrier_hz)
+                                                                 bias, carrier_hz)
     _, sensitivity = result.on_grid(len(points))
     low = np.array([log_interp(frequency, sweep, row) for row in flicker])
     free = pn.ring_phase_noise(sensitivity, white, low, frequency, RING_NODES)
@@ -88,9 +90,13 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
     current = duty * log_interp(frequency, sweep, on) + (1 - duty) * log_interp(frequency, sweep, idle)
     pump_phase = pn.time_to_phase(pn.current_to_time(current, pump, params.fref_hz), carrier)
 
-    # Bias chain into the ring, referred to vctrl
-    sweep, bias_v = noise_decks.bias_noise(folder / "bias_noise", includes, params.vdd, band, vctrl, temp)
-    bias_phase = pn.control_to_phase(log_interp(frequency, sweep, bias_v), kvco, frequency)
+    # Bias chain into the ring as frequency noise, through each node's measured gain
+    bias = bias_chain.measure_sensitivities(folder / "bias_steps", includes, params.vdd, band, vctrl, carrier, temp)
+    sweep, bias_f, table = noise_decks.bias_noise(folder / "bias_noise", includes, params.vdd, band, vctrl,
+                                                  bias.gains, temp)
+    shares = bias_chain.device_shares(*bias_chain.read_table(table), OFFSET_HZ)
+    bias_phase = pn.frequency_to_phase(log_interp(frequency, sweep, bias_f), frequency)
+    bias_hz = math.sqrt(log_interp(np.array([OFFSET_HZ]), sweep, bias_f)[0])
 
     # R1 through the filter onto vctrl
     r1_v = pn.resistor_to_control(params.r1_ohm, params.c1_f, params.c2_f, params.temp_c, frequency)
@@ -101,7 +107,8 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
               "r1": r1_phase * high_pass, "bias": bias_phase * high_pass}
     jitter = {name: pn.integrated_jitter(frequency, psd, carrier) for name, psd in shaped.items()}
     total = pn.integrated_jitter(frequency, sum(shaped.values()), carrier)
-    return Estimate(frequency, carrier, free_ring, shaped, jitter, total, power, result, duty)
+    return Estimate(frequency, carrier, free_ring, shaped, jitter, total, power, result, duty, bias, bias_hz,
+                    shares)
 
 
 def report(value):
@@ -115,6 +122,14 @@ def report(value):
           f"gamma_dc {gamma_dc:+.4f}, doubled kick off the single kicks' shift per charge by "
           f"{100 * result.doubled_error:.1f}% of the largest")
     print(f"fine pump on for {100 * value.pump_duty:.2f}% of each period against its bleed")
+    bias = value.bias
+    steps = ", ".join(f"{node} {change * 1e3:.2f} mV" for node, change in bias.offsets_v.items())
+    print(f"ring bias steps at {bias.frequency_hz / 1e6:.2f} MHz: {steps}")
+    for node, gain in bias.gains.items():
+        print(f"sensitivity {node}: {bias_chain.format_gain(gain)} Hz/V")
+    print(f"bias frequency noise at {OFFSET_HZ / 1e6:g} MHz: {value.bias_hz:.1f} Hz/sqrt(Hz) (estimate)")
+    for device, share in value.bias_shares:
+        print(f"bias share at {OFFSET_HZ / 1e6:g} MHz: {device} {100 * share:.1f}%")
     level = ring_level(value, OFFSET_HZ)
     expected = pn.level_from_merit(RING_MERIT_DB, OFFSET_HZ, value.carrier_hz, value.ring_power_w)
     merit = pn.figure_of_merit(level, OFFSET_HZ, value.carrier_hz, value.ring_power_w)

@@ -4,14 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sukvane import spice, vco_curve
+from sukvane import ring_netlist, spice, vco_curve
 
-ROOT = Path(__file__).resolve().parents[1]
-RING = ROOT / "circuits" / "ring_core.spice"
-STAGE_DEVICES = ("Xin1a", "Xin1b", "Xtail1", "Xdiode_n1", "Xbias_n1", "Xdiode_p1", "Xbias_p1")
-STAGE_NODES = ("n1", "p1", "n4", "p4", "t1")
+INPUTS = ("Xin1a", "Xin1b")
+LOADS = ("Xdiode_n1", "Xbias_n1", "Xdiode_p1", "Xbias_p1")
+SHARED_NODES = ("vdd", "vss", *ring_netlist.BIAS_NODES)
 SWEEP = "dec 10 1e3 2e9"
 CYCLE_POINTS = 16
+BIAS_OUTPUT = "fbias"
 
 
 class NoiseDeckError(RuntimeError):
@@ -20,14 +20,18 @@ class NoiseDeckError(RuntimeError):
 
 def noise_lines(analyses, sweep=SWEEP, first=()):
     """Control lines that run first, then each (output, input source, file) noise analysis and
-    write its spectra.
+    write its spectra. A fourth item names a file for the analysis's device table.
 
     Every noise analysis makes two plots, the spectra first, so the k-th one's spectra are in
     plot noise(2k+1)."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames", *first]
-    for index, (output, source, name) in enumerate(analyses):
-        lines += [f"noise {output} {source} {sweep}", f"setplot noise{2 * index + 1}",
+    for index, (output, source, name, *table) in enumerate(analyses):
+        # Ask for a summary at every point, since only then does ngspice keep each device's spectrum
+        summary = " 1" if table else ""
+        lines += [f"noise {output} {source} {sweep}{summary}", f"setplot noise{2 * index + 1}",
                   f"wrdata {name} onoise_spectrum inoise_spectrum"]
+        if table:
+            lines.append(f"wrdata {table[0]} all")
     return lines + ["quit", ".endc", ".end"]
 
 
@@ -42,39 +46,52 @@ def read_spectrum(path, column="onoise_spectrum"):
     return frequency, data[column] ** 2
 
 
-def stage_lines():
+def stage_devices(text=None):
+    """Names of the ring's first-stage devices, with its tails as the schematic has them."""
+    return (*INPUTS, *ring_netlist.stage_tails(text), *LOADS)
+
+
+def stage_lines(text=None):
     """Device lines of the ring's first stage, from the schematic."""
+    names = stage_devices(text)
     found = {}
-    for line in RING.read_text().splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name in STAGE_DEVICES:
-            found[name] = line
-    missing = [name for name in STAGE_DEVICES if name not in found]
+    for line in ring_netlist.body(text)[1]:
+        if line.split()[0] in names:
+            found[line.split()[0]] = line
+    missing = [name for name in names if name not in found]
     if missing:
         raise NoiseDeckError(f"ring_core has no {', '.join(missing)}")
-    return [found[name] for name in STAGE_DEVICES]
+    return [found[name] for name in names]
 
 
 def renamed(line, suffix):
-    """A device line with its instance name and stage nodes given suffix."""
+    """A device line with its instance name and its own stage nodes given suffix."""
     words = line.split()
     words[0] += suffix
     for index in range(1, 5):
-        if words[index] in STAGE_NODES:
+        if words[index].lower() not in SHARED_NODES:
             words[index] += suffix
     return " ".join(words)
 
 
-def ring_stage_deck(includes, vdd, points, vbn, vbp):
+def ring_stage_deck(includes, vdd, points, bias, text=None):
     """One copy of the ring's first stage at each operating point across the cycle.
 
-    points holds v(n1), v(p1), v(n4), v(p4) at each cycle point. Each copy holds its outputs
-    at those voltages by sources, and the noise current into p1 is read as the current of its
-    holding source, through a 1 ohm current-controlled source. The band capacitors and their
-    switches are left out, so their switches' noise is not counted."""
+    points holds v(n1), v(p1), v(n4), v(p4) at each cycle point, and bias the voltage of each
+    bias node. Each copy holds its outputs at those voltages by sources, and the noise current
+    into p1 is read as the current of its holding source, through a 1 ohm current-controlled
+    source. The band capacitors and their switches are left out, so their switches' noise is
+    not counted."""
+    devices = stage_lines(text)
+
+    # Hold every bias node that a stage device reaches
+    used = {word.lower() for line in devices for word in line.split()[1:5]} & set(ring_netlist.BIAS_NODES)
+    missing = sorted(used - set(bias))
+    if missing:
+        raise NoiseDeckError(f"no voltage for {', '.join(missing)}, which the ring stage reaches")
     lines = ["* Ring stage noise across the cycle", includes, "",
-             f"vsupply vdd 0 dc {vdd} ac 1", "vground vss 0 0", f"vbiasn vbn 0 {vbn:.5f}", f"vbiasp vbp 0 {vbp:.5f}"]
-    devices = stage_lines()
+             f"vsupply vdd 0 dc {vdd} ac 1", "vground vss 0 0"]
+    lines += [f"vbias_{node} {node} 0 {bias[node]:.5f}" for node in ring_netlist.BIAS_NODES if node in used]
     analyses = []
     for index, (n1, p1, n4, p4) in enumerate(points):
         suffix = f"_{index}"
@@ -104,14 +121,14 @@ def cycle_points(time, values, period_s, end, count=CYCLE_POINTS):
                   for t in grid]
 
 
-def ring_stage_noise(folder, includes, vdd, points, vbn, vbp, carrier_hz):
+def ring_stage_noise(folder, includes, vdd, points, bias, carrier_hz):
     """White and low-frequency noise current PSDs (A^2/Hz) into p1 at each cycle point.
 
     The white level is read at the carrier, near which it is upconverted. The rest, at each
     frequency of the sweep, is the low-frequency part. Returns the sweep's frequencies, the
     white level at each point, the low-frequency part, one row a point, and the mean tail current
     over the cycle in A."""
-    text = ring_stage_deck(includes, vdd, points, vbn, vbp)
+    text = ring_stage_deck(includes, vdd, points, bias)
     log = spice.run(text, folder, "ring_noise")
     tail = abs(spice.measured(log, "i(vground)")) / len(points)
     white, flicker, frequency = [], [], None
@@ -123,32 +140,58 @@ def ring_stage_noise(folder, includes, vdd, points, vbn, vbp, carrier_hz):
     return frequency, np.array(white), np.array(flicker), tail
 
 
-def bias_deck(includes, vdd, band, vctrl, temp=None):
-    """The oscillator deck with vctrl held by a source, and noise at vbn referred to vctrl.
+def held_control(lines):
+    """Oscillator deck lines with vctrl held by vtune, without the tuning source's resistor.
 
-    The tuning source's series resistor is left out, since the filter's capacitors hold vctrl
-    in the loop, KLU is left out because it breaks .noise, and so is .save, which leaves .noise
-    nothing to write. The ring sits at its balanced
-    operating point, which loads vbn as the running ring does on average."""
-    bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
-    lines = vco_curve.oscillator_lines(includes, vdd, f"Bias noise into the ring, band {band}", temp,
-                                       f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
+    The filter's capacitors hold vctrl in the loop, so the resistor stands for nothing here."""
     kept = []
     for line in lines:
-        if line.startswith(("xsource ", ".save")) or line.strip() == ".options klu":
+        if line.startswith("xsource "):
             continue
         if line.startswith("vtune tune 0 "):
             line = f"vtune vctrl 0 dc {line.split()[-1]} ac 1"
         kept.append(line)
     if not any(line.startswith("vtune vctrl 0") for line in kept):
         raise NoiseDeckError("the oscillator deck no longer drives vctrl from vtune")
-    return "\n".join(kept + noise_lines([("v(vbn)", "vtune", "bias_noise.txt")])) + "\n"
+    return kept
 
 
-def bias_noise(folder, includes, vdd, band, vctrl, temp=None):
-    """Noise of bias_gen and vco_ctrl at vbn, referred to vctrl, as (frequency, V^2/Hz)."""
-    spice.run(bias_deck(includes, vdd, band, vctrl, temp), folder, "bias_noise")
-    return read_spectrum(folder / "bias_noise.txt", "inoise_spectrum")
+def frequency_source(lines, gains, text=None):
+    """B source whose voltage is each of the ring's bias nets times its gain, summed."""
+    nets = ring_netlist.instance_nets(lines[ring_netlist.instance_index(lines)], text)
+    nodes = ring_netlist.bias_nodes(text)
+    if sorted(gains) != sorted(nodes):
+        raise NoiseDeckError(f"gains for {', '.join(sorted(gains))}, but the ring's bias nodes are {', '.join(nodes)}")
+    terms = " + ".join(f"({gains[node]:.6e})*v({nets[node]})" for node in nodes)
+    return f"bfrequency {BIAS_OUTPUT} 0 v={terms}"
+
+
+def bias_deck(includes, vdd, band, vctrl, gains, temp=None):
+    """The oscillator deck with vctrl held by a source, and the ring's frequency noise from its
+    bias nodes as the output.
+
+    gains maps each bias node to the ring's frequency sensitivity in Hz/V. The output is a
+    B source that weighs each node by its gain, so its volts stand for hertz and the nodes'
+    correlations are kept. KLU is left out because it breaks .noise, and so is .save, which
+    leaves .noise nothing to write. The ring sits at its balanced operating point, which loads
+    the bias nodes as the running ring does on average."""
+    bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
+    lines = vco_curve.oscillator_lines(includes, vdd, f"Bias noise into the ring, band {band}", temp,
+                                       f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
+    lines = [line for line in held_control(lines)
+             if not line.startswith(".save") and line.strip() != ".options klu"]
+
+    lines += [frequency_source(lines, gains), ""]
+    analysis = (f"v({BIAS_OUTPUT})", "vtune", "bias_noise.txt", "bias_devices.txt")
+    return "\n".join(lines + noise_lines([analysis])) + "\n"
+
+
+def bias_noise(folder, includes, vdd, band, vctrl, gains, temp=None):
+    """The ring's frequency noise from its bias nodes as (frequency, Hz^2/Hz, device table path)."""
+    folder = Path(folder)
+    spice.run(bias_deck(includes, vdd, band, vctrl, gains, temp), folder, "bias_noise")
+    frequency, psd = read_spectrum(folder / "bias_noise.txt")
+    return frequency, psd, folder / "bias_devices.txt"
 
 
 def pump_deck(includes, vdd, code, vctrl):

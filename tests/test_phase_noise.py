@@ -84,12 +84,16 @@ def test_first_order_loop_shapes():
 
 
 def test_pump_and_control_referral():
-    print("referring a pump current and a control voltage to phase")
+    print("referring a pump current, a control voltage and a frequency noise to phase")
     time_psd = pn.current_to_time(np.array([1e-22, 4e-22]), 10e-6, 100e6)
     assert time_psd == pytest.approx([1e-22 / 1e-6, 4e-22 / 1e-6])
     assert pn.time_to_phase(1e-30, 800e6)[()] == pytest.approx((2 * math.pi * 800e6) ** 2 * 1e-30)
     phase = pn.control_to_phase(np.array([1e-16, 1e-16]), 400e6, np.array([1e6, 2e6]))
     assert phase == pytest.approx([1.6e-11, 4e-12])
+    phase = pn.frequency_to_phase(np.array([1.6e4, 1.6e4]), np.array([1e6, 2e6]))
+    assert phase == pytest.approx([1.6e-8, 4e-9])
+    assert pn.frequency_to_phase(np.array([1e-16 * 400e6 ** 2] * 2), np.array([1e6, 2e6])) == pytest.approx(
+        pn.control_to_phase(np.array([1e-16, 1e-16]), 400e6, np.array([1e6, 2e6])))
 
 
 def test_resistor_divider():

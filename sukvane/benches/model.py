@@ -13,7 +13,7 @@ import numpy as np
 
 from model import linear, lock, params as loop_params, phase_noise, search
 from model.loop import SampledLoop
-from sukvane import decks, isf, jitter, measure, noise_decks, search_tuning, spice, vco_curve
+from sukvane import bias_chain, decks, isf, jitter, measure, noise_decks, ring_netlist, search_tuning, spice, vco_curve
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 100e6
@@ -462,7 +462,8 @@ if __name__ == "__main__":
         status = main()
     except (BenchError, spice.SpiceError, loop_params.ParamsError, search.SearchError, lock.LockError,
             linear.LinearError, measure.MeasureError, isf.IsfError, noise_decks.NoiseDeckError,
-            jitter.JitterError, phase_noise.PhaseNoiseError) as error:
+            jitter.JitterError, phase_noise.PhaseNoiseError, bias_chain.BiasError,
+            ring_netlist.RingNetlistError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         status = 1
     spice.print_processor_minutes()
