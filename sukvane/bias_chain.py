@@ -12,6 +12,10 @@ OFFSET_V = 5e-3
 STEP_RISE = 20e-12
 START = 12e-9
 WINDOW_PERIODS = 10
+
+# Settling after each step
+# The extracted ring at tt took about four periods to reach its new frequency after a vbn step
+# (band 12, 800 MHz), so five periods are skipped on each side of a step.
 SETTLE_PERIODS = 5
 MIN_PERIODS = 7
 STEPS_PER_CYCLE = 50
@@ -99,20 +103,21 @@ def split_ring_bias(lines, plan, text=None):
 
 
 def step_deck(includes, vdd, band, vctrl, plan, temp=None):
-    """Oscillator deck at a held vctrl with each ring bias net fed through a stepping source."""
+    """Oscillator deck at a held vctrl with each ring bias net fed through a stepping source, and
+    the written column of each node's ring side."""
     bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
     lines = vco_curve.oscillator_lines(includes, vdd, f"Ring bias sensitivities, band {band}", temp,
                                        f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
     lines = [line for line in noise_decks.held_control(lines) if not line.startswith(".save")]
-    lines, sources, saved = split_ring_bias(lines, plan)
+    lines, sources, columns = split_ring_bias(lines, plan)
 
     # Run trap with a fixed step limit and write the ring's first stage and its bias nodes
     step = plan.period_s / STEPS_PER_CYCLE
-    saved = " ".join(["v(p1)", "v(n1)", *saved])
+    saved = " ".join(["v(p1)", "v(n1)", *columns])
     lines += [*sources, f".save {saved}", ".control",
               f"tran {step:.4e} {plan.stop + plan.period_s:.4e} 0 {step:.4e}",
               f"wrdata bias_steps.txt {saved}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", dict(zip(plan.nodes, columns))
 
 
 def window_frequency(edges, low, high, label):
@@ -173,13 +178,11 @@ def check_signs(gains):
 def measure_sensitivities(folder, includes, vdd, band, vctrl, carrier_hz, temp=None):
     """Run the stepped transient at a lock point and return its checked Sensitivity."""
     plan = StepPlan(tuple(ring_netlist.bias_nodes()), 1 / carrier_hz)
-    text = step_deck(includes, vdd, band, vctrl, plan, temp)
+    text, columns = step_deck(includes, vdd, band, vctrl, plan, temp)
     log = spice.run(text, folder, "bias_steps")
     if temp is not None:
         vco_curve.check_temperature(log, temp, 1)
     data = spice.read_wrdata(folder / "bias_steps.txt")
-    _, _, saved = split_ring_bias(text.splitlines(), plan)
-    columns = dict(zip(plan.nodes, saved))
     for name in ("time", "v(p1)", "v(n1)", *columns.values()):
         if name not in data:
             raise BiasError(f"the stepped transient did not write {name}")

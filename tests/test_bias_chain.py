@@ -182,7 +182,8 @@ def test_gain_format():
 def test_step_deck_feeds_each_node_through_its_source():
     print("checking the stepped oscillator deck on the current ring")
     plan = bias_chain.StepPlan(("vbn", "vbp"), PERIOD)
-    text = bias_chain.step_deck("* includes", 1.8, 12, 0.812, plan, 27)
+    text, columns = bias_chain.step_deck("* includes", 1.8, 12, 0.812, plan, 27)
+    assert columns == {"vbn": "v(vbn_ring)", "vbp": "v(vbp_ring)"}
     assert "xring vdd vss vbn_ring vbp_ring band0" in text
     assert "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl" in text
     (on, off), _ = plan.steps()
