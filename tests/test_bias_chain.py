@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from sukvane import bias_chain, spice
+from sukvane import bias_chain, ring_netlist, spice
 
 PERIOD = 1.25e-9
 GAINS = {"vbf": 1.2e9, "vbn": 2.0e9, "vbp": -0.8e9}
@@ -181,14 +181,16 @@ def test_gain_format():
 
 def test_step_deck_feeds_each_node_through_its_source():
     print("checking the stepped oscillator deck on the current ring")
-    plan = bias_chain.StepPlan(("vbn", "vbp"), PERIOD)
+    nodes = ring_netlist.bias_nodes()
+    plan = bias_chain.StepPlan(nodes, PERIOD)
     text, columns = bias_chain.step_deck("* includes", 1.8, 12, 0.812, plan, 27)
-    assert columns == {"vbn": "v(vbn_ring)", "vbp": "v(vbp_ring)"}
-    assert "xring vdd vss vbn_ring vbp_ring band0" in text
-    assert "xctrl vdd vss pd nbias vctrl vbn vbp vco_ctrl" in text
-    (on, off), _ = plan.steps()
-    assert f"vstep_vbn vbn_ring vbn pwl(0.000000e+00 0 {on:.6e} 0 {on + bias_chain.STEP_RISE:.6e} 0.005" in text
+    assert columns == {node: f"v({node}_ring)" for node in nodes}
+    assert f"xring vdd vss {' '.join(f'{node}_ring' for node in nodes)} band0" in text
+    assert f"xctrl vdd vss pd nbias vctrl {' '.join(nodes)} vco_ctrl" in text
+    (on, off), *_ = plan.steps()
+    assert "vstep_vbn vbn_ring vbn pwl(" in text
+    assert f"vstep_{nodes[0]} {nodes[0]}_ring {nodes[0]} pwl(0.000000e+00 0 {on:.6e} 0 {on + bias_chain.STEP_RISE:.6e} 0.005" in text
     assert "vtune vctrl 0 dc 0.8120 ac 1" in text and "xsource" not in text
     assert ".options method=trap" in text
     assert f"tran {PERIOD / 50:.4e} " in text
-    assert "wrdata bias_steps.txt v(p1) v(n1) v(vbn_ring) v(vbp_ring)" in text
+    assert f"wrdata bias_steps.txt v(p1) v(n1) {' '.join(f'v({node}_ring)' for node in nodes)}" in text

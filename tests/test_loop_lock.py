@@ -72,7 +72,7 @@ def test_reference_rises_follow_then_run_periodic():
     assert np.array(early[4:]) - np.array(rises[4:]) == pytest.approx(np.full(4, -100e-12))
 
 
-NEEDED = ["nbias", "pbias", "ncp", "pcp", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"]
+NEEDED = ["nbias", "pbias", "ncp", "pcp", "vbf", "vbn", "vbp", "xcpfine.dummy", "xcpcoarse.dummy"]
 
 
 def held_log(**changes):
@@ -132,7 +132,7 @@ def test_four_band_bits_reach_the_ring_and_the_core():
     print("checking the band bits of ring_core, pll_core and the held blocks")
     root = Path(__file__).resolve().parents[1]
     ring = subckt_ports(root / "circuits" / "ring_core.spice", "ring_core")
-    assert ring[4:8] == ["band0", "band1", "band2", "band3"] and ring[8] == "p1"
+    assert ring[5:9] == ["band0", "band1", "band2", "band3"] and ring[9] == "p1"
     core = subckt_ports(root / "circuits" / "pll_core.spice", "pll_core")
     assert core[4:9] == ["band0", "band1", "band2", "band3", "sel0"]
     held = loop_lock.held_blocks()

@@ -10,15 +10,16 @@ POINTS = [[1.28, 1.27, 1.52, 0.98], [1.09, 1.40, 1.61, 0.91]]
 
 def test_stage_deck_holds_one_stage_a_point():
     print("checking the ring stage deck")
-    text = noise_decks.ring_stage_deck("* includes", 1.8, POINTS, {"vbn": 0.85, "vbp": 0.86})
-    assert text.count("sky130_fd_pr__nfet_01v8") == 3 * len(POINTS)
+    text = noise_decks.ring_stage_deck("* includes", 1.8, POINTS, {"vbf": 0.84, "vbn": 0.85, "vbp": 0.86})
+    assert text.count("sky130_fd_pr__nfet_01v8") == 4 * len(POINTS)
     assert text.count("sky130_fd_pr__pfet_01v8_lvt") == 4 * len(POINTS)
     assert "Xin1b_1 p1_1 p4_1 t1_1 vss" in text
     assert "hsense_1 sense_1 0 vp1_1 1" in text
     assert "setplot noise3" in text and "wrdata ring_noise_1.txt" in text
     assert "vsupply vdd 0 dc 1.8 ac 1" in text
     assert "vbias_vbn vbn 0 0.85000" in text and "vbias_vbp vbp 0 0.86000" in text
-    assert "Xtail1_0 t1_0 vbn vss vss" in text
+    assert "Xtailf1_0 t1_0 vbf vss vss" in text and "Xtailt1_0 t1_0 vbn vss vss" in text
+    assert "vbias_vbf vbf 0 0.84000" in text
 
 
 def test_pump_deck_has_both_states():

@@ -20,15 +20,33 @@ Xtailf2 t2 vbf vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 Xtailt2 t2 vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5
 .ends ring_core
 """
+SINGLE_RING = """* Ring oscillator core
+.subckt ring_core vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4
+Xin1a n1 n4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3
+Xin1b p1 p4 t1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3
+Xtail1 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5
+Xdiode_n1 n1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35
+Xbias_n1 n1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35
+Xdiode_p1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35
+Xbias_p1 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35
+.ends ring_core
+"""
 SPLIT_INSTANCE = "xring vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"
 POINTS = [[1.28, 1.27, 1.52, 0.98], [1.09, 1.40, 1.61, 0.91]]
 
 
-def test_current_ring_has_two_bias_nodes_and_one_tail():
+def test_current_ring_has_three_bias_nodes_and_two_tails():
     print("reading circuits/ring_core.spice")
-    assert ring_netlist.bias_nodes() == ["vbn", "vbp"]
-    assert ring_netlist.stage_tails() == ["Xtail1"]
-    assert ring_netlist.ports()[:4] == ["vdd", "vss", "vbn", "vbp"]
+    assert ring_netlist.bias_nodes() == ["vbf", "vbn", "vbp"]
+    assert ring_netlist.stage_tails() == ["Xtailf1", "Xtailt1"]
+    assert ring_netlist.ports()[:5] == ["vdd", "vss", "vbf", "vbn", "vbp"]
+
+
+def test_single_tail_ring_has_two_bias_nodes_and_one_tail():
+    print("reading a ring with one tail a stage")
+    assert ring_netlist.bias_nodes(SINGLE_RING) == ["vbn", "vbp"]
+    assert ring_netlist.stage_tails(SINGLE_RING) == ["Xtail1"]
+    assert ring_netlist.ports(SINGLE_RING)[:4] == ["vdd", "vss", "vbn", "vbp"]
 
 
 def test_split_ring_has_three_bias_nodes_and_two_tails():
@@ -78,7 +96,7 @@ def test_frequency_source_weighs_every_bias_node():
     assert text == ("bfrequency fbias 0 v=(1.000000e+09)*v(vbf) + (2.000000e+09)*v(vbn) + "
                     "(-5.000000e+08)*v(vbp)")
     old = "xring vdd vss vbn vbp band0 band1 band2 band3 p1 n1 p2 n2 p3 n3 p4 n4 ring_core"
-    text = noise_decks.frequency_source([old], {"vbn": 2e9, "vbp": -5e8})
+    text = noise_decks.frequency_source([old], {"vbn": 2e9, "vbp": -5e8}, SINGLE_RING)
     assert text == "bfrequency fbias 0 v=(2.000000e+09)*v(vbn) + (-5.000000e+08)*v(vbp)"
     with pytest.raises(noise_decks.NoiseDeckError):
         noise_decks.frequency_source([SPLIT_INSTANCE], {"vbn": 2e9, "vbp": -5e8}, SPLIT_RING)
