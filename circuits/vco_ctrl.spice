@@ -24,28 +24,32 @@ Xscap vdd rb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.5
 Xstart rb nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Tuned share
+* Four times the current of a single-branch design at the same densities, so that the pfet mirror
+* below needs a gain of only 2.35 and its gate node settles in about 1.5 ns at mid-rail, as fast as the
+* single branch. At a gain of 4.7 a vctrl step settled in about 2.4 ns, and stepped tuning sweeps
+* read their steps unequally.
 * nfet_03v3_nvt L 0.9 at Vgs 0.24: 3.5 uA/um, gm/ID 11, so it follows vctrl from 0.5 V at every corner
 Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 nf=4 ad=2.9 as=4.35 pd=11.16 ps=16.74
-* 35 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
+* 8.75 kohm of the same mix sets Kvco/f near 0.3 /V against the fixed share
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=6.7075
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
 * Second follower with a regular nfet, whose body effect holds it nearly off below about 0.7 V.
-* It adds 2.9 to 4.0 uA at 1.3 V and lifts the top step of Kvco/f at ff, 1.71 V and 125 C from
-* 0.19 to 0.23 /V (scripts/vco_drift.py, schematic). At 70 kohm the vco bench read 0.454 /V
-* from 0.6 to 0.7 V at ff (commit 19c08ae), over the 0.44 of the gain code.
+* At a quarter of today's current it added 2.9 to 4.0 uA at 1.3 V and lifted the top step of Kvco/f
+* at ff, 1.71 V and 125 C from 0.19 to 0.23 /V (scripts/vco_drift.py, schematic). At twice that
+* share the vco bench read 0.454 /V from 0.6 to 0.7 V at ff (commit 19c08ae), over the 0.44 of the gain code.
 * nfet L 1 at Vgs 0.8 with 0.5 V of source at 1.3 V: 1.5 to 2 uA/um
 Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-* 140 kohm, the mix of the tuned share at four times its length
+* 35 kohm, the mix of the tuned share at four times its length
 XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=26.83
 XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
 
 * Subtracted share
-* A filtered copy of a quarter of the reference current is taken from the tuned branch, so the
+* A filtered copy of the reference current is taken from the tuned branch, so the
 * tuned share starts near 0.4 V at ss and -40 C with low R and C, and the fixed share carries the
 * rest. Above that point the sum of both shares, and with it the tuning curve, is that of a single branch.
-* nfet_01v8_lvt L 1, a quarter of the reference diode
+* nfet_01v8_lvt L 1, the reference diode's size
 Xscopy subd rc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=21.16 ps=31.74
-* pfet_01v8_lvt L 4 at 3.6 uA: long, so that the subtracted current's own flicker stays small
+* pfet_01v8_lvt L 4 at 14 uA: long, so that the subtracted current's own flicker stays small
 Xsubd subd subd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 pd=9.16 ps=13.74
 * 1.1 Mohm and about 2.7 pF of gate, a pole near 54 kHz
 XRsub subd subf vss sky130_fd_pr__res_xhigh_po_0p35 l=192.5
@@ -55,10 +59,10 @@ Xsub sum subf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=4 ad=2.32 as=3.48 
 * Tuned share into vbn
 * pfet_01v8_lvt L 0.5 at Vsg 0.53: 1 uA/um, low Vsg so that the native keeps its Vds up to 2VDD/3 at 1.71 V
 Xsum sum sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=8 ad=18.56 as=23.2 pd=66.32 ps=82.9
-* 4.7 times Xsum, which with the tails' lower Vds gives the single branch's gain from vctrl
+* 2.35 times Xsum, which with the diode at twice a tail gives the single branch's gain from vctrl
 Xout vbn sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=16 ad=43.5 as=48.9375 pd=154.64 ps=173.97
-* nfet L 1, one tuned tail: the diode's flicker reaches the four tuned tails in common, so it gets
-* sixteen times the area of the single tail's diode (2.96/0.5)
+* nfet L 1, two tuned tails: the diode's flicker reaches the four tuned tails in common, so it gets
+* 32 times the area of the single tail's diode (2.96/0.5), and 80 uA at tt
 Xndiode vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=2 ad=6.96 as=13.92 pd=24.58 ps=49.16
 
 * Fixed share into vbf
@@ -73,8 +77,8 @@ XRfilt vbfd vbf vss sky130_fd_pr__res_xhigh_po_0p35 l=192.5
 Xfcap vss vbf vss vss sky130_fd_pr__nfet_01v8 w=18 l=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * Replica half cell
-* A whole ring half cell rather than a quarter, because the replica's tail noise moves vbp and
-* with it all eight loads at once. It costs about 160 uA more at tt.
+* Two ring half cells rather than a quarter of one, because the replica's tail noise moves vbp
+* and with it all eight loads at once. It costs about 380 uA more at tt.
 Xrtailf rt vbf vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=10.58 ps=21.16
 Xrtailt rt vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=2 ad=6.96 as=13.92 pd=24.58 ps=49.16
 Xrin rep vdd rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
@@ -84,7 +88,7 @@ Xrbias rep vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 nf=2 ad=1.015 as=2
 * Replica amplifier
 * mirrors nbias at 20 uA
 Xatail at nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* nfet L 2 at 10 uA: sixteen times the area of 2/0.5, since the pair's flicker reaches vbp directly
+* nfet L 2 at 10 uA: 32 times the area of 2/0.5, since the pair's flicker reaches vbp directly
 Xain am rep at vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 Xafb vbp vbp at vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=8.58 ps=17.16
 * pfet L 1 at Vsg 1.2: 2.8 uA/um, gm/ID 6.4
