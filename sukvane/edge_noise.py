@@ -1,0 +1,949 @@
+"""Phase converter and divider edge noise"""
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from model import phase_noise as pn
+from sukvane import isf, measure, noise_decks, spice, vco_curve
+
+ROOT = Path(__file__).resolve().parents[1]
+CONVERTER = ROOT / "circuits" / "phase_buf.spice"
+DIVIDER = ROOT / "circuits" / "div678.spice"
+SUPPLIES = ("vdd", "vss", "0")
+EDGES = ("rise", "fall")
+STEPS_PER_CYCLE = 200
+LINEARITY_TOLERANCE = 0.15
+
+# Converter kicks
+# Every lane converter of the oscillator deck carries the same 80 fF and sees the same ring
+# waveform one eighth of a cycle apart, so each kicked converter stands for the one that drives
+# ph0, and the divider clock's converter, left alone, gives the delay without kicks.
+REFERENCE = "clk"
+CONVERTER_CHARGE = 0.5e-15
+CONVERTER_PHASES = 8
+SLOT_CYCLES = 3
+KEPT_EDGES = SLOT_CYCLES - 1
+SETTLE = 8e-9
+TRAILING_CYCLES = 4
+DOUBLED_NODES = ("ap", "bp", "out")
+
+# Divider kicks
+# Only the output flop's evaluate stage and the driver take part in the rising edge of fb. The
+# other flops and the output flop's input gate settle a whole clock phase before it, and a noise
+# charge does not change the state they pass on.
+DIVIDER_NODES = ("y3", "o3", "s3", "out")
+DIVIDER_CHARGE = 0.5e-15
+DIVIDER_RATIO = 8
+DIVIDER_COPIES = 6
+DIVIDER_PERIODS = 3
+DIVIDER_CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+CLOCK_EDGE = 100e-12
+# Kick instants before the clock edge that ends the divider's cycle, as fractions of the clock
+# period, and after it, as fractions of the delay from that clock edge to fb
+DIVIDER_EARLY = (-0.3,)
+DIVIDER_LATE = (0.2, 0.5, 0.8)
+DIVIDER_WINDOW = 0.5
+DIVIDER_SETTLE = 4
+
+
+class EdgeNoiseError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sensitivity:
+    """Edge shift per unit charge into one node, in s/C, positive for a later edge.
+
+    instant holds each kick's time before the edge it is read on, in seconds. shift holds one
+    row a kick and one column for each following edge of the same kind (m = 0, 1, ...), and
+    tail_ratio continues the last column as a geometric series over the later edges. weight is
+    the time that each kick stands for in the integral over instants."""
+
+    node: str
+    instant: np.ndarray
+    weight: np.ndarray
+    shift: np.ndarray
+    tail_ratio: float
+
+
+@dataclass
+class BlockNoise:
+    """Edge-time noise of one block at the offsets, one-sided in s^2/Hz."""
+
+    name: str
+    edge: str
+    frequency: np.ndarray
+    edge_rate_hz: float
+    white: np.ndarray
+    flicker: np.ndarray
+    node_share: dict
+    rms_s: float
+    integrated_s: float
+    doubled_error: float
+
+    @property
+    def total(self):
+        return self.white + self.flicker
+
+
+# Netlist text
+
+def subcircuit(path, name):
+    """(ports, device lines) of a subcircuit, with continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise EdgeNoiseError(f"{path} is missing")
+    joined = []
+    for line in path.read_text().splitlines():
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and joined:
+            joined[-1] += " " + text[1:].strip()
+        else:
+            joined.append(text)
+    ports, devices, inside = None, [], False
+    for text in joined:
+        words = text.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, devices
+        elif inside:
+            devices.append(text)
+    raise EdgeNoiseError(f"{path} holds no complete subcircuit {name}")
+
+
+def device_nodes(line):
+    """Nodes of one device line, the words before the first parameter less the model name."""
+    words = line.split()
+    head = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        head.append(word)
+    if words[0][0].lower() in "rcl":
+        return head[:2]
+    if len(head) < 2:
+        raise EdgeNoiseError(f"no nodes in '{line}'")
+    return head[:-1]
+
+
+def internal_nodes(path, name):
+    """Nodes of a subcircuit that are no port, in the order they first appear."""
+    ports, devices = subcircuit(path, name)
+    found = []
+    for line in devices:
+        for node in device_nodes(line):
+            if node not in ports and node not in found and node not in SUPPLIES:
+                found.append(node)
+    if not found:
+        raise EdgeNoiseError(f"{name} has no internal node")
+    return found
+
+
+def renamed_device(line, suffix, mapping):
+    """A device line with its instance name given suffix and its nodes mapped."""
+    words = line.split()
+    count = len(device_nodes(line))
+    words[0] += suffix
+    for index in range(1, 1 + count):
+        words[index] = mapping.get(words[index], words[index])
+    return " ".join(words)
+
+
+# Kicks and edge reading
+
+def kick_pairs(times, charges):
+    """PWL pairs of a current that puts each charge into a node as a short trapezoid."""
+    pairs = [(0.0, 0.0)]
+    for start, charge in sorted(zip(times, charges)):
+        level = charge / (isf.KICK_FLAT + isf.KICK_RISE)
+        pairs += [(start, 0.0), (start + isf.KICK_RISE, level), (start + isf.KICK_RISE + isf.KICK_FLAT, level),
+                  (start + 2 * isf.KICK_RISE + isf.KICK_FLAT, 0.0)]
+    return pairs
+
+
+def kick_line(name, node, times, charges):
+    """Current source line from ground into node with one trapezoid a kick."""
+    text = " ".join(f"{t:.6e} {i:.6e}" for t, i in kick_pairs(times, charges))
+    return f"{name} 0 {node} pwl({text})"
+
+
+def kick_centre(start):
+    return start + isf.KICK_RISE + isf.KICK_FLAT / 2
+
+
+def edge_delays(time, trigger, output, level):
+    """Crossing times and delays of the output's edges after the trigger's.
+
+    trigger is the input's differential waveform (its zero crossings start each edge) and output
+    the converter's output, which crosses level in the same direction. Returns {edge: (times,
+    delays)}."""
+    time = np.asarray(time, dtype=float)
+    result = {}
+    for edge in EDGES:
+        start = measure.crossings(time, trigger, 0.0, edge)
+        end = measure.crossings(time, output, level, edge)
+        if start.size < 2 or end.size < 2:
+            raise EdgeNoiseError(f"too few {edge} edges at the input or the output")
+        period = float(np.median(np.diff(start)))
+        index = np.searchsorted(start, end) - 1
+        used = index >= 0
+        end, index = end[used], index[used]
+        delay = end - start[index]
+        if np.any(delay > 0.95 * period):
+            raise EdgeNoiseError(f"an output {edge} edge lags its input by more than a period")
+        result[edge] = (end, delay)
+    return result
+
+
+def baseline(delays, reference, quiet_until):
+    """Delay each edge would have without kicks: the reference's delay at that time plus the
+    copy's own offset from it, read over its edges before quiet_until."""
+    result = {}
+    for edge in EDGES:
+        times, values = delays[edge]
+        ref_times, ref_values = reference[edge]
+        if ref_times.size < 2 or times[-1] > ref_times[-1] + 2 * np.median(np.diff(ref_times)):
+            raise EdgeNoiseError("the reference converter's edges do not span the kicked one's")
+        trend = np.interp(times, ref_times, ref_values)
+        quiet = times < quiet_until
+        if np.count_nonzero(quiet) < 2:
+            raise EdgeNoiseError(f"fewer than two quiet {edge} edges before the first kick")
+        result[edge] = trend + float(np.median(values[quiet] - trend[quiet]))
+    return result
+
+
+def kick_responses(delays, expected, kicks, charges, tail_ratio):
+    """Shift per charge of each edge after each kick on one copy, with the tails of earlier
+    kicks taken off.
+
+    kicks are the kick centres in time order. Each kick owns the edges up to the next kick. Its
+    last owned edge continues into the later windows as a geometric series of tail_ratio, and
+    that continuation is taken off the later kicks' edges. Returns one {edge: shifts} a kick."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise EdgeNoiseError("kicks must be given in rising time order")
+    responses = [dict() for _ in kicks]
+    for edge in EDGES:
+        times, values = delays[edge]
+        residual = values - expected[edge]
+        for index, kick in enumerate(kicks):
+            end = kicks[index + 1] if index + 1 < kicks.size else np.inf
+            owned = (times > kick) & (times < end)
+            if np.count_nonzero(owned) == 0:
+                raise EdgeNoiseError(f"no {edge} edge follows the kick at {kick * 1e9:.3f} ns")
+            shifts = residual[owned].copy()
+            responses[index][edge] = shifts / charges[index]
+
+            # Take this kick's tail off the later edges
+            if tail_ratio > 0:
+                later = np.flatnonzero(times >= end)
+                residual[later] -= shifts[-1] * tail_ratio ** np.arange(1, later.size + 1)
+    return responses
+
+
+def tail_ratio(responses, first=1):
+    """Ratio by which the shift falls from one edge to the next, fitted over every kick's edges
+    from edge first on, weighted by their size; 0 where no tail stands out."""
+    numerator = denominator = 0.0
+    for response in responses:
+        for shifts in response.values():
+            tail = shifts[first:]
+            if tail.size >= 2:
+                numerator += float(np.dot(tail[:-1], tail[1:]))
+                denominator += float(np.dot(tail[:-1], tail[:-1]))
+    if denominator <= 0:
+        return 0.0
+    return float(min(0.95, max(0.0, numerator / denominator)))
+
+
+def cell_widths(instant, span=None, bounds=None):
+    """Time that each instant stands for: half the way to each neighbour.
+
+    With span, the instants lie on a circle of that length. Otherwise the end cells reach out
+    to bounds (low, high), or as far outwards as inwards without them."""
+    instant = np.asarray(instant, dtype=float)
+    if instant.size < 2:
+        raise EdgeNoiseError("at least two instants are needed")
+    order = np.argsort(instant)
+    ordered = instant[order]
+    if np.any(np.diff(ordered) <= 0):
+        raise EdgeNoiseError("two instants coincide")
+    if span is not None:
+        if ordered[-1] - ordered[0] >= span:
+            raise EdgeNoiseError("the instants do not fit in one span")
+        gaps = np.diff(np.concatenate([ordered, [ordered[0] + span]]))
+        widths = (gaps + np.roll(gaps, 1)) / 2
+    else:
+        gaps = np.diff(ordered)
+        if bounds is None:
+            low, high = ordered[0] - gaps[0] / 2, ordered[-1] + gaps[-1] / 2
+        else:
+            low, high = bounds
+        if not low <= ordered[0] or not ordered[-1] <= high:
+            raise EdgeNoiseError("an instant lies outside its bounds")
+        edges = np.concatenate([[low], (ordered[:-1] + ordered[1:]) / 2, [high]])
+        widths = np.diff(edges)
+    result = np.empty_like(widths)
+    result[order] = widths
+    return result
+
+
+# Edge-time PSD
+
+def edge_time_psd(sensitivity, weight, white, flicker, frequency, edge_period_s, ratio=0.0):
+    """One-sided edge-time PSDs (s^2/Hz) of one node's noise, white and flicker parts.
+
+    sensitivity has one row an instant and one column for each following edge of the same kind
+    (s/C), weight the seconds that each instant stands for, white the one-sided white noise
+    current PSD (A^2/Hz) at each instant, and flicker its low-frequency rest, one row an instant
+    and one column an offset. The edges come every edge_period_s, and ratio continues the last
+    column geometrically. With H(x, f) = sum_m h(x, m) exp(-j 2 pi f m T):
+
+        S_white(f) = T * sum_x w(x) S_w(x) |H(x, f)|^2
+        S_flicker(f) = |sum_x w(x) sqrt(S_fl(x, f)) H(x, f)|^2
+
+    The white part counts noise at every frequency that folds onto the edge rate, and the
+    flicker part is a current slow against the edges. Both are one-sided like the phase PSDs
+    of model/phase_noise.py: the edge-time variance is their integral from 0 to half the edge
+    rate, and (2 pi f_carrier)^2 S is the phase PSD there."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if sensitivity.ndim == 1:
+        sensitivity = sensitivity[:, None]
+    weight = np.asarray(weight, dtype=float)
+    white = np.asarray(white, dtype=float)
+    flicker = np.asarray(flicker, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    points = sensitivity.shape[0]
+    if sensitivity.ndim != 2 or weight.shape != (points,) or white.shape != (points,):
+        raise EdgeNoiseError("the sensitivity, weights and white noise need one value an instant")
+    if frequency.ndim != 1 or frequency.size < 1 or np.any(frequency <= 0):
+        raise EdgeNoiseError("the offsets must be positive")
+    if flicker.shape != (points, frequency.size):
+        raise EdgeNoiseError("the flicker noise needs one row an instant and one column an offset")
+    if np.any(weight < 0) or np.any(white < 0) or np.any(flicker < 0):
+        raise EdgeNoiseError("weights and noise PSDs must not be negative")
+    for name, value in (("sensitivity", sensitivity), ("white noise", white), ("flicker noise", flicker)):
+        if not np.all(np.isfinite(value)):
+            raise EdgeNoiseError(f"the {name} is not finite")
+    if not edge_period_s > 0 or not 0 <= ratio < 1:
+        raise EdgeNoiseError("the edge period must be positive and the tail ratio in [0, 1)")
+
+    # Response of each instant to a slow sine at each offset
+    theta = 2 * math.pi * frequency * edge_period_s
+    count = sensitivity.shape[1]
+    rotation = np.exp(-1j * np.outer(np.arange(count), theta))
+    response = sensitivity @ rotation
+    if ratio > 0:
+        step = ratio * np.exp(-1j * theta)
+        response += sensitivity[:, -1:] * (rotation[-1] * step / (1 - step))[None, :]
+
+    white_psd = edge_period_s * np.sum((weight * white)[:, None] * np.abs(response) ** 2, axis=0)
+    flicker_psd = np.abs(np.sum(weight[:, None] * np.sqrt(flicker) * response, axis=0)) ** 2
+    return white_psd, flicker_psd
+
+
+def per_edge_rms(sensitivity, weight, white, edge_period_s, ratio=0.0, points=512):
+    """RMS edge-time jitter (s) of the white part, its PSD integrated up to half the edge rate."""
+    nyquist = 0.5 / edge_period_s
+    grid = (np.arange(points) + 0.5) / points * nyquist
+    flicker = np.zeros((np.asarray(weight).size, points))
+    psd, _ = edge_time_psd(sensitivity, weight, white, flicker, grid, edge_period_s, ratio)
+    return math.sqrt(float(np.sum(psd)) * nyquist / points)
+
+
+def integrated(frequency, time_psd, carrier_hz, band=pn.BAND):
+    """RMS edge-time jitter (s) of a time PSD over band."""
+    return pn.integrated_jitter(frequency, pn.time_to_phase(time_psd, carrier_hz), carrier_hz, band)
+
+
+# Frozen copies for .noise
+
+def frozen_deck(includes, vdd, path, name, points, sensed, title):
+    """Copies of a subcircuit with every node held at each point's voltages, and for each sensed
+    node the sum of its holding currents over the copies as one output.
+
+    points holds one {node: voltage} a point, covering every port and internal node but the
+    supplies. The copies share no node but the supplies, so a device table of each output splits
+    it by copy."""
+    ports, devices = subcircuit(path, name)
+    nodes = [node for node in ports if node not in SUPPLIES] + internal_nodes(path, name)
+    lines = [f"* {title}", includes, "", f"vsupply vdd 0 dc {vdd} ac 1", "vground vss 0 0"]
+    for index, point in enumerate(points):
+        missing = [node for node in nodes if node not in point]
+        if missing:
+            raise EdgeNoiseError(f"point {index} holds no voltage for {', '.join(missing)}")
+        suffix = f"_{index}"
+        mapping = {node: f"{node}{suffix}" for node in nodes}
+        lines.append("")
+        for node in nodes:
+            lines.append(f"vhold_{node}{suffix} {node}{suffix} 0 {point[node]:.5f}")
+        for node in sensed:
+            lines.append(f"hsense_{node}{suffix} sense_{node}{suffix} 0 vhold_{node}{suffix} 1")
+        lines += [renamed_device(line, suffix, mapping) for line in devices]
+    lines.append("")
+    for node in sensed:
+        total = "+".join(f"v(sense_{node}_{index})" for index in range(len(points)))
+        lines.append(f"bsum_{node} sum_{node} 0 v={total}")
+    lines += ["", ".options rshunt=1e12", ".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, node in enumerate(sensed):
+        lines += [f"noise v(sum_{node}) vsupply {noise_decks.SWEEP} 1", f"setplot noise{2 * index + 1}",
+                  f"wrdata table_{node}.txt all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def split_table(data, count):
+    """(frequency, PSD of each copy) from a device table, summing the squares of the device totals.
+
+    A device's total is the column that its parts extend (name.part or name_part). The totals
+    must add up to the output's own spectrum."""
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise EdgeNoiseError("the device table holds no frequency or output spectrum")
+    names = [name for name in data if name.startswith(("onoise.", "onoise_"))
+             and name != "onoise_spectrum"]
+    totals = [name for name in names
+              if any(other.startswith((name + ".", name + "_")) for other in names)]
+    psd = np.zeros((count, data["frequency"].size))
+    for name in totals:
+        instance = name.split(".")[2] if name.startswith("onoise.m.") else name.split(".")[1]
+        base, _, index = instance.rpartition("_")
+        if not base or not index.isdigit() or int(index) >= count:
+            raise EdgeNoiseError(f"device {instance} of the noise table belongs to no copy")
+        psd[int(index)] += data[name] ** 2
+    output = data["onoise_spectrum"] ** 2
+    if not totals or np.max(np.abs(psd.sum(axis=0) - output) / np.maximum(output, 1e-300)) > 0.01:
+        raise EdgeNoiseError("the device totals of the noise table do not add up to its output")
+    return data["frequency"], psd
+
+
+def node_noise(folder, includes, vdd, path, name, points, sensed, carrier_hz, frequency, title):
+    """White level at the carrier and low-frequency rest at the offsets (A^2/Hz) of the noise
+    current into each sensed node at each point, as {node: (white, flicker)}."""
+    deck = frozen_deck(includes, vdd, path, name, points, sensed, title)
+    spice.run(deck, folder, "frozen_noise")
+    result = {}
+    for node in sensed:
+        sweep, psd = split_table(spice.read_wrdata(Path(folder) / f"table_{node}.txt"), len(points))
+        white, flicker = [], []
+        for row in psd:
+            level = float(np.exp(np.interp(math.log(carrier_hz), np.log(sweep), np.log(np.maximum(row, 1e-300)))))
+            white.append(level)
+            rest = np.maximum(row - level, 0.0)
+            flicker.append(np.exp(np.interp(np.log(frequency), np.log(sweep), np.log(np.maximum(rest, 1e-300)))))
+        result[node] = (np.array(white), np.where(np.array(flicker) <= 1e-299, 0.0, np.array(flicker)))
+    return result
+
+
+def combine(name, edge, sensitivities, noise, edge_period_s, carrier_hz, frequency, linearity):
+    """BlockNoise of one edge from each node's Sensitivity and {node: (white, flicker)} at the
+    same instants."""
+    white = np.zeros(frequency.size)
+    flicker = np.zeros(frequency.size)
+    variance, share = 0.0, {}
+    for item in sensitivities:
+        node_white, node_flicker = noise[item.node]
+        part_white, part_flicker = edge_time_psd(item.shift, item.weight, node_white, node_flicker, frequency,
+                                                 edge_period_s, item.tail_ratio)
+        white += part_white
+        flicker += part_flicker
+        variance += per_edge_rms(item.shift, item.weight, node_white, edge_period_s, item.tail_ratio) ** 2
+        share[item.node] = integrated(frequency, part_white + part_flicker, carrier_hz) ** 2
+    total = integrated(frequency, white + flicker, carrier_hz)
+    if total <= 0:
+        raise EdgeNoiseError(f"the {name} shows no edge noise")
+    share = {node: value / total ** 2 for node, value in share.items()}
+    return BlockNoise(name, edge, frequency, 1 / edge_period_s, white, flicker, share, math.sqrt(variance), total,
+                      linearity)
+
+
+def doubled_error(instant, shift, doubled_instant, doubled_shift, span=None):
+    """Distance of a doubled kick's shift per charge from the single kicks' at its instant, as a
+    fraction of the single kicks' largest at that node.
+
+    shift and doubled_shift hold one value for each following edge read. With span the instants
+    lie on a circle of that length."""
+    instant = np.asarray(instant, dtype=float)
+    shift = np.asarray(shift, dtype=float).reshape(instant.size, -1)
+    doubled_shift = np.asarray(doubled_shift, dtype=float).ravel()
+    if doubled_shift.size != shift.shape[1]:
+        raise EdgeNoiseError("the doubled kick reads another number of edges than the single kicks")
+    largest = float(np.max(np.abs(shift)))
+    if not largest > 0:
+        raise EdgeNoiseError("the single kicks moved no edge")
+    order = np.argsort(instant)
+    single = np.array([np.interp(doubled_instant, instant[order], column[order], period=span)
+                       for column in shift.T])
+    return float(np.max(np.abs(doubled_shift - single)) / largest)
+
+
+def check_linearity(errors):
+    """Largest doubled-kick error, which must not pass LINEARITY_TOLERANCE."""
+    if not errors:
+        raise EdgeNoiseError("no doubled kick was read")
+    error = max(errors)
+    if error > LINEARITY_TOLERANCE:
+        raise EdgeNoiseError(f"a doubled kick's shift per charge is off the single kicks' by {error:.0%} of the "
+                             f"node's largest, more than {LINEARITY_TOLERANCE:.0%}")
+    return error
+
+
+def noise_at(instant, grid, white, flicker, span=None):
+    """White and flicker noise interpolated from the frozen points at grid to each instant."""
+    grid = np.asarray(grid, dtype=float)
+    order = np.argsort(grid)
+    white = np.asarray(white, dtype=float)[order]
+    flicker = np.asarray(flicker, dtype=float)[order]
+    grid = grid[order]
+    value = np.interp(instant, grid, white, period=span)
+    rest = np.array([np.interp(instant, grid, column, period=span) for column in flicker.T]).T
+    return value, rest.reshape(np.size(instant), flicker.shape[1])
+
+
+# Converter in the oscillator deck
+
+def converter_copies():
+    """(kicked copies, reference) as (output, inp, inn) of the oscillator deck's converters."""
+    kicked = [entry for entry in vco_curve.BUFFERS if entry[0] != REFERENCE]
+    reference = [entry for entry in vco_curve.BUFFERS if entry[0] == REFERENCE]
+    if len(reference) != 1 or len(kicked) < 2:
+        raise EdgeNoiseError(f"the oscillator deck has no single {REFERENCE} converter beside the others")
+    return kicked, reference[0]
+
+
+def converter_nodes():
+    """Kicked nodes of the converter: every internal node and its output."""
+    return internal_nodes(CONVERTER, "phase_buf") + ["out"]
+
+
+def converter_net(copy, node):
+    return copy if node == "out" else f"xbuf_{copy}.{node}"
+
+
+def input_offset(inp):
+    """Cycle fraction by which a ring node's rising crossing trails p1's."""
+    stage = int(inp[1:]) - 1
+    return (stage / 8 + (0.5 if inp.startswith("n") else 0.0)) % 1.0
+
+
+def converter_schedule(period_s, nodes, copies, phases=CONVERTER_PHASES):
+    """Kicks as (copy, node, start, charge, doubled), one a copy every SLOT_CYCLES cycles.
+
+    Every node is kicked at phases points spread over the cycle of its converter's input, and
+    each of DOUBLED_NODES once more with twice the charge. Each kick is placed by its copy's
+    input offset, so that a node's points stay spread whichever copies they fall on."""
+    wanted = [(node, index / phases, CONVERTER_CHARGE, False) for index in range(phases) for node in nodes]
+    for count, node in enumerate(DOUBLED_NODES):
+        if node not in nodes:
+            raise EdgeNoiseError(f"the converter has no node {node} to kick twice")
+        wanted.append((node, (count + 0.5) / len(DOUBLED_NODES), 2 * CONVERTER_CHARGE, True))
+    kicks = []
+    for index, (node, phase, charge, doubled) in enumerate(wanted):
+        copy, slot = copies[index % len(copies)], index // len(copies)
+        fraction = (phase + input_offset(copy[1])) % 1.0
+        start = SETTLE + (slot * SLOT_CYCLES + fraction) * period_s
+        kicks.append((copy[0], node, start, charge, doubled))
+    return kicks
+
+
+def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
+    """Oscillator deck with the kicks, saving the ring, every converter output and the
+    reference converter's nodes."""
+    kicked, reference = converter_copies()
+    bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
+    lines = vco_curve.oscillator_lines(includes, vdd, f"Converter edge sensitivity, band {band}", temp,
+                                       f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
+    lines = [line for line in lines if not line.startswith(".save")]
+
+    # One source a kicked node of each copy
+    grouped = {}
+    for copy, node, start, charge, _ in kicks:
+        grouped.setdefault((copy, node), []).append((start, charge))
+    for (copy, node), items in grouped.items():
+        times, charges = zip(*items)
+        lines.append(kick_line(f"ikick_{copy}_{node}", converter_net(copy, node), times, charges))
+
+    # Ring, outputs and the reference's nodes
+    ring = [f"{side}{stage}" for stage in range(1, 5) for side in "pn"]
+    outputs = [copy for copy, _, _ in kicked] + [reference[0]]
+    inner = [f"xbuf_{reference[0]}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")]
+    saved = " ".join(f"v({net})" for net in ring + outputs + inner + ["nbias", "pd"])
+    stop = max(start for _, _, start, _, _ in kicks) + (SLOT_CYCLES + TRAILING_CYCLES) * period_s
+    step = period_s / STEPS_PER_CYCLE
+    lines += [f".save {saved}", ".control", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata converter.txt {saved}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_period(data, start):
+    """Period of p1 minus n1 over the cycles before start."""
+    rising = measure.crossings(data["time"], data["v(p1)"] - data["v(n1)"], 0.0, "rise")
+    settled = rising[(rising > start / 2) & (rising < start)]
+    if settled.size < 4:
+        raise EdgeNoiseError("the ring did not run before the first kick")
+    return float(np.median(np.diff(settled)))
+
+
+def input_phase(data, inp, inn, when, period_s):
+    """Cycle fraction of each time in when after its copy's input rising crossing."""
+    rising = measure.crossings(data["time"], data[f"v({inp})"] - data[f"v({inn})"], 0.0, "rise")
+    index = np.searchsorted(rising, when) - 1
+    if np.any(index < 0):
+        raise EdgeNoiseError("a kick comes before its converter's first input edge")
+    return ((np.asarray(when) - rising[index]) / period_s) % 1.0
+
+
+def converter_points(data, reference, period_s, start, count):
+    """Every node voltage of the reference converter at count points of its last cycle before
+    start, from its input rising crossing, as (instants, [{node: voltage}])."""
+    out, inp, inn = reference
+    rising = measure.crossings(data["time"], data[f"v({inp})"] - data[f"v({inn})"], 0.0, "rise")
+    rising = rising[rising < start - period_s]
+    if rising.size == 0:
+        raise EdgeNoiseError("the reference converter has no whole cycle before the first kick")
+    instants = np.arange(count) / count * period_s
+    nets = {"inp": inp, "inn": inn, "out": out, "nbias": "nbias", "pd": "pd"}
+    nets.update({node: f"xbuf_{out}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")})
+    points = []
+    for instant in instants:
+        when = rising[-1] + instant
+        points.append({node: float(np.interp(when, data["time"], data[f"v({net})"])) for node, net in nets.items()})
+    return instants, points
+
+
+def read_converter(data, kicks, vdd, start):
+    """Each node's Sensitivity for the rising and the falling output edge, the doubled kicks'
+    error, the tail ratio and the ring's period, from the kicked transient."""
+    kicked, reference = converter_copies()
+    for net in ["time", f"v({reference[0]})"] + [f"v({copy})" for copy, _, _ in kicked]:
+        if net not in data:
+            raise EdgeNoiseError(f"the kicked transient did not write {net}")
+    period = ring_period(data, start)
+
+    def delays_of(copy, inp, inn):
+        return edge_delays(data["time"], data[f"v({inp})"] - data[f"v({inn})"], data[f"v({copy})"], vdd / 2)
+
+    reference_delays = delays_of(*reference)
+    quiet_from = start - 4 * period
+
+    # Shifts of every copy's edges, twice, the second time less the fitted tails
+    per_copy = {}
+    for copy, inp, inn in kicked:
+        own = sorted((kick_centre(s), charge, node, doubled) for c, node, s, charge, doubled in kicks if c == copy)
+        if not own:
+            continue
+        delays = delays_of(copy, inp, inn)
+        for edge in EDGES:
+            times, values = delays[edge]
+            keep = times > quiet_from
+            delays[edge] = (times[keep], values[keep])
+        expected = baseline(delays, reference_delays, start)
+        per_copy[copy] = (inp, inn, own, delays, expected)
+    ratio = 0.0
+    for _ in range(2):
+        responses = {}
+        for copy, (inp, inn, own, delays, expected) in per_copy.items():
+            centres = np.array([item[0] for item in own])
+            charges = np.array([item[1] for item in own])
+            responses[copy] = kick_responses(delays, expected, centres, charges, ratio)
+        ratio = tail_ratio([item for values in responses.values() for item in values])
+
+    # Gather each node's points by the phase of its copy's input
+    gathered = {}
+    for copy, (inp, inn, own, _, _) in per_copy.items():
+        phases = input_phase(data, inp, inn, np.array([item[0] for item in own]), period)
+        for (centre, charge, node, doubled), phase, response in zip(own, phases, responses[copy]):
+            for edge in EDGES:
+                if response[edge].size < KEPT_EDGES:
+                    raise EdgeNoiseError(f"the kick at {centre * 1e9:.3f} ns owns fewer than {KEPT_EDGES} {edge} edges")
+            shift = {edge: response[edge][:KEPT_EDGES] for edge in EDGES}
+            gathered.setdefault((node, doubled), []).append((phase * period, shift))
+
+    # Sensitivities and the doubled kicks' check
+    result = {edge: [] for edge in EDGES}
+    errors = []
+    for node in converter_nodes():
+        items = sorted(gathered.get((node, False), []), key=lambda item: item[0])
+        if len(items) < 2:
+            raise EdgeNoiseError(f"node {node} was kicked at fewer than two instants")
+        instant = np.array([item[0] for item in items])
+        gaps = np.diff(np.concatenate([instant, [instant[0] + period]]))
+        if np.min(gaps) < 0.25 * period / len(items):
+            raise EdgeNoiseError(f"the kicks on node {node} bunch together, so the ring's phases are not where "
+                                 "the schedule expects them")
+        weight = cell_widths(instant, span=period)
+        for edge in EDGES:
+            shift = np.array([item[1][edge] for item in items])
+            result[edge].append(Sensitivity(node, instant, weight, shift, ratio))
+            for when, doubled_shift in gathered.get((node, True), []):
+                errors.append(doubled_error(instant, shift, when, doubled_shift[edge], span=period))
+    return result, check_linearity(errors), ratio, period
+
+
+def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp=None):
+    """Edge-time noise of the rising and the falling edge of a lane converter's output, with the
+    figures read on the way."""
+    folder = Path(folder)
+    nodes = converter_nodes()
+    kicked, reference = converter_copies()
+    period = 1 / carrier_hz
+    kicks = converter_schedule(period, nodes, kicked)
+    spice.run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter")
+    data = spice.read_wrdata(folder / "converter.txt")
+    sensitivities, linearity, ratio, measured = read_converter(data, kicks, vdd, SETTLE)
+    if abs(measured * carrier_hz - 1) > 0.03:
+        raise EdgeNoiseError(f"the ring runs at {1e-6 / measured:.1f} MHz, not at the carrier's "
+                             f"{carrier_hz * 1e-6:.1f} MHz, so the lock point is wrong")
+
+    # Device noise at points of the cycle, interpolated to the kicks
+    grid, points = converter_points(data, reference, measured, SETTLE, noise_decks.CYCLE_POINTS)
+    frozen = node_noise(folder / "frozen", includes, vdd, CONVERTER, "phase_buf", points, nodes, carrier_hz,
+                        frequency, "Converter noise across the cycle")
+    blocks = {}
+    for edge in EDGES:
+        noise = {item.node: noise_at(item.instant, grid, *frozen[item.node], span=measured)
+                 for item in sensitivities[edge]}
+        blocks[edge] = combine("converter", edge, sensitivities[edge], noise, measured, carrier_hz, frequency,
+                               linearity)
+    return blocks, {"tail_ratio": ratio, "period_s": measured, "kicks": len(kicks)}
+
+
+# Divider on kit-buffered clocks
+
+def divider_lines(includes, vdd, period_s, copies, kicks, stop, saved, title):
+    """Deck of copies of div678 at N = 8, each clocked through its own kit buffer and loaded by
+    both detectors, div4 and the feedback route as pll_core places them. Copy 0 is never kicked."""
+    lines = [f"* {title}", includes, spice.kit_cells(), "",
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vlow lowsrc 0 0", f"vhigh highsrc 0 {vdd}",
+             f"vclock clocksrc 0 pulse(0 {vdd} {period_s / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"{period_s / 2 - CLOCK_EDGE:.4e} {period_s:.4e})",
+             "xsel0 lowsrc vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_2",
+             "xsel1 highsrc vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_2",
+             "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+    for copy in range(copies):
+        lines += ["", f"xclockbuf_{copy} clocksrc vss vss vdd vdd clk_{copy} {DIVIDER_CLOCK_BUFFER}",
+                  f"xwclk_{copy} clk_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
+                  f"xdiv_{copy} vdd vss clk_{copy} sel0 sel1 fb_{copy} div678",
+                  f"xpfdseq_{copy} vdd vss ref fb_{copy} upc_{copy} dnc_{copy} pfd_seq",
+                  f"xpfdpre_{copy} vdd vss ref fb_{copy} upf_{copy} upfb_{copy} dnf_{copy} dnfb_{copy} pfd_pre",
+                  f"xdiv4_{copy} vdd vss fb_{copy} fb4_{copy} div4",
+                  f"xwfb_{copy} fb_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
+    grouped = {}
+    for copy, node, start, charge, _ in kicks:
+        grouped.setdefault((copy, node), []).append((start, charge))
+    for (copy, node), items in grouped.items():
+        times, charges = zip(*items)
+        net = f"fb_{copy}" if node == "out" else f"xdiv_{copy}.{node}"
+        lines.append(kick_line(f"ikick_{copy}_{node}", net, times, charges))
+
+    # Start from rest, since the counter leaves any state for its count within a cycle
+    step = period_s / STEPS_PER_CYCLE
+    names = " ".join(f"v({net})" for net in saved)
+    lines += ["", ".options method=trap", ".options klu", ".options rshunt=1e12", f".save {names}", ".control",
+              f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata divider.txt {names}", "quit", ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def divider_timing(data, vdd, period_s, copy=0):
+    """Rising clock and fb crossings of one copy, and each fb edge's clock index and delay."""
+    clock = measure.crossings(data["time"], data[f"v(clk_{copy})"], vdd / 2, "rise")
+    output = measure.crossings(data["time"], data[f"v(fb_{copy})"], vdd / 2, "rise")
+    if clock.size < 2 * DIVIDER_RATIO or output.size < 2:
+        raise EdgeNoiseError(f"copy {copy} of the divider did not run")
+    index = np.searchsorted(clock, output) - 1
+    if np.any(index < 0):
+        raise EdgeNoiseError("fb rose before the first clock edge")
+    counts = np.diff(index)
+    if np.any(counts != DIVIDER_RATIO):
+        raise EdgeNoiseError(f"the divider counted {sorted(set(counts.tolist()))}, not {DIVIDER_RATIO}")
+    delay = output - clock[index]
+    if np.any(delay > period_s / 2):
+        raise EdgeNoiseError("fb rises more than half a clock period after its clock edge")
+    return clock, output, index, delay
+
+
+def divider_kick_list():
+    """(node, instant index, charge, doubled) of every divider kick, the last one doubled."""
+    count = len(DIVIDER_EARLY) + len(DIVIDER_LATE)
+    wanted = [(node, index, DIVIDER_CHARGE, False) for node in DIVIDER_NODES for index in range(count)]
+    wanted.append((DIVIDER_NODES[-2], len(DIVIDER_EARLY) + 1, 2 * DIVIDER_CHARGE, True))
+    return wanted
+
+
+def divider_instants(period_s, delay_s):
+    """Kick instants after the clock edge that ends the count, in seconds."""
+    return np.array([fraction * period_s for fraction in DIVIDER_EARLY] +
+                    [fraction * delay_s for fraction in DIVIDER_LATE])
+
+
+def divider_noise(folder, includes, vdd, carrier_hz, frequency):
+    """Edge-time noise of the rising edge of fb, which both detectors take, with the figures
+    read on the way."""
+    folder = Path(folder)
+    period = 1 / carrier_hz
+    internal = internal_nodes(DIVIDER, "div678")
+    for node in DIVIDER_NODES:
+        if node != "out" and node not in internal:
+            raise EdgeNoiseError(f"div678 has no node {node}")
+
+    # Settle one copy to find where fb rises and how long after its clock edge
+    saved = ["clk_0", "fb_0"]
+    stop = (2 * DIVIDER_RATIO + DIVIDER_SETTLE + 2) * period
+    spice.run(divider_lines(includes, vdd, period, 1, [], stop, saved, "Divider timing"), folder, "divider_timing")
+    data = spice.read_wrdata(folder / "divider.txt")
+    clock, _, index, delay = divider_timing(data, vdd, period)
+    settled = index >= DIVIDER_SETTLE
+    if not np.any(settled):
+        raise EdgeNoiseError("fb did not rise after the divider settled")
+    first, delay_s = int(index[settled][0]), float(delay[-1])
+    rise_time = edge_time(data, "clk_0", vdd, "rise")
+    fall_time = edge_time(data, "clk_0", vdd, "fall")
+
+    # Kicks, one a copy in each later count, around the clock edge that ends it
+    wanted = divider_kick_list()
+    instants = divider_instants(period, delay_s)
+    kicked = -(-len(wanted) // DIVIDER_PERIODS)
+    kicks, owners = [], []
+    for number, (node, point, charge, doubled) in enumerate(wanted):
+        copy, count = 1 + number % kicked, 1 + number // kicked
+        clock_edge = clock[0] + (first + count * DIVIDER_RATIO) * period
+        kicks.append((copy, node, clock_edge + instants[point] - isf.KICK_RISE - isf.KICK_FLAT / 2, charge, doubled))
+        owners.append((copy, count, node, point, charge, doubled))
+    stop = clock[0] + (first + DIVIDER_PERIODS * DIVIDER_RATIO + 2) * period
+    saved = [f"clk_{copy}" for copy in range(kicked + 1)] + [f"fb_{copy}" for copy in range(kicked + 1)]
+    saved += ["sel0", "sel1"] + [f"xdiv_0.{node}" for node in internal]
+    spice.run(divider_lines(includes, vdd, period, kicked + 1, kicks, stop, saved, "Divider edge sensitivity"),
+              folder, "divider")
+    data = spice.read_wrdata(folder / "divider.txt")
+    for net in saved:
+        if f"v({net})" not in data:
+            raise EdgeNoiseError(f"the divider transient did not write v({net})")
+    sensitivities, linearity, clock_edge = read_divider(data, vdd, owners, instants, period, delay_s, first)
+
+    # Device noise of a still copy at each instant
+    points = []
+    for instant in instants:
+        when = clock_edge + instant
+        point = {node: float(np.interp(when, data["time"], data[f"v(xdiv_0.{node})"])) for node in internal}
+        for port, net in (("clk", "clk_0"), ("sel0", "sel0"), ("sel1", "sel1"), ("out", "fb_0")):
+            point[port] = float(np.interp(when, data["time"], data[f"v({net})"]))
+        points.append(point)
+    frozen = node_noise(folder / "frozen", includes, vdd, DIVIDER, "div678", points, list(DIVIDER_NODES), carrier_hz,
+                        frequency, "Divider noise around its output edge")
+    block = combine("divider", "rise", sensitivities, frozen, DIVIDER_RATIO * period, carrier_hz, frequency,
+                    linearity)
+    return block, {"delay_s": delay_s, "clock_rise_s": rise_time, "clock_fall_s": fall_time, "kicks": len(kicks)}
+
+
+def edge_time(data, net, vdd, edge):
+    """Median 20 to 80% time of a net's edges."""
+    low = measure.crossings(data["time"], data[f"v({net})"], 0.2 * vdd, edge)
+    high = measure.crossings(data["time"], data[f"v({net})"], 0.8 * vdd, edge)
+    first, second = (low, high) if edge == "rise" else (high, low)
+    index = np.searchsorted(second, first)
+    used = index < second.size
+    if np.count_nonzero(used) == 0:
+        raise EdgeNoiseError(f"{net} has no whole {edge} edge")
+    return float(np.median(second[index[used]] - first[used]))
+
+
+def read_divider(data, vdd, owners, instants, period_s, delay_s, first):
+    """Each divider node's Sensitivity for the rising edge of fb, the doubled kick's error and
+    the time of the reference copy's clock edge before its first counted fb edge.
+
+    owners holds (copy, count, node, instant index, charge, doubled) of every kick. The count
+    0 edge, which no kick reaches, gives each copy's offset from the reference copy."""
+    clock, reference, index, _ = divider_timing(data, vdd, period_s, 0)
+    if first not in index:
+        raise EdgeNoiseError("the divider's fb edges moved from where its timing run found them")
+    start = int(np.flatnonzero(index == first)[0])
+    single, double = {}, {}
+    for copy, count, node, point, charge, doubled in owners:
+        _, output, own_index, _ = divider_timing(data, vdd, period_s, copy)
+        if not np.array_equal(own_index, index):
+            raise EdgeNoiseError(f"copy {copy} of the divider counted other clock edges than the reference")
+        if start + count >= output.size:
+            raise EdgeNoiseError(f"copy {copy} has no fb edge in count {count}")
+        moved = output[start + count] - reference[start + count] - (output[start] - reference[start])
+        (double if doubled else single)[(node, point)] = moved / charge
+
+    # Each node stands for the clock phase before the edge, while the output flop holds, up to fb
+    weight = cell_widths(instants, bounds=(-DIVIDER_WINDOW * period_s, delay_s))
+    result, errors = [], []
+    for node in DIVIDER_NODES:
+        if any((node, point) not in single for point in range(len(instants))):
+            raise EdgeNoiseError(f"divider node {node} was not kicked at every instant")
+        shift = np.array([single[(node, point)] for point in range(len(instants))])
+        result.append(Sensitivity(node, instants.copy(), weight, shift[:, None], 0.0))
+        for (key_node, point), value in double.items():
+            if key_node == node:
+                errors.append(doubled_error(instants, shift, instants[point], [value]))
+    return result, check_linearity(errors), float(clock[first])
+
+
+# Estimate
+
+@dataclass
+class Estimate:
+    frequency: np.ndarray
+    carrier_hz: float
+    converter: dict
+    divider: BlockNoise
+    figures: dict
+    processor_minutes: float
+
+
+def estimate(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp=None):
+    """Edge-time PSDs (one-sided, s^2/Hz, at frequency) of a lane converter's rising and falling
+    output edges and of the divider's rising fb edge at a lock point at N = 8.
+
+    includes must hold the corner's models and the netlists of the oscillator's cells, div678,
+    both detectors and div4. The converter's noise reaches the output unshaped, and the
+    divider's like the reference's. Every figure is an estimate from simulated sensitivities
+    and the kit models' device noise."""
+    folder = Path(folder)
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 2 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise EdgeNoiseError("the offsets must be positive and rising")
+    if not carrier_hz > 0:
+        raise EdgeNoiseError("the carrier must be a positive frequency")
+    before = spice.processor_minutes()
+    converter, converter_figures = converter_noise(folder / "converter", includes, vdd, band, vctrl, carrier_hz,
+                                                   frequency, temp)
+    divider, divider_figures = divider_noise(folder / "divider", includes, vdd, carrier_hz, frequency)
+    figures = {**{f"converter_{key}": value for key, value in converter_figures.items()},
+               **{f"divider_{key}": value for key, value in divider_figures.items()}}
+    return Estimate(frequency, carrier_hz, converter, divider, figures, spice.processor_minutes() - before)
+
+
+def largest_share(block):
+    node = max(block.node_share, key=block.node_share.get)
+    return node, block.node_share[node]
+
+
+def report(value):
+    """Print each block's per-edge and integrated jitter and its largest node, as estimates."""
+    figures = value.figures
+    print("edge noise estimate from simulated sensitivities and device noise, before loop shaping")
+    print(f"converter: {figures['converter_kicks']} kicks, ring period "
+          f"{figures['converter_period_s'] * 1e12:.1f} ps, tail ratio {figures['converter_tail_ratio']:.3f} an edge")
+    print(f"divider: {figures['divider_kicks']} kicks, fb {figures['divider_delay_s'] * 1e12:.1f} ps after its "
+          f"clock edge, kit clock 20-80% rise {figures['divider_clock_rise_s'] * 1e12:.1f} ps, fall "
+          f"{figures['divider_clock_fall_s'] * 1e12:.1f} ps")
+    low, high = pn.BAND
+    blocks = [(f"converter_{edge}", value.converter[edge]) for edge in EDGES] + [("divider_rise", value.divider)]
+    for name, block in blocks:
+        node, share = largest_share(block)
+        print(f"{name}: doubled kick off by {100 * block.doubled_error:.1f}% of the node's largest, "
+              f"largest node {node} with {100 * share:.0f}% of the integrated jitter squared")
+        print(f"{name}_edge_rms_fs = {block.rms_s * 1e15:.1f}")
+        print(f"{name}_jitter_fs = {block.integrated_s * 1e15:.1f}")
+    print(f"(jitter over {low:g} to {high:g} Hz at {value.carrier_hz * 1e-6:g} MHz, per-edge rms from the white "
+          "part alone)")
+    print(f"edge noise processor time {value.processor_minutes:.2f} min")
