@@ -18,35 +18,44 @@ STEPS_PER_CYCLE = 200
 LINEARITY_TOLERANCE = 0.15
 
 # Converter kicks
-# Every lane converter of the oscillator deck carries the same 80 fF and sees the same ring
-# waveform one eighth of a cycle apart, so each kicked converter stands for the one that drives
-# ph0, and the divider clock's converter, left alone, gives the delay without kicks.
-REFERENCE = "clk"
-CONVERTER_CHARGE = 0.5e-15
+# Every converter of the oscillator deck carries the same 80 fF and sees the same ring waveform,
+# one eighth of a cycle apart from stage to stage, so each kicked converter stands for the one
+# that drives ph0.
+CONVERTER_CHARGE = 1e-15
 CONVERTER_PHASES = 8
 SLOT_CYCLES = 3
-KEPT_EDGES = SLOT_CYCLES - 1
-SETTLE = 8e-9
-TRAILING_CYCLES = 4
-DOUBLED_NODES = ("ap", "bp", "out")
+KEPT_EDGES = 2
+SETTLE = 12e-9
+QUIET_CYCLES = 4
+TRAILING_CYCLES = 3
+DRIFT_KNOTS = 5e-9
+DOUBLED_NODES = ("ap", "bp", "fp")
+NOISE_COPY = "ph0"
+NOISE_POINTS = 8
+
 
 # Divider kicks
-# Only the output flop's evaluate stage and the driver take part in the rising edge of fb. The
-# other flops and the output flop's input gate settle a whole clock phase before it, and a noise
-# charge does not change the state they pass on.
-DIVIDER_NODES = ("y3", "o3", "s3", "out")
+# The rising edge of fb is the output flop's floating output s3 pulled down through o3 once the
+# clock rises, and the driver after it. The other flops and the output flop's input gate settle a
+# whole clock phase before the edge, and a trial run at tt found y3, the gate of the pull-down,
+# with 0.04% of the edge's noise.
+DIVIDER_NODES = ("o3", "s3", "out")
 DIVIDER_CHARGE = 0.5e-15
 DIVIDER_RATIO = 8
-DIVIDER_COPIES = 6
-DIVIDER_PERIODS = 3
 DIVIDER_CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+DIVIDER_DOUBLED = (("s3", 3),)
 CLOCK_EDGE = 100e-12
-# Kick instants before the clock edge that ends the divider's cycle, as fractions of the clock
-# period, and after it, as fractions of the delay from that clock edge to fb
-DIVIDER_EARLY = (-0.3,)
+SETTLE_CYCLES = 4
+RESTART = 0.7
+# Kick instants before the clock edge that ends the count, as fractions of the clock period,
+# and after it, as fractions of the delay from that clock edge to fb
+DIVIDER_EARLY = (-0.35, -0.04)
 DIVIDER_LATE = (0.2, 0.5, 0.8)
 DIVIDER_WINDOW = 0.5
-DIVIDER_SETTLE = 4
+SOURCES = ("vdd", "vss", "lowsrc", "highsrc", "clocksrc")
+# The restarted copies take other time steps than the settled run, which moved fb by 0.7 ps
+# at tt, while a wrong start state misses the edge by a clock period or more
+RESTART_TOLERANCE = 2e-12
 
 
 class EdgeNoiseError(RuntimeError):
@@ -201,65 +210,68 @@ def edge_delays(time, trigger, output, level):
     return result
 
 
-def baseline(delays, reference, quiet_until):
-    """Delay each edge would have without kicks: the reference's delay at that time plus the
-    copy's own offset from it, read over its edges before quiet_until."""
-    result = {}
-    for edge in EDGES:
-        times, values = delays[edge]
-        ref_times, ref_values = reference[edge]
-        if ref_times.size < 2 or times[-1] > ref_times[-1] + 2 * np.median(np.diff(ref_times)):
-            raise EdgeNoiseError("the reference converter's edges do not span the kicked one's")
-        trend = np.interp(times, ref_times, ref_values)
-        quiet = times < quiet_until
-        if np.count_nonzero(quiet) < 2:
-            raise EdgeNoiseError(f"fewer than two quiet {edge} edges before the first kick")
-        result[edge] = trend + float(np.median(values[quiet] - trend[quiet]))
-    return result
+def fit_matrix(times, kicks, ratio, knots):
+    """Columns of the edge model: each kick's first edge, its geometric tail and the drift.
+
+    A kick moves the first following edge by a and the m-th one after it by b ratio^(m - 1).
+    The delay without kicks drifts as a straight line between knots."""
+    times = np.asarray(times, dtype=float)
+    columns = []
+    for kick in kicks:
+        after = times > kick
+        order = np.cumsum(after) - 1
+        columns.append(np.where(after & (order == 0), 1.0, 0.0))
+        columns.append(np.where(after & (order >= 1), ratio ** np.maximum(order - 1, 0), 0.0))
+    for index in range(knots.size):
+        hat = np.zeros(knots.size)
+        hat[index] = 1.0
+        columns.append(np.interp(times, knots, hat))
+    return np.column_stack(columns)
 
 
-def kick_responses(delays, expected, kicks, charges, tail_ratio):
-    """Shift per charge of each edge after each kick on one copy, with the tails of earlier
-    kicks taken off.
+def fit_copy(delays, kicks, ratio, quiet_from, knot_spacing):
+    """Least-squares fit of one copy's edge delays: (a, b) of every kick for each edge kind,
+    and the sum of squared misfits.
 
-    kicks are the kick centres in time order. Each kick owns the edges up to the next kick. Its
-    last owned edge continues into the later windows as a geometric series of tail_ratio, and
-    that continuation is taken off the later kicks' edges. Returns one {edge: shifts} a kick."""
+    delays maps each edge kind to (times, delays). kicks are the kick centres, and only edges
+    after quiet_from are fitted, which must leave at least two quiet edges before the first
+    kick."""
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
         raise EdgeNoiseError("kicks must be given in rising time order")
-    responses = [dict() for _ in kicks]
+    result, misfit = {}, 0.0
     for edge in EDGES:
-        times, values = delays[edge]
-        residual = values - expected[edge]
-        for index, kick in enumerate(kicks):
-            end = kicks[index + 1] if index + 1 < kicks.size else np.inf
-            owned = (times > kick) & (times < end)
-            if np.count_nonzero(owned) == 0:
-                raise EdgeNoiseError(f"no {edge} edge follows the kick at {kick * 1e9:.3f} ns")
-            shifts = residual[owned].copy()
-            responses[index][edge] = shifts / charges[index]
+        times, values = (np.asarray(item, dtype=float) for item in delays[edge])
+        used = times > quiet_from
+        times, values = times[used], values[used]
+        if np.count_nonzero(times < kicks[0]) < 2:
+            raise EdgeNoiseError(f"fewer than two quiet {edge} edges before the first kick")
+        if np.count_nonzero(times > kicks[-1]) < 2:
+            raise EdgeNoiseError(f"fewer than two {edge} edges after the last kick")
+        count = max(2, int(math.ceil((times[-1] - times[0]) / knot_spacing)) + 1)
+        knots = np.linspace(times[0], times[-1], count)
+        matrix = fit_matrix(times, kicks, ratio, knots)
+        solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+        misfit += float(np.sum((values - matrix @ solution) ** 2))
+        result[edge] = solution[:2 * kicks.size].reshape(kicks.size, 2)
+    return result, misfit
 
-            # Take this kick's tail off the later edges
-            if tail_ratio > 0:
-                later = np.flatnonzero(times >= end)
-                residual[later] -= shifts[-1] * tail_ratio ** np.arange(1, later.size + 1)
-    return responses
 
+def fit_copies(copies, ratios=np.arange(0.0, 0.91, 0.01), quiet_from=0.0, knot_spacing=5e-9):
+    """Tail ratio that fits every copy best, and each copy's fit at it.
 
-def tail_ratio(responses, first=1):
-    """Ratio by which the shift falls from one edge to the next, fitted over every kick's edges
-    from edge first on, weighted by their size; 0 where no tail stands out."""
-    numerator = denominator = 0.0
-    for response in responses:
-        for shifts in response.values():
-            tail = shifts[first:]
-            if tail.size >= 2:
-                numerator += float(np.dot(tail[:-1], tail[1:]))
-                denominator += float(np.dot(tail[:-1], tail[:-1]))
-    if denominator <= 0:
-        return 0.0
-    return float(min(0.95, max(0.0, numerator / denominator)))
+    copies maps a name to (delays, kick centres). The ratio is the grid value of least total
+    misfit."""
+    best = None
+    for ratio in ratios:
+        total = 0.0
+        fits = {}
+        for name, (delays, kicks) in copies.items():
+            fits[name], misfit = fit_copy(delays, kicks, ratio, quiet_from, knot_spacing)
+            total += misfit
+        if best is None or total < best[0]:
+            best = (total, float(ratio), fits)
+    return best[1], best[2]
 
 
 def cell_widths(instant, span=None, bounds=None):
@@ -462,24 +474,16 @@ def combine(name, edge, sensitivities, noise, edge_period_s, carrier_hz, frequen
                       linearity)
 
 
-def doubled_error(instant, shift, doubled_instant, doubled_shift, span=None):
-    """Distance of a doubled kick's shift per charge from the single kicks' at its instant, as a
-    fraction of the single kicks' largest at that node.
-
-    shift and doubled_shift hold one value for each following edge read. With span the instants
-    lie on a circle of that length."""
-    instant = np.asarray(instant, dtype=float)
-    shift = np.asarray(shift, dtype=float).reshape(instant.size, -1)
-    doubled_shift = np.asarray(doubled_shift, dtype=float).ravel()
-    if doubled_shift.size != shift.shape[1]:
-        raise EdgeNoiseError("the doubled kick reads another number of edges than the single kicks")
-    largest = float(np.max(np.abs(shift)))
-    if not largest > 0:
+def doubled_error(single, doubled, largest):
+    """Distance of a doubled kick's shift per charge from its single kick's at the same node and
+    instant, over each edge read, as a fraction of the largest shift per charge at that node."""
+    single = np.asarray(single, dtype=float).ravel()
+    doubled = np.asarray(doubled, dtype=float).ravel()
+    if single.size == 0 or single.shape != doubled.shape:
+        raise EdgeNoiseError("the doubled kick reads another number of edges than its single kick")
+    if not largest > 0 or not np.all(np.isfinite(single)) or not np.all(np.isfinite(doubled)):
         raise EdgeNoiseError("the single kicks moved no edge")
-    order = np.argsort(instant)
-    single = np.array([np.interp(doubled_instant, instant[order], column[order], period=span)
-                       for column in shift.T])
-    return float(np.max(np.abs(doubled_shift - single)) / largest)
+    return float(np.max(np.abs(doubled - single)) / largest)
 
 
 def check_linearity(errors):
@@ -508,12 +512,13 @@ def noise_at(instant, grid, white, flicker, span=None):
 # Converter in the oscillator deck
 
 def converter_copies():
-    """(kicked copies, reference) as (output, inp, inn) of the oscillator deck's converters."""
-    kicked = [entry for entry in vco_curve.BUFFERS if entry[0] != REFERENCE]
-    reference = [entry for entry in vco_curve.BUFFERS if entry[0] == REFERENCE]
-    if len(reference) != 1 or len(kicked) < 2:
-        raise EdgeNoiseError(f"the oscillator deck has no single {REFERENCE} converter beside the others")
-    return kicked, reference[0]
+    """Every converter of the oscillator deck as (output, inp, inn), and the one whose nodes
+    are saved for the noise decks."""
+    copies = list(vco_curve.BUFFERS)
+    noise = [entry for entry in copies if entry[0] == NOISE_COPY]
+    if len(noise) != 1 or len(copies) < 2:
+        raise EdgeNoiseError(f"the oscillator deck has no single {NOISE_COPY} converter")
+    return copies, noise[0]
 
 
 def converter_nodes():
@@ -534,27 +539,35 @@ def input_offset(inp):
 def converter_schedule(period_s, nodes, copies, phases=CONVERTER_PHASES):
     """Kicks as (copy, node, start, charge, doubled), one a copy every SLOT_CYCLES cycles.
 
-    Every node is kicked at phases points spread over the cycle of its converter's input, and
-    each of DOUBLED_NODES once more with twice the charge. Each kick is placed by its copy's
-    input offset, so that a node's points stay spread whichever copies they fall on."""
-    wanted = [(node, index / phases, CONVERTER_CHARGE, False) for index in range(phases) for node in nodes]
+    Every node is kicked at phases points spread over the cycle of its converter's input. Each
+    kick is placed by its copy's input offset, so that a node's points stay spread whichever
+    copies they fall on. Each of DOUBLED_NODES is kicked once more with twice the charge, on the
+    same copy and at the same phase one slot after its single kick, so that the two see the
+    same point of the cycle."""
+    queues = [[] for _ in copies]
+    wanted = [(node, index) for index in range(phases) for node in nodes]
+    for number, (node, index) in enumerate(wanted):
+        queues[number % len(copies)].append((node, index / phases, CONVERTER_CHARGE, False))
     for count, node in enumerate(DOUBLED_NODES):
         if node not in nodes:
             raise EdgeNoiseError(f"the converter has no node {node} to kick twice")
-        wanted.append((node, (count + 0.5) / len(DOUBLED_NODES), 2 * CONVERTER_CHARGE, True))
+        index = (2 * count + 1) * phases // (2 * len(DOUBLED_NODES))
+        number = wanted.index((node, index))
+        queue = queues[number % len(copies)]
+        position = queue.index((node, index / phases, CONVERTER_CHARGE, False))
+        queue.insert(position + 1, (node, index / phases, 2 * CONVERTER_CHARGE, True))
     kicks = []
-    for index, (node, phase, charge, doubled) in enumerate(wanted):
-        copy, slot = copies[index % len(copies)], index // len(copies)
-        fraction = (phase + input_offset(copy[1])) % 1.0
-        start = SETTLE + (slot * SLOT_CYCLES + fraction) * period_s
-        kicks.append((copy[0], node, start, charge, doubled))
-    return kicks
+    for copy, queue in zip(copies, queues):
+        for slot, (node, phase, charge, doubled) in enumerate(queue):
+            fraction = (phase + input_offset(copy[1])) % 1.0
+            kicks.append((copy[0], node, SETTLE + (slot * SLOT_CYCLES + fraction) * period_s, charge, doubled))
+    return sorted(kicks, key=lambda kick: kick[2])
 
 
 def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
-    """Oscillator deck with the kicks, saving the ring, every converter output and the
-    reference converter's nodes."""
-    kicked, reference = converter_copies()
+    """Oscillator deck with the kicks, saving the ring, every converter output and the nodes of
+    the converter that drives ph0."""
+    copies, noise_copy = converter_copies()
     bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
     lines = vco_curve.oscillator_lines(includes, vdd, f"Converter edge sensitivity, band {band}", temp,
                                        f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
@@ -568,10 +581,10 @@ def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
         times, charges = zip(*items)
         lines.append(kick_line(f"ikick_{copy}_{node}", converter_net(copy, node), times, charges))
 
-    # Ring, outputs and the reference's nodes
+    # Ring, outputs and one converter's nodes
     ring = [f"{side}{stage}" for stage in range(1, 5) for side in "pn"]
-    outputs = [copy for copy, _, _ in kicked] + [reference[0]]
-    inner = [f"xbuf_{reference[0]}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")]
+    outputs = [copy for copy, _, _ in copies]
+    inner = [f"xbuf_{noise_copy[0]}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")]
     saved = " ".join(f"v({net})" for net in ring + outputs + inner + ["nbias", "pd"])
     stop = max(start for _, _, start, _, _ in kicks) + (SLOT_CYCLES + TRAILING_CYCLES) * period_s
     step = period_s / STEPS_PER_CYCLE
@@ -583,7 +596,7 @@ def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
 def ring_period(data, start):
     """Period of p1 minus n1 over the cycles before start."""
     rising = measure.crossings(data["time"], data["v(p1)"] - data["v(n1)"], 0.0, "rise")
-    settled = rising[(rising > start / 2) & (rising < start)]
+    settled = rising[rising < start][-4:]
     if settled.size < 4:
         raise EdgeNoiseError("the ring did not run before the first kick")
     return float(np.median(np.diff(settled)))
@@ -598,14 +611,14 @@ def input_phase(data, inp, inn, when, period_s):
     return ((np.asarray(when) - rising[index]) / period_s) % 1.0
 
 
-def converter_points(data, reference, period_s, start, count):
-    """Every node voltage of the reference converter at count points of its last cycle before
-    start, from its input rising crossing, as (instants, [{node: voltage}])."""
-    out, inp, inn = reference
+def converter_points(data, copy, period_s, start, count):
+    """Every node voltage of one converter at count points of its last cycle before start,
+    from its input rising crossing, as (instants, [{node: voltage}])."""
+    out, inp, inn = copy
     rising = measure.crossings(data["time"], data[f"v({inp})"] - data[f"v({inn})"], 0.0, "rise")
     rising = rising[rising < start - period_s]
     if rising.size == 0:
-        raise EdgeNoiseError("the reference converter has no whole cycle before the first kick")
+        raise EdgeNoiseError(f"converter {out} has no whole cycle before its first kick")
     instants = np.arange(count) / count * period_s
     nets = {"inp": inp, "inn": inn, "out": out, "nbias": "nbias", "pd": "pd"}
     nets.update({node: f"xbuf_{out}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")})
@@ -619,56 +632,40 @@ def converter_points(data, reference, period_s, start, count):
 def read_converter(data, kicks, vdd, start):
     """Each node's Sensitivity for the rising and the falling output edge, the doubled kicks'
     error, the tail ratio and the ring's period, from the kicked transient."""
-    kicked, reference = converter_copies()
-    for net in ["time", f"v({reference[0]})"] + [f"v({copy})" for copy, _, _ in kicked]:
+    copies, _ = converter_copies()
+    for net in ["time"] + [f"v({copy})" for copy, _, _ in copies]:
         if net not in data:
             raise EdgeNoiseError(f"the kicked transient did not write {net}")
     period = ring_period(data, start)
 
-    def delays_of(copy, inp, inn):
-        return edge_delays(data["time"], data[f"v({inp})"] - data[f"v({inn})"], data[f"v({copy})"], vdd / 2)
-
-    reference_delays = delays_of(*reference)
-    quiet_from = start - 4 * period
-
-    # Shifts of every copy's edges, twice, the second time less the fitted tails
-    per_copy = {}
-    for copy, inp, inn in kicked:
+    # Each copy's delays and kicks, fitted together for the tail ratio
+    fitted, owned = {}, {}
+    for copy, inp, inn in copies:
         own = sorted((kick_centre(s), charge, node, doubled) for c, node, s, charge, doubled in kicks if c == copy)
         if not own:
             continue
-        delays = delays_of(copy, inp, inn)
-        for edge in EDGES:
-            times, values = delays[edge]
-            keep = times > quiet_from
-            delays[edge] = (times[keep], values[keep])
-        expected = baseline(delays, reference_delays, start)
-        per_copy[copy] = (inp, inn, own, delays, expected)
-    ratio = 0.0
-    for _ in range(2):
-        responses = {}
-        for copy, (inp, inn, own, delays, expected) in per_copy.items():
-            centres = np.array([item[0] for item in own])
-            charges = np.array([item[1] for item in own])
-            responses[copy] = kick_responses(delays, expected, centres, charges, ratio)
-        ratio = tail_ratio([item for values in responses.values() for item in values])
+        delays = edge_delays(data["time"], data[f"v({inp})"] - data[f"v({inn})"], data[f"v({copy})"], vdd / 2)
+        fitted[copy] = (delays, [item[0] for item in own])
+        owned[copy] = (inp, inn, own)
+    ratio, fits = fit_copies(fitted, quiet_from=start - QUIET_CYCLES * period, knot_spacing=DRIFT_KNOTS)
 
     # Gather each node's points by the phase of its copy's input
-    gathered = {}
-    for copy, (inp, inn, own, _, _) in per_copy.items():
+    gathered, pairs = {}, []
+    for copy, (inp, inn, own) in owned.items():
         phases = input_phase(data, inp, inn, np.array([item[0] for item in own]), period)
-        for (centre, charge, node, doubled), phase, response in zip(own, phases, responses[copy]):
-            for edge in EDGES:
-                if response[edge].size < KEPT_EDGES:
-                    raise EdgeNoiseError(f"the kick at {centre * 1e9:.3f} ns owns fewer than {KEPT_EDGES} {edge} edges")
-            shift = {edge: response[edge][:KEPT_EDGES] for edge in EDGES}
-            gathered.setdefault((node, doubled), []).append((phase * period, shift))
+        previous = None
+        for index, ((centre, charge, node, doubled), phase) in enumerate(zip(own, phases)):
+            shift = {edge: fits[copy][edge][index] / charge for edge in EDGES}
+            if doubled:
+                pairs.append((node, previous, shift))
+            else:
+                gathered.setdefault(node, []).append((phase * period, shift))
+            previous = shift
 
-    # Sensitivities and the doubled kicks' check
+    # Sensitivities of each node over the cycle
     result = {edge: [] for edge in EDGES}
-    errors = []
     for node in converter_nodes():
-        items = sorted(gathered.get((node, False), []), key=lambda item: item[0])
+        items = sorted(gathered.get(node, []), key=lambda item: item[0])
         if len(items) < 2:
             raise EdgeNoiseError(f"node {node} was kicked at fewer than two instants")
         instant = np.array([item[0] for item in items])
@@ -680,8 +677,15 @@ def read_converter(data, kicks, vdd, start):
         for edge in EDGES:
             shift = np.array([item[1][edge] for item in items])
             result[edge].append(Sensitivity(node, instant, weight, shift, ratio))
-            for when, doubled_shift in gathered.get((node, True), []):
-                errors.append(doubled_error(instant, shift, when, doubled_shift[edge], span=period))
+
+    # Each doubled kick against the single kick before it on its copy
+    errors = []
+    for node, single, double in pairs:
+        if single is None:
+            raise EdgeNoiseError(f"the doubled kick on {node} has no single kick before it")
+        for edge in EDGES:
+            largest = max(float(np.max(np.abs(item.shift))) for item in result[edge] if item.node == node)
+            errors.append(doubled_error(single[edge], double[edge], largest))
     return result, check_linearity(errors), ratio, period
 
 
@@ -690,9 +694,9 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
     figures read on the way."""
     folder = Path(folder)
     nodes = converter_nodes()
-    kicked, reference = converter_copies()
+    copies, noise_copy = converter_copies()
     period = 1 / carrier_hz
-    kicks = converter_schedule(period, nodes, kicked)
+    kicks = converter_schedule(period, nodes, copies)
     spice.run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter")
     data = spice.read_wrdata(folder / "converter.txt")
     sensitivities, linearity, ratio, measured = read_converter(data, kicks, vdd, SETTLE)
@@ -701,7 +705,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
                              f"{carrier_hz * 1e-6:.1f} MHz, so the lock point is wrong")
 
     # Device noise at points of the cycle, interpolated to the kicks
-    grid, points = converter_points(data, reference, measured, SETTLE, noise_decks.CYCLE_POINTS)
+    grid, points = converter_points(data, noise_copy, measured, SETTLE, NOISE_POINTS)
     frozen = node_noise(folder / "frozen", includes, vdd, CONVERTER, "phase_buf", points, nodes, carrier_hz,
                         frequency, "Converter noise across the cycle")
     blocks = {}
@@ -715,12 +719,15 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
 
 # Divider on kit-buffered clocks
 
-def divider_lines(includes, vdd, period_s, copies, kicks, stop, saved, title):
+def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis, state=None):
     """Deck of copies of div678 at N = 8, each clocked through its own kit buffer and loaded by
-    both detectors, div4 and the feedback route as pll_core places them. Copy 0 is never kicked."""
-    lines = [f"* {title}", includes, spice.kit_cells(), "",
+    both detectors, div4 and the feedback route as pll_core places them.
+
+    state, when given, maps every node of copy 0 and every shared node to its voltage, and each
+    copy starts from it under its own names."""
+    lines = ["* Divider edge sensitivity", includes, spice.kit_cells(), "",
              f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vlow lowsrc 0 0", f"vhigh highsrc 0 {vdd}",
-             f"vclock clocksrc 0 pulse(0 {vdd} {period_s / 2:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+             f"vclock clocksrc 0 pulse(0 {vdd} {source_delay:.5e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
              f"{period_s / 2 - CLOCK_EDGE:.4e} {period_s:.4e})",
              "xsel0 lowsrc vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_2",
              "xsel1 highsrc vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_2",
@@ -733,46 +740,82 @@ def divider_lines(includes, vdd, period_s, copies, kicks, stop, saved, title):
                   f"xpfdpre_{copy} vdd vss ref fb_{copy} upf_{copy} upfb_{copy} dnf_{copy} dnfb_{copy} pfd_pre",
                   f"xdiv4_{copy} vdd vss fb_{copy} fb4_{copy} div4",
                   f"xwfb_{copy} fb_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
-    grouped = {}
-    for copy, node, start, charge, _ in kicks:
-        grouped.setdefault((copy, node), []).append((start, charge))
-    for (copy, node), items in grouped.items():
-        times, charges = zip(*items)
+    lines.append("")
+    for copy, node, start, charge in kicks:
         net = f"fb_{copy}" if node == "out" else f"xdiv_{copy}.{node}"
-        lines.append(kick_line(f"ikick_{copy}_{node}", net, times, charges))
+        lines.append(kick_line(f"ikick_{copy}_{node}", net, [start], [charge]))
 
-    # Start from rest, since the counter leaves any state for its count within a cycle
-    step = period_s / STEPS_PER_CYCLE
-    names = " ".join(f"v({net})" for net in saved)
-    lines += ["", ".options method=trap", ".options klu", ".options rshunt=1e12", f".save {names}", ".control",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata divider.txt {names}", "quit", ".endc",
-              ".end"]
+    # Every copy from the settled state of copy 0
+    if state is not None:
+        lines.append("")
+        for name, value in state.items():
+            for copy in range(copies) if copy_node(name) else [None]:
+                lines.append(f".ic v({renamed_net(name, copy)})={value:.6f}")
+    lines += ["", ".options method=trap", ".options klu", ".options rshunt=1e12", *analysis, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def copy_node(name):
+    """Whether a node of the divider deck belongs to copy 0."""
+    return name.split(".")[0].endswith("_0")
+
+
+def renamed_net(name, copy):
+    if copy is None:
+        return name
+    head, dot, rest = name.partition(".")
+    return f"{head[:-2]}_{copy}{dot}{rest}"
+
+
+def deck_state(data, when):
+    """Every node voltage of a written transient at when, but the sources' nodes.
+
+    The devices' own body nodes are left out, since .ic cannot name them. They start at 0 V
+    and follow their terminals within picoseconds, which the restart check covers."""
+    state = {}
+    for name, values in data.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if node in ("time", *SOURCES) or node.endswith("#branch") or node.startswith(("i(", "@", "m.")):
+            continue
+        state[node] = float(np.interp(when, data["time"], values))
+    if not any(copy_node(name) for name in state):
+        raise EdgeNoiseError("the settled divider run wrote no node of its copy")
+    return state
 
 
 def divider_timing(data, vdd, period_s, copy=0):
     """Rising clock and fb crossings of one copy, and each fb edge's clock index and delay."""
-    clock = measure.crossings(data["time"], data[f"v(clk_{copy})"], vdd / 2, "rise")
-    output = measure.crossings(data["time"], data[f"v(fb_{copy})"], vdd / 2, "rise")
-    if clock.size < 2 * DIVIDER_RATIO or output.size < 2:
+    clock = measure.crossings(data["time"], data[clock_name(data, copy)], vdd / 2, "rise")
+    output = measure.crossings(data["time"], data[output_name(data, copy)], vdd / 2, "rise")
+    if clock.size < 1 or output.size < 1:
         raise EdgeNoiseError(f"copy {copy} of the divider did not run")
     index = np.searchsorted(clock, output) - 1
     if np.any(index < 0):
         raise EdgeNoiseError("fb rose before the first clock edge")
-    counts = np.diff(index)
-    if np.any(counts != DIVIDER_RATIO):
-        raise EdgeNoiseError(f"the divider counted {sorted(set(counts.tolist()))}, not {DIVIDER_RATIO}")
+    if np.any(np.diff(index) != DIVIDER_RATIO):
+        raise EdgeNoiseError(f"the divider counted {sorted(set(np.diff(index).tolist()))}, not {DIVIDER_RATIO}")
     delay = output - clock[index]
     if np.any(delay > period_s / 2):
         raise EdgeNoiseError("fb rises more than half a clock period after its clock edge")
     return clock, output, index, delay
 
 
+def clock_name(data, copy):
+    return f"v(clk_{copy})" if f"v(clk_{copy})" in data else f"clk_{copy}"
+
+
+def output_name(data, copy):
+    return f"v(fb_{copy})" if f"v(fb_{copy})" in data else f"fb_{copy}"
+
+
 def divider_kick_list():
-    """(node, instant index, charge, doubled) of every divider kick, the last one doubled."""
+    """(node, instant index, charge, doubled) of every divider kick."""
     count = len(DIVIDER_EARLY) + len(DIVIDER_LATE)
     wanted = [(node, index, DIVIDER_CHARGE, False) for node in DIVIDER_NODES for index in range(count)]
-    wanted.append((DIVIDER_NODES[-2], len(DIVIDER_EARLY) + 1, 2 * DIVIDER_CHARGE, True))
+    for node, index in DIVIDER_DOUBLED:
+        if node not in DIVIDER_NODES or not 0 <= index < count:
+            raise EdgeNoiseError(f"the doubled kick on {node} at instant {index} has no single kick")
+        wanted.append((node, index, 2 * DIVIDER_CHARGE, True))
     return wanted
 
 
@@ -784,7 +827,11 @@ def divider_instants(period_s, delay_s):
 
 def divider_noise(folder, includes, vdd, carrier_hz, frequency):
     """Edge-time noise of the rising edge of fb, which both detectors take, with the figures
-    read on the way."""
+    read on the way.
+
+    One copy settles through a whole count, and every node voltage is taken shortly before the
+    clock edge that ends a count. Each kick then gets its own copy started from that state,
+    beside a copy left alone, so that a kick costs one clock period instead of eight."""
     folder = Path(folder)
     period = 1 / carrier_hz
     internal = internal_nodes(DIVIDER, "div678")
@@ -792,41 +839,50 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
         if node != "out" and node not in internal:
             raise EdgeNoiseError(f"div678 has no node {node}")
 
-    # Settle one copy to find where fb rises and how long after its clock edge
-    saved = ["clk_0", "fb_0"]
-    stop = (2 * DIVIDER_RATIO + DIVIDER_SETTLE + 2) * period
-    spice.run(divider_lines(includes, vdd, period, 1, [], stop, saved, "Divider timing"), folder, "divider_timing")
-    data = spice.read_wrdata(folder / "divider.txt")
-    clock, _, index, delay = divider_timing(data, vdd, period)
-    settled = index >= DIVIDER_SETTLE
-    if not np.any(settled):
-        raise EdgeNoiseError("fb did not rise after the divider settled")
-    first, delay_s = int(index[settled][0]), float(delay[-1])
-    rise_time = edge_time(data, "clk_0", vdd, "rise")
-    fall_time = edge_time(data, "clk_0", vdd, "fall")
+    # Settle one copy through a whole count and keep its last count
+    stop = (SETTLE_CYCLES + DIVIDER_RATIO + 1) * period
+    step = period / STEPS_PER_CYCLE
+    analysis = [".control", "set wr_singlescale", "set wr_vecnames",
+                f"tran {step:.4e} {stop:.4e} {stop - (DIVIDER_RATIO + 0.5) * period:.4e} {step:.4e} uic",
+                "wrdata settle.txt all"]
+    spice.run(divider_lines(includes, vdd, period, 1, period / 2, [], analysis), folder, "divider_settle")
+    data = spice.read_wrdata(folder / "settle.txt")
+    clock, output, _, delay = divider_timing(data, vdd, period)
+    rise_time = edge_time(data, clock_name(data, 0), vdd, "rise")
+    fall_time = edge_time(data, clock_name(data, 0), vdd, "fall")
+    clock_at = float(clock[np.searchsorted(clock, output[-1]) - 1])
+    source = period / 2 + round((clock_at - period / 2) / period) * period
+    buffer_delay = clock_at - source
+    delay_s = float(delay[-1])
+    restart = source - RESTART * period
+    if restart < data["time"][0]:
+        raise EdgeNoiseError("the settled run did not keep the clock period before fb's edge")
+    state = deck_state(data, restart)
 
-    # Kicks, one a copy in each later count, around the clock edge that ends it
+    # One copy a kick, all from the settled state, and copy 0 left alone
     wanted = divider_kick_list()
     instants = divider_instants(period, delay_s)
-    kicked = -(-len(wanted) // DIVIDER_PERIODS)
-    kicks, owners = [], []
-    for number, (node, point, charge, doubled) in enumerate(wanted):
-        copy, count = 1 + number % kicked, 1 + number // kicked
-        clock_edge = clock[0] + (first + count * DIVIDER_RATIO) * period
-        kicks.append((copy, node, clock_edge + instants[point] - isf.KICK_RISE - isf.KICK_FLAT / 2, charge, doubled))
-        owners.append((copy, count, node, point, charge, doubled))
-    stop = clock[0] + (first + DIVIDER_PERIODS * DIVIDER_RATIO + 2) * period
-    saved = [f"clk_{copy}" for copy in range(kicked + 1)] + [f"fb_{copy}" for copy in range(kicked + 1)]
+    edge_at = RESTART * period + buffer_delay
+    kicks = [(number + 1, node, edge_at + instants[point] - isf.KICK_RISE - isf.KICK_FLAT / 2, charge)
+             for number, (node, point, charge, _) in enumerate(wanted)]
+    if min(kick[2] for kick in kicks) <= 0:
+        raise EdgeNoiseError("a divider kick comes before the restart")
+    copies = len(wanted) + 1
+    saved = [f"clk_{copy}" for copy in range(copies)] + [f"fb_{copy}" for copy in range(copies)]
     saved += ["sel0", "sel1"] + [f"xdiv_0.{node}" for node in internal]
-    spice.run(divider_lines(includes, vdd, period, kicked + 1, kicks, stop, saved, "Divider edge sensitivity"),
-              folder, "divider")
+    names = " ".join(f"v({net})" for net in saved)
+    stop = edge_at + delay_s + 0.25 * period
+    analysis = [f".save {names}", ".control", "set wr_singlescale", "set wr_vecnames",
+                f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata divider.txt {names}"]
+    spice.run(divider_lines(includes, vdd, period, copies, RESTART * period, kicks, analysis, state), folder,
+              "divider")
     data = spice.read_wrdata(folder / "divider.txt")
     for net in saved:
         if f"v({net})" not in data:
             raise EdgeNoiseError(f"the divider transient did not write v({net})")
-    sensitivities, linearity, clock_edge = read_divider(data, vdd, owners, instants, period, delay_s, first)
+    sensitivities, linearity, clock_edge = read_divider(data, vdd, wanted, instants, period, delay_s)
 
-    # Device noise of a still copy at each instant
+    # Device noise of the still copy at each instant
     points = []
     for instant in instants:
         when = clock_edge + instant
@@ -843,8 +899,8 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
 
 def edge_time(data, net, vdd, edge):
     """Median 20 to 80% time of a net's edges."""
-    low = measure.crossings(data["time"], data[f"v({net})"], 0.2 * vdd, edge)
-    high = measure.crossings(data["time"], data[f"v({net})"], 0.8 * vdd, edge)
+    low = measure.crossings(data["time"], data[net], 0.2 * vdd, edge)
+    high = measure.crossings(data["time"], data[net], 0.8 * vdd, edge)
     first, second = (low, high) if edge == "rise" else (high, low)
     index = np.searchsorted(second, first)
     used = index < second.size
@@ -853,25 +909,25 @@ def edge_time(data, net, vdd, edge):
     return float(np.median(second[index[used]] - first[used]))
 
 
-def read_divider(data, vdd, owners, instants, period_s, delay_s, first):
-    """Each divider node's Sensitivity for the rising edge of fb, the doubled kick's error and
-    the time of the reference copy's clock edge before its first counted fb edge.
+def read_divider(data, vdd, wanted, instants, period_s, delay_s):
+    """Each divider node's Sensitivity for the rising edge of fb, the doubled kicks' error and
+    the still copy's clock edge.
 
-    owners holds (copy, count, node, instant index, charge, doubled) of every kick. The count
-    0 edge, which no kick reaches, gives each copy's offset from the reference copy."""
-    clock, reference, index, _ = divider_timing(data, vdd, period_s, 0)
-    if first not in index:
-        raise EdgeNoiseError("the divider's fb edges moved from where its timing run found them")
-    start = int(np.flatnonzero(index == first)[0])
+    wanted holds (node, instant index, charge, doubled) of the kick on each copy from 1 on.
+    Copy 0 is never kicked, and its fb edge must come delay_s after its clock edge as in the
+    settled run, to within RESTART_TOLERANCE."""
+    clock, reference, _, delay = divider_timing(data, vdd, period_s, 0)
+    if reference.size != 1:
+        raise EdgeNoiseError(f"the still divider copy gave {reference.size} fb edges, not one")
+    if abs(delay[0] - delay_s) > RESTART_TOLERANCE:
+        raise EdgeNoiseError(f"the restarted divider's fb edge comes {(delay[0] - delay_s) * 1e12:+.2f} ps from the "
+                             "settled run's")
     single, double = {}, {}
-    for copy, count, node, point, charge, doubled in owners:
-        _, output, own_index, _ = divider_timing(data, vdd, period_s, copy)
-        if not np.array_equal(own_index, index):
-            raise EdgeNoiseError(f"copy {copy} of the divider counted other clock edges than the reference")
-        if start + count >= output.size:
-            raise EdgeNoiseError(f"copy {copy} has no fb edge in count {count}")
-        moved = output[start + count] - reference[start + count] - (output[start] - reference[start])
-        (double if doubled else single)[(node, point)] = moved / charge
+    for copy, (node, point, charge, doubled) in enumerate(wanted, start=1):
+        _, output, _, _ = divider_timing(data, vdd, period_s, copy)
+        if output.size != 1:
+            raise EdgeNoiseError(f"divider copy {copy} gave {output.size} fb edges, not one")
+        (double if doubled else single)[(node, point)] = (output[0] - reference[0]) / charge
 
     # Each node stands for the clock phase before the edge, while the output flop holds, up to fb
     weight = cell_widths(instants, bounds=(-DIVIDER_WINDOW * period_s, delay_s))
@@ -881,10 +937,10 @@ def read_divider(data, vdd, owners, instants, period_s, delay_s, first):
             raise EdgeNoiseError(f"divider node {node} was not kicked at every instant")
         shift = np.array([single[(node, point)] for point in range(len(instants))])
         result.append(Sensitivity(node, instants.copy(), weight, shift[:, None], 0.0))
-        for (key_node, point), value in double.items():
-            if key_node == node:
-                errors.append(doubled_error(instants, shift, instants[point], [value]))
-    return result, check_linearity(errors), float(clock[first])
+    for (node, point), value in double.items():
+        largest = float(np.max(np.abs([single[(node, index)] for index in range(len(instants))])))
+        errors.append(doubled_error([single[(node, point)]], [value], largest))
+    return result, check_linearity(errors), float(clock[np.searchsorted(clock, reference[0]) - 1])
 
 
 # Estimate
@@ -932,7 +988,7 @@ def report(value):
     figures = value.figures
     print("edge noise estimate from simulated sensitivities and device noise, before loop shaping")
     print(f"converter: {figures['converter_kicks']} kicks, ring period "
-          f"{figures['converter_period_s'] * 1e12:.1f} ps, tail ratio {figures['converter_tail_ratio']:.3f} an edge")
+          f"{figures['converter_period_s'] * 1e12:.1f} ps, tail ratio {figures['converter_tail_ratio']:.2f} an edge")
     print(f"divider: {figures['divider_kicks']} kicks, fb {figures['divider_delay_s'] * 1e12:.1f} ps after its "
           f"clock edge, kit clock 20-80% rise {figures['divider_clock_rise_s'] * 1e12:.1f} ps, fall "
           f"{figures['divider_clock_fall_s'] * 1e12:.1f} ps")
@@ -944,6 +1000,6 @@ def report(value):
               f"largest node {node} with {100 * share:.0f}% of the integrated jitter squared")
         print(f"{name}_edge_rms_fs = {block.rms_s * 1e15:.1f}")
         print(f"{name}_jitter_fs = {block.integrated_s * 1e15:.1f}")
-    print(f"(jitter over {low:g} to {high:g} Hz at {value.carrier_hz * 1e-6:g} MHz, per-edge rms from the white "
-          "part alone)")
+    print(f"(jitter over {low:g} to {high:g} Hz at {value.carrier_hz * 1e-6:g} MHz before loop shaping, "
+          "per-edge rms from the white part alone)")
     print(f"edge noise processor time {value.processor_minutes:.2f} min")

@@ -19,76 +19,72 @@ def output_wave(time, rising, falling, width=4e-12):
     return VDD * value
 
 
-def kicked_copy(kicks, rise_shift, fall_shift, ratio=0.0, drift=0.0, delay=0.35e-9, count=40):
-    """Time, input difference and output of a converter whose edges after each kick move by the
-    given shifts, falling by ratio each later edge, on a common drift of drift s/s."""
+def kicked_copy(kicks, first, later, ratio=0.0, drift=0.0, delay=0.35e-9, count=40):
+    """Time, input difference and output of a converter whose edges after each kick move by
+    first[edge] on the next edge and later[edge] ratio^(m - 1) on the m-th after it, on a delay
+    that settles by drift seconds with a 15 ns time constant."""
     time = np.arange(0, count * PERIOD, 1e-12)
     trigger = 0.4 * np.sin(2 * math.pi * time / PERIOD)
-    rising = np.arange(count) * PERIOD + delay
-    falling = rising + PERIOD / 2
-    rising = rising + drift * rising
-    falling = falling + drift * falling
-    for kick, up, down in zip(kicks, rise_shift, fall_shift):
-        for edges, shift in ((rising, up), (falling, down)):
-            later = np.flatnonzero(edges > kick)
-            edges[later] += shift * ratio ** np.arange(later.size)
-    return time, trigger, output_wave(time, rising, falling)
+    start = np.arange(count) * PERIOD
+    edges = {"rise": start + delay, "fall": start + PERIOD / 2 + delay}
+    for name, values in edges.items():
+        values += drift * np.exp(-values / 15e-9)
+        for index, kick in enumerate(kicks):
+            after = np.flatnonzero(values > kick)
+            values[after[0]] += first[name][index]
+            values[after[1:]] += later[name][index] * ratio ** np.arange(after.size - 1)
+    return time, trigger, output_wave(time, edges["rise"], edges["fall"])
 
 
-def delays_of(kicks, rise, fall, ratio=0.0, drift=0.0, delay=0.35e-9):
-    time, trigger, output = kicked_copy(kicks, rise, fall, ratio, drift, delay)
-    return en.edge_delays(time, trigger, output, VDD / 2)
+def known_kicks():
+    kicks = np.array([10.1, 13.3, 16.6, 19.9, 23.2, 26.4, 29.7]) * PERIOD
+    first = {"rise": np.array([3e-12, -2e-12, 1e-12, 0.5e-12, -4e-12, 2e-12, 0.2e-12]),
+             "fall": np.array([-1e-12, 4e-12, 0.0, -2.5e-12, 1e-12, 3e-12, -0.5e-12])}
+    later = {"rise": np.array([-1e-12, 0.0, 2e-12, 0.3e-12, -1.5e-12, 0.0, 1e-12]),
+             "fall": np.array([0.5e-12, 0.0, -1e-12, 0.0, 2e-12, -0.4e-12, 0.0])}
+    return kicks, first, later
 
 
 def test_edge_reader_recovers_known_shifts():
-    print("reading known rising and falling shifts after each kick")
-    kicks = np.array([10.1, 13.3, 16.6, 19.9]) * PERIOD
-    charges = np.array([0.5e-15, 0.5e-15, 1e-15, 0.5e-15])
-    rise = np.array([3e-12, -2e-12, 1e-12, 0.5e-12])
-    fall = np.array([-1e-12, 4e-12, 0.0, -2.5e-12])
-    reference = delays_of([], [], [], drift=2e-4)
-    delays = delays_of(kicks, rise, fall, drift=2e-4, delay=0.36e-9)
-    expected = en.baseline(delays, reference, kicks[0])
-    responses = en.kick_responses(delays, expected, kicks, charges, 0.0)
-    for index, response in enumerate(responses):
-        assert response["rise"][0] == pytest.approx(rise[index] / charges[index], abs=0.02e-12 / 0.5e-15)
-        assert response["fall"][0] == pytest.approx(fall[index] / charges[index], abs=0.02e-12 / 0.5e-15)
-        assert np.all(np.abs(response["rise"][1:]) < 0.02 * abs(rise[index]) / charges[index])
+    print("fitting known first and later shifts on a settling delay, rising and falling apart")
+    kicks, first, later = known_kicks()
+    time, trigger, output = kicked_copy(kicks, first, later, ratio=0.4, drift=2e-12, delay=0.36e-9)
+    delays = en.edge_delays(time, trigger, output, VDD / 2)
+    ratio, fits = en.fit_copies({"copy": (delays, kicks)}, quiet_from=5 * PERIOD)
+    assert ratio == pytest.approx(0.4, abs=0.02)
+    for edge in en.EDGES:
+        assert fits["copy"][edge][:, 0] == pytest.approx(first[edge], abs=0.03e-12)
+        assert fits["copy"][edge][:, 1] == pytest.approx(later[edge], abs=0.03e-12)
 
 
-def test_edge_reader_takes_off_tails():
-    print("reading shifts that fall by half each edge, with the tails of earlier kicks")
-    kicks = np.array([10.2, 13.4, 16.6, 19.8, 23.0]) * PERIOD
-    charges = np.full(5, 0.5e-15)
-    rise = np.array([4e-12, -3e-12, 2e-12, 1e-12, 3e-12])
-    fall = np.array([-2e-12, 1e-12, 3e-12, -1e-12, 2e-12])
-    reference = delays_of([], [], [])
-    delays = delays_of(kicks, rise, fall, ratio=0.5)
-    expected = en.baseline(delays, reference, kicks[0])
-    ratio = 0.0
-    for _ in range(2):
-        responses = en.kick_responses(delays, expected, kicks, charges, ratio)
-        ratio = en.tail_ratio(responses)
-    assert ratio == pytest.approx(0.5, abs=0.03)
-    for index, response in enumerate(responses):
-        assert response["rise"][:3] == pytest.approx(rise[index] / 0.5e-15 * 0.5 ** np.arange(3), abs=0.1e-12 / 0.5e-15)
-        assert response["fall"][:3] == pytest.approx(fall[index] / 0.5e-15 * 0.5 ** np.arange(3), abs=0.1e-12 / 0.5e-15)
+def test_edge_reader_without_tails():
+    print("fitting shifts that leave no tail")
+    kicks, first, later = known_kicks()
+    zero = {edge: np.zeros(kicks.size) for edge in en.EDGES}
+    time, trigger, output = kicked_copy(kicks, first, zero)
+    delays = en.edge_delays(time, trigger, output, VDD / 2)
+    fits, misfit = en.fit_copy(delays, kicks, 0.0, 5 * PERIOD, 5e-9)
+    assert misfit < 1e-27
+    for edge in en.EDGES:
+        assert fits[edge][:, 0] == pytest.approx(first[edge], abs=0.02e-12)
+        assert np.all(np.abs(fits[edge][:, 1]) < 0.02e-12)
 
 
 def test_edge_reader_fails_on_missing_edges():
-    print("checking that a flat output or a lone kick fails")
+    print("checking that a flat output, a kick without quiet edges or kicks out of order fail")
     time = np.arange(0, 10 * PERIOD, 1e-12)
     trigger = np.sin(2 * math.pi * time / PERIOD)
     with pytest.raises(en.EdgeNoiseError):
         en.edge_delays(time, trigger, np.full_like(time, 0.2), VDD / 2)
-    delays = delays_of([], [], [])
+    kicks, first, later = known_kicks()
+    time, trigger, output = kicked_copy(kicks, first, later)
+    delays = en.edge_delays(time, trigger, output, VDD / 2)
     with pytest.raises(en.EdgeNoiseError):
-        en.kick_responses(delays, {edge: delays[edge][1] for edge in en.EDGES}, [50 * PERIOD], [1e-15], 0.0)
+        en.fit_copy(delays, kicks, 0.0, 9.5 * PERIOD, 5e-9)
     with pytest.raises(en.EdgeNoiseError):
-        en.kick_responses(delays, {edge: delays[edge][1] for edge in en.EDGES}, [5 * PERIOD, 3 * PERIOD],
-                          [1e-15, 1e-15], 0.0)
+        en.fit_copy(delays, [39.9 * PERIOD], 0.0, 0.0, 5e-9)
     with pytest.raises(en.EdgeNoiseError):
-        en.baseline(delays, delays, 0.0)
+        en.fit_copy(delays, kicks[::-1], 0.0, 0.0, 5e-9)
 
 
 def test_white_part_of_a_flat_window():
@@ -171,17 +167,17 @@ def test_cell_widths():
 
 def test_doubled_kick_check():
     print("checking the doubled kick's error in both orders")
-    instant = np.array([0.0, 0.5, 1.0])
-    shift = np.array([[1.0], [3.0], [2.0]])
-    assert en.doubled_error(instant, shift, 0.5, [3.3]) == pytest.approx(0.1)
-    assert en.doubled_error(instant, shift, 0.25, [2.0]) == pytest.approx(0.0)
+    assert en.doubled_error([1.0, 0.5], [1.3, 0.5], 3.0) == pytest.approx(0.1)
+    assert en.doubled_error([1.0, 0.5], [1.0, 0.2], 3.0) == pytest.approx(0.1)
     assert en.check_linearity([0.05, 0.1]) == pytest.approx(0.1)
     assert en.check_linearity([0.1, 0.05]) == pytest.approx(0.1)
     for errors in ([0.05, 0.2], [0.2, 0.05], []):
         with pytest.raises(en.EdgeNoiseError):
             en.check_linearity(errors)
     with pytest.raises(en.EdgeNoiseError):
-        en.doubled_error(instant, np.zeros((3, 1)), 0.5, [1.0])
+        en.doubled_error([1.0], [1.0], 0.0)
+    with pytest.raises(en.EdgeNoiseError):
+        en.doubled_error([1.0, 2.0], [1.0], 3.0)
 
 
 def test_largest_share_in_both_orders():
@@ -253,4 +249,9 @@ def test_schedule_spreads_every_node():
                         for copy, name, start, _, doubled in kicks if name == node and not doubled)
         assert len(phases) == en.CONVERTER_PHASES
         assert np.min(np.diff(phases + [phases[0] + 1])) > 0.5 / en.CONVERTER_PHASES
+    for copy, node, start, _, doubled in kicks:
+        if doubled:
+            before = [kick for kick in kicks if kick[0] == copy and kick[2] < start][-1]
+            assert before[1] == node and not before[4]
+            assert (start - before[2]) / PERIOD == pytest.approx(en.SLOT_CYCLES)
     assert sum(1 for kick in kicks if kick[4]) == len(en.DOUBLED_NODES)
