@@ -27,7 +27,7 @@ SLOT_CYCLES = 3
 KEPT_EDGES = 2
 SETTLE = 12e-9
 QUIET_CYCLES = 4
-TRAILING_CYCLES = 3
+TRAILING_CYCLES = 2
 DRIFT_KNOTS = 5e-9
 DOUBLED_NODES = ("ap", "bp", "fp")
 NOISE_COPY = "ph0"
@@ -419,8 +419,13 @@ def split_table(data, count):
         raise EdgeNoiseError("the device table holds no frequency or output spectrum")
     names = [name for name in data if name.startswith(("onoise.", "onoise_"))
              and name != "onoise_spectrum"]
-    totals = [name for name in names
-              if any(other.startswith((name + ".", name + "_")) for other in names)]
+    extended = set()
+    for name in names:
+        for separator in (".", "_"):
+            head, found, _ = name.rpartition(separator)
+            if found:
+                extended.add(head)
+    totals = [name for name in names if name in extended]
     psd = np.zeros((count, data["frequency"].size))
     for name in totals:
         instance = name.split(".")[2] if name.startswith("onoise.m.") else name.split(".")[1]
