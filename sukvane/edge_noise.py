@@ -22,9 +22,8 @@ LINEARITY_TOLERANCE = 0.15
 # one eighth of a cycle apart from stage to stage, so each kicked converter stands for the one
 # that drives ph0.
 CONVERTER_CHARGE = 1e-15
-CONVERTER_PHASES = 8
+CONVERTER_PHASES = 6
 SLOT_CYCLES = 3
-KEPT_EDGES = 2
 SETTLE = 12e-9
 QUIET_CYCLES = 4
 TRAILING_CYCLES = 2
@@ -42,7 +41,10 @@ NOISE_POINTS = 8
 DIVIDER_NODES = ("o3", "s3", "out")
 DIVIDER_CHARGE = 0.5e-15
 DIVIDER_RATIO = 8
-DIVIDER_CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
+# A kit clkbuf_8 into the divider gives 48 ps rising and 38 ps falling edges (20 to 80%) at tt,
+# against 49 and 41 ps from the ninth converter in the oscillator deck, and fb follows either
+# by 141 ps
+DIVIDER_CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 DIVIDER_DOUBLED = (("s3", 3),)
 CLOCK_EDGE = 100e-12
 SETTLE_CYCLES = 4
@@ -66,10 +68,11 @@ class EdgeNoiseError(RuntimeError):
 class Sensitivity:
     """Edge shift per unit charge into one node, in s/C, positive for a later edge.
 
-    instant holds each kick's time before the edge it is read on, in seconds. shift holds one
-    row a kick and one column for each following edge of the same kind (m = 0, 1, ...), and
-    tail_ratio continues the last column as a geometric series over the later edges. weight is
-    the time that each kick stands for in the integral over instants."""
+    instant holds each kick's time in seconds, after the converter input's rising crossing or
+    after the divider's clock edge. shift holds one row a kick and one column for each following
+    edge of the same kind (m = 0, 1, ...), and tail_ratio continues the last column as a
+    geometric series over the later edges. weight is the time that each kick stands for in the
+    integral over instants."""
 
     node: str
     instant: np.ndarray
@@ -346,7 +349,7 @@ def edge_time_psd(sensitivity, weight, white, flicker, frequency, edge_period_s,
     if not edge_period_s > 0 or not 0 <= ratio < 1:
         raise EdgeNoiseError("the edge period must be positive and the tail ratio in [0, 1)")
 
-    # Response of each instant to a slow sine at each offset
+    # Sum each instant's shifts over the following edges at each offset
     theta = 2 * math.pi * frequency * edge_period_s
     count = sensitivity.shape[1]
     rotation = np.exp(-1j * np.outer(np.arange(count), theta))
@@ -578,7 +581,7 @@ def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
                                        f"{vctrl:.4f}", [value * vdd for value in bits], vco_curve.SMALL_KICK)
     lines = [line for line in lines if not line.startswith(".save")]
 
-    # One source a kicked node of each copy
+    # Add one source a kicked node of each copy
     grouped = {}
     for copy, node, start, charge, _ in kicks:
         grouped.setdefault((copy, node), []).append((start, charge))
@@ -586,7 +589,7 @@ def converter_deck(includes, vdd, band, vctrl, period_s, kicks, temp=None):
         times, charges = zip(*items)
         lines.append(kick_line(f"ikick_{copy}_{node}", converter_net(copy, node), times, charges))
 
-    # Ring, outputs and one converter's nodes
+    # Save the ring, the outputs and one converter's nodes
     ring = [f"{side}{stage}" for stage in range(1, 5) for side in "pn"]
     outputs = [copy for copy, _, _ in copies]
     inner = [f"xbuf_{noise_copy[0]}.{node}" for node in internal_nodes(CONVERTER, "phase_buf")]
@@ -643,7 +646,7 @@ def read_converter(data, kicks, vdd, start):
             raise EdgeNoiseError(f"the kicked transient did not write {net}")
     period = ring_period(data, start)
 
-    # Each copy's delays and kicks, fitted together for the tail ratio
+    # Fit every copy's delays together for the tail ratio
     fitted, owned = {}, {}
     for copy, inp, inn in copies:
         own = sorted((kick_centre(s), charge, node, doubled) for c, node, s, charge, doubled in kicks if c == copy)
@@ -667,7 +670,7 @@ def read_converter(data, kicks, vdd, start):
                 gathered.setdefault(node, []).append((phase * period, shift))
             previous = shift
 
-    # Sensitivities of each node over the cycle
+    # Spread each node's points over the cycle
     result = {edge: [] for edge in EDGES}
     for node in converter_nodes():
         items = sorted(gathered.get(node, []), key=lambda item: item[0])
@@ -683,7 +686,7 @@ def read_converter(data, kicks, vdd, start):
             shift = np.array([item[1][edge] for item in items])
             result[edge].append(Sensitivity(node, instant, weight, shift, ratio))
 
-    # Each doubled kick against the single kick before it on its copy
+    # Compare each doubled kick with the single kick before it on its copy
     errors = []
     for node, single, double in pairs:
         if single is None:
@@ -701,7 +704,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
     nodes = converter_nodes()
     copies, noise_copy = converter_copies()
     period = 1 / carrier_hz
-    kicks = converter_schedule(period, nodes, copies)
+    kicks = converter_schedule(period, nodes, copies, CONVERTER_PHASES)
     spice.run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter")
     data = spice.read_wrdata(folder / "converter.txt")
     sensitivities, linearity, ratio, measured = read_converter(data, kicks, vdd, SETTLE)
@@ -709,7 +712,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
         raise EdgeNoiseError(f"the ring runs at {1e-6 / measured:.1f} MHz, not at the carrier's "
                              f"{carrier_hz * 1e-6:.1f} MHz, so the lock point is wrong")
 
-    # Device noise at points of the cycle, interpolated to the kicks
+    # Read the device noise at points of the cycle and interpolate it to the kicks
     grid, points = converter_points(data, noise_copy, measured, SETTLE, NOISE_POINTS)
     frozen = node_noise(folder / "frozen", includes, vdd, CONVERTER, "phase_buf", points, nodes, carrier_hz,
                         frequency, "Converter noise across the cycle")
@@ -750,7 +753,7 @@ def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis
         net = f"fb_{copy}" if node == "out" else f"xdiv_{copy}.{node}"
         lines.append(kick_line(f"ikick_{copy}_{node}", net, [start], [charge]))
 
-    # Every copy from the settled state of copy 0
+    # Start every copy from the settled state of copy 0
     if state is not None:
         lines.append("")
         for name, value in state.items():
@@ -864,7 +867,7 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
         raise EdgeNoiseError("the settled run did not keep the clock period before fb's edge")
     state = deck_state(data, restart)
 
-    # One copy a kick, all from the settled state, and copy 0 left alone
+    # Kick one copy each, all from the settled state, and leave copy 0 alone
     wanted = divider_kick_list()
     instants = divider_instants(period, delay_s)
     edge_at = RESTART * period + buffer_delay
@@ -887,7 +890,7 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
             raise EdgeNoiseError(f"the divider transient did not write v({net})")
     sensitivities, linearity, clock_edge = read_divider(data, vdd, wanted, instants, period, delay_s)
 
-    # Device noise of the still copy at each instant
+    # Read the device noise of the still copy at each instant
     points = []
     for instant in instants:
         when = clock_edge + instant
@@ -934,7 +937,7 @@ def read_divider(data, vdd, wanted, instants, period_s, delay_s):
             raise EdgeNoiseError(f"divider copy {copy} gave {output.size} fb edges, not one")
         (double if doubled else single)[(node, point)] = (output[0] - reference[0]) / charge
 
-    # Each node stands for the clock phase before the edge, while the output flop holds, up to fb
+    # Weight each instant over the half period in which s3 floats and the rise up to fb
     weight = cell_widths(instants, bounds=(-DIVIDER_WINDOW * period_s, delay_s))
     result, errors = [], []
     for node in DIVIDER_NODES:
