@@ -809,11 +809,19 @@ def divider_timing(data, vdd, period_s, copy=0):
 
 
 def clock_name(data, copy):
-    return f"v(clk_{copy})" if f"v(clk_{copy})" in data else f"clk_{copy}"
+    return written_name(data, f"clk_{copy}")
 
 
 def output_name(data, copy):
-    return f"v(fb_{copy})" if f"v(fb_{copy})" in data else f"fb_{copy}"
+    return written_name(data, f"fb_{copy}")
+
+
+def written_name(data, net):
+    """Column of a net in a written transient, by either of ngspice's names."""
+    for name in (f"v({net})", net):
+        if name in data:
+            return name
+    raise EdgeNoiseError(f"the divider transient did not write {net}")
 
 
 def divider_kick_list():

@@ -255,3 +255,47 @@ def test_schedule_spreads_every_node():
             assert before[1] == node and not before[4]
             assert (start - before[2]) / PERIOD == pytest.approx(en.SLOT_CYCLES)
     assert sum(1 for kick in kicks if kick[4]) == len(en.DOUBLED_NODES)
+
+
+def divider_waves(ratio, count=40, delay=140e-12):
+    """Clock and fb of a divider that counts ratio clock edges, fb rising delay after its edge."""
+    time = np.arange(0, count * PERIOD, 1e-12)
+    rising = np.arange(count) * PERIOD + PERIOD / 2
+    clock = output_wave(time, rising, rising + PERIOD / 2)
+    up = rising[2::ratio] + delay
+    fb = output_wave(time, up, up + ratio * PERIOD / 2)
+    return {"time": time, "v(clk_0)": clock, "v(fb_0)": fb}
+
+
+def test_divider_timing():
+    print("reading the divider's count and delay, and failing on another count or a missing net")
+    clock, output, index, delay = en.divider_timing(divider_waves(8), VDD, PERIOD)
+    assert np.all(np.diff(index) == 8)
+    assert delay == pytest.approx(np.full(delay.size, 140e-12), abs=1e-13)
+    with pytest.raises(en.EdgeNoiseError):
+        en.divider_timing(divider_waves(7), VDD, PERIOD)
+    with pytest.raises(en.EdgeNoiseError):
+        en.divider_timing(divider_waves(8, delay=0.7 * PERIOD), VDD, PERIOD)
+    waves = divider_waves(8)
+    del waves["v(fb_0)"]
+    with pytest.raises(en.EdgeNoiseError):
+        en.divider_timing(waves, VDD, PERIOD)
+
+
+def test_converter_reader_needs_every_output():
+    print("checking that a transient without a converter's output fails")
+    copies, _ = en.converter_copies()
+    kicks = en.converter_schedule(PERIOD, en.converter_nodes(), copies)
+    time = np.arange(0, 20 * PERIOD, 1e-12)
+    data = {"time": time, "v(p1)": np.sin(2 * math.pi * time / PERIOD), "v(n1)": -np.sin(2 * math.pi * time / PERIOD)}
+    with pytest.raises(en.EdgeNoiseError):
+        en.read_converter(data, kicks, VDD, en.SETTLE)
+
+
+def test_noise_table_needs_copy_names():
+    print("checking that a device of no copy fails")
+    frequency = np.array([1e3, 1e6])
+    data = {"frequency": frequency, "onoise.m.xa.msky130_fd_pr__nfet_01v8": np.ones(2),
+            "onoise.m.xa.msky130_fd_pr__nfet_01v8.id": np.ones(2), "onoise_spectrum": np.ones(2)}
+    with pytest.raises(en.EdgeNoiseError):
+        en.split_table(data, 1)
