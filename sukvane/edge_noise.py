@@ -377,9 +377,25 @@ def integrated(frequency, time_psd, carrier_hz, band=pn.BAND):
     return pn.integrated_jitter(frequency, pn.time_to_phase(time_psd, carrier_hz), carrier_hz, band)
 
 
+# Runs at the lock point's temperature
+
+def temperature_lines(temp):
+    """A .temp line that runs the corner's models at temp, since a later .temp overrides the
+    header's, or none."""
+    return [] if temp is None else [f".temp {float(temp):g}"]
+
+
+def checked_run(deck, folder, name, temp, runs=1):
+    """Run a deck and check that every analysis ran at temp."""
+    log = spice.run(deck, folder, name)
+    if temp is not None:
+        vco_curve.check_temperature(log, temp, runs)
+    return log
+
+
 # Frozen copies for .noise
 
-def frozen_deck(includes, vdd, path, name, points, sensed, title):
+def frozen_deck(includes, vdd, path, name, points, sensed, title, temp=None):
     """Copies of a subcircuit with every node held at each point's voltages, and for each sensed
     node the sum of its holding currents over the copies as one output.
 
@@ -388,7 +404,7 @@ def frozen_deck(includes, vdd, path, name, points, sensed, title):
     it by copy."""
     ports, devices = subcircuit(path, name)
     nodes = [node for node in ports if node not in SUPPLIES] + internal_nodes(path, name)
-    lines = [f"* {title}", includes, "", f"vsupply vdd 0 dc {vdd} ac 1", "vground vss 0 0"]
+    lines = [f"* {title}", includes, *temperature_lines(temp), "", f"vsupply vdd 0 dc {vdd} ac 1", "vground vss 0 0"]
     for index, point in enumerate(points):
         missing = [node for node in nodes if node not in point]
         if missing:
@@ -442,11 +458,11 @@ def split_table(data, count):
     return data["frequency"], psd
 
 
-def node_noise(folder, includes, vdd, path, name, points, sensed, carrier_hz, frequency, title):
+def node_noise(folder, includes, vdd, path, name, points, sensed, carrier_hz, frequency, title, temp=None):
     """White level at the carrier and low-frequency rest at the offsets (A^2/Hz) of the noise
     current into each sensed node at each point, as {node: (white, flicker)}."""
-    deck = frozen_deck(includes, vdd, path, name, points, sensed, title)
-    spice.run(deck, folder, "frozen_noise")
+    deck = frozen_deck(includes, vdd, path, name, points, sensed, title, temp)
+    checked_run(deck, folder, "frozen_noise", temp, len(sensed))
     result = {}
     for node in sensed:
         sweep, psd = split_table(spice.read_wrdata(Path(folder) / f"table_{node}.txt"), len(points))
@@ -705,7 +721,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
     copies, noise_copy = converter_copies()
     period = 1 / carrier_hz
     kicks = converter_schedule(period, nodes, copies, CONVERTER_PHASES)
-    spice.run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter")
+    checked_run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter", temp)
     data = spice.read_wrdata(folder / "converter.txt")
     sensitivities, linearity, ratio, measured = read_converter(data, kicks, vdd, SETTLE)
     if abs(measured * carrier_hz - 1) > 0.03:
@@ -715,7 +731,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
     # Read the device noise at points of the cycle and interpolate it to the kicks
     grid, points = converter_points(data, noise_copy, measured, SETTLE, NOISE_POINTS)
     frozen = node_noise(folder / "frozen", includes, vdd, CONVERTER, "phase_buf", points, nodes, carrier_hz,
-                        frequency, "Converter noise across the cycle")
+                        frequency, "Converter noise across the cycle", temp)
     blocks = {}
     for edge in EDGES:
         noise = {item.node: noise_at(item.instant, grid, *frozen[item.node], span=measured)
@@ -727,13 +743,13 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
 
 # Divider on kit-buffered clocks
 
-def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis, state=None):
+def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis, state=None, temp=None):
     """Deck of copies of div678 at N = 8, each clocked through its own kit buffer and loaded by
     both detectors, div4 and the feedback route as pll_core places them.
 
     state, when given, maps every node of copy 0 and every shared node to its voltage, and each
     copy starts from it under its own names."""
-    lines = ["* Divider edge sensitivity", includes, spice.kit_cells(), "",
+    lines = ["* Divider edge sensitivity", includes, spice.kit_cells(), *temperature_lines(temp), "",
              f"vsupply vdd 0 {vdd}", "vground vss 0 0", "vlow lowsrc 0 0", f"vhigh highsrc 0 {vdd}",
              f"vclock clocksrc 0 pulse(0 {vdd} {source_delay:.5e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
              f"{period_s / 2 - CLOCK_EDGE:.4e} {period_s:.4e})",
@@ -841,7 +857,7 @@ def divider_instants(period_s, delay_s):
                     [fraction * delay_s for fraction in DIVIDER_LATE])
 
 
-def divider_noise(folder, includes, vdd, carrier_hz, frequency):
+def divider_noise(folder, includes, vdd, carrier_hz, frequency, temp=None):
     """Edge-time noise of the rising edge of fb, which both detectors take, with the figures
     read on the way.
 
@@ -861,7 +877,8 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
     analysis = [".control", "set wr_singlescale", "set wr_vecnames",
                 f"tran {step:.4e} {stop:.4e} {stop - (DIVIDER_RATIO + 0.5) * period:.4e} {step:.4e} uic",
                 "wrdata settle.txt all"]
-    spice.run(divider_lines(includes, vdd, period, 1, period / 2, [], analysis), folder, "divider_settle")
+    checked_run(divider_lines(includes, vdd, period, 1, period / 2, [], analysis, temp=temp), folder,
+                "divider_settle", temp)
     data = spice.read_wrdata(folder / "settle.txt")
     clock, output, _, delay = divider_timing(data, vdd, period)
     rise_time = edge_time(data, clock_name(data, 0), vdd, "rise")
@@ -890,8 +907,8 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
     stop = edge_at + delay_s + 0.25 * period
     analysis = [f".save {names}", ".control", "set wr_singlescale", "set wr_vecnames",
                 f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic", f"wrdata divider.txt {names}"]
-    spice.run(divider_lines(includes, vdd, period, copies, RESTART * period, kicks, analysis, state), folder,
-              "divider")
+    checked_run(divider_lines(includes, vdd, period, copies, RESTART * period, kicks, analysis, state, temp), folder,
+                "divider", temp)
     data = spice.read_wrdata(folder / "divider.txt")
     for net in saved:
         if f"v({net})" not in data:
@@ -907,7 +924,7 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency):
             point[port] = float(np.interp(when, data["time"], data[f"v({net})"]))
         points.append(point)
     frozen = node_noise(folder / "frozen", includes, vdd, DIVIDER, "div678", points, list(DIVIDER_NODES), carrier_hz,
-                        frequency, "Divider noise around its output edge")
+                        frequency, "Divider noise around its output edge", temp)
     block = combine("divider", "rise", sensitivities, frozen, DIVIDER_RATIO * period, carrier_hz, frequency,
                     linearity)
     return block, {"delay_s": delay_s, "clock_rise_s": rise_time, "clock_fall_s": fall_time, "kicks": len(kicks)}
@@ -988,7 +1005,7 @@ def estimate(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp=Non
     before = spice.processor_minutes()
     converter, converter_figures = converter_noise(folder / "converter", includes, vdd, band, vctrl, carrier_hz,
                                                    frequency, temp)
-    divider, divider_figures = divider_noise(folder / "divider", includes, vdd, carrier_hz, frequency)
+    divider, divider_figures = divider_noise(folder / "divider", includes, vdd, carrier_hz, frequency, temp)
     figures = {**{f"converter_{key}": value for key, value in converter_figures.items()},
                **{f"divider_{key}": value for key, value in divider_figures.items()}}
     return Estimate(frequency, carrier_hz, converter, divider, figures, spice.processor_minutes() - before)
