@@ -261,20 +261,25 @@ def fit_copy(delays, kicks, ratio, quiet_from, knot_spacing):
 
 
 def fit_copies(copies, ratios=np.arange(0.0, 0.91, 0.01), quiet_from=0.0, knot_spacing=5e-9):
-    """Tail ratio that fits every copy best, and each copy's fit at it.
+    """Tail ratio that fits every copy best, each copy's fit at it and the rms misfit in seconds.
 
     copies maps a name to (delays, kick centres). The ratio is the grid value of least total
-    misfit."""
+    misfit, and a ratio at the top of the grid fails, since the kicks' tails then outlast the
+    slots and the fit cannot tell them from the next kick's shifts."""
     best = None
     for ratio in ratios:
-        total = 0.0
+        total, count = 0.0, 0
         fits = {}
         for name, (delays, kicks) in copies.items():
             fits[name], misfit = fit_copy(delays, kicks, ratio, quiet_from, knot_spacing)
             total += misfit
         if best is None or total < best[0]:
             best = (total, float(ratio), fits)
-    return best[1], best[2]
+    if best[1] >= ratios[-1]:
+        raise EdgeNoiseError(f"the kicks' tails fit best at the largest ratio tried, {best[1]:.2f}")
+    edges = sum(np.count_nonzero(np.asarray(delays[edge][0]) > quiet_from)
+                for delays, _ in copies.values() for edge in EDGES)
+    return best[1], best[2], math.sqrt(best[0] / edges)
 
 
 def cell_widths(instant, span=None, bounds=None):
@@ -671,7 +676,7 @@ def read_converter(data, kicks, vdd, start):
         delays = edge_delays(data["time"], data[f"v({inp})"] - data[f"v({inn})"], data[f"v({copy})"], vdd / 2)
         fitted[copy] = (delays, [item[0] for item in own])
         owned[copy] = (inp, inn, own)
-    ratio, fits = fit_copies(fitted, quiet_from=start - QUIET_CYCLES * period, knot_spacing=DRIFT_KNOTS)
+    ratio, fits, misfit = fit_copies(fitted, quiet_from=start - QUIET_CYCLES * period, knot_spacing=DRIFT_KNOTS)
 
     # Gather each node's points by the phase of its copy's input
     gathered, pairs = {}, []
@@ -710,7 +715,7 @@ def read_converter(data, kicks, vdd, start):
         for edge in EDGES:
             largest = max(float(np.max(np.abs(item.shift))) for item in result[edge] if item.node == node)
             errors.append(doubled_error(single[edge], double[edge], largest))
-    return result, check_linearity(errors), ratio, period
+    return result, check_linearity(errors), ratio, period, misfit
 
 
 def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp=None):
@@ -723,7 +728,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
     kicks = converter_schedule(period, nodes, copies, CONVERTER_PHASES)
     checked_run(converter_deck(includes, vdd, band, vctrl, period, kicks, temp), folder, "converter", temp)
     data = spice.read_wrdata(folder / "converter.txt")
-    sensitivities, linearity, ratio, measured = read_converter(data, kicks, vdd, SETTLE)
+    sensitivities, linearity, ratio, measured, misfit = read_converter(data, kicks, vdd, SETTLE)
     if abs(measured * carrier_hz - 1) > 0.03:
         raise EdgeNoiseError(f"the ring runs at {1e-6 / measured:.1f} MHz, not at the carrier's "
                              f"{carrier_hz * 1e-6:.1f} MHz, so the lock point is wrong")
@@ -738,7 +743,7 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
                  for item in sensitivities[edge]}
         blocks[edge] = combine("converter", edge, sensitivities[edge], noise, measured, carrier_hz, frequency,
                                linearity)
-    return blocks, {"tail_ratio": ratio, "period_s": measured, "kicks": len(kicks)}
+    return blocks, {"tail_ratio": ratio, "period_s": measured, "kicks": len(kicks), "misfit_s": misfit}
 
 
 # Divider on kit-buffered clocks
@@ -1021,7 +1026,8 @@ def report(value):
     figures = value.figures
     print("edge noise estimate from simulated sensitivities and device noise, before loop shaping")
     print(f"converter: {figures['converter_kicks']} kicks, ring period "
-          f"{figures['converter_period_s'] * 1e12:.1f} ps, tail ratio {figures['converter_tail_ratio']:.2f} an edge")
+          f"{figures['converter_period_s'] * 1e12:.1f} ps, tail ratio {figures['converter_tail_ratio']:.2f} an edge, "
+          f"delays fitted to {figures['converter_misfit_s'] * 1e15:.0f} fs rms")
     print(f"divider: {figures['divider_kicks']} kicks, fb {figures['divider_delay_s'] * 1e12:.1f} ps after its "
           f"clock edge, kit clock 20-80% rise {figures['divider_clock_rise_s'] * 1e12:.1f} ps, fall "
           f"{figures['divider_clock_fall_s'] * 1e12:.1f} ps")

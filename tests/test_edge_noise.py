@@ -50,8 +50,11 @@ def test_edge_reader_recovers_known_shifts():
     kicks, first, later = known_kicks()
     time, trigger, output = kicked_copy(kicks, first, later, ratio=0.4, drift=2e-12, delay=0.36e-9)
     delays = en.edge_delays(time, trigger, output, VDD / 2)
-    ratio, fits = en.fit_copies({"copy": (delays, kicks)}, quiet_from=5 * PERIOD)
+    ratio, fits, misfit = en.fit_copies({"copy": (delays, kicks)}, quiet_from=5 * PERIOD)
     assert ratio == pytest.approx(0.4, abs=0.02)
+    assert misfit < 0.02e-12
+    with pytest.raises(en.EdgeNoiseError):
+        en.fit_copies({"copy": (delays, kicks)}, ratios=np.array([0.0, 0.1, 0.2]), quiet_from=5 * PERIOD)
     for edge in en.EDGES:
         assert fits["copy"][edge][:, 0] == pytest.approx(first[edge], abs=0.03e-12)
         assert fits["copy"][edge][:, 1] == pytest.approx(later[edge], abs=0.03e-12)
