@@ -33,6 +33,8 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, required=True)
     parser.add_argument("--carrier", type=float, default=800e6, help="lock frequency in Hz")
     parser.add_argument("--temp", type=float, help="temperature, default the corner's own")
+    parser.add_argument("--clock-check", action="store_true",
+                        help="also read the ninth converter's edges into the divider, to set beside the kit clock's")
     parser.add_argument("--out", required=True, help="run folder")
     arguments = parser.parse_args(argv)
 
@@ -43,6 +45,13 @@ def main(argv=None):
     value = edge_noise.estimate(Path(arguments.out).resolve(), includes(arguments.corner), vdd, arguments.band,
                                 arguments.vctrl, arguments.carrier, pn.offsets(), temp)
     edge_noise.report(value)
+
+    # Read the ninth converter's edges into the divider
+    if arguments.clock_check:
+        rise, fall, delay = edge_noise.clock_edges(Path(arguments.out).resolve() / "clock", includes(arguments.corner),
+                                                   vdd, arguments.band, arguments.vctrl, arguments.carrier, temp)
+        print(f"ninth converter into the divider: 20-80% rise {rise * 1e12:.1f} ps, fall {fall * 1e12:.1f} ps, "
+              f"fb {delay * 1e12:.1f} ps after it")
     spice.print_processor_minutes()
     return 0
 

@@ -41,9 +41,8 @@ NOISE_POINTS = 8
 DIVIDER_NODES = ("o3", "s3", "out")
 DIVIDER_CHARGE = 0.5e-15
 DIVIDER_RATIO = 8
-# A kit clkbuf_8 into the divider gives 48 ps rising and 38 ps falling edges (20 to 80%) at tt,
-# against 49 and 41 ps from the ninth converter in the oscillator deck, and fb follows either
-# by 141 ps
+# A kit clkbuf_8 gives the divider about the edges of the ninth converter, which clock_edges
+# reads in the oscillator deck
 DIVIDER_CLOCK_BUFFER = "sky130_fd_sc_hd__clkbuf_8"
 DIVIDER_DOUBLED = (("s3", 3),)
 CLOCK_EDGE = 100e-12
@@ -55,6 +54,7 @@ DIVIDER_EARLY = (-0.35, -0.04)
 DIVIDER_LATE = (0.2, 0.5, 0.8)
 DIVIDER_WINDOW = 0.5
 SOURCES = ("vdd", "vss", "lowsrc", "highsrc", "clocksrc")
+CLOCK_CONVERTER = "clk"
 # The restarted copies take other time steps than the settled run, which moved fb by 0.7 ps
 # at tt, while a wrong start state misses the edge by a clock period or more
 RESTART_TOLERANCE = 2e-12
@@ -933,6 +933,36 @@ def divider_noise(folder, includes, vdd, carrier_hz, frequency, temp=None):
     block = combine("divider", "rise", sensitivities, frozen, DIVIDER_RATIO * period, carrier_hz, frequency,
                     linearity)
     return block, {"delay_s": delay_s, "clock_rise_s": rise_time, "clock_fall_s": fall_time, "kicks": len(kicks)}
+
+
+def clock_edges(folder, includes, vdd, band, vctrl, carrier_hz, temp=None):
+    """20 to 80% rise and fall times of the ninth converter's output with the divider and its
+    load on it in the oscillator deck, and fb's delay after it, to set beside the kit clock's."""
+    period = 1 / carrier_hz
+    bits = [(band >> bit) & 1 for bit in range(vco_curve.BAND_BITS)]
+    lines = vco_curve.oscillator_lines(includes, vdd, f"Divider clock edges, band {band}", temp, f"{vctrl:.4f}",
+                                       [value * vdd for value in bits], vco_curve.SMALL_KICK)
+    lines = [line for line in lines if not line.startswith((".save", f"xload_{CLOCK_CONVERTER} "))]
+    lines += ["vlow lowsrc 0 0", f"vhigh highsrc 0 {vdd}",
+              "xsel0 lowsrc vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_2",
+              "xsel1 highsrc vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_2",
+              "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+              f"xwclk {CLOCK_CONVERTER} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
+              f"xdiv vdd vss {CLOCK_CONVERTER} sel0 sel1 fb div678",
+              "xpfdseq vdd vss ref fb upc dnc pfd_seq", "xpfdpre vdd vss ref fb upf upfb dnf dnfb pfd_pre",
+              "xdiv4 vdd vss fb fb4 div4", "xwfb fb vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
+    step = period / STEPS_PER_CYCLE
+    stop = SETTLE + 2 * DIVIDER_RATIO * period
+    saved = f"v({CLOCK_CONVERTER}) v(fb)"
+    lines += [f".save {saved}", ".control", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+              f"wrdata clock.txt {saved}", "quit", ".endc", ".end"]
+    checked_run("\n".join(lines) + "\n", folder, "clock_edges", temp)
+    data = spice.read_wrdata(Path(folder) / "clock.txt")
+    settled = data["time"] > SETTLE
+    data = {name: values[settled] for name, values in data.items()}
+    data["v(clk_0)"], data["v(fb_0)"] = data.pop(f"v({CLOCK_CONVERTER})"), data.pop("v(fb)")
+    _, _, _, delay = divider_timing(data, vdd, period)
+    return edge_time(data, "v(clk_0)", vdd, "rise"), edge_time(data, "v(clk_0)", vdd, "fall"), float(delay[-1])
 
 
 def edge_time(data, net, vdd, edge):
