@@ -36,8 +36,8 @@ NOISE_POINTS = 8
 # Divider kicks
 # The rising edge of fb is the output flop's floating output s3 pulled down through o3 once the
 # clock rises, and the driver after it. The other flops and the output flop's input gate settle a
-# whole clock phase before the edge, and a trial run at tt found y3, the gate of the pull-down,
-# with 0.04% of the edge's noise.
+# whole clock phase before the edge, and y3, the gate of the pull-down, carried 0.04% of the
+# edge's noise at tt.
 DIVIDER_NODES = ("o3", "s3", "out")
 DIVIDER_CHARGE = 0.5e-15
 DIVIDER_RATIO = 8

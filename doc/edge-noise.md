@@ -4,7 +4,7 @@ The phase converters and the divider add their own noise to the edges they pass 
 
 `edge_noise.estimate(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp)` returns the edge-time PSDs of a lane converter's rising and falling output edges and of the divider's rising fb edge on the given offsets, and `edge_noise.report` prints the figures below. The lane converter's noise reaches the output unshaped. The divider's, and that of the ninth converter which clocks it, reach the output through the loop's low pass like the reference's noise. The jitter budget's `jitter_ps` does not count them yet.
 
-You can run the estimate at one lock point of the schematic with `scripts/edge_noise.py`, which takes the corner, the band, vctrl and the carrier, builds the corner's model lines as `scripts/vco_drift.py` does and prints the figures with `cpu_min`.
+You can run the estimate at one lock point of the schematic with `scripts/edge_noise.py`, which takes the corner, the band, vctrl and the carrier, builds the corner's model lines as `scripts/vco_drift.py` does and prints the figures with `cpu_min`. With `--clock-check` it also runs the oscillator deck with the divider and its load on the ninth converter, and prints that converter's edges beside the kit clock's.
 
 ## Conventions
 
@@ -35,9 +35,9 @@ Each edge's delay is read from the zero crossing of the converter's input to its
 
 ## Divider
 
-div678 divides by 8 in a deck of its own, clocked through a kit `clkbuf_8` from a 100 ps pulse source, with the ninth converter's wire and the real load of fb as `pll_core` places it: both detectors, div4 and the feedback route. Only the rising edge of fb is estimated, since both detectors take that edge. At tt the kit buffer's edges (48 ps rising and 38 ps falling, 20 to 80%) match those of the ninth converter driving the same divider in the oscillator deck (49 and 41 ps), and fb follows either by 141 ps.
+div678 divides by 8 in a deck of its own, clocked through a kit `clkbuf_8` from a 100 ps pulse source, with the ninth converter's wire and the real load of fb as `pll_core` places it: both detectors, div4 and the feedback route. Only the rising edge of fb is estimated, since both detectors take that edge. The kit buffer stands for the ninth converter, whose edges the `--clock-check` option reads, and the two are compared under Results.
 
-The kicked nodes are those of the output flop's last stage and driver (o3, s3 and fb). The rising edge of fb is s3, floating high while the clock is low, pulled down through o3 once the clock rises. The other flops and the output flop's input gate settle a whole clock phase before the edge. A trial run at tt found y3, the gate of the pull-down, with 0.04% of the edge's noise.
+The kicked nodes are those of the output flop's last stage and driver (o3, s3 and fb). The rising edge of fb is s3, floating high while the clock is low, pulled down through o3 once the clock rises. The other flops and the output flop's input gate settle a whole clock phase before the edge. At commit 11e170e the estimate also kicked y3, the gate of the pull-down, and `edge_noise.divider_noise` at tt and 800 MHz found it with 0.04% of the edge's noise.
 
 One copy settles through a whole count, and every node voltage is taken 0.7 of a clock period before the clock edge that ends a count. Each kick then gets its own copy started from that state with `.ic` and `uic`, beside a copy left alone, so a kick costs about one clock period instead of eight. The kicks fall at 0.35 and 0.04 of a clock period before the clock's VDD/2 crossing and at 0.2, 0.5 and 0.8 of the delay from it to fb. The first instant stands for the half period in which s3 floats, and the last ends at fb's crossing. A 1 fC kick on s3 checks the 0.5 fC kick's linearity.
 
@@ -51,7 +51,7 @@ One copy settles through a whole count, and every node voltage is taken 0.7 of a
 
 ## Results
 
-The figures come from the schematic at tt, 1.8 V and 27 °C, at the schematic's N = 8 lock point (band 10, vctrl 0.686 V, measured ring period 1246.7 ps). They were made with `python3 scripts/edge_noise.py --corner tt --band 10 --vctrl 0.686 --out build/edge_check` at commit e5051c0. They are estimates from simulated sensitivities and the kit models' device noise.
+The figures come from the schematic at tt, 1.8 V and 27 °C, at the schematic's N = 8 lock point (band 10, vctrl 0.686 V, measured ring period 1246.7 ps). They were made with `python3 scripts/edge_noise.py --corner tt --band 10 --vctrl 0.686 --clock-check --out build/edge_final2` at commit c6db701. They are estimates from simulated sensitivities and the kit models' device noise.
 
 | Edge | Per-edge rms (fs) | Integrated, 10 kHz to 50 MHz (fs) | Largest node | Doubled kick's error |
 |---|---|---|---|---|
@@ -59,10 +59,15 @@ The figures come from the schematic at tt, 1.8 V and 27 °C, at the schematic's 
 | Lane converter, falling | 441.6 | 178.4 | bn, 26% | 5.1% |
 | Divider fb, rising | 124.4 | 132.7 | s3, 66% | 1.1% |
 
-A node's share is its part of the integrated jitter squared. The converter's tail ratio came out at 0.32 an edge. The same command at commit b26e035, with eight instants a cycle and the divider clocked through `clkbuf_4` (83 and 58 ps edges), gave 498.3 and 222.1 fs for the converter's rising edge and 403.5 and 160.7 fs for its falling edge, so the grid of instants moves the converter's figures by about 10%. The divider then gave 136.2 and 147.0 fs.
+A node's share is its part of the integrated jitter squared. The converter's tail ratio came out at 0.32 an edge, and its edge delays were fitted to 39 fs rms.
+
+| Divider clock | 20 to 80% rise (ps) | 20 to 80% fall (ps) | fb after the clock (ps) |
+|---|---|---|---|
+| Kit `clkbuf_8` in the divider deck | 48.4 | 37.6 | 141.1 |
+| Ninth converter in the oscillator deck | 48.8 | 41.9 | 141.9 | The same command with `--out build/edge_check` at commit b26e035, with eight instants a cycle and the divider clocked through `clkbuf_4` (83 and 58 ps edges), gave 498.3 and 222.1 fs for the converter's rising edge and 403.5 and 160.7 fs for its falling edge, so the grid of instants moves the converter's figures by about 10%. The divider then gave 136.2 and 147.0 fs.
 
 All of these lie far below the bias chain's 27.5 ps at tt in the jitter budget's table.
 
 ## Cost
 
-The run took 1.52 processor-minutes, printed by the script as `cpu_min`, on a machine whose load average stood near 7 on its 8 cores. By the times of its files, the kicked oscillator deck took about 52 s, the divider's two decks 35 s and the three `.noise` decks 6 s. Most of the divider's time goes to setting up the kit cells of its 17 copies. The constants at the head of `sukvane/edge_noise.py` set the counts: every instant a cycle of the converter adds about 8 s, and every divider instant about 5 s.
+The estimate took 1.61 processor-minutes, which the script prints after its figures, on a machine whose load average stood near 7 on its 8 cores. By the times of its files, the kicked oscillator deck took about 53 s, the divider's two decks 40 s and the three `.noise` decks 7 s. The clock check, which the model bench need not run, took another 1.0 processor-minute (`cpu_min` 2.6 in all). The estimate therefore costs more than the specification's one processor-minute a corner on a loaded machine. Most of the divider's time goes to setting up the kit cells of its 17 copies. The constants at the head of `sukvane/edge_noise.py` set the counts: every instant a cycle of the converter adds about 8 s, and every divider instant about 5 s.
