@@ -8,7 +8,7 @@ You can run the estimate at one lock point of the schematic with `scripts/edge_n
 
 ## Conventions
 
-The PSDs are one-sided in s²/Hz, as the phase PSDs of `model/phase_noise.py` are: the variance of an edge's time is their integral from 0 to half the edge rate, and (2π f_out)² S_t is the output phase PSD in rad²/Hz. The per-edge rms jitter is the white part's variance alone, since the flicker part is a slow wander. The integrated jitter is taken from 10 kHz to 50 MHz, before any loop shaping.
+The PSDs are one-sided in s²/Hz, as the phase PSDs of `model/phase_noise.py` are: the variance of an edge's time is their integral from 0 to half the edge rate, and (2π f_out)² S_t is the output phase PSD in rad²/Hz. The per-edge rms jitter counts the white part alone, since the flicker part is a slow wander. The integrated jitter is taken from 10 kHz to 50 MHz, before any loop shaping.
 
 For one node, with h(x, m) the shift of the m-th following edge of the same kind per unit charge put in at instant x, w(x) the time that each instant stands for, T the edge period and S_w and S_fl the white and low-frequency parts of the node's noise current,
 
