@@ -18,6 +18,8 @@ COLUMNS = {
     "pump_dbc": ("fine pump", "-"),
     "r1_dbc": ("R1", "-"),
     "bias_dbc": ("bias into the ring", "-"),
+    "converter_dbc": ("lane converter", "-"),
+    "divider_dbc": ("divider and its converter", "-"),
     "total_dbc": ("total", "--"),
 }
 

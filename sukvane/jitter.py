@@ -9,13 +9,14 @@ import numpy as np
 
 from model import linear
 from model import phase_noise as pn
+from model import wander
 from model.loop import SampledLoop
-from sukvane import bias_chain, isf, noise_decks, ring_netlist
+from sukvane import bias_chain, edge_noise, isf, noise_decks, ring_netlist
 
 RING_NODES = 8
 RING_STAGES = 4
 OFFSET_HZ = 1e6
-SOURCES = ("ring", "pump", "r1", "bias")
+SOURCES = ("ring", "pump", "r1", "bias", "converter", "divider")
 
 # Ring figure of merit to compare with
 # 160 dB is a typical figure for CMOS ring oscillators, a few dB short of the lower limit on a
@@ -42,6 +43,9 @@ class Estimate:
     bias: bias_chain.Sensitivity
     bias_hz: float
     bias_shares: list
+    edges: edge_noise.Estimate
+    wander: wander.Wander
+    linear_s: float
 
 
 def log_interp(frequency, source_frequency, psd):
@@ -102,13 +106,29 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
     r1_v = pn.resistor_to_control(params.r1_ohm, params.c1_f, params.c2_f, params.temp_c, frequency)
     r1_phase = pn.control_to_phase(r1_v, kvco, frequency)
 
+    # Converter and divider edges
+    # A lane converter's edge noise reaches the output unshaped. The divider's and the ninth
+    # converter's reach the detectors as the reference's would, and the ninth converter is taken
+    # as a lane converter, whose load is heavier. Of a lane converter's two edges the noisier counts.
+    edges = edge_noise.estimate(folder / "edges", includes, params.vdd, band, vctrl, carrier, frequency, temp)
+    lane = max((edges.converter[edge].total for edge in edge_noise.EDGES), key=lambda psd: float(np.sum(psd)))
+    converter_phase = pn.time_to_phase(lane, carrier)
+    divider_phase = pn.time_to_phase(edges.divider.total + lane, carrier)
+
     # Shape by the fine loop and integrate
     shaped = {"ring": free_ring * high_pass, "pump": pump_phase * low_pass,
-              "r1": r1_phase * high_pass, "bias": bias_phase * high_pass}
+              "r1": r1_phase * high_pass, "bias": bias_phase * high_pass,
+              "converter": converter_phase, "divider": divider_phase * low_pass}
     jitter = {name: pn.integrated_jitter(frequency, psd, carrier) for name, psd in shaped.items()}
-    total = pn.integrated_jitter(frequency, sum(shaped.values()), carrier)
+    linear_total = pn.integrated_jitter(frequency, sum(shaped.values()), carrier)
+
+    # Add the dead-zone wander from a sampled run with the same loop noise
+    drift = wander.run(params, band, code, divide, vctrl, frequency, free_ring + r1_phase + bias_phase,
+                       pump_phase + divider_phase)
+    jitter["wander"] = drift.wander_s
+    total = math.sqrt(linear_total ** 2 + drift.wander_s ** 2)
     return Estimate(frequency, carrier, free_ring, shaped, jitter, total, power, result, duty, bias, bias_hz,
-                    shares)
+                    shares, edges, drift, linear_total)
 
 
 def report(value):
@@ -137,10 +157,14 @@ def report(value):
     print(f"ring_pn_1mhz_dbc = {level:.1f}")
     print(f"ring figure of merit {merit:.1f} dB, where {RING_MERIT_DB:.0f} dB would give {expected:.1f} dBc/Hz "
           f"at 1 MHz (estimate)")
-    for name in SOURCES:
+    edge_noise.report(value.edges)
+    drift = value.wander
+    print(f"dead-zone wander from sampled runs of {drift.cycles} cycles (seed {drift.seed}): "
+          f"{drift.jitter_dead_zone_s * 1e12:.3f} ps with the {drift.dead_zone_s * 1e12:.2f} ps dead zone, "
+          f"{drift.jitter_zero_s * 1e12:.3f} ps without it, {drift.linear_s * 1e12:.3f} ps from the linear loop")
+    for name in (*SOURCES, "wander"):
         print(f"jitter_{name}_ps = {value.jitter_s[name] * 1e12:.3f}")
-    print("the divider, the phase converters, the detectors' edge noise and the dead-zone wander are not "
-          "counted in jitter_ps")
+    print("the detectors' own edge noise is not counted in jitter_ps")
     print(f"jitter_ps = {value.total_s * 1e12:.3f}")
 
 

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import linear, lock, params as loop_params, phase_noise, search
+from model import linear, lock, params as loop_params, phase_noise, search, wander
 from model.loop import SampledLoop
-from sukvane import bias_chain, decks, isf, jitter, measure, noise_decks, ring_netlist, search_tuning, spice, vco_curve
+from sukvane import (bias_chain, decks, edge_noise, isf, jitter, measure, noise_decks, ring_netlist, search_tuning,
+                     spice, vco_curve)
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_HZ = 100e6
@@ -463,7 +464,7 @@ if __name__ == "__main__":
     except (BenchError, spice.SpiceError, loop_params.ParamsError, search.SearchError, lock.LockError,
             linear.LinearError, measure.MeasureError, isf.IsfError, noise_decks.NoiseDeckError,
             jitter.JitterError, phase_noise.PhaseNoiseError, bias_chain.BiasError,
-            ring_netlist.RingNetlistError) as error:
+            ring_netlist.RingNetlistError, edge_noise.EdgeNoiseError, wander.WanderError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         status = 1
     spice.print_processor_minutes()
