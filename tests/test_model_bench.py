@@ -32,27 +32,6 @@ def test_tuning_points_hold_the_preset_levels():
     assert np.all(np.diff(points) > 0)
 
 
-def test_presets_and_window_points_make_up_the_tuning_points():
-    print("checking that the preset levels and the window points split the tuning points ...")
-    assert bench.window_points(1.8) == pytest.approx([0.5, 0.7, 0.8, 1.0, 1.1])
-    assert bench.window_points(1.71) == pytest.approx([0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2])
-    for vdd in (1.71, 1.8, 1.89):
-        presets, window = bench.preset_points(vdd), bench.window_points(vdd)
-        assert len(presets) == 3
-        assert not set(presets) & set(window)
-        assert sorted(presets + window + [bench.WINDOW[1]]) == bench.tuning_points(vdd)
-
-
-def test_merged_curve_is_in_vctrl_order_whichever_comes_first():
-    print("checking that two parts of a curve merge in vctrl order ...")
-    presets = (np.array([0.6, 0.9, 1.2]), np.array([600e6, 700e6, 800e6]))
-    window = (np.array([0.5, 1.0, 1.3]), np.array([560e6, 730e6, 830e6]))
-    for first, second in ((presets, window), (window, presets)):
-        vctrl, frequency = bench.merged(first, second)
-        assert list(vctrl) == [0.5, 0.6, 0.9, 1.0, 1.2, 1.3]
-        assert list(frequency) == [560e6, 600e6, 700e6, 730e6, 800e6, 830e6]
-
-
 def test_pump_codes_read_every_code_and_fail_on_a_gap():
     figures = {"pump": {f"fine_up_c{code}_900_ua": [10.0 + code, 15.0 + 5 * code] for code in range(4)}}
     assert bench.pump_codes(figures, "fine", "up") == pytest.approx([15e-6, 20e-6, 25e-6, 30e-6])

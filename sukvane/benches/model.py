@@ -65,32 +65,9 @@ def tuning_points(vdd):
     return sorted(set(window_grid(WINDOW_STEP)) | set(preset_points(vdd)))
 
 
-def window_points(vdd):
-    """Tuning points other than the preset levels and the top of the window.
-
-    Search puts every lock point at the corner's temperature between the preset levels, and
-    the top point shapes the curve only above the point below it. The bottom point stays,
-    because it leads the stepped sweep, and each later point still carries a little of the
-    step before it."""
-    presets = preset_points(vdd)
-    return [point for point in tuning_points(vdd) if point not in presets and point < WINDOW[1]]
-
-
 def moved_points():
     """Window points at which a chosen band is tuned at another temperature."""
     return window_grid(MOVED_STEP)
-
-
-def merged(first, second):
-    """One curve of two (vctrl, frequency) pairs, in order of vctrl."""
-    vctrl = np.concatenate([np.asarray(first[0], dtype=float), np.asarray(second[0], dtype=float)])
-    frequency = np.concatenate([np.asarray(first[1], dtype=float), np.asarray(second[1], dtype=float)])
-    if vctrl.shape != frequency.shape:
-        raise BenchError("a curve holds more voltages than frequencies")
-    order = np.argsort(vctrl, kind="stable")
-    if np.any(np.diff(vctrl[order]) < 1e-6):
-        raise BenchError("the two parts of a curve share a vctrl")
-    return vctrl[order], frequency[order]
 
 
 def kit_cells():
@@ -354,7 +331,10 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
         print("bands that only a one-count error reaches are left out")
 
     # Tune the chosen bands across the window, and with moves at the other temperatures
-    # Only these bands reach a lock point, so the others keep their three preset levels. At the other
+    # Only these bands reach a lock point, so the others keep their three preset levels. A chosen band
+    # is tuned in one sweep through every tuning point, which replaces its preset levels, because two
+    # sweeps merged put points 0.03 V apart whose steps had settled differently: at ss on commit 22dcd10
+    # the local Kvco/f between them read 0.07 to 0.55 /V, and the fine bandwidth 4.64 MHz. At the other
     # temperatures a point every 0.2 V moved no bandwidth at tt or ff by more than 0.7%, and no lock
     # time by more than one reference cycle, from a point every 0.1 V. The lock points there lay
     # between 0.83 and 1.24 V in the CI run of commit 03c052d (schematic), so they keep both window ends.
@@ -366,13 +346,13 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
         other, number = task
         if other is None:
             return vco_curve.measure_curves(folder / "vco" / f"band{number}", includes, vdd, [number],
-                                            window_points(vdd), name="model_vco_window")[number]
+                                            tuning_points(vdd), name="model_vco_window")[number]
         return curve_at(folder / f"vco_{other:g}" / f"band{number}", includes, vdd, number, other)
 
     tuned = dict(zip(tasks, spice.run_all(tune, tasks, jobs, niced)))
     print(f"tuning of the chosen bands took {spice.processor_minutes() - blocks:.1f} processor-minutes")
     for number in chosen:
-        curves[number] = merged(curves[number], tuned[(None, number)])
+        curves[number] = tuned[(None, number)]
     params = build_params(figures, curves, vdd, corner, temp, commit, TUNING if errors else ROWS_TUNING)
     path = folder / f"loop_params_{corner}.json"
     loop_params.save(params, path)
