@@ -34,14 +34,16 @@ Xtune td vctrl st vss sky130_fd_pr__nfet_03v3_nvt w=20 l=0.9 nf=4 ad=2.9 as=4.35
 XRth st rtm vss sky130_fd_pr__res_high_po_0p35 l=6.7075
 XRtx rtm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.35
 * Second follower with a regular nfet, whose body effect holds it nearly off below about 0.7 V.
-* At a quarter of today's current it added 2.9 to 4.0 uA at 1.3 V and lifted the top step of Kvco/f
-* at ff, 1.71 V and 125 C from 0.19 to 0.23 /V (scripts/vco_drift.py, schematic). At twice that
-* share the vco bench read 0.454 /V from 0.6 to 0.7 V at ff (commit 19c08ae), over the 0.44 of the gain code.
+* At a quarter of today's current and half today's share of the tuned branch it added 2.9 to 4.0 uA
+* at 1.3 V and lifted the top step of Kvco/f at ff, 1.71 V and 125 C from 0.19 to 0.23 /V
+* (scripts/vco_drift.py, schematic). With the split tails the same share left the top step of band 15
+* at 0.208 /V at tt (settled points, schematic), so the share is doubled: 0.226 /V there, and 0.231
+* at ff, where band 3 reads 0.442 /V from 0.6 to 0.7 V.
 * nfet L 1 at Vgs 0.8 with 0.5 V of source at 1.3 V: 1.5 to 2 uA/um
 Xknee td vctrl sk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=4.58 ps=9.16
-* 35 kohm, the mix of the tuned share at four times its length
-XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=26.83
-XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=1.4
+* 17.5 kohm, the mix of the tuned share at twice its length
+XRkh sk rkm vss sky130_fd_pr__res_high_po_0p35 l=13.415
+XRkx rkm vss vss sky130_fd_pr__res_xhigh_po_0p35 l=0.7
 
 * Subtracted share
 * A filtered copy of the reference current is taken from the tuned branch, so the
