@@ -15,10 +15,12 @@ PERIODS = 4
 BAND_BITS = 4
 
 # Stepped sweep: the first point also holds the ring's start-up, and every later point
-# settles within about 4 periods of its vctrl step
+# settles for 7.2 ns after its vctrl step before its window opens. The split tails' tuned path
+# reaches 67% of a 0.1 V step in 6 ns at ss and 125 C, where a 3.2 ns wait read the steps of band
+# 15 0.3 to 0.7% under one transient a point and its top step 0.218 against 0.192 /V (schematic).
 FIRST_HOLD = 20e-9
 FIRST_WINDOW = 12e-9
-HOLD = 12e-9
+HOLD = 16e-9
 RAMP = 0.2e-9
 WINDOW = 8.8e-9
 SOURCE_OHMS = 10e3

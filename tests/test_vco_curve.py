@@ -310,7 +310,7 @@ def test_stepped_deck_runs_one_transient():
     deck = vco_curve.deck("* models", VDD, 2, [0.5, 0.9, 1.3], "vco")
     assert deck.count("tran ") == 1
     assert "alter" not in deck
-    assert "vtune tune 0 pwl(0 0.5 2e-08 0.5 2.02e-08 0.9 3.2e-08 0.9 3.22e-08 1.3)" in deck
+    assert "vtune tune 0 pwl(0 0.5 2e-08 0.5 2.02e-08 0.9 3.6e-08 0.9 3.62e-08 1.3)" in deck
     assert "wrdata vco_band2.txt v(ph0)" in deck
 
 
