@@ -110,7 +110,11 @@ def estimate(folder, includes, params, band, code, divide, vctrl, temp):
     # A lane converter's edge noise reaches the output unshaped. The divider's and the ninth
     # converter's reach the detectors as the reference's would, and the ninth converter is taken
     # as a lane converter, whose load is heavier. Of a lane converter's two edges the noisier counts.
-    edges = edge_noise.estimate(folder / "edges", includes, params.vdd, band, vctrl, carrier, frequency, temp)
+    # Kick on the ring's own period from the kicked transient, since the lock point's vctrl holds the
+    # ring within a few parts in a thousand of the carrier, and a kick schedule on the carrier's
+    # period drifts across the cycle over the run.
+    edges = edge_noise.estimate(folder / "edges", includes, params.vdd, band, vctrl, 1 / result.period_s,
+                                frequency, temp)
     lane = max((edges.converter[edge].total for edge in edge_noise.EDGES), key=lambda psd: float(np.sum(psd)))
     converter_phase = pn.time_to_phase(lane, carrier)
     divider_phase = pn.time_to_phase(edges.divider.total + lane, carrier)
