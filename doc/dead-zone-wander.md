@@ -26,7 +26,7 @@ A run is refused with fewer than 5 periods of 10 kHz, with Welch bins wider than
 
 ## Calling it
 
-`wander.run(params, band, code, divide, vctrl, frequency, free_psd, reference_psd)` returns a `Wander`. Inside `sukvane/jitter.py` the free-running PSD is `free_ring + r1_phase + bias_phase` and the reference-side PSD is `pump_phase`, all on `frequency`. If you hold only the shaped PSDs, `wander.split(shaped, loop, frequency)` divides them by the loop's shapes and returns the two sums, taking `pump` as the only reference-side source.
+`wander.run(params, band, code, divide, vctrl, frequency, free_psd, reference_psd)` returns a `Wander`. Inside `sukvane/jitter.py` the free-running PSD is `free_ring + r1_phase + bias_phase` and the reference-side PSD is `pump_phase + divider_phase` (the fine pump, the divider and the ninth converter), all on `frequency`, and the model bench prints the term as `jitter_wander_ps` and adds it in quadrature to `jitter_ps`. If you hold only the shaped PSDs, `wander.split(shaped, loop, frequency)` divides them by the loop's shapes and returns the two sums, taking `pump` as the only reference-side source.
 
 | Field | Meaning |
 |---|---|

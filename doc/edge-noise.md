@@ -2,7 +2,7 @@
 
 The phase converters and the divider add their own noise to the edges they pass on. A converter latches at its operating point, so a `.noise` there does not stand for its edges. The estimate in `sukvane/edge_noise.py` is built instead as the ring's is in [the jitter budget](jitter-budget.md): the shift of an output edge per unit charge put into each internal node at instants around the edge, from kicked transients, combined with the noise current into each node at those instants, from `.noise` of frozen copies. Every figure in this note is an estimate from simulated sensitivities and the kit models' device noise.
 
-`edge_noise.estimate(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp)` returns the edge-time PSDs of a lane converter's rising and falling output edges and of the divider's rising fb edge on the given offsets, and `edge_noise.report` prints the figures below. The lane converter's noise reaches the output unshaped. The divider's, and that of the ninth converter which clocks it, reach the output through the loop's low pass like the reference's noise. The jitter budget's `jitter_ps` does not count them yet.
+`edge_noise.estimate(folder, includes, vdd, band, vctrl, carrier_hz, frequency, temp)` returns the edge-time PSDs of a lane converter's rising and falling output edges and of the divider's rising fb edge on the given offsets, and `edge_noise.report` prints the figures below. The lane converter's noise reaches the output unshaped. The divider's, and that of the ninth converter which clocks it, reach the output through the loop's low pass like the reference's noise. The model bench counts both in `jitter_ps` (`jitter_converter_ps` and `jitter_divider_ps`), with the noisier of the lane converter's two edges standing for the lane converter and for the ninth converter, and it runs the kicked transient on the ring's period from the ring's own kicked transient at the same lock point.
 
 You can run the estimate at one lock point of the schematic with `scripts/edge_noise.py`, which takes the corner, the band, vctrl and the carrier, builds the corner's model lines as `scripts/vco_drift.py` does and prints the figures with `cpu_min`. With `--clock-check` it also runs the oscillator deck with the divider and its load on the ninth converter, and prints that converter's edges beside the kit clock's.
 
