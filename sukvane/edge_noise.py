@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from model import phase_noise as pn
-from sukvane import isf, measure, noise_decks, spice, vco_curve
+from sukvane import isf, measure, noise_decks, ring_netlist, spice, vco_curve
 
 ROOT = Path(__file__).resolve().parents[1]
 CONVERTER = ROOT / "circuits" / "phase_buf.spice"
@@ -108,17 +108,8 @@ def subcircuit(path, name):
     path = Path(path)
     if not path.is_file():
         raise EdgeNoiseError(f"{path} is missing")
-    joined = []
-    for line in path.read_text().splitlines():
-        text = line.strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and joined:
-            joined[-1] += " " + text[1:].strip()
-        else:
-            joined.append(text)
     ports, devices, inside = None, [], False
-    for text in joined:
+    for text in ring_netlist.logical_lines(path.read_text()):
         words = text.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
             ports, inside = words[2:], True
