@@ -453,3 +453,52 @@ come from its logs and from single benches run afterwards on the schematic.
        figures read.
      - the processor table that ``.ci/run`` prints;
        ``tests/test_slot.py``, ``tests/test_vco_bench.py``
+
+Findings on the drawn ring, the flow and the jitter estimate
+------------------------------------------------------------
+
+The first jitter estimate missed its row at every corner. Two of the
+findings of that reading belong to the estimate and the bias that sets it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - vco_ctrl's vbn diode (2.96/0.5) gave 39 of the 45 nV/√Hz at vbn at
+       1 MHz, and vbn, common to the four tails, carried the whole control
+       current, so the bias alone gave 27.5, 27.4 and 24.8 ps against the
+       12 ps row.
+     - high
+     - Each ring tail is split into a fixed tail (10/0.5) on ``vbf``, which
+       1.1 MΩ and about 2.7 pF of gate low-pass below 41 to 56 kHz, and a
+       tuned tail (24/1) on ``vbn``. A filtered copy of the reference
+       current is subtracted from the tuned branch, so the tuned share
+       starts near 0.4 V at the slow and cold corner with low R and C and
+       carries about 38% of the tail current at the tt lock point. The
+       tuned V-to-I runs at four times its current, so that the pfet mirror
+       needs a gain of only 2.35 and a vctrl step settles at vbn as fast as
+       before, and vbn's diode is twice a tuned tail (48/1). A switch
+       bypasses both filters' resistors for about 0.7 µs after pd falls,
+       and vbf is pulled to vss with pd high. The sizing steps are in
+       ``doc/failures/jitter-bias-noise.md``.
+     - row ``jitter`` at every corner, with each device's share printed by
+       the model bench; the vco bench's rows; the ring core's own sign-off
+   * - 37
+     - The estimate referred only vbn's noise to the ring. vbp, set by the
+       replica amplifier, moves the loads, and its noise adds nearly in
+       phase with vbn's (94 and 85 Hz/√Hz at 1 MHz alone, 167 together).
+     - medium
+     - The ring's frequency gain to each of vbf, vbn and vbp is measured in
+       one stepped transient at the lock point, the bias noise is the
+       ``.noise`` output of their weighted sum, and the bench prints each
+       device's share at 1 MHz. The replica is two ring half cells and its
+       amplifier's pair 16/2, since the replica's tail then gave 27% of the
+       bias noise.
+     - row ``jitter``; ``tests/test_bias_chain.py``,
+       ``tests/test_ring_netlist.py``
