@@ -84,17 +84,21 @@ def _slope(grid, level, first, other):
 
 
 def extended(bins, grid, level):
-    """PSD at bins, log-log between grid points and a power law past either end."""
+    """PSD at bins, log-log between grid points, held at its first value below the grid and a power
+    law above it.
+
+    The grid starts at the band's lower end. A flicker slope continued below it made the free-running
+    phase wander by tens of nanoseconds over a run, so the loop started far outside fine mode, while
+    what lies under the band does not reach the integrated jitter."""
     bins = np.asarray(bins, dtype=float)
     floor = np.log(np.maximum(level, 1e-300))
     value = np.exp(np.interp(np.log(bins), np.log(grid), floor))
     value = np.where(value <= 1e-299, 0.0, value)
 
-    # Continue each end's slope over its last decade
+    # Hold the low end and continue the high end's slope over its last decade
     below, above = bins < grid[0], bins > grid[-1]
-    decade_up = min(int(np.searchsorted(grid, grid[0] * 10)), grid.size - 1)
     decade_down = max(int(np.searchsorted(grid, grid[-1] / 10)), 0)
-    value[below] = level[0] * (bins[below] / grid[0]) ** _slope(grid, level, 0, decade_up)
+    value[below] = level[0]
     value[above] = level[-1] * (bins[above] / grid[-1]) ** _slope(grid, level, grid.size - 1, decade_down)
     return value
 
@@ -308,6 +312,10 @@ def run(params, band, code, divide, vctrl_v, frequency, free_psd, reference_psd,
     omega = 2 * math.pi * zone.carrier_hz
     oscillator = synthesise(grid, free, count, rate, rng) / omega
     reference = synthesise(grid, side, count, rate, rng) / omega
+
+    # Start both from zero, since the loop starts in lock
+    oscillator -= oscillator[0]
+    reference -= reference[0]
 
     # Run with and without the dead zone
     results = []

@@ -41,10 +41,12 @@ def test_synthesised_noise_follows_its_psd():
     assert jitter == pytest.approx(expected, rel=0.05)
 
 
-def test_extension_continues_each_end():
+def test_extension_holds_the_low_end_and_continues_the_high_end():
+    print("checking the PSD past both ends of its grid")
     psd = wander.ring_psd(FREQUENCY, -95.0)
     value = wander.extended(np.array([1e3, 1e6, 1e8]), FREQUENCY, psd)
-    assert value[0] == pytest.approx(wander.ring_psd([1e3], -95.0)[0], rel=1e-6)
+    assert value[0] == pytest.approx(psd[0], rel=1e-6)
+    assert value[0] < wander.ring_psd([1e3], -95.0)[0] / 10
     assert value[1] == pytest.approx(wander.ring_psd([1e6], -95.0)[0], rel=1e-6)
     assert value[2] == pytest.approx(wander.ring_psd([1e8], -95.0)[0], rel=1e-6)
 

@@ -11,7 +11,7 @@ The noise is given as two one-sided phase PSDs in rad²/Hz at the carrier, on th
 - the free-running oscillator noise, which is the sum of the sources that the loop high-passes (ring, R1 and bias)
 - the reference-side noise, which is the sum of the sources that it low-passes (fine pump).
 
-Each is realised once as a sequence at the reference rate by shaping white noise from `numpy.random.default_rng(seed)` in the frequency domain. Unit white noise has a one-sided PSD of 2/f_ref, so every bin is scaled by sqrt(S f_ref / 2). Between grid points the PSD is interpolated in log-log, and past either end it is continued with the slope of its last decade. The oscillator sequence advances the feedback edges and the reference sequence delays the reference edges.
+Each is realised once as a sequence at the reference rate by shaping white noise from `numpy.random.default_rng(seed)` in the frequency domain. Unit white noise has a one-sided PSD of 2/f_ref, so every bin is scaled by sqrt(S f_ref / 2). Between grid points the PSD is interpolated in log-log. Below the grid, which starts at the band's 10 kHz, it is held at its first value, and above the grid it is continued with the slope of its last decade. A flicker slope continued below 10 kHz let the free-running phase of the model bench's estimate wander by tens of nanoseconds over a run (23 ns at tt on commit 71353a3), so the loop started far outside fine mode, while noise under the band does not reach the integrated jitter. Both sequences start from zero, as the loop starts in lock. The oscillator sequence advances the feedback edges and the reference sequence delays the reference edges.
 
 Both runs use the same sequences. The output phase at each reference edge, after the settling cycles, is estimated by Welch's method (Hann window, half overlap) and integrated from 10 kHz to 50 MHz at the carrier. The wander term is sqrt(max(0, j_dz² − j_0²)), where j_dz is the jitter with the dead zone and j_0 without it. Each result also carries `linear_s`, the same PSDs integrated through the linearised loop, which the run without dead zone must match.
 
