@@ -20,8 +20,9 @@ LINEARITY_TOLERANCE = 0.15
 # Converter kicks
 # Every converter of the oscillator deck carries the same 80 fF and sees the same ring waveform,
 # one eighth of a cycle apart from stage to stage, so each kicked converter stands for the one
-# that drives ph0.
-CONVERTER_CHARGE = 1e-15
+# that drives ph0. At ff and -40 C a doubled 1 fC kick read 16 to 19% off the single ones, and a
+# doubled 2 fC kick 91%, so the kicks are 0.5 fC, where the doubled kick reads 7.5% off.
+CONVERTER_CHARGE = 0.5e-15
 CONVERTER_PHASES = 6
 SLOT_CYCLES = 3
 SETTLE = 12e-9

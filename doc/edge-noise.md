@@ -24,9 +24,9 @@ The oscillator deck of `vco_curve.oscillator_lines` is run at the lock point wit
 
 | Setting | Value |
 |---|---|
-| Kick | 1 fC in 10 ps, one a converter every 3 cycles |
+| Kick | 0.5 fC in 10 ps, one a converter every 3 cycles |
 | Instants | 6 a cycle for every node, placed by each converter's input phase |
-| Linearity check | a 2 fC kick on ap, bp and fp at the instant of a single kick, which must agree within 15% of the node's largest shift |
+| Linearity check | a 1 fC kick on ap, bp and fp at the instant of a single kick, which must agree within 15% of the node's largest shift |
 | Start | 12 ns before the first kick |
 | Time step | trap, 200 steps a cycle |
 | Noise points | 8 a cycle, from the converter that drives ph0 in its last cycle before its own first kick |
