@@ -204,8 +204,9 @@ def test_curve_points_leave_out_those_near_a_preset_level():
     print("checking the chosen band's tuning points beside the preset levels")
     slow = loop.curve_points([1.71 / 3, 1.71 / 2, 2 * 1.71 / 3])
     assert 0.55 not in slow and 0.85 not in slow and 1.15 not in slow
-    assert slow[:2] == [0.45, 0.65] and len(slow) == 7
-    assert len(loop.curve_points([0.6, 0.9, 1.2])) == 10
+    assert slow[:3] == pytest.approx([0.45, 0.57, 0.65]) and len(slow) == 10
+    assert slow == sorted(slow)
+    assert len(loop.curve_points([0.6, 0.9, 1.2])) == 13
 
 
 def test_curve_points_need_a_preset_level():

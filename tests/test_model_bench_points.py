@@ -37,12 +37,8 @@ def test_preset_points_refuse_a_garbled_supply():
             bench.preset_points(vdd)
 
 
-def test_merged_curve_refuses_a_point_measured_twice():
-    print("checking that a curve with one vctrl in both parts is refused ...")
-    presets = (np.array([0.6, 0.9, 1.2]), np.array([600e6, 700e6, 800e6]))
-    window = (np.array([0.5, 0.9, 1.3]), np.array([560e6, 701e6, 830e6]))
-    for first, second in ((presets, window), (window, presets)):
-        with pytest.raises(bench.BenchError):
-            bench.merged(first, second)
-    with pytest.raises(bench.BenchError):
-        bench.merged(presets, (np.array([0.5, 1.3]), np.array([560e6])))
+def test_one_sweep_measures_each_vctrl_once():
+    print("checking that the one tuning sweep holds no vctrl twice ...")
+    for vdd in (1.71, 1.8, 1.89):
+        points = np.array(bench.tuning_points(vdd))
+        assert np.all(np.diff(points) > 1e-6)

@@ -91,9 +91,10 @@ STEP_PLAIN = loop_lock.PlainCycles(least=STEP_PLAIN_CYCLES, most=STEP_PLAIN_CYCL
 OUTPUT = "v(ph0)"
 SPUR_CYCLES = 20
 
-# Tuning points of the chosen band, beside the preset levels that band search reads
-# A point within NEAR_PRESET of a preset level is left out. The two runs read one part of the
-# curve to about 0.2%, which over 5 mV put band 15's merged curve out of order at ss.
+# Tuning points of the chosen band, with the preset levels that band search reads
+# The band is tuned in one sweep through these points and the preset levels, and a point within
+# NEAR_PRESET of a preset level is left out. Merged with the search's own sweep, whose steps settle
+# otherwise, the curve read one part to about 0.2%, which over 5 mV put band 15 out of order at ss.
 CURVE_VCTRL = np.round(np.arange(0.45, 1.3501, 0.1), 2)
 NEAR_PRESET = 0.03
 
@@ -463,18 +464,19 @@ def pump_bits(code_index):
 
 
 def curve_points(levels):
-    """The band's tuning points less those within NEAR_PRESET of a preset level."""
+    """The preset levels and the band's tuning points less those within NEAR_PRESET of a level, rising."""
     levels = np.asarray(levels, dtype=float)
     if levels.size == 0:
         raise measure.MeasureError("no preset level to place the tuning points beside")
-    return [float(v) for v in CURVE_VCTRL if np.min(np.abs(levels - v)) >= NEAR_PRESET]
+    kept = [float(v) for v in CURVE_VCTRL if np.min(np.abs(levels - v)) >= NEAR_PRESET]
+    return sorted(kept + [float(level) for level in levels])
 
 
 def band_curve(folder, includes, vdd, band, presets):
-    """The chosen band's tuning points merged with its preset levels, in rising vctrl."""
+    """The chosen band across its tuning points and preset levels, from one sweep, in rising vctrl."""
     tuned = vco_curve.measure_curves(Path(folder) / "band", includes, vdd, [band], curve_points(presets[0]),
                                      name="loop_band")[band]
-    vctrl, frequency = model_bench.merged(presets, tuned)
+    vctrl, frequency = sorted_curve(*tuned)
     if np.any(np.diff(vctrl) <= 0):
         raise measure.MeasureError(f"band {band} was measured twice at one vctrl")
     return vctrl, frequency
