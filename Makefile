@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
 	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
-	crossing-converter phases converter phases-point phases-tolerance record-params flow phase-noise-plot
+	crossing-converter phases converter lane phases-point phases-tolerance record-params flow phase-noise-plot
 
 all: loop
 
@@ -60,7 +60,7 @@ ring: deps
 	signoff sim signoff/ring_core.toml ring --corner $(CORNER) -j 1
 
 # Block benches, the model and the logic
-pfd pump range div filter model logic phases converter: deps
+pfd pump range div filter model logic phases converter lane: deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -j 1
 
 # Sizing tables from kit sweeps

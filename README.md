@@ -99,6 +99,12 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.37 to 51.41 | | | phases bench, extracted ring and schematic converters |
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
+| Slowest 20 to 80% rise / fall at the sampler pins (ps) | at most 200 / 200 | 128.02 / 114.08 | 173.57 / 185.99 | 91.83 / 75.32 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Duty cycle at the sampler pins, without mismatch (%) | 47 to 53 | 49.82 to 49.88 | 49.83 to 50.01 | 50.34 to 50.37 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Phase buffers' supply current (mA) | at most 4.5 | 3.531 | 3.747 | 3.684 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Phase buffers' power (mW) | none | 6.355 | 6.408 | 6.963 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Delay spread from the ring's crossing to the sampler pin, rise / fall (ps) | none | 1.40 / 0.70 | 2.68 / 0.85 | 1.26 / 0.70 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Largest spacing error at the sampler pins, without mismatch (ps) | none | 0.89 | 2.09 | 0.42 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
 | Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 27.96 | 27.99 | 25.08 | model bench, ISF and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
 
@@ -109,6 +115,8 @@ The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
 The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
+
+The lane bench (`benches/lane.sp`) runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply source of their own, so that their current is read apart from the ring's. Each of the eight phases drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch (`benches/lane_sampler.spice`), which draws 8.9 fC on each rising edge at tt. The figures are read at the sampler pins after 9 ns of a 16 ns run, once the buffers' AC-coupled inputs have settled. They come from `signoff sim signoff/sukvane.toml lane --corner C -j 1` at tt, ss and ff on commit 93eeb81, with the extracted ring and every other block on its schematic. The ring ran at 799.01, 784.74 and 804.24 MHz, and the spacing error is scaled to an 800 MHz period as in the phases bench. The buffers' current includes the divider's clock buffer and the three dummies. The deck's analysis took 1.26, 1.23 and 1.72 processor-minutes on a shared machine, which the bench prints as `cpu_min`. Every row is met, the fall at ss by the smallest margin (186.0 ps against 200 ps).
 
 The jitter is an estimate built from the ring's impulse sensitivity and the kit models' noise through `.noise`, shaped by the fine-mode loop, because ngspice has no periodic noise analysis. It misses the 12 ps row at every corner, and the bias into the ring's tails sets it, as `doc/jitter-budget.md` shows.
 
