@@ -100,7 +100,7 @@ def lane_figures(time, pins, ring_differences, current, vdd, start):
     # Pin and ring edges of every phase
     pin_rises, falls, ring_rises, ring_falls = [], [], [], []
     for phase, (pin, difference) in enumerate(zip(pins, ring_differences)):
-        (pin, difference) = _series(pin, difference, names=(f"pin{phase}", f"ring behind pin{phase}"))
+        pin, difference = _series(pin, difference, names=(f"pin{phase}", f"ring behind pin{phase}"))
         rise = crossings(time, pin, level, "rise")
         fall = crossings(time, pin, level, "fall")
         pin_rises.append(rise[rise > start])
@@ -109,6 +109,7 @@ def lane_figures(time, pins, ring_differences, current, vdd, start):
         ring_fall = crossings(time, difference, 0.0, "fall")
         ring_rises.append(ring_rise[ring_rise > start])
         ring_falls.append(ring_fall[ring_fall > start])
+
     # Spacing and duty, with ph0's cycles from a period later so that every other phase's window
     # in the first cycle lies after start too
     rises = [pin_rises[0][pin_rises[0] > start + phases.TARGET_PERIOD], *pin_rises[1:]]
