@@ -166,7 +166,8 @@ xwdummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 * Run 16 ns, and read the figures after 9 ns
 * The buffers' AC-coupled inputs settle with a time constant of about 1 ns after the ring
 * starts. From 9 ns the duty cycles lie within 0.03% and the spacing error within 0.1 ps of
-* those read from 16 to 24 ns of a 24 ns run at tt, which took 112 s of analysis.
+* those read from 16 to 24 ns of a 24 ns run at tt, which took 119 s of analysis. Read from
+* 5 ns to 12 ns, the highest duty cycle came out 0.62% higher and the spacing error 1.7 ps.
 .control
 set wr_singlescale
 set wr_vecnames
