@@ -116,7 +116,7 @@ The mismatch samples of the phases and converter decks (30 of each) run at tt. T
 
 The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
 
-The lane bench (`benches/lane.sp`) runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply source of their own, so that their current is read apart from the ring's. Each of the eight phases drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch (`benches/lane_sampler.spice`), which draws 8.9 fC on each rising edge at tt. The figures are read at the sampler pins after 9 ns of a 16 ns run, once the buffers' AC-coupled inputs have settled. They come from `signoff sim signoff/sukvane.toml lane --corner C -j 1` at tt, ss and ff on commit 93eeb81, with the extracted ring and every other block on its schematic. The ring ran at 799.01, 784.74 and 804.24 MHz, and the spacing error is scaled to an 800 MHz period as in the phases bench. The buffers' current includes the divider's clock buffer and the three dummies. The deck's analysis took 1.26, 1.23 and 1.72 processor-minutes on a shared machine, which the bench prints as `cpu_min`. Every row is met, the fall at ss by the smallest margin (186.0 ps against 200 ps).
+The lane bench (`benches/lane.sp`) runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply source of their own, so that their current is read apart from the ring's. Each of the eight phases drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch (`benches/lane_sampler.spice`), which draws 8.9 fC on each rising edge at tt. The figures are read at the sampler pins after 9 ns of a 16 ns run, once the buffers' AC-coupled inputs have settled. They come from `signoff sim signoff/sukvane.toml lane --corner C -j 1` at tt, ss and ff on commit 93eeb81, with the extracted ring and every other block on its schematic. The ring ran at 799.01, 784.74 and 804.24 MHz, and the spacing error is scaled to an 800 MHz period as in the phases bench. The buffers' current includes the divider's clock buffer and the three dummies. The deck's analysis took 1.26, 1.23 and 1.72 processor-minutes on a shared machine, which the bench prints as `cpu_min`. Every row is met, the fall at ss by the smallest margin (186.0 ps against 200 ps). The same runs of commit 3b349a5, whose deck and sampler differ in comments alone, repeated every figure to the last printed digit with the five rows judged, in 1.41, 1.60 and 1.67 processor-minutes of analysis.
 
 The jitter is an estimate built from the ring's impulse sensitivity and the kit models' noise through `.noise`, shaped by the fine-mode loop, because ngspice has no periodic noise analysis. It misses the 12 ps row at every corner, and the bias into the ring's tails sets it, as `doc/jitter-budget.md` shows.
 
