@@ -32,6 +32,8 @@ venfsrc enfsrc 0 0
 xenfbuf enfsrc vss vss vddbuf vddbuf en_f sky130_fd_sc_hd__buf_1
 vpresetsrc presetsrc 0 0
 xpresetbuf presetsrc vss vss vddbuf vddbuf preset sky130_fd_sc_hd__buf_1
+vacq4src acq4src 0 0
+xacq4buf acq4src vss vss vddbuf vddbuf acq4 sky130_fd_sc_hd__buf_1
 vpsel0src psel0src 0 {vdd}
 xpsel0buf psel0src vss vss vddbuf vddbuf psel0 sky130_fd_sc_hd__buf_1
 vpsel1src psel1src 0 0
@@ -43,7 +45,7 @@ xsource tune vctrl vss sky130_fd_pr__res_xhigh_po_0p35 l=1.75
 
 * Core
 .include ../circuits/pll_core.spice
-xpll vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset psel0 psel1
+xpll vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset psel0 psel1 acq4
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb4 lc vctrl pll_core
 
 * Sampler clock pins and logic inputs as loads

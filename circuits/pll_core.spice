@@ -1,16 +1,21 @@
 * Clock generator core
 .subckt pll_core vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f
-+ preset psel0 psel1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb4 lc vctrl
++ preset psel0 psel1 acq4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb4 lc vctrl
 
 * Bias
 xbias vdd vss pd nbias pbias ncp pcp bias_gen
 
 * Phase detectors
-xpfdseq vdd vss ref fb upc dnc pfd_seq
+* acq4 high feeds the sequential detector the reference and feedback divided by 4,
+* which widens its range to four reference periods. Both inputs pass through one
+* kit mux each in either mode, so their paths match.
+xmuxref ref ref4 acq4 vss vss vdd vdd ref_seq sky130_fd_sc_hd__mux2_1
+xmuxfb fb fb4 acq4 vss vss vdd vdd fb_seq sky130_fd_sc_hd__mux2_1
+xpfdseq vdd vss ref_seq fb_seq upc dnc pfd_seq
 xpfdpre vdd vss ref fb upf upfb dnf dnfb pfd_pre
 
 * Range detector
-xrange vdd vss nbias preset upc dnc lc lcb range_det
+xrange vdd vss nbias preset acq4 upc dnc lc lcb range_det
 
 * Pumps and filter
 xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
@@ -42,6 +47,10 @@ xdummy3 vdd vss pd nbias p3 n3 dummy3 phase_buf
 * Dividers
 xdiv678 vdd vss clk sel0 sel1 fb div678
 xdiv4 vdd vss fb fb4 div4
+xdiv4ref vdd vss ref ref4 div4
+* ref4 carries fb4's route to the logic and the logic's synchroniser pin, so both
+* divided edges see one load
+xref4_pin ref4 vss vss vdd vdd ref4_pin sky130_fd_sc_hd__inv_1
 
 * Lane wiring
 * 80 fF of lane plus 10 fF of local wire on every phase output
@@ -61,11 +70,18 @@ xwclk clk vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwdummy1 dummy1 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwdummy2 dummy2 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwdummy3 dummy3 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
-* feedback to both detectors and div4, 200 um
+* feedback to the mux, the precharge detector and div4, 200 um
 xwfb fb vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-* fb4 to the logic, 200 um
+* fb4 to the logic, 200 um, and its match on ref4
 xwfb4 fb4 vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
-* reference to both detectors, 150 um
+xwref4 ref4 vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* fb4 and ref4 to their muxes, 50 um each
+xwfb4mux fb4 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+xwref4mux ref4 vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+* mux outputs to the sequential detector, 30 um each
+xwrefseq ref_seq vss sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+xwfbseq fb_seq vss sky130_fd_pr__cap_mim_m3_1 w=1.22 l=1.22
+* reference to the mux, the precharge detector and its divider, 150 um
 xwref ref vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 * coarse pulses to the pump and the range detector, 100 um
 xwupc upc vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
@@ -110,6 +126,8 @@ xwpreset preset vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 * preset level to the filter, 100 um
 xwpsel0 psel0 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
 xwpsel1 psel1 vss sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
+* divided mode to both muxes and the range detector, 150 um
+xwacq4 acq4 vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 * power-down to the bias and oscillator control, 150 um
 xwpd pd vss sky130_fd_pr__cap_mim_m3_1 w=2.74 l=2.74
 

@@ -20,7 +20,8 @@ FIGURES = {
     "pump": ["fine_up_ua", "fine_dn_ua", "coarse_up_ua", "coarse_dn_ua", "fine_off_ua",
              "coarse_off_ua", "fine_leak_ua", "r1_kohm", "icp_r1_v", "ratio_min", "ratio_max",
              "window_dev_pct", "up_dn_mismatch_pct"],
-    "range": ["enter_fine_pct", "leave_fine_pct", "ripple_mv", "preset_ok"],
+    "range": ["enter_fine_pct", "leave_fine_pct", "ripple_mv", "preset_ok", "enter_fine_acq4_pct",
+              "leave_fine_acq4_pct", "ripple_acq4_mv", "hysteresis_acq4_mv"],
     "div": ["max_clock_mhz", "max_clock_n6_mhz", "max_clock_n7_mhz", "max_clock_n8_mhz"],
     "filter": ["r1_kohm", "c1_pf", "c2_pf"],
 }
@@ -178,7 +179,9 @@ def run_deck(name, folder, vdd, includes, root=ROOT):
             idle, enabled fine pump sinks from vctrl), r1_kohm, icp_r1_v,
             ratio_min, ratio_max, window_dev_pct, up_dn_mismatch_pct, and
             {fine,coarse}_{up,dn}_c{code}_{mV}_ua for every code and level
-    range   enter_fine_pct, leave_fine_pct, ripple_mv, preset_ok
+    range   enter_fine_pct, leave_fine_pct, ripple_mv, preset_ok, and in the
+            divided mode enter_fine_acq4_pct, leave_fine_acq4_pct,
+            ripple_acq4_mv (at the comparator's input) and hysteresis_acq4_mv
     div     max_clock_mhz (least over the ratios), max_clock_n6_mhz,
             max_clock_n7_mhz, max_clock_n8_mhz
     filter  r1_kohm, c1_pf, c2_pf

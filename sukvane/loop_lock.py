@@ -64,7 +64,7 @@ class LockError(RuntimeError):
 # The dividers and detectors settle within a nanosecond from 0 V and are left
 # out, with the detectors' outputs idle. The ring sits at its balanced point.
 SLOW_BLOCKS = """xbias vdd vss pd nbias pbias ncp pcp bias_gen
-xrange vdd vss nbias preset upc dnc lc lcb range_det
+xrange vdd vss nbias preset acq4 upc dnc lc lcb range_det
 xcpcoarse vdd vss ncp pcp code0 code1 upc dnc lcb en_c vctrl cp_coarse
 xcpfine vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en_f vctrl cp_fine
 xfilter vdd vss vctrl preset psel0 psel1 loop_filter
@@ -90,7 +90,7 @@ xdummy1 vdd vss pd nbias p1 n1 dummy1 phase_buf
 xdummy2 vdd vss pd nbias p2 n2 dummy2 phase_buf
 xdummy3 vdd vss pd nbias p3 n3 dummy3 phase_buf
 """
-HELD_PORTS = "vdd vss pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc"
+HELD_PORTS = "vdd vss pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 acq4 vctrl lc"
 
 
 def held_blocks(ring=True):
@@ -106,12 +106,13 @@ def held_nodesets(vdd):
     resistor ratios, so gmin stepping is never needed.
     """
     values = {"pcp": vdd - 1.15, "ncp": 0.65, "nbias": 0.78, "xbias.xref": vdd / 2,
-              "xrange.thr20": 0.2 * vdd, "xrange.thr35": 0.35 * vdd}
+              "xrange.thr20": 0.2 * vdd, "xrange.thr35": 0.35 * vdd, "xrange.thr5": 0.05 * vdd,
+              "xrange.thr9": 0.0875 * vdd}
     values.update({f"xbias.rref{k}": vdd / 2 * (6 - k) / 6 for k in range(1, 6)})
     return {f"xpll.{node}": value for node, value in values.items()}
 
 
-def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), preset=False):
+def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), preset=False, acq4=False):
     """Operating point of the slow blocks with the pumps off, as start values for the loop's nodes.
 
     The pump reference slews at about 1 V/us after a supply ramp, and the pumps' followers
@@ -121,12 +122,12 @@ def bias_point(folder, includes, vdd, v_vctrl, name, band, code, psel=(0, 1), pr
     from the node sets. The values are named as in the loop deck (xpll.NET).
     """
     levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0,
-              "preset": int(preset), "psel1": psel[0], "psel0": psel[1]}
+              "preset": int(preset), "psel1": psel[0], "psel0": psel[1], "acq4": int(acq4)}
     levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)})
     lines = ["* Loop start values", includes, f".include {kit_file(KIT_CELLS)}", held_blocks(),
              f"vsupply vdd 0 {vdd}", f"vtune vctrl 0 {v_vctrl}"]
     lines += [f"v{net} {net} 0 {level * vdd:g}" for net, level in levels.items()]
-    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 acq4 vctrl lc loop_held",
               ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in held_nodesets(vdd).items()),
               "", ".control", "op", "print all", "quit", ".endc", ".end"]
     return held_values(spice.run("\n".join(lines) + "\n", folder, name), vdd, name)
@@ -140,14 +141,14 @@ def bias_start(folder, includes, vdd, v_vctrl, name, band, code, ramp=100e-9, st
     """
     target = bias_point(folder, includes, vdd, v_vctrl, f"{name}_point", band, code)
     levels = {"pd": 0, "code1": code[0], "code0": code[1], "en_c": 0, "en_f": 0, "preset": 0,
-              "psel1": 0, "psel0": 1}
+              "psel1": 0, "psel0": 1, "acq4": 0}
     levels.update({f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)})
     lines = ["* Bias start from a supply ramp", includes, f".include {kit_file(KIT_CELLS)}",
              held_blocks(ring=False), f"vsupply vdd 0 pwl(0 0 {ramp:g} {vdd})",
              f"vtune vctrl 0 pwl(0 0 {ramp:g} {v_vctrl})"]
     lines += [f"v{net} {net} 0 pwl(0 0 {ramp:g} {level * vdd:g})" for net, level in levels.items()]
     nodes = ["xpll.nbias", "xpll.pcp", "xpll.ncp"]
-    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 vctrl lc loop_held",
+    lines += ["xpll vdd 0 pd band0 band1 band2 band3 code0 code1 en_c en_f preset psel0 psel1 acq4 vctrl lc loop_held",
               ".options method=trap", f".save {' '.join(f'v({node})' for node in nodes)}", "",
               ".control", f"tran 1n {stop:g} 0 2n uic",
               f"wrdata {name}.txt {' '.join(f'v({node})' for node in nodes)}", "quit", ".endc", ".end"]
@@ -244,15 +245,17 @@ class Stimulus:
 
 
 def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, title, max_step=MAX_STEP,
-         control=None, charges=None):
+         control=None, charges=None, acq4=False):
     """Return a closed-loop deck that starts from the initial node voltages, with no operating point.
 
     control replaces the deck's transient and wrdata lines, for a run that decides its own end.
-    charges maps band plates to the ring node minus plate voltage that each starts with.
+    charges maps band plates to the ring node minus plate voltage that each starts with. acq4
+    selects the sequential detector's divided mode for the whole run.
     """
     stop = stimulus.stop
     levels = {f"band{bit}": (band >> bit) & 1 for bit in range(BAND_BITS)}
-    levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1])
+    levels.update(sel0=0, sel1=1, code1=code[0], code0=code[1], pd=0, psel1=psel[0], psel0=psel[1],
+                  acq4=int(acq4))
     lines = [f"* {title}", includes, f".include {kit_file(KIT_CELLS)}",
              f".include {ROOT / 'circuits' / 'pll_core.spice'}", ""]
 
@@ -279,7 +282,7 @@ def deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name, titl
     # Loop
     phases = " ".join(f"ph{index}" for index in range(8))
     lines.append("xpll vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset "
-                 f"psel0 psel1 {phases} fb4 lc vctrl pll_core")
+                 f"psel0 psel1 acq4 {phases} fb4 lc vctrl pll_core")
     lines.append("")
 
     # Sampler clock pins and logic inputs as loads

@@ -201,6 +201,28 @@ def test_range_deck_reads_each_duty_at_the_end_of_its_own_step():
     assert down == sorted(down, reverse=True) and up == sorted(up)
 
 
+def test_range_deck_reads_each_divided_duty_at_the_end_of_its_own_step():
+    import re
+    print("checking the range deck's divided steps against their measures ...")
+    text = (Path(__file__).resolve().parents[1] / "benches" / "range.sp").read_text()
+    pulse = re.compile(r"^v(upc|dnc)4_\d+ \S+ \S+ pulse\(0 \{vdd\} ([\d.]+)n 100p 100p ([\d.]+)n 40n (\d+)\)$",
+                       re.MULTILINE)
+    steps = [(name, float(start), float(start) + 40 * int(count), round((float(width) + 0.1) / 40 * 1e4))
+             for name, start, width, count in pulse.findall(text)]
+    assert len(steps) == 19
+    assert all(later[1] == earlier[2] for earlier, later in zip(steps, steps[1:]))
+    reads = re.findall(r"^\.meas tran lc_acq4_(down|up)_(\d+) find v\(lc\) at=([\d.]+)n$", text, re.MULTILINE)
+    assert len(reads) == 19
+    for direction, duty, at in reads:
+        active = [step for step in steps if step[1] < float(at) < step[2]]
+        assert len(active) == 1, f"lc_acq4_{direction}_{duty} falls in {len(active)} steps"
+        name, _, end, pulse_duty = active[0]
+        assert name == ("upc" if direction == "down" else "dnc")
+        assert pulse_duty == int(duty) and end - float(at) == pytest.approx(0.1)
+    selected = re.search(r"^vacq4 acq4_in 0 pwl\(0 0 ([\d.]+)n 0 ([\d.]+)n \{vdd\}\)$", text, re.MULTILINE)
+    assert selected and float(selected[2]) <= steps[0][1]
+
+
 def test_check_log_names_the_error_line_after_empty_lines():
     text = "Doing analysis at TEMP = 27.0\n\n\nError: 3.1e+194, 2 out of range for ^\n    in line b.x0\n"
     with pytest.raises(SpiceError, match=r"reported 'Error: 3.1e\+194, 2 out of range for \^'"):

@@ -177,10 +177,14 @@ def test_pump_summary_missing_or_repeated_current_fails():
 
 # range detector thresholds
 
-def range_figures(enter=19, leave=35, vdd=1.8, reverse=False):
-    """lc at the end of every step of both sweeps, fine mode from enter down and up to leave."""
+def range_figures(enter=19, leave=35, vdd=1.8, reverse=False, enter_acq4=475, leave_acq4=875):
+    """lc at the end of every step of all four sweeps, fine mode from enter down and up to leave.
+
+    The divided mode's duties are in hundredths of a percent, as the deck names them."""
     names = [(f"lc_down_{duty}", vdd if duty <= enter else 0.01) for duty in range(26, 11, -1)]
     names += [(f"lc_up_{duty}", 0.01 if duty >= leave else vdd) for duty in range(28, 43)]
+    names += [(f"lc_acq4_down_{duty}", vdd if duty <= enter_acq4 else 0.01) for duty in range(600, 375, -25)]
+    names += [(f"lc_acq4_up_{duty}", 0.01 if duty >= leave_acq4 else vdd) for duty in range(750, 1000, 25)]
     if reverse:
         names.reverse()
     figures = {name: [value] for name, value in names}
@@ -192,12 +196,20 @@ def range_figures(enter=19, leave=35, vdd=1.8, reverse=False):
 def test_range_thresholds_known_steps():
     print("checking range thresholds on known sweeps")
     result = range_bench.thresholds(range_figures(), 1.8)
-    assert result == {"enter_fine_pct": 19.5, "leave_fine_pct": 34.5, "preset_ok": 1}
+    assert result == {"enter_fine_pct": 19.5, "leave_fine_pct": 34.5, "enter_fine_acq4_pct": 4.875,
+                      "leave_fine_acq4_pct": 8.625, "preset_ok": 1}
 
 
 def test_range_thresholds_do_not_follow_print_order():
     result = range_bench.thresholds(range_figures(enter=17, leave=38, reverse=True), 1.8)
     assert result["enter_fine_pct"] == 17.5 and result["leave_fine_pct"] == 37.5
+
+
+def test_range_divided_thresholds_are_read_apart_from_the_normal_ones():
+    print("checking the divided sweeps against their own steps")
+    result = range_bench.thresholds(range_figures(enter_acq4=425, leave_acq4=950, reverse=True), 1.8)
+    assert result["enter_fine_acq4_pct"] == 4.375 and result["leave_fine_acq4_pct"] == 9.375
+    assert result["enter_fine_pct"] == 19.5 and result["leave_fine_pct"] == 34.5
 
 
 def test_range_preset_that_lets_lc_rise_is_flagged():
@@ -206,7 +218,8 @@ def test_range_preset_that_lets_lc_rise_is_flagged():
     assert range_bench.thresholds(figures, 1.8)["preset_ok"] == 0
 
 
-@pytest.mark.parametrize("change", ["mid", "missing_preset", "one_step", "repeated", "never"])
+@pytest.mark.parametrize("change", ["mid", "missing_preset", "one_step", "repeated", "never", "acq4_missing",
+                                    "acq4_mid", "acq4_never"])
 def test_range_thresholds_bad_input_fails(change):
     figures = range_figures()
     if change == "mid":
@@ -219,5 +232,11 @@ def test_range_thresholds_bad_input_fails(change):
         figures["lc_up_30"] = [1.8, 0.0]
     elif change == "never":
         figures = range_figures(enter=5)
+    elif change == "acq4_missing":
+        figures = {name: value for name, value in figures.items() if not name.startswith("lc_acq4_down")}
+    elif change == "acq4_mid":
+        figures["lc_acq4_up_800"] = [0.9]
+    elif change == "acq4_never":
+        figures = range_figures(leave_acq4=2000)
     with pytest.raises(PumpCalcError):
         range_bench.thresholds(figures, 1.8)

@@ -92,7 +92,7 @@ def range_deck(includes, vdd):
         f".nodeset v(pcp)={vdd - 1.15:.3f} v(ncp)=0.65 v(nbias)=0.78",
         f"vupc upc_in 0 pwl(0 0 {RANGE_START:.4e} 0 {RANGE_START + EDGE:.4e} {vdd})",
         "xupc upc_in 0 0 vdd vdd upc sky130_fd_sc_hd__buf_2",
-        "xrange vdd 0 nbias low upc low lc lcb range_det",
+        "xrange vdd 0 nbias low low upc low lc lcb range_det",
         "xload_lc lc 0 0 vdd vdd lc_load sky130_fd_sc_hd__inv_1",
         "xload_lcb lcb 0 0 vdd vdd lcb_load sky130_fd_sc_hd__inv_1",
         ".ic v(xrange.filtered)=0",
