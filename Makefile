@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/$(DEPS):$(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH
 export PATH := $(CURDIR)/$(DEPS)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
-.PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
+.PHONY: all deps test loop loop-acq4 vco ring pfd pump range div filter model logic tables signoff plots clean \
 	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
 	crossing-converter phases converter phases-point phases-tolerance record-params flow phase-noise-plot
 
@@ -45,6 +45,10 @@ loop: deps
 	signoff sim $(CONFIG) lock --corner $(CORNER) -j 1
 	python3 scripts/plot_lock.py $(SIM).lock/spec/lock/$(CORNER)/loop_lock.npz --output build/lock_$(CORNER).png --title "Schematic transistor loop at $(CORNER)"
 	python3 scripts/plot_step.py $(SIM).lock/spec/lock/$(CORNER)/step_response.npz --output build/step_$(CORNER).png
+
+# Typical transistor loop in the divided mode, from a divided reference 2.6 periods late
+loop-acq4: deps
+	signoff sim $(CONFIG) lock_acq4 --corner $(CORNER) -j 1
 
 # Loop parameters for the logic bench's cases, with every band that a one-count move reaches
 record-params: deps

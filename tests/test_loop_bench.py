@@ -313,3 +313,36 @@ def test_baseline_shift_against_the_static_offset():
         loop.baseline_shift(offsets[:2], 21.7e-12)
     with pytest.raises(measure.MeasureError):
         loop.baseline_shift(offsets, None)
+
+
+# Divided-mode start
+
+def test_divided_lag_from_the_last_feedback_rise():
+    print("checking the divided lag at release ...")
+    fb4 = 3e-9 + 40e-9 * np.arange(4)
+    ref4 = 29e-9 + 40e-9 * np.arange(4)
+    assert loop.divided_lag(ref4, fb4, 50e-9) == pytest.approx(26e-9)
+    assert loop.divided_lag(ref4[::-1], fb4[::-1], 50e-9) == pytest.approx(26e-9)
+    assert loop.divided_lag(fb4, ref4, 50e-9) == pytest.approx(14e-9)
+
+
+def test_divided_lag_needs_both_dividers():
+    fb4 = 3e-9 + 40e-9 * np.arange(4)
+    with pytest.raises(measure.MeasureError):
+        loop.divided_lag([], fb4, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.divided_lag([60e-9], [70e-9], 50e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.divided_lag([20e-9], fb4, 50e-9)
+
+
+def test_dropped_edges_move_the_lag_a_period_each():
+    print("checking the leading reference edges left out ...")
+    assert loop.dropped_edges(6e-9, 26e-9) == 2
+    assert loop.dropped_edges(26e-9, 26e-9) == 0
+    assert loop.dropped_edges(36e-9, 26e-9) == 3
+    assert loop.dropped_edges(16.2e-9, 6e-9) == 3
+    with pytest.raises(measure.MeasureError):
+        loop.dropped_edges(6e-9, 46e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.dropped_edges(float("nan"), 26e-9)

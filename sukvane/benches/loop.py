@@ -52,6 +52,17 @@ RESPONSE_S = 600e-9
 WHOLE_STEP = 1.7e-6
 WHOLE_STOP = WHOLE_STEP + RESPONSE_S
 
+# Whole transistor loop in the divided mode (make loop-acq4)
+# The divided reference starts whole periods and LATE behind the divided feedback, which only the
+# divided sequential detector resolves. A probe run holds preset past release and reads where
+# both dividers rise, and leading reference edges are left out to set the lag. The divided
+# coarse loop has a quarter of the normal gain, so the run takes no step and is judged over the
+# HOLD before ACQ4_STOP.
+ACQ4_STOP = 2.0e-6
+ACQ4_PROBE = RELEASE + 5 * PERIOD
+DIVIDED = 4
+DIVIDED_VECTORS = ["v(xpll.ref4)", "v(fb4)"]
+
 # Settling run, checked every five cycles from a hold window after release
 # It ends once its offset moves less than SETTLE_MOVE over five cycles in fine mode, and
 # after SETTLE_CHECKS checks at most.
@@ -577,17 +588,60 @@ class PresetRun:
     wall: float
 
 
-def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, settling=False, step_at=None):
+def divided_lag(ref4_rises, fb4_rises, after):
+    """Time from the last divided feedback rise to the first divided reference rise at or after a time."""
+    ref4_rises, fb4_rises = (np.sort(np.asarray(rises, dtype=float)) for rises in (ref4_rises, fb4_rises))
+    later = ref4_rises[ref4_rises >= after]
+    if later.size == 0:
+        raise measure.MeasureError(f"no divided reference rise after {after * 1e9:.1f} ns")
+    before = fb4_rises[fb4_rises <= later[0]]
+    if before.size == 0:
+        raise measure.MeasureError(f"no divided feedback rise before {later[0] * 1e9:.1f} ns")
+    return float(later[0] - before[-1])
+
+
+def dropped_edges(lag, target, period=PERIOD, ratio=DIVIDED):
+    """Leading reference edges to leave out so that a divided lag comes to target, each adding a period."""
+    if not (np.isfinite(lag) and np.isfinite(target)) or not 0 <= target < ratio * period:
+        raise measure.MeasureError(f"a divided lag of {target * 1e9:.2f} ns lies outside one divided period")
+    return int(round((target - lag) / period)) % ratio
+
+
+def divided_start(folder, includes, vdd, band, code, psel, initial, ref_edges, lag_periods, name, label):
+    """Reference edges whose divided rise comes lag_periods periods and LATE after the divided feedback's.
+
+    The probe holds preset and the pumps off past release, so both dividers run freely. Each
+    leading reference edge left out moves every divided reference rise one period later.
+    """
+    print(f"running {label} divided phase probe ...", flush=True)
+    probe = f"{name}_probe"
+    stimulus = loop_lock.Stimulus(ref_rises=list(ref_edges[ref_edges < ACQ4_PROBE]), release=ACQ4_PROBE,
+                                  enable=ACQ4_PROBE, stop=ACQ4_PROBE)
+    spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, DIVIDED_VECTORS, probe,
+                             f"Divided phase probe, band {band}", loop_lock.MAX_STEP, acq4=True), folder, probe)
+    data = spice.read_wrdata(Path(folder) / f"{probe}.txt")
+    lag = divided_lag(loop_lock.rising_edges(data, "v(xpll.ref4)", vdd, probe),
+                      loop_lock.rising_edges(data, "v(fb4)", vdd, probe), RELEASE)
+    drop = dropped_edges(lag, lag_periods * PERIOD + LATE)
+    print(f"divided lag at release {lag * 1e9:.2f} ns, so {drop} leading reference edges are left out")
+    return ref_edges[drop:]
+
+
+def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, settling=False, step_at=None,
+                    acq4_lag=None):
     """Lock from the preset level with the reference LATE behind the feedback at release.
 
     Lock is judged over the HOLD before the run's end, or before the first reference edge
     moved by a step at step_at. The output frequency is read at ph0, or from the feedback
     times 8 in the settling run, whose behavioural ring runs at the divided rate. The settling
-    run ends itself once its offset is still (settling_control).
+    run ends itself once its offset is still (settling_control). acq4_lag, when given, runs
+    with acq4 high and the divided reference that many periods and LATE behind.
     """
     folder = Path(folder)
+    acq4 = acq4_lag is not None
     level = PRESETS[psel] * vdd
-    bias = loop_lock.bias_point(folder, includes, vdd, level, f"{name}_bias", band, code, psel, preset=True)
+    bias = loop_lock.bias_point(folder, includes, vdd, level, f"{name}_bias", band, code, psel, preset=True,
+                                acq4=acq4)
     initial = loop_lock.initial_state(bias, level, level, vdd)
 
     # Find the feedback phase at release, with the reference held low
@@ -595,7 +649,8 @@ def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, 
     stimulus = loop_lock.Stimulus(ref_rises=[], release=RELEASE, enable=RELEASE, stop=RELEASE)
     step = SETTLING_STEP if settling else loop_lock.MAX_STEP
     spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, ["v(xpll.fb)"],
-                             f"{name}_preset", f"Closed loop preset, band {band}", step), folder, f"{name}_preset")
+                             f"{name}_preset", f"Closed loop preset, band {band}", step, acq4=acq4),
+              folder, f"{name}_preset")
     data = spice.read_wrdata(folder / f"{name}_preset.txt")
     fb_edges = loop_lock.rising_edges(data, "v(xpll.fb)", vdd, f"{name}_preset")
     if fb_edges.size == 0:
@@ -603,6 +658,9 @@ def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, 
 
     # Reference edges, with the step's moved
     ref_edges = reference_edges(float(fb_edges[-1]), stop)
+    if acq4:
+        ref_edges = divided_start(folder, includes, vdd, band, code, psel, initial, ref_edges, acq4_lag, name,
+                                  label)
     step_edge = None
     if step_at is not None:
         moved = ref_edges >= step_at
@@ -616,9 +674,11 @@ def run_from_preset(folder, includes, vdd, band, code, psel, stop, name, label, 
     started = time.monotonic()
     stimulus = loop_lock.Stimulus(ref_rises=list(ref_edges), release=RELEASE, enable=RELEASE, stop=stop)
     vectors = VECTORS + [REF_SOURCE] if settling else VECTORS
+    if acq4:
+        vectors = vectors + DIVIDED_VECTORS
     control = settling_control(ref_edges, vectors, name, vdd) if settling else None
     spice.run(loop_lock.deck(includes, vdd, band, code, psel, stimulus, initial, vectors, name,
-                             f"Closed loop, band {band}", step, control), folder, name)
+                             f"Closed loop, band {band}", step, control, acq4=acq4), folder, name)
     wall = time.monotonic() - started
     data = spice.read_wrdata(folder / f"{name}.txt")
     t = data["time"]
@@ -763,6 +823,48 @@ def whole_loop(folder, run, vdd, band, model, corner):
               f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} cycles before the step")
     return Outcome(run.result.locked, "the whole transistor loop from preset locked with a hand-over before the step",
                    static, drift, valid, reason, lines)
+
+
+def run_acq4(folder, includes, vdd, chosen, lag_periods, name="acq4"):
+    """The whole transistor loop from preset with acq4 high, unstepped."""
+    return run_from_preset(folder, includes, vdd, chosen.band, pump_bits(chosen.code), chosen.psel, ACQ4_STOP,
+                           name, "whole transistor loop in the divided mode", acq4_lag=lag_periods)
+
+
+def divided_loop(folder, run, vdd, band):
+    """Start lag, hand-overs, lock time, power and static error of the divided-mode loop from preset."""
+    t = run.data["time"]
+    end = run.judged_end
+    power = average_power(t, run.data["i(vsupply)"], vdd, end - HOLD, end)
+    lag = divided_lag(loop_lock.rising_edges(run.data, "v(xpll.ref4)", vdd, "acq4"),
+                      loop_lock.rising_edges(run.data, "v(fb4)", vdd, "acq4"), RELEASE)
+    np.savez(Path(folder) / "loop_lock_acq4.npz", time=t, vctrl=run.data["v(vctrl)"], lc=run.data["v(lc)"],
+             c1=run.data["v(xpll.xfilter.zero)"], filtered=run.data["v(xpll.xrange.filtered)"],
+             ref_edges=run.ref_used, offsets=run.offsets, release=RELEASE,
+             final_offset=run.result.final_offset, band=band, stop=end)
+
+    # Hand-overs to fine mode and back, from release
+    after = t >= RELEASE
+    entered = measure.crossings(t[after], run.data["v(lc)"][after], vdd / 2, "rise") - RELEASE
+    left = measure.crossings(t[after], run.data["v(lc)"][after], vdd / 2, "fall") - RELEASE
+
+    static = static_offset(run.offsets, STATIC_CYCLES)
+    drift = static_drift(run.offsets, STATIC_CYCLES)
+    still = abs(tail_offset(run.c1_slope)) <= TAIL_LIMIT
+    lines = [f"run acq4_*: every block on transistors with acq4 high, from preset with the divided reference "
+             f"{lag * 1e9:.2f} ns behind the divided feedback at release, judged over the {HOLD * 1e9:.0f} ns "
+             f"before {end * 1e9:.0f} ns; power over that window, with the buffers on their loads",
+             f"acq4_start_lag_ns = {lag * 1e9:.2f}",
+             f"acq4_start_lag_periods = {lag / PERIOD:.2f}"]
+    lines += preset_lines(run, "acq4_")
+    if entered.size:
+        lines.append(f"acq4_fine_entered_ns = {entered[0] * 1e9:.0f}")
+    lines += [f"acq4_fine_left = {left.size}", f"acq4_power_mw = {power * 1e3:.3f}", f"acq4_c1_still = {int(still)}"]
+    valid = run.result.locked and still and abs(drift) < STATIC_DRIFT_LIMIT
+    reason = ("the divided-mode loop did not lock, its C1 node was not still, or its offset drifted "
+              f"{STATIC_DRIFT_LIMIT * 1e12:.0f} ps or more over the last {STATIC_CYCLES} cycles")
+    return Outcome(run.result.locked, "the whole transistor loop in the divided mode locked from preset with a "
+                   "hand-over", static, drift, valid, reason, lines)
 
 
 @dataclass
@@ -995,7 +1097,12 @@ def main():
                         help="corner of the development files written with --behavioural")
     parser.add_argument("--scheme", default="two-run", choices=["whole", "two-run"],
                         help="the settling run and the run started in lock, or the whole transistor loop")
+    parser.add_argument("--acq4-lag", type=int, default=None, metavar="PERIODS",
+                        help="with --scheme whole: acq4 high, the divided reference PERIODS reference periods "
+                             "and 6 ns behind the divided feedback at release, and no step")
     arguments = parser.parse_args()
+    if arguments.acq4_lag is not None and (arguments.scheme != "whole" or not 0 <= arguments.acq4_lag < DIVIDED):
+        parser.error(f"--acq4-lag takes 0 to {DIVIDED - 1} periods and --scheme whole")
 
     folder = spice.work_dir()
     loop_lock.kit_file(loop_lock.KIT_CELLS)
@@ -1022,6 +1129,9 @@ def main():
     # Band search on the floor counts, beside the block decks
     started = time.monotonic()
     run_loop = run_whole if scheme == "whole" else run_two
+    if arguments.acq4_lag is not None:
+        def run_loop(folder, includes, vdd, chosen):
+            return run_acq4(folder, includes, vdd, chosen, arguments.acq4_lag)
     with ThreadPoolExecutor(max_workers=3) as pool:
         found = start_search(pool, folder, includes, vdd, spice.bench_jobs())
 
@@ -1084,7 +1194,9 @@ def main():
     print(f"loop_runs_wall_s = {time.monotonic() - started:.0f}")
     print("run bias_start_ns: bias_gen, pumps, filter, range detector and vco_ctrl from a 100 ns supply ramp")
     print(f"bias_start_ns = {arrived * 1e9:.0f}")
-    if scheme == "whole":
+    if arguments.acq4_lag is not None:
+        outcome = divided_loop(folder, runs, vdd, band)
+    elif scheme == "whole":
         outcome = whole_loop(folder, runs, vdd, band, model, corner)
     else:
         outcome = two_runs(folder, runs, vdd, model, corner, chosen.local_gain)
@@ -1095,6 +1207,8 @@ def main():
     # Static phase error, given only from a still offset
     which = ("the whole transistor loop, over the last {} cycles before the step" if scheme == "whole"
              else "the plain run started in lock, over its last {} plain cycles").format(STATIC_CYCLES)
+    if arguments.acq4_lag is not None:
+        which = f"the divided-mode loop, over its last {STATIC_CYCLES} cycles"
     print(f"run static_phase_error_ps, static_drift_ps: {which}, mean feedback minus reference offset and its "
           "change over them")
     print(f"static_drift_ps = {outcome.drift * 1e12:.2f}")
