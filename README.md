@@ -9,7 +9,11 @@ The loop has two phase detectors. A sequential two-flop PFD drives a strong
 coarse pump during acquisition, and a dynamic precharge PFD drives a weak fine
 pump, 2.5 times smaller, for tracking. A range detector low-pass filters the
 sequential PFD's `upc|dnc` pulses and hands the loop filter to exactly one pump:
-fine mode is entered below 20% duty and left above 35%. The pump current is a
+fine mode is entered below 20% duty and left above 35%. With `acq4` high the
+sequential PFD compares the reference and feedback divided by 4, which widens its
+range to four reference periods, and the range detector's thresholds drop to a
+quarter, so the hand-over comes at the same time error, well inside the precharge
+PFD's own range of one reference period. The pump current is a
 VDD-ratio voltage across an xhigh_po resistor matched to the filter's R1, so the
 loop gain does not follow the beta-multiplier bias over corners.
 
@@ -45,14 +49,19 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices in
 `circuits/pll_core.spice` instantiates the blocks with twelve phase_buf (eight
 lanes, a ninth for the divider and three dummies that balance the ring's load)
 and an estimated wire capacitance on each net between blocks. The ring nodes
-carry no estimate, because their wiring comes with the extracted ring.
+carry no estimate, because their wiring comes with the extracted ring. A second
+div4 divides the reference for the divided mode, and its output carries the same
+route and a kit inverter in place of the logic's pin that fb4 drives, so the two
+divided edges see one load. The reference and feedback reach pfd_seq through one
+kit mux each in both modes, and pfd_pre takes them undivided.
 
 | Block | Ports | Function |
 |---|---|---|
 | bias_gen | vdd vss pd nbias pbias ncp pcp | beta multiplier with start-up; VDD-ratio pump reference |
 | pfd_seq | vdd vss ref fb upc dnc | two kit reset flip-flops with a delayed reset |
 | pfd_pre | vdd vss ref fb upf upfb dnf dnfb | dynamic precharge PFD with complementary outputs |
-| range_det | vdd vss nbias preset upc dnc lc lcb | OR, RC low-pass, comparator with hysteresis; preset forces coarse |
+| pll_core | vdd vss pd ref band0 band1 band2 band3 sel0 sel1 code0 code1 en_c en_f preset psel0 psel1 acq4 ph0 ... ph7 fb4 lc vctrl | the blocks below; acq4 high feeds pfd_seq the reference and feedback divided by 4 through a second div4, the feedback's div4 and two kit muxes |
+| range_det | vdd vss nbias preset acq4 upc dnc lc lcb | OR, RC low-pass, comparator with hysteresis; preset forces coarse; acq4 selects taps at a quarter of the thresholds and a second pole of about 30 ns |
 | cp_coarse | vdd vss ncp pcp code0 code1 upc dnc lcb en vctrl | coarse pump, 2.5 times the fine one at every code |
 | cp_fine | vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en vctrl | fine pump behind transmission gates, its pulses gated by lc and en |
 | loop_filter | vdd vss vctrl preset psel0 psel1 | R1 with C1, C2 in shunt, preset to 1/3, 1/2 or 2/3 of VDD |
@@ -125,11 +134,13 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 | Coarse to fine ratio over codes | 2.48 to 2.51 | 2.41 to 2.45 | 2.51 to 2.57 | pump deck, schematic |
 | Pump current deviation over 0.5 to 1.3 V (%) | 4.62 | 8.73 | 3.57 | pump deck, schematic |
 | Icp·R1 (V) | 0.294 | 0.277 | 0.311 | pump deck, schematic |
-| Fine mode entered / left at duty (%) | 19.5 / 34.5 | 19.5 / 34.5 | 19.5 / 34.5 | range deck, schematic |
+| Fine mode entered / left at duty (%) | 19.5 / 34.5 | 18.5 / 33.5 | 19.5 / 34.5 | range deck, schematic, commit d424953 |
+| Fine mode entered / left at duty, divided mode (%) | 4.875 / 8.625 | 4.875 / 8.625 | 5.125 / 8.625 | range deck, schematic, commit d424953 |
+| Divided mode ripple at the comparator / hysteresis (mV) | 6.24 / 67.44 | 3.61 / 64.03 | 11.33 / 70.79 | range deck, schematic, commit d424953 |
 | Highest divider clock, every ratio (MHz) | 2183 | 1710 | 2653 | div deck, schematic |
 | R1 (kΩ), C1 (pF), C2 (pF) | 15.13, 24.71, 0.982 | 17.36, 27.60, 1.104 | 12.86, 21.96, 0.866 | filter deck, schematic |
 
-The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
+The block decks ran through `signoff sim signoff/sukvane.toml BENCH --corner C` on the blocks of commits b8b4a06 to 1165f94, and the tt pfd figures again on the gated fine pump of commit d2418c1. The range rows come from `signoff sim signoff/sukvane.toml range --corner C -j 1` on commit d424953, whose comparator was corrected for the divided thresholds (`doc/failures/range-comparator-divided-offset.md`). That moved the normal mode's figures at ss by one step of the deck from 19.5 / 34.5%, and the loop and model figures above were not rerun with it. The divider row comes from the bisecting div deck of commit 6a113f5, and `doc/deck-run-times.md` gives every deck's figures before and after the decks were shortened.
 
 The tuning plot shows the sixteen bands of the vco bench at tt on the extracted ring of commit 98c688a (`signoff sim signoff/sukvane.toml vco --corner tt`), drawn by `scripts/plot_tuning.py`. The lock and step plots come from the loop bench at tt on commit 9d51db9, with the three-bit ring, drawn by `scripts/plot_lock.py` and `scripts/plot_step.py`, and were not redrawn, because `make loop` was not run on the sixteen-band ring.
 
@@ -188,6 +199,7 @@ gives their last figures:
 | `make crossings` | the model bench at slow and cold and at fast and hot, the div deck at slow and cold, the vco bench at both passive crossings, and the converter deck at both process and temperature crossings |
 | `make phases-point` | the vco bench at tt, ss and ff, then the band and vctrl of the phases bench from its search |
 | `make phases-tolerance` | the first tt sample of the phases bench again at tighter reltol and time steps |
+| `make loop-acq4` | the whole transistor loop at `CORNER` with `acq4` high, from a divided reference 2.6 periods late |
 
 ## Sign-off
 
