@@ -44,6 +44,7 @@ Every analog block is a hand-written ngspice subcircuit on the kit's devices in
                    | div4    |--- fb4                       | phase_buf x8   |--> ph0..ph7
                    +---------+                              +----------------+   (80 fF each)
  bias_gen feeds every pump, the comparator, vco_ctrl and the converters.
+ With acq4 high, muxes feed pfd_seq ref and fb through div4 (acq4 also to range_det).
 ```
 
 `circuits/pll_core.spice` instantiates the blocks with twelve phase_buf (eight
@@ -115,6 +116,8 @@ At every corner the settling run with the fitted behavioural oscillator ended on
 
 The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made. Saving ph0 leaves the plain run's 15144 time points as they were, and its deck took 235 s of processor time with ph0 against 251 s without, run one after the other from that run's folder. The whole bench took 28.8 processor-minutes at tt on a machine shared with other simulations, against 23.0 for the loop at tt in the clean-clone CI run of commit 4169730 on the schematic ring.
 
+The divided acquisition mode was run once as a whole transistor loop at tt with `make loop-acq4` (`signoff sim signoff/sukvane.toml lock_acq4 --corner tt -j 1`, with `SUKVANE_JOBS=1` and two ngspice slots) on commit c16b009, on the extracted ring with every other block on its schematic. Band search took band 12 and pump code 01, and the loop started from the 0.9 V preset with the divided reference 26.22 ns (2.62 reference periods) behind the divided feedback. The sequential detector read this as the reference 13.8 ns ahead, so it pulled the divided error through zero within 180 ns of release and overshot to 5.9 ns the other way about 450 ns after release, since the divided coarse loop has a quarter of the normal gain. Fine mode was entered once, 1156 ns after release, with the divided error then under 0.3 ns, and never left. The loop locked 1367 ns after release (offset within 50 ps of its final value), at 800.03 MHz with a final offset of 29.3 ps and a spread of 7.9 ps over the last 300 ns before the run ended at 2.0 µs. C1 still moved as a 37.6 ps pump offset would move it (limit 10 ps), so the bench gave no static error. The power over that window read 10.28 mW, above the 9.158 mW of the plain run, and the divided mode is not the cause. In 30 ns runs of the same deck held at the 0.9 V preset (uncommitted trial scripts, tt, extracted ring), the core drew 10.645 mW on commit f21ccd7, 10.656 mW on commit c16b009 with acq4 low and 10.611 mW with it high. Where the rest of the difference comes from was not traced. The run took 4879 s of ngspice wall time and the bench 107.3 processor-minutes. It was not run at ss or ff, nor in the normal mode on the same commit. The powerdown deck read 4.529 µA at tt on commit c16b009 against 4.528 µA on commit f21ccd7, before the divided mode (extracted ring).
+
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
 The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
@@ -136,7 +139,7 @@ The figures of the last sign-off run are in `build/signoff/sukvane/spec/table.md
 | Icp·R1 (V) | 0.294 | 0.277 | 0.311 | pump deck, schematic |
 | Fine mode entered / left at duty (%) | 19.5 / 34.5 | 18.5 / 33.5 | 19.5 / 34.5 | range deck, schematic, commit d424953 |
 | Fine mode entered / left at duty, divided mode (%) | 4.875 / 8.625 | 4.875 / 8.625 | 5.125 / 8.625 | range deck, schematic, commit d424953 |
-| Divided mode ripple at the comparator / hysteresis (mV) | 6.24 / 67.44 | 3.61 / 64.03 | 11.33 / 70.79 | range deck, schematic, commit d424953 |
+| Divided mode ripple at the comparator at 9.75% duty / hysteresis (mV) | 6.24 / 67.44 | 3.61 / 64.03 | 11.33 / 70.79 | range deck, schematic, commit d424953 |
 | Highest divider clock, every ratio (MHz) | 2183 | 1710 | 2653 | div deck, schematic |
 | R1 (kΩ), C1 (pF), C2 (pF) | 15.13, 24.71, 0.982 | 17.36, 27.60, 1.104 | 12.86, 21.96, 0.866 | filter deck, schematic |
 
