@@ -12,7 +12,7 @@ export MPLCONFIGDIR := $(CURDIR)/build/mplconfig
 
 .PHONY: all deps test loop vco ring pfd pump range div filter model logic tables signoff plots clean \
 	gds layout-plot band-change curve-check hold-reltol crossings crossing-model crossing-div crossing-hold \
-	crossing-converter phases converter phases-point phases-tolerance record-params flow phase-noise-plot
+	crossing-converter phases converter phases-point phases-tolerance record-params flow phase-noise-plot datasheet
 
 all: loop
 
@@ -76,6 +76,13 @@ plots: loop vco
 	cp build/lock_tt.png doc/plots/lock_tt.png
 	cp build/tuning_tt.png doc/plots/tuning_tt.png
 	cp build/step_tt.png doc/plots/step_tt.png
+
+# Sign-off table of the datasheet, from a finished run of both configurations at COMMIT
+COMMIT ?= $(shell git rev-parse --short HEAD)
+RUNS ?= build/signoff
+
+datasheet:
+	python3 scripts/datasheet.py --commit $(COMMIT) --run $(RUNS)/sukvane --run $(RUNS)/ring_core
 
 # Committed phase noise plot, from the model bench's jitter estimate at tt
 # The model bench exits non-zero while a jitter row is missed, so the plot reads its file regardless.

@@ -177,6 +177,10 @@ draw into `doc/plots/`. A bench runs up to three ngspice sweeps at once; set
 `signoff/ring_core.toml` checks, and `make layout-plot` redraws
 `doc/plots/ring_core_layout.png` from it (`doc/ring-core-layout.md`).
 
+The datasheet (`doc/datasheet.md`) is the guide for integrating the IP, and `make datasheet`
+fills its sign-off table from the finished runs of both configurations in `build/signoff/`
+(set `COMMIT` to the commit they ran on).
+
 Sweeps that no row reads are make targets of their own, and `doc/crossings.md`
 gives their last figures:
 

@@ -1,0 +1,6 @@
+# Demo datasheet
+
+<!-- datasheet table: begin -->
+<!-- datasheet table: end -->
+
+Text after the table.

@@ -1,0 +1,5 @@
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| open-loop gain at 1 kHz | at least 50 | 51.2 | dB | ss | 51.2 | 55.4 | met |
+| integrated output noise | at most 10 |  | uV |  |  |  | not measured |
+| largest spur at the output | at most -60 | -71 | dBc | tt | -71 | -71 | met (stretch) |
