@@ -17,7 +17,7 @@ BEGIN = "<!-- datasheet table: begin -->"
 END = "<!-- datasheet table: end -->"
 CORNER_COLUMNS = ("tt", "ss", "ff")
 
-# View of each bench's figures
+# View of each bench's figures, by bench name
 VIEWS = {
     "vco": "extracted ring, other blocks on their schematics",
     "loop": "extracted ring, other blocks on their schematics",
@@ -138,7 +138,7 @@ def read_run(folder, config_path, views):
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise DatasheetError(f"{folder}/report.json: no spec check")
 
-    # Rows of the configuration, in sign-off's order
+    # Read the configuration's rows, in sign-off's order
     corners, specs = read_config(config_path or ROOT / "signoff" / f"{name}.toml")
     rows = []
     for entry in specs:
@@ -148,14 +148,14 @@ def read_run(folder, config_path, views):
         rows.append(Row(entry["name"], bench, entry.get("unit", ""), entry.get("about") or entry["name"],
                         bool(entry.get("stretch"))))
 
-    # Limit and status from sign-off's table
+    # Take each limit and status from sign-off's table
     lines = table_lines(folder / "spec" / "table.md")
     if [line[0] for line in lines] != [row.about for row in rows]:
         raise DatasheetError(f"{folder}/spec/table.md does not list the rows of {name} in their order")
     for row, line in zip(rows, lines):
         row.limit, row.status = line[1], line[7]
 
-    # Pending items and failures from the report
+    # Mark the pending rows from the report's items
     by_name = {row.name: row for row in rows}
     for item in spec["items"]:
         base = item.get("name", "").split("/")[0]
@@ -168,7 +168,7 @@ def read_run(folder, config_path, views):
             if not by_name[base].pending and by_name[base].status == "met":
                 raise DatasheetError(f"{name}: row {base} fails as {item.get('text')!r} but its table says met")
 
-    # Figures at each corner
+    # Collect the figures at each corner
     values = read_values(folder / "spec" / "values.csv")
     if unknown := set(values) - set(by_name):
         raise DatasheetError(f"{name}: values of unknown rows {sorted(unknown)}")
@@ -349,7 +349,7 @@ def main(argv=None):
         parser.error(f"--commit takes a commit hash, not {arguments.commit!r}")
 
     try:
-        # Views and configurations
+        # Read the views and configurations
         views = dict(VIEWS)
         for entry in arguments.view:
             bench, _, words = entry.partition("=")
@@ -363,7 +363,7 @@ def main(argv=None):
                 raise DatasheetError(f"--config {entry!r} is not NAME=PATH")
             configs[name] = Path(path)
 
-        # Runs
+        # Read the runs
         runs = []
         for folder in arguments.run:
             print(f"reading {folder} ...", flush=True)
@@ -375,7 +375,7 @@ def main(argv=None):
                   f"{sum(bool(row.pending) for row in run.rows)} pending", flush=True)
             runs.append(run)
 
-        # Table into the datasheet
+        # Write the table into the datasheet
         text = render(runs, pending_rows(arguments.pending), arguments.commit, views)
         write_between_markers(arguments.doc, text)
     except DatasheetError as error:

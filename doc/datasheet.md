@@ -7,32 +7,36 @@ The loop has two phase detectors. A sequential two-flop PFD drives a strong coar
 ## Block diagram
 
 ```
-                 +---------------------------------------------------------+
- ref 100 MHz --->| pll_core                                                |
-                 |                                                         |
-                 |  pfd_seq --upc,dnc--> cp_coarse --+                     |
-                 |     |                             |                     |
-                 |     +--> range_det --lc,lcb--+    +--> loop_filter      |
-                 |                              |    |    (R1, C1, C2,     |
-                 |  pfd_pre --upf,dnf--> cp_fine -----+     preset)        |
-                 |                                           | vctrl       |
-                 |                                           v             |
-                 |  div4 <-- div678 <-- phase_buf <-- ring_core <-- vco_ctrl
-                 |   |        (fb to      (clock)     4 stages,            |
-                 |   |        both PFDs)              16 bands             |
-                 |   |                                   |                 |
-                 |   |                            phase_buf x8 ------------+---> ph0..ph7
-                 |   |                                                     |
-                 |  bias_gen feeds the pumps, range_det, vco_ctrl and      |
-                 |  the phase buffers                                      |
-                 +---------------------------------------------------------+
-                   | fb4   | lc      ^ pd, band[3:0], sel[1:0], code[1:0],
-                   v       v         | en_c, en_f, preset, psel[1:0]
-                 +---------------------------------------------------------+
- rst_n --------->| pll_ctrl, clocked by ref                                |---> lock, cal_fail
- reg_addr,       |  power-down release, 20 µs wait, band search,           |
- reg_wdata, ---->|  pump code, lock detection                              |---> reg_rdata
- reg_we          +---------------------------------------------------------+
+                 +------------------------------------------------------------+
+ ref 100 MHz --->| pll_core                                                   |
+                 |                                                            |
+                 |  pfd_seq --upc,dnc--+--> cp_coarse ---+                    |
+                 |                     |                 |                    |
+                 |                     +--> range_det    +--> loop_filter     |
+                 |                          lc, lcb to   |    R1, C1, C2,     |
+                 |                          both pumps   |    preset          |
+                 |  pfd_pre --upf,dnf-----> cp_fine -----+         |          |
+                 |                                                 | vctrl    |
+                 |                                                 v          |
+                 |                                             vco_ctrl       |
+                 |                                                 | biases   |
+                 |                                                 v          |
+                 |  div4 <--- div678 <--- phase_buf <-------- ring_core       |
+                 |   |         | fb to    (clock)             4 stages,       |
+                 |   |         | both PFDs                    16 bands        |
+                 |   |                                             |          |
+                 |   |                                       phase_buf x8 ----+--> ph0..ph7
+                 |   |                                                        |
+                 |   |  bias_gen feeds the pumps, range_det, vco_ctrl and     |
+                 |   |  the phase buffers                                     |
+                 +---|---------|----------^-----------------------------------+
+                     | fb4     | lc       | pd, band[3:0], sel[1:0], code[1:0],
+                     v         v          | en_c, en_f, preset, psel[1:0]
+                 +------------------------|-----------------------------------+
+ rst_n --------->| pll_ctrl, clocked by ref                                   |--> lock, cal_fail
+ reg_addr,       |  power-down release, 20 µs wait, band search, pump code,   |
+ reg_wdata, ---->|  lock detection                                            |--> reg_rdata
+ reg_we          +------------------------------------------------------------+
 ```
 
 `pll_core` holds twelve phase buffers on the ring: eight drive the lanes, a ninth clocks the divider, and three dummies balance the ring's load. Every net between its blocks carries an estimated wire load of 0.1 fF/µm of route, and each phase output carries 80 fF of lane wiring and 10 fF of local wire inside the core.
@@ -160,7 +164,7 @@ With `pd` high the core drew 4.44 µA at tt and 4.68 µA at ss, but 145.9 µA at
 
 ## Divide-by-4 acquisition
 
-This mode is being added and is not yet in the figures of this datasheet. A divide-by-4 ahead of the sequential detector widens its range for faster acquisition. You select it with bit 7 (`acq4`) of the control register, and `pll_core` takes it on a new input `acq4`, placed after `psel1` in its pin order. Its rows appear in the sign-off table once its bench lands, and until then it stands as an open item.
+This mode is being added and is not yet in the figures of this datasheet. It puts a divide-by-4 ahead of the sequential detector for faster acquisition. You select it with bit 7 (`acq4`) of the control register, and `pll_core` takes it on a new input `acq4`, placed after `psel1` in its pin order. Its rows appear in the sign-off table once its bench lands, and until then it stands as an open item.
 
 ## Lane loads
 
