@@ -100,7 +100,7 @@ Every output of `pll_ctrl` is a register output except `reg_rdata`. The logic is
 
 Addresses 5 to 7 read 0. After reset the control register selects divide by 8 (800 MHz) with both pumps enabled. To change the output frequency, write `div_sel`. A value that differs from the current one restarts the whole sequence from the 20 µs wait.
 
-With band_override set, the next search takes the band register's band in place of its own search, and still counts the two gain windows for the range check and the pump code. With code_override set, `cp_code` follows the band register's code at once. The result register keeps the search's own choice under either override.
+With band_override set, the next search takes the band register's band in place of its own search, and still counts the two gain windows for the range check and the pump code. With code_override set, `cp_code` follows the band register's code at once. The result register keeps the search's own choice under either override. The state field of the status register reads as follows:
 
 | State | Name | Meaning |
 |---|---|---|
@@ -194,7 +194,7 @@ The drawn ring core, 49.35 x 75.42 µm, drawn from the GDS by `scripts/plot_layo
 
 ## Sign-off figures
 
-The table holds every row that sign-off judges: the specification's rows, the project's own design rows and the ring core's own rows. Each figure is given at every corner the row is judged at, as the least to the greatest value where a bench prints several (one a lock point or a mismatch sample). The view says whether the figure comes from the loop model, the schematic or the extracted ring layout. The second table lists every open item with its reason as it stands in sign-off's pending list, and each reason names the runs that gave its figures.
+The table holds every row that sign-off judges: the specification's rows, the project's own design rows and the ring core's own rows. Each figure is given at every corner the row is judged at. Where a bench prints several values at a corner, one for each lock point or mismatch sample, the table gives the least to the greatest. The view says whether the figure comes from the loop model, the schematic or the extracted ring layout. The second table lists every open item with its reason as it stands in sign-off's pending list, and each reason names the runs that gave its figures.
 
 <!-- datasheet table: begin -->
 <!-- datasheet table: end -->
