@@ -28,6 +28,7 @@ VIEWS = {
     "logic": "RTL in Icarus against the model",
     "flow": "routed netlist of the logic",
     "ring": "extracted ring",
+    "lane": "extracted ring, other blocks on their schematics, met3 lane lines and sampler pins",
 }
 
 
@@ -70,18 +71,31 @@ def read_json(path):
     return data
 
 
-def read_config(path, seen=()):
+def source_text(path, commit):
+    """A project file as the commit holds it, or as it stands where no commit is given."""
+    if commit is None:
+        try:
+            return (ROOT / path).read_text()
+        except OSError as error:
+            raise DatasheetError(f"{path}: unreadable ({error})") from None
+    shown = subprocess.run(["git", "-C", str(ROOT), "show", f"{commit}:{path}"], capture_output=True)
+    if shown.returncode:
+        raise DatasheetError(f"{path} of commit {commit}: {shown.stderr.decode().strip()}")
+    return shown.stdout.decode()
+
+
+def read_config(path, commit, seen=()):
     """Corners and [[spec]] rows of a configuration, the included files' first."""
-    try:
-        config = tomllib.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{path}: unreadable configuration ({error})") from None
-    if path.resolve() in seen:
+    if str(path) in seen:
         raise DatasheetError(f"{path} includes itself")
+    try:
+        config = tomllib.loads(source_text(path, commit))
+    except ValueError as error:
+        raise DatasheetError(f"{path}: unreadable configuration ({error})") from None
     corners, specs = [], []
     included = config.get("include", [])
     for other in [included] if isinstance(included, str) else included:
-        more_corners, more_specs = read_config(ROOT / other, (*seen, path.resolve()))
+        more_corners, more_specs = read_config(other, commit, (*seen, str(path)))
         corners += more_corners
         specs += more_specs
     known = {corner["name"] for corner in corners}
@@ -124,8 +138,9 @@ def read_values(path):
     return values
 
 
-def read_run(folder, config_path, views):
-    """One configuration's finished run, every row placed."""
+def read_run(folder, config_path, views, commit):
+    """One configuration's finished run, every row placed. The configuration is read as the run's
+    commit holds it, unless its file is given."""
     report = read_json(folder / "report.json")
     name = report.get("name")
     checks = report.get("checks")
@@ -139,7 +154,10 @@ def read_run(folder, config_path, views):
         raise DatasheetError(f"{folder}/report.json: no spec check")
 
     # Read the configuration's rows, in sign-off's order
-    corners, specs = read_config(config_path or ROOT / "signoff" / f"{name}.toml")
+    if config_path:
+        corners, specs = read_config(config_path, None)
+    else:
+        corners, specs = read_config(f"signoff/{name}.toml", commit)
     rows = []
     for entry in specs:
         bench = str(entry.get("figure", "")).rpartition(".")[0]
@@ -308,7 +326,8 @@ def render(runs, pending, commit, views):
                 raise DatasheetError(f"{run.name}: row {row.name} has figures at {sorted(extra)}, which the table has no column for")
             limit = f"{row.limit} {row.unit}".strip() if row.limit != "no limit" else "none"
             bench = f"{row.bench} bench" + (f" of {run.name}" if run.name != runs[0].name else "")
-            cells = [f"`{row.name}`: {row.about}", limit, *[corner_cell(row, corner) for corner in CORNER_COLUMNS],
+            about = row.about.split(". ")[0]
+            cells = [f"`{row.name}`: {about}", limit, *[corner_cell(row, corner) for corner in CORNER_COLUMNS],
                      status_cell(row), f"{bench}, {views[row.bench]}"]
             out.append("| " + " | ".join(escape(cell) for cell in cells) + " |")
     out.append("")
@@ -361,14 +380,14 @@ def main(argv=None):
             name, _, path = entry.partition("=")
             if not path:
                 raise DatasheetError(f"--config {entry!r} is not NAME=PATH")
-            configs[name] = Path(path)
+            configs[name] = Path(path).resolve()
 
         # Read the runs
         runs = []
         for folder in arguments.run:
             print(f"reading {folder} ...", flush=True)
             name = read_json(folder / "report.json").get("name")
-            run = read_run(folder, configs.get(name), views)
+            run = read_run(folder, configs.get(name), views, arguments.commit)
             if not arguments.no_commit_check:
                 check_commit(run, arguments.commit)
             print(f"{run.name}: SIGNOFF {run.verdict}, {len(run.rows)} rows, "

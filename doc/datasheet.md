@@ -31,7 +31,7 @@ The loop has two phase detectors. A sequential two-flop PFD drives a strong coar
                  |   |  the phase buffers                                     |
                  +---|---------|----------^-----------------------------------+
                      | fb4     | lc       | pd, band[3:0], sel[1:0], code[1:0],
-                     v         v          | en_c, en_f, preset, psel[1:0]
+                     v         v          | en_c, en_f, preset, psel[1:0], acq4
                  +------------------------|-----------------------------------+
  rst_n --------->| pll_ctrl, clocked by ref                                   |--> lock, cal_fail
  reg_addr,       |  power-down release, 20 µs wait, band search, pump code,   |
@@ -56,7 +56,7 @@ The loop has two phase detectors. A sequential two-flop PFD drives a strong coar
 | en_c, en_f | in | coarse and fine pump enables |
 | preset | in | holds vctrl at the `psel` level and the range detector in coarse mode |
 | psel0, psel1 | in | preset level 1/3, 1/2 or 2/3 of VDD for codes 0 to 2 |
-| acq4 | in | divide-by-4 acquisition, see below (being added) |
+| acq4 | in | divided acquisition: the sequential detector's inputs divided by 4 and the range detector's thresholds a quarter of their normal ones |
 | ph0 to ph7 | out | the eight phases, ph0 to ph3 from ring nodes p1 to p4 and ph4 to ph7 from n1 to n4 |
 | fb4 | out | divider output divided by 4, to `pll_ctrl` |
 | lc | out | range detector output, high in fine mode |
@@ -82,6 +82,7 @@ The loop has two phase detectors. A sequential two-flop PFD drives a strong coar
 | en_c, en_f | out | to en_c, en_f |
 | preset | out | to preset |
 | psel[1:0] | out | to psel0, psel1 |
+| acq4 | out | to acq4, follows control bit 7 while the pumps are off |
 | pd | out | to pd, high only in reset and the cycle after it |
 | lock | out | lock detected |
 | cal_fail | out | band search failed |
@@ -92,9 +93,9 @@ Every output of `pll_ctrl` is a register output except `reg_rdata`. The logic is
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0), acq4 (7, being added) | 0x0e |
+| 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0), acq4 (7) | 0x0e |
 | 1 | band | band[3:0] (3:0), cp_code[1:0] (5:4), used under the overrides | 0x00 |
-| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), bits 7:5 read 0 | 0x00 |
+| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), the `acq4` output (5), bits 7:6 read 0 | 0x00 |
 | 3 | gain, read only | c_hi − c_lo of the band the search ended on, saturated to 0 and 255 | 0x00 |
 | 4 | result, read only | band[3:0] (3:0) that the last search ended on, cp_code[1:0] (5:4) that the last successful search set | 0x10 |
 
@@ -162,13 +163,19 @@ The control logic's power is reported apart. The routed `pll_ctrl` drew 2.12 mW 
 
 With `pd` high the core drew 4.44 µA at tt and 4.68 µA at ss, but 145.9 µA at ff (powerdown deck on the extracted ring, commit 98c688a). At the fast corner and -40 °C the dynamic nodes of the divider and the precharge PFD rest near mid-rail with their clocks still, and neither block has a power-down input yet.
 
-## Divide-by-4 acquisition
+## Divided acquisition
 
-This mode is being added and is not yet in the figures of this datasheet. It puts a divide-by-4 ahead of the sequential detector for faster acquisition. You select it with bit 7 (`acq4`) of the control register, and `pll_core` takes it on a new input `acq4`, placed after `psel1` in its pin order. Its rows appear in the sign-off table once its bench lands, and until then it stands as an open item.
+Bit 7 of the control register (`acq4`) selects a divided acquisition. With `acq4` high the sequential detector compares every fourth reference edge with every fourth feedback edge, so its range grows to four reference periods and the coarse pump acts once every four cycles. The range detector then hands over at a quarter of its normal duty thresholds, which is the same time error. The precharge detector and the fine pump are not divided. In `pll_core` a divide-by-4 on the reference matches `fb4`, and both inputs of the sequential detector pass through one kit multiplexer each in either mode, so their paths match.
+
+The `acq4` output of `pll_ctrl` follows the register bit while the pumps are off and holds while they run (ACQUIRE, LOCKED and REACQUIRE). A search therefore takes the bit as it stands when the pumps start, and every acquisition until the pumps next stop uses it, including the re-acquisition after a loss of lock. A write while the loop runs reads back at once, but takes effect and shows in bit 5 of the status register only at the next search. Write the restart bit with it to apply it at once. The mode never changes with the pumps on, because the phases of the two dividers are arbitrary at that moment and up to two reference periods would lie between the divided edges, which would throw a loop in fine mode back into acquisition.
+
+The model bench prints the lock time in both modes at every lock point (`lock_time_us` and `lock_time_acq4_us`). Their figures reach the sign-off table with the first sign-off run that includes the mode.
 
 ## Lane loads
 
-Each phase buffer drives 80 fF of lane wiring and a sampler's clock pin. `pll_core` carries the 80 fF and 10 fF of local wire on every phase output as kit MIM capacitors, and the phases bench loads its converters with the lane loads. A bench of the phase buffers on their lane loads, with the sampler pin, is being added. Its rows appear in the sign-off table once it lands, and until then it stands as an open item.
+Each phase buffer drives 80 fF of lane wiring and a sampler's clock pin. `pll_core` carries the 80 fF and 10 fF of local wire on every phase output as kit MIM capacitors, and the phases bench loads its converters with the same capacitors.
+
+The lane bench runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply of their own, so that their current is read apart from the ring's. Each phase drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch. Its rows hold the slowest 20 to 80% rise and fall at the sampler pins, the duty cycle there and the buffers' supply current, and their figures are in the sign-off table once a sign-off run includes the bench. Budget the buffers' supply current from the `lane_buffer_current` row, which covers the divider's clock buffer and the three dummies as well as the eight lanes.
 
 ## Plots
 
