@@ -113,3 +113,12 @@ def test_run_of_another_commit_fails(tmp_path, capsys):
     assert "the run read another pytest.ini" in capsys.readouterr().err
     (run / "report.json").write_text(report.replace("0" * 64, "e" * 64).replace('"pytest.ini"', '"build/no_such_file"'))
     assert datasheet.main(arguments) == 0
+
+
+def test_open_item_of_no_row_fails(tmp_path, capsys):
+    print("checking that an open item naming no row can't be placed")
+    pending = tmp_path / "pending"
+    pending.write_text((CASES / "datasheet_pending").read_text() + "demo:spec:gian  a row name spelt wrong\n")
+    status, _ = generate(tmp_path, "datasheet_run", "--view", "amp=schematic", "--pending", str(pending))
+    assert status == 1
+    assert "open item demo:spec:gian names no row of demo" in capsys.readouterr().err
