@@ -21,12 +21,16 @@ xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 * Dividers on the loads that pll_core gives them
 xdiv678 vdd 0 clk sel0 sel1 fb div678
 xdiv4 vdd 0 fb fb4 div4
-xpfdseq vdd 0 low fb upc dnc pfd_seq
+* sequential detector behind its undivided mux input, as in pll_core
+xmuxfb fb fb4 low 0 0 vdd vdd fbseq sky130_fd_sc_hd__mux2_1
+xpfdseq vdd 0 low fbseq upc dnc pfd_seq
 xpfdpre vdd 0 low fb upf upfb dnf dnfb pfd_pre
 * divider clock 50 um, feedback 200 um, fb4 200 um
 xwclk clk 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 xwfb fb 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
 xwfb4 fb4 0 sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16
+* fb4 to its mux, 50 um
+xwfb4mux fb4 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
 * synchroniser flop of the logic on fb4
 xsync low fb4 0 0 vdd vdd synced sky130_fd_sc_hd__dfxtp_1
 

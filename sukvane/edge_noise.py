@@ -742,7 +742,8 @@ def converter_noise(folder, includes, vdd, band, vctrl, carrier_hz, frequency, t
 
 def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis, state=None, temp=None):
     """Deck of copies of div678 at N = 8, each clocked through its own kit buffer and loaded by
-    both detectors, div4 and the feedback route as pll_core places them.
+    the sequential detector's mux, the precharge detector, div4 and the feedback route as pll_core
+    places them, with the mux in its undivided state.
 
     state, when given, maps every node of copy 0 and every shared node to its voltage, and each
     copy starts from it under its own names."""
@@ -757,7 +758,8 @@ def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis
         lines += ["", f"xclockbuf_{copy} clocksrc vss vss vdd vdd clk_{copy} {DIVIDER_CLOCK_BUFFER}",
                   f"xwclk_{copy} clk_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
                   f"xdiv_{copy} vdd vss clk_{copy} sel0 sel1 fb_{copy} div678",
-                  f"xpfdseq_{copy} vdd vss ref fb_{copy} upc_{copy} dnc_{copy} pfd_seq",
+                  f"xmuxfb_{copy} fb_{copy} fb4_{copy} sel0 vss vss vdd vdd fbseq_{copy} sky130_fd_sc_hd__mux2_1",
+                  f"xpfdseq_{copy} vdd vss ref fbseq_{copy} upc_{copy} dnc_{copy} pfd_seq",
                   f"xpfdpre_{copy} vdd vss ref fb_{copy} upf_{copy} upfb_{copy} dnf_{copy} dnfb_{copy} pfd_pre",
                   f"xdiv4_{copy} vdd vss fb_{copy} fb4_{copy} div4",
                   f"xwfb_{copy} fb_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
@@ -941,7 +943,8 @@ def clock_edges(folder, includes, vdd, band, vctrl, carrier_hz, temp=None):
               "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
               f"xwclk {CLOCK_CONVERTER} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
               f"xdiv vdd vss {CLOCK_CONVERTER} sel0 sel1 fb div678",
-              "xpfdseq vdd vss ref fb upc dnc pfd_seq", "xpfdpre vdd vss ref fb upf upfb dnf dnfb pfd_pre",
+              "xmuxfb fb fb4 sel0 vss vss vdd vdd fbseq sky130_fd_sc_hd__mux2_1",
+              "xpfdseq vdd vss ref fbseq upc dnc pfd_seq", "xpfdpre vdd vss ref fb upf upfb dnf dnfb pfd_pre",
               "xdiv4 vdd vss fb fb4 div4", "xwfb fb vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
     step = period / STEPS_PER_CYCLE
     stop = SETTLE + 2 * DIVIDER_RATIO * period
