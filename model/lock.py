@@ -44,15 +44,18 @@ def settled_index(errors, lc, band=LOCK_BAND_S, hold=HOLD_CYCLES):
     return first
 
 
-def lock_run(params, band, code, divide, start_error_s, cycles=MAX_CYCLES):
+def lock_run(params, band, code, divide, start_error_s, cycles=MAX_CYCLES, acq4=False):
     """Release preset at mid-rail in coarse mode with a first feedback edge start_error_s
-    before the reference edge, and run until the error has held within the band."""
+    before the reference edge, and run until the error has held within the band.
+
+    With acq4 the sequential detector runs divided by 4 throughout, and start_error_s,
+    which may then span several periods, lies between the divided edges."""
     loop = SampledLoop(params)
-    loop.set_controls(band, divide, code, False, False, True, 1)
+    loop.set_controls(band, divide, code, False, False, True, 1, acq4=acq4)
     for _ in range(PRESET_CYCLES):
         loop.step()
     loop.start(loop.vctrl, False, start_error_s)
-    loop.set_controls(band, divide, code, True, True, False, 1)
+    loop.set_controls(band, divide, code, True, True, False, 1, acq4=acq4)
 
     # Step until settled or out of cycles
     errors, vctrl, modes = [], [], []
@@ -70,8 +73,21 @@ def lock_run(params, band, code, divide, start_error_s, cycles=MAX_CYCLES):
     return LockRun(time, start_error_s, np.array(errors), np.array(vctrl), np.array(modes))
 
 
-def lock_time(params, band, code, divide, starts=STARTS):
-    """Worst lock time over first errors spread evenly across one reference period."""
-    period = 1 / params.fref_hz
-    runs = [lock_run(params, band, code, divide, (k / starts - 0.5) * period) for k in range(starts)]
+def start_errors(params, starts=STARTS, periods=1):
+    """First errors spread evenly across a span of whole reference periods, centred on zero."""
+    return [(k / starts - 0.5) * periods / params.fref_hz for k in range(starts)]
+
+
+def lock_runs(params, band, code, divide, errors, acq4=False):
+    return [lock_run(params, band, code, divide, error, acq4=acq4) for error in errors]
+
+
+def worst(runs):
+    if not runs:
+        raise LockError("no lock runs to judge")
     return max(runs, key=lambda run: run.lock_time_s)
+
+
+def lock_time(params, band, code, divide, starts=STARTS, acq4=False):
+    """Worst lock time over first errors spread evenly across one reference period."""
+    return worst(lock_runs(params, band, code, divide, start_errors(params, starts), acq4))

@@ -172,6 +172,13 @@ class SampledLoop:
     Optimum Design of Charge Pump PLL with Dual Phase Frequency Detectors",
     section 2.2. Under preset the pumps are off and C1 charges toward the psel
     level through the ladder, so a level change takes a few hundred ns to settle.
+
+    With acq4 the sequential detector compares every fourth reference edge with
+    every fourth feedback edge, through two div4 counters that always run, as
+    in figure 12 of section 2.3 of that paper. Its pulse then carries the time
+    between the divided edges, up to four periods, once every four cycles, and
+    the range detector compares its filtered duty with the acq4 thresholds. The
+    fine pump still follows every edge.
     """
 
     def __init__(self, params):
@@ -188,6 +195,7 @@ class SampledLoop:
         self.band, self.divide, self.code = min(self.curves), 8, 1
         self.en_coarse = self.en_fine = False
         self.preset, self.psel, self.pd = True, 1, False
+        self.acq4 = False
 
         # Filter held at mid-rail, range detector in coarse mode
         self.mean_v = self.p.vdd / 2
@@ -209,9 +217,14 @@ class SampledLoop:
         self.up_since = self.dn_since = 0.0
         self.reset_at = None
 
+        # Divided detector flops, and the edges left to each divided edge
+        self.divided_up = self.divided_dn = False
+        self.divided_reset_at = None
+        self.ref_left = self.fb_left = 1
+
     # Controls
 
-    def set_controls(self, band, divide, code, en_coarse, en_fine, preset, psel, pd=False):
+    def set_controls(self, band, divide, code, en_coarse, en_fine, preset, psel, pd=False, acq4=False):
         if band not in self.curves:
             raise LoopError(f"band {band} was not tuned, so the model has no curve for it")
         if divide not in DIVIDES:
@@ -223,6 +236,9 @@ class SampledLoop:
         self.band, self.divide, self.code = int(band), int(divide), int(code)
         self.en_coarse, self.en_fine = bool(en_coarse), bool(en_fine)
         self.preset, self.psel, self.pd = bool(preset), int(psel), bool(pd)
+        if bool(acq4) != self.acq4:
+            self._clear_divided()
+        self.acq4 = bool(acq4)
         if self.preset:
             self._hold_range()
 
@@ -232,15 +248,27 @@ class SampledLoop:
 
     def start(self, vctrl_v, lc, phase_error_s):
         """Place the loop at vctrl with both capacitors charged, in a mode, with a
-        feedback edge phase_error_s before a reference edge."""
+        divided feedback edge phase_error_s before a divided reference edge.
+
+        The error may span several periods. The undivided detectors see it less
+        the nearest whole number of periods, and the divided detector whole."""
         self.mean_v, self.difference_v = float(vctrl_v), 0.0
         self.lc = bool(lc)
         self.range_v = 0.0 if self.lc else 1.0
         self.up = self.dn = False
         self.reset_at = None
+        self._clear_divided()
+
+        # Split the error into whole periods and the rest
+        periods = math.floor(float(phase_error_s) / self.period + 0.5)
+        remainder = float(phase_error_s) - periods * self.period
+
+        # Divide the edges so that both divided edges lie ahead, periods apart
+        self.ref_left = 1 + max(periods, 0)
+        self.fb_left = 1 + max(-periods, 0)
 
         # Skip a reference edge if its feedback edge would lie in the past
-        edge = self.next_ref - float(phase_error_s)
+        edge = self.next_ref - remainder
         while edge < self.t:
             edge += self.period
             self.next_ref += self.period
@@ -265,6 +293,17 @@ class SampledLoop:
     def _hold_range(self):
         self.range_v = 1.0
         self.lc = False
+
+    def _clear_divided(self):
+        self.divided_up = self.divided_dn = False
+        self.divided_reset_at = None
+
+    @property
+    def sequential(self):
+        """Up and down of the sequential detector, whose inputs are divided by 4 with acq4."""
+        if self.acq4:
+            return self.divided_up, self.divided_dn
+        return self.up, self.dn
 
     def _trajectory(self, span, current):
         """mean_v and difference_v after span (a number or an array) at a constant pump
@@ -292,8 +331,8 @@ class SampledLoop:
         if not self.lc:
             if not self.en_coarse:
                 return 0.0
-            return (self.p.coarse_up_a[self.code] * self.up
-                    - self.p.coarse_dn_a[self.code] * self.dn)
+            up, dn = self.sequential
+            return self.p.coarse_up_a[self.code] * up - self.p.coarse_dn_a[self.code] * dn
         if not self.en_fine:
             return 0.0
         up, dn = self.fine_currents()
@@ -310,6 +349,8 @@ class SampledLoop:
         times = []
         if self.reset_at is not None:
             times.append(self.reset_at)
+        if self.acq4 and self.divided_reset_at is not None:
+            times.append(self.divided_reset_at)
         if self.lc and not self.preset:
             half = self.p.dead_zone_s / 2
             if self.up and not self.dn and self.up_since + half > t:
@@ -378,7 +419,7 @@ class SampledLoop:
                 self._hold_range()
             current = self._current(self.t)
             until = min(stop, self._next_event(self.t))
-            pulse = (self.up or self.dn) and not self.preset
+            pulse = any(self.sequential) and not self.preset
             if self._advance(until, current, pulse):
                 self._feedback_edge()
                 edges.append(self.t)
@@ -388,6 +429,8 @@ class SampledLoop:
             if self.reset_at is not None and self.t >= self.reset_at:
                 self.up = self.dn = False
                 self.reset_at = None
+            if self.divided_reset_at is not None and self.t >= self.divided_reset_at:
+                self._clear_divided()
         if self.preset:
             self._hold_range()
 
@@ -401,11 +444,29 @@ class SampledLoop:
         if self.up and self.reset_at is None:
             self.reset_at = self.t + self.p.reset_delay_s
 
+        # Every fourth edge reaches the divided detector
+        self.fb_left -= 1
+        if self.fb_left == 0:
+            self.fb_left = 4
+            if self.acq4:
+                self.divided_dn = True
+                if self.divided_up and self.divided_reset_at is None:
+                    self.divided_reset_at = self.t + self.p.reset_delay_s
+
     def _reference_edge(self):
         if not self.up:
             self.up, self.up_since = True, self.t
         if self.dn and self.reset_at is None:
             self.reset_at = self.t + self.p.reset_delay_s
+
+        # Every fourth edge reaches the divided detector
+        self.ref_left -= 1
+        if self.ref_left == 0:
+            self.ref_left = 4
+            if self.acq4:
+                self.divided_up = True
+                if self.divided_dn and self.divided_reset_at is None:
+                    self.divided_reset_at = self.t + self.p.reset_delay_s
 
     # Stepping
 
@@ -435,11 +496,15 @@ class SampledLoop:
         self.next_ref = stop
 
         # Hand over between pumps once a cycle
+        if self.acq4:
+            enter, leave = self.p.range_enter_duty_acq4, self.p.range_leave_duty_acq4
+        else:
+            enter, leave = self.p.range_enter_duty, self.p.range_leave_duty
         if self.preset:
             self.lc = False
-        elif self.lc and self.range_v > self.p.range_leave_duty:
+        elif self.lc and self.range_v > leave:
             self.lc = False
-        elif not self.lc and self.range_v < self.p.range_enter_duty:
+        elif not self.lc and self.range_v < enter:
             self.lc = True
 
         nearest = before if reference - before <= after - reference else after

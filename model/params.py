@@ -22,7 +22,9 @@ class LoopParams:
     pfd_gain is the fine path's charge per second of phase offset at pump
     code 01 (an equivalent current in A), as the pfd bench fits it outside
     the dead zone. range_enter_duty and range_leave_duty are fractions of a
-    reference period. reset_delay_s is the sequential detector's reset pulse,
+    reference period, and range_enter_duty_acq4 and range_leave_duty_acq4 the
+    same thresholds with acq4 high, where the range detector filters the pulses
+    of the divided sequential detector. reset_delay_s is the sequential detector's reset pulse,
     and fine_bleed_a the fine pump's bleed from vctrl in fine mode.
     """
 
@@ -39,6 +41,8 @@ class LoopParams:
     pfd_gain: float
     range_enter_duty: float
     range_leave_duty: float
+    range_enter_duty_acq4: float
+    range_leave_duty_acq4: float
     range_tau_s: float
     r1_ohm: float
     c1_f: float
@@ -90,11 +94,13 @@ def check(params):
             raise ParamsError(f"{name} must be positive at every code")
         setattr(params, name, [float(value) for value in values])
 
-    # Range detector thresholds
-    enter = _number(params.range_enter_duty, "range_enter_duty")
-    leave = _number(params.range_leave_duty, "range_leave_duty")
-    if not 0 < enter < leave < 1:
-        raise ParamsError("range thresholds must satisfy 0 < enter < leave < 1")
+    # Range detector thresholds, undivided and divided
+    for suffix in ("", "_acq4"):
+        enter = _number(getattr(params, f"range_enter_duty{suffix}"), f"range_enter_duty{suffix}")
+        leave = _number(getattr(params, f"range_leave_duty{suffix}"), f"range_leave_duty{suffix}")
+        if not 0 < enter < leave < 1:
+            raise ParamsError(f"range thresholds{' with acq4' if suffix else ''} must satisfy "
+                              "0 < enter < leave < 1")
 
     # Tuning curves
     # A set may carry only the bands that were tuned

@@ -67,7 +67,8 @@ def block_figures_of(fine_ua=20.0):
     pump["fine_leak_ua"] = [0.0]
     return {"pump": pump,
             "pfd": {"dead_zone_ps": [5.0], "pfd_gain_ua": [20.0], "reset_gate_to_release_ps": [200.0]},
-            "range": {"enter_fine_pct": [20.0], "leave_fine_pct": [35.0]},
+            "range": {"enter_fine_pct": [20.0], "leave_fine_pct": [35.0], "enter_fine_acq4_pct": [4.9],
+                      "leave_fine_acq4_pct": [8.6]},
             "range_tau_s": 150e-9,
             "filter": {"r1_kohm": [15.0], "c1_pf": [25.0], "c2_pf": [1.0]},
             "div": {"max_clock_mhz": [2000.0]}}
@@ -160,3 +161,26 @@ def test_rows_tuning_names_what_was_left_out():
 def test_an_unknown_option_is_refused():
     with pytest.raises(SystemExit):
         bench.main(["--recrd"])
+
+
+def test_model_parameters_take_the_divided_thresholds():
+    from sukvane import search_tuning
+    tuning = search_tuning.tune_search(fake_simulator([]), 1.8)
+    params = bench.build_params(block_figures_of(), tuning.curves(), 1.8, "tt", 27.0, "test")
+    assert params.range_enter_duty == pytest.approx(0.2) and params.range_leave_duty == pytest.approx(0.35)
+    assert params.range_enter_duty_acq4 == pytest.approx(0.049)
+    assert params.range_leave_duty_acq4 == pytest.approx(0.086)
+
+    # A range deck without the divided thresholds stops the bench
+    figures = block_figures_of()
+    del figures["range"]["leave_fine_acq4_pct"]
+    with pytest.raises(bench.BenchError, match="leave_fine_acq4_pct"):
+        bench.build_params(figures, tuning.curves(), 1.8, "tt", 27.0, "test")
+
+
+def test_divided_runs_add_four_periods_of_starts():
+    from test_model_cases import params
+    near, divided = bench.lock_starts(params())
+    assert near == pytest.approx([(k - 4) * 1.25e-9 for k in range(8)])
+    assert divided[:8] == near
+    assert divided[8:] == pytest.approx([(k - 4) * 5e-9 for k in range(8)])

@@ -22,7 +22,7 @@ def params(**changes):
                   fine_up_a=[15e-6, 20e-6, 25e-6, 30e-6], fine_dn_a=[15e-6, 20e-6, 25e-6, 30e-6],
                   coarse_up_a=[37.5e-6, 50e-6, 62.5e-6, 75e-6], coarse_dn_a=[37.5e-6, 50e-6, 62.5e-6, 75e-6],
                   dead_zone_s=5e-12, pfd_gain=20e-6, range_enter_duty=0.2, range_leave_duty=0.35,
-                  range_tau_s=150e-9, r1_ohm=15e3, c1_f=25e-12, c2_f=1e-12, divider_max_hz=2e9,
+                  range_enter_duty_acq4=0.05, range_leave_duty_acq4=0.0875, range_tau_s=150e-9, r1_ohm=15e3, c1_f=25e-12, c2_f=1e-12, divider_max_hz=2e9,
                   temp_c=27.0, reset_delay_s=200e-12, fine_bleed_a=0.0)
     values.update(changes)
     return LoopParams(**values)

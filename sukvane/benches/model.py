@@ -32,6 +32,9 @@ WINDOW_STEP = 0.1
 MOVED_STEP = 0.2
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
+# Starts of the divided mode across its detector's range of four periods
+ACQ4_PERIODS = 4
+
 # Range detector step
 JITTER_DIVIDE = 8
 RANGE_STOP = 1.2e-6
@@ -189,6 +192,8 @@ def build_params(figures, curves, vdd, corner, temp, commit, tuning=TUNING):
         reset_delay_s=one(figures, "pfd", "reset_gate_to_release_ps") * 1e-12,
         range_enter_duty=one(figures, "range", "enter_fine_pct") / 100,
         range_leave_duty=one(figures, "range", "leave_fine_pct") / 100,
+        range_enter_duty_acq4=one(figures, "range", "enter_fine_acq4_pct") / 100,
+        range_leave_duty_acq4=one(figures, "range", "leave_fine_acq4_pct") / 100,
         range_tau_s=figures["range_tau_s"],
         r1_ohm=one(figures, "filter", "r1_kohm") * 1e3,
         c1_f=one(figures, "filter", "c1_pf") * 1e-12,
@@ -199,6 +204,24 @@ def build_params(figures, curves, vdd, corner, temp, commit, tuning=TUNING):
 
 def code_name(code):
     return f"{code >> 1}{code & 1}"
+
+
+def lock_starts(params):
+    """First errors of the undivided runs, and of the divided runs, which add starts across the
+    divided detector's four periods to the same ones."""
+    near = lock.start_errors(params)
+    return near, near + lock.start_errors(params, periods=ACQ4_PERIODS)
+
+
+def describe_starts(params):
+    near, divided = lock_starts(params)
+    wide = divided[len(near):]
+
+    def span(errors):
+        step = (errors[1] - errors[0]) * 1e9
+        return f"{errors[0] * 1e9:+.2f} to {errors[-1] * 1e9:+.2f} ns in steps of {step:.2f} ns"
+    print(f"lock_time_us covers first errors of {span(near)}, lock_time_acq4_us the same and "
+          f"{span(wide)} between the divided edges, each the worst of its runs")
 
 
 def lock_point(params, band, code, divide, where, diagnostic=False):
@@ -220,20 +243,35 @@ def lock_point(params, band, code, divide, where, diagnostic=False):
         coarse = linear.pump_figures(params, model, band, code, divide, vctrl, "coarse")
     except linear.LinearError as error:
         return [f"N = {divide} {where}: {error}"]
-    run = lock.lock_time(params, band, code, divide)
+    near, wide = lock_starts(params)
+    run = lock.worst(lock.lock_runs(params, band, code, divide, near))
+    divided_runs = lock.lock_runs(params, band, code, divide, wide, acq4=True)
+    divided = lock.worst(divided_runs)
     values = [("fine_bw_mhz", fine.bandwidth_hz / 1e6, 3), ("fine_pm_deg", fine.phase_margin_deg, 2),
               ("coarse_bw_mhz", coarse.bandwidth_hz / 1e6, 3), ("coarse_pm_deg", coarse.phase_margin_deg, 2)]
     if math.isfinite(run.lock_time_s):
         values.append(("lock_time_us", run.lock_time_s * 1e6, 3))
+    if math.isfinite(divided.lock_time_s):
+        values.append(("lock_time_acq4_us", divided.lock_time_s * 1e6, 3))
+        if math.isfinite(run.lock_time_s):
+            values.append(("lock_time_acq4_ratio", divided.lock_time_s / run.lock_time_s, 2))
     if diagnostic:
         print("diagnostic only, " + ", ".join(f"{name} {value:.{digits}f}" for name, value, digits in values))
     else:
         for name, value, digits in values:
             print(f"{name} = {value:.{digits}f}")
-    if math.isfinite(run.lock_time_s):
-        return []
-    return [f"N = {divide} {where}: no lock within {lock.MAX_CYCLES / params.fref_hz * 1e6:.0f} us "
-            f"from a first error of {run.start_error_s * 1e9:+.2f} ns"]
+    print(f"acq4: {lock.worst(divided_runs[:len(near)]).lock_time_s * 1e6:.3f} us over the one-period "
+          f"starts, {lock.worst(divided_runs[len(near):]).lock_time_s * 1e6:.3f} us over the four-period "
+          f"starts, the worst from {divided.start_error_s * 1e9:+.2f} ns")
+    limit = lock.MAX_CYCLES / params.fref_hz * 1e6
+    problems = []
+    if not math.isfinite(run.lock_time_s):
+        problems.append(f"N = {divide} {where}: no lock within {limit:.0f} us "
+                        f"from a first error of {run.start_error_s * 1e9:+.2f} ns")
+    if not math.isfinite(divided.lock_time_s):
+        problems.append(f"N = {divide} {where}: no lock with acq4 within {limit:.0f} us "
+                        f"from a first error of {divided.start_error_s * 1e9:+.2f} ns")
+    return problems
 
 
 def model_search(figures, tuning, simulate, vdd, corner, temp, commit, divide, moves=True):
@@ -371,6 +409,8 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
     # After a failed search the figures at the nearest end of the code range are
     # printed as a diagnostic, to size the circuit change that would fix it.
     failed = bool(problems)
+    describe_starts(params)
+    started = time.process_time()
     for divide in divides:
         result = results[divide]
         code = nearest_allowed_code(result)
@@ -380,6 +420,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
 
     # Lock points after the temperature moves, with band and code kept
     if not moves:
+        print(f"lock points took {time.process_time() - started:.0f} s of processor time")
         return params, results, problems
     for other in others:
         bands = dict(params.bands)
@@ -391,6 +432,7 @@ def model_part(folder, includes, vdd, corner, temp, jobs, moves=True, niced=True
             if code is None:
                 continue
             problems += lock_point(shifted, result.band, code, divide, f"moved from {temp:g} to {other:g} C", failed)
+    print(f"lock points took {time.process_time() - started:.0f} s of processor time")
     return params, results, problems
 
 

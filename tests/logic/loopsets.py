@@ -41,7 +41,7 @@ def development():
         fine_up_a=[20e-6 * s for s in scale], fine_dn_a=[20e-6 * s for s in scale],
         coarse_up_a=[50e-6 * s for s in scale], coarse_dn_a=[50e-6 * s for s in scale],
         dead_zone_s=5e-12, pfd_gain=20e-6, range_enter_duty=0.2, range_leave_duty=0.35,
-        range_tau_s=150e-9, r1_ohm=15e3, c1_f=25e-12, c2_f=1e-12, divider_max_hz=1.6e9,
+        range_enter_duty_acq4=0.05, range_leave_duty_acq4=0.0875, range_tau_s=150e-9, r1_ohm=15e3, c1_f=25e-12, c2_f=1e-12, divider_max_hz=1.6e9,
         reset_delay_s=200e-12)
 
 
