@@ -16,6 +16,7 @@ module pll_ctrl (
     output logic       en_f,
     output logic       preset,
     output logic [1:0] psel,
+    output logic       acq4,
     output logic       pd,
     output logic       lock,
     output logic       cal_fail
@@ -58,7 +59,7 @@ module pll_ctrl (
 
     // Control and band registers
     logic [1:0] ctrl_div;
-    logic       ctrl_en_c, ctrl_en_f, band_override, code_override;
+    logic       ctrl_en_c, ctrl_en_f, band_override, code_override, ctrl_acq4;
     logic [3:0] override_band;
     logic [1:0] override_code;
 
@@ -116,6 +117,7 @@ module pll_ctrl (
             ctrl_en_f     <= 1'b1;
             band_override <= 1'b0;
             code_override <= 1'b0;
+            ctrl_acq4     <= 1'b0;
             override_band <= 4'd0;
             override_code <= 2'd0;
         end else begin
@@ -125,6 +127,7 @@ module pll_ctrl (
                 ctrl_en_f     <= reg_wdata[3];
                 band_override <= reg_wdata[4];
                 code_override <= reg_wdata[5];
+                ctrl_acq4     <= reg_wdata[7];
             end
             if (write_band) begin
                 override_band <= reg_wdata[3:0];
@@ -416,6 +419,9 @@ module pll_ctrl (
     // Register the outputs so that none glitches on a state change
     // The status register shows the state of these registers, one cycle behind the
     // sequencer, so that its state, lock and cal_fail fields always agree.
+    // acq4 follows its register bit only while the pumps are off and holds while they run,
+    // because switching the sequential detector's inputs with the pumps on would throw a
+    // loop in fine mode back into acquisition with up to two periods between the divided edges.
     logic       pumping;
     logic [2:0] shown_state;
     assign pumping = (state == ACQUIRE) || (state == LOCKED) || (state == REACQUIRE);
@@ -425,6 +431,7 @@ module pll_ctrl (
             pd          <= 1'b1;
             preset      <= 1'b1;
             psel        <= 2'd1;
+            acq4        <= 1'b0;
             en_c        <= 1'b0;
             en_f        <= 1'b0;
             div_sel     <= 2'd2;
@@ -436,6 +443,7 @@ module pll_ctrl (
             pd          <= (state == OFF);
             preset      <= !pumping;
             psel        <= psel_q;
+            acq4        <= pumping ? acq4 : ctrl_acq4;
             en_c        <= pumping && ctrl_en_c;
             en_f        <= pumping && ctrl_en_f;
             div_sel     <= pumping ? ctrl_div : 2'd2;
@@ -451,9 +459,9 @@ module pll_ctrl (
     // Read back
     always_comb begin
         case (reg_addr)
-            3'd0:    reg_rdata = {2'b00, code_override, band_override, ctrl_en_f, ctrl_en_c, ctrl_div};
+            3'd0:    reg_rdata = {ctrl_acq4, 1'b0, code_override, band_override, ctrl_en_f, ctrl_en_c, ctrl_div};
             3'd1:    reg_rdata = {2'b00, override_code, override_band};
-            3'd2:    reg_rdata = {3'b000, shown_state, cal_fail, lock};
+            3'd2:    reg_rdata = {2'b00, acq4, shown_state, cal_fail, lock};
             3'd3:    reg_rdata = gain;
             3'd4:    reg_rdata = {2'b00, cal_code, result_band};
             default: reg_rdata = 8'd0;

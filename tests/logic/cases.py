@@ -24,9 +24,9 @@ STATIC_ERROR_S = 200e-12
 GAIN_SLACK = 2
 
 
-def control_word(divide, en_c=1, en_f=1, band_override=0, code_override=0, restart=0):
+def control_word(divide, en_c=1, en_f=1, band_override=0, code_override=0, restart=0, acq4=0):
     return (div_sel_of(divide) | en_c << 2 | en_f << 3 | band_override << 4
-            | code_override << 5 | restart << 6)
+            | code_override << 5 | restart << 6 | acq4 << 7)
 
 
 def expected_search(params, divide):
@@ -103,7 +103,7 @@ async def search(bench, checks, params, divide, label):
     return expected
 
 
-async def hold_lock(bench, checks, divide, label, cycles=HOLD):
+async def hold_lock(bench, checks, divide, label, cycles=HOLD, acq4=None):
     """Run in lock and check that it holds at N times the reference."""
     drops = 0
     for _ in range(cycles):
@@ -119,9 +119,12 @@ async def hold_lock(bench, checks, divide, label, cycles=HOLD):
     checks.check(bench.outputs["div_sel"] == div_sel_of(divide) and bench.outputs["preset"] == 0
                  and bench.outputs["en_c"] == 1 and bench.outputs["en_f"] == 1,
                  f"{label}: controls in lock {bench.outputs}")
+    if acq4 is not None:
+        checks.check(bench.outputs["acq4"] == acq4 and bench.acq4_pumping == {acq4},
+                     f"{label}: acq4 {acq4} through the acquisition and lock ({sorted(bench.acq4_pumping)})")
 
 
-async def search_and_lock(bench, checks, params, divide, label):
+async def search_and_lock(bench, checks, params, divide, label, acq4=None):
     expected = await search(bench, checks, params, divide, label)
     if bench.state != ACQUIRE:
         checks.check(False, f"{label}: acquisition started (state {STATE_NAMES[bench.state]})")
@@ -134,23 +137,24 @@ async def search_and_lock(bench, checks, params, divide, label):
         checks.check(result.lc and abs(error) < 0.01,
                      f"{label}: loop in fine mode and within 1% of N times the reference when lock rose "
                      f"(lc {int(result.lc)}, {error * 100:+.3f}%)")
-        await hold_lock(bench, checks, divide, label)
+        await hold_lock(bench, checks, divide, label, acq4=acq4)
     return expected
 
 
-async def start(dut, checks, params, divide=8):
+async def start(dut, checks, params, divide=8, acq4=0):
     bench = Bench(dut, params, checks)
     dut._log.info("parameters: corner %s, run %s", params.corner, params.run)
     await bench.reset()
-    if divide != 8:
-        await bench.write(CONTROL, control_word(divide))
+    if divide != 8 or acq4:
+        await bench.write(CONTROL, control_word(divide, acq4=acq4))
     return bench
 
 
-async def lock_case(dut, checks, corner, divide):
+async def lock_case(dut, checks, corner, divide, acq4=0):
     params = loopsets.corner(corner)
-    bench = await start(dut, checks, params, divide)
-    await search_and_lock(bench, checks, params, divide, f"{corner} N={divide}")
+    bench = await start(dut, checks, params, divide, acq4)
+    label = f"{corner} N={divide}{' acq4' if acq4 else ''}"
+    await search_and_lock(bench, checks, params, divide, label, acq4=acq4)
     bench.finish()
 
 
@@ -199,6 +203,23 @@ async def lock_ff_7(dut, checks):
 @case
 async def lock_ff_8(dut, checks):
     await lock_case(dut, checks, "ff", 8)
+
+
+# Lock with the divided acquisition at every corner
+
+@case
+async def lock_acq4_tt_8(dut, checks):
+    await lock_case(dut, checks, "tt", 8, acq4=1)
+
+
+@case
+async def lock_acq4_ss_7(dut, checks):
+    await lock_case(dut, checks, "ss", 7, acq4=1)
+
+
+@case
+async def lock_acq4_ff_6(dut, checks):
+    await lock_case(dut, checks, "ff", 6, acq4=1)
 
 
 # Edge bands
@@ -405,6 +426,44 @@ async def phase_jump(dut, checks):
 
 
 @case
+async def acq4_phase_jump(dut, checks):
+    """The loop acquires with acq4 and loses lock to the 200 ns reference jump. acq4 is cleared
+    in lock, which must leave the divided mode in use until the pumps stop, so that the loop
+    re-acquires in it. A restart then runs the search again and acquires undivided."""
+    params = typical()
+    bench = await start(dut, checks, params, 8, acq4=1)
+    await search_and_lock(bench, checks, params, 8, "acq4 before the jump", acq4=1)
+
+    # Clear the bit in lock
+    await bench.write(CONTROL, control_word(8))
+    control = await bench.read(CONTROL)
+    status = await bench.read(STATUS)
+    checks.check(control == control_word(8) and status is not None and status >> 5 & 1 == 1
+                 and bench.outputs["acq4"] == 1 and bench.lock,
+                 f"acq4 cleared in lock: control {control}, status {status}, acq4 {bench.outputs['acq4']} held")
+
+    # Jump, and re-acquire in the divided mode
+    bench.jump(8e-9, 25)
+    jumped = bench.cycle_index
+    dropped = await bench.run_until(lambda b: not b.lock, 600)
+    checks.check(dropped is not None, f"acq4 jump: lock dropped ({dropped} cycles after the jump)")
+    returned = await bench.run_until(lambda b: b.lock, REACQUIRE_LIMIT)
+    checks.check(returned is not None, f"acq4 jump: lock returned within {REACQUIRE_LIMIT} cycles ({returned})")
+    seen = bench.states_since(jumped)
+    checks.check(REACQUIRE in seen and not set(seen) & {SETTLE, SEARCH, GAIN},
+                 f"acq4 jump: re-acquired without a search ({names(seen)})")
+    if returned is not None:
+        await hold_lock(bench, checks, 8, "acq4 after the jump", acq4=1)
+
+    # Restart, which takes the cleared bit
+    await bench.write(CONTROL, control_word(8, restart=1))
+    await search_and_lock(bench, checks, params, 8, "undivided after the restart", acq4=0)
+    status = await bench.read(STATUS)
+    checks.check(status is not None and status >> 5 & 1 == 0, f"status shows acq4 low after the restart ({status})")
+    bench.finish()
+
+
+@case
 async def divide_change(dut, checks):
     """N goes from 8 to 7 in lock, which must run a whole new search and lock again."""
     params = typical()
@@ -451,6 +510,11 @@ async def registers(dut, checks):
     checks.check(status == SETTLE << 2, f"status ignores writes ({status})")
     await bench.write(CONTROL, control_word(8, en_c=0, en_f=1))
     checks.check(await bench.read(CONTROL) == control_word(8, en_c=0), "control reads back en_c low")
+    await bench.write(CONTROL, control_word(8, acq4=1))
+    control = await bench.read(CONTROL)
+    await bench.run(2)
+    checks.check(control == control_word(8, acq4=1) and bench.outputs["acq4"] == 1,
+                 f"control reads back acq4, and acq4 follows it with the pumps off ({control}, {bench.outputs['acq4']})")
     checks.check(bench.state == SETTLE, "a write with the same div_sel does not restart")
     await bench.write(CONTROL, control_word(8))
 

@@ -21,7 +21,7 @@ STATE_NAMES = ("OFF", "SETTLE", "SEARCH", "GAIN", "ACQUIRE", "LOCKED", "REACQUIR
 PRESET_STATES = (SETTLE, SEARCH, GAIN, FAILED)
 PUMP_STATES = (ACQUIRE, LOCKED, REACQUIRE)
 
-OUTPUTS = ("band", "div_sel", "cp_code", "en_c", "en_f", "preset", "psel", "pd", "lock", "cal_fail")
+OUTPUTS = ("band", "div_sel", "cp_code", "en_c", "en_f", "preset", "psel", "acq4", "pd", "lock", "cal_fail")
 
 
 class UnknownOutput(RuntimeError):
@@ -105,6 +105,8 @@ class Bench:
         self.reset_low = True
         self.jump_s = 0.0
         self.jump_cycles = 0
+        self.acq4_pumping = set()
+        self.pumping_before = False
 
     # Clocking
 
@@ -138,7 +140,7 @@ class Bench:
             band = min(self.loop.curves, key=lambda tuned: abs(tuned - band))
         self.loop.set_controls(band, divide_of(outputs["div_sel"]), outputs["cp_code"],
                                bool(outputs["en_c"]), bool(outputs["en_f"]), bool(outputs["preset"]),
-                               outputs["psel"], pd=bool(outputs["pd"]))
+                               outputs["psel"], pd=bool(outputs["pd"]), acq4=bool(outputs["acq4"]))
         if self.jump_cycles:
             self.loop.phase_step(self.jump_s)
             self.jump_cycles -= 1
@@ -202,6 +204,17 @@ class Bench:
             rules.append(("psel 1 outside the gain windows", outputs["psel"] == 1))
         if state in PUMP_STATES:
             rules.append(("preset released with the pumps", outputs["preset"] == 0))
+        rules.append(("status shows acq4", (self.status >> 5) & 1 == outputs["acq4"]))
+
+        # Hold acq4 while the pumps run
+        pumping = state in PUMP_STATES
+        if pumping and self.pumping_before:
+            rules.append(("acq4 held while the pumps run", outputs["acq4"] in self.acq4_pumping))
+        if pumping and not self.pumping_before:
+            self.acq4_pumping = set()
+        if pumping:
+            self.acq4_pumping.add(outputs["acq4"])
+        self.pumping_before = pumping
         for name, holds in rules:
             if not holds and name not in self.violations:
                 self.violations[name] = (self.cycle_index, STATE_NAMES[state], dict(outputs))

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
-OUTPUTS = ("reg_rdata", "band", "div_sel", "cp_code", "en_c", "en_f", "preset", "psel", "pd",
+OUTPUTS = ("reg_rdata", "band", "div_sel", "cp_code", "en_c", "en_f", "preset", "psel", "acq4", "pd",
            "lock", "cal_fail")
 RESET_CYCLES = 8
 AFTER_CYCLES = 256

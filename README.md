@@ -64,9 +64,9 @@ carry no estimate, because their wiring comes with the extracted ring.
 
 ## Control logic and loop model
 
-`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. `rtl/README.md` gives its ports, states and registers. `doc/flow.md` gives its place and route through the stock OpenROAD flow, with the slack, power and routing figures (`make flow`, and the `flow` bench).
+`rtl/pll_ctrl.sv` is the control logic, clocked by the reference and synthesised to sky130_fd_sc_hd. It releases power-down, waits 20 µs, searches the band by counting `fb4` in 512-cycle windows that open 352 cycles after each band or preset change (successive approximation, the nearer band, the gain at 1/3 and 2/3 of VDD, and the neighbour band on the target's side if the first band misses it), sets the pump code from the measured gain or raises `cal_fail`, and then watches lock. Bit 7 of its control register drives the `acq4` output, which divides both inputs of the sequential detector by 4 and sets the range detector's divided thresholds. The output follows the bit only while the pumps are off, so a write takes effect when the pumps next start after a search, and holds through lock and any re-acquisition after a loss of lock. `rtl/README.md` gives its ports, states and registers. `doc/flow.md` gives its place and route through the stock OpenROAD flow, with the slack, power and routing figures (`make flow`, and the `flow` bench).
 
-`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the range detector's threshold and hysteresis, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, and the fastest band and the bands that a one-count error in any count would take (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`.
+`model/` is the sampled z-domain loop in Python, one step a reference cycle, with both detector modes, the sequential detector divided by 4 under `acq4`, the range detector's threshold and hysteresis in both, the dead zone, the filter's exact discrete update, the preset ladder's charge of C1 and each band's measured tuning curve. The `model` bench runs the block decks at its corner and tunes, at the three preset levels where band search counts, only the bands that the searches for 600, 700 and 800 MHz ask for, and the fastest band and the bands that a one-count error in any count would take (`sukvane/search_tuning.py`). It runs the logic's band search for N = 6, 7 and 8 on those, tunes the chosen bands across the whole window, fills the model's parameters, and prints the lock time, bandwidths and phase margin for every lock point, including those reached after the temperature moves to the other end of the range. At each lock point it prints the lock time in both acquisition modes (`lock_time_us` and `lock_time_acq4_us`) and their ratio. The `loop` bench compares the transistor loop's response to a 1 ns reference step with the model's from the same lock point. The `logic` bench runs `pll_ctrl` under Icarus with cocotb, with the model playing the analog loop from the parameter sets in `tests/cases/`, which name the model run that recorded them. A parameter set for `tests/cases/` is recorded with `make record-params CORNER=tt`.
 
 ## Results
 

@@ -1,6 +1,6 @@
 # pll_ctrl
 
-`pll_ctrl` is the control logic of Sukvane. It is clocked by the 100 MHz reference, starts the loop, searches the oscillator band, sets the pump code from the band's measured gain, and watches lock. It is synthesisable SystemVerilog in `pll_ctrl.sv`.
+`pll_ctrl` is the control logic of Sukvane. It is clocked by the 100 MHz reference, starts the loop, searches the oscillator band, sets the pump code from the band's measured gain, selects the acquisition mode, and watches lock. It is synthesisable SystemVerilog in `pll_ctrl.sv`.
 
 Reset is asynchronous and active low (`rst_n`), and every output is a register output except `reg_rdata`, which is combinational from `reg_addr`. `fb4` and `lc` are asynchronous to `clk` and each passes through two flip-flops before it is used. Rising edges of `fb4` are counted after the synchroniser.
 
@@ -22,6 +22,7 @@ Reset is asynchronous and active low (`rst_n`), and every output is a register o
 | en_c, en_f | out | coarse and fine pump enables |
 | preset | out | holds vctrl at the psel level and range_det in coarse mode |
 | psel[1:0] | out | preset level 1/3, 1/2, 2/3 of VDD for codes 0 to 2 |
+| acq4 | out | divided acquisition: the sequential detector's inputs divided by 4 and the range detector's thresholds a quarter of their normal ones |
 | pd | out | power-down, high only in reset and the cycle after it |
 | lock | out | lock detected |
 | cal_fail | out | band search failed |
@@ -48,6 +49,12 @@ The wanted pump scale is s = 0.198·T/d. The code is the one whose scale lies ne
 
 After a successful search `div_sel` is set to the register's N, `preset` is released and the pumps are enabled by `en_c` and `en_f` of the control register. Acquisition starts with C1 near 2/3 of VDD, where the last window left it. Lock is declared when `lc` has been high for 64 cycles and a free-running window of 256 cycles counts 63 to 65 edges of `fb4`. Lock drops when a window counts fewer than 62 or more than 66 edges, or when `lc` has been low for 64 cycles. The loop then re-acquires without a search, and the whole sequence restarts from the 2000-cycle wait only if lock has not returned within 1000 cycles. If the first lock after a search has not come within 4000 cycles, the sequence restarts too.
 
+## Divided acquisition
+
+Bit 7 of the control register (`acq4`) selects the divided acquisition of "A Study on the Optimum Design of Charge Pump PLL with Dual Phase Frequency Detectors" (section 2.3). With `acq4` high the sequential detector compares every fourth reference edge with every fourth feedback edge, so its range grows to four reference periods and the coarse pump acts once every four cycles on the time between the divided edges. The range detector then hands over at a quarter of its normal duty thresholds, which is the same time error. The precharge detector and the fine pump are not divided.
+
+The `acq4` output follows the register bit while the pumps are off and holds while they run (ACQUIRE, LOCKED and REACQUIRE). A search therefore takes the bit as it stands when the pumps start, and every acquisition until the pumps next stop uses it, including the re-acquisition after a loss of lock. A write while the loop runs reads back at once and shows in the status register only when it takes effect, at the next search (after the restart bit, a change of `div_sel`, or a lock that did not return). Write the restart bit with it to apply it at once. The mode is never switched with the pumps on, because the two dividers' phases are arbitrary at that moment: up to two reference periods would lie between the divided edges, and a loop in fine mode would be thrown back into acquisition.
+
 After a failed search `cal_fail` is high, `lock` stays low, the pumps stay off and `preset` holds half of VDD until you write the restart bit or reset the block. Writing the restart bit, or writing a `div_sel` that differs from the current one, restarts the whole sequence from the 2000-cycle wait in any state.
 
 ## States
@@ -69,9 +76,9 @@ The outputs follow the state one clock later, and the status register shows the 
 
 | Address | Register | Bits | Reset |
 |---|---|---|---|
-| 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0) | 0x0e |
+| 0 | control | div_sel[1:0] (1:0), en_c (2), en_f (3), band_override (4), code_override (5), restart (6, reads 0), acq4 (7) | 0x0e |
 | 1 | band | band[3:0] (3:0), cp_code[1:0] (5:4) used under the overrides | 0x00 |
-| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), bits 7:5 read 0 | 0x00 |
+| 2 | status, read only | lock (0), cal_fail (1), state[2:0] (4:2), the `acq4` output (5), bits 7:6 read 0 | 0x00 |
 | 3 | gain, read only | c_hi − c_lo of the band the search ended on, saturated to 0 and 255 | 0x00 |
 | 4 | result, read only | band[3:0] (3:0) that the last search ended on, cp_code[1:0] (5:4) that the last successful search set | 0x10 |
 
@@ -82,3 +89,5 @@ Addresses 5 to 7 read 0. The band that the logic drives is on the `band` port. T
 `python3 -m sukvane.benches.logic` (the `logic` bench) runs the reset test and the closed-loop cases in `tests/logic/` under Icarus with cocotb, and maps the logic to sky130_fd_sc_hd with Yosys. It prints `reset_unknown_outputs`, `failures`, `synth_cells` and `synth_area_um2`.
 
 The cases run the logic against the sampled loop model, which charges C1 from the ladder under preset as the circuit does. Every search is compared with `band_search` in `model/search.py`, which takes the same steps with the same gap. Because the logic's windows open at another `fb4` phase than the model's, each window may count one edge more or fewer than the model, and the band, the gain, the result register and the number of windows are checked against every search that such counts allow. The lock cases run on the model bench's parameter sets in `tests/cases/`, which carry only the bands that the searches and a one-count error asked for. The cases of the sequencer's own behaviour run on the recorded tt set's blocks with sixteen synthetic bands 7% apart. One of them (`nearer_band_either`) puts the target at the geometric middle of two bands, so that one edge in either nearer-band window flips the choice, and it must lock in either band.
+
+The model plays the divided detector whenever the logic drives `acq4` high. Three cases (`lock_acq4_tt_8`, `lock_acq4_ss_7` and `lock_acq4_ff_6`) search and lock with `acq4` set at each corner's recorded set. `acq4_phase_jump` locks with it on the sequencer's set, clears the bit in lock, and must keep the divided mode through the loss of lock that a 200 ns reference jump causes and through the re-acquisition after it, then acquire undivided after a restart. Every case checks on every cycle that `acq4` holds while the pumps run and that status bit 5 shows it.
