@@ -15,7 +15,7 @@ The reference clock `clk` has a period of 10 ns and 0.1 ns of uncertainty. Every
 |---|---|---|
 | `reg_addr`, `reg_wdata`, `reg_we`, `rst_n` | 0.1 ns min, 2.0 ns max | driven by reference-clocked logic beside the PLL |
 | `fb4`, `lc` | 0.1 ns min, 2.0 ns max | asynchronous, into two-flop synchronisers, so the budget only bounds the wire to the first stage |
-| every output | 0 ns min, 2.0 ns max | band switches, pump enables, preset, divider select and the register read, settled 2 ns ahead of the next edge |
+| every output | 0 ns min, 2.0 ns max | band switches, pump enables, preset, divider select, acquisition mode and the register read, settled 2 ns ahead of the next edge |
 
 Inputs are driven by sky130_fd_sc_hd__buf_4 and every output carries 10 fF.
 
