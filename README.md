@@ -102,7 +102,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
 | Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 27.96 | 27.99 | 25.08 | model bench, ISF and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
 
-At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
+At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The four divided-mode cases added later are described in `rtl/README.md`. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
 The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made. Saving ph0 leaves the plain run's 15144 time points as they were, and its deck took 235 s of processor time with ph0 against 251 s without, run one after the other from that run's folder. The whole bench took 28.8 processor-minutes at tt on a machine shared with other simulations, against 23.0 for the loop at tt in the clean-clone CI run of commit 4169730 on the schematic ring.
 
@@ -111,6 +111,16 @@ The mismatch samples of the phases and converter decks (30 of each) run at tt. T
 The phases bench runs the ring in the band that the logic's search takes for 800 MHz at each corner, at the vctrl that gives 800 MHz on that band's tuning curve (band 12 at 0.8120 V at tt, band 15 at 0.7478 V at ss, band 7 at 0.9192 V at ff, from the vco bench on the extracted ring of commit 98c688a). `scripts/phases_point.py` writes these into `benches/phases_point.spice` from the vco bench's curves (`make phases-point`), keyed by the corner's supply. Mismatch moves each sample's frequency by a few percent, which a locked loop would pull back, so the bench scales the spacings of each sample to an 800 MHz period. `make phases-tolerance` reran the first tt sample at reltol 1e-4 and 1e-5 and at 2 and 1 ps steps, on commit 00a9271, and the spacing error moved by at most 0.004 ps and the duty cycles by less than 0.001%, so the bench keeps reltol 1e-3 and a 5 ps step. The deck holds the converters in power-down through a kit buffer for the first 0.1 ns, so the divider's clock starts low from the converter itself and the deck needs no initial condition on it (with the clock converter resting at VDD some mismatch samples found no operating point, `doc/failures/converter-self-bias-operating-point.md`).
 
 The jitter is an estimate built from the ring's impulse sensitivity and the kit models' noise through `.noise`, shaped by the fine-mode loop, because ngspice has no periodic noise analysis. It misses the 12 ps row at every corner, and the bias into the ring's tails sets it, as `doc/jitter-budget.md` shows.
+
+The divided acquisition was compared in the model with `make record-params CORNER=C` (`signoff sim signoff/sukvane.toml model --corner C -j 1`) at tt, ss and ff on commit 35f802b, with the extracted ring's curves and every other block on its schematic. The figures cover the nine lock points of each corner. `lock_time_us` is the worst of eight first errors from -5 to +3.75 ns, and `lock_time_acq4_us` the worst of the same eight and eight more from -20 to +15 ns between the divided edges.
+
+| Model figure | tt | ss | ff |
+|---|---|---|---|
+| Lock time, undivided (µs) | 1.18 to 1.45 | 1.42 to 2.07 | 0.96 to 1.43 |
+| Lock time with acq4 (µs) | 1.22 to 1.92 | 1.58 to 1.77 | 1.42 to 2.11 |
+| Ratio at each lock point | 0.92 to 1.52 | 0.76 to 1.25 | 1.43 to 1.80 |
+
+"A Study on the Optimum Design of Charge Pump PLL with Dual Phase Frequency Detectors" (abstract and section 2.3) reports 7.0 µs without the divide-by-4 and 2.0 µs with it, a ratio of 0.29. This loop does not gain that, and at most lock points the divided mode is slower. In the paper the sequential detector's own delays at 181.82 MHz forced a hand-over threshold of half the supply, and the divider let that threshold drop. At 100 MHz the sequential detector already works, and at 20% it hands over inside the precharge detector's range, so the divider has nothing to recover. What remains is its cost. The coarse pump corrects once every four cycles, which is a quarter of the phase gain, and the dividers' arbitrary phases can put up to two periods between the divided edges that must be pulled in. From the one-period starts alone the divided mode locked in 0.99 to 1.21 µs at tt, a little faster than undivided, and the four-period starts set its worst. The model's range detector has a single pole, where the circuit adds a second pole of about 30 ns with `acq4`, so the model leaves more ripple on the divided pulses and hands over a few hundred ps of time error later than the circuit. The divided runs took 35 to 76 s of processor time a corner.
 
 The band change from band 0 to band 7 of the three-bit ring read within 0.001% of the settled ring as the count window opened, at ss and ff and at -40 and 125 °C (`make band-change`, `doc/crossings.md`). The bench now changes from band 0 to band 15 and was not rerun on the sixteen-band ring.
 
