@@ -67,7 +67,7 @@ kit mux each in both modes, and pfd_pre takes them undivided.
 | cp_fine | vdd vss ncp pcp code0 code1 upf upfb dnf dnfb lc lcb en vctrl | fine pump behind transmission gates, its pulses gated by lc and en |
 | loop_filter | vdd vss vctrl preset psel0 psel1 | R1 with C1, C2 in shunt, preset to 1/3, 1/2 or 2/3 of VDD |
 | vco_ctrl | vdd vss pd nbias vctrl vbn vbp | fixed control current referenced to the load's swing, a tuned share from vctrl with a second follower that lifts the gain above about 0.7 V, replica bias |
-| ring_core | vdd vss vbn vbp band0 band1 band2 band3 p1 n1 ... p4 n4 | four delay cells, 4-bit MIM band capacitors (sixteen bands, band 15 the fastest) |
+| ring_core | vdd vss vbf vbn vbp band0 band1 band2 band3 p1 n1 ... p4 n4 | four delay cells, 4-bit MIM band capacitors (sixteen bands, band 15 the fastest) |
 | phase_buf | vdd vss pd nbias inp inn out | native followers, AC coupling into self-biased inverters tied to each other, three-stage driver; no standing current and the output low with pd high |
 | div678 | vdd vss clk sel0 sel1 out | TSPC divider by 6, 7 or 8 |
 | div4 | vdd vss clk out | two static kit flops as toggle stages |
@@ -116,7 +116,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Delay spread from the ring's crossing to the sampler pin, rise / fall (ps) | none | 1.40 / 0.70 | 2.68 / 0.85 | 1.26 / 0.70 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Largest spacing error at the sampler pins, without mismatch (ps) | none | 0.89 | 2.09 | 0.42 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
-| Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 27.96 | 27.99 | 25.08 | model bench, ISF and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
+| Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 7.289 | 8.092 | 6.105 | model bench on commit 709a481, ISF, kicked edges and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
 
 At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The four divided-mode cases added later are described in `rtl/README.md`. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
@@ -130,7 +130,7 @@ The phases bench runs the ring in the band that the logic's search takes for 800
 
 The lane bench (`benches/lane.sp`) runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply source of their own, so that their current is read apart from the ring's. Each of the eight phases drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch (`benches/lane_sampler.spice`), which draws 8.9 fC on each rising edge at tt. The figures are read at the sampler pins after 9 ns of a 16 ns run, once the buffers' AC-coupled inputs have settled. They come from `signoff sim signoff/sukvane.toml lane --corner C -j 1` at tt, ss and ff on commit 93eeb81, with the extracted ring and every other block on its schematic. The ring ran at 799.01, 784.74 and 804.24 MHz, and the spacing error is scaled to an 800 MHz period as in the phases bench. The buffers' current includes the divider's clock buffer and the three dummies. The deck's analysis took 1.26, 1.23 and 1.72 processor-minutes on a shared machine, which the bench prints as `cpu_min`. Every row is met, the fall at ss by the smallest margin (186.0 ps against 200 ps). The same runs of commit 3b349a5, whose deck and sampler differ in comments alone, repeated every figure to the last printed digit with the five rows judged, in 1.41, 1.60 and 1.67 processor-minutes of analysis.
 
-The jitter is an estimate built from the ring's impulse sensitivity and the kit models' noise through `.noise`, shaped by the fine-mode loop, because ngspice has no periodic noise analysis. It misses the 12 ps row at every corner, and the bias into the ring's tails sets it, as `doc/jitter-budget.md` shows.
+The jitter is an estimate built from the ring's impulse sensitivity, the phase converters' and the divider's kicked edges and the kit models' noise through `.noise`, shaped by the fine-mode loop, with the dead-zone wander from sampled runs of the model, because ngspice has no periodic noise analysis. It meets the 12 ps row and the 9 ps stretch row at every corner. The ring and the bias into its tails set it about equally (4.9 and 5.3 ps at tt), since each tail is split into a fixed share on a filtered `vbf` and a tuned share on `vbn`. The detectors' own edge noise is not counted. `doc/jitter-budget.md` gives every source, the bias devices' shares and the ring's figure of merit against a published one.
 
 The divided acquisition was compared in the model with `make record-params CORNER=C` (`signoff sim signoff/sukvane.toml model --corner C -j 1`) at tt, ss and ff on commit 35f802b, with the extracted ring's curves and every other block on its schematic. The figures cover the nine lock points of each corner. `lock_time_us` is the worst of eight first errors from -5 to +3.75 ns, and `lock_time_acq4_us` the worst of the same eight and eight more from -20 to +15 ns between the divided edges.
 
@@ -252,11 +252,15 @@ and the slow ring's fastest band bind.
 
 The ring is drawn by `layout/ring_core.py` (`doc/ring-core-layout.md`), and the
 configuration passes Magic's and the kit's KLayout DRC, netgen LVS and its planted layout
-fault (`ring_switch_open`). The drawn ring is 49.4 x 68.7 um (3428.6 um2), with stage
-columns 17.6 um apart for the 16 um tails, and it puts 8.8 to 9.4 fF of wiring on every
+fault (`ring_switch_open`). The drawn ring with its split tails is 49.35 x 75.42 um (3721.7 um2, the
+sign-off figure of the clean-clone CI run of commit f21ccd7), with stage
+columns 17.6 um apart, and it puts 8.8 to 9.4 fF of wiring on every
 ring node. The figures below come from `signoff sim signoff/ring_core.toml ring --corner C
 -j 1` on commit 98c688a, on the extracted ring and, with `--schematic`, on the schematic,
-which now carries no wire load on the ring nodes.
+which now carries no wire load on the ring nodes. They come from the drawing before the
+tails were split and were not rerun on it. The clean-clone CI run of commit f21ccd7 read band 0
+at VDD/2 at 393.6, 262.2 and 547.8 MHz and band 15 at 1115.0, 889.1 and 1425.2 MHz at tt, ss
+and ff on the split-tail drawing (extracted).
 
 | Corner | Band 0 at VDD/2, extracted / schematic (MHz) | Band 0 carried to 0.5 V, extracted (MHz) | Band 15 at VDD/2, extracted / schematic (MHz) | Band 15 carried to 1.3 V, extracted (MHz) |
 |---|---|---|---|---|

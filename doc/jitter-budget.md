@@ -2,7 +2,7 @@
 
 The integrated jitter of the 800 MHz output from 10 kHz to 50 MHz is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model bench builds the output phase noise from simulated sensitivities and the kit models' device noise, source by source, and shapes each by the linearised fine-mode loop. Every phase noise and jitter figure in this note is such an estimate. The jitter of a noiseless transient is never taken as random jitter.
 
-The model bench (`sukvane/benches/model.py`) prints the estimate at the N = 8 lock point that its own band search finds at the corner's temperature, which is the only 800 MHz lock point there. `jitter_ps` is the total, and `jitter_ring_ps`, `jitter_pump_ps`, `jitter_r1_ps` and `jitter_bias_ps` are the shares of the sources, each integrated alone. The bench also writes `phase_noise_<corner>.csv` with each source's output phase noise in dBc/Hz, which `scripts/plot_phase_noise.py` plots (`make phase-noise-plot`). The lock points after the temperature moves are not estimated, because each would need its own kicked transient at that temperature.
+The model bench (`sukvane/benches/model.py`) prints the estimate at the N = 8 lock point that its own band search finds at the corner's temperature, which is the only 800 MHz lock point there. `jitter_ps` is the total, and `jitter_ring_ps`, `jitter_pump_ps`, `jitter_r1_ps`, `jitter_bias_ps`, `jitter_converter_ps`, `jitter_divider_ps` and `jitter_wander_ps` are the shares of the sources, each integrated alone. The bench also writes `phase_noise_<corner>.csv` with each source's output phase noise in dBc/Hz, which `scripts/plot_phase_noise.py` plots (`make phase-noise-plot`). The lock points after the temperature moves are not estimated, because each would need its own kicked transient at that temperature.
 
 ## Sources
 
@@ -13,11 +13,15 @@ The model bench (`sukvane/benches/model.py`) prints the estimate at the N = 8 lo
 | R1 | thermal noise of the filter's measured R1 onto vctrl through C1 and C2 | high pass |
 | Bias | the ring's frequency gain to each of its bias nodes from one stepped transient of the oscillator deck, and `.noise` of the oscillator deck at its operating point with the gains' weighted sum of those nodes as the output | high pass, 1/(1+L) |
 
-The loop is the sampled third-order loop of `model/linear.py` with the fine pump's current at the search's code and the band's local Kvco at the lock vctrl. L is its open-loop gain from phase error to feedback delay. The following are not counted:
+The loop is the sampled third-order loop of `model/linear.py` with the fine pump's current at the search's code and the band's local Kvco at the lock vctrl. L is its open-loop gain from phase error to feedback delay. Three more terms are added in quadrature:
 
-- the phase converters' and the divider's edge noise. The converter's cross-coupled inverters latch it at its operating point, and a trial `.noise` of one converter at tt found its gain at 800 MHz there to be 0.23, so a `.noise` at its operating point can't stand for its edges.
-- the detectors' edge noise.
-- the wander inside the fine path's dead zone, which would need a sampled run of the loop with that noise.
+| Source | How it is simulated | Loop shaping |
+|---|---|---|
+| Lane converter | kicked transient and frozen `.noise` copies of `phase_buf` on the ring (`doc/edge-noise.md`) | none, it follows the loop |
+| Divider and its clock converter | kicked copies of div678 at N = 8 and the ninth converter's noise (`doc/edge-noise.md`) | low pass, L/(1+L) |
+| Dead-zone wander | sampled runs of the fine loop in lock driven by the sources above (`doc/dead-zone-wander.md`) | the sampled loop itself |
+
+The detectors' own edge noise is not counted in `jitter_ps`, and the bench says so in its output.
 
 ### Ring
 
@@ -51,64 +55,74 @@ The same run writes its device table (`wrdata bias_devices.txt all` after `setpl
 
 ## Results
 
-The tt row was run with `signoff sim signoff/sukvane.toml model --corner tt -j 1 --out build/model_tt` and `SUKVANE_JOBS=1` at commit d0354aa, on the extracted ring with every other block from its schematic. Every figure below is an estimate.
+The figures below come from `signoff sim signoff/sukvane.toml model --corner C -j 1 --out build/model_C` with `SUKVANE_JOBS=2`, run at tt, ss and ff on commit 709a481 on an otherwise idle machine, with the extracted ring and every other block on its schematic. Every figure is an estimate from simulated sensitivities and the kit models' device noise.
 
-| Corner | Lock point at N = 8 | Fine bandwidth (MHz) | Ring (ps) | Fine pump (ps) | R1 (ps) | Bias (ps) | `jitter_ps` | Commit |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 °C | band 12, code 01, 0.812 V | 2.524 | 5.129 | 0.036 | 0.786 | 29.978 | 30.423 | d0354aa |
-| Plan | | | 5 | 3 (pumps and detectors) | 2 | 2 (with divider and buffers) | 7.1 with 3 for dead-zone wander | |
+| Corner | Lock point at N = 8 | Fine bandwidth (MHz) | Ring (ps) | Fine pump (ps) | R1 (ps) | Bias (ps) | Converter (ps) | Divider (ps) | Wander (ps) | `jitter_ps` |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 °C | band 12, code 01, 0.823 V | 2.709 | 4.881 | 0.039 | 0.815 | 5.344 | 0.248 | 0.124 | 0.000 | 7.289 |
+| ss, 1.71 V, 125 °C | band 15, code 10, 0.815 V | 2.638 | 5.607 | 0.045 | 0.922 | 5.749 | 0.321 | 0.155 | 0.000 | 8.092 |
+| ff, 1.89 V, -40 °C | band 7, code 01, 0.912 V | 2.995 | 4.082 | 0.033 | 0.647 | 4.491 | 0.131 | 0.062 | 0.000 | 6.105 |
 
-The jitter row (at most 12 ps) and its stretch row (at most 9 ps) are missed. The ss and ff corners have not been run with the bias gains yet. With the earlier bias source, which took only the noise at vbn and referred it to vctrl, the same bench gave 27.478 ps of bias jitter at tt (commit 86497ec, which reproduces commit 0999112's figure), 27.373 ps at ss and 24.802 ps at ff (commits a655241 and 509dc2f), with `jitter_ps` of 27.963, 27.993 and 25.084. The fine bandwidths of those runs were 2.685 MHz at ss and 2.803 MHz at ff, and their lock points band 15, code 10, 0.746 V at ss and band 7, code 01, 0.919 V at ff.
+The jitter row (at most 12 ps) is met at every corner, and so is its stretch row (at most 9 ps), the worst 8.09 ps at ss. The pump, PFD and divider lines of the plan are far above what the estimate finds, and the ring and the bias now share the total about equally. The fine path's dead zone reads 0 ps at every corner, so the sampled runs with and without it give the same jitter and the wander term is zero. The sampled loop without dead zone came within 0.6% of the linearised loop's figure at every corner (7.323 against 7.285 ps at tt), which checks the shaping. The clean-clone CI run prints the same figures again.
 
-### Bias chain at tt
+### Bias into the ring
 
-| Node | Gain (Hz/V) |
-|---|---|
-| vbn | 2.08e9 |
-| vbp | -5.96e8 |
+The fixed share of each ring tail now comes from `vbf` through a 1.1 MΩ xhigh_po resistor and an 18/18 MOS capacitor (a pole near 54 kHz), and the tuned share from `vbn`, whose diode has 32 times the area of the single tail's diode. The ring's measured gain to each node and the bias frequency noise at 1 MHz are:
 
-The baselines of the stepped transient read 800.90 MHz, and both nodes moved by 5.00 mV at the ring. A one-off run of the same deck with 2.5 mV steps gave 2.085e9 and -5.94e8 Hz/V, so the gains are linear in the step to 0.3%. The bias frequency noise is 167.2 Hz/√Hz at 1 MHz. One-off `.noise` runs of the same deck with one gain set to zero gave 94.3 Hz/√Hz from vbn alone and 84.7 Hz/√Hz from vbp alone. The two are strongly correlated and add nearly in phase, because the noise that raises vbn lowers vbp, and both raise the frequency. The vbn part alone matches the earlier source, whose 45.3 nV/√Hz at vbn times 2.08e9 Hz/V is 94.2 Hz/√Hz.
+| Corner | vbf (Hz/V) | vbn (Hz/V) | vbp (Hz/V) | Bias noise at 1 MHz (Hz/√Hz) |
+|---|---|---|---|---|
+| tt | 1.07e9 | 1.08e9 | -7.04e8 | 29.5 |
+| ss | 7.42e8 | 8.21e8 | -6.64e8 | 29.7 |
+| ff | 1.36e9 | 1.36e9 | -6.55e8 | 27.9 |
 
-| Device in vco_ctrl | Share of the bias frequency noise power at 1 MHz |
-|---|---|
-| `xndiode` | 70.7% |
-| `xrtail` | 9.0% |
-| `xsdiode` | 6.9% |
-| `xout` | 3.3% |
-| `xfcopy` | 3.2% |
-| `xsum` | 3.2% |
-| `xafb` | 1.0% |
-| `xain` | 0.9% |
-| `xssink` | 0.5% |
-| `xsref` | 0.3% |
-| `xrbias` | 0.3% |
+With the single tail the same source gave 167.2 Hz/√Hz at tt, so the split tail, the filtered fixed share and the larger tuned devices bought about 5.7 times in amplitude. The devices with 1% or more of the bias frequency noise power at 1 MHz are:
 
-The bias chain sets the total. The flicker noise of vco_ctrl's `Xndiode` (w 2.96, l 0.5), the diode that sets vbn, is most of it. The ring's tails mirror it 5.4 times in width, and vbn has no filter capacitor, so its noise reaches the ring's frequency unfiltered, directly through vbn and again through vbp. The ring alone comes near its 5 ps budget (5.13 ps at tt, and 5.78 ps at ss and 3.70 ps at ff from the earlier runs). The fine pump hardly adds noise, because in lock it is idle except to replace a bleed of at most 76 pA.
+| Device in vco_ctrl | tt | ss | ff |
+|---|---|---|---|
+| `xndiode`, the tuned vbn diode | 29.8% | 26.7% | 37.0% |
+| `xrtailf`, the replica's fixed tail | 29.5% | 23.9% | 27.1% |
+| `xsum`, the tuned mirror's input | 9.4% | 11.3% | 9.1% |
+| `xrtailt`, the replica's tuned tail | 6.9% | 8.0% | 6.5% |
+| `xafb` and `xain`, the replica amplifier's pair | 10.3% | 14.8% | 6.9% |
+| `xout`, the tuned mirror's output | 3.6% | 4.4% | 3.6% |
+| `xfdiode`, the fixed share's diode ahead of its filter | 1.7% | 0.9% | 2.8% |
+| `xrbias` and `xrdiode` | 2.7% | 2.8% | 2.2% |
+| `xaout` and `xaload` | 2.1% | 3.2% | 1.4% |
+
+The replica's fixed tail now carries about as much as the vbn diode, because its noise moves vbp, which no filter reaches. The next cut in the bias would therefore come from the replica's tails and the amplifier's pair, not from the vbn diode alone. The bias is at 4.5 to 5.7 ps, above the plan's 4 ps line, and the total still meets both rows.
 
 ### Ring figures
 
-The ring figures come from the tt run above and, for ss and ff, from the earlier runs, whose ring source was the same.
-
 | Corner | Γ_rms | Γ_dc | q_max (fC) | Doubled kick's error | Ring power (mW) | L(1 MHz), free running (dBc/Hz) | Figure of merit (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.197 | -0.0027 | 20.86 | 3.6% | 1.613 | -94.8 | 150.8 |
-| ss | 0.214 | -0.0009 | 18.55 | 1.0% | 1.197 | -93.9 | 151.2 |
-| ff | 0.192 | -0.0056 | 26.27 | 1.4% | 2.243 | -97.2 | 151.7 |
+| tt | 0.196 | -0.0023 | 21.30 | 2.4% | 1.571 | -95.1 | 151.2 |
+| ss | 0.211 | -0.0038 | 19.76 | 0.3% | 1.242 | -94.3 | 151.4 |
+| ff | 0.198 | -0.0048 | 26.14 | 3.6% | 2.131 | -95.9 | 150.7 |
 
-The doubled kick's error is the distance of its shift per charge from the single kicks' at its phase, as a fraction of their largest, and the bench fails above 15%. The ring power is the four tails' current at vdd, from the stage deck's operating points. At tt the white noise alone gives -95.7 dBc/Hz at 1 MHz and -75.7 dBc/Hz at 100 kHz, against -94.8 and -71.8 dBc/Hz with flicker, so flicker sets the ring's noise only below about 1 MHz.
+The doubled kick's error is the distance of its shift per charge from the single kicks' at its phase, as a fraction of their largest, and the bench fails above 15%. The ring power is the four tails' current at vdd, from the stage deck's operating points.
 
 ### Figure of merit
 
-The figure of merit is FOM = -L(Δf) + 20 log(f0/Δf) - 10 log(P/1 mW). CMOS ring oscillators typically reach about 160 dB, a few dB short of the lower limit on a ring's phase noise that Hajimiri, Limotyrakis and Lee derive in "Jitter and Phase Noise in Ring Oscillators" (IEEE Journal of Solid-State Circuits, 1999), in their section on the phase noise of ring oscillators. At the ring's own power, 160 dB would give -104.0 dBc/Hz at 1 MHz at tt (-102.7 at ss and -105.4 at ff). The estimate is 9 dB worse at every corner. That paper also finds a differential ring noisier than a single-ended one at equal power, and the estimate counts each tail's noise in both nodes of its stage. The paper's text was not at hand when this was written, so the 160 dB and the section are the common reading of it, not checked against its pages.
+The figure of merit is FOM = -L(Δf) + 20 log(f0/Δf) - 10 log(P/1 mW). CMOS ring oscillators typically reach about 160 dB, a few dB short of the lower limit on a ring's phase noise that Hajimiri, Limotyrakis and Lee derive in "Jitter and Phase Noise in Ring Oscillators" (IEEE Journal of Solid-State Circuits, 1999), in their section on the phase noise of ring oscillators. At the ring's own power, 160 dB would give -103.9 dBc/Hz at 1 MHz at tt (-102.9 at ss and -105.2 at ff). The estimate is about 9 dB worse at every corner. That paper also finds a differential ring noisier than a single-ended one at equal power, and the estimate counts each tail's noise in both nodes of its stage. The paper's text was not at hand when this was written, so the 160 dB and the section are the common reading of it, not checked against its pages.
+
+### Converters and divider
+
+| Corner | Converter rise, per edge / integrated (fs) | Converter fall, per edge / integrated (fs) | Divider fb, per edge / integrated (fs) |
+|---|---|---|---|
+| tt | 551.1 / 248.3 | 447.5 / 184.5 | 123.9 / 131.9 |
+| ss | 716.5 / 321.1 | 599.4 / 248.6 | 204.1 / 217.8 |
+| ff | 283.9 / 131.0 | 213.0 / 82.7 | 84.9 / 89.6 |
+
+These are the edges' own figures before loop shaping, from the same runs. The estimate's divider deck of commit 709a481 loads fb with `pfd_seq` directly, and the later decks load it through the divided mode's mux, as `pll_core` now does.
 
 ## Plot
 
 ![Output phase noise by source at tt (estimate)](plots/phase_noise_tt.png)
 
-The plot comes from the tt run in the table (`python3 scripts/plot_phase_noise.py build/model_tt/spec/model/tt/phase_noise_tt.csv`). The bias line lies under the dashed total.
+The plot comes from the tt run in the table (`python3 scripts/plot_phase_noise.py build/model_tt/spec/model/tt/phase_noise_tt.csv`).
 
 ## Cost
 
-The estimate adds one kicked transient of about 92 ns, one stepped transient of about 100 ns with two bias nodes (about 137 ns with three) and four `.noise` decks to each model bench run. In the tt run it took 2.0 processor-minutes, and the bench's `cpu_min` was 10.9. The same bench at commit 86497ec with the earlier bias source, run just before on the same machine, took 1.6 processor-minutes for the estimate and 11.0 in all. Other runs shared the machine during both. The stepped transient took 0.63 processor-minutes when it was run alone. The `.noise` decks take a few seconds together, and the kicked transient takes most of the rest.
+In those runs the estimate took 7.5, 7.6 and 7.7 processor-minutes at tt, ss and ff, of which the converter and divider edge noise took 2.6 to 2.9. The whole model bench took 35.4, 32.8 and 36.8 processor-minutes without shared runs, of which the block decks took 7.4 to 9.1 and the tuning of the preset levels and the chosen bands 16.1 to 19.9. That is far over the 8 processor-minutes a corner that the processor budget asks of the model bench without a run cache, so the budget stays open (`ci-processor-budget` in `signoff/pending`), and the clean-clone CI run prints the whole run's figure.
 
-In CI, identical ngspice runs are shared between benches (`sukvane/runcache.py`), and a run's key holds only the cells that its deck reaches. The kicked transient, the stepped transient, the stage deck and the bias deck reach no pump, so when the planted fault `fine_pump_base_copied` reruns the model bench at each corner, it takes them from the main run, provided its search picks the same band and vctrl. Only the fine pump's `.noise` deck is run again.
+In CI, identical ngspice runs are still shared between benches (`sukvane/runcache.py`), and a run's key holds only the cells that its deck reaches. The kicked transient, the stepped transient, the stage deck and the bias deck reach no pump, so when the planted fault `fine_pump_base_copied` reruns the model bench at each corner, it takes them from the main run, provided its search picks the same band and vctrl.
