@@ -21,3 +21,7 @@ Each ring tail is split. A fixed tail (10/0.5) takes the swing-referenced share 
 | 4 | tuned V-to-I four times its current (gain of the pfet mirror 2.35), replica two half cells, diode 48/1, amplifier pair 16/2 | 29.5 | 7.98 | |
 
 Step 3 was run through the whole model bench (`signoff sim signoff/sukvane.toml model --corner tt -j 1` on commit dd6f2b5 with the estimate of commit d0354aa, extracted ring), the others through the bias deck alone with the sensitivities that the step-3 bench measured (vbf 1.05, vbn 1.09 and vbp -0.706 GHz/V). After step 4 the largest parts are vbn's diode (30%), the replica's fixed tail (30%) and the tuned mirror Xsum (10%). The replica and the bigger diode cost about 0.5 mW at tt, and the four-fold V-to-I about 0.1 mW. A vctrl step of 0.1 V now settles at vbn to 82% in 3 ns at mid-rail, as the single branch did (84%).
+
+## Result
+
+The model bench on commit 709a481 (`signoff sim signoff/sukvane.toml model --corner C -j 1`, extracted ring) gives 5.34, 5.75 and 4.49 ps of bias jitter and `jitter_ps` of 7.29, 8.09 and 6.11 ps at tt, ss and ff, so the jitter row and its stretch row are met at every corner (estimates, `doc/jitter-budget.md`).
