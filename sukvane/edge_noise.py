@@ -753,12 +753,13 @@ def divider_lines(includes, vdd, period_s, copies, source_delay, kicks, analysis
              f"{period_s / 2 - CLOCK_EDGE:.4e} {period_s:.4e})",
              "xsel0 lowsrc vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_2",
              "xsel1 highsrc vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_2",
-             "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2"]
+             "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+             "xacq4 lowsrc vss vss vdd vdd acq4 sky130_fd_sc_hd__buf_2"]
     for copy in range(copies):
         lines += ["", f"xclockbuf_{copy} clocksrc vss vss vdd vdd clk_{copy} {DIVIDER_CLOCK_BUFFER}",
                   f"xwclk_{copy} clk_{copy} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
                   f"xdiv_{copy} vdd vss clk_{copy} sel0 sel1 fb_{copy} div678",
-                  f"xmuxfb_{copy} fb_{copy} fb4_{copy} sel0 vss vss vdd vdd fbseq_{copy} sky130_fd_sc_hd__mux2_1",
+                  f"xmuxfb_{copy} fb_{copy} fb4_{copy} acq4 vss vss vdd vdd fbseq_{copy} sky130_fd_sc_hd__mux2_1",
                   f"xpfdseq_{copy} vdd vss ref fbseq_{copy} upc_{copy} dnc_{copy} pfd_seq",
                   f"xpfdpre_{copy} vdd vss ref fb_{copy} upf_{copy} upfb_{copy} dnf_{copy} dnfb_{copy} pfd_pre",
                   f"xdiv4_{copy} vdd vss fb_{copy} fb4_{copy} div4",
@@ -941,9 +942,10 @@ def clock_edges(folder, includes, vdd, band, vctrl, carrier_hz, temp=None):
               "xsel0 lowsrc vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_2",
               "xsel1 highsrc vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_2",
               "xref lowsrc vss vss vdd vdd ref sky130_fd_sc_hd__buf_2",
+              "xacq4 lowsrc vss vss vdd vdd acq4 sky130_fd_sc_hd__buf_2",
               f"xwclk {CLOCK_CONVERTER} vss sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58",
               f"xdiv vdd vss {CLOCK_CONVERTER} sel0 sel1 fb div678",
-              "xmuxfb fb fb4 sel0 vss vss vdd vdd fbseq sky130_fd_sc_hd__mux2_1",
+              "xmuxfb fb fb4 acq4 vss vss vdd vdd fbseq sky130_fd_sc_hd__mux2_1",
               "xpfdseq vdd vss ref fbseq upc dnc pfd_seq", "xpfdpre vdd vss ref fb upf upfb dnf dnfb pfd_pre",
               "xdiv4 vdd vss fb fb4 div4", "xwfb fb vss sky130_fd_pr__cap_mim_m3_1 w=3.16 l=3.16"]
     step = period / STEPS_PER_CYCLE
