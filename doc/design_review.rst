@@ -406,6 +406,13 @@ Findings on the loop at every corner
        takes more than 10 processor-minutes a corner, most of it in the
        block decks.
      - the processor table that ``.ci/run`` prints
+   * - 39
+     - The powerdown deck holds ``preset`` low, but in reset ``pll_ctrl``
+       holds it high beside ``pd``, so the preset ladder conducts and the core
+       draws over 10 µA at every corner.
+     - medium
+     - Not fixed.
+     - row ``powerdown_current``, pending
 
 Findings from the sixteen-band CI run
 -------------------------------------

@@ -95,7 +95,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Lock on transistors with a hand-over | 1 | 1 | 1 | 1 | loop bench: settling run, then the transistor run started in lock, extracted ring |
 | Static phase error in lock (ps) | at most 200 | 9.2 | 22.3 | 9.5 | loop bench, the last five cycles before the step, extracted ring |
 | Drift over those five cycles (ps) | under 2 for the figure to stand | 0.10 | 0.73 | 0.92 | loop bench, extracted ring |
-| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.158 | 8.682 | 10.611 | loop bench, transistor run started in lock, over its plain cycles, extracted ring |
+| Power at 800 MHz, buffers on their loads (mW) | at most 12 | 9.158 | 8.682 | 10.611 | loop bench on commit 98c688a, before the ring tails were split, transistor run started in lock, over its plain cycles, extracted ring. The present core draws more (10.28 mW at tt in the divided-mode loop below) |
 | Reference spur at tt (dBc) | at most -35 (stretch) | -103.97 | | | loop bench, the plain run's ph0 over its last 20 reference periods, extracted ring |
 | Model agreement on a 1 ns step (%) | at most 20 | 7.06 | 6.89 | 5.74 | loop bench, model against the transistor loop with the extracted ring |
 | Lock time after band search (µs) | at most 3 | 1.17 to 1.52 | 1.70 to 2.08 | 0.94 to 1.61 | model, fed by the extracted ring's curves |
@@ -109,20 +109,20 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.37 to 51.41 | | | phases bench, extracted ring and schematic converters |
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
-| Slowest 20 to 80% rise / fall at the sampler pins (ps) | at most 200 / 200 | 128.02 / 114.08 | 173.57 / 185.99 | 91.83 / 75.32 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
+| Slowest 20 to 80% rise / fall at the sampler pins (ps) | at most 200 / 200 | 128.02 / 114.08 | 173.57 / 185.99 | 91.83 / 75.32 | lane bench on commit 93eeb81, extracted ring and schematic buffers, on 80 fF of lane wiring without the core's 10 fF of local wire. On `pll_core`'s own outputs, whose lane capacitors give about 94 fF, the edges are slower, and the fall at ss misses 200 ps |
 | Duty cycle at the sampler pins, without mismatch (%) | 47 to 53 | 49.82 to 49.88 | 49.83 to 50.01 | 50.34 to 50.37 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Phase buffers' supply current (mA) | at most 4.5 | 3.531 | 3.747 | 3.684 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Phase buffers' power (mW) | none | 6.355 | 6.408 | 6.963 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Delay spread from the ring's crossing to the sampler pin, rise / fall (ps) | none | 1.40 / 0.70 | 2.68 / 0.85 | 1.26 / 0.70 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Largest spacing error at the sampler pins, without mismatch (ps) | none | 0.89 | 2.09 | 0.42 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
-| Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck, extracted ring |
+| Core current with pd high (µA) | at most 10 (design) | 4.44 | 4.68 | 145.9 | powerdown deck with `preset` low, extracted ring. In reset `pll_ctrl` also holds `preset` high, the preset ladder then conducts, and the core draws more than 10 µA at every corner |
 | Integrated jitter, 10 kHz to 50 MHz at 800 MHz, estimate (ps) | at most 12 (9 stretch) | 7.289 | 8.092 | 6.105 | model bench on commit 709a481, ISF, kicked edges and .noise estimate at the N = 8 lock point, extracted ring (`doc/jitter-budget.md`) |
 
 At every corner the settling run with the fitted behavioural oscillator ended once its offset moved less than 0.5 ps over five cycles, and the transistor run started in lock from it gave 30 plain cycles before its step, at the vctrl where the start-up passes (their band plates charged as the pass before ended) put the transistor oscillator within 20 ppm of 800 MHz. The whole transistor loop from preset at tt, which `make loop` runs, took 3593 s of wall time for its 2.3 µs on commit 4e3667f (`signoff sim` loop at tt with the whole scheme, schematic). It locked with one hand-over 298 ns after preset was released, and gave 8.775 mW, a static error of 10.4 ps with a drift of -0.24 ps, and a step error of 5.78% against the model. It was not rerun on the extracted ring. The model figures cover N = 6, 7 and 8 at the corner's temperature and after it moves to the other end of -40 to 125 °C. The logic bench passed all 20 cases against the sixteen-band parameter sets. The four divided-mode cases added later are described in `rtl/README.md`. The hold and search margins meet their design targets at every corner, and the least Kvco/f over the window misses its 0.22 /V at ss (0.181 /V, against 0.214 /V on the schematic ring with its smaller tails) and stays open in `signoff/pending` with its analysis. The fine bandwidth at ff comes within 1% of its 1.6 MHz floor at one lock point. The drawn ring's larger tails add about 0.4 mW at tt. Most of the power goes to the present converters, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
 The reference spur comes from `signoff sim signoff/sukvane.toml loop --corner tt -j 1` with `SUKVANE_JOBS=1` on commit 78db9fc, on the extracted ring with every other block on its schematic. The sidebands of ph0 read -103.97 dBc at 700 MHz and -104.00 dBc at 900 MHz, so the stretch row is met by 69 dB. The same record held a vctrl line of 6.08 µV peak at 100 MHz, which through the band curve's 275.5 MHz/V at the lock point predicts -101.54 dBc as narrow-band FM, 2.4 dB above the measured figure. The ripple is a train of short pulses, whose first five harmonics lie between 3.2 and 6.1 µV. `scripts/spur_floor.py` read the run's ph0 again over its last 10, 15, 20, 25 and 29 reference periods. The worse sideband read -106.00, -105.86, -103.97, -99.93 and -103.96 dBc, and the median of the bins between the reference harmonics from 400 to 1200 MHz rose from -120.1 to -93.0 dBc as the record reached back into the first plain cycles. The bench's 20-period figure lies 4.6 dB above that floor and may read the spur about 2 dB high. The bench prints the spur at every corner, but only the tt run was made. Saving ph0 leaves the plain run's 15144 time points as they were, and its deck took 235 s of processor time with ph0 against 251 s without, run one after the other from that run's folder. The whole bench took 28.8 processor-minutes at tt on a machine shared with other simulations, against 23.0 for the loop at tt in the clean-clone CI run of commit 4169730 on the schematic ring.
 
-The divided acquisition mode was run once as a whole transistor loop at tt with `make loop-acq4` (`signoff sim signoff/sukvane.toml lock_acq4 --corner tt -j 1`, with `SUKVANE_JOBS=1` and two ngspice slots) on commit c16b009, on the extracted ring with every other block on its schematic. Band search took band 12 and pump code 01, and the loop started from the 0.9 V preset with the divided reference 26.22 ns (2.62 reference periods) behind the divided feedback. The sequential detector read this as the reference 13.8 ns ahead, so it pulled the divided error through zero within 180 ns of release and overshot to 5.9 ns the other way about 450 ns after release, since the divided coarse loop has a quarter of the normal gain. Fine mode was entered once, 1156 ns after release, with the divided error then under 0.3 ns, and never left. The loop locked 1367 ns after release (offset within 50 ps of its final value), at 800.03 MHz with a final offset of 29.3 ps and a spread of 7.9 ps over the last 300 ns before the run ended at 2.0 µs. C1 still moved as a 37.6 ps pump offset would move it (limit 10 ps), so the bench gave no static error. The power over that window read 10.28 mW, above the 9.158 mW of the plain run, and the divided mode is not the cause. In 30 ns runs of the same deck held at the 0.9 V preset (uncommitted trial scripts, tt, extracted ring), the core drew 10.645 mW on commit f21ccd7, 10.656 mW on commit c16b009 with acq4 low and 10.611 mW with it high. Where the rest of the difference comes from was not traced. The run took 4879 s of ngspice wall time and the bench 107.3 processor-minutes. It was not run at ss or ff, nor in the normal mode on the same commit. The powerdown deck read 4.529 µA at tt on commit c16b009 against 4.528 µA on commit f21ccd7, before the divided mode (extracted ring).
+The divided acquisition mode was run once as a whole transistor loop at tt with `make loop-acq4` (`signoff sim signoff/sukvane.toml lock_acq4 --corner tt -j 1`, with `SUKVANE_JOBS=1` and two ngspice slots) on commit c16b009, on the extracted ring with every other block on its schematic. Band search took band 12 and pump code 01, and the loop started from the 0.9 V preset with the divided reference 26.22 ns (2.62 reference periods) behind the divided feedback. The sequential detector read this as the reference 13.8 ns ahead, so it pulled the divided error through zero within 180 ns of release and overshot to 5.9 ns the other way about 450 ns after release, since the divided coarse loop has a quarter of the normal gain. Fine mode was entered once, 1156 ns after release, with the divided error then under 0.3 ns, and never left. The loop locked 1367 ns after release (offset within 50 ps of its final value), at 800.03 MHz with a final offset of 29.3 ps and a spread of 7.9 ps over the last 300 ns before the run ended at 2.0 µs. C1 still moved as a 37.6 ps pump offset would move it (limit 10 ps), so the bench gave no static error. The power over that window read 10.28 mW, above the power row's 9.158 mW, which comes from commit 98c688a. The difference comes from the circuits changed after that commit, the split ring tails and vco_ctrl's larger tuned V-to-I and replica, and not from the divided mode. In 30 ns runs of the same deck held at the 0.9 V preset (uncommitted trial scripts, tt, extracted ring), the core drew 10.645 mW on commit f21ccd7, 10.656 mW on commit c16b009 with acq4 low and 10.611 mW with it high. The run took 4879 s of ngspice wall time and the bench 107.3 processor-minutes. It was not run at ss or ff, nor in the normal mode on the same commit. The powerdown deck read 4.529 µA at tt on commit c16b009 against 4.528 µA on commit f21ccd7, before the divided mode (extracted ring).
 
 The mismatch samples of the phases and converter decks (30 of each) run at tt. The converter's duty error without mismatch is judged at every corner. Each converter drives a native follower from each ring node, AC-couples it into an inverter that a high_po resistor biases at its own threshold, ties the two sides with weak cross-coupled inverters and drives the lane through three stages, so that neither its duty cycle nor its decision point rests on a pair's match. Its duty error without mismatch and the phases' duty cycles under mismatch now meet their rows at every corner. Its edges still spread by 6.0 ps rising and 5.3 ps falling (sigma at tt) against the 1 ps budget, and the largest spacing error, 25.1 ps at tt on the extracted ring, misses the 10 ps row: `doc/failures/converter-mismatch.md` gives the eight converters tried and the analysis that puts the row out of reach within the power row with this ring. The planted fault `converter_tie_gate`, a tie nfet with its gate on its own drain, moved the converter's duty error to -3.60, -2.03 and -4.37% at tt, ss and ff.
 
