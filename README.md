@@ -109,7 +109,7 @@ The oscillator, loop, model, phases and power-down figures below come from the d
 | Duty cycle of the eight phases, 30 samples (%) | 47 to 53 | 48.37 to 51.41 | | | phases bench, extracted ring and schematic converters |
 | Converter edge spread, rise / fall (ps sigma) | at most 1 | 6.00 / 5.28 | | | converter deck, schematic |
 | Converter duty error without mismatch (%) | -1 to 1 | +0.60 | +0.85 | +0.74 | converter deck, schematic |
-| Slowest 20 to 80% rise / fall at the sampler pins (ps) | at most 200 / 200 | 128.02 / 114.08 | 173.57 / 185.99 | 91.83 / 75.32 | lane bench on commit 93eeb81, extracted ring and schematic buffers, on 80 fF of lane wiring without the core's 10 fF of local wire. On `pll_core`'s own outputs, whose lane capacitors give about 94 fF, the edges are slower, and the fall at ss misses 200 ps |
+| Slowest 20 to 80% rise / fall at the sampler pins (ps) | at most 200 / 200 | 128.02 / 114.08 | 173.57 / 185.99 | 91.83 / 75.32 | lane bench on commit 93eeb81, extracted ring and schematic buffers, on 80 fF of lane wiring without the core's 10 fF of local wire. On `pll_core`'s own outputs, whose lane capacitors give about 94 fF at tt, the edges are slower, and the fall at ss misses 200 ps |
 | Duty cycle at the sampler pins, without mismatch (%) | 47 to 53 | 49.82 to 49.88 | 49.83 to 50.01 | 50.34 to 50.37 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Phase buffers' supply current (mA) | at most 4.5 | 3.531 | 3.747 | 3.684 | lane bench on commit 93eeb81, extracted ring and schematic buffers |
 | Phase buffers' power (mW) | none | 6.355 | 6.408 | 6.963 | lane bench on commit 93eeb81, extracted ring and schematic buffers |

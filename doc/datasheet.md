@@ -157,7 +157,7 @@ The gap of 352 cycles before each count covers five time constants of the preset
 
 ## Power
 
-`pll_core` draws its power from one vdd. The loop bench measures it in lock at 800 MHz with the phase buffers on their lane loads, and the power row of the sign-off table below gives the figure of the named run. On the extracted ring of commit 98c688a it read 9.158 mW at tt, 8.682 mW at ss and 10.611 mW at ff (`signoff sim signoff/sukvane.toml loop --corner C -j 1`, every other block on its schematic), and the ring's four tails drew 1.613 mW at tt in the jitter estimate's run of commit d0354aa. Both runs come from the circuits before the ring tails were split and vco_ctrl's tuned V-to-I and replica were enlarged, and the present core draws more. The whole divided-mode loop of commit c16b009, on the present circuits, drew 10.28 mW at tt in lock. Most of the power goes to the twelve phase buffers, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
+`pll_core` draws its power from one vdd. The loop bench measures it in lock at 800 MHz with the phase buffers on their lane loads, and the power row of the sign-off table below gives the figure of the named run. On the extracted ring of commit 98c688a it read 9.158 mW at tt, 8.682 mW at ss and 10.611 mW at ff (`signoff sim signoff/sukvane.toml loop --corner C -j 1`, every other block on its schematic), and the ring's four tails drew 1.613 mW at tt in the jitter estimate's run of commit d0354aa. Both runs come from the circuits before the ring tails were split and vco_ctrl's tuned V-to-I and replica were enlarged, and the present core draws more. The whole divided-mode loop of commit c16b009, on the present circuits (extracted ring, every other block on its schematic), drew 10.28 mW at tt in lock. Most of the power goes to the twelve phase buffers, whose first inverters rest at their thresholds and whose followers draw 40 µA each.
 
 The control logic's power is reported apart. The routed `pll_ctrl` drew 2.12 mW at the fast and 1.46 mW at the slow timing corner with OpenSTA's default switching activity (flow bench, commit ac2c638).
 
@@ -173,7 +173,7 @@ The model bench prints the lock time in both modes at every lock point (`lock_ti
 
 ## Lane loads
 
-Each phase buffer drives 80 fF of lane wiring and a sampler's clock pin. `pll_core` carries the 80 fF and 10 fF of local wire on every phase output as one kit MIM capacitor, which gives about 94 fF, and the phases bench loads its converters with the same capacitors.
+Each phase buffer drives 80 fF of lane wiring and a sampler's clock pin. `pll_core` carries the 80 fF and 10 fF of local wire on every phase output as one kit MIM capacitor, which the kit's model gives as about 94 fF at tt, and the phases bench loads its converters with the same capacitors.
 
 The lane bench runs the extracted ring at the phases bench's 800 MHz point without mismatch, with the twelve phase buffers on a supply of their own, so that their current is read apart from the ring's. Each phase drives 360 µm of minimum-width met3, 80 fF and 60 Ω at tt in four pi sections of kit met3 resistors and MIM capacitors, into the clock pin of a StrongARM sampler with a NAND latch. These lines carry the 80 fF alone, without the core's local wire, so the edges on `pll_core`'s own outputs are slower than the bench's, and the fall at ss misses 200 ps there. The bench's rows hold the slowest 20 to 80% rise and fall at the sampler pins, the duty cycle there and the buffers' supply current, and their figures are in the sign-off table once a sign-off run includes the bench. Budget the buffers' supply current from the `lane_buffer_current` row, which covers the divider's clock buffer and the three dummies as well as the eight lanes.
 
